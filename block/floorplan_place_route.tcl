@@ -5,7 +5,7 @@
 #   FLOW_HOME      OpenROAD-flow-scripts flow folder (platforms/sky130hd)
 #   BLOCK_NETLIST  flat structural Verilog of the block (Yosys-elaborated vote_pipeline.v)
 #   BLOCK_TOP      top module name
-#   BLOCK_LEF      our LEF (defines SITE estrel_dbl and the esmaj cells)
+#   BLOCK_LEF      our LEF (defines SITE estrel_dbl and the Estrel cells' MACROs)
 #   BLOCK_OUT      output folder
 #   BLOCK_UTIL     target core utilisation (0..1), e.g. 0.35
 #   BLOCK_STRAP    met4 strap pitch in um
@@ -22,15 +22,21 @@ link_design $::env(BLOCK_TOP)
 # A square core for the wanted utilisation, snapped so that it holds a whole number of
 # double rows (5.44 um) and sites (0.46 um). The core starts on an even hd row, so every
 # estrel_dbl row starts on a VGND rail, as the double-height cells (VGND|VPWR|VGND) need.
+# The area is summed over the netlist's masters (kit and Estrel alike, whatever their width),
+# and the core is at least twice the widest cell wide, so a wide cell (the sa style, about
+# 23 sites) always finds room in a row.
 set block [ord::get_db_block]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 set area 0.0
+set widest 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]
-    set area [expr {$area + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
+    set w [expr {double([$m getWidth]) / $dbu}]
+    set area [expr {$area + $w * [$m getHeight] / $dbu}]
+    set widest [expr {max($widest, $w)}]
 }
 set side [expr {sqrt($area / $::env(BLOCK_UTIL))}]
-set core_w [expr {0.46 * ceil($side / 0.46)}]
+set core_w [expr {0.46 * ceil(max($side, 2 * $widest) / 0.46)}]
 set core_h [expr {5.44 * max(2, ceil($side / 5.44))}]
 set margin_x 5.52
 set margin_y 5.44
@@ -40,7 +46,8 @@ initialize_floorplan \
     -die_area [list 0 0 $die_w $die_h] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]] \
     -site unithd -additional_sites {estrel_dbl}
-puts "ESTREL floorplan: cell area [format %.1f $area] um2, core [format %.2f $core_w] x [format %.2f $core_h] um"
+puts "ESTREL floorplan cell_area [format %.2f $area] core [format %.2f $core_w] [format %.2f $core_h]\
+ die [format %.2f $die_w] [format %.2f $die_h] widest [format %.2f $widest]"
 source $P/make_tracks.tcl
 
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 0.92

@@ -1,9 +1,16 @@
 // Estrel demonstration block: triple-redundant register with bitwise majority voting.
 //
 // Three WIDTH-bit input registers (kit flip-flops) capture a, b and c; every bit of the
-// three copies is voted and registered by one esmaj3tspc_1 (Q <= maj(A,B,C) on rising CLK).
-// A kit-cell disagreement flag (any copy differs, registered) shows other logic mixed in.
-// Elaborated to a flat structural netlist by Yosys (hierarchy/flatten only, no mapping).
+// three copies is voted and registered by one Estrel majority cell (Q <= maj(A,B,C) on rising
+// CLK): `EVEN_VOTER on the even bits, `ODD_VOTER on the odd bits, so two cell styles sit side
+// by side in the same rows. A kit-cell disagreement flag (any copy differs, registered) shows
+// other logic mixed in.
+// Elaborated to a flat structural netlist by Yosys (hierarchy/flatten only, no mapping). The
+// Estrel cells' ports come from the library Verilog (lib/estrel.v, read with -lib); the flow
+// takes the set of Estrel cells from the elaborated netlist, so these two lines are the only
+// place where the voters are named (block/README.md: which cell goes where).
+`define EVEN_VOTER esmaj3tspc_1
+`define ODD_VOTER esmaj3tspc_1
 module vote_pipeline #(parameter WIDTH = 4) (
     input  wire             clk,
     input  wire [WIDTH-1:0] a,
@@ -21,7 +28,11 @@ module vote_pipeline #(parameter WIDTH = 4) (
             sky130_fd_sc_hd__dfxtp_1 rega (.CLK(clk), .D(a[i]), .Q(ra[i]));
             sky130_fd_sc_hd__dfxtp_1 regb (.CLK(clk), .D(b[i]), .Q(rb[i]));
             sky130_fd_sc_hd__dfxtp_1 regc (.CLK(clk), .D(c[i]), .Q(rc[i]));
-            esmaj3tspc_1 vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            if (i % 2 == 1) begin : odd
+                `ODD_VOTER vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            end else begin : even
+                `EVEN_VOTER vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            end
             sky130_fd_sc_hd__xor2_1 xab (.A(ra[i]), .B(rb[i]), .X(dab[i]));
             sky130_fd_sc_hd__xor2_1 xbc (.A(rb[i]), .B(rc[i]), .X(dbc[i]));
             if (i == 0) begin : first
@@ -34,9 +45,8 @@ module vote_pipeline #(parameter WIDTH = 4) (
     sky130_fd_sc_hd__dfxtp_1 regerr (.CLK(clk), .D(any[WIDTH]), .Q(err));
 endmodule
 
-// Black boxes for elaboration: Yosys only needs the ports.
+// Black boxes of the kit cells for elaboration: Yosys only needs the ports.
 (* blackbox *) module sky130_fd_sc_hd__dfxtp_1 (input CLK, input D, output Q); endmodule
 (* blackbox *) module sky130_fd_sc_hd__xor2_1 (input A, input B, output X); endmodule
 (* blackbox *) module sky130_fd_sc_hd__or2_1 (input A, input B, output X); endmodule
 (* blackbox *) module sky130_fd_sc_hd__or3_1 (input A, input B, input C, output X); endmodule
-(* blackbox *) module esmaj3tspc_1 (input A, input B, input C, input CLK, output Q); endmodule

@@ -1,7 +1,10 @@
 """The Estrel block: a voting pipeline placed and routed by OpenROAD and checked like a cell.
 
 run_block(workdir) does, in order (at most two tool processes at a time):
-  1. Yosys elaborates block/vote_pipeline.v (hierarchy/flatten only) to a flat netlist;
+  1. Yosys elaborates block/vote_pipeline.v (hierarchy/flatten only) to a flat netlist, with
+     the Estrel cells' ports from lib/estrel.v; the Estrel cells the block uses are the
+     masters of that netlist that are cells of estrel.cells.library() (:func:`estrel_cells`),
+     never a list kept here;
   2. OpenROAD: floorplan with hybrid rows (unithd + estrel_dbl), taps, PDN, place, route,
      RC extraction, fill, DEF + Verilog (block/floorplan_place_route.tcl);
   3. Magic merges DEF, kit GDS and our cell GDS into one GDS (block/merge_gds.tcl);
@@ -11,13 +14,16 @@ run_block(workdir) does, in order (at most two tool processes at a time):
      routed Verilog, the kit CDL and our CDL (both through estrel.signoff.lvs.cdl_to_spice);
   6. OpenSTA (block/sta.tcl) with the kit tt Liberty and ours, ideal clock, SPEF from OpenRCX.
 
-The cell views are the real ones: lib/estrel.lef (SITE estrel_dbl + MACROs), the cells' GDS
-written from source into the work folder, cells/<cell>/<cell>.cdl and
-lib/estrel_tt_027C_1v80.lib (see :func:`cell_views`).
+The cell views are the real ones, checked for every Estrel cell of the netlist: lib/estrel.lef
+(SITE estrel_dbl + MACROs), the cells' GDS written from source into the work folder,
+cells/<cell>/<cell>.cdl and lib/estrel_tt_027C_1v80.lib (see :func:`cell_views`). Downstream
+nothing names a cell or a pin: the dbl-row check takes every library cell, STA finds each
+cell's data pins in the Liberty (inputs that are not clocks) and reports per cell type.
 """
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import time
@@ -34,10 +40,13 @@ from ..signoff.lvs import cdl_to_spice, netgen_lvs
 REPO = Path(__file__).resolve().parents[2]
 BLOCK_SRC = REPO / "block"
 TOP = "vote_pipeline"
-# the Estrel cells the block uses (grows to all 14 cells)
-CELLS = ["esmaj3tspc_1"]
+VERILOG = BLOCK_SRC / "vote_pipeline.v"
 LEF = REPO / "lib" / "estrel.lef"
 LIBERTY = REPO / "lib" / "estrel_tt_027C_1v80.lib"
+LIB_VERILOG = REPO / "lib" / "estrel.v"      # the Estrel cells' ports, read by Yosys with -lib
+CELL_DIR = REPO / "cells"                     # cells/<cell>/<cell>.cdl
+KIT_PREFIX = "sky130_fd_sc_hd__"
+DBL_SITE = "estrel_dbl"
 KIT_LIB = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
@@ -45,7 +54,9 @@ KIT_LIB = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 class BlockResult:
     workdir: Path
     width: int
+    verilog: str = ""
     views: dict = field(default_factory=dict)
+    floorplan: dict = field(default_factory=dict)   # cell_area um2, core/die [w, h] um, widest um
     route_drc: int = -1
     drc_magic: int = -1
     drc_magic_why: dict = field(default_factory=dict)
@@ -56,75 +67,198 @@ class BlockResult:
     lvs_devices: int = 0          # instances in the top cell, as netgen counts them
     wns_max: float = float("nan")
     wns_min: float = float("nan")
-    esmaj_setup: float = float("nan")   # worst setup slack at the esmaj A/B/C pins
-    esmaj_hold: float = float("nan")    # worst hold slack at the esmaj A/B/C pins
-    esmaj_instances: int = 0
-    esmaj_on_dbl_rows: bool = False
+    estrel_instances: dict = field(default_factory=dict)   # Estrel cell -> instances in the netlist
+    dbl_row_instances: dict = field(default_factory=dict)  # Estrel cell -> instances on estrel_dbl rows
+    off_dbl_rows: list = field(default_factory=list)       # Estrel instances not on an estrel_dbl row
+    # Estrel cell -> {instances, data, clock, out (pins from the Liberty), setup, hold (worst
+    # slack at its data pins), out_setup, out_hold (worst slack through its outputs)}
+    cell_timing: dict = field(default_factory=dict)
+    estrel_setup: float = float("nan")   # worst setup slack at any Estrel data pin
+    estrel_hold: float = float("nan")    # worst hold slack at any Estrel data pin
     rails: dict = field(default_factory=dict)  # rail y (DEF units) -> nets on it
     times: dict = field(default_factory=dict)
     files: dict = field(default_factory=dict)
 
     @property
+    def estrel_on_dbl_rows(self) -> bool:
+        return bool(self.estrel_instances) and not self.off_dbl_rows \
+            and self.dbl_row_instances == self.estrel_instances
+
+    @property
     def clean(self) -> bool:
         return (self.drc_magic == 0 and self.drc_klayout == 0 and self.route_drc == 0
                 and self.lvs_match and self.wns_max >= 0 and self.wns_min >= 0
-                and self.esmaj_on_dbl_rows and rails_alternate(self.rails))
+                and self.estrel_on_dbl_rows and rails_alternate(self.rails))
 
     def summary(self) -> str:
-        return (f"block {TOP} WIDTH={self.width}: route DRC {self.route_drc}, Magic {self.drc_magic}, "
+        fp = self.floorplan
+        cells = "; ".join(f"{c} x{t['instances']} setup {t['setup']:.3f} hold {t['hold']:.3f}"
+                          for c, t in self.cell_timing.items())
+        return (f"block {TOP} WIDTH={self.width}: die {fp.get('die', ['?', '?'])[0]} x "
+                f"{fp.get('die', ['?', '?'])[1]} um, route DRC {self.route_drc}, Magic {self.drc_magic}, "
                 f"KLayout {self.drc_klayout}, LVS {'match' if self.lvs_match else 'MISMATCH'} "
                 f"({self.lvs_devices} top-level instances), setup WNS {self.wns_max:.3f} ns, hold WNS "
-                f"{self.wns_min:.3f} ns (esmaj pins {self.esmaj_setup:.3f}/{self.esmaj_hold:.3f}), "
+                f"{self.wns_min:.3f} ns, Estrel data pins [{cells}], "
                 f"{sum(self.times.values()):.0f} s -> {'clean' if self.clean else 'NOT clean'}")
 
 
 # ------------------------------------------------------------------ cell views
-def cell_views(workdir: Path) -> dict:
-    """The views of our cells the flow reads.
+def _group(text: str, kind: str, name: str) -> str | None:
+    """The text of the Liberty group ``kind ("name") { ... }`` (braces matched), or None."""
+    m = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if not m:
+        return None
+    depth, i = 1, m.end()
+    while depth and i < len(text):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return text[m.start():i]
+
+
+def liberty_pins(lib_text: str, cell: str) -> dict[str, str] | None:
+    """{pin: direction} of a Liberty cell (pg_pins left out), or None without the cell."""
+    body = _group(lib_text, "cell", cell)
+    if body is None:
+        return None
+    out = {}
+    for name in re.findall(r'(?<![\w_])pin\s*\(\s*"?([\w\[\]]+)"?\s*\)\s*\{', body):
+        d = re.search(r'\bdirection\s*:\s*"?(\w+)"?', _group(body, "pin", name) or "")
+        out[name] = d.group(1) if d else "?"
+    return out
+
+
+def lef_macro(lef_text: str, cell: str) -> dict | None:
+    """SITE, SIZE and PIN names of a LEF MACRO, or None without the macro."""
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", lef_text, re.M | re.S)
+    if not m:
+        return None
+    site = re.search(r"^\s*SITE (\S+) ;", m.group(1), re.M)
+    size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", m.group(1), re.M)
+    return {"site": site.group(1) if site else None,
+            "size": (float(size.group(1)), float(size.group(2))) if size else None,
+            "pins": re.findall(r"^\s*PIN (\S+)", m.group(1), re.M)}
+
+
+def cdl_path(cell: str) -> Path:
+    return CELL_DIR / cell / f"{cell}.cdl"
+
+
+def cell_views(workdir: Path, cells, pins: dict[str, set[str]] | None = None) -> dict:
+    """The views of the given Estrel cells (those of the block's netlist) the flow reads.
 
     GDS: written from source into ``workdir/gds`` (the generators are pure and take a second),
     so the block never depends on a stale build product. LEF, CDL and Liberty: the committed
-    files (stage 3 of CI checks that they equal what the sources give now). A missing view or
-    a Liberty without one of the cells is an error, never a stand-in.
+    files (stage 3 of CI checks that they equal what the sources give now). For every cell:
+    a generator in estrel.cells, its CDL, a LEF MACRO on SITE estrel_dbl, a Liberty cell; with
+    ``pins`` ({cell: pins the netlist connects}) each of those pins must be in the Liberty cell,
+    the LEF MACRO and the CDL subckt. A missing view is an error, never a stand-in.
     """
     from estrel.build import write_gds
-    from estrel.cells import by_name
+    from estrel.cells import by_name, library
 
-    gdss = [write_gds(by_name(c), workdir / "gds" / f"{c}.gds") for c in CELLS]
-    cdls = [REPO / "cells" / c / f"{c}.cdl" for c in CELLS]
+    cells = list(cells)
+    if not cells:
+        raise ToolError("block: the netlist uses no Estrel cell")
+    names = [c.name for c in library()]
+    unknown = [c for c in cells if c not in names]
+    if unknown:
+        raise ToolError(f"block: {unknown} not in estrel.cells.library() ({names})")
+    cdls = [cdl_path(c) for c in cells]
     missing = [str(p) for p in [LEF, LIBERTY] + cdls if not p.is_file()]
     if missing:
         raise ToolError(f"block: cell views missing ({', '.join(missing)}); run `make library`")
     lef = LEF.read_text()
-    if "SITE estrel_dbl" not in lef or any(f"MACRO {c}" not in lef for c in CELLS):
-        raise ToolError(f"{LEF} lacks SITE estrel_dbl or a MACRO of {CELLS}")
+    if not re.search(rf"^SITE {DBL_SITE}\s*$", lef, re.M):
+        raise ToolError(f"{LEF} defines no SITE {DBL_SITE}; run `make library`")
+    macros = {c: lef_macro(lef, c) for c in cells}
+    bad = [c for c, m in macros.items() if m is None or m["site"] != DBL_SITE]
+    if bad:
+        raise ToolError(f"{LEF} has no MACRO on SITE {DBL_SITE} for {bad}; run `make library`")
     lib = LIBERTY.read_text()
-    absent = [c for c in CELLS if not re.search(rf'\bcell\s*\(\s*"?{c}"?\s*\)', lib)]
+    lib_pins = {c: liberty_pins(lib, c) for c in cells}
+    absent = [c for c, p in lib_pins.items() if p is None]
     if absent:
         raise ToolError(f"{LIBERTY} has no cell {absent}; run `make library`")
-    return {"lef": LEF, "gds": gdss, "cdl": cdls, "lib": LIBERTY}
+    problems = []
+    for c, used in (pins or {}).items():
+        try:
+            cdl_ports = set(subckt_ports(cdl_path(c), c))
+        except Exception as exc:          # ExtractError: no .subckt of that name
+            raise ToolError(f"block: {exc}") from exc
+        for view, have in (("Liberty", set(lib_pins[c])), ("LEF", set(macros[c]["pins"])),
+                           ("CDL", cdl_ports)):
+            if set(used) - have:
+                problems.append(f"{c}: pins {sorted(set(used) - have)} of the netlist not in its {view}")
+    if problems:
+        raise ToolError("block: " + "; ".join(problems))
+    gdss = [write_gds(by_name(c), workdir / "gds" / f"{c}.gds") for c in cells]
+    return {"lef": LEF, "gds": gdss, "cdl": cdls, "lib": LIBERTY, "verilog": LIB_VERILOG}
 
 
 # ------------------------------------------------------------------ netlists
+def _vname(tok: str) -> str:
+    tok = tok.strip()
+    if tok.startswith("\\"):
+        tok = tok[1:].split()[0]
+    return tok.replace(" ", "")
+
+
+def _module(vfile: Path) -> tuple[str, str, str]:
+    """(top name, port list text, body) of the first module of a structural Verilog file."""
+    text = re.sub(r"//.*", "", Path(vfile).read_text())
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    m = re.search(r"module\s+(\S+)\s*\((.*?)\);", text, re.S)
+    if not m:
+        raise ToolError(f"{vfile}: no module")
+    return m.group(1), m.group(2), text[m.end(): text.index("endmodule", m.end())]
+
+
+def netlist_instances(vfile: Path) -> list[tuple[str, str, dict[str, str]]]:
+    """(master, instance, {pin: net}) of every cell instance of a flat structural Verilog
+    netlist (Yosys write_verilog or OpenROAD write_verilog)."""
+    _, _, body = _module(vfile)
+    out = []
+    for cell, inst, conns in re.findall(r"^\s*(\S+)\s+(\\\S+\s|\S+)\s*\((.*?)\);", body, re.S | re.M):
+        if cell in ("input", "output", "inout", "wire", "assign"):
+            continue
+        cmap = {p: _vname(n) for p, n in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]+)\s*\)", conns)}
+        out.append((cell, _vname(inst), cmap))
+    return out
+
+
+def estrel_cells(vfile: Path) -> dict[str, dict]:
+    """The Estrel cells of a flat netlist: {cell: {"instances": n, "pins": set of pins the
+    netlist connects}} for every master that is a cell of estrel.cells.library(), in the order
+    of first use. A master that is neither a kit cell nor a library cell is an error."""
+    from estrel.cells import library
+
+    names = {c.name for c in library()}
+    out: dict[str, dict] = {}
+    strangers = []
+    for master, inst, cmap in netlist_instances(vfile):
+        if master in names:
+            e = out.setdefault(master, {"instances": 0, "pins": set()})
+            e["instances"] += 1
+            e["pins"] |= set(cmap)
+        elif not master.startswith(KIT_PREFIX):
+            strangers.append(f"{inst} ({master})")
+    if strangers:
+        raise ToolError(f"{vfile}: instances of cells that are neither kit cells ({KIT_PREFIX}*) nor in "
+                        f"estrel.cells.library() {sorted(names)}: {', '.join(strangers[:5])}")
+    if not out:
+        raise ToolError(f"{vfile}: no instance of an Estrel cell (library: {sorted(names)})")
+    return out
+
+
 def verilog_to_spice(vfile: Path, ports: dict[str, list[str]]) -> str:
     """Flat structural Verilog (OpenROAD write_verilog -include_pwr_gnd) to a SPICE subckt."""
-    text = re.sub(r"//.*", "", vfile.read_text())
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
-
-    def name(tok: str) -> str:
-        tok = tok.strip()
-        if tok.startswith("\\"):
-            tok = tok[1:].split()[0]
-        return tok.replace(" ", "")
-
-    m = re.search(r"module\s+(\S+)\s*\((.*?)\);", text, re.S)
-    top, body = m.group(1), text[m.end(): text.index("endmodule")]
+    top, header, body = _module(vfile)
     widths = {}
     for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", body):
         for n in names.split(","):
-            widths[name(n)] = rng
+            widths[_vname(n)] = rng
     pins = []
-    for n in (name(x) for x in m.group(2).split(",")):
+    for n in (_vname(x) for x in header.split(",")):
         rng = widths.get(n)
         if rng:
             hi, lo = map(int, rng[1:-1].split(":"))
@@ -135,32 +269,48 @@ def verilog_to_spice(vfile: Path, ports: dict[str, list[str]]) -> str:
     if re.search(r"\bassign\b", body):
         raise ToolError(f"{vfile}: assign statements are not supported in the LVS netlist")
     out = [f".SUBCKT {top} {' '.join(pins)}"]
-    for cell, inst, conns in re.findall(r"^\s*(\S+)\s+(\\\S+\s|\S+)\s*\((.*?)\);", body, re.S | re.M):
-        if cell in ("input", "output", "inout", "wire"):
-            continue
-        cmap = {p: name(n) for p, n in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]+)\s*\)", conns)}
+    for cell, inst, cmap in netlist_instances(vfile):
         if cell not in ports:
             raise ToolError(f"no CDL subckt for {cell}")
         nodes = []
         for p in ports[cell]:
             if p not in cmap:
-                raise ToolError(f"{inst.strip()}: pin {p} of {cell} unconnected")
+                raise ToolError(f"{inst}: pin {p} of {cell} unconnected")
             if re.fullmatch(r"\d+'[bh][01]", cmap[p]):
-                raise ToolError(f"{inst.strip()}: constant on {p}")
+                raise ToolError(f"{inst}: constant on {p}")
             nodes.append(cmap[p])
-        out.append(f"X{name(inst)} {' '.join(nodes)} {cell}")
+        out.append(f"X{inst} {' '.join(nodes)} {cell}")
     out.append(".ENDS")
     return "\n".join(out) + "\n"
 
 
 # ------------------------------------------------------------------ checks
-def check_dbl_rows(deffile: Path) -> tuple[int, bool]:
-    """Every esmaj instance sits on an estrel_dbl row."""
-    text = deffile.read_text()
-    rows = {int(m.group(2)) for m in re.finditer(r"^ROW \S+ estrel_dbl (-?\d+) (-?\d+)", text, re.M)}
-    hits = re.findall(r"^\s*- \S+ (esmaj\w+) .*?(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\w+)", text, re.M)
-    ok = bool(hits) and all(int(y) in rows for _, _, y, _ in hits)
-    return len(hits), ok
+def check_dbl_rows(deffile: Path, cells=None) -> tuple[dict[str, int], list[str]]:
+    """Every instance of an Estrel cell (any cell of estrel.cells.library(), or ``cells``) sits
+    on an estrel_dbl row: its origin at a dbl row's y, on that row's site grid, inside it.
+    Returns ({cell: instances on dbl rows}, [instances that are not])."""
+    if cells is None:
+        from estrel.cells import library
+        cells = [c.name for c in library()]
+    cells = set(cells)
+    text = Path(deffile).read_text()
+    rows: dict[int, list[tuple[int, int, int]]] = {}
+    for x, y, n, step in re.findall(rf"^ROW \S+ {DBL_SITE} (-?\d+) (-?\d+) \w+ DO (\d+) BY 1 STEP (\d+) 0",
+                                    text, re.M):
+        rows.setdefault(int(y), []).append((int(x), int(n), int(step)))
+    sec = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    on: dict[str, int] = {}
+    off: list[str] = []
+    for inst, master, x, y in re.findall(
+            r"^\s*- (\S+) (\S+) .*?(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)", sec, re.M):
+        if master not in cells:
+            continue
+        x, y = int(x), int(y)
+        if any(x0 <= x < x0 + n * st and (x - x0) % st == 0 for x0, n, st in rows.get(y, [])):
+            on[master] = on.get(master, 0) + 1
+        else:
+            off.append(inst)
+    return on, off
 
 
 def rail_nets(deffile: Path) -> dict[int, set[str]]:
@@ -197,7 +347,7 @@ def lvs_reference(workdir: Path, pg_verilog: Path, cdls: list[Path], out: Path) 
     """SPICE reference for LVS: the kit cells the routed netlist uses and our cells, each from
     its CDL through cdl_to_spice, plus the routed netlist as the top subckt."""
     sub = workdir / "lvs_ref"
-    used = set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", pg_verilog.read_text(), re.M))
+    used = {m for m, _, _ in netlist_instances(pg_verilog) if m.startswith(KIT_PREFIX)}
     kit_cdl = kit.hd_dir() / "cdl" / "sky130_fd_sc_hd.cdl"
     parts = [cdl_to_spice(kit_cdl, c, sub / f"{c}.spice") for c in sorted(used)]
     parts += [cdl_to_spice(p, p.stem, sub / f"{p.stem}.spice") for p in cdls]
@@ -208,33 +358,74 @@ def lvs_reference(workdir: Path, pg_verilog: Path, cdls: list[Path], out: Path) 
 
 
 # ------------------------------------------------------------------ flow
-def run_block(workdir: Path, width: int = 8, util: float = 0.35, period: float = 5.0) -> BlockResult:
+def elaborate(verilog: Path, width: int, workdir: Path) -> Path:
+    """Yosys: hierarchy/flatten only (no mapping), the Estrel cells' ports from lib/estrel.v.
+    Generate-block names (\\bit[3].chain.orx) become orx_3: plain names for DEF, Magic, netgen."""
+    if not LIB_VERILOG.is_file():
+        raise ToolError(f"block: cell views missing ({LIB_VERILOG}); run `make library`")
+    net = workdir / f"{TOP}.elab.v"
+    run(["yosys", "-q", "-p",
+         f"read_verilog -lib {LIB_VERILOG}; read_verilog {verilog}; chparam -set WIDTH {width} {TOP}; "
+         f"hierarchy -top {TOP}; proc; flatten; opt_clean -purge; write_verilog -noattr -noexpr {net}"],
+        workdir, "yosys.log")
+    net.write_text(re.sub(r"\\bit\[(\d+)\]\.(?:\w+\.)?(\w+) ", r"\2_\1 ", net.read_text()))
+    return net
+
+
+def _floats(line: str) -> dict[str, list[float]]:
+    """'key v1 v2 key2 v3' -> {key: [v1, v2], key2: [v3]}"""
+    out: dict[str, list[float]] = {}
+    key = None
+    for tok in line.split():
+        try:
+            out[key].append(float(tok))
+        except (ValueError, KeyError):
+            key = tok
+            out.setdefault(key, [])
+    return out
+
+
+def read_sta_cells(slog: Path) -> dict[str, dict]:
+    """Per Estrel cell type, the line sta.tcl writes:
+    ESTREL cell <cell> instances <n> data <p,..> clock <p,..> out <p,..> setup <s> hold <h>
+    out_setup <s> out_hold <h>"""
+    out = {}
+    for ln in _tagged(slog, "ESTREL cell "):
+        tok = ln.split()
+        kv = dict(zip(tok[1::2], tok[2::2]))
+        out[tok[0]] = {"instances": int(kv["instances"]),
+                       **{k: [p for p in kv[k].split(",") if p] for k in ("data", "clock", "out")},
+                       **{k: float(kv[k]) for k in ("setup", "hold", "out_setup", "out_hold")}}
+    return out
+
+
+def run_block(workdir: Path, width: int = 8, util: float = 0.35, period: float = 5.0,
+              verilog: Path | None = None) -> BlockResult:
+    """The whole block flow; ``verilog`` replaces block/vote_pipeline.v (same top, WIDTH)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     kit.pdk_root()  # nokit stops here, before anything is written
     flow = kit.flow_home()
     plat = flow / "platforms" / "sky130hd"
-    views = cell_views(workdir)
-    res = BlockResult(workdir=workdir, width=width,
-                      views={k: (str(v) if isinstance(v, Path) else [str(x) for x in v])
-                             for k, v in views.items()})
+    verilog = Path(verilog or VERILOG).resolve()
     env = dict(os.environ)
+    times = {}
     t0 = time.time()
 
     def lap(step):
         nonlocal t0
         t = time.time()
-        res.times[step] = round(t - t0, 2)
+        times[step] = round(t - t0, 2)
         t0 = t
 
-    # 1. elaborate
-    net = workdir / f"{TOP}.elab.v"
-    run(["yosys", "-q", "-p",
-         f"read_verilog {BLOCK_SRC / 'vote_pipeline.v'}; chparam -set WIDTH {width} {TOP}; "
-         f"hierarchy -top {TOP}; proc; flatten; opt_clean -purge; write_verilog -noattr -noexpr {net}"],
-        workdir, "yosys.log")
-    # generate-block names (\bit[3].chain.orx) become orx_3: plain names for DEF, Magic, netgen
-    net.write_text(re.sub(r"\\bit\[(\d+)\]\.(?:\w+\.)?(\w+) ", r"\2_\1 ", net.read_text()))
+    # 1. elaborate; the Estrel cells and their views come from the netlist
+    net = elaborate(verilog, width, workdir)
+    used = estrel_cells(net)
+    views = cell_views(workdir, used, {c: u["pins"] for c, u in used.items()})
+    res = BlockResult(workdir=workdir, width=width, verilog=str(verilog), times=times,
+                      views={k: (str(v) if isinstance(v, Path) else [str(x) for x in v])
+                             for k, v in views.items()},
+                      estrel_instances={c: u["instances"] for c, u in used.items()})
     lap("elaborate")
 
     # 2. place and route
@@ -243,9 +434,12 @@ def run_block(workdir: Path, width: int = 8, util: float = 0.35, period: float =
                BLOCK_OUT=str(workdir), BLOCK_UTIL=str(util), BLOCK_STRAP="13.8", FLOW_HOME=str(flow))
     run(["openroad", "-exit", "-no_init", "-threads", "2", BLOCK_SRC / "floorplan_place_route.tcl"],
         workdir, "openroad.log", env=env)
+    fp = _floats(_tagged(workdir / "openroad.log", "ESTREL floorplan")[0])
+    res.floorplan = {"cell_area": fp["cell_area"][0], "core": fp["core"], "die": fp["die"],
+                     "widest": fp["widest"][0], "util": util}
     rpt = workdir / "route_drc.rpt"
     res.route_drc = rpt.read_text().count("violation type") if rpt.exists() else 0
-    res.esmaj_instances, res.esmaj_on_dbl_rows = check_dbl_rows(deffile)
+    res.dbl_row_instances, res.off_dbl_rows = check_dbl_rows(deffile)
     res.rails = {y: sorted(n) for y, n in rail_nets(deffile).items()}
     lap("openroad")
 
@@ -281,32 +475,57 @@ def run_block(workdir: Path, width: int = 8, util: float = 0.35, period: float =
     res.lvs_match, res.lvs_notes, res.lvs_devices = lv.match, lv.reasons, lv.devices
     lap("lvs")
 
-    # 6. STA
+    # 6. STA: sta.tcl finds each Estrel cell's data pins in the Liberty and reports per cell
     slog = workdir / "sta.log"
     env.update(BLOCK_LIBS=f"{plat.parent.parent / KIT_LIB} {views['lib']}",
                BLOCK_VERILOG=str(workdir / f"{TOP}.v"), BLOCK_SPEF=str(workdir / f"{TOP}.spef"),
-               BLOCK_PERIOD=str(period), BLOCK_REPORT=str(workdir / "sta.rpt"))
+               BLOCK_PERIOD=str(period), BLOCK_REPORT=str(workdir / "sta.rpt"),
+               BLOCK_ESTREL_CELLS=" ".join(res.estrel_instances))
     run(["sta", "-no_init", "-exit", BLOCK_SRC / "sta.tcl"], workdir, "sta.log", env=env)
     res.wns_max = float(_tagged(slog, "ESTREL wns_max")[0])
     res.wns_min = float(_tagged(slog, "ESTREL wns_min")[0])
-    res.esmaj_setup = float(_tagged(slog, "ESTREL esmaj_setup")[0])
-    res.esmaj_hold = float(_tagged(slog, "ESTREL esmaj_hold")[0])
-    if len(_tagged(slog, "ESTREL esmaj ")) != res.esmaj_instances:
-        raise ToolError("STA did not link every esmaj instance to a Liberty cell")
+    res.cell_timing = read_sta_cells(slog)
+    _check_sta_cells(res, slog)
+    res.estrel_setup = min(t["setup"] for t in res.cell_timing.values())
+    res.estrel_hold = min(t["hold"] for t in res.cell_timing.values())
     lap("sta")
 
     res.files = {"gds": merged, "def": deffile, "layout_spice": lay, "lvs_ref": sch,
                  "lvs": lv.report, "lvs_json": lv.json, "sta": workdir / "sta.rpt",
-                 "drc_magic": dm.report, "drc_klayout": dk.report}
+                 "drc_magic": dm.report, "drc_klayout": dk.report, "netlist": net}
     (workdir / "result.json").write_text(json.dumps(
         {k: (str(v) if isinstance(v, Path) else v) for k, v in res.__dict__.items()},
         indent=1, default=str))
     return res
 
 
+def _check_sta_cells(res: BlockResult, slog: Path) -> None:
+    """STA linked every Estrel instance to its Liberty cell and found data pins that are the
+    library table's inputs (a Liberty that lost a `clock : true` or a pin shows up here)."""
+    from estrel.cells import by_name
+
+    linked = {}
+    for ln in _tagged(slog, "ESTREL inst "):
+        linked[ln.split()[1]] = linked.get(ln.split()[1], 0) + 1
+    if linked != res.estrel_instances:
+        raise ToolError(f"STA linked Estrel instances {linked}, the netlist has {res.estrel_instances}; "
+                        f"see {slog}")
+    if set(res.cell_timing) != set(res.estrel_instances):
+        raise ToolError(f"STA reported cells {sorted(res.cell_timing)}, the netlist has "
+                        f"{sorted(res.estrel_instances)}")
+    for c, t in res.cell_timing.items():
+        want = set(by_name(c).inputs)
+        if set(t["data"]) != want or len(t["clock"]) != 1 or not t["out"]:
+            raise ToolError(f"STA: {c} has data pins {t['data']}, clock {t['clock']}, outputs {t['out']} "
+                            f"in {LIBERTY.name}; estrel.cells says inputs {sorted(want)}")
+        if not all(map(math.isfinite, (t["setup"], t["hold"]))):
+            raise ToolError(f"STA: no setup/hold check at the data pins of {c}; see {slog}")
+
+
 if __name__ == "__main__":
     import sys
 
     r = run_block(Path(sys.argv[1] if len(sys.argv) > 1 else REPO / "build" / "block"),
-                  width=int(sys.argv[2]) if len(sys.argv) > 2 else 8)
+                  width=int(sys.argv[2]) if len(sys.argv) > 2 else 8,
+                  verilog=Path(sys.argv[3]) if len(sys.argv) > 3 else None)
     print(r.summary())
