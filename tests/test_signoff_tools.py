@@ -1,10 +1,12 @@
 """Self-test of the sign-off wrappers on kit cells: each works, and each can fail.
 
 Outputs go to build/signoff_selftest/<test>/.  Kit cells are read from the kit GDS at run
-time; nothing of the kit is stored in the repository.
+time; nothing of the kit is stored in the repository.  Probe labels and netlist damage are
+proved on esmaj3tspc_1 (rebuilt from source here) and on small netlists written below.
 """
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -16,6 +18,8 @@ from estrel.signoff import (
     ExtractError, abutment_array, between_taps, cdl_to_spice, extract, kit_cell_gds, kit_twins,
     klayout_drc, magic_drc, netgen_lvs, subckt_ports,
 )
+from estrel.signoff.damage import drop_fet, drop_tiebreak, move_bank_finger, node_key
+from estrel.signoff.extract import netlist_nodes
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "signoff_selftest"
 DFF = "sky130_fd_sc_hd__dfxtp_1"
@@ -192,3 +196,280 @@ def test_unknown_kit_says_nokit(monkeypatch, tmp_path):
                 call()
     finally:
         kit.pdk_root.cache_clear()
+
+
+# ----------------------------------------------------------------------------- probe labels
+TSPC = "esmaj3tspc_1"
+TSPC_CDL = Path(__file__).resolve().parents[1] / "cells" / TSPC / f"{TSPC}.cdl"
+
+
+def fets(netlist: Path) -> list[tuple[str, str, str, str]]:
+    """(drain, gate, source, model) of every transistor card (one-line cards, as Magic)."""
+    out = []
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 6 and tok[0][0] in "XM" and "fet" in tok[5]:
+            out.append((tok[1], tok[2], tok[3], tok[5]))
+    return out
+
+
+@pytest.fixture(scope="module")
+def tspc_gds() -> Path:
+    from estrel.build import write_gds
+    from estrel.cells import by_name
+    return write_gds(by_name(TSPC), ROOT / "tspc" / f"{TSPC}.gds")
+
+
+@pytest.fixture(scope="module")
+def tspc_probed(tspc_gds) -> dict[str, Path]:
+    """esmaj3tspc_1 extracted without probes, and with its PROBES (LVS and sim flavour)."""
+    from estrel.layout.esmaj3tspc import PROBES
+    d = ROOT / "tspc"
+    return {"plain": extract(tspc_gds, TSPC, d / "plain", parasitics=False),
+            "lvs": extract(tspc_gds, TSPC, d / "lvs", parasitics=False, probes=PROBES),
+            "sim": extract(tspc_gds, TSPC, d / "sim", parasitics=True, probes=PROBES)}
+
+
+def test_probes_name_inner_nodes_ports_unchanged(tspc_probed):
+    plain, lvs, sim = tspc_probed["plain"], tspc_probed["lvs"], tspc_probed["sim"]
+    assert subckt_ports(lvs, TSPC) == subckt_ports(plain, TSPC) == subckt_ports(sim, TSPC)
+    for net in (lvs, sim):
+        assert {"X", "Y", "QB"} <= netlist_nodes(net, TSPC)
+    assert not {"X", "Y", "QB"} & netlist_nodes(plain, TSPC)
+    # each name sits on the net the CDL calls so
+    dev = fets(lvs)
+    assert len(dev) == len(fets(plain)) == 23
+    on = lambda d, net: net in (d[0], d[2])
+    # Y: precharged by the CLK pfet from VPWR, discharged through the nfet gated by X
+    assert [d for d in dev if d[1] == "CLK" and "pfet" in d[3] and on(d, "Y") and on(d, "VPWR")]
+    assert [d for d in dev if d[1] == "X" and "nfet" in d[3] and on(d, "Y")]
+    # X: the first stage's output, through its CLK pfet
+    assert [d for d in dev if d[1] == "CLK" and "pfet" in d[3] and on(d, "X")]
+    # QB: drives the output inverter
+    assert {d[3] for d in dev if d[1] == "QB" and on(d, "Q")} == {
+        "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+
+
+def test_probed_extraction_matches_cdl(tspc_probed):
+    res = netgen_lvs(tspc_probed["lvs"], TSPC, TSPC_CDL, TSPC, ROOT / "tspc" / "lvs_probed")
+    assert res.match, res.summary()
+
+
+@pytest.mark.parametrize("probes,message", [
+    ({"Y": (4.945, 3.80, "li1")}, r"probe Y: \(4.945, 3.8\) lies on no li1 shape"),
+    ({"Y": (4.945, 3.915, "met1")}, r"probe Y: \(4.945, 3.915\) lies on no met1 shape"),
+    ({"QPROBE": (0.30, 4.20, "li1")}, r"probe QPROBE .* lies on pin net Q"),
+    ({"Y": (4.945, 3.915, "li1"), "Y2": (4.80, 3.915, "li1")}, r"probes Y and Y2 lie on one net"),
+    ({"CLK": (4.945, 3.915, "li1")}, r"probe CLK: .* already has a pin label CLK"),
+    ({"Y": (4.945, 3.915, "li1"), "y": (1.61, 3.915, "li1")}, r"differ only in case"),
+    ({"Y": (4.945, 3.915, "poly")}, r"probe Y: layer 'poly' is not one of"),
+    ({"a_1_2#": (4.945, 3.915, "li1")}, r"not a plain node name"),
+    # on the shape, but off Magic's 0.005-um grid: Magic would round it without a word
+    ({"Y": (4.9451, 3.915, "li1")}, r"probe Y: asked for \(4.9451, 3.915\), Magic placed it at"),
+])
+def test_probe_refused(tspc_gds, probes, message):
+    d = _dir("probe_refused")
+    with pytest.raises(ExtractError, match=message):
+        extract(tspc_gds, TSPC, d, parasitics=False, probes=probes)
+
+
+def test_probe_y_is_dynamic_in_ngspice(tspc_probed):
+    """v(xdut.y) of the extracted netlist (C only): with D = 0 Y is precharged high while
+    CLK is low and discharged while CLK is high; with D = 1 it keeps its charge."""
+    from estrel.signoff.sim import VDD, Dut, Session, clean_netlist, deck_header, pulse, supplies
+    d = _dir("probe_ngspice")
+    dut = Dut.from_netlist(clean_netlist(tspc_probed["sim"], d / f"{TSPC}.sim.spice"), TSPC)
+    per, r = 4e-9, 50e-12
+    # A=B=C=0 (D=0) for two cycles, then A=B=C=1 (D=1) from 8.6 ns, in CLK's low phase
+    inputs = f"pwl(0 0 8.6n 0 {8.6e-9 + r:.6g} {VDD:g})"
+    deck = "\n".join([
+        deck_header(dut, "tt", "probe: the TSPC dynamic node Y"), supplies(),
+        *(f"v{p} {p} 0 {inputs}" for p in "abc"),
+        f"vclk clk 0 {pulse(0, VDD, per / 2, r, r, per / 2 - r, per)}",
+        dut.instance(), "cload q 0 5f"])
+    with Session(d, deck, "ynode") as s:
+        s.tran(3 * per)
+        m = s.meas([f"pre0 min v(xdut.y) from=0.5n to=1.9n",     # CLK low
+                    f"eval0 max v(xdut.y) from=2.6n to=3.9n",    # CLK high, D=0
+                    f"pre1 min v(xdut.y) from=4.6n to=5.9n",     # CLK low again
+                    f"eval1 max v(xdut.y) from=6.6n to=7.9n",
+                    f"hold min v(xdut.y) from=10.6n to=11.9n",   # CLK high, D=1
+                    f"clkhi min v(clk) from=2.6n to=3.9n"])
+    assert all(v is not None for v in m.values()), m
+    assert m["clkhi"] > 0.95 * VDD
+    assert m["pre0"] > 0.95 * VDD and m["pre1"] > 0.95 * VDD, m
+    assert m["eval0"] < 0.05 * VDD and m["eval1"] < 0.05 * VDD, m
+    assert m["hold"] > 0.8 * VDD, m
+
+
+# ----------------------------------------------------------------------------- netlist damage
+# A sense-amplifier-like netlist as Magic writes it (esmaj3sa_1's banks: 6 input fingers on
+# XL; on XR 2 reference fingers and the tie-breaker gated by VPWR, 3 dummies gated by VGND),
+# one card continued on + lines, generated names, a VPWR-gated nfet elsewhere as a decoy.
+SA_NETLIST = """* NGSPICE file created from esmaj3sa_1.ext - technology: sky130A
+
+.subckt esmaj3sa_1 VGND VPWR VPB VNB A B C CLK Q
+X0 XR
++ VPWR VGND VNB sky130_fd_pr__nfet_01v8
++ ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X1 XL A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X2 VGND A XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X3 XL B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X4 VGND B XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X5 XL C VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X6 VGND C XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X7 VGND VPWR XR VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X8 XR VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X9 XR VGND VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X10 VGND VGND XR VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X11 XR VGND VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X12 a_120_47# CLK XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
+X13 XR CLK a_300_47# VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
+X14 a_500_47# VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.15
+X15 XR VPWR VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=0.9 as=0.1 ps=0.9 w=0.64 l=0.15
+C0 XL XR 0.0123f
+C1 a_120_47# VGND 0.0042f **FLOATING
+.ends
+"""
+
+# The same banks as an R+C extraction writes them (extresist): terminals XR.t3, VPWR.t1,
+# unlabelled nets a_300_47.t0 with no bare node, case folded in places.
+SA_RC_NETLIST = """* SPICE3 file created from esmaj3sa_1.ext - technology: sky130A
+
+.subckt esmaj3sa_1 VGND VPWR VPB VNB A B C CLK Q
+X0 XL.t0 A.t0 VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X1 VGND.t2 A.t1 XL.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X2 XR.t0 VPWR.t0 VGND.t3 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X3 VGND.t4 VPWR.t1 xr.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X4 XR.t2 vpwr VGND.t5 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X5 a_300_47.t0 CLK.t0 XR.t3 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
+R0 XR XR.n0 12.5
+R1 XR.n0 XR.t0 40.1
+R2 a_300_47.t0 a_300_47.n0 30.2
+C0 XL XR 0.0123f
+.ends
+"""
+
+
+def _write_netlist(name: str, text: str) -> Path:
+    p = _dir(f"damage_{name}") / "in.spice"
+    p.write_text(text)
+    return p
+
+
+def _bank(netlist: Path, gate: str, node: str) -> list[str]:
+    """Cards (one line each after damage) of transistors gated by `gate` touching `node`."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    out = []
+    for line in text.splitlines():
+        tok = [t for t in line.split() if "=" not in t]
+        if len(tok) == 6 and tok[0][0] == "X" and node_key(tok[2]) == node_key(gate) and \
+                node_key(node) in (node_key(tok[1]), node_key(tok[3])):
+            out.append(tok[0])
+    return out
+
+
+def test_node_key_forms():
+    assert {node_key(n) for n in ("XR", "xr", "XR.t3", "XR.n0")} == {"xr"}
+    assert {node_key(n) for n in ("a_300_47#", "a_300_47.t0")} == {"a_300_47"}
+    assert node_key("XRB") != node_key("XR")
+
+
+def test_drop_tiebreak_synthetic():
+    src = _write_netlist("tiebreak", SA_NETLIST)
+    before = src.read_bytes()
+    out = drop_tiebreak(src, src.parent / "out.spice", "XR", expect=3)
+    assert src.read_bytes() == before                       # input untouched
+    assert sorted(_bank(src, "VPWR", "XR")) == ["X0", "X15", "X7", "X8"]
+    assert sorted(_bank(out, "VPWR", "XR")) == ["X15", "X7", "X8"]   # X0 (3 lines) gone
+    lines_in, lines_out = src.read_text().splitlines(), out.read_text().splitlines()
+    assert len(lines_out) == len(lines_in) - 2
+    assert not [l for l in lines_out if l.startswith("+")]          # no orphan continuation
+    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X0 XR VPWR VGND VNB")]
+    assert set(lines_out) - set(lines_in) == {next(l for l in lines_out if "estrel damage" in l)}
+    assert "X14 a_500_47# VPWR VGND" in out.read_text()             # decoy kept
+    assert _bank(out, "VGND", "XR") == _bank(src, "VGND", "XR")     # dummies kept
+
+
+@pytest.mark.parametrize("kwargs,message", [
+    ({"expect": 4}, r"expected 4 nfets with gate VPWR on XR, found 3: X0 XR VPWR"),
+    ({"ref_node": "XQ", "expect": 3}, r"expected 3 nfets with gate VPWR on XQ, found 0: none"),
+])
+def test_drop_tiebreak_refuses_unexpected(kwargs, message):
+    src = _write_netlist("tiebreak_refused", SA_NETLIST)
+    with pytest.raises(ValueError, match=message):
+        drop_tiebreak(src, src.parent / "out.spice", **kwargs)
+    assert not (src.parent / "out.spice").exists()
+    with pytest.raises(ValueError, match="is its input"):
+        drop_tiebreak(src, src, expect=3)
+    merged = _write_netlist("tiebreak_merged", SA_NETLIST.replace("l=0.35\nX1 ", "l=0.35 m=2\nX1 "))
+    with pytest.raises(ValueError, match=r"merged devices"):
+        drop_tiebreak(merged, merged.parent / "out.spice", expect=3)
+
+
+def test_drop_tiebreak_rc_forms():
+    src = _write_netlist("tiebreak_rc", SA_RC_NETLIST)
+    out = drop_tiebreak(src, src.parent / "out.spice", expect=3)
+    assert sorted(_bank(out, "VPWR", "XR")) == ["X3", "X4"]
+    assert "R1 XR.n0 XR.t0 40.1" in out.read_text()     # the R tree is left as it was
+
+
+def test_move_bank_finger_synthetic():
+    src = _write_netlist("move", SA_NETLIST)
+    before = src.read_bytes()
+    out = move_bank_finger(src, src.parent / "out.spice", "A", "XL", "XR", expect=2)
+    assert src.read_bytes() == before
+    assert _bank(src, "A", "XL") == ["X1", "X2"] and _bank(src, "A", "XR") == []
+    assert _bank(out, "A", "XL") == ["X2"] and _bank(out, "A", "XR") == ["X1"]
+    assert "X1 XR A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06" in out.read_text()
+    assert sum(l.startswith("X") for l in out.read_text().splitlines()) == 16   # none lost
+    # source side, continuation card, lower-case names given
+    out2 = move_bank_finger(src, src.parent / "out2.spice", "vpwr", "xr", "xl", expect=4)
+    assert "X0 XL VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06" in out2.read_text()
+
+
+@pytest.mark.parametrize("args,kwargs,message", [
+    (("A", "XL", "XR"), {"expect": 3}, r"expected 3 device\(s\) with gate A on XL, found 2"),
+    (("D", "XL", "XR"), {}, r"expected at least one device\(s\) with gate D on XL, found 0"),
+    (("A", "XL", "XQ"), {}, r"no net XQ"),
+    (("A", "XL", "xl"), {}, r"one net"),
+])
+def test_move_bank_finger_refuses(args, kwargs, message):
+    src = _write_netlist("move_refused", SA_NETLIST)
+    with pytest.raises(ValueError, match=message):
+        move_bank_finger(src, src.parent / "out.spice", *args, **kwargs)
+
+
+def test_move_bank_finger_rc_forms():
+    src = _write_netlist("move_rc", SA_RC_NETLIST)
+    out = move_bank_finger(src, src.parent / "out.spice", "A", "XL", "XR", expect=2)
+    assert "X0 XR A.t0 VGND.t1 VNB" in out.read_text()       # the bare labelled net
+    # an unlabelled net has no bare node after extresist: join one of its terminals
+    out2 = move_bank_finger(src, src.parent / "out2.spice", "A", "XL", "a_300_47#")
+    assert "X0 a_300_47.t0 A.t0 VGND.t1 VNB" in out2.read_text()
+
+
+def test_damage_on_real_extraction_caught_by_lvs(tspc_probed):
+    """The same edits on Magic's netlist of esmaj3tspc_1 (named by probes): LVS against the
+    committed CDL matches the undamaged netlist and fails on each damaged one."""
+    lvs, sim = tspc_probed["lvs"], tspc_probed["sim"]
+    d = _dir("damage_tspc")
+    before = lvs.read_bytes()
+    ok = netgen_lvs(lvs, TSPC, TSPC_CDL, TSPC, d / "lvs_ok")
+    assert ok.match, ok.summary()
+    # Y's precharge pfet moved onto X (a miswired finger, every device still there)
+    moved = move_bank_finger(lvs, d / "moved.spice", "CLK", "Y", "X", expect=1)
+    res = netgen_lvs(moved, TSPC, TSPC_CDL, TSPC, d / "lvs_moved")
+    assert not res.match, res.summary()
+    # the third stage's clocked foot nfet on QB dropped
+    dropped = drop_fet(lvs, d / "dropped.spice", "CLK", "QB", expect=1, kind="nfet")
+    res = netgen_lvs(dropped, TSPC, TSPC_CDL, TSPC, d / "lvs_dropped")
+    assert not res.match and res.devices == 22, res.summary()
+    assert lvs.read_bytes() == before
+    # no reference bank in this cell: the tie-breaker drop says so instead of doing anything
+    with pytest.raises(ValueError, match=r"expected 3 nfets with gate VPWR on XR, found 0"):
+        drop_tiebreak(lvs, d / "no_tiebreak.spice", expect=3)
+    # the sim flavour (coupling caps, **FLOATING remarks) takes the same edit
+    moved_sim = move_bank_finger(sim, d / "moved.sim.spice", "CLK", "Y", "X", expect=1)
+    assert [l for l in moved_sim.read_text().splitlines()
+            if re.match(r"X\d+ X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt", l)]

@@ -142,6 +142,17 @@ D_GATE_X = 3.91
 # A licon that is the only contact of its diffusion node (the inverter nfet's drain, D):
 # CI removes it from a copy and LVS must fail.
 ONLY_CONTACT = (3.56, T.NCONTACT_Y)
+# Points (cell coordinates, um) on the li1 of the flip-flop's inner nets, for
+# extract(..., probes=PROBES): row 1 is mirrored, so y = T.ROWS[1].y(local) = 5.44 - local.
+#   X:  the first-stage n-drain column (xn = D_GATE_X - 0.345) where it meets the X bar
+#       on the low row;
+#   Y:  the high-row bar joining the second stage's p drain (4.715) and n drain (5.175);
+#   QB: the high-row bar from the output-inverter gate (0.69) to the n drain (2.205).
+PROBES = {
+    "X": (3.565, T.ROWS[1].y(L_ROW), "li1"),
+    "Y": (4.945, T.ROWS[1].y(H_ROW), "li1"),
+    "QB": (1.61, T.ROWS[1].y(H_ROW), "li1"),
+}
 
 
 def _row1(cell: gdstk.Cell) -> list[Pin]:
