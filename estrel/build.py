@@ -4,6 +4,11 @@ Every view is first written into a staging folder under build/; only when every 
 every cell has been made do the committed views (cells/<cell>/, lib/) get replaced. A bad
 input (a corrupt GDS, a missing tool, a weight vector that is no threshold function)
 therefore stops the build with an error and leaves the committed views as they were.
+
+Datasheets compare a cell with every other library cell of its function, so they are written
+once every cell of the build is characterized, and a build of chosen cells (``--cell``) also
+builds the cells of the same function.  The library views (lib/) hold every cell: only a build
+of the whole library writes them.
 """
 from __future__ import annotations
 
@@ -62,17 +67,36 @@ def geometry_views(cell: Cell, stage: Path, gds: Path) -> None:
     layout_png(gds, cell.name, stage / "layout.png")
 
 
-def timing_views(cell: Cell, stage: Path, gds: Path) -> None:
-    """Extraction, characterization at tt 27 C, Liberty, Verilog and the datasheet."""
+def timing_views(cell: Cell, stage: Path, gds: Path) -> tuple[tuple, str]:
+    """Extraction, characterization at tt 27 C, Liberty and Verilog; returns the style's
+    datasheet rows and sections (the datasheet waits for every cell of the build)."""
     from estrel.signoff.characterize_cell import characterize_cell_views
-    characterize_cell_views(cell, stage, gds)
+    return characterize_cell_views(cell, stage, gds)
+
+
+def with_same_function(cells: list[Cell], everything: list[Cell]) -> list[Cell]:
+    """``cells`` and, after them, the cells of ``everything`` that share a function (weights
+    and threshold) with one of them: a datasheet needs their figures."""
+    names = {c.name for c in cells}
+    functions = {(c.weights, c.threshold) for c in cells}
+    return [*cells, *(c for c in everything
+                      if c.name not in names and (c.weights, c.threshold) in functions)]
 
 
 def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> None:
     from estrel.views.lef import library_lef, macro_lef
 
-    cells = cells or library()
+    everything = library()
+    cells = cells or everything
+    if with_timing:
+        more = with_same_function(cells, everything)[len(cells):]
+        if more:
+            log(f"also building {', '.join(c.name for c in more)}: same function, datasheet columns")
+            cells = [*cells, *more]
+    whole = {c.name for c in cells} == {c.name for c in everything}
     t0 = time.time()
+    extra: dict[str, tuple] = {}
+    sections: dict[str, str] = {}
     for cell in cells:
         stage = STAGING / cell.name
         if stage.exists():
@@ -83,14 +107,20 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> 
         geometry_views(cell, stage, gds)
         log(f"{cell.name}: CDL, LEF, picture")
         if with_timing:
-            timing_views(cell, stage, gds)
-            log(f"{cell.name}: extracted, characterized, Liberty/Verilog/datasheet")
-    # every cell staged: now replace the committed views
-    lib_stage = STAGING / "lib"
-    lib_stage.mkdir(parents=True, exist_ok=True)
-    (lib_stage / f"{LIB_NAME}.lef").write_text(
-        library_lef([macro_lef(GDS_DIR / f"{c.name}.gds", c.circuit, c.width) for c in cells]))
+            extra[cell.name], sections[cell.name] = timing_views(cell, stage, gds)
+            log(f"{cell.name}: extracted, characterized, Liberty/Verilog")
     if with_timing:
+        from estrel.signoff.characterize_cell import write_datasheets
+        write_datasheets(cells, {c.name: STAGING / c.name for c in cells}, extra, sections)
+        log(f"datasheets of {len(cells)} cell(s)")
+    lib_stage = STAGING / "lib"
+    if lib_stage.exists():
+        shutil.rmtree(lib_stage)
+    if whole:
+        lib_stage.mkdir(parents=True)
+        (lib_stage / f"{LIB_NAME}.lef").write_text(
+            library_lef([macro_lef(GDS_DIR / f"{c.name}.gds", c.circuit, c.width) for c in cells]))
+    if whole and with_timing:
         from estrel.signoff.characterize import CellChar
         from estrel.signoff.characterize_cell import char_path, write_cell_liberty
         from estrel.views.verilog import library_verilog
@@ -98,15 +128,19 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> 
         write_cell_liberty(chars, cells, lib_stage / f"{CORNER_TT[2]}.lib")
         (lib_stage / f"{LIB_NAME}.v").write_text(
             library_verilog([STAGING / c.name / f"{c.name}.v" for c in cells]))
+    # every cell staged: now replace the committed views
     for cell in cells:
         dest = CELLS / cell.name
         dest.mkdir(parents=True, exist_ok=True)
         for f in sorted((STAGING / cell.name).iterdir()):
             if f.is_file() and not f.name.endswith(".char.json"):
                 shutil.copy2(f, dest / f.name)
-    LIB.mkdir(exist_ok=True)
-    for f in sorted(lib_stage.iterdir()):
-        shutil.copy2(f, LIB / f.name)
+    if whole:
+        LIB.mkdir(exist_ok=True)
+        for f in sorted(lib_stage.iterdir()):
+            shutil.copy2(f, LIB / f.name)
+    else:
+        log("lib/ kept as it was: only a build of the whole library writes the library views")
     log(f"library: {len(cells)} cell(s) in {time.time() - t0:.0f} s")
 
 
@@ -124,6 +158,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cell", action="append", help="only this cell (repeatable)")
     a = ap.parse_args(argv)
     try:
+        unknown = sorted(set(a.cell or ()) - {c.name for c in library()})
+        if unknown:
+            raise KeyError(f"no cell {', '.join(unknown)} in the library")
         cells = [c for c in library() if not a.cell or c.name in a.cell]
         if a.what == "library":
             build_library(cells)

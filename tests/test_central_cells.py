@@ -108,7 +108,7 @@ def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut)
     assert want == [cell.function(*v) for v in vectors], "Verilog model disagrees with the cell's function"
     q_moves = {(a, b) for a, b in zip(want, want[1:]) if a != b}
     assert q_moves == {(0, 1), (1, 0)}, "vectors must make Q rise and fall"
-    for res in functional_check(sim_dut[name], corner, temps, vectors, ref=cell.function,
+    for res in functional_check(sim_dut[name], corner, temps, vectors, fn=cell.fn,
                                 folder=workdir(name, f"func_{corner}")):
         got = [v.got for v in res.vectors]
         assert got == want, f"{corner} {res.temp} C: Q {got}, model {want}"
@@ -123,7 +123,7 @@ def test_sim_catches_cut_dynamic_node(name, rebuilt, sim_dut):
     wd = workdir(name, "dmg_node")
     bad = Dut.from_netlist(cut_precharge(sim_dut[name].netlist, wd / "cut.spice"), name)
     vectors = read_vectors(vectors_for(cell), cell.function)
-    res = functional_check(bad, "tt", (27,), vectors, ref=cell.function, folder=wd / "func")[0]
+    res = functional_check(bad, "tt", (27,), vectors, fn=cell.fn, folder=wd / "func")[0]
     assert not res.passed, "cutting the TSPC precharge node went unnoticed"
 
 

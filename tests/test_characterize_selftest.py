@@ -1,19 +1,32 @@
 """Self-test of the simulation layer on the datasheet reference (kit maj3_1 -> kit dfxtp_1).
 
+* threshold functions: the sensitizing assignment of each pin decides Q (the majority's is
+  the table the committed Liberty was made with), a weight vector with an input that can
+  never decide is refused;
 * the functional check passes the reference and catches broken DUTs (an asymmetric function
   from a miswired input, an inverted Q);
 * results are deterministic (same numbers from two separate ngspice sessions);
+* probes report internal nodes, and a per-vector input level can flip a result;
+* a 5-input DUT (a behavioural majority of five driving the kit dfxtp_1) passes its own
+  functional check and characterizes with its own sensitization;
 * a small characterization writes a Liberty that OpenSTA reads without warnings, our reader
-  gives back the figures, and one arc re-simulates within 5 % or 2 ps.
+  gives back the figures, and one arc re-simulates within 5 % or 2 ps;
+* a datasheet sets the cell, a same-function peer and the kit pair in columns, with both
+  clock-only energies and a style's own rows and sections.
 """
 from __future__ import annotations
+
+import dataclasses
+from itertools import product
 
 import pytest
 
 from estrel import BUILD
+from estrel.cells import MAJ3, ThresholdFunction, check_threshold, library
 from estrel.signoff.characterize import CharConfig, arc_resim, characterize
-from estrel.signoff.sim import (Dut, default_vectors, functional_check, maj3, read_vectors,
-                                reference_dut)
+from estrel.signoff.extract import subckt_ports
+from estrel.signoff.sim import (VDD, Dut, default_vectors, functional_check, functional_deck, maj3,
+                                read_vectors, reference_dut, vector_faults)
 from estrel.views.libread import figures
 from estrel.views.liberty import sta_check, write_liberty
 
@@ -34,6 +47,63 @@ def _wrapper(ref: Dut, name: str, body: str) -> Dut:
     return Dut.from_netlist(path, name)
 
 
+# ----------------------------------------------------------------------------- functions
+W211 = ThresholdFunction(("A", "B", "C"), (2, 1, 1), 3)
+MAJ5 = ThresholdFunction(("A", "B", "C", "D", "E"), (1, 1, 1, 1, 1), 3)
+
+
+def deciding(fn: ThresholdFunction, pin: str) -> bool:
+    """With the other inputs at fn.sensitization(pin), Q follows pin."""
+    levels = fn.sensitization(pin)
+    q = [fn(*(x if p == pin else levels[p] for p in fn.inputs)) for x in (0, 1)]
+    return q == [0, 1]
+
+
+def test_maj3_sensitization_is_the_committed_table():
+    # the table esmaj3tspc_1's committed Liberty was characterized with
+    assert {p: MAJ3.sensitization(p) for p in MAJ3.inputs} == {
+        "A": {"B": 1, "C": 0}, "B": {"A": 1, "C": 0}, "C": {"A": 1, "B": 0}}
+    cell = next(c for c in library() if c.name == "esmaj3tspc_1")
+    assert cell.fn == MAJ3 and cell.function(1, 1, 0) == 1 and cell.function(0, 0, 1) == 0
+    assert cell.verilog_expr == MAJ3.verilog_expr == "(A & B) | (A & C) | (B & C)"
+
+
+def test_weighted_sensitization_decides_nearest_the_tie():
+    assert all(deciding(W211, p) for p in W211.inputs)
+    # A (weight 2) decides with B alone on (sum 1 + 2 = T) before B and C on (2 + 2 > T)
+    assert W211.sensitization("A") == {"B": 1, "C": 0}
+    assert W211.sensitization("B") == {"A": 1, "C": 0}
+    assert W211.sensitization("C") == {"A": 1, "B": 0}
+    for pin in W211.inputs:     # the on-side sum is exactly T: the smallest margin there is
+        on = {**W211.sensitization(pin), pin: 1}
+        assert W211.weighted_sum(*(on[p] for p in W211.inputs)) == W211.threshold
+    assert W211.verilog_expr == "(A & B) | (A & C)"
+
+
+def test_five_input_majority_function():
+    assert all(deciding(MAJ5, p) for p in MAJ5.inputs)
+    assert MAJ5.sensitization("E") == {"A": 1, "B": 1, "C": 0, "D": 0}
+    assert MAJ5.sensitization("A") == {"B": 1, "C": 1, "D": 0, "E": 0}
+    assert len(MAJ5.verilog_expr.split(" | ")) == 10        # C(5, 3) minimal true sets
+    assert [MAJ5(*v) for v in ((1, 1, 0, 0, 1), (1, 1, 0, 0, 0))] == [1, 0]
+
+
+def test_input_that_never_decides_is_refused():
+    # 3A + B >= 2: A alone reaches T, so B never matters; 4A + B + C >= 3 likewise for B, C
+    for w, t in (((3, 1), 2), ((4, 1, 1), 3)):
+        with pytest.raises(ValueError, match="can never decide Q"):
+            check_threshold(w, t)
+        with pytest.raises(ValueError, match="can never decide Q"):
+            ThresholdFunction(tuple("ABC"[:len(w)]), w, t)
+    with pytest.raises(ValueError, match="input 2 \\(weight 1\\), input 3 \\(weight 1\\)"):
+        check_threshold((4, 1, 1), 3)
+    cell = library()[0]
+    with pytest.raises(ValueError, match="can never decide Q"):
+        dataclasses.replace(cell, weights=(4, 1, 1), threshold=3)
+    check_threshold((2, 1, 1), 3)           # every input decides somewhere: accepted
+
+
+# ----------------------------------------------------------------------------- functional
 def test_vector_file_covers_everything():
     vecs = read_vectors(default_vectors())
     assert sorted(vecs) == sorted((a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1))
@@ -67,6 +137,140 @@ def test_catches_inverted_q(ref):
     assert not res.passed and len(res.failures) == len(res.vectors)
 
 
+def test_plain_deck_when_levels_are_vdd(ref):
+    vecs = read_vectors(default_vectors())
+    plain = functional_deck(ref, "tt", vecs, 4e-9, 40e-12, 5e-15, MAJ3)
+    assert functional_deck(ref, "tt", vecs, 4e-9, 40e-12, 5e-15, MAJ3, [VDD] * len(vecs)) == plain
+    assert [l.split()[0] for l in plain[0].splitlines() if l.startswith("v")][4:7] == ["va", "vb", "vc"]
+
+
+def test_probes_and_input_levels(ref):
+    """Probe the kit pair's inner net d (maj3_1 X = dfxtp_1 D).  At one vector of result 1
+    the "1" inputs sit at 0.5 V: maj3_1 does not switch, d stays low, Q stays 0 and only that
+    vector fails; at another the inputs sit 0.1 V above VDD, which changes no verdict."""
+    vecs = read_vectors(default_vectors())
+    weak = vecs.index((1, 0, 1))
+    strong = vecs.index((0, 1, 1))
+    highs = [0.5 if i == weak else VDD + 0.1 if i == strong else VDD for i in range(len(vecs))]
+    res = functional_check(ref, "tt", [27], vecs, MAJ3, folder=WORK / "func_probe",
+                           probes=["d"], input_high=highs)[0]
+    assert res.failures == [weak]
+    assert res.vectors[weak].got == 0 and res.vectors[weak].input_high == 0.5
+    assert res.vectors[strong].input_high == pytest.approx(VDD + 0.1)
+    for v in res.vectors:
+        d_end, d_min = v.probe_end["d"], v.probe_min["d"]
+        assert d_min <= d_end + 1e-6
+        if v.index == weak:
+            assert d_end < 0.5 * VDD
+        elif v.expected:
+            assert d_end > 0.95 * VDD and d_min > 0.9 * VDD     # settled before the edge
+        else:
+            assert d_end < 0.05 * VDD
+    # the same levels as a function of the vector
+    again = functional_check(ref, "tt", [27], vecs, MAJ3, folder=WORK / "func_probe_fn",
+                             input_high=lambda v: 0.5 if v == (1, 0, 1) else VDD)[0]
+    assert again.failures == [weak] and again.vectors[0].probe_end == {}
+
+
+def test_probe_minimum_spans_the_evaluation(ref):
+    """A node that follows Q through an RC (inside a wrapper around the kit pair): where Q
+    rises its minimum over the evaluation phase is the low level it started from, its end
+    value the high one; a node that does not exist is an error."""
+    dut = _wrapper(ref, "probe_rc", "x1 A B C CLK Q VPWR VGND VPB VNB ref_maj3_dfxtp\n"
+                                    "rq Q qd 1k\ncq qd VGND 20f")
+    res = functional_check(dut, "tt", [27], default_vectors(), MAJ3, folder=WORK / "func_rc",
+                           probes=["qd", "x1.d"])[0]
+    assert res.passed
+    rises = [v for prev, v in zip(res.vectors, res.vectors[1:]) if (prev.expected, v.expected) == (0, 1)]
+    assert rises
+    for v in rises:
+        assert v.probe_min["qd"] < 0.05 * VDD and v.probe_end["qd"] > 0.95 * VDD
+        assert v.probe_end["x1.d"] > 0.95 * VDD
+    with pytest.raises(Exception, match="probe nosuch"):
+        functional_check(dut, "tt", [27], [(0, 0, 0), (1, 1, 0)], MAJ3,
+                         folder=WORK / "func_nosuch", probes=["nosuch"])
+
+
+# ----------------------------------------------------------------------------- five inputs
+def maj5_dut(ref: Dut) -> Dut:
+    """A 5-input registered majority: a smooth behavioural threshold (sum of the inputs
+    against 2.5 VDD) driving the kit dfxtp_1 of the reference netlist."""
+    ff = "sky130_fd_sc_hd__dfxtp_1"
+    conn = {"D": "dd"}
+    ports = " ".join(conn.get(p, p) for p in subckt_ports(ref.netlist, ff))
+    body = (f"bsum dd VGND v = {VDD:g} / (1 + exp(-40 * ((v(a) + v(b) + v(c) + v(d) + v(e)) "
+            f"/ {VDD:g} - 2.5)))\nxff {ports} {ff}")
+    WORK.mkdir(parents=True, exist_ok=True)
+    path = WORK / "maj5_dfxtp.spice"
+    path.write_text(f".include {ref.netlist}\n.subckt maj5_dfxtp Q CLK VPWR VGND VPB VNB A B C D E\n"
+                    f"{body}\n.ends\n")
+    return Dut.from_netlist(path, "maj5_dfxtp", MAJ5.inputs)
+
+
+def maj5_vectors() -> list[tuple[int, ...]]:
+    """Every combination, results alternating from 00000 (so every later vector follows the
+    opposite result)."""
+    ones = sorted((v for v in product((0, 1), repeat=5) if MAJ5(*v)), key=lambda v: (sum(v), v))
+    zeros = sorted((v for v in product((0, 1), repeat=5) if not MAJ5(*v)), key=lambda v: (sum(v), v))
+    return [v for pair in zip(zeros, ones) for v in pair]
+
+
+def test_five_input_dut_functional(ref):
+    dut = maj5_dut(ref)
+    vecs = maj5_vectors()
+    assert vector_faults(vecs, MAJ5) == []
+    path = WORK / "maj5_vectors.txt"
+    path.write_text("# A B C D E Q\n" + "".join(f"{' '.join(map(str, v))} {MAJ5(*v)}\n" for v in vecs))
+    assert read_vectors(path, MAJ5) == vecs
+    with pytest.raises(ValueError, match="want 'A B C D E \\[Q\\]'"):
+        read_vectors(default_vectors(), MAJ5)             # 3 columns for 5 inputs
+    with pytest.raises(Exception, match="missing"):
+        Dut.from_netlist(dut.netlist, dut.subckt)         # the default inputs are A B C
+    res = functional_check(dut, "tt", [27], path, MAJ5, folder=WORK / "func_maj5")[0]
+    assert res.passed, res.failures
+    # the bench drives all five: E stuck at 0 (a wrapper that ties it) is caught
+    stuck = _wrapper_n(ref, dut, "maj5_stuck_e", "x1 Q CLK VPWR VGND VPB VNB A B C D VGND maj5_dfxtp")
+    bad = functional_check(stuck, "tt", [27], vecs, MAJ5, folder=WORK / "func_maj5_stuck")[0]
+    assert bad.failures == [i for i, v in enumerate(vecs) if MAJ5(*v) != MAJ5(*v[:4], 0)]
+
+
+def _wrapper_n(ref: Dut, inner: Dut, name: str, body: str) -> Dut:
+    path = WORK / f"{name}.spice"
+    path.write_text(f".include {inner.netlist}\n.subckt {name} Q CLK VPWR VGND VPB VNB A B C D E\n"
+                    f"{body}\n.ends\n")
+    return Dut.from_netlist(path, name, MAJ5.inputs)
+
+
+TINY = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
+                  constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15,
+                  bisect_steps=5)
+
+
+def test_five_input_dut_characterizes(ref):
+    """One source per input, E's setup measured with A = B = 1, C = D = 0, a capacitance for
+    each of the five inputs, and a Liberty with the function as next_state."""
+    dut = maj5_dut(ref)
+    ch = characterize(dut, MAJ5, "tt", [27], TINY, folder=WORK / "char_maj5", pins=["E"])[0]
+    assert set(ch.pin_cap) == {"A", "B", "C", "D", "E", "CLK"} and set(ch.setup) == {"E"}
+    deck = (WORK / "char_maj5" / "char.cir").read_text()
+    sources = [l.split()[0] for l in deck.splitlines() if l.startswith("v")]
+    assert [v for v in sources if v not in ("vpwr", "vpb", "vgnd", "vnb", "vclki", "vclk")] == [
+        "va", "vb", "vc", "vd", "ve"]
+    log = (WORK / "char_maj5" / "char.log").read_text()
+    assert "alter @vd[pulse] = [ 0 0" in log and "alter @vb[pulse] = [ 1.8 1.8" in log
+    # the behavioural gate has no input capacitance; the bench still measured each pin
+    assert all(abs(ch.pin_cap[p]["mean"]) < 0.05e-15 for p in MAJ5.inputs)
+    assert 0 < ch.setup["E"]["rise"].values[0][0] < 1e-9
+    lib = write_liberty(WORK / "maj5.lib", [ch], {dut.subckt: 1.0},
+                        next_state={dut.subckt: MAJ5.verilog_expr})
+    assert sta_check(lib) == []
+    t = figures(lib)
+    assert (dut.subckt, "E", "CLK", "setup_rising", "rise_constraint") in t
+    assert (dut.subckt, "D", "capacitance") in t
+    with pytest.raises(ValueError, match="no next_state"):
+        write_liberty(WORK / "maj5_bad.lib", [ch], {dut.subckt: 1.0})
+
+
 SMALL = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
                    constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15,
                    bisect_steps=7)
@@ -74,7 +278,7 @@ SMALL = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
 
 @pytest.fixture(scope="module")
 def small_lib(ref):
-    ch = characterize(ref, "tt", [27], SMALL, folder=WORK / "char_small")[0]
+    ch = characterize(ref, MAJ3, "tt", [27], SMALL, folder=WORK / "char_small")[0]
     lib = write_liberty(WORK / "small.lib", [ch], {ref.subckt: 30.03})
     return ch, lib
 
@@ -95,11 +299,45 @@ def test_arc_resim_matches_table(ref, small_lib):
     ch, lib = small_lib
     t = figures(lib)
     want = t[(ch.cell, "Q", "CLK", "rising_edge", "cell_fall")].values[1][1]
-    got = arc_resim(ref, "Q", "cell_fall", 1, 1, cfg=SMALL, folder=WORK / "arc1")
+    got = arc_resim(ref, MAJ3, "Q", "cell_fall", 1, 1, cfg=SMALL, folder=WORK / "arc1")
     assert abs(got - want) <= max(0.05 * abs(want), 0.002)
     want = t[(ch.cell, "B", "CLK", "hold_rising", "fall_constraint")].values[0][0]
-    got2 = arc_resim(ref, "B", "fall_constraint", 0, 0, timing_type="hold_rising", cfg=SMALL,
+    got2 = arc_resim(ref, MAJ3, "B", "fall_constraint", 0, 0, timing_type="hold_rising", cfg=SMALL,
                      folder=WORK / "arc2")
     assert abs(got2 - want) <= max(0.05 * abs(want), 0.002)
     # deterministic: a second session gives the same number
-    assert arc_resim(ref, "Q", "cell_fall", 1, 1, cfg=SMALL, folder=WORK / "arc3") == got
+    assert arc_resim(ref, MAJ3, "Q", "cell_fall", 1, 1, cfg=SMALL, folder=WORK / "arc3") == got
+
+
+def test_datasheet_columns_and_style_hook(small_lib, tmp_path):
+    """Columns: the cell, a same-function peer, the kit pair; both clock-only energies; a
+    style's rows and sections; a figure a column lacks shows a dash."""
+    from estrel.build import with_same_function
+    from estrel.signoff.characterize_cell import same_function
+    from estrel.views.datasheet import NONE, REF, cell_column, reference_column, write_datasheet
+    ch, _ = small_lib
+    cell = next(c for c in library() if c.name == "esmaj3tspc_1")
+    peer = dataclasses.replace(cell, name="esmaj3zz_1", style="sa")
+    other = dataclasses.replace(cell, name="esth211zz_1", weights=(2, 1, 1), threshold=3)
+    assert same_function(cell, [cell, other, peer]) == [peer]
+    assert [c.name for c in with_same_function([peer], [cell, other])] == ["esmaj3zz_1", "esmaj3tspc_1"]
+    cols = [cell_column(cell, ch), cell_column(peer, ch), reference_column(ch)]
+    sheet = write_datasheet(cell, cols, tmp_path, extra=[("Sense-node swing", "V", {peer.name: "1.79"}),
+                                                         ("Tie margin", "mV", ["1", "2", "3"])],
+                            sections="## From the hook\n\nText.").read_text()
+    assert f"| Figure | Unit | esmaj3tspc_1 | esmaj3zz_1 | {REF} |" in sheet
+    e = ch.energy
+    low, high = f"{e['static_low_cycle'] * 1e15:.1f}", f"{e['static_high_cycle'] * 1e15:.1f}"
+    assert f"| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | {low} | {low} | {low} |" in sheet
+    assert f"| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | {high} | {high} | {high} |" in sheet
+    assert f"| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | {NONE} | {NONE} | {NONE} |" in sheet  # SMALL has no 5 fF
+    assert f"| Sense-node swing | V | {NONE} | 1.79 | {NONE} |" in sheet
+    assert "| Tie margin | mV | 1 | 2 | 3 |" in sheet
+    assert sheet.index("## From the hook") < sheet.index("## Device choice")
+    assert (tmp_path / "delay_vs_load.png").is_file()
+    with pytest.raises(ValueError, match="first column must be the cell"):
+        write_datasheet(cell, cols[1:], tmp_path)
+    with pytest.raises(ValueError, match="no column"):
+        write_datasheet(cell, cols, tmp_path, extra=[("x", "V", {"nosuch_1": "1"})])
+    with pytest.raises(ValueError, match="2 values for 3 columns"):
+        write_datasheet(cell, cols, tmp_path, extra=[("x", "V", ["1", "2"])])

@@ -167,7 +167,7 @@ def resimulated(rebuilt):
     for name in NAMES:
         cell, gds, _ = rebuilt[name]
         pin, _tt, table, i, j = ARC
-        out[name] = arc_resim(extracted_dut(cell, gds), pin, table, i, j,
+        out[name] = arc_resim(extracted_dut(cell, gds), cell.fn, pin, table, i, j,
                               folder=workdir(name, "arc"))
     return out
 

@@ -10,13 +10,13 @@ module esmaj3tspc_1 (
 `endif
     input A, B, C, input CLK, output reg Q
 );
-  wire D = (A & B) | (A & C) | (B & C);
+  wire next_q = (A & B) | (A & C) | (B & C);
   reg notifier;
-  always @(posedge CLK) Q <= D;
+  always @(posedge CLK) Q <= next_q;
   // a setup or hold violation makes the stored value unknown
   always @(notifier) Q <= 1'bx;
   specify
-    (posedge CLK => (Q : D)) = (0.1329, 0.1760);
+    (posedge CLK => (Q : next_q)) = (0.1329, 0.1760);
     $setuphold(posedge CLK, posedge A, 0.1232, -0.0845, notifier);
     $setuphold(posedge CLK, negedge A, 0.3133, -0.2556, notifier);
     $setuphold(posedge CLK, posedge B, 0.1232, -0.0845, notifier);

@@ -1,4 +1,5 @@
-"""Characterize a registered threshold cell (pins A B C CLK Q) at one corner: Liberty figures.
+"""Characterize a registered threshold cell (its function's inputs, CLK, Q) at one corner:
+Liberty figures.
 
 Everything at one corner runs in ONE ngspice session (:class:`estrel.signoff.sim.Session`):
 a single bench deck whose sources are all ``pulse`` sources and whose load is one capacitor;
@@ -7,8 +8,11 @@ each experiment ``alter``s them and runs a short transient; temperatures are loo
 Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %)
 -------------------------------------------------------------------------------
 * Inputs are ideal linear ramps; a slew s (20-80 %) is a full ramp of s/0.6.
-* Sensitizing: pin A is driven with B=1, C=0; pin B with A=1, C=0; pin C with A=1, B=0, so
-  the driven pin decides Q.  Clock-to-Q tables are taken through pin A.
+* Sensitizing: each input is driven with the other inputs at the levels of
+  :meth:`estrel.cells.ThresholdFunction.sensitization` (the deciding assignment nearest the
+  tie: for A+B+C >= 2, pin A with B=1, C=0; pin B with A=1, C=0; pin C with A=1, B=0), so the
+  driven pin decides Q.  Clock-to-Q tables and energy are taken through the function's first
+  input.  The bench has one source per input.
 * clock-to-Q (cell_rise / cell_fall): CLK rise 50 % to Q 50 %, data settled half a period
   before the edge; table index_1 = CLK slew, index_2 = load on Q.
 * rise/fall_transition: 20-80 % time of Q in the same runs.
@@ -31,19 +35,24 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
   (integral of its current from the ramp start to ramp end + ``cap_settle``) divided by VDD;
   rise and fall separately (fall: charge returned), ``capacitance`` = their mean.  It
   includes the Miller charge of the sensitized gate switching.  Data pins are measured with
-  CLK low (the input latch open), CLK with data 0 and Q 0.
+  CLK low (the input latch open), CLK with every input 0 and Q 0.
 * Energy: supply energy VDD * integral(i(VPWR) + i(VPB)) over a clock cycle window
   [edge - 0.375 T, edge + 0.625 T) (a data change at edge - 0.25 T, the rising CLK edge and
   the falling one at edge + 0.5 T lie inside; T = twice the table period so the window
-  edges fall where the supply current has died out).  ``static``: data and Q unchanged (mean
-  of Q=1 and Q=0 cycles), split at edge + 0.25 T into the CLK-rise and CLK-fall part.  ``toggle``: mean of a Q-rise
+  edges fall where the supply current has died out).  ``static``: data and Q unchanged,
+  clock only: ``static_low_cycle`` with D = 0 and Q = 0, ``static_high_cycle`` with D = 1 and
+  Q = 1, ``static_worst_cycle`` the larger of the two (the figure to quote where one number
+  is asked), ``static_cycle`` their mean, split at edge + 0.25 T into the CLK-rise and
+  CLK-fall part (``static_clk_rise`` / ``static_clk_fall``).  ``toggle``: mean of a Q-rise
   and a Q-fall cycle (the data change included) minus the load energy C_L VDD^2 / 2 per cycle
   (the C_L VDD^2 the supply puts into the load on every Q rise).  Liberty: CLK internal_power
   = the static CLK-rise / CLK-fall parts; Q internal_power (related CLK) = a Q-rise cycle
   minus C_L VDD^2 minus a static cycle, and a Q-fall cycle minus a static cycle.
-* Runs: 9 clock-to-Q runs + 1 probe (sets the period), 3 pins x 4 constraints x 4 table
-  points x (1 + bisect_steps) runs, 4 pin-cap runs, 1 energy run: 543 transients at tt.  The energy drawn by the
-  input sources is not supply energy and is not counted.
+* Runs: 9 clock-to-Q runs + 1 probe (sets the period), n pins x 4 constraints x 4 table
+  points x (1 + bisect_steps) runs, n + 1 pin-cap runs, 1 energy run: 543 transients at tt
+  for 3 inputs.  The energy drawn by the input sources is not supply energy and is not
+  counted.  Liberty CLK internal_power carries the mean of D = 0 and D = 1 (no ``when``
+  states); the datasheet shows both.
 """
 from __future__ import annotations
 
@@ -53,10 +62,9 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Iterable
 
+from ..cells import ThresholdFunction
 from .sim import (VDD, Dut, Session, SimError, deck_header, pulse, ramp, run_folder, supplies)
 
-DATA_PINS = ("A", "B", "C")
-SENS = {"A": {"B": 1, "C": 0}, "B": {"A": 1, "C": 0}, "C": {"A": 1, "B": 0}}
 H = VDD / 2
 INIT_RAMP = 20e-12   # full ramp of the first, Q-setting clock pulse of the constraint runs
 
@@ -127,9 +135,11 @@ class CellChar:
 
 
 # ----------------------------------------------------------------------------- the bench
-def bench_deck(dut: Dut, corner: str) -> str:
+def bench_deck(dut: Dut, corner: str, fn: ThresholdFunction) -> str:
+    """Every source a ``pulse`` (one per input of ``fn``, CLK as two in series), one load."""
+    dut.check_inputs(fn)
     lines = [deck_header(dut, corner, f"characterization bench of {dut.subckt}"), supplies()]
-    for pin in ("a", "b", "c"):
+    for pin in (p.lower() for p in fn.inputs):
         lines.append(f"v{pin} {pin} 0 {pulse(0, 0, 0, 1e-11, 1e-11, 1, 2)}")
     # CLK = vclk (the edges under test) + vclki in series (a fast first edge that only sets Q)
     lines.append(f"vclki clk clki {pulse(0, 0, 0, 1e-11, 1e-11, 1, 2)}")
@@ -140,13 +150,16 @@ def bench_deck(dut: Dut, corner: str) -> str:
 
 
 class Bench:
-    """The single characterization deck at one corner, driven through a Session."""
+    """The single characterization deck of a DUT with threshold function ``fn`` at one
+    corner, driven through a Session."""
 
-    def __init__(self, dut: Dut, corner: str, folder: Path | None = None, cfg: CharConfig | None = None):
-        self.dut, self.corner = dut, corner
+    def __init__(self, dut: Dut, fn: ThresholdFunction, corner: str, folder: Path | None = None,
+                 cfg: CharConfig | None = None):
+        self.dut, self.fn, self.corner = dut, fn, corner
         self.cfg = cfg or CharConfig()
+        self.lead = fn.inputs[0]          # the input the clock-to-Q and energy runs go through
         self.folder = run_folder(dut, "char", corner, folder)
-        self.s = Session(self.folder, bench_deck(dut, corner), "char")
+        self.s = Session(self.folder, bench_deck(dut, corner, fn), "char")
 
     def close(self):
         self.s.close()
@@ -196,7 +209,7 @@ class Bench:
         self.s.cmd(f"alter cload = {c:.6g}")
 
     def sensitize(self, pin: str):
-        for other, lvl in SENS[pin].items():
+        for other, lvl in self.fn.sensitization(pin).items():
             self.dc(other, lvl)
 
     # --- measures
@@ -217,12 +230,13 @@ class Bench:
 
     # --- experiments
     def clk_to_q(self, clk_slew: float, load: float, period: float) -> tuple[float, float, float, float]:
-        """(d_rise, d_fall, tr_rise, tr_fall) through pin A: edges e1 (Q<-0), e2 (Q rises), e3."""
+        """(d_rise, d_fall, tr_rise, tr_fall) through the first input: edges e1 (Q<-0), e2 (Q
+        rises), e3."""
         rc = ramp(clk_slew)
         rd = ramp(self.cfg.energy_data_slew)
         e1 = 0.05e-9 + rc
-        self.sensitize("A")
-        self.blip("A", e1 + period / 2, e1 + 1.5 * period, self.cfg.energy_data_slew, True)
+        self.sensitize(self.lead)
+        self.blip(self.lead, e1 + period / 2, e1 + 1.5 * period, self.cfg.energy_data_slew, True)
         self.clock(e1, period, clk_slew)
         self.load(load)
         e2, e3 = e1 + period, e1 + 2 * period
@@ -305,7 +319,7 @@ class Bench:
         self.s.alter_dc("vclki", 0)
         self.load(self.cfg.constraint_load)
         if pin == "CLK":
-            for p in DATA_PINS:
+            for p in self.fn.inputs:
                 self.dc(p, 0)
             self.blip("CLK", t1, t2, slew, True)
         else:
@@ -331,8 +345,8 @@ class Bench:
         rc = ramp(cfg.energy_clk_slew)
         e0 = 0.05e-9 + rc
         edges = [e0 + k * T for k in range(5)]   # e0 Q<-0, e1 Q rises, e2 static 1, e3 Q falls, e4 static 0
-        self.sensitize("A")
-        self.blip("A", edges[1] - 0.25 * T, edges[3] - 0.25 * T, cfg.energy_data_slew, True)
+        self.sensitize(self.lead)
+        self.blip(self.lead, edges[1] - 0.25 * T, edges[3] - 0.25 * T, cfg.energy_data_slew, True)
         self.clock(e0, T, cfg.energy_clk_slew)
         self.load(cfg.energy_load)
         self.s.tran(edges[4] + 0.625 * T + 1e-12, self.cfg.tmax)
@@ -358,6 +372,7 @@ class Bench:
             "period": T, "load": cl, "clk_slew": cfg.energy_clk_slew,
             "q_rise_cycle": cyc[1], "q_fall_cycle": cyc[3],
             "static_high_cycle": cyc[2], "static_low_cycle": cyc[4],
+            "static_worst_cycle": max(cyc[2], cyc[4]),
             "static_clk_rise": static_r, "static_clk_fall": static_f,
             "static_cycle": static_r + static_f,
             "toggle_internal_cycle": (cyc[1] + cyc[3] - cl * VDD ** 2) / 2,
@@ -379,13 +394,18 @@ def _nearest(xs, x):
     return min(range(len(xs)), key=lambda i: abs(xs[i] - x))
 
 
-def characterize(dut: Dut, corner: str = "tt", temps: Iterable[float] = (27,),
-                 cfg: CharConfig | None = None, folder: Path | None = None,
-                 pins: Iterable[str] = DATA_PINS) -> list[CellChar]:
-    """All figures at one corner, one ngspice session, each temperature in turn."""
+def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
+                 temps: Iterable[float] = (27,), cfg: CharConfig | None = None,
+                 folder: Path | None = None, pins: Iterable[str] | None = None) -> list[CellChar]:
+    """All figures of a DUT with threshold function ``fn`` at one corner, one ngspice session,
+    each temperature in turn.  ``pins``: the inputs whose setup and hold are measured (default
+    every input of ``fn``); capacitance is measured on every input and CLK."""
     cfg = cfg or CharConfig()
+    pins = tuple(fn.inputs if pins is None else pins)
+    if not set(pins) <= set(fn.inputs):
+        raise ValueError(f"pins {pins}: not all inputs of {fn}")
     out = []
-    with Bench(dut, corner, folder, cfg) as b:
+    with Bench(dut, fn, corner, folder, cfg) as b:
         for temp in temps:
             t0 = time.monotonic()
             n0 = b.s.ntran
@@ -418,7 +438,7 @@ def characterize(dut: Dut, corner: str = "tt", temps: Iterable[float] = (27,),
                         dest[pin]["rise" if d_rising else "fall"] = Table(
                             list(cfg.constraint_clk_slews), list(cfg.data_slews), vals)
                 progress(f"setup and hold of {pin}")
-            caps = {p: b.pin_cap(p, cfg.cap_slew, cfg.cap_settle) for p in (*DATA_PINS, "CLK")}
+            caps = {p: b.pin_cap(p, cfg.cap_slew, cfg.cap_settle) for p in (*fn.inputs, "CLK")}
             energy = b.energy(period)
             progress("pin capacitances and energy")
             ix = (list(cfg.clk_slews), list(cfg.loads))
@@ -432,22 +452,27 @@ def characterize(dut: Dut, corner: str = "tt", temps: Iterable[float] = (27,),
 
 
 # ----------------------------------------------------------------------------- one arc again
-def arc_resim(dut: Dut, pin: str, table: str, i: int, j: int, corner: str = "tt", temp: float = 27,
-              timing_type: str | None = None, cfg: CharConfig | None = None,
-              folder: Path | None = None, char: CellChar | None = None) -> float:
-    """Re-simulate one Liberty table point, in Liberty units (ns).
+def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: int,
+              corner: str = "tt", temp: float = 27, timing_type: str | None = None,
+              cfg: CharConfig | None = None, folder: Path | None = None,
+              char: CellChar | None = None) -> float:
+    """Re-simulate one Liberty table point of a DUT with threshold function ``fn``, in Liberty
+    units (ns).
 
     pin="Q", table in cell_rise/cell_fall/rise_transition/fall_transition: point
-    (CLK slew index i, load index j).  pin in A/B/C with timing_type setup_rising/hold_rising
-    and table rise_constraint/fall_constraint: point (CLK slew index i, data slew index j).
+    (CLK slew index i, load index j).  pin an input of ``fn`` with timing_type
+    setup_rising/hold_rising and table rise_constraint/fall_constraint: point (CLK slew
+    index i, data slew index j).
     Uses a fresh session in its own folder (``arc_<corner>``).  ``char``: take corner,
     temperature and configuration from an earlier characterization (e.g. its JSON).
     """
     if char is not None:
         corner, temp, cfg = char.corner, char.temp, CharConfig.from_dict(char.config)
     cfg = cfg or CharConfig()
+    if pin.upper() != "Q" and pin not in fn.inputs:
+        raise ValueError(f"pin {pin}: neither Q nor an input of {fn}")
     folder = run_folder(dut, "arc", corner, folder)
-    with Bench(dut, corner, folder, cfg) as b:
+    with Bench(dut, fn, corner, folder, cfg) as b:
         b.s.temp(temp)
         period = b.plan_period()
         if pin.upper() == "Q":
@@ -459,7 +484,7 @@ def arc_resim(dut: Dut, pin: str, table: str, i: int, j: int, corner: str = "tt"
         ic = _nearest(cfg.clk_slews, cs)
         jl = _nearest(cfg.loads, cfg.constraint_load)
         dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
-        return b.constraint(pin.upper(), kind, d_rising, cs, ds, max(dr, df)) * 1e9
+        return b.constraint(pin, kind, d_rising, cs, ds, max(dr, df)) * 1e9
 
 
 def char_json(dut: Dut, corner: str, temp: float) -> Path:

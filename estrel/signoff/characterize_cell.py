@@ -1,29 +1,47 @@
 """From a cell's GDS to its timing views: extraction with parasitic capacitance, ngspice
-characterization at tt 27 C, Liberty, Verilog model and datasheet.
+characterization at tt 27 C, Liberty, Verilog model and, once every cell of a build is
+characterized, the datasheets.
 
-The datasheet sets the kit's sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1
-beside the cell, characterized on the same bench (estrel.signoff.sim.reference_dut).
+A datasheet sets beside the cell every other cell of the build with the same function and
+the kit's sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, all characterized on the
+same bench (estrel.signoff.sim.reference_dut for the kit pair).  A style adds its own rows
+and sections through :data:`DATASHEET_HOOKS`.
 """
 from __future__ import annotations
 
+import json
+from dataclasses import asdict
 from pathlib import Path
+from typing import Callable, Mapping, Sequence
 
 from estrel import BUILD
-from estrel.cells import Cell
-from estrel.signoff.characterize import CellChar, characterize
+from estrel.cells import MAJ3, Cell
+from estrel.signoff.characterize import CellChar, CharConfig, characterize
 from estrel.signoff.extract import extract
 from estrel.signoff.sim import Dut, clean_netlist, reference_dut
 from estrel.tech import template as T
+from estrel.views.datasheet import ExtraRow
 
 TT = ("tt", 27.0)
 LIBRARY_TT = "estrel_tt_027C_1v80"
 EXTRACT_DIR = BUILD / "extract"
+REFERENCE_JSON = BUILD / "char" / "reference" / "ref_tt_27.json"
+
+# Datasheet additions of a style, keyed by Cell.style: called once the cell is characterized
+# with (cell, its extracted DUT, its staging folder) and returning rows for the figures table
+# and markdown sections, e.g. a sense-amplifier cell's sense-node swing and tie margin.  A row
+# is (figure, unit, values): values by column header ({cell name or REF: text}, a missing
+# column shows a dash) or one text per column in the datasheet's column order.  Files the hook
+# writes into the staging folder are committed with the cell's views.
+DatasheetHook = Callable[[Cell, Dut, Path], tuple[Sequence[ExtraRow], str]]
+DATASHEET_HOOKS: dict[str, DatasheetHook] = {}
 
 
 def extracted_dut(cell: Cell, gds: Path) -> Dut:
     wd = (EXTRACT_DIR / cell.name).resolve()
     net = extract(gds.resolve(), cell.name, wd, parasitics=True)
-    return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name)
+    return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,
+                            cell.inputs)
 
 
 def char_path(stage: Path, cell: Cell) -> Path:
@@ -35,17 +53,24 @@ def liberty_path(stage: Path, cell: Cell) -> Path:
 
 
 def characterize_tt(cell: Cell, gds: Path, folder: Path | None = None) -> CellChar:
-    dut = extracted_dut(cell, gds)
-    return characterize(dut, TT[0], (TT[1],), folder=folder)[0]
+    return characterize_dut_tt(cell, extracted_dut(cell, gds), folder)
+
+
+def characterize_dut_tt(cell: Cell, dut: Dut, folder: Path | None = None) -> CellChar:
+    return characterize(dut, cell.fn, TT[0], (TT[1],), folder=folder)[0]
 
 
 def reference_tt() -> CellChar:
-    """The reference pair's figures at tt 27 C (cached in build/: kit cells do not change)."""
-    path = BUILD / "char" / "reference" / f"ref_tt_27.json"
-    if path.is_file():
-        return CellChar.from_json(path)
-    ch = characterize(reference_dut(), TT[0], (TT[1],))[0]
-    ch.to_json(path)
+    """The reference pair's figures at tt 27 C, through the majority function of the kit
+    maj3_1 (cached in build/: kit cells do not change; redone when the bench configuration
+    is not the one the cache was made with)."""
+    if REFERENCE_JSON.is_file():
+        ch = CellChar.from_json(REFERENCE_JSON)
+        # compared as JSON holds it (tuples come back as lists)
+        if ch.config == json.loads(json.dumps(asdict(CharConfig()))):
+            return ch
+    ch = characterize(reference_dut(), MAJ3, TT[0], (TT[1],))[0]
+    ch.to_json(REFERENCE_JSON)
     return ch
 
 
@@ -59,11 +84,44 @@ def write_cell_liberty(chars: list[CellChar], cells: list[Cell], out: Path) -> P
     return out
 
 
-def characterize_cell_views(cell: Cell, stage: Path, gds: Path) -> None:
-    from estrel.views.datasheet import write_datasheet
+def characterize_cell_views(cell: Cell, stage: Path, gds: Path) -> tuple[Sequence[ExtraRow], str]:
+    """Characterization (JSON in the staging folder), Liberty and Verilog of one cell; returns
+    its style's datasheet rows and sections (empty when the style has no hook).  The datasheet
+    itself waits for every cell of the build (:func:`write_datasheets`)."""
     from estrel.views.verilog import cell_verilog
-    ch = characterize_tt(cell, gds)
+    dut = extracted_dut(cell, gds)
+    ch = characterize_dut_tt(cell, dut)
     ch.to_json(char_path(stage, cell))
     lib = write_cell_liberty([ch], [cell], liberty_path(stage, cell))
     (stage / f"{cell.name}.v").write_text(cell_verilog(cell, lib))
-    write_datasheet(cell, ch, reference_tt(), stage)
+    hook = DATASHEET_HOOKS.get(cell.style)
+    if hook is None:
+        return (), ""
+    rows, sections = hook(cell, dut, stage)
+    return tuple(rows), sections
+
+
+def same_function(cell: Cell, cells: Sequence[Cell]) -> list[Cell]:
+    """The other cells of ``cells`` with the function of ``cell`` (same weights and
+    threshold), in the order of ``cells``."""
+    return [c for c in cells if c.name != cell.name
+            and (c.weights, c.threshold) == (cell.weights, cell.threshold)]
+
+
+def write_datasheets(cells: Sequence[Cell], stages: Mapping[str, Path],
+                     extra: Mapping[str, Sequence[ExtraRow]] | None = None,
+                     sections: Mapping[str, str] | None = None) -> list[Path]:
+    """The datasheet of every cell of a build, each in its staging folder (``stages[name]``,
+    which holds the cell's characterization JSON): columns the cell, the other cells of
+    ``cells`` with its function, and the kit reference pair.  ``extra`` / ``sections``: rows
+    and markdown sections per cell name (a style's hook output)."""
+    from estrel.views.datasheet import cell_column, reference_column, write_datasheet
+    extra, sections = extra or {}, sections or {}
+    chars = {c.name: CellChar.from_json(char_path(stages[c.name], c)) for c in cells}
+    ref = reference_column(reference_tt())
+    out = []
+    for cell in cells:
+        cols = [cell_column(c, chars[c.name]) for c in (cell, *same_function(cell, cells))]
+        out.append(write_datasheet(cell, [*cols, ref], stages[cell.name],
+                                   extra.get(cell.name, ()), sections.get(cell.name, "")))
+    return out

@@ -13,27 +13,32 @@ Rules kept here (see shared/TOOLNOTES.md):
 * Nothing is limited by wall-clock time: loops run a fixed number of steps.  The same
   inputs give the same commands and therefore the same numbers.
 
-The DUT is any netlist with a ``.subckt`` whose ports are named A B C CLK Q VPWR VGND VPB VNB
-(any order; read from the ``.subckt`` line).  :func:`reference_dut` builds the datasheet
-reference ``ref_maj3_dfxtp`` (kit maj3_1 driving kit dfxtp_1, both extracted by Magic with
-coupling capacitances).
+The DUT is any netlist with a ``.subckt`` whose ports are the inputs of its threshold function
+(A B C for the majority cells) and CLK Q VPWR VGND VPB VNB (any order; read from the
+``.subckt`` line).  Benches drive the inputs of a :class:`estrel.cells.ThresholdFunction` and
+judge Q against it.  :func:`reference_dut` builds the datasheet reference ``ref_maj3_dfxtp``
+(kit maj3_1 driving kit dfxtp_1, both extracted by Magic with coupling capacitances).
 """
 from __future__ import annotations
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable, Sequence
 
 from .. import BUILD, REPO
+from ..cells import MAJ3, ThresholdFunction
 from ..kit import hd_dir, spice_lib, tool
 from ..run import ToolError
 from .extract import subckt_ports
 
 VDD = 1.8
 CORNERS = ("tt", "ss", "ff")
-PORTS = ("A", "B", "C", "CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
+# Ports of every DUT besides the inputs of its function
+FIXED_PORTS = ("CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
+# Nets and (without the leading v) sources of the benches, never an input's name
+BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CHAR_DIR = BUILD / "char"
 # Slews in this package are 20 %-80 % times (as the kit Liberty: slew thresholds 20/80,
@@ -56,25 +61,41 @@ def ramp(slew: float) -> float:
 # ----------------------------------------------------------------------------- the DUT
 @dataclass(frozen=True)
 class Dut:
-    """A device under test: a netlist file and the subckt in it with the nine named ports."""
+    """A device under test: a netlist file and the subckt in it with its named ports (the
+    inputs, CLK, Q and the four supplies)."""
     netlist: Path
     subckt: str
     ports: tuple[str, ...]
 
     @classmethod
-    def from_netlist(cls, netlist: Path | str, subckt: str) -> "Dut":
-        """Read the port order from the ``.subckt`` line.  A Magic netlist with ``**FLOATING``
-        remarks (ngspice refuses them) is used through a cleaned copy in build/char/<subckt>/."""
+    def from_netlist(cls, netlist: Path | str, subckt: str,
+                     inputs: Sequence[str] = MAJ3.inputs) -> "Dut":
+        """Read the port order from the ``.subckt`` line; the ports must be exactly
+        ``inputs`` + CLK Q VPWR VGND VPB VNB (any order, any case).  A Magic netlist with
+        ``**FLOATING`` remarks (ngspice refuses them) is used through a cleaned copy in
+        build/char/<subckt>/."""
         netlist = Path(netlist).resolve()
         if "**FLOATING" in netlist.read_text():
             netlist = clean_netlist(netlist, CHAR_DIR / subckt / f"{netlist.stem}.clean.spice")
         ports = tuple(subckt_ports(netlist, subckt))
+        want = [p.upper() for p in (*inputs, *FIXED_PORTS)]
         upper = [p.upper() for p in ports]
-        missing = [p for p in PORTS if p not in upper]
-        extra = [p for p in ports if p.upper() not in PORTS]
+        missing = [p for p in want if p not in upper]
+        extra = [p for p in ports if p.upper() not in want]
         if missing or extra:
             raise SimError(f"{subckt} in {netlist}: ports {ports}; missing {missing}, unknown {extra}")
         return cls(netlist, subckt, ports)
+
+    def check_inputs(self, fn: ThresholdFunction) -> None:
+        """A bench for ``fn`` drives its inputs: each must be a port of the DUT."""
+        upper = {p.upper() for p in self.ports}
+        missing = [p for p in fn.inputs if p.upper() not in upper]
+        if missing:
+            raise SimError(f"{self.subckt}: no port for input(s) {missing} of {fn}")
+        # an input's source is v<pin> on net <pin>: it must not be a bench source or net
+        clash = [p for p in fn.inputs if p.upper() in BENCH_NAMES]
+        if clash:
+            raise SimError(f"{self.subckt}: input(s) {clash} clash with the bench's own nets")
 
     def instance(self, name: str = "xdut", nets: dict[str, str] | None = None) -> str:
         """An X line connecting each port to the bench net of the same (lower-case) name."""
@@ -266,29 +287,86 @@ def run_folder(dut: Dut, kind: str, corner: str, folder: Path | None = None) -> 
 
 
 # ----------------------------------------------------------------------------- vectors
-def maj3(a: int, b: int, c: int) -> int:
-    """Python reference of the central cells: Q = 1 when A+B+C >= 2."""
-    return int(a + b + c >= 2)
+# Python reference of the central cells (Q = 1 when A+B+C >= 2); the name of old callers.
+maj3 = MAJ3
+
+CASES = REPO / "tests" / "cases"
+# The vector file each function is checked with, columns in the function's input order.  Keyed
+# by the whole function (pins, weights, threshold): cells of one function in different styles
+# share their vectors, and a cell whose function has no file here is an error, not a skip.
+VECTOR_FILES: dict[ThresholdFunction, Path] = {
+    MAJ3: CASES / "esmaj3_vectors.txt",
+}
 
 
-def read_vectors(path: Path | str, ref: Callable[..., int] = maj3) -> list[tuple[int, ...]]:
-    """Vector file: one vector a line, ``A B C`` (0/1) and optionally the expected ``Q``.
+def vectors_file(fn: ThresholdFunction) -> Path:
+    """The vector file of ``fn`` (see :data:`VECTOR_FILES`)."""
+    try:
+        return VECTOR_FILES[fn]
+    except KeyError:
+        raise KeyError(f"no vector file for {fn} (pins {', '.join(fn.inputs)}): write one in "
+                       f"tests/cases/ and list it in estrel.signoff.sim.VECTOR_FILES") from None
 
-    ``#`` starts a comment.  A Q column, when present, must agree with ``ref``: the file is
-    documentation, the reference function is the judge.
+
+def default_vectors() -> Path:
+    return vectors_file(MAJ3)
+
+
+def read_vectors(path: Path | str, fn: ThresholdFunction = MAJ3) -> list[tuple[int, ...]]:
+    """Vector file: one vector a line, ``x1 .. xn`` (0/1, in the order of ``fn.inputs``) and
+    optionally the expected ``Q``.
+
+    ``#`` starts a comment.  A Q column, when present, must agree with ``fn``: the file is
+    documentation, the function is the judge.
     """
+    n = len(fn.inputs)
     vecs = []
-    for n, raw in enumerate(Path(path).read_text().splitlines(), 1):
+    for k, raw in enumerate(Path(path).read_text().splitlines(), 1):
         line = raw.split("#", 1)[0].split()
         if not line:
             continue
         bits = [int(x) for x in line]
-        if any(b not in (0, 1) for b in bits) or len(bits) not in (3, 4):
-            raise ValueError(f"{path}:{n}: want 'A B C [Q]' of 0/1, got {raw!r}")
-        if len(bits) == 4 and bits[3] != ref(*bits[:3]):
-            raise ValueError(f"{path}:{n}: Q column {bits[3]} disagrees with the reference")
-        vecs.append(tuple(bits[:3]))
+        if any(b not in (0, 1) for b in bits) or len(bits) not in (n, n + 1):
+            raise ValueError(f"{path}:{k}: want '{' '.join(fn.inputs)} [Q]' of 0/1, got {raw!r}")
+        if len(bits) == n + 1 and bits[n] != fn(*bits[:n]):
+            raise ValueError(f"{path}:{k}: Q column {bits[n]} disagrees with {fn}")
+        vecs.append(tuple(bits[:n]))
     return vecs
+
+
+def vector_faults(vectors: Sequence[tuple[int, ...]], fn: ThresholdFunction) -> list[str]:
+    """What keeps ``vectors`` from being a complete functional check of ``fn`` (empty: none).
+
+    * every one of the 2^n input combinations is applied;
+    * Q rises (a vector of result 0 followed by one of result 1) and falls;
+    * every tie-boundary combination (weighted sum T or T - 1: the smallest margin, where a
+      sense-amplifier cell decides by half a unit) is applied at least once right after a
+      vector of the opposite result, so a cell that fails to decide there cannot pass by
+      keeping its previous Q.
+    """
+    from itertools import product
+    n = len(fn.inputs)
+    out = [f"vector {i} {v}: {len(v)} bits for {n} inputs" for i, v in enumerate(vectors)
+           if len(v) != n]
+    if out:
+        return out
+    vectors = [tuple(v) for v in vectors]
+    missing = sorted(set(product((0, 1), repeat=n)) - set(vectors))
+    if missing:
+        out.append(f"{len(missing)} of {2 ** n} input combinations never applied, e.g. {missing[:4]}")
+    q = [fn(*v) for v in vectors]
+    moves = set(zip(q, q[1:]))
+    for move, what in (((0, 1), "rises"), ((1, 0), "falls")):
+        if move not in moves:
+            out.append(f"Q never {what}")
+    ties = [v for v in product((0, 1), repeat=n)
+            if fn.weighted_sum(*v) in (fn.threshold, fn.threshold - 1)]
+    after_opposite = {v for prev, v in zip(vectors, vectors[1:]) if fn(*prev) != fn(*v)}
+    for v in ties:
+        if v not in after_opposite:
+            out.append(f"tie-boundary vector {v} (sum {fn.weighted_sum(*v)}) never follows a "
+                       f"vector of the opposite result")
+    return out
 
 
 @dataclass
@@ -299,6 +377,11 @@ class VectorResult:
     got: int | None        # None: Q did not stay on one side of VDD/2 in the window
     level: float           # min(Q) in the window when expected 1, max(Q) when expected 0
     ok: bool
+    input_high: float = VDD                                   # level of the "1" inputs
+    # only when probes were asked for: internal node -> V at the end of the evaluation phase
+    # (just before CLK falls) and its minimum from the start of the CLK rise to then
+    probe_end: dict[str, float] = field(default_factory=dict)
+    probe_min: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass
@@ -318,24 +401,47 @@ class FunctionalResult:
         return [v.index for v in self.vectors if not v.ok]
 
 
+InputHigh = Callable[[tuple[int, ...]], float] | Sequence[float] | None
+
+
+def input_levels(vectors: Sequence[tuple[int, ...]], input_high: InputHigh) -> list[float]:
+    """The high level of the inputs at each vector: VDD, or what ``input_high`` says (a
+    function of the vector, or one level per vector)."""
+    if input_high is None:
+        return [VDD] * len(vectors)
+    if callable(input_high):
+        return [float(input_high(tuple(v))) for v in vectors]
+    levels = [float(x) for x in input_high]
+    if len(levels) != len(vectors):
+        raise ValueError(f"input_high: {len(levels)} levels for {len(vectors)} vectors")
+    return levels
+
+
 def functional_deck(dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]], period: float,
-                    slew: float, load: float) -> tuple[str, list[tuple[float, float]]]:
-    """Deck with PWL inputs and a clock; returns (deck, sample windows per vector).
+                    slew: float, load: float, fn: ThresholdFunction = MAJ3,
+                    highs: Sequence[float] | None = None
+                    ) -> tuple[str, list[tuple[float, float]]]:
+    """Deck with a PWL source per input of ``fn`` and a clock; returns (deck, Q sample window
+    per vector).
 
     Cycle i spans [i T, (i+1) T): inputs switch (50 %) at i T + 0.15 T, CLK rises (50 %) at
     i T + 0.5 T and falls at (i+1) T.  Q of vector i is watched from 0.4 T after its edge to
-    one ramp before the next edge.
+    one ramp before the next edge.  An input at 1 sits at ``highs[i]`` (default VDD) during
+    cycle i; a change of that level is a ramp like a change of the bit.
     """
     T, r = period, ramp(slew)
     n = len(vectors)
+    highs = list(highs) if highs is not None else [VDD] * n
+    dut.check_inputs(fn)
     lines = [deck_header(dut, corner, f"functional check of {dut.subckt}"), supplies()]
     windows = []
-    for k, pin in enumerate(("a", "b", "c")):
-        pts = [(0.0, VDD * vectors[0][k])]
+    for k, pin in enumerate(p.lower() for p in fn.inputs):
+        level = [highs[i] * vectors[i][k] for i in range(n)]
+        pts = [(0.0, level[0])]
         for i in range(1, n):
-            if vectors[i][k] != vectors[i - 1][k]:
+            if level[i] != level[i - 1]:
                 t = i * T + 0.15 * T
-                pts += [(t - r / 2, VDD * vectors[i - 1][k]), (t + r / 2, VDD * vectors[i][k])]
+                pts += [(t - r / 2, level[i - 1]), (t + r / 2, level[i])]
         pwl = " ".join(f"{t:.6g} {v:g}" for t, v in pts)
         lines.append(f"v{pin} {pin} 0 pwl({pwl})")
     lines.append(f"vclk clk 0 {pulse(0, VDD, 0.5 * T - r / 2, r, r, 0.5 * T - r, T)}")
@@ -349,20 +455,33 @@ def functional_deck(dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]], p
 
 def functional_check(dut: Dut, corner: str, temps: Iterable[float],
                      vectors: Sequence[tuple[int, ...]] | Path | str,
-                     ref: Callable[..., int] = maj3, period: float = 4e-9, slew: float = 40e-12,
-                     load: float = 5e-15, folder: Path | None = None) -> list[FunctionalResult]:
+                     fn: ThresholdFunction = MAJ3, period: float = 4e-9, slew: float = 40e-12,
+                     load: float = 5e-15, folder: Path | None = None,
+                     probes: Sequence[str] = (), input_high: InputHigh = None
+                     ) -> list[FunctionalResult]:
     """Simulate the vectors at one corner (one ngspice session), each temperature in turn.
 
-    1.8 V, ``load`` on Q, ideal ramps of 20-80 % ``slew`` on A, B, C and CLK.  Each vector is
-    applied, then a rising CLK edge; Q is watched over the rest of that cycle and judged
-    against ``ref`` at VDD/2.  Returns one :class:`FunctionalResult` per temperature with the
-    per-vector verdicts and Q's swing (lowest high level, highest low level).
+    1.8 V, ``load`` on Q, ideal ramps of 20-80 % ``slew`` on every input of ``fn`` and on CLK.
+    Each vector is applied, then a rising CLK edge; Q is watched over the rest of that cycle
+    and judged against ``fn`` at VDD/2.  Returns one :class:`FunctionalResult` per
+    temperature with the per-vector verdicts and Q's swing (lowest high level, highest low
+    level).
+
+    ``probes``: internal nodes of the DUT instance (``v(xdut.<name>)``); each vector then
+    reports each node's voltage at the end of the evaluation phase (when the CLK fall ramp
+    starts, half a ramp before its 50 % point) and its minimum from the start of the CLK
+    rise ramp to then.  ``input_high``: the level of the "1" inputs per vector (a function
+    of the vector or a list), e.g. a handicap of +-0.1 V at chosen vectors; "0" stays 0 V.
+    Neither changes the verdicts' rule, and without them the deck is the plain one.
     """
     if not isinstance(vectors, (list, tuple)):
-        vectors = read_vectors(vectors, ref)
+        vectors = read_vectors(vectors, fn)
     vectors = [tuple(v) for v in vectors]
-    deck, windows = functional_deck(dut, corner, vectors, period, slew, load)
+    highs = input_levels(vectors, input_high)
+    deck, windows = functional_deck(dut, corner, vectors, period, slew, load, fn,
+                                    None if input_high is None else highs)
     tstop = len(vectors) * period + 0.25 * period
+    r = ramp(slew)
     results = []
     folder = run_folder(dut, "func", corner, folder)
     with Session(folder, deck, "func") as s:
@@ -373,6 +492,12 @@ def functional_check(dut: Dut, corner: str, temps: Iterable[float],
             for i, (t0, t1) in enumerate(windows):
                 specs += [f"qmin{i} min v(q) from={t0:.6g} to={t1:.6g}",
                           f"qmax{i} max v(q) from={t0:.6g} to={t1:.6g}"]
+                edge = i * period + 0.5 * period
+                rise, end = edge - r / 2, edge + 0.5 * period - r / 2
+                for k, node in enumerate(probes):
+                    v = f"v(xdut.{node.lower()})"
+                    specs += [f"pend{k}_{i} find {v} at={end:.6g}",
+                              f"pmin{k}_{i} min {v} from={rise:.6g} to={end:.6g}"]
             m = s.meas(specs)
             vres = []
             for i, vec in enumerate(vectors):
@@ -380,14 +505,17 @@ def functional_check(dut: Dut, corner: str, temps: Iterable[float],
                 if lo is None or hi is None:
                     raise SimError(f"functional: no Q samples for vector {i}; see {s.logpath}")
                 got = 1 if lo > VDD / 2 else 0 if hi < VDD / 2 else None
-                exp = int(ref(*vec))
-                vres.append(VectorResult(i, vec, exp, got, lo if exp else hi, got == exp))
-            highs = [v.level for v in vres if v.expected == 1]
-            lows = [v.level for v in vres if v.expected == 0]
-            results.append(FunctionalResult(corner, temp, vres, min(highs) if highs else None,
-                                            max(lows) if lows else None))
+                exp = int(fn(*vec))
+                pend, pmin = {}, {}
+                for k, node in enumerate(probes):
+                    pend[node], pmin[node] = m[f"pend{k}_{i}"], m[f"pmin{k}_{i}"]
+                    if pend[node] is None or pmin[node] is None:
+                        raise SimError(f"functional: no samples of probe {node} "
+                                       f"(v(xdut.{node.lower()})) at vector {i}; see {s.logpath}")
+                vres.append(VectorResult(i, vec, exp, got, lo if exp else hi, got == exp,
+                                         highs[i], pend, pmin))
+            highs_q = [v.level for v in vres if v.expected == 1]
+            lows_q = [v.level for v in vres if v.expected == 0]
+            results.append(FunctionalResult(corner, temp, vres, min(highs_q) if highs_q else None,
+                                            max(lows_q) if lows_q else None))
     return results
-
-
-def default_vectors() -> Path:
-    return REPO / "tests" / "cases" / "esmaj3_vectors.txt"

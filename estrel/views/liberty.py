@@ -19,6 +19,7 @@ from ..kit import tool
 from ..run import run
 
 NS, PF, PJ = 1e9, 1e12, 1e12
+# next_state of a cell written without one: only for pins A B C (the kit reference pair)
 MAJ3_NEXT_STATE = "(A&B) | (A&C) | (B&C)"
 
 
@@ -68,7 +69,9 @@ def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float],
                   process: float = 1.0) -> Path:
     """Write a Liberty library with one cell per CellChar (all at the same corner/temp/VDD).
 
-    ``areas``: um2 per cell; ``next_state``: Liberty next_state per cell (default majority).
+    ``areas``: um2 per cell; ``next_state``: Liberty next_state per cell, the cell's threshold
+    function (``Cell.verilog_expr``); a cell without one must have inputs A B C and gets the
+    majority.  Input pins are the inputs a CellChar has capacitances for.
     """
     if not cells:
         raise ValueError("no cells")
@@ -143,12 +146,18 @@ def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float],
         w.close()
 
     for c in cells:
+        if c.cell not in next_state and set(_input_pins(c)) != {"A", "B", "C"}:
+            raise ValueError(f"{c.cell}: no next_state for inputs {_input_pins(c)}")
         _cell(w, c, areas[c.cell], next_state.get(c.cell, MAJ3_NEXT_STATE), template)
     w.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(w.lines) + "\n")
     return path
+
+
+def _input_pins(c) -> list[str]:
+    return sorted(p for p in c.pin_cap if p != "CLK")
 
 
 def _input_pin_body(w: _W, cap: dict, max_slew: float) -> None:
@@ -178,12 +187,14 @@ def _cell(w: _W, c, area: float, ns: str, template):
     cfg = c.config
     max_slew = max(max(cfg["clk_slews"]), max(cfg["data_slews"])) * NS
     vio = template("vio", len(cfg["constraint_clk_slews"]), len(cfg["data_slews"]))
-    for pin in sorted(c.setup):
+    for pin in _input_pins(c):
         cap = c.pin_cap[pin]
         w.open(f'pin ("{pin}")')
         w('direction : "input";')
         _input_pin_body(w, cap, max_slew)
-        for ttype, data in (("setup_rising", c.setup[pin]), ("hold_rising", c.hold[pin])):
+        for ttype, data in (("setup_rising", c.setup.get(pin)), ("hold_rising", c.hold.get(pin))):
+            if data is None:      # setup and hold measured on some pins only
+                continue
             w.open("timing ()")
             w('related_pin : "CLK";')
             w(f'timing_type : "{ttype}";')

@@ -14,6 +14,10 @@ from estrel.cells import Cell
 from estrel.views.libread import figures
 
 SPECIFY_POINT = {"delay": ("first", "middle"), "constraint": ("first", "first")}
+# The model's own names besides the pins: the threshold function's value and the notifier.
+# Lower case, so no input pin (upper case, e.g. A..E of a 5-input cell) can take them.
+NEXT_Q = "next_q"
+NOTIFIER = "notifier"
 
 
 def _pick(table, which: tuple[str, str]) -> float:
@@ -45,14 +49,19 @@ def _v(x: float) -> str:
 
 
 def cell_verilog(cell: Cell, liberty: Path) -> str:
+    """The model of ``cell``: Q <= its threshold function on rising CLK, a specify block with
+    the clock-to-Q path and one $setuphold pair per input, numbers from ``liberty``."""
+    clash = [p for p in cell.inputs if p in (NEXT_Q, NOTIFIER, "CLK", "Q")]
+    if clash:
+        raise ValueError(f"{cell.name}: input(s) {clash} clash with the model's own names")
     s = specify_numbers(liberty, cell)
     ins = ", ".join(cell.inputs)
     checks = []
     for pin in cell.inputs:
         checks.append(f"    $setuphold(posedge CLK, posedge {pin}, {_v(s[f'setup_{pin}_rise'])}, "
-                      f"{_v(s[f'hold_{pin}_rise'])}, notifier);")
+                      f"{_v(s[f'hold_{pin}_rise'])}, {NOTIFIER});")
         checks.append(f"    $setuphold(posedge CLK, negedge {pin}, {_v(s[f'setup_{pin}_fall'])}, "
-                      f"{_v(s[f'hold_{pin}_fall'])}, notifier);")
+                      f"{_v(s[f'hold_{pin}_fall'])}, {NOTIFIER});")
     weights = " + ".join(f"{w}*{p}" for w, p in zip(cell.weights, cell.inputs))
     return f"""// {cell.name}: registered threshold gate, Q <= ({weights} >= {cell.threshold}) on rising CLK.
 // Written by estrel.views.verilog; the specify numbers (ns) are read from
@@ -66,13 +75,13 @@ module {cell.name} (
 `endif
     input {ins}, input CLK, output reg Q
 );
-  wire D = {cell.verilog_expr};
-  reg notifier;
-  always @(posedge CLK) Q <= D;
+  wire {NEXT_Q} = {cell.verilog_expr};
+  reg {NOTIFIER};
+  always @(posedge CLK) Q <= {NEXT_Q};
   // a setup or hold violation makes the stored value unknown
-  always @(notifier) Q <= 1'bx;
+  always @({NOTIFIER}) Q <= 1'bx;
   specify
-    (posedge CLK => (Q : D)) = ({_v(s['clk_q_rise'])}, {_v(s['clk_q_fall'])});
+    (posedge CLK => (Q : {NEXT_Q})) = ({_v(s['clk_q_rise'])}, {_v(s['clk_q_fall'])});
 {chr(10).join(checks)}
   endspecify
 endmodule
@@ -84,7 +93,8 @@ def read_specify(verilog: Path) -> dict[str, float]:
     """The numbers of a specify block written by :func:`cell_verilog`, same keys."""
     text = Path(verilog).read_text()
     out = {}
-    m = re.search(r"\(posedge CLK => \(Q : D\)\) = \(([-\d.]+), ([-\d.]+)\)", text)
+    # the data source is the function's wire (named D by models written before NEXT_Q)
+    m = re.search(r"\(posedge CLK => \(Q : \w+\)\) = \(([-\d.]+), ([-\d.]+)\)", text)
     if not m:
         raise ValueError(f"{verilog}: no clock-to-Q path in the specify block")
     out["clk_q_rise"], out["clk_q_fall"] = float(m.group(1)), float(m.group(2))

@@ -10,13 +10,14 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 ## Figures
 
 Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The reference column
-is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run
-on the same bench. Delays 50 %-50 %, slews 20 %-80 %; setup and hold at a 10 % clock-to-Q
-push-out (as the kit's Liberty), at 10 ps CLK and data
-slew and 5 fF; energy over a 4.00 ns
-cycle with 5 fF on Q (the reference at its own bench period,
-4.00 ns).
+models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The last column is
+sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
+the same bench (–: a pin it does not have). Each input is driven with the others at the
+levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %; setup
+and hold at a 10 % clock-to-Q push-out (as the kit's Liberty), at 10 ps CLK and data slew
+and 5 fF; energy (drawn from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (every column
+at that period). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D =
+1, Q = 1), not their mean; the larger of the two is the one to quote.
 
 | Figure | Unit | esmaj3tspc_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|
@@ -43,7 +44,8 @@ cycle with 5 fF on Q (the reference at its own bench period,
 | B capacitance | fF | 3.36 | 2.65 |
 | C capacitance | fF | 1.59 | 3.20 |
 | Energy per cycle, Q toggling (load energy removed) | fJ | 35.3 | 95.3 |
-| Energy per cycle, Q steady (clock only) | fJ | 10.1 | 41.6 |
+| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | 20.1 | 41.6 |
+| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | 0.1 | 41.6 |
 
 ![delay versus load](delay_vs_load.png)
 
