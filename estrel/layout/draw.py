@@ -6,8 +6,12 @@ kit's Magic and KLayout decks ask for, with the rule values from estrel.tech.tec
 """
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
+
 import gdstk
 
+from estrel.tech import template as T
 from estrel.tech.technology import GDS, rules
 
 GRID = 0.005
@@ -77,12 +81,18 @@ def diff_contact(cell, x: float, yc: float) -> tuple[float, float]:
 class RowPen:
     """Draws in one row's local coordinates (nfets low, pfets high) of a double-height cell."""
 
-    def __init__(self, cell: gdstk.Cell, row) -> None:
-        self.cell, self.row = cell, row
+    def __init__(self, cell: gdstk.Cell, row, mirror_x: float | None = None) -> None:
+        """``mirror_x``: draw mirrored about the vertical line x = mirror_x (so one
+        function draws both halves of a symmetric circuit in its own coordinates)."""
+        self.cell, self.row, self.mirror_x = cell, row, mirror_x
+
+    def X(self, x: float) -> float:
+        """Cell x of a pen x (the mirror is its own inverse)."""
+        return x if self.mirror_x is None else round(2 * self.mirror_x - x, 4)
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
         lo, hi = self.row.span(y0, y1)
-        rect(self.cell, layer, x0, lo, x1, hi)
+        rect(self.cell, layer, self.X(x0), lo, self.X(x1), hi)
 
     def li(self, x0, y0, x1, y1):
         self.rect("li1", x0, y0, x1, y1)
@@ -114,13 +124,13 @@ class RowPen:
         self.met1(x - h, y0, x + h, y1)
 
     def mcon(self, x: float, y: float, vertical: bool = False) -> None:
-        mcon(self.cell, x, self.row.y(y), vertical)
+        mcon(self.cell, self.X(x), self.row.y(y), vertical)
 
     def poly_contact(self, x: float, y: float) -> None:
-        poly_contact(self.cell, x, self.row.y(y))
+        poly_contact(self.cell, self.X(x), self.row.y(y))
 
     def diff_contact(self, x: float, yc: float) -> tuple[float, float]:
-        plo, phi = diff_contact(self.cell, x, self.row.y(yc))
+        plo, phi = diff_contact(self.cell, self.X(x), self.row.y(yc))
         # back to local coordinates
         a, b = self.row.y(plo), self.row.y(phi)
         return (min(a, b), max(a, b))
@@ -132,3 +142,128 @@ class RowPen:
 
     def diff(self, x0: float, x1: float, y0: float, y1: float) -> None:
         self.rect("diff", x0, y0, x1, y1)
+
+    def cmos_gate(self, x: float, n: bool, p: bool, pad_y: float | None = None,
+                  l: float | None = None) -> None:
+        """A gate over the n and/or p band, its poly running to a contact at pad_y."""
+        r = rules()
+        pad_half = r.licon / 2 + r.licon_poly_enc2
+        ys = []
+        if n:
+            ys += [T.NDIFF[0] - r.poly_ext, T.NDIFF[1]]
+        if p:
+            ys += [T.PDIFF[0], T.PDIFF[1] + r.poly_ext]
+        if pad_y is not None:
+            ys += [pad_y - pad_half, pad_y + pad_half]
+            self.poly_contact(x, pad_y)
+        h = (r.l if l is None else l) / 2
+        self.rect("poly", x - h, min(ys), x + h, max(ys))
+
+    def supply(self, x: float, kind: str, pad: tuple[float, float], toward: float | None = None) -> None:
+        """li1 from a source contact to its rail and an mcon onto the met1 rail.
+
+        The rail mcon sits on the kit's rail-contact grid (x = 0.23 + 0.46 k, as every hd
+        cell has it) so it never clashes with a neighbour's rail mcons; a li1 jog along the
+        rail joins it to the stub (``toward``: pick the grid point on that side of x).
+        Row 1's VPWR mcons sit 0.12 above the rail centre and row 0's 0.12 below, so the
+        li1 of the two rows keeps li.3 where both meet the rail.
+        """
+        r = rules()
+        h = r.mcon / 2
+        xr = self.X(x)                      # the rail grid is in cell coordinates
+        k = (xr - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH
+        if toward is None:
+            k = round(k - 1e-6)
+        else:
+            k = math.floor(k + 1e-6) if self.X(toward) < xr else math.ceil(k - 1e-6)
+        xm = self.X(round(T.TRACK_X_OFFSET + T.TRACK_X_PITCH * k, 4))
+        if kind == "n":             # VGND at local y = 0
+            yc = 0.0
+            self.li_column(x, yc - h, pad[1])
+        else:                       # VPWR at local y = 2.72
+            yc = T.ROW_HEIGHT - 0.12
+            self.li_column(x, pad[0], yc + h)
+        self.li(min(x, xm) - h, yc - h, max(x, xm) + h, yc + h)
+        self.mcon(xm, yc)
+
+
+def contact_end(x: float) -> tuple[float, float]:
+    """Diffusion extent around an end contact at x (licon.5c: 0.06 past the licon)."""
+    r = rules()
+    e = r.licon / 2 + r.licon_diff_enc2
+    return x - e, x + e
+
+
+@dataclass(frozen=True)
+class Item:
+    """One element of a diffusion strip: a contact ("c") or a gate ("g") on ``net``.
+
+    ``key`` names it for the routing code; ``l`` is a gate's length; ``gap`` widens the
+    distance to the previous element beyond the rule minimum (e.g. to run a li1 column
+    between two neighbours).
+    """
+    kind: str
+    net: str
+    key: str
+    l: float = 0.15
+    gap: float = 0.0
+
+
+def c(net: str, key: str, gap: float = 0.0) -> Item:
+    return Item("c", net, key, gap=gap)
+
+
+def g(net: str, key: str, l: float = 0.15, gap: float = 0.0) -> Item:
+    return Item("g", net, key, l=l, gap=gap)
+
+
+def _ceil_grid(v: float) -> float:
+    return round(math.ceil(round(v / GRID, 6)) * GRID, 4)
+
+
+def strip_positions(x0: float, items: list[Item]) -> dict[str, float]:
+    """Centre x of every item of a strip whose first item sits at x0, at the rule minimum
+    distances: contact to gate licon/2 + licon-to-gate + l/2, gate to gate (shared,
+    uncontacted diffusion) l1/2 + poly spacing + l2/2."""
+    r = rules()
+    if items[0].kind != "c" or items[-1].kind != "c":
+        raise ValueError("a strip starts and ends with a contact")
+    pos: dict[str, float] = {}
+    x = x0
+    prev = None
+    for it in items:
+        if it.key in pos:
+            raise ValueError(f"duplicate strip key {it.key}")
+        if prev is not None:
+            if prev.kind == "c" and it.kind == "c":
+                raise ValueError(f"two contacts in a row at {it.key}")
+            if prev.kind == "g" and it.kind == "g":
+                d = prev.l / 2 + r.poly_s + it.l / 2
+            else:
+                gate = it if it.kind == "g" else prev
+                d = r.licon / 2 + r.licon_gate_s + gate.l / 2
+            x = round(x + _ceil_grid(d) + it.gap, 4)
+        pos[it.key] = x
+        prev = it
+    return pos
+
+
+def draw_strip(pen: RowPen, x0: float, items: list[Item], band: str) -> tuple[dict[str, float], dict[str, tuple[float, float]]]:
+    """Diffusion, gates (over the band with their end caps) and contacts of one strip.
+
+    band "n" or "p" (the template's nfet or pfet band). Returns (x of every item,
+    row-local y extent of every contact's li1 pad).
+    """
+    r = rules()
+    pos = strip_positions(x0, items)
+    lo, hi = T.NDIFF if band == "n" else T.PDIFF
+    yc = T.NCONTACT_Y if band == "n" else T.PCONTACT_Y
+    pen.diff(contact_end(pos[items[0].key])[0], contact_end(pos[items[-1].key])[1], lo, hi)
+    pads = {}
+    for it in items:
+        x = pos[it.key]
+        if it.kind == "g":
+            pen.rect("poly", x - it.l / 2, lo - r.poly_ext, x + it.l / 2, hi + r.poly_ext)
+        else:
+            pads[it.key] = pen.diff_contact(x, yc)
+    return pos, pads

@@ -27,7 +27,7 @@ import gdstk
 
 from estrel.tech import template as T
 from estrel.tech.technology import rules
-from estrel.layout.draw import RowPen, label, rect
+from estrel.layout.draw import RowPen, contact_end, label, rect
 
 NAME = "esmaj3tspc_1"
 WIDTH = 12 * T.SITE_WIDTH          # 5.52 um
@@ -46,49 +46,6 @@ class Pin:
     box: tuple[float, float, float, float]     # row-local li1 box
 
 
-def _contact_end(x: float) -> tuple[float, float]:
-    """Diffusion extent around an end contact at x (licon.5c: 0.06 past the licon)."""
-    r = rules()
-    e = r.licon / 2 + r.licon_diff_enc2
-    return x - e, x + e
-
-
-def _gate(pen: RowPen, x: float, n: bool, p: bool, pad_y: float | None = None) -> None:
-    """A gate over the n and/or p diffusion, with its poly running to a contact at pad_y."""
-    r = rules()
-    pad_half = r.licon / 2 + r.licon_poly_enc2
-    ys = []
-    if n:
-        ys += [N0 - r.poly_ext, N1]
-    if p:
-        ys += [P0, P1 + r.poly_ext]
-    if pad_y is not None:
-        ys += [pad_y - pad_half, pad_y + pad_half]
-        pen.poly_contact(x, pad_y)
-    pen.gate(x, min(ys), max(ys))
-
-
-def _supply(pen: RowPen, x: float, kind: str, pad: tuple[float, float]) -> None:
-    """li1 from a source contact to its rail and an mcon onto the met1 rail.
-
-    The rail mcon sits on the kit's rail-contact grid (x = 0.23 + 0.46 k, as every hd
-    cell has it) so it never clashes with a neighbour's rail mcons; a li1 jog along the
-    rail joins it to the stub. Row 1's VPWR mcons sit 0.12 above the rail centre and
-    row 0's 0.12 below, so the li1 of the two rows keeps li.3 where both meet the rail.
-    """
-    r = rules()
-    h = r.mcon / 2
-    xm = round(T.TRACK_X_OFFSET + T.TRACK_X_PITCH * round((x - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH - 1e-6), 4)
-    if kind == "n":             # VGND at local y = 0
-        yc = 0.0
-        pen.li_column(x, yc - h, pad[1])
-    else:                       # VPWR at local y = 2.72
-        yc = T.ROW_HEIGHT - 0.12
-        pen.li_column(x, pad[0], yc + h)
-    pen.li(min(x, xm) - h, yc - h, max(x, xm) + h, yc + h)
-    pen.mcon(xm, yc)
-
-
 def _row0(cell: gdstk.Cell) -> list[Pin]:
     """Mirror majority gate MB = !maj(A,B,C) and the inverter D = maj(A,B,C)."""
     pen = RowPen(cell, T.ROWS[0])
@@ -97,21 +54,21 @@ def _row0(cell: gdstk.Cell) -> list[Pin]:
     # columns (x in um)
     d0, g0, d1, g1, d2, g2, d3 = 0.46, 0.69, 1.035, 1.38, 1.61, 1.84, 2.07
     g3, d4, g4, d5, g5, d6 = 2.30, 2.53, 2.76, 2.99, 3.22, 3.56
-    x0, _ = _contact_end(d0)
-    _, x1 = _contact_end(d6)
+    x0, _ = contact_end(d0)
+    _, x1 = contact_end(d6)
     pen.diff(x0, x1, N0, N1)
     pen.diff(x0, x1, P0, P1)
-    _gate(pen, g0, True, True, H_ROW)    # C
-    _gate(pen, g1, True, True, L_ROW)    # A
-    _gate(pen, g2, True, True, H_ROW)    # B
-    _gate(pen, g3, True, True, L_ROW)    # A
-    _gate(pen, g4, True, True, H_ROW)    # B
-    _gate(pen, g5, True, True, L_ROW)    # MB -> inverter
+    pen.cmos_gate(g0, True, True, H_ROW)    # C
+    pen.cmos_gate(g1, True, True, L_ROW)    # A
+    pen.cmos_gate(g2, True, True, H_ROW)    # B
+    pen.cmos_gate(g3, True, True, L_ROW)    # A
+    pen.cmos_gate(g4, True, True, H_ROW)    # B
+    pen.cmos_gate(g5, True, True, L_ROW)    # MB -> inverter
     npad = {x: pen.diff_contact(x, T.NCONTACT_Y) for x in (d0, d1, d3, d4, d5, d6)}
     ppad = {x: pen.diff_contact(x, T.PCONTACT_Y) for x in (d0, d1, d3, d4, d5, d6)}
     for x in (d3, d5):
-        _supply(pen, x, "n", npad[x])
-        _supply(pen, x, "p", ppad[x])
+        pen.supply(x, "n", npad[x])
+        pen.supply(x, "p", ppad[x])
     # A: both A gates joined by a tall li1 bar on the low row (covers track y = 0.85)
     pen.li(g1 - h, L_ROW - pad_h, g3 + h, L_ROW + pad_h)
     # B: both B gates joined on the high row (covers track y = 1.53)
@@ -170,17 +127,17 @@ def _row1(cell: gdstk.Cell) -> list[Pin]:
     c3 = c2 + 0.46
     yp, yn = c2 + 0.345, c3 + 0.345
 
-    pen.diff(_contact_end(xq)[0], _contact_end(qbn)[1], N0, N1)
-    pen.diff(_contact_end(xq)[0], _contact_end(qbp)[1], P0, P1)
-    pen.diff(_contact_end(xn)[0], _contact_end(yn)[1], N0, N1)
-    pen.diff(_contact_end(xp)[0], _contact_end(yp)[1], P0, P1)
+    pen.diff(contact_end(xq)[0], contact_end(qbn)[1], N0, N1)
+    pen.diff(contact_end(xq)[0], contact_end(qbp)[1], P0, P1)
+    pen.diff(contact_end(xn)[0], contact_end(yn)[1], N0, N1)
+    pen.diff(contact_end(xp)[0], contact_end(yp)[1], P0, P1)
 
-    _gate(pen, c7, True, True, H_ROW)    # QB -> output inverter
-    _gate(pen, c6, True, True, L_ROW)    # Y  -> third stage
-    _gate(pen, c5, True, False, L_ROW)   # CLK -> third stage foot
-    _gate(pen, c0, False, True, H_ROW)   # CLK -> first stage pfet
-    _gate(pen, c2, True, True, H_ROW)    # CLK -> second stage precharge / foot
-    _gate(pen, c3, True, False, L_ROW)   # X  -> second stage
+    pen.cmos_gate(c7, True, True, H_ROW)    # QB -> output inverter
+    pen.cmos_gate(c6, True, True, L_ROW)    # Y  -> third stage
+    pen.cmos_gate(c5, True, False, L_ROW)   # CLK -> third stage foot
+    pen.cmos_gate(c0, False, True, H_ROW)   # CLK -> first stage pfet
+    pen.cmos_gate(c2, True, True, H_ROW)    # CLK -> second stage precharge / foot
+    pen.cmos_gate(c3, True, False, L_ROW)   # X  -> second stage
     # D gate: from row 1's nfet end-cap down to its contact in row 0's channel
     pad_half = r.licon / 2 + r.licon_poly_enc2
     rect(cell, "poly", c1 - r.l / 2, M_ROW - pad_half, c1 + r.l / 2,
@@ -191,8 +148,8 @@ def _row1(cell: gdstk.Cell) -> list[Pin]:
     npad = {x: pen.diff_contact(x, T.NCONTACT_Y) for x in (xq, e2, qbn, xn, sup, yn)}
     ppad = {x: pen.diff_contact(x, T.PCONTACT_Y) for x in (xq, e2, qbp, xp, sup, yp)}
     for x in (e2, sup):
-        _supply(pen, x, "n", npad[x])
-        _supply(pen, x, "p", ppad[x])
+        pen.supply(x, "n", npad[x])
+        pen.supply(x, "p", ppad[x])
 
     # Q: output through the channel, widened left to cover track x = 0.23
     q_left = T.TRACK_X_OFFSET - h - 0.0
