@@ -125,20 +125,27 @@ def between_taps(cell_gds: Path, top: str, out: Path) -> Harness:
     return Harness(out, harness.name, top, w, h, rows)
 
 
-def abutment_array(cell_gds: Path, top: str, out: Path, cols: int = 3, rows: int = 2) -> Harness:
+# Magic's latch-up rules (LU.2, LU.3): every diffusion lies within 15 um of a tap.
+TAP_REACH = 15.0
+
+
+def abutment_array(cell_gds: Path, top: str, out: Path, cols: int = 3, rows: int = 2,
+                   first_mirrored: bool = False) -> Harness:
     """Write `out` (GDS): a cols x rows array of `top`, neighbours mirrored, taps at both ends.
 
-    Column j is mirrored left-right when j is odd; row i is mirrored about the x-axis when i
-    is odd, so neighbouring rows share their rail (VPWR for hd rows, VGND for double height).
+    Column j is mirrored left-right when j is odd (even with ``first_mirrored``); row i is
+    mirrored about the x-axis when i is odd, so neighbouring rows share their rail (VPWR
+    for hd rows, VGND for double height).
     """
     if cols < 1 or rows < 1:
         raise HarnessError("cols and rows must be >= 1")
-    ly, harness, ci, ti, box, w, h, cell_rows = _setup(cell_gds, top, f"array_{cols}x{rows}", out)
+    suffix = f"array_{cols}x{rows}" + ("_m" if first_mirrored else "")
+    ly, harness, ci, ti, box, w, h, cell_rows = _setup(cell_gds, top, suffix, out)
     W, H = box.width(), box.height()
     for i in range(rows):
         for j in range(cols):
             mirror_y = i % 2 == 1  # flip top-bottom
-            mirror_x = j % 2 == 1  # flip left-right
+            mirror_x = (j % 2 == 1) != first_mirrored  # flip left-right
             # Normalise boundary to the origin, then mirror, then move into the slot.
             t0 = db.Trans(-box.left, -box.bottom)
             if mirror_x and mirror_y:
@@ -171,3 +178,23 @@ def kit_cell_gds(cell: str, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out
+
+
+def abutment_arrays(cell_gds: Path, top: str, out_dir: Path, rows: int = 2) -> list[Harness]:
+    """Arrays that put every pair of facing cell edges side by side (right against
+    mirrored right, mirrored left against left) and every row boundary, each a legal
+    placement: no diffusion farther than TAP_REACH from the taps at the array's ends.
+
+    Three columns (both vertical seams in one array) when they fit in the taps' reach;
+    for wider cells two arrays of two columns, the second starting mirrored.
+    """
+    ly, c = _load_cell(Path(cell_gds).resolve(), top)
+    w = cell_boundary(ly, c).width() * ly.dbu
+    out_dir = Path(out_dir)
+    if 3 * w / 2 < TAP_REACH:
+        return [abutment_array(cell_gds, top, out_dir / "array.gds", cols=3, rows=rows)]
+    if w >= TAP_REACH:
+        raise HarnessError(f"{top}: {w:.2f} um wide, beyond the taps' reach of {TAP_REACH} um")
+    return [abutment_array(cell_gds, top, out_dir / "array.gds", cols=2, rows=rows),
+            abutment_array(cell_gds, top, out_dir / "array_m.gds", cols=2, rows=rows,
+                           first_mirrored=True)]
