@@ -87,11 +87,14 @@ def _row0(cell: gdstk.Cell) -> list[Pin]:
     # D: inverter output through the channel and over to the D poly contact (row 1's gate)
     pen.li_column(d6, npad[d6][0], ppad[d6][1])
     pen.li(d6 - h, M_ROW - h, D_GATE_X + h, M_ROW + h)
-    # pins
+    # pins; C's contact li1 stretched left to x track 0.23
+    pen.li(T.TRACK_X_OFFSET - h, H_ROW - pad_h, g0 + h, H_ROW + pad_h)
     return [
         Pin("A", 0, (g1 - h, L_ROW - pad_h, g3 + h, L_ROW + pad_h)),
         Pin("B", 0, (g2 - h, H_ROW - h, g4 + h, H_ROW + h + H_UP)),
-        Pin("C", 0, (g0 - h, H_ROW - pad_h, g0 + h, H_ROW + pad_h)),
+        # C reaches x track 0.23: on its own x track the router's via would come within
+        # met1.2 of the MB mcon beside it
+        Pin("C", 0, (T.TRACK_X_OFFSET - h, H_ROW - pad_h, g0 + h, H_ROW + pad_h)),
     ]
 
 
