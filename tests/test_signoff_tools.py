@@ -303,32 +303,30 @@ def test_probe_y_is_dynamic_in_ngspice(tspc_probed):
 
 
 # ----------------------------------------------------------------------------- netlist damage
-# A sense-amplifier-like netlist as Magic writes it (esmaj3sa_1's banks: 6 input fingers on
-# XL; on XR 2 reference fingers and the tie-breaker gated by VPWR, 3 dummies gated by VGND),
-# one card continued on + lines, generated names, a VPWR-gated nfet elsewhere as a decoy.
+# A sense-amplifier-like netlist as Magic writes it (esmaj3sa_1's banks: 3 input fingers on
+# XL; on XR the reference unit gated by VPWR, the tie-breaker's two series fingers X0 and
+# X7 through the inner node a_410_47#, and a dummy gated by VGND), one card continued on +
+# lines, generated names, VPWR-gated nfets elsewhere as decoys.
 SA_NETLIST = """* NGSPICE file created from esmaj3sa_1.ext - technology: sky130A
 
 .subckt esmaj3sa_1 VGND VPWR VPB VNB A B C CLK Q
 X0 XR
-+ VPWR VGND VNB sky130_fd_pr__nfet_01v8
-+ ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X1 XL A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X2 VGND A XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X3 XL B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X4 VGND B XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X5 XL C VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X6 VGND C XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X7 VGND VPWR XR VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X8 XR VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X9 XR VGND VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X10 VGND VGND XR VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X11 XR VGND VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
++ VPWR a_410_47# VNB sky130_fd_pr__nfet_01v8
++ ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X1 XL A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X2 VGND A XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X3 XL B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X5 XL C VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X7 a_410_47# VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X8 XR VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X9 XR VGND VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
 X12 a_120_47# CLK XL VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
 X13 XR CLK a_300_47# VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
 X14 a_500_47# VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.15
 X15 XR VPWR VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=0.9 as=0.1 ps=0.9 w=0.64 l=0.15
 C0 XL XR 0.0123f
 C1 a_120_47# VGND 0.0042f **FLOATING
+C2 a_410_47# VGND 0.0031f
 .ends
 """
 
@@ -337,11 +335,11 @@ C1 a_120_47# VGND 0.0042f **FLOATING
 SA_RC_NETLIST = """* SPICE3 file created from esmaj3sa_1.ext - technology: sky130A
 
 .subckt esmaj3sa_1 VGND VPWR VPB VNB A B C CLK Q
-X0 XL.t0 A.t0 VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X1 VGND.t2 A.t1 XL.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X2 XR.t0 VPWR.t0 VGND.t3 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X3 VGND.t4 VPWR.t1 xr.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
-X4 XR.t2 vpwr VGND.t5 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.35
+X0 XL.t0 A.t0 VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X1 VGND.t2 A.t1 XL.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X2 XR.t0 VPWR.t0 VGND.t3 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X3 a_410_47.t0 VPWR.t1 xr.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
+X4 a_410_47.t1 vpwr VGND.t5 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.4
 X5 a_300_47.t0 CLK.t0 XR.t3 VNB sky130_fd_pr__nfet_01v8 ad=0.06 pd=0.7 as=0.06 ps=0.7 w=0.42 l=0.3
 R0 XR XR.n0 12.5
 R1 XR.n0 XR.t0 40.1
@@ -378,39 +376,45 @@ def test_node_key_forms():
 def test_drop_tiebreak_synthetic():
     src = _write_netlist("tiebreak", SA_NETLIST)
     before = src.read_bytes()
-    out = drop_tiebreak(src, src.parent / "out.spice", "XR", expect=3)
+    out = drop_tiebreak(src, src.parent / "out.spice", "XR")
     assert src.read_bytes() == before                       # input untouched
-    assert sorted(_bank(src, "VPWR", "XR")) == ["X0", "X15", "X7", "X8"]
-    assert sorted(_bank(out, "VPWR", "XR")) == ["X15", "X7", "X8"]   # X0 (3 lines) gone
+    assert sorted(_bank(src, "VPWR", "XR")) == ["X0", "X15", "X8"]
+    assert sorted(_bank(out, "VPWR", "XR")) == ["X15", "X8"]       # X0 (3 lines) gone
+    assert _bank(out, "VPWR", "a_410_47#") == []                    # and its series finger X7
     lines_in, lines_out = src.read_text().splitlines(), out.read_text().splitlines()
     assert len(lines_out) == len(lines_in) - 2
     assert not [l for l in lines_out if l.startswith("+")]          # no orphan continuation
-    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X0 XR VPWR VGND VNB")]
-    assert set(lines_out) - set(lines_in) == {next(l for l in lines_out if "estrel damage" in l)}
+    assert not [l for l in lines_out if l.startswith("C2 ")]        # the inner node's cap too
+    assert "C0 XL XR 0.0123f" in lines_out
+    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X0 XR VPWR a_410_47#")]
+    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X7 a_410_47# VPWR VGND")]
     assert "X14 a_500_47# VPWR VGND" in out.read_text()             # decoy kept
-    assert _bank(out, "VGND", "XR") == _bank(src, "VGND", "XR")     # dummies kept
+    assert _bank(out, "VGND", "XR") == _bank(src, "VGND", "XR")     # dummy kept
 
 
-@pytest.mark.parametrize("kwargs,message", [
-    ({"expect": 4}, r"expected 4 nfets with gate VPWR on XR, found 3: X0 XR VPWR"),
-    ({"ref_node": "XQ", "expect": 3}, r"expected 3 nfets with gate VPWR on XQ, found 0: none"),
-])
-def test_drop_tiebreak_refuses_unexpected(kwargs, message):
+def test_drop_tiebreak_refuses_unexpected():
     src = _write_netlist("tiebreak_refused", SA_NETLIST)
-    with pytest.raises(ValueError, match=message):
-        drop_tiebreak(src, src.parent / "out.spice", **kwargs)
+    with pytest.raises(ValueError, match=r"expected one VPWR-gated chain from XQ, found 0: none"):
+        drop_tiebreak(src, src.parent / "out.spice", ref_node="XQ")
     assert not (src.parent / "out.spice").exists()
     with pytest.raises(ValueError, match="is its input"):
-        drop_tiebreak(src, src, expect=3)
-    merged = _write_netlist("tiebreak_merged", SA_NETLIST.replace("l=0.35\nX1 ", "l=0.35 m=2\nX1 "))
-    with pytest.raises(ValueError, match=r"merged devices"):
-        drop_tiebreak(merged, merged.parent / "out.spice", expect=3)
+        drop_tiebreak(src, src)
+    # two chains (a second half unit) are not the circuit's
+    two = _write_netlist("tiebreak_two", SA_NETLIST.replace(
+        "X9 XR VGND VGND", "X9 XR VPWR a_999_47# VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.4\nX90 XR VGND VGND"))
+    with pytest.raises(ValueError, match=r"found 2"):
+        drop_tiebreak(two, two.parent / "out.spice")
+    # a chain that does not end on VGND in one finger
+    open_chain = _write_netlist("tiebreak_open", SA_NETLIST.replace("X7 a_410_47# VPWR VGND", "X7 a_410_47# VPWR a_411_47#"))
+    with pytest.raises(ValueError, match=r"does not end on VGND"):
+        drop_tiebreak(open_chain, open_chain.parent / "out.spice")
 
 
 def test_drop_tiebreak_rc_forms():
     src = _write_netlist("tiebreak_rc", SA_RC_NETLIST)
-    out = drop_tiebreak(src, src.parent / "out.spice", expect=3)
-    assert sorted(_bank(out, "VPWR", "XR")) == ["X3", "X4"]
+    out = drop_tiebreak(src, src.parent / "out.spice")
+    assert sorted(_bank(out, "VPWR", "XR")) == ["X2"]
+    assert _bank(out, "VPWR", "a_410_47#") == []
     assert "R1 XR.n0 XR.t0 40.1" in out.read_text()     # the R tree is left as it was
 
 
@@ -422,10 +426,10 @@ def test_move_bank_finger_synthetic():
     assert _bank(src, "A", "XL") == ["X1", "X2"] and _bank(src, "A", "XR") == []
     assert _bank(out, "A", "XL") == ["X2"] and _bank(out, "A", "XR") == ["X1"]
     assert "X1 XR A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06" in out.read_text()
-    assert sum(l.startswith("X") for l in out.read_text().splitlines()) == 16   # none lost
+    assert sum(l.startswith("X") for l in out.read_text().splitlines()) == 12   # none lost
     # source side, continuation card, lower-case names given
-    out2 = move_bank_finger(src, src.parent / "out2.spice", "vpwr", "xr", "xl", expect=4)
-    assert "X0 XL VPWR VGND VNB sky130_fd_pr__nfet_01v8 ad=0.06" in out2.read_text()
+    out2 = move_bank_finger(src, src.parent / "out2.spice", "vpwr", "xr", "xl", expect=3)
+    assert "X0 XL VPWR a_410_47# VNB sky130_fd_pr__nfet_01v8 ad=0.06" in out2.read_text()
 
 
 @pytest.mark.parametrize("args,kwargs,message", [
@@ -467,8 +471,8 @@ def test_damage_on_real_extraction_caught_by_lvs(tspc_probed):
     assert not res.match and res.devices == 22, res.summary()
     assert lvs.read_bytes() == before
     # no reference bank in this cell: the tie-breaker drop says so instead of doing anything
-    with pytest.raises(ValueError, match=r"expected 3 nfets with gate VPWR on XR, found 0"):
-        drop_tiebreak(lvs, d / "no_tiebreak.spice", expect=3)
+    with pytest.raises(ValueError, match=r"expected one VPWR-gated chain from XR, found 0"):
+        drop_tiebreak(lvs, d / "no_tiebreak.spice")
     # the sim flavour (coupling caps, **FLOATING remarks) takes the same edit
     moved_sim = move_bank_finger(sim, d / "moved.sim.spice", "CLK", "Y", "X", expect=1)
     assert [l for l in moved_sim.read_text().splitlines()

@@ -37,9 +37,17 @@ DatasheetHook = Callable[[Cell, Dut, Path], tuple[Sequence[ExtraRow], str]]
 DATASHEET_HOOKS: dict[str, DatasheetHook] = {}
 
 
+def _register_hooks() -> None:
+    from estrel.signoff import sense_amp
+    DATASHEET_HOOKS["sa"] = sense_amp.datasheet_hook
+
+
+_register_hooks()
+
+
 def extracted_dut(cell: Cell, gds: Path) -> Dut:
     wd = (EXTRACT_DIR / cell.name).resolve()
-    net = extract(gds.resolve(), cell.name, wd, parasitics=True)
+    net = extract(gds.resolve(), cell.name, wd, parasitics=True, probes=cell.probes)
     return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,
                             cell.inputs)
 

@@ -210,15 +210,41 @@ def drop_fet(netlist: Path, out: Path, gate: str, node: str, *, expect: int,
     return _write(_replace_card(lines, victim, [f"* estrel damage: dropped {victim.card()}"]), out)
 
 
-def drop_tiebreak(netlist: Path, out: Path, ref_node: str = "XR", *, expect: int) -> Path:
-    """The sense-amplifier cell without its half-unit tie-breaker: one of the `expect`
-    reference-bank fingers (nfets gated by VPWR on `ref_node`) removed.
+def drop_tiebreak(netlist: Path, out: Path, ref_node: str = "XR", ground: str = "VGND") -> Path:
+    """The sense-amplifier cell without its half-unit tie-breaker.
 
-    All reference fingers are equal devices (estrel.circuits.sa), so dropping any one of
-    them leaves T - 1 units against the input bank: the tie vectors (sum exactly T) must
-    then fail.  For esmaj3sa_1, expect = 2 (T - 1) + 1 = 3.
+    In estrel.circuits.sa the half unit is two unit fingers in series, both gated by VPWR:
+    the one on `ref_node` whose other terminal is an inner node (not `ground`, unlike the
+    reference units), and the one from that inner node to `ground`.  Both are removed,
+    after checking that exactly one such chain exists, so the reference bank keeps its
+    T - 1 units only: a sum of T - 1 then ties dead even.
     """
-    return drop_fet(netlist, out, "VPWR", ref_node, expect=expect, kind="nfet")
+    lines = _read_for_edit(netlist, out)
+    vpwr, ref, gnd = node_key("VPWR"), node_key(ref_node), node_key(ground)
+    nfets = [f for f in _fets(lines) if "nfet" in f.model.lower() and node_key(f.g) == vpwr]
+    heads = []
+    for f in nfets:
+        ends = {node_key(f.d), node_key(f.s)}
+        if ref in ends and (ends - {ref}) and gnd not in ends:
+            heads.append(f)
+    if len(heads) != 1:
+        found = "; ".join(f.card() for f in heads) or "none"
+        raise ValueError(f"{netlist}: expected one VPWR-gated chain from {ref_node}, found "
+                         f"{len(heads)}: {found}")
+    head = heads[0]
+    inner = ({node_key(head.d), node_key(head.s)} - {ref}).pop()
+    tails = [f for f in nfets if f is not head and inner in (node_key(f.d), node_key(f.s))]
+    if len(tails) != 1 or gnd not in (node_key(tails[0].d), node_key(tails[0].s)):
+        raise ValueError(f"{netlist}: the tie-break chain from {ref_node} does not end on "
+                         f"{ground} in one finger: {[f.card() for f in tails]}")
+    for f in sorted([head, tails[0]], key=lambda f: -f.first):
+        lines = _replace_card(lines, f, [f"* estrel damage: dropped {f.card()}"])
+    # the chain's inner diffusion goes with it: its parasitic capacitors would leave a node
+    # held by capacitors alone, which ngspice cannot solve
+    for first, last, tok in reversed(_cards(lines)):
+        if tok[0][0] in "Cc" and inner in (node_key(tok[1]), node_key(tok[2])):
+            lines = lines[:first] + [f"* estrel damage: dropped {' '.join(tok)}"] + lines[last + 1:]
+    return _write(lines, out)
 
 
 def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_node: str, *,

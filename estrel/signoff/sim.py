@@ -35,6 +35,8 @@ from .extract import subckt_ports
 
 VDD = 1.8
 CORNERS = ("tt", "ss", "ff")
+# the same corners with per-device mismatch drawn (MC_MM_SWITCH=1): Monte Carlo benches
+MISMATCH_CORNERS = ("tt_mm", "ss_mm", "ff_mm")
 # Ports of every DUT besides the inputs of its function
 FIXED_PORTS = ("CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
 # Nets and (without the leading v) sources of the benches, never an input's name
@@ -164,8 +166,8 @@ _DONE = "@@ESTREL_DONE@@"
 
 
 def deck_header(dut: Dut, corner: str, title: str) -> str:
-    if corner not in CORNERS:
-        raise ValueError(f"corner {corner!r} not in {CORNERS}")
+    if corner not in CORNERS + MISMATCH_CORNERS:
+        raise ValueError(f"corner {corner!r} not in {CORNERS + MISMATCH_CORNERS}")
     return (f"* {title}\n.lib {spice_lib()} {corner}\n.include {dut.netlist}\n"
             f".option temp=27\n")
 
