@@ -4,8 +4,8 @@ One entry per cell; everything downstream (views, sign-off, CI) loops over this 
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
-from typing import Callable
+from dataclasses import dataclass, field
+from typing import Callable, Mapping
 
 import gdstk
 
@@ -90,6 +90,8 @@ class Cell:
     inputs: tuple[str, ...]
     style: str                      # tspc | pl | sa
     only_contact: tuple[float, float]   # a licon that is its node's only contact (LVS damage)
+    # inner nets named in the extracted netlists: net -> (x, y, layer) on a shape of the net
+    probes: Mapping[str, tuple[float, float, str]] = field(default_factory=dict, compare=False)
 
     def __post_init__(self) -> None:
         # a bad weight vector stops here, before any view is generated
@@ -150,11 +152,18 @@ def _esmaj3tspc_1() -> Cell:
     from estrel.circuits.esmaj3tspc import CIRCUIT
     from estrel.layout import esmaj3tspc as lay
     return Cell("esmaj3tspc_1", CIRCUIT, lay.esmaj3tspc_1, lay.WIDTH, (1, 1, 1), 2,
-                ("A", "B", "C"), "tspc", lay.ONLY_CONTACT)
+                ("A", "B", "C"), "tspc", lay.ONLY_CONTACT, lay.PROBES)
+
+
+def _esmaj3sa_1() -> Cell:
+    from estrel.circuits.sa import CIRCUIT
+    from estrel.layout import esmaj3sa as lay
+    return Cell("esmaj3sa_1", CIRCUIT, lay.esmaj3sa_1, lay.WIDTH, (1, 1, 1), 2,
+                ("A", "B", "C"), "sa", lay.only_contact(), lay.probes())
 
 
 def library() -> list[Cell]:
-    return [_esmaj3tspc_1()]
+    return [_esmaj3tspc_1(), _esmaj3sa_1()]
 
 
 def by_name(name: str) -> Cell:

@@ -22,8 +22,37 @@ module esmaj3tspc_1 (
     $setuphold(posedge CLK, negedge A, 0.3133, -0.2556, notifier);
     $setuphold(posedge CLK, posedge B, 0.1232, -0.0845, notifier);
     $setuphold(posedge CLK, negedge B, 0.3336, -0.2828, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1103, -0.0735, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3082, -0.2685, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1103, -0.0741, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3091, -0.2685, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
+// esmaj3sa_1: registered threshold gate, Q <= (1*A + 1*B + 1*C >= 2) on rising CLK.
+// Written by estrel.views.verilog; the specify numbers (ns) are read from
+// esmaj3sa_1__estrel_tt_027C_1v80.lib (clock-to-Q at the smallest CLK slew and the middle load,
+// setup/hold at the smallest CLK and data slews).
+`timescale 1ns / 1ps
+`celldefine
+module esmaj3sa_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND, inout VPB, inout VNB,
+`endif
+    input A, B, C, input CLK, output reg Q
+);
+  wire next_q = (A & B) | (A & C) | (B & C);
+  reg notifier;
+  always @(posedge CLK) Q <= next_q;
+  // a setup or hold violation makes the stored value unknown
+  always @(notifier) Q <= 1'bx;
+  specify
+    (posedge CLK => (Q : next_q)) = (0.4817, 0.4182);
+    $setuphold(posedge CLK, posedge A, -0.0111, 0.0536, notifier);
+    $setuphold(posedge CLK, negedge A, -0.0183, 0.0721, notifier);
+    $setuphold(posedge CLK, posedge B, -0.0111, 0.0536, notifier);
+    $setuphold(posedge CLK, negedge B, -0.0183, 0.0721, notifier);
+    $setuphold(posedge CLK, posedge C, -0.0123, 0.0536, notifier);
+    $setuphold(posedge CLK, negedge C, -0.0183, 0.0721, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -75,7 +75,7 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003293;
+            capacitance : 0.003292;
             rise_capacitance : 0.003492;
             fall_capacitance : 0.003093;
             max_transition : 0.5;
@@ -93,7 +93,7 @@ library ("estrel_tt_027C_1v80") {
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.313255, 0.488215", \
+                    values ("0.313255, 0.489475", \
                             "0.484082, 0.658833");
                 }
             }
@@ -103,14 +103,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.084455, -0.212182", \
+                    values ("-0.084455, -0.212183", \
                             "0.008689, -0.114068");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
                     values ("-0.255622, -0.441689", \
-                            "-0.416191, -0.593622");
+                            "-0.416192, -0.593622");
                 }
             }
         }
@@ -135,7 +135,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
                     values ("0.333597, 0.520970", \
-                            "0.506351, 0.690783");
+                            "0.506352, 0.690783");
                 }
             }
             timing () {
@@ -157,9 +157,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.001586;
-            rise_capacitance : 0.001698;
-            fall_capacitance : 0.001473;
+            capacitance : 0.001639;
+            rise_capacitance : 0.001753;
+            fall_capacitance : 0.001526;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -169,13 +169,13 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.110303, 0.221131", \
+                    values ("0.110304, 0.221131", \
                             "0.053531, 0.165881");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.308170, 0.503333", \
+                    values ("0.309095, 0.503333", \
                             "0.479628, 0.672526");
                 }
             }
@@ -185,7 +185,7 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.073475, -0.184757", \
+                    values ("-0.074121, -0.184757", \
                             "0.022395, -0.086450");
                 }
                 fall_constraint ("estrel_vio_2x2") {
@@ -227,39 +227,254 @@ library ("estrel_tt_027C_1v80") {
                 cell_rise ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.077261, 0.132924, 0.306127", \
-                            "0.109593, 0.164946, 0.338452", \
-                            "0.170911, 0.228581, 0.403294");
+                    values ("0.077260, 0.132923, 0.306126", \
+                            "0.109592, 0.164945, 0.338451", \
+                            "0.170909, 0.228579, 0.403293");
                 }
                 cell_fall ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.144954, 0.176027, 0.256307", \
-                            "0.173063, 0.204073, 0.284257", \
+                    values ("0.144953, 0.176027, 0.256308", \
+                            "0.173063, 0.204073, 0.284258", \
                             "0.237002, 0.268116, 0.348326");
                 }
                 rise_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.031399, 0.102280, 0.346511", \
-                            "0.031839, 0.102414, 0.346530", \
-                            "0.039048, 0.105456, 0.348202");
+                    values ("0.031398, 0.102278, 0.346509", \
+                            "0.031837, 0.102413, 0.346528", \
+                            "0.039047, 0.105454, 0.348200");
                 }
                 fall_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.020121, 0.049074, 0.146618", \
-                            "0.020155, 0.049142, 0.146644", \
-                            "0.020287, 0.049293, 0.146793");
+                    values ("0.020120, 0.049073, 0.146618", \
+                            "0.020154, 0.049142, 0.146644", \
+                            "0.020286, 0.049292, 0.146792");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.011773");
+                    values ("0.011771");
                 }
                 fall_power ("scalar") {
-                    values ("0.038665");
+                    values ("0.038685");
+                }
+            }
+        }
+    }
+    cell ("esmaj3sa_1") {
+        area : 55.0528;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "(A & B) | (A & C) | (B & C)";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.001492;
+            rise_capacitance : 0.001493;
+            fall_capacitance : 0.001491;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.011094, 0.222253", \
+                            "0.000767, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.009748, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.041481", \
+                            "0.093209, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.122095, 0.302085");
+                }
+            }
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.001491;
+            rise_capacitance : 0.001492;
+            fall_capacitance : 0.001491;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.011094, 0.222253", \
+                            "-0.001479, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.007502, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.041481", \
+                            "0.095835, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.122095, 0.302085");
+                }
+            }
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.001477;
+            rise_capacitance : 0.001478;
+            fall_capacitance : 0.001477;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.012303, 0.222253", \
+                            "-0.001479, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.005257, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.039142", \
+                            "0.095835, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.124721, 0.302085");
+                }
+            }
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.011833;
+            rise_capacitance : 0.011438;
+            fall_capacitance : 0.012229;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("0.017248");
+                }
+                fall_power ("scalar") {
+                    values ("0.050506");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.020000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.420979, 0.481728, 0.656387", \
+                            "0.448987, 0.509769, 0.684439", \
+                            "0.518784, 0.579679, 0.754392");
+                }
+                cell_fall ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.374709, 0.418231, 0.508236", \
+                            "0.401342, 0.444891, 0.534981", \
+                            "0.470620, 0.514934, 0.605354");
+                }
+                rise_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.039708, 0.108013, 0.347919", \
+                            "0.039784, 0.108050, 0.347929", \
+                            "0.039961, 0.108178, 0.347946");
+                }
+                fall_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.032931, 0.065729, 0.153902", \
+                            "0.032969, 0.065792, 0.153981", \
+                            "0.034100, 0.066716, 0.154194");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("scalar") {
+                    values ("0.020675");
+                }
+                fall_power ("scalar") {
+                    values ("0.020344");
                 }
             }
         }

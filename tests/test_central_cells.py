@@ -10,22 +10,22 @@ from conftest import CENTRAL, workdir
 from estrel.cells import library
 from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
-from estrel.signoff.harness import abutment_array, between_taps
+from estrel.signoff.harness import abutment_arrays, between_taps
 from estrel.signoff.lvs import netgen_lvs
-from estrel.signoff.sim import VDD, Dut, clean_netlist, functional_check, read_vectors
+from estrel.signoff.sim import VDD, Dut, clean_netlist, functional_check, read_vectors, vectors_file
 from estrel.signoff.verilog_model import model_q
 from estrel.signoff.tracks import pins_off_track
 from estrel.signoff.xor import kit_twins
 from estrel import CELLS, REPO
 
 NAMES = [c.name for c in library() if c.name in CENTRAL]
-VECTORS = {"esmaj3": REPO / "tests" / "cases" / "esmaj3_vectors.txt"}
+STYLE = {c.name: c.style for c in library()}
 # Full-swing outputs: Q must sit within 10 % of the rails in every sampled cycle.
 SWING = 0.10 * VDD
 
 
 def vectors_for(cell):
-    return VECTORS[cell.name.split("tspc")[0].split("pl")[0].split("sa")[0]]
+    return vectors_file(cell.fn)
 
 
 def drc_both(gds, top, where):
@@ -43,11 +43,13 @@ def test_drc_between_taps(name, rebuilt):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_drc_abutment_array(name, rebuilt):
+    """Both vertical seams (right against right, left against left) and the row seam."""
     cell, gds, _ = rebuilt[name]
-    h = abutment_array(gds, name, workdir(name, "array") / "array.gds", cols=3, rows=2)
-    m, k = drc_both(h.gds, h.top, f"{name}/array")
-    assert m.total == 0, m.summary()
-    assert k.total == 0, k.summary()
+    arrays = abutment_arrays(gds, name, workdir(name, "array"), rows=2)
+    for h in arrays:
+        m, k = drc_both(h.gds, h.top, f"{name}/{h.top}")
+        assert m.total == 0, m.summary()
+        assert k.total == 0, k.summary()
 
 
 @pytest.mark.parametrize("layer,rule", [("li1", "li.3"), ("met1", "m1.2")])
@@ -83,13 +85,15 @@ def test_lvs_catches_removed_contact(name, rebuilt):
 
 @pytest.fixture(scope="module")
 def sim_dut(rebuilt):
-    """The extracted netlist with parasitic capacitance of each central cell."""
+    """The extracted netlist with parasitic capacitance of each central cell, its inner
+    nets named by the cell's probes."""
     out = {}
     for name in NAMES:
         cell, gds, _ = rebuilt[name]
         wd = workdir(name, "pex")
-        out[name] = Dut.from_netlist(clean_netlist(extract(gds, name, wd, parasitics=True),
-                                                   wd / f"{name}.pex.spice"), name)
+        net = extract(gds, name, wd, parasitics=True, probes=cell.probes)
+        out[name] = Dut.from_netlist(clean_netlist(net, wd / f"{name}.pex.spice"), name,
+                                     cell.inputs)
     return out
 
 
@@ -116,12 +120,13 @@ def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut)
             f"{corner} {res.temp} C: Q swing {res.max_low:.3f}..{res.min_high:.3f} V")
 
 
-@pytest.mark.parametrize("name", [n for n in NAMES if "tspc" in n])
+@pytest.mark.parametrize("name", [n for n in NAMES if STYLE[n] == "tspc"])
 def test_sim_catches_cut_dynamic_node(name, rebuilt, sim_dut):
     from estrel.signoff.damage import cut_precharge
     cell = rebuilt[name][0]
     wd = workdir(name, "dmg_node")
-    bad = Dut.from_netlist(cut_precharge(sim_dut[name].netlist, wd / "cut.spice"), name)
+    bad = Dut.from_netlist(cut_precharge(sim_dut[name].netlist, wd / "cut.spice"), name,
+                           cell.inputs)
     vectors = read_vectors(vectors_for(cell), cell.function)
     res = functional_check(bad, "tt", (27,), vectors, fn=cell.fn, folder=wd / "func")[0]
     assert not res.passed, "cutting the TSPC precharge node went unnoticed"
@@ -163,3 +168,135 @@ def test_track_check_catches_a_pin_between_tracks(tmp_path):
     lib.write_gds(str(tmp_path / "pins.gds"))
     bad = pins_off_track(tmp_path / "pins.gds", "pins", ("A", "B"))
     assert len(bad) == 1 and bad[0].startswith("A:")
+
+
+@pytest.mark.parametrize("gap,blocked", [(0.14, False), (0.135, True)])
+def test_track_check_wants_the_via_clear_of_the_cells_met1(tmp_path, gap, blocked):
+    """A pin on a track crossing whose via (met1 0.29 x 0.23, either way) comes closer than
+    met1.2 (0.14) to the cell's own met1 is blocked; at exactly 0.14 it is not."""
+    import gdstk
+    from estrel.layout.draw import label, rect
+    c = gdstk.Cell("pins")
+    rect(c, "li1", 1.06, 0.74, 1.24, 0.96)      # holds (1.15, 0.85)
+    rect(c, "li1.pin", 1.06, 0.74, 1.24, 0.96)
+    label(c, "li1.label", "B", 1.15, 0.85)
+    # met1 above the crossing: the via's short side (0.115) up, plus the gap
+    rect(c, "met1", 0.5, 0.85 + 0.115 + gap, 1.8, 0.85 + 0.115 + gap + 0.14)
+    # and below it, the same distance from the via's long side turned (0.145)
+    rect(c, "met1", 0.5, 0.85 - 0.145 - gap - 0.14, 1.8, 0.85 - 0.145 - gap)
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(str(tmp_path / "pins.gds"))
+    bad = pins_off_track(tmp_path / "pins.gds", "pins", ("B",))
+    assert bool(bad) == blocked, bad
+
+
+# ------------------------------------------------------------------ sense-amplifier cells
+SA = [n for n in NAMES if STYLE[n] == "sa"]
+
+
+@pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
+@pytest.mark.parametrize("name", SA)
+def test_sense_nodes_reach_their_swing(name, corner, temps, rebuilt, sim_dut):
+    """End of evaluation: the node that fell <= 0.18 V, the other >= 1.62 V, and that
+    other never below 0.90 V on the way, at every vector."""
+    from estrel.signoff.sense_amp import SENSE_NODES, sense_swing
+    cell = rebuilt[name][0]
+    res = functional_check(sim_dut[name], corner, temps, read_vectors(vectors_for(cell), cell.fn),
+                           fn=cell.fn, probes=SENSE_NODES, folder=workdir(name, f"swing_{corner}"))
+    assert all(r.passed for r in res)
+    sw = sense_swing(res)
+    assert sw.ok, sw
+
+
+def test_swing_limits_can_fail():
+    from estrel.signoff.sense_amp import DIP_MIN, SWING_HIGH, SWING_LOW, Swing
+    assert Swing(SWING_LOW, SWING_HIGH, DIP_MIN).ok
+    assert not Swing(SWING_LOW + 0.01, SWING_HIGH, DIP_MIN).ok
+    assert not Swing(SWING_LOW, SWING_HIGH - 0.01, DIP_MIN).ok
+    assert not Swing(SWING_LOW, SWING_HIGH, DIP_MIN - 0.01).ok
+
+
+@pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
+@pytest.mark.parametrize("name", SA)
+def test_tie_vectors_survive_the_handicap(name, corner, temps, rebuilt, sim_dut):
+    from estrel.signoff.sense_amp import tie_check
+    cell = rebuilt[name][0]
+    assert tie_check(sim_dut[name], cell.fn, corner, temps, folder=workdir(name, f"tie_{corner}")) == []
+
+
+@pytest.mark.parametrize("name", SA)
+def test_dropped_tiebreak_is_caught_by_the_margin(name, rebuilt, sim_dut):
+    """Planted fault: the tie-breaker's two fingers removed from the extracted netlist.  The
+    same handicap the healthy cell survives must flip the sum = T - 1 tie vectors."""
+    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import tie_check, tie_class
+    cell = rebuilt[name][0]
+    wd = workdir(name, "dmg_tiebreak")
+    dut = sim_dut[name]
+    broken = Dut(drop_tiebreak(dut.netlist, wd / "no_tiebreak.spice"), dut.subckt, dut.ports)
+    fails = tie_check(broken, cell.fn, "tt", (27,), folder=wd / "tie")
+    vectors = read_vectors(vectors_for(cell), cell.fn)
+    t_minus_1 = [v for v in vectors if tie_class(cell.fn, v) == "T-1"]
+    assert len(fails) == len(t_minus_1) and all("(T-1)" in f for f in fails), fails
+
+
+@pytest.mark.parametrize("name", SA)
+def test_bank_finger_moved_is_caught(name, rebuilt, sim_dut):
+    """Damaged copy: one input finger moved from the input bank (XL) to the reference bank
+    (XR), every device still there: LVS and the post-layout simulation both catch it."""
+    from estrel.signoff.damage import move_bank_finger
+    cell, gds, cdl = rebuilt[name]
+    wd = workdir(name, "dmg_bank")
+    lay = extract(gds, name, wd / "lvs", parasitics=False, probes=cell.probes)
+    pin = cell.inputs[0]
+    bad_lay = move_bank_finger(lay, wd / "moved.lvs.spice", pin, "XL", "XR")
+    assert not netgen_lvs(bad_lay, name, cdl, name, wd / "lvs").match
+    bad = Dut(move_bank_finger(sim_dut[name].netlist, wd / "moved.pex.spice", pin, "XL", "XR"),
+              name, sim_dut[name].ports)
+    res = functional_check(bad, "tt", (27,), read_vectors(vectors_for(cell), cell.fn),
+                           fn=cell.fn, folder=wd / "func")[0]
+    assert not res.passed, "a bank finger on the wrong side went unnoticed"
+
+
+@pytest.mark.parametrize("name", SA)
+def test_montecarlo_no_wrong_tie_decision(name, rebuilt, sim_dut):
+    """The datasheet's mismatch Monte Carlo, run again: every run, every sample, no wrong
+    decision at the tie vectors or elsewhere."""
+    from estrel.signoff.sense_amp import MC_RUNS, MC_SAMPLES, montecarlo_all
+    cell = rebuilt[name][0]
+    runs = montecarlo_all(sim_dut[name], cell.fn, workdir(name, "mc"))
+    assert [(r.corner, r.temp) for r in runs] == list(MC_RUNS)
+    assert all(r.samples == MC_SAMPLES and r.decisions > 0 for r in runs)
+    assert [(r.corner, r.temp, r.wrong, r.wrong_other) for r in runs if r.wrong or r.wrong_other] == []
+
+
+@pytest.mark.parametrize("name", SA)
+def test_montecarlo_counts_wrong_decisions(name, rebuilt, sim_dut):
+    """The Monte Carlo can fail: the cell without its tie-breaker decides the T - 1 ties
+    wrong in every sample."""
+    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import montecarlo
+    cell = rebuilt[name][0]
+    wd = workdir(name, "dmg_mc")
+    dut = sim_dut[name]
+    broken = Dut(drop_tiebreak(dut.netlist, wd / "no_tiebreak.spice"), dut.subckt, dut.ports)
+    r = montecarlo(broken, cell.fn, "tt_mm", 27.0, samples=4, folder=wd / "mc")
+    assert r.wrong > 0, r
+
+
+@pytest.mark.parametrize("name", SA)
+def test_tie_check_turns_at_the_datasheet_margin(name, rebuilt, sim_dut):
+    """The handicap check is as sharp as the datasheet says: 20 mV inside the stated margin
+    of the sum = T ties every vector is right, 20 mV past it a sum = T tie fails."""
+    import re
+    from estrel.signoff.sense_amp import tie_check
+    cell = rebuilt[name][0]
+    sheet = (CELLS / name / "datasheet.md").read_text()
+    m = re.search(r"^\| Tie margin, sum = T \(input high level lowered\) \| mV \| (-?\d+) \|", sheet, re.M)
+    assert m, "no sum = T tie margin in the datasheet"
+    margin = int(m.group(1)) * 1e-3
+    wd = workdir(name, "tie_edge")
+    assert tie_check(sim_dut[name], cell.fn, "tt", (27,), margin - 0.02, wd / "inside") == []
+    past = tie_check(sim_dut[name], cell.fn, "tt", (27,), margin + 0.02, wd / "past")
+    assert past and all("(T)" in f for f in past), past

@@ -43,7 +43,7 @@ MACRO esmaj3tspc_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605000 1.360000 0.775000 1.690000 ;
+        RECT 0.145000 1.360000 0.775000 1.690000 ;
     END
   END C
   PIN CLK

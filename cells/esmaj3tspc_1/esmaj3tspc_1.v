@@ -21,8 +21,8 @@ module esmaj3tspc_1 (
     $setuphold(posedge CLK, negedge A, 0.3133, -0.2556, notifier);
     $setuphold(posedge CLK, posedge B, 0.1232, -0.0845, notifier);
     $setuphold(posedge CLK, negedge B, 0.3336, -0.2828, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1103, -0.0735, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3082, -0.2685, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1103, -0.0741, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3091, -0.2685, notifier);
   endspecify
 endmodule
 `endcelldefine

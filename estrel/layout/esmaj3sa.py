@@ -19,18 +19,21 @@ mirrored about the cell's centre line for the right half, and the SR latch in th
     p:  DL |CLK| VPWR |CLK| SNL |SNR| VPWR     latch pfets     ... (mirrored)
 
 Wiring: met1 buses in each row (XL over the row-0 contacts, XR, DL, DR and CLK in the row-0
-channel; SNL, SNR and the latch nets in row 1), li1 for the short vertical links, and for
+channel, CLK one track up across the banks so that the input pins' track stays free for the
+router's vias; SNL, SNR and the latch nets in row 1), li1 for the short vertical links, and for
 the three nets that cross the VPWR rail: DL and DR (li1 under the rail between met1
 columns) and CLK (the poly of the left and right precharge pfets runs down under the rail
 into row 0, where it meets the switches' poly). Pins A, B, C, CLK (row 0) and Q (row 1)
-are li1 shapes covering hd track crossings.
+are li1 shapes covering hd track crossings where an L1M1 via clears the cell's own met1.
 """
 from __future__ import annotations
+
+from functools import cache
 
 import gdstk
 
 from estrel.circuits import sa
-from estrel.layout.draw import Item, RowPen, c, draw_strip, g, label, rect
+from estrel.layout.draw import Item, RowPen, c, draw_strip, g, label, rect, snap
 from estrel.tech import template as T
 from estrel.tech.technology import rules
 
@@ -45,6 +48,10 @@ P0, P1 = T.PDIFF
 # met1 tracks of a row (row-local y): over the nfet contacts, three in the channel, over
 # the pfet contacts.  Each keeps met1.2 to the rails and to its neighbours' mcon landings.
 Y_N, Y_CH0, Y_CH1, Y_CH2, Y_P = 0.50, 0.87, 1.25, 1.55, 2.20
+Y_XR = 1.60               # row 0's XR track: 0.14 above CLK's landings on Y_CH1
+# an L1M1 via on a pin keeps met1.2 from an mcon landing at most this far away in x
+# (half the via's met1, 0.145, + met1.2, 0.14, + half a landing, 0.145)
+AVOID_X = 0.43
 Y_LATCH = 1.21            # row 1's middle track: only latch mcons on it, 0.43 apart from the others
 X_DL = 0.345              # DL (and mirrored DR) crosses the VPWR rail here, left of every row-1 bus
 LATCH_Q = 3.29            # the latch's Q column: the latch centred in row 1
@@ -74,13 +81,16 @@ def _row0_items() -> list[Item]:
     return left + _bank_items() + right
 
 
-def _track_x(lo: float, hi: float, near: float) -> float:
-    """The hd x track nearest ``near`` whose mcon-sized box fits in [lo, hi]."""
+def _track_x(lo: float, hi: float, near: float, avoid: tuple[float, ...] = ()) -> float:
+    """The hd x track nearest ``near`` whose mcon-sized box fits in [lo, hi] and that keeps
+    AVOID_X from every x of ``avoid`` (mcons on the pin's row neighbours, whose met1
+    landings would block the router's via there)."""
     m = rules().mcon / 2
     ks = range(int((lo + m - T.TRACK_X_OFFSET) // T.TRACK_X_PITCH) - 1,
                int((hi - m - T.TRACK_X_OFFSET) // T.TRACK_X_PITCH) + 2)
     xs = [round(T.TRACK_X_OFFSET + T.TRACK_X_PITCH * k, 4) for k in ks]
-    xs = [x for x in xs if lo + m - 1e-6 <= x <= hi - m + 1e-6]
+    xs = [x for x in xs if lo + m - 1e-6 <= x <= hi - m + 1e-6
+          and all(abs(x - a) >= AVOID_X - 1e-6 for a in avoid)]
     if not xs:
         raise ValueError(f"no hd track between {lo} and {hi}")
     return min(xs, key=lambda x: abs(x - near))
@@ -112,19 +122,33 @@ def _row0(cell: gdstk.Cell, x0: float) -> tuple[dict, list]:
     pins = []
 
     # switches: one poly bridge over each group of four CLK gates, one contact on it (over
-    # the middle XL / XR contact, which does not rise) on the CLK met1 track
+    # the middle XL / XR contact, which does not rise) on the CLK met1 track.  Across the
+    # banks CLK runs one track higher (Y_CH1, free between the DL and DR buses), leaving the
+    # input pins' track Y_CH0 to the router.
     for side, mid in (("l", "xl1"), ("r", "xr2")):
         xs = [P[f"sw{side}{k}"] for k in range(4)]
         pen.rect("poly", xs[0] - LS / 2, BRIDGE[0], xs[-1] + LS / 2, BRIDGE[1])
         pen.poly_contact(P[mid], L_ROW)
         pen.mcon(P[mid], Y_CH0)
-    pen.met1_bar(P["xl1"] - 0.145, P["xr2"] + 0.145, Y_CH0)
-    # the CLK pin on the left contact
+    jog_l = round(P["dl1"] + 0.40, 4)
+    jog_r = round(P["dr0"] - 0.40, 4)
+    w = r.met1_w / 2
+    pen.met1_bar(P["xl1"] - 0.145, jog_l + w, Y_CH0)
+    pen.met1_column(jog_l, Y_CH0 - w, Y_CH1 + w)
+    pen.met1_bar(jog_l - w, jog_r + w, Y_CH1)
+    pen.met1_column(jog_r, Y_CH0 - w, Y_CH1 + w)
+    pen.met1_bar(jog_r - w, P["xr2"] + 0.145, Y_CH0)
+    # the CLK pin: the contact's li1 carried up to the free track 1.87 over the empty pfet
+    # band, then to an x track
+    y_clk = 1.87
+    pen.li_column(P["xl1"], pad_lo, y_clk + h)
     tx = _track_x(P["dl0"] + h + r.li_s, P["dl1"] - h - r.li_s, P["xl1"])
-    pins.append(("CLK", (min(tx, P["xl1"]) - h, pad_lo, max(tx, P["xl1"]) + h, pad_hi)))
+    clk_box = (min(tx, P["xl1"]) - h, y_clk - h, max(tx, P["xl1"]) + h, y_clk + h)
+    pen.li(*clk_box)
+    pins.append(("CLK", clk_box))
 
     # XL: met1 over the row's nfet contacts; XR: its right contacts the same way, the bank
-    # contact xr0 through a li1 column and the channel track Y_CH2 to xr1
+    # contact xr0 through a li1 column and the channel track Y_XR to xr1
     for k in ("xl0", "xl1", "xl2", "xl3"):
         pen.mcon(P[k], Y_N)
     pen.met1_bar(P["xl0"] - 0.145, P["xl3"] + 0.145, Y_N)
@@ -132,9 +156,9 @@ def _row0(cell: gdstk.Cell, x0: float) -> tuple[dict, list]:
         pen.mcon(P[k], Y_N)
     pen.met1_bar(P["xr1"] - 0.145, P["xr3"] + 0.145, Y_N)
     for k in ("xr0", "xr1"):
-        pen.li_column(P[k], pad[k][1] - 0.01, Y_CH2 + r.mcon / 2)
-        pen.mcon(P[k], Y_CH2)
-    pen.met1_bar(P["xr0"] - 0.145, P["xr1"] + 0.145, Y_CH2)
+        pen.li_column(P[k], pad[k][1] - 0.01, Y_XR + r.mcon / 2)
+        pen.mcon(P[k], Y_XR)
+    pen.met1_bar(P["xr0"] - 0.145, P["xr1"] + 0.145, Y_XR)
 
     # DL / DR: li1 up to the channel track Y_CH1, met1 between the two contacts and out to
     # X_DL (mirrored for DR), then a met1 column to the rail crossing
@@ -150,30 +174,29 @@ def _row0(cell: gdstk.Cell, x0: float) -> tuple[dict, list]:
     for k in ("v0", "v1", "v2"):
         pen.li_column(P[k], -r.mcon / 2, pad[k][0] + 0.01)
 
-    # reference gates: REF, H0, H1 joined by poly, contacted on H1, li1 up to VPWR
-    # (on H0: its rail contact then stays clear of row 1's latch supplies)
+    # reference gates: REF, H0, H1 joined by poly, contacted on H0 (its rail contact then
+    # stays clear of row 1's latch supplies), li1 up to VPWR
     pen.rect("poly", P["gREF"] - LB / 2, BRIDGE[0], P["gH1"] + LB / 2, BRIDGE[1])
     pen.poly_contact(P["gH0"], L_ROW)
     pen.supply(P["gH0"], "p", (pad_lo, pad_hi))
-    # dummy gate: contacted, tied to the VGND source v2 beside it by li1
+    # dummy gate: contacted, li1 straight down between its neighbours' contacts to VGND
     pen.poly_contact(P["gDUM"], L_ROW)
-    pen.li_column(P["v2"], pad["v2"][0] + 0.01, pad_hi)
-    pen.li(P["v2"] - h, pad_lo, P["gDUM"] + h, pad_hi)
+    pen.li_column(P["gDUM"], -r.mcon / 2, pad_lo + 0.01)
 
-    # input gates: contacted over the bank, each a pin stretched to a track.  B and C are
-    # only 0.68 apart, so C is contacted on the high channel row, away from B's pin.
-    h_lo, h_hi = H_ROW - r.licon / 2 - r.li_licon_enc2, H_ROW + r.licon / 2 + r.li_licon_enc2
-    windows = {"gA": (P["dl1"], P["xr0"], L_ROW, pad_lo, pad_hi),
-               "gB": (P["v1"], P["gC"], L_ROW, pad_lo, pad_hi),
-               "gC": (P["gH0"], P["xr1"], H_ROW, h_lo, h_hi)}
+    # input gates: contacted over the bank on the low row, each a pin stretched to a track
+    # whose via clears the XL mcons on Y_N; B's pin starts li.3 past A's, C's past B's
+    n_mcons = tuple(P[k] for k in ("xl0", "xl1", "xl2", "xl3", "xr1", "xr2", "xr3"))
+    right_of = {"gA": P["dl1"] + h, "gB": P["gH0"] + h}
+    left_of = {"gA": P["xr0"] - h, "gB": P["gC"] - h, "gC": P["gDUM"] - h}
+    prev = None
     for key, net in (("gA", "A"), ("gB", "B"), ("gC", "C")):
-        left, right, row, y0, y1 = windows[key]
-        pen.rect("poly", P[key] - LB / 2, N1, P[key] + LB / 2, row)
-        pen.poly_contact(P[key], row)
-        tx = _track_x(left + h + r.li_s, right - h - r.li_s, P[key])
-        b = (min(tx, P[key]) - h, y0, max(tx, P[key]) + h, y1)
+        pen.poly_contact(P[key], L_ROW)
+        lo = (right_of[key] if key in right_of else prev) + r.li_s
+        tx = _track_x(lo, left_of[key] - r.li_s, P[key], avoid=n_mcons + (jog_l, jog_r))
+        b = (min(tx, P[key]) - h, pad_lo, max(tx, P[key]) + h, pad_hi)
         pen.li(*b)
         pins.append((net, b))
+        prev = b[2]
     return P, pins
 
 
@@ -283,8 +306,10 @@ def _latch(cell: gdstk.Cell, q: float) -> list:
         pen.supply(pp[k], "p", padp[k])
     # Q: n and p drains joined through the channel; the pin reaches a track on the left
     pen.li_column(pp["q"], padn1["q"][0], padp["q"][1])
-    tx = _track_x(pp["q"] - 0.6, pp["q"] + h, pp["q"])
-    q_pin = (min(tx, pp["q"]) - h, M_ROW - h, pp["q"] + h, M_ROW + h)
+    # the pin reaches an x track on the pfet-contact track (2.21), where no met1 runs
+    y_q = 2.21
+    tx = _track_x(pp["q"] - 0.6, pp["v0"] - h - r.li_s, pp["q"])
+    q_pin = (min(tx, pp["q"]) - h, y_q - h, max(tx, pp["q"]) + h, y_q + h)
     pen.li(*q_pin)
     # QBI: driver and latch gates (c1, b) contacted on the middle row, both drains, on the
     # latch track
@@ -315,24 +340,30 @@ def _latch(cell: gdstk.Cell, q: float) -> list:
     pen.rect("poly", pp["e"] - 0.075, H_ROW - pad_half, x_e, H_ROW + pad_half)
     pen.poly_contact(x_e, H_ROW)
     pen.mcon(x_e, Y_CH2)
-    return [("Q", q_pin)]
+    points = {"QI": (round((pp["qi"] + pn1["qi"]) / 2, 4), T.ROWS[1].y(y_bar)),
+              "QBI": (pp["qb"], T.ROWS[1].y((Y_LATCH + P0) / 2)),
+              "only_contact": (pn1["qi"], T.ROWS[1].y(T.NCONTACT_Y))}
+    return [("Q", q_pin)], points
 
 
-def esmaj3sa_1() -> gdstk.Cell:
-    """The cell's layout, with pins; a pure function of the template, the rules and the circuit."""
+def _draw() -> tuple[gdstk.Cell, dict[str, tuple[float, float]]]:
+    """The cell and the cell coordinates of its named inner points (probes, the contact)."""
     T.check_canvas_matches()
     cell = gdstk.Cell(NAME)
     T.draw_frame(cell, WIDTH)
     _rails_li(cell)
-    P0pos = _row0_items()
     from estrel.layout.draw import strip_positions
-    span = strip_positions(0.0, P0pos)
-    length = span[P0pos[-1].key]
+    items = _row0_items()
+    length = strip_positions(0.0, items)[items[-1].key]
     x0 = round(round((WIDTH - length) / 2 / 0.005) * 0.005, 4)
     pos0, pins0 = _row0(cell, x0)
+    for net, (x0_, y0_, x1_, y1_) in pins0:
+        lo, hi = T.ROWS[0].span(y0_, y1_)
+        rect(cell, "li1.pin", x0_, lo, x1_, hi)
+        label(cell, "li1.label", net, (x0_ + x1_) / 2, (lo + hi) / 2)
     left = _sa_half(cell, False, pos0["xl1"])
     right = _sa_half(cell, True, pos0["xr2"])
-    pins1 = _latch(cell, LATCH_Q)
+    pins1, latch_points = _latch(cell, LATCH_Q)
     # the sense-node buses across row 1: SNL low, SNR high
     pen1 = RowPen(cell, T.ROWS[1])
     xs_snl = [left["n"]["s0"], right["pen"].X(right["x_pad"])]
@@ -343,8 +374,30 @@ def esmaj3sa_1() -> gdstk.Cell:
         lo, hi = T.ROWS[1].span(y0_, y1_)
         rect(cell, "li1.pin", x0_, lo, x1_, hi)
         label(cell, "li1.label", net, (x0_ + x1_) / 2, (lo + hi) / 2)
-    for net, (x0_, y0_, x1_, y1_) in pins0:
-        lo, hi = T.ROWS[0].span(y0_, y1_)
-        rect(cell, "li1.pin", x0_, lo, x1_, hi)
-        label(cell, "li1.label", net, (x0_ + x1_) / 2, (lo + hi) / 2)
-    return cell
+    # points on li1 of inner nets: the sense nodes on their nfet contacts' columns (between
+    # the contact and the bus), the bank nodes on a contact, DL/DR where they cross the rail
+    y_sn = T.ROWS[1].y((T.NDIFF[1] + Y_CH0) / 2)
+    points = {"SNL": (left["n"]["s0"], y_sn), "SNR": (right["pen"].X(right["n"]["s0"]), y_sn),
+              "XL": (pos0["xl3"], T.NCONTACT_Y), "XR": (pos0["xr0"], L_ROW),
+              "DL": (X_DL, T.ROW_HEIGHT), "DR": (round(WIDTH - X_DL, 4), T.ROW_HEIGHT),
+              **latch_points}
+    return cell, points
+
+
+def esmaj3sa_1() -> gdstk.Cell:
+    """The cell's layout, with pins; a pure function of the template, the rules and the circuit."""
+    return _draw()[0]
+
+
+@cache
+def probes() -> dict[str, tuple[float, float, str]]:
+    """Inner nets with a point on their li1 (estrel.signoff.extract probes): the sense
+    nodes, the bank, switch and latch nodes."""
+    points = _draw()[1]
+    return {net: (snap(x), snap(y), "li1") for net, (x, y) in points.items() if net != "only_contact"}
+
+
+@cache
+def only_contact() -> tuple[float, float]:
+    """A licon that is its node's only contact: the latch nfet drain of QI (LVS damage)."""
+    return _draw()[1]["only_contact"]

@@ -186,8 +186,11 @@ def write_datasheet(cell: Cell, columns: Sequence[Column], stage: Path,
     rule = "|".join("---" for _ in range(len(columns) + 2))
     weights = " + ".join(f"{w}{p}" if w > 1 else p for w, p in zip(cell.weights, cell.inputs))
     peers = [c.name for c in columns[1:] if c.name != REF]
-    peer_text = (f" The columns {', '.join(peers)} are the library's other cells with this "
-                 f"function, on the same bench." if peers else "")
+    peer_text = ("" if not peers else
+                 f" The column {peers[0]} is the library's other cell with this function, on "
+                 f"the same bench." if len(peers) == 1 else
+                 f" The columns {', '.join(peers)} are the library's other cells with this "
+                 f"function, on the same bench.")
     periods = {c.name: c.char.energy["period"] for c in columns}
     if len(set(periods.values())) == 1:
         period_text = "every column at that period"

@@ -16,15 +16,20 @@ SHOWN = [
     ((68, 20), 0x60a0ff, 0x2040c0, 5),    # met1
     ((235, 4), 0xffffff, 0x000000, 1),    # prBoundary (frame only)
 ]
+# Pin names: the label texts of li1 and met1, drawn over everything
+LABELS = ((67, 5), (68, 5))
 
 
-def layout_png(gds: Path, top: str, out: Path, width_px: int = 900) -> Path:
+def layout_png(gds: Path, top: str, out: Path, width_px: int = 1200) -> Path:
     import klayout.db as db
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "0.6")
+    view.set_config("text-font", "0")
     idx = view.load_layout(str(gds), True)
     view.clear_layers()
     for (l, d), fill, frame, dither in SHOWN:
@@ -33,6 +38,11 @@ def layout_png(gds: Path, top: str, out: Path, width_px: int = 900) -> Path:
         p.fill_color, p.frame_color = fill, frame
         p.dither_pattern = dither if (l, d) != (235, 4) else 1
         p.transparent = (l, d) == (235, 4)
+        view.insert_layer(view.end_layers(), p)
+    for l, d in LABELS:
+        p = lay.LayerPropertiesNode()
+        p.source = f"{l}/{d}@{idx + 1}"
+        p.frame_color = p.fill_color = 0x000000
         view.insert_layer(view.end_layers(), p)
     ly = view.cellview(idx).layout()
     view.select_cell(ly.cell(top).cell_index(), idx)

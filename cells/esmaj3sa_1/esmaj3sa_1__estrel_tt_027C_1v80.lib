@@ -1,0 +1,267 @@
+/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, sky130 tt, 27 C, 1.8 V). */
+library ("estrel_tt_027C_1v80") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "pf");
+    nom_process : 1;
+    nom_temperature : 27;
+    nom_voltage : 1.8;
+    operating_conditions ("tt_027C_1v80") {
+        process : 1;
+        temperature : 27;
+        voltage : 1.8;
+    }
+    default_operating_conditions : "tt_027C_1v80";
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VGND", 0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VNB", 0);
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    default_max_transition : 1.5;
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_output_pin_cap : 0;
+    default_cell_leakage_power : 0;
+    default_leakage_power_density : 0;
+    lu_table_template ("estrel_del_3x3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    lu_table_template ("estrel_vio_2x2") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }
+    cell ("esmaj3sa_1") {
+        area : 55.0528;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "(A & B) | (A & C) | (B & C)";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.001492;
+            rise_capacitance : 0.001493;
+            fall_capacitance : 0.001491;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.011094, 0.222253", \
+                            "0.000767, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.009748, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.041481", \
+                            "0.093209, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.122095, 0.302085");
+                }
+            }
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.001491;
+            rise_capacitance : 0.001492;
+            fall_capacitance : 0.001491;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.011094, 0.222253", \
+                            "-0.001479, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.007502, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.041481", \
+                            "0.095835, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.122095, 0.302085");
+                }
+            }
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.001477;
+            rise_capacitance : 0.001478;
+            fall_capacitance : 0.001477;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.012303, 0.222253", \
+                            "-0.001479, 0.172873");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.018346, -0.122809", \
+                            "0.005257, -0.061425");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.053612, -0.039142", \
+                            "0.095835, 0.041896");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.072110, 0.311715", \
+                            "0.124721, 0.302085");
+                }
+            }
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.011833;
+            rise_capacitance : 0.011438;
+            fall_capacitance : 0.012229;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("0.017248");
+                }
+                fall_power ("scalar") {
+                    values ("0.050506");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.020000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.420979, 0.481728, 0.656387", \
+                            "0.448987, 0.509769, 0.684439", \
+                            "0.518784, 0.579679, 0.754392");
+                }
+                cell_fall ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.374709, 0.418231, 0.508236", \
+                            "0.401342, 0.444891, 0.534981", \
+                            "0.470620, 0.514934, 0.605354");
+                }
+                rise_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.039708, 0.108013, 0.347919", \
+                            "0.039784, 0.108050, 0.347929", \
+                            "0.039961, 0.108178, 0.347946");
+                }
+                fall_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.032931, 0.065729, 0.153902", \
+                            "0.032969, 0.065792, 0.153981", \
+                            "0.034100, 0.066716, 0.154194");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("scalar") {
+                    values ("0.020675");
+                }
+                fall_power ("scalar") {
+                    values ("0.020344");
+                }
+            }
+        }
+    }
+}

@@ -10,42 +10,44 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 ## Figures
 
 Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The last column is
+models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The column esmaj3sa_1
+is the library's other cell with this function, on the same bench. The last column is
 sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
 the same bench (–: a pin it does not have). Each input is driven with the others at the
 levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %; setup
 and hold at a 10 % clock-to-Q push-out (as the kit's Liberty), at 10 ps CLK and data slew
-and 5 fF; energy (drawn from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (every column
-at that period). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D =
-1, Q = 1), not their mean; the larger of the two is the one to quote.
+and 5 fF; energy (drawn from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (each column
+at its own bench period: esmaj3tspc_1 4.00 ns, esmaj3sa_1 5.14 ns, maj3_1 + dfxtp_1 4.00
+ns). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1),
+not their mean; the larger of the two is the one to quote.
 
-| Figure | Unit | esmaj3tspc_1 | maj3_1 + dfxtp_1 |
-|---|---|---|---|
-| Area | um2 | 30.03 | 30.03 |
-| Size | um | 5.52 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.3 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 132.9 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 310.2 |
-| Setup, A rise | ps | 123.2 | 212.5 |
-| Setup, A fall | ps | 313.3 | 471.6 |
-| Setup, B rise | ps | 123.2 | 210.2 |
-| Setup, B fall | ps | 333.6 | 414.0 |
-| Setup, C rise | ps | 110.3 | 212.5 |
-| Setup, C fall | ps | 308.2 | 411.6 |
-| Hold, A rise | ps | -84.5 | -152.9 |
-| Hold, A fall | ps | -255.6 | -390.8 |
-| Hold, B rise | ps | -84.5 | -154.0 |
-| Hold, B fall | ps | -282.8 | -325.4 |
-| Hold, C rise | ps | -73.5 | -158.1 |
-| Hold, C fall | ps | -268.5 | -320.2 |
-| CLK capacitance | fF | 3.66 | 1.95 |
-| A capacitance | fF | 3.29 | 2.84 |
-| B capacitance | fF | 3.36 | 2.65 |
-| C capacitance | fF | 1.59 | 3.20 |
-| Energy per cycle, Q toggling (load energy removed) | fJ | 35.3 | 95.3 |
-| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | 20.1 | 41.6 |
-| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | 0.1 | 41.6 |
+| Figure | Unit | esmaj3tspc_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
+|---|---|---|---|---|
+| Area | um2 | 30.03 | 55.05 | 30.03 |
+| Size | um | 5.52 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.3 | 421.0 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 132.9 | 481.7 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 374.7 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 418.2 | 310.2 |
+| Setup, A rise | ps | 123.2 | -11.1 | 212.5 |
+| Setup, A fall | ps | 313.3 | -18.3 | 471.6 |
+| Setup, B rise | ps | 123.2 | -11.1 | 210.2 |
+| Setup, B fall | ps | 333.6 | -18.3 | 414.0 |
+| Setup, C rise | ps | 110.3 | -12.3 | 212.5 |
+| Setup, C fall | ps | 309.1 | -18.3 | 411.6 |
+| Hold, A rise | ps | -84.5 | 53.6 | -152.9 |
+| Hold, A fall | ps | -255.6 | 72.1 | -390.8 |
+| Hold, B rise | ps | -84.5 | 53.6 | -154.0 |
+| Hold, B fall | ps | -282.8 | 72.1 | -325.4 |
+| Hold, C rise | ps | -74.1 | 53.6 | -158.1 |
+| Hold, C fall | ps | -268.5 | 72.1 | -320.2 |
+| CLK capacitance | fF | 3.66 | 11.83 | 1.95 |
+| A capacitance | fF | 3.29 | 1.49 | 2.84 |
+| B capacitance | fF | 3.36 | 1.49 | 2.65 |
+| C capacitance | fF | 1.64 | 1.48 | 3.20 |
+| Energy per cycle, Q toggling (load energy removed) | fJ | 35.3 | 88.3 | 95.3 |
+| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | 20.1 | 68.3 | 41.6 |
+| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | 0.1 | 67.2 | 41.6 |
 
 ![delay versus load](delay_vs_load.png)
 
