@@ -98,8 +98,11 @@ check_placement -verbose
 
 # ---------------------------------------------------------------- route
 # Small block: no CTS; STA times the clock as ideal.
-set_routing_layers -signal met1-met5 -clock met1-met5
-set_global_routing_layer_adjustment met1-met5 0.2
+# Signals on met1-met3: met4 holds the PDN straps, and a signal stepping met2 -> met3 ->
+# met4 leaves a met3 patch below met3.6's 0.24 um2 that the detailed router reports clean
+# but Magic and KLayout do not (seen with the mixed tspc/sa voter rows).
+set_routing_layers -signal met1-met3 -clock met1-met3
+set_global_routing_layer_adjustment met1-met3 0.2
 global_route -congestion_iterations 30
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
 # parasitics for STA (OpenRCX with the platform's pattern rules)

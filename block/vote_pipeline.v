@@ -10,7 +10,7 @@
 // takes the set of Estrel cells from the elaborated netlist, so these two lines are the only
 // place where the voters are named (block/README.md: which cell goes where).
 `define EVEN_VOTER esmaj3tspc_1
-`define ODD_VOTER esmaj3tspc_1
+`define ODD_VOTER esmaj3sa_1
 module vote_pipeline #(parameter WIDTH = 4) (
     input  wire             clk,
     input  wire [WIDTH-1:0] a,

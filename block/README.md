@@ -6,15 +6,12 @@ are named in two lines at the top of the file and nowhere else:
 
 ```verilog
 `define EVEN_VOTER esmaj3tspc_1
-`define ODD_VOTER esmaj3tspc_1
+`define ODD_VOTER esmaj3sa_1
 ```
 
-so the even bits take `EVEN_VOTER` and the odd bits `ODD_VOTER` (WIDTH=8: 4 + 4). Today both are
-esmaj3tspc_1, because esmaj3sa_1 is not in the library yet; switching `ODD_VOTER` to esmaj3sa_1
-is the whole change once its generator is in `estrel/cells.py` and its LEF/CDL/Liberty/Verilog
-are in `cells/esmaj3sa_1/` and `lib/` (and `PENDING.md`'s `block:all-cells` row then measures
-"uses 2 of 14 cells"). Flipping it earlier stops the flow at once with "neither kit cells nor in
-estrel.cells.library()". Yosys only elaborates the file (hierarchy, flatten; no technology
+so the even bits take `EVEN_VOTER` (esmaj3tspc_1) and the odd bits `ODD_VOTER` (esmaj3sa_1),
+WIDTH=8: 4 + 4. A voter named there that is neither a kit cell nor in `estrel.cells.library()`
+stops the flow at once. Yosys only elaborates the file (hierarchy, flatten; no technology
 mapping), with the Estrel cells' ports from `lib/estrel.v` (`read_verilog -lib`) and the kit
 cells' from black boxes in the file: every instance is written by hand. The default is the
 spec's size, WIDTH=8 (8 voters, 25 kit flip-flops, 57 cells).
