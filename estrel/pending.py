@@ -46,9 +46,48 @@ def _corners(name: str) -> Status:
 
 
 def _datasheet_line(name: str, key: str) -> Status:
+    """Reported when the cell's column of the row ``key`` holds a number (past the unit)."""
+    v = _sheet_value(name, key)
+    hit = v is not None and re.match(r"^-?[\d.]", v) is not None
+    return Status(hit, "reported" if hit else "not measured")
+
+
+def _sheet_value(name: str, figure: str) -> str | None:
+    """The cell's own column of a datasheet row whose figure starts with ``figure``."""
     sheet = CELLS / name / "datasheet.md"
-    hit = sheet.is_file() and re.search(rf"^\|\s*{re.escape(key)}\s*\|\s*[-\d.]", sheet.read_text(), re.M)
-    return Status(bool(hit), "reported" if hit else "not measured")
+    if not sheet.is_file():
+        return None
+    for line in sheet.read_text().splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) >= 3 and cols[0].startswith(figure):
+            return cols[2]
+    return None
+
+
+def _tiebreak_fault(name: str) -> Status:
+    """The planted fault is reported when the datasheet gives the margin of the cell without
+    its tie-breaker below the handicap CI drives (so CI's check of it fails)."""
+    from estrel.signoff.sense_amp import TIE_HANDICAP
+    v = _sheet_value(name, "Tie margin, sum = T - 1, tie-breaker dropped")
+    if v is None:
+        return Status(False, f"{name} not built" if not _cell_built(name).met else "not measured")
+    m = re.match(r"^[<>]?\s*(-?[\d.]+)", v)
+    caught = bool(m) and not v.startswith(">") and float(m.group(1)) < TIE_HANDICAP * 1e3
+    return Status(caught, "reported" if caught else f"margin {v} mV: not caught")
+
+
+def _montecarlo(name: str) -> Status:
+    """Met when the datasheet reports the Monte Carlo at -40, 27 and 125 C, each with no
+    wrong decision."""
+    sheet = CELLS / name / "datasheet.md"
+    if not _cell_built(name).met:
+        return Status(False, f"{name} not built")
+    rows = re.findall(r"^\|\s*Mismatch Monte Carlo \S+ (-?\d+) C: wrong tie decisions\s*\|[^|]*\|\s*(\d+) of (\d+)",
+                      sheet.read_text() if sheet.is_file() else "", re.M)
+    temps = {int(t) for t, _, _ in rows}
+    clean = rows and all(int(w) == 0 and int(n) > 0 for _, w, n in rows)
+    met = bool(clean) and {-40, 27, 125} <= temps
+    return Status(met, "reported" if met else "not measured")
 
 
 def _report(name: str, report: str) -> Status:
@@ -76,13 +115,14 @@ for _c in SPEC_CELLS_1:
     CHECKS[f"cell:{_c}"] = (lambda c=_c: _cell_built(c))
 CHECKS["cells:_2-drives"] = _drives_2
 CHECKS["corners:esmaj3tspc_1"] = lambda: _corners("esmaj3tspc_1")
+CHECKS["corners:esmaj3sa_1"] = lambda: _corners("esmaj3sa_1")
 CHECKS["tspc-min-clock:esmaj3tspc_1"] = lambda: _datasheet_line("esmaj3tspc_1", "Minimum clock frequency")
 CHECKS["tspc-hold-ff125:esmaj3tspc_1"] = lambda: _datasheet_line("esmaj3tspc_1", "State kept at ff 125 C")
 CHECKS["pl-pulse:esmaj3pl_1"] = lambda: _report("esmaj3pl_1", "pl_pulse.md")
-CHECKS["sa-mc:esmaj3sa_1"] = lambda: _report("esmaj3sa_1", "sa_montecarlo.md")
+CHECKS["sa-mc:esmaj3sa_1"] = lambda: _montecarlo("esmaj3sa_1")
 CHECKS["le-fit:sa"] = lambda: _report("esmaj5sa_1", "logical_effort_fit.md")
 CHECKS["fault-swap:esth211sa_1"] = lambda: _report("esth211sa_1", "fault_ab_swap.md")
-CHECKS["fault-tiebreak:esmaj3sa_1"] = lambda: _report("esmaj3sa_1", "fault_tiebreak.md")
+CHECKS["fault-tiebreak:esmaj3sa_1"] = lambda: _tiebreak_fault("esmaj3sa_1")
 CHECKS["block:all-cells"] = _block_uses_all
 
 

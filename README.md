@@ -5,10 +5,17 @@ double-height sky130_fd_sc_hd-compatible template, signed off the way a library 
 DRC and LVS clean, simulated after extraction, abutting, placed and routed in a block. The
 whole specification is `../shared/SPEC.md`; what is not met yet is listed in `PENDING.md`.
 
-Built so far: **esmaj3tspc_1** (Q <= A+B+C >= 2, static majority gate + TSPC flip-flop),
-through every step. Its datasheet, with sky130_fd_sc_hd__maj3_1 driving
-sky130_fd_sc_hd__dfxtp_1 measured on the same bench, is
-[`cells/esmaj3tspc_1/datasheet.md`](cells/esmaj3tspc_1/datasheet.md).
+Built so far, each through every step, both Q <= (A + B + C >= 2):
+
+* **esmaj3tspc_1**: static majority gate + TSPC flip-flop, 30.0 um2
+  ([datasheet](cells/esmaj3tspc_1/datasheet.md));
+* **esmaj3sa_1**: differential sense-amplifier threshold flip-flop (input and reference
+  banks by width, a half-unit tie-breaker, cross-coupled sense amplifier, SR latch), 55.1 um2
+  ([datasheet](cells/esmaj3sa_1/datasheet.md): tie margin, sense-node swing, mismatch Monte
+  Carlo).
+
+Each datasheet sets beside the cell the library's other cells with its function and
+sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, all measured on the same bench.
 
 ## The two commands
 
@@ -26,10 +33,13 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 1. `make library`: for each cell, generator -> `build/gds/<cell>.gds` -> CDL (from the
    circuit, not the layout), LEF, layout picture -> Magic extraction with parasitic
    capacitance -> ngspice characterization at tt 27 C 1.8 V -> Liberty, Verilog (specify
-   numbers read from that Liberty), datasheet. Everything is staged under `build/staging/`
-   and copied into `cells/<cell>/` and `lib/` only when every view of every cell was made, so
+   numbers read from that Liberty) -> the style's own figures (for sa cells: sense-node
+   swing, tie margins with and without the tie-breaker, mismatch Monte Carlo) -> once every
+   cell is characterized, the datasheets. Everything is staged under `build/staging/` and
+   copied into `cells/<cell>/` and `lib/` only when every view of every cell was made, so
    a bad input (corrupt GDS, missing tool, a weight vector that is no threshold function)
-   stops with an error and leaves the committed views as they were.
+   stops with an error and leaves the committed views as they were. `--cell NAME` builds one
+   cell and the cells of its function (its datasheet needs them) and leaves `lib/` alone.
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
@@ -41,12 +51,12 @@ plus 30 s for the first install).
 | folder | layer of the flow |
 |---|---|
 | `estrel/tech/` | technology (PDKMaster c4m sky130 rules, flexcell canvas) and the double-height template |
-| `estrel/circuits/` | circuits: transistor tables -> PDKMaster circuits -> CDL |
+| `estrel/circuits/` | circuits: transistor tables -> PDKMaster circuits -> CDL; `sa.py` builds any threshold function's sense-amplifier table from its weights and threshold |
 | `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell |
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
-| `estrel/signoff/` | sign-off: DRC, extraction, LVS, tap/abutment harnesses, simulation, characterization, kit-twin XOR, damaged copies |
+| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, damaged copies; `sense_amp.py`: the sa style's swing, tie-margin and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: flow driver, OpenROAD/Magic/OpenSTA scripts, its Verilog |
-| `estrel/cells.py` | the library table: each cell's circuit, generator, function |
+| `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
 | `tests/` | the checks; `tests/cases/` inputs we wrote (vectors) |
@@ -100,23 +110,39 @@ layer map, checked between kit taps with our DRC wrappers):
   way and at its default W comes out identical to inv_x1, errors included.
 
 So flexcell serves as the canvas and PDKMaster as the rules and circuits, and gdstk draws every
-shape, wires the two rows with met1 and places the pins.
+shape, wires the two rows with met1 and places the pins. `estrel.layout.draw.draw_strip`
+lays a diffusion strip out from a list of contacts and gates at the rule minima (the sa
+cell's banks and switches are one strip, its sense amplifier two), and a `RowPen` with
+`mirror_x` draws the sa cell's right half with the left half's code.
 
 ## CI
 
 `.ci/run` runs `make test` (`estrel/ci.py`). It prints `PENDING.md`, stops with `nokit` if the
 kit or the flow is missing, then runs four stages, stopping at the first that fails:
 
-1. **central cells** (`tests/test_kit.py`, `test_pending.py`, `test_signoff_tools.py`,
-   `test_central_cells.py`): every cell rebuilt from source; Magic drc(full) and the kit's
-   KLayout deck (feol, beol, offgrid) at 0 errors on the cell between taps and on a 3 x 2
-   abutment array with X- and Y-mirrored neighbours; netgen LVS of the Magic extraction against
-   the CDL, judged from netgen's JSON; ngspice on the extracted netlist with parasitic
-   capacitance reproduces the Verilog model's Q for every vector of `tests/cases/` at tt 27 C,
-   ss -40 C and ss 125 C; a KLayout XOR on diff, poly, li1 and met1 finds the cell (whole and
-   each row) equal to no sky130_fd_sc_hd cell. Damaged copies: li1 and met1 spacing cut (DRC),
-   the only contact of a node removed (LVS), the TSPC dynamic node Y cut from its precharge
-   (simulation).
+1. **central cells** (`tests/test_kit.py`, `test_pending.py`, `test_bad_inputs.py`,
+   `test_vectors.py`, `test_signoff_tools.py`, `test_central_cells.py`): every cell rebuilt
+   from source; Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) at 0 errors
+   on the cell between taps and on abutment arrays that put every edge against its mirror
+   image (3 x 2, or for cells wider than the taps' 15 um reach allow, two 2 x 2 arrays
+   starting plain and mirrored); netgen LVS of the Magic extraction against the CDL, judged
+   from netgen's JSON; ngspice on the extracted netlist with parasitic capacitance
+   reproduces the Verilog model's Q for every vector of `tests/cases/` at tt 27 C,
+   ss -40 C and ss 125 C; signal pins hold an hd track crossing where the router's L1M1 via
+   clears the cell's own met1 and mcon; a KLayout XOR on diff, poly, li1 and met1 finds the
+   cell (whole and each row) equal to no sky130_fd_sc_hd cell. The vector files hold every
+   input combination and every tie vector (sum T and T - 1) right after one of the
+   opposite result. Damaged copies: li1 and met1 spacing cut (DRC), the only contact of a
+   node removed (LVS), the TSPC dynamic node Y cut from its precharge (simulation).
+   For sa cells also (`estrel/signoff/sense_amp.py`): the sense nodes at the end of
+   evaluation (the one that fell <= 0.18 V, the other >= 1.62 V and never below 0.90 V) at
+   the three corners; every tie vector decided right with a 100 mV handicap on its "1"
+   inputs at the three corners, while the cell with its tie-breaker dropped from the
+   extracted netlist fails at the sum = T - 1 ties (a measured margin, not luck); an input
+   finger moved from the input bank to the reference bank caught by LVS and by simulation;
+   the datasheet's mismatch Monte Carlo (tt_mm at -40/27/125 C, ss_mm -40 C, ff_mm 125 C,
+   40 samples each, seeds 1..40) again, with no wrong decision, and shown to count wrong
+   decisions on the cell without its tie-breaker.
 2. **routed block** (`tests/test_block.py`): OpenROAD with `-additional_sites`, taps, PDN
    with met4 straps, place, route; 0 DRC in the router, Magic and KLayout; LVS match; OpenSTA
    on our Liberty with positive slack. Damaged copy: two voters' inputs swapped (LVS).
