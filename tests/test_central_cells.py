@@ -10,7 +10,7 @@ from conftest import CENTRAL, workdir
 from estrel.cells import library
 from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
-from estrel.signoff.harness import abutment_arrays, between_taps
+from estrel.signoff.harness import TAP_REACH, abutment_arrays, between_taps
 from estrel.signoff.lvs import netgen_lvs
 from estrel.signoff.sim import VDD, Dut, clean_netlist, functional_check, read_vectors, vectors_file
 from estrel.signoff.verilog_model import model_q
@@ -50,6 +50,18 @@ def test_drc_abutment_array(name, rebuilt):
         m, k = drc_both(h.gds, h.top, f"{name}/{h.top}")
         assert m.total == 0, m.summary()
         assert k.total == 0, k.summary()
+
+
+@pytest.mark.parametrize("name", [c.name for c in library()
+                                  if c.name in CENTRAL and 3 * c.width / 2 >= TAP_REACH])
+def test_three_columns_beyond_the_taps_reach_fail_latchup(name, rebuilt):
+    """Why wide cells get two-column arrays: three of them in a row put diffusion beyond the
+    taps' 15 um reach, which Magic reports (LU.2 / LU.3)."""
+    from estrel.signoff.harness import abutment_array
+    cell, gds, _ = rebuilt[name]
+    h = abutment_array(gds, name, workdir(name, "array3") / "array3.gds", cols=3, rows=2)
+    m = magic_drc(h.gds, h.top, workdir(name, "array3", "magic"))
+    assert any("LU." in rule for rule in m.by_rule), m.summary()
 
 
 @pytest.mark.parametrize("layer,rule", [("li1", "li.3"), ("met1", "m1.2")])

@@ -129,6 +129,34 @@ def test_drc_abutment_array_and_double_height(dff_gds):
     assert h.rows == 2 and h.height == pytest.approx(5.44)
 
 
+def test_abutment_arrays_fit_the_taps_reach(dff_gds):
+    """Three columns while they fit in the taps' reach, else two pairs (plain first and
+    mirrored first), and a cell wider than the reach is refused."""
+    import gdstk
+    from estrel.signoff.harness import TAP_REACH, HarnessError, abutment_arrays
+    d = _dir("arrays_reach")
+    one = abutment_arrays(dff_gds, DFF, d / "dff")
+    assert [h.top for h in one] == [f"{DFF}__array_3x2"]
+
+    def boxed(name: str, w: float) -> Path:
+        c = gdstk.Cell(name)
+        c.add(gdstk.rectangle((0, 0), (w, 5.44), layer=235, datatype=4))
+        c.add(gdstk.rectangle((0.5, 0.5), (w - 0.5, 1.0), layer=68, datatype=20))
+        lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+        lib.add(c)
+        lib.write_gds(str(d / f"{name}.gds"))
+        return d / f"{name}.gds"
+    wide = abutment_arrays(boxed("wide", 10.12), "wide", d / "wide")
+    assert [h.top for h in wide] == ["wide__array_2x2", "wide__array_2x2_m"]
+    ly = db.Layout()
+    ly.read(str(wide[1].gds))
+    cells = [i for i in ly.cell(wide[1].top).each_inst() if i.cell.name == "wide"]
+    first = min(cells, key=lambda i: (i.bbox().bottom, i.bbox().left))      # column 0, row 0
+    assert first.trans.is_mirror()                                          # starts mirrored
+    with pytest.raises(HarnessError, match="reach"):
+        abutment_arrays(boxed("huge", TAP_REACH + 0.46), "huge", d / "huge")
+
+
 def test_extract_ports_and_parasitics(dff_gds):
     d = _dir("extract")
     lvs = extract(dff_gds, DFF, d / "lvs", parasitics=False)

@@ -41,6 +41,7 @@ MC_RUNS = (("tt_mm", -40.0), ("tt_mm", 27.0), ("tt_mm", 125.0), ("ss_mm", -40.0)
 MC_SAMPLES = 40
 MC_SEED = 1
 MC_PERIOD = 2e-9
+TIE_PERIOD = 4e-9                    # the functional bench's clock (estrel.signoff.sim)
 
 
 def tie_class(fn: ThresholdFunction, vec: Sequence[int]) -> str | None:
@@ -75,7 +76,7 @@ def sense_swing(results: Sequence[FunctionalResult]) -> Swing:
 
 
 def tie_deck(dut: Dut, fn: ThresholdFunction, corner: str, vectors: Sequence[tuple[int, ...]],
-             classes: Sequence[str], period: float = 4e-9, slew: float = 40e-12,
+             classes: Sequence[str], period: float = TIE_PERIOD, slew: float = 40e-12,
              load: float = 5e-15) -> tuple[str, list[tuple[float, float]]]:
     """The functional bench of estrel.signoff.sim with the handicap as one DC source: each
     input is a behavioural source v(bits) * (VDD + v(sgn) * v(delta)), sgn a PWL of -1 at the
@@ -116,7 +117,7 @@ class TieBench:
         self.fn = fn
         self.vectors = read_vectors(vectors_file(fn), fn)
         deck, self.windows = tie_deck(dut, fn, corner, self.vectors, classes)
-        self.tstop = len(self.vectors) * 4e-9 + 0.25 * 4e-9
+        self.tstop = (len(self.vectors) + 0.25) * TIE_PERIOD
         self.s = Session(folder, deck, "tie")
         self.corner = corner
 
@@ -130,7 +131,7 @@ class TieBench:
         self.s.tran(self.tstop)
         specs = []
         for i, (t0, t1) in enumerate(self.windows):
-            t1 = min(t1, self.tstop - 0.05e-9)
+            t1 = min(t1, self.tstop - 0.05 * TIE_PERIOD)
             specs += [f"qmin{i} min v(q) from={t0:.6g} to={t1:.6g}",
                       f"qmax{i} max v(q) from={t0:.6g} to={t1:.6g}"]
         m = self.s.meas(specs)
