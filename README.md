@@ -43,8 +43,10 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
-A full `make` takes about 2 minutes; `make test` about 4 minutes (219 s measured on 2 cores,
-plus 30 s for the first install).
+A full `make` takes about 7 minutes (the library 354-390 s, most of it esmaj3sa_1's
+characterization and its Monte Carlo; the block 25 s); `make test` about 11 minutes (650 s
+measured on 2 cores on a fresh clone: stage 1 372 s, the block 28 s, the Liberty arcs 243 s;
+plus about a minute for the first install).
 
 ## Layout of the repository
 
