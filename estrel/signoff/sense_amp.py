@@ -25,9 +25,8 @@ from typing import Sequence
 
 from estrel.cells import Cell, ThresholdFunction
 from estrel.signoff.damage import drop_tiebreak
-from estrel.signoff.sim import (VDD, Dut, FunctionalResult, Session, SimError, deck_header,
-                                functional_check, functional_deck, pulse, ramp, read_vectors,
-                                run_folder, supplies, vectors_file)
+from estrel.signoff.sim import (VDD, Dut, FunctionalBench, FunctionalResult, functional_check,
+                                read_vectors, run_folder, vectors_file)
 
 SENSE_NODES = ("SNL", "SNR")
 SWING_LOW = 0.10 * VDD
@@ -75,87 +74,36 @@ def sense_swing(results: Sequence[FunctionalResult]) -> Swing:
     return Swing(max(fallen), min(held), min(dip))
 
 
-def tie_deck(dut: Dut, fn: ThresholdFunction, corner: str, vectors: Sequence[tuple[int, ...]],
-             classes: Sequence[str], period: float = TIE_PERIOD, slew: float = 40e-12,
-             load: float = 5e-15) -> tuple[str, list[tuple[float, float]]]:
-    """The functional bench of estrel.signoff.sim with the handicap as one DC source: each
-    input is a behavioural source v(bits) * (VDD + v(sgn) * v(delta)), sgn a PWL of -1 at the
-    tie vectors of sum T, +1 at those of sum T - 1 (of ``classes``), 0 elsewhere, so one
-    session tries every handicap by altering ``vdelta``."""
-    T, r = period, ramp(slew)
-    dut.check_inputs(fn)
-
-    def pwl(levels: Sequence[float]) -> str:
-        pts = [(0.0, levels[0])]
-        for i in range(1, len(levels)):
-            if levels[i] != levels[i - 1]:
-                t = i * T + 0.15 * T
-                pts += [(t - r / 2, levels[i - 1]), (t + r / 2, levels[i])]
-        return " ".join(f"{t:.6g} {v:g}" for t, v in pts)
-
+def tie_signs(fn: ThresholdFunction, vectors: Sequence[tuple[int, ...]],
+              classes: Sequence[str] = ("T", "T-1")) -> list[int]:
+    """The handicap's sign per vector: the "1" inputs lowered at sum = T (-1), raised at
+    sum = T - 1 (+1), for the tie classes asked; 0 elsewhere."""
     signs = []
     for v in vectors:
         k = tie_class(fn, v)
         signs.append(0 if k not in classes else -1 if k == "T" else 1)
-    lines = [deck_header(dut, corner, f"tie-margin bench of {dut.subckt}"), supplies(),
-             "vdelta hdelta 0 0", f"vsgn hsgn 0 pwl({pwl(signs)})"]
-    for k, pin in enumerate(p.lower() for p in fn.inputs):
-        lines.append(f"vbit{pin} bit{pin} 0 pwl({pwl([v[k] for v in vectors])})")
-        lines.append(f"bin{pin} {pin} 0 v = v(bit{pin}) * ({VDD:g} + v(hsgn) * v(hdelta))")
-    lines.append(f"vclk clk 0 {pulse(0, VDD, 0.5 * T - r / 2, r, r, 0.5 * T - r, T)}")
-    lines.append(dut.instance())
-    lines.append(f"cload q 0 {load:g}")
-    windows = [(i * T + 0.9 * T, i * T + 1.5 * T - r) for i in range(len(vectors))]
-    return "\n".join(lines), windows
+    return signs
 
 
-class TieBench:
-    """One ngspice session on the tie-margin bench at one corner (models loaded once)."""
+def tie_bench(dut: Dut, fn: ThresholdFunction, corner: str, folder: Path | None = None,
+              classes: Sequence[str] = ("T", "T-1")) -> FunctionalBench:
+    """The functional bench over the cell's vector file with the handicap at its tie vectors."""
+    vectors = read_vectors(vectors_file(fn), fn)
+    return FunctionalBench(dut, corner, vectors, fn, TIE_PERIOD, folder=folder,
+                           handicap=tie_signs(fn, vectors, classes), name="tie")
 
-    def __init__(self, dut: Dut, fn: ThresholdFunction, corner: str, folder: Path,
-                 classes: Sequence[str] = ("T", "T-1")):
-        self.fn = fn
-        self.vectors = read_vectors(vectors_file(fn), fn)
-        deck, self.windows = tie_deck(dut, fn, corner, self.vectors, classes)
-        self.tstop = (len(self.vectors) + 0.25) * TIE_PERIOD
-        self.s = Session(folder, deck, "tie")
-        self.corner = corner
 
-    def close(self) -> None:
-        self.s.close()
-
-    def failures(self, delta: float, temp: float) -> list[str]:
-        """The vectors decided wrong with the handicap ``delta`` (V) at ``temp``."""
-        self.s.temp(temp)
-        self.s.cmd(f"alter vdelta dc = {delta:.6g}")
-        self.s.tran(self.tstop)
-        specs = []
-        for i, (t0, t1) in enumerate(self.windows):
-            t1 = min(t1, self.tstop - 0.05 * TIE_PERIOD)
-            specs += [f"qmin{i} min v(q) from={t0:.6g} to={t1:.6g}",
-                      f"qmax{i} max v(q) from={t0:.6g} to={t1:.6g}"]
-        m = self.s.meas(specs)
-        bad = []
-        for i, vec in enumerate(self.vectors):
-            lo, hi = m[f"qmin{i}"], m[f"qmax{i}"]
-            if lo is None or hi is None:
-                raise SimError(f"tie bench: no Q at vector {i}; see {self.s.logpath}")
-            want = self.fn(*vec)
-            if not ((lo > VDD / 2) if want else (hi < VDD / 2)):
-                bad.append(f"{self.corner} {temp:g} C delta {delta * 1e3:.0f} mV vector {i} {vec} "
-                           f"({tie_class(self.fn, vec) or 'no tie'}): want Q = {want}")
-        return bad
+def tie_failures(res: FunctionalResult, fn: ThresholdFunction, delta: float) -> list[str]:
+    return [f"{res.corner} {res.temp:g} C delta {delta * 1e3:.0f} mV vector {v.index} {v.inputs} "
+            f"({tie_class(fn, v.inputs) or 'no tie'}): want Q = {v.expected}"
+            for v in res.vectors if not v.ok]
 
 
 def tie_check(dut: Dut, fn: ThresholdFunction, corner: str, temps: Sequence[float],
               delta: float = TIE_HANDICAP, folder: Path | None = None) -> list[str]:
     """Wrong decisions with the handicap ``delta`` at every tie vector (empty: passed)."""
-    folder = Path(folder) if folder else run_folder(dut, "tie", corner)
-    bench = TieBench(dut, fn, corner, folder)
-    try:
-        return [f for t in temps for f in bench.failures(delta, t)]
-    finally:
-        bench.close()
+    with tie_bench(dut, fn, corner, folder) as bench:
+        return [f for t in temps for f in tie_failures(bench.run(t, delta), fn, delta)]
 
 
 def tie_margin(dut: Dut, fn: ThresholdFunction, kind: str, corner: str = "tt",
@@ -165,22 +113,16 @@ def tie_margin(dut: Dut, fn: ThresholdFunction, kind: str, corner: str = "tt",
     end is returned; MARGIN_RANGE's lower end when even that fails, its upper end when that
     passes)."""
     lo, hi = MARGIN_RANGE
-    folder = Path(folder) if folder else run_folder(dut, f"tie_{kind}", corner)
-    bench = TieBench(dut, fn, corner, folder, classes=(kind,))
-    try:
-        if not bench.failures(hi, temp):
+    with tie_bench(dut, fn, corner, folder, classes=(kind,)) as bench:
+        passes = lambda d: bench.run(temp, d).passed
+        if passes(hi):
             return hi
-        if bench.failures(lo, temp):
+        if not passes(lo):
             return lo
         for _ in range(MARGIN_STEPS):
             mid = (lo + hi) / 2
-            if bench.failures(mid, temp):
-                hi = mid
-            else:
-                lo = mid
+            lo, hi = (mid, hi) if passes(mid) else (lo, mid)
         return lo
-    finally:
-        bench.close()
 
 
 @dataclass(frozen=True)
@@ -199,29 +141,16 @@ def montecarlo(dut: Dut, fn: ThresholdFunction, corner: str, temp: float,
     """The vector sequence under mismatch: sample k is drawn with ``setseed seed + k`` and
     ``reset`` (one ngspice session, the models loaded once)."""
     vectors = read_vectors(vectors_file(fn), fn)
-    deck, windows = functional_deck(dut, corner, vectors, period, 40e-12, 5e-15, fn)
-    tstop = len(vectors) * period + 0.25 * period
-    folder = Path(folder) if folder else run_folder(dut, f"mc_{corner}_{temp:g}", corner)
-    ties = [i for i, v in enumerate(vectors) if tie_class(fn, v)]
     wrong = wrong_other = 0
-    with Session(folder, deck, "mc") as s:
+    folder = folder or run_folder(dut, f"mc_{corner}_{temp:g}", corner)
+    with FunctionalBench(dut, corner, vectors, fn, period, folder=folder, name="mc") as bench:
+        ties = [i for i, v in enumerate(bench.vectors) if tie_class(fn, v)]
         for k in range(samples):
-            s.cmd(f"setseed {seed + k}")
-            s.cmd("reset")
-            s.temp(temp)
-            s.tran(tstop)
-            # Q at the end of each vector's watch window (the last one ends with the run)
-            m = s.meas([f"q{i} find v(q) at={min(t1, tstop - 0.05 * period):.6g}"
-                        for i, (_, t1) in enumerate(windows)])
-            for i, vec in enumerate(vectors):
-                q = m[f"q{i}"]
-                if q is None:
-                    raise SimError(f"Monte Carlo sample {k}: no Q at vector {i}; see {s.logpath}")
-                if (q > VDD / 2) != bool(fn(*vec)):
-                    if i in ties:
-                        wrong += 1
-                    else:
-                        wrong_other += 1
+            bench.reseed(seed + k)
+            for v in bench.run(temp).vectors:
+                if not v.ok:
+                    wrong, wrong_other = (wrong + 1, wrong_other) if v.index in ties else (
+                        wrong, wrong_other + 1)
     return MonteCarlo(corner, temp, samples, samples * len(ties), wrong, wrong_other)
 
 

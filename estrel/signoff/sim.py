@@ -419,9 +419,20 @@ def input_levels(vectors: Sequence[tuple[int, ...]], input_high: InputHigh) -> l
     return levels
 
 
+def _pwl(levels: Sequence[float], period: float, r: float) -> str:
+    """A PWL holding levels[i] through cycle i, each change a ramp centred at i T + 0.15 T."""
+    pts = [(0.0, levels[0])]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            t = i * period + 0.15 * period
+            pts += [(t - r / 2, levels[i - 1]), (t + r / 2, levels[i])]
+    return " ".join(f"{t:.6g} {v:g}" for t, v in pts)
+
+
 def functional_deck(dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]], period: float,
                     slew: float, load: float, fn: ThresholdFunction = MAJ3,
-                    highs: Sequence[float] | None = None
+                    highs: Sequence[float] | None = None,
+                    handicap: Sequence[int] | None = None
                     ) -> tuple[str, list[tuple[float, float]]]:
     """Deck with a PWL source per input of ``fn`` and a clock; returns (deck, Q sample window
     per vector).
@@ -430,29 +441,111 @@ def functional_deck(dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]], p
     i T + 0.5 T and falls at (i+1) T.  Q of vector i is watched from 0.4 T after its edge to
     one ramp before the next edge.  An input at 1 sits at ``highs[i]`` (default VDD) during
     cycle i; a change of that level is a ramp like a change of the bit.
+
+    ``handicap``: a sign per vector (-1, 0, +1) instead of fixed levels: each input is then
+    a behavioural source v(bits) * (VDD + v(hsgn) * v(hdelta)) and one DC source ``vdelta``
+    (0 V in the deck) moves the high level of every signed vector by sign x delta, so one
+    session can try many handicaps (:class:`FunctionalBench`).
     """
     T, r = period, ramp(slew)
     n = len(vectors)
+    if highs is not None and handicap is not None:
+        raise ValueError("functional_deck: give fixed highs or a handicap, not both")
     highs = list(highs) if highs is not None else [VDD] * n
     dut.check_inputs(fn)
     lines = [deck_header(dut, corner, f"functional check of {dut.subckt}"), supplies()]
-    windows = []
+    if handicap is not None:
+        lines += ["vdelta hdelta 0 0", f"vsgn hsgn 0 pwl({_pwl(list(handicap), T, r)})"]
     for k, pin in enumerate(p.lower() for p in fn.inputs):
-        level = [highs[i] * vectors[i][k] for i in range(n)]
-        pts = [(0.0, level[0])]
-        for i in range(1, n):
-            if level[i] != level[i - 1]:
-                t = i * T + 0.15 * T
-                pts += [(t - r / 2, level[i - 1]), (t + r / 2, level[i])]
-        pwl = " ".join(f"{t:.6g} {v:g}" for t, v in pts)
-        lines.append(f"v{pin} {pin} 0 pwl({pwl})")
+        if handicap is None:
+            lines.append(f"v{pin} {pin} 0 pwl({_pwl([highs[i] * vectors[i][k] for i in range(n)], T, r)})")
+        else:
+            lines.append(f"vbit{pin} bit{pin} 0 pwl({_pwl([v[k] for v in vectors], T, r)})")
+            lines.append(f"bin{pin} {pin} 0 v = v(bit{pin}) * ({VDD:g} + v(hsgn) * v(hdelta))")
     lines.append(f"vclk clk 0 {pulse(0, VDD, 0.5 * T - r / 2, r, r, 0.5 * T - r, T)}")
     lines.append(dut.instance())
     lines.append(f"cload q 0 {load:g}")
-    for i in range(n):
-        edge = i * T + 0.5 * T
-        windows.append((edge + 0.4 * T, edge + T - r))
+    windows = [(i * T + 0.9 * T, i * T + 1.5 * T - r) for i in range(n)]
     return "\n".join(lines), windows
+
+
+class FunctionalBench:
+    """The functional bench of one corner in one ngspice session (models loaded once):
+    :meth:`run` simulates the vectors at a temperature and judges Q against ``fn``.
+
+    ``handicap`` (signs per vector) makes the high level of the signed vectors' inputs an
+    argument of :meth:`run`; :meth:`reseed` draws new mismatch in a ``*_mm`` corner.
+    """
+
+    def __init__(self, dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]],
+                 fn: ThresholdFunction = MAJ3, period: float = 4e-9, slew: float = 40e-12,
+                 load: float = 5e-15, folder: Path | None = None, probes: Sequence[str] = (),
+                 input_high: InputHigh = None, handicap: Sequence[int] | None = None,
+                 name: str = "func"):
+        self.vectors = [tuple(v) for v in vectors]
+        self.fn, self.corner, self.period, self.probes = fn, corner, period, tuple(probes)
+        self.highs = input_levels(self.vectors, input_high)
+        self.handicap = handicap
+        deck, self.windows = functional_deck(dut, corner, self.vectors, period, slew, load, fn,
+                                             None if input_high is None else self.highs, handicap)
+        self.tstop = (len(self.vectors) + 0.25) * period
+        self.r = ramp(slew)
+        self.s = Session(run_folder(dut, name, corner, folder), deck, name)
+
+    def close(self) -> None:
+        self.s.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def reseed(self, seed: int) -> None:
+        """A new mismatch draw, fixed by ``seed`` (``setseed`` then ``reset``)."""
+        self.s.cmd(f"setseed {seed}")
+        self.s.cmd("reset")
+
+    def run(self, temp: float, delta: float = 0.0) -> FunctionalResult:
+        if delta and self.handicap is None:
+            raise ValueError("FunctionalBench.run: a handicap needs a bench built with one")
+        s, T, r = self.s, self.period, self.r
+        if self.handicap is not None:
+            s.cmd(f"alter vdelta dc = {delta:.6g}")
+        s.temp(temp)
+        s.tran(self.tstop)
+        specs = []
+        for i, (t0, t1) in enumerate(self.windows):
+            t1 = min(t1, self.tstop - 0.05 * T)
+            specs += [f"qmin{i} min v(q) from={t0:.6g} to={t1:.6g}",
+                      f"qmax{i} max v(q) from={t0:.6g} to={t1:.6g}"]
+            edge = i * T + 0.5 * T
+            rise, end = edge - r / 2, edge + 0.5 * T - r / 2
+            for k, node in enumerate(self.probes):
+                v = f"v(xdut.{node.lower()})"
+                specs += [f"pend{k}_{i} find {v} at={end:.6g}",
+                          f"pmin{k}_{i} min {v} from={rise:.6g} to={end:.6g}"]
+        m = s.meas(specs)
+        vres = []
+        for i, vec in enumerate(self.vectors):
+            lo, hi = m[f"qmin{i}"], m[f"qmax{i}"]
+            if lo is None or hi is None:
+                raise SimError(f"functional: no Q samples for vector {i}; see {s.logpath}")
+            got = 1 if lo > VDD / 2 else 0 if hi < VDD / 2 else None
+            exp = int(self.fn(*vec))
+            pend, pmin = {}, {}
+            for k, node in enumerate(self.probes):
+                pend[node], pmin[node] = m[f"pend{k}_{i}"], m[f"pmin{k}_{i}"]
+                if pend[node] is None or pmin[node] is None:
+                    raise SimError(f"functional: no samples of probe {node} "
+                                   f"(v(xdut.{node.lower()})) at vector {i}; see {s.logpath}")
+            high = self.highs[i] if self.handicap is None else VDD + self.handicap[i] * delta
+            vres.append(VectorResult(i, vec, exp, got, lo if exp else hi, got == exp,
+                                     high, pend, pmin))
+        highs_q = [v.level for v in vres if v.expected == 1]
+        lows_q = [v.level for v in vres if v.expected == 0]
+        return FunctionalResult(self.corner, temp, vres, min(highs_q) if highs_q else None,
+                                max(lows_q) if lows_q else None)
 
 
 def functional_check(dut: Dut, corner: str, temps: Iterable[float],
@@ -478,46 +571,6 @@ def functional_check(dut: Dut, corner: str, temps: Iterable[float],
     """
     if not isinstance(vectors, (list, tuple)):
         vectors = read_vectors(vectors, fn)
-    vectors = [tuple(v) for v in vectors]
-    highs = input_levels(vectors, input_high)
-    deck, windows = functional_deck(dut, corner, vectors, period, slew, load, fn,
-                                    None if input_high is None else highs)
-    tstop = len(vectors) * period + 0.25 * period
-    r = ramp(slew)
-    results = []
-    folder = run_folder(dut, "func", corner, folder)
-    with Session(folder, deck, "func") as s:
-        for temp in temps:
-            s.temp(temp)
-            s.tran(tstop)
-            specs = []
-            for i, (t0, t1) in enumerate(windows):
-                specs += [f"qmin{i} min v(q) from={t0:.6g} to={t1:.6g}",
-                          f"qmax{i} max v(q) from={t0:.6g} to={t1:.6g}"]
-                edge = i * period + 0.5 * period
-                rise, end = edge - r / 2, edge + 0.5 * period - r / 2
-                for k, node in enumerate(probes):
-                    v = f"v(xdut.{node.lower()})"
-                    specs += [f"pend{k}_{i} find {v} at={end:.6g}",
-                              f"pmin{k}_{i} min {v} from={rise:.6g} to={end:.6g}"]
-            m = s.meas(specs)
-            vres = []
-            for i, vec in enumerate(vectors):
-                lo, hi = m[f"qmin{i}"], m[f"qmax{i}"]
-                if lo is None or hi is None:
-                    raise SimError(f"functional: no Q samples for vector {i}; see {s.logpath}")
-                got = 1 if lo > VDD / 2 else 0 if hi < VDD / 2 else None
-                exp = int(fn(*vec))
-                pend, pmin = {}, {}
-                for k, node in enumerate(probes):
-                    pend[node], pmin[node] = m[f"pend{k}_{i}"], m[f"pmin{k}_{i}"]
-                    if pend[node] is None or pmin[node] is None:
-                        raise SimError(f"functional: no samples of probe {node} "
-                                       f"(v(xdut.{node.lower()})) at vector {i}; see {s.logpath}")
-                vres.append(VectorResult(i, vec, exp, got, lo if exp else hi, got == exp,
-                                         highs[i], pend, pmin))
-            highs_q = [v.level for v in vres if v.expected == 1]
-            lows_q = [v.level for v in vres if v.expected == 0]
-            results.append(FunctionalResult(corner, temp, vres, min(highs_q) if highs_q else None,
-                                            max(lows_q) if lows_q else None))
-    return results
+    with FunctionalBench(dut, corner, vectors, fn, period, slew, load, folder, probes,
+                         input_high) as bench:
+        return [bench.run(t) for t in temps]

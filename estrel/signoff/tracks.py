@@ -38,17 +38,6 @@ def crossings(rect: tuple[float, float, float, float], margin: float) -> list[tu
 VIA_MET1_HALF = (0.145, 0.115)
 
 
-def _layer_region(gds: Path, top: str, layer: str):
-    import klayout.db as db
-    from estrel.tech.technology import GDS
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    li = ly.find_layer(*GDS[layer])
-    reg = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
-    return reg, ly.dbu
-
-
 def _clears(shape, others, space: int) -> bool:
     """``shape`` neither touches ``others`` nor comes closer than ``space`` (dbu) to them,
     measured as the DRC decks do (euclidean)."""
@@ -78,11 +67,11 @@ def pins_off_track(gds: Path, top: str, pins: tuple[str, ...]) -> list[str]:
     merged, so a crossing on the seam of two rectangles counts) and the via clears the
     cell's met1 and mcon (:func:`via_fits`)."""
     import klayout.db as db
-    from estrel.views.lef import pin_shapes
+    from estrel.views.lef import layer_region, load_cell, pin_shapes
     margin = rules().mcon / 2
     shapes = pin_shapes(gds, top)
-    met1, dbu = _layer_region(gds, top, "met1")
-    mcon, _ = _layer_region(gds, top, "mcon")
+    ly, cell = load_cell(gds, top)
+    met1, mcon, dbu = layer_region(ly, cell, "met1"), layer_region(ly, cell, "mcon"), ly.dbu
     um = lambda v: round(v / dbu)
     bad = []
     for pin in pins:

@@ -42,7 +42,7 @@ def _rects(region, dbu: float) -> list[tuple[float, float, float, float]]:
     return sorted(out)
 
 
-def _load(gds: Path, top: str):
+def load_cell(gds: Path, top: str):
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -52,7 +52,7 @@ def _load(gds: Path, top: str):
     return ly, cell
 
 
-def _region(ly, cell, layer: str):
+def layer_region(ly, cell, layer: str):
     import klayout.db as db
     return db.Region(cell.begin_shapes_rec(ly.layer(*GDS[layer]))).merged()
 
@@ -67,8 +67,8 @@ def _pin_regions(ly, cell) -> dict[str, dict[str, object]]:
     top = cell.name
     pins: dict[str, dict[str, object]] = {}
     for lab_layer, (pin_layer, lef_layer) in PIN_LAYERS.items():
-        markers = _region(ly, cell, pin_layer)
-        drawn = markers if lef_layer in ("nwell", "pwell") else _region(ly, cell, lef_layer)
+        markers = layer_region(ly, cell, pin_layer)
+        drawn = markers if lef_layer in ("nwell", "pwell") else layer_region(ly, cell, lef_layer)
         for s in cell.each_shape(ly.layer(*GDS[lab_layer])):
             if not s.is_text():
                 continue
@@ -78,7 +78,7 @@ def _pin_regions(ly, cell) -> dict[str, dict[str, object]]:
             if marker.is_empty():
                 raise ValueError(f"{top}: label {t.string} on {lab_layer} lies on no {pin_layer} shape")
             if lef_layer == "nwell":      # VPB: the whole nwell, as the kit LEFs
-                hit = _region(ly, cell, "nwell")
+                hit = layer_region(ly, cell, "nwell")
             elif lef_layer == "pwell":
                 hit = marker
             else:
@@ -90,18 +90,18 @@ def _pin_regions(ly, cell) -> dict[str, dict[str, object]]:
 
 def pin_shapes(gds: Path, top: str) -> dict[str, dict[str, list]]:
     """{net: {lef_layer: [rects]}} from the labelled pin shapes of the GDS."""
-    ly, cell = _load(gds, top)
+    ly, cell = load_cell(gds, top)
     return {net: {layer: _rects(reg, ly.dbu) for layer, reg in layers.items()}
             for net, layers in _pin_regions(ly, cell).items()}
 
 
 def obstructions(gds: Path, top: str) -> dict[str, list]:
     """Every li1/mcon/met1 shape that is not part of a pin."""
-    ly, cell = _load(gds, top)
+    ly, cell = load_cell(gds, top)
     pins = _pin_regions(ly, cell)
     out = {}
     for gds_layer, lef_layer in OBS_LAYERS:
-        reg = _region(ly, cell, gds_layer)
+        reg = layer_region(ly, cell, gds_layer)
         for layers in pins.values():
             if lef_layer in layers:
                 reg -= layers[lef_layer]
