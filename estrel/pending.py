@@ -52,41 +52,61 @@ def _datasheet_line(name: str, key: str) -> Status:
     return Status(hit, "reported" if hit else "not measured")
 
 
-def _sheet_value(name: str, figure: str) -> str | None:
-    """The cell's own column of a datasheet row whose figure starts with ``figure``."""
+def _sheet(name: str) -> str:
     sheet = CELLS / name / "datasheet.md"
-    if not sheet.is_file():
-        return None
-    for line in sheet.read_text().splitlines():
+    return sheet.read_text() if sheet.is_file() else ""
+
+
+def sheet_value(text: str, figure: str) -> str | None:
+    """The cell's own column (the first after the unit) of the datasheet row whose figure
+    starts with ``figure``."""
+    for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
         if len(cols) >= 3 and cols[0].startswith(figure):
             return cols[2]
     return None
 
 
-def _tiebreak_fault(name: str) -> Status:
-    """The planted fault is reported when the datasheet gives the margin of the cell without
-    its tie-breaker below the handicap CI drives (so CI's check of it fails)."""
+def _sheet_value(name: str, figure: str) -> str | None:
+    return sheet_value(_sheet(name), figure)
+
+
+TIEBREAK_ROW = "Tie margin, sum = T - 1, tie-breaker dropped"
+
+
+def tiebreak_caught(value: str | None) -> bool:
+    """The tie-break fault is caught when the margin of the cell without its tie-breaker (a
+    datasheet value in mV, "< x" / "> x" at the ends of the bisection) lies below the
+    handicap CI drives, so that CI's check fails on it."""
     from estrel.signoff.sense_amp import TIE_HANDICAP
-    v = _sheet_value(name, "Tie margin, sum = T - 1, tie-breaker dropped")
+    m = re.match(r"^([<>]?)\s*(-?[\d.]+)$", value or "")
+    return bool(m) and m.group(1) != ">" and float(m.group(2)) < TIE_HANDICAP * 1e3
+
+
+def montecarlo_clean(text: str) -> bool:
+    """The datasheet reports the Monte Carlo at -40, 27 and 125 C, every run with decisions
+    and none wrong."""
+    rows = re.findall(r"^\|\s*Mismatch Monte Carlo \S+ (-?\d+) C: wrong tie decisions\s*\|[^|]*\|"
+                      r"\s*(\d+) of (\d+)\s*\|", text, re.M)
+    temps = {int(t) for t, _, _ in rows}
+    return bool(rows) and all(int(w) == 0 and int(n) > 0 for _, w, n in rows) and \
+        {-40, 27, 125} <= temps
+
+
+def _tiebreak_fault(name: str) -> Status:
+    if not _cell_built(name).met:
+        return Status(False, f"{name} not built")
+    v = _sheet_value(name, TIEBREAK_ROW)
     if v is None:
-        return Status(False, f"{name} not built" if not _cell_built(name).met else "not measured")
-    m = re.match(r"^[<>]?\s*(-?[\d.]+)", v)
-    caught = bool(m) and not v.startswith(">") and float(m.group(1)) < TIE_HANDICAP * 1e3
+        return Status(False, "not measured")
+    caught = tiebreak_caught(v)
     return Status(caught, "reported" if caught else f"margin {v} mV: not caught")
 
 
 def _montecarlo(name: str) -> Status:
-    """Met when the datasheet reports the Monte Carlo at -40, 27 and 125 C, each with no
-    wrong decision."""
-    sheet = CELLS / name / "datasheet.md"
     if not _cell_built(name).met:
         return Status(False, f"{name} not built")
-    rows = re.findall(r"^\|\s*Mismatch Monte Carlo \S+ (-?\d+) C: wrong tie decisions\s*\|[^|]*\|\s*(\d+) of (\d+)",
-                      sheet.read_text() if sheet.is_file() else "", re.M)
-    temps = {int(t) for t, _, _ in rows}
-    clean = rows and all(int(w) == 0 and int(n) > 0 for _, w, n in rows)
-    met = bool(clean) and {-40, 27, 125} <= temps
+    met = montecarlo_clean(_sheet(name))
     return Status(met, "reported" if met else "not measured")
 
 

@@ -4,6 +4,8 @@ Each check is also run on a damaged copy and must fail there.
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from conftest import CENTRAL, workdir
@@ -301,14 +303,76 @@ def test_montecarlo_counts_wrong_decisions(name, rebuilt, sim_dut):
 def test_tie_check_turns_at_the_datasheet_margin(name, rebuilt, sim_dut):
     """The handicap check is as sharp as the datasheet says: 20 mV inside the stated margin
     of the sum = T ties every vector is right, 20 mV past it a sum = T tie fails."""
-    import re
     from estrel.signoff.sense_amp import tie_check
     cell = rebuilt[name][0]
-    sheet = (CELLS / name / "datasheet.md").read_text()
-    m = re.search(r"^\| Tie margin, sum = T \(input high level lowered\) \| mV \| (-?\d+) \|", sheet, re.M)
-    assert m, "no sum = T tie margin in the datasheet"
-    margin = int(m.group(1)) * 1e-3
+    margin = _sheet_number(name, "Tie margin, sum = T (") * 1e-3
     wd = workdir(name, "tie_edge")
     assert tie_check(sim_dut[name], cell.fn, "tt", (27,), margin - 0.02, wd / "inside") == []
     past = tie_check(sim_dut[name], cell.fn, "tt", (27,), margin + 0.02, wd / "past")
     assert past and all("(T)" in f for f in past), past
+
+
+# ------------------------------------------------------------ sa figures on a second bench
+def _sheet_number(name: str, figure: str) -> float:
+    from estrel.pending import sheet_value
+    v = sheet_value((CELLS / name / "datasheet.md").read_text(), figure)
+    assert v is not None and re.match(r"^-?[\d.]+$", v), f"{name}: no number for {figure!r}: {v!r}"
+    return float(v)
+
+
+@pytest.mark.parametrize("name", SA)
+def test_tie_margins_on_an_independent_bench(name, rebuilt, sim_dut):
+    """tests/independent_sa.py, its own two-cycle decks: 25 mV inside the datasheet's tie
+    margin the tie vector is decided right, 25 mV past it wrong, for the healthy cell at
+    sum = T and for the cell without its tie-breaker at sum = T - 1; the healthy cell
+    survives the "> 600 mV" it is credited with at sum = T - 1."""
+    import independent_sa as ind
+    from estrel.signoff.damage import drop_tiebreak
+    cell = rebuilt[name][0]
+    wd = workdir(name, "indep_tie")
+    net, ins = sim_dut[name].netlist, cell.inputs
+    m_t = _sheet_number(name, "Tie margin, sum = T (") * 1e-3
+    m_b = _sheet_number(name, "Tie margin, sum = T - 1, tie-breaker dropped") * 1e-3
+    broken = drop_tiebreak(net, wd / "no_tiebreak.spice")
+    t_vec, t1_vec = (1, 1, 0), (0, 0, 1)          # sum T after 000, sum T - 1 after 110
+    q = lambda n, prev, vec, high, tag: ind.pair(n, name, ins, "tt", 27, prev, vec, high, wd / tag)["q"]
+    assert q(net, (0, 0, 0), t_vec, VDD - (m_t - 0.025), "t_in") > VDD / 2
+    assert q(net, (0, 0, 0), t_vec, VDD - (m_t + 0.025), "t_past") < VDD / 2
+    assert q(broken, (1, 1, 0), t1_vec, VDD + (m_b - 0.025), "b_in") < VDD / 2
+    assert q(broken, (1, 1, 0), t1_vec, VDD + (m_b + 0.025), "b_past") > VDD / 2
+    assert q(net, (1, 1, 0), t1_vec, VDD + 0.6, "t1_600") < VDD / 2
+
+
+@pytest.mark.parametrize("name", SA)
+def test_sense_node_levels_on_an_independent_bench(name, rebuilt, sim_dut):
+    """The datasheet's worst sense-node levels, met again at ss -40 C on the slowest tie
+    (sum = T after 000): the held node's dip within 50 mV of the datasheet's, the fallen
+    node at most, the held node at least, the levels it states."""
+    import independent_sa as ind
+    cell = rebuilt[name][0]
+    r = ind.pair(sim_dut[name].netlist, name, cell.inputs, "ss", -40, (0, 0, 0), (1, 1, 0), VDD,
+                 workdir(name, "indep_swing"), probes=("SNL", "SNR"))
+    assert r["q"] > VDD / 2
+    assert abs(r["snr_min"] - _sheet_number(name, "Other sense node, deepest dip")) <= 0.05, r
+    assert r["snl_end"] <= _sheet_number(name, "Sense node that fell") + 0.05, r
+    assert r["snr_end"] >= _sheet_number(name, "Other sense node, end of evaluation") - 0.05, r
+
+
+@pytest.mark.parametrize("name", SA)
+def test_montecarlo_on_an_independent_bench(name, rebuilt, sim_dut):
+    """Six mismatch draws in a control loop of the second bench: the healthy cell decides
+    the sum = T tie right in each, with clock-to-Q spread over the draws (the draws differ),
+    and the cell without its tie-breaker decides the sum = T - 1 tie wrong in some."""
+    import independent_sa as ind
+    from estrel.signoff.damage import drop_tiebreak
+    cell = rebuilt[name][0]
+    wd = workdir(name, "indep_mc")
+    net = sim_dut[name].netlist
+    good = ind.mismatch_pair(net, name, cell.inputs, "tt_mm", 27, (0, 0, 0), (1, 1, 0),
+                             range(1, 7), wd / "good")
+    assert all(q > VDD / 2 for q, _ in good), good
+    times = [t for _, t in good]
+    assert max(times) - min(times) > 5e-12, times
+    bad = ind.mismatch_pair(drop_tiebreak(net, wd / "no_tiebreak.spice"), name, cell.inputs,
+                            "tt_mm", 27, (1, 1, 0), (0, 0, 1), range(1, 7), wd / "bad")
+    assert any(q > VDD / 2 for q, _ in bad), bad

@@ -144,7 +144,12 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    finger moved from the input bank to the reference bank caught by LVS and by simulation;
    the datasheet's mismatch Monte Carlo (tt_mm at -40/27/125 C, ss_mm -40 C, ff_mm 125 C,
    40 samples each, seeds 1..40) again, with no wrong decision, and shown to count wrong
-   decisions on the cell without its tie-breaker.
+   decisions on the cell without its tie-breaker. The datasheet's sa figures are met again
+   on a second bench written apart from `estrel.signoff` (`tests/independent_sa.py`: its own
+   two-cycle decks, sources and `.meas`): the tie margins within 25 mV (healthy at sum = T,
+   without the tie-breaker at sum = T - 1), the held sense node's dip within 50 mV, and six
+   mismatch draws (all right, clock-to-Q spread over the draws; the cell without its
+   tie-breaker wrong in some).
 2. **routed block** (`tests/test_block.py`): OpenROAD with `-additional_sites`, taps, PDN
    with met4 straps, place, route; 0 DRC in the router, Magic and KLayout; LVS match; OpenSTA
    on our Liberty with positive slack. Damaged copy: two voters' inputs swapped (LVS).
