@@ -44,8 +44,8 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
 A full `make` takes about 7 minutes (the library 354-390 s, most of it esmaj3sa_1's
-characterization and its Monte Carlo; the block 25 s); `make test` about 11 minutes (650 s
-measured on 2 cores on a fresh clone: stage 1 372 s, the block 28 s, the Liberty arcs 243 s;
+characterization and its Monte Carlo; the block 25 s); `make test` about 12 minutes (688 s
+measured on 2 cores on a fresh clone: stage 1 395 s, the block 27 s, the Liberty arcs 259 s;
 plus about a minute for the first install).
 
 ## Layout of the repository
