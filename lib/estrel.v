@@ -19,11 +19,11 @@ module esmaj3tspc_1 (
   specify
     (posedge CLK => (Q : next_q)) = (0.1329, 0.1760);
     $setuphold(posedge CLK, posedge A, 0.1232, -0.0845, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3133, -0.2556, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3133, -0.2395, notifier);
     $setuphold(posedge CLK, posedge B, 0.1232, -0.0845, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3336, -0.2828, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3336, -0.2679, notifier);
     $setuphold(posedge CLK, posedge C, 0.1103, -0.0741, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3091, -0.2685, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3091, -0.2524, notifier);
   endspecify
 endmodule
 `endcelldefine

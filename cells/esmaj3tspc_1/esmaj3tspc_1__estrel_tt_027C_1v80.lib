@@ -109,8 +109,8 @@ library ("estrel_tt_027C_1v80") {
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.255622, -0.441689", \
-                            "-0.416192, -0.593622");
+                    values ("-0.239474, -0.422924", \
+                            "-0.399059, -0.573536");
                 }
             }
         }
@@ -150,8 +150,8 @@ library ("estrel_tt_027C_1v80") {
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.282750, -0.476332", \
-                            "-0.448743, -0.628773");
+                    values ("-0.267894, -0.457567", \
+                            "-0.429897, -0.606176");
                 }
             }
         }
@@ -191,8 +191,8 @@ library ("estrel_tt_027C_1v80") {
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.268540, -0.469114", \
-                            "-0.426471, -0.621241");
+                    values ("-0.252392, -0.451793", \
+                            "-0.409339, -0.598644");
                 }
             }
         }

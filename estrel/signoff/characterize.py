@@ -20,12 +20,15 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
   (rise_constraint) and D falling (fall_constraint), table index_1 = CLK slew
   (related_pin_transition), index_2 = data slew (constrained_pin_transition), load
   ``constraint_load``.  As in the kit Liberty, the constraint is where clock-to-Q is pushed
-  out by 10 %: a reference run with the data far from the edge gives d0; a run passes when Q
-  reaches the new (setup) / kept (hold) value with clock-to-Q <= 1.1 d0 and is still there at
-  the end.  Setup time s = t(CLK 50 %) - t(D 50 %); hold time h = t(D 50 %) - t(CLK 50 %)
-  for D changing away from the captured value after the edge.  A fast first CLK pulse
-  (20 ps ramp, series source ``vclki``) sets Q to the old value; the edge under test has the
-  tabled CLK slew.  Bisection with a fixed number of steps (``bisect_steps``) over a bracket
+  out by 10 %: a reference run with the data far from the edge gives d0.  A run passes only
+  if Q takes the captured value with clock-to-Q <= 1.1 d0 AND still holds it at the next
+  rising CLK edge: the edge under test is followed by one whole clock period (``watch``, at
+  least 5 ns; CLK falls half-way) in which Q must never cross 50 % back and must end on the
+  right side.  (Judging "kept" right after the edge passed hold offsets at which Q fell back
+  0.4-2.5 ns later.)  Setup time s = t(CLK 50 %) - t(D 50 %); hold time
+  h = t(D 50 %) - t(CLK 50 %) for D changing away from the captured value after the edge.
+  A fast first CLK pulse (20 ps ramp, series source ``vclki``) sets Q to the old value; the
+  edge under test has the tabled CLK slew.  Bisection with a fixed number of steps (``bisect_steps``) over a bracket
   sized by the clock-to-Q d of the table (setup [-(d/2 + rc/2), 2d + rd + rc/2], hold
   [-(2d + rd + rc/2), d + rc/2 + 0.1 ns], rc/rd the full CLK/data ramps); the first run, at
   the passing end, is the reference d0.  The passing end is returned, so the figure is
@@ -78,6 +81,8 @@ class CharConfig:
     constraint_load: float = 5e-15
     pushout: float = 0.10
     bisect_steps: int = 10
+    # a constraint run follows Q for one clock period of at least this much after the edge
+    watch: float = 5e-9
     cap_slew: float = 0.1e-9
     cap_settle: float = 0.1e-9
     energy_clk_slew: float = 0.1e-9
@@ -196,14 +201,17 @@ class Bench:
         self.s.alter_dc("vclki", 0)
         self.s.alter_pulse("vclk", 0, VDD, e1 - r / 2, r, r, period / 2 - r, period)
 
-    def init_and_edge(self, e1: float, width: float, e2: float, slew: float):
+    def init_and_edge(self, e1: float, width: float, e2: float, slew: float, period: float):
         """A fast CLK pulse at e1 (``INIT_RAMP``, ``width`` high) that only sets Q, then one
-        rising edge at e2 with the slew under test (high until the end)."""
+        clock period with the slew under test: rising edge at e2, falling at e2 + period / 2
+        (50 % points); the next rising edge would be at e2 + period."""
         ri, r = INIT_RAMP, ramp(slew)
         if e1 + width + ri / 2 > e2 - r / 2:
             raise SimError("init clock pulse overlaps the edge under test")
+        if period / 2 < 1.1 * r:
+            raise SimError(f"clock period {period:.3g} s too short for a ramp of {r:.3g} s")
         self.s.alter_pulse("vclki", 0, VDD, e1 - ri / 2, ri, ri, width - ri, 1.0)
-        self.s.alter_pulse("vclk", 0, VDD, e2 - r / 2, r, r, 1.0, 2.0)
+        self.s.alter_pulse("vclk", 0, VDD, e2 - r / 2, r, r, period / 2 - r, 2.0)
 
     def load(self, c: float):
         self.s.cmd(f"alter cload = {c:.6g}")
@@ -249,13 +257,17 @@ class Bench:
 
     def constraint_run(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
                        data_slew: float, plan: dict) -> tuple[float | None, bool]:
-        """One run of a setup/hold check; returns (clock-to-Q at edge e2 or None, final Q ok).
+        """One run of a setup/hold check; returns (clock-to-Q at edge e2 or None, Q held).
 
-        A fast CLK pulse at e1 sets Q to the old value; the edge under test is at e2.
+        A fast CLK pulse at e1 sets Q to the old value; the edge under test is at e2, the
+        next rising edge would be at e2 + plan["period"] (CLK falls half-way).
         setup: D changes (to the value Q must take) at e2 - offset.
         hold:  D takes the value Q must keep at tm (after e1), changes away at e2 + offset.
+        Q held: after the edge Q never crosses 50 % back before the next rising edge, and
+        ends on the captured side.
         """
-        e2, tstop = plan["e2"], plan["tstop"]
+        e2, period = plan["e2"], plan["period"]
+        tstop = e2 + period
         rc = ramp(clk_slew)
         self.sensitize(pin)
         if kind == "setup":
@@ -264,24 +276,27 @@ class Bench:
         else:
             self.blip(pin, plan["tm"], e2 + offset, data_slew, rising_first=not d_rising)
             q_rising = not d_rising
-        self.init_and_edge(plan["e1"], plan["width"], e2, clk_slew)
+        self.init_and_edge(plan["e1"], plan["width"], e2, clk_slew, period)
         self.load(self.cfg.constraint_load)
         self.s.tran(tstop, self.cfg.tmax_constraint)
+        back = "fall" if q_rising else "rise"
         m = self.s.meas([self.m_delay("d", e2 - rc, q_rising),
+                         f"back when v(q)={H:g} td={e2 - rc:.6g} {back}=1",
                          f"qend find v(q) at={tstop - 2e-12:.6g}"])
         qend = m["qend"]
-        ok_end = qend is not None and ((qend > H) if q_rising else (qend < H))
-        return m["d"], ok_end
+        held = (m["back"] is None and qend is not None
+                and ((qend > H) if q_rising else (qend < H)))
+        return m["d"], held
 
-    def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
-                   d_guess: float) -> float:
-        """Setup or hold time by bisection on the 10 % clock-to-Q push-out (fixed step count).
+    def constraint_plan(self, kind: str, clk_slew: float, data_slew: float,
+                        d_guess: float) -> tuple[dict, float, float]:
+        """(plan, failing end, passing end) of a setup or hold bisection.
 
         ``d_guess``: clock-to-Q at this CLK slew (from the table); it sizes the bracket and the
-        run length.  Brackets (passing end first): setup [2 d + rd + rc/2 .. -(d/2 + rc/2)],
-        hold [d + rc/2 + 0.1 ns .. -(2 d + rd + rc/2)], rd / rc the full data / CLK ramps.
-        """
-        cfg = self.cfg
+        run.  Brackets: setup [-(d/2 + rc/2) .. 2 d + rd + rc/2], hold
+        [-(2 d + rd + rc/2) .. d + rc/2 + 0.1 ns], rd / rc the full data / CLK ramps.  The
+        clock period after the edge under test: ``watch``, or longer where the ramps and the
+        clock-to-Q need it."""
         rc, rd = ramp(clk_slew), ramp(data_slew)
         far = 2 * d_guess + rd + rc / 2
         if kind == "setup":
@@ -292,19 +307,42 @@ class Bench:
         width = max(d_guess, 0.1e-9)              # CLK high long enough for Q to follow
         tm = e1 + d_guess + rd / 2                # hold runs: first D change (50 %)
         e2 = max(tm + far + rd + 0.05e-9, e1 + width + INIT_RAMP / 2 + rc / 2 + 0.01e-9)
-        plan = {"e1": e1, "width": width, "e2": e2, "tm": tm,
-                "tstop": e2 + rc / 2 + 1.6 * d_guess + 0.05e-9}
+        period = max(self.cfg.watch, 4 * (d_guess + rc + rd))
+        return {"e1": e1, "width": width, "e2": e2, "tm": tm, "period": period}, lo, hi
+
+    def constraint_reference(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
+                             data_slew: float, plan: dict, far: float) -> float:
+        """Clock-to-Q d0 with the data change ``far`` from the edge (the bracket's passing
+        end); an error when even that run fails."""
+        d0, held = self.constraint_run(pin, kind, d_rising, far, clk_slew, data_slew, plan)
+        if d0 is None or not held:
+            raise SimError(f"{kind} {pin} {'rise' if d_rising else 'fall'}: reference run fails "
+                           f"(offset {far:.3g} s); see {self.s.logpath}")
+        return d0
+
+    def constraint_passes(self, pin: str, kind: str, d_rising: bool, offset: float,
+                          clk_slew: float, data_slew: float, d_guess: float) -> bool:
+        """One setup or hold verdict at ``offset`` (s; a setup or hold time as Liberty gives
+        it), judged exactly as the bisection judges its runs."""
+        plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
+        limit = (1 + self.cfg.pushout) * self.constraint_reference(
+            pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+        d, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, plan)
+        return held and d is not None and d <= limit
+
+    def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
+                   d_guess: float) -> float:
+        """Setup or hold time by bisection on the 10 % clock-to-Q push-out (fixed step count),
+        each run judged by :meth:`constraint_run` (Q held to the next clock edge)."""
+        plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
         lo0 = lo
         # reference: data far from the edge (the passing end of the bracket)
-        d0, ok = self.constraint_run(pin, kind, d_rising, hi, clk_slew, data_slew, plan)
-        if d0 is None or not ok:
-            raise SimError(f"{kind} {pin} {'rise' if d_rising else 'fall'}: reference run fails "
-                           f"(offset {hi:.3g} s); see {self.s.logpath}")
-        limit = (1 + cfg.pushout) * d0
-        for _ in range(cfg.bisect_steps):
+        limit = (1 + self.cfg.pushout) * self.constraint_reference(
+            pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+        for _ in range(self.cfg.bisect_steps):
             mid = (lo + hi) / 2
-            d, ok = self.constraint_run(pin, kind, d_rising, mid, clk_slew, data_slew, plan)
-            if ok and d is not None and d <= limit:
+            d, held = self.constraint_run(pin, kind, d_rising, mid, clk_slew, data_slew, plan)
+            if held and d is not None and d <= limit:
                 hi = mid
             else:
                 lo = mid
@@ -486,6 +524,37 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
         dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
         return b.constraint(pin, kind, d_rising, cs, ds, max(dr, df)) * 1e9
 
+
+def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
+                        runs: Iterable[tuple[str, str, str, int, int, float]], corner: str = "tt",
+                        temp: float = 27, cfg: CharConfig | None = None,
+                        folder: Path | None = None) -> list[bool]:
+    """Pass or fail of single setup/hold runs, one per (pin, timing_type, table, i, j,
+    offset in ns): at table point (CLK slew index i, data slew index j) with the data change
+    that far from the edge (a setup or hold time as Liberty gives it), each judged as the
+    characterizer judges its bisection runs (Q takes the captured value within the 10 %
+    push-out and holds it to the next clock edge).  A committed constraint must pass; the
+    same value moved to the unsafe side must fail.  One session for all runs."""
+    cfg = cfg or CharConfig()
+    folder = run_folder(dut, "verdict", corner, folder)
+    out = []
+    with Bench(dut, fn, corner, folder, cfg) as b:
+        b.s.temp(temp)
+        period = b.plan_period()
+        jl = _nearest(cfg.loads, cfg.constraint_load)
+        d_at: dict[int, float] = {}
+        for pin, timing_type, table, i, j, offset_ns in runs:
+            if pin not in fn.inputs:
+                raise ValueError(f"pin {pin}: not an input of {fn}")
+            kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
+            d_rising = {"rise_constraint": True, "fall_constraint": False}[table]
+            cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]
+            ic = _nearest(cfg.clk_slews, cs)
+            if ic not in d_at:
+                dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
+                d_at[ic] = max(dr, df)
+            out.append(b.constraint_passes(pin, kind, d_rising, offset_ns * 1e-9, cs, ds, d_at[ic]))
+    return out
 
 def char_json(dut: Dut, corner: str, temp: float) -> Path:
     return run_folder(dut, "char", corner) / f"char_{corner}_{temp:g}.json"

@@ -15,11 +15,12 @@ esmaj3tspc_1 is the library's other cell with this function, on the same bench. 
 column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way
 and run on the same bench (–: a pin it does not have). Each input is driven with the others
 at the levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %;
-setup and hold at a 10 % clock-to-Q push-out (as the kit's Liberty), at 10 ps CLK and data
-slew and 5 fF; energy (drawn from VPWR and VPB) over a 5.14 ns cycle with 5 fF on Q (each
-column at its own bench period: esmaj3sa_1 5.14 ns, esmaj3tspc_1 4.00 ns, maj3_1 + dfxtp_1
-4.00 ns). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q =
-1), not their mean; the larger of the two is the one to quote.
+setup and hold at a 10 % clock-to-Q push-out (as the kit's Liberty) with Q still right at
+the next rising CLK edge, at least 5 ns later, at 10 ps CLK and data slew and 5 fF; energy
+(drawn from VPWR and VPB) over a 5.14 ns cycle with 5 fF on Q (each column at its own bench
+period: esmaj3sa_1 5.14 ns, esmaj3tspc_1 4.00 ns, maj3_1 + dfxtp_1 4.00 ns). Clock-only
+energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1), not their mean;
+the larger of the two is the one to quote.
 
 | Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|
@@ -36,11 +37,11 @@ column at its own bench period: esmaj3sa_1 5.14 ns, esmaj3tspc_1 4.00 ns, maj3_1
 | Setup, C rise | ps | -12.3 | 110.3 | 212.5 |
 | Setup, C fall | ps | -18.3 | 309.1 | 411.6 |
 | Hold, A rise | ps | 53.6 | -84.5 | -152.9 |
-| Hold, A fall | ps | 72.1 | -255.6 | -390.8 |
+| Hold, A fall | ps | 72.1 | -239.5 | -390.8 |
 | Hold, B rise | ps | 53.6 | -84.5 | -154.0 |
-| Hold, B fall | ps | 72.1 | -282.8 | -325.4 |
+| Hold, B fall | ps | 72.1 | -267.9 | -325.4 |
 | Hold, C rise | ps | 53.6 | -74.1 | -158.1 |
-| Hold, C fall | ps | 72.1 | -268.5 | -320.2 |
+| Hold, C fall | ps | 72.1 | -252.4 | -320.2 |
 | CLK capacitance | fF | 11.83 | 3.66 | 1.95 |
 | A capacitance | fF | 1.49 | 3.29 | 2.84 |
 | B capacitance | fF | 1.49 | 3.36 | 2.65 |

@@ -15,11 +15,12 @@ is the library's other cell with this function, on the same bench. The last colu
 sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
 the same bench (–: a pin it does not have). Each input is driven with the others at the
 levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %; setup
-and hold at a 10 % clock-to-Q push-out (as the kit's Liberty), at 10 ps CLK and data slew
-and 5 fF; energy (drawn from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (each column
-at its own bench period: esmaj3tspc_1 4.00 ns, esmaj3sa_1 5.14 ns, maj3_1 + dfxtp_1 4.00
-ns). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1),
-not their mean; the larger of the two is the one to quote.
+and hold at a 10 % clock-to-Q push-out (as the kit's Liberty) with Q still right at the next
+rising CLK edge, at least 5 ns later, at 10 ps CLK and data slew and 5 fF; energy (drawn
+from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (each column at its own bench period:
+esmaj3tspc_1 4.00 ns, esmaj3sa_1 5.14 ns, maj3_1 + dfxtp_1 4.00 ns). Clock-only energy is
+given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1), not their mean; the larger
+of the two is the one to quote.
 
 | Figure | Unit | esmaj3tspc_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|
@@ -36,11 +37,11 @@ not their mean; the larger of the two is the one to quote.
 | Setup, C rise | ps | 110.3 | -12.3 | 212.5 |
 | Setup, C fall | ps | 309.1 | -18.3 | 411.6 |
 | Hold, A rise | ps | -84.5 | 53.6 | -152.9 |
-| Hold, A fall | ps | -255.6 | 72.1 | -390.8 |
+| Hold, A fall | ps | -239.5 | 72.1 | -390.8 |
 | Hold, B rise | ps | -84.5 | 53.6 | -154.0 |
-| Hold, B fall | ps | -282.8 | 72.1 | -325.4 |
+| Hold, B fall | ps | -267.9 | 72.1 | -325.4 |
 | Hold, C rise | ps | -74.1 | 53.6 | -158.1 |
-| Hold, C fall | ps | -268.5 | 72.1 | -320.2 |
+| Hold, C fall | ps | -252.4 | 72.1 | -320.2 |
 | CLK capacitance | fF | 3.66 | 11.83 | 1.95 |
 | A capacitance | fF | 3.29 | 1.49 | 2.84 |
 | B capacitance | fF | 3.36 | 1.49 | 2.65 |
