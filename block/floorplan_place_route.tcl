@@ -9,6 +9,8 @@
 #   BLOCK_OUT      output folder
 #   BLOCK_UTIL     target core utilisation (0..1), e.g. 0.35
 #   BLOCK_STRAP    met4 strap pitch in um
+#   BLOCK_RCX_RULES OpenRCX rules file of the corner being run (estrel.block.constraints:
+#                  the sign-off corner table, $PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.*)
 set P $::env(FLOW_HOME)/platforms/sky130hd
 set out $::env(BLOCK_OUT)
 
@@ -105,9 +107,11 @@ set_routing_layers -signal met1-met3 -clock met1-met3
 set_global_routing_layer_adjustment met1-met3 0.2
 global_route -congestion_iterations 30
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
-# parasitics for STA (OpenRCX with the platform's pattern rules)
+# parasitics for STA: OpenRCX with the kit's rules of the corner's RC (nom for tt), as the
+# sign-off table says; the file holds one model, index 0
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $P/rcx_patterns.rules
+extract_parasitics -ext_model_file $::env(BLOCK_RCX_RULES)
+puts "ESTREL rcx_rules $::env(BLOCK_RCX_RULES)"
 write_spef $out/$::env(BLOCK_TOP).spef
 # fill after routing: fill cells carry no pins, the router does not care
 filler_placement {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1}

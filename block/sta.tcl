@@ -1,33 +1,47 @@
 # OpenSTA on the routed block: sta -no_init -exit sta.tcl
-# Environment (set by estrel/block/flow.py):
+# Environment (set by estrel.block.flow.run_sta):
 #   BLOCK_LIBS          Liberty files (kit tt first, then ours), space separated
 #   BLOCK_VERILOG       routed netlist without tap/fill cells (write_verilog -remove_cells)
 #   BLOCK_TOP           top module
-#   BLOCK_SPEF          parasitics from OpenROAD (optional, empty to skip)
-#   BLOCK_PERIOD        clock period in ns
-#   BLOCK_REPORT        timing report file (setup and hold paths, slew/cap violators)
+#   BLOCK_SPEF          parasitics from OpenRCX (optional, empty to skip)
+#   BLOCK_SDC           the block's SDC, written by estrel.block.constraints.write_sdc from
+#                       SPEC.md "Block sign-off" (clock, uncertainty, IO delays, input transition,
+#                       output load, derates, max_transition, max_fanout)
+#   BLOCK_HELD_SDC      where OpenSTA writes back (write_sdc) the constraints it holds after reading
+#   BLOCK_REPORT        timing report file (setup and hold paths, slew/cap/fanout violators)
 #   BLOCK_ESTREL_CELLS  the Estrel cells of the netlist (flow.estrel_cells), space separated
-# No cell or pin name is written here: each Estrel cell's pins are read from its Liberty cell
-# (data pins: inputs that are not clocks; clock pins; outputs).
+# No cell, pin or constraint value is written here: the values come from the SDC, each Estrel
+# cell's pins from its Liberty cell (data pins: inputs that are not clocks; clock pins; outputs).
 foreach lib $::env(BLOCK_LIBS) { read_liberty $lib }
 read_verilog $::env(BLOCK_VERILOG)
 link_design $::env(BLOCK_TOP)
 if {$::env(BLOCK_SPEF) ne ""} { read_spef $::env(BLOCK_SPEF) }
+read_sdc $::env(BLOCK_SDC)
 
-# No CTS in this small block: the clock is ideal (zero latency, 20 ps uncertainty).
-create_clock -name clk -period $::env(BLOCK_PERIOD) [get_ports clk]
-set_clock_uncertainty 0.02 [get_clocks clk]
-set_clock_transition 0.05 [get_clocks clk]
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay 0.2 -clock clk $inputs
-set_output_delay 0.2 -clock clk [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_load 0.005 [all_outputs]
+# ---------------------------------------------------------------- what OpenSTA holds
+# OpenSTA's own statement of every constraint it holds (uncertainty, IO delays, transitions,
+# loads, derates, limits), and the clock and port values from its getters in SI units
+# (seconds, farads), so that a unit slip between SDC and Liberty shows too.
+write_sdc -no_timestamp -digits 6 $::env(BLOCK_HELD_SDC)
+foreach clk [all_clocks] {
+    set line "ESTREL held_clock [get_name $clk] period_s [sta::Clock_period $clk]"
+    foreach rf {rise fall} {
+        foreach mm {min max} { append line " transition_${rf}_${mm}_s [sta::Clock_slew $clk $rf $mm]" }
+    }
+    append line " propagated [get_property $clk is_propagated]"
+    append line " sources [join [lmap p [get_property $clk sources] {get_full_name $p}] ,]"
+    puts $line
+}
+foreach port [get_ports *] {
+    puts "ESTREL held_port [get_full_name $port] [get_property $port direction]\
+ load_f [sta::port_ext_pin_cap $port max]"
+}
 
+# ---------------------------------------------------------------- timing and design rules
 sta::redirect_file_begin $::env(BLOCK_REPORT)
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_wns -digits 4
 report_tns -digits 4
 sta::redirect_file_end
@@ -36,6 +50,10 @@ puts "ESTREL cells [llength [get_cells *]]"
 puts "ESTREL wns_max [format %.4f [worst_slack -max]]"
 puts "ESTREL wns_min [format %.4f [worst_slack -min]]"
 puts "ESTREL tns_max [format %.4f [total_negative_slack -max]]"
+# pins over their max_transition / max_capacitance (the lower of the SDC's and the Liberty
+# pin's), nets over max_fanout: the counts report_check_types -violators lists
+puts "ESTREL violators max_slew [sta::max_slew_violation_count]\
+ max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
 
 # ---------------------------------------------------------------- per Estrel cell type
 # Pin classes of a Liberty cell: {data clock out}; pg_pins and internal pins are not listed.
@@ -111,4 +129,54 @@ foreach name $estrel {
         report_checks -path_delay min -through $qout -fields {slew cap input_pins} -digits 3
     }
     sta::redirect_file_end
+}
+
+# ---------------------------------------------------------------- derates, shown
+# For setup (max) and hold (min): the worst path that has a cell arc after its startpoint (the
+# arc into the startpoint, clock to Q, has no point of its own on the path), timed with the
+# SDC's derates, then the same path (through every point) with the derates removed: each
+# stage's delay should scale by the late (max) or early (min) factor. Printed per point: pin,
+# driver (1: a cell output, the stage into it is a cell arc; 0: a load pin, a net arc), arrival
+# derated in seconds, then the plain path's pin and arrival.
+# Last in the script: nothing is timed after unset_timing_derate.
+proc path_points {path_end} {
+    set out {}
+    foreach pt [get_property $path_end points] {
+        set pin [get_property $pt pin]
+        lappend out [list [get_full_name $pin] [sta::Pin_is_driver $pin] [sta::Path_arrival $pt]]
+    }
+    return $out
+}
+proc has_cell_arc {points} {
+    foreach p [lrange $points 1 end] { if {[lindex $p 1]} { return 1 } }
+    return 0
+}
+# one path per endpoint, every endpoint (there are fewer endpoints than pins)
+set endpoint_count [llength [get_pins -hierarchical *]]
+foreach mm {max min} {
+    set derated($mm) {}
+    foreach pe [find_timing_paths -path_delay $mm -group_path_count $endpoint_count \
+                    -endpoint_path_count 1 -sort_by_slack] {
+        set pts [path_points $pe]
+        if {[has_cell_arc $pts]} {
+            set derated($mm) $pts
+            break
+        }
+    }
+}
+unset_timing_derate
+foreach mm {max min} {
+    if {[llength $derated($mm)] == 0} { continue }
+    # every point of the derated path (a pin, or the input port a path starts at)
+    set through {}
+    foreach p $derated($mm) {
+        set obj [get_pins -quiet [lindex $p 0]]
+        if {[llength $obj] == 0} { set obj [get_ports [lindex $p 0]] }
+        lappend through -through $obj
+    }
+    set plain [path_points [lindex [find_timing_paths -path_delay $mm {*}$through] 0]]
+    foreach d $derated($mm) q $plain {
+        lassign $d pin driver arrival
+        puts "ESTREL derate $mm $pin $driver $arrival [lindex $q 0] [lindex $q 2]"
+    }
 }

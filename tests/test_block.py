@@ -1,23 +1,33 @@
 """The routed block on the real Estrel cells: P&R with double-height rows, merged GDS clean in
-the router, Magic and KLayout DRC, LVS match, STA slack per cell type.
+the router, Magic and KLayout DRC, LVS match (every circuit pair netgen compares), STA with the
+SDC written from SPEC.md "Block sign-off" (estrel.block.constraints), slack per cell type.
 
 One flow run (~20 s on 2 cores, WIDTH=8) is shared by the tests of this module; outputs go to
-build/block/. The Estrel cells are those block/vote_pipeline.v instantiates (read from the
-elaborated netlist); their GDS is written from source; LEF, CDL and Liberty are the committed
-views. No test names a cell or a pin: they come from the netlist, estrel.cells and the Liberty.
+build/block/. STA alone is re-run on that run's routed files (a second or two each) for the
+damaged constraints. The Estrel cells are those block/vote_pipeline.v instantiates (read from
+the elaborated netlist); their GDS is written from source; LEF, CDL and Liberty are the
+committed views. No test names a cell or a pin: they come from the netlist, estrel.cells and
+the Liberty. The spec is ../shared/SPEC.md beside the repository.
 """
 from __future__ import annotations
 
+import dataclasses
+import json
 import math
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from estrel import kit
-from estrel.block import flow
+from estrel.block import constraints, flow
 from estrel.cells import library
-from estrel.signoff.lvs import netgen_lvs
+from estrel.signoff.damage import change_cdl_w
+from estrel.signoff.lvs import lvs_reasons, netgen_lvs
+
+SPEC_MD = flow.REPO.parent / "shared" / "SPEC.md"
+
 
 @pytest.fixture(scope="module")
 def block():
@@ -65,15 +75,25 @@ def test_drc_is_zero(block):
 
 
 def test_lvs_matches(block):
+    """Every circuit pair netgen compared matches: each kit cell and each Estrel cell of the
+    netlist as a subcircuit, then the top."""
     assert block.lvs_match, block.lvs_notes
     assert block.lvs_devices > 0
+    masters = {m for m, _, _ in flow.netlist_instances(block.workdir / f"{flow.TOP}.pg.v")}
+    assert masters <= set(block.lvs_circuits), (masters, block.lvs_circuits)
+    assert block.lvs_circuits[-1] == flow.TOP
 
 
 def test_sta_reports_finite_slack(block):
+    """With the spec's constraints: setup and hold worst slack >= the pass mark (0), and no
+    slew, capacitance or fanout violator."""
     assert math.isfinite(block.wns_max) and math.isfinite(block.wns_min)
-    assert block.wns_max >= 0 and block.wns_min >= 0
+    assert block.signoff == constraints.SPEC_SIGNOFF
+    assert block.wns_max >= block.signoff.min_slack_ns and block.wns_min >= block.signoff.min_slack_ns
+    assert block.violators == {k: 0 for k in flow.VIOLATOR_KINDS}
+    assert block.timing_clean
     rpt = block.files["sta"].read_text()
-    assert "slack (MET)" in rpt
+    assert "slack (MET)" in rpt and "VIOLATED" not in rpt
 
 
 def test_sta_per_cell_type(block):
@@ -228,3 +248,280 @@ def test_check_dbl_rows_counts_and_finds_strays(tmp_path):
                  "    - k0 sky130_fd_sc_hd__inv_1 + PLACED ( 0 2720 ) FS ;\n"
                  "END COMPONENTS\n")
     assert flow.check_dbl_rows(d) == ({cell: 1}, ["v1"])
+
+
+# ------------------------------------------------------------------ constraints against SPEC.md
+UNITS = {"ns": 1.0, "ps": 1e-3, "pF": 1.0, "fF": 1e-3}   # to the code's ns and pF
+
+
+def spec_block_rows(text: str) -> dict[str, str]:
+    """{item: value} of SPEC.md's "Block sign-off" table."""
+    sec = text[text.index("## Block sign-off"):]
+    sec = sec[:sec.index("\n## ", 1)]
+    rows = {}
+    for ln in sec.splitlines():
+        m = re.fullmatch(r"\|\s*(.+?)\s*\|\s*(.+?)\s*\|\s*", ln)
+        if m and m.group(1) != "item" and set(m.group(1)) != {"-"}:
+            rows[m.group(1)] = m.group(2)
+    return rows
+
+
+def _quantity(text: str, before: str) -> float:
+    """The number with a unit that follows ``before`` (regex) in ``text``, in ns or pF."""
+    m = re.search(before + r"\s*(-?[\d.]+)\s*(ns|ps|pF|fF)\b", text)
+    assert m, (before, text)
+    return float(m.group(1)) * UNITS[m.group(2)]
+
+
+def spec_values(rows: dict[str, str]) -> dict:
+    """The table as values named like BlockSignoff's fields (corners as a set of
+    (process, temperature, rc), rc_rules as {rc: path under $PDK_ROOT})."""
+    clock, unc, io = rows["clock"], rows["clock uncertainty"], rows["input and output delay"]
+    limits, corners, passmark = rows["limits"], rows["corners and RC"], rows["pass mark"]
+    clock_port = re.fullmatch(r"`(\w+)`,.*", clock).group(1)
+    assert "every data input and output" in io and f"relative to `{clock_port}`" in io, io
+    assert "every data input" in rows["input transition"] and "every output" in rows["output load"]
+    assert rows["derates (on-chip variation)"].startswith("cell and net delays:")
+    derate = {k: float(re.search(rf"\b{k}\s+([\d.]+)", rows["derates (on-chip variation)"]).group(1))
+              for k in ("late", "early")}
+    assert "max_capacitance as each Liberty pin" in limits and "no violator" in limits, limits
+    triples = re.findall(r"(\w+) \(([^)]*?)\s*C\) with (\w+) RC", corners)
+    rules = re.search(r"`\$PDK_ROOT/(\S+)\{([\w,]+)\}(\S*)`", corners)
+    m = re.fullmatch(r"setup and hold worst slack >= (-?[\d.]+) at every corner;.*", passmark)
+    assert m, passmark
+    return {
+        "clock_port": clock_port,
+        "period_ns": _quantity(clock, r"period"),
+        "clock_ideal": "ideal" in clock,
+        "clock_transition_ns": _quantity(clock, r"transition"),
+        "uncertainty_setup_ns": _quantity(unc, r"setup"),
+        "uncertainty_hold_ns": _quantity(unc, r"hold"),
+        "input_delay_ns": _quantity(io, r"^"),
+        "output_delay_ns": _quantity(io, r"^"),
+        "input_transition_ns": _quantity(rows["input transition"], r"^"),
+        "output_load_pf": _quantity(rows["output load"], r"^"),
+        "derate_late": derate["late"],
+        "derate_early": derate["early"],
+        "max_transition_ns": _quantity(limits, r"max_transition"),
+        "max_capacitance_pf": None,
+        "max_fanout": int(re.search(r"max fanout (\d+)", limits).group(1)),
+        "max_violators": 0,
+        "min_slack_ns": float(m.group(1)),
+        "corners": {(p, float(t), rc) for p, temps, rc in triples for t in temps.split(",")},
+        "rc_rules": {rc: f"{rules.group(1)}{rc}{rules.group(3)}" for rc in rules.group(2).split(",")},
+    }
+
+
+def spec_differences(spec: dict, signoff: constraints.BlockSignoff) -> list[str]:
+    """Every field of ``signoff`` that differs from the spec's value (and every field the
+    comparison would leave out, so a new field cannot go unchecked)."""
+    fields = [f.name for f in dataclasses.fields(signoff)]
+    out = [f"{k}: in one place only" for k in sorted(set(spec) ^ set(fields))]
+    for k in fields:
+        if k not in spec:
+            continue
+        have, want = getattr(signoff, k), spec[k]
+        if k == "corners":
+            have = {(c.process, c.temperature_c, c.rc) for c in have}
+        elif k == "rc_rules":
+            have = {rc: have.format(rc=rc) for rc in want}
+        if isinstance(want, float) and isinstance(have, (int, float)) and not isinstance(have, bool):
+            same = math.isclose(have, want, rel_tol=1e-12)
+        else:
+            same = have == want
+        if not same:
+            out.append(f"{k}: code {have!r}, SPEC.md {want!r}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def spec():
+    assert SPEC_MD.is_file(), f"no spec at {SPEC_MD}: ../shared must lie beside the repository"
+    return spec_values(spec_block_rows(SPEC_MD.read_text()))
+
+
+def test_signoff_constants_are_the_spec_table(spec):
+    """Every value of SPEC.md's "Block sign-off" table equals the one place in the code,
+    estrel.block.constraints.SPEC_SIGNOFF, and the code holds no value the table lacks."""
+    assert len(spec["corners"]) == 9
+    assert spec_differences(spec, constraints.SPEC_SIGNOFF) == []
+
+
+def test_corner_table_is_the_spec(spec):
+    """The nine corners: process, temperature, RC rules file, each file in the kit; the corner
+    run now (tt 27 C) extracts with the nom rules."""
+    table = constraints.SPEC_SIGNOFF.corner_table()
+    want = {(p, t, kit.pdk_root() / spec["rc_rules"][rc]) for p, t, rc in spec["corners"]}
+    assert {(p, t, f) for p, t, f in table.values()} == want
+    assert len(table) == 9 and all(f.is_file() for _, _, f in table.values())
+    assert [f.name for f in sorted({f for _, _, f in table.values()})] == [
+        f"rules.openrcx.sky130A.{rc}.calibre" for rc in ("max", "min", "nom")]
+    assert (constraints.RUN_CORNER.process, constraints.RUN_CORNER.temperature_c) == ("tt", 27.0)
+    assert table[constraints.RUN_CORNER.name][2].name == "rules.openrcx.sky130A.nom.calibre"
+
+
+def test_spec_comparison_catches_a_changed_period(spec):
+    """Damaged copy: the block period set to 1000 ns in a copy of the constant."""
+    bad = dataclasses.replace(constraints.SPEC_SIGNOFF, period_ns=1000.0)
+    diffs = spec_differences(spec, bad)
+    assert len(diffs) == 1 and diffs[0].startswith("period_ns:"), diffs
+    moved = dataclasses.replace(constraints.SPEC_SIGNOFF, corners=constraints.SPEC_SIGNOFF.corners[:-1]
+                                + (constraints.Corner("ff", 125.0, "nom"),))
+    assert [d.split(":")[0] for d in spec_differences(spec, moved)] == ["corners"]
+
+
+def test_openrcx_uses_the_corner_table(block):
+    assert block.rcx_rules == str(block.signoff.rc_rules_file(constraints.RUN_CORNER))
+    assert "ESTREL rcx_rules " + block.rcx_rules in (block.workdir / "openroad.log").read_text()
+
+
+# ------------------------------------------------------------------ the SDC and what OpenSTA holds
+def test_sdc_is_written_from_the_constant(block):
+    """The SDC STA read is the one written from SPEC_SIGNOFF on the ports of the netlist STA
+    times: data inputs (inputs but the clock) and outputs; the supplies get nothing."""
+    s = constraints.SPEC_SIGNOFF
+    ports = flow.module_ports(block.files["sta_verilog"])
+    data_in = [p for p, d in ports.items() if d == "input" and p != s.clock_port]
+    outs = [p for p, d in ports.items() if d == "output"]
+    assert data_in and outs and s.clock_port in ports
+    assert block.files["sdc"].read_text() == constraints.sdc_text(s, data_in, outs, flow.TOP)
+
+
+def test_sta_holds_the_spec_values(block):
+    """After read_sdc, OpenSTA holds (its written-back SDC and its getters in s and F) exactly
+    the spec's values: period, clock transition, uncertainty, IO delays, input transition,
+    output load, derates, max_transition, max_fanout, and no max_capacitance of its own."""
+    s = constraints.SPEC_SIGNOFF
+    held = flow.read_held_sdc(block.files["held_sdc"])
+    getters = flow.read_sta_held(block.workdir / "sta.log")
+    assert block.sta_held_differences == []
+    assert flow.held_differences(s, held, getters) == []
+    # and value by value, against the constant directly
+    ports = flow.module_ports(block.files["sta_verilog"])
+    opensta_dir = {"input": "input", "output": "output", "inout": "bidirect"}
+    assert getters["port_direction"] == {p: opensta_dir[d] for p, d in ports.items()}
+    data_in = {p for p, d in ports.items() if d == "input" and p != s.clock_port}
+    outs = {p for p, d in ports.items() if d == "output"}
+    approx = pytest.approx
+    assert held["clocks"] == {s.clock_port: approx(s.period_ns)}
+    assert held["clock_sources"] == {s.clock_port: [s.clock_port]} and held["propagated"] == []
+    clk = getters["clocks"][s.clock_port]
+    assert clk["period_ns"] == approx(s.period_ns) and not clk["propagated"]
+    assert [v for k, v in clk.items() if k.startswith("transition_")] == [approx(s.clock_transition_ns)] * 4
+    assert held["clock_transition"] == {s.clock_port: approx(s.clock_transition_ns)}
+    assert held["uncertainty"] == {"setup": approx(s.uncertainty_setup_ns), "hold": approx(s.uncertainty_hold_ns)}
+    assert held["input_delay"] == {p: approx(s.input_delay_ns) for p in data_in}
+    assert held["output_delay"] == {p: approx(s.output_delay_ns) for p in outs}
+    assert held["input_transition"] == {p: approx(s.input_transition_ns) for p in data_in}
+    assert held["load"] == {p: approx(s.output_load_pf) for p in outs}
+    assert {p: v for p, v in getters["port_load_pf"].items() if v} == {p: approx(s.output_load_pf) for p in outs}
+    assert held["derate"] == {"cell_delay late": approx(s.derate_late), "net_delay late": approx(s.derate_late),
+                              "cell_delay early": approx(s.derate_early), "net_delay early": approx(s.derate_early)}
+    assert held["limits"] == {"max_transition": approx(s.max_transition_ns), "max_fanout": approx(s.max_fanout)}
+    assert held["other"] == []
+
+
+def test_sta_applies_the_derates(block):
+    """The same path with and without the derates: every stage (cell arcs and net arcs) of the
+    setup path x late, of the hold path x early; the whole path too."""
+    s = block.signoff
+    paths = flow.read_derate_paths(block.workdir / "sta.log")
+    assert block.derate_differences == []
+    for mm, factor in (("max", s.derate_late), ("min", s.derate_early)):
+        pts = paths[mm]
+        assert [p["pin"] for p in pts] == [p["plain_pin"] for p in pts]
+        stages = flow.derate_stages(pts)
+        assert {st["arc"] for st in stages} == {"cell", "net"}, (mm, stages)
+        for st in stages:
+            assert abs(st["derated_s"] - factor * st["plain_s"]) <= flow.DERATE_ABS_TOL_S, (mm, st)
+        cell = [st for st in stages if st["arc"] == "cell"]
+        ratio = sum(st["derated_s"] for st in cell) / sum(st["plain_s"] for st in cell)
+        assert ratio == pytest.approx(factor, rel=1e-5)
+        whole = (pts[-1]["derated_s"] - pts[0]["derated_s"]) / (pts[-1]["plain_s"] - pts[0]["plain_s"])
+        assert whole == pytest.approx(factor, rel=1e-5)
+    # the check itself: a path whose stages did not scale is reported
+    flat = {mm: [dict(p, derated_s=p["plain_s"]) for p in pts] for mm, pts in paths.items()}
+    assert any(d.startswith("max: cell arc") for d in flow.derate_differences(s, flat))
+    assert any(d.startswith("min: net arc") for d in flow.derate_differences(s, flat))
+
+
+def _sta_again(block, work: Path, signoff) -> tuple[flow.StaResult, flow.BlockResult]:
+    """STA alone on the routed block's files with other constraints, and a copy of the block
+    result carrying its figures."""
+    sta = flow.run_sta(work, block.files["sta_verilog"], block.files["spef"], block.estrel_instances, signoff)
+    return sta, flow.apply_sta(dataclasses.replace(block, files=dict(block.files)), sta)
+
+
+def test_period_below_the_critical_path_fails(block, tmp_path):
+    """STA alone with the period at half of the shortest one the block meets (spec period minus
+    setup WNS): negative setup slack, a result that is not clean; OpenSTA held that period,
+    which the held-values check against the spec reports."""
+    s = block.signoff
+    meets = s.period_ns - block.wns_max
+    short = dataclasses.replace(s, period_ns=round(meets / 2, 3))
+    sta, res = _sta_again(block, tmp_path / "sta_short", short)
+    assert sta.wns_max < 0 and sta.tns_max < 0, sta.wns_max
+    assert sta.held_differences == [] and sta.violators == {k: 0 for k in flow.VIOLATOR_KINDS}
+    assert not res.timing_clean and not res.clean
+    diffs = flow.held_differences(constraints.SPEC_SIGNOFF, sta.held, sta.getters)
+    assert any(d.startswith("held SDC clocks: clk:") for d in diffs), diffs
+    assert any(d.startswith("OpenSTA clock clk period_ns:") for d in diffs), diffs
+
+
+@pytest.mark.parametrize("kind, tight", [
+    ("max_slew", {"max_transition_ns": 0.01}),
+    ("max_capacitance", {"max_capacitance_pf": 0.0001}),
+    ("max_fanout", {"max_fanout": 1}),
+])
+def test_each_violator_kind_fails(block, tmp_path, kind, tight):
+    """One limit made tight: that kind of violator appears (the others stay at zero, the slack
+    stays met) and the result is not clean; the real run has none of any kind."""
+    assert block.violators[kind] == 0
+    sta, res = _sta_again(block, tmp_path / kind, dataclasses.replace(block.signoff, **tight))
+    assert sta.violators[kind] > 0, sta.violators
+    assert all(n == 0 for k, n in sta.violators.items() if k != kind), sta.violators
+    assert sta.wns_max >= 0 and sta.wns_min >= 0 and sta.held_differences == []
+    assert not res.timing_clean and not res.clean
+    assert "(VIOLATED)" in sta.report.read_text()
+
+
+# ------------------------------------------------------------------ LVS: every circuit pair
+def test_block_lvs_catches_a_changed_w_inside_a_cell(block, tmp_path):
+    """Damaged copy: one transistor's W of an Estrel cell's committed CDL doubled. netgen still
+    prints "Circuits match uniquely." for the top; the judge must fail on the cell's
+    subcircuit, naming it and the property error."""
+    cell = next(iter(block.estrel_instances))
+    bad = change_cdl_w(flow.cdl_path(cell), tmp_path / "cdl" / f"{cell}.cdl")
+    assert bad.read_text() != flow.cdl_path(cell).read_text()
+    cdls = [bad if Path(p).stem == cell else Path(p) for p in block.views["cdl"]]
+    sch = flow.lvs_reference(tmp_path, block.workdir / f"{flow.TOP}.pg.v", cdls, tmp_path / "bad.spice")
+    res = netgen_lvs(block.files["layout_spice"], flow.TOP, sch, flow.TOP, tmp_path / "lvs")
+    assert "Circuits match uniquely." in res.report.read_text()
+    assert not res.match
+    assert any(r.startswith(f"{cell}: ") and "property errors" in r and " w " in r for r in res.reasons), res.reasons
+    assert "property errors" in res.reasons and f"property errors in {cell}" in res.reasons
+    assert block.lvs_match, block.lvs_notes
+
+
+def test_lvs_judge_reads_every_circuit_pair(block):
+    """Unmatched nets, unmatched devices, a pin mismatch or a device count mismatch in the
+    JSON entry of one subcircuit (an Estrel cell) fails the run and names the cell; the
+    healthy entries and report give no reason."""
+    entries = json.loads(block.files["lvs_json"].read_text())
+    text = block.files["lvs"].read_text()
+    assert lvs_reasons(entries, text, flow.TOP, flow.TOP) == []
+    cell = next(iter(block.estrel_instances))
+    k = next(i for i, e in enumerate(entries) if e.get("name") == [cell, cell])
+    e = entries[k]
+    lay_pins = list(e["pins"][0])
+    devs = [list(map(list, side)) for side in e["devices"]]
+    devs[1][0][1] += 1
+    for damage in ({"badnets": [["net"]]}, {"badelements": [["dev"]]},
+                   {"pins": [lay_pins, lay_pins[:-1] + ["(no matching pin)"]]},
+                   {"devices": devs}, {"properties": [[["d:1", [["w", "0.42"]]], ["d:2", [["w", "0.84"]]]]]}):
+        bad = entries[:k] + [dict(e, **damage)] + entries[k + 1:]
+        reasons = lvs_reasons(bad, text, flow.TOP, flow.TOP)
+        assert reasons and all(r.startswith(f"{cell}: ") for r in reasons), (damage, reasons)
+    assert lvs_reasons([x for x in entries if x.get("name") != [flow.TOP, flow.TOP]], text, flow.TOP, flow.TOP)
+    assert "property errors" in lvs_reasons(entries, text + "\nThe following cells had property errors:\n "
+                                            + cell + "\n", flow.TOP, flow.TOP)

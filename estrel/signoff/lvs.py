@@ -1,11 +1,19 @@
-"""LVS with netgen and the kit setup file, judged from netgen's JSON and its report text.
+"""LVS with netgen and the kit setup file, judged from every circuit of netgen's JSON and report.
 
-netgen exits 0 on a mismatch, and a changed W still prints "Circuits match uniquely"
-(followed by "Property errors were found."), so the verdict here needs all of:
+netgen exits 0 on a mismatch, and a changed W still prints "Circuits match uniquely"; in a
+hierarchical run (the block: each cell type is compared as a subcircuit before the top) a
+property error inside a cell is only a line "Netlists match uniquely with property errors." in
+that cell's section and "The following cells had property errors:" at the end, after the final
+"Circuits match uniquely.". So the verdict needs all of:
 
-* the JSON entry of the top cell pair has empty ``badnets``, ``badelements`` and
-  ``properties`` and equal pin lists without ``(no matching pin)``;
-* the report says ``Circuits match uniquely.`` and not ``Property errors were found.``
+* every JSON entry (one per circuit pair netgen compared: device black boxes, each
+  subcircuit, the top) has empty ``badnets`` (unmatched nets), ``badelements`` (unmatched
+  devices) and ``properties`` (property errors), equal device counts per class, and equal
+  pin lists without ``(no matching pin)``; the reason names the circuit pair;
+* the JSON has an entry for the top cell pair;
+* the report says ``Circuits match uniquely.``, never ``Netlists do not match``, and none of
+  ``Property errors were found.``, ``match uniquely with property errors`` or ``The following
+  cells had property errors`` (reason ``property errors``, and the cells it names).
 
 Schematic netlist form (checked on the kit dfxtp_1 against its Magic extraction)
 -------------------------------------------------------------------------------
@@ -39,10 +47,11 @@ class LvsResult:
     devices: int = 0             # devices in the layout top cell
     report: Path | None = None   # netgen comp.out
     json: Path | None = None
+    circuits: tuple[str, ...] = ()   # every circuit pair netgen compared (JSON entries), in order
 
     def summary(self) -> str:
         if self.match:
-            return f"LVS {self.layout_top}: match ({self.devices} devices)"
+            return f"LVS {self.layout_top}: match ({self.devices} devices, {len(self.circuits)} circuit pairs)"
         return f"LVS {self.layout_top}: MISMATCH: " + "; ".join(self.reasons)
 
 
@@ -53,9 +62,68 @@ def _top_entry(entries: list[dict], layout_top: str, schematic_top: str) -> dict
     return None
 
 
+def _pair_name(entry: dict, index: int) -> str:
+    """"cell" (or "layout vs schematic" when the names differ); netgen's device black boxes
+    carry no name in the JSON: "circuit pair <index>"."""
+    name = entry.get("name")
+    if not name:
+        return f"circuit pair {index}"
+    return name[0] if name[0] == name[1] else f"{name[0]} vs {name[1]}"
+
+
+def _property_error(err) -> str:
+    """One netgen JSON property error, [[device, [[prop, value]..]], [device, [[prop, value]..]]],
+    as "device: prop value vs device: prop value"."""
+    try:
+        return " vs ".join(f"{dev}: " + ", ".join(f"{k} {v}" for k, v in props) for dev, props in err)
+    except (TypeError, ValueError):
+        return str(err)
+
+
+def _entry_reasons(entry: dict, name: str) -> list[str]:
+    """Why one circuit pair of netgen's JSON does not match (empty if it does)."""
+    out = []
+    if entry.get("badnets"):
+        out.append(f"{name}: {len(entry['badnets'])} unmatched nets (badnets)")
+    if entry.get("badelements"):
+        out.append(f"{name}: {len(entry['badelements'])} unmatched devices (badelements)")
+    if entry.get("properties"):
+        errs = entry["properties"]
+        out.append(f"{name}: {len(errs)} property errors: " + "; ".join(_property_error(e) for e in errs[:5])
+                   + (" ..." if len(errs) > 5 else ""))
+    pins = entry.get("pins") or [[], []]
+    lay, sch = list(pins[0]), list(pins[1]) if len(pins) > 1 else []
+    if lay != sch or any("no matching pin" in p for p in lay + sch):
+        out.append(f"{name}: pins differ: layout {lay} vs schematic {sch}")
+    devices = entry.get("devices")
+    if devices:
+        counts = [dict((c, n) for c, n in side) for side in devices]
+        if len(counts) != 2 or counts[0] != counts[1]:
+            out.append(f"{name}: device counts differ: layout {counts[0]} vs schematic "
+                       f"{counts[1] if len(counts) > 1 else {}}")
+    return out
+
+
+def _report_reasons(text: str) -> list[str]:
+    """Why netgen's report text (comp.out + stdout) does not show a match."""
+    out = []
+    if "Circuits match uniquely." not in text:
+        out.append("no 'Circuits match uniquely.'")
+    if "Netlists do not match" in text:
+        out.append("a circuit pair: 'Netlists do not match'")
+    if ("Property errors were found." in text or "with property errors" in text
+            or "had property errors" in text):
+        out.append("property errors")
+        m = re.search(r"The following cells had property errors:\n((?:[ \t]+\S+.*\n?)+)", text)
+        if m:
+            out.append("property errors in " + ", ".join(m.group(1).split()))
+    return out
+
+
 def netgen_lvs(layout_spice: Path, layout_top: str, schematic_spice: Path, schematic_top: str,
                workdir: Path) -> LvsResult:
-    """Compare `layout_top` in `layout_spice` against `schematic_top` in `schematic_spice`."""
+    """Compare `layout_top` in `layout_spice` against `schematic_top` in `schematic_spice`;
+    every circuit pair netgen compares (subcircuits included) must match."""
     setup = netgen_setup()  # kit first: an unknown kit says nokit
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -71,30 +139,27 @@ def netgen_lvs(layout_spice: Path, layout_top: str, schematic_spice: Path, schem
                 setup, comp, "-json"], workdir, "netgen.log", check=False, stdin="")
     if not comp.is_file() or not js.is_file():
         raise ToolError(f"netgen wrote no report/JSON; see {workdir / 'netgen.log'}")
-    text = comp.read_text() + proc.stdout
-    reasons: list[str] = []
     entries = json.loads(js.read_text())
-    top = _top_entry(entries, layout_top, schematic_top)
-    lay_pins: list[str] = []
-    sch_pins: list[str] = []
-    devices = 0
-    if top is None:
+    reasons = lvs_reasons(entries, comp.read_text() + proc.stdout, layout_top, schematic_top)
+    entries = entries if isinstance(entries, list) else []
+    top = _top_entry(entries, layout_top, schematic_top) or {}
+    pins = top.get("pins") or [[], []]
+    devices = sum(n for _, n in (top.get("devices") or [[]])[0])
+    return LvsResult(not reasons, layout_top, schematic_top, reasons, list(pins[0]), list(pins[1]),
+                     devices, comp, js, tuple(_pair_name(e, k) for k, e in enumerate(entries)))
+
+
+def lvs_reasons(entries: list[dict], report_text: str, layout_top: str, schematic_top: str) -> list[str]:
+    """Why an LVS run does not match (empty: it matches), from netgen's JSON ``entries`` (every
+    circuit pair) and its report text (comp.out and stdout)."""
+    if not isinstance(entries, list):
+        return ["netgen JSON is not a list of circuit pairs"]
+    reasons: list[str] = []
+    for k, e in enumerate(entries):
+        reasons += _entry_reasons(e, _pair_name(e, k))
+    if _top_entry(entries, layout_top, schematic_top) is None:
         reasons.append(f"no JSON entry for {layout_top} vs {schematic_top} (cell missing?)")
-    else:
-        for key in ("badnets", "badelements", "properties"):
-            if top.get(key):
-                reasons.append(f"{key}: {len(top[key])}")
-        pins = top.get("pins") or [[], []]
-        lay_pins, sch_pins = list(pins[0]), list(pins[1])
-        if lay_pins != sch_pins or any("no matching pin" in p for p in lay_pins + sch_pins):
-            reasons.append(f"pins differ: layout {lay_pins} vs schematic {sch_pins}")
-        devices = sum(n for _, n in (top.get("devices") or [[]])[0])
-    if "Circuits match uniquely." not in text:
-        reasons.append("no 'Circuits match uniquely.'")
-    if "Property errors were found." in text:
-        reasons.append("property errors")
-    return LvsResult(not reasons, layout_top, schematic_top, reasons, lay_pins, sch_pins, devices,
-                     comp, js)
+    return reasons + _report_reasons(report_text)
 
 
 def cdl_to_spice(cdl: Path, cell: str, out: Path, prefix: str = "sky130_fd_pr__") -> Path:

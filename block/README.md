@@ -18,8 +18,74 @@ spec's size, WIDTH=8 (8 voters, 25 kit flip-flops, 57 cells).
 
 Run: `make block` (or `python -m estrel.build block`, or `estrel.block.flow.run_block(workdir)`;
 `run_block(workdir, verilog=path)` runs another variant of the Verilog with the same top and
-WIDTH). Outputs stay in `build/block/` (never committed); `result.json` holds the figures. About
-20 s on 2 threads.
+WIDTH; `run_block(workdir, signoff=...)` times with other constraints than the spec's).
+Outputs stay in `build/block/` (never committed); `result.json` holds the figures. About
+15-20 s on 2 threads.
+
+## Sign-off constraints: one place
+Every value of SPEC.md's "Block sign-off" table is a field of one frozen dataclass,
+`estrel.block.constraints.BlockSignoff`, and the spec's values are the constant `SPEC_SIGNOFF`
+(times in ns, capacitances in pF, the Liberty units): clock port `clk`, period 5.0, ideal,
+transition 0.10; uncertainty setup 0.10 / hold 0.05; input and output delay 1.0; input
+transition 0.10; output load 0.010 pF; derates late 1.05 / early 0.95 (cell and net delays);
+max_transition 1.5; max_capacitance `None` (each Liberty pin's own); max fanout 10; 0
+violators; slack pass mark 0. Its nine corners are `Corner(process, temperature, rc)`:
+tt/ss/ff x -40/27/125 C with nom/max/min RC, and `rc_rules_file(corner)` is
+`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`
+(`corner_table()`: name -> (process, temperature, rules file), all nine). `RUN_CORNER` is
+tt 27 C, the only corner with a Liberty of our cells today; its nom rules are what OpenRCX
+extracts with (`floorplan_place_route.tcl` gets the file in `BLOCK_RCX_RULES` and prints it
+back; the flow stops if OpenROAD used another). The others are checked against the spec now
+and used when their Liberty files arrive. Nothing else in the flow holds a constraint number.
+
+- **SDC**: `constraints.write_sdc` writes `<workdir>/vote_pipeline.sdc` from a `BlockSignoff`
+  on the ports of the netlist STA reads (`flow.module_ports`): the clock on its port, input
+  delay and transition on every input but the clock, output delay and load on every output,
+  nothing on the supplies (inout); `set_timing_derate -late/-early` for `-cell_delay` and
+  `-net_delay`; `set_max_transition` and `set_max_fanout` on the design;
+  `set_max_capacitance` only if the dataclass names one (the spec's does not: the Liberty
+  pins' limits apply). `sta.tcl` reads it with `read_sdc` and holds no value of its own.
+- **What OpenSTA holds**: right after `read_sdc`, `sta.tcl` has OpenSTA write its constraints
+  back (`write_sdc` -> `vote_pipeline.held.sdc`) and prints its getters in SI units (clock
+  period and the four clock slews, `is_propagated`, sources; each port's direction and
+  `port_ext_pin_cap`). `flow.held_differences` compares both with the dataclass (relative
+  1e-6: OpenSTA keeps floats and writes 6 decimals), port by port; an extra constraint of any
+  other form is a difference too. `BlockResult.sta_held_differences` must be empty.
+- **Derates, shown**: at the end of `sta.tcl`, for setup and hold, the worst path that has a
+  cell arc after its startpoint is timed with the derates, then `unset_timing_derate` and the
+  same path again (`-through` every point). Each stage (cell arc into a driver pin, net arc
+  into a load pin) must be its plain delay x 1.05 (setup) or x 0.95 (hold) within 2 fs
+  (arrivals are 32-bit floats: about 2e-16 s at 3 ns); `BlockResult.derate_differences` must
+  be empty. Seen: setup path regb_0/Q -> regerr/D, 19 stages (9 cell), 3.0518 ns derated vs
+  2.9065 ns plain (x1.0500000), worst stage deviation 2e-16 s; hold path regc_7/Q ->
+  regerr/D, 5 stages (2 cell), 0.5253 vs 0.5530 ns (x0.9500000).
+- **Violators**: `sta.tcl` writes `report_check_types -max_slew -max_capacitance -max_fanout
+  -violators` into `sta.rpt` and prints OpenSTA's `max_slew_violation_count`,
+  `max_capacitance_violation_count`, `max_fanout_violation_count` (pins over the lower of
+  the SDC's and the Liberty pin's limit; nets over max_fanout). `BlockResult.violators` holds
+  them; `clean` needs each kind present and at most `max_violators` (0).
+- **Verdict**: `BlockResult.timing_clean` = setup and hold WNS >= `min_slack_ns`, the three
+  violator counts at 0, no held difference, no derate difference; `clean` = that and DRC 0
+  (router, Magic, KLayout), LVS match, Estrel cells on estrel_dbl rows, rails alternating.
+- **STA alone**: `flow.run_sta(workdir, verilog, spef, estrel_instances, signoff)` re-runs STA
+  on a routed block's files in another folder; `flow.apply_sta(result, sta)` puts its figures
+  into a `BlockResult` (its verdict follows them).
+
+With the spec's constraints (WIDTH=8): setup WNS 1.743 ns (critical path regb_0/Q -> 9 kit
+gates -> regerr/D, data arrival 3.052 ns derated; the block meets 3.26 ns), hold WNS 0.164 ns,
+0 violators of each kind.
+
+Checks in `tests/test_block.py`:
+
+| check | compares | tolerance |
+|---|---|---|
+| constants = spec | SPEC.md's table (`../shared/SPEC.md`) parsed, units to ns/pF, against every field of `SPEC_SIGNOFF` (a field the parse lacks fails too); the nine corner/RC pairs and rules file names, each file in the kit | relative 1e-12 |
+| damaged constant | `dataclasses.replace(SPEC_SIGNOFF, period_ns=1000)`: the comparison reports `period_ns` and nothing else | |
+| SDC from the constant | the SDC STA read = `sdc_text(SPEC_SIGNOFF, ports of the netlist)` | exact text |
+| OpenSTA holds the values | held SDC and getters, value by value and port by port, against the constant | relative 1e-6 |
+| derates applied | each stage of the setup and hold paths with vs without derate; whole path | 2 fs per stage, relative 1e-5 whole |
+| period below the critical path | STA alone at half the period the block meets (1.628 ns): setup WNS < 0 (-1.629 ns), not clean; the held check against the spec names the period | |
+| each violator kind | STA alone with max_transition 0.01 ns, max_capacitance 0.0001 pF, max fanout 1, one at a time: that kind > 0 (194, 81, 24 seen), the others 0, slack met, not clean; the real run has 0 of each | count |
 
 ## Which cells, which pins: read, not listed
 Nothing downstream of the Verilog names an Estrel cell or pin:
@@ -50,23 +116,56 @@ Nothing downstream of the Verilog names an Estrel cell or pin:
   10.58 um, its pins renamed I0 I1 I2 CK Z so that no name was shared): cell area 1041 um2, core
   54.74 x 59.84 um, die 65.78 x 70.72 um, router/Magic/KLayout DRC 0, LVS match, per-cell STA
   found I0..I2 as data pins, the swapped-input damage was caught across the two cell types.
-- **Damaged copy** (`tests/test_block.py`): the first two voters of the routed netlist exchange
-  the nets on their first data pin (read from STA's per-cell pins) in the LVS reference; netgen
-  must report a mismatch.
+- **Damaged copies** (`tests/test_block.py`): the first two voters of the routed netlist
+  exchange the nets on their first data pin (read from STA's per-cell pins) in the LVS
+  reference; netgen must report a mismatch. One transistor's W in the first Estrel cell's
+  committed CDL doubled (`estrel.signoff.damage.change_cdl_w`, written to a copy): LVS must fail
+  on that cell's subcircuit (below).
+
+## LVS judgement
+netgen compares the block hierarchically: the device black boxes, then each kit cell and each
+Estrel cell type as a subcircuit, then the top. It exits 0 on a mismatch, and a property error
+inside a cell only shows as "Netlists match uniquely with property errors." in that cell's
+section and "The following cells had property errors:" after the final "Circuits match
+uniquely." (a changed W in a committed CDL passed the old judge, which read the top pair
+only). `estrel.signoff.lvs.netgen_lvs` (cell runs and the block alike) fails unless, for
+every entry of netgen's `comp.json` (every circuit pair):
+
+| check | compares | tolerance |
+|---|---|---|
+| `badnets` empty | nets netgen could not match | none |
+| `badelements` empty | devices netgen could not match | none |
+| `properties` empty | device properties (W, L, ...) layout vs schematic | netgen's own (1% cutoff in the kit setup) |
+| pins | layout and schematic pin lists equal, no `(no matching pin)` | exact |
+| device counts | per device class, layout vs schematic | exact |
+
+and the JSON has the top pair, and the report (`comp.out` + stdout) says `Circuits match
+uniquely.` and none of `Netlists do not match`, `Property errors were found.`, `with property
+errors`, `had property errors`. Each reason names its circuit pair (`esmaj3tspc_1: 1 property
+errors: sky130_fd_pr__nfet_01v8:8: w 0.42 vs sky130_fd_pr__nfet_01v8:MNA1: w 0.84`), plus
+`property errors` and `property errors in <cells>` from the report. `LvsResult.circuits` lists
+the pairs compared; `BlockResult.lvs_circuits` must hold every master of the routed netlist.
+Tests: the block's LVS re-run with the changed-W CDL must fail with a reason naming the cell
+and its property error while the healthy block matches; the healthy `comp.json` with, in one
+Estrel cell's entry, unmatched nets, unmatched devices, a `(no matching pin)`, a device count
+or a property error (one at a time, through `lvs.lvs_reasons`) must fail naming that cell, as
+must a JSON without the top pair.
 
 | step | tool | where |
 |---|---|---|
 | elaborate; Estrel cells of the netlist; their views | `yosys -q -p ...` | `flow.elaborate`, `flow.estrel_cells`, `flow.cell_views` |
-| floorplan, taps, PDN, place, route, RCX, fill, DEF/Verilog | `openroad -exit -no_init -threads 2` | `floorplan_place_route.tcl` |
+| floorplan, taps, PDN, place, route, RCX (the run corner's rules), fill, DEF/Verilog | `openroad -exit -no_init -threads 2` | `floorplan_place_route.tcl` |
 | DEF + kit GDS + cell GDS -> GDS | Magic | `merge_gds.tcl` |
 | DRC drc(full) (flattened), then LVS extraction | Magic | `estrel.signoff.drc.magic_drc`, `estrel.signoff.extract.extract` |
 | DRC feol/beol/offgrid, beside Magic | KLayout kit deck | `estrel.signoff.drc.klayout_drc` |
 | LVS reference | kit CDL + our CDL via `estrel.signoff.lvs.cdl_to_spice`, routed `.pg.v` -> SPICE | `flow.lvs_reference` |
 | LVS | netgen, JSON + report + pin lists | `estrel.signoff.lvs.netgen_lvs` |
-| STA | `sta -no_init -exit`, ideal clock, SPEF | `sta.tcl` -> `sta.rpt` |
+| SDC from the sign-off constraints | `estrel.block.constraints.write_sdc` | `vote_pipeline.sdc` |
+| STA | `sta -no_init -exit`, ideal clock, SPEF, `read_sdc` | `flow.run_sta`, `sta.tcl` -> `sta.rpt`, `vote_pipeline.held.sdc` |
 
-STA reports the worst setup/hold slack overall and, per Estrel cell type, at its data pins and
-through its outputs, with the worst paths into and out of each type.
+STA reports the worst setup/hold slack overall, the slew/capacitance/fanout violators, what
+it holds after reading the SDC, the derate proof and, per Estrel cell type, the slack at its
+data pins and through its outputs, with the worst paths into and out of each type.
 
 ## Double-height rows
 - `initialize_floorplan -site unithd -additional_sites {estrel_dbl}` makes, over the same core,
