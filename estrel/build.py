@@ -83,9 +83,16 @@ def with_same_function(cells: list[Cell], everything: list[Cell]) -> list[Cell]:
                       if c.name not in names and (c.weights, c.threshold) in functions)]
 
 
-def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> None:
+def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
+                  staging: Path = STAGING, commit: bool = True) -> dict[str, Path]:
+    """Every view of ``cells`` (default: the library) staged under ``staging``
+    (``<cell>/`` per cell, ``lib/`` for a whole-library build, ``gds/``), then, with
+    ``commit``, copied into cells/ and lib/.  ``commit=False`` is CI's regeneration: the
+    views a build would commit, made from source, for comparison with the committed ones.
+    Returns {cell name: its staging folder, "lib": the library's (whole builds only)}."""
     from estrel.views.lef import library_lef, macro_lef
 
+    gds_dir = GDS_DIR if staging == STAGING else staging / "gds"
     everything = library()
     cells = cells or everything
     if with_timing:
@@ -98,11 +105,11 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> 
     extra: dict[str, tuple] = {}
     sections: dict[str, str] = {}
     for cell in cells:
-        stage = STAGING / cell.name
+        stage = staging / cell.name
         if stage.exists():
             shutil.rmtree(stage)
         stage.mkdir(parents=True)
-        gds = write_gds(cell, GDS_DIR / f"{cell.name}.gds")
+        gds = write_gds(cell, gds_dir / f"{cell.name}.gds")
         log(f"{cell.name}: GDS {gds}")
         geometry_views(cell, stage, gds)
         log(f"{cell.name}: CDL, LEF, picture")
@@ -111,28 +118,33 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> 
             log(f"{cell.name}: extracted, characterized, Liberty/Verilog")
     if with_timing:
         from estrel.signoff.characterize_cell import write_datasheets
-        write_datasheets(cells, {c.name: STAGING / c.name for c in cells}, extra, sections)
+        write_datasheets(cells, {c.name: staging / c.name for c in cells}, extra, sections)
         log(f"datasheets of {len(cells)} cell(s)")
-    lib_stage = STAGING / "lib"
+    lib_stage = staging / "lib"
     if lib_stage.exists():
         shutil.rmtree(lib_stage)
     if whole:
         lib_stage.mkdir(parents=True)
         (lib_stage / f"{LIB_NAME}.lef").write_text(
-            library_lef([macro_lef(GDS_DIR / f"{c.name}.gds", c.circuit, c.width) for c in cells]))
+            library_lef([macro_lef(gds_dir / f"{c.name}.gds", c.circuit, c.width) for c in cells]))
     if whole and with_timing:
         from estrel.signoff.characterize import CellChar
         from estrel.signoff.characterize_cell import char_path, write_cell_liberty
         from estrel.views.verilog import library_verilog
-        chars = [CellChar.from_json(char_path(STAGING / c.name, c)) for c in cells]
+        chars = [CellChar.from_json(char_path(staging / c.name, c)) for c in cells]
         write_cell_liberty(chars, cells, lib_stage / f"{CORNER_TT[2]}.lib")
         (lib_stage / f"{LIB_NAME}.v").write_text(
-            library_verilog([STAGING / c.name / f"{c.name}.v" for c in cells]))
+            library_verilog([staging / c.name / f"{c.name}.v" for c in cells]))
+    stages = {c.name: staging / c.name for c in cells} | ({"lib": lib_stage} if whole else {})
+    if not commit:
+        log(f"library: {len(cells)} cell(s) staged in {staging} in {time.time() - t0:.0f} s "
+            "(nothing committed)")
+        return stages
     # every cell staged: now replace the committed views
     for cell in cells:
         dest = CELLS / cell.name
         dest.mkdir(parents=True, exist_ok=True)
-        for f in sorted((STAGING / cell.name).iterdir()):
+        for f in sorted((staging / cell.name).iterdir()):
             if f.is_file() and not f.name.endswith(".char.json"):
                 shutil.copy2(f, dest / f.name)
     if whole:
@@ -142,6 +154,7 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True) -> 
     else:
         log("lib/ kept as it was: only a build of the whole library writes the library views")
     log(f"library: {len(cells)} cell(s) in {time.time() - t0:.0f} s")
+    return stages
 
 
 def build_block() -> None:

@@ -6,8 +6,10 @@ first failing stage.
                      abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
                      ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
-  3. Liberty arcs    committed LEF/Liberty/Verilog equal the regenerated ones; one arc
-                     re-simulated; damaged LEF and Liberty caught
+  3. Liberty arcs    the library regenerated from source; every committed view (CDL, LEF,
+                     Liberty whole, Verilog, datasheets, pictures, library files) equal to
+                     it; Liberty functions evaluated; committed setup/hold values hold;
+                     one arc re-simulated; damaged views caught
   4. other cells     the same sign-off for every cell that is not a central one
 
 PENDING.md is printed first, on every run.
@@ -26,7 +28,8 @@ STAGES = [
                        "tests/test_vectors.py",
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py"]),
     ("routed block", ["tests/test_block.py"]),
-    ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_arcs.py"]),
+    ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_whole.py",
+                                 "tests/test_liberty_arcs.py", "tests/test_committed_views.py"]),
     ("other cells", ["tests/test_other_cells.py"]),
 ]
 

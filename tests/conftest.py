@@ -37,3 +37,12 @@ def rebuilt():
         cdl.write_text(to_cdl(cell.circuit))
         out[cell.name] = (cell, gds, cdl)
     return out
+
+
+@pytest.fixture(scope="session")
+def regenerated_library() -> dict[str, Path]:
+    """The whole library built again from source (what `make library` makes), staged in
+    build/ci/regenerated and never copied into cells/ or lib/: {cell: its folder, "lib": the
+    library's}.  Stage 3 compares every committed view with it."""
+    from estrel.build import build_library
+    return build_library(staging=workdir("regenerated"), commit=False)

@@ -88,6 +88,21 @@ def test_lvs_matches_schematic(name, rebuilt):
 
 
 @pytest.mark.parametrize("name", NAMES)
+def test_committed_cdl_is_the_circuit(name, rebuilt):
+    """The committed CDL (what the block's LVS reads) is the one the circuit gives; one with a
+    W changed differs from it and fails LVS on a property error."""
+    from estrel.signoff.damage import change_cdl_w
+    cell, gds, cdl = rebuilt[name]
+    committed = CELLS / name / f"{name}.cdl"
+    assert committed.read_text() == cdl.read_text()
+    wd = workdir(name, "dmg_cdl_w")
+    bad = change_cdl_w(committed, wd / f"{name}.cdl")
+    assert bad.read_text() != cdl.read_text()
+    r = netgen_lvs(extract(gds, name, wd, parasitics=False), name, bad, name, wd)
+    assert not r.match and any("propert" in x for x in r.reasons), r.reasons
+
+
+@pytest.mark.parametrize("name", NAMES)
 def test_lvs_catches_removed_contact(name, rebuilt):
     from estrel.signoff.damage import remove_contact
     cell, gds, cdl = rebuilt[name]

@@ -1,12 +1,12 @@
-"""Stage 3: the committed timing and physical views equal what the sources give now.
+"""Stage 3: the committed timing and physical views against the sources, arc by arc.
 
-* the committed LEF (cell and library) equals the regenerated one, and every LEF pin lies on
-  the GDS shape of its net;
-* every committed Liberty figure lies within 1 % (or 0.5 ps) of a fresh characterization of
-  the rebuilt cell; OpenSTA reads it;
+(tests/test_committed_views.py compares every committed file with the regenerated library.)
+
+* every LEF pin lies on the GDS shape of its net; a pin moved off its shape is caught;
+* the committed Liberty equals the regenerated one in every group and attribute (numbers
+  within 1 %, timing tables within 1 % or 0.5 ps); OpenSTA reads it; a halved delay is caught;
 * the Verilog specify numbers equal the Liberty's;
-* one arc re-simulates within 5 % or 2 ps of its table, whichever is larger;
-* a LEF pin moved off its shape and a Liberty delay halved are both caught.
+* one arc re-simulates within 5 % or 2 ps of its table, whichever is larger.
 """
 from __future__ import annotations
 
@@ -18,16 +18,13 @@ from conftest import workdir
 from estrel import CELLS, LIB
 from estrel.cells import library
 from estrel.signoff.characterize import arc_resim
-from estrel.signoff.characterize_cell import (LIBRARY_TT, characterize_tt, extracted_dut,
-                                              write_cell_liberty)
-from estrel.views.lef import cell_lef, library_lef, macro_lef
+from estrel.signoff.characterize_cell import LIBRARY_TT, extracted_dut
+from estrel.views.libcheck import liberty_differences
 from estrel.views.libread import figures
 from estrel.views.liberty import sta_check
 from estrel.views.verilog import read_specify, specify_numbers
 
 NAMES = [c.name for c in library()]
-TIME_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-             "rise_constraint", "fall_constraint")
 
 
 def committed_lib(name: str):
@@ -65,17 +62,6 @@ def pins_off_their_shapes(lef_text: str, cell, gds) -> list[str]:
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_lef_equals_regenerated(name, rebuilt):
-    cell, gds, _ = rebuilt[name]
-    assert (CELLS / name / f"{name}.lef").read_text() == cell_lef(gds, cell.circuit, cell.width)
-
-
-def test_library_lef_equals_regenerated(rebuilt):
-    macros = [macro_lef(gds, cell.circuit, cell.width) for cell, gds, _ in rebuilt.values()]
-    assert (LIB / "estrel.lef").read_text() == library_lef(macros)
-
-
-@pytest.mark.parametrize("name", NAMES)
 def test_lef_pins_lie_on_their_shapes(name, rebuilt):
     cell, gds, _ = rebuilt[name]
     assert pins_off_their_shapes((CELLS / name / f"{name}.lef").read_text(), cell, gds) == []
@@ -87,55 +73,23 @@ def test_lef_check_catches_moved_pin(name, rebuilt):
     cell, gds, _ = rebuilt[name]
     bad = move_lef_pin(CELLS / name / f"{name}.lef", cell.inputs[0], 1.0,
                        workdir(name, "dmg_lef") / f"{name}.lef").read_text()
-    assert bad != cell_lef(gds, cell.circuit, cell.width)
+    assert bad != (CELLS / name / f"{name}.lef").read_text()
     assert pins_off_their_shapes(bad, cell, gds), "a pin moved off its shape went unnoticed"
 
 
 # ------------------------------------------------------------------------------ Liberty
 @pytest.fixture(scope="module")
-def regenerated(rebuilt):
-    """A fresh tt 27 C characterization of every rebuilt cell, written as Liberty."""
-    out = {}
-    for name in NAMES:
-        cell, gds, _ = rebuilt[name]
-        ch = characterize_tt(cell, gds, folder=workdir(name, "char"))
-        out[name] = write_cell_liberty([ch], [cell], workdir(name, "char") / f"{name}.lib")
-    return out
-
-
-def close(a: float, b: float, key) -> bool:
-    tol = 0.01 * abs(b)
-    if key[-1] in TIME_KEYS:
-        tol = max(tol, 0.0005)          # 0.5 ps in ns
-    return abs(a - b) <= tol + 1e-12
-
-
-def differences(committed, fresh) -> list[str]:
-    a, b = figures(committed), figures(fresh)
-    if set(a) != set(b):
-        return [f"figures differ: {sorted(set(a) ^ set(b))[:5]}"]
-    out = []
-    for key, ta in a.items():
-        tb = b[key]
-        if (ta.index_1, ta.index_2) != (tb.index_1, tb.index_2):
-            out.append(f"{key}: indices differ")
-        for i, (ra, rb) in enumerate(zip(ta.values, tb.values)):
-            for j, (x, y) in enumerate(zip(ra, rb)):
-                if not close(x, y, key):
-                    out.append(f"{key}[{i}][{j}]: committed {x} regenerated {y}")
-    return out
+def regenerated(regenerated_library):
+    """The Liberty of every cell as the library regenerated from source has it."""
+    return {name: regenerated_library[name] / committed_lib(name).name for name in NAMES}
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_liberty_matches_regenerated(name, regenerated):
-    assert differences(committed_lib(name), regenerated[name]) == []
+    assert liberty_differences(committed_lib(name), regenerated[name]) == []
 
 
-def test_library_liberty_holds_the_cell_liberties():
-    lib = figures(LIB / f"{LIBRARY_TT}.lib")
-    for name in NAMES:
-        for key, t in figures(committed_lib(name)).items():
-            assert lib[key] == t, key
+def test_library_liberty_reads_clean_in_opensta():
     assert sta_check(LIB / f"{LIBRARY_TT}.lib", workdir("sta_lib")) == []
 
 
@@ -143,7 +97,7 @@ def test_library_liberty_holds_the_cell_liberties():
 def test_liberty_check_catches_halved_delay(name, regenerated):
     from estrel.signoff.damage import halve_delay
     bad = halve_delay(committed_lib(name), "cell_rise", workdir(name, "dmg_lib") / "half.lib")
-    assert differences(bad, regenerated[name]), "a halved delay went unnoticed"
+    assert liberty_differences(bad, regenerated[name]), "a halved delay went unnoticed"
 
 
 @pytest.mark.parametrize("name", NAMES)

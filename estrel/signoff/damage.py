@@ -97,6 +97,95 @@ def halve_delay(liberty: Path, table: str, out: Path) -> Path:
     return out
 
 
+def _liberty_cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Start and end (after its closing brace) of ``cell ("<cell>") { ... }`` in a Liberty
+    text; braces are counted, Liberty strings of our files hold none."""
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise ValueError(f"no cell {cell}")
+    depth = 0
+    for k in range(m.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return m.start(), k + 1
+    raise ValueError(f"cell {cell} is not closed")
+
+
+def _set_liberty_attribute(text: str, name: str, value: str, where: str) -> str:
+    """``text`` with the first simple attribute ``name : "..."`` set to ``value``; the damage
+    must change it."""
+    m = re.search(rf'(\b{name}\s*:\s*)"([^"]*)"', text)
+    if not m:
+        raise ValueError(f"no {name} in {where}")
+    if m.group(2) == value:
+        raise ValueError(f"{name} of {where} is {value!r} already: no damage")
+    return text[:m.start()] + f'{m.group(1)}"{value}"' + text[m.end():]
+
+
+def _write_liberty(text: str, liberty: Path, out: Path) -> Path:
+    out = Path(out)
+    if out.resolve() == Path(liberty).resolve():
+        raise ValueError(f"damage writes a new file: {out} is its input")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def change_next_state(liberty: Path, cell: str, expr: str, out: Path) -> Path:
+    """Set the next_state of ``cell``'s ff in a Liberty file to ``expr``."""
+    text = Path(liberty).read_text()
+    start, end = _liberty_cell_span(text, cell)
+    body = _set_liberty_attribute(text[start:end], "next_state", expr, f"cell {cell} of {liberty}")
+    return _write_liberty(text[:start] + body + text[end:], liberty, out)
+
+
+def change_timing_sense(liberty: Path, out: Path, new: str = "positive_unate") -> Path:
+    """Set the first timing_sense of a Liberty file to ``new``."""
+    text = Path(liberty).read_text()
+    return _write_liberty(_set_liberty_attribute(text, "timing_sense", new, str(liberty)),
+                          liberty, out)
+
+
+def change_time_unit(liberty: Path, out: Path, unit: str = "1ps") -> Path:
+    """Set the time_unit of a Liberty file to ``unit`` (every time then reads 1000x off)."""
+    text = Path(liberty).read_text()
+    return _write_liberty(_set_liberty_attribute(text, "time_unit", unit, str(liberty)),
+                          liberty, out)
+
+
+def drop_liberty_cell(liberty: Path, cell: str, out: Path) -> Path:
+    """A Liberty file without ``cell``'s group."""
+    text = Path(liberty).read_text()
+    start, end = _liberty_cell_span(text, cell)
+    return _write_liberty(text[:start] + text[end:], liberty, out)
+
+
+def copy_liberty_cell(liberty: Path, cell: str, new_name: str, out: Path) -> Path:
+    """A Liberty file with a copy of ``cell``'s group, named ``new_name``, after it."""
+    text = Path(liberty).read_text()
+    start, end = _liberty_cell_span(text, cell)
+    head = re.match(r'cell\s*\(\s*"?[^")]*"?\s*\)', text[start:end])
+    copy = f'cell ("{new_name}")' + text[start + head.end():end]
+    return _write_liberty(text[:end] + "\n" + copy + text[end:], liberty, out)
+
+
+def change_verilog_function(verilog: Path, cell: str, expr: str, out: Path) -> Path:
+    """A Verilog model file (a cell's or the library's) in which ``cell`` computes ``expr``
+    instead of its threshold function (the model's ``next_q`` wire)."""
+    from estrel.views.verilog import NEXT_Q
+    text = Path(verilog).read_text()
+    m = re.search(rf"^module {re.escape(cell)} \(.*?^endmodule", text, re.M | re.S)
+    if not m:
+        raise ValueError(f"no module {cell} in {verilog}")
+    body, n = re.subn(rf"(wire {NEXT_Q} = )[^;]+;", rf"\g<1>{expr};", m.group(0))
+    if n != 1 or body == m.group(0):
+        raise ValueError(f"module {cell} of {verilog}: no {NEXT_Q} wire to change")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:m.start()] + body + text[m.end():])
+    return out
+
+
 # ----------------------------------------------------------------------------- netlist edits
 # Damage on a Magic-extracted netlist (LVS or simulation flavour).  Devices are cards
 #     X<n> d g s b sky130_fd_pr__nfet_01v8 ad=.. w=.. l=..
@@ -285,3 +374,30 @@ def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_nod
     return _write(_replace_card(lines, victim, [
         f"* estrel damage: {victim.name} {side} moved from {getattr(victim, side)} to {target}",
         moved]), out)
+
+
+def change_cdl_w(cdl: Path, out: Path, device: str | None = None, factor: float = 2.0) -> Path:
+    """Multiply the w= of one transistor of a CDL (an M or X card with a w= parameter) by
+    ``factor``: ``device`` by its card name, or else the first such card. Every connection
+    stays; only a property changes, which LVS must report as a property error (a block run
+    compares each cell as a subcircuit, where netgen still says "match uniquely")."""
+    text = Path(cdl).read_text()
+    lines = re.sub(r"\n\+", " ", text).splitlines()   # join continuation lines
+    w_re = re.compile(r"(?<=\s)([wW]=)([0-9.eE+-]+)(u?)(?=\s|$)")
+    hits = [k for k, ln in enumerate(lines)
+            if ln[:1] in "MmXx" and w_re.search(ln)
+            and (device is None or ln.split()[0] == device)]
+    if not hits:
+        raise ValueError(f"{cdl}: no transistor card with w= " + (f"named {device}" if device else ""))
+    k = hits[0]
+    old = lines[k]
+    m = w_re.search(old)
+    new_w = float(m.group(2)) * factor
+    if new_w == float(m.group(2)):
+        raise ValueError(f"change_cdl_w: factor {factor} leaves w={m.group(2)} as it is")
+    lines[k] = old[:m.start()] + f"{m.group(1)}{new_w:.6g}{m.group(3)}" + old[m.end():]
+    lines.insert(k, f"* estrel damage: {old.split()[0]} w={m.group(2)}{m.group(3)} -> {new_w:.6g}{m.group(3)}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

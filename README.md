@@ -150,16 +150,50 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    without the tie-breaker at sum = T - 1), the held sense node's dip within 50 mV, and six
    mismatch draws (all right, clock-to-Q spread over the draws; the cell without its
    tie-breaker wrong in some).
-2. **routed block** (`tests/test_block.py`): OpenROAD with `-additional_sites`, taps, PDN
-   with met4 straps, place, route; 0 DRC in the router, Magic and KLayout; LVS match; OpenSTA
-   on our Liberty with positive slack. Damaged copy: two voters' inputs swapped (LVS).
+2. **routed block** (`tests/test_block.py`, `block/README.md`): OpenROAD with
+   `-additional_sites`, taps, PDN with met4 straps, place, route, OpenRCX with the tt corner's
+   RC rules; 0 DRC in the router, Magic and KLayout; LVS match in every circuit netgen
+   compares; OpenSTA with the SDC written from SPEC.md's "Block sign-off" table
+   (`estrel/block/constraints.py`, the one place those values live), derates applied, no
+   slew, capacitance or fanout violator, setup and hold slack >= 0. Damaged copies: two
+   voters' inputs swapped (LVS), a W changed in a committed CDL (LVS, property error inside
+   the cell), the period set to 1000 ns (spec comparison), the period below the critical path
+   (negative slack), each limit made tight (violators).
 3. **sequential Liberty arcs** (`tests/test_characterize_selftest.py`,
-   `tests/test_liberty_arcs.py`): committed LEF equals the regenerated one and its pins lie on
-   their li1 shapes; every committed Liberty figure within 1 % (or 0.5 ps) of a fresh
-   characterization; Verilog specify numbers equal the Liberty's; one arc re-simulated within
-   5 % or 2 ps. Damaged copies: a LEF pin moved off its shape, a Liberty delay halved (caught
-   by the comparison and by the re-simulation).
+   `tests/test_liberty_whole.py`, `tests/test_liberty_arcs.py`,
+   `tests/test_committed_views.py`): the whole library built again from source
+   (`build_library(commit=False)` into `build/ci/regenerated`) and every committed view
+   compared with it in both directions; the Liberty functions evaluated; lib/estrel.v
+   simulated; every committed setup and hold value run again at its value (must pass) and
+   5 ps to the unsafe side (must fail); one arc re-simulated. Damaged copies: a LEF pin moved
+   off its shape, a Liberty delay halved, next_state, timing_sense and time_unit changed, the
+   library Verilog's function changed, a CDL W changed, a datasheet figure and a picture
+   changed, a stray and a missing committed file.
 4. **other cells** (`tests/test_other_cells.py`): every cell that is not a central one.
+
+### Checks, what each compares, and its tolerance
+
+| check | compares | tolerance |
+|---|---|---|
+| DRC (stage 1, 2) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the cell between taps, abutment arrays and the routed block | 0 errors |
+| LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
+| post-layout function (stage 1) | ngspice on the extraction, Q after every vector of `tests/cases/`, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of the rails |
+| sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |
+| tie margin (stage 1, sa) | every tie vector right with a 100 mV handicap; without the tie-breaker wrong | the handicap |
+| committed CDL (stage 1, 3) | `cells/<c>/<c>.cdl` against `to_cdl(circuit)` | byte for byte |
+| committed views (stage 3) | every file `make library` writes (cells/<c>/ and lib/) against a regeneration from source, both directions, no stray folder (`estrel/signoff/committed.py`) | per kind, below |
+| - CDL, LEF | text | byte for byte |
+| - Liberty | every group and attribute (`estrel/views/libcheck.py`): strings and units exact; timing tables | 1 % or 0.5 ps; other numbers 1 %; indices 1e-9; library-level numbers exact |
+| - Verilog, datasheets | text with the numbers taken out, then each number | integers exact; others 1 % or one unit of the last printed digit; 0.5 ps on times |
+| - pictures | decoded pixels | same size, <= 0.2 % of pixels different |
+| Liberty functions (stage 3) | next_state on every input vector against the cell's threshold function; clocked_on the clock pin; Q's function the ff state; no other sequential group | exact |
+| library Liberty (stage 3) | `lib/*.lib` holds exactly the cells' files' cells, equal, same library attributes | exact |
+| library Verilog (stage 3) | `lib/estrel.v` and each cell's `.v` simulated on the cell's vectors against the threshold function | exact |
+| constraints hold (stage 3) | each committed setup/hold (first table point, every pin and edge) run again: passes at its value, fails 5 ps to the unsafe side; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 5 ps |
+| Liberty arc (stage 3) | one clock-to-Q point re-simulated | 5 % or 2 ps |
+| Verilog specify (stage 3) | specify numbers against the Liberty's table points | equal to 0.1 ps |
+| block spec (stage 2) | `SPEC_SIGNOFF` against SPEC.md's "Block sign-off" table, the nine corner/RC pairs; the SDC STA read; what OpenSTA holds after reading it | exact; OpenSTA's floats 1e-6 |
+| block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |
 
 Rules kept: one run folder per worker under `build/`, one ngspice process per corner with
 `set num_threads=1`, limits by count (bisection steps, iterations), never by seconds; nothing
