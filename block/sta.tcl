@@ -1,5 +1,5 @@
 # OpenSTA on the routed block: sta -no_init -exit sta.tcl
-# Environment (set by estrel.block.flow.run_sta):
+# Environment (set by estrel.block.sta.run_sta):
 #   BLOCK_LIBS          Liberty files (kit tt first, then ours), space separated
 #   BLOCK_VERILOG       routed netlist without tap/fill cells (write_verilog -remove_cells)
 #   BLOCK_TOP           top module

@@ -21,7 +21,7 @@ from pathlib import Path
 import pytest
 
 from estrel import kit
-from estrel.block import constraints, flow
+from estrel.block import constraints, flow, netlist, sta
 from estrel.cells import library
 from estrel.signoff.damage import change_cdl_w
 from estrel.signoff.lvs import lvs_reasons, netgen_lvs
@@ -90,7 +90,7 @@ def test_sta_reports_finite_slack(block):
     assert math.isfinite(block.wns_max) and math.isfinite(block.wns_min)
     assert block.signoff == constraints.SPEC_SIGNOFF
     assert block.wns_max >= block.signoff.min_slack_ns and block.wns_min >= block.signoff.min_slack_ns
-    assert block.violators == {k: 0 for k in flow.VIOLATOR_KINDS}
+    assert block.violators == {k: 0 for k in sta.VIOLATOR_KINDS}
     assert block.timing_clean
     rpt = block.files["sta"].read_text()
     assert "slack (MET)" in rpt and "VIOLATED" not in rpt
@@ -380,7 +380,7 @@ def test_sdc_is_written_from_the_constant(block):
     """The SDC STA read is the one written from SPEC_SIGNOFF on the ports of the netlist STA
     times: data inputs (inputs but the clock) and outputs; the supplies get nothing."""
     s = constraints.SPEC_SIGNOFF
-    ports = flow.module_ports(block.files["sta_verilog"])
+    ports = netlist.module_ports(block.files["sta_verilog"])
     data_in = [p for p, d in ports.items() if d == "input" and p != s.clock_port]
     outs = [p for p, d in ports.items() if d == "output"]
     assert data_in and outs and s.clock_port in ports
@@ -392,12 +392,12 @@ def test_sta_holds_the_spec_values(block):
     the spec's values: period, clock transition, uncertainty, IO delays, input transition,
     output load, derates, max_transition, max_fanout, and no max_capacitance of its own."""
     s = constraints.SPEC_SIGNOFF
-    held = flow.read_held_sdc(block.files["held_sdc"])
-    getters = flow.read_sta_held(block.workdir / "sta.log")
+    held = sta.read_held_sdc(block.files["held_sdc"])
+    getters = sta.read_sta_held(block.workdir / "sta.log")
     assert block.sta_held_differences == []
-    assert flow.held_differences(s, held, getters) == []
+    assert sta.held_differences(s, held, getters) == []
     # and value by value, against the constant directly
-    ports = flow.module_ports(block.files["sta_verilog"])
+    ports = netlist.module_ports(block.files["sta_verilog"])
     opensta_dir = {"input": "input", "output": "output", "inout": "bidirect"}
     assert getters["port_direction"] == {p: opensta_dir[d] for p, d in ports.items()}
     data_in = {p for p, d in ports.items() if d == "input" and p != s.clock_port}
@@ -425,15 +425,15 @@ def test_sta_applies_the_derates(block):
     """The same path with and without the derates: every stage (cell arcs and net arcs) of the
     setup path x late, of the hold path x early; the whole path too."""
     s = block.signoff
-    paths = flow.read_derate_paths(block.workdir / "sta.log")
+    paths = sta.read_derate_paths(block.workdir / "sta.log")
     assert block.derate_differences == []
     for mm, factor in (("max", s.derate_late), ("min", s.derate_early)):
         pts = paths[mm]
         assert [p["pin"] for p in pts] == [p["plain_pin"] for p in pts]
-        stages = flow.derate_stages(pts)
+        stages = sta.derate_stages(pts)
         assert {st["arc"] for st in stages} == {"cell", "net"}, (mm, stages)
         for st in stages:
-            assert abs(st["derated_s"] - factor * st["plain_s"]) <= flow.DERATE_ABS_TOL_S, (mm, st)
+            assert abs(st["derated_s"] - factor * st["plain_s"]) <= sta.DERATE_ABS_TOL_S, (mm, st)
         cell = [st for st in stages if st["arc"] == "cell"]
         ratio = sum(st["derated_s"] for st in cell) / sum(st["plain_s"] for st in cell)
         assert ratio == pytest.approx(factor, rel=1e-5)
@@ -441,15 +441,16 @@ def test_sta_applies_the_derates(block):
         assert whole == pytest.approx(factor, rel=1e-5)
     # the check itself: a path whose stages did not scale is reported
     flat = {mm: [dict(p, derated_s=p["plain_s"]) for p in pts] for mm, pts in paths.items()}
-    assert any(d.startswith("max: cell arc") for d in flow.derate_differences(s, flat))
-    assert any(d.startswith("min: net arc") for d in flow.derate_differences(s, flat))
+    assert any(d.startswith("max: cell arc") for d in sta.derate_differences(s, flat))
+    assert any(d.startswith("min: net arc") for d in sta.derate_differences(s, flat))
 
 
-def _sta_again(block, work: Path, signoff) -> tuple[flow.StaResult, flow.BlockResult]:
+def _sta_again(block, work: Path, signoff) -> tuple[sta.StaResult, flow.BlockResult]:
     """STA alone on the routed block's files with other constraints, and a copy of the block
     result carrying its figures."""
-    sta = flow.run_sta(work, block.files["sta_verilog"], block.files["spef"], block.estrel_instances, signoff)
-    return sta, flow.apply_sta(dataclasses.replace(block, files=dict(block.files)), sta)
+    timed = sta.run_sta(work, block.files["sta_verilog"], block.files["spef"], block.estrel_instances,
+                        flow.sta_libs(), signoff)
+    return timed, flow.apply_sta(dataclasses.replace(block, files=dict(block.files)), timed)
 
 
 def test_period_below_the_critical_path_fails(block, tmp_path):
@@ -459,11 +460,11 @@ def test_period_below_the_critical_path_fails(block, tmp_path):
     s = block.signoff
     meets = s.period_ns - block.wns_max
     short = dataclasses.replace(s, period_ns=round(meets / 2, 3))
-    sta, res = _sta_again(block, tmp_path / "sta_short", short)
-    assert sta.wns_max < 0 and sta.tns_max < 0, sta.wns_max
-    assert sta.held_differences == [] and sta.violators == {k: 0 for k in flow.VIOLATOR_KINDS}
+    timed, res = _sta_again(block, tmp_path / "sta_short", short)
+    assert timed.wns_max < 0 and timed.tns_max < 0, timed.wns_max
+    assert timed.held_differences == [] and timed.violators == {k: 0 for k in sta.VIOLATOR_KINDS}
     assert not res.timing_clean and not res.clean
-    diffs = flow.held_differences(constraints.SPEC_SIGNOFF, sta.held, sta.getters)
+    diffs = sta.held_differences(constraints.SPEC_SIGNOFF, timed.held, timed.getters)
     assert any(d.startswith("held SDC clocks: clk:") for d in diffs), diffs
     assert any(d.startswith("OpenSTA clock clk period_ns:") for d in diffs), diffs
 
@@ -477,12 +478,12 @@ def test_each_violator_kind_fails(block, tmp_path, kind, tight):
     """One limit made tight: that kind of violator appears (the others stay at zero, the slack
     stays met) and the result is not clean; the real run has none of any kind."""
     assert block.violators[kind] == 0
-    sta, res = _sta_again(block, tmp_path / kind, dataclasses.replace(block.signoff, **tight))
-    assert sta.violators[kind] > 0, sta.violators
-    assert all(n == 0 for k, n in sta.violators.items() if k != kind), sta.violators
-    assert sta.wns_max >= 0 and sta.wns_min >= 0 and sta.held_differences == []
+    timed, res = _sta_again(block, tmp_path / kind, dataclasses.replace(block.signoff, **tight))
+    assert timed.violators[kind] > 0, timed.violators
+    assert all(n == 0 for k, n in timed.violators.items() if k != kind), timed.violators
+    assert timed.wns_max >= 0 and timed.wns_min >= 0 and timed.held_differences == []
     assert not res.timing_clean and not res.clean
-    assert "(VIOLATED)" in sta.report.read_text()
+    assert "(VIOLATED)" in timed.report.read_text()
 
 
 # ------------------------------------------------------------------ LVS: every circuit pair

@@ -11,7 +11,7 @@ compares what OpenSTA holds after reading the SDC with the same values.
 Units: ns and pF, the units of the kit's and our Liberty (``time_unit : "1ns"``,
 ``capacitive_load_unit (1, "pf")``); the SDC says so with ``set_units``. OpenSTA only warns
 when those differ, so sta.tcl also reads the clock and the port loads back in seconds and
-farads, and the flow compares those with the values here (flow.held_differences).
+farads, and the flow compares those with the values here (estrel.block.sta.held_differences).
 """
 from __future__ import annotations
 

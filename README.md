@@ -57,7 +57,7 @@ plus about a minute for the first install).
 | `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell |
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
 | `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, damaged copies; `sense_amp.py`: the sa style's swing, tie-margin and Monte Carlo checks |
-| `estrel/block/`, `block/` | the block: flow driver, OpenROAD/Magic/OpenSTA scripts, its Verilog |
+| `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |

@@ -39,7 +39,7 @@ back; the flow stops if OpenROAD used another). The others are checked against t
 and used when their Liberty files arrive. Nothing else in the flow holds a constraint number.
 
 - **SDC**: `constraints.write_sdc` writes `<workdir>/vote_pipeline.sdc` from a `BlockSignoff`
-  on the ports of the netlist STA reads (`flow.module_ports`): the clock on its port, input
+  on the ports of the netlist STA reads (`netlist.module_ports`): the clock on its port, input
   delay and transition on every input but the clock, output delay and load on every output,
   nothing on the supplies (inout); `set_timing_derate -late/-early` for `-cell_delay` and
   `-net_delay`; `set_max_transition` and `set_max_fanout` on the design;
@@ -48,7 +48,7 @@ and used when their Liberty files arrive. Nothing else in the flow holds a const
 - **What OpenSTA holds**: right after `read_sdc`, `sta.tcl` has OpenSTA write its constraints
   back (`write_sdc` -> `vote_pipeline.held.sdc`) and prints its getters in SI units (clock
   period and the four clock slews, `is_propagated`, sources; each port's direction and
-  `port_ext_pin_cap`). `flow.held_differences` compares both with the dataclass (relative
+  `port_ext_pin_cap`). `sta.held_differences` compares both with the dataclass (relative
   1e-6: OpenSTA keeps floats and writes 6 decimals), port by port; an extra constraint of any
   other form is a difference too. `BlockResult.sta_held_differences` must be empty.
 - **Derates, shown**: at the end of `sta.tcl`, for setup and hold, the worst path that has a
@@ -67,7 +67,7 @@ and used when their Liberty files arrive. Nothing else in the flow holds a const
 - **Verdict**: `BlockResult.timing_clean` = setup and hold WNS >= `min_slack_ns`, the three
   violator counts at 0, no held difference, no derate difference; `clean` = that and DRC 0
   (router, Magic, KLayout), LVS match, Estrel cells on estrel_dbl rows, rails alternating.
-- **STA alone**: `flow.run_sta(workdir, verilog, spef, estrel_instances, signoff)` re-runs STA
+- **STA alone**: `sta.run_sta(workdir, verilog, spef, estrel_instances, flow.sta_libs(), signoff)` re-runs STA
   on a routed block's files in another folder; `flow.apply_sta(result, sta)` puts its figures
   into a `BlockResult` (its verdict follows them).
 
@@ -161,7 +161,7 @@ must a JSON without the top pair.
 | LVS reference | kit CDL + our CDL via `estrel.signoff.lvs.cdl_to_spice`, routed `.pg.v` -> SPICE | `flow.lvs_reference` |
 | LVS | netgen, JSON + report + pin lists | `estrel.signoff.lvs.netgen_lvs` |
 | SDC from the sign-off constraints | `estrel.block.constraints.write_sdc` | `vote_pipeline.sdc` |
-| STA | `sta -no_init -exit`, ideal clock, SPEF, `read_sdc` | `flow.run_sta`, `sta.tcl` -> `sta.rpt`, `vote_pipeline.held.sdc` |
+| STA | `sta -no_init -exit`, ideal clock, SPEF, `read_sdc` | `sta.run_sta`, `sta.tcl` -> `sta.rpt`, `vote_pipeline.held.sdc` |
 
 STA reports the worst setup/hold slack overall, the slew/capacitance/fanout violators, what
 it holds after reading the SDC, the derate proof and, per Estrel cell type, the slack at its
