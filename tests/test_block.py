@@ -445,12 +445,45 @@ def test_sta_applies_the_derates(block):
     assert any(d.startswith("min: net arc") for d in sta.derate_differences(s, flat))
 
 
+@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False)])
+def test_derate_tolerance_at_its_limit(block, shift, caught):
+    """The last point of the setup path moved by 1.5 x / 0.5 x the 2 fs per stage allowed: its
+    stage is reported / not."""
+    paths = sta.read_derate_paths(block.workdir / "sta.log")
+    moved = [*paths["max"][:-1], dict(paths["max"][-1], derated_s=paths["max"][-1]["derated_s"]
+                                      + shift * sta.DERATE_ABS_TOL_S)]
+    assert bool(sta.derate_differences(block.signoff, {**paths, "max": moved})) is caught
+
+
+@pytest.mark.parametrize("factor,caught", [(1 + 2 * sta.HELD_REL_TOL, True), (1 + 0.5 * sta.HELD_REL_TOL, False)])
+def test_held_tolerance_at_its_limit(block, factor, caught):
+    """What OpenSTA holds with the period off by 2 x / 0.5 x the relative tolerance: reported /
+    not."""
+    s = block.signoff
+    held = sta.read_held_sdc(block.files["held_sdc"])
+    getters = sta.read_sta_held(block.workdir / "sta.log")
+    held["clocks"] = {c: p * factor for c, p in held["clocks"].items()}
+    assert bool(sta.held_differences(s, held, getters)) is caught
+
+
 def _sta_again(block, work: Path, signoff) -> tuple[sta.StaResult, flow.BlockResult]:
     """STA alone on the routed block's files with other constraints, and a copy of the block
     result carrying its figures."""
     timed = sta.run_sta(work, block.files["sta_verilog"], block.files["spef"], block.estrel_instances,
                         flow.sta_libs(), signoff)
     return timed, flow.apply_sta(dataclasses.replace(block, files=dict(block.files)), timed)
+
+
+@pytest.mark.parametrize("margin_ns,clean", [(-0.005, False), (0.005, True)])
+def test_slack_pass_mark_at_its_limit(block, tmp_path, margin_ns, clean):
+    """The period 5 ps below / above the shortest one the block meets (spec period minus
+    setup WNS): setup WNS just below / above 0, not clean / clean."""
+    s = block.signoff
+    meets = s.period_ns - block.wns_max
+    timed, res = _sta_again(block, tmp_path / f"sta_{margin_ns}", dataclasses.replace(
+        s, period_ns=round(meets + margin_ns, 4)))
+    assert (timed.wns_max >= 0) is clean and abs(timed.wns_max - margin_ns) < 0.002, timed.wns_max
+    assert res.timing_clean is clean
 
 
 def test_period_below_the_critical_path_fails(block, tmp_path):
