@@ -43,10 +43,11 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
-A full `make` takes about 7 minutes (the library 354-390 s, most of it esmaj3sa_1's
-characterization and its Monte Carlo; the block 25 s); `make test` about 12 minutes (688 s
-measured on 2 cores on a fresh clone: stage 1 395 s, the block 27 s, the Liberty arcs 259 s;
-plus about a minute for the first install).
+A full `make` takes about 6 minutes (the library 340-385 s, most of it esmaj3sa_1's
+characterization and its Monte Carlo; the block 25 s); `make test` about 15 minutes (882 s
+measured on 2 cores on a fresh clone: stage 1 302 s, the block 25 s, stage 3 550 s of which
+404 s rebuild the whole library from source, kit reference included; plus about a minute
+for the first install).
 
 ## Layout of the repository
 
