@@ -445,20 +445,21 @@ def test_sta_applies_the_derates(block):
     assert any(d.startswith("min: net arc") for d in sta.derate_differences(s, flat))
 
 
-@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False)])
+@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False), (-1.5, True), (-0.5, False)])
 def test_derate_tolerance_at_its_limit(block, shift, caught):
-    """The last point of the setup path moved by 1.5 x / 0.5 x the 2 fs per stage allowed: its
-    stage is reported / not."""
+    """The last point of the setup path moved later or earlier by 1.5 x / 0.5 x the 2 fs per
+    stage allowed: its stage is reported / not."""
     paths = sta.read_derate_paths(block.workdir / "sta.log")
     moved = [*paths["max"][:-1], dict(paths["max"][-1], derated_s=paths["max"][-1]["derated_s"]
                                       + shift * sta.DERATE_ABS_TOL_S)]
     assert bool(sta.derate_differences(block.signoff, {**paths, "max": moved})) is caught
 
 
-@pytest.mark.parametrize("factor,caught", [(1 + 2 * sta.HELD_REL_TOL, True), (1 + 0.5 * sta.HELD_REL_TOL, False)])
+@pytest.mark.parametrize("factor,caught", [(1 + 2 * sta.HELD_REL_TOL, True), (1 + 0.5 * sta.HELD_REL_TOL, False),
+                                           (1 - 2 * sta.HELD_REL_TOL, True), (1 - 0.5 * sta.HELD_REL_TOL, False)])
 def test_held_tolerance_at_its_limit(block, factor, caught):
-    """What OpenSTA holds with the period off by 2 x / 0.5 x the relative tolerance: reported /
-    not."""
+    """What OpenSTA holds with the period off (up or down) by 2 x / 0.5 x the relative
+    tolerance: reported / not."""
     s = block.signoff
     held = sta.read_held_sdc(block.files["held_sdc"])
     getters = sta.read_sta_held(block.workdir / "sta.log")

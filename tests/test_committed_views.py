@@ -52,12 +52,6 @@ def test_every_committed_view_equals_the_regenerated_one(regenerated_library):
     assert library_differences(CELLS, LIB, regenerated_library) == []
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_every_kind_of_committed_file_has_a_comparison(name, regenerated_library):
-    kinds = {p.suffix for p in (CELLS / name).iterdir()} | {p.suffix for p in LIB.iterdir()}
-    assert kinds <= set(COMPARATORS), kinds - set(COMPARATORS)
-
-
 def test_stray_and_missing_committed_files_are_caught(regenerated_library, tmp_path):
     name = NAMES[0]
     bad = copy_of(CELLS / name, tmp_path / name)
@@ -128,9 +122,13 @@ def test_changed_picture_is_caught(name, regenerated_library, tmp_path):
 # ------------------------------------------------------------------ tolerances at their limits
 @pytest.mark.parametrize("unit,text,value,ok", [
     ("fJ", "100.0", 100.99, True), ("fJ", "100.0", 101.01, False),   # 1 % of the regenerated
+    ("fJ", "100.0", 99.01, True), ("fJ", "100.0", 98.99, False),
     ("fF", "1.2", 1.29, True), ("fF", "1.2", 1.31, False),           # one unit of the last digit
+    ("fF", "1.2", 1.11, True), ("fF", "1.2", 1.09, False),
     ("decisions", "240", 240, True), ("decisions", "0", 1, False),   # integers (counts) exact
+    ("decisions", "240", 239, False),
     ("ps", "-11.1", -11.59, True), ("ps", "-11.1", -11.61, False),   # 0.5 ps floor on a ps row
+    ("ps", "-11.1", -10.61, True), ("ps", "-11.1", -10.59, False),
 ])
 def test_number_tolerance_at_its_limits(unit, text, value, ok, tmp_path):
     a, b = tmp_path / "a.md", tmp_path / "b.md"

@@ -172,6 +172,21 @@ def damage_time_over_floor(name, src, out):
     return set_number(src, out, v, v[2] + 0.0006), "/values["
 
 
+def damage_table_value_under(name, src, out):
+    v = first_large_time(src)
+    return set_number(src, out, v, v[2] * (1 - REL * 1.1)), "/values["
+
+
+def damage_capacitance_under(name, src, out):
+    v = first_capacitance(src)
+    return set_number(src, out, v, v[2] * (1 - REL * 1.1)), "/capacitance:"
+
+
+def damage_time_under_floor(name, src, out):
+    v = smallest_time(src)
+    return set_number(src, out, v, v[2] - 0.0006), "/values["
+
+
 def damage_related_pin(name, src, out):
     old = re.search(r'related_pin\s*:\s*"([^"]*)"', src.read_text()).group(1)
     new = next(p for p in CELL[name].inputs if p != old)
@@ -198,6 +213,7 @@ def damage_group_added(name, src, out):
 
 OVER = [damage_next_state, damage_timing_sense, damage_timing_type, damage_time_unit,
         damage_table_value_over, damage_capacitance_over, damage_time_over_floor,
+        damage_table_value_under, damage_capacitance_under, damage_time_under_floor,
         damage_related_pin, damage_direction, damage_attribute_removed, damage_group_added]
 
 
@@ -224,7 +240,22 @@ def inside_time_floor(src, out):
     return set_number(src, out, (v := smallest_time(src)), v[2] + 0.0004)
 
 
-INSIDE = [inside_table_value, inside_capacitance, inside_time_floor]
+def inside_table_value_under(src, out):
+    v = first_large_time(src)
+    return set_number(src, out, v, v[2] * (1 - REL * 0.9))
+
+
+def inside_capacitance_under(src, out):
+    v = first_capacitance(src)
+    return set_number(src, out, v, v[2] * (1 - REL * 0.9))
+
+
+def inside_time_floor_under(src, out):
+    return set_number(src, out, (v := smallest_time(src)), v[2] - 0.0004)
+
+
+INSIDE = [inside_table_value, inside_capacitance, inside_time_floor,
+          inside_table_value_under, inside_capacitance_under, inside_time_floor_under]
 
 
 @pytest.mark.parametrize("move", INSIDE, ids=[m.__name__.removeprefix("inside_") for m in INSIDE])

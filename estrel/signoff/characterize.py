@@ -310,39 +310,42 @@ class Bench:
         period = max(self.cfg.watch, 4 * (d_guess + rc + rd))
         return {"e1": e1, "width": width, "e2": e2, "tm": tm, "period": period}, lo, hi
 
-    def constraint_reference(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
-                             data_slew: float, plan: dict, far: float) -> float:
-        """Clock-to-Q d0 with the data change ``far`` from the edge (the bracket's passing
-        end); an error when even that run fails."""
+    def constraint_limit(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
+                         data_slew: float, plan: dict, far: float) -> float:
+        """The longest clock-to-Q a passing run may have: (1 + push-out) x d0, d0 measured
+        with the data change ``far`` from the edge (the bracket's passing end); an error when
+        even that run fails."""
         d0, held = self.constraint_run(pin, kind, d_rising, far, clk_slew, data_slew, plan)
         if d0 is None or not held:
             raise SimError(f"{kind} {pin} {'rise' if d_rising else 'fall'}: reference run fails "
                            f"(offset {far:.3g} s); see {self.s.logpath}")
-        return d0
+        return (1 + self.cfg.pushout) * d0
+
+    def constraint_ok(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
+                      data_slew: float, plan: dict, limit: float) -> bool:
+        """One run's verdict: Q captured within ``limit`` and held to the next clock edge."""
+        d, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, plan)
+        return held and d is not None and d <= limit
 
     def constraint_passes(self, pin: str, kind: str, d_rising: bool, offset: float,
                           clk_slew: float, data_slew: float, d_guess: float) -> bool:
         """One setup or hold verdict at ``offset`` (s; a setup or hold time as Liberty gives
         it), judged exactly as the bisection judges its runs."""
         plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
-        limit = (1 + self.cfg.pushout) * self.constraint_reference(
-            pin, kind, d_rising, clk_slew, data_slew, plan, hi)
-        d, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, plan)
-        return held and d is not None and d <= limit
+        limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+        return self.constraint_ok(pin, kind, d_rising, offset, clk_slew, data_slew, plan, limit)
 
     def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
                    d_guess: float) -> float:
         """Setup or hold time by bisection on the 10 % clock-to-Q push-out (fixed step count),
-        each run judged by :meth:`constraint_run` (Q held to the next clock edge)."""
+        each run judged by :meth:`constraint_ok` (Q held to the next clock edge)."""
         plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
         lo0 = lo
         # reference: data far from the edge (the passing end of the bracket)
-        limit = (1 + self.cfg.pushout) * self.constraint_reference(
-            pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+        limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
         for _ in range(self.cfg.bisect_steps):
             mid = (lo + hi) / 2
-            d, held = self.constraint_run(pin, kind, d_rising, mid, clk_slew, data_slew, plan)
-            if held and d is not None and d <= limit:
+            if self.constraint_ok(pin, kind, d_rising, mid, clk_slew, data_slew, plan, limit):
                 hi = mid
             else:
                 lo = mid
