@@ -13,9 +13,11 @@ of the whole library writes them.
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -104,18 +106,31 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
     t0 = time.time()
     extra: dict[str, tuple] = {}
     sections: dict[str, str] = {}
+    gds_of = {}
     for cell in cells:
         stage = staging / cell.name
         if stage.exists():
             shutil.rmtree(stage)
         stage.mkdir(parents=True)
-        gds = write_gds(cell, gds_dir / f"{cell.name}.gds")
-        log(f"{cell.name}: GDS {gds}")
-        geometry_views(cell, stage, gds)
+        gds_of[cell.name] = write_gds(cell, gds_dir / f"{cell.name}.gds")
+        log(f"{cell.name}: GDS {gds_of[cell.name]}")
+        geometry_views(cell, stage, gds_of[cell.name])
         log(f"{cell.name}: CDL, LEF, picture")
-        if with_timing:
-            extra[cell.name], sections[cell.name] = timing_views(cell, stage, gds)
+    if with_timing:
+        # cells (and the kit pair of the datasheets) characterized side by side, one worker
+        # per core; each worker's ngspice runs one thread
+        from estrel.signoff.characterize_cell import reference_tt
+
+        def timed(cell: Cell):
+            out = timing_views(cell, staging / cell.name, gds_of[cell.name])
             log(f"{cell.name}: extracted, characterized, Liberty/Verilog")
+            return out
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+            ref = pool.submit(reference_tt)
+            futures = {c.name: pool.submit(timed, c) for c in cells}
+            for name, fut in futures.items():
+                extra[name], sections[name] = fut.result()
+            ref.result()
     if with_timing:
         from estrel.signoff.characterize_cell import write_datasheets
         write_datasheets(cells, {c.name: staging / c.name for c in cells}, extra, sections)

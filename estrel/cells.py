@@ -60,6 +60,14 @@ class ThresholdFunction:
         others = [p for i, p in enumerate(self.inputs) if i != k]
         return dict(zip(others, found[0]))
 
+    def sensitizations(self, pin: str) -> list[dict[str, int]]:
+        """Every assignment of the other inputs for which ``pin`` alone decides Q, in the
+        order of :meth:`sensitization` (its choice first): where the assignment changes a
+        figure, benches try each and report the worst."""
+        k = self.inputs.index(pin)
+        others = [p for i, p in enumerate(self.inputs) if i != k]
+        return [dict(zip(others, bits)) for bits in _sensitizing(self.weights, self.threshold, k)]
+
     def __str__(self) -> str:
         terms = " + ".join(f"{w}{p}" if w > 1 else p for w, p in zip(self.weights, self.inputs))
         return f"{terms} >= {self.threshold}"

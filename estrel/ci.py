@@ -9,7 +9,8 @@ first failing stage.
   3. Liberty arcs    the library regenerated from source; every committed view (CDL, LEF,
                      Liberty whole, Verilog, datasheets, pictures, library files) equal to
                      it; Liberty functions evaluated; committed setup/hold values hold;
-                     one arc re-simulated; damaged views caught
+                     one arc re-simulated; every Liberty entry and datasheet figure against
+                     the independent bench (tests/independent/); damaged views caught
   4. other cells     the same sign-off for every cell that is not a central one
 
 PENDING.md is printed first, on every run.
@@ -29,7 +30,8 @@ STAGES = [
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py"]),
     ("routed block", ["tests/test_block.py"]),
     ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_whole.py",
-                                 "tests/test_liberty_arcs.py", "tests/test_committed_views.py"]),
+                                 "tests/test_liberty_arcs.py", "tests/test_committed_views.py",
+                                 "tests/test_independent_bench.py"]),
     ("other cells", ["tests/test_other_cells.py"]),
 ]
 

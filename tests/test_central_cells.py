@@ -26,6 +26,20 @@ STYLE = {c.name: c.style for c in library()}
 SWING = 0.10 * VDD
 
 
+def q_swing_ok(min_high: float, max_low: float) -> bool:
+    """Q's lowest level while 1 at least VDD - SWING, its highest while 0 at most SWING."""
+    return min_high >= VDD - SWING and max_low <= SWING
+
+
+@pytest.mark.parametrize("min_high,max_low,ok", [
+    (VDD - SWING, SWING, True),                       # at both limits
+    (VDD - SWING - 0.005, 0.0, False), (VDD, SWING + 0.005, False),   # just past, each side
+    (VDD - SWING + 0.005, SWING - 0.005, True),       # just inside
+])
+def test_output_swing_gate_turns_at_its_limit(min_high, max_low, ok):
+    assert q_swing_ok(min_high, max_low) is ok
+
+
 def vectors_for(cell):
     return vectors_file(cell.fn)
 
@@ -66,16 +80,51 @@ def test_three_columns_beyond_the_taps_reach_fail_latchup(name, rebuilt):
     assert any("LU." in rule for rule in m.by_rule), m.summary()
 
 
-@pytest.mark.parametrize("layer,rule", [("li1", "li.3"), ("met1", "m1.2")])
+def test_drc_gate_turns_at_one_error():
+    """The gate every DRC check here goes through, at its limit: no error and no marker is
+    clean; one error, counted by the tool or as one marker under a rule, is not."""
+    from pathlib import Path
+    from estrel.signoff.drc import DrcResult
+    gds = Path("cell.gds")
+    assert DrcResult("klayout", gds, "c", 0, {}).clean
+    assert DrcResult("klayout", gds, "c", 0, {"li.3": 0}).clean
+    assert not DrcResult("klayout", gds, "c", 1, {}).clean
+    assert not DrcResult("magic", gds, "c", 0, {"Local interconnect spacing < 0.17um (li.3)": 1}).clean
+    assert not DrcResult("klayout", gds, "c", 1, {"li.3": 1}).clean
+
+
+# A spacing rule of each layer a cell draws at its minima, as each deck names it:
+# (layer, KLayout sky130A_mr.drc category, name inside Magic's rule text).
+SPACING = [("li1", "li.3", "li.3"), ("met1", "m1.2", "met1.2"),
+           ("poly", "poly.2", "poly.2"), ("diff", "difftap.3", "diff/tap.3")]
+UNDER = 0.02   # um under the rule: the damaged copy
+
+
+@pytest.mark.parametrize("layer,klayout_rule,magic_rule", SPACING)
 @pytest.mark.parametrize("name", NAMES)
-def test_drc_catches_spacing_cut(name, layer, rule, rebuilt):
-    from estrel.signoff.damage import spacing_cut
+def test_drc_spacing_turns_at_the_rule(name, layer, klayout_rule, magic_rule, rebuilt):
+    """One gap of ``layer`` set exactly at the rule (rules(), what the generators draw to) is
+    clean in both tools, and the same gap 0.02 um under it is caught by both, under that
+    rule and nothing else: the DRC gate turns between the two, where rules() says, and a
+    copy with one real spacing error (not a layer grown everywhere) cannot pass."""
+    from estrel.signoff.damage import spacing_cut, spacing_rules
     cell, gds, _ = rebuilt[name]
-    bad = spacing_cut(gds, name, layer, workdir(name, f"dmg_{layer}") / "cell.gds")
-    h = between_taps(bad, name, workdir(name, f"dmg_{layer}") / "taps.gds")
-    m, k = drc_both(h.gds, h.top, f"{name}/dmg_{layer}")
-    assert m.total > 0, f"Magic missed the {layer} spacing cut"
-    assert k.by_rule.get(rule, 0) > 0, f"KLayout missed the {layer} spacing cut: {k.summary()}"
+    rule = spacing_rules()[layer].space
+    runs = {}
+    for tag, gap in (("at_rule", rule), ("under", round(rule - UNDER, 3))):
+        wd = workdir(name, f"dmg_{layer}_{tag}")
+        cut = spacing_cut(gds, name, layer, wd / "cell.gds", gap)
+        h = between_taps(cut.gds, name, wd / "taps.gds")
+        runs[tag] = (cut, *drc_both(h.gds, h.top, f"{name}/dmg_{layer}_{tag}"))
+    (at, m_at, k_at), (under, m_un, k_un) = runs["at_rule"], runs["under"]
+    # one place, moved: the copy at the rule is not the cell as drawn
+    assert at.facing == under.facing and at.drawn == under.drawn > rule, (at.where(), under.where())
+    assert m_at.total == 0 and m_at.clean, f"{at.where()}: {m_at.summary()}"
+    assert k_at.total == 0 and k_at.clean, f"{at.where()}: {k_at.summary()}"
+    assert m_un.total > 0 and m_un.by_rule, f"Magic missed {under.where()}"
+    assert all(f"({magic_rule})" in r for r in m_un.by_rule), f"{under.where()}: {m_un.summary()}"
+    assert k_un.by_rule.get(klayout_rule, 0) > 0, f"KLayout missed {under.where()}: {k_un.summary()}"
+    assert set(k_un.by_rule) == {klayout_rule}, f"{under.where()}: {k_un.summary()}"
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -145,7 +194,7 @@ def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut)
                                 folder=workdir(name, f"func_{corner}")):
         got = [v.got for v in res.vectors]
         assert got == want, f"{corner} {res.temp} C: Q {got}, model {want}"
-        assert res.min_high >= VDD - SWING and res.max_low <= SWING, (
+        assert q_swing_ok(res.min_high, res.max_low), (
             f"{corner} {res.temp} C: Q swing {res.max_low:.3f}..{res.min_high:.3f} V")
 
 
@@ -199,6 +248,26 @@ def test_track_check_catches_a_pin_between_tracks(tmp_path):
     assert len(bad) == 1 and bad[0].startswith("A:")
 
 
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+@pytest.mark.parametrize("short,ok", [(0.0, True), (0.005, False)])
+def test_track_check_wants_the_whole_via_on_the_pin(tmp_path, side, short, ok):
+    """The pin must hold the mcon's half side (0.085 um) of li1 around a track crossing on
+    every side: exactly that passes, 0.005 um less on any one side does not."""
+    import gdstk
+    from estrel.layout.draw import label, rect
+    x, y, m = 1.15, 0.85, 0.085
+    box = {"left": x - m, "bottom": y - m, "right": x + m, "top": y + m}
+    box[side] += short if side in ("left", "bottom") else -short
+    c = gdstk.Cell("pins")
+    rect(c, "li1", box["left"], box["bottom"], box["right"], box["top"])
+    rect(c, "li1.pin", box["left"], box["bottom"], box["right"], box["top"])
+    label(c, "li1.label", "B", x, y)
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(str(tmp_path / "pins.gds"))
+    assert (pins_off_track(tmp_path / "pins.gds", "pins", ("B",)) == []) is ok
+
+
 @pytest.mark.parametrize("gap,blocked", [(0.14, False), (0.135, True)])
 def test_track_check_wants_the_via_clear_of_the_cells_met1(tmp_path, gap, blocked):
     """A pin on a track crossing whose via (met1 0.29 x 0.23, either way) comes closer than
@@ -240,10 +309,11 @@ def test_sense_nodes_reach_their_swing(name, corner, temps, rebuilt, sim_dut):
 
 def test_swing_limits_can_fail():
     from estrel.signoff.sense_amp import DIP_MIN, SWING_HIGH, SWING_LOW, Swing
-    assert Swing(SWING_LOW, SWING_HIGH, DIP_MIN).ok
-    assert not Swing(SWING_LOW + 0.01, SWING_HIGH, DIP_MIN).ok
-    assert not Swing(SWING_LOW, SWING_HIGH - 0.01, DIP_MIN).ok
-    assert not Swing(SWING_LOW, SWING_HIGH, DIP_MIN - 0.01).ok
+    assert Swing(SWING_LOW, SWING_HIGH, DIP_MIN).ok                  # at every limit
+    assert Swing(SWING_LOW - 0.005, SWING_HIGH + 0.005, DIP_MIN + 0.005).ok   # just inside
+    assert not Swing(SWING_LOW + 0.005, SWING_HIGH, DIP_MIN).ok      # just past, each limit
+    assert not Swing(SWING_LOW, SWING_HIGH - 0.005, DIP_MIN).ok
+    assert not Swing(SWING_LOW, SWING_HIGH, DIP_MIN - 0.005).ok
 
 
 @pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
@@ -337,11 +407,11 @@ def _sheet_number(name: str, figure: str) -> float:
 
 @pytest.mark.parametrize("name", SA)
 def test_tie_margins_on_an_independent_bench(name, rebuilt, sim_dut):
-    """tests/independent_sa.py, its own two-cycle decks: 25 mV inside the datasheet's tie
+    """tests/independent/sa.py, its own two-cycle decks: 25 mV inside the datasheet's tie
     margin the tie vector is decided right, 25 mV past it wrong, for the healthy cell at
     sum = T and for the cell without its tie-breaker at sum = T - 1; the healthy cell
     survives the "> 600 mV" it is credited with at sum = T - 1."""
-    import independent_sa as ind
+    from independent import sa as ind
     from estrel.signoff.damage import drop_tiebreak
     cell = rebuilt[name][0]
     wd = workdir(name, "indep_tie")
@@ -358,19 +428,29 @@ def test_tie_margins_on_an_independent_bench(name, rebuilt, sim_dut):
     assert q(net, (1, 1, 0), t1_vec, VDD + 0.6, "t1_600") < VDD / 2
 
 
+SENSE_TOL = 0.025      # V: the sense-node figures on the second bench
+
+
 @pytest.mark.parametrize("name", SA)
 def test_sense_node_levels_on_an_independent_bench(name, rebuilt, sim_dut):
-    """The datasheet's worst sense-node levels, met again at ss -40 C on the slowest tie
-    (sum = T after 000): the held node's dip within 50 mV of the datasheet's, the fallen
-    node at most, the held node at least, the levels it states."""
-    import independent_sa as ind
+    """The datasheet's worst sense-node levels (worst of every vector at tt 27 C, ss -40 C
+    and ss 125 C), met again on the second bench within 25 mV: the fallen node's highest end
+    level, the other node's lowest end level and its deepest dip.  A level of one corner or
+    vector reported for the worst of all would differ by more."""
+    from independent import sa as ind
     cell = rebuilt[name][0]
-    r = ind.pair(sim_dut[name].netlist, name, cell.inputs, "ss", -40, (0, 0, 0), (1, 1, 0), VDD,
-                 workdir(name, "indep_swing"), probes=("SNL", "SNR"))
-    assert r["q"] > VDD / 2
-    assert abs(r["snr_min"] - _sheet_number(name, "Other sense node, deepest dip")) <= 0.05, r
-    assert r["snl_end"] <= _sheet_number(name, "Sense node that fell") + 0.05, r
-    assert r["snr_end"] >= _sheet_number(name, "Other sense node, end of evaluation") - 0.05, r
+    vectors = read_vectors(vectors_for(cell), cell.fn)
+    runs = [ind.sense_levels(sim_dut[name].netlist, name, cell.inputs, corner, temp, vectors,
+                             workdir(name, "indep_swing", f"{corner}_{temp:g}"))
+            for corner, temp in (("tt", 27), ("ss", -40), ("ss", 125))]
+    worst = {"fallen_end": max(r["fallen_end"] for r in runs),
+             "held_end": min(r["held_end"] for r in runs),
+             "held_dip": min(r["held_dip"] for r in runs)}
+    sheet = {"fallen_end": _sheet_number(name, "Sense node that fell"),
+             "held_end": _sheet_number(name, "Other sense node, end of evaluation"),
+             "held_dip": _sheet_number(name, "Other sense node, deepest dip")}
+    assert {k: round(abs(worst[k] - sheet[k]), 4) for k in worst
+            if abs(worst[k] - sheet[k]) > SENSE_TOL} == {}, (worst, sheet, runs)
 
 
 @pytest.mark.parametrize("name", SA)
@@ -378,7 +458,7 @@ def test_montecarlo_on_an_independent_bench(name, rebuilt, sim_dut):
     """Six mismatch draws in a control loop of the second bench: the healthy cell decides
     the sum = T tie right in each, with clock-to-Q spread over the draws (the draws differ),
     and the cell without its tie-breaker decides the sum = T - 1 tie wrong in some."""
-    import independent_sa as ind
+    from independent import sa as ind
     from estrel.signoff.damage import drop_tiebreak
     cell = rebuilt[name][0]
     wd = workdir(name, "indep_mc")

@@ -68,6 +68,21 @@ def test_maj3_sensitization_is_the_committed_table():
     assert cell.verilog_expr == MAJ3.verilog_expr == "(A & B) | (A & C) | (B & C)"
 
 
+def test_every_sensitizing_assignment_is_listed():
+    """Where the assignment of the other inputs changes a figure (setup, hold, toggling
+    energy) the benches try each: the choice of ``sensitization`` first, then the rest."""
+    assert MAJ3.sensitizations("A") == [{"B": 1, "C": 0}, {"B": 0, "C": 1}]
+    assert W211.sensitizations("A") == [{"B": 1, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 1}]
+    assert W211.sensitizations("B") == [{"A": 1, "C": 0}]
+    assert len(MAJ5.sensitizations("C")) == 6                   # two of the four others on
+    for fn in (MAJ3, W211, MAJ5):
+        for pin in fn.inputs:
+            assert fn.sensitizations(pin)[0] == fn.sensitization(pin)
+            for lv in fn.sensitizations(pin):
+                q = [fn(*(x if p == pin else lv[p] for p in fn.inputs)) for x in (0, 1)]
+                assert q == [0, 1], (fn, pin, lv)
+
+
 def test_weighted_sensitization_decides_nearest_the_tie():
     assert all(deciding(W211, p) for p in W211.inputs)
     # A (weight 2) decides with B alone on (sum 1 + 2 = T) before B and C on (2 + 2 > T)
@@ -259,7 +274,7 @@ def test_five_input_dut_characterizes(ref):
     log = (WORK / "char_maj5" / "char.log").read_text()
     assert "alter @vd[pulse] = [ 0 0" in log and "alter @vb[pulse] = [ 1.8 1.8" in log
     # the behavioural gate has no input capacitance; the bench still measured each pin
-    assert all(abs(ch.pin_cap[p]["mean"]) < 0.05e-15 for p in MAJ5.inputs)
+    assert all(abs(ch.pin_cap[p]["worst"]) < 0.05e-15 for p in MAJ5.inputs)
     assert 0 < ch.setup["E"]["rise"].values[0][0] < 1e-9
     lib = write_liberty(WORK / "maj5.lib", [ch], {dut.subckt: 1.0},
                         next_state={dut.subckt: MAJ5.verilog_expr})
@@ -292,7 +307,7 @@ def test_liberty_reads_clean_and_round_trips(small_lib):
     su = t[(ch.cell, "A", "CLK", "setup_rising", "rise_constraint")]
     assert su.values[0][0] == pytest.approx(ch.setup["A"]["rise"].values[0][0] * 1e9, abs=1e-6)
     cap = t[(ch.cell, "CLK", "capacitance")]
-    assert cap.values[0][0] == pytest.approx(ch.pin_cap["CLK"]["mean"] * 1e12, abs=1e-6)
+    assert cap.values[0][0] == pytest.approx(ch.pin_cap["CLK"]["worst"] * 1e12, abs=1e-6)
 
 
 def test_arc_resim_matches_table(ref, small_lib):
@@ -328,8 +343,14 @@ def test_datasheet_columns_and_style_hook(small_lib, tmp_path):
     assert f"| Figure | Unit | esmaj3tspc_1 | esmaj3zz_1 | {REF} |" in sheet
     e = ch.energy
     low, high = f"{e['static_low_cycle'] * 1e15:.1f}", f"{e['static_high_cycle'] * 1e15:.1f}"
-    assert f"| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | {low} | {low} | {low} |" in sheet
-    assert f"| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | {high} | {high} | {high} |" in sheet
+    worst = f"{e['static_worst_cycle'] * 1e15:.1f}"
+    assert f"| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | {low} | {low} | {low} |" in sheet
+    assert f"| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | {high} | {high} | {high} |" in sheet
+    assert f"| Energy per cycle, clock only, worst | fJ | {worst} | {worst} | {worst} |" in sheet
+    assert max(e["static_low_cycle"], e["static_high_cycle"]) == e["static_worst_cycle"]
+    # the one table that says how each figure is measured
+    assert sheet.count("## How each figure is measured") == 1
+    assert f"| Energy, clock only | every input vector held" in sheet
     assert f"| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | {NONE} | {NONE} | {NONE} |" in sheet  # SMALL has no 5 fF
     assert f"| Sense-node swing | V | {NONE} | 1.79 | {NONE} |" in sheet
     assert "| Tie margin | mV | 1 | 2 | 3 |" in sheet

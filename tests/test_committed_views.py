@@ -10,8 +10,9 @@ within their tolerance, pictures pixel by pixel), in both directions.  Besides:
   library Liberty holding exactly the cells' files);
 * lib/estrel.v simulated like each cell's model: Q of every vector of tests/cases is the
   threshold function's;
-* every committed setup and hold value holds: a run at it passes (Q captured and held to the
-  next clock edge), the same value moved 5 ps to the unsafe side fails.
+* every committed setup and hold value holds: a run at it passes at every sensitizing
+  assignment of the other inputs (Q captured and held to the next clock edge), the same
+  value moved 5 ps to the unsafe side fails at one.
 
 Damaged copies caught here: next_state changed, timing_sense changed, time_unit changed, the
 library Verilog's function changed, a committed CDL's W changed, a datasheet figure and a
@@ -210,8 +211,10 @@ def constraint_runs(regenerated_library):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_constraints_hold_and_5ps_less_fails(name, constraint_runs):
+    """At its value every sensitizing assignment of the other inputs passes (the value is
+    the worst case over them); 5 ps to the unsafe side one of them fails."""
     runs = constraint_runs[name]
     at_value = {k[:3]: v for k, v in runs.items() if k[3] == 0.0}
     moved = {k[:3]: v for k, v in runs.items() if k[3] != 0.0}
-    assert all(at_value.values()), [k for k, v in at_value.items() if not v]
-    assert not any(moved.values()), [k for k, v in moved.items() if v]
+    assert all(all(v) for v in at_value.values()), [k for k, v in at_value.items() if not all(v)]
+    assert not any(all(v) for v in moved.values()), [k for k, v in moved.items() if all(v)]

@@ -111,8 +111,21 @@ def test_verilog_specify_equals_liberty(name):
 ARC = ("Q", "rising_edge", "cell_rise", 1, 1)       # CLK slew index 1, load index 1
 
 
+ARC_REL, ARC_FLOOR_NS = 0.05, 0.002
+
+
 def arc_within(resim: float, table: float) -> bool:
-    return abs(resim - table) <= max(0.05 * abs(table), 0.002)
+    return abs(resim - table) <= max(ARC_REL * abs(table), ARC_FLOOR_NS)
+
+
+@pytest.mark.parametrize("table", [0.4, 0.01], ids=["relative", "floor"])
+def test_arc_tolerance_turns_at_its_limit(table):
+    """5 % of the table decides at 0.4 ns, the 2 ps floor at 0.01 ns: a re-simulation just
+    inside passes, just past fails, above and below the table."""
+    allowed = max(ARC_REL * table, ARC_FLOOR_NS)
+    for sign in (+1, -1):
+        assert arc_within(table + sign * allowed * 0.999, table)
+        assert not arc_within(table + sign * allowed * 1.001, table)
 
 
 @pytest.fixture(scope="module")

@@ -75,9 +75,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001492;
-            rise_capacitance : 0.001493;
-            fall_capacitance : 0.001491;
+            capacitance : 0.001586;
+            rise_capacitance : 0.001586;
+            fall_capacitance : 0.001493;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,9 +116,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001491;
-            rise_capacitance : 0.001492;
-            fall_capacitance : 0.001491;
+            capacitance : 0.001572;
+            rise_capacitance : 0.001572;
+            fall_capacitance : 0.001492;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -157,9 +157,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.001477;
-            rise_capacitance : 0.001478;
-            fall_capacitance : 0.001477;
+            capacitance : 0.001547;
+            rise_capacitance : 0.001547;
+            fall_capacitance : 0.001478;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -199,18 +199,18 @@ library ("estrel_tt_027C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.011833;
-            rise_capacitance : 0.011438;
-            fall_capacitance : 0.012229;
+            capacitance : 0.015383;
+            rise_capacitance : 0.015380;
+            fall_capacitance : 0.015383;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("0.017248");
+                    values ("0.018164");
                 }
                 fall_power ("scalar") {
-                    values ("0.050506");
+                    values ("0.050148");
                 }
             }
         }
@@ -256,10 +256,10 @@ library ("estrel_tt_027C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.020675");
+                    values ("0.020117");
                 }
                 fall_power ("scalar") {
-                    values ("0.020344");
+                    values ("0.019784");
                 }
             }
         }

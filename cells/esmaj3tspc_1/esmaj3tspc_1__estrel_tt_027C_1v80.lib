@@ -75,9 +75,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003292;
-            rise_capacitance : 0.003492;
-            fall_capacitance : 0.003093;
+            capacitance : 0.003597;
+            rise_capacitance : 0.003597;
+            fall_capacitance : 0.003559;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -88,13 +88,13 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
                     values ("0.123248, 0.246327", \
-                            "0.066893, 0.188703");
+                            "0.065408, 0.188703");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.313255, 0.489475", \
-                            "0.484082, 0.658833");
+                    values ("0.340667, 0.530931", \
+                            "0.511106, 0.700670");
                 }
             }
             timing () {
@@ -103,22 +103,22 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.084455, -0.212183", \
-                            "0.008689, -0.114068");
+                    values ("-0.079762, -0.175815", \
+                            "0.017784, -0.079835");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.239474, -0.422924", \
-                            "-0.399059, -0.573536");
+                    values ("-0.245933, -0.424368", \
+                            "-0.400773, -0.573536");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003363;
-            rise_capacitance : 0.003435;
-            fall_capacitance : 0.003292;
+            capacitance : 0.003451;
+            rise_capacitance : 0.003451;
+            fall_capacitance : 0.003432;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -128,14 +128,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.123248, 0.229949", \
+                    values ("0.122786, 0.231832", \
                             "0.066893, 0.175010");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.333597, 0.520970", \
-                            "0.506352, 0.690783");
+                    values ("0.342265, 0.520970", \
+                            "0.511328, 0.690783");
                 }
             }
             timing () {
@@ -144,22 +144,22 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.084455, -0.194861", \
-                            "0.008689, -0.099004");
+                    values ("-0.086875, -0.194393", \
+                            "0.010205, -0.098141");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.267894, -0.457567", \
-                            "-0.429897, -0.606176");
+                    values ("-0.278229, -0.459010", \
+                            "-0.431611, -0.608687");
                 }
             }
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.001639;
-            rise_capacitance : 0.001753;
-            fall_capacitance : 0.001526;
+            capacitance : 0.001765;
+            rise_capacitance : 0.001765;
+            fall_capacitance : 0.001765;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -169,13 +169,13 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.110304, 0.221131", \
-                            "0.053531, 0.165881");
+                    values ("0.112648, 0.229679", \
+                            "0.056215, 0.173107");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.309095, 0.503333", \
+                    values ("0.309557, 0.503333", \
                             "0.479628, 0.672526");
                 }
             }
@@ -185,32 +185,32 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.074121, -0.184757", \
+                    values ("-0.075413, -0.184757", \
                             "0.022395, -0.086450");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.252392, -0.451793", \
-                            "-0.409339, -0.598644");
+                    values ("-0.238413, -0.428069", \
+                            "-0.393535, -0.576793");
                 }
             }
         }
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.003663;
-            rise_capacitance : 0.003635;
-            fall_capacitance : 0.003690;
+            capacitance : 0.003711;
+            rise_capacitance : 0.003711;
+            fall_capacitance : 0.003711;
             max_transition : 0.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("0.000446");
+                    values ("0.005542");
                 }
                 fall_power ("scalar") {
-                    values ("0.009666");
+                    values ("0.014532");
                 }
             }
         }
@@ -256,10 +256,10 @@ library ("estrel_tt_027C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.011771");
+                    values ("0.000560");
                 }
                 fall_power ("scalar") {
-                    values ("0.038685");
+                    values ("0.030911");
                 }
             }
         }

@@ -11,8 +11,8 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
 * Sensitizing: each input is driven with the other inputs at the levels of
   :meth:`estrel.cells.ThresholdFunction.sensitization` (the deciding assignment nearest the
   tie: for A+B+C >= 2, pin A with B=1, C=0; pin B with A=1, C=0; pin C with A=1, B=0), so the
-  driven pin decides Q.  Clock-to-Q tables and energy are taken through the function's first
-  input.  The bench has one source per input.
+  driven pin decides Q.  Clock-to-Q tables are taken through the function's first input,
+  energy through each input in turn.  The bench has one source per input.
 * clock-to-Q (cell_rise / cell_fall): CLK rise 50 % to Q 50 %, data settled half a period
   before the edge; table index_1 = CLK slew, index_2 = load on Q.
 * rise/fall_transition: 20-80 % time of Q in the same runs.
@@ -20,47 +20,58 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
   (rise_constraint) and D falling (fall_constraint), table index_1 = CLK slew
   (related_pin_transition), index_2 = data slew (constrained_pin_transition), load
   ``constraint_load``.  As in the kit Liberty, the constraint is where clock-to-Q is pushed
-  out by 10 %: a reference run with the data far from the edge gives d0.  A run passes only
-  if Q takes the captured value with clock-to-Q <= 1.1 d0 AND still holds it at the next
-  rising CLK edge: the edge under test is followed by one whole clock period (``watch``, at
+  out by 10 %: a reference run with the data settled (``ref_settle`` = 2 ns before the edge)
+  gives d0.  A run passes only if Q takes the captured value with clock-to-Q <= 1.1 d0 AND
+  still holds it at the next rising CLK edge: the edge under test is followed by one whole clock period (``watch``, at
   least 5 ns; CLK falls half-way) in which Q must never cross 50 % back and must end on the
   right side.  (Judging "kept" right after the edge passed hold offsets at which Q fell back
   0.4-2.5 ns later.)  Setup time s = t(CLK 50 %) - t(D 50 %); hold time
   h = t(D 50 %) - t(CLK 50 %) for D changing away from the captured value after the edge.
   A fast first CLK pulse (20 ps ramp, series source ``vclki``) sets Q to the old value; the
-  edge under test has the tabled CLK slew.  Bisection with a fixed number of steps (``bisect_steps``) over a bracket
-  sized by the clock-to-Q d of the table (setup [-(d/2 + rc/2), 2d + rd + rc/2], hold
-  [-(2d + rd + rc/2), d + rc/2 + 0.1 ns], rc/rd the full CLK/data ramps); the first run, at
-  the passing end, is the reference d0.  The passing end is returned, so the figure is
-  pessimistic by at most (bracket width) / 2**steps (about 1-2.5 ps at tt with 10 steps).
-  A bracket whose failing end is never reached is an error, not a figure.
-* Pin capacitance: the charge the ideal source delivers into the pin during one ramp
-  (integral of its current from the ramp start to ramp end + ``cap_settle``) divided by VDD;
-  rise and fall separately (fall: charge returned), ``capacitance`` = their mean.  It
-  includes the Miller charge of the sensitized gate switching.  Data pins are measured with
-  CLK low (the input latch open), CLK with every input 0 and Q 0.
-* Energy: supply energy VDD * integral(i(VPWR) + i(VPB)) over a clock cycle window
-  [edge - 0.375 T, edge + 0.625 T) (a data change at edge - 0.25 T, the rising CLK edge and
-  the falling one at edge + 0.5 T lie inside; T = twice the table period so the window
-  edges fall where the supply current has died out).  ``static``: data and Q unchanged,
-  clock only: ``static_low_cycle`` with D = 0 and Q = 0, ``static_high_cycle`` with D = 1 and
-  Q = 1, ``static_worst_cycle`` the larger of the two (the figure to quote where one number
-  is asked), ``static_cycle`` their mean, split at edge + 0.25 T into the CLK-rise and
-  CLK-fall part (``static_clk_rise`` / ``static_clk_fall``).  ``toggle``: mean of a Q-rise
-  and a Q-fall cycle (the data change included) minus the load energy C_L VDD^2 / 2 per cycle
-  (the C_L VDD^2 the supply puts into the load on every Q rise).  Liberty: CLK internal_power
-  = the static CLK-rise / CLK-fall parts; Q internal_power (related CLK) = a Q-rise cycle
-  minus C_L VDD^2 minus a static cycle, and a Q-fall cycle minus a static cycle.
-* Runs: 9 clock-to-Q runs + 1 probe (sets the period), n pins x 4 constraints x 4 table
-  points x (1 + bisect_steps) runs, n + 1 pin-cap runs, 1 energy run: 543 transients at tt
-  for 3 inputs.  The energy drawn by the input sources is not supply energy and is not
-  counted.  Liberty CLK internal_power carries the mean of D = 0 and D = 1 (no ``when``
-  states); the datasheet shows both.
+  edge under test has the tabled CLK slew.  Bisection with a fixed number of steps
+  (``bisect_steps``) over a bracket sized by the clock-to-Q d of the table (setup
+  [-(d/2 + rc/2), 2d + rd + rc/2], hold [-(2d + rd + rc/2), d + rc/2 + 0.1 ns], rc/rd the
+  full CLK/data ramps).  The passing end is returned, so the figure is pessimistic by at
+  most (bracket width) / 2**steps (about 1-2.5 ps at tt with 10 steps).  A bracket whose
+  failing end is never reached is an error, not a figure.  The figure is the worst over
+  every assignment of the other inputs where the pin decides Q (``fn.sensitizations``): the
+  first bisected, each further one tried at the time found so far and bisected above it
+  only where it fails there.
+* Pin capacitance: the charge the ideal source delivers into the pin over one ramp (integral
+  of its current from the ramp start to ``cap_settle`` = 1 ns after its end, where the
+  charge has settled: a shorter window moved the figures by 7 to 24 %), divided by VDD;
+  rise and fall separately (fall: the charge returned).  It includes the Miller charge of
+  the gates the pin switches.  Every state the pin can see is measured (a data pin with CLK
+  low and high and the other inputs at every level, CLK with the inputs at every vector,
+  Q clocked to the function first) and the largest is the figure: ``rise`` and ``fall``
+  are the worst over the states, ``worst`` the larger of the two (Liberty
+  ``capacitance``), ``states`` every state's pair.
+* Energy: supply energy VDD * integral(i(VPWR) + i(VPB)) per clock cycle, the window
+  [edge - 0.375 T, edge + 0.625 T) with T = twice the table period (so the window edges
+  fall where the supply current has died out), split at edge + 0.25 T into the CLK-rise
+  and CLK-fall part; data changes at edge - 0.25 T.  ``static``: clock only, every input
+  vector held (``static_by_vector``); ``static_low_cycle`` / ``static_high_cycle`` the
+  worst vector with result 0 / 1, ``static_worst_cycle`` the worst of all.  ``toggle``:
+  each input in turn toggling before every edge with the others at each of its sensitizing
+  assignments (Q rises and falls on alternate edges), a Q-rise and a Q-fall cycle of the
+  running toggle per input and assignment (``toggle_by_pin``); ``toggle_internal_cycle`` =
+  their mean minus the load energy C_L VDD^2 / 2 per cycle, where that is largest.
+  Liberty: CLK internal_power = the two parts of the worst clock-only cycle; Q internal_power (related
+  CLK) = the worst toggling input's Q-rise cycle minus C_L VDD^2 minus the worst
+  clock-only cycle, and its Q-fall cycle minus the worst clock-only cycle: a toggling
+  sequence then adds up to what was measured, a clock-only cycle to its worst case.
+* Runs: 9 clock-to-Q runs + 1 probe (sets the period); per pin, 4 constraints x 4 table
+  points x (1 + bisect_steps) runs for the first assignment and 2 (or 2 + bisect_steps)
+  for each further one; (n + 1) x 2^n pin-cap runs; 2^n + one energy run per input and
+  sensitizing assignment: 680 to 900 transients at tt for 3 inputs (the progress lines
+  count them).  The energy drawn by the input sources is not supply energy and is not
+  counted.
 """
 from __future__ import annotations
 
 import json
 import time
+from itertools import product
 from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Iterable
@@ -83,8 +94,10 @@ class CharConfig:
     bisect_steps: int = 10
     # a constraint run follows Q for one clock period of at least this much after the edge
     watch: float = 5e-9
+    # the reference run of a setup/hold search has its data settled this long before the edge
+    ref_settle: float = 2e-9
     cap_slew: float = 0.1e-9
-    cap_settle: float = 0.1e-9
+    cap_settle: float = 1.0e-9
     energy_clk_slew: float = 0.1e-9
     energy_data_slew: float = 0.1e-9
     energy_load: float = 5e-15
@@ -120,7 +133,7 @@ class CellChar:
     fall_transition: Table
     setup: dict          # pin -> {"rise": Table, "fall": Table}
     hold: dict           # pin -> {"rise": Table, "fall": Table}
-    pin_cap: dict        # pin -> {"rise": F, "fall": F, "mean": F}
+    pin_cap: dict        # pin -> {"rise": F, "fall": F, "worst": F, "states": {state: [rise, fall]}}
     energy: dict         # see module doc
     nsims: int = 0
     seconds: float = 0.0
@@ -263,13 +276,15 @@ class Bench:
         next rising edge would be at e2 + plan["period"] (CLK falls half-way).
         setup: D changes (to the value Q must take) at e2 - offset.
         hold:  D takes the value Q must keep at tm (after e1), changes away at e2 + offset.
+        The other inputs sit at ``plan["levels"]`` (an assignment where ``pin`` decides Q).
         Q held: after the edge Q never crosses 50 % back before the next rising edge, and
         ends on the captured side.
         """
         e2, period = plan["e2"], plan["period"]
         tstop = e2 + period
         rc = ramp(clk_slew)
-        self.sensitize(pin)
+        for other, lvl in plan["levels"].items():
+            self.dc(other, lvl)
         if kind == "setup":
             self.edge(pin, e2 - offset, data_slew, d_rising)
             q_rising = d_rising
@@ -289,14 +304,18 @@ class Bench:
         return m["d"], held
 
     def constraint_plan(self, kind: str, clk_slew: float, data_slew: float,
-                        d_guess: float) -> tuple[dict, float, float]:
-        """(plan, failing end, passing end) of a setup or hold bisection.
+                        d_guess: float, levels: dict[str, int]) -> tuple[dict, float, float]:
+        """(plan, failing end, passing end) of a setup or hold bisection with the other
+        inputs at ``levels``.
 
         ``d_guess``: clock-to-Q at this CLK slew (from the table); it sizes the bracket and the
         run.  Brackets: setup [-(d/2 + rc/2) .. 2 d + rd + rc/2], hold
-        [-(2 d + rd + rc/2) .. d + rc/2 + 0.1 ns], rd / rc the full data / CLK ramps.  The
-        clock period after the edge under test: ``watch``, or longer where the ramps and the
-        clock-to-Q need it."""
+        [-(2 d + rd + rc/2) .. d + rc/2 + 0.1 ns], rd / rc the full data / CLK ramps.  In a
+        hold run D has held the captured value for at least the setup bracket's passing end
+        (2 d + rd + rc/2, plus a ramp) when it leaves, at every offset of the bracket: the
+        hold found is that of settled data, not of a short pulse (a pulse made the tspc
+        cell's hold up to 5 ps more pessimistic).  The clock period after the edge under
+        test: ``watch``, or longer where the ramps and the clock-to-Q need it."""
         rc, rd = ramp(clk_slew), ramp(data_slew)
         far = 2 * d_guess + rd + rc / 2
         if kind == "setup":
@@ -306,19 +325,32 @@ class Bench:
         e1 = 0.02e-9 + INIT_RAMP
         width = max(d_guess, 0.1e-9)              # CLK high long enough for Q to follow
         tm = e1 + d_guess + rd / 2                # hold runs: first D change (50 %)
-        e2 = max(tm + far + rd + 0.05e-9, e1 + width + INIT_RAMP / 2 + rc / 2 + 0.01e-9)
+        e2 = max(tm + 2 * far + rd + 0.05e-9, e1 + width + INIT_RAMP / 2 + rc / 2 + 0.01e-9)
         period = max(self.cfg.watch, 4 * (d_guess + rc + rd))
-        return {"e1": e1, "width": width, "e2": e2, "tm": tm, "period": period}, lo, hi
+        return {"e1": e1, "width": width, "e2": e2, "tm": tm, "period": period,
+                "levels": dict(levels)}, lo, hi
 
     def constraint_limit(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
                          data_slew: float, plan: dict, far: float) -> float:
-        """The longest clock-to-Q a passing run may have: (1 + push-out) x d0, d0 measured
-        with the data change ``far`` from the edge (the bracket's passing end); an error when
-        even that run fails."""
-        d0, held = self.constraint_run(pin, kind, d_rising, far, clk_slew, data_slew, plan)
+        """The longest clock-to-Q a passing run may have: (1 + push-out) x d0, d0 measured with
+        the data settled: setup, D changing ``ref_settle`` (at least ``far``, the bracket's
+        passing end) before the edge; hold, D at the captured value for ``ref_settle`` before
+        the edge and leaving ``far`` after it.  (At the bracket's end alone, 0.38 ns before
+        the edge, the tspc cell's falling clock-to-Q was still 2 % slow, which made its
+        setup 5 ps optimistic.)  An error when even that run fails."""
+        lead = max(self.cfg.ref_settle, far)
+        rd = ramp(data_slew)
+        ref = dict(plan)
+        if kind == "setup":
+            ref["e2"] = max(plan["e2"], plan["e1"] + plan["width"] + INIT_RAMP + lead + rd)
+            offset = lead
+        else:
+            ref["e2"] = max(plan["e2"], plan["tm"] + lead + rd)
+            offset = far
+        d0, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, ref)
         if d0 is None or not held:
             raise SimError(f"{kind} {pin} {'rise' if d_rising else 'fall'}: reference run fails "
-                           f"(offset {far:.3g} s); see {self.s.logpath}")
+                           f"(offset {offset:.3g} s); see {self.s.logpath}")
         return (1 + self.cfg.pushout) * d0
 
     def constraint_ok(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
@@ -328,98 +360,191 @@ class Bench:
         return held and d is not None and d <= limit
 
     def constraint_passes(self, pin: str, kind: str, d_rising: bool, offset: float,
-                          clk_slew: float, data_slew: float, d_guess: float) -> bool:
+                          clk_slew: float, data_slew: float, d_guess: float,
+                          levels: dict[str, int]) -> bool:
         """One setup or hold verdict at ``offset`` (s; a setup or hold time as Liberty gives
-        it), judged exactly as the bisection judges its runs."""
-        plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
+        it) with the other inputs at ``levels``, judged exactly as the bisection judges its
+        runs."""
+        plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
         limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
         return self.constraint_ok(pin, kind, d_rising, offset, clk_slew, data_slew, plan, limit)
 
     def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
-                   d_guess: float) -> float:
+                   d_guess: float, levels: dict[str, int] | None = None) -> float:
         """Setup or hold time by bisection on the 10 % clock-to-Q push-out (fixed step count),
-        each run judged by :meth:`constraint_ok` (Q held to the next clock edge)."""
-        plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess)
+        each run judged by :meth:`constraint_ok` (Q held to the next clock edge), with the
+        other inputs at ``levels``.
+
+        Default: the worst case over the data, every sensitizing assignment of ``pin``: the
+        first (``fn.sensitization``) bisected over its bracket, each further one first run at
+        the time found so far; where it passes there, its own time is no larger (the runs
+        pass on one side of a time) and the time stands, else it is bisected between that
+        failing time and its bracket's passing end."""
+        if levels is not None:
+            plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
+            limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+            t, failed_once = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
+                                          lo, hi)
+            if not failed_once:     # the bracket's failing end was never confirmed
+                raise SimError(f"{kind} {pin}: passes over the whole bracket down to {lo:.3g} s; "
+                               f"see {self.s.logpath}")
+            return t
+        first, *more = self.fn.sensitizations(pin)
+        worst = self.constraint(pin, kind, d_rising, clk_slew, data_slew, d_guess, first)
+        for lv in more:
+            plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, lv)
+            limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+            if not self.constraint_ok(pin, kind, d_rising, worst, clk_slew, data_slew, plan, limit):
+                worst, _ = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
+                                        worst, hi)
+        return worst
+
+    def _bisect(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
+                plan: dict, limit: float, lo: float, hi: float) -> tuple[float, bool]:
+        """(the passing end after ``bisect_steps`` halvings of [lo (failing), hi (passing)],
+        whether any run failed)."""
         lo0 = lo
-        # reference: data far from the edge (the passing end of the bracket)
-        limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
         for _ in range(self.cfg.bisect_steps):
             mid = (lo + hi) / 2
             if self.constraint_ok(pin, kind, d_rising, mid, clk_slew, data_slew, plan, limit):
                 hi = mid
             else:
                 lo = mid
-        if lo == lo0:
-            raise SimError(f"{kind} {pin}: passes over the whole bracket down to {lo0:.3g} s; "
-                           f"see {self.s.logpath}")
-        return hi
+        return hi, lo != lo0
 
     def pin_cap(self, pin: str, slew: float, settle: float) -> dict:
+        """Settled charge / VDD of ``pin`` in every state of the cell, rise and fall, and the
+        worst.  States: a data pin with CLK low and with CLK high and the other inputs at
+        every level; CLK with the inputs at every vector.  Each run first clocks the cell
+        once (Q = the function of the levels), then ramps the pin up at t1 and down at t2;
+        the charge its source delivers is integrated from the start of a ramp to ``settle``
+        after its end (the charge has settled there: the figure does not depend on the
+        window)."""
         r = ramp(slew)
-        t1, t2 = 0.2e-9 + r, 0.2e-9 + 3 * r + 2 * settle + 0.3e-9
-        self.s.alter_dc("vclki", 0)
+        t0 = 0.05e-9 + INIT_RAMP
+        t1 = t0 + 0.8e-9 + r
+        t2 = t1 + r + settle + 0.1e-9
         self.load(self.cfg.constraint_load)
+        others = [p for p in self.fn.inputs if p != pin]
+        states = []
         if pin == "CLK":
-            for p in self.fn.inputs:
-                self.dc(p, 0)
-            self.blip("CLK", t1, t2, slew, True)
+            for bits in product((0, 1), repeat=len(self.fn.inputs)):
+                states.append((None, dict(zip(self.fn.inputs, bits))))
         else:
-            self.sensitize(pin)
-            self.dc("CLK", 0)
-            self.blip(pin, t1, t2, slew, True)
-        self.s.tran(t2 + r / 2 + settle + 0.05e-9, self.cfg.tmax)
+            for clk in (0, 1):
+                for bits in product((0, 1), repeat=len(others)):
+                    states.append((clk, dict(zip(others, bits))))
         src = f"v{pin.lower()}"
-        m = self.s.meas([f"qr integ i({src}) from={t1 - r / 2:.6g} to={t1 + r / 2 + settle:.6g}",
-                         f"qf integ i({src}) from={t2 - r / 2:.6g} to={t2 + r / 2 + settle:.6g}"])
-        if None in m.values():
-            raise SimError(f"pin cap {pin}: {m}; see {self.s.logpath}")
-        # ngspice source current flows + -> - through the source: delivering charge is negative.
-        cr, cf = -m["qr"] / VDD, m["qf"] / VDD
-        return {"rise": cr, "fall": cf, "mean": (cr + cf) / 2}
+        out: dict[str, list[float]] = {}
+        for clk, levels in states:
+            for p, lvl in levels.items():
+                self.dc(p, lvl)
+            # one fast CLK pulse sets Q (vclki); CLK itself then stays low or high (vclk)
+            self.s.alter_pulse("vclki", 0, VDD, t0 - INIT_RAMP / 2, INIT_RAMP, INIT_RAMP, 0.3e-9, 1.0)
+            if pin == "CLK":
+                self.blip("CLK", t1, t2, slew, True)
+            else:
+                self.s.alter_dc("vclk", 0)
+                if clk:    # CLK high from after the init pulse through the measurement
+                    self.s.alter_pulse("vclk", 0, VDD, t0 + 0.45e-9, INIT_RAMP, INIT_RAMP, 1.0, 2.0)
+                self.blip(pin, t1, t2, slew, True)
+            self.s.tran(t2 + r / 2 + settle + 0.05e-9, self.cfg.tmax)
+            m = self.s.meas([f"qr integ i({src}) from={t1 - r / 2:.6g} to={t1 + r / 2 + settle:.6g}",
+                             f"qf integ i({src}) from={t2 - r / 2:.6g} to={t2 + r / 2 + settle:.6g}"])
+            if None in m.values():
+                raise SimError(f"pin cap {pin}: {m}; see {self.s.logpath}")
+            # ngspice source current flows + -> - through the source: delivering charge is negative.
+            label = ("" if clk is None else f"CLK={clk} ") + " ".join(f"{p}={v}" for p, v in levels.items())
+            out[label] = [-m["qr"] / VDD, m["qf"] / VDD]
+        rise = max(v[0] for v in out.values())
+        fall = max(v[1] for v in out.values())
+        return {"rise": rise, "fall": fall, "worst": max(rise, fall), "states": out}
 
     def energy(self, period: float) -> dict:
-        """Supply energy per cycle; clock period 2 x ``period`` so that every window edge
-        lies where the supply current has died out (0.125 T after a CLK fall, 0.125 T
-        before a data change, 0.375 T before a CLK rise)."""
+        """Supply energy (VPWR and VPB) per clock cycle at clock period T = 2 x ``period``
+        (the bench period: every window edge then lies where the supply current has died
+        out), ``energy_load`` on Q.  A cycle is the window [e - 3T/8, e + 5T/8) around a
+        rising CLK edge e, split at e + T/4 into its CLK-rise and CLK-fall parts; data
+        changes a quarter period before a rising edge.
+
+        * clock only: each input vector held, the third cycle of a running clock (Q and the
+          inner nodes settled to the vector); per result the worst vector;
+        * Q toggling: each input in turn with the others at each of its sensitizing
+          assignments, changing before every rising edge (Q rises and falls on alternate
+          edges); a Q-rise and a Q-fall cycle of the running toggle (the fourth and fifth
+          edges), per input and assignment."""
         cfg = self.cfg
         T = 2 * period
-        rc = ramp(cfg.energy_clk_slew)
-        e0 = 0.05e-9 + rc
-        edges = [e0 + k * T for k in range(5)]   # e0 Q<-0, e1 Q rises, e2 static 1, e3 Q falls, e4 static 0
-        self.sensitize(self.lead)
-        self.blip(self.lead, edges[1] - 0.25 * T, edges[3] - 0.25 * T, cfg.energy_data_slew, True)
-        self.clock(e0, T, cfg.energy_clk_slew)
+        rd = ramp(cfg.energy_data_slew)
+        e0 = 0.05e-9 + ramp(cfg.energy_clk_slew)
+        edges = [e0 + k * T for k in range(5)]
         self.load(cfg.energy_load)
-        self.s.tran(edges[4] + 0.625 * T + 1e-12, self.cfg.tmax)
-        specs = []
-        for k in (1, 2, 3, 4):
-            a, b, c = edges[k] - 0.375 * T, edges[k] + 0.25 * T, edges[k] + 0.625 * T
-            specs += [f"p{k}r integ i(vpwr) from={a:.6g} to={b:.6g}",
-                      f"b{k}r integ i(vpb) from={a:.6g} to={b:.6g}",
-                      f"p{k}f integ i(vpwr) from={b:.6g} to={c:.6g}",
-                      f"b{k}f integ i(vpb) from={b:.6g} to={c:.6g}"]
-        m = self.s.meas(specs)
-        if None in m.values():
-            raise SimError(f"energy: {m}; see {self.s.logpath}")
-        e = {}
-        for k in (1, 2, 3, 4):
-            for half in ("r", "f"):
-                e[(k, half)] = -VDD * (m[f"p{k}{half}"] + m[f"b{k}{half}"])
-        cyc = {k: e[(k, "r")] + e[(k, "f")] for k in (1, 2, 3, 4)}
+
+        def cycle(e: float) -> tuple[list[str], tuple[str, str]]:
+            a, b, c = e - 0.375 * T, e + 0.25 * T, e + 0.625 * T
+            names = (f"r{int(round(e * 1e12))}", f"f{int(round(e * 1e12))}")
+            specs = []
+            for nm, (x, y) in zip(names, ((a, b), (b, c))):
+                specs += [f"{nm}p integ i(vpwr) from={x:.6g} to={y:.6g}",
+                          f"{nm}b integ i(vpb) from={x:.6g} to={y:.6g}"]
+            return specs, names
+
+        def joules(m: dict, names: tuple[str, str]) -> tuple[float, float]:
+            if None in m.values():
+                raise SimError(f"energy: {m}; see {self.s.logpath}")
+            return tuple(-VDD * (m[f"{nm}p"] + m[f"{nm}b"]) for nm in names)
+
+        static: dict[str, list[float]] = {}
+        for bits in product((0, 1), repeat=len(self.fn.inputs)):
+            for p, b in zip(self.fn.inputs, bits):
+                self.dc(p, b)
+            self.clock(e0, T, cfg.energy_clk_slew)
+            self.s.tran(edges[2] + 0.625 * T + 1e-12, cfg.tmax)
+            specs, names = cycle(edges[2])
+            static["".join(map(str, bits))] = list(joules(self.s.meas(specs), names))
+        toggle: dict[str, list[float]] = {}
+        for pin in self.fn.inputs:
+            for levels in self.fn.sensitizations(pin):
+                for p, lvl in levels.items():
+                    self.dc(p, lvl)
+                # 0, then 1 from a quarter period before edge 1, 0 before edge 2, ... (period 2T)
+                self.s.alter_pulse(f"v{pin.lower()}", 0, VDD, edges[1] - 0.25 * T - rd / 2, rd,
+                                   rd, T - rd, 2 * T)
+                self.clock(e0, T, cfg.energy_clk_slew)
+                self.s.tran(edges[4] + 0.625 * T + 1e-12, cfg.tmax)
+                specs3, n3 = cycle(edges[3])     # Q rises at odd edges
+                specs4, n4 = cycle(edges[4])
+                m = self.s.meas(specs3 + specs4)
+                label = f"{pin} ({' '.join(f'{p}={v}' for p, v in levels.items())})"
+                toggle[label] = [sum(joules(m, n3)), sum(joules(m, n4))]
         cl = cfg.energy_load
-        static_r = (e[(2, "r")] + e[(4, "r")]) / 2
-        static_f = (e[(2, "f")] + e[(4, "f")]) / 2
+        fn = self.fn
+
+        def result(key: str) -> int:
+            return fn(*(int(c) for c in key))
+
+        worst = max(static, key=lambda k: sum(static[k]))
+        low = max((k for k in static if not result(k)), key=lambda k: sum(static[k]))
+        high = max((k for k in static if result(k)), key=lambda k: sum(static[k]))
+        internal = {p: (r + f - cl * VDD ** 2) / 2 for p, (r, f) in toggle.items()}
+        tpin = max(internal, key=internal.get)
+        e_static = sum(static[worst])
         return {
             "period": T, "load": cl, "clk_slew": cfg.energy_clk_slew,
-            "q_rise_cycle": cyc[1], "q_fall_cycle": cyc[3],
-            "static_high_cycle": cyc[2], "static_low_cycle": cyc[4],
-            "static_worst_cycle": max(cyc[2], cyc[4]),
-            "static_clk_rise": static_r, "static_clk_fall": static_f,
-            "static_cycle": static_r + static_f,
-            "toggle_internal_cycle": (cyc[1] + cyc[3] - cl * VDD ** 2) / 2,
-            # Extra energy of a Q edge over a static cycle (Liberty Q internal_power):
-            "q_rise_internal": cyc[1] - cl * VDD ** 2 - (static_r + static_f),
-            "q_fall_internal": cyc[3] - (static_r + static_f),
+            "data_slew": cfg.energy_data_slew,
+            "static_by_vector": static,
+            "static_low_cycle": sum(static[low]), "static_low_vector": low,
+            "static_high_cycle": sum(static[high]), "static_high_vector": high,
+            "static_worst_cycle": e_static, "static_worst_vector": worst,
+            # Liberty CLK internal_power: the worst clock-only cycle's two parts
+            "static_clk_rise": static[worst][0], "static_clk_fall": static[worst][1],
+            "toggle_by_pin": toggle,
+            "toggle_internal_cycle": internal[tpin], "toggle_pin": tpin,
+            # Liberty Q internal_power (related CLK): what a Q edge's cycle of the worst
+            # toggling input adds to the worst clock-only cycle (the rise without the
+            # C_L VDD^2 the supply puts into the load)
+            "q_rise_internal": toggle[tpin][0] - cl * VDD ** 2 - e_static,
+            "q_fall_internal": toggle[tpin][1] - e_static,
         }
 
     def plan_period(self) -> float:
@@ -531,13 +656,15 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
 def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
                         runs: Iterable[tuple[str, str, str, int, int, float]], corner: str = "tt",
                         temp: float = 27, cfg: CharConfig | None = None,
-                        folder: Path | None = None) -> list[bool]:
+                        folder: Path | None = None) -> list[tuple[bool, ...]]:
     """Pass or fail of single setup/hold runs, one per (pin, timing_type, table, i, j,
     offset in ns): at table point (CLK slew index i, data slew index j) with the data change
     that far from the edge (a setup or hold time as Liberty gives it), each judged as the
     characterizer judges its bisection runs (Q takes the captured value within the 10 %
-    push-out and holds it to the next clock edge).  A committed constraint must pass; the
-    same value moved to the unsafe side must fail.  One session for all runs."""
+    push-out and holds it to the next clock edge), once per sensitizing assignment of the
+    other inputs (a verdict per assignment, in the order of ``fn.sensitizations``).  A
+    committed constraint must pass at every assignment; the same value moved to the unsafe
+    side must fail at one.  One session for all runs."""
     cfg = cfg or CharConfig()
     folder = run_folder(dut, "verdict", corner, folder)
     out = []
@@ -556,8 +683,10 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
             if ic not in d_at:
                 dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
                 d_at[ic] = max(dr, df)
-            out.append(b.constraint_passes(pin, kind, d_rising, offset_ns * 1e-9, cs, ds, d_at[ic]))
+            out.append(tuple(b.constraint_passes(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
+                                                 d_at[ic], lv) for lv in fn.sensitizations(pin)))
     return out
+
 
 def char_json(dut: Dut, corner: str, temp: float) -> Path:
     return run_folder(dut, "char", corner) / f"char_{corner}_{temp:g}.json"

@@ -18,18 +18,332 @@ def _layout(gds: Path):
     return ly
 
 
-def spacing_cut(gds: Path, top: str, layer: str, out: Path, grow: float = 0.04) -> Path:
-    """Grow every shape of ``layer`` by ``grow`` per side: gaps drawn at the rule minimum
-    (li1 0.17, met1 0.14) shrink below it."""
+@dataclass(frozen=True)
+class SpacingRule:
+    """A layer's minimum spacing as the generators draw it (value from
+    :func:`estrel.tech.technology.rules`) and as both DRC decks name it."""
+    layer: str
+    space: float        # um
+    width: float        # um, the layer's minimum width
+    klayout: str        # category of sky130A_mr.drc
+    magic: str          # rule name in Magic's sky130A deck, within its message text
+
+
+def spacing_rules() -> dict[str, SpacingRule]:
+    from estrel.tech.technology import rules
+    r = rules()
+    return {
+        "li1": SpacingRule("li1", r.li_s, r.li_w, "li.3", "li.3"),
+        "met1": SpacingRule("met1", r.met1_s, r.met1_w, "m1.2", "met1.2"),
+        "poly": SpacingRule("poly", r.poly_s, r.poly_w, "poly.2", "poly.2"),
+        "diff": SpacingRule("diff", r.diff_s, r.diff_w, "difftap.3", "diff/tap.3"),
+    }
+
+
+# A spacing cut's place qualifies only if its gap can be closed down to this far under the
+# rule without disturbing anything else, so every gap from there up to the rule lands on one
+# and the same place (the copy at the rule and the copy just under it differ there only).
+CUT_DEPTH = 0.04        # um
+_SEARCH = 1.0           # um beyond the rule: drawn gaps considered
+
+
+@dataclass(frozen=True)
+class SpacingCut:
+    """A copy of a cell with one gap of ``layer`` set to ``gap``: the rectangle ``added``
+    (um, x1 y1 x2 y2) on one shape's edge, facing the other shape's edge ``facing``."""
+    gds: Path
+    layer: str
+    rule: float         # the layer's minimum spacing (um)
+    drawn: float        # the gap as generated (um)
+    gap: float          # the gap in the copy (um)
+    added: tuple[float, float, float, float]
+    facing: tuple[float, float, float, float]
+
+    def where(self) -> str:
+        f = ", ".join(f"{v:.3f}" for v in self.added)
+        e = ", ".join(f"{v:.3f}" for v in self.facing)
+        return (f"{self.layer} gap {self.drawn:.3f} -> {self.gap:.3f} um (rule "
+                f"{self.rule:.3f}): added box ({f}) facing edge ({e})")
+
+
+@dataclass(frozen=True)
+class _Gap:
+    """Two facing axis-parallel edges of distinct merged shapes ``a`` (to grow) and ``b``
+    (indices into the merged polygons), in dbu: the edges lie at ``pos_a`` and ``pos_b``
+    across the gap, and face each other along ``lo``..``hi``."""
+    drawn: int
+    a: int
+    b: int
+    vertical: bool      # the edges are vertical (the gap is measured along x)
+    pos_a: int
+    pos_b: int
+    lo: int
+    hi: int
+
+    def added(self, gap: int):
+        """The rectangle from a's edge to ``gap`` short of b's edge."""
+        import klayout.db as db
+        far = self.pos_b - (gap if self.pos_b > self.pos_a else -gap)
+        u, v = sorted((self.pos_a, far))
+        return db.Box(u, self.lo, v, self.hi) if self.vertical else db.Box(self.lo, u, self.hi, v)
+
+    def between(self, gap: int):
+        """The gap left by :meth:`added`: from its far side to b's edge."""
+        import klayout.db as db
+        far = self.pos_b - (gap if self.pos_b > self.pos_a else -gap)
+        u, v = sorted((self.pos_b, far))
+        return db.Box(u, self.lo, v, self.hi) if self.vertical else db.Box(self.lo, u, self.hi, v)
+
+    def b_edge(self) -> tuple[int, int, int, int]:
+        return ((self.pos_b, self.lo, self.pos_b, self.hi) if self.vertical
+                else (self.lo, self.pos_b, self.hi, self.pos_b))
+
+
+def _region(ly, cell, *names: str):
     import klayout.db as db
-    ly = _layout(gds)
-    cell = ly.cell(top)
-    li = ly.layer(*GDS[layer])
-    reg = db.Region(cell.shapes(li)).merged().sized(int(round(grow / ly.dbu)))
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(reg)
-    ly.write(str(out))
-    return out
+    reg = db.Region()
+    for name in names:
+        li = ly.find_layer(*GDS[name])
+        if li is not None:
+            reg += db.Region(cell.begin_shapes_rec(li))
+    return reg.merged()
+
+
+def _spacing_region(ly, cell, layer: str):
+    """What the decks space-check for ``layer``: diffusion is spaced from tap as well
+    (KLayout's difftap.3 checks diff OR tap)."""
+    return _region(ly, cell, *(("diff", "tap") if layer == "diff" else (layer,)))
+
+
+def _gaps(R, rule_dbu: int, search_dbu: int) -> tuple[list, list[_Gap]]:
+    """The merged polygons of R and every gap between two of them wider than the rule (by
+    at most ``search_dbu``) across facing axis-parallel edges, each offered both ways (either
+    shape grown), narrowest first, then by place."""
+    import klayout.db as db
+    polys = list(R.each())
+
+    def key(e) -> tuple:
+        return tuple(sorted(((e.p1.x, e.p1.y), (e.p2.x, e.p2.y))))
+    owner = {key(e): k for k, poly in enumerate(polys) for e in poly.each_edge()}
+    out = set()
+    for ep in R.isolated_check(rule_dbu + search_dbu, True, db.Metrics.Projection).each():
+        k1, k2 = owner.get(key(ep.first)), owner.get(key(ep.second))
+        if k1 is None or k2 is None or k1 == k2:
+            continue
+        for a, b, ka, kb in ((ep.first, ep.second, k1, k2), (ep.second, ep.first, k2, k1)):
+            if a.p1.x == a.p2.x and b.p1.x == b.p2.x:
+                vertical, pos_a, pos_b = True, a.p1.x, b.p1.x
+                spans = (sorted((a.p1.y, a.p2.y)), sorted((b.p1.y, b.p2.y)))
+            elif a.p1.y == a.p2.y and b.p1.y == b.p2.y:
+                vertical, pos_a, pos_b = False, a.p1.y, b.p1.y
+                spans = (sorted((a.p1.x, a.p2.x)), sorted((b.p1.x, b.p2.x)))
+            else:
+                continue
+            lo, hi = max(spans[0][0], spans[1][0]), min(spans[0][1], spans[1][1])
+            drawn = abs(pos_b - pos_a)
+            if drawn > rule_dbu and hi > lo:
+                out.add(_Gap(drawn, ka, kb, vertical, pos_a, pos_b, lo, hi))
+    return polys, sorted(out, key=lambda c: (c.drawn, min(c.pos_a, c.pos_b), c.lo,
+                                             c.vertical, c.pos_a))
+
+
+def _keep_out(layer: str, ly, cell, um):
+    """{reason: region}: where a rectangle added to ``layer`` must not reach, other layers
+    grown by the rule margin each must keep (rules() values)."""
+    from estrel.tech.technology import rules
+    r = rules()
+    licon = _region(ly, cell, "licon1")
+    diffs = _region(ly, cell, "diff", "tap")
+    if layer == "diff":
+        pc = r.polylicon_psdm_s + r.impl_diff_enc   # licon.9 + psdm.5a, as Magic checks it
+        return {f"within {r.poly_diff_s} of poly":
+                _region(ly, cell, "poly").sized(um(r.poly_diff_s)),
+                "over licon1": licon,
+                f"within {pc} of a poly contact": (licon - diffs).sized(um(pc))}
+    if layer == "poly":
+        # npc is not kept out: its rules (npc.1/2, licon.4, licon.6) concern npc and poly
+        # contacts, which added poly does not change, and Magic draws its own npc
+        return {f"within {r.poly_diff_s} of diffusion": diffs.sized(um(r.poly_diff_s)),
+                "over licon1": licon}
+    return {}
+
+
+def _enclosure_refusal(layer: str, grown, x, ly, cell, um) -> str | None:
+    """Why the rectangle ``x`` added to diffusion polygon ``grown`` would not be enclosed as
+    the grown shape is (its implant, nwell, or kept off nwell); None if it would."""
+    import klayout.db as db
+    from estrel.tech.technology import rules
+    if layer != "diff":
+        return None
+    r = rules()
+    X, own = db.Region(x), db.Region(grown)
+    for impl in ("nsdm", "psdm"):
+        reg = _region(ly, cell, impl)
+        if not (own & reg).is_empty():
+            if not (X.sized(um(r.impl_diff_enc)) - reg).is_empty():
+                return f"added diffusion not enclosed by {impl} by {r.impl_diff_enc}"
+            break
+    else:
+        return "grown diffusion has no implant"
+    nwell = _region(ly, cell, "nwell")
+    if not (own & nwell).is_empty():
+        if not (X.sized(um(r.nwell_pdiff_enc)) - nwell).is_empty():
+            return f"added p-diffusion not enclosed by nwell by {r.nwell_pdiff_enc}"
+    elif not (X.sized(um(r.nwell_ndiff_s)) & nwell).is_empty():
+        return f"added n-diffusion within {r.nwell_ndiff_s} of nwell"
+    return None
+
+
+def _free_spans(c: _Gap, depth: int, keep_out) -> list[_Gap]:
+    """``c`` cut to the stretches of its edges where the rectangle closing the gap to
+    ``depth`` meets none of the ``keep_out`` regions (the whole of ``c`` if it meets none)."""
+    import klayout.db as db
+    strip = c.added(depth)
+    blocked = []
+    for reg in keep_out.values():
+        for p in (reg & db.Region(strip)).each():
+            bb = p.bbox()
+            blocked.append((bb.bottom, bb.top) if c.vertical else (bb.left, bb.right))
+    spans, at = [], c.lo
+    for u, v in sorted(blocked) + [(c.hi, c.hi)]:
+        if u > at:
+            spans.append((at, u))
+        at = max(at, v)
+    return [_Gap(c.drawn, c.a, c.b, c.vertical, c.pos_a, c.pos_b, u, v) for u, v in spans]
+
+
+def _sets_one_gap(R, polys, c: _Gap, g: int, rule_dbu: int) -> str | None:
+    """Why R with ``c.added(g)`` added is not R with the gap of ``c`` set to ``g``: shapes
+    joined, the rule to a third shape not kept, something closer than ``g``, the gap not
+    exactly ``g`` at the place, or something under the rule elsewhere (None if it is)."""
+    import klayout.db as db
+    X = db.Region(c.added(g))
+    R2 = (R + X).merged()
+    if R2.count() != R.count():
+        return "added shape joins another shape"
+    others = db.Region()
+    for k, p in enumerate(polys):
+        if k not in (c.a, c.b):
+            others.insert(p)
+    if not (X.sized(rule_dbu) & others).is_empty():
+        return "added shape within the rule of a third shape"
+    if not R2.space_check(g).is_empty():
+        return "something closer than the gap"
+    site = c.between(g).enlarged(1, 1)
+    at_gap = [ep for ep in R2.space_check(g + 1).each() if ep.bbox().inside(site)]
+    if not at_gap or any(ep.distance() != g for ep in at_gap):
+        return "gap not exactly set at the place"
+    if any(not ep.bbox().inside(site) or ep.distance() != g
+           for ep in R2.space_check(rule_dbu).each()):
+        return "closer than the rule elsewhere"
+    return None
+
+
+class _Layer:
+    """One layer of a cell as the spacing cut sees it (dbu): the merged shapes the decks
+    space-check, what added shapes must keep out of, the cell's outside."""
+
+    def __init__(self, gds: Path, top: str, layer: str):
+        import klayout.db as db
+        from estrel.signoff.harness import cell_boundary
+        self.layer, self.rule = layer, spacing_rules()[layer]
+        self.ly = _layout(gds)
+        self.cell = self.ly.cell(top)
+        if self.cell is None:
+            raise ValueError(f"{gds} has no cell {top}")
+        self.space = self.um(self.rule.space)
+        self.R = _spacing_region(self.ly, self.cell, layer)
+        if not self.R.space_check(self.space).is_empty():
+            raise ValueError(f"spacing cut: {top} breaks the {layer} spacing rule as drawn")
+        box = cell_boundary(self.ly, self.cell)
+        self.outside = db.Region(box.enlarged(self.um(10), self.um(10))) - db.Region(box)
+        self.own = _region(self.ly, self.cell, layer)
+        self.keep_out = _keep_out(layer, self.ly, self.cell, self.um)
+        self.polys, self.gaps = _gaps(self.R, self.space, self.um(_SEARCH))
+
+    def um(self, v: float) -> int:
+        return int(round(v / self.ly.dbu))
+
+    def refusal(self, c: _Gap, depth: int) -> str | None:
+        """Why closing ``c`` to ``depth`` (dbu) is refused; None if it is not."""
+        import klayout.db as db
+        if depth >= c.drawn:
+            return "gap not narrower than drawn"
+        if c.hi - c.lo < self.um(self.rule.width):
+            return "facing stretch shorter than the layer's width"
+        a, b = db.Region(self.polys[c.a]), db.Region(self.polys[c.b])
+        if (a - self.own).count() or (b - self.own).count():
+            return f"not two {self.layer} shapes"
+        x = db.Region(c.added(depth))
+        # nothing beyond the cell's edge (a tap, a neighbour) comes nearer than to the two
+        # shapes already
+        if not ((x.sized(self.space) & self.outside) - (a + b).sized(self.space)).is_empty():
+            return "added shape nearer the cell's edge than the two shapes"
+        for why, reg in self.keep_out.items():
+            if not (x & reg).is_empty():
+                return "added shape " + why
+        return (_enclosure_refusal(self.layer, self.polys[c.a], c.added(depth), self.ly,
+                                   self.cell, self.um)
+                or _sets_one_gap(self.R, self.polys, c, depth, self.space))
+
+
+def spacing_sites(gds: Path, top: str, layer: str):
+    """Every place :func:`spacing_cut` considers for ``layer`` in ``top``, in its order,
+    with the reason it is refused (None: it qualifies): a :class:`_Gap` in dbu."""
+    lay = _Layer(gds, top, layer)
+    deepest = lay.um(lay.rule.space - CUT_DEPTH)
+    for whole in lay.gaps:
+        spans = _free_spans(whole, deepest, lay.keep_out)
+        if not spans:
+            yield whole, "added shape blocked along the whole stretch"
+        for c in spans:
+            yield c, lay.refusal(c, deepest) or lay.refusal(c, lay.space)
+
+
+def spacing_cut(gds: Path, top: str, layer: str, out: Path, gap: float) -> SpacingCut:
+    """A copy of ``top`` in which one gap between two distinct shapes of ``layer`` (li1,
+    met1, poly or diff) is exactly ``gap`` um and nothing else is changed.
+
+    The place does not depend on ``gap`` (:func:`spacing_sites`): the narrowest drawn gap
+    wider than the layer's rule across two facing axis-parallel edges (then the lowest,
+    leftmost) that a rectangle on one shape's edge, spanning the two edges' common stretch,
+    can close to the rule and to CUT_DEPTH under it without joining shapes, coming within
+    the rule of a third shape, coming nearer the cell's edge than the two shapes, or
+    breaking another layer's rule (:func:`_keep_out`, :func:`_enclosure_refusal`: implant
+    and nwell enclosure of diffusion, poly/diffusion spacing, contacts).  Where another
+    layer is in the way along part of the stretch, the free parts of it are tried, lowest
+    first.  So a copy at the rule and one under it differ in that gap only.
+
+    The copy is checked before it is written: on ``layer`` (diffusion with tap) nothing is
+    closer than ``gap``, the gap is ``gap`` at the place, and nothing elsewhere is closer
+    than the rule.  Raises ValueError if no place qualifies, or ``gap`` is off the 0.005 um
+    grid, deeper than CUT_DEPTH under the rule, or cannot be set at the place.
+    """
+    lay = _Layer(gds, top, layer)
+    g = lay.um(gap)
+    if g % lay.um(0.005) or abs(g * lay.ly.dbu - gap) > 1e-9:
+        raise ValueError(f"spacing cut: gap {gap} is not on the 0.005 um grid")
+    if g < lay.um(lay.rule.space - CUT_DEPTH):
+        raise ValueError(f"spacing cut: gap {gap} is more than {CUT_DEPTH} um under the "
+                         f"{layer} rule {lay.rule.space}")
+    refused: dict[str, int] = {}
+    for c, why in spacing_sites(gds, top, layer):
+        if why:
+            refused[why] = refused.get(why, 0) + 1
+            continue
+        why = lay.refusal(c, g)
+        if why:
+            raise ValueError(f"spacing cut: {layer} gap {gap} of {top} cannot be set at "
+                             f"{c}: {why}")
+        x = c.added(g)
+        lay.cell.shapes(lay.ly.layer(*GDS[layer])).insert(x)
+        lay.ly.write(str(out))
+        d = lay.ly.dbu
+        return SpacingCut(Path(out), layer, lay.rule.space, c.drawn * d, gap,
+                          (x.left * d, x.bottom * d, x.right * d, x.top * d),
+                          tuple(v * d for v in c.b_edge()))
+    raise ValueError(f"spacing cut: no {layer} gap of {top} qualifies "
+                     f"(refused: {refused or 'no gap wider than the rule'})")
 
 
 def remove_contact(gds: Path, top: str, at: tuple[float, float], out: Path) -> Path:
@@ -167,6 +481,99 @@ def copy_liberty_cell(liberty: Path, cell: str, new_name: str, out: Path) -> Pat
     head = re.match(r'cell\s*\(\s*"?[^")]*"?\s*\)', text[start:end])
     copy = f'cell ("{new_name}")' + text[start + head.end():end]
     return _write_liberty(text[:end] + "\n" + copy + text[end:], liberty, out)
+
+
+def _brace_span(text: str, m: re.Match) -> tuple[int, int]:
+    """Start and end (after its closing brace) of the group whose opening brace ``m`` ends."""
+    depth = 0
+    for k in range(m.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return m.start(), k + 1
+    raise ValueError("group is not closed")
+
+
+def _pin_span(text: str, pin: str, where: str) -> tuple[int, int]:
+    m = re.search(rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise ValueError(f"no pin {pin} in {where}")
+    return _brace_span(text, m)
+
+
+def swap_liberty_tables(liberty: Path, a: str, b: str, out: Path, group: str = "timing") -> Path:
+    """Every ``group`` group's ``a`` and ``b`` tables (e.g. a timing group's cell_rise and
+    cell_fall, an internal_power group's rise_power and fall_power) with their values
+    swapped."""
+    text = Path(liberty).read_text()
+    parts, at, n = [], 0, 0
+    for m in re.finditer(rf"\b{group}\s*\(\s*\)\s*\{{", text):
+        start, end = _brace_span(text, m)
+        body = text[start:end]
+        vals = {}
+        for name in (a, b):
+            t = re.search(rf"\b{name}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\(([^;]*)\);", body)
+            vals[name] = t
+        if vals[a] and vals[b]:
+            (x, y) = sorted((vals[a], vals[b]), key=lambda t: t.start(1))
+            body = (body[:x.start(1)] + y.group(1) + body[x.end(1):y.start(1)] + x.group(1)
+                    + body[y.end(1):])
+            n += 1
+        parts += [text[at:start], body]
+        at = end
+    if n == 0:
+        raise ValueError(f"no {group} group with both {a} and {b} in {liberty}")
+    return _write_liberty("".join(parts) + text[at:], liberty, out)
+
+
+def replace_setup_with_hold(liberty: Path, pin: str, out: Path) -> Path:
+    """``pin``'s setup_rising tables replaced by its hold_rising tables (the timing type kept)."""
+    text = Path(liberty).read_text()
+    ps, pe = _pin_span(text, pin, str(liberty))
+    groups = {}
+    for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text[ps:pe]):
+        start, end = _brace_span(text[ps:pe], m)
+        tt = re.search(r'timing_type\s*:\s*"(\w+)"', text[ps + start:ps + end])
+        groups[tt.group(1) if tt else ""] = (ps + start, ps + end)
+    if "setup_rising" not in groups or "hold_rising" not in groups:
+        raise ValueError(f"pin {pin} of {liberty} lacks a setup_rising or hold_rising group")
+    hs, he = groups["hold_rising"]
+    ss, se = groups["setup_rising"]
+    new = text[hs:he].replace('"hold_rising"', '"setup_rising"')
+    return _write_liberty(text[:ss] + new + text[se:], liberty, out)
+
+
+def scale_pin_capacitance(liberty: Path, pin: str, factor: float, out: Path) -> Path:
+    """``pin``'s capacitance, rise_capacitance and fall_capacitance times ``factor``."""
+    text = Path(liberty).read_text()
+    ps, pe = _pin_span(text, pin, str(liberty))
+    body, n = re.subn(r"(\b(?:rise_|fall_)?capacitance\s*:\s*)(-?[\d.]+(?:[eE][-+]?\d+)?)",
+                      lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6f}", text[ps:pe])
+    if n == 0:
+        raise ValueError(f"pin {pin} of {liberty} has no capacitance")
+    return _write_liberty(text[:ps] + body + text[pe:], liberty, out)
+
+
+def datasheet_clock_only_mean(sheet: Path, column: str, out: Path) -> Path:
+    """A datasheet whose clock-only energies of ``column`` (Q = 0, Q = 1 and the worst) all
+    read the mean of the Q = 0 and Q = 1 cases: a mean where the worst case belongs."""
+    lines = Path(sheet).read_text().splitlines()
+    head = next(i for i, l in enumerate(lines) if l.startswith("| Figure | Unit |"))
+    cols = [c.strip() for c in lines[head].strip().strip("|").split("|")]
+    k = cols.index(column)
+    rows = [i for i, l in enumerate(lines) if l.startswith("| Energy per cycle, clock only")]
+    cells = {i: [c.strip() for c in lines[i].strip().strip("|").split("|")] for i in rows}
+    q = [float(cells[i][k]) for i in rows if re.search(r"Q = [01]\b", cells[i][0])]
+    if len(q) != 2:
+        raise ValueError(f"{sheet}: want the Q = 0 and Q = 1 clock-only rows, found {len(q)}")
+    mean = f"{sum(q) / 2:.1f}"
+    if all(cells[i][k] == mean for i in rows):
+        raise ValueError(f"{sheet}: the clock-only rows of {column} read the mean already")
+    for i in rows:
+        cells[i][k] = mean
+        lines[i] = "| " + " | ".join(cells[i]) + " |"
+    out = Path(out)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 def change_verilog_function(verilog: Path, cell: str, expr: str, out: Path) -> Path:

@@ -3,8 +3,10 @@ plot.  Every figure stands in columns: the cell, every other library cell with t
 function, and sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, all measured on the
 same ngspice bench (extracted netlists with parasitic capacitance, tt, 27 C, 1.8 V).
 
-Where data or state changes a figure the datasheet gives each case (clock-only energy with
-D = 0 and with D = 1), not their mean.  A style adds rows and sections of its own through
+Where data or state changes a figure the datasheet gives the worst case, never a mean
+(clock-only energy over every input vector, with Q = 0, with Q = 1 and overall; each pin's
+capacitance over every state), and one section (:func:`definitions`) says how each figure
+is measured: window, slew, load, state.  A style adds rows and sections of its own through
 ``extra`` and ``sections`` of :func:`write_datasheet`.
 """
 from __future__ import annotations
@@ -116,18 +118,23 @@ def _rows(cell: Cell, columns: Sequence[Column]) -> list[tuple[str, str, list[st
                 vals = [_ps(getattr(c.char, kind)[pin][edge].values[0][0])
                         if pin in getattr(c.char, kind) else NONE for c in columns]
                 rows.append((f"{kind.capitalize()}, {pin} {edge}", "ps", vals))
-    rows.append(("CLK capacitance", "fF", [_ff(c.char.pin_cap["CLK"]["mean"]) for c in columns]))
+    rows.append(("CLK capacitance (worst state)", "fF",
+                 [_ff(c.char.pin_cap["CLK"]["worst"]) for c in columns]))
     for pin in cell.inputs:
-        rows.append((f"{pin} capacitance", "fF", [_ff(c.char.pin_cap[pin]["mean"])
-                                                   if pin in c.char.pin_cap else NONE
-                                                   for c in columns]))
+        rows.append((f"{pin} capacitance (worst state)", "fF",
+                     [_ff(c.char.pin_cap[pin]["worst"]) if pin in c.char.pin_cap else NONE
+                      for c in columns]))
     rows += [
-        ("Energy per cycle, Q toggling (load energy removed)", "fJ",
+        ("Energy: clock period of the cycle", "ns",
+         [f"{c.char.energy['period'] * 1e9:.2f}" for c in columns]),
+        ("Energy per cycle, Q toggling, worst input (load energy removed)", "fJ",
          [_fj(c.char.energy["toggle_internal_cycle"]) for c in columns]),
-        ("Energy per cycle, clock only, D = 0 (Q = 0)", "fJ",
+        ("Energy per cycle, clock only, Q = 0 (worst input vector)", "fJ",
          [_fj(c.char.energy["static_low_cycle"]) for c in columns]),
-        ("Energy per cycle, clock only, D = 1 (Q = 1)", "fJ",
+        ("Energy per cycle, clock only, Q = 1 (worst input vector)", "fJ",
          [_fj(c.char.energy["static_high_cycle"]) for c in columns]),
+        ("Energy per cycle, clock only, worst", "fJ",
+         [_fj(c.char.energy["static_worst_cycle"]) for c in columns]),
     ]
     return rows
 
@@ -142,6 +149,58 @@ def _extra_values(row: ExtraRow, columns: Sequence[Column]) -> list[str]:
     if len(values) != len(columns):
         raise ValueError(f"datasheet row {figure!r}: {len(values)} values for {len(columns)} columns")
     return [str(v) for v in values]
+
+
+def definitions(cell: Cell, ch: CellChar) -> str:
+    """The one place that says how each figure is measured (window, slew, load, state):
+    a markdown table built from the characterization's own configuration and choices."""
+    cfg, e = ch.config, ch.energy
+    lead = cell.inputs[0]
+
+    def levels(pin: str) -> str:
+        return ", ".join(f"{p} = {v}" for p, v in cell.fn.sensitization(pin).items())
+    sens = "; ".join(f"{p}: {levels(p)}" for p in cell.inputs)
+    ps = lambda x: f"{x * 1e12:.0f} ps"
+    ff = lambda x: f"{x * 1e15:g} fF"
+    rows = [
+        ("Thresholds", "delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every "
+         "source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6"),
+        ("Sensitizing levels", "an input is driven with the others at levels where it alone "
+         f"decides Q; the clock-to-Q runs at those nearest the tie ({sens}), setup, hold and "
+         "the toggling energy at every such assignment, the worst reported"),
+        ("Clock-to-Q", f"CLK 50 % to Q 50 %, CLK slew and load as the row says, through {lead} "
+         f"({levels(lead)}), the data settled half a period before the edge; the delay plot "
+         "and Liberty tables likewise"),
+        ("Setup, Hold", "the data offset at which clock-to-Q is pushed out by "
+         f"{cfg['pushout'] * 100:g} % (as the kit's Liberty) over its value with the data settled "
+         f"{cfg['ref_settle'] * 1e9:g} ns before the edge, Q also still on the right side at "
+         f"the next rising CLK edge {cfg['watch'] * 1e9:g} ns later; setup = t(CLK) - t(D) for D "
+         "changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the "
+         f"edge; rise / fall is D's edge; CLK and data slew {ps(cfg['constraint_clk_slews'][0])}, "
+         f"{ff(cfg['constraint_load'])} on Q; D settled at the captured value before it leaves; "
+         "bisection, the passing end reported, the largest over the assignments of the other "
+         "inputs where the input decides Q"),
+        ("Capacitance", "charge the pin's ideal source delivers from the start of its "
+         f"{ps(cfg['cap_slew'])} ramp to {cfg['cap_settle'] * 1e9:g} ns after its end (the charge "
+         "has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK "
+         "low and high and the other inputs at every level; CLK with the inputs at every "
+         f"vector, Q clocked first), {ff(cfg['constraint_load'])} on Q; the largest is the figure"),
+        ("Energy per cycle", "supply energy from VPWR and VPB in one clock cycle, the window "
+         "from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the "
+         f"row above, CLK and data slew {ps(e['clk_slew'])}, {ff(e['load'])} on Q; data changes a "
+         "quarter period before a rising edge"),
+        ("Energy, Q toggling", "one input toggling before every rising edge, the others at one "
+         "of the levels where it decides Q, so Q rises and falls on alternate edges: the mean of "
+         "a Q-rise and a Q-fall cycle of the running toggle minus the load's C VDD^2 / 2; every "
+         f"input and every such assignment tried, the largest is the figure ({cell.name}: "
+         f"{e['toggle_pin']})"),
+        ("Energy, clock only", "every input vector held while the clock runs (Q and the inner "
+         "nodes settled); the largest over the vectors with Q = 0, with Q = 1, and over all "
+         f"({cell.name}: {e['static_low_vector']}, {e['static_high_vector']}, "
+         f"{e['static_worst_vector']}, input bits in the order {', '.join(cell.inputs)})"),
+    ]
+    body = "\n".join(f"| {k} | {v} |" for k, v in rows)
+    return f"| Figure | How it is measured |\n|---|---|\n{body}"
 
 
 # Sections of a style that every cell of that style shares (a style's hook adds its own)
@@ -191,28 +250,15 @@ def write_datasheet(cell: Cell, columns: Sequence[Column], stage: Path,
                  f"the same bench." if len(peers) == 1 else
                  f" The columns {', '.join(peers)} are the library's other cells with this "
                  f"function, on the same bench.")
-    periods = {c.name: c.char.energy["period"] for c in columns}
-    if len(set(periods.values())) == 1:
-        period_text = "every column at that period"
-    else:
-        period_text = "each column at its own bench period: " + ", ".join(
-            f"{n} {p * 1e9:.2f} ns" for n, p in periods.items())
     tail = "\n\n".join(s.strip() for s in (sections, STYLE_SECTIONS.get(cell.style, "")) if s.strip())
     method = textwrap.fill(
         "Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 "
         "tt models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`."
         f"{peer_text} The last column is sky130_fd_sc_hd__maj3_1 driving "
         "sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on the same bench "
-        f"({NONE}: a pin it does not have). Each input is driven with the others at the levels "
-        "where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %; setup "
-        "and hold at a 10 % clock-to-Q push-out (as the kit's Liberty) with Q still right at "
-        f"the next rising CLK edge, at least {cfg.get('watch', 0) * 1e9:g} ns later, at "
-        f"{cfg['constraint_clk_slews'][0] * 1e12:.0f} ps CLK and data slew and "
-        f"{cfg['constraint_load'] * 1e15:g} fF; energy (drawn from VPWR and VPB) over a "
-        f"{ch.energy['period'] * 1e9:.2f} ns cycle with {ch.energy['load'] * 1e15:g} fF on Q "
-        f"({period_text}). Clock-only energy is given with the input at 0 (D = 0, Q = 0) and "
-        "at 1 (D = 1, Q = 1), not their mean; the larger of the two is the one to quote.",
-        width=92, break_on_hyphens=False)
+        f"({NONE}: a pin it does not have). Where the inputs or the state change a figure, "
+        "the figure is the worst case over them, never a mean; the next section says how each "
+        "figure is measured.", width=92, break_on_hyphens=False)
     text = f"""# {cell.name}
 
 Registered threshold gate, {cell.style.upper()} style: on the rising edge of CLK,
@@ -231,6 +277,10 @@ outer rails, VPWR in the middle) on site `{T.SITE_NAME}`.
 {table}
 
 ![delay versus load](delay_vs_load.png)
+
+## How each figure is measured
+
+{definitions(cell, ch)}
 """
     if tail:
         text += "\n" + tail + "\n"

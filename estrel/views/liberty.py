@@ -161,7 +161,7 @@ def _input_pins(c) -> list[str]:
 
 
 def _input_pin_body(w: _W, cap: dict, max_slew: float) -> None:
-    w(f"capacitance : {_fmt(cap['mean'] * PF)};")
+    w(f"capacitance : {_fmt(cap['worst'] * PF)};")
     w(f"rise_capacitance : {_fmt(cap['rise'] * PF)};")
     w(f"fall_capacitance : {_fmt(cap['fall'] * PF)};")
     w(f"max_transition : {max_slew:g};")

@@ -1,4 +1,4 @@
-"""A second bench for the sense-amplifier figures, written apart from estrel.signoff.
+"""The independent bench's sense-amplifier figures, written apart from estrel.signoff.
 
 Its own decks (two clock cycles: a vector, then the vector under test), its own sources
 (inputs as plain PWL at a given high level, a 50 ps linear ramp everywhere), its own .meas
@@ -8,11 +8,10 @@ to check the datasheet's tie margins, sense-node levels and Monte Carlo.
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from pathlib import Path
 from typing import Sequence
+
+from . import spice as S
 
 VDD = 1.8
 PERIOD = 4e-9
@@ -20,15 +19,9 @@ RAMP = 50e-12
 LOAD = 5e-15
 
 
-def _ports(netlist: Path, subckt: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    m = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", text, re.M | re.I)
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
 def _deck(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: float,
           prev: Sequence[int], vec: Sequence[int], high: float, control: str) -> str:
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = S.model_lib()
     t_in = PERIOD + 0.2 * PERIOD
     lines = [f"* independent two-cycle bench of {subckt}", f".lib {lib} {corner}",
              f".include {netlist}", f".temp {temp:g}",
@@ -40,23 +33,13 @@ def _deck(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: 
                  f"{0.5 * PERIOD - RAMP:.6g} {PERIOD:.6g})")
     net = {"VPWR": "vdd_s", "VPB": "vdd_s", "VGND": "vss_s", "VNB": "vss_s", "CLK": "ck",
            "Q": "qq", **{p: f"in_{p}" for p in inputs}}
-    lines.append("Xcell " + " ".join(net[p.upper()] for p in _ports(netlist, subckt)) + f" {subckt}")
+    lines.append("Xcell " + " ".join(net[p.upper()] for p in S.ports(netlist, subckt)) + f" {subckt}")
     lines += [f"Cq qq 0 {LOAD:g}", ".control", control, "quit", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def _ngspice(folder: Path, deck: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "bench.cir").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, capture_output=True,
-                         text=True).stdout
-    (folder / "bench.out").write_text(out)
-    return out
-
-
-def _values(out: str) -> dict[str, float]:
-    return {k.lower(): float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", out, re.M)}
+def _ngspice(folder: Path, deck: str) -> dict[str, float]:
+    return {k: v for k, v in S.run(folder, deck).items() if v is not None}
 
 
 def pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: float,
@@ -71,9 +54,8 @@ def pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: f
     for p in probes:
         meas += [f"meas tran {p}_end find v(xcell.{p.lower()}) at={fall:.6g}",
                  f"meas tran {p}_min min v(xcell.{p.lower()}) from={edge:.6g} to={fall:.6g}"]
-    out = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, high,
-                                 "\n".join(meas)))
-    return _values(out)
+    return _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, high,
+                                  "\n".join(meas)))
 
 
 def mismatch_pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: float,
@@ -87,7 +69,50 @@ def mismatch_pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str
         body += [f"setseed {s}", "reset", f"tran {2e-12:g} {2 * PERIOD + 0.1e-9:.6g}",
                  f"meas tran q{s} find v(qq) at={fall:.6g}",
                  f"meas tran t{s} when v(qq)={VDD / 2} cross=last"]
-    out = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, VDD,
-                                 "\n".join(body)))
-    v = _values(out)
+    v = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, VDD,
+                               "\n".join(body)))
     return [(v[f"q{s}"], v.get(f"t{s}", -1.0)) for s in seeds]
+
+
+def sense_levels(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: float,
+                 vectors: Sequence[Sequence[int]], folder: Path,
+                 nodes: tuple[str, str] = ("SNL", "SNR")) -> dict[str, float]:
+    """Worst sense-node levels over a vector sequence (one vector a clock period, the inputs
+    changing a quarter period before each rising edge): of the node lower at the end of
+    evaluation (when CLK starts to fall) its highest end level (``fallen_end``); of the
+    other its lowest end level (``held_end``) and its lowest level from the start of the
+    CLK rise to then (``held_dip``)."""
+    n = len(vectors)
+    lines = []
+    for k, pin in enumerate(inputs):
+        pts = [(0.0, VDD * vectors[0][k])]
+        for i in range(1, n):
+            if vectors[i][k] != vectors[i - 1][k]:
+                t = i * PERIOD + 0.25 * PERIOD
+                pts += [(t - RAMP / 2, VDD * vectors[i - 1][k]), (t + RAMP / 2, VDD * vectors[i][k])]
+        lines.append(f"Vin_{pin} in_{pin} 0 {S.pwl(pts)}")
+    # 1 ps steps: at 2 ps ngspice gave up ("timestep too small") where three inputs of the
+    # sa cell change at once
+    meas = [f"tran {1e-12:g} {(n + 0.1) * PERIOD:.6g} 0 {1e-12:g}"]
+    for i in range(n):
+        rise = i * PERIOD + 0.5 * PERIOD - RAMP / 2
+        end = (i + 1) * PERIOD - RAMP / 2
+        for node in nodes:
+            v = f"v(xcell.{node.lower()})"
+            meas += [f"meas tran {node}_e{i} find {v} at={end:.6g}",
+                     f"meas tran {node}_m{i} min {v} from={rise:.6g} to={end:.6g}"]
+    deck = _deck(netlist, subckt, inputs, corner, temp, [0] * len(inputs), [0] * len(inputs),
+                 VDD, "\n".join(meas))
+    # the two-cycle deck's input sources replaced by the sequence's
+    deck = "\n".join(l for l in deck.splitlines() if not l.startswith("Vin_"))
+    deck = deck.replace("\nXcell ", "\n" + "\n".join(lines) + "\nXcell ", 1)
+    v = _ngspice(folder, deck)
+    fallen, held, dip = [], [], []
+    for i in range(n):
+        a, b = nodes
+        ends = {x: v[f"{x.lower()}_e{i}"] for x in nodes}
+        down, up = (a, b) if ends[a] < ends[b] else (b, a)
+        fallen.append(ends[down])
+        held.append(ends[up])
+        dip.append(v[f"{up.lower()}_m{i}"])
+    return {"fallen_end": max(fallen), "held_end": min(held), "held_dip": min(dip)}

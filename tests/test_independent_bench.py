@@ -1,0 +1,581 @@
+"""Stage 3: every Liberty entry and every datasheet figure against the independent bench.
+
+The bench (tests/independent/) is written apart from estrel.signoff.characterize: its own
+decks and stimuli (kit dfxtp_1 flops launching the data of a clock-to-Q walk over the
+vector file; setup and hold trials just inside and just outside each claimed value at
+every sensitizing assignment; settled pin charge in every state; supply energy of a running
+clock per input vector and per toggling input), its own windows and its own reading of the
+results.  What a cell claims is read as a library user reads it: timing and power totals
+through OpenSTA on a small chain (kit dfxtp_1 -> the cell -> a load), plain numbers with
+liberty-parser, datasheet figures from the table.  Tolerances: tests/independent/judge.py.
+
+Damaged copies each caught here: Liberty cell_rise and cell_fall swapped; a setup table
+replaced by the hold table; a pin capacitance doubled; the datasheet's clock-only energy
+replaced by the mean of its two cases; rise_power and fall_power swapped.  Each tolerance is tried just inside and just past
+its limit, on both sides.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import workdir
+from estrel import CELLS
+from estrel.cells import library
+from estrel.kit import hd_dir
+from estrel.signoff.characterize import CharConfig
+from estrel.signoff.characterize_cell import LIBRARY_TT
+from estrel.signoff.extract import extract
+from estrel.signoff.sim import vectors_file
+from estrel.views.datasheet import REF
+
+import independent as ind
+from independent import bench as B
+from independent import judge as J
+from independent import liberty as L
+from independent import sheet as SH
+from independent import sta as STA
+from independent.spice import VDD
+
+NAMES = [c.name for c in library()]
+CELL = {c.name: c for c in library()}
+CFG = CharConfig()          # the conditions the datasheet states (slews, loads, windows)
+KIT_MAJ3, KIT_DFF = "sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__dfxtp_1"
+DATASHEET_LOADS = (0.5e-15, 5e-15)
+
+
+def cell_lib(name: str) -> Path:
+    return CELLS / name / f"{name}__{LIBRARY_TT}.lib"
+
+
+def sheet(name: str) -> Path:
+    return CELLS / name / "datasheet.md"
+
+
+def clean(netlist: Path) -> Path:
+    """Magic's netlist without the **FLOATING remarks ngspice refuses."""
+    out = netlist.with_suffix(".clean.spice")
+    out.write_text(re.sub(r"[ \t]+\*\*FLOATING", "", netlist.read_text()))
+    return out
+
+
+def liberty_points(name: str) -> list[tuple[float, float]]:
+    """The datasheet's two clock-to-Q points and the table's far corner (largest CLK slew,
+    Q's max_capacitance)."""
+    cmax = L.pin_numbers(cell_lib(name), name)["Q"]["max_capacitance"]
+    s0 = min(CFG.clk_slews)
+    return [(s0, DATASHEET_LOADS[0]), (s0, DATASHEET_LOADS[1]), (max(CFG.clk_slews), cmax)]
+
+
+def conditions(period: float) -> dict[str, float]:
+    return {"constraint_clk_slew": CFG.constraint_clk_slews[0],
+            "constraint_data_slew": CFG.data_slews[0], "constraint_load": CFG.constraint_load,
+            "watch": CFG.watch, "pushout": CFG.pushout, "energy_period": period,
+            "energy_clk_slew": CFG.energy_clk_slew, "energy_data_slew": CFG.energy_data_slew,
+            "energy_load": CFG.energy_load}
+
+
+def column(name: str, col: str) -> dict[str, str]:
+    """{figure: text} of column ``col`` in ``name``'s datasheet."""
+    _, rows = SH.table(sheet(name))
+    return {fig: vals[col] for fig, vals in rows.items() if col in vals}
+
+
+def period_of(name: str, col: str) -> float:
+    return float(column(name, col)["Energy: clock period of the cycle"]) * 1e-9
+
+
+def predict(name: str, liberty: Path, folder: Path) -> STA.Predictions:
+    return STA.predict(name, CELL[name].inputs, liberty, folder, liberty_points(name),
+                       CFG.constraint_clk_slews[0], CFG.data_slews[0], CFG.constraint_load,
+                       period_of(name, name), CFG.energy_clk_slew, CFG.energy_load)
+
+
+def constraint_row(pin: str, kind: str, edge: str) -> str:
+    return f"{kind.capitalize()}, {pin} {edge}"
+
+
+# ------------------------------------------------------------------ the bench, once
+@pytest.fixture(scope="module")
+def netlists(regenerated_library) -> dict[str, Path]:
+    """Extracted netlists (parasitic capacitance) of every cell, rebuilt from source, and of
+    the kit's maj3_1 and dfxtp_1."""
+    out = {}
+    for name in NAMES:
+        gds = regenerated_library[name].parent / "gds" / f"{name}.gds"
+        out[name] = clean(extract(gds, name, workdir("independent", "extract", name),
+                                  parasitics=True, probes=CELL[name].probes))
+    kit = hd_dir() / "gds" / "sky130_fd_sc_hd.gds"
+    for cell in (KIT_MAJ3, KIT_DFF):
+        out[cell] = clean(extract(kit, cell, workdir("independent", "extract", cell),
+                                  parasitics=True))
+    return out
+
+
+@pytest.fixture(scope="module")
+def predictions() -> dict[str, STA.Predictions]:
+    return {n: predict(n, cell_lib(n), workdir("independent", "sta", n)) for n in NAMES}
+
+
+def kit_pair_claims() -> dict[tuple[str, str, str], float]:
+    ref = column(NAMES[0], REF)
+    return {(p, kind, edge): float(ref[constraint_row(p, kind, edge)]) * 1e-12
+            for p in ("A", "B", "C") for kind in ("setup", "hold") for edge in ("rise", "fall")}
+
+
+@pytest.fixture(scope="module")
+def duts(netlists) -> dict[str, B.Dut]:
+    out = {n: B.cell_dut(n, netlists[n], CELL[n].inputs, CELL[n].weights, CELL[n].threshold)
+           for n in NAMES}
+    out[REF] = B.kit_pair_dut(netlists[KIT_MAJ3], netlists[KIT_DFF])
+    return out
+
+
+@pytest.fixture(scope="module")
+def measured(duts, netlists, predictions) -> dict[str, ind.Measured]:
+    specs = []
+    for n in NAMES:
+        cell = CELL[n]
+        specs.append(ind.Spec(duts[n], ind.read_vectors(vectors_file(cell.fn), len(cell.inputs)),
+                              liberty_points(n), predictions[n].constraint,
+                              conditions(period_of(n, n)), workdir("independent", "bench", n)))
+    specs.append(ind.Spec(duts[REF], ind.read_vectors(vectors_file(CELL[NAMES[0]].fn), 3),
+                          [(min(CFG.clk_slews), c) for c in DATASHEET_LOADS], kit_pair_claims(),
+                          conditions(period_of(NAMES[0], REF)), workdir("independent", "bench", "ref")))
+    return ind.measure_all(specs, netlists[KIT_DFF], workers=len(os.sched_getaffinity(0)))
+
+
+# ------------------------------------------------------------------ comparisons
+def delay_findings(m: ind.Measured, pred: STA.Predictions, log: bool = False) -> list:
+    """OpenSTA's clock-to-Q and Q slew at each point against the walk's worst edge."""
+    out, use = [], {"delay": 0.0, "slew": 0.0}
+    for pt, edges in pred.delay.items():
+        for edge, (delay, slew) in edges.items():
+            rising = edge == "rise"
+            what = f"{m.dut.name} Q {edge} at CLK slew {pt[0]:.3g} s, load {pt[1]:.3g} F"
+            worst = m.worst_edge(pt, rising).delay
+            out += J.compare(f"{what}: delay", worst, delay, J.DELAY)
+            out += J.compare(f"{what}: slew", m.worst_slew(pt, rising), slew, J.SLEW)
+            use["delay"] = max(use["delay"], J.used(worst, delay, J.DELAY))
+            use["slew"] = max(use["slew"], J.used(m.worst_slew(pt, rising), slew, J.SLEW))
+            if log:
+                print(f"{what}: OpenSTA {delay * 1e12:.1f} ps / {slew * 1e12:.1f} ps, bench "
+                      f"{worst * 1e12:.1f} ps / {m.worst_slew(pt, rising) * 1e12:.1f} ps")
+    if log:
+        print(f"{m.dut.name}: largest share of the allowance used: delay {use['delay']:.0%}, "
+              f"slew {use['slew']:.0%}")
+    return out
+
+
+def constraint_findings(results) -> list[str]:
+    return [f"{k}: inside {ins}, outside {outs}"
+            for k, (ins, outs) in ind.claim_verdicts(results).items()
+            if not J.constraint_claim_holds(ins, outs)]
+
+
+def capacitance_findings(m: ind.Measured, liberty: Path, cell: str, log: bool = False) -> list:
+    out, use = [], 0.0
+    for pin, nums in L.pin_numbers(liberty, cell).items():
+        if pin == "Q":
+            continue
+        got = m.cap(pin)
+        for attr, key in (("rise_capacitance", "rise"), ("fall_capacitance", "fall"),
+                          ("capacitance", "worst")):
+            out += J.compare(f"{cell} {pin} {attr}", got[key], nums[attr], J.CAPACITANCE)
+            use = max(use, J.used(got[key], nums[attr], J.CAPACITANCE))
+        if log:
+            print(f"{cell} {pin}: Liberty {nums['rise_capacitance'] * 1e15:.3f} / "
+                  f"{nums['fall_capacitance'] * 1e15:.3f} fF, bench {got['rise'] * 1e15:.3f} / "
+                  f"{got['fall'] * 1e15:.3f} fF (rise / fall, worst state)")
+    if log:
+        print(f"{cell}: largest share of the allowance used: capacitance {use:.0%}")
+    return out
+
+
+def near_worst(cases: dict, total) -> list:
+    """The cases whose total lies within the energy tolerance of the largest."""
+    top = max(total(v) for v in cases.values())
+    return [k for k, v in cases.items() if total(v) >= top - J.ENERGY.allowed(top)]
+
+
+def power_findings(m: ind.Measured, liberty: Path, cell: str) -> list[str]:
+    """Liberty CLK internal power: the two parts of a worst clock-only cycle; Q internal
+    power: a worst toggling input's Q-rise cycle less C VDD^2 and the clock-only cycle, its
+    Q-fall cycle less the clock-only cycle (any case within the tolerance of the worst)."""
+    e, p = m.energy, L.internal_power(liberty, cell)
+    cl = e.load * VDD ** 2
+    print(f"{cell}: Liberty internal power (fJ) " + ", ".join(
+        f"{pin} {edge} {v * 1e15:.2f}" for (pin, edge), v in sorted(p.items())))
+    statics = {v: (e.static_rise[v], e.static[v] - e.static_rise[v]) for v in e.static}
+    worst_static = max(e.static.values())
+    out = []
+    clk_ok = any(J.power_holds(r, p[("CLK", "rise_power")], e.static[v]) and
+                 J.power_holds(f, p[("CLK", "fall_power")], e.static[v])
+                 for v in near_worst(statics, sum) for r, f in [statics[v]])
+    if not clk_ok:
+        out.append(f"{cell} CLK internal power {p[('CLK', 'rise_power')]:.4g} / "
+                   f"{p[('CLK', 'fall_power')]:.4g} J: no worst clock-only cycle splits so "
+                   f"({ {v: statics[v] for v in near_worst(statics, sum)} })")
+    q_ok = any(J.power_holds(r - cl - worst_static, p[("Q", "rise_power")], r + worst_static) and
+               J.power_holds(f - worst_static, p[("Q", "fall_power")], f + worst_static)
+               for k in near_worst(e.toggle, sum) for r, f in [e.toggle[k]])
+    if not q_ok:
+        out.append(f"{cell} Q internal power {p[('Q', 'rise_power')]:.4g} / "
+                   f"{p[('Q', 'fall_power')]:.4g} J: no worst toggling cycle pair gives it "
+                   f"({ {k: e.toggle[k] for k in near_worst(e.toggle, sum)} }, clock only "
+                   f"{worst_static:.4g} J)")
+    return out
+
+
+def opensta_power_findings(m: ind.Measured, pred: STA.Predictions) -> list:
+    e = m.energy
+    toggle = max((r + f) / 2 for r, f in e.toggle.values())
+    print(f"{m.dut.name}: OpenSTA energy per cycle {pred.energy_clock_only * 1e15:.2f} fJ clock "
+          f"only, {pred.energy_toggle * 1e15:.2f} fJ Q toggling; bench "
+          f"{max(e.static.values()) * 1e15:.2f} / {toggle * 1e15:.2f} fJ")
+    return (J.compare(f"{m.dut.name} OpenSTA energy per cycle, clock only", max(e.static.values()),
+                      pred.energy_clock_only, J.ENERGY)
+            + J.compare(f"{m.dut.name} OpenSTA energy per cycle, Q toggling (load included)",
+                        toggle, pred.energy_toggle, J.ENERGY))
+
+
+def measured_figure(m: ind.Measured, figure: str, f) -> tuple[float, J.Tolerance] | None:
+    """The bench's measurement of a datasheet figure of DUT ``m`` (SI units), None for a
+    figure of another kind (geometry, setup and hold, a style's own rows)."""
+    e, cl = m.energy, m.energy.load * VDD ** 2
+    if (mm := re.match(r"Clock-to-Q, Q (rise|fall) \((\d+) ps CLK, ([\d.]+) fF\)", figure)):
+        pt = (float(mm.group(2)) * 1e-12, float(mm.group(3)) * 1e-15)
+        pt = next(p for p in m.walk if abs(p[0] - pt[0]) < 1e-15 and abs(p[1] - pt[1]) < 1e-19)
+        return m.worst_edge(pt, mm.group(1) == "rise").delay, J.DELAY
+    if (mm := re.match(r"(\w+) capacitance \(worst state\)", figure)):
+        return m.cap(mm.group(1))["worst"], J.CAPACITANCE
+    if figure.startswith("Energy per cycle, Q toggling, worst input"):
+        return max((r + f_ - cl) / 2 for r, f_ in e.toggle.values()), J.ENERGY
+    if figure.startswith("Energy per cycle, clock only, Q = 0"):
+        return max(v for k, v in e.static.items() if not f(k)), J.ENERGY
+    if figure.startswith("Energy per cycle, clock only, Q = 1"):
+        return max(v for k, v in e.static.items() if f(k)), J.ENERGY
+    if figure.startswith("Energy per cycle, clock only, worst"):
+        return max(e.static.values()), J.ENERGY
+    return None
+
+
+UNITS = {"ps": 1e-12, "fF": 1e-15, "fJ": 1e-15}
+
+
+def datasheet_findings(m: ind.Measured, values: dict[str, str], units: dict[str, str],
+                       log: bool = False) -> list:
+    """Each measured figure of a column against its printed value (the tolerance plus half a
+    unit of the last printed digit)."""
+    out = []
+    for figure, text in values.items():
+        got = measured_figure(m, figure, m.dut.f)
+        num = SH.number(text)
+        if got is None or num is None:
+            continue
+        measured, tol = got
+        scale = UNITS[units[figure]]
+        claimed, half = num[0] * scale, num[1] * scale
+        allowed = tol.allowed(measured) + half
+        if abs(claimed - measured) > allowed:
+            out.append(J.Finding(f"{m.dut.name}: {figure}", measured, claimed, allowed))
+        if log:
+            print(f"{m.dut.name}: {figure}: datasheet {text} {units[figure]}, bench "
+                  f"{measured / scale:.4g} ({abs(claimed - measured) / allowed:.0%} of the allowance)")
+    return out
+
+
+def units_of(name: str) -> dict[str, str]:
+    text = sheet(name).read_text()
+    return {c[0]: c[1] for c in (
+        [x.strip() for x in line.strip().strip("|").split("|")] for line in text.splitlines()
+        if line.startswith("| ")) if len(c) > 2}
+
+
+# ------------------------------------------------------------------ Liberty entries
+@pytest.mark.parametrize("name", NAMES)
+def test_every_liberty_entry_kind_has_an_independent_check(name):
+    kinds = L.entry_kinds(cell_lib(name))
+    assert kinds - set(L.CHECKED) == set(), f"no independent check for {kinds - set(L.CHECKED)}"
+
+
+def test_an_unchecked_liberty_entry_kind_is_noticed(tmp_path):
+    """A Liberty file with a kind the bench does not measure (leakage, a min_pulse_width
+    arc) is reported, so a new view cannot land without its independent check."""
+    name = NAMES[0]
+    text = cell_lib(name).read_text()
+    bad = tmp_path / "leak.lib"
+    bad.write_text(text.replace("        area : ", "        cell_leakage_power : 1.0;\n        area : ", 1))
+    assert "cell:cell_leakage_power" in L.entry_kinds(bad) - set(L.CHECKED)
+    bad.write_text(text.replace('timing_type : "setup_rising";', 'timing_type : "min_pulse_width";', 1))
+    assert any(k.startswith("timing:min_pulse_width") for k in L.entry_kinds(bad) - set(L.CHECKED))
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_clock_to_q_and_slew_match_opensta(name, measured, predictions):
+    """cell_rise, cell_fall, rise_transition, fall_transition as OpenSTA reads them at the
+    datasheet's points and the table's far corner, against the worst Q edge of the walk."""
+    assert [str(f) for f in delay_findings(measured[name], predictions[name], log=True)] == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_setup_and_hold_claims_hold(name, measured, predictions):
+    """Every setup_rising and hold_rising value OpenSTA takes from the Liberty (each input,
+    data rising and falling, at the datasheet's slews): 5 ps inside it every sensitizing
+    assignment passes, 5 ps outside one fails."""
+    for k, (ins, outs) in ind.claim_verdicts(measured[name].trials).items():
+        print(f"{name} {k}: claim {predictions[name].constraint[k] * 1e12:.1f} ps, 5 ps inside "
+              f"{ins}, 5 ps outside {outs} (one verdict per sensitizing assignment)")
+    assert constraint_findings(measured[name].trials) == []
+    assert {k for k in ind.claim_verdicts(measured[name].trials)} == set(predictions[name].constraint)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_pin_capacitance_matches_liberty(name, measured):
+    assert [str(f) for f in capacitance_findings(measured[name], cell_lib(name), name, log=True)] == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_internal_power_matches_liberty(name, measured):
+    assert power_findings(measured[name], cell_lib(name), name) == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_opensta_power_matches_the_bench(name, measured, predictions):
+    """OpenSTA's report_power from the Liberty (clock running, Q still; Q toggling every
+    cycle) as energy per cycle, against the worst clock-only and toggling cycles."""
+    assert [str(f) for f in opensta_power_findings(measured[name], predictions[name])] == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_max_capacitance_is_driven(name, measured, predictions):
+    """Q's max_capacitance: the walk drives it at the largest CLK slew (the far corner of
+    the tables), every edge completes and its slew is the table's."""
+    pt = liberty_points(name)[2]
+    assert pt[1] == L.pin_numbers(cell_lib(name), name)["Q"]["max_capacitance"]
+    assert measured[name].walk[pt] and all(e.delay > 0 for e in measured[name].walk[pt])
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_area_is_the_drawn_boundary(name, regenerated_library):
+    import klayout.db as db
+    from estrel.signoff.harness import cell_boundary
+    ly = db.Layout()
+    ly.read(str(regenerated_library[name].parent / "gds" / f"{name}.gds"))
+    box = cell_boundary(ly, ly.cell(name))
+    w, h = box.width() * ly.dbu, box.height() * ly.dbu
+    assert L.area(cell_lib(name), name) == pytest.approx(w * h * 1e-12, rel=1e-6)
+    col = column(name, name)
+    assert float(col["Area"]) == pytest.approx(w * h, abs=0.005)
+    assert col["Size"] == f"{w:.2f} x {h:.2f}"
+
+
+def test_kit_pair_area_is_the_kit_lef():
+    lef = (hd_dir() / "lef" / "sky130_fd_sc_hd.lef").read_text()
+
+    def size(cell: str) -> tuple[float, float]:
+        m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
+        return float(m.group(1)), float(m.group(2))
+    (wm, hm), (wd, hd) = size(KIT_MAJ3), size(KIT_DFF)
+    for name in NAMES:
+        col = column(name, REF)
+        assert float(col["Area"]) == pytest.approx(wm * hm + wd * hd, abs=0.005)
+        assert col["Size"] == f"{wm:.2f} + {wd:.2f} x {hm:.2f}" and hm == hd
+
+
+# ------------------------------------------------------------------ datasheet figures
+# Every datasheet row and where it is checked against the independent bench: a prefix of
+# the figure, and the test.  A row without an entry fails test_every_datasheet_row_is_checked.
+ROW_CHECKS = {
+    "Area": "test_area_is_the_drawn_boundary, test_kit_pair_area_is_the_kit_lef",
+    "Size": "test_area_is_the_drawn_boundary, test_kit_pair_area_is_the_kit_lef",
+    "Clock-to-Q, Q ": "test_datasheet_figures_match_the_bench (walk, worst edge)",
+    "Setup, ": "test_datasheet_constraints (trials at the claim)",
+    "Hold, ": "test_datasheet_constraints (trials at the claim)",
+    "CLK capacitance (worst state)": "test_datasheet_figures_match_the_bench",
+    "capacitance (worst state)": "test_datasheet_figures_match_the_bench",
+    "Energy: clock period of the cycle": "the bench runs at it (conditions)",
+    "Energy per cycle, ": "test_datasheet_figures_match_the_bench",
+    "Sense node that fell": "test_central_cells::test_sense_node_levels_on_an_independent_bench",
+    "Other sense node": "test_central_cells::test_sense_node_levels_on_an_independent_bench",
+    "Tie margin, ": "test_central_cells::test_tie_margins_on_an_independent_bench",
+    "Mismatch Monte Carlo ": "test_central_cells::test_montecarlo_on_an_independent_bench",
+}
+
+
+def row_check(figure: str) -> str | None:
+    hits = [v for k, v in ROW_CHECKS.items() if figure.startswith(k) or k in figure]
+    return hits[0] if hits else None
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_datasheet_row_is_checked(name):
+    _, rows = SH.table(sheet(name))
+    assert [f for f in rows if row_check(f) is None] == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_peer_and_reference_columns_are_their_own(name):
+    """A column of another cell (or of the kit pair) in this datasheet holds what that
+    cell's own datasheet (or every other datasheet) holds for it."""
+    cols, rows = SH.table(sheet(name))
+    for col in cols:
+        if col == name:
+            continue
+        own = column(col, col) if col in CELL else column(NAMES[0], REF)
+        theirs = {f: v[col] for f, v in rows.items() if f in own}
+        assert theirs == {f: own[f] for f in theirs}, col
+
+
+@pytest.mark.parametrize("col", [*NAMES, REF])
+def test_datasheet_figures_match_the_bench(col, measured):
+    """Each column's clock-to-Q, capacitances and energies, measured once by the bench,
+    against its datasheet (a cell's own datasheet; the kit pair's in the first one)."""
+    name = col if col in CELL else NAMES[0]
+    values = column(name, col)
+    found = datasheet_findings(measured[col], values, units_of(name), log=True)
+    assert [str(f) for f in found] == []
+    checked = [f for f in values if measured_figure(measured[col], f, measured[col].dut.f)]
+    assert len(checked) >= 4 + 1 + len(measured[col].dut.inputs) + 4, checked
+
+
+@pytest.mark.parametrize("col", [*NAMES, REF])
+def test_datasheet_constraints(col, measured, predictions):
+    """The datasheet's setup and hold rows: a cell's are its Liberty's (which the trials
+    tried); the kit pair's were themselves the claims tried."""
+    name = col if col in CELL else NAMES[0]
+    values = column(name, col)
+    if col in CELL:
+        for (pin, kind, edge), v in predictions[col].constraint.items():
+            text = values[constraint_row(pin, kind, edge)]
+            value, half = SH.number(text)
+            assert abs(value * 1e-12 - v) <= half * 1e-12 + 0.06e-12, (pin, kind, edge, text, v)
+    else:
+        assert constraint_findings(measured[REF].trials) == []
+        assert len(ind.claim_verdicts(measured[REF].trials)) == 12
+
+
+# ------------------------------------------------------------------ damaged copies
+@pytest.mark.parametrize("name", NAMES)
+def test_swapped_cell_rise_and_fall_are_caught(name, measured, tmp_path):
+    from estrel.signoff.damage import swap_liberty_tables
+    bad = swap_liberty_tables(cell_lib(name), "cell_rise", "cell_fall", tmp_path / "swap.lib")
+    found = delay_findings(measured[name], predict(name, bad, tmp_path / "sta"))
+    assert any("delay" in f.what for f in found), "cell_rise and cell_fall swapped went unnoticed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_swapped_internal_power_edges_are_caught(name, measured, tmp_path):
+    """rise_power and fall_power swapped in every internal_power group (CLK's and Q's)."""
+    from estrel.signoff.damage import swap_liberty_tables
+    bad = swap_liberty_tables(cell_lib(name), "rise_power", "fall_power", tmp_path / "swap.lib",
+                              group="internal_power")
+    found = power_findings(measured[name], bad, name)
+    assert any("CLK internal power" in f for f in found) and any("Q internal power" in f for f in found)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_setup_replaced_by_hold_is_caught(name, duts, tmp_path):
+    """The first input's setup tables replaced by its hold tables: the trials at the
+    damaged claims fail."""
+    from estrel.signoff.damage import replace_setup_with_hold
+    pin = CELL[name].inputs[0]
+    bad = replace_setup_with_hold(cell_lib(name), pin, tmp_path / "setup_hold.lib")
+    claims = {k: v for k, v in predict(name, bad, tmp_path / "sta").constraint.items()
+              if k[0] == pin and k[1] == "setup"}
+    res = B.constraint_trials(duts[name], ind.claim_trials(duts[name], claims), tmp_path / "trials",
+                              CFG.constraint_clk_slews[0], CFG.data_slews[0], CFG.constraint_load,
+                              CFG.watch, CFG.pushout)
+    assert len(constraint_findings(res)) == 2, "a setup table replaced by the hold table went unnoticed"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_doubled_pin_capacitance_is_caught(name, measured, tmp_path):
+    from estrel.signoff.damage import scale_pin_capacitance
+    pin = CELL[name].inputs[0]
+    bad = scale_pin_capacitance(cell_lib(name), pin, 2.0, tmp_path / "cap.lib")
+    found = capacitance_findings(measured[name], bad, name)
+    assert {f.what for f in found} == {f"{name} {pin} {a}" for a in
+                                       ("capacitance", "rise_capacitance", "fall_capacitance")}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_clock_only_energy_replaced_by_the_mean_is_caught(name, measured, tmp_path):
+    from estrel.signoff.damage import datasheet_clock_only_mean
+    bad = datasheet_clock_only_mean(sheet(name), name, tmp_path / "datasheet.md")
+    _, rows = SH.table(bad)
+    found = datasheet_findings(measured[name], {f: v[name] for f, v in rows.items()}, units_of(name))
+    assert any("clock only" in f.what for f in found), "the mean in place of the worst went unnoticed"
+
+
+# ------------------------------------------------------------------ tolerances at their limits
+@pytest.mark.parametrize("tol", [J.DELAY, J.SLEW, J.CAPACITANCE, J.ENERGY],
+                         ids=["delay", "slew", "capacitance", "energy"])
+@pytest.mark.parametrize("regime", ["relative", "floor"])
+def test_tolerance_turns_at_its_limit(tol, regime):
+    """Just inside the allowance passes and just past it fails, above and below, where the
+    relative part decides and where the floor does."""
+    measured = tol.abs / tol.rel * (10 if regime == "relative" else 0.1)
+    allowed = tol.allowed(measured)
+    assert allowed == pytest.approx(tol.rel * measured if regime == "relative" else tol.abs)
+    for sign in (+1, -1):
+        assert tol.holds(measured, measured + sign * allowed * 0.999)
+        assert not tol.holds(measured, measured + sign * allowed * 1.001)
+
+
+def test_power_tolerance_turns_at_its_limit():
+    for parts in (100e-15, 1e-15):          # relative part decides / floor decides
+        allowed = J.POWER.allowed(parts)
+        assert allowed == (J.POWER.rel * parts if parts > 50e-15 else J.POWER.abs)
+        for sign in (+1, -1):
+            assert J.power_holds(5e-15, 5e-15 + sign * allowed * 0.999, parts)
+            assert not J.power_holds(5e-15, 5e-15 + sign * allowed * 1.001, parts)
+
+
+def test_constraint_verdict_logic():
+    assert J.constraint_claim_holds([True, True], [True, False])
+    assert not J.constraint_claim_holds([True, False], [False, False])    # inside fails once
+    assert not J.constraint_claim_holds([True, True], [True, True])       # outside never fails
+    assert not J.constraint_claim_holds([], [])
+
+
+def test_constraint_step_turns_at_its_limit(duts, predictions):
+    """One real claim (the first cell's first input, setup, data rising): single runs 0.5 ps
+    apart within 6 ps of it find where the runs start to pass (t), and runs 10 ps either
+    side of t add the far ends; judged from these runs, claims at t - 5 ps and t + 4.5 ps
+    hold, claims at t - 5.5 ps and t + 5 ps do not."""
+    name = NAMES[0]
+    pin = CELL[name].inputs[0]
+    dut = duts[name]
+    step, n = 0.5e-12, round(J.CONSTRAINT_STEP / 0.5e-12)
+    c0 = round(predictions[name].constraint[(pin, "setup", "rise")] / step) * step
+    near = list(range(-12, 13))
+    offsets = {k: c0 + k * step for k in near}
+
+    def run(ks) -> dict[int, bool]:
+        trials = [B.Trial(pin, "setup", "rise", tuple(sorted(lv.items())), offsets[k], str(k))
+                  for k in ks for lv in B.sensitizations(dut, pin)]
+        res = B.constraint_trials(dut, trials, workdir("independent", "step_sweep", name, str(len(ks))),
+                                  CFG.constraint_clk_slews[0], CFG.data_slews[0],
+                                  CFG.constraint_load, CFG.watch, CFG.pushout)
+        out: dict[int, bool] = {}
+        for r in res:
+            out[int(r.trial.tag)] = out.get(int(r.trial.tag), True) and r.passed
+        return out
+    v = run(near)
+    seq = [v[k] for k in near]
+    assert not all(seq) and any(seq), f"the turn lies outside 6 ps of the claim: {seq}"
+    first = near[seq.index(True)]
+    assert all(seq[near.index(first):]) and not any(seq[:near.index(first)]), seq
+    far = [first - 2 * n - 1, first - 2 * n, first + 2 * n - 1, first + 2 * n]
+    offsets.update({k: c0 + k * step for k in far})
+    v.update(run(far))
+
+    def holds(k: int) -> bool:       # a claim at offset k: inside = k + n, outside = k - n
+        return J.constraint_claim_holds([v[k + n]], [v[k - n]])
+    assert holds(first - n) and holds(first + n - 1)
+    assert not holds(first - n - 1) and not holds(first + n)

@@ -62,7 +62,7 @@ for the first install).
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
-| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors) |
+| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure) |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -135,8 +135,10 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    clears the cell's own met1 and mcon; a KLayout XOR on diff, poly, li1 and met1 finds the
    cell (whole and each row) equal to no sky130_fd_sc_hd cell. The vector files hold every
    input combination and every tie vector (sum T and T - 1) right after one of the
-   opposite result. Damaged copies: li1 and met1 spacing cut (DRC), the only contact of a
-   node removed (LVS), the TSPC dynamic node Y cut from its precharge (simulation).
+   opposite result. Damaged copies: one gap of li1, met1, poly and diff set exactly at its
+   spacing rule (li.3, m1.2, poly.2, difftap.3; clean in both tools) and 0.02 um under it
+   (reported by both under that rule alone) (DRC), the only contact of a node removed
+   (LVS), the TSPC dynamic node Y cut from its precharge (simulation).
    For sa cells also (`estrel/signoff/sense_amp.py`): the sense nodes at the end of
    evaluation (the one that fell <= 0.18 V, the other >= 1.62 V and never below 0.90 V) at
    the three corners; every tie vector decided right with a 100 mV handicap on its "1"
@@ -146,11 +148,11 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    the datasheet's mismatch Monte Carlo (tt_mm at -40/27/125 C, ss_mm -40 C, ff_mm 125 C,
    40 samples each, seeds 1..40) again, with no wrong decision, and shown to count wrong
    decisions on the cell without its tie-breaker. The datasheet's sa figures are met again
-   on a second bench written apart from `estrel.signoff` (`tests/independent_sa.py`: its own
-   two-cycle decks, sources and `.meas`): the tie margins within 25 mV (healthy at sum = T,
-   without the tie-breaker at sum = T - 1), the held sense node's dip within 50 mV, and six
-   mismatch draws (all right, clock-to-Q spread over the draws; the cell without its
-   tie-breaker wrong in some).
+   on a second bench written apart from `estrel.signoff` (`tests/independent/sa.py`: its own
+   decks, sources and `.meas`): the tie margins within 25 mV (healthy at sum = T, without
+   the tie-breaker at sum = T - 1), the three worst sense-node levels over every vector at
+   tt 27, ss -40 and ss 125 C within 25 mV, and six mismatch draws (all right, clock-to-Q
+   spread over the draws; the cell without its tie-breaker wrong in some).
 2. **routed block** (`tests/test_block.py`, `block/README.md`): OpenROAD with
    `-additional_sites`, taps, PDN with met4 straps, place, route, OpenRCX with the tt corner's
    RC rules; 0 DRC in the router, Magic and KLayout; LVS match in every circuit netgen
@@ -165,12 +167,74 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    `tests/test_committed_views.py`): the whole library built again from source
    (`build_library(commit=False)` into `build/ci/regenerated`) and every committed view
    compared with it in both directions; the Liberty functions evaluated; lib/estrel.v
-   simulated; every committed setup and hold value run again at its value (must pass) and
-   5 ps to the unsafe side (must fail); one arc re-simulated. Damaged copies: a LEF pin moved
-   off its shape, a Liberty delay halved, next_state, timing_sense and time_unit changed, the
-   library Verilog's function changed, a CDL W changed, a datasheet figure and a picture
-   changed, a stray and a missing committed file.
+   simulated; every committed setup and hold value run again at its value (must pass at
+   every sensitizing assignment of the other inputs) and 5 ps to the unsafe side (must fail
+   at one); one arc re-simulated; every Liberty entry and every datasheet figure against the
+   independent bench (`tests/test_independent_bench.py`, below). Damaged copies: a LEF pin
+   moved off its shape, a Liberty delay halved, next_state, timing_sense and time_unit
+   changed, the library Verilog's function changed, a CDL W changed, a datasheet figure and
+   a picture changed, a stray and a missing committed file; and, caught by the independent
+   bench, Liberty cell_rise and cell_fall swapped, a setup table replaced by the hold table,
+   a pin capacitance doubled, the datasheet's clock-only energy replaced by the mean of its
+   two cases, rise_power and fall_power swapped.
 4. **other cells** (`tests/test_other_cells.py`): every cell that is not a central one.
+
+### The independent bench
+
+`tests/independent/` is a second measurement path, written apart from
+`estrel/signoff/characterize.py`: its own decks (whole decks run with `ngspice -b`, no session
+and no `alter`), its own stimuli (PWL sources; kit `sky130_fd_sc_hd__dfxtp_1` flops, extracted
+by Magic, launching the data of the clock-to-Q runs), its own windows and its own reading of
+the results. It shares with the characterizer only the extracted netlists, the kit's models
+and the definitions each datasheet states in its section "How each figure is measured"
+(thresholds, slews, loads, the 10 % push-out, the energy window and period). What a cell
+claims is read the way a library user reads it: timing and power through OpenSTA on a small
+chain (a kit dfxtp_1 per input -> the cell -> a load; a second copy of the cell with its
+inputs on ports, for the setup and hold tables), plain Liberty numbers with liberty-parser,
+datasheet figures from the table. For every cell at tt 27 C (the slow and fast corners join
+when they exist), and for the kit pair's datasheet column:
+
+* **clock-to-Q walk**: the vector file of `tests/cases/` launched through the kit flops, Q's
+  clock-to-Q and 20-80 % slew at every change, at the datasheet's two points (10 ps CLK,
+  0.5 and 5 fF) and the tables' far corner (largest CLK slew, Q's `max_capacitance`); the
+  slowest edge against OpenSTA's `cell_rise` / `cell_fall` delay and its slew against
+  `rise_transition` / `fall_transition`, and against the datasheet's rows;
+* **setup and hold trials**: each value OpenSTA takes from the Liberty (every input, data
+  rising and falling, 10 ps CLK and data slew, 5 fF) run 5 ps inside it, which must pass at
+  every sensitizing assignment of the other inputs, and 5 ps outside, which must fail at one
+  (a run passes when Q is captured within 110 % of a reference clock-to-Q and still right at
+  the next rising edge 5 ns later); the kit pair's datasheet values likewise;
+* **capacitance**: the settled charge each pin draws over a 50 ps ramp and 2 ns after it
+  (the characterizer: 100 ps and 1 ns), in every state (a data pin with CLK low and high and
+  the other inputs at every level, CLK at every input vector); the worst against
+  `rise_capacitance`, `fall_capacitance`, `capacitance` and the datasheet;
+* **energy**: supply energy of a running clock with every input vector held, and with each
+  input toggling at each of its sensitizing assignments; the worst cases against the
+  datasheet's rows, the CLK and Q `internal_power` against the parts of those cycles, and
+  OpenSTA's `report_power` (clock running with Q still; Q toggling every cycle) against the
+  worst cycles;
+* **geometry**: Liberty and datasheet area and size against the GDS prBoundary (the kit
+  pair: the kit LEF);
+* **the sa figures** (`tests/independent/sa.py`, stage 1): tie margins, the worst sense-node
+  levels over every vector at tt 27, ss -40 and ss 125 C, mismatch draws.
+
+Coverage is checked, not assumed: every kind of entry in a committed Liberty must have a
+check in `tests/independent/liberty.py: CHECKED` (a `leakage_power` or `min_pulse_width`
+that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
+
+| figure | tolerance | the benches agree within | what it must catch, and by how much that differs |
+|---|---|---|---|
+| clock-to-Q | 2 % or 2 ps | 1.5 % (kit flops instead of ideal sources on the inputs move the tspc cell's Q rise 1 ps) | rise and fall swapped: 13 % (sa) to 47 % (tspc); the sa cell's fastest input vector (sum 3) instead of its slowest: 10 %, the mean over its vectors: 2.6 %; a factor of 2 |
+| Q transition | 1 % or 1 ps | 0.1 % | rise and fall swapped: 17 % or more |
+| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the bisection's passing end, <= 2.5 ps pessimistic | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
+| capacitance | 1 % or 0.02 fF | 0.4 % | the best state instead of the worst: 15 % (tspc CLK) or more; the old 0.1 ns window: 7 to 24 %; a factor of 2 |
+| energy per cycle | 0.3 % or 0.1 fJ | 0.1 % | the mean of the two clock-only cases instead of the worst: 0.8 % (sa), 50 % (tspc) |
+| Liberty internal power | 0.1 % of the cycle energies it is made of, or 0.05 fJ | 0.01 fJ | rise and fall swapped: CLK 64 % (sa) or more, Q 0.34 fJ (sa, 0.2 % of its cycles) or more |
+
+Each tolerance is tried just inside and just past its limit on both sides
+(`test_tolerance_turns_at_its_limit`), the setup/hold step on a real claim: runs 0.5 ps apart
+find where the runs start to pass (t), and claims at t - 5 and t + 4.5 ps hold while t - 5.5
+and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 
 ### Checks, what each compares, and its tolerance
 
@@ -190,8 +254,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
 | Liberty functions (stage 3) | next_state on every input vector against the cell's threshold function; clocked_on the clock pin; Q's function the ff state; no other sequential group | exact |
 | library Liberty (stage 3) | `lib/*.lib` holds exactly the cells' files' cells, equal, same library attributes | exact |
 | library Verilog (stage 3) | `lib/estrel.v` and each cell's `.v` simulated on the cell's vectors against the threshold function | exact |
-| constraints hold (stage 3) | each committed setup/hold (first table point, every pin and edge) run again: passes at its value, fails 5 ps to the unsafe side; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 5 ps |
+| constraints hold (stage 3) | each committed setup/hold (first table point, every pin and edge) run again on the characterizer's bench: passes at its value at every sensitizing assignment, fails 5 ps to the unsafe side at one; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 5 ps |
 | Liberty arc (stage 3) | one clock-to-Q point re-simulated | 5 % or 2 ps |
+| independent bench (stage 3) | every Liberty entry kind and every datasheet figure, above | per figure, above |
 | Verilog specify (stage 3) | specify numbers against the Liberty's table points | equal to 0.1 ps |
 | block spec (stage 2) | `SPEC_SIGNOFF` against SPEC.md's "Block sign-off" table, the nine corner/RC pairs; the SDC STA read; what OpenSTA holds after reading it | exact; OpenSTA's floats 1e-6 |
 | block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |

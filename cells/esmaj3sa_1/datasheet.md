@@ -13,14 +13,9 @@ Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sk
 models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The column
 esmaj3tspc_1 is the library's other cell with this function, on the same bench. The last
 column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way
-and run on the same bench (–: a pin it does not have). Each input is driven with the others
-at the levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %;
-setup and hold at a 10 % clock-to-Q push-out (as the kit's Liberty) with Q still right at
-the next rising CLK edge, at least 5 ns later, at 10 ps CLK and data slew and 5 fF; energy
-(drawn from VPWR and VPB) over a 5.14 ns cycle with 5 fF on Q (each column at its own bench
-period: esmaj3sa_1 5.14 ns, esmaj3tspc_1 4.00 ns, maj3_1 + dfxtp_1 4.00 ns). Clock-only
-energy is given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1), not their mean;
-the larger of the two is the one to quote.
+and run on the same bench (–: a pin it does not have). Where the inputs or the state change
+a figure, the figure is the worst case over them, never a mean; the next section says how
+each figure is measured.
 
 | Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|
@@ -31,24 +26,26 @@ the larger of the two is the one to quote.
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 310.2 |
 | Setup, A rise | ps | -11.1 | 123.2 | 212.5 |
-| Setup, A fall | ps | -18.3 | 313.3 | 471.6 |
-| Setup, B rise | ps | -11.1 | 123.2 | 210.2 |
-| Setup, B fall | ps | -18.3 | 333.6 | 414.0 |
-| Setup, C rise | ps | -12.3 | 110.3 | 212.5 |
-| Setup, C fall | ps | -18.3 | 309.1 | 411.6 |
-| Hold, A rise | ps | 53.6 | -84.5 | -152.9 |
-| Hold, A fall | ps | 72.1 | -239.5 | -390.8 |
-| Hold, B rise | ps | 53.6 | -84.5 | -154.0 |
-| Hold, B fall | ps | 72.1 | -267.9 | -325.4 |
-| Hold, C rise | ps | 53.6 | -74.1 | -158.1 |
-| Hold, C fall | ps | 72.1 | -252.4 | -320.2 |
-| CLK capacitance | fF | 11.83 | 3.66 | 1.95 |
-| A capacitance | fF | 1.49 | 3.29 | 2.84 |
-| B capacitance | fF | 1.49 | 3.36 | 2.65 |
-| C capacitance | fF | 1.48 | 1.64 | 3.20 |
-| Energy per cycle, Q toggling (load energy removed) | fJ | 88.3 | 35.3 | 95.3 |
-| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | 68.3 | 20.1 | 41.6 |
-| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | 67.2 | 0.1 | 41.6 |
+| Setup, A fall | ps | -18.3 | 340.7 | 471.6 |
+| Setup, B rise | ps | -11.1 | 122.8 | 210.2 |
+| Setup, B fall | ps | -18.3 | 342.3 | 446.7 |
+| Setup, C rise | ps | -12.3 | 112.6 | 212.5 |
+| Setup, C fall | ps | -18.3 | 309.6 | 484.0 |
+| Hold, A rise | ps | 53.6 | -79.8 | -171.6 |
+| Hold, A fall | ps | 72.1 | -245.9 | -359.4 |
+| Hold, B rise | ps | 53.6 | -86.9 | -167.9 |
+| Hold, B fall | ps | 72.1 | -278.2 | -326.4 |
+| Hold, C rise | ps | 53.6 | -75.4 | -169.1 |
+| Hold, C fall | ps | 72.1 | -238.4 | -322.3 |
+| CLK capacitance (worst state) | fF | 15.38 | 3.71 | 2.04 |
+| A capacitance (worst state) | fF | 1.59 | 3.60 | 2.97 |
+| B capacitance (worst state) | fF | 1.57 | 3.45 | 3.00 |
+| C capacitance (worst state) | fF | 1.55 | 1.77 | 3.53 |
+| Energy: clock period of the cycle | ns | 5.14 | 4.00 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 88.3 | 35.8 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 68.3 | 20.1 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 67.2 | 0.0 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 68.3 | 20.1 | 41.4 |
 | Sense node that fell, end of evaluation (worst of tt 27 C, ss -40/125 C) | V | 0.000 | – | – |
 | Other sense node, end of evaluation (worst) | V | 1.800 | – | – |
 | Other sense node, deepest dip during evaluation (worst) | V | 1.195 | – | – |
@@ -62,6 +59,19 @@ the larger of the two is the one to quote.
 | Mismatch Monte Carlo ff_mm 125 C: wrong tie decisions | decisions | 0 of 240 | – | – |
 
 ![delay versus load](delay_vs_load.png)
+
+## How each figure is measured
+
+| Figure | How it is measured |
+|---|---|
+| Thresholds | delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6 |
+| Sensitizing levels | an input is driven with the others at levels where it alone decides Q; the clock-to-Q runs at those nearest the tie (A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0), setup, hold and the toggling energy at every such assignment, the worst reported |
+| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, through A (B = 1, C = 0), the data settled half a period before the edge; the delay plot and Liberty tables likewise |
+| Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the edge, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps, 5 fF on Q; D settled at the captured value before it leaves; bisection, the passing end reported, the largest over the assignments of the other inputs where the input decides Q |
+| Capacitance | charge the pin's ideal source delivers from the start of its 100 ps ramp to 1 ns after its end (the charge has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK low and high and the other inputs at every level; CLK with the inputs at every vector, Q clocked first), 5 fF on Q; the largest is the figure |
+| Energy per cycle | supply energy from VPWR and VPB in one clock cycle, the window from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the row above, CLK and data slew 100 ps, 5 fF on Q; data changes a quarter period before a rising edge |
+| Energy, Q toggling | one input toggling before every rising edge, the others at one of the levels where it decides Q, so Q rises and falls on alternate edges: the mean of a Q-rise and a Q-fall cycle of the running toggle minus the load's C VDD^2 / 2; every input and every such assignment tried, the largest is the figure (esmaj3sa_1: A (B=1 C=0)) |
+| Energy, clock only | every input vector held while the clock runs (Q and the inner nodes settled); the largest over the vectors with Q = 0, with Q = 1, and over all (esmaj3sa_1: 001, 110, 001, input bits in the order A, B, C) |
 
 ## Weights and the half unit
 

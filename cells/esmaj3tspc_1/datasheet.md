@@ -13,14 +13,9 @@ Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sk
 models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The column esmaj3sa_1
 is the library's other cell with this function, on the same bench. The last column is
 sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
-the same bench (–: a pin it does not have). Each input is driven with the others at the
-levels where it alone decides Q, nearest the tie. Delays 50 %-50 %, slews 20 %-80 %; setup
-and hold at a 10 % clock-to-Q push-out (as the kit's Liberty) with Q still right at the next
-rising CLK edge, at least 5 ns later, at 10 ps CLK and data slew and 5 fF; energy (drawn
-from VPWR and VPB) over a 4.00 ns cycle with 5 fF on Q (each column at its own bench period:
-esmaj3tspc_1 4.00 ns, esmaj3sa_1 5.14 ns, maj3_1 + dfxtp_1 4.00 ns). Clock-only energy is
-given with the input at 0 (D = 0, Q = 0) and at 1 (D = 1, Q = 1), not their mean; the larger
-of the two is the one to quote.
+the same bench (–: a pin it does not have). Where the inputs or the state change a figure,
+the figure is the worst case over them, never a mean; the next section says how each figure
+is measured.
 
 | Figure | Unit | esmaj3tspc_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|
@@ -31,26 +26,41 @@ of the two is the one to quote.
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 374.7 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 418.2 | 310.2 |
 | Setup, A rise | ps | 123.2 | -11.1 | 212.5 |
-| Setup, A fall | ps | 313.3 | -18.3 | 471.6 |
-| Setup, B rise | ps | 123.2 | -11.1 | 210.2 |
-| Setup, B fall | ps | 333.6 | -18.3 | 414.0 |
-| Setup, C rise | ps | 110.3 | -12.3 | 212.5 |
-| Setup, C fall | ps | 309.1 | -18.3 | 411.6 |
-| Hold, A rise | ps | -84.5 | 53.6 | -152.9 |
-| Hold, A fall | ps | -239.5 | 72.1 | -390.8 |
-| Hold, B rise | ps | -84.5 | 53.6 | -154.0 |
-| Hold, B fall | ps | -267.9 | 72.1 | -325.4 |
-| Hold, C rise | ps | -74.1 | 53.6 | -158.1 |
-| Hold, C fall | ps | -252.4 | 72.1 | -320.2 |
-| CLK capacitance | fF | 3.66 | 11.83 | 1.95 |
-| A capacitance | fF | 3.29 | 1.49 | 2.84 |
-| B capacitance | fF | 3.36 | 1.49 | 2.65 |
-| C capacitance | fF | 1.64 | 1.48 | 3.20 |
-| Energy per cycle, Q toggling (load energy removed) | fJ | 35.3 | 88.3 | 95.3 |
-| Energy per cycle, clock only, D = 0 (Q = 0) | fJ | 20.1 | 68.3 | 41.6 |
-| Energy per cycle, clock only, D = 1 (Q = 1) | fJ | 0.1 | 67.2 | 41.6 |
+| Setup, A fall | ps | 340.7 | -18.3 | 471.6 |
+| Setup, B rise | ps | 122.8 | -11.1 | 210.2 |
+| Setup, B fall | ps | 342.3 | -18.3 | 446.7 |
+| Setup, C rise | ps | 112.6 | -12.3 | 212.5 |
+| Setup, C fall | ps | 309.6 | -18.3 | 484.0 |
+| Hold, A rise | ps | -79.8 | 53.6 | -171.6 |
+| Hold, A fall | ps | -245.9 | 72.1 | -359.4 |
+| Hold, B rise | ps | -86.9 | 53.6 | -167.9 |
+| Hold, B fall | ps | -278.2 | 72.1 | -326.4 |
+| Hold, C rise | ps | -75.4 | 53.6 | -169.1 |
+| Hold, C fall | ps | -238.4 | 72.1 | -322.3 |
+| CLK capacitance (worst state) | fF | 3.71 | 15.38 | 2.04 |
+| A capacitance (worst state) | fF | 3.60 | 1.59 | 2.97 |
+| B capacitance (worst state) | fF | 3.45 | 1.57 | 3.00 |
+| C capacitance (worst state) | fF | 1.77 | 1.55 | 3.53 |
+| Energy: clock period of the cycle | ns | 4.00 | 5.14 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 35.8 | 88.3 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.1 | 68.3 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 67.2 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 20.1 | 68.3 | 41.4 |
 
 ![delay versus load](delay_vs_load.png)
+
+## How each figure is measured
+
+| Figure | How it is measured |
+|---|---|
+| Thresholds | delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6 |
+| Sensitizing levels | an input is driven with the others at levels where it alone decides Q; the clock-to-Q runs at those nearest the tie (A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0), setup, hold and the toggling energy at every such assignment, the worst reported |
+| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, through A (B = 1, C = 0), the data settled half a period before the edge; the delay plot and Liberty tables likewise |
+| Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the edge, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps, 5 fF on Q; D settled at the captured value before it leaves; bisection, the passing end reported, the largest over the assignments of the other inputs where the input decides Q |
+| Capacitance | charge the pin's ideal source delivers from the start of its 100 ps ramp to 1 ns after its end (the charge has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK low and high and the other inputs at every level; CLK with the inputs at every vector, Q clocked first), 5 fF on Q; the largest is the figure |
+| Energy per cycle | supply energy from VPWR and VPB in one clock cycle, the window from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the row above, CLK and data slew 100 ps, 5 fF on Q; data changes a quarter period before a rising edge |
+| Energy, Q toggling | one input toggling before every rising edge, the others at one of the levels where it decides Q, so Q rises and falls on alternate edges: the mean of a Q-rise and a Q-fall cycle of the running toggle minus the load's C VDD^2 / 2; every input and every such assignment tried, the largest is the figure (esmaj3tspc_1: B (A=1 C=0)) |
+| Energy, clock only | every input vector held while the clock runs (Q and the inner nodes settled); the largest over the vectors with Q = 0, with Q = 1, and over all (esmaj3tspc_1: 001, 110, 001, input bits in the order A, B, C) |
 
 ## Device choice
 
