@@ -431,6 +431,22 @@ def test_tie_margins_on_an_independent_bench(name, rebuilt, sim_dut):
 SENSE_TOL = 0.025      # V: the sense-node figures on the second bench
 
 
+def sense_levels_differ(bench: dict[str, float], sheet: dict[str, float]) -> dict[str, float]:
+    """The sense-node figures where the second bench and the datasheet differ by more than
+    SENSE_TOL (empty: they agree)."""
+    return {k: round(abs(bench[k] - sheet[k]), 4) for k in bench
+            if abs(bench[k] - sheet[k]) > SENSE_TOL}
+
+
+@pytest.mark.parametrize("delta,agree", [(SENSE_TOL - 0.001, True), (SENSE_TOL + 0.001, False)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_sense_level_tolerance_turns_at_its_limit(delta, agree, sign):
+    sheet = {"fallen_end": 0.05, "held_end": 1.75, "held_dip": 1.2}
+    for k in sheet:
+        bench = dict(sheet, **{k: sheet[k] + sign * delta})
+        assert (sense_levels_differ(bench, sheet) == {}) is agree
+
+
 @pytest.mark.parametrize("name", SA)
 def test_sense_node_levels_on_an_independent_bench(name, rebuilt, sim_dut):
     """The datasheet's worst sense-node levels (worst of every vector at tt 27 C, ss -40 C
@@ -449,8 +465,7 @@ def test_sense_node_levels_on_an_independent_bench(name, rebuilt, sim_dut):
     sheet = {"fallen_end": _sheet_number(name, "Sense node that fell"),
              "held_end": _sheet_number(name, "Other sense node, end of evaluation"),
              "held_dip": _sheet_number(name, "Other sense node, deepest dip")}
-    assert {k: round(abs(worst[k] - sheet[k]), 4) for k in worst
-            if abs(worst[k] - sheet[k]) > SENSE_TOL} == {}, (worst, sheet, runs)
+    assert sense_levels_differ(worst, sheet) == {}, (worst, sheet, runs)
 
 
 @pytest.mark.parametrize("name", SA)

@@ -43,11 +43,13 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
-A full `make` takes about 6 minutes (the library 340-385 s, most of it esmaj3sa_1's
-characterization and its Monte Carlo; the block 25 s); `make test` about 15 minutes (882 s
-measured on 2 cores on a fresh clone: stage 1 302 s, the block 25 s, stage 3 550 s of which
-404 s rebuild the whole library from source, kit reference included; plus about a minute
-for the first install).
+The cells and the kit reference pair are characterized side by side, one worker per core. A
+full `make` takes about 8 to 10 minutes (the library 440 s on 8 cores, 554 s on 2: each cell's
+characterization with every sensitizing assignment and every pin state, esmaj3sa_1's Monte
+Carlo; the block 25 s); `make test` about 30 minutes (1803 s measured on 2 cores on a fresh
+clone: stage 1 422 s, the block 24 s, stage 3 1353 s of which 554 s rebuild the whole library
+from source, kit reference included, and about 480 s run the independent bench; plus about a
+minute for the first install).
 
 ## Layout of the repository
 
