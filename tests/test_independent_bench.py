@@ -2,7 +2,7 @@
 
 The bench (tests/independent/) is written apart from estrel.signoff.characterize: its own
 decks and stimuli (kit dfxtp_1 flops launching the data of a clock-to-Q walk over the
-vector file; setup and hold trials just inside and just outside each claimed value at
+vector file and through each input and edge alone; setup and hold trials just inside and just outside each claimed value at
 every sensitizing assignment; settled pin charge in every state; supply energy of a running
 clock per input vector and per toggling input), its own windows and its own reading of the
 results.  What a cell claims is read as a library user reads it: timing and power totals
@@ -140,10 +140,11 @@ def measured(duts, netlists, predictions) -> dict[str, ind.Measured]:
     specs = []
     for n in NAMES:
         cell = CELL[n]
-        specs.append(ind.Spec(duts[n], ind.read_vectors(vectors_file(cell.fn), len(cell.inputs)),
-                              liberty_points(n), predictions[n].constraint,
+        vectors = ind.walk_vectors(duts[n], ind.read_vectors(vectors_file(cell.fn), len(cell.inputs)))
+        specs.append(ind.Spec(duts[n], vectors, liberty_points(n), predictions[n].constraint,
                               conditions(period_of(n, n)), workdir("independent", "bench", n)))
-    specs.append(ind.Spec(duts[REF], ind.read_vectors(vectors_file(CELL[NAMES[0]].fn), 3),
+    specs.append(ind.Spec(duts[REF], ind.walk_vectors(duts[REF], ind.read_vectors(
+                              vectors_file(CELL[NAMES[0]].fn), 3)),
                           [(min(CFG.clk_slews), c) for c in DATASHEET_LOADS], kit_pair_claims(),
                           conditions(period_of(NAMES[0], REF)), workdir("independent", "bench", "ref")))
     return ind.measure_all(specs, netlists[KIT_DFF], workers=len(os.sched_getaffinity(0)))

@@ -70,6 +70,20 @@ def claim_verdicts(results: Sequence[B.TrialResult]) -> dict[tuple[str, str, str
     return out
 
 
+def walk_vectors(dut: B.Dut, file_vectors: Sequence[tuple[int, ...]]) -> list[tuple[int, ...]]:
+    """The clock-to-Q walk's sequence: the vector file (every input combination, each tie
+    vector after one of the opposite result), then through each input and edge alone: for
+    every sensitizing assignment of the others, the input low, high, low (Q rises and falls
+    through that input)."""
+    seq = list(file_vectors)
+    for pin in dut.inputs:
+        for lv in B.sensitizations(dut, pin):
+            off = tuple(0 if p == pin else lv[p] for p in dut.inputs)
+            on = tuple(1 if p == pin else lv[p] for p in dut.inputs)
+            seq += [off, on, off]
+    return seq
+
+
 def read_vectors(path: Path, n: int) -> list[tuple[int, ...]]:
     """A vector file of tests/cases: n bits (and optionally Q) a line, # comments."""
     out = []

@@ -196,7 +196,8 @@ inputs on ports, for the setup and hold tables), plain Liberty numbers with libe
 datasheet figures from the table. For every cell at tt 27 C (the slow and fast corners join
 when they exist), and for the kit pair's datasheet column:
 
-* **clock-to-Q walk**: the vector file of `tests/cases/` launched through the kit flops, Q's
+* **clock-to-Q walk**: the vector file of `tests/cases/` and then each input alone rising
+  and falling at each of its sensitizing assignments, launched through the kit flops; Q's
   clock-to-Q and 20-80 % slew at every change, at the datasheet's two points (10 ps CLK,
   0.5 and 5 fF) and the tables' far corner (largest CLK slew, Q's `max_capacitance`); the
   slowest edge against OpenSTA's `cell_rise` / `cell_fall` delay and its slew against
