@@ -119,7 +119,7 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
     if with_timing:
         # cells (and the kit pair of the datasheets) characterized side by side, one worker
         # per core; each worker's ngspice runs one thread
-        from estrel.signoff.characterize_cell import reference_tt
+        from estrel.signoff.characterize_cell import reference_tt, write_datasheets
 
         def timed(cell: Cell):
             out = timing_views(cell, staging / cell.name, gds_of[cell.name])
@@ -131,8 +131,6 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
             for name, fut in futures.items():
                 extra[name], sections[name] = fut.result()
             ref.result()
-    if with_timing:
-        from estrel.signoff.characterize_cell import write_datasheets
         write_datasheets(cells, {c.name: staging / c.name for c in cells}, extra, sections)
         log(f"datasheets of {len(cells)} cell(s)")
     lib_stage = staging / "lib"

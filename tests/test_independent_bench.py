@@ -2,17 +2,21 @@
 
 The bench (tests/independent/) is written apart from estrel.signoff.characterize: its own
 decks and stimuli (kit dfxtp_1 flops launching the data of a clock-to-Q walk over the
-vector file and through each input and edge alone; setup and hold trials just inside and just outside each claimed value at
-every sensitizing assignment; settled pin charge in every state; supply energy of a running
-clock per input vector and per toggling input), its own windows and its own reading of the
-results.  What a cell claims is read as a library user reads it: timing and power totals
-through OpenSTA on a small chain (kit dfxtp_1 -> the cell -> a load), plain numbers with
-liberty-parser, datasheet figures from the table.  Tolerances: tests/independent/judge.py.
+vector file and through each input and edge alone; setup and hold trials just inside and
+just outside each claimed value at every sensitizing assignment; settled pin charge in
+every state; supply energy of a running clock per input vector and per toggling input),
+its own windows and its own reading of the results.  What a cell claims is read as a
+library user reads it: timing and power totals through OpenSTA on a small chain (kit
+dfxtp_1 -> the cell -> a load), plain numbers with liberty-parser
+(estrel.views.libread.figures), datasheet figures from the table.  Tolerances:
+tests/independent/judge.py.
 
 Damaged copies each caught here: Liberty cell_rise and cell_fall swapped; a setup table
 replaced by the hold table; a pin capacitance doubled; the datasheet's clock-only energy
-replaced by the mean of its two cases; rise_power and fall_power swapped.  Each tolerance is tried just inside and just past
-its limit, on both sides.
+replaced by the mean of its two cases; rise_power and fall_power swapped.  Each tolerance
+is tried just inside and just past its limit, on both sides, in its pure form and on the
+real figures (capacitance, energy, OpenSTA's power, the setup/hold step, the datasheet's
+printed constraints); each coverage and consistency check is shown failing.
 """
 from __future__ import annotations
 
@@ -30,8 +34,9 @@ from estrel.kit import hd_dir
 from estrel.signoff.characterize import CharConfig
 from estrel.signoff.characterize_cell import LIBRARY_TT
 from estrel.signoff.extract import extract
-from estrel.signoff.sim import vectors_file
+from estrel.signoff.sim import clean_netlist, vectors_file
 from estrel.views.datasheet import REF
+from estrel.views.libread import figures
 
 import independent as ind
 from independent import bench as B
@@ -58,15 +63,13 @@ def sheet(name: str) -> Path:
 
 def clean(netlist: Path) -> Path:
     """Magic's netlist without the **FLOATING remarks ngspice refuses."""
-    out = netlist.with_suffix(".clean.spice")
-    out.write_text(re.sub(r"[ \t]+\*\*FLOATING", "", netlist.read_text()))
-    return out
+    return clean_netlist(netlist, netlist.with_suffix(".clean.spice"))
 
 
 def liberty_points(name: str) -> list[tuple[float, float]]:
     """The datasheet's two clock-to-Q points and the table's far corner (largest CLK slew,
     Q's max_capacitance)."""
-    cmax = L.pin_numbers(cell_lib(name), name)["Q"]["max_capacitance"]
+    cmax = L.max_capacitance(cell_lib(name), name)
     s0 = min(CFG.clk_slews)
     return [(s0, DATASHEET_LOADS[0]), (s0, DATASHEET_LOADS[1]), (max(CFG.clk_slews), cmax)]
 
@@ -79,10 +82,14 @@ def conditions(period: float) -> dict[str, float]:
             "energy_load": CFG.energy_load}
 
 
-def column(name: str, col: str) -> dict[str, str]:
-    """{figure: text} of column ``col`` in ``name``'s datasheet."""
-    _, rows = SH.table(sheet(name))
+def column(name: str, col: str, path: Path | None = None) -> dict[str, str]:
+    """{figure: text} of column ``col`` in ``name``'s datasheet (or the one at ``path``)."""
+    _, rows, _ = SH.table(path or sheet(name))
     return {fig: vals[col] for fig, vals in rows.items() if col in vals}
+
+
+def units_of(name: str) -> dict[str, str]:
+    return SH.table(sheet(name))[2]
 
 
 def period_of(name: str, col: str) -> float:
@@ -129,7 +136,7 @@ def kit_pair_claims() -> dict[tuple[str, str, str], float]:
 
 @pytest.fixture(scope="module")
 def duts(netlists) -> dict[str, B.Dut]:
-    out = {n: B.cell_dut(n, netlists[n], CELL[n].inputs, CELL[n].weights, CELL[n].threshold)
+    out = {n: B.cell_dut(n, netlists[n], CELL[n].fn)
            for n in NAMES}
     out[REF] = B.kit_pair_dut(netlists[KIT_MAJ3], netlists[KIT_DFF])
     return out
@@ -158,14 +165,16 @@ def delay_findings(m: ind.Measured, pred: STA.Predictions, log: bool = False) ->
         for edge, (delay, slew) in edges.items():
             rising = edge == "rise"
             what = f"{m.dut.name} Q {edge} at CLK slew {pt[0]:.3g} s, load {pt[1]:.3g} F"
-            worst = m.worst_edge(pt, rising).delay
+            edge_at = m.worst_edge(pt, rising)
+            worst = edge_at.delay
             out += J.compare(f"{what}: delay", worst, delay, J.DELAY)
             out += J.compare(f"{what}: slew", m.worst_slew(pt, rising), slew, J.SLEW)
             use["delay"] = max(use["delay"], J.used(worst, delay, J.DELAY))
             use["slew"] = max(use["slew"], J.used(m.worst_slew(pt, rising), slew, J.SLEW))
             if log:
                 print(f"{what}: OpenSTA {delay * 1e12:.1f} ps / {slew * 1e12:.1f} ps, bench "
-                      f"{worst * 1e12:.1f} ps / {m.worst_slew(pt, rising) * 1e12:.1f} ps")
+                      f"{worst * 1e12:.1f} ps (slowest at {edge_at.prev} -> {edge_at.vec}) / "
+                      f"{m.worst_slew(pt, rising) * 1e12:.1f} ps")
     if log:
         print(f"{m.dut.name}: largest share of the allowance used: delay {use['delay']:.0%}, "
               f"slew {use['slew']:.0%}")
@@ -178,11 +187,17 @@ def constraint_findings(results) -> list[str]:
             if not J.constraint_claim_holds(ins, outs)]
 
 
+def scalar(figs: dict, key: tuple, unit: float) -> float:
+    """A scalar of libread.figures in SI units."""
+    return figs[key].values[0][0] * unit
+
+
 def capacitance_findings(m: ind.Measured, liberty: Path, cell: str, log: bool = False) -> list:
     out, use = [], 0.0
-    for pin, nums in L.pin_numbers(liberty, cell).items():
-        if pin == "Q":
-            continue
+    figs = figures(liberty)
+    for pin in (*m.dut.inputs, "CLK"):
+        nums = {a: scalar(figs, (cell, pin, a), 1e-12)
+                for a in ("rise_capacitance", "fall_capacitance", "capacitance")}
         got = m.cap(pin)
         for attr, key in (("rise_capacitance", "rise"), ("fall_capacitance", "fall"),
                           ("capacitance", "worst")):
@@ -207,7 +222,9 @@ def power_findings(m: ind.Measured, liberty: Path, cell: str) -> list[str]:
     """Liberty CLK internal power: the two parts of a worst clock-only cycle; Q internal
     power: a worst toggling input's Q-rise cycle less C VDD^2 and the clock-only cycle, its
     Q-fall cycle less the clock-only cycle (any case within the tolerance of the worst)."""
-    e, p = m.energy, L.internal_power(liberty, cell)
+    figs, e = figures(liberty), m.energy
+    p = {(pin, edge): scalar(figs, (cell, pin, rel, "internal_power", f"{edge}"), 1e-12)
+         for pin, rel in (("CLK", ""), ("Q", "CLK")) for edge in ("rise_power", "fall_power")}
     cl = e.load * VDD ** 2
     print(f"{cell}: Liberty internal power (fJ) " + ", ".join(
         f"{pin} {edge} {v * 1e15:.2f}" for (pin, edge), v in sorted(p.items())))
@@ -244,10 +261,10 @@ def opensta_power_findings(m: ind.Measured, pred: STA.Predictions) -> list:
                         toggle, pred.energy_toggle, J.ENERGY))
 
 
-def measured_figure(m: ind.Measured, figure: str, f) -> tuple[float, J.Tolerance] | None:
+def measured_figure(m: ind.Measured, figure: str) -> tuple[float, J.Tolerance] | None:
     """The bench's measurement of a datasheet figure of DUT ``m`` (SI units), None for a
     figure of another kind (geometry, setup and hold, a style's own rows)."""
-    e, cl = m.energy, m.energy.load * VDD ** 2
+    e, cl, f = m.energy, m.energy.load * VDD ** 2, m.dut.f
     if (mm := re.match(r"Clock-to-Q, Q (rise|fall) \((\d+) ps CLK, ([\d.]+) fF\)", figure)):
         pt = (float(mm.group(2)) * 1e-12, float(mm.group(3)) * 1e-15)
         pt = next(p for p in m.walk if abs(p[0] - pt[0]) < 1e-15 and abs(p[1] - pt[1]) < 1e-19)
@@ -274,7 +291,7 @@ def datasheet_findings(m: ind.Measured, values: dict[str, str], units: dict[str,
     unit of the last printed digit)."""
     out = []
     for figure, text in values.items():
-        got = measured_figure(m, figure, m.dut.f)
+        got = measured_figure(m, figure)
         num = SH.number(text)
         if got is None or num is None:
             continue
@@ -288,13 +305,6 @@ def datasheet_findings(m: ind.Measured, values: dict[str, str], units: dict[str,
             print(f"{m.dut.name}: {figure}: datasheet {text} {units[figure]}, bench "
                   f"{measured / scale:.4g} ({abs(claimed - measured) / allowed:.0%} of the allowance)")
     return out
-
-
-def units_of(name: str) -> dict[str, str]:
-    text = sheet(name).read_text()
-    return {c[0]: c[1] for c in (
-        [x.strip() for x in line.strip().strip("|").split("|")] for line in text.splitlines()
-        if line.startswith("| ")) if len(c) > 2}
 
 
 # ------------------------------------------------------------------ Liberty entries
@@ -352,40 +362,50 @@ def test_opensta_power_matches_the_bench(name, measured, predictions):
     assert [str(f) for f in opensta_power_findings(measured[name], predictions[name])] == []
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_max_capacitance_is_driven(name, measured, predictions):
-    """Q's max_capacitance: the walk drives it at the largest CLK slew (the far corner of
-    the tables), every edge completes and its slew is the table's."""
-    pt = liberty_points(name)[2]
-    assert pt[1] == L.pin_numbers(cell_lib(name), name)["Q"]["max_capacitance"]
-    assert measured[name].walk[pt] and all(e.delay > 0 for e in measured[name].walk[pt])
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_area_is_the_drawn_boundary(name, regenerated_library):
+def drawn_size(name: str, regenerated_library) -> tuple[float, float]:
+    """Width and height (um) of the cell's prBoundary in the GDS rebuilt from source."""
     import klayout.db as db
     from estrel.signoff.harness import cell_boundary
     ly = db.Layout()
     ly.read(str(regenerated_library[name].parent / "gds" / f"{name}.gds"))
     box = cell_boundary(ly, ly.cell(name))
-    w, h = box.width() * ly.dbu, box.height() * ly.dbu
-    assert L.area(cell_lib(name), name) == pytest.approx(w * h * 1e-12, rel=1e-6)
-    col = column(name, name)
-    assert float(col["Area"]) == pytest.approx(w * h, abs=0.005)
-    assert col["Size"] == f"{w:.2f} x {h:.2f}"
+    return box.width() * ly.dbu, box.height() * ly.dbu
+
+
+def geometry_findings(name: str, liberty: Path, values: dict[str, str], w: float, h: float) -> list[str]:
+    """Liberty area, datasheet area and size against a drawn w x h (um)."""
+    out = []
+    lib_area = figures(liberty)[(name, "area")].values[0][0]
+    if abs(lib_area - w * h) > 1e-4:
+        out.append(f"{name} Liberty area {lib_area} um2, drawn {w * h:.4f}")
+    if abs(float(values["Area"]) - w * h) > 0.005:
+        out.append(f"{name} datasheet area {values['Area']} um2, drawn {w * h:.4f}")
+    if values["Size"] != f"{w:.2f} x {h:.2f}":
+        out.append(f"{name} datasheet size {values['Size']}, drawn {w:.2f} x {h:.2f}")
+    return out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_area_is_the_drawn_boundary(name, regenerated_library):
+    w, h = drawn_size(name, regenerated_library)
+    assert geometry_findings(name, cell_lib(name), column(name, name), w, h) == []
+    # one placement site wider than drawn: all three are caught
+    assert len(geometry_findings(name, cell_lib(name), column(name, name), w + 0.46, h)) == 3
+
+
+def kit_pair_size() -> tuple[str, float]:
+    from estrel.block.flow import lef_macro
+    lef = (hd_dir() / "lef" / "sky130_fd_sc_hd.lef").read_text()
+    (wm, hm), (wd, hd) = lef_macro(lef, KIT_MAJ3)["size"], lef_macro(lef, KIT_DFF)["size"]
+    assert hm == hd, "the kit pair sits in one row"
+    return f"{wm:.2f} + {wd:.2f} x {hm:.2f}", wm * hm + wd * hd
 
 
 def test_kit_pair_area_is_the_kit_lef():
-    lef = (hd_dir() / "lef" / "sky130_fd_sc_hd.lef").read_text()
-
-    def size(cell: str) -> tuple[float, float]:
-        m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.S)
-        return float(m.group(1)), float(m.group(2))
-    (wm, hm), (wd, hd) = size(KIT_MAJ3), size(KIT_DFF)
+    size, area = kit_pair_size()
     for name in NAMES:
         col = column(name, REF)
-        assert float(col["Area"]) == pytest.approx(wm * hm + wd * hd, abs=0.005)
-        assert col["Size"] == f"{wm:.2f} + {wd:.2f} x {hm:.2f}" and hm == hd
+        assert float(col["Area"]) == pytest.approx(area, abs=0.005) and col["Size"] == size
 
 
 # ------------------------------------------------------------------ datasheet figures
@@ -408,28 +428,42 @@ ROW_CHECKS = {
 }
 
 
-def row_check(figure: str) -> str | None:
-    hits = [v for k, v in ROW_CHECKS.items() if figure.startswith(k) or k in figure]
-    return hits[0] if hits else None
+def unchecked_rows(figures_: list[str]) -> list[str]:
+    return [f for f in figures_ if not any(f.startswith(k) or k in f for k in ROW_CHECKS)]
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_every_datasheet_row_is_checked(name):
-    _, rows = SH.table(sheet(name))
-    assert [f for f in rows if row_check(f) is None] == []
+    _, rows, _ = SH.table(sheet(name))
+    assert unchecked_rows(list(rows)) == []
+    assert unchecked_rows([*rows, "Leakage power, worst input vector"]) == ["Leakage power, worst input vector"]
 
 
-@pytest.mark.parametrize("name", NAMES)
-def test_peer_and_reference_columns_are_their_own(name):
-    """A column of another cell (or of the kit pair) in this datasheet holds what that
-    cell's own datasheet (or every other datasheet) holds for it."""
-    cols, rows = SH.table(sheet(name))
+def column_mismatches(name: str, path: Path) -> list[str]:
+    """Columns of another cell (or of the kit pair) in the datasheet at ``path`` that do not
+    hold what that cell's own datasheet (or the first cell's) holds for it."""
+    cols, rows, _ = SH.table(path)
+    out = []
     for col in cols:
         if col == name:
             continue
         own = column(col, col) if col in CELL else column(NAMES[0], REF)
         theirs = {f: v[col] for f, v in rows.items() if f in own}
-        assert theirs == {f: own[f] for f in theirs}, col
+        out += [f"{col}: {f} {theirs[f]} here, {own[f]} in its own" for f in theirs if theirs[f] != own[f]]
+    return out
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_peer_and_reference_columns_are_their_own(name, tmp_path):
+    assert column_mismatches(name, sheet(name)) == []
+    # the kit pair's clock-to-Q moved by one printed digit in this datasheet: caught
+    text = sheet(name).read_text()
+    row = next(l for l in text.splitlines() if l.startswith("| Clock-to-Q, Q rise (10 ps CLK, 5 fF)"))
+    cells = row.split("|")
+    cells[-2] = f" {float(cells[-2]) + 0.1:.1f} "
+    bad = tmp_path / "datasheet.md"
+    bad.write_text(text.replace(row, "|".join(cells)))
+    assert [m for m in column_mismatches(name, bad) if m.startswith(REF)], "a changed kit-pair column went unnoticed"
 
 
 @pytest.mark.parametrize("col", [*NAMES, REF])
@@ -440,24 +474,58 @@ def test_datasheet_figures_match_the_bench(col, measured):
     values = column(name, col)
     found = datasheet_findings(measured[col], values, units_of(name), log=True)
     assert [str(f) for f in found] == []
-    checked = [f for f in values if measured_figure(measured[col], f, measured[col].dut.f)]
-    assert len(checked) >= 4 + 1 + len(measured[col].dut.inputs) + 4, checked
+    checked = [f for f in values if measured_figure(measured[col], f)]
+    # 4 clock-to-Q rows, CLK's and each input's capacitance, 4 energy rows
+    assert len(checked) == 4 + 1 + len(measured[col].dut.inputs) + 4, checked
+
+
+@pytest.mark.parametrize("name", NAMES[:1])
+@pytest.mark.parametrize("k,ok", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_datasheet_comparison_turns_at_its_limit(name, k, ok, sign, measured, tmp_path):
+    """The worst clock-only energy written k x its allowance above or below the bench's
+    (to 6 decimals, so the printing allowance is nil): inside passes, just past fails."""
+    m = measured[name]
+    value = max(m.energy.static.values())
+    claimed = value + sign * k * J.ENERGY.allowed(value)
+    found = datasheet_findings(m, {"Energy per cycle, clock only, worst": f"{claimed * 1e15:.6f}"},
+                               {"Energy per cycle, clock only, worst": "fJ"})
+    assert (found == []) is ok
+
+
+# OpenSTA's JSON gives 4 significant digits: a setup or hold of 100-999 ps to 0.05 ps
+STA_JSON_PS = 0.06e-12
+
+
+def sheet_constraint_findings(values: dict[str, str], constraint: dict) -> list[str]:
+    """The datasheet's setup and hold rows against the Liberty's values as OpenSTA gives
+    them (half a unit of the printed digit and OpenSTA's printing allowed)."""
+    out = []
+    for (pin, kind, edge), v in constraint.items():
+        text = values[constraint_row(pin, kind, edge)]
+        value, half = SH.number(text)
+        if abs(value * 1e-12 - v) > half * 1e-12 + STA_JSON_PS:
+            out.append(f"{constraint_row(pin, kind, edge)}: datasheet {text} ps, Liberty {v * 1e12:.2f} ps")
+    return out
 
 
 @pytest.mark.parametrize("col", [*NAMES, REF])
 def test_datasheet_constraints(col, measured, predictions):
     """The datasheet's setup and hold rows: a cell's are its Liberty's (which the trials
     tried); the kit pair's were themselves the claims tried."""
-    name = col if col in CELL else NAMES[0]
-    values = column(name, col)
     if col in CELL:
-        for (pin, kind, edge), v in predictions[col].constraint.items():
-            text = values[constraint_row(pin, kind, edge)]
-            value, half = SH.number(text)
-            assert abs(value * 1e-12 - v) <= half * 1e-12 + 0.06e-12, (pin, kind, edge, text, v)
+        assert sheet_constraint_findings(column(col, col), predictions[col].constraint) == []
     else:
         assert constraint_findings(measured[REF].trials) == []
         assert len(ind.claim_verdicts(measured[REF].trials)) == 12
+
+
+@pytest.mark.parametrize("text,ok", [("100.1", True), ("99.9", True), ("100.2", False), ("99.8", False)])
+def test_datasheet_constraint_rows_turn_at_their_limit(text, ok):
+    """A row printed to 0.1 ps may lie 0.05 ps + OpenSTA's 0.06 ps from the Liberty's
+    100 ps: 0.1 ps off passes, 0.2 ps off fails, either side."""
+    found = sheet_constraint_findings({"Setup, A rise": text}, {("A", "setup", "rise"): 100e-12})
+    assert (found == []) is ok
 
 
 # ------------------------------------------------------------------ damaged copies
@@ -504,12 +572,47 @@ def test_doubled_pin_capacitance_is_caught(name, measured, tmp_path):
                                        ("capacitance", "rise_capacitance", "fall_capacitance")}
 
 
+@pytest.mark.parametrize("k,ok", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_liberty_capacitance_turns_at_its_limit(k, ok, sign, measured, tmp_path):
+    """The first cell's first input with each capacitance attribute written k x its
+    allowance above or below the bench's worst state: inside passes, just past fails."""
+    name = NAMES[0]
+    pin = CELL[name].inputs[0]
+    got = measured[name].cap(pin)
+    text = cell_lib(name).read_text()
+    m = re.search(rf'pin \("{pin}"\) \{{(.*?)related_power_pin', text, re.S)
+    body = m.group(1)
+    for attr, key in (("rise_capacitance", "rise"), ("fall_capacitance", "fall"),
+                      ("capacitance", "worst")):
+        v = got[key] + sign * k * J.CAPACITANCE.allowed(got[key])
+        body = re.sub(rf"(\b{attr} : )[\d.]+;", rf"\g<1>{v * 1e12:.12f};", body, count=1)
+    bad = tmp_path / "cap.lib"
+    bad.write_text(text[:m.start(1)] + body + text[m.end(1):])
+    found = [f for f in capacitance_findings(measured[name], bad, name) if f" {pin} " in f.what]
+    assert (found == []) is ok, [str(f) for f in found]
+
+
+@pytest.mark.parametrize("k,ok", [(0.9, True), (1.1, False)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_opensta_power_turns_at_its_limit(k, ok, sign, measured, predictions, tmp_path):
+    """CLK's internal power of the first cell scaled so that OpenSTA's clock-only energy
+    (CLK's power alone) lies k x its allowance above or below the bench's worst clock-only
+    cycle: inside passes, just past fails."""
+    from estrel.signoff.damage import scale_internal_power
+    name = NAMES[0]
+    bench = max(measured[name].energy.static.values())
+    factor = (bench + sign * k * J.ENERGY.allowed(bench)) / predictions[name].energy_clock_only
+    bad = scale_internal_power(cell_lib(name), "CLK", factor, tmp_path / "power.lib")
+    found = opensta_power_findings(measured[name], predict(name, bad, tmp_path / "sta"))
+    assert ([f for f in found if "clock only" in f.what] == []) is ok
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_clock_only_energy_replaced_by_the_mean_is_caught(name, measured, tmp_path):
     from estrel.signoff.damage import datasheet_clock_only_mean
     bad = datasheet_clock_only_mean(sheet(name), name, tmp_path / "datasheet.md")
-    _, rows = SH.table(bad)
-    found = datasheet_findings(measured[name], {f: v[name] for f, v in rows.items()}, units_of(name))
+    found = datasheet_findings(measured[name], column(name, name, bad), units_of(name))
     assert any("clock only" in f.what for f in found), "the mean in place of the worst went unnoticed"
 
 
@@ -559,7 +662,7 @@ def test_constraint_step_turns_at_its_limit(duts, predictions):
 
     def run(ks) -> dict[int, bool]:
         trials = [B.Trial(pin, "setup", "rise", tuple(sorted(lv.items())), offsets[k], str(k))
-                  for k in ks for lv in B.sensitizations(dut, pin)]
+                  for k in ks for lv in dut.fn.sensitizations(pin)]
         res = B.constraint_trials(dut, trials, workdir("independent", "step_sweep", name, str(len(ks))),
                                   CFG.constraint_clk_slews[0], CFG.data_slews[0],
                                   CFG.constraint_load, CFG.watch, CFG.pushout)

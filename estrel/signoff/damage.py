@@ -417,12 +417,7 @@ def _liberty_cell_span(text: str, cell: str) -> tuple[int, int]:
     m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
     if not m:
         raise ValueError(f"no cell {cell}")
-    depth = 0
-    for k in range(m.end() - 1, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return m.start(), k + 1
-    raise ValueError(f"cell {cell} is not closed")
+    return _brace_span(text, m)
 
 
 def _set_liberty_attribute(text: str, name: str, value: str, where: str) -> str:
@@ -551,6 +546,23 @@ def scale_pin_capacitance(liberty: Path, pin: str, factor: float, out: Path) -> 
     if n == 0:
         raise ValueError(f"pin {pin} of {liberty} has no capacitance")
     return _write_liberty(text[:ps] + body + text[pe:], liberty, out)
+
+
+def scale_internal_power(liberty: Path, pin: str, factor: float, out: Path) -> Path:
+    """Every value of ``pin``'s internal_power tables times ``factor``."""
+    text = Path(liberty).read_text()
+    ps, pe = _pin_span(text, pin, str(liberty))
+    parts, at = [], ps
+    for m in re.finditer(r"\binternal_power\s*\(\s*\)\s*\{", text[ps:pe]):
+        start, end = _brace_span(text[ps:pe], m)
+        group = re.sub(r'(values\s*\()([^;]*)(;)', lambda v: v.group(1) + re.sub(
+            r"-?\d+\.\d+", lambda n: f"{float(n.group(0)) * factor:.9f}", v.group(2)) + v.group(3),
+            text[ps + start:ps + end])
+        parts += [text[at:ps + start], group]
+        at = ps + end
+    if not parts:
+        raise ValueError(f"pin {pin} of {liberty} has no internal_power")
+    return _write_liberty(text[:ps] + "".join(parts) + text[at:], liberty, out)
 
 
 def datasheet_clock_only_mean(sheet: Path, column: str, out: Path) -> Path:

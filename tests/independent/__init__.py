@@ -7,7 +7,7 @@ datasheet figure, written apart from estrel.signoff.characterize.
   settled pin charge in every state, supply energy of a running clock per input vector and
   per toggling input;
 * :mod:`.sta`    OpenSTA's reading of a cell's Liberty for a small chain (the predictions);
-* :mod:`.liberty` the plain numbers of a Liberty file, read with liberty-parser;
+* :mod:`.liberty` the kinds of entries a Liberty file holds (each must have a check here);
 * :mod:`.judge`  the tolerances and verdicts;
 * :mod:`.sa`     the sense-amplifier figures (tie margins, sense nodes, Monte Carlo).
 
@@ -53,7 +53,7 @@ def claim_trials(dut: B.Dut, claims: Mapping[tuple[str, str, str], float],
     "in") and one ``step`` outside (tag "out"), at every sensitizing assignment."""
     out = []
     for (pin, kind, edge), value in claims.items():
-        for lv in B.sensitizations(dut, pin):
+        for lv in dut.fn.sensitizations(pin):
             levels = tuple(sorted(lv.items()))
             out.append(B.Trial(pin, kind, edge, levels, value + step, "in"))
             out.append(B.Trial(pin, kind, edge, levels, value - step, "out"))
@@ -77,7 +77,7 @@ def walk_vectors(dut: B.Dut, file_vectors: Sequence[tuple[int, ...]]) -> list[tu
     through that input)."""
     seq = list(file_vectors)
     for pin in dut.inputs:
-        for lv in B.sensitizations(dut, pin):
+        for lv in dut.fn.sensitizations(pin):
             off = tuple(0 if p == pin else lv[p] for p in dut.inputs)
             on = tuple(1 if p == pin else lv[p] for p in dut.inputs)
             seq += [off, on, off]

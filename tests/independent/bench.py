@@ -15,9 +15,12 @@ nets, names prefixed ``k<n>_``) into one deck, so the models load once per batch
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Mapping, Sequence
+from typing import Mapping, Sequence
+
+from estrel.cells import MAJ3, ThresholdFunction
+from estrel.signoff.extract import subckt_ports
 
 from . import spice as S
 from .spice import HALF, VDD
@@ -44,16 +47,19 @@ class Part:
 
 @dataclass(frozen=True)
 class Dut:
-    """Something with the inputs of a threshold function, CLK, Q and supplies: one extracted
-    cell, or the kit pair (maj3_1 driving dfxtp_1)."""
+    """Something with the inputs of a threshold function (estrel.cells.ThresholdFunction: the
+    function's definition, shared with every check), CLK, Q and supplies: one extracted cell,
+    or the kit pair (maj3_1 driving dfxtp_1)."""
     name: str
     parts: tuple[Part, ...]
-    inputs: tuple[str, ...]
-    weights: tuple[int, ...]
-    threshold: int
+    fn: ThresholdFunction
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return self.fn.inputs
 
     def f(self, bits: Sequence[int]) -> int:
-        return int(sum(w * b for w, b in zip(self.weights, bits)) >= self.threshold)
+        return self.fn(*bits)
 
     @property
     def includes(self) -> list[Path]:
@@ -69,10 +75,9 @@ class Dut:
         return out
 
 
-def cell_dut(name: str, netlist: Path, inputs, weights, threshold) -> Dut:
-    ports = S.ports(netlist, name)
-    return Dut(name, (Part(Path(netlist), name, {p: p.upper() for p in ports}),),
-               tuple(inputs), tuple(weights), threshold)
+def cell_dut(name: str, netlist: Path, fn: ThresholdFunction) -> Dut:
+    ports = subckt_ports(netlist, name)
+    return Dut(name, (Part(Path(netlist), name, {p: p.upper() for p in ports}),), fn)
 
 
 def kit_pair_dut(maj3: Path, dff: Path) -> Dut:
@@ -81,8 +86,7 @@ def kit_pair_dut(maj3: Path, dff: Path) -> Dut:
     sup = {p: p for p in SUPPLY_PINS}
     return Dut("maj3_1 + dfxtp_1",
                (Part(Path(maj3), m, {"A": "A", "B": "B", "C": "C", "X": "mx", **sup}),
-                Part(Path(dff), d, {"D": "mx", "CLK": "CLK", "Q": "Q", **sup})),
-               ("A", "B", "C"), (1, 1, 1), 2)
+                Part(Path(dff), d, {"D": "mx", "CLK": "CLK", "Q": "Q", **sup})), MAJ3)
 
 
 def supplies() -> list[str]:
@@ -91,21 +95,6 @@ def supplies() -> list[str]:
 
 
 DUT_SUPPLY = {"VPWR": "vdd_dut", "VPB": "vdd_dut", "VGND": "vss_dut", "VNB": "vss_dut"}
-
-
-def sensitizations(dut: Dut, pin: str) -> list[dict[str, int]]:
-    """Every assignment of the other inputs for which ``pin`` alone decides Q."""
-    k = dut.inputs.index(pin)
-    others = [p for p in dut.inputs if p != pin]
-    out = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        lv = dict(zip(others, bits))
-        vec = lambda x: [x if p == pin else lv[p] for p in dut.inputs]
-        if dut.f(vec(0)) == 0 and dut.f(vec(1)) == 1:
-            out.append(lv)
-    if not out:
-        raise ValueError(f"{pin} never decides Q of {dut.name}")
-    return out
 
 
 # ----------------------------------------------------------------------------- clock-to-Q
@@ -374,10 +363,6 @@ class EnergyResult:
     static_rise: dict           # vector -> its part from CLK low to the middle of CLK high
     toggle: dict                # (pin, levels) -> (Q-rise cycle, Q-fall cycle) supply energy (J)
 
-    def static_worst(self, q: int | None = None, f: Callable | None = None) -> tuple[tuple, float]:
-        items = [(v, e) for v, e in self.static.items() if q is None or f(v) == q]
-        return max(items, key=lambda ve: ve[1])
-
 
 def energies(dut: Dut, folder: Path, period: float, clk_slew: float, data_slew: float,
              load: float, corner: str = "tt", temp: float = 27.0, settle_cycles: int = 2) -> EnergyResult:
@@ -403,7 +388,7 @@ def energies(dut: Dut, folder: Path, period: float, clk_slew: float, data_slew: 
     for bits in itertools.product((0, 1), repeat=len(dut.inputs)):
         cases.append(("static", bits))
     for pin in dut.inputs:
-        for levels in sensitizations(dut, pin):
+        for levels in dut.fn.sensitizations(pin):
             cases.append(("toggle", (pin, tuple(sorted(levels.items())))))
     for j, (kind, what) in enumerate(cases):
         pre = f"k{j}_"

@@ -1,9 +1,11 @@
-"""Numbers of a Liberty file as the independent bench compares them, read with liberty-parser
-(not through estrel.views): pin capacitances, internal power, and the kinds of entries a
-file holds (so that a new kind without an independent check is noticed)."""
+"""What the independent bench needs of a Liberty file beyond OpenSTA's reading and
+estrel.views.libread.figures (the plain numbers): the kinds of entries it holds, so that a
+new kind without an independent check is noticed, and Q's max_capacitance."""
 from __future__ import annotations
 
 from pathlib import Path
+
+from estrel.views.libread import parse
 
 # Entry kinds and what checks them (tests/test_independent_bench.py); a Liberty file with
 # a kind outside this table fails the coverage test until the bench measures it.
@@ -23,67 +25,27 @@ CHECKED = {
     "internal_power:CLK:fall_power": "worst clock-only cycle, CLK-fall part",
     "internal_power:Q:rise_power": "worst toggling Q-rise cycle less C VDD^2 and the clock-only cycle",
     "internal_power:Q:fall_power": "worst toggling Q-fall cycle less the clock-only cycle",
-    "pin:max_capacitance": "the walk drives it (its slew against the table's)",
+    "pin:max_capacitance": "the walk drives it: clock-to-Q and slew at the largest CLK slew and it",
     "pin:max_transition": "a limit: the largest slew the tables hold",
     "cell:area": "GDS prBoundary",
 }
+
+
+def max_capacitance(path: Path, cell: str, pin: str = "Q") -> float:
+    """The pin's max_capacitance (F; the file's pf)."""
+    c = next(c for c in parse(path).get_groups("cell") if _name(c.args[0]) == cell)
+    p = next(p for p in c.get_groups("pin") if _name(p.args[0]) == pin)
+    return float(p["max_capacitance"]) * 1e-12
 
 
 def _name(v) -> str:
     return str(v).strip('"')
 
 
-def _parse(path: Path):
-    from liberty.parser import parse_liberty
-    return parse_liberty(Path(path).read_text())
-
-
-def _cell(lib, cell: str):
-    for c in lib.get_groups("cell"):
-        if _name(c.args[0]) == cell:
-            return c
-    raise KeyError(f"no cell {cell}")
-
-
-def pin_numbers(path: Path, cell: str) -> dict[str, dict[str, float]]:
-    """pin -> {capacitance, rise_capacitance, fall_capacitance (F), max_capacitance (F),
-    max_transition (s)} as far as the file gives them, in SI units (the file's pf and ns)."""
-    c = _cell(_parse(path), cell)
-    out = {}
-    for pin in c.get_groups("pin"):
-        d = {}
-        for k, unit in (("capacitance", 1e-12), ("rise_capacitance", 1e-12),
-                        ("fall_capacitance", 1e-12), ("max_capacitance", 1e-12),
-                        ("max_transition", 1e-9)):
-            if pin[k] is not None:
-                d[k] = float(pin[k]) * unit
-        out[_name(pin.args[0])] = d
-    return out
-
-
-def internal_power(path: Path, cell: str) -> dict[tuple[str, str], float]:
-    """(pin, rise_power|fall_power) -> J per event (the file's scalar pJ)."""
-    c = _cell(_parse(path), cell)
-    out = {}
-    for pin in c.get_groups("pin"):
-        for ip in pin.get_groups("internal_power"):
-            for g in ip.groups:
-                vals = g.get_array("values")
-                if vals.size != 1:
-                    raise ValueError(f"{path}: {cell}/{_name(pin.args[0])} {g.group_name} is a "
-                                     "table; the bench compares scalars")
-                out[(_name(pin.args[0]), g.group_name)] = float(vals.flat[0]) * 1e-12
-    return out
-
-
-def area(path: Path, cell: str) -> float:
-    return float(_cell(_parse(path), cell)["area"]) * 1e-12
-
-
 def entry_kinds(path: Path) -> set[str]:
     """The kinds of figures the file's cells carry, named as in :data:`CHECKED`."""
     kinds = set()
-    for c in _parse(path).get_groups("cell"):
+    for c in parse(path).get_groups("cell"):
         if c["area"] is not None:
             kinds.add("cell:area")
         for attr in c.attributes:

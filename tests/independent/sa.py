@@ -1,15 +1,18 @@
 """The independent bench's sense-amplifier figures, written apart from estrel.signoff.
 
-Its own decks (two clock cycles: a vector, then the vector under test), its own sources
-(inputs as plain PWL at a given high level, a 50 ps linear ramp everywhere), its own .meas
-lines and its own reading of ngspice's output; only the kit's model file and the
-extracted netlist are shared with the characterizer.  Used by tests/test_central_cells.py
+Its own decks (two clock cycles: a vector, then the vector under test; or a vector
+sequence), its own sources (inputs as plain PWL at a given high level, a 50 ps linear ramp
+everywhere), its own .meas lines and its own reading of ngspice's output; only the kit's
+model file and the extracted netlist are shared with the characterizer.  Used by tests/test_central_cells.py
 to check the datasheet's tie margins, sense-node levels and Monte Carlo.
 """
 from __future__ import annotations
 
 from pathlib import Path
 from typing import Sequence
+
+from estrel.kit import spice_lib
+from estrel.signoff.extract import subckt_ports
 
 from . import spice as S
 
@@ -20,22 +23,28 @@ LOAD = 5e-15
 
 
 def _deck(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: float,
-          prev: Sequence[int], vec: Sequence[int], high: float, control: str) -> str:
-    lib = S.model_lib()
-    t_in = PERIOD + 0.2 * PERIOD
-    lines = [f"* independent two-cycle bench of {subckt}", f".lib {lib} {corner}",
+          sources: Sequence[str], control: str) -> str:
+    """The cell on its supplies, CLK rising (50 %) at 0.5 PERIOD + RAMP / 2 each period,
+    ``LOAD`` on Q, the inputs on nets in_<pin> driven by ``sources``."""
+    lines = [f"* independent bench of {subckt}", f".lib {spice_lib()} {corner}",
              f".include {netlist}", f".temp {temp:g}",
-             f"Vdd_s vdd_s 0 {VDD}", "Vss_s vss_s 0 0"]
-    for pin, a, b in zip(inputs, prev, vec):
-        va, vb = a * VDD, b * high
-        lines.append(f"Vin_{pin} in_{pin} 0 PWL(0 {va} {t_in:.6g} {va} {t_in + RAMP:.6g} {vb})")
+             f"Vdd_s vdd_s 0 {VDD}", "Vss_s vss_s 0 0", *sources]
     lines.append(f"Vck ck 0 PULSE(0 {VDD} {0.5 * PERIOD:.6g} {RAMP:.6g} {RAMP:.6g} "
                  f"{0.5 * PERIOD - RAMP:.6g} {PERIOD:.6g})")
     net = {"VPWR": "vdd_s", "VPB": "vdd_s", "VGND": "vss_s", "VNB": "vss_s", "CLK": "ck",
            "Q": "qq", **{p: f"in_{p}" for p in inputs}}
-    lines.append("Xcell " + " ".join(net[p.upper()] for p in S.ports(netlist, subckt)) + f" {subckt}")
+    lines.append("Xcell " + " ".join(net[p.upper()] for p in subckt_ports(netlist, subckt)) + f" {subckt}")
     lines += [f"Cq qq 0 {LOAD:g}", ".control", control, "quit", ".endc", ".end"]
     return "\n".join(lines)
+
+
+def _two_cycles(inputs: Sequence[str], prev: Sequence[int], vec: Sequence[int],
+                high: float) -> list[str]:
+    """Input sources: ``prev`` for the first cycle, then ``vec`` (its "1" inputs at
+    ``high``) from 0.2 period into the second."""
+    t_in = PERIOD + 0.2 * PERIOD
+    return [f"Vin_{pin} in_{pin} 0 PWL(0 {a * VDD} {t_in:.6g} {a * VDD} {t_in + RAMP:.6g} {b * high})"
+            for pin, a, b in zip(inputs, prev, vec)]
 
 
 def _ngspice(folder: Path, deck: str) -> dict[str, float]:
@@ -54,7 +63,8 @@ def pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str, temp: f
     for p in probes:
         meas += [f"meas tran {p}_end find v(xcell.{p.lower()}) at={fall:.6g}",
                  f"meas tran {p}_min min v(xcell.{p.lower()}) from={edge:.6g} to={fall:.6g}"]
-    return _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, high,
+    return _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp,
+                                  _two_cycles(inputs, prev, vec, high),
                                   "\n".join(meas)))
 
 
@@ -69,7 +79,8 @@ def mismatch_pair(netlist: Path, subckt: str, inputs: Sequence[str], corner: str
         body += [f"setseed {s}", "reset", f"tran {2e-12:g} {2 * PERIOD + 0.1e-9:.6g}",
                  f"meas tran q{s} find v(qq) at={fall:.6g}",
                  f"meas tran t{s} when v(qq)={VDD / 2} cross=last"]
-    v = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, prev, vec, VDD,
+    v = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp,
+                               _two_cycles(inputs, prev, vec, VDD),
                                "\n".join(body)))
     return [(v[f"q{s}"], v.get(f"t{s}", -1.0)) for s in seeds]
 
@@ -83,14 +94,9 @@ def sense_levels(netlist: Path, subckt: str, inputs: Sequence[str], corner: str,
     other its lowest end level (``held_end``) and its lowest level from the start of the
     CLK rise to then (``held_dip``)."""
     n = len(vectors)
-    lines = []
-    for k, pin in enumerate(inputs):
-        pts = [(0.0, VDD * vectors[0][k])]
-        for i in range(1, n):
-            if vectors[i][k] != vectors[i - 1][k]:
-                t = i * PERIOD + 0.25 * PERIOD
-                pts += [(t - RAMP / 2, VDD * vectors[i - 1][k]), (t + RAMP / 2, VDD * vectors[i][k])]
-        lines.append(f"Vin_{pin} in_{pin} 0 {S.pwl(pts)}")
+    changes = [i * PERIOD + 0.25 * PERIOD for i in range(1, n)]
+    sources = [f"Vin_{pin} in_{pin} 0 {S.steps([VDD * v[k] for v in vectors], changes, RAMP)}"
+               for k, pin in enumerate(inputs)]
     # 1 ps steps: at 2 ps ngspice gave up ("timestep too small") where three inputs of the
     # sa cell change at once
     meas = [f"tran {1e-12:g} {(n + 0.1) * PERIOD:.6g} 0 {1e-12:g}"]
@@ -101,12 +107,7 @@ def sense_levels(netlist: Path, subckt: str, inputs: Sequence[str], corner: str,
             v = f"v(xcell.{node.lower()})"
             meas += [f"meas tran {node}_e{i} find {v} at={end:.6g}",
                      f"meas tran {node}_m{i} min {v} from={rise:.6g} to={end:.6g}"]
-    deck = _deck(netlist, subckt, inputs, corner, temp, [0] * len(inputs), [0] * len(inputs),
-                 VDD, "\n".join(meas))
-    # the two-cycle deck's input sources replaced by the sequence's
-    deck = "\n".join(l for l in deck.splitlines() if not l.startswith("Vin_"))
-    deck = deck.replace("\nXcell ", "\n" + "\n".join(lines) + "\nXcell ", 1)
-    v = _ngspice(folder, deck)
+    v = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, sources, "\n".join(meas)))
     fallen, held, dip = [], [], []
     for i in range(n):
         a, b = nodes

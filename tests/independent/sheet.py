@@ -6,18 +6,21 @@ import re
 from pathlib import Path
 
 
-def table(path: Path) -> tuple[list[str], dict[str, dict[str, str]]]:
-    """(column names, {figure: {column: text}}) of the table headed ``| Figure | Unit |``."""
+def table(path: Path) -> tuple[list[str], dict[str, dict[str, str]], dict[str, str]]:
+    """(column names, {figure: {column: text}}, {figure: unit}) of the table headed
+    ``| Figure | Unit |``."""
     lines = Path(path).read_text().splitlines()
     head = next(i for i, l in enumerate(lines) if l.startswith("| Figure | Unit |"))
     cols = [c.strip() for c in lines[head].strip().strip("|").split("|")][2:]
     rows: dict[str, dict[str, str]] = {}
+    units: dict[str, str] = {}
     for line in lines[head + 2:]:
         if not line.startswith("|"):
             break
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         rows[cells[0]] = dict(zip(cols, cells[2:]))
-    return cols, rows
+        units[cells[0]] = cells[1]
+    return cols, rows, units
 
 
 def number(text: str) -> tuple[float, float] | None:

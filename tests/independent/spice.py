@@ -2,15 +2,18 @@
 
 Written apart from estrel.signoff.sim (no pipe session, no ``alter``): every experiment is a
 complete deck with its own sources and its own ``.meas`` lines, run with ``ngspice -b``.
-Only the kit's model file and the extracted netlists are shared with the characterizer.
+Only the kit's model file (estrel.kit.spice_lib) and the extracted netlists (their ports read
+by estrel.signoff.extract.subckt_ports) are shared with the characterizer.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from pathlib import Path
 from typing import Iterable, Sequence
+
+from estrel.kit import spice_lib
+from estrel.signoff.extract import subckt_ports
 
 VDD = 1.8
 HALF = VDD / 2
@@ -22,26 +25,10 @@ TSTEP = 2e-12
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "sky130A").is_dir():
-        raise RuntimeError(f"nokit: no sky130A under PDK_ROOT={root!r}")
-    return Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
-def ports(netlist: Path, subckt: str) -> list[str]:
-    """Port names of ``.subckt <subckt>`` (continuation lines joined, parameters dropped)."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {subckt} in {netlist}")
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
 def instance(name: str, netlist: Path, subckt: str, nets: dict[str, str]) -> str:
     """An X card connecting each port (by name, any case) to ``nets``."""
     want = {k.upper(): v for k, v in nets.items()}
-    ps = ports(netlist, subckt)
+    ps = subckt_ports(netlist, subckt)
     missing = [p for p in ps if p.upper() not in want]
     if missing:
         raise ValueError(f"{subckt}: no net given for port(s) {missing}")
@@ -77,7 +64,7 @@ def clock(first_rise: float, period: float, ramp: float, cycles: int, high_first
 
 def deck(title: str, includes: Iterable[Path], corner: str, temp: float, body: Iterable[str],
          control: Iterable[str]) -> str:
-    lines = [f"* {title}", f".lib {model_lib()} {corner}"]
+    lines = [f"* {title}", f".lib {spice_lib()} {corner}"]
     lines += [f".include {p}" for p in includes]
     lines += [f".temp {temp:g}", *body, ".control", *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -15,21 +15,19 @@ reports, in JSON:
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
+from estrel.kit import hd_dir, tool
+
 KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def kit_liberty() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "sky130A").is_dir():
-        raise RuntimeError(f"nokit: no sky130A under PDK_ROOT={root!r}")
-    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    return hd_dir() / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 @dataclass
@@ -98,7 +96,7 @@ def predict(cell: str, inputs: Sequence[str], liberty: Path, folder: Path,
             f"report_power -instances [get_cells dut_table] -digits 9 -format json > {out('power_toggle.json')}",
             "puts ESTREL_STA_DONE"]
     (folder / "predict.tcl").write_text("\n".join(tcl) + "\n")
-    proc = subprocess.run(["sta", "-no_init", "-exit", "predict.tcl"], cwd=folder,
+    proc = subprocess.run([tool("sta"), "-no_init", "-exit", "predict.tcl"], cwd=folder,
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (folder / "predict.log").write_text(log)

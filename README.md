@@ -192,8 +192,8 @@ and the definitions each datasheet states in its section "How each figure is mea
 (thresholds, slews, loads, the 10 % push-out, the energy window and period). What a cell
 claims is read the way a library user reads it: timing and power through OpenSTA on a small
 chain (a kit dfxtp_1 per input -> the cell -> a load; a second copy of the cell with its
-inputs on ports, for the setup and hold tables), plain Liberty numbers with liberty-parser,
-datasheet figures from the table. For every cell at tt 27 C (the slow and fast corners join
+inputs on ports, for the setup and hold tables), plain Liberty numbers with liberty-parser
+(`estrel.views.libread`), datasheet figures from the table. For every cell at tt 27 C (the slow and fast corners join
 when they exist), and for the kit pair's datasheet column:
 
 * **clock-to-Q walk**: the vector file of `tests/cases/` and then each input alone rising
