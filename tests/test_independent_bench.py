@@ -401,11 +401,17 @@ def kit_pair_size() -> tuple[str, float]:
     return f"{wm:.2f} + {wd:.2f} x {hm:.2f}", wm * hm + wd * hd
 
 
-def test_kit_pair_area_is_the_kit_lef():
+def kit_pair_findings(values: dict[str, str]) -> list[str]:
     size, area = kit_pair_size()
+    return ([f"area {values['Area']}, kit LEF {area:.4f}"] if abs(float(values["Area"]) - area) > 0.005
+            else []) + ([f"size {values['Size']}, kit LEF {size}"] if values["Size"] != size else [])
+
+
+def test_kit_pair_area_is_the_kit_lef():
     for name in NAMES:
-        col = column(name, REF)
-        assert float(col["Area"]) == pytest.approx(area, abs=0.005) and col["Size"] == size
+        assert kit_pair_findings(column(name, REF)) == []
+    col = column(NAMES[0], REF)
+    assert len(kit_pair_findings({"Area": f"{float(col['Area']) + 0.01:.2f}", "Size": "3.68 x 2.72"})) == 2
 
 
 # ------------------------------------------------------------------ datasheet figures
@@ -529,12 +535,15 @@ def test_datasheet_constraint_rows_turn_at_their_limit(text, ok):
 
 
 # ------------------------------------------------------------------ damaged copies
+@pytest.mark.parametrize("tables,kind", [(("cell_rise", "cell_fall"), "delay"),
+                                         (("rise_transition", "fall_transition"), "slew")])
 @pytest.mark.parametrize("name", NAMES)
-def test_swapped_cell_rise_and_fall_are_caught(name, measured, tmp_path):
+def test_swapped_cell_rise_and_fall_are_caught(name, tables, kind, measured, tmp_path):
+    """cell_rise and cell_fall swapped (the damage the issue names), and the transitions."""
     from estrel.signoff.damage import swap_liberty_tables
-    bad = swap_liberty_tables(cell_lib(name), "cell_rise", "cell_fall", tmp_path / "swap.lib")
+    bad = swap_liberty_tables(cell_lib(name), *tables, tmp_path / "swap.lib")
     found = delay_findings(measured[name], predict(name, bad, tmp_path / "sta"))
-    assert any("delay" in f.what for f in found), "cell_rise and cell_fall swapped went unnoticed"
+    assert any(f.what.endswith(kind) for f in found), f"{tables} swapped went unnoticed"
 
 
 @pytest.mark.parametrize("name", NAMES)
