@@ -13,10 +13,11 @@ tests/independent/judge.py.
 
 Damaged copies each caught here: Liberty cell_rise and cell_fall swapped; a setup table
 replaced by the hold table; a pin capacitance doubled; the datasheet's clock-only energy
-replaced by the mean of its two cases; rise_power and fall_power swapped.  Each tolerance
-is tried just inside and just past its limit, on both sides, in its pure form and on the
-real figures (capacitance, energy, OpenSTA's power, the setup/hold step, the datasheet's
-printed constraints); each coverage and consistency check is shown failing.
+replaced by the mean of its two cases; rise_power and fall_power swapped; Q transitions
+swapped.  Each tolerance is tried just inside and just past its limit, on both sides, in
+its pure form and on the real figures (capacitance, energy, OpenSTA's power, the setup/hold
+step, the datasheet's printed constraints); each coverage and consistency check is shown
+failing.
 """
 from __future__ import annotations
 

@@ -178,7 +178,8 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    a picture changed, a stray and a missing committed file; and, caught by the independent
    bench, Liberty cell_rise and cell_fall swapped, a setup table replaced by the hold table,
    a pin capacitance doubled, the datasheet's clock-only energy replaced by the mean of its
-   two cases, rise_power and fall_power swapped.
+   two cases, rise_power and fall_power swapped, rise_transition and fall_transition
+   swapped.
 4. **other cells** (`tests/test_other_cells.py`): every cell that is not a central one.
 
 ### The independent bench
