@@ -11,12 +11,15 @@
 #   BLOCK_STRAP    met4 strap pitch in um
 #   BLOCK_RCX_RULES OpenRCX rules file of the corner being run (estrel.block.constraints:
 #                  the sign-off corner table, $PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.*)
+#   BLOCK_LIBS     Liberty files (kit tt, ours) and BLOCK_SDC the block's SDC (as STA reads
+#                  them): hold repair after placement
 set P $::env(FLOW_HOME)/platforms/sky130hd
 set out $::env(BLOCK_OUT)
 
 read_lef $P/lef/sky130_fd_sc_hd.tlef
 read_lef $P/lef/sky130_fd_sc_hd_merged.lef
 read_lef $::env(BLOCK_LEF)
+foreach lib $::env(BLOCK_LIBS) { read_liberty $lib }
 read_verilog $::env(BLOCK_NETLIST)
 link_design $::env(BLOCK_TOP)
 
@@ -56,8 +59,13 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 0
 
 # ---------------------------------------------------------------- taps
 # Kit taps go into the unithd rows only (the estrel_dbl rows get none: tapcell skips them);
-# a double-height cell is tapped by the taps of the two hd rows it covers.
-tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+# a double-height cell is tapped by the taps of the two hd rows it covers.  In tapcell's
+# checkerboard the two hd rows of a double row hold taps "distance" apart, so the widest
+# cell must fit between two taps: distance at least its width plus a tap and a site (the
+# flow's usual 14 um otherwise). Magic's latch-up rules on the merged block check the reach.
+set tap_distance [expr {max(14.0, 0.46 * ceil(($widest + 0.46 + 0.46) / 0.46))}]
+puts "ESTREL tap_distance [format %.2f $tap_distance]"
+tapcell -distance $tap_distance -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
 
 # ---------------------------------------------------------------- power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
@@ -94,8 +102,24 @@ puts "ESTREL rows: [llength $dbl_rows] estrel_dbl rows restored after pdngen"
 
 # ---------------------------------------------------------------- place
 global_placement -density [expr {min(0.9, $::env(BLOCK_UTIL) + 0.2)}] -skip_io
+# Design rules: the limits of the Liberty pins (our cells' max_capacitance, the kit's) and
+# the SDC's, with a margin for the routed wires over the placement estimate; repair_design
+# buffers a net that would exceed them (an output port's load plus its wire, say).
+read_sdc $::env(BLOCK_SDC)
+source $P/setRC.tcl        ;# the platform's wire RC per layer, for the placement estimate
+estimate_parasitics -placement
+repair_design -cap_margin 30 -slew_margin 20
+global_connect
 detailed_placement
 optimize_mirroring
+# Hold: a register whose hold is positive (the pulsed latch listens until its pulse ends)
+# can be raced by a fast driver on the same clock edge; repair_timing puts kit delay cells
+# in front of such pins where the slack (the SDC's hold uncertainty included) is below 0.
+# Where hold is met nothing is inserted.
+estimate_parasitics -placement
+repair_timing -hold -hold_margin 0.02
+global_connect
+detailed_placement
 check_placement -verbose
 
 # ---------------------------------------------------------------- route

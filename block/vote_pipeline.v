@@ -2,15 +2,16 @@
 //
 // Three WIDTH-bit input registers (kit flip-flops) capture a, b and c; every bit of the
 // three copies is voted and registered by one Estrel majority cell (Q <= maj(A,B,C) on rising
-// CLK): `EVEN_VOTER on the even bits, `ODD_VOTER on the odd bits, so two cell styles sit side
-// by side in the same rows. A kit-cell disagreement flag (any copy differs, registered) shows
+// CLK): bit i takes `VOTER_0, `VOTER_1 or `VOTER_2 by i mod 3, so the three cell styles sit
+// side by side in the same rows. A kit-cell disagreement flag (any copy differs, registered) shows
 // other logic mixed in.
 // Elaborated to a flat structural netlist by Yosys (hierarchy/flatten only, no mapping). The
 // Estrel cells' ports come from the library Verilog (lib/estrel.v, read with -lib); the flow
 // takes the set of Estrel cells from the elaborated netlist, so these two lines are the only
 // place where the voters are named (block/README.md: which cell goes where).
-`define EVEN_VOTER esmaj3tspc_1
-`define ODD_VOTER esmaj3sa_1
+`define VOTER_0 esmaj3tspc_1
+`define VOTER_1 esmaj3pl_1
+`define VOTER_2 esmaj3sa_1
 module vote_pipeline #(parameter WIDTH = 4) (
     input  wire             clk,
     input  wire [WIDTH-1:0] a,
@@ -28,10 +29,12 @@ module vote_pipeline #(parameter WIDTH = 4) (
             sky130_fd_sc_hd__dfxtp_1 rega (.CLK(clk), .D(a[i]), .Q(ra[i]));
             sky130_fd_sc_hd__dfxtp_1 regb (.CLK(clk), .D(b[i]), .Q(rb[i]));
             sky130_fd_sc_hd__dfxtp_1 regc (.CLK(clk), .D(c[i]), .Q(rc[i]));
-            if (i % 2 == 1) begin : odd
-                `ODD_VOTER vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
-            end else begin : even
-                `EVEN_VOTER vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            if (i % 3 == 0) begin : v0
+                `VOTER_0 vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            end else if (i % 3 == 1) begin : v1
+                `VOTER_1 vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
+            end else begin : v2
+                `VOTER_2 vote (.A(ra[i]), .B(rb[i]), .C(rc[i]), .CLK(clk), .Q(q[i]));
             end
             sky130_fd_sc_hd__xor2_1 xab (.A(ra[i]), .B(rb[i]), .X(dab[i]));
             sky130_fd_sc_hd__xor2_1 xbc (.A(rb[i]), .B(rc[i]), .X(dbc[i]));

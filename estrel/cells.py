@@ -163,6 +163,13 @@ def _esmaj3tspc_1() -> Cell:
                 ("A", "B", "C"), "tspc", lay.ONLY_CONTACT, lay.PROBES)
 
 
+def _esmaj3pl_1() -> Cell:
+    from estrel.circuits.esmaj3pl import CIRCUIT
+    from estrel.layout import esmaj3pl as lay
+    return Cell("esmaj3pl_1", CIRCUIT, lay.esmaj3pl_1, lay.WIDTH, (1, 1, 1), 2,
+                ("A", "B", "C"), "pl", lay.ONLY_CONTACT, lay.PROBES)
+
+
 def _esmaj3sa_1() -> Cell:
     from estrel.circuits.sa import CIRCUIT
     from estrel.layout import esmaj3sa as lay
@@ -171,7 +178,7 @@ def _esmaj3sa_1() -> Cell:
 
 
 def library() -> list[Cell]:
-    return [_esmaj3tspc_1(), _esmaj3sa_1()]
+    return [_esmaj3tspc_1(), _esmaj3pl_1(), _esmaj3sa_1()]
 
 
 def by_name(name: str) -> Cell:

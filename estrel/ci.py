@@ -27,7 +27,8 @@ from estrel import REPO
 STAGES = [
     ("central cells", ["tests/test_kit.py", "tests/test_pending.py", "tests/test_bad_inputs.py",
                        "tests/test_vectors.py",
-                       "tests/test_signoff_tools.py", "tests/test_central_cells.py"]),
+                       "tests/test_signoff_tools.py", "tests/test_central_cells.py",
+                       "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
     ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_whole.py",
                                  "tests/test_liberty_arcs.py", "tests/test_committed_views.py",

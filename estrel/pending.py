@@ -118,6 +118,31 @@ def _report(name: str, report: str) -> Status:
     return Status(f.is_file(), "reported" if f.is_file() else "no report")
 
 
+WRITE_ROWS = ("Pulse window margin, ss -40 C", "Pulse window margin, ss 125 C")
+HOLD_ROW = "Hold margin, ff 125 C"
+
+
+def window_met(write_margin: float, hold_margin: float) -> bool:
+    """Both margins strictly positive (ps as printed)."""
+    return write_margin > 0 and hold_margin > 0
+
+
+def _pulse_window(name: str) -> Status:
+    """Met when the datasheet's pulse-window margins (estrel.signoff.pulsed_latch) are all
+    positive: pulse above the write time at ss -40 C and ss 125 C, below the hold budget at
+    ff 125 C."""
+    if not _cell_built(name).met:
+        return Status(False, f"{name} not built")
+    vals = [_sheet_value(name, row) for row in (*WRITE_ROWS, HOLD_ROW)]
+    if any(v is None or not re.match(r"^-?[\d.]+$", v) for v in vals):
+        return Status(False, "not measured")
+    *writes, hold = (float(v) for v in vals)
+    write = min(writes)
+    return Status(window_met(write, hold),
+                  f"margin {write:+.1f} ps at ss (pulse - write, worse corner), {hold:+.1f} ps at "
+                  f"ff 125 C (budget - pulse)")
+
+
 def _drives_2() -> Status:
     n = len([c for c in _library_names() if c.endswith("_2")])
     return Status(n >= N_DRIVE_2, f"{n} of {N_DRIVE_2} _2 cells")
@@ -138,7 +163,7 @@ CHECKS["corners:esmaj3tspc_1"] = lambda: _corners("esmaj3tspc_1")
 CHECKS["corners:esmaj3sa_1"] = lambda: _corners("esmaj3sa_1")
 CHECKS["tspc-min-clock:esmaj3tspc_1"] = lambda: _datasheet_line("esmaj3tspc_1", "Minimum clock frequency")
 CHECKS["tspc-hold-ff125:esmaj3tspc_1"] = lambda: _datasheet_line("esmaj3tspc_1", "State kept at ff 125 C")
-CHECKS["pl-pulse:esmaj3pl_1"] = lambda: _report("esmaj3pl_1", "pl_pulse.md")
+CHECKS["pl-pulse:esmaj3pl_1"] = lambda: _pulse_window("esmaj3pl_1")
 CHECKS["sa-mc:esmaj3sa_1"] = lambda: _montecarlo("esmaj3sa_1")
 CHECKS["le-fit:sa"] = lambda: _report("esmaj5sa_1", "logical_effort_fit.md")
 CHECKS["fault-swap:esth211sa_1"] = lambda: _report("esth211sa_1", "fault_ab_swap.md")

@@ -264,6 +264,221 @@ library ("estrel_tt_027C_1v80") {
             }
         }
     }
+    cell ("esmaj3pl_1") {
+        area : 80.0768;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "(A & B) | (A & C) | (B & C)";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.003688;
+            rise_capacitance : 0.003653;
+            fall_capacitance : 0.003688;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.269860, -0.138845", \
+                            "-0.356129, -0.240914");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.250360, -0.054798", \
+                            "-0.343633, -0.143791");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.446522, 0.363182", \
+                            "0.532135, 0.446495");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.399828, 0.529247", \
+                            "0.479825, 0.607540");
+                }
+            }
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.003910;
+            rise_capacitance : 0.003890;
+            fall_capacitance : 0.003910;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.268433, -0.132908", \
+                            "-0.356519, -0.239114");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.230861, -0.040053", \
+                            "-0.321141, -0.128827");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.437066, 0.346420", \
+                            "0.520413, 0.432318");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.380333, 0.505648", \
+                            "0.459594, 0.583256");
+                }
+            }
+        }
+        pin ("C") {
+            direction : "input";
+            capacitance : 0.003192;
+            rise_capacitance : 0.003181;
+            fall_capacitance : 0.003192;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.283421, -0.138845", \
+                            "-0.369745, -0.237617");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("-0.266970, -0.091015", \
+                            "-0.356905, -0.179398");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.452195, 0.369762", \
+                            "0.535066, 0.453110");
+                }
+                fall_constraint ("estrel_vio_2x2") {
+                    index_1 ("0.010000, 0.500000");
+                    index_2 ("0.010000, 0.500000");
+                    values ("0.418155, 0.556133", \
+                            "0.496968, 0.637365");
+                }
+            }
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.001963;
+            rise_capacitance : 0.001963;
+            fall_capacitance : 0.001963;
+            max_transition : 0.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("0.115759");
+                }
+                fall_power ("scalar") {
+                    values ("0.041152");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.020000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.538830, 0.601051, 0.776851", \
+                            "0.567730, 0.629950, 0.805749", \
+                            "0.621433, 0.683646, 0.859442");
+                }
+                cell_fall ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.479350, 0.520207, 0.608006", \
+                            "0.508172, 0.549032, 0.636826", \
+                            "0.561684, 0.602541, 0.690339");
+                }
+                rise_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.037981, 0.106738, 0.346687", \
+                            "0.037977, 0.106737, 0.346686", \
+                            "0.037980, 0.106734, 0.346682");
+                }
+                fall_transition ("estrel_del_3x3") {
+                    index_1 ("0.010000, 0.100000, 0.500000");
+                    index_2 ("0.000500, 0.005000, 0.020000");
+                    values ("0.027632, 0.059846, 0.151763", \
+                            "0.027630, 0.059850, 0.151754", \
+                            "0.027632, 0.059847, 0.151763");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("scalar") {
+                    values ("0.019901");
+                }
+                fall_power ("scalar") {
+                    values ("0.028960");
+                }
+            }
+        }
+    }
     cell ("esmaj3sa_1") {
         area : 55.0528;
         ff ("IQ", "IQ_N") {

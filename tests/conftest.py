@@ -40,6 +40,21 @@ def rebuilt():
 
 
 @pytest.fixture(scope="session")
+def extracted(rebuilt):
+    """{cell name: Dut} of every rebuilt cell extracted by Magic with parasitic capacitance,
+    its inner nets named by the cell's probes: what the post-layout benches run."""
+    from estrel.signoff.extract import extract
+    from estrel.signoff.sim import Dut, clean_netlist
+    out = {}
+    for name, (cell, gds, _) in rebuilt.items():
+        wd = workdir(name, "pex")
+        net = extract(gds, name, wd, parasitics=True, probes=cell.probes)
+        out[name] = Dut.from_netlist(clean_netlist(net, wd / f"{name}.pex.spice"), name,
+                                     cell.inputs)
+    return out
+
+
+@pytest.fixture(scope="session")
 def regenerated_library() -> dict[str, Path]:
     """The whole library built again from source (what `make library` makes), staged in
     build/ci/regenerated and never copied into cells/ or lib/: {cell: its folder, "lib": the

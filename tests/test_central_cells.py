@@ -14,7 +14,7 @@ from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
 from estrel.signoff.harness import TAP_REACH, abutment_arrays, between_taps
 from estrel.signoff.lvs import netgen_lvs
-from estrel.signoff.sim import VDD, Dut, clean_netlist, functional_check, read_vectors, vectors_file
+from estrel.signoff.sim import VDD, Dut, functional_check, read_vectors, vectors_file
 from estrel.signoff.verilog_model import model_q
 from estrel.signoff.tracks import pins_off_track
 from estrel.signoff.xor import kit_twins
@@ -66,6 +66,41 @@ def test_drc_abutment_array(name, rebuilt):
         m, k = drc_both(h.gds, h.top, f"{name}/{h.top}")
         assert m.total == 0, m.summary()
         assert k.total == 0, k.summary()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_drc_between_hd_rows(name, rebuilt):
+    """Kit cells above and below share the outer rails: every rail mcon on the kit grid."""
+    from estrel.signoff.harness import between_hd_rows
+    cell, gds, _ = rebuilt[name]
+    h = between_hd_rows(gds, name, workdir(name, "hd_rows") / "hd_rows.gds")
+    m, k = drc_both(h.gds, h.top, f"{name}/hd_rows")
+    assert m.total == 0, m.summary()
+    assert k.total == 0, k.summary()
+
+
+@pytest.mark.parametrize("shift", [0.005, 0.23])
+def test_drc_between_hd_rows_catches_a_rail_mcon_off_the_grid(shift, rebuilt):
+    """A copy of a central cell with one VGND rail mcon moved off the kit grid (by one grid
+    step, and by half a site) fails where the cell itself, on the grid, passes (above):
+    the sign-off wants both tools at 0, so one tool's report is the catch (one grid step is
+    below Magic's contact grid; KLayout's ct.1 sees the merged cut)."""
+    import gdstk
+    from estrel.signoff.harness import between_hd_rows
+    name = NAMES[0]
+    cell, gds, _ = rebuilt[name]
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == name)
+    rail = next(p for p in top.polygons if (p.layer, p.datatype) == (67, 44)
+                and abs(sum(p.bounding_box()[i][1] for i in (0, 1)) / 2) < 1e-6)
+    rail.translate(shift, 0)
+    wd = workdir(name, f"hd_rows_off_{shift:g}")
+    bad = wd / "cell.gds"
+    lib.write_gds(str(bad))
+    h = between_hd_rows(bad, name, wd / "hd_rows.gds")
+    m, k = drc_both(h.gds, h.top, f"{name}/hd_rows_off_{shift:g}")
+    print(m.summary(), k.summary())
+    assert m.total + k.total > 0
 
 
 @pytest.mark.parametrize("name", [c.name for c in library()
@@ -162,17 +197,9 @@ def test_lvs_catches_removed_contact(name, rebuilt):
 
 
 @pytest.fixture(scope="module")
-def sim_dut(rebuilt):
-    """The extracted netlist with parasitic capacitance of each central cell, its inner
-    nets named by the cell's probes."""
-    out = {}
-    for name in NAMES:
-        cell, gds, _ = rebuilt[name]
-        wd = workdir(name, "pex")
-        net = extract(gds, name, wd, parasitics=True, probes=cell.probes)
-        out[name] = Dut.from_netlist(clean_netlist(net, wd / f"{name}.pex.spice"), name,
-                                     cell.inputs)
-    return out
+def sim_dut(extracted):
+    """The central cells' extracted netlists (conftest.extracted)."""
+    return {name: extracted[name] for name in NAMES}
 
 
 def expected_q(cell, vectors):

@@ -432,6 +432,11 @@ ROW_CHECKS = {
     "Other sense node": "test_central_cells::test_sense_node_levels_on_an_independent_bench",
     "Tie margin, ": "test_central_cells::test_tie_margins_on_an_independent_bench",
     "Mismatch Monte Carlo ": "test_central_cells::test_montecarlo_on_an_independent_bench",
+    "Pulse P, ": "test_pl_independent (pulse widths, own deck)",
+    "Latch write time, ": "test_pl_independent (the chain varied, own deck)",
+    "Pulse window margin, ": "test_pl_independent (difference of the printed figures)",
+    "Hold budget, ": "test_pl_independent (clock-to-Q of every driver, own deck)",
+    "Hold margin, ": "test_pl_independent (difference of the printed figures)",
 }
 
 

@@ -42,3 +42,10 @@ def test_sheet_value_reads_the_cells_column_past_the_unit():
     text = "| Figure | Unit | a | b |\n|---|---|---|---|\n| Tie margin, sum = T (x) | mV | 311 | – |"
     assert pending.sheet_value(text, "Tie margin, sum = T") == "311"
     assert pending.sheet_value(text, "Clock") is None
+
+
+def test_pulse_window_gate_turns_at_zero_margin():
+    """The pulse window is met only with both margins above zero, each side tried."""
+    assert pending.window_met(0.1, 0.1)
+    assert not pending.window_met(0.0, 5.0) and not pending.window_met(-0.1, 5.0)
+    assert not pending.window_met(5.0, 0.0) and not pending.window_met(5.0, -0.1)

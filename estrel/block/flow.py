@@ -37,8 +37,8 @@ from ..run import ToolError, run
 from ..signoff.drc import klayout_drc, magic_drc
 from ..signoff.extract import extract, subckt_ports
 from ..signoff.lvs import cdl_to_spice, netgen_lvs
-from .constraints import RUN_CORNER, SPEC_SIGNOFF, BlockSignoff
-from .netlist import netlist_instances, verilog_to_spice
+from .constraints import RUN_CORNER, SPEC_SIGNOFF, BlockSignoff, write_sdc
+from .netlist import module_ports, netlist_instances, verilog_to_spice
 from .sta import VIOLATOR_KINDS, StaResult, run_sta, tagged
 
 REPO = Path(__file__).resolve().parents[2]
@@ -392,9 +392,11 @@ def run_block(workdir: Path, width: int = 8, util: float = 0.35,
     rcx_rules = signoff.rc_rules_file(RUN_CORNER)
     if not rcx_rules.is_file():
         raise ToolError(f"block: no OpenRCX rules {rcx_rules} for corner {RUN_CORNER.name}")
+    pnr_sdc = write_sdc(signoff, module_ports(net), TOP, workdir / f"{TOP}.pnr.sdc")
     env.update(BLOCK_NETLIST=str(net), BLOCK_TOP=TOP, BLOCK_LEF=str(views["lef"]),
                BLOCK_OUT=str(workdir), BLOCK_UTIL=str(util), BLOCK_STRAP="13.8", FLOW_HOME=str(flow),
-               BLOCK_RCX_RULES=str(rcx_rules))
+               BLOCK_RCX_RULES=str(rcx_rules), BLOCK_SDC=str(pnr_sdc),
+               BLOCK_LIBS=" ".join(map(str, sta_libs(Path(views["lib"])))))
     run(["openroad", "-exit", "-no_init", "-threads", "2", BLOCK_SRC / "floorplan_place_route.tcl"],
         workdir, "openroad.log", env=env)
     used_rules = tagged(workdir / "openroad.log", "ESTREL rcx_rules")

@@ -38,15 +38,18 @@ DATASHEET_HOOKS: dict[str, DatasheetHook] = {}
 
 
 def _register_hooks() -> None:
-    from estrel.signoff import sense_amp
+    from estrel.signoff import pulsed_latch, sense_amp
     DATASHEET_HOOKS["sa"] = sense_amp.datasheet_hook
+    DATASHEET_HOOKS["pl"] = pulsed_latch.datasheet_hook
 
 
 _register_hooks()
 
 
-def extracted_dut(cell: Cell, gds: Path) -> Dut:
-    wd = (EXTRACT_DIR / cell.name).resolve()
+def extracted_dut(cell: Cell, gds: Path, folder: Path | None = None) -> Dut:
+    """The cell's Magic extraction with parasitic capacitance and its probes, as a DUT
+    (in ``folder``, default build/extract/<cell>)."""
+    wd = Path(folder or EXTRACT_DIR / cell.name).resolve()
     net = extract(gds.resolve(), cell.name, wd, parasitics=True, probes=cell.probes)
     return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,
                             cell.inputs)

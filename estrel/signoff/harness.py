@@ -125,6 +125,26 @@ def between_taps(cell_gds: Path, top: str, out: Path) -> Harness:
     return Harness(out, harness.name, top, w, h, rows)
 
 
+def between_hd_rows(cell_gds: Path, top: str, out: Path) -> Harness:
+    """Write `out` (GDS): cell `top` between kit tap columns (as :func:`between_taps`) and
+    between two hd rows tiled with kit taps, the one below mirrored so that both share the
+    cell's outer VGND rails.  Kit cells put their rail mcons on the site grid
+    (x = 0.23 + 0.46 k); a tap on every site shows any rail mcon of the cell that is not,
+    which an array of the cell alone (its neighbours' mcons where its own are) cannot."""
+    ly, harness, ci, ti, box, w, h, rows = _setup(cell_gds, top, "between_hd_rows", out)
+    harness.insert(db.CellInstArray(ci, db.Trans(-box.left, -box.bottom)))
+    _place_taps(harness, ti, -TAP_W, rows)
+    _place_taps(harness, ti, w, rows)
+    for k in range(-1, round(w / TAP_W) + 1):
+        x = _um(k * TAP_W)
+        harness.insert(db.CellInstArray(ti, db.Trans(0, True, x, 0)))           # below
+        harness.insert(db.CellInstArray(ti, db.Trans(0, False, x, _um(h))))     # above
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return Harness(out, harness.name, top, w, h, rows)
+
+
 # Magic's latch-up rules (LU.2, LU.3): every diffusion lies within 15 um of a tap.
 TAP_REACH = 15.0
 

@@ -222,6 +222,39 @@ Y = !X while CLK = 1; stage 3: QB = !Y while CLK = 1) and an output inverter. X,
 are dynamic while CLK holds one level; the minimum clock frequency is listed in PENDING.md
 until it is measured.
 """,
+    "pl": """## Device choice
+
+Every data-path pull-up is pfet_01v8_hvt and every pull-down nfet_01v8 (W 0.42 um, inside
+areaid.standardc). The spec allows standard-Vt pfet_01v8 on the clock path, and this cell
+uses it there only: the clock buffer's two pull-ups, the NAND's two pull-ups (gates CK and
+CLKDB), the P driver's pull-up and the two precharge pfets (gate P). They set how early P rises after CLK (clock-to-Q) and
+how fast PB returns high, which ends the pulse; with hvt devices there the pulse grew wider
+at ff 125 C, against the hold budget. The delay chain is hvt with long channels: such
+devices slow down with temperature as the latch's nfet writes do (a chain of short hvt
+devices sped up at 125 C, where the write slows, and the pulse fell short at ss 125 C).
+
+## Circuit
+
+A local pulse generator: CLK is buffered by two inverters (CK: a sharp edge whatever CLK's
+slew; without them a 0.2 ns CLK slew swallowed the pulse), CK through three long-channel
+inverters (their gate length is in "Pulse window") gives CLKDB, PB = !(CK & CLKDB) is low
+for about the chain's delay after each rising CLK edge, P = !PB is the pulse. The majority
+function is the latch's input stage: two clocked nfet mirror-majority networks on a shared
+foot switched by P pull SETB low when A + B + C >= 2 and RSTB low otherwise (the second
+network sees the inputs inverted, as !maj(A, B, C) = maj(!A, !B, !C)); between pulses both
+are held high by precharge pfets. SETB and RSTB set and reset a NAND latch (M, MB), which
+keeps the state between pulses, and Q = !MB is the output driver. Every write goes through
+nfets; a clocked CMOS mirror majority writing the storage node directly was tried first and
+needed a pulse of about 300 ps at ss -40 C to write through its three series pfets.
+
+Liberty times the cell as edge-triggered (setup_rising, hold_rising, rising_edge) on CLK,
+as a flip-flop of the same function would be. Its hold time is positive: the latch listens
+until P falls, which is P's delay after CLK (clock buffer, NAND, driver) plus the pulse
+width, so a register driving it must not change its output before then (in the block the
+kit flip-flops' clock-to-Q covers it; the hold slack at the pl instances is reported). Its setup time can be negative: data arriving just after the CLK edge,
+while P is still high, is still written (its clock-to-Q is then pushed out, which is how
+setup is defined).
+""",
 }
 
 

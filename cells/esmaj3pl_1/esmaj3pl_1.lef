@@ -1,0 +1,368 @@
+VERSION 5.7 ;
+NOWIREEXTENSIONATPIN ON ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+
+SITE estrel_dbl
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.46 BY 5.44 ;
+END estrel_dbl
+
+MACRO esmaj3pl_1
+  CLASS CORE ;
+  FOREIGN esmaj3pl_1 ;
+  ORIGIN 0.000000 0.000000 ;
+  SIZE 14.720000 BY 5.440000 ;
+  SYMMETRY X Y ;
+  SITE estrel_dbl ;
+  PIN A
+    ANTENNAGATEAREA 0.285000 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825000 1.360000 4.210000 1.955000 ;
+    END
+  END A
+  PIN B
+    ANTENNAGATEAREA 0.285000 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985000 1.360000 2.230000 1.955000 ;
+    END
+  END B
+  PIN C
+    ANTENNAGATEAREA 0.222000 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.900000 1.360000 5.375000 1.955000 ;
+    END
+  END C
+  PIN CLK
+    ANTENNAGATEAREA 0.159000 ;
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 9.805000 4.505000 10.260000 4.675000 ;
+        RECT 10.260000 4.345000 10.430000 4.675000 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    SHAPE ABUTMENT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 -0.240000 14.720000 0.240000 ;
+        RECT 0.000000 5.200000 14.720000 5.680000 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145000 -0.085000 0.315000 0.085000 ;
+        RECT 0.145000 5.355000 0.315000 5.525000 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190000 1.305000 14.910000 4.135000 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    SHAPE ABUTMENT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 2.480000 14.720000 2.960000 ;
+    END
+  END VPWR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 13.485000 1.105000 13.570000 1.275000 ;
+        RECT 13.570000 0.265000 13.740000 2.330000 ;
+    END
+  END Q
+  OBS
+    LAYER li1 ;
+      RECT 0.340000 -0.085000 0.775000 0.085000 ;
+      RECT 0.340000 0.085000 0.510000 0.595000 ;
+      RECT 0.340000 1.165000 0.510000 3.325000 ;
+      RECT 0.770000 0.265000 0.940000 1.335000 ;
+      RECT 0.770000 3.110000 0.940000 4.425000 ;
+      RECT 0.770000 4.425000 1.630000 4.595000 ;
+      RECT 0.770000 4.595000 0.940000 5.175000 ;
+      RECT 1.065000 -0.085000 1.370000 0.085000 ;
+      RECT 1.065000 2.755000 1.370000 2.925000 ;
+      RECT 1.065000 5.355000 1.370000 5.525000 ;
+      RECT 1.200000 0.085000 1.370000 0.595000 ;
+      RECT 1.200000 1.360000 1.370000 2.215000 ;
+      RECT 1.200000 2.215000 8.450000 2.385000 ;
+      RECT 1.200000 2.925000 1.370000 3.440000 ;
+      RECT 1.200000 3.750000 1.370000 4.080000 ;
+      RECT 1.200000 4.845000 1.370000 5.355000 ;
+      RECT 1.630000 0.265000 1.800000 1.335000 ;
+      RECT 1.630000 2.385000 1.800000 5.175000 ;
+      RECT 1.985000 2.755000 2.360000 2.925000 ;
+      RECT 1.985000 5.355000 2.360000 5.525000 ;
+      RECT 2.060000 0.265000 2.230000 0.595000 ;
+      RECT 2.190000 2.925000 2.360000 3.440000 ;
+      RECT 2.190000 4.105000 2.360000 4.675000 ;
+      RECT 2.190000 4.845000 2.360000 5.355000 ;
+      RECT 2.620000 0.265000 2.790000 1.335000 ;
+      RECT 2.620000 3.110000 2.790000 3.830000 ;
+      RECT 2.620000 3.830000 3.220000 4.000000 ;
+      RECT 2.905000 2.755000 3.220000 2.925000 ;
+      RECT 3.050000 0.265000 3.220000 0.955000 ;
+      RECT 3.050000 2.925000 3.220000 3.440000 ;
+      RECT 3.050000 4.000000 3.220000 5.175000 ;
+      RECT 3.480000 0.265000 3.650000 1.335000 ;
+      RECT 3.610000 3.110000 3.780000 3.830000 ;
+      RECT 3.610000 3.830000 4.610000 4.000000 ;
+      RECT 3.610000 4.000000 3.780000 5.175000 ;
+      RECT 4.030000 4.345000 4.200000 4.675000 ;
+      RECT 4.040000 0.265000 4.210000 0.595000 ;
+      RECT 4.285000 2.755000 4.490000 2.925000 ;
+      RECT 4.285000 5.355000 4.490000 5.525000 ;
+      RECT 4.320000 2.925000 4.490000 3.440000 ;
+      RECT 4.320000 4.845000 4.490000 5.355000 ;
+      RECT 4.470000 0.265000 4.640000 1.335000 ;
+      RECT 4.610000 3.750000 4.780000 4.080000 ;
+      RECT 4.900000 0.265000 5.070000 0.955000 ;
+      RECT 5.030000 3.110000 5.200000 4.425000 ;
+      RECT 5.030000 4.425000 5.880000 4.595000 ;
+      RECT 5.030000 4.595000 5.200000 5.175000 ;
+      RECT 5.590000 2.755000 5.835000 2.925000 ;
+      RECT 5.590000 2.925000 5.760000 3.440000 ;
+      RECT 5.590000 4.845000 5.760000 5.355000 ;
+      RECT 5.590000 5.355000 5.835000 5.525000 ;
+      RECT 5.880000 4.345000 6.050000 4.675000 ;
+      RECT 6.300000 3.110000 6.470000 5.175000 ;
+      RECT 6.860000 3.110000 7.030000 5.175000 ;
+      RECT 7.290000 2.755000 7.675000 2.925000 ;
+      RECT 7.290000 2.925000 7.460000 3.440000 ;
+      RECT 7.290000 4.845000 7.460000 5.355000 ;
+      RECT 7.290000 5.355000 7.675000 5.525000 ;
+      RECT 7.720000 3.110000 7.890000 5.175000 ;
+      RECT 8.280000 2.755000 8.595000 2.925000 ;
+      RECT 8.280000 2.925000 8.450000 3.440000 ;
+      RECT 8.280000 4.845000 8.450000 5.355000 ;
+      RECT 8.280000 5.355000 8.595000 5.525000 ;
+      RECT 8.450000 1.660000 9.220000 1.830000 ;
+      RECT 8.450000 1.830000 8.620000 2.385000 ;
+      RECT 8.710000 3.110000 8.880000 5.175000 ;
+      RECT 8.790000 2.000000 8.960000 2.330000 ;
+      RECT 9.220000 1.360000 9.390000 1.830000 ;
+      RECT 9.220000 2.000000 9.390000 2.515000 ;
+      RECT 9.220000 2.515000 9.515000 2.685000 ;
+      RECT 9.270000 3.110000 9.440000 5.175000 ;
+      RECT 9.650000 2.000000 9.820000 2.330000 ;
+      RECT 9.700000 2.755000 9.975000 2.925000 ;
+      RECT 9.700000 2.925000 9.870000 3.440000 ;
+      RECT 9.700000 3.750000 9.870000 3.830000 ;
+      RECT 9.700000 3.830000 10.690000 4.000000 ;
+      RECT 9.700000 4.000000 9.870000 4.080000 ;
+      RECT 9.700000 4.845000 9.870000 5.355000 ;
+      RECT 9.700000 5.355000 9.975000 5.525000 ;
+      RECT 9.760000 0.765000 9.930000 1.335000 ;
+      RECT 10.210000 0.265000 10.380000 1.610000 ;
+      RECT 10.210000 1.610000 10.380000 2.330000 ;
+      RECT 10.260000 2.755000 10.435000 2.925000 ;
+      RECT 10.260000 2.925000 10.430000 3.440000 ;
+      RECT 10.260000 4.845000 10.430000 5.355000 ;
+      RECT 10.260000 5.355000 10.435000 5.525000 ;
+      RECT 10.380000 1.440000 11.240000 1.610000 ;
+      RECT 10.640000 2.000000 10.810000 2.515000 ;
+      RECT 10.640000 2.515000 10.895000 2.685000 ;
+      RECT 10.690000 3.110000 10.860000 5.175000 ;
+      RECT 11.070000 -0.085000 11.355000 0.085000 ;
+      RECT 11.070000 0.085000 11.240000 0.595000 ;
+      RECT 11.070000 1.610000 11.240000 2.330000 ;
+      RECT 11.365000 3.750000 11.535000 4.655000 ;
+      RECT 11.365000 4.845000 11.535000 5.175000 ;
+      RECT 11.425000 0.765000 11.595000 1.685000 ;
+      RECT 11.795000 1.360000 11.965000 5.175000 ;
+      RECT 12.150000 0.265000 12.320000 1.630000 ;
+      RECT 12.150000 1.630000 12.320000 2.330000 ;
+      RECT 12.225000 3.750000 12.395000 4.080000 ;
+      RECT 12.225000 4.485000 12.395000 5.175000 ;
+      RECT 12.320000 1.460000 13.180000 1.630000 ;
+      RECT 12.565000 2.515000 12.750000 2.685000 ;
+      RECT 12.580000 2.000000 12.750000 2.515000 ;
+      RECT 12.785000 3.155000 12.955000 5.175000 ;
+      RECT 12.795000 0.765000 12.965000 1.095000 ;
+      RECT 13.010000 -0.085000 13.195000 0.085000 ;
+      RECT 13.010000 0.085000 13.180000 0.595000 ;
+      RECT 13.010000 1.630000 13.180000 2.330000 ;
+      RECT 13.215000 4.845000 13.385000 5.175000 ;
+      RECT 13.645000 3.155000 13.815000 5.175000 ;
+      RECT 13.945000 -0.085000 14.170000 0.085000 ;
+      RECT 13.945000 2.515000 14.170000 2.685000 ;
+      RECT 14.000000 0.085000 14.170000 0.595000 ;
+      RECT 14.000000 1.360000 14.170000 1.690000 ;
+      RECT 14.000000 2.000000 14.170000 2.515000 ;
+      RECT 14.075000 3.750000 14.245000 4.275000 ;
+      RECT 14.075000 4.485000 14.245000 5.175000 ;
+    LAYER mcon ;
+      RECT 0.340000 1.165000 0.510000 1.335000 ;
+      RECT 0.340000 3.155000 0.510000 3.325000 ;
+      RECT 0.605000 -0.085000 0.775000 0.085000 ;
+      RECT 0.770000 1.165000 0.940000 1.335000 ;
+      RECT 1.065000 -0.085000 1.235000 0.085000 ;
+      RECT 1.065000 2.755000 1.235000 2.925000 ;
+      RECT 1.065000 5.355000 1.235000 5.525000 ;
+      RECT 1.200000 3.755000 1.370000 3.925000 ;
+      RECT 1.630000 1.165000 1.800000 1.335000 ;
+      RECT 1.985000 2.755000 2.155000 2.925000 ;
+      RECT 1.985000 5.355000 2.155000 5.525000 ;
+      RECT 2.060000 0.415000 2.230000 0.585000 ;
+      RECT 2.190000 4.105000 2.360000 4.275000 ;
+      RECT 2.620000 1.165000 2.790000 1.335000 ;
+      RECT 2.620000 3.755000 2.790000 3.925000 ;
+      RECT 2.905000 2.755000 3.075000 2.925000 ;
+      RECT 3.050000 0.785000 3.220000 0.955000 ;
+      RECT 3.480000 1.165000 3.650000 1.335000 ;
+      RECT 4.030000 4.485000 4.200000 4.655000 ;
+      RECT 4.040000 0.415000 4.210000 0.585000 ;
+      RECT 4.285000 2.755000 4.455000 2.925000 ;
+      RECT 4.285000 5.355000 4.455000 5.525000 ;
+      RECT 4.470000 1.165000 4.640000 1.335000 ;
+      RECT 4.900000 0.785000 5.070000 0.955000 ;
+      RECT 5.665000 2.755000 5.835000 2.925000 ;
+      RECT 5.665000 5.355000 5.835000 5.525000 ;
+      RECT 6.300000 4.105000 6.470000 4.275000 ;
+      RECT 6.860000 4.105000 7.030000 4.275000 ;
+      RECT 7.505000 2.755000 7.675000 2.925000 ;
+      RECT 7.505000 5.355000 7.675000 5.525000 ;
+      RECT 7.720000 3.755000 7.890000 3.925000 ;
+      RECT 8.425000 2.755000 8.595000 2.925000 ;
+      RECT 8.425000 5.355000 8.595000 5.525000 ;
+      RECT 8.710000 4.855000 8.880000 5.025000 ;
+      RECT 8.790000 2.080000 8.960000 2.250000 ;
+      RECT 9.270000 4.485000 9.440000 4.655000 ;
+      RECT 9.345000 2.515000 9.515000 2.685000 ;
+      RECT 9.650000 2.080000 9.820000 2.250000 ;
+      RECT 9.760000 1.165000 9.930000 1.335000 ;
+      RECT 9.805000 2.755000 9.975000 2.925000 ;
+      RECT 9.805000 5.355000 9.975000 5.525000 ;
+      RECT 10.210000 0.815000 10.380000 0.985000 ;
+      RECT 10.265000 2.755000 10.435000 2.925000 ;
+      RECT 10.265000 5.355000 10.435000 5.525000 ;
+      RECT 10.725000 2.515000 10.895000 2.685000 ;
+      RECT 11.185000 -0.085000 11.355000 0.085000 ;
+      RECT 11.365000 4.485000 11.535000 4.655000 ;
+      RECT 11.365000 4.855000 11.535000 5.025000 ;
+      RECT 11.425000 1.515000 11.595000 1.685000 ;
+      RECT 11.795000 2.115000 11.965000 2.285000 ;
+      RECT 12.150000 1.515000 12.320000 1.685000 ;
+      RECT 12.225000 3.755000 12.395000 3.925000 ;
+      RECT 12.225000 4.485000 12.395000 4.655000 ;
+      RECT 12.565000 2.515000 12.735000 2.685000 ;
+      RECT 12.785000 3.155000 12.955000 3.325000 ;
+      RECT 12.795000 0.815000 12.965000 0.985000 ;
+      RECT 13.025000 -0.085000 13.195000 0.085000 ;
+      RECT 13.215000 4.855000 13.385000 5.025000 ;
+      RECT 13.645000 3.155000 13.815000 3.325000 ;
+      RECT 13.945000 -0.085000 14.115000 0.085000 ;
+      RECT 13.945000 2.515000 14.115000 2.685000 ;
+      RECT 14.000000 1.515000 14.170000 1.685000 ;
+      RECT 14.075000 4.105000 14.245000 4.275000 ;
+      RECT 14.075000 4.485000 14.245000 4.655000 ;
+    LAYER met1 ;
+      RECT 0.280000 1.135000 0.570000 1.180000 ;
+      RECT 0.280000 1.180000 3.420000 1.320000 ;
+      RECT 0.280000 1.320000 0.570000 1.365000 ;
+      RECT 0.280000 3.125000 0.570000 3.170000 ;
+      RECT 0.280000 3.170000 13.585000 3.310000 ;
+      RECT 0.280000 3.310000 0.570000 3.355000 ;
+      RECT 0.710000 1.135000 1.000000 1.180000 ;
+      RECT 0.710000 1.320000 1.000000 1.365000 ;
+      RECT 1.140000 3.725000 1.430000 3.770000 ;
+      RECT 1.140000 3.770000 2.560000 3.910000 ;
+      RECT 1.140000 3.910000 1.430000 3.955000 ;
+      RECT 1.570000 1.135000 1.860000 1.180000 ;
+      RECT 1.570000 1.320000 1.860000 1.365000 ;
+      RECT 2.000000 0.385000 2.290000 0.430000 ;
+      RECT 2.000000 0.430000 3.980000 0.570000 ;
+      RECT 2.000000 0.570000 2.290000 0.615000 ;
+      RECT 2.130000 4.075000 2.420000 4.120000 ;
+      RECT 2.130000 4.120000 6.240000 4.260000 ;
+      RECT 2.130000 4.260000 2.420000 4.305000 ;
+      RECT 2.560000 1.135000 2.850000 1.180000 ;
+      RECT 2.560000 1.320000 2.850000 1.365000 ;
+      RECT 2.560000 3.725000 2.850000 3.955000 ;
+      RECT 2.990000 0.755000 3.280000 0.800000 ;
+      RECT 2.990000 0.800000 4.840000 0.940000 ;
+      RECT 2.990000 0.940000 3.280000 0.985000 ;
+      RECT 3.420000 1.135000 3.710000 1.365000 ;
+      RECT 3.970000 4.455000 4.260000 4.500000 ;
+      RECT 3.970000 4.500000 9.210000 4.640000 ;
+      RECT 3.970000 4.640000 4.260000 4.685000 ;
+      RECT 3.980000 0.385000 4.270000 0.615000 ;
+      RECT 4.410000 1.135000 4.700000 1.180000 ;
+      RECT 4.410000 1.180000 9.700000 1.320000 ;
+      RECT 4.410000 1.320000 4.700000 1.365000 ;
+      RECT 4.840000 0.755000 5.130000 0.985000 ;
+      RECT 6.240000 4.075000 6.530000 4.305000 ;
+      RECT 6.800000 4.075000 7.090000 4.120000 ;
+      RECT 6.800000 4.120000 14.015000 4.260000 ;
+      RECT 6.800000 4.260000 7.090000 4.305000 ;
+      RECT 7.660000 3.725000 7.950000 3.770000 ;
+      RECT 7.660000 3.770000 12.165000 3.910000 ;
+      RECT 7.660000 3.910000 7.950000 3.955000 ;
+      RECT 8.650000 4.825000 8.940000 4.870000 ;
+      RECT 8.650000 4.870000 8.940000 5.055000 ;
+      RECT 8.760000 2.020000 8.990000 2.310000 ;
+      RECT 8.805000 1.320000 8.945000 2.020000 ;
+      RECT 8.940000 4.870000 10.780000 5.010000 ;
+      RECT 9.210000 4.455000 9.500000 4.685000 ;
+      RECT 9.590000 2.050000 9.880000 2.130000 ;
+      RECT 9.590000 2.130000 11.735000 2.270000 ;
+      RECT 9.590000 2.270000 9.880000 2.280000 ;
+      RECT 9.700000 1.135000 9.990000 1.365000 ;
+      RECT 10.150000 0.785000 10.440000 0.830000 ;
+      RECT 10.150000 0.830000 12.735000 0.970000 ;
+      RECT 10.150000 0.970000 10.440000 1.015000 ;
+      RECT 10.780000 4.500000 11.305000 4.640000 ;
+      RECT 10.780000 4.640000 10.920000 5.010000 ;
+      RECT 11.305000 4.455000 11.595000 4.685000 ;
+      RECT 11.305000 4.825000 11.595000 4.870000 ;
+      RECT 11.305000 4.870000 13.155000 5.010000 ;
+      RECT 11.305000 5.010000 11.595000 5.055000 ;
+      RECT 11.365000 1.485000 11.655000 1.530000 ;
+      RECT 11.365000 1.530000 13.940000 1.670000 ;
+      RECT 11.365000 1.670000 11.655000 1.715000 ;
+      RECT 11.735000 2.085000 12.025000 2.315000 ;
+      RECT 12.090000 1.485000 12.380000 1.530000 ;
+      RECT 12.090000 1.670000 12.380000 1.715000 ;
+      RECT 12.165000 3.725000 12.455000 3.955000 ;
+      RECT 12.165000 4.455000 12.455000 4.500000 ;
+      RECT 12.165000 4.500000 14.015000 4.640000 ;
+      RECT 12.165000 4.640000 12.455000 4.685000 ;
+      RECT 12.725000 3.125000 13.015000 3.170000 ;
+      RECT 12.725000 3.310000 13.015000 3.355000 ;
+      RECT 12.735000 0.785000 13.025000 1.015000 ;
+      RECT 13.155000 4.825000 13.445000 5.055000 ;
+      RECT 13.585000 3.125000 13.875000 3.355000 ;
+      RECT 13.940000 1.485000 14.230000 1.715000 ;
+      RECT 14.015000 4.075000 14.305000 4.305000 ;
+      RECT 14.015000 4.455000 14.305000 4.685000 ;
+  END
+END esmaj3pl_1
+
+END LIBRARY

@@ -1,0 +1,28 @@
+// esmaj3pl_1: registered threshold gate, Q <= (1*A + 1*B + 1*C >= 2) on rising CLK.
+// Written by estrel.views.verilog; the specify numbers (ns) are read from
+// esmaj3pl_1__estrel_tt_027C_1v80.lib (clock-to-Q at the smallest CLK slew and the middle load,
+// setup/hold at the smallest CLK and data slews).
+`timescale 1ns / 1ps
+`celldefine
+module esmaj3pl_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND, inout VPB, inout VNB,
+`endif
+    input A, B, C, input CLK, output reg Q
+);
+  wire next_q = (A & B) | (A & C) | (B & C);
+  reg notifier;
+  always @(posedge CLK) Q <= next_q;
+  // a setup or hold violation makes the stored value unknown
+  always @(notifier) Q <= 1'bx;
+  specify
+    (posedge CLK => (Q : next_q)) = (0.6011, 0.5202);
+    $setuphold(posedge CLK, posedge A, -0.2699, 0.4465, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2504, 0.3998, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2684, 0.4371, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2309, 0.3803, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2834, 0.4522, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2670, 0.4182, notifier);
+  endspecify
+endmodule
+`endcelldefine

@@ -5,10 +5,14 @@ double-height sky130_fd_sc_hd-compatible template, signed off the way a library 
 DRC and LVS clean, simulated after extraction, abutting, placed and routed in a block. The
 whole specification is `../shared/SPEC.md`; what is not met yet is listed in `PENDING.md`.
 
-Built so far, each through every step, both Q <= (A + B + C >= 2):
+Built so far, each through every step, all three Q <= (A + B + C >= 2):
 
 * **esmaj3tspc_1**: static majority gate + TSPC flip-flop, 30.0 um2
   ([datasheet](cells/esmaj3tspc_1/datasheet.md));
+* **esmaj3pl_1**: pulsed latch: a local pulse generator (three-inverter chain, NAND, P
+  driver) and a NAND set/reset latch written through two clocked nfet majority networks
+  (the majority merged into the latch input), 80.1 um2
+  ([datasheet](cells/esmaj3pl_1/datasheet.md): the pulse window at ss -40 C and ff 125 C);
 * **esmaj3sa_1**: differential sense-amplifier threshold flip-flop (input and reference
   banks by width, a half-unit tie-breaker, cross-coupled sense amplifier, SR latch), 55.1 um2
   ([datasheet](cells/esmaj3sa_1/datasheet.md): tie margin, sense-node swing, mismatch Monte
@@ -61,6 +65,7 @@ minute for the first install).
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
 | `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, damaged copies; `sense_amp.py`: the sa style's swing, tie-margin and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
+| `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof and its damaged copies |
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
@@ -130,7 +135,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    from source; Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) at 0 errors
    on the cell between taps and on abutment arrays that put every edge against its mirror
    image (3 x 2, or for cells wider than the taps' 15 um reach allow, two 2 x 2 arrays
-   starting plain and mirrored); netgen LVS of the Magic extraction against the CDL, judged
+   starting plain and mirrored) and between two hd rows tiled with kit taps (every rail
+   mcon on the kit's site grid, where hd cells above and below have theirs; an mcon moved
+   off it by one grid step is caught); netgen LVS of the Magic extraction against the CDL, judged
    from netgen's JSON; ngspice on the extracted netlist with parasitic capacitance
    reproduces the Verilog model's Q for every vector of `tests/cases/` at tt 27 C,
    ss -40 C and ss 125 C; signal pins hold an hd track crossing where the router's L1M1 via
@@ -141,6 +148,16 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    spacing rule (li.3, m1.2, poly.2, difftap.3; clean in both tools) and 0.02 um under it
    (reported by both under that rule alone) (DRC), the only contact of a node removed
    (LVS), the TSPC dynamic node Y cut from its precharge (simulation).
+   For pl cells also (`tests/test_pulsed_latch.py`, `estrel/signoff/pulsed_latch.py`): the
+   pulse window as the datasheet states it (measured by the build on the extracted netlist:
+   pulse P at 50 % VDD against the latch's write time at ss -40 C and ss 125 C, the NAND
+   taken out and PB from an ideal source, the shortest pulse that writes every vector from
+   the opposite state; and at ff 125 C against the hold budget, the fastest clock-to-Q at
+   0.5 fF of the kit dfxtp_1 and every library cell): the write margins must be positive,
+   the window as a whole must agree with PENDING.md; the delay chain of the rebuilt cell cut
+   to one stage and lengthened by four inverters must each fail the proof; and every window
+   figure again on a second bench (`tests/independent/pl.py`, `tests/test_pl_independent.py`:
+   its own decks, the write time by varying the chain instead).
    For sa cells also (`estrel/signoff/sense_amp.py`): the sense nodes at the end of
    evaluation (the one that fell <= 0.18 V, the other >= 1.62 V and never below 0.90 V) at
    the three corners; every tie vector decided right with a 100 mV handicap on its "1"
@@ -156,7 +173,8 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    tt 27, ss -40 and ss 125 C within 25 mV, and six mismatch draws (all right, clock-to-Q
    spread over the draws; the cell without its tie-breaker wrong in some).
 2. **routed block** (`tests/test_block.py`, `block/README.md`): OpenROAD with
-   `-additional_sites`, taps, PDN with met4 straps, place, route, OpenRCX with the tt corner's
+   `-additional_sites`, taps, PDN with met4 straps, place, design-rule and hold repair
+   (kit buffers and delay cells: the pulsed latch's positive hold), route, OpenRCX with the tt corner's
    RC rules; 0 DRC in the router, Magic and KLayout; LVS match in every circuit netgen
    compares; OpenSTA with the SDC written from SPEC.md's "Block sign-off" table
    (`estrel/block/constraints.py`, the one place those values live), derates applied, no
@@ -244,7 +262,9 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 
 | check | compares | tolerance |
 |---|---|---|
-| DRC (stage 1, 2) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the cell between taps, abutment arrays and the routed block | 0 errors |
+| DRC (stage 1, 2) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the cell between taps, abutment arrays, between hd rows of kit taps and the routed block | 0 errors |
+| pulse window (stage 1, pl) | datasheet margins: pulse - write time at ss -40 C and ss 125 C, hold budget - pulse at ff 125 C; damaged chains (one stage, four inverters more) | write margins > 0; the window as PENDING.md says; damaged copies fail |
+| pulse window, second bench (stage 1, pl) | pulse widths, write times (the chain varied), hold budget against the datasheet | pulse and budget 3 % or 2 ps, write time 5 % or 3 ps, margins 0.2 ps |
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
 | post-layout function (stage 1) | ngspice on the extraction, Q after every vector of `tests/cases/`, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of the rails |
 | sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |

@@ -5,12 +5,15 @@ bit voting and registering the three copies, and a kit-cell disagreement flag (`
 are named in two lines at the top of the file and nowhere else:
 
 ```verilog
-`define EVEN_VOTER esmaj3tspc_1
-`define ODD_VOTER esmaj3sa_1
+`define VOTER_0 esmaj3tspc_1
+`define VOTER_1 esmaj3pl_1
+`define VOTER_2 esmaj3sa_1
 ```
 
-so the even bits take `EVEN_VOTER` (esmaj3tspc_1) and the odd bits `ODD_VOTER` (esmaj3sa_1),
-WIDTH=8: 4 + 4. A voter named there that is neither a kit cell nor in `estrel.cells.library()`
+so bit i takes `VOTER_<i mod 3>`: WIDTH=8 gives esmaj3tspc_1 on bits 0, 3, 6, esmaj3pl_1 on
+bits 1, 4, 7 and esmaj3sa_1 on bits 2, 5, each voter driven by three kit dfxtp_1 registers
+(the pulsed latch's positive hold is met there: `result.json` gives the hold slack per
+Estrel cell). A voter named there that is neither a kit cell nor in `estrel.cells.library()`
 stops the flow at once. Yosys only elaborates the file (hierarchy, flatten; no technology
 mapping), with the Estrel cells' ports from `lib/estrel.v` (`read_verilog -lib`) and the kit
 cells' from black boxes in the file: every instance is written by hand. The default is the
@@ -154,7 +157,7 @@ must a JSON without the top pair.
 | step | tool | where |
 |---|---|---|
 | elaborate; Estrel cells of the netlist; their views | `yosys -q -p ...` | `flow.elaborate`, `flow.estrel_cells`, `flow.cell_views` |
-| floorplan, taps, PDN, place, route, RCX (the run corner's rules), fill, DEF/Verilog | `openroad -exit -no_init -threads 2` | `floorplan_place_route.tcl` |
+| floorplan, taps (as far apart as the widest cell needs, at least 14 um), PDN, place, design-rule repair (`repair_design` with the kit and our tt Liberty, the block's SDC and the platform's wire RC: kit buffers where a net would pass a pin's max_capacitance, e.g. a voter driving an output port), hold repair (`repair_timing -hold`: kit delay cells where a positive hold, the pulsed latch's, is not met by the kit flip-flops' clock-to-Q; none elsewhere), route, RCX (the run corner's rules), fill, DEF/Verilog | `openroad -exit -no_init -threads 2` | `floorplan_place_route.tcl` |
 | DEF + kit GDS + cell GDS -> GDS | Magic | `merge_gds.tcl` |
 | DRC drc(full) (flattened), then LVS extraction | Magic | `estrel.signoff.drc.magic_drc`, `estrel.signoff.extract.extract` |
 | DRC feol/beol/offgrid, beside Magic | KLayout kit deck | `estrel.signoff.drc.klayout_drc` |

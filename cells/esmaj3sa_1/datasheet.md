@@ -10,53 +10,53 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 ## Figures
 
 Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The column
-esmaj3tspc_1 is the library's other cell with this function, on the same bench. The last
-column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way
-and run on the same bench (–: a pin it does not have). Where the inputs or the state change
-a figure, the figure is the worst case over them, never a mean; the next section says how
-each figure is measured.
+models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The columns
+esmaj3tspc_1, esmaj3pl_1 are the library's other cells with this function, on the same
+bench. The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1,
+extracted the same way and run on the same bench (–: a pin it does not have). Where the
+inputs or the state change a figure, the figure is the worst case over them, never a mean;
+the next section says how each figure is measured.
 
-| Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | maj3_1 + dfxtp_1 |
-|---|---|---|---|---|
-| Area | um2 | 55.05 | 30.03 | 30.03 |
-| Size | um | 10.12 x 5.44 | 5.52 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.3 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 132.9 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 310.2 |
-| Setup, A rise | ps | -11.1 | 123.2 | 212.5 |
-| Setup, A fall | ps | -18.3 | 340.7 | 471.6 |
-| Setup, B rise | ps | -11.1 | 122.8 | 210.2 |
-| Setup, B fall | ps | -18.3 | 342.3 | 446.7 |
-| Setup, C rise | ps | -12.3 | 112.6 | 212.5 |
-| Setup, C fall | ps | -18.3 | 309.6 | 484.0 |
-| Hold, A rise | ps | 53.6 | -79.8 | -171.6 |
-| Hold, A fall | ps | 72.1 | -245.9 | -359.4 |
-| Hold, B rise | ps | 53.6 | -86.9 | -167.9 |
-| Hold, B fall | ps | 72.1 | -278.2 | -326.4 |
-| Hold, C rise | ps | 53.6 | -75.4 | -169.1 |
-| Hold, C fall | ps | 72.1 | -238.4 | -322.3 |
-| CLK capacitance (worst state) | fF | 15.38 | 3.71 | 2.04 |
-| A capacitance (worst state) | fF | 1.59 | 3.60 | 2.97 |
-| B capacitance (worst state) | fF | 1.57 | 3.45 | 3.00 |
-| C capacitance (worst state) | fF | 1.55 | 1.77 | 3.53 |
-| Energy: clock period of the cycle | ns | 5.14 | 4.00 | 4.00 |
-| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 88.3 | 35.8 | 95.4 |
-| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 68.3 | 20.1 | 41.4 |
-| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 67.2 | 0.0 | 41.4 |
-| Energy per cycle, clock only, worst | fJ | 68.3 | 20.1 | 41.4 |
-| Sense node that fell, end of evaluation (worst of tt 27 C, ss -40/125 C) | V | 0.000 | – | – |
-| Other sense node, end of evaluation (worst) | V | 1.800 | – | – |
-| Other sense node, deepest dip during evaluation (worst) | V | 1.195 | – | – |
-| Tie margin, sum = T (input high level lowered) | mV | 311 | – | – |
-| Tie margin, sum = T - 1 (input high level raised) | mV | > 600 | – | – |
-| Tie margin, sum = T - 1, tie-breaker dropped | mV | -80 | – | – |
-| Mismatch Monte Carlo tt_mm -40 C: wrong tie decisions | decisions | 0 of 240 | – | – |
-| Mismatch Monte Carlo tt_mm 27 C: wrong tie decisions | decisions | 0 of 240 | – | – |
-| Mismatch Monte Carlo tt_mm 125 C: wrong tie decisions | decisions | 0 of 240 | – | – |
-| Mismatch Monte Carlo ss_mm -40 C: wrong tie decisions | decisions | 0 of 240 | – | – |
-| Mismatch Monte Carlo ff_mm 125 C: wrong tie decisions | decisions | 0 of 240 | – | – |
+| Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | esmaj3pl_1 | maj3_1 + dfxtp_1 |
+|---|---|---|---|---|---|
+| Area | um2 | 55.05 | 30.03 | 80.08 | 30.03 |
+| Size | um | 10.12 x 5.44 | 5.52 x 5.44 | 14.72 x 5.44 | 3.68 + 7.36 x 2.72 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.3 | 538.8 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 132.9 | 601.1 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.4 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.2 | 310.2 |
+| Setup, A rise | ps | -11.1 | 123.2 | -269.9 | 212.5 |
+| Setup, A fall | ps | -18.3 | 340.7 | -250.4 | 471.6 |
+| Setup, B rise | ps | -11.1 | 122.8 | -268.4 | 210.2 |
+| Setup, B fall | ps | -18.3 | 342.3 | -230.9 | 446.7 |
+| Setup, C rise | ps | -12.3 | 112.6 | -283.4 | 212.5 |
+| Setup, C fall | ps | -18.3 | 309.6 | -267.0 | 484.0 |
+| Hold, A rise | ps | 53.6 | -79.8 | 446.5 | -171.6 |
+| Hold, A fall | ps | 72.1 | -245.9 | 399.8 | -359.4 |
+| Hold, B rise | ps | 53.6 | -86.9 | 437.1 | -167.9 |
+| Hold, B fall | ps | 72.1 | -278.2 | 380.3 | -326.4 |
+| Hold, C rise | ps | 53.6 | -75.4 | 452.2 | -169.1 |
+| Hold, C fall | ps | 72.1 | -238.4 | 418.2 | -322.3 |
+| CLK capacitance (worst state) | fF | 15.38 | 3.71 | 1.96 | 2.04 |
+| A capacitance (worst state) | fF | 1.59 | 3.60 | 3.69 | 2.97 |
+| B capacitance (worst state) | fF | 1.57 | 3.45 | 3.91 | 3.00 |
+| C capacitance (worst state) | fF | 1.55 | 1.77 | 3.19 | 3.53 |
+| Energy: clock period of the cycle | ns | 5.14 | 4.00 | 5.56 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 88.3 | 35.8 | 181.3 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 68.3 | 20.1 | 156.4 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 67.2 | 0.0 | 156.9 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 68.3 | 20.1 | 156.9 | 41.4 |
+| Sense node that fell, end of evaluation (worst of tt 27 C, ss -40/125 C) | V | 0.000 | – | – | – |
+| Other sense node, end of evaluation (worst) | V | 1.800 | – | – | – |
+| Other sense node, deepest dip during evaluation (worst) | V | 1.195 | – | – | – |
+| Tie margin, sum = T (input high level lowered) | mV | 311 | – | – | – |
+| Tie margin, sum = T - 1 (input high level raised) | mV | > 600 | – | – | – |
+| Tie margin, sum = T - 1, tie-breaker dropped | mV | -80 | – | – | – |
+| Mismatch Monte Carlo tt_mm -40 C: wrong tie decisions | decisions | 0 of 240 | – | – | – |
+| Mismatch Monte Carlo tt_mm 27 C: wrong tie decisions | decisions | 0 of 240 | – | – | – |
+| Mismatch Monte Carlo tt_mm 125 C: wrong tie decisions | decisions | 0 of 240 | – | – | – |
+| Mismatch Monte Carlo ss_mm -40 C: wrong tie decisions | decisions | 0 of 240 | – | – | – |
+| Mismatch Monte Carlo ff_mm 125 C: wrong tie decisions | decisions | 0 of 240 | – | – | – |
 
 ![delay versus load](delay_vs_load.png)
 

@@ -10,42 +10,42 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 ## Figures
 
 Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The column esmaj3sa_1
-is the library's other cell with this function, on the same bench. The last column is
-sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
-the same bench (–: a pin it does not have). Where the inputs or the state change a figure,
-the figure is the worst case over them, never a mean; the next section says how each figure
-is measured.
+models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The columns
+esmaj3pl_1, esmaj3sa_1 are the library's other cells with this function, on the same bench.
+The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the
+same way and run on the same bench (–: a pin it does not have). Where the inputs or the
+state change a figure, the figure is the worst case over them, never a mean; the next
+section says how each figure is measured.
 
-| Figure | Unit | esmaj3tspc_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
-|---|---|---|---|---|
-| Area | um2 | 30.03 | 55.05 | 30.03 |
-| Size | um | 5.52 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.3 | 421.0 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 132.9 | 481.7 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 374.7 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 418.2 | 310.2 |
-| Setup, A rise | ps | 123.2 | -11.1 | 212.5 |
-| Setup, A fall | ps | 340.7 | -18.3 | 471.6 |
-| Setup, B rise | ps | 122.8 | -11.1 | 210.2 |
-| Setup, B fall | ps | 342.3 | -18.3 | 446.7 |
-| Setup, C rise | ps | 112.6 | -12.3 | 212.5 |
-| Setup, C fall | ps | 309.6 | -18.3 | 484.0 |
-| Hold, A rise | ps | -79.8 | 53.6 | -171.6 |
-| Hold, A fall | ps | -245.9 | 72.1 | -359.4 |
-| Hold, B rise | ps | -86.9 | 53.6 | -167.9 |
-| Hold, B fall | ps | -278.2 | 72.1 | -326.4 |
-| Hold, C rise | ps | -75.4 | 53.6 | -169.1 |
-| Hold, C fall | ps | -238.4 | 72.1 | -322.3 |
-| CLK capacitance (worst state) | fF | 3.71 | 15.38 | 2.04 |
-| A capacitance (worst state) | fF | 3.60 | 1.59 | 2.97 |
-| B capacitance (worst state) | fF | 3.45 | 1.57 | 3.00 |
-| C capacitance (worst state) | fF | 1.77 | 1.55 | 3.53 |
-| Energy: clock period of the cycle | ns | 4.00 | 5.14 | 4.00 |
-| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 35.8 | 88.3 | 95.4 |
-| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.1 | 68.3 | 41.4 |
-| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 67.2 | 41.4 |
-| Energy per cycle, clock only, worst | fJ | 20.1 | 68.3 | 41.4 |
+| Figure | Unit | esmaj3tspc_1 | esmaj3pl_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
+|---|---|---|---|---|---|
+| Area | um2 | 30.03 | 80.08 | 55.05 | 30.03 |
+| Size | um | 5.52 x 5.44 | 14.72 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.3 | 538.8 | 421.0 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 132.9 | 601.1 | 481.7 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 479.4 | 374.7 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 520.2 | 418.2 | 310.2 |
+| Setup, A rise | ps | 123.2 | -269.9 | -11.1 | 212.5 |
+| Setup, A fall | ps | 340.7 | -250.4 | -18.3 | 471.6 |
+| Setup, B rise | ps | 122.8 | -268.4 | -11.1 | 210.2 |
+| Setup, B fall | ps | 342.3 | -230.9 | -18.3 | 446.7 |
+| Setup, C rise | ps | 112.6 | -283.4 | -12.3 | 212.5 |
+| Setup, C fall | ps | 309.6 | -267.0 | -18.3 | 484.0 |
+| Hold, A rise | ps | -79.8 | 446.5 | 53.6 | -171.6 |
+| Hold, A fall | ps | -245.9 | 399.8 | 72.1 | -359.4 |
+| Hold, B rise | ps | -86.9 | 437.1 | 53.6 | -167.9 |
+| Hold, B fall | ps | -278.2 | 380.3 | 72.1 | -326.4 |
+| Hold, C rise | ps | -75.4 | 452.2 | 53.6 | -169.1 |
+| Hold, C fall | ps | -238.4 | 418.2 | 72.1 | -322.3 |
+| CLK capacitance (worst state) | fF | 3.71 | 1.96 | 15.38 | 2.04 |
+| A capacitance (worst state) | fF | 3.60 | 3.69 | 1.59 | 2.97 |
+| B capacitance (worst state) | fF | 3.45 | 3.91 | 1.57 | 3.00 |
+| C capacitance (worst state) | fF | 1.77 | 3.19 | 1.55 | 3.53 |
+| Energy: clock period of the cycle | ns | 4.00 | 5.56 | 5.14 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 35.8 | 181.3 | 88.3 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.1 | 156.4 | 68.3 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 156.9 | 67.2 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 20.1 | 156.9 | 68.3 | 41.4 |
 
 ![delay versus load](delay_vs_load.png)
 
