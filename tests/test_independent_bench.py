@@ -632,8 +632,9 @@ def test_clock_only_energy_replaced_by_the_mean_is_caught(name, measured, tmp_pa
 
 
 # ------------------------------------------------------------------ tolerances at their limits
-@pytest.mark.parametrize("tol", [J.DELAY, J.SLEW, J.CAPACITANCE, J.ENERGY],
-                         ids=["delay", "slew", "capacitance", "energy"])
+@pytest.mark.parametrize("tol", [J.DELAY, J.SLEW, J.CAPACITANCE, J.ENERGY, J.PULSE, J.WRITE,
+                                 J.BUDGET],
+                         ids=["delay", "slew", "capacitance", "energy", "pulse", "write", "budget"])
 @pytest.mark.parametrize("regime", ["relative", "floor"])
 def test_tolerance_turns_at_its_limit(tol, regime):
     """Just inside the allowance passes and just past it fails, above and below, where the

@@ -59,7 +59,7 @@ from estrel.signoff.sim import reference_dut
 
 from independent import pl as PL
 from independent import sheet as SH
-from independent.judge import Tolerance
+from independent.judge import BUDGET, PULSE, WRITE, Tolerance
 
 LIB = library()
 CELL = {c.name: c for c in LIB}
@@ -70,9 +70,6 @@ FAST = ("ff", 125.0)
 CORNER = {c: f"{c[0]} {c[1]:g} C" for c in SLOW}
 WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
 
-PULSE = Tolerance(0.03, 2e-12)
-WRITE = Tolerance(0.05, 3e-12)
-BUDGET = Tolerance(0.03, 2e-12)
 MARGIN = 0.2e-12
 
 ROWS = {
@@ -292,19 +289,14 @@ def test_damaged_figures_are_caught(name, bench):
         assert not BUDGET.holds(budget, slower)
 
 
-@pytest.mark.parametrize("tol", [PULSE, WRITE, BUDGET], ids=["pulse", "write", "budget"])
-@pytest.mark.parametrize("regime", ["relative", "floor"])
-def test_tolerance_turns_at_its_limit(tol, regime):
-    """Just inside the allowance passes and just past it fails, above and below, where the
-    relative part decides and where the floor does."""
-    measured = tol.abs / tol.rel * (10 if regime == "relative" else 0.1)
-    allowed = tol.allowed(measured)
-    assert allowed == pytest.approx(tol.rel * measured if regime == "relative" else tol.abs)
+def test_compare_turns_at_the_tolerance():
+    """compare() reports exactly what the tolerance rejects (the tolerances themselves are
+    tried at their limits with the others in test_independent_bench)."""
+    measured = 100e-12
+    allowed = WRITE.allowed(measured)
     for sign in (+1, -1):
-        assert tol.holds(measured, measured + sign * allowed * 0.999)
-        assert not tol.holds(measured, measured + sign * allowed * 1.001)
-        assert compare("limit", measured, measured + sign * allowed * 0.999, tol) == []
-        assert compare("limit", measured, measured + sign * allowed * 1.001, tol) != []
+        assert compare("limit", measured, measured + sign * allowed * 0.999, WRITE) == []
+        assert compare("limit", measured, measured + sign * allowed * 1.001, WRITE) != []
 
 
 def test_margin_check_turns_at_its_limit():

@@ -46,6 +46,10 @@ CAPACITANCE = Tolerance(0.01, 0.02e-15)
 ENERGY = Tolerance(0.003, 0.1e-15)
 POWER = Tolerance(0.001, 0.05e-15)     # of the cycle energies a Liberty power is made of
 CONSTRAINT_STEP = 5e-12        # a claimed setup/hold is run this much inside and outside
+# the pulsed latch's window (tests/test_pl_independent.py says how close the benches come)
+PULSE = Tolerance(0.03, 2e-12)
+WRITE = Tolerance(0.05, 3e-12)
+BUDGET = Tolerance(0.03, 2e-12)
 
 
 def power_holds(measured: float, claimed: float, parts: float) -> bool:
