@@ -136,7 +136,9 @@ def swap_first_inputs(pg_text: str, a: tuple[str, str], b: tuple[str, str], pin_
     """Exchange the nets on pin_a of instance a and pin_b of instance b ((master, name) each)
     in an OpenROAD Verilog netlist."""
     def inst_re(master, inst):
-        return re.compile(rf"^(\s*{re.escape(master)}\s+{re.escape(inst)}\s*\()(.*?)(\);)", re.M | re.S)
+        # a name with brackets is written as a Verilog escaped identifier: \name followed by a space
+        return re.compile(rf"^(\s*{re.escape(master)}\s+\\?{re.escape(inst)}\s*\()(.*?)(\);)",
+                          re.M | re.S)
 
     def net_of(master, inst, pin):
         body = inst_re(master, inst).search(pg_text).group(2)
