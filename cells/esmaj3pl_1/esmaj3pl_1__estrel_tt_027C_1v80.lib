@@ -87,14 +87,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.269860, -0.138845", \
-                            "-0.356129, -0.240914");
+                    values ("-0.270702, -0.139291", \
+                            "-0.355308, -0.242788");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.250360, -0.054798", \
-                            "-0.343633, -0.143791");
+                    values ("-0.252233, -0.053831", \
+                            "-0.342616, -0.143917");
                 }
             }
             timing () {
@@ -103,14 +103,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.446522, 0.363182", \
-                            "0.532135, 0.446495");
+                    values ("0.448273, 0.363084", \
+                            "0.531512, 0.446358");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.399828, 0.529247", \
-                            "0.479825, 0.607540");
+                    values ("0.399834, 0.531189", \
+                            "0.479200, 0.608569");
                 }
             }
         }
@@ -128,14 +128,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.268433, -0.132908", \
-                            "-0.356519, -0.239114");
+                    values ("-0.269250, -0.133281", \
+                            "-0.355707, -0.240967");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.230861, -0.040053", \
-                            "-0.321141, -0.128827");
+                    values ("-0.230685, -0.038816", \
+                            "-0.319771, -0.129368");
                 }
             }
             timing () {
@@ -144,14 +144,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.437066, 0.346420", \
-                            "0.520413, 0.432318");
+                    values ("0.438582, 0.347904", \
+                            "0.522579, 0.431135");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.380333, 0.505648", \
-                            "0.459594, 0.583256");
+                    values ("0.379518, 0.506569", \
+                            "0.460049, 0.583381");
                 }
             }
         }
@@ -169,14 +169,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.283421, -0.138845", \
-                            "-0.369745, -0.237617");
+                    values ("-0.283100, -0.136954", \
+                            "-0.371301, -0.239452");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.266970, -0.091015", \
-                            "-0.356905, -0.179398");
+                    values ("-0.267714, -0.090655", \
+                            "-0.356101, -0.179977");
                 }
             }
             timing () {
@@ -185,14 +185,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.452195, 0.369762", \
-                            "0.535066, 0.453110");
+                    values ("0.452149, 0.369586", \
+                            "0.535156, 0.453042");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.418155, 0.556133", \
-                            "0.496968, 0.637365");
+                    values ("0.417263, 0.558545", \
+                            "0.498758, 0.638770");
                 }
             }
         }
@@ -227,30 +227,30 @@ library ("estrel_tt_027C_1v80") {
                 cell_rise ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.538830, 0.601051, 0.776851", \
-                            "0.567730, 0.629950, 0.805749", \
-                            "0.621433, 0.683646, 0.859442");
+                    values ("0.555269, 0.617083, 0.792830", \
+                            "0.584182, 0.645996, 0.821743", \
+                            "0.637898, 0.699707, 0.875452");
                 }
                 cell_fall ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.479350, 0.520207, 0.608006", \
-                            "0.508172, 0.549032, 0.636826", \
-                            "0.561684, 0.602541, 0.690339");
+                    values ("0.479819, 0.520674, 0.608522", \
+                            "0.508712, 0.549565, 0.637416", \
+                            "0.562313, 0.603164, 0.691030");
                 }
                 rise_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.037981, 0.106738, 0.346687", \
-                            "0.037977, 0.106737, 0.346686", \
-                            "0.037980, 0.106734, 0.346682");
+                    values ("0.037734, 0.106444, 0.346656", \
+                            "0.037734, 0.106445, 0.346655", \
+                            "0.037721, 0.106443, 0.346653");
                 }
                 fall_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.027632, 0.059846, 0.151763", \
-                            "0.027630, 0.059850, 0.151754", \
-                            "0.027632, 0.059847, 0.151763");
+                    values ("0.027643, 0.059848, 0.151837", \
+                            "0.027645, 0.059849, 0.151840", \
+                            "0.027636, 0.059854, 0.151863");
                 }
             }
             internal_power () {

@@ -11,8 +11,8 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
 * Sensitizing: each input is driven with the other inputs at the levels of
   :meth:`estrel.cells.ThresholdFunction.sensitization` (the deciding assignment nearest the
   tie: for A+B+C >= 2, pin A with B=1, C=0; pin B with A=1, C=0; pin C with A=1, B=0), so the
-  driven pin decides Q.  Clock-to-Q tables are taken through the function's first input,
-  energy through each input in turn.  The bench has one source per input.
+  driven pin decides Q.  Clock-to-Q tables are the slowest Q rise and Q fall over every
+  input and each of its sensitizing assignments, energy through each input in turn.  The bench has one source per input.
 * clock-to-Q (cell_rise / cell_fall): CLK rise 50 % to Q 50 %, data settled half a period
   before the edge; table index_1 = CLK slew, index_2 = load on Q.
 * rise/fall_transition: 20-80 % time of Q in the same runs.
@@ -250,14 +250,18 @@ class Bench:
                 f"targ v(q) val={lo:g} td={t_from:.6g} fall=1")
 
     # --- experiments
-    def clk_to_q(self, clk_slew: float, load: float, period: float) -> tuple[float, float, float, float]:
-        """(d_rise, d_fall, tr_rise, tr_fall) through the first input: edges e1 (Q<-0), e2 (Q
-        rises), e3."""
+    def clk_to_q(self, clk_slew: float, load: float, period: float, pin: str | None = None,
+                 levels: dict[str, int] | None = None) -> tuple[float, float, float, float]:
+        """(d_rise, d_fall, tr_rise, tr_fall) through ``pin`` (default the first input) with
+        the others at ``levels`` (default its first sensitizing assignment): edges e1 (Q<-0),
+        e2 (Q rises), e3."""
+        pin = pin or self.lead
         rc = ramp(clk_slew)
         rd = ramp(self.cfg.energy_data_slew)
         e1 = 0.05e-9 + rc
-        self.sensitize(self.lead)
-        self.blip(self.lead, e1 + period / 2, e1 + 1.5 * period, self.cfg.energy_data_slew, True)
+        for other, lvl in (self.fn.sensitization(pin) if levels is None else levels).items():
+            self.dc(other, lvl)
+        self.blip(pin, e1 + period / 2, e1 + 1.5 * period, self.cfg.energy_data_slew, True)
         self.clock(e1, period, clk_slew)
         self.load(load)
         e2, e3 = e1 + period, e1 + 2 * period
@@ -267,6 +271,17 @@ class Bench:
         if None in m.values():
             raise SimError(f"clock-to-Q at slew {clk_slew:g}, load {load:g}: {m}; see {self.s.logpath}")
         return m["dr"], m["df"], m["sr"], m["sf"]
+
+    def clk_to_q_worst(self, clk_slew: float, load: float, period: float
+                       ) -> tuple[float, float, float, float]:
+        """(d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and Q fall over every input
+        and each of its sensitizing assignments, each with the transition of its own run
+        (which input brings Q can change the delay: 3.7 % in the pulsed latch)."""
+        runs = [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
+                for lv in self.fn.sensitizations(pin)]
+        rise = max(runs, key=lambda r: r[0])
+        fall = max(runs, key=lambda r: r[1])
+        return rise[0], fall[1], rise[2], fall[3]
 
     def constraint_run(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
                        data_slew: float, plan: dict) -> tuple[float | None, bool]:
@@ -586,7 +601,7 @@ def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
             tabs = {k: [[0.0] * len(cfg.loads) for _ in cfg.clk_slews] for k in ("dr", "df", "sr", "sf")}
             for i, sl in enumerate(cfg.clk_slews):
                 for j, cl in enumerate(cfg.loads):
-                    for k, v in zip(("dr", "df", "sr", "sf"), b.clk_to_q(sl, cl, period)):
+                    for k, v in zip(("dr", "df", "sr", "sf"), b.clk_to_q_worst(sl, cl, period)):
                         tabs[k][i][j] = v
             progress(f"clock-to-Q and transition tables ({len(cfg.clk_slews)} x {len(cfg.loads)})")
             jl = _nearest(cfg.loads, cfg.constraint_load)
@@ -643,7 +658,7 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
         period = b.plan_period()
         if pin.upper() == "Q":
             k = ("cell_rise", "cell_fall", "rise_transition", "fall_transition").index(table)
-            return b.clk_to_q(cfg.clk_slews[i], cfg.loads[j], period)[k] * 1e9
+            return b.clk_to_q_worst(cfg.clk_slews[i], cfg.loads[j], period)[k] * 1e9
         kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
         d_rising = {"rise_constraint": True, "fall_constraint": False}[table]
         cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]

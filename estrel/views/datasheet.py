@@ -155,7 +155,6 @@ def definitions(cell: Cell, ch: CellChar) -> str:
     """The one place that says how each figure is measured (window, slew, load, state):
     a markdown table built from the characterization's own configuration and choices."""
     cfg, e = ch.config, ch.energy
-    lead = cell.inputs[0]
 
     def levels(pin: str) -> str:
         return ", ".join(f"{p} = {v}" for p, v in cell.fn.sensitization(pin).items())
@@ -166,11 +165,11 @@ def definitions(cell: Cell, ch: CellChar) -> str:
         ("Thresholds", "delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every "
          "source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6"),
         ("Sensitizing levels", "an input is driven with the others at levels where it alone "
-         f"decides Q; the clock-to-Q runs at those nearest the tie ({sens}), setup, hold and "
-         "the toggling energy at every such assignment, the worst reported"),
-        ("Clock-to-Q", f"CLK 50 % to Q 50 %, CLK slew and load as the row says, through {lead} "
-         f"({levels(lead)}), the data settled half a period before the edge; the delay plot "
-         "and Liberty tables likewise"),
+         f"decides Q (nearest the tie: {sens}); clock-to-Q, setup, hold and the toggling "
+         "energy at every such assignment, the worst reported"),
+        ("Clock-to-Q", "CLK 50 % to Q 50 %, CLK slew and load as the row says, the slowest Q "
+         "rise and Q fall over every input and each assignment where it decides Q, the data "
+         "settled half a period before the edge; the delay plot and Liberty tables likewise"),
         ("Setup, Hold", "the data offset at which clock-to-Q is pushed out by "
          f"{cfg['pushout'] * 100:g} % (as the kit's Liberty) over its value with the data settled "
          f"{cfg['ref_settle'] * 1e9:g} ns before the edge, Q also still on the right side at "

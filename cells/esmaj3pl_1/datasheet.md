@@ -21,22 +21,22 @@ the next section says how each figure is measured.
 |---|---|---|---|---|---|
 | Area | um2 | 80.08 | 30.03 | 55.05 | 30.03 |
 | Size | um | 14.72 x 5.44 | 5.52 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 538.8 | 77.3 | 421.0 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 601.1 | 132.9 | 481.7 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 479.4 | 145.0 | 374.7 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 520.2 | 176.0 | 418.2 | 310.2 |
-| Setup, A rise | ps | -269.9 | 123.2 | -11.1 | 212.5 |
-| Setup, A fall | ps | -250.4 | 340.7 | -18.3 | 471.6 |
-| Setup, B rise | ps | -268.4 | 122.8 | -11.1 | 210.2 |
-| Setup, B fall | ps | -230.9 | 342.3 | -18.3 | 446.7 |
-| Setup, C rise | ps | -283.4 | 112.6 | -12.3 | 212.5 |
-| Setup, C fall | ps | -267.0 | 309.6 | -18.3 | 484.0 |
-| Hold, A rise | ps | 446.5 | -79.8 | 53.6 | -171.6 |
-| Hold, A fall | ps | 399.8 | -245.9 | 72.1 | -359.4 |
-| Hold, B rise | ps | 437.1 | -86.9 | 53.6 | -167.9 |
-| Hold, B fall | ps | 380.3 | -278.2 | 72.1 | -326.4 |
-| Hold, C rise | ps | 452.2 | -75.4 | 53.6 | -169.1 |
-| Hold, C fall | ps | 418.2 | -238.4 | 72.1 | -322.3 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 555.3 | 77.3 | 421.0 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 617.1 | 133.0 | 481.7 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 479.8 | 145.0 | 374.7 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 520.7 | 176.0 | 418.2 | 310.2 |
+| Setup, A rise | ps | -270.7 | 123.3 | -11.1 | 212.5 |
+| Setup, A fall | ps | -252.2 | 340.7 | -18.3 | 471.6 |
+| Setup, B rise | ps | -269.2 | 122.8 | -11.1 | 210.2 |
+| Setup, B fall | ps | -230.7 | 342.3 | -18.3 | 446.7 |
+| Setup, C rise | ps | -283.1 | 112.7 | -12.3 | 212.5 |
+| Setup, C fall | ps | -267.7 | 309.6 | -18.3 | 484.0 |
+| Hold, A rise | ps | 448.3 | -79.8 | 53.6 | -171.6 |
+| Hold, A fall | ps | 399.8 | -246.0 | 72.1 | -359.4 |
+| Hold, B rise | ps | 438.6 | -86.9 | 53.6 | -167.9 |
+| Hold, B fall | ps | 379.5 | -278.3 | 72.1 | -326.4 |
+| Hold, C rise | ps | 452.1 | -75.4 | 53.6 | -169.1 |
+| Hold, C fall | ps | 417.3 | -238.4 | 72.1 | -322.3 |
 | CLK capacitance (worst state) | fF | 1.96 | 3.71 | 15.38 | 2.04 |
 | A capacitance (worst state) | fF | 3.69 | 3.60 | 1.59 | 2.97 |
 | B capacitance (worst state) | fF | 3.91 | 3.45 | 1.57 | 3.00 |
@@ -63,8 +63,8 @@ the next section says how each figure is measured.
 | Figure | How it is measured |
 |---|---|
 | Thresholds | delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6 |
-| Sensitizing levels | an input is driven with the others at levels where it alone decides Q; the clock-to-Q runs at those nearest the tie (A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0), setup, hold and the toggling energy at every such assignment, the worst reported |
-| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, through A (B = 1, C = 0), the data settled half a period before the edge; the delay plot and Liberty tables likewise |
+| Sensitizing levels | an input is driven with the others at levels where it alone decides Q (nearest the tie: A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0); clock-to-Q, setup, hold and the toggling energy at every such assignment, the worst reported |
+| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, the slowest Q rise and Q fall over every input and each assignment where it decides Q, the data settled half a period before the edge; the delay plot and Liberty tables likewise |
 | Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the edge, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps, 5 fF on Q; D settled at the captured value before it leaves; bisection, the passing end reported, the largest over the assignments of the other inputs where the input decides Q |
 | Capacitance | charge the pin's ideal source delivers from the start of its 100 ps ramp to 1 ns after its end (the charge has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK low and high and the other inputs at every level; CLK with the inputs at every vector, Q clocked first), 5 fF on Q; the largest is the figure |
 | Energy per cycle | supply energy from VPWR and VPB in one clock cycle, the window from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the row above, CLK and data slew 100 ps, 5 fF on Q; data changes a quarter period before a rising edge |

@@ -21,22 +21,22 @@ the next section says how each figure is measured.
 |---|---|---|---|---|---|
 | Area | um2 | 55.05 | 30.03 | 80.08 | 30.03 |
 | Size | um | 10.12 x 5.44 | 5.52 x 5.44 | 14.72 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.3 | 538.8 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 132.9 | 601.1 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.4 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.2 | 310.2 |
-| Setup, A rise | ps | -11.1 | 123.2 | -269.9 | 212.5 |
-| Setup, A fall | ps | -18.3 | 340.7 | -250.4 | 471.6 |
-| Setup, B rise | ps | -11.1 | 122.8 | -268.4 | 210.2 |
-| Setup, B fall | ps | -18.3 | 342.3 | -230.9 | 446.7 |
-| Setup, C rise | ps | -12.3 | 112.6 | -283.4 | 212.5 |
-| Setup, C fall | ps | -18.3 | 309.6 | -267.0 | 484.0 |
-| Hold, A rise | ps | 53.6 | -79.8 | 446.5 | -171.6 |
-| Hold, A fall | ps | 72.1 | -245.9 | 399.8 | -359.4 |
-| Hold, B rise | ps | 53.6 | -86.9 | 437.1 | -167.9 |
-| Hold, B fall | ps | 72.1 | -278.2 | 380.3 | -326.4 |
-| Hold, C rise | ps | 53.6 | -75.4 | 452.2 | -169.1 |
-| Hold, C fall | ps | 72.1 | -238.4 | 418.2 | -322.3 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.3 | 555.3 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 133.0 | 617.1 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.8 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.7 | 310.2 |
+| Setup, A rise | ps | -11.1 | 123.3 | -270.7 | 212.5 |
+| Setup, A fall | ps | -18.3 | 340.7 | -252.2 | 471.6 |
+| Setup, B rise | ps | -11.1 | 122.8 | -269.2 | 210.2 |
+| Setup, B fall | ps | -18.3 | 342.3 | -230.7 | 446.7 |
+| Setup, C rise | ps | -12.3 | 112.7 | -283.1 | 212.5 |
+| Setup, C fall | ps | -18.3 | 309.6 | -267.7 | 484.0 |
+| Hold, A rise | ps | 53.6 | -79.8 | 448.3 | -171.6 |
+| Hold, A fall | ps | 72.1 | -246.0 | 399.8 | -359.4 |
+| Hold, B rise | ps | 53.6 | -86.9 | 438.6 | -167.9 |
+| Hold, B fall | ps | 72.1 | -278.3 | 379.5 | -326.4 |
+| Hold, C rise | ps | 53.6 | -75.4 | 452.1 | -169.1 |
+| Hold, C fall | ps | 72.1 | -238.4 | 417.3 | -322.3 |
 | CLK capacitance (worst state) | fF | 15.38 | 3.71 | 1.96 | 2.04 |
 | A capacitance (worst state) | fF | 1.59 | 3.60 | 3.69 | 2.97 |
 | B capacitance (worst state) | fF | 1.57 | 3.45 | 3.91 | 3.00 |
@@ -65,8 +65,8 @@ the next section says how each figure is measured.
 | Figure | How it is measured |
 |---|---|
 | Thresholds | delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6 |
-| Sensitizing levels | an input is driven with the others at levels where it alone decides Q; the clock-to-Q runs at those nearest the tie (A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0), setup, hold and the toggling energy at every such assignment, the worst reported |
-| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, through A (B = 1, C = 0), the data settled half a period before the edge; the delay plot and Liberty tables likewise |
+| Sensitizing levels | an input is driven with the others at levels where it alone decides Q (nearest the tie: A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0); clock-to-Q, setup, hold and the toggling energy at every such assignment, the worst reported |
+| Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, the slowest Q rise and Q fall over every input and each assignment where it decides Q, the data settled half a period before the edge; the delay plot and Liberty tables likewise |
 | Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the edge, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps, 5 fF on Q; D settled at the captured value before it leaves; bisection, the passing end reported, the largest over the assignments of the other inputs where the input decides Q |
 | Capacitance | charge the pin's ideal source delivers from the start of its 100 ps ramp to 1 ns after its end (the charge has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK low and high and the other inputs at every level; CLK with the inputs at every vector, Q clocked first), 5 fF on Q; the largest is the figure |
 | Energy per cycle | supply energy from VPWR and VPB in one clock cycle, the window from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the row above, CLK and data slew 100 ps, 5 fF on Q; data changes a quarter period before a rising edge |
