@@ -1,7 +1,10 @@
 """Estrel: clocked threshold standard cells for SKY130."""
+import os
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
-BUILD = REPO / "build"
+# Every build product lies under BUILD.  ESTREL_BUILD names another tree: CI's background
+# build of the library (estrel.ci) has one of its own, so it shares no folder with a test.
+BUILD = Path(os.environ.get("ESTREL_BUILD") or REPO / "build").resolve()
 CELLS = REPO / "cells"
 LIB = REPO / "lib"

@@ -182,6 +182,10 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m estrel.build", description=__doc__)
     ap.add_argument("what", choices=("library", "block", "geometry"))
     ap.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    ap.add_argument("--staging", type=Path, default=STAGING,
+                    help="folder the views are staged in (default build/staging)")
+    ap.add_argument("--no-commit", action="store_true",
+                    help="stage the views only; cells/ and lib/ stay as they are (CI's rebuild)")
     a = ap.parse_args(argv)
     try:
         unknown = sorted(set(a.cell or ()) - {c.name for c in library()})
@@ -189,9 +193,9 @@ def main(argv: list[str] | None = None) -> int:
             raise KeyError(f"no cell {', '.join(unknown)} in the library")
         cells = [c for c in library() if not a.cell or c.name in a.cell]
         if a.what == "library":
-            build_library(cells)
+            build_library(cells, staging=a.staging, commit=not a.no_commit)
         elif a.what == "geometry":
-            build_library(cells, with_timing=False)
+            build_library(cells, with_timing=False, staging=a.staging, commit=not a.no_commit)
         else:
             build_block()
     except Exception as exc:

@@ -18,11 +18,11 @@ module esmaj3tspc_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.1330, 0.1760);
-    $setuphold(posedge CLK, posedge A, 0.1233, -0.0798, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3407, -0.2460, notifier);
+    $setuphold(posedge CLK, posedge A, 0.1232, -0.0798, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3407, -0.2459, notifier);
     $setuphold(posedge CLK, posedge B, 0.1228, -0.0869, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3423, -0.2783, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1127, -0.0754, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3423, -0.2782, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1126, -0.0754, notifier);
     $setuphold(posedge CLK, negedge C, 0.3096, -0.2384, notifier);
   endspecify
 endmodule
@@ -47,12 +47,12 @@ module esmaj3pl_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
-    $setuphold(posedge CLK, posedge A, -0.2707, 0.4483, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2522, 0.3998, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2692, 0.4386, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2307, 0.3795, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2831, 0.4521, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2677, 0.4173, notifier);
+    $setuphold(posedge CLK, posedge A, -0.2699, 0.4465, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2504, 0.3998, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2684, 0.4371, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2309, 0.3803, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2834, 0.4522, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2670, 0.4182, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -87,14 +87,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.123260, 0.246330", \
-                            "0.065415, 0.188706");
+                    values ("0.123248, 0.246327", \
+                            "0.065408, 0.188703");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.340701, 0.530944", \
-                            "0.509699, 0.700680");
+                    values ("0.340667, 0.530931", \
+                            "0.511106, 0.700670");
                 }
             }
             timing () {
@@ -103,14 +103,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.079774, -0.175813", \
-                            "0.017780, -0.079835");
+                    values ("-0.079762, -0.175815", \
+                            "0.017784, -0.079835");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.245960, -0.424376", \
-                            "-0.400785, -0.573544");
+                    values ("-0.245933, -0.424368", \
+                            "-0.400773, -0.573536");
                 }
             }
         }
@@ -128,14 +128,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.122798, 0.231834", \
-                            "0.066899, 0.175013");
+                    values ("0.122786, 0.231832", \
+                            "0.066893, 0.175010");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.342260, 0.520984", \
-                            "0.511343, 0.690793");
+                    values ("0.342265, 0.520970", \
+                            "0.511328, 0.690783");
                 }
             }
             timing () {
@@ -144,14 +144,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.086888, -0.194393", \
-                            "0.010201, -0.098141");
+                    values ("-0.086875, -0.194393", \
+                            "0.010205, -0.098141");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.278258, -0.459020", \
-                            "-0.431624, -0.608695");
+                    values ("-0.278229, -0.459010", \
+                            "-0.431611, -0.608687");
                 }
             }
         }
@@ -169,14 +169,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.112659, 0.228731", \
-                            "0.056221, 0.173110");
+                    values ("0.112648, 0.229679", \
+                            "0.056215, 0.173107");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.309588, 0.503345", \
-                            "0.479642, 0.672536");
+                    values ("0.309557, 0.503333", \
+                            "0.479628, 0.672526");
                 }
             }
             timing () {
@@ -185,14 +185,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.075425, -0.184756", \
-                            "0.022391, -0.086450");
+                    values ("-0.075413, -0.184757", \
+                            "0.022395, -0.086450");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.238439, -0.428078", \
-                            "-0.393547, -0.576800");
+                    values ("-0.238413, -0.428069", \
+                            "-0.393535, -0.576793");
                 }
             }
         }
@@ -302,14 +302,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.270702, -0.139291", \
-                            "-0.355308, -0.242788");
+                    values ("-0.269860, -0.138845", \
+                            "-0.356129, -0.240914");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.252233, -0.053831", \
-                            "-0.342616, -0.143917");
+                    values ("-0.250360, -0.054798", \
+                            "-0.343633, -0.143791");
                 }
             }
             timing () {
@@ -318,14 +318,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.448273, 0.363084", \
-                            "0.531512, 0.446358");
+                    values ("0.446522, 0.363182", \
+                            "0.532135, 0.446495");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.399834, 0.531189", \
-                            "0.479200, 0.608569");
+                    values ("0.399828, 0.529247", \
+                            "0.479825, 0.607540");
                 }
             }
         }
@@ -343,14 +343,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.269250, -0.133281", \
-                            "-0.355707, -0.240967");
+                    values ("-0.268433, -0.132908", \
+                            "-0.356519, -0.239114");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.230685, -0.038816", \
-                            "-0.319771, -0.129368");
+                    values ("-0.230861, -0.040053", \
+                            "-0.321141, -0.128827");
                 }
             }
             timing () {
@@ -359,14 +359,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.438582, 0.347904", \
-                            "0.522579, 0.431135");
+                    values ("0.437066, 0.346420", \
+                            "0.520413, 0.432318");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.379518, 0.506569", \
-                            "0.460049, 0.583381");
+                    values ("0.380333, 0.505648", \
+                            "0.459594, 0.583256");
                 }
             }
         }
@@ -384,14 +384,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.283100, -0.136954", \
-                            "-0.371301, -0.239452");
+                    values ("-0.283421, -0.138845", \
+                            "-0.369745, -0.237617");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("-0.267714, -0.090655", \
-                            "-0.356101, -0.179977");
+                    values ("-0.266970, -0.091015", \
+                            "-0.356905, -0.179398");
                 }
             }
             timing () {
@@ -400,14 +400,14 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.452149, 0.369586", \
-                            "0.535156, 0.453042");
+                    values ("0.452195, 0.369762", \
+                            "0.535066, 0.453110");
                 }
                 fall_constraint ("estrel_vio_2x2") {
                     index_1 ("0.010000, 0.500000");
                     index_2 ("0.010000, 0.500000");
-                    values ("0.417263, 0.558545", \
-                            "0.498758, 0.638770");
+                    values ("0.418155, 0.556133", \
+                            "0.496968, 0.637365");
                 }
             }
         }

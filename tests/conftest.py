@@ -1,6 +1,7 @@
 """Shared fixtures: the kit (a run without one fails with 'nokit'), the rebuilt cells."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import pytest
@@ -58,6 +59,10 @@ def extracted(rebuilt):
 def regenerated_library() -> dict[str, Path]:
     """The whole library built again from source (what `make library` makes), staged in
     build/ci/regenerated and never copied into cells/ or lib/: {cell: its folder, "lib": the
-    library's}.  Stage 3 compares every committed view with it."""
+    library's}.  Stage 3 compares every committed view with it.  Under estrel.ci the build
+    was started in the background with the run: this waits for it."""
     from estrel.build import build_library
+    from estrel.ci import REGENERATION_ENV, regeneration_result
+    if os.environ.get(REGENERATION_ENV):
+        return regeneration_result(Path(os.environ[REGENERATION_ENV]))
     return build_library(staging=workdir("regenerated"), commit=False)

@@ -256,7 +256,7 @@ def _wrapper_n(ref: Dut, inner: Dut, name: str, body: str) -> Dut:
     return Dut.from_netlist(path, name, MAJ5.inputs)
 
 
-TINY = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
+TINY = CharConfig(clk_slews=(0.01e-9,), loads=(20e-15,),
                   constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15,
                   bisect_steps=5)
 

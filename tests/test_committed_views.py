@@ -53,6 +53,24 @@ def test_every_committed_view_equals_the_regenerated_one(regenerated_library):
     assert library_differences(CELLS, LIB, regenerated_library) == []
 
 
+def test_failed_background_rebuild_fails_the_stage(tmp_path):
+    """estrel.ci builds the library again in the background: a build that ended badly, or
+    that staged no folder for a cell, is an error naming it, never an empty comparison."""
+    from estrel.ci import regeneration_result, staged
+    (tmp_path / "build.log").write_text("estrel.build: error: corrupt GDS x.gds\n")
+    (tmp_path / "rc").write_text("1\n")
+    with pytest.raises(RuntimeError, match="exit 1.*\n.*corrupt GDS"):
+        regeneration_result(tmp_path)
+    (tmp_path / "rc").write_text("0\n")
+    for name in NAMES[1:]:
+        (staged(tmp_path) / name).mkdir(parents=True)
+    (staged(tmp_path) / "lib").mkdir()
+    with pytest.raises(RuntimeError, match=f"has no .*{NAMES[0]}"):
+        regeneration_result(tmp_path)
+    (staged(tmp_path) / NAMES[0]).mkdir()
+    assert regeneration_result(tmp_path)["lib"] == staged(tmp_path) / "lib"
+
+
 def test_stray_and_missing_committed_files_are_caught(regenerated_library, tmp_path):
     name = NAMES[0]
     bad = copy_of(CELLS / name, tmp_path / name)

@@ -17,11 +17,11 @@ module esmaj3tspc_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.1330, 0.1760);
-    $setuphold(posedge CLK, posedge A, 0.1233, -0.0798, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3407, -0.2460, notifier);
+    $setuphold(posedge CLK, posedge A, 0.1232, -0.0798, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3407, -0.2459, notifier);
     $setuphold(posedge CLK, posedge B, 0.1228, -0.0869, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3423, -0.2783, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1127, -0.0754, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3423, -0.2782, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1126, -0.0754, notifier);
     $setuphold(posedge CLK, negedge C, 0.3096, -0.2384, notifier);
   endspecify
 endmodule

@@ -272,16 +272,27 @@ class Bench:
             raise SimError(f"clock-to-Q at slew {clk_slew:g}, load {load:g}: {m}; see {self.s.logpath}")
         return m["dr"], m["df"], m["sr"], m["sf"]
 
+    def clk_to_q_all(self, clk_slew: float, load: float, period: float
+                     ) -> list[tuple[float, float, float, float]]:
+        """:meth:`clk_to_q` through every input and each of its sensitizing assignments; the
+        first run is :meth:`clk_to_q`'s default (the lead input, its first assignment)."""
+        return [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
+                for lv in self.fn.sensitizations(pin)]
+
     def clk_to_q_worst(self, clk_slew: float, load: float, period: float
                        ) -> tuple[float, float, float, float]:
         """(d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and Q fall over every input
         and each of its sensitizing assignments, each with the transition of its own run
         (which input brings Q can change the delay: 3.7 % in the pulsed latch)."""
-        runs = [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
-                for lv in self.fn.sensitizations(pin)]
-        rise = max(runs, key=lambda r: r[0])
-        fall = max(runs, key=lambda r: r[1])
-        return rise[0], fall[1], rise[2], fall[3]
+        return slowest(self.clk_to_q_all(clk_slew, load, period))
+
+    def d_guess(self, clk_slew: float, period: float) -> float:
+        """The clock-to-Q that sizes a setup/hold search at this CLK slew (its bracket, its
+        clock period): the lead input's slower edge at the constraint load.  Every search of
+        a constraint (characterization, re-simulated arc, committed-value verdict) sizes its
+        plan with it, so that a committed value is judged by the very runs that found it."""
+        dr, df, _, _ = self.clk_to_q(clk_slew, self.cfg.constraint_load, period)
+        return max(dr, df)
 
     def constraint_run(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
                        data_slew: float, plan: dict) -> tuple[float | None, bool]:
@@ -571,6 +582,15 @@ class Bench:
         return max(2 * dmax + ramp(cfg.energy_data_slew) + 0.2e-9, 2.4 * rc)
 
 
+def slowest(runs: Sequence[tuple[float, float, float, float]]
+            ) -> tuple[float, float, float, float]:
+    """Of clock-to-Q runs (d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and the
+    slowest Q fall, each with the transition of its own run."""
+    rise = max(runs, key=lambda r: r[0])
+    fall = max(runs, key=lambda r: r[1])
+    return rise[0], fall[1], rise[2], fall[3]
+
+
 def _nearest(xs, x):
     return min(range(len(xs)), key=lambda i: abs(xs[i] - x))
 
@@ -604,7 +624,8 @@ def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
                     for k, v in zip(("dr", "df", "sr", "sf"), b.clk_to_q_worst(sl, cl, period)):
                         tabs[k][i][j] = v
             progress(f"clock-to-Q and transition tables ({len(cfg.clk_slews)} x {len(cfg.loads)})")
-            jl = _nearest(cfg.loads, cfg.constraint_load)
+            guess = {cs: b.d_guess(cfg.clk_slews[_nearest(cfg.clk_slews, cs)], period)
+                     for cs in cfg.constraint_clk_slews}
             setup, hold = {}, {}
             for pin in pins:
                 setup[pin], hold[pin] = {}, {}
@@ -612,9 +633,7 @@ def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
                     for d_rising in (True, False):
                         vals = []
                         for cs in cfg.constraint_clk_slews:
-                            i = _nearest(cfg.clk_slews, cs)
-                            dg = max(tabs["dr"][i][jl], tabs["df"][i][jl])
-                            vals.append([b.constraint(pin, kind, d_rising, cs, ds, dg)
+                            vals.append([b.constraint(pin, kind, d_rising, cs, ds, guess[cs])
                                          for ds in cfg.data_slews])
                         dest[pin]["rise" if d_rising else "fall"] = Table(
                             list(cfg.constraint_clk_slews), list(cfg.data_slews), vals)
@@ -662,10 +681,8 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
         kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
         d_rising = {"rise_constraint": True, "fall_constraint": False}[table]
         cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]
-        ic = _nearest(cfg.clk_slews, cs)
-        jl = _nearest(cfg.loads, cfg.constraint_load)
-        dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
-        return b.constraint(pin, kind, d_rising, cs, ds, max(dr, df)) * 1e9
+        dg = b.d_guess(cfg.clk_slews[_nearest(cfg.clk_slews, cs)], period)
+        return b.constraint(pin, kind, d_rising, cs, ds, dg) * 1e9
 
 
 def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
@@ -686,7 +703,6 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
     with Bench(dut, fn, corner, folder, cfg) as b:
         b.s.temp(temp)
         period = b.plan_period()
-        jl = _nearest(cfg.loads, cfg.constraint_load)
         d_at: dict[int, float] = {}
         for pin, timing_type, table, i, j, offset_ns in runs:
             if pin not in fn.inputs:
@@ -696,8 +712,7 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
             cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]
             ic = _nearest(cfg.clk_slews, cs)
             if ic not in d_at:
-                dr, df, _, _ = b.clk_to_q(cfg.clk_slews[ic], cfg.loads[jl], period)
-                d_at[ic] = max(dr, df)
+                d_at[ic] = b.d_guess(cfg.clk_slews[ic], period)
             out.append(tuple(b.constraint_passes(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
                                                  d_at[ic], lv) for lv in fn.sensitizations(pin)))
     return out

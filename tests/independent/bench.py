@@ -9,8 +9,12 @@ the characterizer are the definitions the datasheet states (thresholds, slews, l
 10 % push-out, the clock period of the energy figures), the kit's models and the extracted
 netlists.
 
-Each experiment puts many independent copies of the DUT (each with its own sources and
-nets, names prefixed ``k<n>_``) into one deck, so the models load once per batch.
+An experiment puts independent copies of the DUT (each with its own sources and nets, names
+prefixed ``k<n>_``) into one deck where their events fall together (the walk's points, the
+capacitance states), so the models load once per batch; where each copy has events of its
+own (a setup/hold trial's data edge, an energy case's toggling input), every copy would set
+the time step of all the others, and the decks are split (a deck per reference of the
+trials, a deck per energy case).
 """
 from __future__ import annotations
 
@@ -196,9 +200,34 @@ class TrialResult:
     passed: bool
 
 
+def trial_groups(trials: Sequence[Trial]) -> list[list[int]]:
+    """Indices of the trials grouped by what their reference copy is (pin, levels of the
+    others, the value captured), in order of first appearance."""
+    groups: dict[tuple, list[int]] = {}
+    for i, t in enumerate(trials):
+        groups.setdefault((t.pin, t.levels, t.captured), []).append(i)
+    return list(groups.values())
+
+
 def constraint_trials(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
                       data_slew: float, load: float, watch: float = 5e-9, pushout: float = 0.10,
                       corner: str = "tt", temp: float = 27.0) -> list[TrialResult]:
+    """Every trial against a reference copy (the same pin and levels, the data settled 2 ns
+    before the edge), in the order given: one deck per reference (:func:`trial_groups`,
+    folders g0, g1, ...), each trial a DUT copy in it.  One deck of every trial costs far
+    more: each copy's data edge sets the time step of all the others."""
+    out: list[TrialResult | None] = [None] * len(trials)
+    for g, group in enumerate(trial_groups(trials)):
+        res = trial_deck(dut, [trials[i] for i in group], Path(folder) / f"g{g}", clk_slew,
+                         data_slew, load, watch, pushout, corner, temp)
+        for i, r in zip(group, res):
+            out[i] = r
+    return out
+
+
+def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
+               data_slew: float, load: float, watch: float, pushout: float,
+               corner: str, temp: float) -> list[TrialResult]:
     """Run every trial as its own DUT copy in one deck, each against a reference copy
     (the same pin and levels, the data settled 2 ns before the edge): a trial passes when Q
     reaches the captured value within (1 + pushout) x the reference clock-to-Q and stays on
@@ -366,8 +395,9 @@ class EnergyResult:
 
 def energies(dut: Dut, folder: Path, period: float, clk_slew: float, data_slew: float,
              load: float, corner: str = "tt", temp: float = 27.0, settle_cycles: int = 2) -> EnergyResult:
-    """Supply energy (VPWR and VPB) per clock period, each case a DUT copy on its own supply
-    source in one deck:
+    """Supply energy (VPWR and VPB) per clock period, each case a deck of its own (folders
+    c0, c1, ...: one deck of all cases costs far more, each copy's events setting the time
+    step of all the others):
 
     * clock only, every input vector held: the last of ``settle_cycles + 1`` cycles,
       window from 3/8 period before a rising edge to 5/8 period after it, split at the
@@ -382,17 +412,17 @@ def energies(dut: Dut, folder: Path, period: float, clk_slew: float, data_slew: 
     edges = [first + k * period for k in range(ncyc)]
     tstop = edges[-1] + 0.8 * period
     clk = S.clock(first, period, r, ncyc)
-    body = [f"vss_dut vss_dut 0 0", f"vclk clk 0 {clk}"]
-    ctl = [f"tran {S.TSTEP:g} {tstop:.6g} 0 {S.TSTEP:g}"]
     cases = []
     for bits in itertools.product((0, 1), repeat=len(dut.inputs)):
         cases.append(("static", bits))
     for pin in dut.inputs:
         for levels in dut.fn.sensitizations(pin):
             cases.append(("toggle", (pin, tuple(sorted(levels.items())))))
+    v: dict[str, float | None] = {}
     for j, (kind, what) in enumerate(cases):
         pre = f"k{j}_"
-        body.append(f"v{pre}dd {pre}vdd 0 {VDD:g}")
+        body = [f"vss_dut vss_dut 0 0", f"vclk clk 0 {clk}", f"v{pre}dd {pre}vdd 0 {VDD:g}"]
+        ctl = [f"tran {S.TSTEP:g} {tstop:.6g} 0 {S.TSTEP:g}"]
         nets = {"VPWR": f"{pre}vdd", "VPB": f"{pre}vdd", "VGND": "vss_dut", "VNB": "vss_dut",
                 "CLK": "clk", "Q": f"{pre}q", **{p: f"{pre}in_{p}" for p in dut.inputs}}
         if kind == "static":
@@ -417,12 +447,13 @@ def energies(dut: Dut, folder: Path, period: float, clk_slew: float, data_slew: 
             a, mid, b = e - 3 * period / 8, e + period / 4, e + 5 * period / 8
             ctl += [f"meas tran {pre}{m}1 integ i(v{pre}dd) from={a:.6g} to={mid:.6g}",
                     f"meas tran {pre}{m}2 integ i(v{pre}dd) from={mid:.6g} to={b:.6g}"]
-    v = S.run(folder, S.deck(f"energy of {dut.name}", dut.includes, corner, temp, body, ctl), "energy")
+        v |= S.run(Path(folder) / f"c{j}", S.deck(f"energy of {dut.name}, case {j}",
+                                                  dut.includes, corner, temp, body, ctl), "energy")
 
     def e(j: int, m: str, part: str) -> float:
         x = v.get(f"k{j}_{m}{part}")
         if x is None:
-            raise RuntimeError(f"{dut.name}: no energy for case {cases[j]}; see {folder}/energy.out")
+            raise RuntimeError(f"{dut.name}: no energy for case {cases[j]}; see {folder}/c{j}/energy.out")
         return -VDD * x
 
     static, static_rise, toggle = {}, {}, {}

@@ -17,8 +17,9 @@ prints how much of its allowance each figure uses), and no looser than what must
   65 ps, the tspc cell's assignments by up to 27 ps.
 * capacitance: 1 % or 0.02 fF of the settled charge; the benches agree within 0.4 %; the
   best state instead of the worst is 15 % (CLK of the tspc cell) or more lower.
-* energy: 0.3 % or 0.1 fJ; the benches agree within 0.1 %.  The mean of the sa cell's two
-  clock-only cases lies 0.8 % below the worst; the tspc cell's 50 %.
+* energy: 0.1 % or 0.1 fJ (the floor takes the datasheet's rounding to 0.1 fJ); the benches
+  agree within 0.05 %.  The mean of the pl cell's two clock-only cases lies 0.16 % below
+  the worst (the sa cell's 0.8 %, the tspc cell's 50 %).
 * Liberty internal power (differences of cycle energies): 0.1 % of the cycle energies it is
   made of, or 0.05 fJ; the benches agree within 0.01 fJ.  The sa cell's Q rise and fall
   powers differ by 0.34 fJ, 0.2 % of the cycles they come from.
@@ -43,7 +44,7 @@ class Tolerance:
 DELAY = Tolerance(0.02, 2e-12)
 SLEW = Tolerance(0.01, 1e-12)
 CAPACITANCE = Tolerance(0.01, 0.02e-15)
-ENERGY = Tolerance(0.003, 0.1e-15)
+ENERGY = Tolerance(0.001, 0.1e-15)
 POWER = Tolerance(0.001, 0.05e-15)     # of the cycle energies a Liberty power is made of
 CONSTRAINT_STEP = 5e-12        # a claimed setup/hold is run this much inside and outside
 # the pulsed latch's window (tests/test_pl_independent.py says how close the benches come)

@@ -185,8 +185,11 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
 3. **sequential Liberty arcs** (`tests/test_characterize_selftest.py`,
    `tests/test_liberty_whole.py`, `tests/test_liberty_arcs.py`,
    `tests/test_committed_views.py`): the whole library built again from source
-   (`build_library(commit=False)` into `build/ci/regenerated`) and every committed view
-   compared with it in both directions; the Liberty functions evaluated; lib/estrel.v
+   (`python -m estrel.build library --no-commit`, started by `estrel/ci.py` with the run, in
+   the background at the lowest priority and in a build tree of its own,
+   `build/ci-regeneration/`, so that it takes the core stages 1 and 2 leave idle; stage 3
+   waits for it, and its failure fails stage 3) and every committed view compared with it
+   in both directions; the Liberty functions evaluated; lib/estrel.v
    simulated; every committed setup and hold value run again at its value (must pass at
    every sensitizing assignment of the other inputs) and 5 ps to the unsafe side (must fail
    at one); one arc re-simulated; every Liberty entry and every datasheet figure against the
@@ -250,7 +253,7 @@ that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
 | Q transition | 1 % or 1 ps | 0.1 % | rise and fall swapped: 17 % or more |
 | setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the bisection's passing end, <= 2.5 ps pessimistic | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
 | capacitance | 1 % or 0.02 fF | 0.4 % | the best state instead of the worst: 15 % (tspc CLK) or more; the old 0.1 ns window: 7 to 24 %; a factor of 2 |
-| energy per cycle | 0.3 % or 0.1 fJ | 0.1 % | the mean of the two clock-only cases instead of the worst: 0.8 % (sa), 50 % (tspc) |
+| energy per cycle | 0.1 % or 0.1 fJ | 0.05 % | the mean of the two clock-only cases instead of the worst: 0.16 % (pl), 0.8 % (sa), 50 % (tspc) |
 | Liberty internal power | 0.1 % of the cycle energies it is made of, or 0.05 fJ | 0.01 fJ | rise and fall swapped: CLK 64 % (sa) or more, Q 0.34 fJ (sa, 0.2 % of its cycles) or more |
 
 Each tolerance is tried just inside and just past its limit on both sides

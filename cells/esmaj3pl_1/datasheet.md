@@ -25,18 +25,18 @@ the next section says how each figure is measured.
 | Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 617.1 | 133.0 | 481.7 | 307.9 |
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 479.8 | 145.0 | 374.7 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 520.7 | 176.0 | 418.2 | 310.2 |
-| Setup, A rise | ps | -270.7 | 123.3 | -11.1 | 212.5 |
-| Setup, A fall | ps | -252.2 | 340.7 | -18.3 | 471.6 |
-| Setup, B rise | ps | -269.2 | 122.8 | -11.1 | 210.2 |
-| Setup, B fall | ps | -230.7 | 342.3 | -18.3 | 446.7 |
-| Setup, C rise | ps | -283.1 | 112.7 | -12.3 | 212.5 |
-| Setup, C fall | ps | -267.7 | 309.6 | -18.3 | 484.0 |
-| Hold, A rise | ps | 448.3 | -79.8 | 53.6 | -171.6 |
-| Hold, A fall | ps | 399.8 | -246.0 | 72.1 | -359.4 |
-| Hold, B rise | ps | 438.6 | -86.9 | 53.6 | -167.9 |
-| Hold, B fall | ps | 379.5 | -278.3 | 72.1 | -326.4 |
-| Hold, C rise | ps | 452.1 | -75.4 | 53.6 | -169.1 |
-| Hold, C fall | ps | 417.3 | -238.4 | 72.1 | -322.3 |
+| Setup, A rise | ps | -269.9 | 123.2 | -11.1 | 212.5 |
+| Setup, A fall | ps | -250.4 | 340.7 | -18.3 | 471.6 |
+| Setup, B rise | ps | -268.4 | 122.8 | -11.1 | 210.2 |
+| Setup, B fall | ps | -230.9 | 342.3 | -18.3 | 446.7 |
+| Setup, C rise | ps | -283.4 | 112.6 | -12.3 | 212.5 |
+| Setup, C fall | ps | -267.0 | 309.6 | -18.3 | 484.0 |
+| Hold, A rise | ps | 446.5 | -79.8 | 53.6 | -171.6 |
+| Hold, A fall | ps | 399.8 | -245.9 | 72.1 | -359.4 |
+| Hold, B rise | ps | 437.1 | -86.9 | 53.6 | -167.9 |
+| Hold, B fall | ps | 380.3 | -278.2 | 72.1 | -326.4 |
+| Hold, C rise | ps | 452.2 | -75.4 | 53.6 | -169.1 |
+| Hold, C fall | ps | 418.2 | -238.4 | 72.1 | -322.3 |
 | CLK capacitance (worst state) | fF | 1.96 | 3.71 | 15.38 | 2.04 |
 | A capacitance (worst state) | fF | 3.69 | 3.60 | 1.59 | 2.97 |
 | B capacitance (worst state) | fF | 3.91 | 3.45 | 1.57 | 3.00 |

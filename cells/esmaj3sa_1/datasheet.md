@@ -25,18 +25,18 @@ the next section says how each figure is measured.
 | Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 133.0 | 617.1 | 307.9 |
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.8 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.7 | 310.2 |
-| Setup, A rise | ps | -11.1 | 123.3 | -270.7 | 212.5 |
-| Setup, A fall | ps | -18.3 | 340.7 | -252.2 | 471.6 |
-| Setup, B rise | ps | -11.1 | 122.8 | -269.2 | 210.2 |
-| Setup, B fall | ps | -18.3 | 342.3 | -230.7 | 446.7 |
-| Setup, C rise | ps | -12.3 | 112.7 | -283.1 | 212.5 |
-| Setup, C fall | ps | -18.3 | 309.6 | -267.7 | 484.0 |
-| Hold, A rise | ps | 53.6 | -79.8 | 448.3 | -171.6 |
-| Hold, A fall | ps | 72.1 | -246.0 | 399.8 | -359.4 |
-| Hold, B rise | ps | 53.6 | -86.9 | 438.6 | -167.9 |
-| Hold, B fall | ps | 72.1 | -278.3 | 379.5 | -326.4 |
-| Hold, C rise | ps | 53.6 | -75.4 | 452.1 | -169.1 |
-| Hold, C fall | ps | 72.1 | -238.4 | 417.3 | -322.3 |
+| Setup, A rise | ps | -11.1 | 123.2 | -269.9 | 212.5 |
+| Setup, A fall | ps | -18.3 | 340.7 | -250.4 | 471.6 |
+| Setup, B rise | ps | -11.1 | 122.8 | -268.4 | 210.2 |
+| Setup, B fall | ps | -18.3 | 342.3 | -230.9 | 446.7 |
+| Setup, C rise | ps | -12.3 | 112.6 | -283.4 | 212.5 |
+| Setup, C fall | ps | -18.3 | 309.6 | -267.0 | 484.0 |
+| Hold, A rise | ps | 53.6 | -79.8 | 446.5 | -171.6 |
+| Hold, A fall | ps | 72.1 | -245.9 | 399.8 | -359.4 |
+| Hold, B rise | ps | 53.6 | -86.9 | 437.1 | -167.9 |
+| Hold, B fall | ps | 72.1 | -278.2 | 380.3 | -326.4 |
+| Hold, C rise | ps | 53.6 | -75.4 | 452.2 | -169.1 |
+| Hold, C fall | ps | 72.1 | -238.4 | 418.2 | -322.3 |
 | CLK capacitance (worst state) | fF | 15.38 | 3.71 | 1.96 | 2.04 |
 | A capacitance (worst state) | fF | 1.59 | 3.60 | 3.69 | 2.97 |
 | B capacitance (worst state) | fF | 1.57 | 3.45 | 3.91 | 3.00 |

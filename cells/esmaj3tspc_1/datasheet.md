@@ -25,18 +25,18 @@ section says how each figure is measured.
 | Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 133.0 | 617.1 | 481.7 | 307.9 |
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 479.8 | 374.7 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 520.7 | 418.2 | 310.2 |
-| Setup, A rise | ps | 123.3 | -270.7 | -11.1 | 212.5 |
-| Setup, A fall | ps | 340.7 | -252.2 | -18.3 | 471.6 |
-| Setup, B rise | ps | 122.8 | -269.2 | -11.1 | 210.2 |
-| Setup, B fall | ps | 342.3 | -230.7 | -18.3 | 446.7 |
-| Setup, C rise | ps | 112.7 | -283.1 | -12.3 | 212.5 |
-| Setup, C fall | ps | 309.6 | -267.7 | -18.3 | 484.0 |
-| Hold, A rise | ps | -79.8 | 448.3 | 53.6 | -171.6 |
-| Hold, A fall | ps | -246.0 | 399.8 | 72.1 | -359.4 |
-| Hold, B rise | ps | -86.9 | 438.6 | 53.6 | -167.9 |
-| Hold, B fall | ps | -278.3 | 379.5 | 72.1 | -326.4 |
-| Hold, C rise | ps | -75.4 | 452.1 | 53.6 | -169.1 |
-| Hold, C fall | ps | -238.4 | 417.3 | 72.1 | -322.3 |
+| Setup, A rise | ps | 123.2 | -269.9 | -11.1 | 212.5 |
+| Setup, A fall | ps | 340.7 | -250.4 | -18.3 | 471.6 |
+| Setup, B rise | ps | 122.8 | -268.4 | -11.1 | 210.2 |
+| Setup, B fall | ps | 342.3 | -230.9 | -18.3 | 446.7 |
+| Setup, C rise | ps | 112.6 | -283.4 | -12.3 | 212.5 |
+| Setup, C fall | ps | 309.6 | -267.0 | -18.3 | 484.0 |
+| Hold, A rise | ps | -79.8 | 446.5 | 53.6 | -171.6 |
+| Hold, A fall | ps | -245.9 | 399.8 | 72.1 | -359.4 |
+| Hold, B rise | ps | -86.9 | 437.1 | 53.6 | -167.9 |
+| Hold, B fall | ps | -278.2 | 380.3 | 72.1 | -326.4 |
+| Hold, C rise | ps | -75.4 | 452.2 | 53.6 | -169.1 |
+| Hold, C fall | ps | -238.4 | 418.2 | 72.1 | -322.3 |
 | CLK capacitance (worst state) | fF | 3.71 | 1.96 | 15.38 | 2.04 |
 | A capacitance (worst state) | fF | 3.60 | 3.69 | 1.59 | 2.97 |
 | B capacitance (worst state) | fF | 3.45 | 3.91 | 1.57 | 3.00 |
