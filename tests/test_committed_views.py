@@ -1,10 +1,11 @@
 """Stage 3: every committed view equals what its source gives now, checked whole.
 
-The whole library is built again from source into build/ci/regenerated (the build that
-`make library` runs, without the copy into cells/ and lib/), and every file it would commit
-is compared with the committed one (estrel.signoff.committed: CDL and LEF byte for byte,
-Liberty group by group and attribute by attribute, Verilog and datasheets with numbers
-within their tolerance, pictures pixel by pixel), in both directions.  Besides:
+The whole library is built again from source (the build that `make library` runs, without
+the copy into cells/ and lib/: under estrel.ci started with the run, in the background, into
+build/ci-regeneration/staged; else by the fixture into build/ci/regenerated), and every file
+it would commit is compared with the committed one (estrel.signoff.committed: CDL and LEF
+byte for byte, Liberty group by group and attribute by attribute, Verilog and datasheets
+with numbers within their tolerance, pictures pixel by pixel), in both directions.  Besides:
 
 * (tests/test_liberty_whole.py: the Liberty functions evaluated on every input vector, the
   library Liberty holding exactly the cells' files);
@@ -16,7 +17,8 @@ within their tolerance, pictures pixel by pixel), in both directions.  Besides:
 
 Damaged copies caught here: next_state changed, timing_sense changed, time_unit changed, the
 library Verilog's function changed, a committed CDL's W changed, a datasheet figure and a
-picture changed, a stray and a missing committed file, a hold value moved 5 ps.
+picture changed, a stray and a missing committed file, a hold value moved 5 ps; and a
+background rebuild that failed or staged no folder for a cell.
 """
 from __future__ import annotations
 
