@@ -385,16 +385,43 @@ def test_bank_finger_moved_is_caught(name, rebuilt, sim_dut):
     assert not res.passed, "a bank finger on the wrong side went unnoticed"
 
 
+def montecarlo_table(sheet: str) -> list[tuple[str, float, int, int, int, int]]:
+    """(section, temperature, samples, tie decisions, wrong, wrong elsewhere) of each row
+    of a datasheet's "Mismatch Monte Carlo" table."""
+    part = sheet.split("## Mismatch Monte Carlo", 1)[1].split("\n## ", 1)[0]
+    out = []
+    for line in part.splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and re.fullmatch(r"\w+_mm", cells[0]):
+            out.append((cells[0], float(cells[1]), *(int(c) for c in cells[2:])))
+    return out
+
+
 @pytest.mark.parametrize("name", SA)
-def test_montecarlo_no_wrong_tie_decision(name, rebuilt, sim_dut):
-    """The datasheet's mismatch Monte Carlo, run again: every run, every sample, no wrong
-    decision at the tie vectors or elsewhere."""
-    from estrel.signoff.sense_amp import MC_RUNS, MC_SAMPLES, montecarlo_all
-    cell = rebuilt[name][0]
-    runs = montecarlo_all(sim_dut[name], cell.fn, workdir(name, "mc"))
-    assert [(r.corner, r.temp) for r in runs] == list(MC_RUNS)
-    assert all(r.samples == MC_SAMPLES and r.decisions > 0 for r in runs)
-    assert [(r.corner, r.temp, r.wrong, r.wrong_other) for r in runs if r.wrong or r.wrong_other] == []
+def test_montecarlo_no_wrong_tie_decision(name):
+    """The datasheet's mismatch Monte Carlo: every run of MC_RUNS with all its samples, no
+    wrong decision at the tie vectors or elsewhere.  The figures are the build's: stage 3
+    makes them again from source and compares, and
+    test_montecarlo_on_an_independent_bench draws samples of its own."""
+    from estrel.signoff.sense_amp import MC_RUNS, MC_SAMPLES
+    runs = montecarlo_table((CELLS / name / "datasheet.md").read_text())
+    assert [(c, t) for c, t, *_ in runs] == list(MC_RUNS)
+    assert all(n == MC_SAMPLES and ties > 0 for _, _, n, ties, _, _ in runs)
+    assert [r for r in runs if r[4] or r[5]] == []
+
+
+def test_montecarlo_table_reads_a_wrong_decision():
+    """The reading above can fail: a wrong decision in the table, at a tie or elsewhere, is
+    read as one."""
+    from estrel.signoff.sense_amp import MC_SAMPLES
+    sheet = (CELLS / SA[0] / "datasheet.md").read_text()
+    row = next(l for l in sheet.splitlines() if re.match(r"\| tt_mm \| 27 \|", l))
+    for bad in (row[:row.rindex("| 0 | 0 |")] + "| 1 | 0 |",
+                row[:row.rindex("| 0 | 0 |")] + "| 0 | 2 |"):
+        runs = montecarlo_table(sheet.replace(row, bad))
+        assert [(c, t, w, o) for c, t, n, _, w, o in runs if w or o] == [
+            ("tt_mm", 27.0, *(int(x) for x in bad.strip(" |").split("|")[-2:]))]
+        assert all(n == MC_SAMPLES for _, _, n, *_ in runs)
 
 
 @pytest.mark.parametrize("name", SA)

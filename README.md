@@ -165,8 +165,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    extracted netlist fails at the sum = T - 1 ties (a measured margin, not luck); an input
    finger moved from the input bank to the reference bank caught by LVS and by simulation;
    the datasheet's mismatch Monte Carlo (tt_mm at -40/27/125 C, ss_mm -40 C, ff_mm 125 C,
-   40 samples each, seeds 1..40) again, with no wrong decision, and shown to count wrong
-   decisions on the cell without its tie-breaker. The datasheet's sa figures are met again
+   40 samples each, seeds 1..40: made by the build, made again and compared in stage 3)
+   with no wrong decision, and the Monte Carlo shown to count wrong decisions on the cell
+   without its tie-breaker. The datasheet's sa figures are met again
    on a second bench written apart from `estrel.signoff` (`tests/independent/sa.py`: its own
    decks, sources and `.meas`): the tie margins within 25 mV (healthy at sum = T, without
    the tie-breaker at sum = T - 1), the three worst sense-node levels over every vector at
