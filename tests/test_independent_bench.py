@@ -109,12 +109,13 @@ def constraint_row(pin: str, kind: str, edge: str) -> str:
 
 # ------------------------------------------------------------------ the bench, once
 @pytest.fixture(scope="module")
-def netlists(regenerated_library) -> dict[str, Path]:
-    """Extracted netlists (parasitic capacitance) of every cell, rebuilt from source, and of
-    the kit's maj3_1 and dfxtp_1."""
+def netlists(rebuilt) -> dict[str, Path]:
+    """Extracted netlists (parasitic capacitance) of every cell, rebuilt from source (the
+    layout generator's GDS, as stage 1 has it: the bench runs while stage 3's rebuild of the
+    library is still characterizing), and of the kit's maj3_1 and dfxtp_1."""
     out = {}
     for name in NAMES:
-        gds = regenerated_library[name].parent / "gds" / f"{name}.gds"
+        gds = rebuilt[name][1]
         out[name] = clean(extract(gds, name, workdir("independent", "extract", name),
                                   parasitics=True, probes=CELL[name].probes))
     kit = hd_dir() / "gds" / "sky130_fd_sc_hd.gds"
@@ -363,12 +364,12 @@ def test_opensta_power_matches_the_bench(name, measured, predictions):
     assert [str(f) for f in opensta_power_findings(measured[name], predictions[name])] == []
 
 
-def drawn_size(name: str, regenerated_library) -> tuple[float, float]:
+def drawn_size(name: str, rebuilt) -> tuple[float, float]:
     """Width and height (um) of the cell's prBoundary in the GDS rebuilt from source."""
     import klayout.db as db
     from estrel.signoff.harness import cell_boundary
     ly = db.Layout()
-    ly.read(str(regenerated_library[name].parent / "gds" / f"{name}.gds"))
+    ly.read(str(rebuilt[name][1]))
     box = cell_boundary(ly, ly.cell(name))
     return box.width() * ly.dbu, box.height() * ly.dbu
 
@@ -387,8 +388,8 @@ def geometry_findings(name: str, liberty: Path, values: dict[str, str], w: float
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_area_is_the_drawn_boundary(name, regenerated_library):
-    w, h = drawn_size(name, regenerated_library)
+def test_area_is_the_drawn_boundary(name, rebuilt):
+    w, h = drawn_size(name, rebuilt)
     assert geometry_findings(name, cell_lib(name), column(name, name), w, h) == []
     # one placement site wider than drawn: all three are caught
     assert len(geometry_findings(name, cell_lib(name), column(name, name), w + 0.46, h)) == 3
