@@ -40,11 +40,9 @@ STAGES = [
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
-    # the files that need the library rebuild (liberty_arcs, committed_views) come last:
-    # the others run while it finishes
     ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_whole.py",
-                                 "tests/test_independent_bench.py", "tests/test_liberty_arcs.py",
-                                 "tests/test_committed_views.py"]),
+                                 "tests/test_liberty_arcs.py", "tests/test_committed_views.py",
+                                 "tests/test_independent_bench.py"]),
     ("other cells", ["tests/test_other_cells.py"]),
 ]
 

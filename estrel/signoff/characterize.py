@@ -704,6 +704,7 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
         b.s.temp(temp)
         period = b.plan_period()
         d_at: dict[int, float] = {}
+        plans: dict[tuple, tuple[dict, float]] = {}
         for pin, timing_type, table, i, j, offset_ns in runs:
             if pin not in fn.inputs:
                 raise ValueError(f"pin {pin}: not an input of {fn}")
@@ -713,8 +714,18 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
             ic = _nearest(cfg.clk_slews, cs)
             if ic not in d_at:
                 d_at[ic] = b.d_guess(cfg.clk_slews[ic], period)
-            out.append(tuple(b.constraint_passes(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
-                                                 d_at[ic], lv) for lv in fn.sensitizations(pin)))
+            verdicts = []
+            for lv in fn.sensitizations(pin):
+                # runs at one table point and assignment share their plan and its reference
+                # run (what constraint_passes makes of them), whatever the offset
+                key = (pin, kind, d_rising, i, j, tuple(sorted(lv.items())))
+                if key not in plans:
+                    plan, _lo, hi = b.constraint_plan(kind, cs, ds, d_at[ic], lv)
+                    plans[key] = plan, b.constraint_limit(pin, kind, d_rising, cs, ds, plan, hi)
+                plan, limit = plans[key]
+                verdicts.append(b.constraint_ok(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
+                                                plan, limit))
+            out.append(tuple(verdicts))
     return out
 
 

@@ -113,14 +113,17 @@ class Edge:
 
 def walk_clock_to_q(dut: Dut, dff: Path, vectors: Sequence[tuple[int, ...]],
                     points: Sequence[tuple[float, float]], folder: Path, corner: str = "tt",
-                    temp: float = 27.0, period: float = 5e-9) -> dict[tuple[float, float], list[Edge]]:
+                    temp: float = 27.0, period: float = 3e-9) -> dict[tuple[float, float], list[Edge]]:
     """Clock-to-Q of every Q change along ``vectors`` (each vector launched by a kit dfxtp_1
     per input one cycle before the DUT captures it), for each (CLK slew, load) point: one
     DUT copy per point, each on its own clock source, all fed by the same launch flops.
 
     Launch flops are clocked 1 ns after the DUT edges (20 ps ramps), so the data change
-    lies 1.3 ns after one DUT edge and ~3.7 ns before the next: far from any setup or hold
-    window at every point."""
+    lies 1.3 ns after one DUT edge and ~1.7 ns before the next: far from any setup (0.7 ns
+    at most, the tspc cell's at a 0.5 ns CLK slew) or hold (0.6 ns, the pl cell's) window at
+    every point.  The period (3 ns) is the bench's cost: the walk runs every vector at a
+    time step of 2 ps at most.
+    """
     n = len(vectors)
     first = 1.0e-9
     edges = [first + k * period for k in range(n + 2)]
