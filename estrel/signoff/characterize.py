@@ -272,19 +272,16 @@ class Bench:
             raise SimError(f"clock-to-Q at slew {clk_slew:g}, load {load:g}: {m}; see {self.s.logpath}")
         return m["dr"], m["df"], m["sr"], m["sf"]
 
-    def clk_to_q_all(self, clk_slew: float, load: float, period: float
-                     ) -> list[tuple[float, float, float, float]]:
-        """:meth:`clk_to_q` through every input and each of its sensitizing assignments; the
-        first run is :meth:`clk_to_q`'s default (the lead input, its first assignment)."""
-        return [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
-                for lv in self.fn.sensitizations(pin)]
-
     def clk_to_q_worst(self, clk_slew: float, load: float, period: float
                        ) -> tuple[float, float, float, float]:
         """(d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and Q fall over every input
         and each of its sensitizing assignments, each with the transition of its own run
         (which input brings Q can change the delay: 3.7 % in the pulsed latch)."""
-        return slowest(self.clk_to_q_all(clk_slew, load, period))
+        runs = [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
+                for lv in self.fn.sensitizations(pin)]
+        rise = max(runs, key=lambda r: r[0])
+        fall = max(runs, key=lambda r: r[1])
+        return rise[0], fall[1], rise[2], fall[3]
 
     def d_guess(self, clk_slew: float, period: float) -> float:
         """The clock-to-Q that sizes a setup/hold search at this CLK slew (its bracket, its
@@ -385,15 +382,15 @@ class Bench:
         d, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, plan)
         return held and d is not None and d <= limit
 
-    def constraint_passes(self, pin: str, kind: str, d_rising: bool, offset: float,
-                          clk_slew: float, data_slew: float, d_guess: float,
-                          levels: dict[str, int]) -> bool:
-        """One setup or hold verdict at ``offset`` (s; a setup or hold time as Liberty gives
-        it) with the other inputs at ``levels``, judged exactly as the bisection judges its
-        runs."""
-        plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
-        limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
-        return self.constraint_ok(pin, kind, d_rising, offset, clk_slew, data_slew, plan, limit)
+    def constraint_judge(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
+                         data_slew: float, d_guess: float, levels: dict[str, int]
+                         ) -> tuple[dict, float, float, float]:
+        """(plan, failing end, passing end, limit) of a setup or hold search with the other
+        inputs at ``levels``: the plan and its reference run, which judge every run of the
+        search (:meth:`constraint_ok`) whatever its offset."""
+        plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
+        return plan, lo, hi, self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew,
+                                                   plan, hi)
 
     def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
                    d_guess: float, levels: dict[str, int] | None = None) -> float:
@@ -407,8 +404,8 @@ class Bench:
         pass on one side of a time) and the time stands, else it is bisected between that
         failing time and its bracket's passing end."""
         if levels is not None:
-            plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
-            limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+            plan, lo, hi, limit = self.constraint_judge(pin, kind, d_rising, clk_slew, data_slew,
+                                                        d_guess, levels)
             t, failed_once = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
                                           lo, hi)
             if not failed_once:     # the bracket's failing end was never confirmed
@@ -418,8 +415,8 @@ class Bench:
         first, *more = self.fn.sensitizations(pin)
         worst = self.constraint(pin, kind, d_rising, clk_slew, data_slew, d_guess, first)
         for lv in more:
-            plan, _lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, lv)
-            limit = self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew, plan, hi)
+            plan, _lo, hi, limit = self.constraint_judge(pin, kind, d_rising, clk_slew, data_slew,
+                                                         d_guess, lv)
             if not self.constraint_ok(pin, kind, d_rising, worst, clk_slew, data_slew, plan, limit):
                 worst, _ = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
                                         worst, hi)
@@ -582,15 +579,6 @@ class Bench:
         return max(2 * dmax + ramp(cfg.energy_data_slew) + 0.2e-9, 2.4 * rc)
 
 
-def slowest(runs: Sequence[tuple[float, float, float, float]]
-            ) -> tuple[float, float, float, float]:
-    """Of clock-to-Q runs (d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and the
-    slowest Q fall, each with the transition of its own run."""
-    rise = max(runs, key=lambda r: r[0])
-    fall = max(runs, key=lambda r: r[1])
-    return rise[0], fall[1], rise[2], fall[3]
-
-
 def _nearest(xs, x):
     return min(range(len(xs)), key=lambda i: abs(xs[i] - x))
 
@@ -704,7 +692,7 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
         b.s.temp(temp)
         period = b.plan_period()
         d_at: dict[int, float] = {}
-        plans: dict[tuple, tuple[dict, float]] = {}
+        judges: dict[tuple, tuple[dict, float, float, float]] = {}
         for pin, timing_type, table, i, j, offset_ns in runs:
             if pin not in fn.inputs:
                 raise ValueError(f"pin {pin}: not an input of {fn}")
@@ -716,13 +704,10 @@ def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
                 d_at[ic] = b.d_guess(cfg.clk_slews[ic], period)
             verdicts = []
             for lv in fn.sensitizations(pin):
-                # runs at one table point and assignment share their plan and its reference
-                # run (what constraint_passes makes of them), whatever the offset
                 key = (pin, kind, d_rising, i, j, tuple(sorted(lv.items())))
-                if key not in plans:
-                    plan, _lo, hi = b.constraint_plan(kind, cs, ds, d_at[ic], lv)
-                    plans[key] = plan, b.constraint_limit(pin, kind, d_rising, cs, ds, plan, hi)
-                plan, limit = plans[key]
+                if key not in judges:       # one reference run per point and assignment
+                    judges[key] = b.constraint_judge(pin, kind, d_rising, cs, ds, d_at[ic], lv)
+                plan, _lo, _hi, limit = judges[key]
                 verdicts.append(b.constraint_ok(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
                                                 plan, limit))
             out.append(tuple(verdicts))
