@@ -22,11 +22,13 @@ from pathlib import Path
 
 import gdstk
 
-from estrel import BUILD, CELLS, LIB
+from estrel import BUILD, CELLS, LIB, REPO
 from estrel.cells import Cell, library
 
 GDS_DIR = BUILD / "gds"
 STAGING = BUILD / "staging"
+# transients and CPU-s by figure of the last whole-library build (estrel.views.cost)
+COST_REPORT = REPO / "reports" / "characterization_cost.md"
 LIB_NAME = "estrel"
 CORNER_TT = ("tt", 27.0, "estrel_tt_027C_1v80")
 
@@ -69,11 +71,12 @@ def geometry_views(cell: Cell, stage: Path, gds: Path) -> None:
     layout_png(gds, cell.name, stage / "layout.png")
 
 
-def timing_views(cell: Cell, stage: Path, gds: Path) -> tuple[tuple, str]:
+def timing_views(cell: Cell, stage: Path, gds: Path, check_committed: bool = False
+                 ) -> tuple[tuple, str]:
     """Extraction, characterization at tt 27 C, Liberty and Verilog; returns the style's
     datasheet rows and sections (the datasheet waits for every cell of the build)."""
     from estrel.signoff.characterize_cell import characterize_cell_views
-    return characterize_cell_views(cell, stage, gds)
+    return characterize_cell_views(cell, stage, gds, check_committed)
 
 
 def with_same_function(cells: list[Cell], everything: list[Cell]) -> list[Cell]:
@@ -86,12 +89,19 @@ def with_same_function(cells: list[Cell], everything: list[Cell]) -> list[Cell]:
 
 
 def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
-                  staging: Path = STAGING, commit: bool = True) -> dict[str, Path]:
+                  staging: Path = STAGING, commit: bool = True,
+                  check_committed: bool = False) -> dict[str, Path]:
     """Every view of ``cells`` (default: the library) staged under ``staging``
     (``<cell>/`` per cell, ``lib/`` for a whole-library build, ``gds/``), then, with
     ``commit``, copied into cells/ and lib/.  ``commit=False`` is CI's regeneration: the
-    views a build would commit, made from source, for comparison with the committed ones.
-    Returns {cell name: its staging folder, "lib": the library's (whole builds only)}."""
+    views a build would commit, made from source, for comparison with the committed ones;
+    with ``check_committed`` each committed setup/hold value is checked by its bracket
+    instead of searched (every other figure measured again).  A whole-library build with
+    timing also writes the cost report (``reports/`` in the staging folder, then
+    reports/).  Returns {cell name: its staging folder, "lib": the library's (whole builds
+    only), "reports": the report's folder (whole builds with timing)}."""
+    if check_committed and commit:
+        raise ValueError("a check of the committed views commits nothing (commit=False)")
     from estrel.views.lef import library_lef, macro_lef
 
     gds_dir = GDS_DIR if staging == STAGING else staging / "gds"
@@ -122,7 +132,7 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
         from estrel.signoff.characterize_cell import reference_tt, write_datasheets
 
         def timed(cell: Cell):
-            out = timing_views(cell, staging / cell.name, gds_of[cell.name])
+            out = timing_views(cell, staging / cell.name, gds_of[cell.name], check_committed)
             log(f"{cell.name}: extracted, characterized, Liberty/Verilog")
             return out
         with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
@@ -130,7 +140,7 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
             futures = {c.name: pool.submit(timed, c) for c in cells}
             for name, fut in futures.items():
                 extra[name], sections[name] = fut.result()
-            ref.result()
+            ref_char = ref.result()
         write_datasheets(cells, {c.name: staging / c.name for c in cells}, extra, sections)
         log(f"datasheets of {len(cells)} cell(s)")
     lib_stage = staging / "lib"
@@ -148,7 +158,19 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
         write_cell_liberty(chars, cells, lib_stage / f"{CORNER_TT[2]}.lib")
         (lib_stage / f"{LIB_NAME}.v").write_text(
             library_verilog([staging / c.name / f"{c.name}.v" for c in cells]))
-    stages = {c.name: staging / c.name for c in cells} | ({"lib": lib_stage} if whole else {})
+    report_stage = staging / "reports"
+    if report_stage.exists():
+        shutil.rmtree(report_stage)
+    if whole and with_timing:
+        from estrel.signoff.characterize import CellChar
+        from estrel.signoff.characterize_cell import char_path
+        from estrel.views.cost import write_cost_report
+        write_cost_report([*(CellChar.from_json(char_path(staging / c.name, c)) for c in cells),
+                           ref_char], report_stage / COST_REPORT.name,
+                          title="Check of the committed views: cost" if check_committed else
+                          "Characterization cost")
+    stages = ({c.name: staging / c.name for c in cells} | ({"lib": lib_stage} if whole else {})
+              | ({"reports": report_stage} if whole and with_timing else {}))
     if not commit:
         log(f"library: {len(cells)} cell(s) staged in {staging} in {time.time() - t0:.0f} s "
             "(nothing committed)")
@@ -164,6 +186,9 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
         LIB.mkdir(exist_ok=True)
         for f in sorted(lib_stage.iterdir()):
             shutil.copy2(f, LIB / f.name)
+    if whole and with_timing:
+        COST_REPORT.parent.mkdir(exist_ok=True)
+        shutil.copy2(report_stage / COST_REPORT.name, COST_REPORT)
     else:
         log("lib/ kept as it was: only a build of the whole library writes the library views")
     log(f"library: {len(cells)} cell(s) in {time.time() - t0:.0f} s")
@@ -186,14 +211,20 @@ def main(argv: list[str] | None = None) -> int:
                     help="folder the views are staged in (default build/staging)")
     ap.add_argument("--no-commit", action="store_true",
                     help="stage the views only; cells/ and lib/ stay as they are (CI's rebuild)")
+    ap.add_argument("--check-committed", action="store_true",
+                    help="with --no-commit: check each committed setup/hold value by its "
+                         "bracket instead of searching it (CI's check of the committed views)")
     a = ap.parse_args(argv)
     try:
         unknown = sorted(set(a.cell or ()) - {c.name for c in library()})
         if unknown:
             raise KeyError(f"no cell {', '.join(unknown)} in the library")
         cells = [c for c in library() if not a.cell or c.name in a.cell]
+        if a.check_committed and not a.no_commit:
+            raise ValueError("--check-committed needs --no-commit: a check commits nothing")
         if a.what == "library":
-            build_library(cells, staging=a.staging, commit=not a.no_commit)
+            build_library(cells, staging=a.staging, commit=not a.no_commit,
+                          check_committed=a.check_committed)
         elif a.what == "geometry":
             build_library(cells, with_timing=False, staging=a.staging, commit=not a.no_commit)
         else:

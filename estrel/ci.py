@@ -6,21 +6,24 @@ first failing stage.
                      abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
                      ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
-  3. Liberty arcs    the library regenerated from source; every committed view (CDL, LEF,
-                     Liberty whole, Verilog, datasheets, pictures, library files) equal to
-                     it; Liberty functions evaluated; committed setup/hold values hold;
-                     one arc re-simulated; every Liberty entry and datasheet figure against
-                     the independent bench (tests/independent/); damaged views caught
+  3. Liberty arcs    the library regenerated from source, each committed setup/hold value
+                     checked by its bracket instead of searched; every committed view (CDL,
+                     LEF, Liberty whole, Verilog, datasheets, pictures, library files) equal
+                     to it; Liberty functions evaluated; the search and the bracket check
+                     tried; one arc re-simulated; every Liberty entry and datasheet figure
+                     against the independent bench (tests/independent/); damaged views caught
   4. other cells     the same sign-off for every cell that is not a central one
 
 PENDING.md is printed first, on every run.
 
 Stage 3 compares every committed view with the library built again from source, the longest
-single job of the run (about 40 CPU-minutes) and one that needs nothing an earlier stage
-checks.  So that build starts with the run, in the background at the lowest priority, and
-takes what stages 1 and 2 (mostly one process at a time) leave of the cores; stage 3 waits
-for it.  It has a build tree of its own (ESTREL_BUILD) and shares no folder with a test; it
-is stopped when an earlier stage fails, and a failure of it fails stage 3.
+single job of the run and one that needs nothing an earlier stage checks (it checks every
+committed setup/hold value by its bracket, ``--check-committed``, and measures every other
+figure again; its cost report is staged with it).  So that build starts with the run, in
+the background at the lowest priority, and takes what stages 1 and 2 (mostly one process
+at a time) leave of the cores; stage 3 waits for it.  It has a build tree of its own
+(ESTREL_BUILD) and shares no folder with a test; it is stopped when an earlier stage fails,
+and a failure of it fails stage 3.
 """
 from __future__ import annotations
 
@@ -40,7 +43,8 @@ STAGES = [
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
-    ("sequential Liberty arcs", ["tests/test_characterize_selftest.py", "tests/test_liberty_whole.py",
+    ("sequential Liberty arcs", ["tests/test_characterize_selftest.py",
+                                 "tests/test_constraint_search.py", "tests/test_liberty_whole.py",
                                  "tests/test_liberty_arcs.py", "tests/test_committed_views.py",
                                  "tests/test_independent_bench.py"]),
     ("other cells", ["tests/test_other_cells.py"]),
@@ -67,7 +71,7 @@ def start_regeneration(folder: Path = REGENERATION) -> subprocess.Popen:
     folder.mkdir(parents=True)
     log = open(folder / "build.log", "w")
     proc = subprocess.Popen(
-        [sys.executable, "-m", "estrel.build", "library", "--no-commit",
+        [sys.executable, "-m", "estrel.build", "library", "--no-commit", "--check-committed",
          "--staging", str(staged(folder))],
         cwd=REPO, env=dict(os.environ, ESTREL_BUILD=str(folder / "build"),
                            PYTHONDONTWRITEBYTECODE="1"),
@@ -94,7 +98,8 @@ def regeneration_result(folder: Path) -> dict[str, Path]:
         tail = (folder / "build.log").read_text().splitlines()[-15:]
         raise RuntimeError(f"the library built again from source failed (exit {code}); "
                            f"end of {folder / 'build.log'}:\n" + "\n".join(tail))
-    out = {c.name: staged(folder) / c.name for c in library()} | {"lib": staged(folder) / "lib"}
+    out = ({c.name: staged(folder) / c.name for c in library()}
+           | {"lib": staged(folder) / "lib", "reports": staged(folder) / "reports"})
     missing = [str(p) for p in out.values() if not p.is_dir()]
     if missing:
         raise RuntimeError(f"the library built again from source has no {', '.join(missing)}")

@@ -10,7 +10,8 @@ from estrel.cells import library
 
 
 def committed_views() -> dict:
-    return {p: p.read_bytes() for d in (CELLS, LIB) for p in sorted(d.rglob("*")) if p.is_file()}
+    return {p: p.read_bytes() for d in (CELLS, LIB, build.COST_REPORT.parent)
+            for p in sorted(d.rglob("*")) if p.is_file()}
 
 
 @pytest.fixture
@@ -50,3 +51,32 @@ def test_missing_tool_stops_the_build(staged_elsewhere, monkeypatch, capsys):
     assert build.main(["library"]) == 1
     err = capsys.readouterr().err
     assert "missing tool" in err and "magic" in err
+
+
+def test_check_of_committed_views_commits_nothing(staged_elsewhere, capsys):
+    assert build.main(["library", "--check-committed"]) == 1
+    assert "--check-committed needs --no-commit" in capsys.readouterr().err
+
+
+def test_check_needs_a_readable_committed_liberty(tmp_path):
+    """The check of committed setup/hold values reads the committed Liberty: a missing file,
+    one that does not parse, one whose tables have other indices or lack a table are each a
+    clear error."""
+    from estrel.signoff.characterize_cell import committed_constraints, committed_liberty
+    cell = library()[0]
+    with pytest.raises(FileNotFoundError, match="no committed Liberty"):
+        committed_constraints(cell, tmp_path / "none.lib")
+    text = committed_liberty(cell).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(Exception):
+        committed_constraints(cell, cut)
+    other = tmp_path / "other.lib"
+    other.write_text(text.replace('index_2 ("0.010000, 0.050000, 1.500000")',
+                                  'index_2 ("0.010000, 0.500000, 1.500000")', 1))
+    with pytest.raises(ValueError, match="indices"):
+        committed_constraints(cell, other)
+    lacking = tmp_path / "lacking.lib"
+    lacking.write_text(text.replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";', 1))
+    with pytest.raises(KeyError, match="no hold"):
+        committed_constraints(cell, lacking)

@@ -257,15 +257,21 @@ def _wrapper_n(ref: Dut, inner: Dut, name: str, body: str) -> Dut:
 
 
 TINY = CharConfig(clk_slews=(0.01e-9,), loads=(20e-15,),
-                  constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15,
-                  bisect_steps=5)
+                  constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15)
 
 
 def test_five_input_dut_characterizes(ref):
     """One source per input, E's setup measured with A = B = 1, C = D = 0, a capacitance for
-    each of the five inputs, and a Liberty with the function as next_state."""
+    each of the five inputs, and a Liberty with the function as next_state.  Its cost by
+    figure is printed (transients, CPU-s), as the build's cost report gives it."""
     dut = maj5_dut(ref)
     ch = characterize(dut, MAJ5, "tt", [27], TINY, folder=WORK / "char_maj5", pins=["E"])[0]
+    figs = ch.cost["characterization"]
+    print("five-input DUT, tt 27 C, E's setup and hold at one table point, 6 assignments: "
+          + "; ".join(f"{f} {r['transients']} transients {r['cpu_s']:.1f} CPU-s"
+                      for f, r in figs.items()))
+    assert {"clock-to-Q and transition", "setup", "hold", "capacitance", "energy"} <= set(figs)
+    assert all(r["transients"] > 0 and r["cpu_s"] > 0 for r in figs.values())
     assert set(ch.pin_cap) == {"A", "B", "C", "D", "E", "CLK"} and set(ch.setup) == {"E"}
     deck = (WORK / "char_maj5" / "char.cir").read_text()
     sources = [l.split()[0] for l in deck.splitlines() if l.startswith("v")]
@@ -287,8 +293,7 @@ def test_five_input_dut_characterizes(ref):
 
 
 SMALL = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
-                   constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15,
-                   bisect_steps=7)
+                   constraint_clk_slews=(0.01e-9,), data_slews=(0.01e-9,), constraint_load=20e-15)
 
 
 @pytest.fixture(scope="module")
@@ -362,3 +367,45 @@ def test_datasheet_columns_and_style_hook(small_lib, tmp_path):
         write_datasheet(cell, cols, tmp_path, extra=[("x", "V", {"nosuch_1": "1"})])
     with pytest.raises(ValueError, match="2 values for 3 columns"):
         write_datasheet(cell, cols, tmp_path, extra=[("x", "V", ["1", "2"])])
+
+
+# ----------------------------------------------------------------------------- the session
+def test_transient_stuck_at_a_breakpoint_runs_again(ref):
+    """The setup/hold run of the kit pair that ngspice 45 gave up on ("timestep too small"
+    at the CLK edge at 6.95919 ns, 0.5 ns before the end; a 1 fs shift of the edge ran):
+    the session runs it again with a 0.05 % smaller step, and Q is read to the end."""
+    from estrel.signoff.characterize import Bench
+    with Bench(ref, MAJ3, "tt", WORK / "stuck") as b:
+        b.s.temp(27)
+        b.s.alter_dc("va", VDD)
+        b.s.alter_dc("vc", 0)
+        b.s.alter_pulse("vb", 0, VDD, 1.36019e-09, 2.5e-09, 2.5e-09, 1e-09, 1)
+        b.s.alter_pulse("vclki", 0, VDD, 3e-11, 2e-11, 2e-11, 2.90194e-10, 1)
+        b.s.alter_pulse("vclk", 0, VDD, 6.95919e-09, 1.66667e-11, 1.66667e-11, 2.48333e-09, 2)
+        b.load(5e-15)
+        b.s.tran(7.50655e-09, 2e-12)
+        end = b.s.meas(["qend find v(q) at=7.5e-09"])["qend"]
+    assert "tran again with a 0.0005 smaller step" in b.s.logpath.read_text()
+    assert end is not None
+
+
+def test_stopped_run_leaves_the_next_one_alone(ref):
+    """A run stopped where its condition is met says so and ends there; runs after stopped
+    ones give what a fresh session gives (ngspice 45 can leave a pause pending after a stop,
+    which the session sees and runs again)."""
+    from estrel.signoff.characterize import Bench
+    from estrel.signoff.constraint import Arc, Point
+
+    def runs(folder, offsets):
+        with Bench(ref, MAJ3, "tt", WORK / folder) as b:
+            b.s.temp(27)
+            cons = b.constraints(b.plan_period())
+            arc, pt = Arc("A", "setup", True), Point(10e-12, 10e-12)
+            lv = MAJ3.sensitization("A")
+            return [cons.run(arc, pt, lv, v, True) for v in offsets]
+    near = [200e-12, 250e-12, 150e-12, 260e-12]     # fails (stopped) and passes in turn
+    seq = runs("stop_seq", near)
+    assert any(not r.ok for r in seq) and any(r.ok for r in seq)
+    for v, r in zip(near, seq):
+        fresh = runs(f"stop_fresh_{v * 1e12:.0f}", [v])[0]
+        assert (r.ok, r.d, r.held) == (fresh.ok, fresh.d, fresh.held), v

@@ -11,14 +11,17 @@ with numbers within their tolerance, pictures pixel by pixel), in both direction
   library Liberty holding exactly the cells' files);
 * lib/estrel.v simulated like each cell's model: Q of every vector of tests/cases is the
   threshold function's;
-* every committed setup and hold value holds: a run at it passes at every sensitizing
-  assignment of the other inputs (Q captured and held to the next clock edge), the same
-  value moved 5 ps to the unsafe side fails at one.
+* every committed setup and hold value holds its bracket (the regeneration checked each, see
+  estrel.signoff.constraint): at it every sensitizing assignment of the other inputs passes
+  (Q captured and held to the next clock edge), 0.5 ps to the unsafe side one fails
+  (tests/test_constraint_search.py: the same check on committed values moved 0.4 ps safe
+  passes, moved 0.6 ps unsafe fails).
 
 Damaged copies caught here: next_state changed, timing_sense changed, time_unit changed, the
 library Verilog's function changed, a committed CDL's W changed, a datasheet figure and a
-picture changed, a stray and a missing committed file, a hold value moved 5 ps; and a
-background rebuild that failed or staged no folder for a cell.
+picture changed, a stray and a missing committed file; a check of the committed setup/hold
+values that misses one, fails one or checked another value; and a background rebuild that
+failed or staged no folder for a cell.
 """
 from __future__ import annotations
 
@@ -199,42 +202,140 @@ def test_changed_library_verilog_function_is_caught(name, regenerated_library, t
     assert COMPARATORS[".v"](bad, regenerated_library["lib"] / "estrel.v")
 
 
-# ------------------------------------------------------------------ constraints that hold
-UNSAFE_PS = 5.0
+# ------------------------------------------------------------------ constraints by their bracket
+def bracket_faults(records: list[dict], committed: dict) -> list[str]:
+    """What keeps a check of the committed views from showing that every committed setup/hold
+    value holds its bracket: a value with no record, a record of another value, a bracket
+    that failed (at the value at some assignment, or nothing failing 0.5 ps to the unsafe
+    side)."""
+    faults = []
+    got = {(r["pin"], r["kind"], r["edge"], r["i"], r["j"]): r for r in records}
+    for (pin, kind, edge), table in committed.items():
+        for i, row in enumerate(table):
+            for j, v in enumerate(row):
+                r = got.pop((pin, kind, edge, i, j), None)
+                where = f"{kind} {pin} {edge} [{i}][{j}]"
+                if r is None:
+                    faults.append(f"{where}: not checked")
+                elif abs(r["value"] - v) > 1e-18:
+                    faults.append(f"{where}: checked {r['value']:.6g} s, committed {v:.6g} s")
+                elif not r["ok"]:
+                    faults.append(f"{where} = {v * 1e12:.2f} ps: passes {r['passes']}, fails "
+                                  f"0.5 ps below at {r['fails_below']} (searched again: "
+                                  f"{r.get('searched', 0) * 1e12:.2f} ps)")
+    faults += [f"{k}: checked, not committed" for k in got]
+    return faults
 
 
-@pytest.fixture(scope="module")
-def constraint_runs(regenerated_library):
-    """For every cell, pin, setup/hold and edge (first table point): the run at the
-    committed value and at the value moved 5 ps to the unsafe side (smaller)."""
-    from estrel.signoff.characterize import constraint_verdicts
-    from estrel.signoff.characterize_cell import extracted_dut
-    from estrel.views.libread import figures
-    out = {}
-    for name in NAMES:
-        cell = CELL[name]
-        figs = figures(cell_lib(name))
-        runs, keys = [], []
-        for pin in cell.inputs:
-            for tt in ("setup_rising", "hold_rising"):
-                for table in ("rise_constraint", "fall_constraint"):
-                    v = figs[(name, pin, "CLK", tt, table)].values[0][0]
-                    for moved in (0.0, -UNSAFE_PS * 1e-3):
-                        runs.append((pin, tt, table, 0, 0, v + moved))
-                        keys.append((pin, tt, table, moved))
-        gds = regenerated_library[name].parent / "gds" / f"{name}.gds"
-        verdicts = constraint_verdicts(extracted_dut(cell, gds), cell.fn, runs,
-                                       folder=workdir(name, "verdicts"))
-        out[name] = dict(zip(keys, verdicts))
-    return out
+def check_records(stage: Path, name: str) -> list[dict]:
+    from estrel.signoff.characterize import CellChar
+    return CellChar.from_json(stage / f"{name}__{LIBRARY_TT}.char.json").brackets
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_constraints_hold_and_5ps_less_fails(name, constraint_runs):
-    """At its value every sensitizing assignment of the other inputs passes (the value is
-    the worst case over them); 5 ps to the unsafe side one of them fails."""
-    runs = constraint_runs[name]
-    at_value = {k[:3]: v for k, v in runs.items() if k[3] == 0.0}
-    moved = {k[:3]: v for k, v in runs.items() if k[3] != 0.0}
-    assert all(all(v) for v in at_value.values()), [k for k, v in at_value.items() if not all(v)]
-    assert not any(all(v) for v in moved.values()), [k for k, v in moved.items() if all(v)]
+def test_every_committed_constraint_holds_its_bracket(name, regenerated_library):
+    """The regeneration checked every committed setup/hold value (every pin, edge and table
+    point) by its bracket: at the value every sensitizing assignment passes (Q captured within
+    the 10 % push-out and held to the next clock edge), 0.5 ps to the unsafe side one fails."""
+    from estrel.signoff.characterize_cell import committed_constraints
+    committed = committed_constraints(CELL[name])
+    records = check_records(regenerated_library[name], name)
+    assert len(records) == sum(len(t) * len(t[0]) for t in committed.values()) == 108
+    assert bracket_faults(records, committed) == []
+
+
+def test_bracket_faults_are_found():
+    """A missing, a failed, a foreign and an extra record, and no records at all, each
+    reported."""
+    committed = {("A", "setup", "rise"): [[1e-10, 2e-10]]}
+    ok = [{"pin": "A", "kind": "setup", "edge": "rise", "i": 0, "j": j, "value": v,
+           "passes": [True, True], "fails_below": 0, "ok": True}
+          for j, v in enumerate((1e-10, 2e-10))]
+    assert bracket_faults(ok, committed) == []
+    assert len(bracket_faults([], committed)) == 2
+    assert "not checked" in bracket_faults(ok[:1], committed)[0]
+    bad = [dict(ok[0], ok=False, fails_below=None), ok[1]]
+    assert "fails 0.5 ps below at None" in bracket_faults(bad, committed)[0]
+    moved = [dict(ok[0], value=1.006e-10), ok[1]]
+    assert "checked 1.006e-10 s" in bracket_faults(moved, committed)[0]
+    extra = [*ok, dict(ok[0], pin="B")]
+    assert "checked, not committed" in bracket_faults(extra, committed)[0]
+
+
+def test_check_records_of_a_garbled_json_fail(tmp_path):
+    (tmp_path / f"x__{LIBRARY_TT}.char.json").write_text('{"cell": "x", "corner": "tt"')
+    with pytest.raises(Exception):
+        check_records(tmp_path, "x")
+
+
+# ------------------------------------------------------------------ the cost reports
+def cost_report_faults(text: str, duts: list[str], columns: tuple[str, ...],
+                       command: str) -> list[str]:
+    """What a cost report lacks: the run it names (command, commit, cores), a summary row and
+    a section per DUT with a number of transients and CPU-s in each column asked for, every
+    figure of a characterization in each section."""
+    import re
+    from estrel.views.cost import FIGURES
+    faults = []
+    run = re.search(r"Made by `([^`]*)` at commit ([0-9a-f]{7,40})( \+changes)? on (\d+) cores", text)
+    if not run:
+        faults.append("no run line (command, commit, cores)")
+    elif not run.group(1).startswith(command):
+        faults.append(f"made by {run.group(1)!r}, not {command!r}")
+    for dut in duts:
+        row = re.search(rf"^\| {dut} \| tt 27 C \| (\d+) \|(.*)\|$", text, re.M)
+        if not row:
+            faults.append(f"{dut}: no summary row")
+            continue
+        cells = [c.strip() for c in row.group(2).split("|")]
+        header = re.search(r"^\| DUT \| corner \| setup/hold values \|(.*)\|$", text, re.M)
+        names = [c.strip() for c in header.group(1).split("|")] if header else []
+        for col in columns:
+            for unit in ("transients", "CPU-s"):
+                k = f"{col}: {unit}"
+                if k not in names or not re.fullmatch(r"\d+(\.\d+)?", cells[names.index(k)]):
+                    faults.append(f"{dut}: no {k}")
+        sec = text.split(f"## {dut}, tt 27 C", 1)
+        if len(sec) < 2:
+            faults.append(f"{dut}: no section")
+            continue
+        body = sec[1].split("\n## ", 1)[0]
+        want = FIGURES if "characterization" in columns else ("setup", "hold")
+        faults += [f"{dut}: no row {f!r}" for f in (*want, "total")
+                   if not re.search(rf"^\| {re.escape(f)} \| \d+ \|", body, re.M)]
+    return faults
+
+
+def test_committed_cost_report_names_its_run_and_every_dut():
+    from estrel.build import COST_REPORT
+    from estrel.signoff.sim import REF_NAME
+    text = COST_REPORT.read_text()
+    print(text)
+    assert cost_report_faults(text, [*NAMES, REF_NAME], ("characterization", "check"),
+                              "python -m estrel.build library") == []
+
+
+def test_check_cost_report_of_the_regeneration(regenerated_library):
+    """The check of the committed views reports its own cost (printed: the CI machine's)."""
+    from estrel.build import COST_REPORT
+    text = (regenerated_library["reports"] / COST_REPORT.name).read_text()
+    print(text)
+    assert "# Check of the committed views: cost" in text
+    assert cost_report_faults(text, NAMES, ("check",),
+                              "python -m estrel.build library --no-commit --check-committed") == []
+
+
+def test_cost_report_faults_are_found():
+    from estrel.build import COST_REPORT
+    from estrel.signoff.sim import REF_NAME
+    good = COST_REPORT.read_text()
+    duts = [*NAMES, REF_NAME]
+    cols = ("characterization", "check")
+    cmd = "python -m estrel.build library"
+    assert cost_report_faults(good, duts, cols, cmd) == []
+    assert cost_report_faults(good.replace("Made by", "Written by"), duts, cols, cmd)
+    assert cost_report_faults(good, duts, cols, "python -m estrel.build check")
+    cut = good.split(f"## {NAMES[0]}, tt 27 C")[0]
+    assert any("no section" in f for f in cost_report_faults(cut, duts, cols, cmd))
+    assert cost_report_faults(good.replace("| energy |", "| energies |"), duts, cols, cmd)
+    assert cost_report_faults("", duts, cols, cmd)

@@ -17,26 +17,19 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
   before the edge; table index_1 = CLK slew, index_2 = load on Q.
 * rise/fall_transition: 20-80 % time of Q in the same runs.
 * setup (setup_rising) and hold (hold_rising) of each data pin, for D rising
-  (rise_constraint) and D falling (fall_constraint), table index_1 = CLK slew
-  (related_pin_transition), index_2 = data slew (constrained_pin_transition), load
+  (rise_constraint) and D falling (fall_constraint), 3 x 3 tables as the kit's: index_1 =
+  CLK slew (related_pin_transition), index_2 = data slew (constrained_pin_transition), load
   ``constraint_load``.  As in the kit Liberty, the constraint is where clock-to-Q is pushed
-  out by 10 %: a reference run with the data settled (``ref_settle`` = 2 ns before the edge)
-  gives d0.  A run passes only if Q takes the captured value with clock-to-Q <= 1.1 d0 AND
-  still holds it at the next rising CLK edge: the edge under test is followed by one whole clock period (``watch``, at
-  least 5 ns; CLK falls half-way) in which Q must never cross 50 % back and must end on the
-  right side.  (Judging "kept" right after the edge passed hold offsets at which Q fell back
-  0.4-2.5 ns later.)  Setup time s = t(CLK 50 %) - t(D 50 %); hold time
-  h = t(D 50 %) - t(CLK 50 %) for D changing away from the captured value after the edge.
-  A fast first CLK pulse (20 ps ramp, series source ``vclki``) sets Q to the old value; the
-  edge under test has the tabled CLK slew.  Bisection with a fixed number of steps
-  (``bisect_steps``) over a bracket sized by the clock-to-Q d of the table (setup
-  [-(d/2 + rc/2), 2d + rd + rc/2], hold [-(2d + rd + rc/2), d + rc/2 + 0.1 ns], rc/rd the
-  full CLK/data ramps).  The passing end is returned, so the figure is pessimistic by at
-  most (bracket width) / 2**steps (about 1-2.5 ps at tt with 10 steps).  A bracket whose
-  failing end is never reached is an error, not a figure.  The figure is the worst over
-  every assignment of the other inputs where the pin decides Q (``fn.sensitizations``): the
-  first bisected, each further one tried at the time found so far and bisected above it
-  only where it fails there.
+  out by 10 % over its value with the data settled (``ref_settle`` = 2 ns before the CLK
+  ramp); a run passes only if Q takes the captured value within that AND still holds it at
+  the next rising CLK edge one period of at least ``watch`` (5 ns) later.  Setup time s =
+  t(CLK 50 %) - t(D 50 %); hold time h = t(D 50 %) - t(CLK 50 %) for D changing away from
+  the captured value after the edge.  The runs, the search (warm starts across the table,
+  the worst assignment first, short windows to close in and long ones to confirm, regula
+  falsi on the push-out) and the bracket check of a committed value are
+  :mod:`estrel.signoff.constraint`'s; each value is the worst over every assignment of the
+  other inputs where the pin decides Q (``fn.sensitizations``), within 0.07 ps of its
+  boundary on the safe side.
 * Pin capacitance: the charge the ideal source delivers into the pin over one ramp (integral
   of its current from the ramp start to ``cap_settle`` = 1 ns after its end, where the
   charge has settled: a shorter window moved the figures by 7 to 24 %), divided by VDD;
@@ -60,56 +53,73 @@ Definitions (thresholds as the kit Liberty: delays 50 % -> 50 %, slews 20 %-80 %
   CLK) = the worst toggling input's Q-rise cycle minus C_L VDD^2 minus the worst
   clock-only cycle, and its Q-fall cycle minus the worst clock-only cycle: a toggling
   sequence then adds up to what was measured, a clock-only cycle to its worst case.
-* Runs: 9 clock-to-Q runs + 1 probe (sets the period); per pin, 4 constraints x 4 table
-  points x (1 + bisect_steps) runs for the first assignment and 2 (or 2 + bisect_steps)
-  for each further one; (n + 1) x 2^n pin-cap runs; 2^n + one energy run per input and
-  sensitizing assignment: 680 to 900 transients at tt for 3 inputs (the progress lines
-  count them).  The energy drawn by the input sources is not supply energy and is not
-  counted.
+* Runs: 9 x (inputs x assignments) clock-to-Q runs + 1 probe (sets the period); a few
+  short and long runs per setup/hold value (the cost report, reports/, counts them by
+  figure); (n + 1) x 2^n pin-cap runs; 2^n + one energy run per input and sensitizing
+  assignment.  The progress lines count transients and CPU-s.  The energy drawn by the
+  input sources is not supply energy and is not counted.
 """
 from __future__ import annotations
 
 import json
 import time
 from itertools import product
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Iterable
 
 from ..cells import ThresholdFunction
-from .sim import (VDD, Dut, Session, SimError, deck_header, pulse, ramp, run_folder, supplies)
+from .constraint import (INIT_RAMP, Arc, ArcResult, ConstraintBench, Point, SearchPlan,
+                         check_arc, search_arc, search_point)
+from .sim import (VDD, Dut, Ledger, Session, SimError, deck_header, pulse, ramp, run_folder,
+                  supplies)
 
 H = VDD / 2
-INIT_RAMP = 20e-12   # full ramp of the first, Q-setting clock pulse of the constraint runs
 
 
 @dataclass
 class CharConfig:
     clk_slews: tuple[float, ...] = (0.01e-9, 0.1e-9, 0.5e-9)
     loads: tuple[float, ...] = (0.5e-15, 5e-15, 20e-15)
-    constraint_clk_slews: tuple[float, ...] = (0.01e-9, 0.5e-9)
-    data_slews: tuple[float, ...] = (0.01e-9, 0.5e-9)
+    # setup/hold tables 3 x 3 as the kit's (CLK slew x data slew, 0.01 .. 1.5 ns), the middle
+    # data slew near the 0.05 ns at which a kit flop's Q (a library cell's data) arrives
+    constraint_clk_slews: tuple[float, ...] = (0.01e-9, 0.5e-9, 1.5e-9)
+    data_slews: tuple[float, ...] = (0.01e-9, 0.05e-9, 1.5e-9)
     constraint_load: float = 5e-15
     pushout: float = 0.10
-    bisect_steps: int = 10
-    # a constraint run follows Q for one clock period of at least this much after the edge
+    # a constraint run's long form follows Q for one clock period of at least this much
     watch: float = 5e-9
-    # the reference run of a setup/hold search has its data settled this long before the edge
+    # the reference clock-to-Q of a setup/hold search: the data settled this long before
+    # the CLK ramp begins
     ref_settle: float = 2e-9
+    # a constraint run: nothing moves for ``quiet`` after the Q-setting pulse (the sa
+    # cell's precharge); a hold run's data sits at the captured value for ``hold_settle``
+    # before the CLK ramp and its own leaving ramp begin; the short form ends ``short_tail``
+    # after the latest passing clock-to-Q
+    quiet: float = 1.0e-9
+    hold_settle: float = 1.0e-9
+    short_tail: float = 0.2e-9
+    # a searched setup/hold value: its bracket's passing end (at most ``constraint_resolution``
+    # above a fail) plus ``constraint_guard``; the check of a committed value: pass at it,
+    # fail ``check_bracket`` to the unsafe side (estrel.signoff.constraint)
+    constraint_resolution: float = 0.04e-12
+    constraint_guard: float = 0.03e-12
+    check_bracket: float = 0.5e-12
+    max_search_runs: int = 40
     cap_slew: float = 0.1e-9
     cap_settle: float = 1.0e-9
     energy_clk_slew: float = 0.1e-9
     energy_data_slew: float = 0.1e-9
     energy_load: float = 5e-15
     probe_period: float = 8e-9
+    # Largest transient step: 2 ps everywhere (a 0.5 fF Q edge is ~20 ps 20-80 %; a
+    # setup/hold boundary moves up to 0.27 ps at 5 ps steps and 1.4 ps at 10 ps).
+    tmax: float = 2e-12
+    tmax_constraint: float = 2e-12
 
     @classmethod
     def from_dict(cls, d: dict) -> "CharConfig":
         return cls(**{k: tuple(v) if isinstance(v, list) else v for k, v in d.items()})
-    # Largest transient step: tables, caps and energy at 2 ps (a 0.5 fF Q edge is ~20 ps
-    # 20-80 %); the many short bisection runs at 10 ps (clock-to-Q within 0.1 ps of 1 ps).
-    tmax: float = 2e-12
-    tmax_constraint: float = 10e-12
 
 
 @dataclass
@@ -137,6 +147,11 @@ class CellChar:
     energy: dict         # see module doc
     nsims: int = 0
     seconds: float = 0.0
+    # transients and CPU-s by figure ({figure: {"transients", "cpu_s"}}): "characterization"
+    # (this run) and, where made, "check" (the bracket check of its setup/hold values)
+    cost: dict = field(default_factory=dict)
+    # the bracket check of committed setup/hold values (a check run), one record per value
+    brackets: list = field(default_factory=list)
 
     def to_json(self, path: Path) -> None:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -164,6 +179,9 @@ def bench_deck(dut: Dut, corner: str, fn: ThresholdFunction) -> str:
     lines.append(f"vclk clki 0 {pulse(0, 0, 0, 1e-11, 1e-11, 1, 2)}")
     lines.append(dut.instance())
     lines.append("cload q 0 5e-15")
+    # a step that arms a run's stop condition (ngspice drops a "time >" condition that lies
+    # before the previous run's end, and the run then stops at once)
+    lines.append(f"vwatch watch 0 {pulse(0, 0, 0, 1e-11, 1e-11, 1, 2)}")
     return "\n".join(lines)
 
 
@@ -178,6 +196,7 @@ class Bench:
         self.lead = fn.inputs[0]          # the input the clock-to-Q and energy runs go through
         self.folder = run_folder(dut, "char", corner, folder)
         self.s = Session(self.folder, bench_deck(dut, corner, fn), "char")
+        self.ledger = Ledger(self.s)
 
     def close(self):
         self.s.close()
@@ -284,156 +303,19 @@ class Bench:
         return rise[0], fall[1], rise[2], fall[3]
 
     def d_guess(self, clk_slew: float, period: float) -> float:
-        """The clock-to-Q that sizes a setup/hold search at this CLK slew (its bracket, its
-        clock period): the lead input's slower edge at the constraint load.  Every search of
-        a constraint (characterization, re-simulated arc, committed-value verdict) sizes its
-        plan with it, so that a committed value is judged by the very runs that found it."""
+        """The clock-to-Q that sizes the setup/hold runs at this CLK slew (init pulse, clock
+        period after the edge, cold bracket): the lead input's slower edge at the constraint
+        load, the clock slowed where the slew needs it.  The check of a committed value
+        measures it again the same way, so it is judged by the very runs that found it."""
+        period = max(period, 2.4 * ramp(clk_slew))
         dr, df, _, _ = self.clk_to_q(clk_slew, self.cfg.constraint_load, period)
         return max(dr, df)
 
-    def constraint_run(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
-                       data_slew: float, plan: dict) -> tuple[float | None, bool]:
-        """One run of a setup/hold check; returns (clock-to-Q at edge e2 or None, Q held).
-
-        A fast CLK pulse at e1 sets Q to the old value; the edge under test is at e2, the
-        next rising edge would be at e2 + plan["period"] (CLK falls half-way).
-        setup: D changes (to the value Q must take) at e2 - offset.
-        hold:  D takes the value Q must keep at tm (after e1), changes away at e2 + offset.
-        The other inputs sit at ``plan["levels"]`` (an assignment where ``pin`` decides Q).
-        Q held: after the edge Q never crosses 50 % back before the next rising edge, and
-        ends on the captured side.
-        """
-        e2, period = plan["e2"], plan["period"]
-        tstop = e2 + period
-        rc = ramp(clk_slew)
-        for other, lvl in plan["levels"].items():
-            self.dc(other, lvl)
-        if kind == "setup":
-            self.edge(pin, e2 - offset, data_slew, d_rising)
-            q_rising = d_rising
-        else:
-            self.blip(pin, plan["tm"], e2 + offset, data_slew, rising_first=not d_rising)
-            q_rising = not d_rising
-        self.init_and_edge(plan["e1"], plan["width"], e2, clk_slew, period)
-        self.load(self.cfg.constraint_load)
-        self.s.tran(tstop, self.cfg.tmax_constraint)
-        back = "fall" if q_rising else "rise"
-        m = self.s.meas([self.m_delay("d", e2 - rc, q_rising),
-                         f"back when v(q)={H:g} td={e2 - rc:.6g} {back}=1",
-                         f"qend find v(q) at={tstop - 2e-12:.6g}"])
-        qend = m["qend"]
-        held = (m["back"] is None and qend is not None
-                and ((qend > H) if q_rising else (qend < H)))
-        return m["d"], held
-
-    def constraint_plan(self, kind: str, clk_slew: float, data_slew: float,
-                        d_guess: float, levels: dict[str, int]) -> tuple[dict, float, float]:
-        """(plan, failing end, passing end) of a setup or hold bisection with the other
-        inputs at ``levels``.
-
-        ``d_guess``: clock-to-Q at this CLK slew (from the table); it sizes the bracket and the
-        run.  Brackets: setup [-(d/2 + rc/2) .. 2 d + rd + rc/2], hold
-        [-(2 d + rd + rc/2) .. d + rc/2 + 0.1 ns], rd / rc the full data / CLK ramps.  In a
-        hold run D has held the captured value for at least the setup bracket's passing end
-        (2 d + rd + rc/2, plus a ramp) when it leaves, at every offset of the bracket: the
-        hold found is that of settled data, not of a short pulse (a pulse made the tspc
-        cell's hold up to 5 ps more pessimistic).  The clock period after the edge under
-        test: ``watch``, or longer where the ramps and the clock-to-Q need it."""
-        rc, rd = ramp(clk_slew), ramp(data_slew)
-        far = 2 * d_guess + rd + rc / 2
-        if kind == "setup":
-            lo, hi = -(d_guess / 2 + rc / 2), far
-        else:
-            lo, hi = -far, d_guess + rc / 2 + 0.1e-9
-        e1 = 0.02e-9 + INIT_RAMP
-        width = max(d_guess, 0.1e-9)              # CLK high long enough for Q to follow
-        tm = e1 + d_guess + rd / 2                # hold runs: first D change (50 %)
-        e2 = max(tm + 2 * far + rd + 0.05e-9, e1 + width + INIT_RAMP / 2 + rc / 2 + 0.01e-9)
-        period = max(self.cfg.watch, 4 * (d_guess + rc + rd))
-        return {"e1": e1, "width": width, "e2": e2, "tm": tm, "period": period,
-                "levels": dict(levels)}, lo, hi
-
-    def constraint_limit(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
-                         data_slew: float, plan: dict, far: float) -> float:
-        """The longest clock-to-Q a passing run may have: (1 + push-out) x d0, d0 measured with
-        the data settled: setup, D changing ``ref_settle`` (at least ``far``, the bracket's
-        passing end) before the edge; hold, D at the captured value for ``ref_settle`` before
-        the edge and leaving ``far`` after it.  (At the bracket's end alone, 0.38 ns before
-        the edge, the tspc cell's falling clock-to-Q was still 2 % slow, which made its
-        setup 5 ps optimistic.)  An error when even that run fails."""
-        lead = max(self.cfg.ref_settle, far)
-        rd = ramp(data_slew)
-        ref = dict(plan)
-        if kind == "setup":
-            ref["e2"] = max(plan["e2"], plan["e1"] + plan["width"] + INIT_RAMP + lead + rd)
-            offset = lead
-        else:
-            ref["e2"] = max(plan["e2"], plan["tm"] + lead + rd)
-            offset = far
-        d0, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, ref)
-        if d0 is None or not held:
-            raise SimError(f"{kind} {pin} {'rise' if d_rising else 'fall'}: reference run fails "
-                           f"(offset {offset:.3g} s); see {self.s.logpath}")
-        return (1 + self.cfg.pushout) * d0
-
-    def constraint_ok(self, pin: str, kind: str, d_rising: bool, offset: float, clk_slew: float,
-                      data_slew: float, plan: dict, limit: float) -> bool:
-        """One run's verdict: Q captured within ``limit`` and held to the next clock edge."""
-        d, held = self.constraint_run(pin, kind, d_rising, offset, clk_slew, data_slew, plan)
-        return held and d is not None and d <= limit
-
-    def constraint_judge(self, pin: str, kind: str, d_rising: bool, clk_slew: float,
-                         data_slew: float, d_guess: float, levels: dict[str, int]
-                         ) -> tuple[dict, float, float, float]:
-        """(plan, failing end, passing end, limit) of a setup or hold search with the other
-        inputs at ``levels``: the plan and its reference run, which judge every run of the
-        search (:meth:`constraint_ok`) whatever its offset."""
-        plan, lo, hi = self.constraint_plan(kind, clk_slew, data_slew, d_guess, levels)
-        return plan, lo, hi, self.constraint_limit(pin, kind, d_rising, clk_slew, data_slew,
-                                                   plan, hi)
-
-    def constraint(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
-                   d_guess: float, levels: dict[str, int] | None = None) -> float:
-        """Setup or hold time by bisection on the 10 % clock-to-Q push-out (fixed step count),
-        each run judged by :meth:`constraint_ok` (Q held to the next clock edge), with the
-        other inputs at ``levels``.
-
-        Default: the worst case over the data, every sensitizing assignment of ``pin``: the
-        first (``fn.sensitization``) bisected over its bracket, each further one first run at
-        the time found so far; where it passes there, its own time is no larger (the runs
-        pass on one side of a time) and the time stands, else it is bisected between that
-        failing time and its bracket's passing end."""
-        if levels is not None:
-            plan, lo, hi, limit = self.constraint_judge(pin, kind, d_rising, clk_slew, data_slew,
-                                                        d_guess, levels)
-            t, failed_once = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
-                                          lo, hi)
-            if not failed_once:     # the bracket's failing end was never confirmed
-                raise SimError(f"{kind} {pin}: passes over the whole bracket down to {lo:.3g} s; "
-                               f"see {self.s.logpath}")
-            return t
-        first, *more = self.fn.sensitizations(pin)
-        worst = self.constraint(pin, kind, d_rising, clk_slew, data_slew, d_guess, first)
-        for lv in more:
-            plan, _lo, hi, limit = self.constraint_judge(pin, kind, d_rising, clk_slew, data_slew,
-                                                         d_guess, lv)
-            if not self.constraint_ok(pin, kind, d_rising, worst, clk_slew, data_slew, plan, limit):
-                worst, _ = self._bisect(pin, kind, d_rising, clk_slew, data_slew, plan, limit,
-                                        worst, hi)
-        return worst
-
-    def _bisect(self, pin: str, kind: str, d_rising: bool, clk_slew: float, data_slew: float,
-                plan: dict, limit: float, lo: float, hi: float) -> tuple[float, bool]:
-        """(the passing end after ``bisect_steps`` halvings of [lo (failing), hi (passing)],
-        whether any run failed)."""
-        lo0 = lo
-        for _ in range(self.cfg.bisect_steps):
-            mid = (lo + hi) / 2
-            if self.constraint_ok(pin, kind, d_rising, mid, clk_slew, data_slew, plan, limit):
-                hi = mid
-            else:
-                lo = mid
-        return hi, lo != lo0
+    def constraints(self, period: float) -> ConstraintBench:
+        """The setup/hold runs of this bench at every constraint CLK slew of the table."""
+        with self.ledger.account("setup/hold reference"):
+            guess = {cs: self.d_guess(cs, period) for cs in self.cfg.constraint_clk_slews}
+        return ConstraintBench(self, guess)
 
     def pin_cap(self, pin: str, slew: float, settle: float) -> dict:
         """Settled charge / VDD of ``pin`` in every state of the cell, rise and fall, and the
@@ -579,16 +461,81 @@ class Bench:
         return max(2 * dmax + ramp(cfg.energy_data_slew) + 0.2e-9, 2.4 * rc)
 
 
-def _nearest(xs, x):
-    return min(range(len(xs)), key=lambda i: abs(xs[i] - x))
+# committed setup/hold tables of one temperature: (pin, kind, edge) -> values[i][j] in s
+Committed = dict[tuple[str, str, str], list[list[float]]]
+ARCS = [(kind, d_rising) for kind in ("setup", "hold") for d_rising in (True, False)]
+
+
+def constraint_tables(b: "Bench", cons: ConstraintBench, pins: Iterable[str],
+                       committed: Committed | None, plan: SearchPlan,
+                       progress) -> tuple[dict, dict, list[dict]]:
+    """(setup, hold, bracket records) of ``pins``: searched, or with ``committed`` each
+    committed value checked by its bracket."""
+    cfg = b.cfg
+    cs, ds = list(cfg.constraint_clk_slews), list(cfg.data_slews)
+    tables: dict[str, dict] = {"setup": {}, "hold": {}}
+    records: list[dict] = []
+    templates: dict[tuple[str, bool], ArcResult] = {}
+    for pin in pins:
+        for kind, d_rising in ARCS:
+            arc = Arc(pin, kind, d_rising)
+            if committed is None:
+                with b.ledger.account(kind):
+                    res = search_arc(cons, arc, cs, ds, plan, templates.get((kind, d_rising)))
+                values = res.values
+                templates[(kind, d_rising)] = res
+            else:
+                key = (pin, kind, arc.edge)
+                if key not in committed:
+                    raise KeyError(f"no committed {kind} table for {pin} {arc.edge}")
+                values, recs = check_arc(cons, arc, cs, ds, committed[key])
+                records += recs
+            tables[kind].setdefault(pin, {})[arc.edge] = Table(cs, ds, values)
+        progress(f"setup and hold of {pin}")
+    return tables["setup"], tables["hold"], records
+
+
+def self_check(b: "Bench", period: float, setup: dict, hold: dict) -> tuple[list[dict], dict]:
+    """The bracket check of freshly searched values, as CI runs it on committed ones (new
+    reference runs, every value passes at itself and fails ``check_bracket`` below):
+    (records, its cost by figure).  A value that fails its own check is an error."""
+    main = b.ledger
+    b.ledger = Ledger(b.s)
+    try:
+        cons = b.constraints(period)
+        records = []
+        for kind, tables in (("setup", setup), ("hold", hold)):
+            for pin, edges in tables.items():
+                for edge, t in edges.items():
+                    _, recs = check_arc(cons, Arc(pin, kind, edge == "rise"), t.index_1,
+                                        t.index_2, t.values)
+                    records += recs
+        cost = b.ledger.figures
+    finally:
+        b.ledger = main
+    bad = [r for r in records if not r["ok"]]
+    if bad:
+        raise SimError(f"{b.dut.subckt}: {len(bad)} searched setup/hold value(s) fail their own "
+                       f"bracket check, e.g. {bad[0]}; see {b.s.logpath}")
+    return records, cost
 
 
 def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
                  temps: Iterable[float] = (27,), cfg: CharConfig | None = None,
-                 folder: Path | None = None, pins: Iterable[str] | None = None) -> list[CellChar]:
+                 folder: Path | None = None, pins: Iterable[str] | None = None,
+                 committed: dict[float, Committed] | None = None,
+                 plan: SearchPlan = SearchPlan(), check: bool = False) -> list[CellChar]:
     """All figures of a DUT with threshold function ``fn`` at one corner, one ngspice session,
     each temperature in turn.  ``pins``: the inputs whose setup and hold are measured (default
-    every input of ``fn``); capacitance is measured on every input and CLK."""
+    every input of ``fn``); capacitance is measured on every input and CLK.
+
+    ``committed`` ({temperature: committed setup/hold tables}): the check of committed views;
+    every other figure is measured again, and each committed setup/hold value checked by its
+    bracket (records in ``CellChar.brackets``; a value whose bracket fails is searched again
+    from it).  Otherwise the values are searched (``plan``), and with ``check`` then checked
+    by their bracket as CI will check them, the cost of that check recorded.  ``CellChar.cost``
+    holds transients and CPU-s by figure: "characterization" or, for the check of committed
+    views, "check"."""
     cfg = cfg or CharConfig()
     pins = tuple(fn.inputs if pins is None else pins)
     if not set(pins) <= set(fn.inputs):
@@ -598,48 +545,53 @@ def characterize(dut: Dut, fn: ThresholdFunction, corner: str = "tt",
         for temp in temps:
             t0 = time.monotonic()
             n0 = b.s.ntran
+            b.ledger = Ledger(b.s)
             b.s.temp(temp)
 
             def progress(step: str) -> None:
                 # long runs show progress: one line per finished group of arcs
+                tot = b.ledger.total()
                 print(f"  [{dut.subckt} {corner} {temp:g} C] {step}: {b.s.ntran - n0} transients, "
-                      f"{time.monotonic() - t0:.0f} s", flush=True)
+                      f"{time.monotonic() - t0:.0f} s, {tot['cpu_s']:.0f} CPU-s", flush=True)
 
-            period = b.plan_period()
-            tabs = {k: [[0.0] * len(cfg.loads) for _ in cfg.clk_slews] for k in ("dr", "df", "sr", "sf")}
-            for i, sl in enumerate(cfg.clk_slews):
-                for j, cl in enumerate(cfg.loads):
-                    for k, v in zip(("dr", "df", "sr", "sf"), b.clk_to_q_worst(sl, cl, period)):
-                        tabs[k][i][j] = v
+            with b.ledger.account("clock-to-Q and transition"):
+                period = b.plan_period()
+                tabs = {k: [[0.0] * len(cfg.loads) for _ in cfg.clk_slews]
+                        for k in ("dr", "df", "sr", "sf")}
+                for i, sl in enumerate(cfg.clk_slews):
+                    for j, cl in enumerate(cfg.loads):
+                        for k, v in zip(("dr", "df", "sr", "sf"), b.clk_to_q_worst(sl, cl, period)):
+                            tabs[k][i][j] = v
             progress(f"clock-to-Q and transition tables ({len(cfg.clk_slews)} x {len(cfg.loads)})")
-            guess = {cs: b.d_guess(cfg.clk_slews[_nearest(cfg.clk_slews, cs)], period)
-                     for cs in cfg.constraint_clk_slews}
-            setup, hold = {}, {}
-            for pin in pins:
-                setup[pin], hold[pin] = {}, {}
-                for kind, dest in (("setup", setup), ("hold", hold)):
-                    for d_rising in (True, False):
-                        vals = []
-                        for cs in cfg.constraint_clk_slews:
-                            vals.append([b.constraint(pin, kind, d_rising, cs, ds, guess[cs])
-                                         for ds in cfg.data_slews])
-                        dest[pin]["rise" if d_rising else "fall"] = Table(
-                            list(cfg.constraint_clk_slews), list(cfg.data_slews), vals)
-                progress(f"setup and hold of {pin}")
-            caps = {p: b.pin_cap(p, cfg.cap_slew, cfg.cap_settle) for p in (*fn.inputs, "CLK")}
-            energy = b.energy(period)
+            cons = b.constraints(period)
+            setup, hold, brackets = constraint_tables(
+                b, cons, pins, None if committed is None else committed[temp], plan, progress)
+            with b.ledger.account("capacitance"):
+                caps = {p: b.pin_cap(p, cfg.cap_slew, cfg.cap_settle) for p in (*fn.inputs, "CLK")}
+            with b.ledger.account("energy"):
+                energy = b.energy(period)
             progress("pin capacitances and energy")
+            cost = {"characterization" if committed is None else "check": b.ledger.figures}
+            if check and committed is None:
+                brackets, cost["check"] = self_check(b, period, setup, hold)
+                progress("bracket check of every setup/hold value")
             ix = (list(cfg.clk_slews), list(cfg.loads))
             out.append(CellChar(
                 cell=dut.subckt, corner=corner, temp=temp, vdd=VDD, config=asdict(cfg),
                 cell_rise=Table(*ix, tabs["dr"]), cell_fall=Table(*ix, tabs["df"]),
                 rise_transition=Table(*ix, tabs["sr"]), fall_transition=Table(*ix, tabs["sf"]),
                 setup=setup, hold=hold, pin_cap=caps, energy=energy,
-                nsims=b.s.ntran - n0, seconds=time.monotonic() - t0))
+                nsims=b.s.ntran - n0, seconds=time.monotonic() - t0, cost=cost,
+                brackets=brackets))
     return out
 
 
 # ----------------------------------------------------------------------------- one arc again
+def _arc(pin: str, timing_type: str, table: str) -> Arc:
+    kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
+    return Arc(pin, kind, {"rise_constraint": True, "fall_constraint": False}[table])
+
+
 def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: int,
               corner: str = "tt", temp: float = 27, timing_type: str | None = None,
               cfg: CharConfig | None = None, folder: Path | None = None,
@@ -650,7 +602,7 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
     pin="Q", table in cell_rise/cell_fall/rise_transition/fall_transition: point
     (CLK slew index i, load index j).  pin an input of ``fn`` with timing_type
     setup_rising/hold_rising and table rise_constraint/fall_constraint: point (CLK slew
-    index i, data slew index j).
+    index i, data slew index j), searched afresh (from the cold bracket, every assignment).
     Uses a fresh session in its own folder (``arc_<corner>``).  ``char``: take corner,
     temperature and configuration from an earlier characterization (e.g. its JSON).
     """
@@ -666,51 +618,38 @@ def arc_resim(dut: Dut, fn: ThresholdFunction, pin: str, table: str, i: int, j: 
         if pin.upper() == "Q":
             k = ("cell_rise", "cell_fall", "rise_transition", "fall_transition").index(table)
             return b.clk_to_q_worst(cfg.clk_slews[i], cfg.loads[j], period)[k] * 1e9
-        kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
-        d_rising = {"rise_constraint": True, "fall_constraint": False}[table]
-        cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]
-        dg = b.d_guess(cfg.clk_slews[_nearest(cfg.clk_slews, cs)], period)
-        return b.constraint(pin, kind, d_rising, cs, ds, dg) * 1e9
+        cons = b.constraints(period)
+        pt = Point(cfg.constraint_clk_slews[i], cfg.data_slews[j])
+        order = list(range(len(fn.sensitizations(pin))))
+        found = search_point(cons, _arc(pin, timing_type, table), pt, order, SearchPlan())
+        return found.value * 1e9
 
 
-def constraint_verdicts(dut: Dut, fn: ThresholdFunction,
-                        runs: Iterable[tuple[str, str, str, int, int, float]], corner: str = "tt",
-                        temp: float = 27, cfg: CharConfig | None = None,
-                        folder: Path | None = None) -> list[tuple[bool, ...]]:
-    """Pass or fail of single setup/hold runs, one per (pin, timing_type, table, i, j,
-    offset in ns): at table point (CLK slew index i, data slew index j) with the data change
-    that far from the edge (a setup or hold time as Liberty gives it), each judged as the
-    characterizer judges its bisection runs (Q takes the captured value within the 10 %
-    push-out and holds it to the next clock edge), once per sensitizing assignment of the
-    other inputs (a verdict per assignment, in the order of ``fn.sensitizations``).  A
-    committed constraint must pass at every assignment; the same value moved to the unsafe
-    side must fail at one.  One session for all runs."""
+def constraint_brackets(dut: Dut, fn: ThresholdFunction,
+                        values: Iterable[tuple[str, str, str, int, int, float]],
+                        corner: str = "tt", temp: float = 27, cfg: CharConfig | None = None,
+                        folder: Path | None = None, plan: SearchPlan | None = None):
+    """The bracket check (:meth:`ConstraintBench.bracket`) of setup/hold values, one per
+    (pin, timing_type, table, i, j, value in ns) at table point (CLK slew index i, data slew
+    index j), in one session: a :class:`estrel.signoff.constraint.Bracket` each.  With
+    ``plan``, each value is searched instead (the value given is ignored) and the found
+    value's bracket returned."""
     cfg = cfg or CharConfig()
-    folder = run_folder(dut, "verdict", corner, folder)
+    folder = run_folder(dut, "bracket", corner, folder)
     out = []
     with Bench(dut, fn, corner, folder, cfg) as b:
         b.s.temp(temp)
-        period = b.plan_period()
-        d_at: dict[int, float] = {}
-        judges: dict[tuple, tuple[dict, float, float, float]] = {}
-        for pin, timing_type, table, i, j, offset_ns in runs:
+        cons = b.constraints(b.plan_period())
+        for pin, timing_type, table, i, j, value_ns in values:
             if pin not in fn.inputs:
                 raise ValueError(f"pin {pin}: not an input of {fn}")
-            kind = {"setup_rising": "setup", "hold_rising": "hold"}[timing_type]
-            d_rising = {"rise_constraint": True, "fall_constraint": False}[table]
-            cs, ds = cfg.constraint_clk_slews[i], cfg.data_slews[j]
-            ic = _nearest(cfg.clk_slews, cs)
-            if ic not in d_at:
-                d_at[ic] = b.d_guess(cfg.clk_slews[ic], period)
-            verdicts = []
-            for lv in fn.sensitizations(pin):
-                key = (pin, kind, d_rising, i, j, tuple(sorted(lv.items())))
-                if key not in judges:       # one reference run per point and assignment
-                    judges[key] = b.constraint_judge(pin, kind, d_rising, cs, ds, d_at[ic], lv)
-                plan, _lo, _hi, limit = judges[key]
-                verdicts.append(b.constraint_ok(pin, kind, d_rising, offset_ns * 1e-9, cs, ds,
-                                                plan, limit))
-            out.append(tuple(verdicts))
+            arc = _arc(pin, timing_type, table)
+            pt = Point(cfg.constraint_clk_slews[i], cfg.data_slews[j])
+            v = value_ns * 1e-9
+            if plan is not None:
+                order = list(range(len(fn.sensitizations(pin))))
+                v = search_point(cons, arc, pt, order, plan).value
+            out.append(cons.bracket(arc, pt, v))
     return out
 
 

@@ -9,14 +9,15 @@ and sections through :data:`DATASHEET_HOOKS`.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 from dataclasses import asdict
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
-from estrel import BUILD
+from estrel import BUILD, CELLS
 from estrel.cells import MAJ3, Cell
-from estrel.signoff.characterize import CellChar, CharConfig, characterize
+from estrel.signoff.characterize import CellChar, CharConfig, Committed, characterize
 from estrel.signoff.extract import extract
 from estrel.signoff.sim import Dut, clean_netlist, reference_dut
 from estrel.tech import template as T
@@ -26,6 +27,11 @@ TT = ("tt", 27.0)
 LIBRARY_TT = "estrel_tt_027C_1v80"
 EXTRACT_DIR = BUILD / "extract"
 REFERENCE_JSON = BUILD / "char" / "reference" / "ref_tt_27.json"
+# The kit pair has no Liberty of ours: its datasheet column gives setup and hold at the
+# first table point only, so only that point is measured (the rest as the cells').
+REFERENCE_CONFIG = dataclasses.replace(
+    CharConfig(), constraint_clk_slews=CharConfig().constraint_clk_slews[:1],
+    data_slews=CharConfig().data_slews[:1])
 
 # Datasheet additions of a style, keyed by Cell.style: called once the cell is characterized
 # with (cell, its extracted DUT, its staging folder) and returning rows for the figures table
@@ -63,12 +69,48 @@ def liberty_path(stage: Path, cell: Cell) -> Path:
     return stage / f"{cell.name}__{LIBRARY_TT}.lib"
 
 
+def committed_liberty(cell: Cell) -> Path:
+    return CELLS / cell.name / f"{cell.name}__{LIBRARY_TT}.lib"
+
+
+def committed_constraints(cell: Cell, liberty: Path | None = None) -> Committed:
+    """The setup/hold tables of the cell's committed Liberty (s), for the check of committed
+    views: (pin, kind, edge) -> values[i][j].  An error when the file or a table is missing,
+    or a table's indices are not the characterizer's."""
+    from estrel.views.libread import figures
+    liberty = Path(liberty or committed_liberty(cell))
+    if not liberty.is_file():
+        raise FileNotFoundError(f"{cell.name}: no committed Liberty {liberty} to check")
+    figs = figures(liberty)
+    cfg = CharConfig()
+    out: Committed = {}
+    for pin in cell.inputs:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                key = (cell.name, pin, "CLK", f"{kind}_rising", f"{edge}_constraint")
+                if key not in figs:
+                    raise KeyError(f"{liberty}: no {kind} {edge} table of {pin}")
+                t = figs[key]
+                want = ([round(x * 1e9, 6) for x in cfg.constraint_clk_slews],
+                        [round(x * 1e9, 6) for x in cfg.data_slews])
+                if [list(t.index_1), list(t.index_2)] != want:
+                    raise ValueError(f"{liberty}: {kind} {edge} of {pin} has indices "
+                                     f"{t.index_1} x {t.index_2}, the characterizer {want}")
+                out[(pin, kind, edge)] = [[v * 1e-9 for v in row] for row in t.values]
+    return out
+
+
 def characterize_tt(cell: Cell, gds: Path, folder: Path | None = None) -> CellChar:
     return characterize_dut_tt(cell, extracted_dut(cell, gds), folder)
 
 
-def characterize_dut_tt(cell: Cell, dut: Dut, folder: Path | None = None) -> CellChar:
-    return characterize(dut, cell.fn, TT[0], (TT[1],), folder=folder)[0]
+def characterize_dut_tt(cell: Cell, dut: Dut, folder: Path | None = None,
+                        committed: Committed | None = None) -> CellChar:
+    """The cell's figures at tt 27 C: setup/hold searched and then checked by their
+    bracket (the check's cost recorded), or with ``committed`` those values checked."""
+    return characterize(dut, cell.fn, TT[0], (TT[1],), folder=folder,
+                        committed=None if committed is None else {TT[1]: committed},
+                        check=committed is None)[0]
 
 
 def reference_tt() -> CellChar:
@@ -78,9 +120,9 @@ def reference_tt() -> CellChar:
     if REFERENCE_JSON.is_file():
         ch = CellChar.from_json(REFERENCE_JSON)
         # compared as JSON holds it (tuples come back as lists)
-        if ch.config == json.loads(json.dumps(asdict(CharConfig()))):
+        if ch.config == json.loads(json.dumps(asdict(REFERENCE_CONFIG))):
             return ch
-    ch = characterize(reference_dut(), MAJ3, TT[0], (TT[1],))[0]
+    ch = characterize(reference_dut(), MAJ3, TT[0], (TT[1],), cfg=REFERENCE_CONFIG, check=True)[0]
     ch.to_json(REFERENCE_JSON)
     return ch
 
@@ -95,13 +137,17 @@ def write_cell_liberty(chars: list[CellChar], cells: list[Cell], out: Path) -> P
     return out
 
 
-def characterize_cell_views(cell: Cell, stage: Path, gds: Path) -> tuple[Sequence[ExtraRow], str]:
+def characterize_cell_views(cell: Cell, stage: Path, gds: Path, check_committed: bool = False
+                            ) -> tuple[Sequence[ExtraRow], str]:
     """Characterization (JSON in the staging folder), Liberty and Verilog of one cell; returns
     its style's datasheet rows and sections (empty when the style has no hook).  The datasheet
-    itself waits for every cell of the build (:func:`write_datasheets`)."""
+    itself waits for every cell of the build (:func:`write_datasheets`).  ``check_committed``:
+    the committed setup/hold values are checked by their bracket instead of searched (CI's
+    check of the committed views)."""
     from estrel.views.verilog import cell_verilog
+    committed = committed_constraints(cell) if check_committed else None
     dut = extracted_dut(cell, gds)
-    ch = characterize_dut_tt(cell, dut)
+    ch = characterize_dut_tt(cell, dut, committed=committed)
     ch.to_json(char_path(stage, cell))
     lib = write_cell_liberty([ch], [cell], liberty_path(stage, cell))
     (stage / f"{cell.name}.v").write_text(cell_verilog(cell, lib))

@@ -144,9 +144,10 @@ def folder_differences(committed: Path, staged: Path) -> list[str]:
 
 def library_differences(cells_root: Path, lib_root: Path, stages: Mapping[str, Path]) -> list[str]:
     """Every committed view of the library (``cells_root/<cell>/`` and ``lib_root``) against
-    a regeneration (``stages``: {cell: staging folder, "lib": the library's})."""
+    a regeneration (``stages``: {cell: staging folder, "lib": the library's, "reports": the
+    cost report's, which is a report of the run and no view})."""
     out = []
-    names = set(stages) - {"lib"}
+    names = set(stages) - {"lib", "reports"}
     extra = {d.name for d in Path(cells_root).iterdir() if d.is_dir()} - names
     out += [f"cells/{n}: committed folder of no library cell" for n in sorted(extra)]
     for n in sorted(names):

@@ -21,8 +21,11 @@ judge Q against it.  :func:`reference_dut` builds the datasheet reference ``ref_
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Iterable, Sequence
@@ -40,7 +43,7 @@ MISMATCH_CORNERS = ("tt_mm", "ss_mm", "ff_mm")
 # Ports of every DUT besides the inputs of its function
 FIXED_PORTS = ("CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
 # Nets and (without the leading v) sources of the benches, never an input's name
-BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB"}
+BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB", "WATCH"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CHAR_DIR = BUILD / "char"
 # Slews in this package are 20 %-80 % times (as the kit Liberty: slew thresholds 20/80,
@@ -196,6 +199,7 @@ class Session:
         self.logpath = self.folder / f"{name}.log"
         self._log = open(self.logpath, "w")
         self.ntran = 0
+        self._cpu = 0.0
         self.proc = subprocess.Popen([tool("ngspice"), "-p", self.deck.name], cwd=self.folder,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -225,6 +229,17 @@ class Session:
             raise SimError(f"ngspice died during {text!r}; see {self.logpath}")
         return out
 
+    def cpu_seconds(self) -> float:
+        """CPU time (user + system) the ngspice process has used so far, read from
+        /proc/<pid>/stat; after it ended, what it used in all."""
+        if self.proc.poll() is None:
+            try:
+                fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+                self._cpu = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+            except (OSError, IndexError, ValueError) as exc:
+                raise SimError(f"cannot read the CPU time of ngspice (pid {self.proc.pid}): {exc}")
+        return self._cpu
+
     def temp(self, t: float) -> None:
         self.cmd(f"option temp={t:g}")
 
@@ -232,28 +247,71 @@ class Session:
         self.cmd(f"alter {dev} {value}")
 
     def alter_pulse(self, src: str, v1, v2, td, tr, tf, pw, per) -> None:
-        self.cmd(f"alter @{src}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tf:.6g} {pw:.6g} {per:.6g} ]")
+        # 6 significant digits: times below 10 ns to 0.01 ps (0.005 ps rounding, monotone in
+        # the time given).  More digits make corners of two sources that are meant to meet
+        # (a data edge on the CLK fall) agree to 1e-22 s, and ngspice 45 then stops with
+        # "timestep too small"; 6 digits keep such corners 1e-15 s apart, which it handles.
+        self.cmd(f"alter @{src}[pulse] = [ {v1:g} {v2:g} {td:.6g} {tr:.6g} {tf:.6g} {pw:.6g} "
+                 f"{per:.6g} ]")
 
     def alter_dc(self, src: str, v: float) -> None:
         self.cmd(f"alter @{src}[pulse] = [ {v:g} {v:g} 0 1e-11 1e-11 1 2 ]")
 
-    def tran(self, tstop: float, tmax: float = TMAX) -> None:
-        self.cmd("destroy all")
-        out = self.cmd(f"tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}")
-        self.ntran += 1
-        bad = [l for l in out if re.search(r"timestep too small|singular|simulation interrupted|"
-                                             r"error", l, re.I)]
-        # ngspice 45 sometimes gives up on the very last point (time == tstop, "Timestep too
-        # small") for some tstop/tmax pairs; every earlier point is there, so that is kept.
-        stuck = [re.search(rf"timestep too small; time = ({_NUM})", l, re.I) for l in bad]
-        if bad and all(m and abs(float(m.group(1)) - tstop) <= tmax for m in stuck
-                       if m) and any(stuck) and all(
-                           re.search(r"timestep too small|tran simulation\(s\) aborted", l, re.I)
-                           for l in bad):
-            self._log.write(f"(last point of tran {tstop:.6g} dropped by ngspice; data kept)\n")
-            bad = []
-        if bad:
-            raise SimError(f"transient failed: {bad[:2]}; see {self.logpath}")
+    # A transient that stops with "timestep too small" at a source's corner (ngspice 45: the
+    # 2 ps steps land a hair from a breakpoint, e.g. a clock edge at 6.95919 ns in one
+    # setup/hold run; a 1 fs shift of the edge or a 0.05 % smaller step runs) is run again
+    # with the step this much smaller, at most ``RETRIES`` times; each retry is logged.
+    RETRY_STEP = 5e-4
+    RETRIES = 2
+
+    def tran(self, tstop: float, tmax: float = TMAX, stop_when: str | None = None) -> bool:
+        """A transient to ``tstop``; with ``stop_when`` (ngspice ``stop`` conditions, e.g.
+        ``when time > 2n when v(q) < 0.9``, all of them met at once) it ends where they are
+        first met.  Returns whether it ended there."""
+        attempt = spurious = 0
+        while True:
+            step = tmax * (1 - self.RETRY_STEP * attempt)
+            self.cmd("destroy all")
+            if stop_when:
+                self.cmd(f"stop {stop_when}")
+            out = self.cmd(f"tran {step:.9g} {tstop:.6g} 0 {step:.9g}")
+            self.ntran += 1
+            stopped = False
+            if stop_when:
+                self.cmd("delete all")
+            paused = any(re.search(r"pause requested", l) for l in out)
+            met = any(re.search(r"condition met: stop", l) for l in out)
+            if paused and not met:
+                # a stop met right at the end of a run can leave a pause pending that stops
+                # the next transient at its first point (ngspice 45): run it again
+                spurious += 1
+                if spurious > 1:
+                    raise SimError(f"transient paused twice with no stop condition met; see "
+                                   f"{self.logpath}")
+                self._log.write("(paused at once with no stop condition met: tran again)\n")
+                continue
+            if met:
+                stopped = True
+                out = [l for l in out if not re.search(
+                    r"condition met: stop|pause requested|tran simulation interrupted", l)]
+            bad = [l for l in out if re.search(r"timestep too small|singular|simulation interrupted|"
+                                                 r"error", l, re.I)]
+            stuck = [float(m.group(1)) for l in bad
+                     if (m := re.search(rf"timestep too small; time = ({_NUM})", l, re.I))]
+            only_timestep = bool(stuck) and all(
+                re.search(r"timestep too small|tran simulation\(s\) aborted", l, re.I) for l in bad)
+            # ngspice 45 sometimes gives up on the very last point (time == tstop, "Timestep
+            # too small") for some tstop/tmax pairs; every earlier point is there: kept.
+            if only_timestep and all(abs(t - tstop) <= step for t in stuck):
+                self._log.write(f"(last point of tran {tstop:.6g} dropped by ngspice; data kept)\n")
+                return stopped
+            if not bad:
+                return stopped
+            if not only_timestep or attempt == self.RETRIES:
+                raise SimError(f"transient failed: {bad[:2]}; see {self.logpath}")
+            self._log.write(f"(timestep too small before the end: tran again with a "
+                            f"{self.RETRY_STEP:g} smaller step)\n")
+            attempt += 1
 
     def meas(self, specs: Sequence[str]) -> dict[str, float | None]:
         """Run ``meas tran <spec>`` lines; {name: value or None when the measure failed}."""
@@ -281,6 +339,49 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+class Ledger:
+    """What a bench spent, by figure: transients and CPU-s (the ngspice process's user +
+    system time, and the Python thread's that drove it), for the cost report.
+
+    ``with ledger.account("setup"):`` books everything its session does inside the block to
+    "setup"; blocks do not nest (an inner block books to its own figure, the outer keeps the
+    rest)."""
+
+    def __init__(self, session: "Session"):
+        self.s = session
+        self.figures: dict[str, dict[str, float]] = {}
+        self._open: list[tuple[str, int, float, float]] = []
+
+    def _now(self) -> tuple[int, float, float]:
+        return self.s.ntran, self.s.cpu_seconds(), time.thread_time()
+
+    def _book(self, figure: str, n: int, cpu: float) -> None:
+        row = self.figures.setdefault(figure, {"transients": 0, "cpu_s": 0.0})
+        row["transients"] += n
+        row["cpu_s"] += cpu
+
+    @contextmanager
+    def account(self, figure: str):
+        n0, c0, p0 = self._now()
+        if self._open:      # the outer block's share so far is booked, and it restarts after
+            name, m, c, p = self._open[-1]
+            self._book(name, n0 - m, (c0 - c) + (p0 - p))
+        self._open.append((figure, n0, c0, p0))
+        try:
+            yield
+        finally:
+            n1, c1, p1 = self._now()
+            _, m, c, p = self._open.pop()
+            self._book(figure, n1 - m, (c1 - c) + (p1 - p))
+            if self._open:
+                name, *_ = self._open[-1]
+                self._open[-1] = (name, n1, c1, p1)
+
+    def total(self) -> dict[str, float]:
+        return {"transients": sum(r["transients"] for r in self.figures.values()),
+                "cpu_s": sum(r["cpu_s"] for r in self.figures.values())}
 
 
 def run_folder(dut: Dut, kind: str, corner: str, folder: Path | None = None) -> Path:
