@@ -18,12 +18,12 @@ module esmaj3tspc_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.1330, 0.1760);
-    $setuphold(posedge CLK, posedge A, 0.1232, -0.0798, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3407, -0.2459, notifier);
-    $setuphold(posedge CLK, posedge B, 0.1228, -0.0869, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3423, -0.2782, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1126, -0.0754, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3096, -0.2384, notifier);
+    $setuphold(posedge CLK, posedge A, 0.1224, -0.0798, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3423, -0.2490, notifier);
+    $setuphold(posedge CLK, posedge B, 0.1221, -0.0870, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3439, -0.2810, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1119, -0.0752, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3104, -0.2406, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -47,12 +47,12 @@ module esmaj3pl_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
-    $setuphold(posedge CLK, posedge A, -0.2699, 0.4465, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2504, 0.3998, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2684, 0.4371, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2309, 0.3803, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2834, 0.4522, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2670, 0.4182, notifier);
+    $setuphold(posedge CLK, posedge A, -0.2688, 0.4478, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2525, 0.3977, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2680, 0.4410, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2311, 0.3780, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2819, 0.4510, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2672, 0.4150, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -76,12 +76,12 @@ module esmaj3sa_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.4817, 0.4182);
-    $setuphold(posedge CLK, posedge A, -0.0111, 0.0536, notifier);
-    $setuphold(posedge CLK, negedge A, -0.0183, 0.0721, notifier);
-    $setuphold(posedge CLK, posedge B, -0.0111, 0.0536, notifier);
-    $setuphold(posedge CLK, negedge B, -0.0183, 0.0721, notifier);
-    $setuphold(posedge CLK, posedge C, -0.0123, 0.0536, notifier);
-    $setuphold(posedge CLK, negedge C, -0.0183, 0.0721, notifier);
+    $setuphold(posedge CLK, posedge A, -0.0122, 0.0530, notifier);
+    $setuphold(posedge CLK, negedge A, -0.0190, 0.0721, notifier);
+    $setuphold(posedge CLK, posedge B, -0.0122, 0.0530, notifier);
+    $setuphold(posedge CLK, negedge B, -0.0191, 0.0723, notifier);
+    $setuphold(posedge CLK, posedge C, -0.0126, 0.0534, notifier);
+    $setuphold(posedge CLK, negedge C, -0.0195, 0.0728, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -43,11 +43,11 @@ library ("estrel_tt_027C_1v80") {
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("estrel_vio_2x2") {
+    lu_table_template ("estrel_vio_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
     }
     cell ("esmaj3tspc_1") {
         area : 30.0288;
@@ -78,39 +78,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003597;
             rise_capacitance : 0.003597;
             fall_capacitance : 0.003559;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.123248, 0.246327", \
-                            "0.065408, 0.188703");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.122350, 0.136060, 0.322210", \
+                            "0.065830, 0.079610, 0.267300", \
+                            "0.068140, 0.081880, 0.270360");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.340667, 0.530931", \
-                            "0.511106, 0.700670");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.342310, 0.352380, 0.814540", \
+                            "0.510630, 0.520690, 0.982340", \
+                            "1.265630, 1.232320, 1.179480");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.079762, -0.175815", \
-                            "0.017784, -0.079835");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.079760, -0.093520, -0.228110", \
+                            "0.016640, 0.002880, -0.134000", \
+                            "0.054270, 0.040560, -0.097210");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.245933, -0.424368", \
-                            "-0.400773, -0.573536");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.248960, -0.264820, -0.653640", \
+                            "-0.402130, -0.417960, -0.806280", \
+                            "-0.527270, -0.542660, -0.929540");
                 }
             }
         }
@@ -119,39 +123,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003451;
             rise_capacitance : 0.003451;
             fall_capacitance : 0.003432;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.122786, 0.231832", \
-                            "0.066893, 0.175010");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.122110, 0.135290, 0.305950", \
+                            "0.066090, 0.079230, 0.251000", \
+                            "0.069670, 0.082720, 0.254250");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.342265, 0.520970", \
-                            "0.511328, 0.690783");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.343890, 0.358970, 0.772930", \
+                            "0.512210, 0.527290, 0.940950", \
+                            "1.265650, 1.232330, 1.138350");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.086875, -0.194393", \
-                            "0.010205, -0.098141");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.086960, -0.100030, -0.265760", \
+                            "0.008890, -0.004210, -0.171240", \
+                            "0.045950, 0.032800, -0.134480");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.278229, -0.459010", \
-                            "-0.431611, -0.608687");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.280990, -0.296790, -0.706770", \
+                            "-0.434250, -0.450030, -0.859510", \
+                            "-0.558990, -0.574730, -0.982840");
                 }
             }
         }
@@ -160,39 +168,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001765;
             rise_capacitance : 0.001765;
             fall_capacitance : 0.001765;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.112648, 0.229679", \
-                            "0.056215, 0.173107");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.111920, 0.125840, 0.294840", \
+                            "0.055870, 0.069830, 0.240080", \
+                            "0.059680, 0.073570, 0.243210");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.309557, 0.503333", \
-                            "0.479628, 0.672526");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.310370, 0.323350, 0.770980", \
+                            "0.478720, 0.491690, 0.938800", \
+                            "1.265660, 1.232330, 1.135990");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.075413, -0.184757", \
-                            "0.022395, -0.086450");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.075190, -0.088820, -0.241490", \
+                            "0.020720, 0.007080, -0.148240", \
+                            "0.057780, 0.044150, -0.111770");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.238413, -0.428069", \
-                            "-0.393535, -0.576793");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.240620, -0.253100, -0.674470", \
+                            "-0.393790, -0.406220, -0.826840", \
+                            "-0.517970, -0.530390, -0.949890");
                 }
             }
         }
@@ -202,7 +214,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003711;
             rise_capacitance : 0.003711;
             fall_capacitance : 0.003711;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -293,39 +305,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003688;
             rise_capacitance : 0.003653;
             fall_capacitance : 0.003688;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.269860, -0.138845", \
-                            "-0.356129, -0.240914");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.268850, -0.258020, 0.231460", \
+                            "-0.355570, -0.344800, 0.097500", \
+                            "1.263610, 1.230280, 0.021950");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.250360, -0.054798", \
-                            "-0.343633, -0.143791");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.252520, -0.234760, 0.193600", \
+                            "-0.341630, -0.323530, 0.101880", \
+                            "1.355640, 1.322310, 0.113940");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.446522, 0.363182", \
-                            "0.532135, 0.446495");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.447760, 0.434030, 0.449040", \
+                            "0.530400, 0.516640, 0.528770", \
+                            "0.580760, 0.567030, 0.578850");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.399828, 0.529247", \
-                            "0.479825, 0.607540");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.397720, 0.382430, 0.909180", \
+                            "0.477220, 0.462430, 0.954620", \
+                            "0.525520, 0.511070, 0.986760");
                 }
             }
         }
@@ -334,39 +350,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003910;
             rise_capacitance : 0.003890;
             fall_capacitance : 0.003910;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.268433, -0.132908", \
-                            "-0.356519, -0.239114");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.267960, -0.255810, 0.215100", \
+                            "-0.355050, -0.343360, 0.088120", \
+                            "1.263630, 1.230280, 0.021950");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.230861, -0.040053", \
-                            "-0.321141, -0.128827");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.231090, -0.214560, 0.208800", \
+                            "-0.320890, -0.304300, 0.118700", \
+                            "1.355630, 1.322290, 0.113950");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.437066, 0.346420", \
-                            "0.520413, 0.432318");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.440970, 0.426850, 0.415900", \
+                            "0.523270, 0.509150, 0.497020", \
+                            "0.573220, 0.559100, 0.547010");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.380333, 0.505648", \
-                            "0.459594, 0.583256");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.377990, 0.367340, 0.848910", \
+                            "0.457980, 0.448130, 0.898510", \
+                            "0.506630, 0.497460, 0.928610");
                 }
             }
         }
@@ -375,39 +395,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003192;
             rise_capacitance : 0.003181;
             fall_capacitance : 0.003192;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.283421, -0.138845", \
-                            "-0.369745, -0.237617");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.281890, -0.272130, 0.268300", \
+                            "-0.368910, -0.359370, 0.141150", \
+                            "1.263610, 1.230300, 0.065890");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.266970, -0.091015", \
-                            "-0.356905, -0.179398");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.267230, -0.249790, 0.113120", \
+                            "-0.355660, -0.338030, 0.023070", \
+                            "-0.409050, -0.391270, -0.030360");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.452195, 0.369762", \
-                            "0.535066, 0.453110");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.450990, 0.437670, 0.440640", \
+                            "0.533730, 0.520410, 0.520710", \
+                            "0.584370, 0.571110, 0.572070");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.418155, 0.556133", \
-                            "0.496968, 0.637365");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.414990, 0.399880, 0.969730", \
+                            "0.494390, 0.479860, 1.021370", \
+                            "0.542660, 0.528640, 1.058410");
                 }
             }
         }
@@ -417,7 +441,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001963;
             rise_capacitance : 0.001963;
             fall_capacitance : 0.001963;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -508,39 +532,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001586;
             rise_capacitance : 0.001586;
             fall_capacitance : 0.001493;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.011094, 0.222253", \
-                            "0.000767, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012170, 0.001250, 0.742450", \
+                            "-0.000750, 0.013910, 0.603490", \
+                            "1.292370, 1.259030, 0.678660");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.009748, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019030, -0.032950, -0.288590", \
+                            "0.008190, -0.004530, -0.093080", \
+                            "0.111570, 0.094140, -0.011670");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.041481", \
-                            "0.093209, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.053020, 0.039070, -0.205210", \
+                            "0.093140, 0.081090, 0.014500", \
+                            "0.045900, 0.031190, -0.052800");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.122095, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072070, 0.087600, 0.830510", \
+                            "0.120930, 0.135400, 0.727750", \
+                            "0.083010, 0.098000, 0.639740");
                 }
             }
         }
@@ -549,39 +577,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001572;
             rise_capacitance : 0.001572;
             fall_capacitance : 0.001492;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.011094, 0.222253", \
-                            "-0.001479, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012170, 0.001220, 0.742390", \
+                            "-0.001360, 0.013300, 0.602910", \
+                            "1.292360, 1.259020, 0.677400");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.007502, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019090, -0.033010, -0.288550", \
+                            "0.007200, -0.005420, -0.093310", \
+                            "0.109880, 0.092540, -0.012200");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.041481", \
-                            "0.095835, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.052980, 0.038990, -0.205290", \
+                            "0.093240, 0.081260, 0.014720", \
+                            "0.046320, 0.031620, -0.052350");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.122095, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072280, 0.087800, 0.830610", \
+                            "0.121850, 0.136130, 0.728320", \
+                            "0.084440, 0.099430, 0.640980");
                 }
             }
         }
@@ -590,39 +622,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001547;
             rise_capacitance : 0.001547;
             fall_capacitance : 0.001478;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.012303, 0.222253", \
-                            "-0.001479, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012560, 0.000930, 0.742070", \
+                            "-0.002570, 0.011870, 0.601940", \
+                            "1.292370, 1.259030, 0.675780");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.005257, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019490, -0.033450, -0.288810", \
+                            "0.005070, -0.007370, -0.094000", \
+                            "0.106590, 0.089680, -0.013290");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.039142", \
-                            "0.095835, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.053370, 0.039440, -0.204990", \
+                            "0.094150, 0.082290, 0.015410", \
+                            "0.047660, 0.033240, -0.051200");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.124721, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072820, 0.088260, 0.830910", \
+                            "0.123320, 0.137270, 0.729230", \
+                            "0.086580, 0.101340, 0.642450");
                 }
             }
         }
@@ -632,7 +668,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.015383;
             rise_capacitance : 0.015380;
             fall_capacitance : 0.015383;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {

@@ -17,12 +17,12 @@ module esmaj3pl_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
-    $setuphold(posedge CLK, posedge A, -0.2699, 0.4465, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2504, 0.3998, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2684, 0.4371, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2309, 0.3803, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2834, 0.4522, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2670, 0.4182, notifier);
+    $setuphold(posedge CLK, posedge A, -0.2688, 0.4478, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2525, 0.3977, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2680, 0.4410, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2311, 0.3780, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2819, 0.4510, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2672, 0.4150, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -43,11 +43,11 @@ library ("estrel_tt_027C_1v80") {
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("estrel_vio_2x2") {
+    lu_table_template ("estrel_vio_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
     }
     cell ("esmaj3pl_1") {
         area : 80.0768;
@@ -78,39 +78,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003688;
             rise_capacitance : 0.003653;
             fall_capacitance : 0.003688;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.269860, -0.138845", \
-                            "-0.356129, -0.240914");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.268850, -0.258020, 0.231460", \
+                            "-0.355570, -0.344800, 0.097500", \
+                            "1.263610, 1.230280, 0.021950");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.250360, -0.054798", \
-                            "-0.343633, -0.143791");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.252520, -0.234760, 0.193600", \
+                            "-0.341630, -0.323530, 0.101880", \
+                            "1.355640, 1.322310, 0.113940");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.446522, 0.363182", \
-                            "0.532135, 0.446495");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.447760, 0.434030, 0.449040", \
+                            "0.530400, 0.516640, 0.528770", \
+                            "0.580760, 0.567030, 0.578850");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.399828, 0.529247", \
-                            "0.479825, 0.607540");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.397720, 0.382430, 0.909180", \
+                            "0.477220, 0.462430, 0.954620", \
+                            "0.525520, 0.511070, 0.986760");
                 }
             }
         }
@@ -119,39 +123,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003910;
             rise_capacitance : 0.003890;
             fall_capacitance : 0.003910;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.268433, -0.132908", \
-                            "-0.356519, -0.239114");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.267960, -0.255810, 0.215100", \
+                            "-0.355050, -0.343360, 0.088120", \
+                            "1.263630, 1.230280, 0.021950");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.230861, -0.040053", \
-                            "-0.321141, -0.128827");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.231090, -0.214560, 0.208800", \
+                            "-0.320890, -0.304300, 0.118700", \
+                            "1.355630, 1.322290, 0.113950");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.437066, 0.346420", \
-                            "0.520413, 0.432318");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.440970, 0.426850, 0.415900", \
+                            "0.523270, 0.509150, 0.497020", \
+                            "0.573220, 0.559100, 0.547010");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.380333, 0.505648", \
-                            "0.459594, 0.583256");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.377990, 0.367340, 0.848910", \
+                            "0.457980, 0.448130, 0.898510", \
+                            "0.506630, 0.497460, 0.928610");
                 }
             }
         }
@@ -160,39 +168,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003192;
             rise_capacitance : 0.003181;
             fall_capacitance : 0.003192;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.283421, -0.138845", \
-                            "-0.369745, -0.237617");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.281890, -0.272130, 0.268300", \
+                            "-0.368910, -0.359370, 0.141150", \
+                            "1.263610, 1.230300, 0.065890");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.266970, -0.091015", \
-                            "-0.356905, -0.179398");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.267230, -0.249790, 0.113120", \
+                            "-0.355660, -0.338030, 0.023070", \
+                            "-0.409050, -0.391270, -0.030360");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.452195, 0.369762", \
-                            "0.535066, 0.453110");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.450990, 0.437670, 0.440640", \
+                            "0.533730, 0.520410, 0.520710", \
+                            "0.584370, 0.571110, 0.572070");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.418155, 0.556133", \
-                            "0.496968, 0.637365");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.414990, 0.399880, 0.969730", \
+                            "0.494390, 0.479860, 1.021370", \
+                            "0.542660, 0.528640, 1.058410");
                 }
             }
         }
@@ -202,7 +214,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001963;
             rise_capacitance : 0.001963;
             fall_capacitance : 0.001963;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {

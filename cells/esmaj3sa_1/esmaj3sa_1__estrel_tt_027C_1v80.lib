@@ -43,11 +43,11 @@ library ("estrel_tt_027C_1v80") {
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("estrel_vio_2x2") {
+    lu_table_template ("estrel_vio_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
     }
     cell ("esmaj3sa_1") {
         area : 55.0528;
@@ -78,39 +78,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001586;
             rise_capacitance : 0.001586;
             fall_capacitance : 0.001493;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.011094, 0.222253", \
-                            "0.000767, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012170, 0.001250, 0.742450", \
+                            "-0.000750, 0.013910, 0.603490", \
+                            "1.292370, 1.259030, 0.678660");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.009748, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019030, -0.032950, -0.288590", \
+                            "0.008190, -0.004530, -0.093080", \
+                            "0.111570, 0.094140, -0.011670");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.041481", \
-                            "0.093209, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.053020, 0.039070, -0.205210", \
+                            "0.093140, 0.081090, 0.014500", \
+                            "0.045900, 0.031190, -0.052800");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.122095, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072070, 0.087600, 0.830510", \
+                            "0.120930, 0.135400, 0.727750", \
+                            "0.083010, 0.098000, 0.639740");
                 }
             }
         }
@@ -119,39 +123,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001572;
             rise_capacitance : 0.001572;
             fall_capacitance : 0.001492;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.011094, 0.222253", \
-                            "-0.001479, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012170, 0.001220, 0.742390", \
+                            "-0.001360, 0.013300, 0.602910", \
+                            "1.292360, 1.259020, 0.677400");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.007502, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019090, -0.033010, -0.288550", \
+                            "0.007200, -0.005420, -0.093310", \
+                            "0.109880, 0.092540, -0.012200");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.041481", \
-                            "0.095835, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.052980, 0.038990, -0.205290", \
+                            "0.093240, 0.081260, 0.014720", \
+                            "0.046320, 0.031620, -0.052350");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.122095, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072280, 0.087800, 0.830610", \
+                            "0.121850, 0.136130, 0.728320", \
+                            "0.084440, 0.099430, 0.640980");
                 }
             }
         }
@@ -160,39 +168,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001547;
             rise_capacitance : 0.001547;
             fall_capacitance : 0.001478;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.012303, 0.222253", \
-                            "-0.001479, 0.172873");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.012560, 0.000930, 0.742070", \
+                            "-0.002570, 0.011870, 0.601940", \
+                            "1.292370, 1.259030, 0.675780");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.018346, -0.122809", \
-                            "0.005257, -0.061425");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.019490, -0.033450, -0.288810", \
+                            "0.005070, -0.007370, -0.094000", \
+                            "0.106590, 0.089680, -0.013290");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.053612, -0.039142", \
-                            "0.095835, 0.041896");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.053370, 0.039440, -0.204990", \
+                            "0.094150, 0.082290, 0.015410", \
+                            "0.047660, 0.033240, -0.051200");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.072110, 0.311715", \
-                            "0.124721, 0.302085");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.072820, 0.088260, 0.830910", \
+                            "0.123320, 0.137270, 0.729230", \
+                            "0.086580, 0.101340, 0.642450");
                 }
             }
         }
@@ -202,7 +214,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.015383;
             rise_capacitance : 0.015380;
             fall_capacitance : 0.015383;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {

@@ -43,11 +43,11 @@ library ("estrel_tt_027C_1v80") {
         index_1 ("1, 2, 3");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("estrel_vio_2x2") {
+    lu_table_template ("estrel_vio_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2");
-        index_2 ("1, 2");
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
     }
     cell ("esmaj3tspc_1") {
         area : 30.0288;
@@ -78,39 +78,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003597;
             rise_capacitance : 0.003597;
             fall_capacitance : 0.003559;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.123248, 0.246327", \
-                            "0.065408, 0.188703");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.122350, 0.136060, 0.322210", \
+                            "0.065830, 0.079610, 0.267300", \
+                            "0.068140, 0.081880, 0.270360");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.340667, 0.530931", \
-                            "0.511106, 0.700670");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.342310, 0.352380, 0.814540", \
+                            "0.510630, 0.520690, 0.982340", \
+                            "1.265630, 1.232320, 1.179480");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.079762, -0.175815", \
-                            "0.017784, -0.079835");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.079760, -0.093520, -0.228110", \
+                            "0.016640, 0.002880, -0.134000", \
+                            "0.054270, 0.040560, -0.097210");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.245933, -0.424368", \
-                            "-0.400773, -0.573536");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.248960, -0.264820, -0.653640", \
+                            "-0.402130, -0.417960, -0.806280", \
+                            "-0.527270, -0.542660, -0.929540");
                 }
             }
         }
@@ -119,39 +123,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003451;
             rise_capacitance : 0.003451;
             fall_capacitance : 0.003432;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.122786, 0.231832", \
-                            "0.066893, 0.175010");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.122110, 0.135290, 0.305950", \
+                            "0.066090, 0.079230, 0.251000", \
+                            "0.069670, 0.082720, 0.254250");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.342265, 0.520970", \
-                            "0.511328, 0.690783");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.343890, 0.358970, 0.772930", \
+                            "0.512210, 0.527290, 0.940950", \
+                            "1.265650, 1.232330, 1.138350");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.086875, -0.194393", \
-                            "0.010205, -0.098141");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.086960, -0.100030, -0.265760", \
+                            "0.008890, -0.004210, -0.171240", \
+                            "0.045950, 0.032800, -0.134480");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.278229, -0.459010", \
-                            "-0.431611, -0.608687");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.280990, -0.296790, -0.706770", \
+                            "-0.434250, -0.450030, -0.859510", \
+                            "-0.558990, -0.574730, -0.982840");
                 }
             }
         }
@@ -160,39 +168,43 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.001765;
             rise_capacitance : 0.001765;
             fall_capacitance : 0.001765;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.112648, 0.229679", \
-                            "0.056215, 0.173107");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.111920, 0.125840, 0.294840", \
+                            "0.055870, 0.069830, 0.240080", \
+                            "0.059680, 0.073570, 0.243210");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("0.309557, 0.503333", \
-                            "0.479628, 0.672526");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("0.310370, 0.323350, 0.770980", \
+                            "0.478720, 0.491690, 0.938800", \
+                            "1.265660, 1.232330, 1.135990");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.075413, -0.184757", \
-                            "0.022395, -0.086450");
+                rise_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.075190, -0.088820, -0.241490", \
+                            "0.020720, 0.007080, -0.148240", \
+                            "0.057780, 0.044150, -0.111770");
                 }
-                fall_constraint ("estrel_vio_2x2") {
-                    index_1 ("0.010000, 0.500000");
-                    index_2 ("0.010000, 0.500000");
-                    values ("-0.238413, -0.428069", \
-                            "-0.393535, -0.576793");
+                fall_constraint ("estrel_vio_3x3") {
+                    index_1 ("0.010000, 0.500000, 1.500000");
+                    index_2 ("0.010000, 0.050000, 1.500000");
+                    values ("-0.240620, -0.253100, -0.674470", \
+                            "-0.393790, -0.406220, -0.826840", \
+                            "-0.517970, -0.530390, -0.949890");
                 }
             }
         }
@@ -202,7 +214,7 @@ library ("estrel_tt_027C_1v80") {
             capacitance : 0.003711;
             rise_capacitance : 0.003711;
             fall_capacitance : 0.003711;
-            max_transition : 0.5;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
