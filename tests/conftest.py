@@ -57,12 +57,14 @@ def extracted(rebuilt):
 
 @pytest.fixture(scope="session")
 def regenerated_library() -> dict[str, Path]:
-    """The whole library built again from source (what `make library` makes), staged in
+    """The whole library built again from source (what `make library` makes, each committed
+    setup/hold value checked by its bracket instead of searched), staged in
     build/ci/regenerated and never copied into cells/ or lib/: {cell: its folder, "lib": the
-    library's}.  Stage 3 compares every committed view with it.  Under estrel.ci the build
-    was started in the background with the run: this waits for it."""
+    library's, "reports": the check's cost report}.  Stage 3 compares every committed view
+    with it.  Under estrel.ci the build was started in the background with the run: this
+    waits for it."""
     from estrel.build import build_library
     from estrel.ci import REGENERATION_ENV, regeneration_result
     if os.environ.get(REGENERATION_ENV):
         return regeneration_result(Path(os.environ[REGENERATION_ENV]))
-    return build_library(staging=workdir("regenerated"), commit=False)
+    return build_library(staging=workdir("regenerated"), commit=False, check_committed=True)

@@ -91,9 +91,9 @@ def committed_constraints(cell: Cell, liberty: Path | None = None) -> Committed:
                 if key not in figs:
                     raise KeyError(f"{liberty}: no {kind} {edge} table of {pin}")
                 t = figs[key]
-                want = ([round(x * 1e9, 6) for x in cfg.constraint_clk_slews],
-                        [round(x * 1e9, 6) for x in cfg.data_slews])
-                if [list(t.index_1), list(t.index_2)] != want:
+                want = [[round(x * 1e9, 6) for x in cfg.constraint_clk_slews],
+                        [round(x * 1e9, 6) for x in cfg.data_slews]]
+                if [[round(x, 6) for x in t.index_1], [round(x, 6) for x in t.index_2]] != want:
                     raise ValueError(f"{liberty}: {kind} {edge} of {pin} has indices "
                                      f"{t.index_1} x {t.index_2}, the characterizer {want}")
                 out[(pin, kind, edge)] = [[v * 1e-9 for v in row] for row in t.values]
