@@ -164,9 +164,12 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
     if whole and with_timing:
         from estrel.signoff.characterize import CellChar
         from estrel.signoff.characterize_cell import char_path
-        from estrel.views.cost import write_cost_report
+        from estrel.views.cost import run_line, write_cost_report
+        # the run named by the build's own arguments (a test may call it from pytest)
+        command = ["python -m estrel.build library", *(["--no-commit"] if not commit else []),
+                   *(["--check-committed"] if check_committed else [])]
         write_cost_report([*(CellChar.from_json(char_path(staging / c.name, c)) for c in cells),
-                           ref_char], report_stage / COST_REPORT.name,
+                           ref_char], report_stage / COST_REPORT.name, run_line(command),
                           title="Check of the committed views: cost" if check_committed else
                           "Characterization cost")
     stages = ({c.name: staging / c.name for c in cells} | ({"lib": lib_stage} if whole else {})
@@ -186,11 +189,11 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
         LIB.mkdir(exist_ok=True)
         for f in sorted(lib_stage.iterdir()):
             shutil.copy2(f, LIB / f.name)
+    else:
+        log("lib/ kept as it was: only a build of the whole library writes the library views")
     if whole and with_timing:
         COST_REPORT.parent.mkdir(exist_ok=True)
         shutil.copy2(report_stage / COST_REPORT.name, COST_REPORT)
-    else:
-        log("lib/ kept as it was: only a build of the whole library writes the library views")
     log(f"library: {len(cells)} cell(s) in {time.time() - t0:.0f} s")
     return stages
 

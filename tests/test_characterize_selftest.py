@@ -275,7 +275,8 @@ def test_five_input_dut_characterizes(ref):
     assert set(ch.pin_cap) == {"A", "B", "C", "D", "E", "CLK"} and set(ch.setup) == {"E"}
     deck = (WORK / "char_maj5" / "char.cir").read_text()
     sources = [l.split()[0] for l in deck.splitlines() if l.startswith("v")]
-    assert [v for v in sources if v not in ("vpwr", "vpb", "vgnd", "vnb", "vclki", "vclk")] == [
+    assert [v for v in sources
+            if v not in ("vpwr", "vpb", "vgnd", "vnb", "vclki", "vclk", "vwatch")] == [
         "va", "vb", "vc", "vd", "ve"]
     log = (WORK / "char_maj5" / "char.log").read_text()
     assert "alter @vd[pulse] = [ 0 0" in log and "alter @vb[pulse] = [ 1.8 1.8" in log

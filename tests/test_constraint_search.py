@@ -14,8 +14,9 @@ the answer is known:
 
 On the extracted cells: the search gives the same value as a plain bisection on a fixed set
 of table points (within 0.5 ps), the worst assignment is found in both orders, and the
-committed values of every central cell pass the bracket check moved 0.4 ps to the safe side
-and fail it moved 0.6 ps to the unsafe side, for setup and hold, rise and fall.
+committed values of pin A at the first and at the slowest table point of every central
+cell pass the bracket check moved 0.4 ps to the safe side and fail it moved 0.6 ps to the
+unsafe side, for setup and hold, rise and fall.
 """
 from __future__ import annotations
 
@@ -223,19 +224,20 @@ MOVES = {"safe +0.4 ps": (0.4, True), "unsafe -0.6 ps": (-0.6, False)}
 
 @pytest.fixture(scope="module")
 def moved_brackets(extracted):
-    """Every central cell's committed values of pin A at the first table point (setup and
-    hold, D rising and falling), moved 0.4 ps to the safe side and 0.6 ps to the unsafe
-    side, each checked by its bracket."""
+    """Every central cell's committed values of pin A at the first and the slowest table
+    point (setup and hold, D rising and falling), moved 0.4 ps to the safe side and 0.6 ps
+    to the unsafe side, each checked by its bracket."""
     out = {}
     for name in CENTRAL:
         figs = figures(committed_liberty(CELL[name]))
         runs, keys = [], []
         for tt in ("setup_rising", "hold_rising"):
             for table in ("rise_constraint", "fall_constraint"):
-                v = figs[(name, "A", "CLK", tt, table)].values[0][0]
-                for label, (moved, _) in MOVES.items():
-                    runs.append(("A", tt, table, 0, 0, round(v + moved * 1e-3, 6)))
-                    keys.append((tt, table, label))
+                t = figs[(name, "A", "CLK", tt, table)]
+                for i, j in ((0, 0), (len(t.index_1) - 1, len(t.index_2) - 1)):
+                    for label, (moved, _) in MOVES.items():
+                        runs.append(("A", tt, table, i, j, round(t.values[i][j] + moved * 1e-3, 6)))
+                        keys.append((tt, table, i, j, label))
         out[name] = dict(zip(keys, constraint_brackets(extracted[name], CELL[name].fn, runs,
                                                        folder=workdir(name, "moved_brackets"))))
     return out
@@ -243,5 +245,29 @@ def moved_brackets(extracted):
 
 @pytest.mark.parametrize("name", CENTRAL)
 def test_bracket_check_turns_on_committed_values(name, moved_brackets):
-    for (tt, table, label), br in moved_brackets[name].items():
-        assert br.ok is MOVES[label][1], (tt, table, label, br)
+    for (tt, table, i, j, label), br in moved_brackets[name].items():
+        assert br.ok is MOVES[label][1], (tt, table, i, j, label, br)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_q_is_watched_only_after_the_quiet_time(kind):
+    """Every run's frame, at every table point and offsets from -3 to +3 ns: the CLK ramp
+    under test, the data's ramps and the window in which Q is read all begin after the
+    Q-setting pulse and the quiet time, and Q has settled from that pulse (d after its
+    edge) before the window opens (a window opened from e2 - rc read that settling as Q
+    crossing back, at the 1.5 ns CLK slew)."""
+    from estrel.signoff.constraint import INIT_RAMP
+    from estrel.signoff.sim import ramp
+    fb = FakeBench([0.0])
+    for d in (80 * PS, 320 * PS, 800 * PS):
+        fb.d_guess = {cs: d for cs in CFG.constraint_clk_slews}
+        for cs in CFG.constraint_clk_slews:
+            for ds in CFG.data_slews:
+                for offset in (-3e-9, -0.5e-9, -10 * PS, 0.0, 10 * PS, 0.5e-9, 3e-9):
+                    fr = fb.frame(Arc("A", kind, True), Point(cs, ds), offset)
+                    rc, rd = ramp(cs), ramp(ds)
+                    settled = fr["e1"] + fr["width"] + INIT_RAMP / 2 + d
+                    assert fr["watch"] == pytest.approx(fr["e2"] - rc / 2)
+                    assert fr["watch"] >= fr["free"] - GRID > settled
+                    data = fr["e2"] - offset if kind == "setup" else fr["arrive"]
+                    assert data - rd / 2 >= fr["free"] - GRID

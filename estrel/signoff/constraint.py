@@ -176,7 +176,10 @@ class ConstraintBench:
         else:
             e2 = free + rd + cfg.hold_settle + max(rc / 2, rd / 2 - offset)
         period = max(cfg.watch, 2 * (rc + d))
-        return {"e1": e1, "width": width, "e2": e2, "arrive": free + rd / 2, "period": period}
+        # Q is watched from where the CLK ramp under test begins: after the quiet time, so
+        # that Q's change after the Q-setting pulse is not read as crossing back
+        return {"e1": e1, "width": width, "e2": e2, "arrive": free + rd / 2, "period": period,
+                "free": free, "watch": e2 - rc / 2}
 
     def _stimulus(self, arc: Arc, pt: Point, levels: dict[str, int], offset: float) -> dict:
         b = self.b
@@ -192,14 +195,17 @@ class ConstraintBench:
         b.load(self.cfg.constraint_load)
         return fr
 
-    def _read(self, q_rising: bool, e2: float, rc: float, tend: float | None
+    def _read(self, q_rising: bool, start: float, tend: float | None
               ) -> tuple[float | None, bool, float | None]:
-        """(clock-to-Q, Q held to ``tend``, when Q crossed back); ``tend`` None: a run that
-        stopped (held is then False)."""
+        """(clock-to-Q, Q held to ``tend``, when Q crossed back), Q watched from ``start``
+        (the frame's "watch": where the CLK ramp under test begins, after the quiet time;
+        from e2 - rc, Q's change after the Q-setting pulse counted as crossing back and made
+        setups of 1.26 ns at a 1.5 ns CLK slew); ``tend`` None: a run that stopped (held is
+        then False)."""
         b = self.b
         back = "fall" if q_rising else "rise"
-        specs = [b.m_delay("d", e2 - rc, q_rising),
-                 f"back when v(q)={H:g} td={e2 - rc:.9g} {back}=1"]
+        specs = [b.m_delay("d", start, q_rising),
+                 f"back when v(q)={H:g} td={start:.9g} {back}=1"]
         if tend is not None:
             specs.append(f"qend find v(q) at={tend - 2e-12:.9g}")
         m = b.s.meas(specs)
@@ -226,7 +232,7 @@ class ConstraintBench:
                 fr = self._stimulus(ref_arc, ref_pt, levels, offset)
                 tend = fr["e2"] + rc / 2 + 3 * self.d_guess[pt.clk_slew] + self.cfg.short_tail
                 self.b.s.tran(tend, self.cfg.tmax_constraint)
-                d0, held, _ = self._read(arc.q_rising, fr["e2"], rc, tend)
+                d0, held, _ = self._read(arc.q_rising, fr["watch"], tend)
             if d0 is None or not held:
                 raise SimError(f"{arc} at CLK slew {pt.clk_slew:g} {levels}: Q does not take "
                                f"data settled {self.cfg.ref_settle:g} s before the edge; see "
@@ -242,14 +248,14 @@ class ConstraintBench:
         the search's estimates)."""
         limit = self.limit(arc, pt, levels)
         fr = self._stimulus(arc, pt, levels, offset)
-        e2, rc = fr["e2"], ramp(pt.clk_slew)
+        e2 = fr["e2"]
         short_end = e2 + 2 * limit + self.cfg.short_tail
         tend = e2 + fr["period"] if long else short_end
         wrong = "<" if arc.q_rising else ">"
         self.b.s.alter_pulse("vwatch", 0, 1, e2 + 2 * limit, 1e-12, 1e-12, 1.0, 2.0)
         stopped = self.b.s.tran(tend, self.cfg.tmax_constraint,
                                 f"when v(watch) > 0.5 when v(q) {wrong} {H:g}")
-        d, held, back = self._read(arc.q_rising, e2, rc, None if stopped else tend)
+        d, held, back = self._read(arc.q_rising, fr["watch"], None if stopped else tend)
         ok = held and not stopped and d is not None and d <= limit
         late = (not ok and d is not None and d <= limit and back is not None
                 and back > short_end)
@@ -464,12 +470,15 @@ def search_point(cb: ConstraintBench, arc: Arc, pt: Point, order: Sequence[int],
     def search(k: int, failed: Run | None) -> float:
         """Assignment k's value; ``failed``: its long run that failed at the current value
         (its value lies above)."""
-        if not plan.short_window:
-            if failed is None:
-                p = bisection(probe(k, True), lo, hi, res)
-                lates.append(False)
-                return on_grid(p + guard)
-            return long_search(k, (failed.offset + 1e-12, 1e-12), [failed])
+        if plan == SearchPlan.plain() and failed is None:
+            p = bisection(probe(k, True), lo, hi, res)
+            lates.append(False)
+            return on_grid(p + guard)
+        if not plan.short_window:        # the long form alone, with the other economies
+            if failed is not None:
+                return long_search(k, (failed.offset + 1e-12, 1e-12), [failed])
+            start = (warm.value.get(k) if plan.warm_start else None) or cold
+            return long_search(k, start, [])
 
         def above(guess: tuple[float, float] | None, floor: float) -> tuple[float, float]:
             # its own warm guess where that lies above a known failure, else a small step

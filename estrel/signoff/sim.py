@@ -231,7 +231,7 @@ class Session:
 
     def cpu_seconds(self) -> float:
         """CPU time (user + system) the ngspice process has used so far, read from
-        /proc/<pid>/stat; after it ended, what it used in all."""
+        /proc/<pid>/stat; after it ended, the last reading."""
         if self.proc.poll() is None:
             try:
                 fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()

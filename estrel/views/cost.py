@@ -6,8 +6,9 @@ CPU-s are the ngspice process's user + system time plus the Python thread's that
 (estrel.signoff.sim.Ledger); a transient is one ngspice ``tran`` (a run stopped at its
 first sign of failure counts as one).  A build (``make library``) characterizes and then
 checks every searched setup/hold value by its bracket, as CI checks committed ones: both
-columns are its own runs.  CI's check of the committed views (``--check-committed``) has
-only the check column, with every other figure measured again in it.
+columns are its own runs.  In CI's check of the committed views (``--check-committed``) a
+cell has only the check column, with every other figure measured again in it; the kit pair
+(no committed Liberty of ours) is searched and checked there too.
 """
 from __future__ import annotations
 
