@@ -96,7 +96,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.342310, 0.352380, 0.814540", \
                             "0.510630, 0.520690, 0.982340", \
-                            "1.265630, 1.232320, 1.179480");
+                            "0.708610, 0.718680, 1.179480");
                 }
             }
             timing () {
@@ -141,7 +141,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.343890, 0.358970, 0.772930", \
                             "0.512210, 0.527290, 0.940950", \
-                            "1.265650, 1.232330, 1.138350");
+                            "0.710220, 0.725280, 1.138350");
                 }
             }
             timing () {
@@ -186,7 +186,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.310370, 0.323350, 0.770980", \
                             "0.478720, 0.491690, 0.938800", \
-                            "1.265660, 1.232330, 1.135990");
+                            "0.676740, 0.689720, 1.135990");
                 }
             }
             timing () {
@@ -316,14 +316,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.268850, -0.258020, 0.231460", \
                             "-0.355570, -0.344800, 0.097500", \
-                            "1.263610, 1.230280, 0.021950");
+                            "-0.408960, -0.398250, 0.016380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.252520, -0.234760, 0.193600", \
                             "-0.341630, -0.323530, 0.101880", \
-                            "1.355640, 1.322310, 0.113940");
+                            "-0.394920, -0.376560, 0.046450");
                 }
             }
             timing () {
@@ -361,14 +361,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.267960, -0.255810, 0.215100", \
                             "-0.355050, -0.343360, 0.088120", \
-                            "1.263630, 1.230280, 0.021950");
+                            "-0.408700, -0.397350, 0.012160");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.231090, -0.214560, 0.208800", \
                             "-0.320890, -0.304300, 0.118700", \
-                            "1.355630, 1.322290, 0.113950");
+                            "-0.375190, -0.358470, 0.064800");
                 }
             }
             timing () {
@@ -406,14 +406,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.281890, -0.272130, 0.268300", \
                             "-0.368910, -0.359370, 0.141150", \
-                            "1.263610, 1.230300, 0.065890");
+                            "-0.422610, -0.413220, 0.065870");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.267230, -0.249790, 0.113120", \
                             "-0.355660, -0.338030, 0.023070", \
-                            "-0.409050, -0.391270, -0.030360");
+                            "-0.409030, -0.391290, -0.030370");
                 }
             }
             timing () {
@@ -543,7 +543,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001250, 0.742450", \
                             "-0.000750, 0.013910, 0.603490", \
-                            "1.292370, 1.259030, 0.678660");
+                            "0.110890, 0.130310, 0.678660");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -588,7 +588,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001220, 0.742390", \
                             "-0.001360, 0.013300, 0.602910", \
-                            "1.292360, 1.259020, 0.677400");
+                            "0.109400, 0.128770, 0.677400");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -633,7 +633,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012560, 0.000930, 0.742070", \
                             "-0.002570, 0.011870, 0.601940", \
-                            "1.292370, 1.259030, 0.675780");
+                            "0.107790, 0.126680, 0.675780");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");

@@ -89,14 +89,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.268850, -0.258020, 0.231460", \
                             "-0.355570, -0.344800, 0.097500", \
-                            "1.263610, 1.230280, 0.021950");
+                            "-0.408960, -0.398250, 0.016380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.252520, -0.234760, 0.193600", \
                             "-0.341630, -0.323530, 0.101880", \
-                            "1.355640, 1.322310, 0.113940");
+                            "-0.394920, -0.376560, 0.046450");
                 }
             }
             timing () {
@@ -134,14 +134,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.267960, -0.255810, 0.215100", \
                             "-0.355050, -0.343360, 0.088120", \
-                            "1.263630, 1.230280, 0.021950");
+                            "-0.408700, -0.397350, 0.012160");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.231090, -0.214560, 0.208800", \
                             "-0.320890, -0.304300, 0.118700", \
-                            "1.355630, 1.322290, 0.113950");
+                            "-0.375190, -0.358470, 0.064800");
                 }
             }
             timing () {
@@ -179,14 +179,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.281890, -0.272130, 0.268300", \
                             "-0.368910, -0.359370, 0.141150", \
-                            "1.263610, 1.230300, 0.065890");
+                            "-0.422610, -0.413220, 0.065870");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.267230, -0.249790, 0.113120", \
                             "-0.355660, -0.338030, 0.023070", \
-                            "-0.409050, -0.391270, -0.030360");
+                            "-0.409030, -0.391290, -0.030370");
                 }
             }
             timing () {

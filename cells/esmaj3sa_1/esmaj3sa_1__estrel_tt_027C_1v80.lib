@@ -89,7 +89,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001250, 0.742450", \
                             "-0.000750, 0.013910, 0.603490", \
-                            "1.292370, 1.259030, 0.678660");
+                            "0.110890, 0.130310, 0.678660");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -134,7 +134,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001220, 0.742390", \
                             "-0.001360, 0.013300, 0.602910", \
-                            "1.292360, 1.259020, 0.677400");
+                            "0.109400, 0.128770, 0.677400");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -179,7 +179,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012560, 0.000930, 0.742070", \
                             "-0.002570, 0.011870, 0.601940", \
-                            "1.292370, 1.259030, 0.675780");
+                            "0.107790, 0.126680, 0.675780");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");

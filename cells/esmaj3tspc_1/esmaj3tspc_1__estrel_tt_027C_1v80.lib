@@ -96,7 +96,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.342310, 0.352380, 0.814540", \
                             "0.510630, 0.520690, 0.982340", \
-                            "1.265630, 1.232320, 1.179480");
+                            "0.708610, 0.718680, 1.179480");
                 }
             }
             timing () {
@@ -141,7 +141,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.343890, 0.358970, 0.772930", \
                             "0.512210, 0.527290, 0.940950", \
-                            "1.265650, 1.232330, 1.138350");
+                            "0.710220, 0.725280, 1.138350");
                 }
             }
             timing () {
@@ -186,7 +186,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.310370, 0.323350, 0.770980", \
                             "0.478720, 0.491690, 0.938800", \
-                            "1.265660, 1.232330, 1.135990");
+                            "0.676740, 0.689720, 1.135990");
                 }
             }
             timing () {
