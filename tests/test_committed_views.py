@@ -240,7 +240,9 @@ def test_every_committed_constraint_holds_its_bracket(name, regenerated_library)
     from estrel.signoff.characterize_cell import committed_constraints
     committed = committed_constraints(CELL[name])
     records = check_records(regenerated_library[name], name)
-    assert len(records) == sum(len(t) * len(t[0]) for t in committed.values()) == 108
+    # every pin x setup/hold x rise/fall x the 3 x 3 table (108 for a 3-input cell)
+    assert len(committed) == len(CELL[name].inputs) * 4
+    assert len(records) == sum(len(t) * len(t[0]) for t in committed.values()) == len(committed) * 9
     assert bracket_faults(records, committed) == []
 
 
@@ -277,7 +279,8 @@ def cost_report_faults(text: str, duts: list[str], columns: tuple[str, ...],
     import re
     from estrel.views.cost import FIGURES
     faults = []
-    run = re.search(r"Made by `([^`]*)` at commit ([0-9a-f]{7,40})( \+changes)? on (\d+) cores", text)
+    run = re.search(r"Made by `([^`]*)` at commit ([0-9a-f]{7,40})( with \S.* changed| \+changes)?"
+                    r" on (\d+) cores", text)
     if not run:
         faults.append("no run line (command, commit, cores)")
     elif not run.group(1).startswith(command):

@@ -29,17 +29,17 @@ COLUMNS = ("characterization", "check")
 
 
 def commit() -> str:
-    """The commit the run was made from, "+changes" when the tree differs from it (tracked
-    files, views and reports excepted: a build rewrites those)."""
+    """The commit the run was made from and the tracked files that differed from it then
+    (views and reports excepted: a build rewrites those)."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=REPO,
                               capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                                ".", ":!cells", ":!lib", ":!reports"], cwd=REPO,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "diff", "--name-only", "HEAD", "--", ".", ":!cells",
+                                  ":!lib", ":!reports"], cwd=REPO, capture_output=True,
+                                 text=True, check=True).stdout.split()
     except (OSError, subprocess.CalledProcessError) as exc:
         raise RuntimeError(f"cost report: cannot read the commit ({exc})") from exc
-    return head + (" +changes" if dirty else "")
+    return head + (f" with {', '.join(changed)} changed" if changed else "")
 
 
 def run_line(command: Sequence[str] | None = None) -> str:
