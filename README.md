@@ -36,10 +36,12 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 
 1. `make library`: for each cell, generator -> `build/gds/<cell>.gds` -> CDL (from the
    circuit, not the layout), LEF, layout picture -> Magic extraction with parasitic
-   capacitance -> ngspice characterization at tt 27 C 1.8 V -> Liberty, Verilog (specify
+   capacitance -> ngspice characterization at tt 27 C 1.8 V (setup and hold in 3 x 3 tables,
+   each value searched and then checked by its bracket, below) -> Liberty, Verilog (specify
    numbers read from that Liberty) -> the style's own figures (for sa cells: sense-node
    swing, tie margins with and without the tie-breaker, mismatch Monte Carlo) -> once every
-   cell is characterized, the datasheets. Everything is staged under `build/staging/` and
+   cell is characterized, the datasheets and the cost report
+   (`reports/characterization_cost.md`). Everything is staged under `build/staging/` and
    copied into `cells/<cell>/` and `lib/` only when every view of every cell was made, so
    a bad input (corrupt GDS, missing tool, a weight vector that is no threshold function)
    stops with an error and leaves the committed views as they were. `--cell NAME` builds one
@@ -65,11 +67,14 @@ minute for the first install).
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
 | `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, damaged copies; `sense_amp.py`: the sa style's swing, tie-margin and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
+| `estrel/signoff/constraint.py` | setup and hold: the runs, the search, the bracket check of a committed value |
 | `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof and its damaged copies |
+| `estrel/views/cost.py` | the cost report: transients and CPU-s by figure, per DUT and corner-temperature |
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
-| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure) |
+| `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves) |
+| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/cost/` measurements quoted here, run by hand |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -124,6 +129,87 @@ shape, wires the two rows with met1 and places the pins. `estrel.layout.draw.dra
 lays a diffusion strip out from a list of contacts and gates at the rule minima (the sa
 cell's banks and switches are one strip, its sense amplifier two), and a `RowPen` with
 `mirror_x` draws the sa cell's right half with the left half's code.
+
+## Setup and hold: the tables, the search, the check, the cost
+
+Every cell's Liberty has setup and hold tables of 3 x 3 points as the kit's
+sky130_fd_sc_hd__dfxtp_1: CLK slew (index_1) 0.01, 0.5, 1.5 ns as the kit's, data slew
+(index_2) 0.01, 0.05, 1.5 ns (the kit's 0.5 ns point moved to 0.05 ns, where a kit flop's Q,
+the data of a library cell, arrives: the earlier 2 x 2 tables' 0.01 and 0.5 ns left
+OpenSTA 10 ps short of the tspc setup at 52 ps, as the independent bench found in issue 7's
+work), for every input, D rising and falling, each value the worst
+over every sensitizing assignment of the other inputs (`estrel/signoff/constraint.py`).
+
+* **The pass mark** (unchanged): Q captured within 110 % of its clock-to-Q with the data
+  settled 2 ns before the CLK ramp begins, and Q still right at the next rising CLK edge one
+  period of at least 5 ns later (CLK falling half-way).
+* **A value** is its boundary to within 0.07 ps, on the safe side: at v every assignment
+  passes; 0.07 ps to the unsafe side one fails (the search's bracket is 0.04 ps wide and v its
+  passing end plus a 0.03 ps guard against run-to-run noise).
+* **A committed value is checked by its bracket, not by a new search**: at v every assignment
+  passes, 0.5 ps to the unsafe side one fails. CI does this for every committed value of every
+  cell (108 per cell) in its rebuild of the library (`--check-committed`), and measures every
+  other figure again and compares it as before. A value moved 0.4 ps to the safe side still
+  passes the check and one moved 0.6 ps to the unsafe side fails it (tried on the committed
+  values of every central cell), so the check pins a value to 0.5 ps.
+* **The runs.** Each starts with a fast CLK pulse that sets Q, then 1 ns with nothing moving
+  (the sa cell's precharge; at 0.3 ns its setup came out 345 ps off), then the data and the
+  edge under test, placed as early as they can be, so a run's length follows its offset.
+  In a hold run D sits at the captured value for 1 ns before the CLK ramp and its own
+  leaving ramp begin: the tspc hold with D falling keeps moving with that time (-248.9,
+  -250.9, -252.7, -254.3 ps at 1, 2, 4, 8 ns, a leakage-paced dynamic node), so 1 ns is on
+  the safe side and the datasheet says so. A short form of a run ends twice the allowed
+  clock-to-Q after the edge, the long form (the pass mark) one period after it; both stop at
+  the first sure sign of failure (ngspice `stop when`, armed by a step source: a `time >`
+  condition is dropped when it lies before the previous run's end). Maximum step 2 ps.
+* **The search**, per value: a boundary search in the short form from a guess (the
+  neighbouring table points; from the second pin on, the first pin's table shape), stepping
+  out until a pass and a fail bracket it, then regula falsi on 1 / (d - d0) (about linear in
+  the offset where the push-out sets the boundary) with bisection where it is not, to 0.04
+  ps; the value confirmed in the long form at every assignment; an assignment that fails
+  there searched from the value upwards and tried first at the next point; where the long
+  form fails and the short one passes (a late flip: the tspc hold with D falling, Q falling
+  back up to 2.2 ns after the edge) the arc is searched in the long form. `make library`
+  then checks every value it found by its bracket, as CI will, in the same session.
+
+What each economy saves (`reports/search_ablation.md`: `python tests/cost/search_ablation.py`
+at commit eb8c877, whose search code is 1473246's, README.md differing; the six plans side by
+side on 6 cores): every setup/hold value of esmaj3tspc_1 at tt 27 C, once per plan.
+
+| plan | transients | CPU-s | x the characterizer's | largest difference of a value |
+|---|---|---|---|---|
+| every economy (the characterizer) | 1180 | 235 | 1.00 | – |
+| without warm starts (cold bracket at every point) | 2432 | 462 | 1.96 | 0.02 ps |
+| without the worst assignment first | 1711 | 339 | 1.44 | 0.03 ps |
+| without short windows (long runs only) | 1142 | 315 | 1.34 | 0.03 ps |
+| without regula falsi (bisection only) | 1396 | 262 | 1.11 | 0.03 ps |
+| plain bisection (long runs, cold bracket, no economy) | 2963 | 811 | 3.44 | 0.03 ps |
+
+Warm starts save the most (half the runs); short windows save CPU-s, not transients (fewer
+but longer runs without them); regula falsi helps only where the push-out sets the boundary
+(not at a late flip or a Q that crosses back). The search and a plain bisection agree to
+0.03 ps on every value (and in CI on four points of esmaj3tspc_1 within 0.5 ps).
+
+The cost per cell at tt 27 C (`reports/characterization_cost.md`, written by `python -m
+estrel.build library` at commit 1473246 on 8 cores, every cell and the kit pair side by side;
+README.md and a test file differed from that commit then, no build source did; the build took
+1210 s):
+
+| DUT | setup/hold values | characterization: transients | CPU-s | its bracket check: transients | CPU-s |
+|---|---|---|---|---|---|
+| esmaj3tspc_1 | 108 | 1281 | 250 | 498 | 123 |
+| esmaj3pl_1 | 108 | 1764 | 866 | 487 | 287 |
+| esmaj3sa_1 | 108 | 1088 | 387 | 363 | 154 |
+| kit pair (datasheet point only) | 12 | 324 | 95 | 59 | 22 |
+
+Setup and hold (with their reference runs) are 89 % (sa) to 93 % (pl) of a
+characterization. The issue's marks for a 3-input cell, at most 400 CPU-s to characterize and
+150 CPU-s to check: met by esmaj3tspc_1 (250 / 123) and,
+to characterize, by esmaj3sa_1 (387; its check 154); not by esmaj3pl_1 (866 / 287), whose
+runs cost about 2.5 times the tspc's (its clock-to-Q of 520-830 ps makes every window longer)
+and whose two assignments per pin trade places as the worst from one table point to the
+next, so both are searched there. CPU-s vary with the machine's load by 10 to 25 % (the same
+tspc characterization measured 288 and 250 CPU-s in two builds here); transients do not.
 
 ## CI
 
@@ -190,10 +276,12 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    the background at the lowest priority and in a build tree of its own,
    `build/ci-regeneration/`, so that it takes the core stages 1 and 2 leave idle; stage 3
    waits for it, and its failure fails stage 3) and every committed view compared with it
-   in both directions; the Liberty functions evaluated; lib/estrel.v
-   simulated; every committed setup and hold value run again at its value (must pass at
-   every sensitizing assignment of the other inputs) and 5 ps to the unsafe side (must fail
-   at one); one arc re-simulated; every Liberty entry and every datasheet figure against the
+   in both directions (the rebuild runs with `--check-committed`: every other figure
+   measured again, every committed setup and hold value, 108 per cell, checked by its
+   bracket instead of searched; stage 3 fails on any value that does not pass at itself at
+   every sensitizing assignment and fail 0.5 ps to the unsafe side at one); the Liberty
+   functions evaluated; lib/estrel.v simulated; the search and the bracket check tried
+   (`tests/test_constraint_search.py`, below); one arc re-simulated; every Liberty entry and every datasheet figure against the
    independent bench (`tests/test_independent_bench.py`, below). Damaged copies: a LEF pin
    moved off its shape, a Liberty delay halved, next_state, timing_sense and time_unit
    changed, the library Verilog's function changed, a CDL W changed, a datasheet figure and
@@ -282,7 +370,9 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | Liberty functions (stage 3) | next_state on every input vector against the cell's threshold function; clocked_on the clock pin; Q's function the ff state; no other sequential group | exact |
 | library Liberty (stage 3) | `lib/*.lib` holds exactly the cells' files' cells, equal, same library attributes | exact |
 | library Verilog (stage 3) | `lib/estrel.v` and each cell's `.v` simulated on the cell's vectors against the threshold function | exact |
-| constraints hold (stage 3) | each committed setup/hold (first table point, every pin and edge) run again on the characterizer's bench: passes at its value at every sensitizing assignment, fails 5 ps to the unsafe side at one; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 5 ps |
+| constraints hold (stage 3) | every committed setup/hold value (every pin, edge and 3 x 3 table point) checked by its bracket in the rebuild: passes at its value at every sensitizing assignment, fails 0.5 ps to the unsafe side at one; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 0.5 ps |
+| bracket at its limits (stage 3) | committed values of pin A (first point, setup and hold, rise and fall) of every central cell moved 0.4 ps to the safe side (must pass) and 0.6 ps to the unsafe side (must fail); synthetic benches at 0, 0.4, 0.49 ps (pass) and -0.01, -0.6, 0.51, 0.6 ps (fail) from the boundary | 0.5 ps |
+| search against plain bisection (stage 3) | esmaj3tspc_1 at four table points (a push-out boundary, a late flip, the slowest slews, the middle point): the search's value and a plain bisection's (long runs, cold bracket) | 0.5 ps |
 | Liberty arc (stage 3) | one clock-to-Q point re-simulated | 5 % or 2 ps |
 | independent bench (stage 3) | every Liberty entry kind and every datasheet figure, above | per figure, above |
 | Verilog specify (stage 3) | specify numbers against the Liberty's table points | equal to 0.1 ps |
