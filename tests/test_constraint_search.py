@@ -128,6 +128,26 @@ def test_worst_assignment_whichever_comes_first(bounds, order):
         assert (k, on_grid(found.value), True) in {(a, on_grid(v), lg) for a, v, lg in fb.runs}
 
 
+def test_a_failure_that_runs_below_do_not_repeat_is_searched_past():
+    """Clock-to-Q noise can fail one run above the boundary (0.5 ps of jitter on the
+    self-test's behavioural five-input DUT): a value found above such a run would pass 0.5 ps
+    below itself at every assignment.  The search confirms the failure 0.5 ps below and
+    searches again below where there is none, so its value passes its bracket check."""
+    b = 66.3 * PS
+    spurious = on_grid(66.75 * PS)
+
+    class Flicker(FakeBench):
+        def run(self, arc, pt, levels, offset, long):
+            r = super().run(arc, pt, levels, offset, long)
+            if on_grid(offset) == spurious:      # one flickering failure above the boundary
+                return Run(offset, long, r.d, r.held, r.limit, False)
+            return r
+    fb = Flicker([b, b - 2 * PS])
+    found = search_point(fb, ARC, PT, [0, 1], SearchPlan(), Warm(short={0: (66.80 * PS, 0.05 * PS)}))
+    assert b - GRID <= found.value <= b + GUARD + RES + GRID, found.value
+    assert fb.bracket(ARC, PT, found.value).ok
+
+
 def test_late_flip_is_searched_in_the_long_form():
     fb = FakeBench([80 * PS], lates=[6 * PS])
     found = search_point(fb, ARC, PT, [0], SearchPlan(), Warm(short={0: (70 * PS, 2 * PS)}))

@@ -4,7 +4,8 @@ A constraint value v of an arc (input pin, setup or hold, data rising or falling
 point (CLK slew, data slew) lies on the safe side of the boundary of a pass mark, within
 ``constraint_resolution`` + ``constraint_guard`` (0.07 ps) of it: at v the cell passes at
 every sensitizing assignment of the other inputs; 0.07 ps to the unsafe side it fails at
-one.  The pass mark (the kit Liberty's, plus one of ours):
+one (where the runs' verdicts turn once; where clock-to-Q noise makes them flicker near the
+boundary, the value is still one that passes its bracket check, below).  The pass mark (the kit Liberty's, plus one of ours):
 
 * Q takes the captured value with clock-to-Q <= (1 + ``pushout``) d0, d0 the clock-to-Q of
   the same edge with the data settled (:meth:`ConstraintBench.limit`), and
@@ -48,7 +49,9 @@ closes the bracket to ``constraint_resolution``, by regula falsi on 1 / (d - d0)
 linear in the offset where the push-out sets the boundary; Illinois weights, two runs
 straddling each estimate) or by bisection.  v = the passing end + ``constraint_guard``,
 confirmed in the long form at every assignment; an assignment that fails there gets its own
-search from v upwards and becomes the arc's worst.  :class:`SearchPlan` switches each
+search from v upwards and becomes the arc's worst; and the failure ``check_bracket`` below v
+confirmed (where everything passes there, the search met a failure that runs below it do not
+repeat, and it searches again below).  :class:`SearchPlan` switches each
 economy off, and its plain form (long runs, bisection over the cold bracket) is kept for
 comparison.
 """
@@ -507,13 +510,34 @@ def search_point(cb: ConstraintBench, arc: Arc, pt: Point, order: Sequence[int],
         gap = (own_value[0] - own_short[0]) if (own_value and own_short) else 4e-12
         return long_search(k, (v + max(gap, 1e-12), max(gap / 16, 0.25e-12)), [r])
 
+    def fails_below(v: float) -> bool:
+        """The bracket check's other half: ``check_bracket`` to the unsafe side of v one
+        assignment fails (the worst tried first; a short run first, as the check runs)."""
+        below = on_grid(v - cfg.check_bracket)
+        return any(not probe(k, False)(below).ok or not probe(k, True)(below).ok
+                   for k in [worst, *(k for k in order if k != worst)])
+
     own: dict[int, float] = {}
     v = own[order[0]] = search(order[0], None)
-    worst, changes = order[0], 0
+    worst, changes, again = order[0], 0, 0
     while True:
         failing = next((k for k in order if not probe(k, True)(v).ok), None)
         if failing is None:
-            return Found(v, worst, shorts, own, lates[-1] if lates else False)
+            if fails_below(v):
+                return Found(v, worst, shorts, own, lates[-1] if lates else False)
+            # every assignment passes check_bracket below v: the search met a failure the
+            # runs below it do not repeat (clock-to-Q noise: 0.5 ps on the self-test's
+            # behavioural five-input DUT), so the boundary lies lower: search below again
+            again += 1
+            if again > 2:
+                raise SimError(f"{arc} at {pt}: the verdict does not turn within "
+                               f"{cfg.check_bracket:g} s of {v:g} s (not monotone)")
+            below = on_grid(v - cfg.check_bracket)
+            form = bool(lates and lates[-1]) or not plan.short_window
+            p = boundary(probe(worst, form), below - 1e-12, 1e-12, res, lo_w, hi_w, pushout,
+                         max_runs, [probe(worst, form)(below)])
+            v = own[worst] = on_grid(p + guard)
+            continue
         changes += 1
         if changes > len(order):
             raise SimError(f"{arc} at {pt}: the worst assignment keeps changing")

@@ -340,7 +340,7 @@ that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
 |---|---|---|---|
 | clock-to-Q | 2 % or 2 ps | 1.5 % (kit flops instead of ideal sources on the inputs move the tspc cell's Q rise 1 ps) | rise and fall swapped: 13 % (sa) to 47 % (tspc); the sa cell's fastest input vector (sum 3) instead of its slowest: 10 %, the mean over its vectors: 2.6 %; a factor of 2 |
 | Q transition | 1 % or 1 ps | 0.1 % | rise and fall swapped: 17 % or more |
-| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the bisection's passing end, <= 2.5 ps pessimistic | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
+| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the value, within 0.07 ps on the safe side of its boundary | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
 | capacitance | 1 % or 0.02 fF | 0.4 % | the best state instead of the worst: 15 % (tspc CLK) or more; the old 0.1 ns window: 7 to 24 %; a factor of 2 |
 | energy per cycle | 0.1 % or 0.1 fJ | 0.05 % | the mean of the two clock-only cases instead of the worst: 0.16 % (pl), 0.8 % (sa), 50 % (tspc) |
 | Liberty internal power | 0.1 % of the cycle energies it is made of, or 0.05 fJ | 0.01 fJ | rise and fall swapped: CLK 64 % (sa) or more, Q 0.34 fJ (sa, 0.2 % of its cycles) or more |
@@ -380,6 +380,6 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |
 
 Rules kept: one run folder per worker under `build/`, one ngspice process per corner with
-`set num_threads=1`, limits by count (bisection steps, iterations), never by seconds; nothing
+`set num_threads=1`, limits by count (search runs, iterations), never by seconds; nothing
 is skipped: figures not met are rows of `PENDING.md`, and a row whose figure is now met fails CI
 until it is removed.
