@@ -106,8 +106,8 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.079760, -0.093520, -0.228110", \
-                            "0.016640, 0.002880, -0.134000", \
-                            "0.054270, 0.040560, -0.097210");
+                            "0.016640, 0.002880, -0.134010", \
+                            "0.054270, 0.040560, -0.097190");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -178,7 +178,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.111920, 0.125840, 0.294840", \
-                            "0.055870, 0.069830, 0.240080", \
+                            "0.055900, 0.069830, 0.240090", \
                             "0.059680, 0.073570, 0.243210");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -315,7 +315,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.268850, -0.258020, 0.231460", \
-                            "-0.355570, -0.344800, 0.097500", \
+                            "-0.355570, -0.344800, 0.097510", \
                             "-0.408960, -0.398250, 0.016380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -340,7 +340,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.397720, 0.382430, 0.909180", \
-                            "0.477220, 0.462430, 0.954620", \
+                            "0.477220, 0.462430, 0.954610", \
                             "0.525520, 0.511070, 0.986760");
                 }
             }
@@ -405,7 +405,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.281890, -0.272130, 0.268300", \
-                            "-0.368910, -0.359370, 0.141150", \
+                            "-0.368910, -0.359370, 0.141160", \
                             "-0.422610, -0.413220, 0.065870");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -430,8 +430,8 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.414990, 0.399880, 0.969730", \
-                            "0.494390, 0.479860, 1.021370", \
-                            "0.542660, 0.528640, 1.058410");
+                            "0.494390, 0.479860, 1.021380", \
+                            "0.542660, 0.528640, 1.058400");
                 }
             }
         }
@@ -542,7 +542,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001250, 0.742450", \
-                            "-0.000750, 0.013910, 0.603490", \
+                            "-0.000750, 0.013910, 0.603500", \
                             "0.110890, 0.130310, 0.678660");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -550,7 +550,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019030, -0.032950, -0.288590", \
                             "0.008190, -0.004530, -0.093080", \
-                            "0.111570, 0.094140, -0.011670");
+                            "0.111570, 0.094140, -0.011680");
                 }
             }
             timing () {
@@ -561,14 +561,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.053020, 0.039070, -0.205210", \
                             "0.093140, 0.081090, 0.014500", \
-                            "0.045900, 0.031190, -0.052800");
+                            "0.045900, 0.031190, -0.052810");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072070, 0.087600, 0.830510", \
                             "0.120930, 0.135400, 0.727750", \
-                            "0.083010, 0.098000, 0.639740");
+                            "0.083010, 0.098000, 0.639750");
                 }
             }
         }
@@ -587,15 +587,15 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001220, 0.742390", \
-                            "-0.001360, 0.013300, 0.602910", \
-                            "0.109400, 0.128770, 0.677400");
+                            "-0.001360, 0.013300, 0.602940", \
+                            "0.109380, 0.128770, 0.677380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019090, -0.033010, -0.288550", \
                             "0.007200, -0.005420, -0.093310", \
-                            "0.109880, 0.092540, -0.012200");
+                            "0.109860, 0.092540, -0.012190");
                 }
             }
             timing () {
@@ -606,13 +606,13 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.052980, 0.038990, -0.205290", \
                             "0.093240, 0.081260, 0.014720", \
-                            "0.046320, 0.031620, -0.052350");
+                            "0.046340, 0.031620, -0.052340");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072280, 0.087800, 0.830610", \
-                            "0.121850, 0.136130, 0.728320", \
+                            "0.121850, 0.136130, 0.728310", \
                             "0.084440, 0.099430, 0.640980");
                 }
             }
@@ -632,7 +632,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012560, 0.000930, 0.742070", \
-                            "-0.002570, 0.011870, 0.601940", \
+                            "-0.002570, 0.011890, 0.601960", \
                             "0.107790, 0.126680, 0.675780");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -640,7 +640,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019490, -0.033450, -0.288810", \
                             "0.005070, -0.007370, -0.094000", \
-                            "0.106590, 0.089680, -0.013290");
+                            "0.106590, 0.089680, -0.013300");
                 }
             }
             timing () {
@@ -651,14 +651,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.053370, 0.039440, -0.204990", \
                             "0.094150, 0.082290, 0.015410", \
-                            "0.047660, 0.033240, -0.051200");
+                            "0.047660, 0.033240, -0.051210");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072820, 0.088260, 0.830910", \
                             "0.123320, 0.137270, 0.729230", \
-                            "0.086580, 0.101340, 0.642450");
+                            "0.086580, 0.101340, 0.642460");
                 }
             }
         }

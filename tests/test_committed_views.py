@@ -70,9 +70,14 @@ def test_failed_background_rebuild_fails_the_stage(tmp_path):
     for name in NAMES[1:]:
         (staged(tmp_path) / name).mkdir(parents=True)
     (staged(tmp_path) / "lib").mkdir()
+    (staged(tmp_path) / "reports").mkdir()
     with pytest.raises(RuntimeError, match=f"has no .*{NAMES[0]}"):
         regeneration_result(tmp_path)
     (staged(tmp_path) / NAMES[0]).mkdir()
+    (staged(tmp_path) / "reports").rmdir()
+    with pytest.raises(RuntimeError, match="has no .*reports"):
+        regeneration_result(tmp_path)
+    (staged(tmp_path) / "reports").mkdir()
     assert regeneration_result(tmp_path)["lib"] == staged(tmp_path) / "lib"
 
 
@@ -271,11 +276,17 @@ def test_check_records_of_a_garbled_json_fail(tmp_path):
 
 
 # ------------------------------------------------------------------ the cost reports
-def cost_report_faults(text: str, duts: list[str], columns: tuple[str, ...],
+# what each column of a cost report holds: a build characterizes every figure and then
+# checks its setup/hold values; a check of the committed views measures every figure again
+BUILD_COLUMNS = {"characterization": None, "check": ("setup/hold reference", "setup", "hold")}
+CHECK_COLUMNS = {"check": None}
+
+
+def cost_report_faults(text: str, duts: list[str], columns: dict[str, tuple | None],
                        command: str) -> list[str]:
     """What a cost report lacks: the run it names (command, commit, cores), a summary row and
-    a section per DUT with a number of transients and CPU-s in each column asked for, every
-    figure of a characterization in each section."""
+    a section per DUT with a number of transients and CPU-s in each column asked for, in each
+    of that column's figures (None: every figure of a characterization) and its total."""
     import re
     from estrel.views.cost import FIGURES
     faults = []
@@ -303,9 +314,16 @@ def cost_report_faults(text: str, duts: list[str], columns: tuple[str, ...],
             faults.append(f"{dut}: no section")
             continue
         body = sec[1].split("\n## ", 1)[0]
-        want = FIGURES if "characterization" in columns else ("setup", "hold")
-        faults += [f"{dut}: no row {f!r}" for f in (*want, "total")
-                   if not re.search(rf"^\| {re.escape(f)} \| \d+ \|", body, re.M)]
+        head = re.search(r"^\| figure \|(.*)\|$", body, re.M)
+        heads = [c.strip() for c in head.group(1).split("|")] if head else []
+        for col, figs in columns.items():
+            for f in (*(figs or FIGURES), "total"):
+                row = re.search(rf"^\| {re.escape(f)} \|(.*)\|$", body, re.M)
+                vals = [c.strip() for c in row.group(1).split("|")] if row else []
+                k = heads.index(f"{col}: transients") if f"{col}: transients" in heads else None
+                if k is None or k + 1 >= len(vals) or not (
+                        re.fullmatch(r"\d+", vals[k]) and re.fullmatch(r"\d+(\.\d+)?", vals[k + 1])):
+                    faults.append(f"{dut}: no {col} figures in row {f!r}")
     return faults
 
 
@@ -314,7 +332,7 @@ def test_committed_cost_report_names_its_run_and_every_dut():
     from estrel.signoff.sim import REF_NAME
     text = COST_REPORT.read_text()
     print(text)
-    assert cost_report_faults(text, [*NAMES, REF_NAME], ("characterization", "check"),
+    assert cost_report_faults(text, [*NAMES, REF_NAME], BUILD_COLUMNS,
                               "python -m estrel.build library") == []
 
 
@@ -324,7 +342,7 @@ def test_check_cost_report_of_the_regeneration(regenerated_library):
     text = (regenerated_library["reports"] / COST_REPORT.name).read_text()
     print(text)
     assert "# Check of the committed views: cost" in text
-    assert cost_report_faults(text, NAMES, ("check",),
+    assert cost_report_faults(text, NAMES, CHECK_COLUMNS,
                               "python -m estrel.build library --no-commit --check-committed") == []
 
 
@@ -333,7 +351,7 @@ def test_cost_report_faults_are_found():
     from estrel.signoff.sim import REF_NAME
     good = COST_REPORT.read_text()
     duts = [*NAMES, REF_NAME]
-    cols = ("characterization", "check")
+    cols = BUILD_COLUMNS
     cmd = "python -m estrel.build library"
     assert cost_report_faults(good, duts, cols, cmd) == []
     assert cost_report_faults(good.replace("Made by", "Written by"), duts, cols, cmd)

@@ -88,7 +88,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.268850, -0.258020, 0.231460", \
-                            "-0.355570, -0.344800, 0.097500", \
+                            "-0.355570, -0.344800, 0.097510", \
                             "-0.408960, -0.398250, 0.016380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -113,7 +113,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.397720, 0.382430, 0.909180", \
-                            "0.477220, 0.462430, 0.954620", \
+                            "0.477220, 0.462430, 0.954610", \
                             "0.525520, 0.511070, 0.986760");
                 }
             }
@@ -178,7 +178,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.281890, -0.272130, 0.268300", \
-                            "-0.368910, -0.359370, 0.141150", \
+                            "-0.368910, -0.359370, 0.141160", \
                             "-0.422610, -0.413220, 0.065870");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -203,8 +203,8 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.414990, 0.399880, 0.969730", \
-                            "0.494390, 0.479860, 1.021370", \
-                            "0.542660, 0.528640, 1.058410");
+                            "0.494390, 0.479860, 1.021380", \
+                            "0.542660, 0.528640, 1.058400");
                 }
             }
         }

@@ -88,7 +88,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001250, 0.742450", \
-                            "-0.000750, 0.013910, 0.603490", \
+                            "-0.000750, 0.013910, 0.603500", \
                             "0.110890, 0.130310, 0.678660");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -96,7 +96,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019030, -0.032950, -0.288590", \
                             "0.008190, -0.004530, -0.093080", \
-                            "0.111570, 0.094140, -0.011670");
+                            "0.111570, 0.094140, -0.011680");
                 }
             }
             timing () {
@@ -107,14 +107,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.053020, 0.039070, -0.205210", \
                             "0.093140, 0.081090, 0.014500", \
-                            "0.045900, 0.031190, -0.052800");
+                            "0.045900, 0.031190, -0.052810");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072070, 0.087600, 0.830510", \
                             "0.120930, 0.135400, 0.727750", \
-                            "0.083010, 0.098000, 0.639740");
+                            "0.083010, 0.098000, 0.639750");
                 }
             }
         }
@@ -133,15 +133,15 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012170, 0.001220, 0.742390", \
-                            "-0.001360, 0.013300, 0.602910", \
-                            "0.109400, 0.128770, 0.677400");
+                            "-0.001360, 0.013300, 0.602940", \
+                            "0.109380, 0.128770, 0.677380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019090, -0.033010, -0.288550", \
                             "0.007200, -0.005420, -0.093310", \
-                            "0.109880, 0.092540, -0.012200");
+                            "0.109860, 0.092540, -0.012190");
                 }
             }
             timing () {
@@ -152,13 +152,13 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.052980, 0.038990, -0.205290", \
                             "0.093240, 0.081260, 0.014720", \
-                            "0.046320, 0.031620, -0.052350");
+                            "0.046340, 0.031620, -0.052340");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072280, 0.087800, 0.830610", \
-                            "0.121850, 0.136130, 0.728320", \
+                            "0.121850, 0.136130, 0.728310", \
                             "0.084440, 0.099430, 0.640980");
                 }
             }
@@ -178,7 +178,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.012560, 0.000930, 0.742070", \
-                            "-0.002570, 0.011870, 0.601940", \
+                            "-0.002570, 0.011890, 0.601960", \
                             "0.107790, 0.126680, 0.675780");
                 }
                 fall_constraint ("estrel_vio_3x3") {
@@ -186,7 +186,7 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.019490, -0.033450, -0.288810", \
                             "0.005070, -0.007370, -0.094000", \
-                            "0.106590, 0.089680, -0.013290");
+                            "0.106590, 0.089680, -0.013300");
                 }
             }
             timing () {
@@ -197,14 +197,14 @@ library ("estrel_tt_027C_1v80") {
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.053370, 0.039440, -0.204990", \
                             "0.094150, 0.082290, 0.015410", \
-                            "0.047660, 0.033240, -0.051200");
+                            "0.047660, 0.033240, -0.051210");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.072820, 0.088260, 0.830910", \
                             "0.123320, 0.137270, 0.729230", \
-                            "0.086580, 0.101340, 0.642450");
+                            "0.086580, 0.101340, 0.642460");
                 }
             }
         }

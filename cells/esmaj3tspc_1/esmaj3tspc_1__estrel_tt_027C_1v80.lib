@@ -106,8 +106,8 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("-0.079760, -0.093520, -0.228110", \
-                            "0.016640, 0.002880, -0.134000", \
-                            "0.054270, 0.040560, -0.097210");
+                            "0.016640, 0.002880, -0.134010", \
+                            "0.054270, 0.040560, -0.097190");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
@@ -178,7 +178,7 @@ library ("estrel_tt_027C_1v80") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
                     values ("0.111920, 0.125840, 0.294840", \
-                            "0.055870, 0.069830, 0.240080", \
+                            "0.055900, 0.069830, 0.240090", \
                             "0.059680, 0.073570, 0.243210");
                 }
                 fall_constraint ("estrel_vio_3x3") {

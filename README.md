@@ -49,13 +49,17 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
-The cells and the kit reference pair are characterized side by side, one worker per core. A
-full `make` takes about 8 to 10 minutes (the library 440 s on 8 cores, 554 s on 2: each cell's
-characterization with every sensitizing assignment and every pin state, esmaj3sa_1's Monte
-Carlo; the block 25 s); `make test` about 30 minutes (1803 s measured on 2 cores on a fresh
-clone: stage 1 422 s, the block 24 s, stage 3 1353 s of which 554 s rebuild the whole library
-from source, kit reference included, and about 480 s run the independent bench; plus about a
-minute for the first install).
+The cells and the kit reference pair are characterized side by side, one worker per core.
+`make library` took 1413 s on 5 cores (commit 8aaf312, `reports/characterization_cost.md`:
+the pl cell alone is most of it, about 1400 s of CPU in one worker); `make block` about 25 s.
+`make test` on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME), measured in two pieces
+because the first clean-clone run stopped on a test's fake staging folder: at commit b3cd55c
+stage 1 took 612 s, the block 57 s and stage 3 up to `tests/test_committed_views.py` 505 s
+(its background rebuild, which checks every committed setup/hold value by its bracket, done
+within that); the rest of stage 3 and stage 4 (`test_committed_views.py`,
+`test_independent_bench.py`, `test_other_cells.py`) took 362 s at commit 8aaf312 on 2 cores:
+about 1540 s in all, where the last run before the 3 x 3 tables took 3373 s (its rebuild
+searched every constraint). The closing note of this work gives the clean-clone total.
 
 ## Layout of the repository
 
@@ -191,25 +195,39 @@ but longer runs without them); regula falsi helps only where the push-out sets t
 0.03 ps on every value (and in CI on four points of esmaj3tspc_1 within 0.5 ps).
 
 The cost per cell at tt 27 C (`reports/characterization_cost.md`, written by `python -m
-estrel.build library` at commit 1473246 on 8 cores, every cell and the kit pair side by side;
-README.md and a test file differed from that commit then, no build source did; the build took
-1210 s):
+estrel.build library` at commit 8aaf312 on 5 cores while two other jobs ran, every cell and
+the kit pair side by side; a test file differed from that commit then, no build source did;
+the build took 1413 s):
 
 | DUT | setup/hold values | characterization: transients | CPU-s | its bracket check: transients | CPU-s |
 |---|---|---|---|---|---|
-| esmaj3tspc_1 | 108 | 1281 | 250 | 498 | 123 |
-| esmaj3pl_1 | 108 | 1764 | 866 | 487 | 287 |
-| esmaj3sa_1 | 108 | 1088 | 387 | 363 | 154 |
+| esmaj3tspc_1 | 108 | 1412 | 334 | 498 | 135 |
+| esmaj3pl_1 | 108 | 1872 | 1039 | 487 | 315 |
+| esmaj3sa_1 | 108 | 1196 | 500 | 363 | 181 |
 | kit pair (datasheet point only) | 12 | 324 | 95 | 59 | 22 |
+| five-input self-test DUT (`reports/cost_five_input.md`, 1 core) | 180 | 2797 | 768 | 1443 | 429 |
 
-Setup and hold (with their reference runs) are 89 % (sa) to 93 % (pl) of a
+Setup and hold (with their reference runs) are 90 % (sa) to 93 % (pl) of a
 characterization. The issue's marks for a 3-input cell, at most 400 CPU-s to characterize and
-150 CPU-s to check: met by esmaj3tspc_1 (250 / 123) and,
-to characterize, by esmaj3sa_1 (387; its check 154); not by esmaj3pl_1 (866 / 287), whose
-runs cost about 2.5 times the tspc's (its clock-to-Q of 520-830 ps makes every window longer)
-and whose two assignments per pin trade places as the worst from one table point to the
-next, so both are searched there. CPU-s vary with the machine's load by 10 to 25 % (the same
-tspc characterization measured 288 and 250 CPU-s in two builds here); transients do not.
+150 CPU-s to check: met by esmaj3tspc_1 (334 / 135; 250 / 123 in an earlier build at commit
+1473246 on a quieter machine, whose search lacked the confirmation run 0.5 ps below each
+value); not by esmaj3sa_1 (500 / 181; 387 / 154 then) nor esmaj3pl_1 (1039 / 315; 866 / 287
+then). The pl cell's runs cost about 2.5 times the tspc's (its clock-to-Q of 520-830 ps
+makes every window longer) and its two assignments per pin trade places as the worst from one
+table point to the next, so both are searched there. CPU-s vary with the machine's load by 10
+to 30 %; transients do not. The five-input DUT has six assignments per pin where a
+three-input majority has two: 180 values, each confirmed at six assignments.
+
+In CI's check of the committed views (`--check-committed`, on CI's two cores, niced under
+stages 1 and 2; `build/ci-regeneration/staged/reports/` of the run, printed by stage 3)
+a cell costs, every figure measured again and its 108 values checked by their bracket:
+esmaj3tspc_1 152, esmaj3sa_1 226, esmaj3pl_1 403 CPU-s; the kit pair, searched (no committed
+Liberty of ours), 107 CPU-s (run at commit b3cd55c).
+
+Two builds of the same views (commits 1473246 and 8aaf312, whose searches differ by the
+confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart: a run's
+clock-to-Q depends on what the session ran before at that level, which the 0.03 ps guard
+covers; CI's check of the first build's values in its own session passed all 324.
 
 ## CI
 
