@@ -52,14 +52,12 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 The cells and the kit reference pair are characterized side by side, one worker per core.
 `make library` took 1413 s on 5 cores (commit 8aaf312, `reports/characterization_cost.md`:
 the pl cell alone is most of it, about 1400 s of CPU in one worker); `make block` about 25 s.
-`make test` on 2 cores (`taskset -c 0,1`, fresh clone, empty HOME), measured in two pieces
-because the first clean-clone run stopped on a test's fake staging folder: at commit b3cd55c
-stage 1 took 612 s, the block 57 s and stage 3 up to `tests/test_committed_views.py` 505 s
-(its background rebuild, which checks every committed setup/hold value by its bracket, done
-within that); the rest of stage 3 and stage 4 (`test_committed_views.py`,
-`test_independent_bench.py`, `test_other_cells.py`) took 362 s at commit 8aaf312 on 2 cores:
-about 1540 s in all, where the last run before the 3 x 3 tables took 3373 s (its rebuild
-searched every constraint). The closing note of this work gives the clean-clone total.
+`make test` on 2 cores (`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME)
+passed in 1247 s at commit 5f0d6aa: stage 1 384 s, the block 21 s, stage 3 840 s (its
+background rebuild, which measures every figure again and checks every committed setup/hold
+value by its bracket, 884 s niced under stages 1 and 2), stage 4 2 s; plus about a minute
+for the first install. The last run before the 3 x 3 tables took 3373 s (its rebuild
+searched every constraint).
 
 ## Layout of the repository
 
@@ -149,13 +147,18 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
   period of at least 5 ns later (CLK falling half-way).
 * **A value** is its boundary to within 0.07 ps, on the safe side: at v every assignment
   passes; 0.07 ps to the unsafe side one fails (the search's bracket is 0.04 ps wide and v its
-  passing end plus a 0.03 ps guard against run-to-run noise).
+  passing end plus a 0.03 ps guard against run-to-run noise). The search also confirms the
+  check's failure 0.5 ps below v, and searches again below where nothing fails there: on the
+  self-test's behavioural five-input DUT the clock-to-Q jitters by 0.5 ps from one offset to
+  the next, and a failure the runs below it did not repeat had left a value 0.5 ps
+  pessimistic (the build's own bracket check stopped that build).
 * **A committed value is checked by its bracket, not by a new search**: at v every assignment
   passes, 0.5 ps to the unsafe side one fails. CI does this for every committed value of every
   cell (108 per cell) in its rebuild of the library (`--check-committed`), and measures every
   other figure again and compares it as before. A value moved 0.4 ps to the safe side still
   passes the check and one moved 0.6 ps to the unsafe side fails it (tried on the committed
-  values of every central cell), so the check pins a value to 0.5 ps.
+  values of pin A at the first and the slowest table point of every central cell, setup and
+  hold, rise and fall), so the check pins a value to 0.5 ps.
 * **The runs.** Each starts with a fast CLK pulse that sets Q, then 1 ns with nothing moving
   (the sa cell's precharge; at 0.3 ns its setup came out 345 ps off), then the data and the
   edge under test, placed as early as they can be, so a run's length follows its offset.
@@ -221,13 +224,14 @@ three-input majority has two: 180 values, each confirmed at six assignments.
 In CI's check of the committed views (`--check-committed`, on CI's two cores, niced under
 stages 1 and 2; `build/ci-regeneration/staged/reports/` of the run, printed by stage 3)
 a cell costs, every figure measured again and its 108 values checked by their bracket:
-esmaj3tspc_1 152, esmaj3sa_1 226, esmaj3pl_1 403 CPU-s; the kit pair, searched (no committed
-Liberty of ours), 107 CPU-s (run at commit b3cd55c).
+esmaj3tspc_1 138, esmaj3sa_1 210, esmaj3pl_1 374 CPU-s; the kit pair, searched (no committed
+Liberty of ours), 102 CPU-s (the clean-clone run at commit 5f0d6aa).
 
 Two builds of the same views (commits 1473246 and 8aaf312, whose searches differ by the
-confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart: a run's
-clock-to-Q depends on what the session ran before at that level, which the 0.03 ps guard
-covers; CI's check of the first build's values in its own session passed all 324.
+confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart, less than one
+step of the search's bracket: a run's outcome depends that little on what its session ran
+before it (the runs near a boundary differ; a run far from it does not), which the 0.03 ps
+guard covers; CI's check of the first build's values in its own session passed all 324.
 
 ## CI
 
