@@ -23,7 +23,7 @@ import pytest
 from estrel import kit
 from estrel.block import constraints, flow, netlist, sta
 from estrel.cells import library
-from estrel.signoff.damage import change_cdl_w
+from damage import change_cdl_w
 from estrel.signoff.lvs import lvs_reasons, netgen_lvs
 
 SPEC_MD = flow.REPO.parent / "shared" / "SPEC.md"
@@ -188,7 +188,7 @@ def test_rails_alternate_rejects_a_short():
 
 
 def test_unknown_kit_says_nokit(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nothing"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     kit.pdk_root.cache_clear()
     try:
         with pytest.raises(kit.NoKit, match="nokit"):

@@ -142,7 +142,7 @@ def test_drc_spacing_turns_at_the_rule(name, layer, klayout_rule, magic_rule, re
     clean in both tools, and the same gap 0.02 um under it is caught by both, under that
     rule and nothing else: the DRC gate turns between the two, where rules() says, and a
     copy with one real spacing error (not a layer grown everywhere) cannot pass."""
-    from estrel.signoff.damage import spacing_cut, spacing_rules
+    from damage import spacing_cut, spacing_rules
     cell, gds, _ = rebuilt[name]
     rule = spacing_rules()[layer].space
     runs = {}
@@ -175,7 +175,7 @@ def test_lvs_matches_schematic(name, rebuilt):
 def test_committed_cdl_is_the_circuit(name, rebuilt):
     """The committed CDL (what the block's LVS reads) is the one the circuit gives; one with a
     W changed differs from it and fails LVS on a property error."""
-    from estrel.signoff.damage import change_cdl_w
+    from damage import change_cdl_w
     cell, gds, cdl = rebuilt[name]
     committed = CELLS / name / f"{name}.cdl"
     assert committed.read_text() == cdl.read_text()
@@ -188,7 +188,7 @@ def test_committed_cdl_is_the_circuit(name, rebuilt):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_catches_removed_contact(name, rebuilt):
-    from estrel.signoff.damage import remove_contact
+    from damage import remove_contact
     cell, gds, cdl = rebuilt[name]
     wd = workdir(name, "dmg_contact")
     bad = remove_contact(gds, name, cell.only_contact, wd / "cell.gds")
@@ -227,7 +227,7 @@ def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut)
 
 @pytest.mark.parametrize("name", [n for n in NAMES if STYLE[n] == "tspc"])
 def test_sim_catches_cut_dynamic_node(name, rebuilt, sim_dut):
-    from estrel.signoff.damage import cut_precharge
+    from damage import cut_precharge
     cell = rebuilt[name][0]
     wd = workdir(name, "dmg_node")
     bad = Dut.from_netlist(cut_precharge(sim_dut[name].netlist, wd / "cut.spice"), name,
@@ -355,7 +355,7 @@ def test_tie_vectors_survive_the_handicap(name, corner, temps, rebuilt, sim_dut)
 def test_dropped_tiebreak_is_caught_by_the_margin(name, rebuilt, sim_dut):
     """Planted fault: the tie-breaker's two fingers removed from the extracted netlist.  The
     same handicap the healthy cell survives must flip the sum = T - 1 tie vectors."""
-    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import drop_tiebreak
     from estrel.signoff.sense_amp import tie_check, tie_class
     cell = rebuilt[name][0]
     wd = workdir(name, "dmg_tiebreak")
@@ -371,7 +371,7 @@ def test_dropped_tiebreak_is_caught_by_the_margin(name, rebuilt, sim_dut):
 def test_bank_finger_moved_is_caught(name, rebuilt, sim_dut):
     """Damaged copy: one input finger moved from the input bank (XL) to the reference bank
     (XR), every device still there: LVS and the post-layout simulation both catch it."""
-    from estrel.signoff.damage import move_bank_finger
+    from damage import move_bank_finger
     cell, gds, cdl = rebuilt[name]
     wd = workdir(name, "dmg_bank")
     lay = extract(gds, name, wd / "lvs", parasitics=False, probes=cell.probes)
@@ -428,7 +428,7 @@ def test_montecarlo_table_reads_a_wrong_decision():
 def test_montecarlo_counts_wrong_decisions(name, rebuilt, sim_dut):
     """The Monte Carlo can fail: the cell without its tie-breaker decides the T - 1 ties
     wrong in every sample."""
-    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import drop_tiebreak
     from estrel.signoff.sense_amp import montecarlo
     cell = rebuilt[name][0]
     wd = workdir(name, "dmg_mc")
@@ -466,7 +466,7 @@ def test_tie_margins_on_an_independent_bench(name, rebuilt, sim_dut):
     sum = T and for the cell without its tie-breaker at sum = T - 1; the healthy cell
     survives the "> 600 mV" it is credited with at sum = T - 1."""
     from independent import sa as ind
-    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import drop_tiebreak
     cell = rebuilt[name][0]
     wd = workdir(name, "indep_tie")
     net, ins = sim_dut[name].netlist, cell.inputs
@@ -528,7 +528,7 @@ def test_montecarlo_on_an_independent_bench(name, rebuilt, sim_dut):
     the sum = T tie right in each, with clock-to-Q spread over the draws (the draws differ),
     and the cell without its tie-breaker decides the sum = T - 1 tie wrong in some."""
     from independent import sa as ind
-    from estrel.signoff.damage import drop_tiebreak
+    from estrel.signoff.sense_amp import drop_tiebreak
     cell = rebuilt[name][0]
     wd = workdir(name, "indep_mc")
     net = sim_dut[name].netlist

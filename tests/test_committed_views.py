@@ -103,7 +103,7 @@ def test_a_folder_of_no_library_cell_is_caught(regenerated_library, tmp_path):
 # ------------------------------------------------------------------ damaged views
 @pytest.mark.parametrize("name", NAMES)
 def test_changed_cdl_w_is_caught(name, regenerated_library, tmp_path):
-    from estrel.signoff.damage import change_cdl_w
+    from damage import change_cdl_w
     bad = change_cdl_w(CELLS / name / f"{name}.cdl", tmp_path / f"{name}.cdl")
     assert bad.read_text() != (CELLS / name / f"{name}.cdl").read_text()
     assert COMPARATORS[".cdl"](bad, regenerated_library[name] / f"{name}.cdl")
@@ -111,7 +111,7 @@ def test_changed_cdl_w_is_caught(name, regenerated_library, tmp_path):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_changed_liberty_attributes_are_caught(name, regenerated_library, tmp_path):
-    from estrel.signoff.damage import change_next_state, change_time_unit, change_timing_sense
+    from damage import change_next_state, change_time_unit, change_timing_sense
     fresh = regenerated_library[name] / cell_lib(name).name
     for bad in (change_next_state(cell_lib(name), name, "(A & B)", tmp_path / "ns.lib"),
                 change_timing_sense(cell_lib(name), tmp_path / "sense.lib"),
@@ -200,7 +200,7 @@ def test_library_verilog_simulates_the_function(name):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_changed_library_verilog_function_is_caught(name, regenerated_library, tmp_path):
-    from estrel.signoff.damage import change_verilog_function
+    from damage import change_verilog_function
     bad = change_verilog_function(LIB / "estrel.v", name, "(A & B)", tmp_path / "estrel.v")
     got, want = lib_verilog_q(bad, name, tmp_path / "model")
     assert got != want, "the simulation missed a changed function"

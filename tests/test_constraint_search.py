@@ -218,10 +218,23 @@ def searched(extracted):
             for plan in ("search", "plain")}
 
 
+def agree(a: float, b: float, tol: float) -> bool:
+    """Two values of one table point agree: at most ``tol`` apart (on the 0.01 ps grid)."""
+    return abs(a - b) <= tol + GRID / 2
+
+
+@pytest.mark.parametrize("tol", [BRACKET, RES + GRID], ids=["search vs bisection", "orders"])
+def test_agreement_turns_at_its_limit(tol):
+    """Just inside the tolerance agrees, one grid step past it does not, either way round."""
+    for sign in (+1, -1):
+        assert agree(100 * PS, 100 * PS + sign * tol, tol)
+        assert not agree(100 * PS, 100 * PS + sign * (tol + GRID), tol)
+
+
 def test_search_equals_plain_bisection(searched):
     for point, a, b in zip(PLAIN_POINTS, searched["search"], searched["plain"]):
         assert a.ok and b.ok, point
-        assert abs(a.value - b.value) <= BRACKET, (point, a.value, b.value)
+        assert agree(a.value, b.value, BRACKET), (point, a.value, b.value)
 
 
 def test_worst_assignment_in_both_orders_on_a_cell(extracted):
@@ -236,7 +249,7 @@ def test_worst_assignment_in_both_orders_on_a_cell(extracted):
         cons = b.constraints(b.plan_period())
         found = [search_point(cons, arc, pt, order, SearchPlan()) for order in ([0, 1], [1, 0])]
     assert found[0].worst == found[1].worst == 1
-    assert abs(found[0].value - found[1].value) <= RES + GRID
+    assert agree(found[0].value, found[1].value, RES + GRID)
 
 
 MOVES = {"safe +0.4 ps": (0.4, True), "unsafe -0.6 ps": (-0.6, False)}
@@ -286,7 +299,9 @@ def test_q_is_watched_only_after_the_quiet_time(kind):
                 for offset in (-3e-9, -0.5e-9, -10 * PS, 0.0, 10 * PS, 0.5e-9, 3e-9):
                     fr = fb.frame(Arc("A", kind, True), Point(cs, ds), offset)
                     rc, rd = ramp(cs), ramp(ds)
-                    settled = fr["e1"] + fr["width"] + INIT_RAMP / 2 + d
+                    settled = fr["e1"] + d
+                    assert fr["width"] >= INIT_RAMP / 2 + rc / 2     # room for both ramps
+                    assert fr["free"] >= fr["e1"] + fr["width"] + rc / 2   # the pulse fell
                     assert fr["watch"] == pytest.approx(fr["e2"] - rc / 2)
                     assert fr["watch"] >= fr["free"] - GRID > settled
                     data = fr["e2"] - offset if kind == "setup" else fr["arrive"]

@@ -75,9 +75,16 @@ def liberty_points(name: str) -> list[tuple[float, float]]:
     return [(s0, DATASHEET_LOADS[0]), (s0, DATASHEET_LOADS[1]), (max(CFG.clk_slews), cmax)]
 
 
+# The second table point the setup/hold claims are tried at: the slowest CLK slew with the
+# datasheet's data slew (a slow CLK ramp is where a bench's frame goes wrong first: a
+# characterizer that read Q before its first pulse had settled claimed 1.27 ns setups there)
+SLOW_POINT = (max(CFG.constraint_clk_slews), CFG.data_slews[0])
+
+
 def conditions(period: float) -> dict[str, float]:
     return {"constraint_clk_slew": CFG.constraint_clk_slews[0],
             "constraint_data_slew": CFG.data_slews[0], "constraint_load": CFG.constraint_load,
+            "slow_clk_slew": SLOW_POINT[0], "slow_data_slew": SLOW_POINT[1],
             "watch": CFG.watch, "pushout": CFG.pushout, "energy_period": period,
             "energy_clk_slew": CFG.energy_clk_slew, "energy_data_slew": CFG.energy_data_slew,
             "energy_load": CFG.energy_load}
@@ -97,9 +104,11 @@ def period_of(name: str, col: str) -> float:
     return float(column(name, col)["Energy: clock period of the cycle"]) * 1e-9
 
 
-def predict(name: str, liberty: Path, folder: Path) -> STA.Predictions:
+def predict(name: str, liberty: Path, folder: Path,
+            constraint_point: tuple[float, float] = (CFG.constraint_clk_slews[0],
+                                                     CFG.data_slews[0])) -> STA.Predictions:
     return STA.predict(name, CELL[name].inputs, liberty, folder, liberty_points(name),
-                       CFG.constraint_clk_slews[0], CFG.data_slews[0], CFG.constraint_load,
+                       *constraint_point, CFG.constraint_load,
                        period_of(name, name), CFG.energy_clk_slew, CFG.energy_load)
 
 
@@ -130,6 +139,13 @@ def predictions() -> dict[str, STA.Predictions]:
     return {n: predict(n, cell_lib(n), workdir("independent", "sta", n)) for n in NAMES}
 
 
+@pytest.fixture(scope="module")
+def slow_predictions() -> dict[str, STA.Predictions]:
+    """OpenSTA's reading of each cell's Liberty with the clock at the slowest table slew."""
+    return {n: predict(n, cell_lib(n), workdir("independent", "sta_slow", n), SLOW_POINT)
+            for n in NAMES}
+
+
 def kit_pair_claims() -> dict[tuple[str, str, str], float]:
     ref = column(NAMES[0], REF)
     return {(p, kind, edge): float(ref[constraint_row(p, kind, edge)]) * 1e-12
@@ -145,13 +161,14 @@ def duts(netlists) -> dict[str, B.Dut]:
 
 
 @pytest.fixture(scope="module")
-def measured(duts, netlists, predictions) -> dict[str, ind.Measured]:
+def measured(duts, netlists, predictions, slow_predictions) -> dict[str, ind.Measured]:
     specs = []
     for n in NAMES:
         cell = CELL[n]
         vectors = ind.walk_vectors(duts[n], ind.read_vectors(vectors_file(cell.fn), len(cell.inputs)))
         specs.append(ind.Spec(duts[n], vectors, liberty_points(n), predictions[n].constraint,
-                              conditions(period_of(n, n)), workdir("independent", "bench", n)))
+                              conditions(period_of(n, n)), workdir("independent", "bench", n),
+                              slow_predictions[n].constraint))
     specs.append(ind.Spec(duts[REF], ind.walk_vectors(duts[REF], ind.read_vectors(
                               vectors_file(CELL[NAMES[0]].fn), 3)),
                           [(min(CFG.clk_slews), c) for c in DATASHEET_LOADS], kit_pair_claims(),
@@ -333,6 +350,36 @@ def test_clock_to_q_and_slew_match_opensta(name, measured, predictions):
     """cell_rise, cell_fall, rise_transition, fall_transition as OpenSTA reads them at the
     datasheet's points and the table's far corner, against the worst Q edge of the walk."""
     assert [str(f) for f in delay_findings(measured[name], predictions[name], log=True)] == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_setup_and_hold_claims_hold_at_the_slowest_clock(name, measured, slow_predictions):
+    """The same at the table's slowest CLK slew (1.5 ns) with the datasheet's data slew: every
+    value OpenSTA takes from the Liberty there, 5 ps inside passes at every assignment, 5 ps
+    outside fails at one."""
+    for k, (ins, outs) in ind.claim_verdicts(measured[name].slow_trials).items():
+        print(f"{name} {k} at CLK slew {SLOW_POINT[0] * 1e9:g} ns: claim "
+              f"{slow_predictions[name].constraint[k] * 1e12:.1f} ps, 5 ps inside {ins}, "
+              f"5 ps outside {outs}")
+    assert constraint_findings(measured[name].slow_trials) == []
+    assert ({k for k in ind.claim_verdicts(measured[name].slow_trials)}
+            == set(slow_predictions[name].constraint))
+
+
+def test_slow_clock_trials_catch_a_value_read_off_the_first_pulse(duts, slow_predictions,
+                                                                  tmp_path):
+    """esmaj3tspc_1's setup of A with D falling at the slowest CLK slew, claimed at what a
+    characterizer that read Q before its first pulse had settled gave (1265.6 ps, against
+    the committed value's few hundred): 5 ps outside that claim fails nowhere, so the trials
+    report it; at the committed value they do not."""
+    name, key = "esmaj3tspc_1", ("A", "setup", "fall")
+    good = slow_predictions[name].constraint[key]
+    assert good < 1.0e-9
+    for claim, caught in ((good, False), (1265.6e-12, True)):
+        res = B.constraint_trials(duts[name], ind.claim_trials(duts[name], {key: claim}),
+                                  tmp_path / f"c{claim * 1e12:.0f}", *SLOW_POINT,
+                                  CFG.constraint_load, CFG.watch, CFG.pushout)
+        assert bool(constraint_findings(res)) is caught, (claim, res)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -547,7 +594,7 @@ def test_datasheet_constraint_rows_turn_at_their_limit(text, ok):
 @pytest.mark.parametrize("name", NAMES)
 def test_swapped_cell_rise_and_fall_are_caught(name, tables, kind, measured, tmp_path):
     """cell_rise and cell_fall swapped (the damage the issue names), and the transitions."""
-    from estrel.signoff.damage import swap_liberty_tables
+    from damage import swap_liberty_tables
     bad = swap_liberty_tables(cell_lib(name), *tables, tmp_path / "swap.lib")
     found = delay_findings(measured[name], predict(name, bad, tmp_path / "sta"))
     assert any(f.what.endswith(kind) for f in found), f"{tables} swapped went unnoticed"
@@ -556,7 +603,7 @@ def test_swapped_cell_rise_and_fall_are_caught(name, tables, kind, measured, tmp
 @pytest.mark.parametrize("name", NAMES)
 def test_swapped_internal_power_edges_are_caught(name, measured, tmp_path):
     """rise_power and fall_power swapped in every internal_power group (CLK's and Q's)."""
-    from estrel.signoff.damage import swap_liberty_tables
+    from damage import swap_liberty_tables
     bad = swap_liberty_tables(cell_lib(name), "rise_power", "fall_power", tmp_path / "swap.lib",
                               group="internal_power")
     found = power_findings(measured[name], bad, name)
@@ -567,7 +614,7 @@ def test_swapped_internal_power_edges_are_caught(name, measured, tmp_path):
 def test_setup_replaced_by_hold_is_caught(name, duts, tmp_path):
     """The first input's setup tables replaced by its hold tables: the trials at the
     damaged claims fail."""
-    from estrel.signoff.damage import replace_setup_with_hold
+    from damage import replace_setup_with_hold
     pin = CELL[name].inputs[0]
     bad = replace_setup_with_hold(cell_lib(name), pin, tmp_path / "setup_hold.lib")
     claims = {k: v for k, v in predict(name, bad, tmp_path / "sta").constraint.items()
@@ -580,7 +627,7 @@ def test_setup_replaced_by_hold_is_caught(name, duts, tmp_path):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_doubled_pin_capacitance_is_caught(name, measured, tmp_path):
-    from estrel.signoff.damage import scale_pin_capacitance
+    from damage import scale_pin_capacitance
     pin = CELL[name].inputs[0]
     bad = scale_pin_capacitance(cell_lib(name), pin, 2.0, tmp_path / "cap.lib")
     found = capacitance_findings(measured[name], bad, name)
@@ -615,7 +662,7 @@ def test_opensta_power_turns_at_its_limit(k, ok, sign, measured, predictions, tm
     """CLK's internal power of the first cell scaled so that OpenSTA's clock-only energy
     (CLK's power alone) lies k x its allowance above or below the bench's worst clock-only
     cycle: inside passes, just past fails."""
-    from estrel.signoff.damage import scale_internal_power
+    from damage import scale_internal_power
     name = NAMES[0]
     bench = max(measured[name].energy.static.values())
     factor = (bench + sign * k * J.ENERGY.allowed(bench)) / predictions[name].energy_clock_only
@@ -626,7 +673,7 @@ def test_opensta_power_turns_at_its_limit(k, ok, sign, measured, predictions, tm
 
 @pytest.mark.parametrize("name", NAMES)
 def test_clock_only_energy_replaced_by_the_mean_is_caught(name, measured, tmp_path):
-    from estrel.signoff.damage import datasheet_clock_only_mean
+    from damage import datasheet_clock_only_mean
     bad = datasheet_clock_only_mean(sheet(name), name, tmp_path / "datasheet.md")
     found = datasheet_findings(measured[name], column(name, name, bad), units_of(name))
     assert any("clock only" in f.what for f in found), "the mean in place of the worst went unnoticed"

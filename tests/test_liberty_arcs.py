@@ -69,7 +69,7 @@ def test_lef_pins_lie_on_their_shapes(name, rebuilt):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_lef_check_catches_moved_pin(name, rebuilt):
-    from estrel.signoff.damage import move_lef_pin
+    from damage import move_lef_pin
     cell, gds, _ = rebuilt[name]
     bad = move_lef_pin(CELLS / name / f"{name}.lef", cell.inputs[0], 1.0,
                        workdir(name, "dmg_lef") / f"{name}.lef").read_text()
@@ -95,7 +95,7 @@ def test_library_liberty_reads_clean_in_opensta():
 
 @pytest.mark.parametrize("name", NAMES)
 def test_liberty_check_catches_halved_delay(name, regenerated):
-    from estrel.signoff.damage import halve_delay
+    from damage import halve_delay
     bad = halve_delay(committed_lib(name), "cell_rise", workdir(name, "dmg_lib") / "half.lib")
     assert liberty_differences(bad, regenerated[name]), "a halved delay went unnoticed"
 
@@ -148,7 +148,7 @@ def test_one_arc_resimulates(name, resimulated):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_resim_catches_halved_delay(name, resimulated):
-    from estrel.signoff.damage import halve_delay
+    from damage import halve_delay
     pin, tt, table, i, j = ARC
     bad = halve_delay(committed_lib(name), table, workdir(name, "dmg_arc") / "half.lib")
     want = figures(bad)[(name, pin, "CLK", tt, table)].values[i][j]

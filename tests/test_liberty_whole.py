@@ -23,7 +23,7 @@ import pytest
 from estrel import CELLS, LIB
 from estrel.cells import library
 from estrel.signoff.characterize_cell import LIBRARY_TT
-from estrel.signoff.damage import (change_next_state, change_time_unit, change_timing_sense,
+from damage import (change_next_state, change_time_unit, change_timing_sense,
                                    copy_liberty_cell, drop_liberty_cell)
 from estrel.views.libcheck import (TIME_TABLES, function_faults, liberty_differences,
                                    library_file_faults)

@@ -18,7 +18,9 @@ from estrel.signoff import (
     ExtractError, abutment_array, between_taps, cdl_to_spice, extract, kit_cell_gds, kit_twins,
     klayout_drc, magic_drc, netgen_lvs, subckt_ports,
 )
-from estrel.signoff.damage import drop_fet, drop_tiebreak, move_bank_finger, node_key
+from damage import drop_fet, move_bank_finger
+from estrel.signoff.netcards import node_key
+from estrel.signoff.sense_amp import drop_tiebreak
 from estrel.signoff.extract import netlist_nodes
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "signoff_selftest"
@@ -207,7 +209,7 @@ def test_xor_finds_self_not_modified(dff_gds):
 
 def test_unknown_kit_says_nokit(monkeypatch, tmp_path):
     kit.pdk_root.cache_clear()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_such_kit"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     x = tmp_path / "x.gds"
     calls = [
         lambda: between_taps(x, "x", tmp_path / "y.gds"),
@@ -414,8 +416,8 @@ def test_drop_tiebreak_synthetic():
     assert not [l for l in lines_out if l.startswith("+")]          # no orphan continuation
     assert not [l for l in lines_out if l.startswith("C2 ")]        # the inner node's cap too
     assert "C0 XL XR 0.0123f" in lines_out
-    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X0 XR VPWR a_410_47#")]
-    assert [l for l in lines_out if l.startswith("* estrel damage: dropped X7 a_410_47# VPWR VGND")]
+    assert [l for l in lines_out if l.startswith("* estrel: tie-breaker dropped: X0 XR VPWR a_410_47#")]
+    assert [l for l in lines_out if l.startswith("* estrel: tie-breaker dropped: X7 a_410_47# VPWR VGND")]
     assert "X14 a_500_47# VPWR VGND" in out.read_text()             # decoy kept
     assert _bank(out, "VGND", "XR") == _bank(src, "VGND", "XR")     # dummy kept
 

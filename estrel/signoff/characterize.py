@@ -234,15 +234,20 @@ class Bench:
         self.s.alter_pulse("vclk", 0, VDD, e1 - r / 2, r, r, period / 2 - r, period)
 
     def init_and_edge(self, e1: float, width: float, e2: float, slew: float, period: float):
-        """A fast CLK pulse at e1 (``INIT_RAMP``, ``width`` high) that only sets Q, then one
-        clock period with the slew under test: rising edge at e2, falling at e2 + period / 2
-        (50 % points); the next rising edge would be at e2 + period."""
+        """A CLK pulse that sets Q: rising fast (``INIT_RAMP``) at e1, falling at e1 + width
+        with the slew under test, as a running clock's edge before the one under test would
+        (a 20 ps fall left other charge on a TSPC's dynamic nodes: its clock-to-Q at a 1.5 ns
+        CLK slew came out 10 ps slower); then one clock period with the slew under test:
+        rising edge at e2, falling at e2 + period / 2 (50 % points); the next rising edge
+        would be at e2 + period."""
         ri, r = INIT_RAMP, ramp(slew)
-        if e1 + width + ri / 2 > e2 - r / 2:
+        if width < ri / 2 + r / 2:
+            raise SimError(f"init clock pulse of {width:.3g} s too short for its ramps")
+        if e1 + width + r / 2 > e2 - r / 2:
             raise SimError("init clock pulse overlaps the edge under test")
         if period / 2 < 1.1 * r:
             raise SimError(f"clock period {period:.3g} s too short for a ramp of {r:.3g} s")
-        self.s.alter_pulse("vclki", 0, VDD, e1 - ri / 2, ri, ri, width - ri, 1.0)
+        self.s.alter_pulse("vclki", 0, VDD, e1 - ri / 2, ri, r, width - ri / 2 - r / 2, 1.0)
         self.s.alter_pulse("vclk", 0, VDD, e2 - r / 2, r, r, period / 2 - r, 2.0)
 
     def load(self, c: float):
@@ -499,17 +504,14 @@ def self_check(b: "Bench", period: float, setup: dict, hold: dict) -> tuple[list
     """The bracket check of freshly searched values, as CI runs it on committed ones (new
     reference runs, every value passes at itself and fails ``check_bracket`` below):
     (records, its cost by figure).  A value that fails its own check is an error."""
+    values: Committed = {(pin, kind, edge): t.values
+                         for kind, tables in (("setup", setup), ("hold", hold))
+                         for pin, edges in tables.items() for edge, t in edges.items()}
     main = b.ledger
     b.ledger = Ledger(b.s)
     try:
-        cons = b.constraints(period)
-        records = []
-        for kind, tables in (("setup", setup), ("hold", hold)):
-            for pin, edges in tables.items():
-                for edge, t in edges.items():
-                    _, recs = check_arc(cons, Arc(pin, kind, edge == "rise"), t.index_1,
-                                        t.index_2, t.values)
-                    records += recs
+        _, _, records = constraint_tables(b, b.constraints(period), list(setup), values,
+                                          SearchPlan(), lambda step: None)
         cost = b.ledger.figures
     finally:
         b.ledger = main

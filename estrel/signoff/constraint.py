@@ -20,9 +20,11 @@ failing at v + 0.4 - 0.5 ps (the check's own test).
 
 Runs (times are 50 % points; rc, rd the full CLK and data ramps)
 ----------------------------------------------------------------
-Every run starts with a fast CLK pulse (``INIT_RAMP``) at e1 that sets Q to the old value
-(the operating point leaves a TSPC's inner nodes undefined), then ``quiet`` (1 ns) with
-nothing moving (the sa cell's precharge: at 0.3 ns its setup came out 345 ps wrong), then:
+Every run starts with a CLK pulse at e1 that sets Q to the old value (the operating point
+leaves a TSPC's inner nodes undefined): rising fast (``INIT_RAMP``), falling at the tabled
+CLK slew as a running clock would (a 20 ps fall made the tspc cell's clock-to-Q at the 1.5 ns
+CLK slew 10 ps slower, seen by the independent bench); then ``quiet`` (1 ns) with nothing
+moving (the sa cell's precharge: at 0.3 ns its setup came out 345 ps wrong), then:
 
 * setup: D changes to the value Q must take at e2 - v;
 * hold: D changes to the value Q must keep right after the quiet time, is settled for
@@ -114,12 +116,6 @@ class Run:
     ok: bool
     late: bool = False       # Q crossed back only after the short form's window: a late flip
 
-    @property
-    def push(self) -> float | None:
-        """Clock-to-Q minus the limit (negative: within the push-out) where Q was captured
-        and held, else None."""
-        return self.d - self.limit if self.d is not None and self.held else None
-
 
 @dataclass(frozen=True)
 class SearchPlan:
@@ -172,8 +168,9 @@ class ConstraintBench:
         d = self.d_guess[pt.clk_slew]
         rc, rd = ramp(pt.clk_slew), ramp(pt.data_slew)
         e1 = 0.02e-9 + INIT_RAMP
-        width = max(d, 0.1e-9)                       # CLK high long enough for Q to follow
-        free = e1 + width + INIT_RAMP / 2 + cfg.quiet
+        # CLK high long enough for Q to follow and for the pulse's fall at the tabled slew
+        width = max(d, 0.1e-9, INIT_RAMP / 2 + rc / 2 + 0.05e-9)
+        free = e1 + width + rc / 2 + cfg.quiet
         if arc.kind == "setup":
             e2 = free + max(rc / 2, offset + rd / 2)
         else:

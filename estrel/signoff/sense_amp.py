@@ -24,7 +24,7 @@ from pathlib import Path
 from typing import Sequence
 
 from estrel.cells import Cell, ThresholdFunction
-from estrel.signoff.damage import drop_tiebreak
+from estrel.signoff.netcards import cards, fets, node_key, read_for_edit, replace_card, write_lines
 from estrel.signoff.sim import (VDD, Dut, FunctionalBench, FunctionalResult, functional_check,
                                 read_vectors, run_folder, vectors_file)
 
@@ -41,6 +41,44 @@ MC_SAMPLES = 40
 MC_SEED = 1
 MC_PERIOD = 2e-9
 TIE_PERIOD = 4e-9                    # the functional bench's clock (estrel.signoff.sim)
+
+
+def drop_tiebreak(netlist: Path, out: Path, ref_node: str = "XR", ground: str = "VGND") -> Path:
+    """The sense-amplifier cell without its half-unit tie-breaker: the netlist whose tie
+    margin the datasheet gives beside the healthy one (and the spec's planted fault).
+
+    In estrel.circuits.sa the half unit is two unit fingers in series, both gated by VPWR:
+    the one on `ref_node` whose other terminal is an inner node (not `ground`, unlike the
+    reference units), and the one from that inner node to `ground`.  Both are removed,
+    after checking that exactly one such chain exists, so the reference bank keeps its
+    T - 1 units only: a sum of T - 1 then ties dead even.
+    """
+    lines = read_for_edit(netlist, out)
+    vpwr, ref, gnd = node_key("VPWR"), node_key(ref_node), node_key(ground)
+    nfets = [f for f in fets(lines) if "nfet" in f.model.lower() and node_key(f.g) == vpwr]
+    heads = []
+    for f in nfets:
+        ends = {node_key(f.d), node_key(f.s)}
+        if ref in ends and (ends - {ref}) and gnd not in ends:
+            heads.append(f)
+    if len(heads) != 1:
+        found = "; ".join(f.card() for f in heads) or "none"
+        raise ValueError(f"{netlist}: expected one VPWR-gated chain from {ref_node}, found "
+                         f"{len(heads)}: {found}")
+    head = heads[0]
+    inner = ({node_key(head.d), node_key(head.s)} - {ref}).pop()
+    tails = [f for f in nfets if f is not head and inner in (node_key(f.d), node_key(f.s))]
+    if len(tails) != 1 or gnd not in (node_key(tails[0].d), node_key(tails[0].s)):
+        raise ValueError(f"{netlist}: the tie-break chain from {ref_node} does not end on "
+                         f"{ground} in one finger: {[f.card() for f in tails]}")
+    for f in sorted([head, tails[0]], key=lambda f: -f.first):
+        lines = replace_card(lines, f, [f"* estrel: tie-breaker dropped: {f.card()}"])
+    # the chain's inner diffusion goes with it: its parasitic capacitors would leave a node
+    # held by capacitors alone, which ngspice cannot solve
+    for first, last, tok in reversed(cards(lines)):
+        if tok[0][0] in "Cc" and inner in (node_key(tok[1]), node_key(tok[2])):
+            lines = lines[:first] + [f"* estrel: tie-breaker dropped: {' '.join(tok)}"] + lines[last + 1:]
+    return write_lines(lines, out)
 
 
 def tie_class(fn: ThresholdFunction, vec: Sequence[int]) -> str | None:

@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import os
 import subprocess
-import sys
 import time
 from pathlib import Path
 from typing import Sequence
@@ -42,9 +41,9 @@ def commit() -> str:
     return head + (f" with {', '.join(changed)} changed" if changed else "")
 
 
-def run_line(command: Sequence[str] | None = None) -> str:
-    cmd = " ".join(command if command is not None else
-                   ["python -m estrel.build", *sys.argv[1:]])
+def run_line(command: Sequence[str]) -> str:
+    """The run a report names: its command, commit and cores, and when."""
+    cmd = " ".join(command)
     return (f"Made by `{cmd}` at commit {commit()} on {len(os.sched_getaffinity(0))} cores, "
             f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}.")
 
@@ -105,9 +104,9 @@ def cost_report(chars: Sequence[CellChar], run: str, title: str = "Characterizat
     return "\n".join(lines) + "\n"
 
 
-def write_cost_report(chars: Sequence[CellChar], out: Path, run: str | None = None,
+def write_cost_report(chars: Sequence[CellChar], out: Path, run: str,
                       title: str = "Characterization cost") -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(cost_report(chars, run or run_line(), title))
+    out.write_text(cost_report(chars, run, title))
     return out

@@ -18,7 +18,7 @@ from __future__ import annotations
 
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Mapping, Sequence
 
@@ -33,6 +33,7 @@ class Measured:
     trials: list                # [TrialResult] at the claims
     caps: list                  # [CapResult]
     energy: B.EnergyResult
+    slow_trials: list = field(default_factory=list)   # at the claims at the slowest CLK slew
 
     def worst_edge(self, point, q_rising: bool) -> B.Edge:
         return max((e for e in self.walk[point] if e.q_rising == q_rising), key=lambda e: e.delay)
@@ -105,6 +106,8 @@ class Spec:
     claims: Mapping[tuple[str, str, str], float]
     cond: Mapping[str, float]
     folder: Path
+    # claims at the table's slowest CLK slew (cond "slow_clk_slew", "slow_data_slew")
+    slow_claims: Mapping[tuple[str, str, str], float] | None = None
 
 
 def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str = "tt",
@@ -129,6 +132,11 @@ def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str 
                 sp.dut, claim_trials(sp.dut, sp.claims), f / "trials", c["constraint_clk_slew"],
                 c["constraint_data_slew"], c["constraint_load"], c["watch"], c["pushout"],
                 corner, temp))),
+            *([(sp, "slow trials", job(sp, "setup and hold trials at the slowest CLK slew",
+                                       lambda sp=sp, c=c, f=f: B.constraint_trials(
+                sp.dut, claim_trials(sp.dut, sp.slow_claims), f / "slow_trials",
+                c["slow_clk_slew"], c["slow_data_slew"], c["constraint_load"], c["watch"],
+                c["pushout"], corner, temp)))] if sp.slow_claims else []),
             (sp, "walk", job(sp, "clock-to-Q walk", lambda sp=sp, f=f: B.walk_clock_to_q(
                 sp.dut, dff, sp.vectors, sp.points, f / "walk", corner, temp))),
             (sp, "caps", job(sp, "capacitances", lambda sp=sp, f=f: B.capacitances(
@@ -143,5 +151,6 @@ def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str 
         for sp, what, fut in futures:
             res.setdefault(sp.dut.name, {})[what] = fut.result()
     return {sp.dut.name: Measured(sp.dut, res[sp.dut.name]["walk"], res[sp.dut.name]["trials"],
-                                  res[sp.dut.name]["caps"], res[sp.dut.name]["energy"])
+                                  res[sp.dut.name]["caps"], res[sp.dut.name]["energy"],
+                                  res[sp.dut.name].get("slow trials", []))
             for sp in specs}

@@ -236,14 +236,21 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
     reaches the captured value within (1 + pushout) x the reference clock-to-Q and stays on
     that side (never crossing 50 % back) until the next rising CLK edge ``watch`` later.
 
-    CLK of every copy: a first rising edge at 1 ns that sets Q to the opposite value, the
-    edge under test at 4 ns, CLK falling half-way to the next rising edge at 4 ns + watch.
+    CLK of every copy, at the CLK slew given: a first rising edge at 1 ns that sets Q to the
+    opposite value, high 1 ns, the edge under test at 4 ns, CLK falling half-way to the next
+    rising edge at 4 ns + watch; where a slow CLK ramp needs it (the 1.5 ns slew: a 2.5 ns
+    ramp), the first edge later, its high time a ramp and 0.2 ns, the edge under test 1.5 ns
+    after that pulse and the next rising edge more than ``watch`` later.  Q is read from
+    the start of the edge's ramp or later, once the first pulse has settled.
     """
-    e1, e2 = 1e-9, 4e-9
-    e3 = e2 + watch
     rc, rd = ramp(clk_slew), ramp(data_slew)
-    clk = S.pwl([(0, 0), (e1 - rc / 2, 0), (e1 + rc / 2, VDD), (e1 + 1e-9 - rc / 2, VDD),
-                 (e1 + 1e-9 + rc / 2, 0), (e2 - rc / 2, 0), (e2 + rc / 2, VDD),
+    e1 = max(1e-9, rc / 2 + 0.2e-9)
+    high = max(1e-9, rc + 0.2e-9)
+    e2 = max(4e-9, e1 + high + rc + 1.5e-9)
+    watch = max(watch, 2 * rc + 1e-9)
+    e3 = e2 + watch
+    clk = S.pwl([(0, 0), (e1 - rc / 2, 0), (e1 + rc / 2, VDD), (e1 + high - rc / 2, VDD),
+                 (e1 + high + rc / 2, 0), (e2 - rc / 2, 0), (e2 + rc / 2, VDD),
                  (e2 + watch / 2 - rc / 2, VDD), (e2 + watch / 2 + rc / 2, 0),
                  (e3 - rc / 2, 0), (e3 + rc / 2, VDD)])
     body = supplies() + [f"vclk clk 0 {clk}"]
@@ -260,12 +267,14 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
         pin, levels, cap = key
         pre = f"k{j}_"
         old = 1 - cap
-        if kind == "ref":
-            seq = [(old, None), (cap, e2 - 2e-9)]
+        if kind == "ref":    # the data settled 2 ns before the CLK ramp begins
+            seq = [(old, None), (cap, min(e2 - 2e-9, e2 - rc / 2 - 2e-9 - rd / 2 + 20e-12))]
         elif t.kind == "setup":
             seq = [(old, None), (cap, e2 - t.offset)]
-        else:   # hold: the captured value from 1.5 ns after e1, leaves at e2 + offset
-            seq = [(old, None), (cap, e1 + 1.5e-9), (old, e2 + t.offset)]
+        else:   # hold: the captured value from 1.5 ns after e1 (or after a slow first
+            # pulse), leaves at e2 + offset
+            seq = [(old, None), (cap, max(e1 + 1.5e-9, e1 + high + rc / 2 + 0.4e-9)),
+                   (old, e2 + t.offset)]
         if seq[-1][1] - rd / 2 < e1 + 0.6e-9 or (len(seq) == 3 and seq[2][1] - seq[1][1] < rd):
             raise ValueError(f"{dut.name}: trial {t} does not fit the bench's clock")
         nets = {**DUT_SUPPLY, "CLK": "clk", "Q": f"{pre}q"}
@@ -280,7 +289,7 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
         body += dut.cards(pre, nets)
         body.append(f"c{pre}q {pre}q 0 {load:g}")
         d, back = ("rise", "fall") if cap else ("fall", "rise")
-        t0 = e2 - rc
+        t0 = max(e2 - rc, e1 + high + rc / 2 + 0.2e-9)
         ctl += [f"meas tran {pre}d trig v(clk) val={HALF:g} td={t0:.6g} rise=1 "
                 f"targ v({pre}q) val={HALF:g} td={t0:.6g} {d}=1",
                 f"meas tran {pre}b when v({pre}q)={HALF:g} td={t0:.6g} {back}=1",

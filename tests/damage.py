@@ -1,6 +1,8 @@
-"""Damaged copies of good views: each must be caught by the check named in CI.
+"""Damaged copies of good views, test machinery: each must be caught by the check named in
+CI.
 
-Every function writes a new file and never touches its input.
+Every function writes a new file and never touches its input.  Netlist damage reads and
+edits cards with estrel.signoff.netcards, as the product's own netlist edit does.
 """
 from __future__ import annotations
 
@@ -8,6 +10,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from estrel.signoff.netcards import (cards, fets, node_key, read_for_edit, replace_card,
+                                     write_lines)
 from estrel.tech.technology import GDS
 
 
@@ -605,106 +609,15 @@ def change_verilog_function(verilog: Path, cell: str, expr: str, out: Path) -> P
     return out
 
 
-# ----------------------------------------------------------------------------- netlist edits
-# Damage on a Magic-extracted netlist (LVS or simulation flavour).  Devices are cards
-#     X<n> d g s b sky130_fd_pr__nfet_01v8 ad=.. w=.. l=..
-# possibly continued on ``+`` lines, and one net may be written in several of Magic's forms:
-# its label (``XR``), in another case (ngspice folds case), an unlabelled ``a_291_957#``, and
-# after ``extresist`` one terminal/branch of it (``XR.t3``, ``XR.n0``, ``a_291_957.t0``).
-# Every edit finds its devices by net names in any of these forms, checks it found exactly
-# what it expected, and rewrites only the cards it changes.
-
-@dataclass(frozen=True)
-class _Fet:
-    """A transistor card of a netlist: its physical lines and its fields."""
-    first: int                  # index of the card's first line
-    last: int                   # index of its last continuation line
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    params: tuple[str, ...]     # k=v tokens, in order
-
-    def card(self, **nets: str) -> str:
-        """The card on one line, with terminals replaced as given (d=, g=, s=, b=)."""
-        t = {k: nets.get(k, getattr(self, k)) for k in ("d", "g", "s", "b")}
-        return " ".join([self.name, t["d"], t["g"], t["s"], t["b"], self.model, *self.params])
-
-    @property
-    def multiplicity(self) -> int:
-        m = 1.0
-        for p in self.params:
-            k, v = p.split("=", 1)
-            if k.lower() in ("m", "mult"):
-                m *= float(v)
-        return int(round(m))
-
-
-def node_key(name: str) -> str:
-    """One key for every form Magic writes a net in (see above): lower case, without an
-    extresist terminal/branch suffix (``.t3``, ``.n0``) and without the ``#`` of a
-    generated name."""
-    key = re.sub(r"\.[tn]\d+$", "", name.strip().lower())
-    return key.rstrip("#")
-
-
-def _cards(lines: list[str]) -> list[tuple[int, int, list[str]]]:
-    """(first line, last line, tokens) of every card, ``+`` continuation lines joined;
-    comment lines are no cards."""
-    cards: list[tuple[int, int, list[str]]] = []
-    for k, line in enumerate(lines):
-        body = line.strip()
-        if body.startswith("+") and cards:   # ngspice lets comments sit in between
-            first, _, tok = cards[-1]
-            cards[-1] = (first, k, tok + body[1:].split())
-        elif body and not body.startswith("*"):
-            cards.append((k, k, body.split()))
-    return cards
-
-
-def _fets(lines: list[str]) -> list[_Fet]:
-    """Transistor cards: ``X``/``M`` with four terminals and a *fet* model."""
-    fets = []
-    for first, last, tok in _cards(lines):
-        if tok[0][0] not in "XxMm":
-            continue
-        pos = [t for t in tok if "=" not in t]
-        params = tuple(t for t in tok if "=" in t)
-        if len(pos) != 6 or not re.search(r"[np]fet", pos[5], re.I):
-            continue
-        fets.append(_Fet(first, last, *pos, params))
-    return fets
-
-
-def _read_for_edit(netlist: Path, out: Path) -> list[str]:
-    netlist, out = Path(netlist), Path(out)
-    if out.resolve() == netlist.resolve():
-        raise ValueError(f"damage writes a new file: {out} is its input")
-    return netlist.read_text().splitlines()
-
-
-def _write(lines: list[str], out: Path) -> Path:
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
-def _replace_card(lines: list[str], fet: _Fet, new: list[str]) -> list[str]:
-    return lines[:fet.first] + new + lines[fet.last + 1:]
-
-
 def drop_fet(netlist: Path, out: Path, gate: str, node: str, *, expect: int,
              kind: str = "nfet") -> Path:
     """Remove one `kind` transistor ("nfet" or "pfet") whose gate is `gate` and one of whose
     source/drain terminals is `node`, after checking there are exactly `expect` such
     devices.  The first in the file goes: use it where the candidates are equal devices
     (bank fingers), or where `expect` is 1."""
-    lines = _read_for_edit(netlist, out)
+    lines = read_for_edit(netlist, out)
     g, n = node_key(gate), node_key(node)
-    hits = [f for f in _fets(lines) if kind in f.model.lower() and node_key(f.g) == g
+    hits = [f for f in fets(lines) if kind in f.model.lower() and node_key(f.g) == g
             and n in (node_key(f.d), node_key(f.s))]
     if len(hits) != expect:
         found = "; ".join(f.card() for f in hits) or "none"
@@ -715,44 +628,7 @@ def drop_fet(netlist: Path, out: Path, gate: str, node: str, *, expect: int,
         raise ValueError(f"{netlist}: {merged} are merged devices (m != 1): one finger cannot "
                          "be dropped; extract without device merging")
     victim = hits[0]
-    return _write(_replace_card(lines, victim, [f"* estrel damage: dropped {victim.card()}"]), out)
-
-
-def drop_tiebreak(netlist: Path, out: Path, ref_node: str = "XR", ground: str = "VGND") -> Path:
-    """The sense-amplifier cell without its half-unit tie-breaker.
-
-    In estrel.circuits.sa the half unit is two unit fingers in series, both gated by VPWR:
-    the one on `ref_node` whose other terminal is an inner node (not `ground`, unlike the
-    reference units), and the one from that inner node to `ground`.  Both are removed,
-    after checking that exactly one such chain exists, so the reference bank keeps its
-    T - 1 units only: a sum of T - 1 then ties dead even.
-    """
-    lines = _read_for_edit(netlist, out)
-    vpwr, ref, gnd = node_key("VPWR"), node_key(ref_node), node_key(ground)
-    nfets = [f for f in _fets(lines) if "nfet" in f.model.lower() and node_key(f.g) == vpwr]
-    heads = []
-    for f in nfets:
-        ends = {node_key(f.d), node_key(f.s)}
-        if ref in ends and (ends - {ref}) and gnd not in ends:
-            heads.append(f)
-    if len(heads) != 1:
-        found = "; ".join(f.card() for f in heads) or "none"
-        raise ValueError(f"{netlist}: expected one VPWR-gated chain from {ref_node}, found "
-                         f"{len(heads)}: {found}")
-    head = heads[0]
-    inner = ({node_key(head.d), node_key(head.s)} - {ref}).pop()
-    tails = [f for f in nfets if f is not head and inner in (node_key(f.d), node_key(f.s))]
-    if len(tails) != 1 or gnd not in (node_key(tails[0].d), node_key(tails[0].s)):
-        raise ValueError(f"{netlist}: the tie-break chain from {ref_node} does not end on "
-                         f"{ground} in one finger: {[f.card() for f in tails]}")
-    for f in sorted([head, tails[0]], key=lambda f: -f.first):
-        lines = _replace_card(lines, f, [f"* estrel damage: dropped {f.card()}"])
-    # the chain's inner diffusion goes with it: its parasitic capacitors would leave a node
-    # held by capacitors alone, which ngspice cannot solve
-    for first, last, tok in reversed(_cards(lines)):
-        if tok[0][0] in "Cc" and inner in (node_key(tok[1]), node_key(tok[2])):
-            lines = lines[:first] + [f"* estrel damage: dropped {' '.join(tok)}"] + lines[last + 1:]
-    return _write(lines, out)
+    return write_lines(replace_card(lines, victim, [f"* estrel damage: dropped {victim.card()}"]), out)
 
 
 def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_node: str, *,
@@ -762,12 +638,12 @@ def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_nod
     still present).  The terminal on `from_node` is renamed; `to_node` must already be a
     net of the netlist.  With `expect`, the number of candidate devices is checked first.
     """
-    lines = _read_for_edit(netlist, out)
+    lines = read_for_edit(netlist, out)
     g, a, b = node_key(gate), node_key(from_node), node_key(to_node)
     if a == b:
         raise ValueError(f"move_bank_finger: from_node and to_node are one net ({from_node})")
-    fets = _fets(lines)
-    hits = [f for f in fets if node_key(f.g) == g and a in (node_key(f.d), node_key(f.s))]
+    devices = fets(lines)
+    hits = [f for f in devices if node_key(f.g) == g and a in (node_key(f.d), node_key(f.s))]
     if not hits or (expect is not None and len(hits) != expect):
         want = "at least one" if expect is None else str(expect)
         found = "; ".join(f.card() for f in hits) or "none"
@@ -776,7 +652,7 @@ def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_nod
     # connect to a node that exists: the bare net if the netlist has it (an LVS/C netlist;
     # a labelled net after extresist), else one device terminal of it (``.t<k>``: an
     # unlabelled net after extresist has no bare node), never a new spelling that would float
-    words = {w for _, _, tok in _cards(lines) for w in tok[1:]}   # tok[0]: a card's name
+    words = {w for _, _, tok in cards(lines) for w in tok[1:]}   # tok[0]: a card's name
     forms = sorted(w for w in words if "=" not in w and node_key(w) == b)
     if not forms:
         raise ValueError(f"{netlist}: no net {to_node} to move the finger to")
@@ -790,7 +666,7 @@ def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_nod
         raise ValueError(f"{netlist}: {victim.name} has both source and drain on {from_node}")
     side = "d" if node_key(victim.d) == a else "s"
     moved = victim.card(**{side: target})
-    return _write(_replace_card(lines, victim, [
+    return write_lines(replace_card(lines, victim, [
         f"* estrel damage: {victim.name} {side} moved from {getattr(victim, side)} to {target}",
         moved]), out)
 

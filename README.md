@@ -67,7 +67,7 @@ searched every constraint).
 | `estrel/circuits/` | circuits: transistor tables -> PDKMaster circuits -> CDL; `sa.py` builds any threshold function's sense-amplifier table from its weights and threshold |
 | `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell |
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
-| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, damaged copies; `sense_amp.py`: the sa style's swing, tie-margin and Monte Carlo checks |
+| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, netlist cards read and edited (`netcards.py`); `sense_amp.py`: the sa style's swing, tie-margin (the cell with and without its tie-breaker) and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
 | `estrel/signoff/constraint.py` | setup and hold: the runs, the search, the bracket check of a committed value |
 | `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof and its damaged copies |
@@ -76,7 +76,7 @@ searched every constraint).
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
 | `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves) |
-| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/cost/` measurements quoted here, run by hand |
+| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run by hand |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -159,8 +159,10 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
   passes the check and one moved 0.6 ps to the unsafe side fails it (tried on the committed
   values of pin A at the first and the slowest table point of every central cell, setup and
   hold, rise and fall), so the check pins a value to 0.5 ps.
-* **The runs.** Each starts with a fast CLK pulse that sets Q, then 1 ns with nothing moving
-  (the sa cell's precharge; at 0.3 ns its setup came out 345 ps off), then the data and the
+* **The runs.** Each starts with a CLK pulse that sets Q, rising fast and falling at the
+  tabled CLK slew as a running clock would (with a 20 ps fall the tspc cell's clock-to-Q at
+  the 1.5 ns CLK slew came out 10 ps slower than on the independent bench), then 1 ns with
+  nothing moving (the sa cell's precharge; at 0.3 ns its setup came out 345 ps off), then the data and the
   edge under test, placed as early as they can be, so a run's length follows its offset.
   In a hold run D sits at the captured value for 1 ns before the CLK ramp and its own
   leaving ramp begin: the tspc hold with D falling keeps moving with that time (-248.9,

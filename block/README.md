@@ -122,7 +122,7 @@ Nothing downstream of the Verilog names an Estrel cell or pin:
 - **Damaged copies** (`tests/test_block.py`): the first two voters of the routed netlist
   exchange the nets on their first data pin (read from STA's per-cell pins) in the LVS
   reference; netgen must report a mismatch. One transistor's W in the first Estrel cell's
-  committed CDL doubled (`estrel.signoff.damage.change_cdl_w`, written to a copy): LVS must fail
+  committed CDL doubled (`tests/damage.py: change_cdl_w`, written to a copy): LVS must fail
   on that cell's subcircuit (below).
 
 ## LVS judgement
