@@ -304,6 +304,8 @@ def cost_report_faults(text: str, duts: list[str], columns: dict[str, tuple | No
         cells = [c.strip() for c in row.group(2).split("|")]
         header = re.search(r"^\| DUT \| corner \| setup/hold values \|(.*)\|$", text, re.M)
         names = [c.strip() for c in header.group(1).split("|")] if header else []
+        if "wall (s)" not in names or not re.fullmatch(r"\d+", cells[names.index("wall (s)")]):
+            faults.append(f"{dut}: no wall time")
         for col in columns:
             for unit in ("transients", "CPU-s"):
                 k = f"{col}: {unit}"

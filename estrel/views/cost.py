@@ -71,19 +71,21 @@ def cost_report(chars: Sequence[CellChar], run: str, title: str = "Characterizat
     lines = [f"# {title}", "", run, "",
              "CPU-s: the ngspice process's user + system time plus the Python thread's that "
              "drove it. Transients: ngspice `tran` runs (a run stopped at its first sign of "
-             "failure counts as one). \"check\": every setup/hold value checked by its "
+             "failure counts as one). Wall: the DUT's session from start to end, its "
+             "characterization and its check together, beside the other DUTs' sessions. "
+             "\"check\": every setup/hold value checked by its "
              "bracket (passes at the value at every sensitizing assignment, fails 0.5 ps to "
              "the unsafe side at one), as CI checks committed values.", "",
              "| DUT | corner | setup/hold values | "
-             + " | ".join(f"{c}: transients | {c}: CPU-s" for c in cols) + " |",
-             "|" + "---|" * (3 + 2 * len(cols))]
+             + " | ".join(f"{c}: transients | {c}: CPU-s" for c in cols) + " | wall (s) |",
+             "|" + "---|" * (4 + 2 * len(cols))]
     for ch in chars:
         cells = []
         for c in cols:
             n, cpu = _total(ch.cost[c]) if c in ch.cost else (None, None)
             cells += ["–", "–"] if n is None else [str(n), f"{cpu:.0f}"]
         lines.append(f"| {ch.cell} | {ch.corner} {ch.temp:g} C | {values_count(ch)} | "
-                     + " | ".join(cells) + " |")
+                     + " | ".join(cells) + f" | {ch.seconds:.0f} |")
     for ch in chars:
         lines += ["", f"## {ch.cell}, {ch.corner} {ch.temp:g} C", "",
                   "| figure | " + " | ".join(f"{c}: transients | {c}: CPU-s" for c in cols) + " |",

@@ -15,6 +15,7 @@ from __future__ import annotations
 import dataclasses
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,6 +41,7 @@ def measure(cell_name: str, label: str, plan: SearchPlan) -> dict:
     cell = by_name(cell_name)
     work = BUILD / "cost" / "ablation" / cell_name / label.split(" (")[0].replace(" ", "_")
     dut = extracted_dut(cell, write_gds(cell, work / f"{cell_name}.gds"), work / "extract")
+    t0 = time.monotonic()
     with Bench(dut, cell.fn, "tt", work / "char", CharConfig()) as b:
         b.s.temp(27)
         period = b.plan_period()
@@ -51,7 +53,8 @@ def measure(cell_name: str, label: str, plan: SearchPlan) -> dict:
     values = {(k, p, e, i, j): v for k, tabs in (("setup", setup), ("hold", hold))
               for p, edges in tabs.items() for e, t in edges.items()
               for i, row in enumerate(t.values) for j, v in enumerate(row)}
-    return {"transients": tot["transients"], "cpu_s": tot["cpu_s"], "values": values}
+    return {"transients": tot["transients"], "cpu_s": tot["cpu_s"],
+            "wall_s": time.monotonic() - t0, "values": values}
 
 
 def main(argv: list[str]) -> int:
@@ -64,13 +67,14 @@ def main(argv: list[str]) -> int:
              f"Every setup/hold value of {cell_name} (every input, setup and hold, D rising and "
              f"falling, the 3 x 3 table: {len(base['values'])} values) at tt 27 C, searched "
              "once per plan in its own ngspice session, the plans side by side. Transients and "
-             "CPU-s of the search (with its clock-to-Q sizing runs and reference runs). "
+             "CPU-s of the search (with its clock-to-Q sizing runs and reference runs), and the wall "
+             "time of its session (extraction included). "
              "\"largest difference\": of a value from the characterizer's.", "",
-             "| plan | transients | CPU-s | x the characterizer's CPU-s | largest difference (ps) |",
-             "|---|---|---|---|---|"]
+             "| plan | transients | CPU-s | wall (s) | x the characterizer's CPU-s | largest difference (ps) |",
+             "|---|---|---|---|---|---|"]
     for label, r in got.items():
         diff = max(abs(r["values"][k] - base["values"][k]) for k in base["values"]) * 1e12
-        lines.append(f"| {label} | {r['transients']} | {r['cpu_s']:.0f} | "
+        lines.append(f"| {label} | {r['transients']} | {r['cpu_s']:.0f} | {r['wall_s']:.0f} | "
                      f"{r['cpu_s'] / base['cpu_s']:.2f} | {diff:.2f} |")
     out = REPO / "reports" / "search_ablation.md"
     out.parent.mkdir(exist_ok=True)
