@@ -68,7 +68,7 @@ def main(argv: list[str]) -> int:
              f"falling, the 3 x 3 table: {len(base['values'])} values) at tt 27 C, searched "
              "once per plan in its own ngspice session, the plans side by side. Transients and "
              "CPU-s of the search (with its clock-to-Q sizing runs and reference runs), and the wall "
-             "time of its session (extraction included). "
+             "time of its ngspice session. "
              "\"largest difference\": of a value from the characterizer's.", "",
              "| plan | transients | CPU-s | wall (s) | x the characterizer's CPU-s | largest difference (ps) |",
              "|---|---|---|---|---|---|"]
