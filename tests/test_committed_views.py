@@ -361,4 +361,6 @@ def test_cost_report_faults_are_found():
     cut = good.split(f"## {NAMES[0]}, tt 27 C")[0]
     assert any("no section" in f for f in cost_report_faults(cut, duts, cols, cmd))
     assert cost_report_faults(good.replace("| energy |", "| energies |"), duts, cols, cmd)
+    assert any("no wall time" in f for f in
+               cost_report_faults(good.replace("| wall (s) |", "| wall |"), duts, cols, cmd))
     assert cost_report_faults("", duts, cols, cmd)
