@@ -70,7 +70,7 @@ def liberty_path(stage: Path, cell: Cell) -> Path:
 
 
 def committed_liberty(cell: Cell) -> Path:
-    return CELLS / cell.name / f"{cell.name}__{LIBRARY_TT}.lib"
+    return liberty_path(CELLS / cell.name, cell)
 
 
 def committed_constraints(cell: Cell, liberty: Path | None = None) -> Committed:
