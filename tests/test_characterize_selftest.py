@@ -17,6 +17,7 @@
 from __future__ import annotations
 
 import dataclasses
+import re
 from itertools import product
 
 import pytest
@@ -26,7 +27,8 @@ from estrel.cells import MAJ3, ThresholdFunction, check_threshold, library
 from estrel.signoff.characterize import CharConfig, arc_resim, characterize
 from estrel.signoff.extract import subckt_ports
 from estrel.signoff.sim import (VDD, Dut, default_vectors, functional_check, functional_deck, maj3,
-                                read_vectors, reference_dut, vector_faults)
+                                Session, SimError, read_vectors, reference_dut,
+                                vector_faults)
 from estrel.views.libread import figures
 from estrel.views.liberty import sta_check, write_liberty
 
@@ -371,12 +373,29 @@ def test_datasheet_columns_and_style_hook(small_lib, tmp_path):
 
 
 # ----------------------------------------------------------------------------- the session
-def test_transient_stuck_at_a_breakpoint_runs_again(ref):
-    """The setup/hold run of the kit pair that ngspice 45 gave up on ("timestep too small"
-    at the CLK edge at 6.95919 ns, 0.5 ns before the end; a 1 fs shift of the edge ran):
-    the session runs it again with a 0.05 % smaller step, and Q is read to the end."""
+# What ngspice 45 printed on the development host (8 cores, 2026-12-17) when the run of
+# _stuck_run below gave up at the CLK edge; the project's CI host ran the same deck through
+# (its floating point lands the 2 ps steps elsewhere), so the retry is tried by replaying it.
+NGSPICE_STUCK = ['doAnalyses: TRAN:  Timestep too small; time = 6.95919e-09, timestep = 2.5e-24: '
+                 'trouble with node "vclk#branch"', "", "", "tran simulation(s) aborted"]
+
+
+def _stuck_run(ref, folder: str, replays: int):
+    """The setup/hold run of the kit pair that ngspice 45 gave up on at 6.95919 ns on one
+    host, with its first ``replays`` transients answered by NGSPICE_STUCK after they ran."""
     from estrel.signoff.characterize import Bench
-    with Bench(ref, MAJ3, "tt", WORK / "stuck") as b:
+    with Bench(ref, MAJ3, "tt", WORK / folder) as b:
+        real_cmd, seen = b.s.cmd, []
+
+        def cmd(text: str) -> list[str]:
+            out = real_cmd(text)
+            if text.startswith("tran "):
+                seen.append(text)
+                if len(seen) <= replays:
+                    return [l for l in out if not re.search(r"too small|aborted", l, re.I)] \
+                        + NGSPICE_STUCK
+            return out
+        b.s.cmd = cmd
         b.s.temp(27)
         b.s.alter_dc("va", VDD)
         b.s.alter_dc("vc", 0)
@@ -386,8 +405,31 @@ def test_transient_stuck_at_a_breakpoint_runs_again(ref):
         b.load(5e-15)
         b.s.tran(7.50655e-09, 2e-12)
         end = b.s.meas(["qend find v(q) at=7.5e-09"])["qend"]
-    assert "tran again with a 0.0005 smaller step" in b.s.logpath.read_text()
-    assert end is not None
+    return end, seen, b.s.logpath.read_text()
+
+
+def test_transient_at_the_recorded_breakpoint_reads_q_to_the_end(ref):
+    """The recorded run, as it is: whether or not this host's ngspice gives up at the edge
+    (and the session runs it again), Q is read at the end."""
+    end, seen, _ = _stuck_run(ref, "stuck", replays=0)
+    assert end is not None and end > VDD / 2, end
+    assert 1 <= len(seen) <= 1 + Session.RETRIES
+
+
+def test_transient_stuck_at_a_breakpoint_runs_again(ref):
+    """ngspice's "timestep too small" before the end (replayed): the session runs the
+    transient again with a 0.05 % smaller step, logs it, and Q is read to the end."""
+    end, seen, log = _stuck_run(ref, "stuck_replay", replays=1)
+    assert "tran again with a 0.0005 smaller step" in log
+    assert [t.split()[1] for t in seen] == ["2e-12", "1.999e-12"]
+    assert end is not None and end > VDD / 2, end
+
+
+def test_transient_stuck_every_time_is_an_error(ref):
+    """Stuck on every retry: after RETRIES smaller steps the session raises, naming the
+    message; it never returns a run that did not reach its end."""
+    with pytest.raises(SimError, match="(?i)timestep too small"):
+        _stuck_run(ref, "stuck_always", replays=1 + Session.RETRIES)
 
 
 def test_stopped_run_leaves_the_next_one_alone(ref):
