@@ -14,7 +14,7 @@ with numbers within their tolerance, pictures pixel by pixel), in both direction
 * every committed setup and hold value holds its bracket (the regeneration checked each, see
   estrel.signoff.constraint): at it every sensitizing assignment of the other inputs passes
   (Q captured and held to the next clock edge), 0.5 ps to the unsafe side one fails
-  (tests/test_constraint_search.py: the same check on committed values moved 0.4 ps safe
+  (tests/test_constraint_search.py: the same check on committed values moved 0.3 ps safe
   passes, moved 0.6 ps unsafe fails).
 
 Damaged copies caught here: next_state changed, timing_sense changed, time_unit changed, the

@@ -9,14 +9,15 @@ the answer is known:
   and a range with no pass or no fail is an error;
 * the value is the worst (largest) over the assignments whichever is tried first, with the
   assignments' boundaries in both orders; a late flip is searched in the long form;
-* the bracket check passes a value 0.4 ps to the safe side of the committed one and fails one
-  0.6 ps to the unsafe side, at the limit of its 0.5 ps both ways.
+* the bracket check passes a value up to 0.5 ps to the safe side of the boundary and fails one
+  below it or 0.5 ps or more above it.
 
 On the extracted cells: the search gives the same value as a plain bisection on a fixed set
 of table points (within 0.5 ps), the worst assignment is found in both orders, and the
 committed values of pin A at the first and at the slowest table point of every central
-cell pass the bracket check moved 0.4 ps to the safe side and fail it moved 0.6 ps to the
-unsafe side, for setup and hold, rise and fall.
+cell pass the bracket check moved 0.3 ps to the safe side (the boundary lies 0.1 to 0.14 ps
+below a value, so 0.3 ps is just inside the check's 0.5 ps) and fail it moved 0.6 ps to
+the unsafe side, for setup and hold, rise and fall.
 """
 from __future__ import annotations
 
@@ -252,13 +253,13 @@ def test_worst_assignment_in_both_orders_on_a_cell(extracted):
     assert agree(found[0].value, found[1].value, RES + GRID)
 
 
-MOVES = {"safe +0.4 ps": (0.4, True), "unsafe -0.6 ps": (-0.6, False)}
+MOVES = {"safe +0.3 ps": (0.3, True), "unsafe -0.6 ps": (-0.6, False)}
 
 
 @pytest.fixture(scope="module")
 def moved_brackets(extracted):
     """Every central cell's committed values of pin A at the first and the slowest table
-    point (setup and hold, D rising and falling), moved 0.4 ps to the safe side and 0.6 ps
+    point (setup and hold, D rising and falling), moved 0.3 ps to the safe side and 0.6 ps
     to the unsafe side, each checked by its bracket."""
     out = {}
     for name in CENTRAL:

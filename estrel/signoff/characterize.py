@@ -103,7 +103,7 @@ class CharConfig:
     # above a fail) plus ``constraint_guard``; the check of a committed value: pass at it,
     # fail ``check_bracket`` to the unsafe side (estrel.signoff.constraint)
     constraint_resolution: float = 0.04e-12
-    constraint_guard: float = 0.03e-12
+    constraint_guard: float = 0.1e-12
     check_bracket: float = 0.5e-12
     max_search_runs: int = 40
     cap_slew: float = 0.1e-9

@@ -2,8 +2,8 @@
 
 A constraint value v of an arc (input pin, setup or hold, data rising or falling) at a table
 point (CLK slew, data slew) lies on the safe side of the boundary of a pass mark, within
-``constraint_resolution`` + ``constraint_guard`` (0.07 ps) of it: at v the cell passes at
-every sensitizing assignment of the other inputs; 0.07 ps to the unsafe side it fails at
+``constraint_resolution`` + ``constraint_guard`` (0.14 ps) of it: at v the cell passes at
+every sensitizing assignment of the other inputs; 0.14 ps to the unsafe side it fails at
 one (where the runs' verdicts turn once; where clock-to-Q noise makes them flicker near the
 boundary, the value is still one that passes its bracket check, below).  The pass mark (the kit Liberty's, plus one of ours):
 
@@ -14,9 +14,12 @@ boundary, the value is still one that passes its bracket check, below).  The pas
 
 The bracket check (:meth:`ConstraintBench.bracket`) is how a committed value is checked
 without a new search: it passes at v at every assignment and fails ``check_bracket``
-(0.5 ps) to the unsafe side at one.  The guard (0.03 ps) keeps run-to-run numerical noise
-from flipping the check at v; the resolution keeps a value moved 0.4 ps to the safe side
-failing at v + 0.4 - 0.5 ps (the check's own test).
+(0.5 ps) to the unsafe side at one.  The guard (0.1 ps) keeps numerical noise from flipping
+the check at v on another host: the transient step moved by 0.05 % either way (another path
+through ngspice's step control, as another host's floating point takes) moved searched
+boundaries of esmaj3tspc_1 by up to 0.03 ps, and two searches on one host differ as much.
+The resolution and the guard keep a value moved 0.3 ps to the safe side failing at
+v + 0.3 - 0.5 ps (the check's own test).
 
 Runs (times are 50 % points; rc, rd the full CLK and data ramps)
 ----------------------------------------------------------------
