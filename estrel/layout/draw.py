@@ -35,6 +35,37 @@ def label(cell: gdstk.Cell, layer: str, text: str, x: float, y: float) -> None:
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=l, texttype=d))
 
 
+def draw_frame(cell, width: float) -> None:
+    """Rails, wells, implants, markers and the power labels of a cell ``width`` wide."""
+    if abs(round(width / T.SITE_WIDTH) * T.SITE_WIDTH - width) > 1e-6:
+        raise ValueError(f"cell width {width} is not a multiple of the {T.SITE_WIDTH} site")
+    half = T.RAIL_WIDTH / 2
+    # met1 rails: VGND at both outer edges, VPWR in the middle
+    for y, _net in ((0.0, "VGND"), (T.ROW_HEIGHT, "VPWR"), (T.HEIGHT, "VGND")):
+        rect(cell, "met1", 0, y - half, width, y + half)
+    # wells and implants
+    rect(cell, "nwell", -0.19, T.NWELL_BOTTOM, width + 0.19, T.HEIGHT - T.NWELL_BOTTOM)
+    rect(cell, "hvtp", 0, T.HVTP_BOTTOM, width, T.HEIGHT - T.HVTP_BOTTOM)
+    rect(cell, "psdm", 0, T.PSDM_BOTTOM, width, T.HEIGHT - T.PSDM_BOTTOM)
+    rect(cell, "nsdm", 0, -0.19, width, T.NSDM_TOP)
+    rect(cell, "nsdm", 0, T.HEIGHT - T.NSDM_TOP, width, T.HEIGHT + 0.19)
+    for row in T.ROWS:
+        lo, hi = row.span(*T.NPC)
+        rect(cell, "npc", 0, lo, width, hi)
+    rect(cell, "areaid.standardc", 0, 0, width, T.HEIGHT)
+    rect(cell, "prBoundary", 0, 0, width, T.HEIGHT)
+    # power pins: text on the label purpose, pin shape on the pin purpose (as hd cells)
+    x = T.TRACK_X_OFFSET
+    for y, net in ((0.0, "VGND"), (T.ROW_HEIGHT, "VPWR"), (T.HEIGHT, "VGND")):
+        rect(cell, "met1.pin", 0, y - half, width, y + half)
+        label(cell, "met1.label", net, x, y)
+    rect(cell, "nwell.pin", x - 0.085, T.ROW_HEIGHT - 0.085, x + 0.085, T.ROW_HEIGHT + 0.085)
+    label(cell, "nwell.label", "VPB", x, T.ROW_HEIGHT)
+    for y in (0.0, T.HEIGHT):
+        rect(cell, "pwell.pin", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        label(cell, "pwell.label", "VNB", x, y)
+
+
 def square(cell, layer: str, x: float, y: float, side: float) -> None:
     h = side / 2
     rect(cell, layer, x - h, y - h, x + h, y + h)

@@ -43,7 +43,8 @@ import math
 
 import gdstk
 
-from estrel.layout.draw import RowPen, c, draw_strip, g, label, mcon, rect, strip_positions
+from estrel.layout.draw import (RowPen, c, draw_frame, draw_strip, g, label, mcon, rect,
+                                strip_positions)
 from estrel.tech import template as T
 from estrel.circuits.esmaj3pl import SIZES
 from estrel.tech.technology import GDS
@@ -211,7 +212,7 @@ def _draw():
     T.check_canvas_matches()
     _check_sizes()
     cell = gdstk.Cell(NAME)
-    T.draw_frame(cell, WIDTH)
+    draw_frame(cell, WIDTH)
     pins = []
     pts = {}
     r0 = RowPen(cell, T.ROWS[0])

@@ -33,7 +33,7 @@ from functools import cache
 import gdstk
 
 from estrel.circuits import sa
-from estrel.layout.draw import Item, RowPen, c, draw_strip, g, label, rect, snap
+from estrel.layout.draw import Item, RowPen, c, draw_frame, draw_strip, g, label, rect, snap
 from estrel.tech import template as T
 from estrel.tech.technology import rules
 
@@ -350,7 +350,7 @@ def _draw() -> tuple[gdstk.Cell, dict[str, tuple[float, float]]]:
     """The cell and the cell coordinates of its named inner points (probes, the contact)."""
     T.check_canvas_matches()
     cell = gdstk.Cell(NAME)
-    T.draw_frame(cell, WIDTH)
+    draw_frame(cell, WIDTH)
     _rails_li(cell)
     from estrel.layout.draw import strip_positions
     items = _row0_items()

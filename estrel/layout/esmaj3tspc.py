@@ -27,7 +27,7 @@ import gdstk
 
 from estrel.tech import template as T
 from estrel.tech.technology import rules
-from estrel.layout.draw import RowPen, contact_end, label, rect
+from estrel.layout.draw import RowPen, contact_end, draw_frame, label, rect
 
 NAME = "esmaj3tspc_1"
 WIDTH = 12 * T.SITE_WIDTH          # 5.52 um
@@ -196,7 +196,7 @@ def esmaj3tspc_1() -> gdstk.Cell:
     """The cell's layout, with pins; a pure function of the template and the rules."""
     T.check_canvas_matches()
     cell = gdstk.Cell(NAME)
-    T.draw_frame(cell, WIDTH)
+    draw_frame(cell, WIDTH)
     pins = _row0(cell) + _row1(cell)
     for pin in pins:
         row = T.ROWS[pin.row]

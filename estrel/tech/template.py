@@ -12,7 +12,8 @@
 
 Cell layouts are written in row-local coordinates (nfets near local y = 0, pfets near
 local y = 2.72); ``Row.y`` maps them to the cell. Rails, wells, implants, areaid.standardc
-and prBoundary are drawn by ``draw_frame`` so every cell of the library shares them.
+and prBoundary are drawn by ``estrel.layout.draw.draw_frame`` from the bands here, so every
+cell of the library shares them.
 """
 from __future__ import annotations
 
@@ -68,36 +69,3 @@ def check_canvas_matches() -> None:
     assert abs(cv._cell_height - ROW_HEIGHT) < 1e-9
     assert abs(cv._cell_horplacement_grid - SITE_WIDTH) < 1e-9
     assert abs(cv._m1_vssrail_width - RAIL_WIDTH) < 1e-9
-
-
-def draw_frame(cell, width: float) -> None:
-    """Rails, wells, implants, markers and the power labels of a cell ``width`` wide."""
-    from estrel.layout.draw import rect, label
-
-    if abs(round(width / SITE_WIDTH) * SITE_WIDTH - width) > 1e-6:
-        raise ValueError(f"cell width {width} is not a multiple of the {SITE_WIDTH} site")
-    half = RAIL_WIDTH / 2
-    # met1 rails: VGND at both outer edges, VPWR in the middle
-    for y, _net in ((0.0, "VGND"), (ROW_HEIGHT, "VPWR"), (HEIGHT, "VGND")):
-        rect(cell, "met1", 0, y - half, width, y + half)
-    # wells and implants
-    rect(cell, "nwell", -0.19, NWELL_BOTTOM, width + 0.19, HEIGHT - NWELL_BOTTOM)
-    rect(cell, "hvtp", 0, HVTP_BOTTOM, width, HEIGHT - HVTP_BOTTOM)
-    rect(cell, "psdm", 0, PSDM_BOTTOM, width, HEIGHT - PSDM_BOTTOM)
-    rect(cell, "nsdm", 0, -0.19, width, NSDM_TOP)
-    rect(cell, "nsdm", 0, HEIGHT - NSDM_TOP, width, HEIGHT + 0.19)
-    for row in ROWS:
-        lo, hi = row.span(*NPC)
-        rect(cell, "npc", 0, lo, width, hi)
-    rect(cell, "areaid.standardc", 0, 0, width, HEIGHT)
-    rect(cell, "prBoundary", 0, 0, width, HEIGHT)
-    # power pins: text on the label purpose, pin shape on the pin purpose (as hd cells)
-    x = TRACK_X_OFFSET
-    for y, net in ((0.0, "VGND"), (ROW_HEIGHT, "VPWR"), (HEIGHT, "VGND")):
-        rect(cell, "met1.pin", 0, y - half, width, y + half)
-        label(cell, "met1.label", net, x, y)
-    rect(cell, "nwell.pin", x - 0.085, ROW_HEIGHT - 0.085, x + 0.085, ROW_HEIGHT + 0.085)
-    label(cell, "nwell.label", "VPB", x, ROW_HEIGHT)
-    for y in (0.0, HEIGHT):
-        rect(cell, "pwell.pin", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        label(cell, "pwell.label", "VNB", x, y)
