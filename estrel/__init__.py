@@ -8,3 +8,5 @@ REPO = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("ESTREL_BUILD") or REPO / "build").resolve()
 CELLS = REPO / "cells"
 LIB = REPO / "lib"
+# the library: its GDS library, LEF and Verilog files are named after it
+LIB_NAME = "estrel"

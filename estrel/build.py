@@ -22,31 +22,19 @@ from pathlib import Path
 
 import gdstk
 
-from estrel import BUILD, CELLS, LIB, REPO
+from estrel import BUILD, CELLS, LIB, LIB_NAME, REPO
 from estrel.cells import Cell, library
+from estrel.layout.gds import write_gds
 
 GDS_DIR = BUILD / "gds"
 STAGING = BUILD / "staging"
 # transients and CPU-s by figure of the last whole-library build (estrel.views.cost)
 COST_REPORT = REPO / "reports" / "characterization_cost.md"
-LIB_NAME = "estrel"
 CORNER_TT = ("tt", 27.0, "estrel_tt_027C_1v80")
 
 
 def log(msg: str) -> None:
     print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
-
-
-def write_gds(cell: Cell, out: Path) -> Path:
-    """Run the cell's layout generator and write its GDS (one top cell, the cell's name)."""
-    top = cell.layout()
-    if top.name != cell.name:
-        raise ValueError(f"generator of {cell.name} made a cell named {top.name}")
-    lib = gdstk.Library(LIB_NAME, unit=1e-6, precision=1e-9)
-    lib.add(top)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
 
 
 def read_gds_checked(gds: Path, top: str) -> None:

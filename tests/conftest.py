@@ -27,7 +27,7 @@ def workdir(*parts: str) -> Path:
 @pytest.fixture(scope="session")
 def rebuilt():
     """{cell name: (Cell, GDS, CDL)} rebuilt from source into build/ci (never the committed views)."""
-    from estrel.build import write_gds
+    from estrel.layout.gds import write_gds
     from estrel.cells import library
     from estrel.circuits.netlist import to_cdl
     out = {}

@@ -18,7 +18,8 @@ from conftest import workdir
 from estrel import CELLS, LIB
 from estrel.cells import library
 from estrel.signoff.characterize import arc_resim
-from estrel.signoff.characterize_cell import LIBRARY_TT, extracted_dut
+from estrel.signoff.characterize_cell import LIBRARY_TT
+from estrel.signoff.sim import extracted_dut
 from estrel.views.libcheck import liberty_differences
 from estrel.views.libread import figures
 from estrel.views.liberty import sta_check

@@ -245,7 +245,7 @@ def fets(netlist: Path) -> list[tuple[str, str, str, str]]:
 
 @pytest.fixture(scope="module")
 def tspc_gds() -> Path:
-    from estrel.build import write_gds
+    from estrel.layout.gds import write_gds
     from estrel.cells import by_name
     return write_gds(by_name(TSPC), ROOT / "tspc" / f"{TSPC}.gds")
 

@@ -33,6 +33,7 @@ from dataclasses import asdict, dataclass, field, is_dataclass
 from pathlib import Path
 
 from .. import kit
+from ..layout.gds import write_gds
 from ..run import ToolError, run
 from ..signoff.drc import klayout_drc, magic_drc
 from ..signoff.extract import extract, subckt_ports
@@ -173,7 +174,6 @@ def cell_views(workdir: Path, cells, pins: dict[str, set[str]] | None = None) ->
     ``pins`` ({cell: pins the netlist connects}) each of those pins must be in the Liberty cell,
     the LEF MACRO and the CDL subckt. A missing view is an error, never a stand-in.
     """
-    from estrel.build import write_gds
     from estrel.cells import by_name, library
 
     cells = list(cells)

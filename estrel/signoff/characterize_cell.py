@@ -18,14 +18,12 @@ from typing import Callable, Mapping, Sequence
 from estrel import BUILD, CELLS
 from estrel.cells import MAJ3, Cell
 from estrel.signoff.characterize import CellChar, CharConfig, Committed, characterize
-from estrel.signoff.extract import extract
-from estrel.signoff.sim import Dut, clean_netlist, reference_dut
+from estrel.signoff.sim import Dut, extracted_dut, reference_dut
 from estrel.tech import template as T
 from estrel.views.datasheet import ExtraRow
 
 TT = ("tt", 27.0)
 LIBRARY_TT = "estrel_tt_027C_1v80"
-EXTRACT_DIR = BUILD / "extract"
 REFERENCE_JSON = BUILD / "char" / "reference" / "ref_tt_27.json"
 # The kit pair has no Liberty of ours: its datasheet column gives setup and hold at the
 # first table point only, so only that point is measured (the rest as the cells').
@@ -50,15 +48,6 @@ def _register_hooks() -> None:
 
 
 _register_hooks()
-
-
-def extracted_dut(cell: Cell, gds: Path, folder: Path | None = None) -> Dut:
-    """The cell's Magic extraction with parasitic capacitance and its probes, as a DUT
-    (in ``folder``, default build/extract/<cell>)."""
-    wd = Path(folder or EXTRACT_DIR / cell.name).resolve()
-    net = extract(gds.resolve(), cell.name, wd, parasitics=True, probes=cell.probes)
-    return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,
-                            cell.inputs)
 
 
 def char_path(stage: Path, cell: Cell) -> Path:

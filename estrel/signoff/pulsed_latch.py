@@ -290,10 +290,9 @@ def fastest_clock_to_q(drivers: dict[str, tuple[Dut, ThresholdFunction]], corner
 def drivers(folder: Path) -> dict[str, tuple[Dut, ThresholdFunction]]:
     """Every cell that may drive a library cell directly: the kit pair (its clock-to-Q is
     the kit dfxtp_1's) and every library cell, extracted into ``folder``."""
-    from estrel.build import write_gds
     from estrel.cells import MAJ3
-    from estrel.signoff.characterize_cell import extracted_dut
-    from estrel.signoff.sim import reference_dut
+    from estrel.layout.gds import write_gds
+    from estrel.signoff.sim import extracted_dut, reference_dut
     out: dict[str, tuple[Dut, ThresholdFunction]] = {"sky130_fd_sc_hd__dfxtp_1": (reference_dut(), MAJ3)}
     for cell in library():
         wd = Path(folder) / cell.name

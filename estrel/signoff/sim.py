@@ -17,7 +17,8 @@ The DUT is any netlist with a ``.subckt`` whose ports are the inputs of its thre
 (A B C for the majority cells) and CLK Q VPWR VGND VPB VNB (any order; read from the
 ``.subckt`` line).  Benches drive the inputs of a :class:`estrel.cells.ThresholdFunction` and
 judge Q against it.  :func:`reference_dut` builds the datasheet reference ``ref_maj3_dfxtp``
-(kit maj3_1 driving kit dfxtp_1, both extracted by Magic with coupling capacitances).
+(kit maj3_1 driving kit dfxtp_1, both extracted by Magic with coupling capacitances);
+:func:`extracted_dut` makes the DUT of a library cell from its GDS.
 """
 from __future__ import annotations
 
@@ -31,7 +32,7 @@ from pathlib import Path
 from typing import Callable, Iterable, Sequence
 
 from .. import BUILD, REPO
-from ..cells import MAJ3, ThresholdFunction
+from ..cells import MAJ3, Cell, ThresholdFunction
 from ..kit import hd_dir, spice_lib, tool
 from ..run import ToolError
 from .extract import subckt_ports
@@ -46,6 +47,7 @@ FIXED_PORTS = ("CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
 BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB", "WATCH"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CHAR_DIR = BUILD / "char"
+EXTRACT_DIR = BUILD / "extract"
 # Slews in this package are 20 %-80 % times (as the kit Liberty: slew thresholds 20/80,
 # slew_derate_from_library 1).  An ideal linear ramp of full length T has a 20-80 time 0.6 T.
 SLEW_FRACTION = 0.6
@@ -160,6 +162,17 @@ def reference_dut(folder: Path | None = None) -> Dut:
     tmp.write_text("\n".join(parts))
     tmp.replace(out)
     return Dut.from_netlist(out, REF_NAME)
+
+
+def extracted_dut(cell: Cell, gds: Path, folder: Path | None = None) -> Dut:
+    """The cell's Magic extraction with parasitic capacitance and its probes, as a DUT
+    (in ``folder``, default build/extract/<cell>)."""
+    from .extract import extract
+
+    wd = Path(folder or EXTRACT_DIR / cell.name).resolve()
+    net = extract(gds.resolve(), cell.name, wd, parasitics=True, probes=cell.probes)
+    return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,
+                            cell.inputs)
 
 
 # ----------------------------------------------------------------------------- the session

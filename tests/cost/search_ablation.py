@@ -20,11 +20,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from estrel import BUILD, REPO
-from estrel.build import write_gds
 from estrel.cells import by_name
+from estrel.layout.gds import write_gds
 from estrel.signoff.characterize import Bench, CharConfig, constraint_tables
-from estrel.signoff.characterize_cell import extracted_dut
 from estrel.signoff.constraint import SearchPlan
+from estrel.signoff.sim import extracted_dut
 from estrel.views.cost import run_line
 
 PLANS = {
