@@ -10,8 +10,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from estrel.circuits.esmaj3pl import CHAIN
 from estrel.signoff.netcards import (cards, fets, node_key, read_for_edit, replace_card,
                                      write_lines)
+from estrel.signoff.pulsed_latch import LONG_EXTRA
 from estrel.tech.technology import GDS
 
 
@@ -384,6 +386,55 @@ def cut_precharge(netlist: Path, out: Path) -> Path:
     lines[hits[0]] = " ".join(f)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def _gated_by(lines: list[str], netlist: Path, gate: str):
+    """The transistor cards gated by ``gate`` (any of Magic's forms of the net), last first
+    (so that replacing one keeps the line numbers of the others); at least one."""
+    hits = [f for f in fets(lines) if node_key(f.g) == node_key(gate)]
+    if not hits:
+        raise ValueError(f"{netlist}: no transistor gated by {gate}")
+    return sorted(hits, key=lambda f: f.first, reverse=True)
+
+
+def _regated(lines: list[str], netlist: Path, gate: str, new: str) -> list[str]:
+    """Every transistor gated by ``gate`` gated by ``new`` instead."""
+    for f in _gated_by(lines, netlist, gate):
+        lines = replace_card(lines, f, [f"* estrel damage: {f.name} gate {f.g} -> {new}",
+                                        f.card(g=new)])
+    return lines
+
+
+def chain_cut(netlist: Path, out: Path) -> Path:
+    """The pulsed latch's delay chain cut to one stage: the devices gated by the chain's end
+    (CLKDB, the NAND that makes PB) take the first stage's output (C1) instead.  C1 must be
+    a net of the netlist as written (the cell's probe names it)."""
+    _, first, _, last = CHAIN
+    lines = read_for_edit(netlist, out)
+    if first not in {w for _, _, tok in cards(lines) for w in tok[1:]}:
+        raise ValueError(f"{netlist}: no net {first}: the cell's probes must name it")
+    return write_lines(_regated(lines, netlist, last, first), out)
+
+
+def chain_lengthened(netlist: Path, out: Path, extra: int = LONG_EXTRA) -> Path:
+    """The pulsed latch's delay chain lengthened: ``extra`` (even) inverters (w 0.42 / 0.64,
+    l 0.15) inserted between the chain's end (CLKDB) and the devices it gates, so the pulse
+    is that much wider."""
+    if extra % 2:
+        raise ValueError("an even number of inverters keeps CLKDB's sense")
+    last = CHAIN[-1]
+    late = f"{last}_LATE"
+    lines = _regated(read_for_edit(netlist, out), netlist, last, late)
+    nodes = [last] + [f"{last}_X{k}" for k in range(1, extra)] + [late]
+    added = [f"* estrel damage: {extra} inverters from {last} to {late}"]
+    for k, (a, y) in enumerate(zip(nodes, nodes[1:])):
+        added += [f"XLONGN{k} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                  f"XLONGP{k} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
+    ends = [i for i, l in enumerate(lines) if l.strip().lower().startswith(".ends")]
+    if not ends:
+        raise ValueError(f"{netlist}: no .ends to insert the inverters before")
+    lines[ends[-1]:ends[-1]] = added
+    return write_lines(lines, out)
 
 
 def move_lef_pin(lef: Path, pin: str, dx: float, out: Path) -> Path:

@@ -7,7 +7,8 @@ measures them on a second bench.  Here: the write side must hold (the latch must
 where it is slowest), the window as a whole must agree with PENDING.md, and two damaged
 copies of the cell rebuilt from source must fail the proof: the delay chain cut to one
 stage (its pulse at ss -40 C against the datasheet's write time there) and the chain
-lengthened by LONG_EXTRA inverters (its pulse at ff 125 C against the budget).
+lengthened by LONG_EXTRA inverters (its pulse at ff 125 C against the budget), both made by
+tests/damage.py.
 """
 from __future__ import annotations
 
@@ -16,6 +17,7 @@ from dataclasses import replace
 import pytest
 
 from conftest import CENTRAL, workdir
+from damage import chain_cut, chain_lengthened
 from estrel import CELLS, pending
 from estrel.cells import by_name as library_cell, library
 from estrel.signoff import pulsed_latch as pl
@@ -66,7 +68,7 @@ def test_chain_cut_to_one_stage_fails_the_proof(name, extracted):
     cell, dut = library_cell(name), extracted[name]
     w = committed_window(name)
     wd = workdir(name, "pl_cut")
-    cut = Dut(pl.chain_cut(dut.netlist, wd / "cut.spice"), dut.subckt, dut.ports)
+    cut = Dut(chain_cut(dut.netlist, wd / "cut.spice"), dut.subckt, dut.ports)
     cold = w.slow[0]                  # ss -40 C
     pulse = min(pl.pulse_width(cut, cell.fn, *pl.SLOW[0], wd / "pulse_slow"))
     bad = replace(w, slow=(replace(cold, pulse=pulse), *w.slow[1:]))
@@ -79,8 +81,7 @@ def test_chain_lengthened_fails_the_proof(name, extracted):
     cell, dut = library_cell(name), extracted[name]
     w = committed_window(name)
     wd = workdir(name, "pl_long")
-    long = Dut(pl.chain_lengthened(dut.netlist, dut.subckt, wd / "long.spice"), dut.subckt,
-               dut.ports)
+    long = Dut(chain_lengthened(dut.netlist, wd / "long.spice"), dut.subckt, dut.ports)
     bad = replace(w, pulse_fast=max(pl.pulse_width(long, cell.fn, *pl.FAST, wd / "pulse_fast")))
     print(bad.summary())
     assert bad.pulse_fast > w.pulse_fast

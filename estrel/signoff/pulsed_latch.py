@@ -22,9 +22,10 @@ edge cannot race through it.  On the extracted netlist (parasitic capacitance), 
 * **the proof**: pulse > write time at ss -40 C and at ss 125 C, and pulse(ff 125 C) < hold
   budget(ff 125 C), each with its margin.
 
-Damaged copies that must fail the proof: the delay chain cut to one stage (the NAND takes
-C1, the first inverter's output, instead of CLKDB), and the chain lengthened by
-``LONG_EXTRA`` inverters (past the budget).
+Damaged copies that must fail the proof (test machinery: tests/damage.py, tried by
+tests/test_pulsed_latch.py): the delay chain cut to one stage (the NAND takes C1, the first
+inverter's output, instead of CLKDB), and the chain lengthened by ``LONG_EXTRA`` inverters
+(past the budget).
 """
 from __future__ import annotations
 
@@ -45,9 +46,10 @@ MIN_LOAD = 0.5e-15            # the tables' smallest
 PULSE_PERIOD = 4e-9           # clock period of the pulse-width runs
 WRITE_RANGE = (10e-12, 400e-12)   # bisection bracket of PB's low width
 WRITE_STEPS = 9               # -> 0.8 ps
-LONG_EXTRA = 4                # inverters added to the chain in the lengthened copy
+# inverters the damaged copy of tests/damage.py adds to the chain; the datasheet states it
+LONG_EXTRA = 4
 # nets of the pulse generator, named in the extracted netlist by the cell's probes
-P, PB, CK, C1, CLKDB = "P", "PB", "CK", "C1", "CLKDB"
+P, PB, CK, CLKDB = "P", "PB", "CK", "CLKDB"
 H = VDD / 2
 
 
@@ -126,45 +128,6 @@ def nand_removed(netlist: Path, subckt: str, out: Path) -> Path:
     kept = [re.sub(rf"^(\.subckt {subckt} .*)$", rf"\1 {PB}", l, flags=re.I) for l in kept]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(kept) + "\n")
-    return out
-
-
-def chain_cut(netlist: Path, out: Path) -> Path:
-    """Damage: the NAND takes C1 (one inverter after CLK) where it took CLKDB."""
-    text = Path(netlist).read_text()
-    _check_nets(text, (C1, CLKDB))
-    lines = text.splitlines()
-    for i, t in _devices(text):
-        if t[2] == CLKDB:
-            t[2] = C1
-            lines[i] = " ".join(t)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
-def chain_lengthened(netlist: Path, subckt: str, out: Path, extra: int = LONG_EXTRA) -> Path:
-    """Damage: ``extra`` (even) inverters of the chain's size inserted between CLKDB and
-    the NAND, so the pulse is that much wider."""
-    if extra % 2:
-        raise ValueError("an even number of inverters keeps CLKDB's sense")
-    text = Path(netlist).read_text()
-    _check_nets(text, (CLKDB,))
-    lines = text.splitlines()
-    late = f"{CLKDB}_LATE"
-    for i, t in _devices(text):
-        if t[2] == CLKDB:
-            t[2] = late
-            lines[i] = " ".join(t)
-    nodes = [CLKDB] + [f"{CLKDB}_X{k}" for k in range(1, extra)] + [late]
-    added = []
-    for k, (a, y) in enumerate(zip(nodes, nodes[1:])):
-        added += [f"XLONGN{k} {y} {a} VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-                  f"XLONGP{k} {y} {a} VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15"]
-    end = max(i for i, l in enumerate(lines) if l.strip().lower().startswith(".ends"))
-    lines[end:end] = added
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
     return out
 
 
