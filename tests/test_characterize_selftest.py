@@ -9,6 +9,10 @@
 * probes report internal nodes, and a per-vector input level can flip a result;
 * a 5-input DUT (a behavioural majority of five driving the kit dfxtp_1) passes its own
   functional check and characterizes with its own sensitization;
+* no function is assumed: a behavioural 2A + B + C >= 3 DUT (esth211's function, pins A B C
+  like the majority) passes judged as itself and fails judged as the majority at exactly the
+  vector where the two differ; every bench, reader and writer called without the function
+  (or the Liberty writer without a cell's next_state) is an error;
 * a small characterization writes a Liberty that OpenSTA reads without warnings, our reader
   gives back the figures, and one arc re-simulates within 5 % or 2 ps;
 * a datasheet sets the cell, a same-function peer and the kit pair in columns, with both
@@ -26,9 +30,8 @@ from estrel import BUILD
 from estrel.cells import MAJ3, ThresholdFunction, check_threshold, library
 from estrel.signoff.characterize import CharConfig, arc_resim, characterize
 from estrel.signoff.extract import subckt_ports
-from estrel.signoff.sim import (VDD, Dut, default_vectors, functional_check, functional_deck, maj3,
-                                Session, SimError, read_vectors, reference_dut,
-                                vector_faults)
+from estrel.signoff.sim import (VDD, Dut, functional_check, functional_deck, Session, SimError,
+                                read_vectors, reference_dut, vector_faults, vectors_file)
 from estrel.views.libread import figures
 from estrel.views.liberty import sta_check, write_liberty
 
@@ -46,7 +49,7 @@ def _wrapper(ref: Dut, name: str, body: str) -> Dut:
     path = WORK / f"{name}.spice"
     path.write_text(f".include {ref.netlist}\n.subckt {name} Q CLK VPWR VGND VPB VNB A B C\n"
                     f"{body}\n.ends\n")
-    return Dut.from_netlist(path, name)
+    return Dut.from_netlist(path, name, MAJ3.inputs)
 
 
 # ----------------------------------------------------------------------------- functions
@@ -122,15 +125,15 @@ def test_input_that_never_decides_is_refused():
 
 # ----------------------------------------------------------------------------- functional
 def test_vector_file_covers_everything():
-    vecs = read_vectors(default_vectors())
+    vecs = read_vectors(vectors_file(MAJ3), MAJ3)
     assert sorted(vecs) == sorted((a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1))
-    q = [maj3(*v) for v in vecs]
+    q = [MAJ3(*v) for v in vecs]
     assert any(x == 0 and y == 1 for x, y in zip(q, q[1:]))
     assert any(x == 1 and y == 0 for x, y in zip(q, q[1:]))
 
 
 def test_reference_passes_and_is_deterministic(ref):
-    runs = [functional_check(ref, "tt", [27], default_vectors(), folder=WORK / f"func_ok{k}")[0]
+    runs = [functional_check(ref, "tt", [27], vectors_file(MAJ3), MAJ3, folder=WORK / f"func_ok{k}")[0]
             for k in (1, 2)]
     assert runs[0].passed, runs[0].failures
     assert runs[0].min_high > 0.95 * 1.8 and runs[0].max_low < 0.05 * 1.8
@@ -140,22 +143,23 @@ def test_reference_passes_and_is_deterministic(ref):
 def test_catches_asymmetric_miswiring(ref):
     # B's net drives the majority gate's A input too: Q = maj(B, B, C) = B, not maj(A, B, C).
     bad = _wrapper(ref, "bad_ab", "x1 B B C CLK Q VPWR VGND VPB VNB ref_maj3_dfxtp")
-    res = functional_check(bad, "tt", [27], default_vectors(), folder=WORK / "func_ab")[0]
+    res = functional_check(bad, "tt", [27], vectors_file(MAJ3), MAJ3, folder=WORK / "func_ab")[0]
     assert not res.passed
     # exactly the vectors where A decides (A != B and C sides with A)
-    want = [i for i, (a, b, c) in enumerate(read_vectors(default_vectors())) if maj3(a, b, c) != b]
+    want = [i for i, (a, b, c) in enumerate(read_vectors(vectors_file(MAJ3), MAJ3))
+            if MAJ3(a, b, c) != b]
     assert res.failures == want
 
 
 def test_catches_inverted_q(ref):
     bad = _wrapper(ref, "bad_inv", "x1 A B C CLK qi VPWR VGND VPB VNB ref_maj3_dfxtp\n"
                                    "bq Q VGND v = {1.8} - v(qi)")
-    res = functional_check(bad, "tt", [27], default_vectors(), folder=WORK / "func_inv")[0]
+    res = functional_check(bad, "tt", [27], vectors_file(MAJ3), MAJ3, folder=WORK / "func_inv")[0]
     assert not res.passed and len(res.failures) == len(res.vectors)
 
 
 def test_plain_deck_when_levels_are_vdd(ref):
-    vecs = read_vectors(default_vectors())
+    vecs = read_vectors(vectors_file(MAJ3), MAJ3)
     plain = functional_deck(ref, "tt", vecs, 4e-9, 40e-12, 5e-15, MAJ3)
     assert functional_deck(ref, "tt", vecs, 4e-9, 40e-12, 5e-15, MAJ3, [VDD] * len(vecs)) == plain
     assert [l.split()[0] for l in plain[0].splitlines() if l.startswith("v")][4:7] == ["va", "vb", "vc"]
@@ -165,7 +169,7 @@ def test_probes_and_input_levels(ref):
     """Probe the kit pair's inner net d (maj3_1 X = dfxtp_1 D).  At one vector of result 1
     the "1" inputs sit at 0.5 V: maj3_1 does not switch, d stays low, Q stays 0 and only that
     vector fails; at another the inputs sit 0.1 V above VDD, which changes no verdict."""
-    vecs = read_vectors(default_vectors())
+    vecs = read_vectors(vectors_file(MAJ3), MAJ3)
     weak = vecs.index((1, 0, 1))
     strong = vecs.index((0, 1, 1))
     highs = [0.5 if i == weak else VDD + 0.1 if i == strong else VDD for i in range(len(vecs))]
@@ -195,7 +199,7 @@ def test_probe_minimum_spans_the_evaluation(ref):
     value the high one; a node that does not exist is an error."""
     dut = _wrapper(ref, "probe_rc", "x1 A B C CLK Q VPWR VGND VPB VNB ref_maj3_dfxtp\n"
                                     "rq Q qd 1k\ncq qd VGND 20f")
-    res = functional_check(dut, "tt", [27], default_vectors(), MAJ3, folder=WORK / "func_rc",
+    res = functional_check(dut, "tt", [27], vectors_file(MAJ3), MAJ3, folder=WORK / "func_rc",
                            probes=["qd", "x1.d"])[0]
     assert res.passed
     rises = [v for prev, v in zip(res.vectors, res.vectors[1:]) if (prev.expected, v.expected) == (0, 1)]
@@ -209,19 +213,27 @@ def test_probe_minimum_spans_the_evaluation(ref):
 
 
 # ----------------------------------------------------------------------------- five inputs
-def maj5_dut(ref: Dut) -> Dut:
-    """A 5-input registered majority: a smooth behavioural threshold (sum of the inputs
-    against 2.5 VDD) driving the kit dfxtp_1 of the reference netlist."""
+def behavioural_dut(ref: Dut, name: str, fn: ThresholdFunction) -> Dut:
+    """A registered threshold gate of ``fn``: a smooth behavioural threshold (the weighted sum
+    of the inputs against threshold - 0.5, in units of VDD) driving the kit dfxtp_1 of the
+    reference netlist."""
     ff = "sky130_fd_sc_hd__dfxtp_1"
     conn = {"D": "dd"}
     ports = " ".join(conn.get(p, p) for p in subckt_ports(ref.netlist, ff))
-    body = (f"bsum dd VGND v = {VDD:g} / (1 + exp(-40 * ((v(a) + v(b) + v(c) + v(d) + v(e)) "
-            f"/ {VDD:g} - 2.5)))\nxff {ports} {ff}")
+    total = " + ".join(f"v({p.lower()})" if w == 1 else f"{w} * v({p.lower()})"
+                       for w, p in zip(fn.weights, fn.inputs))
+    body = (f"bsum dd VGND v = {VDD:g} / (1 + exp(-40 * (({total}) "
+            f"/ {VDD:g} - {fn.threshold - 0.5:g})))\nxff {ports} {ff}")
     WORK.mkdir(parents=True, exist_ok=True)
-    path = WORK / "maj5_dfxtp.spice"
-    path.write_text(f".include {ref.netlist}\n.subckt maj5_dfxtp Q CLK VPWR VGND VPB VNB A B C D E\n"
-                    f"{body}\n.ends\n")
-    return Dut.from_netlist(path, "maj5_dfxtp", MAJ5.inputs)
+    path = WORK / f"{name}.spice"
+    path.write_text(f".include {ref.netlist}\n.subckt {name} Q CLK VPWR VGND VPB VNB "
+                    f"{' '.join(fn.inputs)}\n{body}\n.ends\n")
+    return Dut.from_netlist(path, name, fn.inputs)
+
+
+def maj5_dut(ref: Dut) -> Dut:
+    """A 5-input registered majority (sum of the inputs against 2.5 VDD)."""
+    return behavioural_dut(ref, "maj5_dfxtp", MAJ5)
 
 
 def maj5_vectors() -> list[tuple[int, ...]]:
@@ -240,9 +252,9 @@ def test_five_input_dut_functional(ref):
     path.write_text("# A B C D E Q\n" + "".join(f"{' '.join(map(str, v))} {MAJ5(*v)}\n" for v in vecs))
     assert read_vectors(path, MAJ5) == vecs
     with pytest.raises(ValueError, match="want 'A B C D E \\[Q\\]'"):
-        read_vectors(default_vectors(), MAJ5)             # 3 columns for 5 inputs
-    with pytest.raises(Exception, match="missing"):
-        Dut.from_netlist(dut.netlist, dut.subckt)         # the default inputs are A B C
+        read_vectors(vectors_file(MAJ3), MAJ5)            # 3 columns for 5 inputs
+    with pytest.raises(SimError, match="unknown \\['D', 'E'\\]"):
+        Dut.from_netlist(dut.netlist, dut.subckt, MAJ3.inputs)      # the majority's pins
     res = functional_check(dut, "tt", [27], path, MAJ5, folder=WORK / "func_maj5")[0]
     assert res.passed, res.failures
     # the bench drives all five: E stuck at 0 (a wrapper that ties it) is caught
@@ -256,6 +268,53 @@ def _wrapper_n(ref: Dut, inner: Dut, name: str, body: str) -> Dut:
     path.write_text(f".include {inner.netlist}\n.subckt {name} Q CLK VPWR VGND VPB VNB A B C D E\n"
                     f"{body}\n.ends\n")
     return Dut.from_netlist(path, name, MAJ5.inputs)
+
+
+# ----------------------------------------------------------------------------- no default function
+# esth211's function: pins A B C like the majority, but 2A + B + C >= 3
+W211_VECTORS = [(0, 0, 0), (1, 1, 0), (1, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 1), (0, 1, 0),
+                (0, 0, 1)]
+
+
+def test_weighted_dut_is_judged_as_itself(ref):
+    """A behavioural 2A + B + C >= 3 gate around the kit flop passes its functional check
+    judged with its own function, and judged as the majority fails at exactly the vector where
+    the two differ (B = C = 1 without A: weighted sum 2 < 3, but two of three inputs on)."""
+    assert vector_faults(W211_VECTORS, W211) == []
+    differ = [i for i, v in enumerate(W211_VECTORS) if W211(*v) != MAJ3(*v)]
+    assert [W211_VECTORS[i] for i in differ] == [(0, 1, 1)]
+    dut = behavioural_dut(ref, "th211_dfxtp", W211)
+    own = functional_check(dut, "tt", [27], W211_VECTORS, W211, folder=WORK / "func_th211")[0]
+    assert own.passed, own.failures
+    as_maj = functional_check(dut, "tt", [27], W211_VECTORS, MAJ3,
+                              folder=WORK / "func_th211_as_maj3")[0]
+    assert as_maj.failures == differ
+    assert as_maj.vectors[differ[0]].got == 0 and as_maj.vectors[differ[0]].expected == 1
+    with pytest.raises(TypeError, match="'fn'"):
+        functional_check(dut, "tt", [27], W211_VECTORS, folder=WORK / "func_th211_no_fn")
+
+
+def _no_fn_calls():
+    """Each public bench, reader and writer that once fell back to the majority, called
+    without the function; the other arguments are stand-ins (the call fails on binding)."""
+    from estrel.signoff.sim import FunctionalBench
+    return {
+        "Dut.from_netlist": (lambda: Dut.from_netlist(WORK / "none.spice", "none"), "'inputs'"),
+        "read_vectors": (lambda: read_vectors(vectors_file(MAJ3)), "'fn'"),
+        "functional_deck": (lambda: functional_deck(None, "tt", [(0, 0, 0)], 4e-9, 40e-12, 5e-15),
+                            "'fn'"),
+        "FunctionalBench": (lambda: FunctionalBench(None, "tt", [(0, 0, 0)]), "'fn'"),
+        "functional_check": (lambda: functional_check(None, "tt", [27], [(0, 0, 0)]), "'fn'"),
+        "write_liberty": (lambda: write_liberty(WORK / "none.lib", [None], {"none": 1.0}),
+                          "'next_state'"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(_no_fn_calls()))
+def test_no_function_is_assumed(name):
+    call, missing = _no_fn_calls()[name]
+    with pytest.raises(TypeError, match=f"missing 1 required .*argument: {missing}"):
+        call()
 
 
 TINY = CharConfig(clk_slews=(0.01e-9,), loads=(20e-15,),
@@ -291,8 +350,10 @@ def test_five_input_dut_characterizes(ref):
     t = figures(lib)
     assert (dut.subckt, "E", "CLK", "setup_rising", "rise_constraint") in t
     assert (dut.subckt, "D", "capacitance") in t
-    with pytest.raises(ValueError, match="no next_state"):
-        write_liberty(WORK / "maj5_bad.lib", [ch], {dut.subckt: 1.0})
+    # a cell left out of next_state is named, never given a function from its pins
+    for given in ({}, {"other_cell": MAJ5.verilog_expr}):
+        with pytest.raises(ValueError, match=f"no next_state .* for cell\\(s\\) {dut.subckt}$"):
+            write_liberty(WORK / "maj5_bad.lib", [ch], {dut.subckt: 1.0}, next_state=given)
 
 
 SMALL = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
@@ -302,7 +363,8 @@ SMALL = CharConfig(clk_slews=(0.01e-9, 0.5e-9), loads=(0.5e-15, 20e-15),
 @pytest.fixture(scope="module")
 def small_lib(ref):
     ch = characterize(ref, MAJ3, "tt", [27], SMALL, folder=WORK / "char_small")[0]
-    lib = write_liberty(WORK / "small.lib", [ch], {ref.subckt: 30.03})
+    lib = write_liberty(WORK / "small.lib", [ch], {ref.subckt: 30.03},
+                        next_state={ref.subckt: MAJ3.verilog_expr})
     return ch, lib
 
 

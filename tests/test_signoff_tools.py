@@ -306,9 +306,11 @@ def test_probe_refused(tspc_gds, probes, message):
 def test_probe_y_is_dynamic_in_ngspice(tspc_probed):
     """v(xdut.y) of the extracted netlist (C only): with D = 0 Y is precharged high while
     CLK is low and discharged while CLK is high; with D = 1 it keeps its charge."""
+    from estrel.cells import by_name
     from estrel.signoff.sim import VDD, Dut, Session, clean_netlist, deck_header, pulse, supplies
     d = _dir("probe_ngspice")
-    dut = Dut.from_netlist(clean_netlist(tspc_probed["sim"], d / f"{TSPC}.sim.spice"), TSPC)
+    dut = Dut.from_netlist(clean_netlist(tspc_probed["sim"], d / f"{TSPC}.sim.spice"), TSPC,
+                           by_name(TSPC).inputs)
     per, r = 4e-9, 50e-12
     # A=B=C=0 (D=0) for two cycles, then A=B=C=1 (D=1) from 8.6 ns, in CLK's low phase
     inputs = f"pwl(0 0 8.6n 0 {8.6e-9 + r:.6g} {VDD:g})"

@@ -73,10 +73,10 @@ class Dut:
     ports: tuple[str, ...]
 
     @classmethod
-    def from_netlist(cls, netlist: Path | str, subckt: str,
-                     inputs: Sequence[str] = MAJ3.inputs) -> "Dut":
+    def from_netlist(cls, netlist: Path | str, subckt: str, inputs: Sequence[str]) -> "Dut":
         """Read the port order from the ``.subckt`` line; the ports must be exactly
-        ``inputs`` + CLK Q VPWR VGND VPB VNB (any order, any case).  A Magic netlist with
+        ``inputs`` (the pins of the cell's own threshold function: no pins are assumed) +
+        CLK Q VPWR VGND VPB VNB (any order, any case).  A Magic netlist with
         ``**FLOATING`` remarks (ngspice refuses them) is used through a cleaned copy in
         build/char/<subckt>/."""
         netlist = Path(netlist).resolve()
@@ -144,7 +144,7 @@ def reference_dut(folder: Path | None = None) -> Dut:
     folder = Path(folder or CHAR_DIR / "ref").resolve()
     out = folder / f"{REF_NAME}.spice"
     if out.is_file():
-        return Dut.from_netlist(out, REF_NAME)
+        return Dut.from_netlist(out, REF_NAME, MAJ3.inputs)
     folder.mkdir(parents=True, exist_ok=True)
     parts = [f"* {REF_NAME}: kit maj3_1 driving kit dfxtp_1, both extracted by Magic (C only)\n"]
     insts = []
@@ -159,7 +159,7 @@ def reference_dut(folder: Path | None = None) -> Dut:
     tmp = out.with_suffix(".tmp")
     tmp.write_text("\n".join(parts))
     tmp.replace(out)
-    return Dut.from_netlist(out, REF_NAME)
+    return Dut.from_netlist(out, REF_NAME, MAJ3.inputs)
 
 
 # ----------------------------------------------------------------------------- the session
@@ -390,9 +390,6 @@ def run_folder(dut: Dut, kind: str, corner: str, folder: Path | None = None) -> 
 
 
 # ----------------------------------------------------------------------------- vectors
-# Python reference of the central cells (Q = 1 when A+B+C >= 2); the name of old callers.
-maj3 = MAJ3
-
 CASES = REPO / "tests" / "cases"
 # The vector file each function is checked with, columns in the function's input order.  Keyed
 # by the whole function (pins, weights, threshold): cells of one function in different styles
@@ -411,11 +408,7 @@ def vectors_file(fn: ThresholdFunction) -> Path:
                        f"tests/cases/ and list it in estrel.signoff.sim.VECTOR_FILES") from None
 
 
-def default_vectors() -> Path:
-    return vectors_file(MAJ3)
-
-
-def read_vectors(path: Path | str, fn: ThresholdFunction = MAJ3) -> list[tuple[int, ...]]:
+def read_vectors(path: Path | str, fn: ThresholdFunction) -> list[tuple[int, ...]]:
     """Vector file: one vector a line, ``x1 .. xn`` (0/1, in the order of ``fn.inputs``) and
     optionally the expected ``Q``.
 
@@ -531,7 +524,7 @@ def _pwl(levels: Sequence[float], period: float, r: float) -> str:
 
 
 def functional_deck(dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]], period: float,
-                    slew: float, load: float, fn: ThresholdFunction = MAJ3,
+                    slew: float, load: float, fn: ThresholdFunction,
                     highs: Sequence[float] | None = None,
                     handicap: Sequence[int] | None = None
                     ) -> tuple[str, list[tuple[float, float]]]:
@@ -579,7 +572,7 @@ class FunctionalBench:
     """
 
     def __init__(self, dut: Dut, corner: str, vectors: Sequence[tuple[int, ...]],
-                 fn: ThresholdFunction = MAJ3, period: float = 4e-9, slew: float = 40e-12,
+                 fn: ThresholdFunction, period: float = 4e-9, slew: float = 40e-12,
                  load: float = 5e-15, folder: Path | None = None, probes: Sequence[str] = (),
                  input_high: InputHigh = None, handicap: Sequence[int] | None = None,
                  name: str = "func"):
@@ -651,7 +644,7 @@ class FunctionalBench:
 
 def functional_check(dut: Dut, corner: str, temps: Iterable[float],
                      vectors: Sequence[tuple[int, ...]] | Path | str,
-                     fn: ThresholdFunction = MAJ3, period: float = 4e-9, slew: float = 40e-12,
+                     fn: ThresholdFunction, period: float = 4e-9, slew: float = 40e-12,
                      load: float = 5e-15, folder: Path | None = None,
                      probes: Sequence[str] = (), input_high: InputHigh = None
                      ) -> list[FunctionalResult]:

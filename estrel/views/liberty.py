@@ -19,8 +19,6 @@ from ..kit import tool
 from ..run import run
 
 NS, PF, PJ = 1e9, 1e12, 1e12
-# next_state of a cell written without one: only for pins A B C (the kit reference pair)
-MAJ3_NEXT_STATE = "(A&B) | (A&C) | (B&C)"
 
 
 def _fmt(x: float) -> str:
@@ -64,14 +62,15 @@ class _W:
         self.close()
 
 
-def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float],
-                  library: str = "estrel_tt_027C_1v80", next_state: dict[str, str] | None = None,
+def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float], *,
+                  next_state: dict[str, str], library: str = "estrel_tt_027C_1v80",
                   process: float = 1.0) -> Path:
     """Write a Liberty library with one cell per CellChar (all at the same corner/temp/VDD).
 
-    ``areas``: um2 per cell; ``next_state``: Liberty next_state per cell, the cell's threshold
-    function (``Cell.verilog_expr``); a cell without one must have inputs A B C and gets the
-    majority.  Input pins are the inputs a CellChar has capacitances for.
+    ``areas``: um2 per cell; ``next_state``: Liberty next_state per cell, the cell's own
+    threshold function (``Cell.verilog_expr``, ``ThresholdFunction.verilog_expr``).  A cell
+    without one is an error: no function is assumed from its pins (esth211 has pins A B C
+    like the majority).  Input pins are the inputs a CellChar has capacitances for.
     """
     if not cells:
         raise ValueError("no cells")
@@ -79,7 +78,10 @@ def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float],
     for c in cells:
         if (c.corner, c.temp, c.vdd) != (c0.corner, c0.temp, c0.vdd):
             raise ValueError("cells of one library must share corner, temperature and VDD")
-    next_state = next_state or {}
+    unnamed = [c.cell for c in cells if not next_state.get(c.cell)]
+    if unnamed:
+        raise ValueError(f"no next_state (the cell's threshold function) for cell(s) "
+                         f"{', '.join(unnamed)}")
     vdd, temp = c0.vdd, c0.temp
     oc = f"{c0.corner}_{'n' if temp < 0 else ''}{abs(temp):03g}C_{vdd:.2f}".replace(".", "v")
     w = _W()
@@ -146,9 +148,7 @@ def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float],
         w.close()
 
     for c in cells:
-        if c.cell not in next_state and set(_input_pins(c)) != {"A", "B", "C"}:
-            raise ValueError(f"{c.cell}: no next_state for inputs {_input_pins(c)}")
-        _cell(w, c, areas[c.cell], next_state.get(c.cell, MAJ3_NEXT_STATE), template)
+        _cell(w, c, areas[c.cell], next_state[c.cell], template)
     w.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
