@@ -6,10 +6,11 @@
 `timescale 1ns / 1ps
 `celldefine
 module esmaj3tspc_1 (
+    input A, input B, input C, input CLK,
 `ifdef USE_POWER_PINS
-    inout VPWR, inout VGND, inout VPB, inout VNB,
+    inout VGND, inout VNB, inout VPB, inout VPWR,
 `endif
-    input A, B, C, input CLK, output reg Q
+    output reg Q
 );
   wire next_q = (A & B) | (A & C) | (B & C);
   reg notifier;
@@ -35,10 +36,11 @@ endmodule
 `timescale 1ns / 1ps
 `celldefine
 module esmaj3pl_1 (
+    input A, input B, input C, input CLK,
 `ifdef USE_POWER_PINS
-    inout VPWR, inout VGND, inout VPB, inout VNB,
+    inout VGND, inout VNB, inout VPB, inout VPWR,
 `endif
-    input A, B, C, input CLK, output reg Q
+    output reg Q
 );
   wire next_q = (A & B) | (A & C) | (B & C);
   reg notifier;
@@ -64,10 +66,11 @@ endmodule
 `timescale 1ns / 1ps
 `celldefine
 module esmaj3sa_1 (
+    input A, input B, input C, input CLK,
 `ifdef USE_POWER_PINS
-    inout VPWR, inout VGND, inout VPB, inout VNB,
+    inout VGND, inout VNB, inout VPB, inout VPWR,
 `endif
-    input A, B, C, input CLK, output reg Q
+    output reg Q
 );
   wire next_q = (A & B) | (A & C) | (B & C);
   reg notifier;

@@ -5,10 +5,11 @@
 `timescale 1ns / 1ps
 `celldefine
 module esmaj3sa_1 (
+    input A, input B, input C, input CLK,
 `ifdef USE_POWER_PINS
-    inout VPWR, inout VGND, inout VPB, inout VNB,
+    inout VGND, inout VNB, inout VPB, inout VPWR,
 `endif
-    input A, B, C, input CLK, output reg Q
+    output reg Q
 );
   wire next_q = (A & B) | (A & C) | (B & C);
   reg notifier;

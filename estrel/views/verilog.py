@@ -48,6 +48,37 @@ def _v(x: float) -> str:
     return f"{x:.4f}"
 
 
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def port_list(cell: Cell) -> str:
+    """The module's port declarations in the order of the cell's CDL ``.subckt`` line
+    (``cell.circuit.pins``, hd order: inputs, supplies, output), the supplies under
+    ```ifdef USE_POWER_PINS``: one interface order for every netlist that connects the cell
+    by position (estrel.signoff.interface checks the committed views against each other)."""
+    pins = cell.circuit.pins
+    want = {*cell.inputs, "CLK", "Q", *SUPPLIES}
+    if set(pins) != want or len(pins) != len(want):
+        raise ValueError(f"{cell.name}: CDL pins {pins} are not its inputs {cell.inputs}, "
+                         f"CLK, Q and {SUPPLIES}")
+    if pins[-1] in SUPPLIES:
+        # the comma after the last port outside the `ifdef would be wrong without power pins
+        raise ValueError(f"{cell.name}: the last pin {pins[-1]} is a supply")
+    runs: list[list[str]] = []
+    for pin in pins:
+        if runs and (pin in SUPPLIES) == (runs[-1][0] in SUPPLIES):
+            runs[-1].append(pin)
+        else:
+            runs.append([pin])
+    kind = {p: "input" for p in (*cell.inputs, "CLK")} | {"Q": "output reg"} \
+        | {p: "inout" for p in SUPPLIES}
+    lines = []
+    for k, run in enumerate(runs):
+        text = "    " + ", ".join(f"{kind[p]} {p}" for p in run) + ("," if k < len(runs) - 1 else "")
+        lines += ["`ifdef USE_POWER_PINS", text, "`endif"] if run[0] in SUPPLIES else [text]
+    return "\n".join(lines)
+
+
 def cell_verilog(cell: Cell, liberty: Path) -> str:
     """The model of ``cell``: Q <= its threshold function on rising CLK, a specify block with
     the clock-to-Q path and one $setuphold pair per input, numbers from ``liberty``."""
@@ -55,7 +86,6 @@ def cell_verilog(cell: Cell, liberty: Path) -> str:
     if clash:
         raise ValueError(f"{cell.name}: input(s) {clash} clash with the model's own names")
     s = specify_numbers(liberty, cell)
-    ins = ", ".join(cell.inputs)
     checks = []
     for pin in cell.inputs:
         checks.append(f"    $setuphold(posedge CLK, posedge {pin}, {_v(s[f'setup_{pin}_rise'])}, "
@@ -70,10 +100,7 @@ def cell_verilog(cell: Cell, liberty: Path) -> str:
 `timescale 1ns / 1ps
 `celldefine
 module {cell.name} (
-`ifdef USE_POWER_PINS
-    inout VPWR, inout VGND, inout VPB, inout VNB,
-`endif
-    input {ins}, input CLK, output reg Q
+{port_list(cell)}
 );
   wire {NEXT_Q} = {cell.verilog_expr};
   reg {NOTIFIER};
