@@ -97,7 +97,6 @@ class Cell:
     threshold: int
     inputs: tuple[str, ...]
     style: str                      # tspc | pl | sa
-    only_contact: tuple[float, float]   # a licon that is its node's only contact (LVS damage)
     # inner nets named in the extracted netlists: net -> (x, y, layer) on a shape of the net
     probes: Mapping[str, tuple[float, float, str]] = field(default_factory=dict, compare=False)
 
@@ -160,21 +159,21 @@ def _esmaj3tspc_1() -> Cell:
     from estrel.circuits.esmaj3tspc import CIRCUIT
     from estrel.layout import esmaj3tspc as lay
     return Cell("esmaj3tspc_1", CIRCUIT, lay.esmaj3tspc_1, lay.WIDTH, (1, 1, 1), 2,
-                ("A", "B", "C"), "tspc", lay.ONLY_CONTACT, lay.PROBES)
+                ("A", "B", "C"), "tspc", lay.PROBES)
 
 
 def _esmaj3pl_1() -> Cell:
     from estrel.circuits.esmaj3pl import CIRCUIT
     from estrel.layout import esmaj3pl as lay
     return Cell("esmaj3pl_1", CIRCUIT, lay.esmaj3pl_1, lay.WIDTH, (1, 1, 1), 2,
-                ("A", "B", "C"), "pl", lay.ONLY_CONTACT, lay.PROBES)
+                ("A", "B", "C"), "pl", lay.PROBES)
 
 
 def _esmaj3sa_1() -> Cell:
     from estrel.circuits.sa import CIRCUIT
     from estrel.layout import esmaj3sa as lay
     return Cell("esmaj3sa_1", CIRCUIT, lay.esmaj3sa_1, lay.WIDTH, (1, 1, 1), 2,
-                ("A", "B", "C"), "sa", lay.only_contact(), lay.probes())
+                ("A", "B", "C"), "sa", lay.probes())
 
 
 def library() -> list[Cell]:

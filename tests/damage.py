@@ -350,16 +350,129 @@ def spacing_cut(gds: Path, top: str, layer: str, out: Path, gap: float) -> Spaci
                      f"(refused: {refused or 'no gap wider than the rule'})")
 
 
-def remove_contact(gds: Path, top: str, at: tuple[float, float], out: Path) -> Path:
-    """Delete the licon1 whose box holds the point ``at`` (um)."""
+@dataclass(frozen=True)
+class SoleContact:
+    """A contact whose removal splits its net into parts LVS sees: ``parts`` describes each
+    (its pin labels, or the device terminals it holds)."""
+    layer: str                                  # "licon1" or "mcon"
+    box: tuple[float, float, float, float]      # um, x1 y1 x2 y2
+    parts: tuple[str, ...]
+
+    def where(self) -> str:
+        b = ", ".join(f"{v:.3f}" for v in self.box)
+        return f"{self.layer} ({b}) joins " + " and ".join(self.parts)
+
+
+class _Nodes:
+    """Union-find over conductor pieces."""
+
+    def __init__(self, n: int):
+        self.up = list(range(n))
+
+    def find(self, a: int) -> int:
+        while self.up[a] != a:
+            self.up[a] = self.up[self.up[a]]
+            a = self.up[a]
+        return a
+
+    def join(self, a: int, b: int) -> None:
+        self.up[self.find(a)] = self.find(b)
+
+
+def sole_contacts(gds: Path, top: str) -> list[SoleContact]:
+    """Every contact (licon1, then mcon; each by its lowest, then leftmost corner) that is
+    the only connection between two parts of its net which LVS tells apart, found from the
+    drawn shapes of a flat cell: the conductors are diffusion cut by poly (source/drain
+    terminals), tap, poly (a gate where it crosses diffusion), li1 and met1 (with their pin
+    shapes); a part counts if it holds a source/drain, a gate or a pin label.  A tap or a
+    shape no device and no pin reaches does not count: cutting it off changes nothing LVS
+    compares."""
     import klayout.db as db
     ly = _layout(gds)
     cell = ly.cell(top)
-    li = ly.layer(*GDS["licon1"])
-    pt = db.DPoint(*at).to_itype(ly.dbu)
-    hits = [s for s in cell.shapes(li).each() if s.bbox().contains(pt)]
+    if cell is None:
+        raise ValueError(f"{gds} has no cell {top}")
+    if cell.child_cells():
+        raise ValueError(f"{top} in {gds} is not flat: contacts of its children are not read")
+    d = ly.dbu
+
+    def shapes(*names):
+        return _region(ly, cell, *names)
+    diff, poly = shapes("diff"), shapes("poly")
+    texts = {}
+    for name in ("li1", "met1"):
+        li = ly.find_layer(*GDS[f"{name}.label"])
+        texts[name] = [] if li is None else [
+            (s.text_string, s.text.trans.disp) for s in cell.shapes(li).each(db.Shapes.STexts)]
+
+    def at(p) -> str:
+        c = p.bbox().center()
+        return f"({c.x * d:.3f}, {c.y * d:.3f})"
+
+    def pin(name):
+        def what(p):
+            hits = sorted(t for t, pt in texts[name] if p.inside(pt))
+            return f"pin {'/'.join(hits)}" if hits else None
+        return what
+    # (conductor, its merged shapes, what a piece of it holds for LVS or None)
+    conductors = [
+        ("diff", diff - poly, lambda p: f"source/drain at {at(p)}"),
+        ("tap", shapes("tap"), lambda p: None),
+        ("poly", poly, lambda p: f"gate at {at(p)}" if (db.Region(p) & diff).count() else None),
+        ("li1", shapes("li1", "li1.pin"), pin("li1")),
+        ("met1", shapes("met1", "met1.pin"), pin("met1")),
+    ]
+    pieces: list[tuple[object, str | None]] = []
+    groups: dict[str, list[int]] = {}
+    for name, region, what in conductors:
+        groups[name] = []
+        for p in region.each():
+            groups[name].append(len(pieces))
+            pieces.append((db.Region(p), what(p)))
+    # the conductors each contact joins: (below, above)
+    below = {"licon1": ("diff", "tap", "poly"), "mcon": ("li1",)}
+    above = {"licon1": ("li1",), "mcon": ("met1",)}
+    contacts = []
+    for layer in ("licon1", "mcon"):
+        li = ly.find_layer(*GDS[layer])
+        boxes = [] if li is None else sorted(
+            (s.bbox() for s in cell.shapes(li).each()), key=lambda b: (b.bottom, b.left))
+        for b in boxes:
+            cut = db.Region(b)
+            touch = [[i for g in side[layer] for i in groups[g]
+                      if not (pieces[i][0] & cut).is_empty()] for side in (below, above)]
+            contacts.append((layer, b, touch[0] + touch[1], all(touch)))
+    out = []
+    for c, (layer, b, nodes, joins) in enumerate(contacts):
+        if not joins:
+            continue
+        u = _Nodes(len(pieces))
+        for e, (_, _, others, _) in enumerate(contacts):
+            if e != c:
+                for i in others[1:]:
+                    u.join(others[0], i)
+        # the net this contact belongs to, split into its parts without it
+        parts = {}
+        net = {u.find(i) for i in nodes}
+        for i in range(len(pieces)):
+            if u.find(i) in net and pieces[i][1]:
+                parts.setdefault(u.find(i), []).append(pieces[i][1])
+        if len(net) > 1 and len(parts) > 1:
+            out.append(SoleContact(layer, (b.left * d, b.bottom * d, b.right * d, b.top * d),
+                                   tuple(", ".join(sorted(v)[:3]) for v in parts.values())))
+    return out
+
+
+def remove_contact(gds: Path, top: str, contact: SoleContact, out: Path) -> Path:
+    """A copy of the cell without the contact ``contact`` (:func:`sole_contacts`)."""
+    import klayout.db as db
+    ly = _layout(gds)
+    cell = ly.cell(top)
+    li = ly.layer(*GDS[contact.layer])
+    box = db.DBox(*contact.box).to_itype(ly.dbu)
+    hits = [s for s in cell.shapes(li).each() if s.bbox() == box]
     if len(hits) != 1:
-        raise ValueError(f"expected one licon at {at}, found {len(hits)}")
+        raise ValueError(f"expected one {contact.layer} at {contact.box}, found {len(hits)}")
     cell.shapes(li).erase(hits[0])
     ly.write(str(out))
     return out

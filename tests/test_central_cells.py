@@ -188,12 +188,20 @@ def test_committed_cdl_is_the_circuit(name, rebuilt):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_catches_removed_contact(name, rebuilt):
-    from damage import remove_contact
+    """A contact that is the only link between two parts of its net LVS tells apart, found
+    from the drawn shapes (damage.sole_contacts: the first licon1 and the first mcon),
+    removed from a copy: LVS fails on each copy (the cell itself passes,
+    test_lvs_matches_schematic)."""
+    from damage import remove_contact, sole_contacts
     cell, gds, cdl = rebuilt[name]
-    wd = workdir(name, "dmg_contact")
-    bad = remove_contact(gds, name, cell.only_contact, wd / "cell.gds")
-    r = netgen_lvs(extract(bad, name, wd, parasitics=False), name, cdl, name, wd)
-    assert not r.match
+    found = sole_contacts(gds, name)
+    for layer in ("licon1", "mcon"):
+        picks = [c for c in found if c.layer == layer]
+        assert picks, f"{name}: no {layer} is the only link of its net"
+        wd = workdir(name, f"dmg_contact_{layer}")
+        bad = remove_contact(gds, name, picks[0], wd / "cell.gds")
+        r = netgen_lvs(extract(bad, name, wd, parasitics=False), name, cdl, name, wd)
+        assert not r.match, f"LVS missed the removed {picks[0].where()}"
 
 
 @pytest.fixture(scope="module")

@@ -373,7 +373,6 @@ def _draw():
     pins.append(("Q", qbox))
     pts["M"] = (x, 1.19)
     pts["MB"] = (y, 1.19)
-    ONLY = (z, T.NCONTACT_Y)
 
     # ------------------------------------------------------------------ row 1: block Y
     # P driver, NAND, delay chain (gate length SIZES.chain_ln), input inverters, clock
@@ -530,7 +529,7 @@ def _draw():
         lo, hi = row.span(y0_, y1_)
         rect(cell, "li1.pin", x0_, lo, x1_, hi)
         label(cell, "li1.label", net, (x0_ + x1_) / 2, (lo + hi) / 2)
-    return cell, pts, ONLY
+    return cell, pts
 
 
 def esmaj3pl_1() -> gdstk.Cell:
@@ -538,5 +537,5 @@ def esmaj3pl_1() -> gdstk.Cell:
     return _draw()[0]
 
 
-_CELL, _PTS, ONLY_CONTACT = _draw()
+_CELL, _PTS = _draw()
 PROBES = {k: (round(x, 4), round(y, 4), "li1") for k, (x, y) in _PTS.items()}

@@ -341,13 +341,12 @@ def _latch(cell: gdstk.Cell, q: float) -> list:
     pen.poly_contact(x_e, H_ROW)
     pen.mcon(x_e, Y_CH2)
     points = {"QI": (round((pp["qi"] + pn1["qi"]) / 2, 4), T.ROWS[1].y(y_bar)),
-              "QBI": (pp["qb"], T.ROWS[1].y((Y_LATCH + P0) / 2)),
-              "only_contact": (pn1["qi"], T.ROWS[1].y(T.NCONTACT_Y))}
+              "QBI": (pp["qb"], T.ROWS[1].y((Y_LATCH + P0) / 2))}
     return [("Q", q_pin)], points
 
 
 def _draw() -> tuple[gdstk.Cell, dict[str, tuple[float, float]]]:
-    """The cell and the cell coordinates of its named inner points (probes, the contact)."""
+    """The cell and the cell coordinates of its named inner points (probes)."""
     T.check_canvas_matches()
     cell = gdstk.Cell(NAME)
     T.draw_frame(cell, WIDTH)
@@ -394,10 +393,5 @@ def probes() -> dict[str, tuple[float, float, str]]:
     """Inner nets with a point on their li1 (estrel.signoff.extract probes): the sense
     nodes, the bank, switch and latch nodes."""
     points = _draw()[1]
-    return {net: (snap(x), snap(y), "li1") for net, (x, y) in points.items() if net != "only_contact"}
+    return {net: (snap(x), snap(y), "li1") for net, (x, y) in points.items()}
 
-
-@cache
-def only_contact() -> tuple[float, float]:
-    """A licon that is its node's only contact: the latch nfet drain of QI (LVS damage)."""
-    return _draw()[1]["only_contact"]

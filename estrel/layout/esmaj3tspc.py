@@ -99,9 +99,6 @@ def _row0(cell: gdstk.Cell) -> list[Pin]:
 
 
 D_GATE_X = 3.91
-# A licon that is the only contact of its diffusion node (the inverter nfet's drain, D):
-# CI removes it from a copy and LVS must fail.
-ONLY_CONTACT = (3.56, T.NCONTACT_Y)
 # Points (cell coordinates, um) on the li1 of the flip-flop's inner nets, for
 # extract(..., probes=PROBES): row 1 is mirrored, so y = T.ROWS[1].y(local) = 5.44 - local.
 #   X:  the first-stage n-drain column (xn = D_GATE_X - 0.345) where it meets the X bar
