@@ -785,27 +785,135 @@ def move_bank_finger(netlist: Path, out: Path, gate: str, from_node: str, to_nod
 
 
 def change_cdl_w(cdl: Path, out: Path, device: str | None = None, factor: float = 2.0) -> Path:
-    """Multiply the w= of one transistor of a CDL (an M or X card with a w= parameter) by
-    ``factor``: ``device`` by its card name, or else the first such card. Every connection
-    stays; only a property changes, which LVS must report as a property error (a block run
-    compares each cell as a subcircuit, where netgen still says "match uniquely")."""
-    text = Path(cdl).read_text()
-    lines = re.sub(r"\n\+", " ", text).splitlines()   # join continuation lines
-    w_re = re.compile(r"(?<=\s)([wW]=)([0-9.eE+-]+)(u?)(?=\s|$)")
-    hits = [k for k, ln in enumerate(lines)
-            if ln[:1] in "MmXx" and w_re.search(ln)
-            and (device is None or ln.split()[0] == device)]
+    """Multiply the w= of one transistor of a CDL by ``factor``: ``device`` by its card name,
+    or else the first transistor card (see :func:`change_cdl_size`)."""
+    return change_cdl_size(cdl, out, "w", factor, device).cdl
+
+
+@dataclass(frozen=True)
+class SizeChange:
+    """A CDL copy with one transistor's W or L changed: ``prop`` of ``device`` went from
+    ``old`` to ``new`` (um, as written in the copy)."""
+    cdl: Path
+    device: str
+    prop: str       # "w" or "l"
+    old: float
+    new: float
+
+    @property
+    def factor(self) -> float:
+        return self.new / self.old
+
+
+def _size_text(value: float) -> str:
+    """``value`` with enough digits to read back as itself (to 1e-12 relative): a copy off
+    by a tolerance's fraction must not be rounded back towards the original when printed,
+    as the CDL writer's four digits would."""
+    text = f"{value:.12g}"
+    if abs(float(text) - value) > 1e-12 * abs(value):
+        raise ValueError(f"{value!r} does not survive printing as {text}")
+    return text
+
+
+def change_cdl_size(cdl: Path, out: Path, prop: str, factor: float,
+                    device: str | None = None) -> SizeChange:
+    """A copy of a CDL with the ``prop`` (``"w"`` or ``"l"``) of one transistor times
+    ``factor``: ``device`` by its card name, or else the first transistor card.  Every
+    connection stays; only a property changes, which LVS must report as a property error
+    once the change is past netgen's tolerance (a block run compares each cell as a
+    subcircuit, where netgen still says "match uniquely").  The value is written with as
+    many digits as it needs, and read back: the copy's value is the original times
+    ``factor`` to 1e-9."""
+    prop = prop.lower()
+    if prop not in ("w", "l"):
+        raise ValueError(f"change_cdl_size: prop {prop!r} is neither w nor l")
+    lines = read_for_edit(cdl, out)
+    hits = [f for f in fets(lines) if device is None or f.name == device]
     if not hits:
-        raise ValueError(f"{cdl}: no transistor card with w= " + (f"named {device}" if device else ""))
-    k = hits[0]
-    old = lines[k]
-    m = w_re.search(old)
-    new_w = float(m.group(2)) * factor
-    if new_w == float(m.group(2)):
-        raise ValueError(f"change_cdl_w: factor {factor} leaves w={m.group(2)} as it is")
-    lines[k] = old[:m.start()] + f"{m.group(1)}{new_w:.6g}{m.group(3)}" + old[m.end():]
-    lines.insert(k, f"* estrel damage: {old.split()[0]} w={m.group(2)}{m.group(3)} -> {new_w:.6g}{m.group(3)}")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+        raise ValueError(f"{cdl}: no transistor card" + (f" named {device}" if device else ""))
+    victim = hits[0]
+    keys = [k for k, p in enumerate(victim.params) if p.split("=", 1)[0].lower() == prop]
+    if len(keys) != 1:
+        raise ValueError(f"{cdl}: {victim.name} has {len(keys)} {prop}= parameters")
+    k = keys[0]
+    name, value = victim.params[k].split("=", 1)
+    old = float(value.rstrip("uU"))     # a unit suffix stays as it was
+    unit = value[len(value.rstrip("uU")):]
+    text = _size_text(old * factor)
+    new = float(text)
+    if new == old:
+        raise ValueError(f"change_cdl_size: factor {factor} leaves {prop}={value} as it is")
+    params = victim.params[:k] + (f"{name}={text}{unit}",) + victim.params[k + 1:]
+    from dataclasses import replace
+    card = replace(victim, params=params).card()
+    written = write_lines(replace_card(lines, victim, [
+        f"* estrel damage: {victim.name} {prop}={value} -> {text}{unit} (x{factor:g})", card]), out)
+    back = next(f for f in fets(Path(written).read_text().splitlines()) if f.name == victim.name)
+    got = float(dict(p.split("=", 1) for p in back.params)[name].rstrip("uU"))
+    if abs(got / old - factor) > 1e-9:
+        raise ValueError(f"change_cdl_size: {victim.name} {prop} reads {got} in {written}, "
+                         f"not {old} x {factor}")
+    return SizeChange(Path(written), victim.name, prop, old, got)
+
+
+def unmerged_device(cdl: Path):
+    """The first transistor card of a CDL that netgen compares on its own: no other card of
+    its model shares its gate, bulk and both diffusion nets.  netgen's sky130A setup merges
+    such parallel devices (``parallel {w add}``) and compares their summed W, so one finger
+    of k changed by x % moves the sum by x/k % only.  Its card, a
+    :class:`estrel.signoff.netcards.Fet`."""
+    devices = fets(Path(cdl).read_text().splitlines())
+
+    def key(f) -> tuple:
+        return (f.model.lower(), node_key(f.g), node_key(f.b),
+                frozenset((node_key(f.d), node_key(f.s))))
+    for f in devices:
+        if sum(key(g) == key(f) for g in devices) == 1:
+            return f
+    raise ValueError(f"{cdl}: every transistor has a parallel twin")
+
+
+def _tolerance_blocks(setup: Path) -> list[tuple[list[str], list[int], dict[str, float]]]:
+    """(device models, line numbers of the tolerance lines, {property: tolerance}) of each
+    ``set devices {}`` ... ``foreach dev $devices {...}`` block of a netgen setup file."""
+    blocks: list[tuple[list[str], list[int], dict[str, float]]] = []
+    lines = Path(setup).read_text().splitlines()
+    for k, line in enumerate(lines):
+        body = line.strip()
+        if re.match(r"set\s+devices\s+\{\s*\}", body):
+            blocks.append(([], [], {}))
+        elif blocks and (m := re.match(r"lappend\s+devices\s+(.+)", body)):
+            blocks[-1][0].extend(m.group(1).split())
+        elif blocks and re.search(r"\btolerance\b", body):
+            got = dict((p, float(v)) for p, v in
+                       re.findall(r"\{\s*(\w+)\s+([0-9.eE+-]+)\s*\}", body))
+            for p, v in got.items():
+                if blocks[-1][2].setdefault(p, v) != v:
+                    raise ValueError(f"{setup}:{k + 1}: {p} tolerance {v} differs from "
+                                     f"{blocks[-1][2][p]} earlier in the block")
+            blocks[-1][1].append(k)
+    return blocks
+
+
+def netgen_tolerance(setup: Path, model: str) -> dict[str, float]:
+    """{property: relative tolerance} netgen's setup file gives transistors of ``model``
+    (e.g. {"w": 0.01, "l": 0.01} for sky130_fd_pr__nfet_01v8)."""
+    found = [tol for models, _, tol in _tolerance_blocks(setup) if model in models]
+    if len(found) != 1 or not {"w", "l"} <= set(found[0]):
+        raise ValueError(f"{setup}: want one block with W and L tolerances for {model}, "
+                         f"found {found}")
+    return found[0]
+
+
+def netgen_setup_with_tolerance(setup: Path, model: str, tolerance: float, out: Path) -> Path:
+    """A copy of netgen's setup file in which the block that holds ``model`` compares W and
+    L with ``tolerance`` instead of its own: a tighter copy shows that a copy passing under
+    the kit's tolerance passes because of it (netgen did compare that property)."""
+    lines = Path(setup).read_text().splitlines()
+    blocks = [b for b in _tolerance_blocks(setup) if model in b[0]]
+    if len(blocks) != 1 or not blocks[0][1]:
+        raise ValueError(f"{setup}: no single tolerance block for {model}")
+    for k in blocks[0][1]:
+        lines[k] = re.sub(r"(\{\s*[wl]\s+)[0-9.eE+-]+(\s*\})", rf"\g<1>{tolerance:g}\g<2>",
+                          lines[k])
+    return write_lines(lines, out)
