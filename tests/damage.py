@@ -856,6 +856,41 @@ def change_cdl_size(cdl: Path, out: Path, prop: str, factor: float,
     return SizeChange(Path(written), victim.name, prop, old, got)
 
 
+def swap_subckt_ports(cdl: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """A copy of a CDL with ports ``a`` and ``b`` of ``.subckt cell`` trading places in its
+    port list (the devices inside keep their nets)."""
+    lines = read_for_edit(cdl, out)
+    for first, last, tok in cards(lines):
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports = tok[2:]
+            if a == b or a not in ports or b not in ports:
+                raise ValueError(f"{cdl}: .subckt {cell} {' '.join(ports)} has not both {a} and {b}")
+            i, j = ports.index(a), ports.index(b)
+            ports[i], ports[j] = ports[j], ports[i]
+            return write_lines(lines[:first] + [f"* estrel damage: ports {a} and {b} swapped",
+                                                f"{tok[0]} {cell} {' '.join(ports)}"]
+                               + lines[last + 1:], out)
+    raise ValueError(f"{cdl}: no .subckt {cell}")
+
+
+def swap_verilog_ports(verilog: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """A copy of a Verilog file in which ports ``a`` and ``b`` of ``module cell`` trade
+    names in the module's port list (its body unchanged): the port order changes."""
+    text = Path(verilog).read_text()
+    m = re.search(rf"^module {re.escape(cell)} \((.*?)\);", text, re.M | re.S)
+    if not m:
+        raise ValueError(f"no module {cell} in {verilog}")
+    head, n = re.subn(rf"\b({re.escape(a)}|{re.escape(b)})\b",
+                      lambda w: b if w.group(1) == a else a, m.group(1))
+    if a == b or n != 2:
+        raise ValueError(f"module {cell} of {verilog}: want {a} and {b} once each in its "
+                         f"port list, found {n} names")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:m.start(1)] + head + text[m.end(1):])
+    return out
+
+
 def unmerged_device(cdl: Path):
     """The first transistor card of a CDL that netgen compares on its own: no other card of
     its model shares its gate, bulk and both diffusion nets.  netgen's sky130A setup merges

@@ -241,6 +241,52 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
         f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
 
 
+def _wrapper_call(wrapper) -> list[str]:
+    """The terminals of the one cell call in a wrapper netlist, in order."""
+    calls = [line.split() for line in wrapper.read_text().splitlines() if line[:1] in "Xx"]
+    assert len(calls) == 1, calls
+    return calls[0][1:-1]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_interface_lvs_catches_two_swapped_ports(name, rebuilt):
+    """netgen pairs a top cell's pins by name, so a CDL with two ports swapped in its
+    .subckt line passes the cell's own LVS (checked here: why the interface LVS exists).
+    Judged through the harness that calls the CDL by position in the Verilog module's port
+    order (estrel.signoff.interface), the copy fails, on netgen's harness LVS itself and on
+    the port order; so does a Verilog copy with the two ports swapped; the CDL and Verilog
+    as they are pass.  The two ports are the cell's first two inputs, alike for a majority
+    (only the pins tell them apart).  A swap of VNB with VGND, which the taps join, is left
+    to the port order, and it is caught there."""
+    from damage import swap_subckt_ports, swap_verilog_ports
+    from estrel.signoff.interface import TIES, interface_lvs, verilog_ports
+    cell, gds, cdl = rebuilt[name]
+    verilog = CELLS / name / f"{name}.v"
+    wd = workdir(name, "interface")
+    order = verilog_ports(verilog, name, wd)
+    good = interface_lvs(gds, name, cdl, verilog, wd / "good")
+    assert good.match, good.reasons
+    # the wrapper calls the cell in the Verilog module's port order
+    wrapper = wd / "good" / f"{name}__between_taps.wrapper.spice"
+    assert _wrapper_call(wrapper) == [TIES.get(p, p) for p in order]
+
+    a, b = cell.inputs[:2]
+    bad_cdl = swap_subckt_ports(cdl, name, a, b, wd / "swapped_cdl" / f"{name}.cdl")
+    flat = netgen_lvs(extract(gds, name, wd / "flat", parasitics=False), name, bad_cdl, name,
+                      wd / "flat")
+    assert flat.match, flat.reasons
+    bad_verilog = swap_verilog_ports(verilog, name, a, b, wd / "swapped_v" / f"{name}.v")
+    for tag, c, v in (("swapped_cdl", bad_cdl, verilog), ("swapped_v", cdl, bad_verilog)):
+        r = interface_lvs(gds, name, c, v, wd / tag)
+        assert not r.match, f"{tag}: {a} and {b} swapped went unnoticed"
+        assert any("port order" in x for x in r.reasons), (tag, r.reasons)
+        assert any("pins differ" in x for x in r.reasons), (tag, r.reasons)
+
+    tied = swap_subckt_ports(cdl, name, "VNB", "VGND", wd / "swapped_tied" / f"{name}.cdl")
+    r = interface_lvs(gds, name, tied, verilog, wd / "swapped_tied")
+    assert not r.match and any("port order" in x for x in r.reasons), r.reasons
+
+
 @pytest.fixture(scope="module")
 def sim_dut(extracted):
     """The central cells' extracted netlists (conftest.extracted)."""

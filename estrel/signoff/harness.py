@@ -1,4 +1,5 @@
-"""Test layouts for DRC sign-off: a cell between kit taps, and an abutment array.
+"""Test layouts for DRC (and the interface LVS) sign-off: a cell between kit taps, and an
+abutment array.
 
 A lone cell is not a fair DRC object: Magic reports the tap / latch-up rules (LU.2, LU.3,
 nwell.4) on it, and abutment faults (poly or well too close to the cell edge) only show
@@ -23,6 +24,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import hd_dir
+from .extract import PIN_TEXT_LAYERS
 
 ROW_H = 2.72  # um, one sky130_fd_sc_hd row
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -113,10 +115,37 @@ def _place_taps(top: db.Cell, ti: int, x_um: float, hd_rows: int) -> None:
         top.insert(db.CellInstArray(ti, t))
 
 
-def between_taps(cell_gds: Path, top: str, out: Path) -> Harness:
-    """Write `out` (GDS): cell `top` with a kit tap column on its left and right."""
+def _copy_labels(ly: db.Layout, harness: db.Cell, ci: int, trans: db.Trans,
+                 pins: tuple[str, ...]) -> None:
+    """Copy the texts of ``pins`` from the cell (index ``ci``, placed with ``trans``) into
+    the harness top, on their own layers: Magic makes them ports of the extracted top (its
+    labels name the paint of the cell below), so an LVS of the harness can compare the
+    top's pins by name."""
+    cell = ly.cell(ci)
+    found = set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in PIN_TEXT_LAYERS:
+            continue
+        for s in cell.shapes(li).each(db.Shapes.STexts):
+            if s.text_string in pins:
+                harness.shapes(li).insert(s.text.transformed(trans))
+                found.add(s.text_string)
+    missing = [p for p in pins if p not in found]
+    if missing:
+        raise HarnessError(f"{cell.name} has no pin text for {missing}")
+
+
+def between_taps(cell_gds: Path, top: str, out: Path, pins: tuple[str, ...] = ()) -> Harness:
+    """Write `out` (GDS): cell `top` with a kit tap column on its left and right.
+
+    ``pins``: the cell's pin texts copied into the harness top (see :func:`_copy_labels`),
+    for an LVS of the cell as placed (estrel.signoff.interface); DRC takes none.  The taps
+    tie VPB to VPWR and VNB to VGND, so those are one net each in the harness."""
     ly, harness, ci, ti, box, w, h, rows = _setup(cell_gds, top, "between_taps", out)
-    harness.insert(db.CellInstArray(ci, db.Trans(-box.left, -box.bottom)))
+    place = db.Trans(-box.left, -box.bottom)
+    harness.insert(db.CellInstArray(ci, place))
+    _copy_labels(ly, harness, ci, place, tuple(pins))
     _place_taps(harness, ti, -TAP_W, rows)
     _place_taps(harness, ti, w, rows)
     out = Path(out).resolve()
