@@ -208,12 +208,12 @@ def test_lvs_catches_removed_contact(name, rebuilt):
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
     """One transistor's W (or L) in a copy of the CDL set 1.5 times netgen's relative
-    tolerance off (the kit's setup file: 0.01, so +1.5 %) fails LVS on a property error of
-    that device; 0.5 times it (+0.5 %) passes.  The pass is netgen's tolerance at work: the
-    copy holds the value to 1e-9 (not rounded back by printing), and the same copy fails
-    under a copy of the setup whose tolerance is a quarter of the kit's.  The device is one
-    netgen compares on its own (damage.unmerged_device: parallel fingers are compared by
-    their summed W)."""
+    tolerance off (the kit's setup file: 0.01, so +1.5 %, and -1.5 %) fails LVS on a
+    property error; 0.5 times it (+0.5 %, -0.5 %) passes.  The pass is netgen's tolerance at
+    work: the copy holds the value to 1e-9 (not rounded back by printing), and the same copy
+    fails under a copy of the setup whose tolerance is a quarter of the kit's.  The device
+    is one netgen compares on its own (damage.unmerged_device: parallel fingers are
+    compared by their summed W)."""
     import estrel.signoff.lvs as lvs
     from damage import (change_cdl_size, netgen_setup_with_tolerance, netgen_tolerance,
                         unmerged_device)
@@ -223,22 +223,26 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
     lay = extract(gds, name, wd, parasitics=False)
     device = unmerged_device(cdl)
     tol = netgen_tolerance(netgen_setup(), device.model)[prop]
-    runs = {}
-    for tag, k in (("past", 1.5), ("inside", 0.5)):
-        change = change_cdl_size(cdl, wd / tag / f"{name}.cdl", prop, 1 + k * tol, device.name)
-        assert change.device == device.name and change.prop == prop
-        assert change.factor == pytest.approx(1 + k * tol, rel=1e-9, abs=0), change
-        runs[tag] = (change, netgen_lvs(lay, name, change.cdl, name, wd / tag))
-    (past, r_past), (inside, r_inside) = runs["past"], runs["inside"]
-    assert not r_past.match, f"{past}: {r_past.summary()}"
-    assert any("property errors" in r and f": {prop} " in r for r in r_past.reasons), r_past.reasons
-    assert r_inside.match, f"{inside}: {r_inside.reasons}"
     tight = netgen_setup_with_tolerance(netgen_setup(), device.model, tol / 4,
                                         wd / "tight" / "setup.tcl")
-    monkeypatch.setattr(lvs, "netgen_setup", lambda: tight)
-    r_tight = lvs.netgen_lvs(lay, name, inside.cdl, name, wd / "tight")
-    assert any("property errors" in r and f": {prop} " in r for r in r_tight.reasons), (
-        f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
+    for side in (1, -1):
+        runs = {}
+        for tag, k in (("past", 1.5), ("inside", 0.5)):
+            factor = 1 + side * k * tol
+            change = change_cdl_size(cdl, wd / f"{tag}{side:+d}" / f"{name}.cdl", prop, factor,
+                                     device.name)
+            assert change.device == device.name and change.prop == prop
+            assert change.factor == pytest.approx(factor, rel=1e-9, abs=0), change
+            runs[tag] = (change, netgen_lvs(lay, name, change.cdl, name, wd / f"{tag}{side:+d}"))
+        (past, r_past), (inside, r_inside) = runs["past"], runs["inside"]
+        assert not r_past.match, f"{past}: {r_past.summary()}"
+        assert any("property errors" in r and f": {prop} " in r for r in r_past.reasons), r_past.reasons
+        assert r_inside.match, f"{inside}: {r_inside.reasons}"
+        with monkeypatch.context() as m:
+            m.setattr(lvs, "netgen_setup", lambda: tight)
+            r_tight = lvs.netgen_lvs(lay, name, inside.cdl, name, wd / f"tight{side:+d}")
+        assert any("property errors" in r and f": {prop} " in r for r in r_tight.reasons), (
+            f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
 
 
 def _wrapper_call(wrapper) -> list[str]:
