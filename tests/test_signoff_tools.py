@@ -507,3 +507,27 @@ def test_damage_on_real_extraction_caught_by_lvs(tspc_probed):
     moved_sim = move_bank_finger(sim, d / "moved.sim.spice", "CLK", "Y", "X", expect=1)
     assert [l for l in moved_sim.read_text().splitlines()
             if re.match(r"X\d+ X CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt", l)]
+
+
+def test_interface_order_of_a_missing_or_garbled_view_fails():
+    """The port-order check cannot run without its inputs: a Verilog file without the
+    module, one yosys cannot parse, and a CDL without the .subckt each raise, never an
+    empty (passing) list of reasons."""
+    from estrel.run import ToolError
+    from estrel.signoff.interface import port_order_reasons, verilog_ports
+    d = _dir("interface_inputs")
+    other = d / "other.v"
+    other.write_text("module other (input A, output Q);\n  assign Q = A;\nendmodule\n")
+    with pytest.raises(ToolError, match="no module cell"):
+        verilog_ports(other, "cell", d)
+    garbled = d / "garbled.v"
+    garbled.write_text("module cell (input A, output Q;\nendmodule\n")
+    with pytest.raises(ToolError):
+        verilog_ports(garbled, "cell", d)
+    cdl = d / "other.cdl"
+    cdl.write_text(".subckt other A Q\n.ends\n")
+    with pytest.raises(ExtractError, match="no .subckt cell"):
+        port_order_reasons(cdl, "cell", ["A", "Q"])
+    cdl.write_text(".subckt cell A Q\n.ends\n")
+    assert port_order_reasons(cdl, "cell", ["A", "Q"]) == []
+    assert port_order_reasons(cdl, "cell", ["Q", "A"]) != []

@@ -39,7 +39,8 @@ TIES = {"VPB": "VPWR", "VNB": "VGND"}
 
 def verilog_ports(verilog: Path, module: str, workdir: Path) -> list[str]:
     """Ports of ``module`` in a Verilog file, in their order, with ``USE_POWER_PINS`` defined
-    (read by yosys, the module as a black box)."""
+    (read by yosys, the module as a black box; its JSON lists a module's ports in the order
+    of the module's port list, tried on headers whose order is not alphabetical)."""
     workdir = Path(workdir).resolve()
     out = workdir / f"{module}.ports.json"
     out.unlink(missing_ok=True)
