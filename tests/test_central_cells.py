@@ -188,12 +188,107 @@ def test_committed_cdl_is_the_circuit(name, rebuilt):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_catches_removed_contact(name, rebuilt):
-    from damage import remove_contact
+    """A contact that is the only link between two parts of its net LVS tells apart, found
+    from the drawn shapes (damage.sole_contacts: the first licon1 and the first mcon),
+    removed from a copy: LVS fails on each copy (the cell itself passes,
+    test_lvs_matches_schematic)."""
+    from damage import remove_contact, sole_contacts
     cell, gds, cdl = rebuilt[name]
-    wd = workdir(name, "dmg_contact")
-    bad = remove_contact(gds, name, cell.only_contact, wd / "cell.gds")
-    r = netgen_lvs(extract(bad, name, wd, parasitics=False), name, cdl, name, wd)
-    assert not r.match
+    found = sole_contacts(gds, name)
+    for layer in ("licon1", "mcon"):
+        picks = [c for c in found if c.layer == layer]
+        assert picks, f"{name}: no {layer} is the only link of its net"
+        wd = workdir(name, f"dmg_contact_{layer}")
+        bad = remove_contact(gds, name, picks[0], wd / "cell.gds")
+        r = netgen_lvs(extract(bad, name, wd, parasitics=False), name, cdl, name, wd)
+        assert not r.match, f"LVS missed the removed {picks[0].where()}"
+
+
+@pytest.mark.parametrize("prop", ["w", "l"])
+@pytest.mark.parametrize("name", NAMES)
+def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
+    """One transistor's W (or L) in a copy of the CDL set 1.5 times netgen's relative
+    tolerance off (the kit's setup file: 0.01, so +1.5 %, and -1.5 %) fails LVS on a
+    property error; 0.5 times it (+0.5 %, -0.5 %) passes.  The pass is netgen's tolerance at
+    work: the copy holds the value to 1e-9 (not rounded back by printing), and the same copy
+    fails under a copy of the setup whose tolerance is a quarter of the kit's.  The device
+    is one netgen compares on its own (damage.unmerged_device: parallel fingers are
+    compared by their summed W)."""
+    import estrel.signoff.lvs as lvs
+    from damage import (change_cdl_size, netgen_setup_with_tolerance, netgen_tolerance,
+                        unmerged_device)
+    from estrel.kit import netgen_setup
+    cell, gds, cdl = rebuilt[name]
+    wd = workdir(name, f"dmg_{prop}_tolerance")
+    lay = extract(gds, name, wd, parasitics=False)
+    device = unmerged_device(cdl)
+    tol = netgen_tolerance(netgen_setup(), device.model)[prop]
+    tight = netgen_setup_with_tolerance(netgen_setup(), device.model, tol / 4,
+                                        wd / "tight" / "setup.tcl")
+    for side in (1, -1):
+        runs = {}
+        for tag, k in (("past", 1.5), ("inside", 0.5)):
+            factor = 1 + side * k * tol
+            change = change_cdl_size(cdl, wd / f"{tag}{side:+d}" / f"{name}.cdl", prop, factor,
+                                     device.name)
+            assert change.device == device.name and change.prop == prop
+            assert change.factor == pytest.approx(factor, rel=1e-9, abs=0), change
+            runs[tag] = (change, netgen_lvs(lay, name, change.cdl, name, wd / f"{tag}{side:+d}"))
+        (past, r_past), (inside, r_inside) = runs["past"], runs["inside"]
+        assert not r_past.match, f"{past}: {r_past.summary()}"
+        assert any("property errors" in r and f": {prop} " in r for r in r_past.reasons), r_past.reasons
+        assert r_inside.match, f"{inside}: {r_inside.reasons}"
+        with monkeypatch.context() as m:
+            m.setattr(lvs, "netgen_setup", lambda: tight)
+            r_tight = lvs.netgen_lvs(lay, name, inside.cdl, name, wd / f"tight{side:+d}")
+        assert any("property errors" in r and f": {prop} " in r for r in r_tight.reasons), (
+            f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
+
+
+def _wrapper_call(wrapper) -> list[str]:
+    """The terminals of the one cell call in a wrapper netlist, in order."""
+    calls = [line.split() for line in wrapper.read_text().splitlines() if line[:1] in "Xx"]
+    assert len(calls) == 1, calls
+    return calls[0][1:-1]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_interface_lvs_catches_two_swapped_ports(name, rebuilt):
+    """netgen pairs a top cell's pins by name, so a CDL with two ports swapped in its
+    .subckt line passes the cell's own LVS (checked here: why the interface LVS exists).
+    Judged through the harness that calls the CDL by position in the Verilog module's port
+    order (estrel.signoff.interface), the copy fails, on netgen's harness LVS itself and on
+    the port order; so does a Verilog copy with the two ports swapped; the CDL and Verilog
+    as they are pass.  The two ports are the cell's first two inputs, alike for a majority
+    (only the pins tell them apart).  A swap of VNB with VGND, which the taps join, is left
+    to the port order, and it is caught there."""
+    from damage import swap_subckt_ports, swap_verilog_ports
+    from estrel.signoff.interface import TIES, interface_lvs, verilog_ports
+    cell, gds, cdl = rebuilt[name]
+    verilog = CELLS / name / f"{name}.v"
+    wd = workdir(name, "interface")
+    order = verilog_ports(verilog, name, wd)
+    good = interface_lvs(gds, name, cdl, verilog, wd / "good")
+    assert good.match, good.reasons
+    # the wrapper calls the cell in the Verilog module's port order
+    wrapper = wd / "good" / f"{name}__between_taps.wrapper.spice"
+    assert _wrapper_call(wrapper) == [TIES.get(p, p) for p in order]
+
+    a, b = cell.inputs[:2]
+    bad_cdl = swap_subckt_ports(cdl, name, a, b, wd / "swapped_cdl" / f"{name}.cdl")
+    flat = netgen_lvs(extract(gds, name, wd / "flat", parasitics=False), name, bad_cdl, name,
+                      wd / "flat")
+    assert flat.match, flat.reasons
+    bad_verilog = swap_verilog_ports(verilog, name, a, b, wd / "swapped_v" / f"{name}.v")
+    for tag, c, v in (("swapped_cdl", bad_cdl, verilog), ("swapped_v", cdl, bad_verilog)):
+        r = interface_lvs(gds, name, c, v, wd / tag)
+        assert not r.match, f"{tag}: {a} and {b} swapped went unnoticed"
+        assert any("port order" in x for x in r.reasons), (tag, r.reasons)
+        assert any("pins differ" in x for x in r.reasons), (tag, r.reasons)
+
+    tied = swap_subckt_ports(cdl, name, "VNB", "VGND", wd / "swapped_tied" / f"{name}.cdl")
+    r = interface_lvs(gds, name, tied, verilog, wd / "swapped_tied")
+    assert not r.match and any("port order" in x for x in r.reasons), r.reasons
 
 
 @pytest.fixture(scope="module")
