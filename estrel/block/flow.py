@@ -285,6 +285,14 @@ def rail_nets(deffile: Path) -> dict[int, set[str]]:
     return rails
 
 
+def route_drc_count(rpt: Path) -> int:
+    """Violations in the detailed router's DRC report (``-output_drc``; an empty file when the
+    route is clean): a route that wrote no report was not checked, which is an error."""
+    if not Path(rpt).is_file():
+        raise ToolError(f"the detailed router wrote no DRC report {rpt}")
+    return Path(rpt).read_text().count("violation type")
+
+
 def rails_alternate(rails: dict) -> bool:
     """One net per rail, VGND on the first (core bottom) and then VPWR/VGND alternating
     every hd row (the estrel_dbl cells need VGND|VPWR|VGND at 0/2.72/5.44 um)."""
@@ -407,7 +415,7 @@ def run_block(workdir: Path, width: int = 8, util: float = 0.35,
     res.floorplan = {"cell_area": fp["cell_area"][0], "core": fp["core"], "die": fp["die"],
                      "widest": fp["widest"][0], "util": util}
     rpt = workdir / "route_drc.rpt"
-    res.route_drc = rpt.read_text().count("violation type") if rpt.exists() else 0
+    res.route_drc = route_drc_count(rpt)
     res.dbl_row_instances, res.off_dbl_rows = check_dbl_rows(deffile)
     res.rails = {y: sorted(n) for y, n in rail_nets(deffile).items()}
     lap("openroad")

@@ -29,6 +29,44 @@ def tagged(log: Path, key: str) -> list[str]:
     return [ln.split(key, 1)[1].strip() for ln in log.read_text().splitlines() if key in ln]
 
 
+SLACK_KEYS = ("wns_max", "wns_min", "tns_max")
+
+
+def read_slack(slog: Path) -> dict[str, float]:
+    """sta.tcl's slack lines (ESTREL wns_max <ns>, wns_min, tns_max), each printed once as a
+    number; a line missing, twice or not a number is an error (a slack is never assumed)."""
+    out = {}
+    for key in SLACK_KEYS:
+        got = tagged(slog, f"ESTREL {key} ")
+        try:
+            if len(got) != 1:
+                raise ValueError(f"{len(got)} lines")
+            out[key] = float(got[0])
+        except ValueError as exc:
+            raise ToolError(f"STA: no one {key} in {slog} ({exc})") from exc
+        if math.isnan(out[key]):
+            raise ToolError(f"STA: {key} is not a number in {slog}")
+    return out
+
+
+def read_violators(slog: Path) -> dict[str, int]:
+    """sta.tcl's line ESTREL violators <kind> <n> ..., once, with a count for each of
+    :data:`VIOLATOR_KINDS` and nothing else."""
+    counts = tagged(slog, "ESTREL violators")
+    if len(counts) != 1:
+        raise ToolError(f"STA printed {len(counts)} violator count lines, want 1; see {slog}")
+    kv = counts[0].split()
+    try:
+        if len(kv) % 2:
+            raise ValueError(f"{counts[0]!r} is not kind/count pairs")
+        violators = {k: int(v) for k, v in zip(kv[::2], kv[1::2])}
+    except ValueError as exc:
+        raise ToolError(f"STA violator counts unreadable in {slog}: {exc}") from exc
+    if set(violators) != set(VIOLATOR_KINDS):
+        raise ToolError(f"STA violator kinds {sorted(violators)}, want {VIOLATOR_KINDS}; see {slog}")
+    return violators
+
+
 def read_sta_cells(slog: Path) -> dict[str, dict]:
     """Per Estrel cell type, the line sta.tcl writes:
     ESTREL cell <cell> instances <n> data <p,..> clock <p,..> out <p,..> setup <s> hold <h>
@@ -320,21 +358,15 @@ def run_sta(workdir: Path, verilog: Path, spef: Path | None, estrel_instances: d
                BLOCK_SPEF=str(spef or ""), BLOCK_SDC=str(sdc), BLOCK_HELD_SDC=str(held_sdc),
                BLOCK_REPORT=str(report), BLOCK_ESTREL_CELLS=" ".join(estrel_instances))
     run(["sta", "-no_init", "-exit", STA_TCL], workdir, "sta.log", env=env)
-    counts = tagged(slog, "ESTREL violators")
-    if len(counts) != 1 or not held_sdc.is_file():
-        raise ToolError(f"STA printed no violator counts or wrote no held SDC; see {slog}")
-    kv = counts[0].split()
-    violators = {k: int(v) for k, v in zip(kv[::2], kv[1::2])}
-    if set(violators) != set(VIOLATOR_KINDS):
-        raise ToolError(f"STA violator kinds {sorted(violators)}, want {VIOLATOR_KINDS}; see {slog}")
+    if not held_sdc.is_file():
+        raise ToolError(f"STA wrote no held SDC; see {slog}")
+    slack, violators = read_slack(slog), read_violators(slog)
     cell_timing = read_sta_cells(slog)
     check_sta_cells(estrel_instances, cell_timing, slog)
     held, getters = read_held_sdc(held_sdc), read_sta_held(slog)
     paths = read_derate_paths(slog)
     return StaResult(workdir=workdir, signoff=signoff, sdc=sdc, held_sdc=held_sdc, report=report, log=slog,
-                     wns_max=float(tagged(slog, "ESTREL wns_max")[0]),
-                     wns_min=float(tagged(slog, "ESTREL wns_min")[0]),
-                     tns_max=float(tagged(slog, "ESTREL tns_max")[0]),
+                     wns_max=slack["wns_max"], wns_min=slack["wns_min"], tns_max=slack["tns_max"],
                      violators=violators, cell_timing=cell_timing, held=held, getters=getters,
                      held_differences=held_differences(signoff, held, getters),
                      derate_paths=paths, derate_differences=derate_differences(signoff, paths))

@@ -107,7 +107,16 @@ def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> DrcResu
     if not report.is_file():
         raise ToolError(f"klayout DRC wrote no report; see {workdir / 'klayout_drc.log'}")
     db_ = rdb.ReportDatabase("")
-    db_.load(str(report))
+    try:
+        db_.load(str(report))       # an empty or cut-short report does not load
+    except RuntimeError as exc:
+        raise ToolError(f"klayout DRC: unreadable report {report}: {exc}") from exc
+    # a report of another cell, or one in which the deck defined no rule, checked nothing here
+    if db_.top_cell_name != top:
+        raise ToolError(f"klayout DRC: report {report} is of cell {db_.top_cell_name!r}, not {top}")
+    if not any(True for _ in db_.each_category()):
+        raise ToolError(f"klayout DRC: report {report} holds no rule category; see "
+                        f"{workdir / 'klayout_drc.log'}")
     by_rule: Counter[str] = Counter()
     total = 0
     for item in db_.each_item():

@@ -57,7 +57,7 @@ class LvsResult:
 
 def _top_entry(entries: list[dict], layout_top: str, schematic_top: str) -> dict | None:
     for e in entries:
-        if e.get("name") == [layout_top, schematic_top]:
+        if isinstance(e, dict) and e.get("name") == [layout_top, schematic_top]:
             return e
     return None
 
@@ -65,7 +65,7 @@ def _top_entry(entries: list[dict], layout_top: str, schematic_top: str) -> dict
 def _pair_name(entry: dict, index: int) -> str:
     """"cell" (or "layout vs schematic" when the names differ); netgen's device black boxes
     carry no name in the JSON: "circuit pair <index>"."""
-    name = entry.get("name")
+    name = entry.get("name") if isinstance(entry, dict) else None
     if not name:
         return f"circuit pair {index}"
     return name[0] if name[0] == name[1] else f"{name[0]} vs {name[1]}"
@@ -80,8 +80,20 @@ def _property_error(err) -> str:
         return str(err)
 
 
+# What every entry of netgen's JSON holds, and what an entry of a named circuit pair holds
+# besides (netgen 1.5: a device black box has only its pins); "properties" appears only when
+# there are property errors.  An entry without them is a JSON netgen did not write whole.
+ENTRY_KEYS = ("pins",)
+NAMED_ENTRY_KEYS = ("name", "pins", "devices", "nets", "badnets", "badelements")
+
+
 def _entry_reasons(entry: dict, name: str) -> list[str]:
     """Why one circuit pair of netgen's JSON does not match (empty if it does)."""
+    if not isinstance(entry, dict):
+        return [f"{name}: not a netgen JSON entry: {str(entry)[:60]}"]
+    lacking = [k for k in (NAMED_ENTRY_KEYS if "name" in entry else ENTRY_KEYS) if k not in entry]
+    if lacking:
+        return [f"{name}: netgen JSON entry without {', '.join(lacking)}"]
     out = []
     if entry.get("badnets"):
         out.append(f"{name}: {len(entry['badnets'])} unmatched nets (badnets)")
@@ -139,7 +151,11 @@ def netgen_lvs(layout_spice: Path, layout_top: str, schematic_spice: Path, schem
                 setup, comp, "-json"], workdir, "netgen.log", check=False, stdin="")
     if not comp.is_file() or not js.is_file():
         raise ToolError(f"netgen wrote no report/JSON; see {workdir / 'netgen.log'}")
-    entries = json.loads(js.read_text())
+    try:
+        entries = json.loads(js.read_text())
+    except json.JSONDecodeError as exc:       # a JSON cut short: netgen did not finish it
+        raise ToolError(f"netgen JSON {js} does not parse ({exc}); see {workdir / 'netgen.log'}") \
+            from exc
     reasons = lvs_reasons(entries, comp.read_text() + proc.stdout, layout_top, schematic_top)
     entries = entries if isinstance(entries, list) else []
     top = _top_entry(entries, layout_top, schematic_top) or {}

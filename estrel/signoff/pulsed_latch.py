@@ -247,8 +247,10 @@ def write_time(dut: Dut, fn: ThresholdFunction, corner: str, temp: float, folder
                 m = s.meas([f"q find v(q) at={t_end:.6g}",
                             f"pw trig v(xdut.{P.lower()}) val={H:g} td={t_write - 0.1e-9:.6g} rise=1 "
                             f"targ v(xdut.{P.lower()}) val={H:g} td={t_write - 0.1e-9:.6g} fall=1"])
-                ok = m["q"] is not None and (m["q"] > H) == bool(want)
-                return ok, m["pw"]
+                if m["q"] is None:      # no sample is no verdict: never taken as "not written"
+                    raise SimError(f"{dut.subckt}: no Q sample at {t_end:.4g} s for vector "
+                                   f"{bits}; see {s.logpath}")
+                return (m["q"] > H) == bool(want), m["pw"]
             lo, hi = WRITE_RANGE
             ok, pw_hi = writes(hi)
             if not ok:

@@ -88,6 +88,11 @@ def kit_twins(gds: Path, top: str, layers: tuple[tuple[int, int], ...] = DEFAULT
         raise ValueError(f"{gds}: dbu {ly.dbu}, expected 0.001")
     box = cell_boundary(ly, cell)
     regs = _regions(ly, cell, layers, db.Trans(-box.left, -box.bottom))
+    # a cell with nothing on a compared layer (a GDS written on other layer numbers, a cell
+    # cut short) would be told "no twin" by an XOR that compared nothing there
+    empty = [f"{l}/{d}" for (l, d), r in zip(layers, regs) if r.is_empty()]
+    if empty:
+        raise ValueError(f"{gds}: {top} has no shape on compared layer(s) {', '.join(empty)}")
     found = set(_matches(whole_idx, regs))
     row_h = round(ROW_H / ly.dbu)
     n_rows = round(box.height() / row_h)
