@@ -217,12 +217,25 @@ def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut)
     assert want == [cell.function(*v) for v in vectors], "Verilog model disagrees with the cell's function"
     q_moves = {(a, b) for a, b in zip(want, want[1:]) if a != b}
     assert q_moves == {(0, 1), (1, 0)}, "vectors must make Q rise and fall"
-    for res in functional_check(sim_dut[name], corner, temps, vectors, fn=cell.fn,
-                                folder=workdir(name, f"func_{corner}")):
+    results = functional_check(sim_dut[name], corner, temps, vectors, fn=cell.fn,
+                               folder=workdir(name, f"func_{corner}"))
+    assert postlayout_faults(results, want, temps) == []
+
+
+def postlayout_faults(results, want: list[int], temps) -> list[str]:
+    """What fails the post-layout check of one corner (a FunctionalResult per temperature):
+    a temperature asked for and not simulated, Q after a vector other than the Verilog
+    model's, Q's swing outside q_swing_ok (or not measured); empty when it passes."""
+    out = []
+    if [r.temp for r in results] != list(temps):
+        out.append(f"simulated at {[r.temp for r in results]} C, asked for {list(temps)} C")
+    for res in results:
         got = [v.got for v in res.vectors]
-        assert got == want, f"{corner} {res.temp} C: Q {got}, model {want}"
-        assert q_swing_ok(res.min_high, res.max_low), (
-            f"{corner} {res.temp} C: Q swing {res.max_low:.3f}..{res.min_high:.3f} V")
+        if got != want:
+            out.append(f"{res.corner} {res.temp:g} C: Q {got}, model {want}")
+        if res.min_high is None or res.max_low is None or not q_swing_ok(res.min_high, res.max_low):
+            out.append(f"{res.corner} {res.temp:g} C: Q swing {res.max_low}..{res.min_high} V")
+    return out
 
 
 @pytest.mark.parametrize("name", [n for n in NAMES if STYLE[n] == "tspc"])

@@ -307,12 +307,16 @@ UNITS = {"ps": 1e-12, "fF": 1e-15, "fJ": 1e-15}
 def datasheet_findings(m: ind.Measured, values: dict[str, str], units: dict[str, str],
                        log: bool = False) -> list:
     """Each measured figure of a column against its printed value (the tolerance plus half a
-    unit of the last printed digit)."""
+    unit of the last printed digit); a measured figure printed as no plain number is a
+    finding, never skipped."""
     out = []
     for figure, text in values.items():
         got = measured_figure(m, figure)
+        if got is None:
+            continue
         num = SH.number(text)
-        if got is None or num is None:
+        if num is None:
+            out.append(f"{m.dut.name}: {figure}: datasheet {text!r} is no number")
             continue
         measured, tol = got
         scale = UNITS[units[figure]]

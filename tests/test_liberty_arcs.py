@@ -44,17 +44,26 @@ def lef_pin_rects(lef_text: str, pin: str) -> list[tuple[str, tuple[float, ...]]
     return out
 
 
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
 def pins_off_their_shapes(lef_text: str, cell, gds) -> list[str]:
-    """Signal pins of a LEF whose rectangles are not covered by the net's li1 in the GDS."""
+    """Signal pins of a LEF whose rectangles are not covered by the net's li1 in the GDS; a
+    signal pin the GDS draws no li1 for, or the LEF gives no rectangle, is one too (never
+    skipped)."""
     import klayout.db as db
     from estrel.views.lef import pin_shapes
     drawn = pin_shapes(gds, cell.name)
     bad = []
-    for pin in cell.circuit.pins:
-        if pin not in drawn or "li1" not in drawn[pin]:
+    for pin in (p for p in cell.circuit.pins if p not in SUPPLIES):
+        if not drawn.get(pin, {}).get("li1"):
+            bad.append(f"{pin}: no li1 drawn for it in {gds}")
             continue
         li = db.Region([db.Box(*(round(v * 1000) for v in r)) for r in drawn[pin]["li1"]])
-        for layer, r in lef_pin_rects(lef_text, pin):
+        rects = lef_pin_rects(lef_text, pin)
+        if not rects:
+            bad.append(f"{pin}: no RECT in the LEF")
+        for layer, r in rects:
             box = db.Region(db.Box(*(round(v * 1000) for v in r)))
             if layer != "li1" or not (box - li).is_empty():
                 bad.append(f"{pin} {layer} {r}")
