@@ -50,6 +50,12 @@ def run_magic(script: str, workdir: Path, name: str) -> subprocess.CompletedProc
                check=False, stdin="")
     if f"{TAG}_DONE" not in proc.stdout:
         raise ToolError(f"magic script {tcl} did not finish; see {workdir / (name + '.log')}")
+    # a GDS cut short: Magic says so on stderr, keeps what it read and goes on (a DRC of the
+    # part it read was clean)
+    unread = [l for l in (proc.stdout + proc.stderr).splitlines() if "Error while reading" in l]
+    if unread:
+        raise ToolError(f"magic could not read the GDS: {unread[0].strip()}; see "
+                        f"{workdir / (name + '.log')}")
     return proc
 
 
