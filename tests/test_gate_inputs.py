@@ -1,0 +1,359 @@
+"""Every gate given a removed, empty, cut-short or garbled input fails (raises or reports a
+fault, never passes or reads a zero), and every check over several items (corners, pins,
+layers, circuit pairs, figures, terms of a verdict) fails when a single item fails while the
+rest pass.  Synthetic inputs or copies of committed files, a few runs of Magic, KLayout's
+report reader, netgen and OpenSTA on tiny inputs; no ngspice (a canned session stands in
+for it, :class:`CannedSession`).
+
+Gates (a function whose verdict decides pass or fail) in estrel/ and tests/, their test with
+a removed or garbled input, and their test with one item failing among passing ones.  "here"
+is this file; a test named without a file is in the file of the gate's row above it.
+
+===================================================  ===========================================  ============================================
+gate (file:function)                                 removed / garbled input                      one item fails, the rest pass
+===================================================  ===========================================  ============================================
+signoff/drc.py:magic_drc (_magic.run_magic)          here: empty GDS, GDS cut short (was clean),  here: DrcResult over rules, one rule 1;
+                                                     no count, count not a number, no such cell   test_central_cells: spacing per layer
+signoff/drc.py:klayout_drc                           here: no report, empty, cut short, another   here: report with several rules, an item
+                                                     cell's, no rule category (fixed), bad GDS    under one; test_central_cells as above
+signoff/drc.py:DrcResult.clean                       here: tool count 0 but a marker              test_central_cells::test_drc_gate_turns_at_one_error
+signoff/lvs.py:netgen_lvs, lvs_reasons               here: JSON cut short (ToolError), empty      here: every term (badnets, badelements,
+                                                     list, not a list, entry without its fields   properties, pins, devices) in one circuit
+                                                     (fixed), report without the final match,     pair of three; test_block::test_lvs_judge_
+                                                     no JSON; test_signoff_tools: wrong W          reads_every_circuit_pair
+signoff/sim.py:Session.meas and every caller:        here (canned ngspice): a failed measure is   here: one vector's Q, one probe at one
+  FunctionalBench.run, Bench.clk_to_q, pin_cap,      None, and each caller raises on it           vector, one measure of many
+  energy, ConstraintBench._read / limit,             (write_time took it for "not written":
+  pulsed_latch.pulse_width, write_time               fixed); ConstraintBench.run: Q not crossing
+                                                     is a failing run, never a zero
+signoff/sim.py:FunctionalResult.passed               here                                          here: one vector wrong
+tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, Q swing   here: one of tt 27 C, ss -40 C, ss 125 C
+  (post-layout simulation verdict)                   not measured                                 wrong, each term (Q, swing high, swing low)
+signoff/sense_amp.py:sense_swing, Swing.ok           here: no vectors, a probe missing            here: one vector at one temperature;
+                                                                                                  test_central_cells::test_swing_limits_can_fail
+views/libread.py:figures, parse                      here: missing, empty, cut, area or values    (numbers: test_liberty_whole)
+                                                     removed
+views/liberty.py:sta_check                           here: missing, empty, cut, no cell (fixed)   test_liberty_arcs (library file)
+views/libcheck.py:liberty_differences                here: missing, empty, cut; test_liberty_     test_liberty_whole: one figure just past
+                                                     whole: unreadable table value                1 % / 0.5 ps each side, just inside
+views/libcheck.py:function_faults                    here: missing, cut; test_liberty_whole       test_liberty_whole: one cell missing
+views/libcheck.py:library_file_faults                here: cut library file, cut cell file        test_liberty_whole: one cell dropped
+signoff/characterize_cell.py:committed_constraints   test_bad_inputs: missing, cut, table gone    test_bad_inputs: one hold table
+pending.py:sheet_value and the checks on it          here: row removed, value garbled, sheet      here: one of nine corner files missing,
+  (_datasheet_line, _pulse_window, _tiebreak_fault,  missing                                      one pulse-window row; test_pending:
+  _montecarlo, _corners)                                                                          window_met, montecarlo_clean per term
+tests/independent/sheet.py:table, number             here: no figures table, garbled number       -
+tests/test_independent_bench.py:datasheet_findings   here: figure printed as no number (was       here: one of three figures off, each side;
+                                                     skipped: fixed)                              test_datasheet_comparison_turns_at_its_limit
+tests/test_pl_independent.py:printed                 here: row removed, value garbled, unit       test_printed_margin_rows_turn_at_their_limit
+tests/test_pulsed_latch.py:_ps, PulseWindow.proven   here: row removed                            test_proof_turns_at_zero_margin (each corner)
+signoff/xor.py:kit_twins                             here: nothing on a compared layer (fixed),   here: dfxtp_1 with one layer moved 5 nm,
+                                                     no such cell                                 for each layer, is no twin
+signoff/tracks.py:pins_off_track                     here: a pin not drawn                        test_central_cells: one pin between tracks
+tests/test_liberty_arcs.py:pins_off_their_shapes     here: pin not drawn, LEF pin without RECT    here: one pin of two moved off its shape;
+  (LEF against GDS)                                  (both were skipped: fixed), PIN missing      test_lef_check_catches_moved_pin
+signoff/committed.py:text_differences,               here: row removed, number garbled, file      test_committed_views: one figure 1.03 x
+  folder_differences, picture_differences            missing either way, garbled PNG
+block/flow.py:route_drc_count                        here: report missing (was 0: fixed)          here (BlockResult terms)
+block/flow.py:BlockResult.clean, timing_clean        here: violator kind missing                  here: each term alone (route, Magic,
+                                                                                                  KLayout DRC, LVS, both slacks at the mark,
+                                                                                                  each violator kind, held SDC, derate,
+                                                                                                  one instance off the rows, rails)
+block/sta.py:read_slack, read_violators              here: line missing, twice, not a number      -
+  (in run_sta; were IndexError or a default)
+block/sta.py:check_sta_cells                         here: an instance not linked                 here: one cell of two with a wrong pin
+block/sta.py:derate_differences                      here: no path                                here: one stage of a path off, each side
+tests/test_committed_views.py:cost_report_faults     test_cost_report_faults_are_found: empty,    here: one DUT's figure garbled
+                                                     cut, header changed
+tests/independent/spice.py:run                       here: a failed measure is no value; a        -
+                                                     'timestep too small' run raises
+===================================================  ===========================================  ============================================
+
+Other gates with both kinds of test already: estrel/cells.py check_threshold, sim.vector_faults
+(test_vectors), constraint bracket_faults and check_records (test_committed_views),
+independent judge (test_independent_bench, test_pl_independent), flow.check_dbl_rows and
+rails_alternate (test_block), extract's ExtractError and harness (test_signoff_tools).
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import re
+import subprocess
+from fnmatch import fnmatch
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from estrel import CELLS, LIB
+from estrel.cells import MAJ3, by_name, library
+from estrel.run import ToolError
+from estrel.signoff import drc as DRC
+from estrel.signoff import lvs as LVS
+from estrel.signoff import sim as SIM
+from estrel.signoff.characterize_cell import LIBRARY_TT
+from estrel.signoff.extract import subckt_ports
+
+CENTRAL_NAMES = [c.name for c in library()]
+TSPC = "esmaj3tspc_1"
+PL = "esmaj3pl_1"
+
+
+def committed_lib(name: str) -> Path:
+    return CELLS / name / f"{name}__{LIBRARY_TT}.lib"
+
+
+def write_gds(path: Path, top: str, shapes) -> Path:
+    """A GDS of one cell ``top``: ``shapes(cell)`` draws into it (estrel.layout.draw)."""
+    import gdstk
+    c = gdstk.Cell(top)
+    shapes(c)
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    lib.add(c)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+    return path
+
+
+def li1_pins(c, pins) -> None:
+    """li1 pins drawn with their pin shape and label: {name: (x0, y0, x1, y1)}."""
+    from estrel.layout.draw import label, rect
+    for name, (x0, y0, x1, y1) in pins.items():
+        rect(c, "li1", x0, y0, x1, y1)
+        rect(c, "li1.pin", x0, y0, x1, y1)
+        label(c, "li1.label", name, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def cut(src: Path, out: Path, fraction: float = 0.5) -> Path:
+    data = Path(src).read_bytes()
+    out.write_bytes(data[: int(len(data) * fraction)])
+    return out
+
+
+# ============================================================================ DRC
+@pytest.fixture(scope="module")
+def small_gds(tmp_path_factory) -> Path:
+    """A cell ``top`` with two li1 pins (a GDS every tool reads)."""
+    return write_gds(tmp_path_factory.mktemp("gds") / "top.gds", "top",
+                     lambda c: li1_pins(c, {"A": (1.06, 0.74, 1.24, 0.96),
+                                            "B": (1.98, 0.74, 2.16, 0.96)}))
+
+
+def test_magic_drc_of_an_empty_or_cut_gds_fails(tmp_path):
+    """Magic on an empty GDS finds no cell; on a GDS cut short it read part of the cell and
+    its DRC of that part was clean (before _magic.run_magic looked for Magic's read errors)."""
+    from estrel.build import write_gds as cell_gds
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    with pytest.raises(ToolError, match="could not read the GDS|has no cell"):
+        DRC.magic_drc(empty, TSPC, tmp_path / "m_empty")
+    whole = cell_gds(by_name(TSPC), tmp_path / f"{TSPC}.gds")
+    with pytest.raises(ToolError, match="could not read the GDS"):
+        DRC.magic_drc(cut(whole, tmp_path / "cut.gds", 0.3), TSPC, tmp_path / "m_cut")
+    with pytest.raises(FileNotFoundError):
+        DRC.magic_drc(tmp_path / "none.gds", TSPC, tmp_path / "m_none")
+
+
+@pytest.mark.parametrize("stdout,message", [
+    ("ESTREL_DONE\n", "no count"),                                    # the count line removed
+    ("ESTREL_TOTAL \nESTREL_DONE\n", "no count"),                      # emptied
+    ("ESTREL_TOTAL many\nESTREL_DONE\n", "no count"),                  # garbled
+    ("ESTREL_ERROR no such cell\nESTREL_DONE\n", "has no cell"),
+])
+def test_magic_drc_output_without_its_count_fails(monkeypatch, small_gds, tmp_path, stdout, message):
+    monkeypatch.setattr(DRC, "run_magic", lambda script, workdir, name: subprocess.CompletedProcess(
+        ["magic"], 0, stdout=stdout, stderr=""))
+    with pytest.raises(ToolError, match=message):
+        DRC.magic_drc(small_gds, "top", tmp_path)
+
+
+def lyrdb(path: Path, top: str, rules: dict[str, int]) -> Path:
+    """A KLayout report database of cell ``top``: categories ``rules``, that many items each."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("drc")
+    db.top_cell_name = top
+    cell = db.create_cell(top)
+    for name, n in rules.items():
+        cat = db.create_category(name)
+        for _ in range(n):
+            db.create_item(cell.rdb_id(), cat.rdb_id())
+    db.save(str(path))
+    return path
+
+
+def replay_klayout(monkeypatch, report: bytes | None) -> None:
+    """KLayout's run replaced by one that leaves ``report`` (None: none) where the deck writes."""
+    def fake(cmd, workdir, log, **kw):
+        out = next(Path(a.split("=", 1)[1]) for a in cmd if str(a).startswith("report="))
+        if report is not None:
+            out.write_bytes(report)
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(DRC, "run", fake)
+
+
+@pytest.fixture(scope="module")
+def clean_report(tmp_path_factory) -> bytes:
+    return lyrdb(tmp_path_factory.mktemp("rdb") / "r.lyrdb", "top",
+                 {"li.3": 0, "m1.2": 0, "poly.2": 0}).read_bytes()
+
+
+@pytest.mark.parametrize("damage,message", [
+    ("none", "wrote no report"),
+    ("empty", "unreadable report"),
+    ("cut", "unreadable report"),
+    ("other cell", "of cell 'other'"),
+    ("no rule", "no rule category"),
+])
+def test_klayout_drc_report_removed_or_garbled_fails(monkeypatch, small_gds, clean_report, tmp_path,
+                                                     damage, message):
+    report = {"none": None, "empty": b"", "cut": clean_report[: len(clean_report) // 2],
+              "other cell": lyrdb(tmp_path / "o.lyrdb", "other", {"li.3": 0}).read_bytes(),
+              "no rule": lyrdb(tmp_path / "n.lyrdb", "top", {}).read_bytes()}[damage]
+    replay_klayout(monkeypatch, report)
+    with pytest.raises(ToolError, match=message):
+        DRC.klayout_drc(small_gds, "top", tmp_path / "k")
+
+
+def test_klayout_drc_of_a_garbled_gds_fails(tmp_path, small_gds):
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02 not a GDS stream")
+    with pytest.raises(RuntimeError):
+        DRC.klayout_drc(bad, "top", tmp_path / "k")
+    with pytest.raises(RuntimeError):
+        DRC.klayout_drc(cut(small_gds, tmp_path / "cut.gds"), "top", tmp_path / "k2")
+    with pytest.raises(ToolError, match="no cell nope"):
+        DRC.klayout_drc(small_gds, "nope", tmp_path / "k3")
+
+
+def test_klayout_drc_one_rule_of_several_fails(monkeypatch, small_gds, clean_report, tmp_path):
+    """A report with an item under one rule only: not clean, and that rule is the one named;
+    the same report with no item is clean."""
+    replay_klayout(monkeypatch, clean_report)
+    assert DRC.klayout_drc(small_gds, "top", tmp_path / "ok").clean
+    replay_klayout(monkeypatch, lyrdb(tmp_path / "one.lyrdb", "top",
+                                      {"li.3": 0, "m1.2": 1, "poly.2": 0}).read_bytes())
+    res = DRC.klayout_drc(small_gds, "top", tmp_path / "one")
+    assert not res.clean and res.total == 1
+    assert {k: v for k, v in res.by_rule.items() if v} == {"m1.2": 1}
+
+
+@pytest.mark.parametrize("total,rules,clean", [
+    (0, {"li.3": 0, "met1.2": 0, "poly.2": 0}, True),
+    (1, {"li.3": 0, "met1.2": 1, "poly.2": 0}, False),       # one layer's rule, the rest clean
+    (0, {"li.3": 0, "met1.2": 0, "poly.2": 1}, False),       # a marker the count missed
+    (1, {"li.3": 0, "met1.2": 0, "poly.2": 0}, False),       # a count no rule holds
+])
+def test_drc_result_fails_on_one_rule_of_several(total, rules, clean):
+    assert DRC.DrcResult("magic", Path("c.gds"), "c", total, rules).clean is clean
+
+
+# ============================================================================ LVS
+BUF2 = """.subckt inv A Y VPWR VGND
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+.ends
+.subckt buf2 A Y VPWR VGND
+X1 A M VPWR VGND inv
+X2 M Y VPWR VGND inv
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def netgen_run(tmp_path_factory) -> dict:
+    """A real netgen run of a two-inverter buffer against itself (device black boxes, the
+    inverter, the top): its comp.out and JSON, to garble."""
+    d = tmp_path_factory.mktemp("lvs")
+    (d / "lay.spice").write_text(BUF2)
+    (d / "sch.spice").write_text(BUF2)
+    res = LVS.netgen_lvs(d / "lay.spice", "buf2", d / "sch.spice", "buf2", d / "run")
+    assert res.match, res.summary()
+    assert res.circuits[-2:] == ("inv", "buf2")
+    return {"dir": d, "report": res.report.read_text(), "json": res.json.read_text()}
+
+
+def replay_netgen(monkeypatch, report: str | None, js: str | None) -> None:
+    def fake(cmd, workdir, log, **kw):
+        if report is not None:
+            (Path(workdir) / "comp.out").write_text(report)
+        if js is not None:
+            (Path(workdir) / "comp.json").write_text(js)
+        return subprocess.CompletedProcess(cmd, 0, "", "")
+    monkeypatch.setattr(LVS, "run", fake)
+
+
+def lvs_again(netgen_run, tmp_path) -> LVS.LvsResult:
+    d = netgen_run["dir"]
+    return LVS.netgen_lvs(d / "lay.spice", "buf2", d / "sch.spice", "buf2", tmp_path / "again")
+
+
+def test_lvs_replay_of_the_real_run_matches(monkeypatch, netgen_run, tmp_path):
+    replay_netgen(monkeypatch, netgen_run["report"], netgen_run["json"])
+    assert lvs_again(netgen_run, tmp_path).match
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.3, 0.9, 0.999])
+def test_lvs_json_cut_short_fails(monkeypatch, netgen_run, tmp_path, fraction):
+    js = netgen_run["json"]
+    replay_netgen(monkeypatch, netgen_run["report"], js[: int(len(js.rstrip()) * fraction)])
+    with pytest.raises(ToolError, match="does not parse"):
+        lvs_again(netgen_run, tmp_path)
+
+
+def test_lvs_without_json_or_report_fails(monkeypatch, netgen_run, tmp_path):
+    replay_netgen(monkeypatch, netgen_run["report"], None)
+    with pytest.raises(ToolError, match="no report/JSON"):
+        lvs_again(netgen_run, tmp_path / "a")
+    replay_netgen(monkeypatch, None, netgen_run["json"])
+    with pytest.raises(ToolError, match="no report/JSON"):
+        lvs_again(netgen_run, tmp_path / "b")
+
+
+def _entries(netgen_run) -> list:
+    return json.loads(netgen_run["json"])
+
+
+@pytest.mark.parametrize("garble", ["empty list", "object", "entry not an object", "top removed",
+                                    "pins removed", "devices removed", "badnets removed",
+                                    "black box pins removed", "report cut", "report empty"])
+def test_lvs_garbled_json_or_report_is_a_mismatch(netgen_run, garble):
+    entries, report = _entries(netgen_run), netgen_run["report"]
+    if garble == "empty list":
+        entries = []
+    elif garble == "object":
+        entries = {"buf2": entries[-1]}
+    elif garble == "entry not an object":
+        entries[-2] = "inv"
+    elif garble == "top removed":
+        entries = entries[:-1]
+    elif garble == "black box pins removed":
+        del entries[0]["pins"]
+    elif garble.endswith(" removed"):
+        del entries[-1][garble.split()[0]]
+    elif garble == "report cut":
+        report = report[: report.index("Final result")]
+    else:
+        report = ""
+    assert LVS.lvs_reasons(entries, report, "buf2", "buf2")
+
+
+@pytest.mark.parametrize("term", ["badnets", "badelements", "properties", "pins", "devices"])
+@pytest.mark.parametrize("pair", [-2, -1], ids=["inv", "top"])
+def test_lvs_one_term_of_one_circuit_pair_fails(netgen_run, term, pair):
+    """Each term of the verdict, failing in one circuit pair while the others match: a
+    mismatch naming that pair only."""
+    entries = _entries(netgen_run)
+    assert LVS.lvs_reasons(entries, netgen_run["report"], "buf2", "buf2") == []
+    e = entries[pair]
+    if term in ("badnets", "badelements"):
+        e[term] = [[["X"], []]]
+    elif term == "properties":
+        e[term] = [[["X0", [["w", 0.42]]], ["X0", [["w", 0.43]]]]]
+    elif term == "pins":
+        e["pins"][1] = [*e["pins"][1][:-1], "Q"]
+    else:
+        e["devices"][1][0][1] += 1
+    reasons = [r for r in LVS.lvs_reasons(entries, netgen_run["report"], "buf2", "buf2")]
+    name = e["name"][0]
+    assert reasons and all(r.startswith(f"{name}:") for r in reasons), reasons
