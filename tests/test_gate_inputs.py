@@ -357,3 +357,240 @@ def test_lvs_one_term_of_one_circuit_pair_fails(netgen_run, term, pair):
     reasons = [r for r in LVS.lvs_reasons(entries, netgen_run["report"], "buf2", "buf2")]
     name = e["name"][0]
     assert reasons and all(r.startswith(f"{name}:") for r in reasons), reasons
+
+
+# ============================================================================ ngspice measures
+class CannedSession(SIM.Session):
+    """A Session with no ngspice behind it (test machinery): ``meas`` lines are answered as
+    ngspice answers them, each name with ``value(name)``, except the names matching a
+    pattern of ``missing``, which get ngspice's own failure line; other commands get no
+    answer.  Set per test by :func:`canned`."""
+    missing: tuple[str, ...] = ()
+    value = staticmethod(lambda name: 1e-10)
+
+    def __init__(self, folder, deck, name="session"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.cir"
+        self.deck.write_text(deck)
+        self.logpath = self.folder / f"{name}.log"
+        self.ntran, self._cpu = 0, 0.0
+
+    def cmd(self, text: str) -> list[str]:
+        out = []
+        for line in text.splitlines():
+            tok = line.split()
+            if tok[:2] != ["meas", "tran"]:
+                continue
+            name = tok[2]
+            if any(fnmatch(name.lower(), m) for m in self.missing):
+                out.append(f"Error: measure  {name}  trig(TARG) : out of interval")
+            else:
+                out.append(f"{name:<20}=  {self.value(name):.6e}")
+        return out
+
+    def cpu_seconds(self) -> float:
+        return 0.0
+
+    def close(self) -> None:
+        pass
+
+
+def canned(monkeypatch, missing=(), value=lambda name: 1e-10) -> type:
+    """Every bench module's Session replaced by a CannedSession with these answers."""
+    from estrel.signoff import characterize, pulsed_latch
+    cls = type("Canned", (CannedSession,), {"missing": tuple(missing),
+                                             "value": staticmethod(value)})
+    for module in (SIM, characterize, pulsed_latch):
+        monkeypatch.setattr(module, "Session", cls)
+    return cls
+
+
+def majority_dut(tmp_path: Path) -> SIM.Dut:
+    """A DUT of the majority function: the committed CDL of the tspc cell (ports read from it)."""
+    net = CELLS / TSPC / f"{TSPC}.cdl"
+    return SIM.Dut(net, TSPC, tuple(subckt_ports(net, TSPC)))
+
+
+def test_session_meas_gives_none_for_a_failed_measure(monkeypatch, tmp_path):
+    cls = canned(monkeypatch, missing=("late",), value=lambda n: 3.5e-10)
+    s = cls(tmp_path, "* deck", "s")
+    assert s.meas(["d trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1",
+                   "late when v(q)=0.9 rise=1"]) == {"d": 3.5e-10, "late": None}
+
+
+@pytest.mark.parametrize("missing", ["qmin2", "qmax0", "pend0_1", "pmin0_3"])
+def test_functional_bench_without_a_sample_fails(monkeypatch, tmp_path, missing):
+    """A vector's Q (or a probe's level) not measured is an error, never a verdict."""
+    canned(monkeypatch, missing=(missing,), value=lambda n: 1.8)
+    dut = majority_dut(tmp_path)
+    vectors = [(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)]
+    with SIM.FunctionalBench(dut, "tt", vectors, fn=MAJ3, folder=tmp_path, probes=("X",)) as b:
+        with pytest.raises(SIM.SimError, match="no Q samples|no samples of probe"):
+            b.run(27)
+
+
+def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
+    """Q read high at every vector: the vectors whose majority is 0 fail, the others pass
+    (one vector wrong among right ones fails the result)."""
+    canned(monkeypatch, value=lambda n: 1.8)
+    dut = majority_dut(tmp_path)
+    vectors = [(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)]
+    with SIM.FunctionalBench(dut, "tt", vectors, fn=MAJ3, folder=tmp_path) as b:
+        res = b.run(27)
+    assert res.failures == [2] and not res.passed
+
+
+@pytest.mark.parametrize("experiment,missing", [
+    ("clk_to_q", "sf"), ("clk_to_q", "dr"), ("pin_cap", "qf"), ("energy", "r*b"), ("energy", "f*p"),
+])
+def test_characterization_without_a_measure_fails(monkeypatch, tmp_path, experiment, missing):
+    from estrel.signoff.characterize import Bench
+    canned(monkeypatch, missing=(missing,))
+    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+        call = {"clk_to_q": lambda: b.clk_to_q(10e-12, 5e-15, 2e-9),
+                "pin_cap": lambda: b.pin_cap("A", 40e-12, 0.3e-9),
+                "energy": lambda: b.energy(2e-9)}[experiment]
+        with pytest.raises(SIM.SimError):
+            call()
+
+
+def test_constraint_runs_without_a_measure(monkeypatch, tmp_path):
+    """Q's end level not measured is an error; the reference clock-to-Q not measured is an
+    error; in a trial run Q not crossing 50 % (the clock-to-Q measure failing) makes a
+    failing run, never a zero delay."""
+    from estrel.signoff.characterize import Bench
+    from estrel.signoff.constraint import Arc, ConstraintBench, Point
+    canned(monkeypatch, missing=("qend",))
+    arc, pt = Arc("A", "setup", True), Point(10e-12, 10e-12)
+    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+        cb = ConstraintBench(b, {10e-12: 3e-10})
+        with pytest.raises(SIM.SimError, match="no Q sample"):
+            cb._read(True, 1e-9, 5e-9)
+    canned(monkeypatch, missing=("d",))
+    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+        cb = ConstraintBench(b, {10e-12: 3e-10})
+        with pytest.raises(SIM.SimError, match="does not take"):
+            cb.limit(arc, pt, MAJ3.sensitization("A"))
+        key = ("A", True, pt.clk_slew, tuple(sorted(MAJ3.sensitization("A").items())))
+        cb._limits[key] = 4e-10
+        run = cb.run(arc, pt, MAJ3.sensitization("A"), 1e-10, long=False)
+        assert run.d is None and not run.ok
+
+
+def pl_dut() -> SIM.Dut:
+    net = CELLS / PL / f"{PL}.cdl"
+    return SIM.Dut(net, PL, tuple(subckt_ports(net, PL)))
+
+
+def test_pulse_width_without_a_measure_fails(monkeypatch, tmp_path):
+    from estrel.signoff import pulsed_latch as pl
+    canned(monkeypatch, missing=("w2",), value=lambda n: 1.8 if n.startswith("top") else 1e-10)
+    with pytest.raises(SIM.SimError, match="edge 2"):
+        pl.pulse_width(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+    canned(monkeypatch, missing=("w*", "top*"))
+    with pytest.raises(SIM.SimError, match="edge 0"):
+        pl.pulse_width(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+
+
+def test_write_time_without_a_q_sample_fails(monkeypatch, tmp_path):
+    """Q not sampled is an error (it was taken for "not written", and a bisection would have
+    gone on with it)."""
+    from estrel.signoff import pulsed_latch as pl
+    canned(monkeypatch, missing=("q",))
+    with pytest.raises(SIM.SimError, match="no Q sample"):
+        pl.write_time(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+
+
+def test_independent_bench_reads_no_value_for_a_failed_measure(monkeypatch, tmp_path):
+    from independent import spice as S
+    out = ("Circuit: independent\n"
+           "q                   =  1.790000e+00\n"
+           "Error: measure  t1  when(WHEN) : out of interval\n"
+           "meas tran w0 trig v(p) val=0.9 rise=1 targ v(p) val=0.9 fall=1 failed!\n")
+    monkeypatch.setattr(S.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, out, ""))
+    v = S.run(tmp_path, "* deck\n.end\n")
+    assert v == {"q": 1.79, "w0": None} and v.get("t1") is None
+    monkeypatch.setattr(S.subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(
+        a, 0, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n", ""))
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        S.run(tmp_path, "* deck\n.end\n")
+
+
+# ============================================================================ post-layout verdict
+def functional_result(corner: str, temp: float, want: list[int], got: list[int | None] | None = None,
+                      high: float = 1.8, low: float = 0.0) -> SIM.FunctionalResult:
+    got = list(want) if got is None else got
+    vs = [SIM.VectorResult(i, (0, 0, 0), w, g, high if w else low, g == w)
+          for i, (w, g) in enumerate(zip(want, got))]
+    return SIM.FunctionalResult(corner, temp, vs, high, low)
+
+
+CORNERS = {("tt", (27,)), ("ss", (-40, 125))}
+WANT = [0, 1, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("bad_corner,bad_temp", [("tt", 27), ("ss", -40), ("ss", 125)])
+@pytest.mark.parametrize("term", ["Q", "Q unknown", "swing high", "swing low", "not simulated"])
+def test_postlayout_verdict_fails_one_corner(bad_corner, bad_temp, term):
+    """The post-layout check at tt 27 C, ss -40 C and ss 125 C: one corner and temperature
+    wrong in one term, the others right: that corner's check fails, naming it, and the other
+    corners' pass."""
+    from test_central_cells import SWING, postlayout_faults
+    for corner, temps in CORNERS:
+        results = []
+        for t in temps:
+            bad = (corner, t) == (bad_corner, bad_temp)
+            if bad and term == "not simulated":
+                continue
+            got = [*WANT[:3], 1 - WANT[3], *WANT[4:]] if bad and term == "Q" else \
+                [*WANT[:3], None, *WANT[4:]] if bad and term == "Q unknown" else None
+            high = 1.8 - SWING - 0.005 if bad and term == "swing high" else 1.8 - SWING
+            low = SWING + 0.005 if bad and term == "swing low" else SWING
+            results.append(functional_result(corner, t, WANT, got, high, low))
+        faults = postlayout_faults(results, WANT, temps)
+        if corner == bad_corner:
+            assert len(faults) == 1, faults
+            assert term == "not simulated" or faults[0].startswith(f"{corner} {bad_temp:g} C"), faults
+        else:
+            assert faults == [], faults
+
+
+def test_postlayout_verdict_without_a_swing_fails():
+    from test_central_cells import postlayout_faults
+    r = functional_result("tt", 27, WANT)
+    r.min_high = None
+    assert postlayout_faults([r], WANT, (27,))
+    assert postlayout_faults([], WANT, (27,))
+
+
+def sa_result(temp: float, fallen: float = 0.05, held: float = 1.75, dip: float = 1.6,
+              at: int | None = None) -> SIM.FunctionalResult:
+    """A sense-amplifier result whose vector ``at`` (None: none) has the given levels, every
+    other vector sitting comfortably inside the swing limits."""
+    vs = []
+    for i, w in enumerate(WANT):
+        f, h, d = (fallen, held, dip) if i == at else (0.05, 1.75, 1.6)
+        down, up = ("SNL", "SNR") if w else ("SNR", "SNL")
+        vs.append(SIM.VectorResult(i, (0, 0, 0), w, w, 1.8 if w else 0.0, True,
+                                   probe_end={down: f, up: h}, probe_min={up: d, down: 0.0}))
+    return SIM.FunctionalResult("ss", temp, vs, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("term", ["fallen", "held", "dip"])
+def test_sense_swing_fails_on_one_vector_at_one_temperature(term):
+    from estrel.signoff.sense_amp import DIP_MIN, SWING_HIGH, SWING_LOW, sense_swing
+    assert sense_swing([sa_result(-40), sa_result(125)]).ok
+    bad = {"fallen": {"fallen": SWING_LOW + 0.005}, "held": {"held": SWING_HIGH - 0.005},
+           "dip": {"dip": DIP_MIN - 0.005}}[term]
+    assert not sense_swing([sa_result(-40), sa_result(125, at=3, **bad)]).ok
+
+
+def test_sense_swing_without_its_samples_fails():
+    from estrel.signoff.sense_amp import sense_swing
+    with pytest.raises(ValueError):
+        sense_swing([])
+    r = sa_result(27)
+    del r.vectors[2].probe_end["SNL"]
+    with pytest.raises(KeyError):
+        sense_swing([r])
