@@ -46,9 +46,10 @@ def _corners(name: str) -> Status:
 
 
 def _datasheet_line(name: str, key: str) -> Status:
-    """Reported when the cell's column of the row ``key`` holds a number (past the unit)."""
+    """Reported when the cell's column of the row ``key`` holds a number (past the unit), or
+    a bound ("> 600"); a value that only starts like one ("8x3.O") is not."""
     v = _sheet_value(name, key)
-    hit = v is not None and re.match(r"^-?[\d.]", v) is not None
+    hit = v is not None and re.fullmatch(r"[<>]?\s*-?\d+(?:\.\d+)?", v) is not None
     return Status(hit, "reported" if hit else "not measured")
 
 
