@@ -594,3 +594,274 @@ def test_sense_swing_without_its_samples_fails():
     del r.vectors[2].probe_end["SNL"]
     with pytest.raises(KeyError):
         sense_swing([r])
+
+
+# ============================================================================ Liberty
+def liberty_copies(tmp_path: Path) -> dict[str, Path]:
+    """The committed Liberty of the tspc cell removed, emptied, cut short (at half, inside its
+    first table), without its area, without a table's values, and with no cell."""
+    text = committed_lib(TSPC).read_text()
+    first_values = text.index("values (") + len("values (") + 5
+    area = re.search(r"\n\s*area\s*:[^;]*;", text)
+    values = re.search(r"\n\s*values\s*\([^;]*;", text)
+    cell_at = re.search(r"\n\s*cell\s*\(", text).start()
+    out = {"missing": tmp_path / "missing.lib"}
+    for name, body in {"empty": "", "cut at half": text[: len(text) // 2],
+                       "cut in a table": text[:first_values],
+                       "area removed": text[: area.start()] + text[area.end():],
+                       "values removed": text[: values.start()] + text[values.end():],
+                       "no cell": text[:cell_at] + "\n}\n"}.items():
+        p = tmp_path / (name.replace(" ", "_") + ".lib")
+        p.write_text(body)
+        out[name] = p
+    return out
+
+
+UNREADABLE = ["missing", "empty", "cut at half", "cut in a table"]
+
+
+@pytest.mark.parametrize("which", [*UNREADABLE, "area removed", "values removed"])
+def test_liberty_figures_of_a_garbled_file_fail(tmp_path, which):
+    from estrel.views.libread import figures
+    assert figures(committed_lib(TSPC))
+    with pytest.raises((OSError, TypeError, ValueError, Exception)) as exc:
+        figures(liberty_copies(tmp_path)[which])
+    assert not isinstance(exc.value, AssertionError)
+
+
+@pytest.mark.parametrize("which", [*UNREADABLE, "no cell"])
+def test_opensta_check_of_a_garbled_liberty_fails(tmp_path, which):
+    from estrel.views.liberty import sta_check
+    assert sta_check(committed_lib(TSPC), tmp_path / "ok") == []
+    assert sta_check(liberty_copies(tmp_path)[which], tmp_path / "sta")
+
+
+@pytest.mark.parametrize("which", [*UNREADABLE, "area removed", "values removed", "no cell"])
+def test_liberty_checks_of_a_garbled_file_fail(tmp_path, which):
+    from estrel.views.libcheck import function_faults, liberty_differences, library_file_faults
+    bad = liberty_copies(tmp_path)[which]
+    src = committed_lib(TSPC)
+    assert liberty_differences(bad, src) and liberty_differences(src, bad)
+    cells = [by_name(TSPC)]
+    assert function_faults(src, cells) == []
+    if which not in ("area removed", "values removed"):      # neither is the function
+        assert function_faults(bad, cells)
+    others = [committed_lib(n) for n in CENTRAL_NAMES if n != TSPC]
+    library = LIB / f"{LIBRARY_TT}.lib"
+    assert library_file_faults(library, [src, *others]) == []
+    assert library_file_faults(library, [bad, *others])
+    assert library_file_faults(bad, [src])
+
+
+# ============================================================================ datasheet rows
+SHEET = """| Figure | Unit | x |
+|---|---|---|
+| Pulse window margin, ss -40 C (pulse - write time) | ps | 83.0 |
+| Pulse window margin, ss 125 C (pulse - write time) | ps | 59.1 |
+| Hold margin, ff 125 C (budget - pulse) | ps | 5.3 |
+| Minimum clock frequency | MHz | 12.5 |
+| Tie margin, sum = T - 1, tie-breaker dropped | mV | -80 |
+| Mismatch Monte Carlo tt_mm -40 C: wrong tie decisions | decisions | 0 of 240 |
+| Mismatch Monte Carlo tt_mm 27 C: wrong tie decisions | decisions | 0 of 240 |
+| Mismatch Monte Carlo tt_mm 125 C: wrong tie decisions | decisions | 0 of 240 |
+"""
+SHEET_ROWS = [l for l in SHEET.splitlines()[2:]]
+
+
+def pending_on(monkeypatch, text: str):
+    """estrel.pending reading ``text`` as every cell's datasheet, every cell built."""
+    from estrel import pending
+    monkeypatch.setattr(pending, "_sheet", lambda name: text)
+    monkeypatch.setattr(pending, "_cell_built", lambda name: pending.Status(True, "built"))
+    return pending
+
+
+def pending_checks(p) -> dict[str, object]:
+    return {"window": p._pulse_window("x"), "line": p._datasheet_line("x", "Minimum clock frequency"),
+            "tiebreak": p._tiebreak_fault("x"), "mc": p._montecarlo("x")}
+
+
+# the checks a row feeds
+FEEDS = {0: "window", 1: "window", 2: "window", 3: "line", 4: "tiebreak", 5: "mc", 6: "mc", 7: "mc"}
+
+
+@pytest.mark.parametrize("row", sorted(FEEDS))
+@pytest.mark.parametrize("damage", ["removed", "garbled", "emptied"])
+def test_pending_check_of_a_removed_or_garbled_row_is_unmet(monkeypatch, row, damage):
+    """Every check on the full sheet is met; one row removed, garbled or emptied makes the
+    check it feeds unmet (the row stays pending), and no other check changes."""
+    good = pending_checks(pending_on(monkeypatch, SHEET))
+    assert all(s.met for s in good.values()), good
+    line = SHEET_ROWS[row]
+    cells = line.split("|")
+    cells[3] = {"removed": "", "garbled": " 8x3.O ", "emptied": " "}[damage]
+    text = SHEET.replace(line + "\n", "" if damage == "removed" else "|".join(cells) + "\n")
+    got = pending_checks(pending_on(monkeypatch, text))
+    assert {k for k, s in got.items() if not s.met} == {FEEDS[row]}, got
+
+
+def test_pending_checks_of_no_sheet_are_unmet(monkeypatch):
+    got = pending_checks(pending_on(monkeypatch, ""))
+    assert not any(s.met for s in got.values()), got
+    from estrel import pending
+    assert pending.sheet_value("", "Minimum clock frequency") is None
+
+
+def test_pending_corners_one_missing(monkeypatch, tmp_path):
+    """Nine corner Liberty files: met; any one of them missing: not met."""
+    from estrel import pending
+    monkeypatch.setattr(pending, "CELLS", tmp_path)
+    (tmp_path / "x").mkdir()
+    files = [tmp_path / "x" / f"x__estrel_{c}_1v80.lib" for c in pending.CORNERS]
+    for f in files:
+        f.write_text("library (x) { }\n")
+    assert pending._corners("x").met
+    for f in files:
+        f.unlink()
+        st = pending._corners("x")
+        assert not st.met and st.measured == "8 of 9 corners", (f.name, st)
+        f.write_text("library (x) { }\n")
+
+
+def test_datasheet_table_reader_refuses_garbled_sheets(tmp_path):
+    from independent import sheet as SH
+    p = tmp_path / "datasheet.md"
+    p.write_text("# x\n\nno table here\n")
+    with pytest.raises(StopIteration):
+        SH.table(p)
+    for text in ("", "–", "12.3.4", "8x3", "1e3", "> 600"):
+        assert SH.number(text) is None, text
+    assert SH.number("12.30") == (12.3, 0.005)
+
+
+def measured_stub(static: dict[str, float]):
+    """What datasheet_findings reads of a bench measurement: the clock-only energies by
+    vector (majority function), nothing else."""
+    return SimpleNamespace(energy=SimpleNamespace(load=5e-15, static=static, toggle={}),
+                           dut=SimpleNamespace(name="x", f=lambda k: MAJ3(*map(int, k))))
+
+
+ENERGY_ROWS = {"Energy per cycle, clock only, worst": "worst",
+               "Energy per cycle, clock only, Q = 0": "q0", "Energy per cycle, clock only, Q = 1": "q1"}
+
+
+@pytest.mark.parametrize("row", list(ENERGY_ROWS))
+@pytest.mark.parametrize("k,sign", [(1.01, +1), (1.01, -1), ("garbled", 0), ("dash", 0)])
+def test_datasheet_comparison_fails_on_one_figure_of_three(row, k, sign):
+    """Three energy figures of a column against the bench: all within their allowance pass;
+    one of them past it above or below, or printed as no number (was skipped), fails with
+    that figure named, the others passing."""
+    from independent import judge as J
+    from test_independent_bench import datasheet_findings
+    m = measured_stub({"000": 10e-15, "011": 12e-15, "111": 11e-15})
+    value = {"worst": 12e-15, "q0": 10e-15, "q1": 12e-15}
+    units = {r: "fJ" for r in ENERGY_ROWS}
+    text = lambda v: f"{v * 1e15:.6f}"
+    values = {r: text(value[key] + 0.99 * J.ENERGY.allowed(value[key])) for r, key in ENERGY_ROWS.items()}
+    assert datasheet_findings(m, values, units) == []
+    v = value[ENERGY_ROWS[row]]
+    values[row] = {"garbled": "12.O", "dash": "–"}.get(k) or text(v + sign * k * J.ENERGY.allowed(v))
+    found = datasheet_findings(m, values, units)
+    assert len(found) == 1 and row in str(found[0]), found
+
+
+@pytest.mark.parametrize("damage", ["removed", "garbled", "unit"])
+def test_pl_datasheet_reader_refuses_a_removed_or_garbled_row(tmp_path, damage):
+    from test_pl_independent import printed
+    sheet = CELLS / PL / "datasheet.md"
+    assert printed(PL, sheet)
+    text = sheet.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("| Latch write time, ss 125 C"))
+    cells = line.split("|")
+    if damage == "garbled":
+        cells[3] = " 25O.1 "
+    elif damage == "unit":
+        cells[2] = " ns "
+    bad = tmp_path / "datasheet.md"
+    bad.write_text(text.replace(line, "" if damage == "removed" else "|".join(cells)))
+    with pytest.raises(AssertionError, match="Latch write time, ss 125 C|rows start with"):
+        printed(PL, bad)
+
+
+def test_pulse_window_reader_refuses_a_removed_row():
+    from test_pulsed_latch import _ps
+    text = (CELLS / PL / "datasheet.md").read_text()
+    assert _ps(text, "Pulse P, ff 125 C") > 0
+    line = next(l for l in text.splitlines() if l.startswith("| Pulse P, ff 125 C"))
+    with pytest.raises(AssertionError, match="no row"):
+        _ps(text.replace(line, ""), "Pulse P, ff 125 C")
+
+
+# ============================================================================ committed views
+def test_committed_text_comparison_of_a_removed_or_garbled_line(tmp_path):
+    from estrel.signoff.committed import _datasheet_floor, folder_differences, text_differences
+    src = CELLS / PL / "datasheet.md"
+    text = src.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("| Pulse P, ff 125 C"))
+    a = tmp_path / "a"
+    a.mkdir()
+    cases = {"removed": text.replace(line + "\n", ""), "garbled": text.replace(line, line.replace("219.2", "2l9.2")),
+             "empty": ""}
+    for name, body in cases.items():
+        (a / "datasheet.md").write_text(body)
+        assert text_differences(a / "datasheet.md", src, _datasheet_floor), name
+        assert text_differences(src, a / "datasheet.md", _datasheet_floor), name
+    b = tmp_path / "b"
+    b.mkdir()
+    (b / "datasheet.md").write_text(text)
+    (a / "datasheet.md").write_text(text)
+    assert folder_differences(a, b) == []
+    (b / "layout.png").write_bytes((CELLS / PL / "layout.png").read_bytes())
+    assert any("made by the build, not committed" in d for d in folder_differences(a, b))
+    assert any("committed, not made by the build" in d for d in folder_differences(b, a))
+    (a / "layout.png").write_bytes(b"\x89PNG\r\n\x1a\n garbled")
+    with pytest.raises(Exception):
+        folder_differences(a, b)
+
+
+# ============================================================================ kit twins
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def dff_gds(tmp_path_factory) -> Path:
+    from estrel.signoff.harness import kit_cell_gds
+    return kit_cell_gds(DFF, tmp_path_factory.mktemp("twin") / f"{DFF}.gds")
+
+
+def edited_dff(src: Path, out: Path, edit) -> Path:
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    c = ly.cell(DFF)
+    c.flatten(True)
+    edit(ly, c)
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("layer", [(65, 20), (66, 20), (67, 20), (68, 20)],
+                         ids=["diff", "poly", "li1", "met1"])
+def test_kit_twin_one_layer_differs(dff_gds, tmp_path, layer):
+    """The kit cell is its own twin; with one compared layer moved by 5 nm (the other three
+    as drawn) it is not."""
+    import klayout.db as db
+    from estrel.signoff.xor import kit_twins
+    assert DFF in kit_twins(dff_gds, DFF)
+    moved = edited_dff(dff_gds, tmp_path / "moved.gds",
+                       lambda ly, c: c.shapes(ly.layer(*layer)).transform(db.Trans(5, 0)))
+    assert DFF not in kit_twins(moved, DFF)
+
+
+def test_kit_twin_search_of_a_cell_with_an_empty_layer_fails(dff_gds, tmp_path):
+    """A cell with nothing on a compared layer is refused (the XOR compared nothing there and
+    said "no twin"); a cell missing from its GDS is refused."""
+    from estrel.signoff.xor import kit_twins
+    no_poly = edited_dff(dff_gds, tmp_path / "no_poly.gds",
+                         lambda ly, c: c.shapes(ly.layer(66, 20)).clear())
+    with pytest.raises(ValueError, match="no shape on compared layer.*66/20"):
+        kit_twins(no_poly, DFF)
+    with pytest.raises(ValueError, match="has no cell"):
+        kit_twins(dff_gds, "nope")
+    with pytest.raises(RuntimeError):
+        kit_twins(cut(dff_gds, tmp_path / "cut.gds"), DFF)
