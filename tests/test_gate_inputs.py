@@ -865,3 +865,214 @@ def test_kit_twin_search_of_a_cell_with_an_empty_layer_fails(dff_gds, tmp_path):
         kit_twins(dff_gds, "nope")
     with pytest.raises(RuntimeError):
         kit_twins(cut(dff_gds, tmp_path / "cut.gds"), DFF)
+
+
+# ============================================================================ pins: tracks, LEF
+PINS = {"A": (1.06, 0.74, 1.24, 0.96), "B": (1.98, 0.74, 2.16, 0.96)}
+
+
+def test_track_check_of_a_pin_not_drawn_fails(small_gds):
+    from estrel.signoff.tracks import pins_off_track
+    assert pins_off_track(small_gds, "top", ("A", "B")) == []
+    bad = pins_off_track(small_gds, "top", ("A", "B", "Z"))
+    assert len(bad) == 1 and bad[0].startswith("Z:"), bad
+
+
+def lef_of(pins: dict[str, tuple[float, ...] | None]) -> str:
+    """A LEF macro's pins as the LEF writer gives them (a pin given None: no RECT)."""
+    out = ["MACRO top"]
+    for name, r in pins.items():
+        out += [f"  PIN {name}", "    PORT", "      LAYER li1 ;"]
+        if r is not None:
+            out.append("        RECT " + " ".join(f"{v:.6f}" for v in r) + " ;")
+        out += ["    END", f"  END {name}"]
+    return "\n".join(out + ["END top", ""])
+
+
+CELL_AB = SimpleNamespace(name="top", circuit=SimpleNamespace(pins=("A", "B", "VPWR", "VGND")))
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_lef_pin_check_one_pin_of_two_off(small_gds, pin):
+    """The LEF against the GDS over its pins: both on their shapes pass; one moved 1 um, the
+    other as drawn, is that pin alone."""
+    from test_liberty_arcs import pins_off_their_shapes
+    assert pins_off_their_shapes(lef_of(PINS), CELL_AB, small_gds) == []
+    x0, y0, x1, y1 = PINS[pin]
+    moved = {**PINS, pin: (x0 + 1.0, y0, x1 + 1.0, y1)}
+    bad = pins_off_their_shapes(lef_of(moved), CELL_AB, small_gds)
+    assert len(bad) == 1 and bad[0].startswith(f"{pin} "), bad
+
+
+def test_lef_pin_check_of_a_removed_pin_or_rect_fails(small_gds, tmp_path):
+    """A LEF pin without its RECT, a pin the GDS does not draw (both skipped before), and a
+    PIN missing from the LEF: each a fault or an error."""
+    from test_liberty_arcs import pins_off_their_shapes
+    bad = pins_off_their_shapes(lef_of({**PINS, "B": None}), CELL_AB, small_gds)
+    assert bad == ["B: no RECT in the LEF"], bad
+    only_a = write_gds(tmp_path / "a.gds", "top", lambda c: li1_pins(c, {"A": PINS["A"]}))
+    bad = pins_off_their_shapes(lef_of(PINS), CELL_AB, only_a)
+    assert len(bad) == 1 and bad[0].startswith("B: no li1 drawn"), bad
+    with pytest.raises(AssertionError, match="no PIN B"):
+        pins_off_their_shapes(lef_of({"A": PINS["A"]}), CELL_AB, small_gds)
+
+
+# ============================================================================ the block
+def test_route_drc_report_missing_fails(tmp_path):
+    from estrel.block.flow import route_drc_count
+    with pytest.raises(ToolError, match="no DRC report"):
+        route_drc_count(tmp_path / "route_drc.rpt")
+    (tmp_path / "route_drc.rpt").write_text("")        # what a clean route writes
+    assert route_drc_count(tmp_path / "route_drc.rpt") == 0
+    (tmp_path / "route_drc.rpt").write_text(
+        "violation type: Short\n\tsrcs: a b\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n")
+    assert route_drc_count(tmp_path / "route_drc.rpt") == 1
+
+
+STA_LOG = """ESTREL wns_max 1.7775
+ESTREL wns_min 0.1680
+ESTREL tns_max 0.0000
+ESTREL violators max_slew 0 max_capacitance 0 max_fanout 0
+"""
+
+
+@pytest.mark.parametrize("damage", ["wns_max removed", "wns_min twice", "tns_max garbled",
+                                    "wns_min nan", "violators removed", "violators twice",
+                                    "max_fanout removed", "max_slew garbled", "extra kind",
+                                    "empty"])
+def test_sta_log_without_its_figures_fails(tmp_path, damage):
+    from estrel.block import sta
+    log = tmp_path / "sta.log"
+    log.write_text(STA_LOG)
+    assert sta.read_slack(log) == {"wns_max": 1.7775, "wns_min": 0.168, "tns_max": 0.0}
+    assert sta.read_violators(log) == {k: 0 for k in sta.VIOLATOR_KINDS}
+    lines = STA_LOG.splitlines()
+    text = {"wns_max removed": "\n".join(lines[1:]),
+            "wns_min twice": STA_LOG + lines[1],
+            "tns_max garbled": STA_LOG.replace("0.0000", "0.O000"),
+            "wns_min nan": STA_LOG.replace("0.1680", "nan"),
+            "violators removed": "\n".join(lines[:3]),
+            "violators twice": STA_LOG + lines[3],
+            "max_fanout removed": STA_LOG.replace(" max_fanout 0", ""),
+            "max_slew garbled": STA_LOG.replace("max_slew 0", "max_slew none"),
+            "extra kind": STA_LOG.replace("max_fanout 0", "max_fanout 0 max_length 0"),
+            "empty": ""}[damage]
+    log.write_text(text)
+    readers = [sta.read_violators] if "violators" in damage or "max_" in damage or "kind" in damage \
+        else [sta.read_slack, sta.read_violators] if damage == "empty" else [sta.read_slack]
+    for reader in readers:
+        with pytest.raises(ToolError):
+            reader(log)
+
+
+def clean_block():
+    from estrel.block.flow import BlockResult
+    from estrel.block.sta import VIOLATOR_KINDS
+    return BlockResult(workdir=Path("."), width=8, route_drc=0, drc_magic=0, drc_klayout=0,
+                       lvs_match=True, wns_max=0.0, wns_min=0.0,
+                       violators={k: 0 for k in VIOLATOR_KINDS},
+                       estrel_instances={"c1": 8, "c2": 8}, dbl_row_instances={"c1": 8, "c2": 8},
+                       rails={0: {"VGND"}, 2720: {"VPWR"}, 5440: {"VGND"}, 8160: {"VPWR"}})
+
+
+BLOCK_TERMS = {
+    "route DRC": {"route_drc": 1}, "Magic DRC": {"drc_magic": 1}, "KLayout DRC": {"drc_klayout": 1},
+    "route DRC not run": {"route_drc": -1}, "LVS": {"lvs_match": False},
+    "setup slack": {"wns_max": -0.001}, "hold slack": {"wns_min": -0.001},
+    "setup slack unread": {"wns_max": float("nan")},
+    "max_slew": {"violators": {"max_slew": 1, "max_capacitance": 0, "max_fanout": 0}},
+    "max_capacitance": {"violators": {"max_slew": 0, "max_capacitance": 1, "max_fanout": 0}},
+    "max_fanout": {"violators": {"max_slew": 0, "max_capacitance": 0, "max_fanout": 1}},
+    "violator kind missing": {"violators": {"max_slew": 0, "max_capacitance": 0}},
+    "held SDC": {"sta_held_differences": ["held SDC clocks: clk: held 10.1, want 10.0"]},
+    "derate": {"derate_differences": ["max: cell arc to x: ..."]},
+    "one instance off the rows": {"dbl_row_instances": {"c1": 8, "c2": 7}, "off_dbl_rows": ["v9"]},
+    "rails": {"rails": {0: {"VGND"}, 2720: {"VPWR"}, 5440: {"VPWR"}, 8160: {"VPWR"}}},
+}
+
+
+@pytest.mark.parametrize("term", list(BLOCK_TERMS))
+def test_block_verdict_fails_on_each_term_alone(term):
+    """Every term of the block's verdict, failing alone (just past its limit) while all the
+    others pass: the block is not clean; at the limits it is."""
+    good = clean_block()
+    assert good.clean and good.timing_clean
+    bad = dataclasses.replace(good, **BLOCK_TERMS[term])
+    assert not bad.clean, term
+
+
+def test_sta_cell_check_one_cell_of_two_fails(tmp_path):
+    from estrel.block.sta import check_sta_cells
+    log = tmp_path / "sta.log"
+    log.write_text(f"ESTREL inst x0 {TSPC}\nESTREL inst x1 {TSPC}\nESTREL inst y0 {PL}\n")
+    good = {"instances": 1, "data": ["A", "B", "C"], "clock": ["CLK"], "out": ["Q"],
+            "setup": 0.5, "hold": 0.1, "out_setup": 0.5, "out_hold": 0.1}
+    timing = {TSPC: dict(good, instances=2), PL: dict(good)}
+    check_sta_cells({TSPC: 2, PL: 1}, timing, log)
+    for bad in ({"data": ["A", "B"]}, {"clock": []}, {"out": []}, {"hold": float("inf")}):
+        with pytest.raises(ToolError):
+            check_sta_cells({TSPC: 2, PL: 1}, {**timing, PL: dict(good, **bad)}, log)
+    with pytest.raises(ToolError, match="linked"):
+        check_sta_cells({TSPC: 3, PL: 1}, timing, log)       # an instance STA did not link
+
+
+def derate_path(factor: float) -> list[dict]:
+    """Four points of a path, a net and a cell arc, each stage scaled by ``factor``."""
+    plain = [0.0, 20e-12, 120e-12, 140e-12]
+    drivers = [False, False, True, False]
+    return [{"pin": f"p{i}", "plain_pin": f"p{i}", "driver": d, "plain_s": t, "derated_s": factor * t}
+            for i, (t, d) in enumerate(zip(plain, drivers))]
+
+
+@pytest.mark.parametrize("mm", ["max", "min"])
+@pytest.mark.parametrize("stage", [1, 2, 3])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_derate_check_one_stage_off(mm, stage, sign):
+    """Every stage scaled by its derate passes; one stage 1.5 x the tolerance off, above or
+    below, the others right, is that stage alone; a path of one point is a fault."""
+    from estrel.block import sta
+    from estrel.block.constraints import SPEC_SIGNOFF as s
+    paths = {"max": derate_path(s.derate_late), "min": derate_path(s.derate_early)}
+    assert sta.derate_differences(s, paths) == []
+    moved = [dict(p) for p in paths[mm]]
+    for p in moved[stage:]:     # this point and every later one: only the stage into it changes
+        p["derated_s"] += sign * 1.5 * sta.DERATE_ABS_TOL_S
+    found = sta.derate_differences(s, {**paths, mm: moved})
+    assert len(found) == 1 and found[0].startswith(f"{mm}: ") and f"to p{stage}:" in found[0], found
+    assert sta.derate_differences(s, {**paths, mm: paths[mm][:1]})
+
+
+# ============================================================================ the cost report
+def cost_report_with_wall(text: str) -> str:
+    """The committed cost report, with a wall time column where it has none."""
+    if "| wall (s) |" in text:
+        return text
+    out = []
+    for line in text.splitlines():
+        if line.startswith("| DUT | corner | setup/hold values |"):
+            line += " wall (s) |"
+        elif re.match(r"\|(---\|){7}$", line):
+            line += "---|"
+        elif re.match(r"\| \S+ \| tt 27 C \| \d+ \|", line):
+            line += " 100 |"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("dut", [0, -1])
+def test_cost_report_check_one_dut_garbled(dut):
+    """One DUT's energy row garbled in its section, the other DUTs' whole: faults for that
+    DUT only."""
+    from estrel.build import COST_REPORT
+    from estrel.signoff.sim import REF_NAME
+    from test_committed_views import BUILD_COLUMNS, NAMES, cost_report_faults
+    duts = [*NAMES, REF_NAME]
+    cmd = "python -m estrel.build library"
+    good = cost_report_with_wall(COST_REPORT.read_text())
+    assert cost_report_faults(good, duts, BUILD_COLUMNS, cmd) == []
+    name = duts[dut]
+    head, sec = good.split(f"## {name}, tt 27 C", 1)
+    row = next(l for l in sec.splitlines() if l.startswith("| energy |"))
+    bad = head + f"## {name}, tt 27 C" + sec.replace(row, row.replace("|", "| x", 2).replace("| x", "|", 1), 1)
+    found = cost_report_faults(bad, duts, BUILD_COLUMNS, cmd)
+    assert found and all(f.startswith(f"{name}:") for f in found), found
