@@ -2,7 +2,8 @@
 first failing stage.
 
   1. central cells   nokit; PENDING.md; bad inputs refused with committed views untouched;
-                     rebuilt from source; DRC (Magic, KLayout) between taps and in an
+                     every gate failing on a removed or garbled input and on one item of
+                     several (tests/test_gate_inputs.py); rebuilt from source; DRC (Magic, KLayout) between taps and in an
                      abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
                      ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
@@ -39,7 +40,7 @@ from estrel import BUILD, REPO
 
 STAGES = [
     ("central cells", ["tests/test_kit.py", "tests/test_pending.py", "tests/test_bad_inputs.py",
-                       "tests/test_vectors.py",
+                       "tests/test_gate_inputs.py", "tests/test_vectors.py",
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
