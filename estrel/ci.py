@@ -3,9 +3,10 @@ first failing stage.
 
   1. central cells   nokit; PENDING.md; bad inputs refused with committed views untouched;
                      every gate failing on a removed or garbled input and on one item of
-                     several (tests/test_gate_inputs.py); rebuilt from source; DRC (Magic, KLayout) between taps and in an
-                     abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
-                     ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
+                     several (tests/test_gate_inputs.py); rebuilt from source; DRC (Magic,
+                     KLayout) between taps and in an abutment array; LVS; post-layout
+                     simulation at tt 27 C, ss -40 C and ss 125 C; pins on hd tracks; no
+                     kit twin; damaged copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
   3. Liberty arcs    the library regenerated from source, each committed setup/hold value
                      checked by its bracket instead of searched; every committed view (CDL,
