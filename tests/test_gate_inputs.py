@@ -16,6 +16,8 @@ signoff/drc.py:magic_drc (_magic.run_magic)          here: empty GDS, GDS cut sh
                                                      no count, count not a number, no such cell   test_central_cells: spacing per layer
 signoff/drc.py:klayout_drc                           here: no report, empty, cut short, another   here: report with several rules, an item
                                                      cell's, no rule category (fixed), bad GDS    under one; test_central_cells as above
+signoff/extract.py:extract (_magic.run_magic)        here: GDS cut short (fixed with Magic        -
+                                                     DRC); test_signoff_tools: no VNB, probes
 signoff/drc.py:DrcResult.clean                       here: tool count 0 but a marker              test_central_cells::test_drc_gate_turns_at_one_error
 signoff/lvs.py:netgen_lvs, lvs_reasons               here: JSON cut short (ToolError), empty      here: every term (badnets, badelements,
                                                      list, not a list, entry without its fields   properties, pins, devices) in one circuit
@@ -27,6 +29,7 @@ signoff/sim.py:Session.meas and every caller:        here (canned ngspice): a fa
   pulsed_latch.pulse_width, write_time               fixed); ConstraintBench.run: Q not crossing
                                                      is a failing run, never a zero
 signoff/sim.py:FunctionalResult.passed               here                                          here: one vector wrong
+signoff/verilog_model.py:model_q                     here: file cut short, Q never driven         (one vector: postlayout_faults below)
 tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, Q swing   here: one of tt 27 C, ss -40 C, ss 125 C
   (post-layout simulation verdict)                   not measured                                 wrong, each term (Q, swing high, swing low)
 signoff/sense_amp.py:sense_swing, Swing.ok           here: no vectors, a probe missing            here: one vector at one temperature;
@@ -39,9 +42,9 @@ views/libcheck.py:liberty_differences                here: missing, empty, cut; 
 views/libcheck.py:function_faults                    here: missing, cut; test_liberty_whole       test_liberty_whole: one cell missing
 views/libcheck.py:library_file_faults                here: cut library file, cut cell file        test_liberty_whole: one cell dropped
 signoff/characterize_cell.py:committed_constraints   test_bad_inputs: missing, cut, table gone    test_bad_inputs: one hold table
-pending.py:sheet_value and the checks on it          here: row removed, value garbled, sheet      here: one of nine corner files missing,
-  (_datasheet_line, _pulse_window, _tiebreak_fault,  missing                                      one pulse-window row; test_pending:
-  _montecarlo, _corners)                                                                          window_met, montecarlo_clean per term
+pending.py:sheet_value and the checks on it          here: row removed, value garbled (a value    here: one of nine corner files missing,
+  (_datasheet_line, _pulse_window, _tiebreak_fault,  that only started like a number was          one row of eight; test_pending:
+  _montecarlo, _corners)                             "reported": fixed), emptied, sheet missing   window_met, montecarlo_clean per term
 tests/independent/sheet.py:table, number             here: no figures table, garbled number       -
 tests/test_independent_bench.py:datasheet_findings   here: figure printed as no number (was       here: one of three figures off, each side;
                                                      skipped: fixed)                              test_datasheet_comparison_turns_at_its_limit
@@ -153,6 +156,10 @@ def test_magic_drc_of_an_empty_or_cut_gds_fails(tmp_path):
         DRC.magic_drc(cut(whole, tmp_path / "cut.gds", 0.3), TSPC, tmp_path / "m_cut")
     with pytest.raises(FileNotFoundError):
         DRC.magic_drc(tmp_path / "none.gds", TSPC, tmp_path / "m_none")
+    # the extraction LVS and the benches read goes through the same Magic runner
+    from estrel.signoff.extract import extract
+    with pytest.raises(ToolError, match="could not read the GDS"):
+        extract(tmp_path / "cut.gds", TSPC, tmp_path / "e_cut", parasitics=False)
 
 
 @pytest.mark.parametrize("stdout,message", [
@@ -515,6 +522,23 @@ def test_independent_bench_reads_no_value_for_a_failed_measure(monkeypatch, tmp_
         a, 0, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09\n", ""))
     with pytest.raises(RuntimeError, match="ngspice failed"):
         S.run(tmp_path, "* deck\n.end\n")
+
+
+def test_verilog_model_of_a_cut_or_garbled_file_fails(tmp_path):
+    """The model post-layout Q is judged against: a Verilog file cut short does not compile,
+    one whose Q is never driven gives no 0/1; both are errors."""
+    from estrel.signoff.verilog_model import model_q
+    src = CELLS / TSPC / f"{TSPC}.v"
+    vectors = [(0, 0, 0), (1, 1, 0)]
+    assert model_q(src, TSPC, MAJ3.inputs, vectors, tmp_path / "ok") == [0, 1]
+    with pytest.raises(ToolError):
+        model_q(cut(src, tmp_path / "cut.v"), TSPC, MAJ3.inputs, vectors, tmp_path / "cut")
+    text = src.read_text()
+    undriven = tmp_path / "undriven.v"
+    undriven.write_text(text.replace("Q <= next_q;", "; // Q never driven"))
+    assert undriven.read_text() != text
+    with pytest.raises(ToolError):
+        model_q(undriven, TSPC, MAJ3.inputs, vectors, tmp_path / "undriven")
 
 
 # ============================================================================ post-layout verdict
