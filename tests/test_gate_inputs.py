@@ -646,11 +646,11 @@ UNREADABLE = ["missing", "empty", "cut at half", "cut in a table"]
 
 @pytest.mark.parametrize("which", [*UNREADABLE, "area removed", "values removed"])
 def test_liberty_figures_of_a_garbled_file_fail(tmp_path, which):
+    from liberty.parser import LibertyParserError
     from estrel.views.libread import figures
     assert figures(committed_lib(TSPC))
-    with pytest.raises((OSError, TypeError, ValueError, Exception)) as exc:
-        figures(liberty_copies(tmp_path)[which])
-    assert not isinstance(exc.value, AssertionError)
+    with pytest.raises((OSError, LibertyParserError, TypeError)):   # a table without values
+        figures(liberty_copies(tmp_path)[which])                   # or area reads None
 
 
 @pytest.mark.parametrize("which", [*UNREADABLE, "no cell"])
@@ -839,7 +839,7 @@ def test_committed_text_comparison_of_a_removed_or_garbled_line(tmp_path):
     assert any("made by the build, not committed" in d for d in folder_differences(a, b))
     assert any("committed, not made by the build" in d for d in folder_differences(b, a))
     (a / "layout.png").write_bytes(b"\x89PNG\r\n\x1a\n garbled")
-    with pytest.raises(Exception):
+    with pytest.raises(OSError):            # a picture that does not decode
         folder_differences(a, b)
 
 
