@@ -917,13 +917,15 @@ CELL_AB = SimpleNamespace(name="top", circuit=SimpleNamespace(pins=("A", "B", "V
 
 
 @pytest.mark.parametrize("pin", ["A", "B"])
-def test_lef_pin_check_one_pin_of_two_off(small_gds, pin):
-    """The LEF against the GDS over its pins: both on their shapes pass; one moved 1 um, the
-    other as drawn, is that pin alone."""
+@pytest.mark.parametrize("dx,dy", [(0.5, 0), (-0.5, 0), (0, 0.01), (0, -0.01)])
+def test_lef_pin_check_one_pin_of_two_off(small_gds, pin, dx, dy):
+    """The LEF against the GDS over its pins: both on their shapes pass; one moved off its
+    shape (either way, either axis, by as little as 0.01 um), the other as drawn, is that
+    pin alone."""
     from test_liberty_arcs import pins_off_their_shapes
     assert pins_off_their_shapes(lef_of(PINS), CELL_AB, small_gds) == []
     x0, y0, x1, y1 = PINS[pin]
-    moved = {**PINS, pin: (x0 + 1.0, y0, x1 + 1.0, y1)}
+    moved = {**PINS, pin: (x0 + dx, y0 + dy, x1 + dx, y1 + dy)}
     bad = pins_off_their_shapes(lef_of(moved), CELL_AB, small_gds)
     assert len(bad) == 1 and bad[0].startswith(f"{pin} "), bad
 
