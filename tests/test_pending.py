@@ -1,5 +1,5 @@
 """PENDING.md: every row has a check, every check runs, a met figure fails until removed."""
-from estrel import pending
+from estrel import REPO, pending
 
 
 def test_every_row_runs_and_is_still_unmet():
@@ -49,3 +49,230 @@ def test_pulse_window_gate_turns_at_zero_margin():
     assert pending.window_met(0.1, 0.1)
     assert not pending.window_met(0.0, 5.0) and not pending.window_met(-0.1, 5.0)
     assert not pending.window_met(5.0, 0.0) and not pending.window_met(5.0, -0.1)
+
+
+# ------------------------------------------------------------------ gates of the new checks
+def test_state_limit_turns_at_half_the_minimum_period():
+    """10 MHz stated: the clock must be held 50 ns with the state kept."""
+    assert pending.state_limit_met(10.0, 50.0) and pending.state_limit_met(10.0, 50.1)
+    assert not pending.state_limit_met(10.0, 49.9)
+    assert not pending.state_limit_met(None, 50.0) and not pending.state_limit_met(10.0, None)
+    assert not pending.state_limit_met(0.0, 1e9)
+
+
+def test_liberty_hold_must_cover_the_pulse():
+    assert pending.hold_covers_pulse(219.2, 219.2) and pending.hold_covers_pulse(219.3, 219.2)
+    assert not pending.hold_covers_pulse(219.1, 219.2)
+
+
+def _axis(a, b, n=7):
+    return tuple(a * (b / a) ** (k / (n - 1)) for k in range(n))
+
+
+def _table(n1=7, n2=7, slew=(0.01, 1.5), load=(0.0005, 0.16)):
+    from estrel.views.libread import LibTable
+    return LibTable(_axis(*slew, n1), _axis(*load, n2), tuple((0.1,) * n2 for _ in range(n1)))
+
+
+def test_delay_table_as_the_kits():
+    kit = 0.162
+    assert pending.delay_table_faults(_table(load=(0.0005, 0.16)), 0.16, kit) == []
+    # the size of the load axis against the kit's, each side of the 10 %, just inside and past
+    for top, ok in ((kit * 1.099, True), (kit * 0.901, True), (kit * 1.101, False), (kit * 0.899, False)):
+        assert (pending.delay_table_faults(_table(load=(0.0005, top)), top, kit) == []) is ok, top
+    assert pending.delay_table_faults(_table(n1=3, n2=3), 0.16, kit) == ["3x3"]
+    assert pending.delay_table_faults(_table(n2=6), 0.16, kit) == ["7x6"]
+    assert pending.delay_table_faults(_table(slew=(0.01, 0.5)), 0.16, kit) == ["slew 0.01..0.5 ns"]
+    assert pending.delay_table_faults(_table(slew=(0.02, 1.5)), 0.16, kit) == ["slew 0.02..1.5 ns"]
+    assert pending.delay_table_faults(_table(load=(0.0005, 0.15)), 0.16, kit) == [
+        "load to 0.15 pF, max_capacitance 0.16"]
+    assert pending.delay_table_faults(_table(), None, kit) == ["no max_capacitance"]
+    assert pending.delay_table_faults(_table(), 0.16, None) == ["no kit flip-flop of its drive"]
+
+
+def test_kit_flip_flop_sizes_are_read_from_the_kit():
+    """dfxtp_1 and dfxtp_2 of the kit's tt Liberty (0.162 and 0.303 pF there)."""
+    assert abs(pending.kit_max_capacitance(1) - 0.162058) < 1e-6
+    assert abs(pending.kit_max_capacitance(2) - 0.303049) < 1e-6
+
+
+def test_power_tables_as_the_kits():
+    from estrel.views.libread import LibTable
+    slews = LibTable(_axis(0.01, 1.5), (), ((0.1,) * 7,))
+    scalar = LibTable((), (), ((0.1,),))
+    good_clk = [("rise_power", slews), ("fall_power", slews)]
+    good_q = [("rise_power", _table()), ("fall_power", _table())]
+    assert pending.power_table_faults(good_clk, good_q) == []
+    assert pending.power_table_faults([("rise_power", slews), ("fall_power", scalar)], good_q) == [
+        "CLK fall_power: scalar"]
+    assert pending.power_table_faults(good_clk, [("rise_power", _table()), ("fall_power", _table(n2=6))]) == [
+        "Q fall_power: 7x6"]
+    assert pending.power_table_faults(good_clk[:1], good_q) == ["CLK: no fall_power"]
+    assert pending.power_table_faults(good_clk, []) == ["Q: no rise_power", "Q: no fall_power"]
+
+
+def test_leakage_covers_every_input_state():
+    whens = ["!A&!CLK", "!A&CLK&Q", "!A&CLK&!Q", "A&!CLK", "A&CLK"]
+    assert pending.leakage_faults(["A", "CLK"], whens, True) == []
+    # one state of four without a leakage_power, the other three still there
+    assert pending.leakage_faults(["A", "CLK"], [w for w in whens if w != "A&CLK"], True) == [
+        "1 of 4 input states without leakage_power"]
+    assert pending.leakage_faults(["A", "CLK"], whens, False) == ["no cell_leakage_power"]
+    assert pending.leakage_faults(["A", "CLK"], [], True) == ["4 of 4 input states without leakage_power"]
+
+
+SHEET = """| Figure | Unit | c | other | maj3_1 + dfxtp_1 |
+|---|---|---|---|---|
+| CLK capacitance (worst state) | fF | 3.71 | 1.96 | 2.04 |
+| A capacitance (worst state) | fF | 3.60 | 3.69 | 2.97 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.1 | 156.4 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 156.9 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 20.1 | 156.9 | 41.4 |
+"""
+
+
+def test_worst_case_rule_on_the_clock_only_energy():
+    assert pending.worst_case_faults(SHEET) == []
+    # one column of three wrong each way: the mean, the smaller, 0.1 fJ under the larger
+    mean = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | 20.1 | 156.7 | 41.4 |")
+    assert pending.worst_case_faults(mean) == ["column 2: worst 156.7, Q = 0 156.4, Q = 1 156.9"]
+    least = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | 0.0 | 156.9 | 41.4 |")
+    assert pending.worst_case_faults(least) == ["column 1: worst 0.0, Q = 0 20.1, Q = 1 0.0"]
+    under = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | 20.1 | 156.8 | 41.4 |")
+    assert len(pending.worst_case_faults(under)) == 1
+    assert pending.worst_case_faults(SHEET.replace("A capacitance (worst state)", "A capacitance")) == [
+        "'A capacitance' is no worst state"]
+    assert pending.worst_case_faults("\n".join(SHEET.splitlines()[:-1])) == [
+        "no row 'Energy per cycle, clock only, worst'"]
+
+
+def test_committed_datasheets_state_the_worst_case():
+    from estrel import CELLS
+    for sheet in sorted(CELLS.glob("*/datasheet.md")):
+        assert pending.worst_case_faults(sheet.read_text()) == [], sheet
+
+
+def test_verilog_specify_block():
+    from estrel import CELLS
+    text = (CELLS / "esmaj3tspc_1" / "esmaj3tspc_1.v").read_text()
+    assert pending.verilog_faults(text, ["A", "B", "C"]) == []
+    one = "\n".join(l for l in text.splitlines() if "negedge B" not in l)
+    assert pending.verilog_faults(one, ["A", "B", "C"]) == ["no $setuphold of negedge B"]
+    assert pending.verilog_faults(text.replace("=> (Q", "=> (QN"), ["A", "B", "C"]) == ["no CLK => Q path"]
+    bare = text.split("specify")[0] + "endmodule\n"
+    assert pending.verilog_faults(bare, ["A"]) == ["no specify block"]
+
+
+def test_constraint_tables_one_cut_is_found(tmp_path):
+    """The committed library Liberty with one table of one pin cut to two rows: only that
+    table is a fault."""
+    from estrel import LIB
+    from estrel.views.libread import parse
+    text = (LIB / "estrel_tt_027C_1v80.lib").read_text()
+    row = '                            "0.065830, 0.079610, 0.267300", \\\n'
+    assert text.count(row) == 1
+    bad = tmp_path / "cut.lib"
+    bad.write_text(text.replace(row, ""))
+    cells = {pending._unquote(c.args[0]): c for c in parse(bad).get_groups("cell")}
+    assert pending._constraint_faults(cells["esmaj3tspc_1"], "esmaj3tspc_1") == [
+        "A setup_rising rise_constraint: 2x3"]
+    assert pending._constraint_faults(cells["esmaj3sa_1"], "esmaj3sa_1") == []
+
+
+def test_liberty_checks_want_a_file(monkeypatch):
+    monkeypatch.setattr(pending, "committed_liberty", lambda: [])
+    assert pending._liberty_cells(pending._pin_limit_faults) == pending.Status(False, "no committed Liberty")
+
+
+def test_corners_count_each_corner_with_its_three_parts(tmp_path, monkeypatch):
+    """All nine corners with the cell file, the library file and the cost-report job: met;
+    one corner without its job (the others whole): 8 of 9."""
+    import shutil
+    from estrel import LIB
+    cells, lib, reports = tmp_path / "cells", tmp_path / "lib", tmp_path / "reports"
+    (cells / "esmaj3tspc_1").mkdir(parents=True)
+    lib.mkdir()
+    reports.mkdir()
+    rows = []
+    for c in pending.CORNERS:
+        shutil.copy(LIB / "estrel_tt_027C_1v80.lib", lib / f"estrel_{c}_1v80.lib")
+        (cells / "esmaj3tspc_1" / f"esmaj3tspc_1__estrel_{c}_1v80.lib").write_text("")
+        p, t = c.split("_")
+        rows.append(f"| esmaj3tspc_1 | {p} {int(t[:-1].replace('n', '-'))} C | 108 | 1 | 1 | 1 | 1 |")
+    for k, v in (("CELLS", cells), ("LIB", lib), ("REPORTS", reports)):
+        monkeypatch.setattr(pending, k, v)
+    cost = reports / "characterization_cost.md"
+    cost.write_text("\n".join(rows))
+    assert pending._corners("esmaj3tspc_1") == pending.Status(True, "9 of 9 corners")
+    cost.write_text("\n".join(r for r in rows if "| ff 125 C |" not in r))
+    assert pending._corners("esmaj3tspc_1") == pending.Status(False, "8 of 9 corners")
+    assert pending._corners("esmaj3pl_1") == pending.Status(False, "0 of 9 corners")
+
+
+def test_le_fit_report_form():
+    good = ("tau = 4.1 ps, p_inv = 1.05\n\n| cell | fan-in | measured (ps) | fit (ps) |\n|---|---|---|---|\n"
+            "| esmaj3sa_1 | 3 | 421.0 | 398.2 |\n| esmaj5sa_1 | 5 | 480.3 | 470.1 |\n")
+    assert pending.le_fit_reported(good)
+    assert not pending.le_fit_reported(good.replace("| esmaj5sa_1 | 5 | 480.3 | 470.1 |", ""))
+    assert not pending.le_fit_reported(good.replace("p_inv = 1.05", "p_inv: not measured"))
+    assert not pending.le_fit_reported(good.replace("tau = 4.1 ps, ", ""))
+
+
+def test_decision_report_form():
+    rows = "\n".join(f"| {s} | {t} C | 1.0 |" for s in pending.STYLES for t in pending.TEMPERATURES)
+    good = "# Decision\n\nDecision: tspc\n\n| style | temperature | figure |\n|---|---|---|\n" + rows
+    assert pending.decision_faults(good) == []
+    assert pending.decision_faults(good.replace("| sa | 125 C | 1.0 |", "")) == ["no row of sa at 125 C"]
+    assert pending.decision_faults(good.replace("Decision: tspc", "Decision: later")) == [
+        "no line 'Decision: <style>'"]
+
+
+def test_dask_client_is_found_by_its_import_and_call():
+    use = "from dask.distributed import Client, LocalCluster\nc = Client(LocalCluster())\n"
+    assert pending.uses_dask_client([("a.py", use)]) == ["a.py"]
+    assert pending.uses_dask_client([("b.py", "import distributed\ndistributed.Client('tcp://x')\n")]) == ["b.py"]
+    assert pending.uses_dask_client([("c.py", "from dask.distributed import Client\n")]) == []
+    assert pending.uses_dask_client([("d.py", "from concurrent.futures import Client\nClient()\n")]) == []
+
+
+def test_check_all_report_names_every_liberty_with_its_hash():
+    libs = {"lib/estrel_tt_027C_1v80.lib": "a" * 64, "cells/x/x__estrel_tt_027C_1v80.lib": "b" * 64}
+    make = "check-all: $(STAMP)\n\t$(PY) -m estrel.build check-all\n"
+    report = ("Made by `make check-all` ...\nfigures checked: 100, largest difference 0.2 ps\n"
+              + "".join(f"| {p} | {h} |\n" for p, h in libs.items()))
+    assert pending.check_all_faults(make, report, libs) == []
+    stale = dict(libs, **{"lib/estrel_tt_027C_1v80.lib": "c" * 64})
+    assert pending.check_all_faults(make, report, stale) == ["1 of 2 Liberty files with their sha256"]
+    assert pending.check_all_faults("test:\n", report, libs) == ["no check-all target"]
+    assert pending.check_all_faults(make, None, libs) == ["no report"]
+
+
+def test_ci_test_ids_name_the_cell():
+    ids = ["tests/t.py::test_x[esmaj3tspc_1]", "tests/t.py::test_y[tt-esmaj3sa_1]",
+           "tests/t.py::test_z[esmaj3tspc_10]"]
+    assert pending.ci_runs_test(ids, "test_x", "esmaj3tspc_1")
+    assert pending.ci_runs_test(ids, "test_y", "esmaj3sa_1")
+    assert not pending.ci_runs_test(ids, "test_x", "esmaj3sa_1")
+    assert not pending.ci_runs_test(ids, "test_z", "esmaj3tspc_1")
+    assert not pending.ci_runs_test(ids, "test_xx", "esmaj3tspc_1")
+
+
+def test_block_testbench_is_an_instance_of_the_block():
+    assert pending.testbench_of("module tb;\n  vote_pipeline #(.WIDTH(8)) dut (.clk(clk));\nendmodule\n")
+    assert pending.testbench_of("module tb; vote_pipeline dut (.clk(clk)); endmodule")
+    assert not pending.testbench_of("// vote_pipeline dut (.clk(clk));\nmodule tb; endmodule\n")
+    assert not pending.testbench_of("module vote_pipeline (input clk); endmodule\n")
+
+
+def test_cost_report_corners():
+    text = "| DUT | corner |\n|---|---|\n| esmaj3tspc_1 | tt 27 C | 1 |\n| esmaj3pl_1 | ss -40 C | 2 |"
+    assert pending._cost_corners(text) == {("esmaj3tspc_1", "tt_027C"), ("esmaj3pl_1", "ss_n40C")}
+
+
+def test_spec_cells_are_sixteen_with_their_styles():
+    assert pending.N_CELLS == 16 and len(set(pending.SPEC_CELLS)) == 16
+    assert [pending.style(c) for c in pending.SPEC_CELLS].count("tspc") == 6
+    assert [pending.style(c) for c in pending.SPEC_CELLS].count("pl") == 4
+    assert [pending.style(c) for c in pending.SPEC_CELLS].count("sa") == 6
+    assert pending.CORNERS[:3] == ["tt_n40C", "tt_027C", "tt_125C"]
+    assert not pending.testbench_of((REPO / "block" / "vote_pipeline.v").read_text())
