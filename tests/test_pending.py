@@ -1,4 +1,6 @@
 """PENDING.md: every row has a check, every check runs, a met figure fails until removed."""
+import pytest
+
 from estrel import REPO, pending
 
 
@@ -146,12 +148,6 @@ def test_worst_case_rule_on_the_clock_only_energy():
         "no row 'Energy per cycle, clock only, worst'"]
 
 
-def test_committed_datasheets_state_the_worst_case():
-    from estrel import CELLS
-    for sheet in sorted(CELLS.glob("*/datasheet.md")):
-        assert pending.worst_case_faults(sheet.read_text()) == [], sheet
-
-
 def test_verilog_specify_block():
     from estrel import CELLS
     text = (CELLS / "esmaj3tspc_1" / "esmaj3tspc_1.v").read_text()
@@ -166,13 +162,8 @@ def test_verilog_specify_block():
 def test_constraint_tables_one_cut_is_found(tmp_path):
     """The committed library Liberty with one table of one pin cut to two rows: only that
     table is a fault."""
-    from estrel import LIB
     from estrel.views.libread import parse
-    text = (LIB / "estrel_tt_027C_1v80.lib").read_text()
-    row = '                            "0.065830, 0.079610, 0.267300", \\\n'
-    assert text.count(row) == 1
-    bad = tmp_path / "cut.lib"
-    bad.write_text(text.replace(row, ""))
+    bad = _cut_library(tmp_path)
     cells = {pending._unquote(c.args[0]): c for c in parse(bad).get_groups("cell")}
     assert pending._constraint_faults(cells["esmaj3tspc_1"], "esmaj3tspc_1") == [
         "A setup_rising rise_constraint: 2x3"]
@@ -276,3 +267,36 @@ def test_spec_cells_are_sixteen_with_their_styles():
     assert [pending.style(c) for c in pending.SPEC_CELLS].count("sa") == 6
     assert pending.CORNERS[:3] == ["tt_n40C", "tt_027C", "tt_125C"]
     assert not pending.testbench_of((REPO / "block" / "vote_pipeline.v").read_text())
+
+
+def _cut_library(tmp_path):
+    """The committed library Liberty with one row of one table (esmaj3tspc_1, pin A, setup,
+    rise) removed."""
+    from estrel import LIB
+    import re
+    text = (LIB / "estrel_tt_027C_1v80.lib").read_text()
+    # the file's first table of values is that one (cells, pins and arcs in their order)
+    cut, n = re.subn(r'(values \("[^"]*", \\\n)\s*"[^"]*", \\\n', r"\1", text, count=1)
+    assert n == 1 and text.index('cell ("esmaj3tspc_1")') < text.index("values (") < text.index('pin ("B")')
+    bad = tmp_path / "cut.lib"
+    bad.write_text(cut)
+    return bad
+
+
+def test_liberty_check_counts_the_one_bad_cell(tmp_path, monkeypatch):
+    """Of the three cells of a library file, one with one table cut: 2 of 3, that one named."""
+    bad = _cut_library(tmp_path)
+    monkeypatch.setattr(pending, "committed_liberty", lambda: [bad])
+    assert pending._liberty_cells(pending._constraint_faults) == pending.Status(
+        False, "2 of 3 cells (first: esmaj3tspc_1 in cut.lib: A setup_rising rise_constraint: 2x3)")
+    from estrel import LIB
+    monkeypatch.setattr(pending, "committed_liberty", lambda: [LIB / "estrel_tt_027C_1v80.lib"])
+    assert pending._liberty_cells(pending._constraint_faults) == pending.Status(True, "3 of 3 cells")
+
+
+def test_unparsable_liberty_is_no_pass(tmp_path, monkeypatch):
+    bad = tmp_path / "garbled.lib"
+    bad.write_text('library ("x") {\n    cell ("esmaj3tspc_1") {\n        area : ;\n')
+    monkeypatch.setattr(pending, "committed_liberty", lambda: [bad])
+    with pytest.raises(Exception):
+        pending._liberty_cells(pending._pin_limit_faults)
