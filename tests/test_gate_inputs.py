@@ -697,11 +697,12 @@ def pending_on(monkeypatch, text: str):
     from estrel import pending
     monkeypatch.setattr(pending, "_sheet", lambda name: text)
     monkeypatch.setattr(pending, "_cell_built", lambda name: pending.Status(True, "built"))
+    monkeypatch.setattr(pending, "_library_names", lambda: ("x",))
     return pending
 
 
 def pending_checks(p) -> dict[str, object]:
-    return {"window": p._pulse_window("x"), "line": p._datasheet_line("x", "Minimum clock frequency"),
+    return {"window": p._pulse_window("x"), "line": p._min_clock("x"),
             "tiebreak": p._tiebreak_fault("x"), "mc": p._montecarlo("x")}
 
 
