@@ -733,19 +733,49 @@ def test_pending_checks_of_no_sheet_are_unmet(monkeypatch):
 
 
 def test_pending_corners_one_missing(monkeypatch, tmp_path):
-    """Nine corner Liberty files: met; any one of them missing: not met."""
+    """Nine corners, each with the cell's Liberty file, the cell in the library's file and
+    the cost report's job: met; any one term missing at any one corner: 8 of 9."""
     from estrel import pending
-    monkeypatch.setattr(pending, "CELLS", tmp_path)
-    (tmp_path / "x").mkdir()
-    files = [tmp_path / "x" / f"x__estrel_{c}_1v80.lib" for c in pending.CORNERS]
-    for f in files:
-        f.write_text("library (x) { }\n")
+    cells, lib, reports = tmp_path / "cells", tmp_path / "lib", tmp_path / "reports"
+    for d in (cells / "x", lib, reports):
+        d.mkdir(parents=True)
+    monkeypatch.setattr(pending, "CELLS", cells)
+    monkeypatch.setattr(pending, "LIB", lib)
+    monkeypatch.setattr(pending, "REPORTS", reports)
+
+    def temp(c: str) -> str:
+        t = c.split("_")[1]
+        return "-40" if t == "n40C" else str(int(t[:-1]))
+    jobs = {c: f"| x | {c.split('_')[0]} {temp(c)} C | 1 | 1 |" for c in pending.CORNERS}
+    terms = {"cell file": (lambda c: pending.cell_liberty("x", c), "library (x) { cell (x) { } }\n"),
+             "library file": (pending.library_liberty, "library (estrel) { cell (x) { } }\n")}
+
+    def write_all() -> None:
+        for path_of, text in terms.values():
+            for c in pending.CORNERS:
+                path_of(c).write_text(text)
+        (reports / "characterization_cost.md").write_text(
+            "| DUT | corner | transients | CPU-s |\n|---|---|---|---|\n" + "\n".join(jobs.values()) + "\n")
+    write_all()
     assert pending._corners("x").met
-    for f in files:
-        f.unlink()
+    for c in pending.CORNERS:
+        for term, (path_of, _) in terms.items():
+            path_of(c).unlink()
+            st = pending._corners("x")
+            assert not st.met and st.measured == "8 of 9 corners", (term, c, st)
+            write_all()
+        # the cell missing from the library's file of that corner
+        pending.library_liberty(c).write_text("library (estrel) { cell (y) { } }\n")
         st = pending._corners("x")
-        assert not st.met and st.measured == "8 of 9 corners", (f.name, st)
-        f.write_text("library (x) { }\n")
+        assert not st.met and st.measured == "8 of 9 corners", ("not in library", c, st)
+        # the cost report without that corner's job
+        (reports / "characterization_cost.md").write_text(
+            "| DUT | corner | transients | CPU-s |\n|---|---|---|---|\n"
+            + "\n".join(v for k, v in jobs.items() if k != c) + "\n")
+        st = pending._corners("x")
+        assert not st.met and st.measured == "8 of 9 corners", ("no job", c, st)
+        write_all()
+    assert pending._corners("x").met
 
 
 def test_datasheet_table_reader_refuses_garbled_sheets(tmp_path):

@@ -32,9 +32,9 @@ LAYERS: list[tuple[str, tuple[str, ...]]] = [
     ("layout", ("estrel.layout",)),
     ("cells", ("estrel.cells",)),
     ("sign-off / views", ("estrel.signoff", "estrel.views")),
-    # PENDING.md against the library as a whole
-    ("build / block", ("estrel.build", "estrel.block", "estrel.pending")),
-    ("ci", ("estrel.ci",)),
+    ("build / block", ("estrel.build", "estrel.block")),
+    # PENDING.md's checks ask which tests CI runs (estrel.ci.STAGES)
+    ("ci", ("estrel.ci", "estrel.pending")),
 ]
 
 
