@@ -298,7 +298,10 @@ def write_datasheet(cell: Cell, columns: Sequence[Column], stage: Path,
         "sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on the same bench "
         f"({NONE}: a pin it does not have). Where the inputs or the state change a figure, "
         "the figure is the worst case over them, never a mean; the next section says how each "
-        "figure is measured.", width=92, break_on_hyphens=False)
+        "figure is measured. The run that made this sheet: `python -m estrel.build library` "
+        "(`make library`), whose commit, cores and date reports/characterization_cost.md "
+        "gives (the sheet and the report are written by the same run and committed "
+        "together).", width=92, break_on_hyphens=False)
     text = f"""# {cell.name}
 
 Registered threshold gate, {cell.style.upper()} style: on the rising edge of CLK,
