@@ -18,12 +18,12 @@ module esmaj3tspc_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.1330, 0.1760);
-    $setuphold(posedge CLK, posedge A, 0.1224, -0.0798, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3423, -0.2490, notifier);
-    $setuphold(posedge CLK, posedge B, 0.1221, -0.0870, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3439, -0.2810, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1119, -0.0752, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3104, -0.2406, notifier);
+    $setuphold(posedge CLK, posedge A, 0.1224, -0.0797, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3423, -0.2489, notifier);
+    $setuphold(posedge CLK, posedge B, 0.1222, -0.0869, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3439, -0.2809, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1120, -0.0751, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3103, -0.2406, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -48,11 +48,11 @@ module esmaj3pl_1 (
   specify
     (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
     $setuphold(posedge CLK, posedge A, -0.2688, 0.4478, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2525, 0.3977, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2680, 0.4410, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2311, 0.3780, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2819, 0.4510, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2672, 0.4150, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2525, 0.3978, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2679, 0.4410, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2310, 0.3781, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2818, 0.4511, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2672, 0.4151, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -76,12 +76,12 @@ module esmaj3sa_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.4817, 0.4182);
-    $setuphold(posedge CLK, posedge A, -0.0122, 0.0530, notifier);
-    $setuphold(posedge CLK, negedge A, -0.0190, 0.0721, notifier);
-    $setuphold(posedge CLK, posedge B, -0.0122, 0.0530, notifier);
-    $setuphold(posedge CLK, negedge B, -0.0191, 0.0723, notifier);
-    $setuphold(posedge CLK, posedge C, -0.0126, 0.0534, notifier);
-    $setuphold(posedge CLK, negedge C, -0.0195, 0.0728, notifier);
+    $setuphold(posedge CLK, posedge A, -0.0121, 0.0531, notifier);
+    $setuphold(posedge CLK, negedge A, -0.0190, 0.0722, notifier);
+    $setuphold(posedge CLK, posedge B, -0.0121, 0.0531, notifier);
+    $setuphold(posedge CLK, negedge B, -0.0190, 0.0724, notifier);
+    $setuphold(posedge CLK, posedge C, -0.0125, 0.0534, notifier);
+    $setuphold(posedge CLK, negedge C, -0.0194, 0.0729, notifier);
   endspecify
 endmodule
 `endcelldefine

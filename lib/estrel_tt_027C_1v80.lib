@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122350, 0.136060, 0.322210", \
-                            "0.065830, 0.079610, 0.267300", \
-                            "0.068140, 0.081880, 0.270360");
+                    values ("0.122410, 0.136120, 0.322280", \
+                            "0.064240, 0.078030, 0.265740", \
+                            "0.062660, 0.076400, 0.264880");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.342310, 0.352380, 0.814540", \
-                            "0.510630, 0.520690, 0.982340", \
-                            "0.708610, 0.718680, 1.179480");
+                    values ("0.342290, 0.352360, 0.814520", \
+                            "0.511910, 0.521990, 0.983650", \
+                            "0.710270, 0.720330, 1.181150");
                 }
             }
             timing () {
@@ -105,16 +105,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.079760, -0.093520, -0.228110", \
-                            "0.016640, 0.002880, -0.134010", \
-                            "0.054270, 0.040560, -0.097190");
+                    values ("-0.079680, -0.093440, -0.228030", \
+                            "0.016550, 0.002790, -0.134070", \
+                            "0.054100, 0.040400, -0.097350");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.248960, -0.264820, -0.653640", \
-                            "-0.402130, -0.417960, -0.806280", \
-                            "-0.527270, -0.542660, -0.929540");
+                    values ("-0.248870, -0.264730, -0.653560", \
+                            "-0.401780, -0.417630, -0.805920", \
+                            "-0.526480, -0.541880, -0.928730");
                 }
             }
         }
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122110, 0.135290, 0.305950", \
-                            "0.066090, 0.079230, 0.251000", \
-                            "0.069670, 0.082720, 0.254250");
+                    values ("0.122170, 0.135350, 0.306000", \
+                            "0.064530, 0.077660, 0.249440", \
+                            "0.064190, 0.077230, 0.248790");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.343890, 0.358970, 0.772930", \
-                            "0.512210, 0.527290, 0.940950", \
-                            "0.710220, 0.725280, 1.138350");
+                    values ("0.343870, 0.358950, 0.772910", \
+                            "0.513490, 0.528580, 0.942220", \
+                            "0.711860, 0.726920, 1.140040");
                 }
             }
             timing () {
@@ -150,16 +150,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.086960, -0.100030, -0.265760", \
-                            "0.008890, -0.004210, -0.171240", \
-                            "0.045950, 0.032800, -0.134480");
+                    values ("-0.086880, -0.099950, -0.265670", \
+                            "0.008780, -0.004300, -0.171310", \
+                            "0.045780, 0.032640, -0.134620");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.280990, -0.296790, -0.706770", \
-                            "-0.434250, -0.450030, -0.859510", \
-                            "-0.558990, -0.574730, -0.982840");
+                    values ("-0.280930, -0.296710, -0.706660", \
+                            "-0.433920, -0.449700, -0.859170", \
+                            "-0.558210, -0.573950, -0.982010");
                 }
             }
         }
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.111920, 0.125840, 0.294840", \
-                            "0.055900, 0.069830, 0.240090", \
-                            "0.059680, 0.073570, 0.243210");
+                    values ("0.111990, 0.125900, 0.294900", \
+                            "0.054350, 0.068270, 0.238540", \
+                            "0.054230, 0.068130, 0.237750");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.310370, 0.323350, 0.770980", \
-                            "0.478720, 0.491690, 0.938800", \
-                            "0.676740, 0.689720, 1.135990");
+                    values ("0.310330, 0.323330, 0.770980", \
+                            "0.480000, 0.492980, 0.940090", \
+                            "0.678370, 0.691370, 1.137670");
                 }
             }
             timing () {
@@ -195,16 +195,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.075190, -0.088820, -0.241490", \
-                            "0.020720, 0.007080, -0.148240", \
-                            "0.057780, 0.044150, -0.111770");
+                    values ("-0.075110, -0.088740, -0.241410", \
+                            "0.020650, 0.007010, -0.148320", \
+                            "0.057650, 0.044000, -0.111940");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.240620, -0.253100, -0.674470", \
-                            "-0.393790, -0.406220, -0.826840", \
-                            "-0.517970, -0.530390, -0.949890");
+                    values ("-0.240550, -0.253020, -0.674400", \
+                            "-0.393440, -0.405910, -0.826500", \
+                            "-0.517220, -0.529620, -0.949090");
                 }
             }
         }
@@ -314,16 +314,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.268850, -0.258020, 0.231460", \
-                            "-0.355570, -0.344800, 0.097510", \
-                            "-0.408960, -0.398250, 0.016380");
+                    values ("-0.268780, -0.257940, 0.231520", \
+                            "-0.355990, -0.345250, 0.098060", \
+                            "-0.410120, -0.399470, 0.017840");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.252520, -0.234760, 0.193600", \
-                            "-0.341630, -0.323530, 0.101880", \
-                            "-0.394920, -0.376560, 0.046450");
+                    values ("-0.252450, -0.234690, 0.193670", \
+                            "-0.342140, -0.323970, 0.102260", \
+                            "-0.396340, -0.377820, 0.047540");
                 }
             }
             timing () {
@@ -332,16 +332,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.447760, 0.434030, 0.449040", \
-                            "0.530400, 0.516640, 0.528770", \
-                            "0.580760, 0.567030, 0.578850");
+                    values ("0.447830, 0.434100, 0.449100", \
+                            "0.531100, 0.517370, 0.530770", \
+                            "0.582680, 0.568950, 0.585140");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.397720, 0.382430, 0.909180", \
-                            "0.477220, 0.462430, 0.954610", \
-                            "0.525520, 0.511070, 0.986760");
+                    values ("0.397790, 0.382510, 0.909250", \
+                            "0.477350, 0.462530, 0.954890", \
+                            "0.525700, 0.511270, 0.987480");
                 }
             }
         }
@@ -359,16 +359,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267960, -0.255810, 0.215100", \
-                            "-0.355050, -0.343360, 0.088120", \
-                            "-0.408700, -0.397350, 0.012160");
+                    values ("-0.267890, -0.255740, 0.215180", \
+                            "-0.355440, -0.343820, 0.087710", \
+                            "-0.409830, -0.398640, 0.011500");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.231090, -0.214560, 0.208800", \
-                            "-0.320890, -0.304300, 0.118700", \
-                            "-0.375190, -0.358470, 0.064800");
+                    values ("-0.231020, -0.214490, 0.208880", \
+                            "-0.320890, -0.304310, 0.118610", \
+                            "-0.375470, -0.358750, 0.065060");
                 }
             }
             timing () {
@@ -377,16 +377,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.440970, 0.426850, 0.415900", \
-                            "0.523270, 0.509150, 0.497020", \
-                            "0.573220, 0.559100, 0.547010");
+                    values ("0.441020, 0.426940, 0.415950", \
+                            "0.523980, 0.509870, 0.501200", \
+                            "0.575030, 0.560920, 0.558470");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.377990, 0.367340, 0.848910", \
-                            "0.457980, 0.448130, 0.898510", \
-                            "0.506630, 0.497460, 0.928610");
+                    values ("0.378060, 0.367420, 0.848960", \
+                            "0.458090, 0.448260, 0.901690", \
+                            "0.506820, 0.497650, 0.935980");
                 }
             }
         }
@@ -404,16 +404,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.281890, -0.272130, 0.268300", \
-                            "-0.368910, -0.359370, 0.141160", \
-                            "-0.422610, -0.413220, 0.065870");
+                    values ("-0.281810, -0.272080, 0.268370", \
+                            "-0.369390, -0.359870, 0.141780", \
+                            "-0.423900, -0.414580, 0.068190");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267230, -0.249790, 0.113120", \
-                            "-0.355660, -0.338030, 0.023070", \
-                            "-0.409030, -0.391290, -0.030370");
+                    values ("-0.267160, -0.249720, 0.113190", \
+                            "-0.355650, -0.338040, 0.023480", \
+                            "-0.409220, -0.391480, -0.029300");
                 }
             }
             timing () {
@@ -422,16 +422,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.450990, 0.437670, 0.440640", \
-                            "0.533730, 0.520410, 0.520710", \
-                            "0.584370, 0.571110, 0.572070");
+                    values ("0.451050, 0.437760, 0.440700", \
+                            "0.533980, 0.520690, 0.521120", \
+                            "0.585000, 0.571740, 0.573340");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.414990, 0.399880, 0.969730", \
-                            "0.494390, 0.479860, 1.021380", \
-                            "0.542660, 0.528640, 1.058400");
+                    values ("0.415060, 0.399960, 0.969800", \
+                            "0.494530, 0.480030, 1.021730", \
+                            "0.542850, 0.528920, 1.059500");
                 }
             }
         }
@@ -495,10 +495,10 @@ library ("estrel_tt_027C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.019901");
+                    values ("0.019900");
                 }
                 fall_power ("scalar") {
-                    values ("0.028960");
+                    values ("0.028959");
                 }
             }
         }
@@ -541,16 +541,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012170, 0.001250, 0.742450", \
-                            "-0.000750, 0.013910, 0.603500", \
-                            "0.110890, 0.130310, 0.678660");
+                    values ("-0.012100, 0.001320, 0.742510", \
+                            "-0.000680, 0.013980, 0.603570", \
+                            "0.110960, 0.130380, 0.678730");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019030, -0.032950, -0.288590", \
-                            "0.008190, -0.004530, -0.093080", \
-                            "0.111570, 0.094140, -0.011680");
+                    values ("-0.018960, -0.032880, -0.288530", \
+                            "0.008260, -0.004460, -0.093010", \
+                            "0.111640, 0.094210, -0.011610");
                 }
             }
             timing () {
@@ -559,16 +559,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.053020, 0.039070, -0.205210", \
-                            "0.093140, 0.081090, 0.014500", \
-                            "0.045900, 0.031190, -0.052810");
+                    values ("0.053100, 0.039140, -0.205130", \
+                            "0.093200, 0.081160, 0.014570", \
+                            "0.045970, 0.031260, -0.052740");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072070, 0.087600, 0.830510", \
-                            "0.120930, 0.135400, 0.727750", \
-                            "0.083010, 0.098000, 0.639750");
+                    values ("0.072150, 0.087670, 0.830590", \
+                            "0.120990, 0.135470, 0.727820", \
+                            "0.083080, 0.098070, 0.639810");
                 }
             }
         }
@@ -586,16 +586,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012170, 0.001220, 0.742390", \
-                            "-0.001360, 0.013300, 0.602940", \
-                            "0.109380, 0.128770, 0.677380");
+                    values ("-0.012100, 0.001290, 0.742450", \
+                            "-0.001290, 0.013370, 0.602980", \
+                            "0.109450, 0.128840, 0.677450");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019090, -0.033010, -0.288550", \
-                            "0.007200, -0.005420, -0.093310", \
-                            "0.109860, 0.092540, -0.012190");
+                    values ("-0.019020, -0.032940, -0.288490", \
+                            "0.007270, -0.005350, -0.093240", \
+                            "0.109950, 0.092610, -0.012130");
                 }
             }
             timing () {
@@ -604,16 +604,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.052980, 0.038990, -0.205290", \
-                            "0.093240, 0.081260, 0.014720", \
-                            "0.046340, 0.031620, -0.052340");
+                    values ("0.053060, 0.039060, -0.205210", \
+                            "0.093300, 0.081330, 0.014790", \
+                            "0.046410, 0.031690, -0.052270");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072280, 0.087800, 0.830610", \
-                            "0.121850, 0.136130, 0.728310", \
-                            "0.084440, 0.099430, 0.640980");
+                    values ("0.072360, 0.087870, 0.830690", \
+                            "0.121920, 0.136200, 0.728390", \
+                            "0.084510, 0.099500, 0.641050");
                 }
             }
         }
@@ -631,16 +631,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012560, 0.000930, 0.742070", \
-                            "-0.002570, 0.011890, 0.601960", \
-                            "0.107790, 0.126680, 0.675780");
+                    values ("-0.012490, 0.001000, 0.742130", \
+                            "-0.002500, 0.011940, 0.602010", \
+                            "0.107860, 0.126730, 0.675840");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019490, -0.033450, -0.288810", \
-                            "0.005070, -0.007370, -0.094000", \
-                            "0.106590, 0.089680, -0.013300");
+                    values ("-0.019420, -0.033370, -0.288750", \
+                            "0.005140, -0.007300, -0.093930", \
+                            "0.106660, 0.089750, -0.013220");
                 }
             }
             timing () {
@@ -649,16 +649,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.053370, 0.039440, -0.204990", \
-                            "0.094150, 0.082290, 0.015410", \
-                            "0.047660, 0.033240, -0.051210");
+                    values ("0.053450, 0.039510, -0.204910", \
+                            "0.094210, 0.082360, 0.015480", \
+                            "0.047730, 0.033310, -0.051130");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072820, 0.088260, 0.830910", \
-                            "0.123320, 0.137270, 0.729230", \
-                            "0.086580, 0.101340, 0.642460");
+                    values ("0.072900, 0.088330, 0.830990", \
+                            "0.123380, 0.137340, 0.729300", \
+                            "0.086650, 0.101390, 0.642530");
                 }
             }
         }

@@ -18,11 +18,11 @@ module esmaj3pl_1 (
   specify
     (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
     $setuphold(posedge CLK, posedge A, -0.2688, 0.4478, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2525, 0.3977, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2680, 0.4410, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2311, 0.3780, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2819, 0.4510, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2672, 0.4150, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2525, 0.3978, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2679, 0.4410, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2310, 0.3781, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2818, 0.4511, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2672, 0.4151, notifier);
   endspecify
 endmodule
 `endcelldefine

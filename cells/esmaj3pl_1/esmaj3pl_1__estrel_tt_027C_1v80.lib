@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.268850, -0.258020, 0.231460", \
-                            "-0.355570, -0.344800, 0.097510", \
-                            "-0.408960, -0.398250, 0.016380");
+                    values ("-0.268780, -0.257940, 0.231520", \
+                            "-0.355990, -0.345250, 0.098060", \
+                            "-0.410120, -0.399470, 0.017840");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.252520, -0.234760, 0.193600", \
-                            "-0.341630, -0.323530, 0.101880", \
-                            "-0.394920, -0.376560, 0.046450");
+                    values ("-0.252450, -0.234690, 0.193670", \
+                            "-0.342140, -0.323970, 0.102260", \
+                            "-0.396340, -0.377820, 0.047540");
                 }
             }
             timing () {
@@ -105,16 +105,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.447760, 0.434030, 0.449040", \
-                            "0.530400, 0.516640, 0.528770", \
-                            "0.580760, 0.567030, 0.578850");
+                    values ("0.447830, 0.434100, 0.449100", \
+                            "0.531100, 0.517370, 0.530770", \
+                            "0.582680, 0.568950, 0.585140");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.397720, 0.382430, 0.909180", \
-                            "0.477220, 0.462430, 0.954610", \
-                            "0.525520, 0.511070, 0.986760");
+                    values ("0.397790, 0.382510, 0.909250", \
+                            "0.477350, 0.462530, 0.954890", \
+                            "0.525700, 0.511270, 0.987480");
                 }
             }
         }
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267960, -0.255810, 0.215100", \
-                            "-0.355050, -0.343360, 0.088120", \
-                            "-0.408700, -0.397350, 0.012160");
+                    values ("-0.267890, -0.255740, 0.215180", \
+                            "-0.355440, -0.343820, 0.087710", \
+                            "-0.409830, -0.398640, 0.011500");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.231090, -0.214560, 0.208800", \
-                            "-0.320890, -0.304300, 0.118700", \
-                            "-0.375190, -0.358470, 0.064800");
+                    values ("-0.231020, -0.214490, 0.208880", \
+                            "-0.320890, -0.304310, 0.118610", \
+                            "-0.375470, -0.358750, 0.065060");
                 }
             }
             timing () {
@@ -150,16 +150,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.440970, 0.426850, 0.415900", \
-                            "0.523270, 0.509150, 0.497020", \
-                            "0.573220, 0.559100, 0.547010");
+                    values ("0.441020, 0.426940, 0.415950", \
+                            "0.523980, 0.509870, 0.501200", \
+                            "0.575030, 0.560920, 0.558470");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.377990, 0.367340, 0.848910", \
-                            "0.457980, 0.448130, 0.898510", \
-                            "0.506630, 0.497460, 0.928610");
+                    values ("0.378060, 0.367420, 0.848960", \
+                            "0.458090, 0.448260, 0.901690", \
+                            "0.506820, 0.497650, 0.935980");
                 }
             }
         }
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.281890, -0.272130, 0.268300", \
-                            "-0.368910, -0.359370, 0.141160", \
-                            "-0.422610, -0.413220, 0.065870");
+                    values ("-0.281810, -0.272080, 0.268370", \
+                            "-0.369390, -0.359870, 0.141780", \
+                            "-0.423900, -0.414580, 0.068190");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267230, -0.249790, 0.113120", \
-                            "-0.355660, -0.338030, 0.023070", \
-                            "-0.409030, -0.391290, -0.030370");
+                    values ("-0.267160, -0.249720, 0.113190", \
+                            "-0.355650, -0.338040, 0.023480", \
+                            "-0.409220, -0.391480, -0.029300");
                 }
             }
             timing () {
@@ -195,16 +195,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.450990, 0.437670, 0.440640", \
-                            "0.533730, 0.520410, 0.520710", \
-                            "0.584370, 0.571110, 0.572070");
+                    values ("0.451050, 0.437760, 0.440700", \
+                            "0.533980, 0.520690, 0.521120", \
+                            "0.585000, 0.571740, 0.573340");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.414990, 0.399880, 0.969730", \
-                            "0.494390, 0.479860, 1.021380", \
-                            "0.542660, 0.528640, 1.058400");
+                    values ("0.415060, 0.399960, 0.969800", \
+                            "0.494530, 0.480030, 1.021730", \
+                            "0.542850, 0.528920, 1.059500");
                 }
             }
         }
@@ -268,10 +268,10 @@ library ("estrel_tt_027C_1v80") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.019901");
+                    values ("0.019900");
                 }
                 fall_power ("scalar") {
-                    values ("0.028960");
+                    values ("0.028959");
                 }
             }
         }

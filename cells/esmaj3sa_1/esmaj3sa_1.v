@@ -17,12 +17,12 @@ module esmaj3sa_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.4817, 0.4182);
-    $setuphold(posedge CLK, posedge A, -0.0122, 0.0530, notifier);
-    $setuphold(posedge CLK, negedge A, -0.0190, 0.0721, notifier);
-    $setuphold(posedge CLK, posedge B, -0.0122, 0.0530, notifier);
-    $setuphold(posedge CLK, negedge B, -0.0191, 0.0723, notifier);
-    $setuphold(posedge CLK, posedge C, -0.0126, 0.0534, notifier);
-    $setuphold(posedge CLK, negedge C, -0.0195, 0.0728, notifier);
+    $setuphold(posedge CLK, posedge A, -0.0121, 0.0531, notifier);
+    $setuphold(posedge CLK, negedge A, -0.0190, 0.0722, notifier);
+    $setuphold(posedge CLK, posedge B, -0.0121, 0.0531, notifier);
+    $setuphold(posedge CLK, negedge B, -0.0190, 0.0724, notifier);
+    $setuphold(posedge CLK, posedge C, -0.0125, 0.0534, notifier);
+    $setuphold(posedge CLK, negedge C, -0.0194, 0.0729, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012170, 0.001250, 0.742450", \
-                            "-0.000750, 0.013910, 0.603500", \
-                            "0.110890, 0.130310, 0.678660");
+                    values ("-0.012100, 0.001320, 0.742510", \
+                            "-0.000680, 0.013980, 0.603570", \
+                            "0.110960, 0.130380, 0.678730");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019030, -0.032950, -0.288590", \
-                            "0.008190, -0.004530, -0.093080", \
-                            "0.111570, 0.094140, -0.011680");
+                    values ("-0.018960, -0.032880, -0.288530", \
+                            "0.008260, -0.004460, -0.093010", \
+                            "0.111640, 0.094210, -0.011610");
                 }
             }
             timing () {
@@ -105,16 +105,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.053020, 0.039070, -0.205210", \
-                            "0.093140, 0.081090, 0.014500", \
-                            "0.045900, 0.031190, -0.052810");
+                    values ("0.053100, 0.039140, -0.205130", \
+                            "0.093200, 0.081160, 0.014570", \
+                            "0.045970, 0.031260, -0.052740");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072070, 0.087600, 0.830510", \
-                            "0.120930, 0.135400, 0.727750", \
-                            "0.083010, 0.098000, 0.639750");
+                    values ("0.072150, 0.087670, 0.830590", \
+                            "0.120990, 0.135470, 0.727820", \
+                            "0.083080, 0.098070, 0.639810");
                 }
             }
         }
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012170, 0.001220, 0.742390", \
-                            "-0.001360, 0.013300, 0.602940", \
-                            "0.109380, 0.128770, 0.677380");
+                    values ("-0.012100, 0.001290, 0.742450", \
+                            "-0.001290, 0.013370, 0.602980", \
+                            "0.109450, 0.128840, 0.677450");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019090, -0.033010, -0.288550", \
-                            "0.007200, -0.005420, -0.093310", \
-                            "0.109860, 0.092540, -0.012190");
+                    values ("-0.019020, -0.032940, -0.288490", \
+                            "0.007270, -0.005350, -0.093240", \
+                            "0.109950, 0.092610, -0.012130");
                 }
             }
             timing () {
@@ -150,16 +150,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.052980, 0.038990, -0.205290", \
-                            "0.093240, 0.081260, 0.014720", \
-                            "0.046340, 0.031620, -0.052340");
+                    values ("0.053060, 0.039060, -0.205210", \
+                            "0.093300, 0.081330, 0.014790", \
+                            "0.046410, 0.031690, -0.052270");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072280, 0.087800, 0.830610", \
-                            "0.121850, 0.136130, 0.728310", \
-                            "0.084440, 0.099430, 0.640980");
+                    values ("0.072360, 0.087870, 0.830690", \
+                            "0.121920, 0.136200, 0.728390", \
+                            "0.084510, 0.099500, 0.641050");
                 }
             }
         }
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.012560, 0.000930, 0.742070", \
-                            "-0.002570, 0.011890, 0.601960", \
-                            "0.107790, 0.126680, 0.675780");
+                    values ("-0.012490, 0.001000, 0.742130", \
+                            "-0.002500, 0.011940, 0.602010", \
+                            "0.107860, 0.126730, 0.675840");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.019490, -0.033450, -0.288810", \
-                            "0.005070, -0.007370, -0.094000", \
-                            "0.106590, 0.089680, -0.013300");
+                    values ("-0.019420, -0.033370, -0.288750", \
+                            "0.005140, -0.007300, -0.093930", \
+                            "0.106660, 0.089750, -0.013220");
                 }
             }
             timing () {
@@ -195,16 +195,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.053370, 0.039440, -0.204990", \
-                            "0.094150, 0.082290, 0.015410", \
-                            "0.047660, 0.033240, -0.051210");
+                    values ("0.053450, 0.039510, -0.204910", \
+                            "0.094210, 0.082360, 0.015480", \
+                            "0.047730, 0.033310, -0.051130");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.072820, 0.088260, 0.830910", \
-                            "0.123320, 0.137270, 0.729230", \
-                            "0.086580, 0.101340, 0.642460");
+                    values ("0.072900, 0.088330, 0.830990", \
+                            "0.123380, 0.137340, 0.729300", \
+                            "0.086650, 0.101390, 0.642530");
                 }
             }
         }

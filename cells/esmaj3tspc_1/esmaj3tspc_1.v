@@ -17,12 +17,12 @@ module esmaj3tspc_1 (
   always @(notifier) Q <= 1'bx;
   specify
     (posedge CLK => (Q : next_q)) = (0.1330, 0.1760);
-    $setuphold(posedge CLK, posedge A, 0.1224, -0.0798, notifier);
-    $setuphold(posedge CLK, negedge A, 0.3423, -0.2490, notifier);
-    $setuphold(posedge CLK, posedge B, 0.1221, -0.0870, notifier);
-    $setuphold(posedge CLK, negedge B, 0.3439, -0.2810, notifier);
-    $setuphold(posedge CLK, posedge C, 0.1119, -0.0752, notifier);
-    $setuphold(posedge CLK, negedge C, 0.3104, -0.2406, notifier);
+    $setuphold(posedge CLK, posedge A, 0.1224, -0.0797, notifier);
+    $setuphold(posedge CLK, negedge A, 0.3423, -0.2489, notifier);
+    $setuphold(posedge CLK, posedge B, 0.1222, -0.0869, notifier);
+    $setuphold(posedge CLK, negedge B, 0.3439, -0.2809, notifier);
+    $setuphold(posedge CLK, posedge C, 0.1120, -0.0751, notifier);
+    $setuphold(posedge CLK, negedge C, 0.3103, -0.2406, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122350, 0.136060, 0.322210", \
-                            "0.065830, 0.079610, 0.267300", \
-                            "0.068140, 0.081880, 0.270360");
+                    values ("0.122410, 0.136120, 0.322280", \
+                            "0.064240, 0.078030, 0.265740", \
+                            "0.062660, 0.076400, 0.264880");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.342310, 0.352380, 0.814540", \
-                            "0.510630, 0.520690, 0.982340", \
-                            "0.708610, 0.718680, 1.179480");
+                    values ("0.342290, 0.352360, 0.814520", \
+                            "0.511910, 0.521990, 0.983650", \
+                            "0.710270, 0.720330, 1.181150");
                 }
             }
             timing () {
@@ -105,16 +105,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.079760, -0.093520, -0.228110", \
-                            "0.016640, 0.002880, -0.134010", \
-                            "0.054270, 0.040560, -0.097190");
+                    values ("-0.079680, -0.093440, -0.228030", \
+                            "0.016550, 0.002790, -0.134070", \
+                            "0.054100, 0.040400, -0.097350");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.248960, -0.264820, -0.653640", \
-                            "-0.402130, -0.417960, -0.806280", \
-                            "-0.527270, -0.542660, -0.929540");
+                    values ("-0.248870, -0.264730, -0.653560", \
+                            "-0.401780, -0.417630, -0.805920", \
+                            "-0.526480, -0.541880, -0.928730");
                 }
             }
         }
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122110, 0.135290, 0.305950", \
-                            "0.066090, 0.079230, 0.251000", \
-                            "0.069670, 0.082720, 0.254250");
+                    values ("0.122170, 0.135350, 0.306000", \
+                            "0.064530, 0.077660, 0.249440", \
+                            "0.064190, 0.077230, 0.248790");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.343890, 0.358970, 0.772930", \
-                            "0.512210, 0.527290, 0.940950", \
-                            "0.710220, 0.725280, 1.138350");
+                    values ("0.343870, 0.358950, 0.772910", \
+                            "0.513490, 0.528580, 0.942220", \
+                            "0.711860, 0.726920, 1.140040");
                 }
             }
             timing () {
@@ -150,16 +150,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.086960, -0.100030, -0.265760", \
-                            "0.008890, -0.004210, -0.171240", \
-                            "0.045950, 0.032800, -0.134480");
+                    values ("-0.086880, -0.099950, -0.265670", \
+                            "0.008780, -0.004300, -0.171310", \
+                            "0.045780, 0.032640, -0.134620");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.280990, -0.296790, -0.706770", \
-                            "-0.434250, -0.450030, -0.859510", \
-                            "-0.558990, -0.574730, -0.982840");
+                    values ("-0.280930, -0.296710, -0.706660", \
+                            "-0.433920, -0.449700, -0.859170", \
+                            "-0.558210, -0.573950, -0.982010");
                 }
             }
         }
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.111920, 0.125840, 0.294840", \
-                            "0.055900, 0.069830, 0.240090", \
-                            "0.059680, 0.073570, 0.243210");
+                    values ("0.111990, 0.125900, 0.294900", \
+                            "0.054350, 0.068270, 0.238540", \
+                            "0.054230, 0.068130, 0.237750");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.310370, 0.323350, 0.770980", \
-                            "0.478720, 0.491690, 0.938800", \
-                            "0.676740, 0.689720, 1.135990");
+                    values ("0.310330, 0.323330, 0.770980", \
+                            "0.480000, 0.492980, 0.940090", \
+                            "0.678370, 0.691370, 1.137670");
                 }
             }
             timing () {
@@ -195,16 +195,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.075190, -0.088820, -0.241490", \
-                            "0.020720, 0.007080, -0.148240", \
-                            "0.057780, 0.044150, -0.111770");
+                    values ("-0.075110, -0.088740, -0.241410", \
+                            "0.020650, 0.007010, -0.148320", \
+                            "0.057650, 0.044000, -0.111940");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.240620, -0.253100, -0.674470", \
-                            "-0.393790, -0.406220, -0.826840", \
-                            "-0.517970, -0.530390, -0.949890");
+                    values ("-0.240550, -0.253020, -0.674400", \
+                            "-0.393440, -0.405910, -0.826500", \
+                            "-0.517220, -0.529620, -0.949090");
                 }
             }
         }

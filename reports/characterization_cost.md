@@ -1,60 +1,60 @@
 # Characterization cost
 
-Made by `python -m estrel.build library` at commit 8aaf312f9b4b with tests/test_committed_views.py changed on 5 cores, 2026-12-17 22:53 UTC.
+Made by `python -m estrel.build library` at commit 4496ee6fc70d on 8 cores, 2026-12-18 00:59 UTC.
 
-CPU-s: the ngspice process's user + system time plus the Python thread's that drove it. Transients: ngspice `tran` runs (a run stopped at its first sign of failure counts as one). "check": every setup/hold value checked by its bracket (passes at the value at every sensitizing assignment, fails 0.5 ps to the unsafe side at one), as CI checks committed values.
+CPU-s: the ngspice process's user + system time plus the Python thread's that drove it. Transients: ngspice `tran` runs (a run stopped at its first sign of failure counts as one). Wall: the DUT's session from start to end, its characterization and its check together, beside the other DUTs' sessions. "check": every setup/hold value checked by its bracket (passes at the value at every sensitizing assignment, fails 0.5 ps to the unsafe side at one), as CI checks committed values.
 
-| DUT | corner | setup/hold values | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s |
-|---|---|---|---|---|---|---|
-| esmaj3tspc_1 | tt 27 C | 108 | 1412 | 334 | 498 | 135 |
-| esmaj3pl_1 | tt 27 C | 108 | 1872 | 1039 | 487 | 315 |
-| esmaj3sa_1 | tt 27 C | 108 | 1196 | 500 | 363 | 181 |
-| ref_maj3_dfxtp | tt 27 C | 12 | 324 | 95 | 59 | 22 |
+| DUT | corner | setup/hold values | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s | wall (s) |
+|---|---|---|---|---|---|---|---|
+| esmaj3tspc_1 | tt 27 C | 108 | 1430 | 361 | 500 | 156 | 521 |
+| esmaj3pl_1 | tt 27 C | 108 | 1889 | 1272 | 490 | 429 | 1706 |
+| esmaj3sa_1 | tt 27 C | 108 | 1199 | 561 | 363 | 207 | 771 |
+| ref_maj3_dfxtp | tt 27 C | 12 | 339 | 100 | 59 | 24 | 124 |
 
 ## esmaj3tspc_1, tt 27 C
 
 | figure | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s |
 |---|---|---|---|---|
-| clock-to-Q and transition | 55 | 12.6 | – | – |
-| setup/hold reference | 39 | 8.4 | 39 | 9.2 |
-| setup | 605 | 96.1 | 222 | 53.4 |
-| hold | 667 | 204.3 | 237 | 72.1 |
-| capacitance | 32 | 5.0 | – | – |
-| energy | 14 | 7.9 | – | – |
-| total | 1412 | 334.2 | 498 | 134.6 |
+| clock-to-Q and transition | 55 | 11.9 | – | – |
+| setup/hold reference | 39 | 9.7 | 39 | 10.5 |
+| setup | 611 | 113.9 | 222 | 63.6 |
+| hold | 679 | 211.1 | 239 | 81.6 |
+| capacitance | 32 | 5.2 | – | – |
+| energy | 14 | 9.1 | – | – |
+| total | 1430 | 361.0 | 500 | 155.7 |
 
 ## esmaj3pl_1, tt 27 C
 
 | figure | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s |
 |---|---|---|---|---|
-| clock-to-Q and transition | 55 | 40.8 | – | – |
-| setup/hold reference | 39 | 26.1 | 39 | 26.7 |
-| setup | 863 | 399.1 | 220 | 129.1 |
-| hold | 869 | 540.1 | 228 | 159.6 |
-| capacitance | 32 | 9.4 | – | – |
-| energy | 14 | 23.2 | – | – |
-| total | 1872 | 1038.8 | 487 | 315.3 |
+| clock-to-Q and transition | 55 | 34.6 | – | – |
+| setup/hold reference | 39 | 31.9 | 39 | 33.2 |
+| setup | 853 | 496.2 | 225 | 173.2 |
+| hold | 896 | 662.0 | 226 | 222.9 |
+| capacitance | 32 | 13.5 | – | – |
+| energy | 14 | 34.0 | – | – |
+| total | 1889 | 1272.3 | 490 | 429.3 |
 
 ## esmaj3sa_1, tt 27 C
 
 | figure | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s |
 |---|---|---|---|---|
-| clock-to-Q and transition | 55 | 24.2 | – | – |
-| setup/hold reference | 39 | 18.8 | 39 | 19.2 |
-| setup | 536 | 179.7 | 162 | 72.2 |
-| hold | 520 | 254.2 | 162 | 89.8 |
-| capacitance | 32 | 7.8 | – | – |
-| energy | 14 | 15.7 | – | – |
-| total | 1196 | 500.4 | 363 | 181.1 |
+| clock-to-Q and transition | 55 | 22.7 | – | – |
+| setup/hold reference | 39 | 20.2 | 39 | 21.6 |
+| setup | 543 | 213.4 | 162 | 83.4 |
+| hold | 516 | 278.6 | 162 | 102.3 |
+| capacitance | 32 | 7.6 | – | – |
+| energy | 14 | 18.5 | – | – |
+| total | 1199 | 561.0 | 363 | 207.3 |
 
 ## ref_maj3_dfxtp, tt 27 C
 
 | figure | characterization: transients | characterization: CPU-s | check: transients | check: CPU-s |
 |---|---|---|---|---|
-| clock-to-Q and transition | 55 | 21.0 | – | – |
-| setup/hold reference | 13 | 3.6 | 13 | 4.6 |
-| setup | 101 | 20.8 | 22 | 8.3 |
-| hold | 109 | 29.7 | 24 | 9.3 |
-| capacitance | 32 | 6.7 | – | – |
-| energy | 14 | 13.2 | – | – |
-| total | 324 | 95.1 | 59 | 22.2 |
+| clock-to-Q and transition | 55 | 20.2 | – | – |
+| setup/hold reference | 13 | 3.5 | 13 | 4.3 |
+| setup | 109 | 21.0 | 22 | 8.6 |
+| hold | 116 | 30.8 | 24 | 11.5 |
+| capacitance | 32 | 8.8 | – | – |
+| energy | 14 | 15.3 | – | – |
+| total | 339 | 99.6 | 59 | 24.3 |

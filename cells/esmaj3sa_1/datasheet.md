@@ -25,18 +25,18 @@ the next section says how each figure is measured.
 | Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 133.0 | 617.1 | 307.9 |
 | Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.8 | 286.8 |
 | Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.7 | 310.2 |
-| Setup, A rise | ps | -12.2 | 122.3 | -268.9 | 211.8 |
-| Setup, A fall | ps | -19.0 | 342.3 | -252.5 | 472.1 |
-| Setup, B rise | ps | -12.2 | 122.1 | -268.0 | 209.8 |
-| Setup, B fall | ps | -19.1 | 343.9 | -231.1 | 446.5 |
-| Setup, C rise | ps | -12.6 | 111.9 | -281.9 | 212.1 |
-| Setup, C fall | ps | -19.5 | 310.4 | -267.2 | 484.6 |
-| Hold, A rise | ps | 53.0 | -79.8 | 447.8 | -171.6 |
-| Hold, A fall | ps | 72.1 | -249.0 | 397.7 | -360.7 |
-| Hold, B rise | ps | 53.0 | -87.0 | 441.0 | -168.1 |
-| Hold, B fall | ps | 72.3 | -281.0 | 378.0 | -327.6 |
-| Hold, C rise | ps | 53.4 | -75.2 | 451.0 | -168.9 |
-| Hold, C fall | ps | 72.8 | -240.6 | 415.0 | -322.9 |
+| Setup, A rise | ps | -12.1 | 122.4 | -268.8 | 211.8 |
+| Setup, A fall | ps | -19.0 | 342.3 | -252.4 | 472.2 |
+| Setup, B rise | ps | -12.1 | 122.2 | -267.9 | 209.9 |
+| Setup, B fall | ps | -19.0 | 343.9 | -231.0 | 446.6 |
+| Setup, C rise | ps | -12.5 | 112.0 | -281.8 | 212.2 |
+| Setup, C fall | ps | -19.4 | 310.3 | -267.2 | 484.7 |
+| Hold, A rise | ps | 53.1 | -79.7 | 447.8 | -171.6 |
+| Hold, A fall | ps | 72.2 | -248.9 | 397.8 | -360.6 |
+| Hold, B rise | ps | 53.1 | -86.9 | 441.0 | -168.0 |
+| Hold, B fall | ps | 72.4 | -280.9 | 378.1 | -327.6 |
+| Hold, C rise | ps | 53.5 | -75.1 | 451.1 | -168.8 |
+| Hold, C fall | ps | 72.9 | -240.6 | 415.1 | -322.9 |
 | CLK capacitance (worst state) | fF | 15.38 | 3.71 | 1.96 | 2.04 |
 | A capacitance (worst state) | fF | 1.59 | 3.60 | 3.69 | 2.97 |
 | B capacitance (worst state) | fF | 1.57 | 3.45 | 3.91 | 3.00 |
@@ -67,7 +67,7 @@ the next section says how each figure is measured.
 | Thresholds | delays from 50 % to 50 % of VDD, slews (transitions) 20 %-80 %; every source an ideal linear ramp, a 20-80 % slew s being a full ramp of s / 0.6 |
 | Sensitizing levels | an input is driven with the others at levels where it alone decides Q (nearest the tie: A: B = 1, C = 0; B: A = 1, C = 0; C: A = 1, B = 0); clock-to-Q, setup, hold and the toggling energy at every such assignment, the worst reported |
 | Clock-to-Q | CLK 50 % to Q 50 %, CLK slew and load as the row says, the slowest Q rise and Q fall over every input and each assignment where it decides Q, the data settled half a period before the edge; the delay plot and Liberty tables likewise |
-| Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the CLK ramp begins, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps (the Liberty tables: CLK 10 ps, 500 ps, 1500 ps x data 10 ps, 50 ps, 1500 ps), 5 fF on Q; each run starts with a fast CLK pulse that sets Q, then 1 ns with nothing moving; in a hold run D sits at the captured value 1 ns before the CLK ramp and its own leaving ramp begin (longer makes a TSPC hold smaller: leakage-paced, about 1.8 ps per doubling at tt 27 C, so this is the safe side); the value passes at every assignment of the other inputs where the input decides Q, and fails 0.07 ps to the unsafe side at one |
+| Setup, Hold | the data offset at which clock-to-Q is pushed out by 10 % (as the kit's Liberty) over its value with the data settled 2 ns before the CLK ramp begins, Q also still on the right side at the next rising CLK edge 5 ns later; setup = t(CLK) - t(D) for D changing to the value Q takes, hold = t(D) - t(CLK) for D changing away after the edge; rise / fall is D's edge; CLK and data slew 10 ps (the Liberty tables: CLK 10 ps, 500 ps, 1500 ps x data 10 ps, 50 ps, 1500 ps), 5 fF on Q; each run starts with a fast CLK pulse that sets Q, then 1 ns with nothing moving; in a hold run D sits at the captured value 1 ns before the CLK ramp and its own leaving ramp begin (longer makes a TSPC hold smaller: leakage-paced, about 1.8 ps per doubling at tt 27 C, so this is the safe side); the value passes at every assignment of the other inputs where the input decides Q, and fails 0.14 ps to the unsafe side at one |
 | Capacitance | charge the pin's ideal source delivers from the start of its 100 ps ramp to 1 ns after its end (the charge has settled), divided by VDD, rise and fall; every state measured (a data pin with CLK low and high and the other inputs at every level; CLK with the inputs at every vector, Q clocked first), 5 fF on Q; the largest is the figure |
 | Energy per cycle | supply energy from VPWR and VPB in one clock cycle, the window from 3/8 period before a rising CLK edge to 5/8 after it, at the clock period of the row above, CLK and data slew 100 ps, 5 fF on Q; data changes a quarter period before a rising edge |
 | Energy, Q toggling | one input toggling before every rising edge, the others at one of the levels where it decides Q, so Q rises and falls on alternate edges: the mean of a Q-rise and a Q-fall cycle of the running toggle minus the load's C VDD^2 / 2; every input and every such assignment tried, the largest is the figure (esmaj3sa_1: A (B=1 C=0)) |
