@@ -15,7 +15,10 @@ esmaj3tspc_1, esmaj3pl_1 are the library's other cells with this function, on th
 bench. The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1,
 extracted the same way and run on the same bench (–: a pin it does not have). Where the
 inputs or the state change a figure, the figure is the worst case over them, never a mean;
-the next section says how each figure is measured.
+the next section says how each figure is measured. The run that made this sheet: `python -m
+estrel.build library` (`make library`), whose commit, cores and date
+reports/characterization_cost.md gives (the sheet and the report are written by the same run
+and committed together).
 
 | Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | esmaj3pl_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|---|
