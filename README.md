@@ -65,18 +65,18 @@ searched every constraint).
 |---|---|
 | `estrel/tech/` | technology (PDKMaster c4m sky130 rules, flexcell canvas) and the double-height template |
 | `estrel/circuits/` | circuits: transistor tables -> PDKMaster circuits -> CDL; `sa.py` builds any threshold function's sense-amplifier table from its weights and threshold |
-| `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell |
+| `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell; `gds.py` writes a cell's GDS |
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
-| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, netlist cards read and edited (`netcards.py`); `sense_amp.py`: the sa style's swing, tie-margin (the cell with and without its tie-breaker) and Monte Carlo checks |
+| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, the interface check (`interface.py`: the CDL's port order is the Verilog's, and the cell between taps matches a wrapper that calls its CDL by position), tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, netlist cards read and edited (`netcards.py`); `sense_amp.py`: the sa style's swing, tie-margin (the cell with and without its tie-breaker) and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
 | `estrel/signoff/constraint.py` | setup and hold: the runs, the search, the bracket check of a committed value |
-| `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof and its damaged copies |
+| `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof (its damaged chains are in `tests/damage.py`) |
 | `estrel/views/cost.py` | the cost report: transients and CPU-s by figure, per DUT and corner-temperature |
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
 | `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves) |
-| `tests/` | the checks; `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run by hand |
+| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run by hand |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -145,9 +145,13 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
 * **The pass mark** (unchanged): Q captured within 110 % of its clock-to-Q with the data
   settled 2 ns before the CLK ramp begins, and Q still right at the next rising CLK edge one
   period of at least 5 ns later (CLK falling half-way).
-* **A value** is its boundary to within 0.07 ps, on the safe side: at v every assignment
-  passes; 0.07 ps to the unsafe side one fails (the search's bracket is 0.04 ps wide and v its
-  passing end plus a 0.03 ps guard against run-to-run noise). The search also confirms the
+* **A value** is its boundary to within 0.14 ps, on the safe side: at v every assignment
+  passes; 0.14 ps to the unsafe side one fails (the search's bracket is 0.04 ps wide and v its
+  passing end plus a 0.1 ps guard, so that the check at v holds on another host's floating
+  point: the transient step moved 0.05 % either way, another path through ngspice's step
+  control, moved esmaj3tspc_1's searched values by up to 0.03 ps, and the project's CI host
+  ran through a deck at which this machine's ngspice stopped; `build/scratch`-style run of
+  the check at both steps, at commit 79ea043 on 2 cores, not kept as a script). The search also confirms the
   check's failure 0.5 ps below v, and searches again below where nothing fails there: on the
   self-test's behavioural five-input DUT the clock-to-Q jitters by 0.5 ps from one offset to
   the next, and a failure the runs below it did not repeat had left a value 0.5 ps
@@ -155,7 +159,7 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
 * **A committed value is checked by its bracket, not by a new search**: at v every assignment
   passes, 0.5 ps to the unsafe side one fails. CI does this for every committed value of every
   cell (108 per cell) in its rebuild of the library (`--check-committed`), and measures every
-  other figure again and compares it as before. A value moved 0.4 ps to the safe side still
+  other figure again and compares it as before. A value moved 0.3 ps to the safe side still
   passes the check and one moved 0.6 ps to the unsafe side fails it (tried on the committed
   values of pin A at the first and the slowest table point of every central cell, setup and
   hold, rise and fall), so the check pins a value to 0.5 ps.
@@ -237,11 +241,20 @@ guard covers; CI's check of the first build's values in its own session passed a
 
 ## CI
 
-`.ci/run` runs `make test` (`estrel/ci.py`). It prints `PENDING.md`, stops with `nokit` if the
+`.ci/run` runs `make test` (`estrel/ci.py`). It prints `PENDING.md` (every cell, corner,
+proof, view, fault and report of SPEC.md not yet built or met, each row with the check in
+`estrel/pending.py` that measures it; `python -m estrel.pending` prints every check, met or
+not), stops with `nokit` if the
 kit or the flow is missing, then runs four stages, stopping at the first that fails:
 
-1. **central cells** (`tests/test_kit.py`, `test_pending.py`, `test_bad_inputs.py`,
-   `test_vectors.py`, `test_signoff_tools.py`, `test_central_cells.py`): every cell rebuilt
+1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_pending.py`,
+   `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`, `test_signoff_tools.py`,
+   `test_central_cells.py`): every gate given its input removed, emptied, cut short or
+   garbled must fail, and where a check spans several corners, pins, layers or terms, one
+   item failing while the rest pass must fail it (`tests/test_gate_inputs.py`; its
+   docstring lists each gate and its cases); no bench, reader or writer assumes a
+   function (a call without the cell's threshold function is an error; a 2A+B+C >= 3
+   DUT is judged as itself, and fails as a majority at A=0 B=1 C=1); every cell rebuilt
    from source; Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) at 0 errors
    on the cell between taps and on abutment arrays that put every edge against its mirror
    image (3 x 2, or for cells wider than the taps' 15 um reach allow, two 2 x 2 arrays
@@ -256,8 +269,18 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    input combination and every tie vector (sum T and T - 1) right after one of the
    opposite result. Damaged copies: one gap of li1, met1, poly and diff set exactly at its
    spacing rule (li.3, m1.2, poly.2, difftap.3; clean in both tools) and 0.02 um under it
-   (reported by both under that rule alone) (DRC), the only contact of a node removed
-   (LVS), the TSPC dynamic node Y cut from its precharge (simulation).
+   (reported by both under that rule alone) (DRC); a licon1 and an mcon that are the only
+   link of their net, found in the drawn shapes (`damage.sole_contacts`), removed (LVS);
+   one transistor's W, and its L, 1.5 % off either way (netgen's sky130A tolerance is 1 %,
+   read from `sky130A_setup.tcl`) fails LVS on a property error, 0.5 % off passes, and that
+   copy fails under a setup with a quarter of the tolerance (LVS); two inputs swapped in the
+   CDL's `.subckt` line, which the cell's own LVS passes (netgen pairs a top cell's pins by
+   name), fail the interface check: the CDL's port order must be the Verilog module's, and
+   the cell between taps must match a wrapper that calls the CDL by position in that order
+   (a swap in the Verilog fails it too) (LVS); the TSPC dynamic node Y cut from its
+   precharge (simulation). netgen adds up the W of parallel devices, so one finger of k
+   1.5 % off moves the sum 1.5/k % and passes (tried on esmaj3sa_1 XMXL0 and esmaj3pl_1
+   XMNF_0); the W/L damage is therefore made on a device with no parallel twin.
    For pl cells also (`tests/test_pulsed_latch.py`, `estrel/signoff/pulsed_latch.py`): the
    pulse window as the datasheet states it (measured by the build on the extracted netlist:
    pulse P at 50 % VDD against the latch's write time at ss -40 C and ss 125 C, the NAND
@@ -364,7 +387,7 @@ that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
 |---|---|---|---|
 | clock-to-Q | 2 % or 2 ps | 1.5 % (kit flops instead of ideal sources on the inputs move the tspc cell's Q rise 1 ps) | rise and fall swapped: 13 % (sa) to 47 % (tspc); the sa cell's fastest input vector (sum 3) instead of its slowest: 10 %, the mean over its vectors: 2.6 %; a factor of 2 |
 | Q transition | 1 % or 1 ps | 0.1 % | rise and fall swapped: 17 % or more |
-| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the value, within 0.07 ps on the safe side of its boundary | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
+| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the value, within 0.14 ps on the safe side of its boundary | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
 | capacitance | 1 % or 0.02 fF | 0.4 % | the best state instead of the worst: 15 % (tspc CLK) or more; the old 0.1 ns window: 7 to 24 %; a factor of 2 |
 | energy per cycle | 0.1 % or 0.1 fJ | 0.05 % | the mean of the two clock-only cases instead of the worst: 0.16 % (pl), 0.8 % (sa), 50 % (tspc) |
 | Liberty internal power | 0.1 % of the cycle energies it is made of, or 0.05 fJ | 0.01 fJ | rise and fall swapped: CLK 64 % (sa) or more, Q 0.34 fJ (sa, 0.2 % of its cycles) or more |
@@ -382,6 +405,8 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | pulse window (stage 1, pl) | datasheet margins: pulse - write time at ss -40 C and ss 125 C, hold budget - pulse at ff 125 C; damaged chains (one stage, four inverters more) | write margins > 0; the window as PENDING.md says; damaged copies fail |
 | pulse window, second bench (stage 1, pl) | pulse widths, write times (the chain varied), hold budget against the datasheet | pulse and budget 3 % or 2 ps, write time 5 % or 3 ps, margins 0.2 ps |
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
+| LVS tolerance (stage 1) | one unparalleled transistor's W and L, each 1.5 % and 0.5 % off either way, against the kit setup's relative tolerance | 1 % (sky130A_setup.tcl): 1.5 % fails, 0.5 % passes |
+| interface (stage 1) | the CDL `.subckt` port order against the Verilog module's; the cell between taps (its pin texts in the harness top) against a wrapper calling the CDL by position in that order | exact |
 | post-layout function (stage 1) | ngspice on the extraction, Q after every vector of `tests/cases/`, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of the rails |
 | sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |
 | tie margin (stage 1, sa) | every tie vector right with a 100 mV handicap; without the tie-breaker wrong | the handicap |
@@ -395,7 +420,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | library Liberty (stage 3) | `lib/*.lib` holds exactly the cells' files' cells, equal, same library attributes | exact |
 | library Verilog (stage 3) | `lib/estrel.v` and each cell's `.v` simulated on the cell's vectors against the threshold function | exact |
 | constraints hold (stage 3) | every committed setup/hold value (every pin, edge and 3 x 3 table point) checked by its bracket in the rebuild: passes at its value at every sensitizing assignment, fails 0.5 ps to the unsafe side at one; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 0.5 ps |
-| bracket at its limits (stage 3) | committed values of pin A (first point, setup and hold, rise and fall) of every central cell moved 0.4 ps to the safe side (must pass) and 0.6 ps to the unsafe side (must fail); synthetic benches at 0, 0.4, 0.49 ps (pass) and -0.01, -0.6, 0.51, 0.6 ps (fail) from the boundary | 0.5 ps |
+| bracket at its limits (stage 3) | committed values of pin A (first point, setup and hold, rise and fall) of every central cell moved 0.3 ps to the safe side (must pass) and 0.6 ps to the unsafe side (must fail); synthetic benches at 0, 0.4, 0.49 ps (pass) and -0.01, -0.6, 0.51, 0.6 ps (fail) from the boundary | 0.5 ps |
 | search against plain bisection (stage 3) | esmaj3tspc_1 at four table points (a push-out boundary, a late flip, the slowest slews, the middle point): the search's value and a plain bisection's (long runs, cold bracket) | 0.5 ps |
 | Liberty arc (stage 3) | one clock-to-Q point re-simulated | 5 % or 2 ps |
 | independent bench (stage 3) | every Liberty entry kind and every datasheet figure, above | per figure, above |
