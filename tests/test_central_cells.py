@@ -513,9 +513,7 @@ def test_sense_node_levels_on_an_independent_bench(name, rebuilt, sim_dut):
     runs = [ind.sense_levels(sim_dut[name].netlist, name, cell.inputs, corner, temp, vectors,
                              workdir(name, "indep_swing", f"{corner}_{temp:g}"))
             for corner, temp in (("tt", 27), ("ss", -40), ("ss", 125))]
-    worst = {"fallen_end": max(r["fallen_end"] for r in runs),
-             "held_end": min(r["held_end"] for r in runs),
-             "held_dip": min(r["held_dip"] for r in runs)}
+    worst = ind.worst_levels(runs)
     sheet = {"fallen_end": _sheet_number(name, "Sense node that fell"),
              "held_end": _sheet_number(name, "Other sense node, end of evaluation"),
              "held_dip": _sheet_number(name, "Other sense node, deepest dip")}

@@ -133,6 +133,15 @@ class Window:
     pulse_fast: list[float]                # s, every edge at ff 125 C
     write: dict[str, PL.WriteTime]         # per slow corner name
 
+    def narrowest(self, corner: str) -> float:
+        """The write side's pulse at a slow corner: the narrowest edge's."""
+        return min(self.pulse_slow[corner])
+
+    @property
+    def widest(self) -> float:
+        """The hold side's pulse at ff 125 C: the widest edge's."""
+        return max(self.pulse_fast)
+
 
 @dataclass(frozen=True)
 class Bench:
@@ -201,14 +210,14 @@ def test_library_has_a_pulsed_latch_cell():
 @pytest.mark.parametrize("name", PL_CELLS)
 def test_pulse_slow_matches_the_datasheet(name, corner, bench):
     w = bench.cells[name]
-    assert compare(f"{name} pulse {corner} (narrowest)", min(w.pulse_slow[corner]),
+    assert compare(f"{name} pulse {corner} (narrowest)", w.narrowest(corner),
                    printed(name)[f"pulse_slow {corner}"].value, PULSE) == []
 
 
 @pytest.mark.parametrize("name", PL_CELLS)
 def test_pulse_fast_matches_the_datasheet(name, bench):
     w = bench.cells[name]
-    assert compare(f"{name} pulse ff 125 C (widest)", max(w.pulse_fast),
+    assert compare(f"{name} pulse ff 125 C (widest)", w.widest,
                    printed(name)["pulse_fast"].value, PULSE) == []
 
 
@@ -272,10 +281,10 @@ def test_damaged_figures_are_caught(name, bench):
     fastest vector's or the mean write time for the slowest, the slower edge of the fastest
     driver (when the edges differ by more than the tolerance) all fail."""
     w = bench.cells[name]
-    fast = max(w.pulse_fast)
+    fast = w.widest
     budget = bench.budget[0]
     for c in CORNER.values():
-        slow, write = min(w.pulse_slow[c]), w.write[c]
+        slow, write = w.narrowest(c), w.write[c]
         for measured, tol in ((slow, PULSE), (fast, PULSE), (write.width, WRITE), (budget, BUDGET)):
             for k in (2.0, 0.5):
                 assert not tol.holds(measured, k * measured)

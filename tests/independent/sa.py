@@ -117,3 +117,11 @@ def sense_levels(netlist: Path, subckt: str, inputs: Sequence[str], corner: str,
         held.append(ends[up])
         dip.append(v[f"{up.lower()}_m{i}"])
     return {"fallen_end": max(fallen), "held_end": min(held), "held_dip": min(dip)}
+
+
+def worst_levels(runs: Sequence[dict[str, float]]) -> dict[str, float]:
+    """The worst of several :func:`sense_levels` results (corners, temperatures): the
+    highest fallen-node end level, the lowest other-node end level and the lowest dip."""
+    return {"fallen_end": max(r["fallen_end"] for r in runs),
+            "held_end": min(r["held_end"] for r in runs),
+            "held_dip": min(r["held_dip"] for r in runs)}
