@@ -3,8 +3,11 @@ Liberty, picked right on unequal inputs in both orders (a min where a max belong
 
 Each test below feeds a reduction unequal values, then the same values in the other order
 (reversed, or the extreme moved from first to last), and asserts the extreme and which
-item set it.  No ngspice and no tool run: the benches are given a stand-in session (or the
-bench call they reduce over is replaced), so the reduction itself runs as in a real run.
+item set it.  No ngspice: the benches are given a stand-in session (or the bench call they
+reduce over is replaced), so the reduction itself runs as in a real run; the one tool run
+is tclsh on block/sta.tcl's ``worst`` proc.  Every min/max (and <=/>= of a named edge)
+listed below was swapped in turn in a scratch edit of the worktree, restored after, and
+this file then failed (by hand, not in CI).
 
 The reductions (file:function; what it picks and why; the test that covers it):
 
@@ -43,12 +46,21 @@ Independent bench (tests/independent/ and the stage-1/3 tests that judge with it
 | test_pl_independent.py:Bench.budget | the fastest driver's faster edge | test_independent_budget_is_the_fastest_driver |
 | test_independent_bench.py:measured_figure | energy rows: max over toggling inputs, over Q = 0 / Q = 1 / all vectors; capacitance and clock-to-Q through Measured | test_independent_energy_rows_are_the_largest |
 | test_independent_bench.py:near_worst | the cases within the energy tolerance of the largest | test_independent_near_worst_is_near_the_largest |
+| test_independent_bench.py:power_findings, opensta_power_findings | Liberty / OpenSTA power judged against the largest clock-only cycle and toggling input | test_independent_power_is_judged_against_the_largest |
+| test_pl_independent.py:Window.narrowest, widest | narrowest edge at each slow corner, widest at ff 125 C | test_independent_window_narrowest_slow_widest_fast |
+| independent/sa.py:worst_levels (test_central_cells' sense levels over corners) | fallen: max; other: min end, min dip | test_independent_worst_levels_over_corners |
+
+Repeated in tests that plant a fault (not a figure of their own): test_pulsed_latch.py's
+damaged chains take min / max of pl.pulse_width as pulse_window does.  Compared, not
+reduced: test_block.py checks estrel_setup / estrel_hold against min over cell_timing on the
+routed block; test_characterize_selftest.py checks static_worst_cycle = max(low, high).
 
 Not reductions of a figure (left alone): the allowances max(relative, floor) of
 independent/judge.py:Tolerance.allowed (tried in both regimes by
 test_independent_bench.py::test_tolerance_turns_at_its_limit), committed.py:number_tolerance
 (test_committed_views.py::test_number_tolerance_at_its_limits) and views/libcheck.py
-(_Tolerance.allowed); the search's inner steps (constraint.py boundary, warm_guess); sorted()
+_Tolerance.allowed (test_liberty_whole.py's inside_* moves and
+test_time_floor_is_what_passes_a_small_time); the search's inner steps (constraint.py boundary, warm_guess); sorted()
 used for stable messages; views/verilog.py's specify point (the first index, which is the
 smallest because the tables are written ascending); OpenSTA's own worst_slack (wns) and the
 setup max / hold min check types of independent/sta.py (OpenSTA's analysis, not ours).
@@ -75,9 +87,9 @@ TSPC = next(c for c in library() if c.name == "esmaj3tspc_1")
 VECTORS = list(product((0, 1), repeat=3))
 
 
-def orders(values: list) -> list[list]:
-    """The values as given and reversed: the extreme moves to the other end."""
-    return [list(values), list(reversed(values))]
+def near(x, rel: float = 1e-9):
+    """Equal within ``rel`` and no absolute floor (pytest's 1e-12 would pass any two fF)."""
+    return pytest.approx(x, rel=rel, abs=0)
 
 
 def spread(n: int, base: float, step: float) -> list[float]:
@@ -159,10 +171,10 @@ def test_pin_capacitance_is_the_largest_state(pin, reverse, bigger):
     b = bare_bench(cap_answers(list(zip(rise, fall))))
     got = b.pin_cap(pin, 20 * PS, 0.1e-9)
     assert len(got["states"]) == n
-    assert got["rise"] == pytest.approx(max(rise), rel=1e-12)
-    assert got["fall"] == pytest.approx(max(fall), rel=1e-12)
+    assert got["rise"] == near(max(rise))
+    assert got["fall"] == near(max(fall))
     want = max(max(rise), max(fall))
-    assert got["worst"] == pytest.approx(want, rel=1e-12)
+    assert got["worst"] == near(want)
     assert got["worst"] == got[bigger]
 
 
@@ -204,19 +216,19 @@ def test_energy_is_the_largest_vector_and_input(reverse):
     low = max((k for k in total if not MAJ3(*map(int, k))), key=total.get)
     high = max((k for k in total if MAJ3(*map(int, k))), key=total.get)
     assert (e["static_worst_vector"], e["static_low_vector"], e["static_high_vector"]) == (worst, low, high)
-    assert e["static_worst_cycle"] == pytest.approx(total[worst], rel=1e-12)
-    assert e["static_low_cycle"] == pytest.approx(total[low], rel=1e-12)
-    assert e["static_high_cycle"] == pytest.approx(total[high], rel=1e-12)
+    assert e["static_worst_cycle"] == near(total[worst])
+    assert e["static_low_cycle"] == near(total[low])
+    assert e["static_high_cycle"] == near(total[high])
     assert low != high and total[low] != total[high]
-    assert (e["static_clk_rise"], e["static_clk_fall"]) == pytest.approx(statics[bits.index(worst)], rel=1e-12)
+    assert (e["static_clk_rise"], e["static_clk_fall"]) == near(statics[bits.index(worst)])
     cl = e["load"] * VDD ** 2
     labels = list(e["toggle_by_pin"])
     internal = [(r + f - cl) / 2 for r, f in toggles]
     top = internal.index(max(internal))
     assert e["toggle_pin"] == labels[top]
-    assert e["toggle_internal_cycle"] == pytest.approx(max(internal), rel=1e-12)
-    assert e["q_rise_internal"] == pytest.approx(toggles[top][0] - cl - total[worst], rel=1e-12)
-    assert e["q_fall_internal"] == pytest.approx(toggles[top][1] - total[worst], rel=1e-12)
+    assert e["toggle_internal_cycle"] == near(max(internal))
+    assert e["q_rise_internal"] == near(toggles[top][0] - cl - total[worst])
+    assert e["q_fall_internal"] == near(toggles[top][1] - total[worst])
 
 
 # ------------------------------------------------------------------ setup / hold search
@@ -540,3 +552,218 @@ def test_sta_tcl_worst_is_the_least_slack(tmp_path):
         "puts [worst {p3} slack_max]"]) + "\n")
     out = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, check=True).stdout
     assert [float(x) for x in out.split()] == [-0.031, -0.031, 1e30]
+
+
+# ------------------------------------------------------------------ the independent bench
+def measured(edges=(), caps=(), static=None, static_rise=None, toggle=None, load=1 * FF):
+    """An independent bench's measurements of the majority (tests/independent)."""
+    import independent as ind
+    from independent import bench as B
+    dut = B.Dut("x", (), MAJ3)
+    energy = B.EnergyResult(4e-9, load, static or {}, static_rise or {}, toggle or {})
+    return ind.Measured(dut, {(10 * PS, 1 * FF): list(edges)}, [], list(caps), energy)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slowest last", "slowest first"])
+def test_independent_walk_takes_the_slowest_edge(reverse):
+    """Per Q direction, the slowest edge of the walk (its delay and where it came from) and
+    the largest slew, the slowest and the slowest-slew edge being different ones."""
+    from independent import bench as B
+    pt = (10 * PS, 1 * FF)
+    edges = []
+    for k, v in enumerate(VECTORS):
+        for rising in (True, False):
+            edges.append(B.Edge((0, 0, 0), v, rising, 100 * PS + k * PS * (2 if rising else 3),
+                                60 * PS - k * PS))
+    if reverse:
+        edges = edges[::-1]
+    m = measured(edges)
+    for rising in (True, False):
+        mine = [e for e in edges if e.q_rising == rising]
+        slow = max(mine, key=lambda e: e.delay)
+        assert m.worst_edge(pt, rising) == slow
+        assert m.worst_slew(pt, rising) == max(e.slew for e in mine) != slow.slew
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["largest last", "largest first"])
+@pytest.mark.parametrize("bigger", ["rise", "fall"])
+def test_independent_cap_is_the_largest_state(reverse, bigger):
+    from independent import bench as B
+    caps = [B.CapResult(B.CapState("A", clk, (("B", b), ("C", c))), (1 + 0.1 * k) * FF,
+                        (1.2 - 0.05 * k + (1 if bigger == "fall" else 0)) * FF)
+            for k, (clk, b, c) in enumerate(product((0, 1), repeat=3))]
+    caps.append(B.CapResult(B.CapState("B", 0, (("A", 0), ("C", 0))), 9 * FF, 9 * FF))  # another pin
+    if reverse:
+        caps = caps[::-1]
+    got = measured(caps=caps).cap("A")
+    mine = [c for c in caps if c.state.pin == "A"]
+    rise, fall = max(c.rise for c in mine), max(c.fall for c in mine)
+    assert got == {"rise": rise, "fall": fall, "worst": max(rise, fall)}
+    assert got["worst"] == got[bigger]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slowest last", "slowest first"])
+def test_independent_write_time_shortest_pass_slowest_vector(reverse, monkeypatch, tmp_path):
+    """Per vector the shortest d that still writes (its P width the vector's figure), the
+    runs in either order after the first; the figure the slowest vector's."""
+    import json
+    from independent import pl as PL
+    need = dict(zip(VECTORS, spread(8, 200 * PS, 30 * PS)[::-1 if reverse else 1]))
+    steps = 5
+
+    def ds(bits):                 # the first run at the bracket's long end, then both sides
+        rest = [need[bits] + x * PS for x in (40, -20, 10, -5, 3)]
+        return [PL.D_RANGE[1], *(rest[::-1] if reverse else rest)]
+
+    def run(sub, deck, name):
+        sub.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for k, bits in enumerate(map(tuple, json.loads(deck))):
+            want = MAJ3(*bits)
+            for n, d in enumerate(ds(bits)):
+                q = want if d >= need[bits] else 1 - want
+                lines.append(f"STEP {k} {n} {d:.6e} {VDD * (1 - want):g} {VDD * q:g} {d + 50 * PS:.6e}")
+        (sub / "write.out").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(PL, "chain_ideal", lambda net, sub, out: out)
+    monkeypatch.setattr(PL, "inputs_of", lambda net, sub: list(MAJ3.inputs))
+    monkeypatch.setattr(PL, "_write_deck", lambda net, sub, ins, vectors, *a: json.dumps(vectors))
+    monkeypatch.setattr(PL, "_run", run)
+    w = PL.write_time(tmp_path / "x.spice", "x", "ss", -40, tmp_path, MAJ3, steps=steps)
+    slowest = max(need, key=need.get)
+    assert w.vector == "".join(map(str, slowest))
+    assert w.width == near(need[slowest] + 3 * PS + 50 * PS, rel=1e-6)
+    assert w.delay["".join(map(str, slowest))] == near(need[slowest] + 3 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise,fall,edge", [(60 * PS, 80 * PS, "Q rise"), (80 * PS, 60 * PS, "Q fall")])
+def test_independent_clock_to_q_fastest_edge(rise, fall, edge):
+    from independent.pl import ClockToQ
+    c = ClockToQ(rise, fall)
+    assert (c.fastest, c.edge) == (60 * PS, edge)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["fastest last", "fastest first"])
+def test_independent_budget_is_the_fastest_driver(reverse):
+    """test_pl_independent's hold budget: the fastest driver's faster edge."""
+    from independent.pl import ClockToQ
+    from test_pl_independent import Bench as PlBench
+    c2q = {"kit": ClockToQ(217 * PS, 230 * PS), "tspc": ClockToQ(119 * PS, 64 * PS),
+           "sa": ClockToQ(330 * PS, 325 * PS), "pl": ClockToQ(70 * PS, 80 * PS)}
+    if reverse:
+        c2q = dict(reversed(c2q.items()))
+    assert PlBench({}, c2q).budget == (64 * PS, "tspc", "Q fall")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst last", "worst first"])
+def test_independent_sense_levels_are_the_worst(reverse, monkeypatch, tmp_path):
+    """The node lower at the end of evaluation fell: its highest end level; the other's
+    lowest end level and lowest dip; SNL and SNR each the fallen node at some vector."""
+    from independent import sa as ISA
+    n = 6
+    levels = [(0.01 * k, 1.79 - 0.02 * k, 1.5 - 0.05 * k) for k in range(n)]
+    if reverse:
+        levels = levels[::-1]
+    v = {}
+    for i, (fallen, held, dip) in enumerate(levels):
+        down, up = ("snl", "snr") if i % 2 else ("snr", "snl")
+        v.update({f"{down}_e{i}": fallen, f"{up}_e{i}": held, f"{down}_m{i}": 0.0, f"{up}_m{i}": dip})
+    monkeypatch.setattr(ISA, "_deck", lambda *a: "")
+    monkeypatch.setattr(ISA, "_ngspice", lambda folder, deck: dict(v))
+    got = ISA.sense_levels(tmp_path / "x.spice", "x", MAJ3.inputs, "tt", 27, [(0, 0, 0)] * n, tmp_path)
+    assert got == {"fallen_end": max(l[0] for l in levels), "held_end": min(l[1] for l in levels),
+                   "held_dip": min(l[2] for l in levels)}
+
+
+def independent_energy(reverse: bool):
+    """Clock-only energy per vector and toggling cycles per input, unequal, the largest last
+    (or first); with Q = 0 and Q = 1 each holding its own largest."""
+    keys = list(VECTORS)
+    static = dict(zip(keys, spread(8, 10 * FJ, 1 * FJ)[::-1 if reverse else 1]))
+    static_rise = {k: 0.6 * x for k, x in static.items()}
+    tkeys = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
+    vals = [(40 * FJ + 3 * k * FJ, 30 * FJ + 2 * k * FJ) for k in range(len(tkeys))]
+    toggle = dict(zip(tkeys, vals[::-1] if reverse else vals))
+    return static, static_rise, toggle
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["largest last", "largest first"])
+def test_independent_energy_rows_are_the_largest(reverse):
+    """test_independent_bench's reading of the datasheet's energy rows: the largest
+    toggling input, the largest clock-only vector with Q = 0, Q = 1 and of all."""
+    from test_independent_bench import measured_figure
+    static, static_rise, toggle = independent_energy(reverse)
+    m = measured(static=static, static_rise=static_rise, toggle=toggle)
+    cl = 1 * FF * VDD ** 2
+    rows = {"Energy per cycle, Q toggling, worst input (load energy removed)":
+            max((r + f - cl) / 2 for r, f in toggle.values()),
+            "Energy per cycle, clock only, Q = 0 (worst input vector)":
+            max(x for k, x in static.items() if not MAJ3(*k)),
+            "Energy per cycle, clock only, Q = 1 (worst input vector)":
+            max(x for k, x in static.items() if MAJ3(*k)),
+            "Energy per cycle, clock only, worst": max(static.values())}
+    assert len(set(rows.values())) == 3           # the worst of all is Q = 0's or Q = 1's
+    for figure, want in rows.items():
+        assert measured_figure(m, figure)[0] == want, figure
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["largest last", "largest first"])
+def test_independent_near_worst_is_near_the_largest(reverse):
+    from independent import judge as J
+    from test_independent_bench import near_worst
+    top = 50 * FJ
+    cases = {"a": (top, 0.0), "b": (top - 0.5 * J.ENERGY.allowed(top), 0.0),
+             "c": (top - 2 * J.ENERGY.allowed(top), 0.0), "d": (10 * FJ, 0.0)}
+    if reverse:
+        cases = dict(reversed(cases.items()))
+    assert sorted(near_worst(cases, sum)) == ["a", "b"]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["largest last", "largest first"])
+def test_independent_power_is_judged_against_the_largest(reverse, tmp_path):
+    """test_independent_bench's Liberty power check: a Liberty whose CLK power splits the
+    largest clock-only cycle and whose Q power comes from the largest toggling input passes;
+    one taken from the smallest fails; so does OpenSTA's energy check."""
+    from estrel.views.liberty import write_liberty
+    from test_independent_bench import opensta_power_findings, power_findings
+    static, static_rise, toggle = independent_energy(reverse)
+    m = measured(static=static, static_rise=static_rise, toggle=toggle)
+    cl = m.energy.load * VDD ** 2
+    for pick, ok in ((max, True), (min, False)):
+        v = pick(static, key=static.get)
+        t = pick(toggle, key=lambda k: sum(toggle[k]))
+        ch = synthetic_char(SLEWS, LOADS, SLEWS)
+        ch.energy.update(static_clk_rise=static_rise[v], static_clk_fall=static[v] - static_rise[v],
+                         q_rise_internal=toggle[t][0] - cl - static[v],
+                         q_fall_internal=toggle[t][1] - static[v])
+        lib = write_liberty(tmp_path / f"{pick.__name__}.lib", [ch], {ch.cell: 10.0},
+                            next_state={ch.cell: TSPC.verilog_expr})
+        assert (power_findings(m, lib, ch.cell) == []) is ok, pick
+        pred = SimpleNamespace(energy_clock_only=static[v],
+                               energy_toggle=pick((r + f) / 2 for r, f in toggle.values()))
+        assert (opensta_power_findings(m, pred) == []) is ok, pick
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["extreme last", "extreme first"])
+def test_independent_window_narrowest_slow_widest_fast(reverse):
+    """test_pl_independent's pulses: the narrowest edge at each slow corner, the widest at
+    ff 125 C, as the datasheet's rows say."""
+    from test_pl_independent import Window
+    slow = {"ss -40 C": [210 * PS, 200 * PS, 205 * PS, 215 * PS],
+            "ss 125 C": [190 * PS, 195 * PS, 185 * PS, 199 * PS]}
+    fast = [90 * PS, 97 * PS, 93 * PS, 91 * PS]
+    if reverse:
+        slow, fast = {k: v[::-1] for k, v in slow.items()}, fast[::-1]
+    w = Window(slow, fast, {})
+    assert (w.narrowest("ss -40 C"), w.narrowest("ss 125 C"), w.widest) == (200 * PS, 185 * PS, 97 * PS)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst last", "worst first"])
+def test_independent_worst_levels_over_corners(reverse):
+    """test_central_cells' sense levels over tt 27 C, ss -40 C and ss 125 C: each figure's
+    worst from a different corner."""
+    from independent.sa import worst_levels
+    runs = [{"fallen_end": 0.02, "held_end": 1.70, "held_dip": 1.40},
+            {"fallen_end": 0.09, "held_end": 1.76, "held_dip": 1.30},
+            {"fallen_end": 0.05, "held_end": 1.60, "held_dip": 1.45}]
+    assert worst_levels(runs[::-1] if reverse else runs) == {
+        "fallen_end": 0.09, "held_end": 1.60, "held_dip": 1.30}
