@@ -39,7 +39,7 @@ from estrel import BUILD, REPO
 
 STAGES = [
     ("central cells", ["tests/test_kit.py", "tests/test_pending.py", "tests/test_bad_inputs.py",
-                       "tests/test_vectors.py",
+                       "tests/test_vectors.py", "tests/test_extremes.py",
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
