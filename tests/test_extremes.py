@@ -55,15 +55,18 @@ damaged chains take min / max of pl.pulse_width as pulse_window does.  Compared,
 reduced: test_block.py checks estrel_setup / estrel_hold against min over cell_timing on the
 routed block; test_characterize_selftest.py checks static_worst_cycle = max(low, high).
 
-Not reductions of a figure (left alone): the allowances max(relative, floor) of
+Not reductions of a figure (left alone): run sizing, where the larger value gives the longer
+window (characterize.py d_guess and plan_period, constraint.py's windows, the independent
+bench's timings); the allowances max(relative, floor) of
 independent/judge.py:Tolerance.allowed (tried in both regimes by
 test_independent_bench.py::test_tolerance_turns_at_its_limit), committed.py:number_tolerance
 (test_committed_views.py::test_number_tolerance_at_its_limits) and views/libcheck.py
 _Tolerance.allowed (test_liberty_whole.py's inside_* moves and
-test_time_floor_is_what_passes_a_small_time); the search's inner steps (constraint.py boundary, warm_guess); sorted()
-used for stable messages; views/verilog.py's specify point (the first index, which is the
-smallest because the tables are written ascending); OpenSTA's own worst_slack (wns) and the
-setup max / hold min check types of independent/sta.py (OpenSTA's analysis, not ours).
+test_time_floor_is_what_passes_a_small_time); the search's inner steps (constraint.py
+boundary, warm_guess); sorted() used for stable messages; views/verilog.py's specify point
+(the first index, which is the smallest because the tables are written ascending); OpenSTA's
+own worst_slack (wns) and the setup max / hold min check types of independent/sta.py
+(OpenSTA's analysis, not ours).
 """
 from __future__ import annotations
 
@@ -767,3 +770,4 @@ def test_independent_worst_levels_over_corners(reverse):
             {"fallen_end": 0.05, "held_end": 1.60, "held_dip": 1.45}]
     assert worst_levels(runs[::-1] if reverse else runs) == {
         "fallen_end": 0.09, "held_end": 1.60, "held_dip": 1.30}
+
