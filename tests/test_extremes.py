@@ -27,6 +27,7 @@ Sign-off and views (estrel/)
 | signoff/pulsed_latch.py:pulse_window | narrowest pulse of the edges at ss (write side), widest at ff (hold side) | test_pulse_window_takes_narrowest_slow_widest_fast |
 | signoff/pulsed_latch.py:PulseWindow.write_margin | the smaller of the two slow corners' margins | test_pulsed_latch.py::test_proof_turns_at_zero_margin (cold/hot each at zero with the other 5 ps); test_write_margin_is_the_smaller |
 | signoff/pulsed_latch.py:hold_budget | fastest clock-to-Q over the drivers and their two edges (min: a faster driver races sooner) | test_hold_budget_is_the_fastest_edge |
+| signoff/pulsed_latch.py:fastest_clock_to_q | a driver's clock-to-Q: should be the fastest over its inputs and sensitizing assignments; measured through the first input's first assignment only | test_driver_clock_to_q_is_the_fastest_input (fails on the product: a PENDING.md row) |
 | pending.py:_pulse_window | the worse (smaller) of the two printed write margins | test_pending_window_takes_the_worse_corner |
 | views/liberty.py:_cell | max_transition = the largest CLK or data slew of the tables; max_capacitance = the largest load | test_liberty_limits_are_the_largest_index |
 | views/liberty.py:_input_pin_body | capacitance = pin_cap "worst" (Bench.pin_cap's max) | test_pin_capacitance_is_the_largest_state |
@@ -771,3 +772,38 @@ def test_independent_worst_levels_over_corners(reverse):
     assert worst_levels(runs[::-1] if reverse else runs) == {
         "fallen_end": 0.09, "held_end": 1.60, "held_dip": 1.30}
 
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["fastest third", "fastest fourth"])
+def test_driver_clock_to_q_is_the_fastest_input(reverse, monkeypatch, tmp_path):
+    """A driver's clock-to-Q in the hold budget: the fastest Q rise and Q fall over every
+    input and sensitizing assignment (which input brings Q changes the delay; the datasheet
+    states the worst case wherever data changes a figure, and for the budget the fastest is
+    the worst)."""
+    import estrel.signoff.characterize as CH
+    keys = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
+    rises = [70 * PS, 68 * PS, 61 * PS, 66 * PS, 69 * PS, 67 * PS]
+    falls = [80 * PS, 79 * PS, 74 * PS, 77 * PS, 78 * PS, 76 * PS]
+    if reverse:
+        rises, falls = rises[::-1], falls[::-1]
+    runs = {k: (rises[i], falls[i], 20 * PS, 20 * PS) for i, k in enumerate(keys)}
+
+    class FakeBench:
+        def __init__(self, dut, fn, corner, folder=None, cfg=None):
+            self.fn, self.s = fn, StandIn()
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def plan_period(self):
+            return 2e-9
+
+        def clk_to_q(self, slew, load, period, pin=None, levels=None):
+            pin = pin or self.fn.inputs[0]
+            levels = self.fn.sensitization(pin) if levels is None else levels
+            return runs[(pin, tuple(sorted(levels.items())))]
+    monkeypatch.setattr(CH, "Bench", FakeBench)
+    got = PLS.fastest_clock_to_q({"tspc": (None, MAJ3)}, "ff", 125.0, tmp_path, workers=1)
+    assert got["tspc"] == (min(rises), min(falls)), (got, runs)
