@@ -185,15 +185,15 @@ def test_warm_guess_moves_a_template_onto_the_arc():
     done = {(0, 0): 100 * PS}
     template = {(0, 0): 50 * PS, (0, 1): 70 * PS, (1, 0): 20 * PS, (1, 1): 45 * PS}
     # with a template: its move from the point above (small first step), else from the left
-    assert warm_guess(done, 1, 0, cs, ds, template) == pytest.approx((70 * PS, 0.5 * PS))
-    assert warm_guess(done, 0, 1, cs, ds, template) == pytest.approx((120 * PS, 1 * PS))
+    assert warm_guess(done, 1, 0, cs, ds, template) == pytest.approx((70 * PS, 0.5 * PS), rel=1e-9, abs=0)
+    assert warm_guess(done, 0, 1, cs, ds, template) == pytest.approx((120 * PS, 1 * PS), rel=1e-9, abs=0)
     done.update({(0, 1): 130 * PS, (1, 0): 60 * PS})
-    assert warm_guess(done, 1, 1, cs, ds, template)[0] == pytest.approx(105 * PS)   # from above
+    assert warm_guess(done, 1, 1, cs, ds, template)[0] == pytest.approx(105 * PS, rel=1e-9, abs=0)   # from above
     # without one: bilinear where three neighbours are known, else the nearest point with a
     # twentieth of the ramp change as the first step
-    assert warm_guess(done, 1, 1, cs, ds, None) == pytest.approx((90 * PS, 0.5 * PS))
+    assert warm_guess(done, 1, 1, cs, ds, None) == pytest.approx((90 * PS, 0.5 * PS), rel=1e-9, abs=0)
     g, step = warm_guess(done, 0, 2, cs, ds, None)
-    assert g == 130 * PS and step == pytest.approx((ramp(ds[2]) - ramp(ds[1])) / 20)
+    assert g == 130 * PS and step == pytest.approx((ramp(ds[2]) - ramp(ds[1])) / 20, rel=1e-9, abs=0)
     assert warm_guess({}, 0, 0, cs, ds, template) is None
 
 
@@ -303,7 +303,7 @@ def test_q_is_watched_only_after_the_quiet_time(kind):
                     settled = fr["e1"] + d
                     assert fr["width"] >= INIT_RAMP / 2 + rc / 2     # room for both ramps
                     assert fr["free"] >= fr["e1"] + fr["width"] + rc / 2   # the pulse fell
-                    assert fr["watch"] == pytest.approx(fr["e2"] - rc / 2)
+                    assert fr["watch"] == pytest.approx(fr["e2"] - rc / 2, rel=1e-9, abs=0)
                     assert fr["watch"] >= fr["free"] - GRID > settled
                     data = fr["e2"] - offset if kind == "setup" else fr["arrive"]
                     assert data - rd / 2 >= fr["free"] - GRID

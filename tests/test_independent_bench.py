@@ -689,7 +689,7 @@ def test_tolerance_turns_at_its_limit(tol, regime):
     relative part decides and where the floor does."""
     measured = tol.abs / tol.rel * (10 if regime == "relative" else 0.1)
     allowed = tol.allowed(measured)
-    assert allowed == pytest.approx(tol.rel * measured if regime == "relative" else tol.abs)
+    assert allowed == pytest.approx(tol.rel * measured if regime == "relative" else tol.abs, rel=1e-9, abs=0)
     for sign in (+1, -1):
         assert tol.holds(measured, measured + sign * allowed * 0.999)
         assert not tol.holds(measured, measured + sign * allowed * 1.001)
