@@ -27,7 +27,7 @@ Sign-off and views (estrel/)
 | signoff/pulsed_latch.py:pulse_window | narrowest pulse of the edges at ss (write side), widest at ff (hold side) | test_pulse_window_takes_narrowest_slow_widest_fast |
 | signoff/pulsed_latch.py:PulseWindow.write_margin | the smaller of the two slow corners' margins | test_pulsed_latch.py::test_proof_turns_at_zero_margin (cold/hot each at zero with the other 5 ps); test_write_margin_is_the_smaller |
 | signoff/pulsed_latch.py:hold_budget | fastest clock-to-Q over the drivers and their two edges (min: a faster driver races sooner) | test_hold_budget_is_the_fastest_edge |
-| signoff/pulsed_latch.py:fastest_clock_to_q | a driver's clock-to-Q: should be the fastest over its inputs and sensitizing assignments; measured through the first input's first assignment only | test_driver_clock_to_q_is_the_fastest_input (fails on the product: a PENDING.md row) |
+| signoff/pulsed_latch.py:fastest_clock_to_q | a driver's clock-to-Q: the fastest Q rise and Q fall over its inputs and sensitizing assignments (it was the first input's first assignment only until this test) | test_driver_clock_to_q_is_the_fastest_input |
 | pending.py:_pulse_window | the worse (smaller) of the two printed write margins | test_pending_window_takes_the_worse_corner |
 | views/liberty.py:_cell | max_transition = the largest CLK or data slew of the tables; max_capacitance = the largest load | test_liberty_limits_are_the_largest_index |
 | views/liberty.py:_input_pin_body | capacitance = pin_cap "worst" (Bench.pin_cap's max) | test_pin_capacitance_is_the_largest_state |
@@ -43,6 +43,7 @@ Independent bench (tests/independent/ and the stage-1/3 tests that judge with it
 | independent/__init__.py:Measured.cap | max rise, max fall over states, worst = max | test_independent_cap_is_the_largest_state |
 | independent/pl.py:write_time | per vector the shortest passing d (min), then the slowest vector (max) | test_independent_write_time_shortest_pass_slowest_vector |
 | independent/pl.py:ClockToQ.fastest, edge | the faster of Q rise / Q fall and its name | test_independent_clock_to_q_fastest_edge |
+| independent/pl.py:fastest_of | a driver's fastest Q rise and Q fall over its inputs and assignments | test_independent_driver_is_its_fastest_input |
 | independent/sa.py:sense_levels | fallen node: max end level; other: min end level and min dip | test_independent_sense_levels_are_the_worst |
 | test_pl_independent.py:Bench.budget | the fastest driver's faster edge | test_independent_budget_is_the_fastest_driver |
 | test_independent_bench.py:measured_figure | energy rows: max over toggling inputs, over Q = 0 / Q = 1 / all vectors; capacitance and clock-to-Q through Measured | test_independent_energy_rows_are_the_largest |
@@ -644,6 +645,17 @@ def test_independent_clock_to_q_fastest_edge(rise, fall, edge):
     from independent.pl import ClockToQ
     c = ClockToQ(rise, fall)
     assert (c.fastest, c.edge) == (60 * PS, edge)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_independent_driver_is_its_fastest_input(reverse):
+    """The independent bench's clock-to-Q of a driver in the hold budget: the fastest Q rise
+    and the fastest Q fall over its inputs and assignments, each edge on its own."""
+    from independent.pl import ClockToQ, fastest_of
+    runs = [ClockToQ(70 * PS, 76 * PS), ClockToQ(61 * PS, 80 * PS), ClockToQ(66 * PS, 74 * PS)]
+    assert fastest_of(runs[::-1] if reverse else runs) == ClockToQ(61 * PS, 74 * PS)
+    with pytest.raises(ValueError):
+        fastest_of([])
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["fastest last", "fastest first"])

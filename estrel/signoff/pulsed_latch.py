@@ -237,16 +237,20 @@ def write_time(dut: Dut, fn: ThresholdFunction, corner: str, temp: float, folder
 
 def fastest_clock_to_q(drivers: dict[str, tuple[Dut, ThresholdFunction]], corner: str, temp: float,
                        folder: Path, workers: int = 2) -> dict[str, tuple[float, float]]:
-    """{driver: its (Q rise, Q fall) clock-to-Q at 10 ps CLK, 0.5 fF} at one corner, each
-    driver on the characterization bench in its own session."""
+    """{driver: its fastest (Q rise, Q fall) clock-to-Q at 10 ps CLK, 0.5 fF over every input
+    and each of its sensitizing assignments} at one corner, each driver on the
+    characterization bench in its own session.  Which input brings Q changes the delay, and
+    for the hold budget the fastest is the worst case."""
     from estrel.signoff.characterize import Bench
 
     def one(item):
         name, (dut, fn) = item
         with Bench(dut, fn, corner, Path(folder) / name) as b:
             b.s.temp(temp)
-            dr, df, _, _ = b.clk_to_q(CLK_SLEW, MIN_LOAD, b.plan_period())
-        return name, (dr, df)
+            period = b.plan_period()
+            runs = [b.clk_to_q(CLK_SLEW, MIN_LOAD, period, pin, lv)
+                    for pin in fn.inputs for lv in fn.sensitizations(pin)]
+        return name, (min(r[0] for r in runs), min(r[1] for r in runs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         got = dict(pool.map(one, drivers.items()))
     return got
@@ -356,7 +360,8 @@ netlist, 1.8 V, 10 ps CLK, 0.5 fF on Q:
   the shortest pulse that leaves Q right ({steps} bisection steps) is the vector's write
   time, P measured at 50 %; the slowest vector is the figure.
 * Hold budget: clock-to-Q of the kit's dfxtp_1 (through the kit pair) and of every library
-  cell, this one included, each on the characterization bench at ff 125 C; the fastest edge.
+  cell, this one included, each on the characterization bench at ff 125 C through every
+  input at each of its sensitizing assignments; the fastest edge of them all.
 * CI (stage 1) proves the write side on the cell rebuilt from source, holds the window to
   PENDING.md, and shows that two damaged copies fail: the delay chain cut to one stage
   (pulse below the write time at ss -40 C) and the chain lengthened by {extra} inverters

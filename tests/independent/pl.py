@@ -354,6 +354,14 @@ class ClockToQ:
         return "Q rise" if self.rise <= self.fall else "Q fall"
 
 
+def fastest_of(runs: Sequence[ClockToQ]) -> ClockToQ:
+    """A driver's clock-to-Q for the hold budget: the fastest Q rise and the fastest Q fall
+    over its runs (every input, each sensitizing assignment), each edge on its own."""
+    if not runs:
+        raise ValueError("no clock-to-Q run")
+    return ClockToQ(min(r.rise for r in runs), min(r.fall for r in runs))
+
+
 def fastest_clock_to_q(netlist: Path, subckt: str, ports: Sequence[str] | None, corner: str,
                        temp: float, folder: Path | None = None, toggle: str = "A",
                        levels: Mapping[str, int] = MAJ, period: float = 2e-9) -> ClockToQ:
