@@ -59,6 +59,26 @@ value by its bracket, 884 s niced under stages 1 and 2), stage 4 2 s; plus about
 for the first install. The last run before the 3 x 3 tables took 3373 s (its rebuild
 searched every constraint).
 
+### Where the figures come from
+
+Each figure in this README names the run that made it where it is quoted; where a
+paragraph or table names none, it comes from one of these:
+
+* cell areas and every datasheet figure: the datasheets, made by `make library`, whose run
+  (commit, cores, date) `reports/characterization_cost.md` names (the same run writes both);
+* the flexcell trial (section "Where flexcell draws"): run by hand with flexcell 0.4.7 while
+  commit b7fe9ee (2026-12-16) was made; its script was not kept and its cores were not
+  recorded;
+* the independent bench's table ("the benches agree within", "what it must catch"):
+  printed by `tests/test_independent_bench.py` when the bench landed (commit 00d0d27,
+  2026-12-17, 2 cores); every CI run prints the same comparisons again, and the
+  tolerances themselves are tried in every run;
+* the tspc hold drift with the hold settle time (-248.9 ... -254.3 ps) and the sa setup 345
+  ps off with a 0.3 ns quiet time: runs by hand of the characterizer with those settings
+  while commit b3cd55c was made (8 cores), not kept as scripts;
+* the tspc clock-to-Q 10 ps slower at the 1.5 ns CLK slew with a 20 ps fall of the
+  Q-setting pulse: `tests/test_independent_bench.py` while commit c588333 was made (8 cores).
+
 ## Layout of the repository
 
 | folder | layer of the flow |
@@ -204,28 +224,30 @@ but longer runs without them); regula falsi helps only where the push-out sets t
 0.03 ps on every value (and in CI on four points of esmaj3tspc_1 within 0.5 ps).
 
 The cost per cell at tt 27 C (`reports/characterization_cost.md`, written by `python -m
-estrel.build library` at commit 8aaf312 on 5 cores while two other jobs ran, every cell and
-the kit pair side by side; a test file differed from that commit then, no build source did;
-the build took 1413 s):
+estrel.build library` at commit 4496ee6 on 8 cores while six test runs and two other
+simulation jobs shared them, every cell and the kit pair side by side; the build took 1790
+s; "wall" is each DUT's session, characterization and check together):
 
-| DUT | setup/hold values | characterization: transients | CPU-s | its bracket check: transients | CPU-s |
-|---|---|---|---|---|---|
-| esmaj3tspc_1 | 108 | 1412 | 334 | 498 | 135 |
-| esmaj3pl_1 | 108 | 1872 | 1039 | 487 | 315 |
-| esmaj3sa_1 | 108 | 1196 | 500 | 363 | 181 |
-| kit pair (datasheet point only) | 12 | 324 | 95 | 59 | 22 |
-| five-input self-test DUT (`reports/cost_five_input.md`, 1 core) | 180 | 2797 | 768 | 1443 | 429 |
+| DUT | setup/hold values | characterization: transients | CPU-s | its bracket check: transients | CPU-s | wall (s) |
+|---|---|---|---|---|---|---|
+| esmaj3tspc_1 | 108 | 1430 | 361 | 500 | 156 | 521 |
+| esmaj3pl_1 | 108 | 1889 | 1272 | 490 | 429 | 1706 |
+| esmaj3sa_1 | 108 | 1199 | 561 | 363 | 207 | 771 |
+| kit pair (datasheet point only) | 12 | 339 | 100 | 59 | 24 | 124 |
+| five-input self-test DUT (`reports/cost_five_input.md`, commit 8aaf312, 1 core) | 180 | 2797 | 768 | 1443 | 429 | – |
 
-Setup and hold (with their reference runs) are 90 % (sa) to 93 % (pl) of a
-characterization. The issue's marks for a 3-input cell, at most 400 CPU-s to characterize and
-150 CPU-s to check: met by esmaj3tspc_1 (334 / 135; 250 / 123 in an earlier build at commit
-1473246 on a quieter machine, whose search lacked the confirmation run 0.5 ps below each
-value); not by esmaj3sa_1 (500 / 181; 387 / 154 then) nor esmaj3pl_1 (1039 / 315; 866 / 287
-then). The pl cell's runs cost about 2.5 times the tspc's (its clock-to-Q of 520-830 ps
-makes every window longer) and its two assignments per pin trade places as the worst from one
-table point to the next, so both are searched there. CPU-s vary with the machine's load by 10
-to 30 %; transients do not. The five-input DUT has six assignments per pin where a
-three-input majority has two: 180 values, each confirmed at six assignments.
+Setup and hold (with their reference runs) are about 90 % of a characterization. Against
+the goal this search was built to, at most 400 CPU-s to characterize a 3-input cell and
+150 CPU-s to check it: esmaj3tspc_1 361 / 156 in this loaded run (334 / 135 at commit
+8aaf312 on 5 cores with two other jobs; 250 / 123 at commit 1473246 on a quieter machine,
+whose search lacked the confirmation run 0.5 ps below each value); esmaj3sa_1 561 / 207
+(500 / 181; 387 / 154) and esmaj3pl_1 1272 / 429 (1039 / 315; 866 / 287) do not meet it.
+Transients, which do not depend on the load, moved by 0.3 to 1.3 % between the last two builds;
+CPU-s moved by 8 to 36 %. The pl cell's runs cost about 2.5 times the tspc's (its
+clock-to-Q of 520-830 ps makes every window longer) and its two assignments per pin trade
+places as the worst from one table point to the next, so both are searched there. The
+five-input DUT has six assignments per pin where a three-input majority has two: 180
+values, each confirmed at six assignments.
 
 In CI's check of the committed views (`--check-committed`, on CI's two cores, niced under
 stages 1 and 2; `build/ci-regeneration/staged/reports/` of the run, printed by stage 3)
@@ -234,10 +256,12 @@ esmaj3tspc_1 138, esmaj3sa_1 210, esmaj3pl_1 374 CPU-s; the kit pair, searched (
 Liberty of ours), 102 CPU-s (the clean-clone run at commit 5f0d6aa).
 
 Two builds of the same views (commits 1473246 and 8aaf312, whose searches differ by the
-confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart, less than one
-step of the search's bracket: a run's outcome depends that little on what its session ran
-before it (the runs near a boundary differ; a run far from it does not), which the 0.03 ps
-guard covers; CI's check of the first build's values in its own session passed all 324.
+confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart: a run's
+outcome near a boundary depends a little on what its session ran before it. The project's
+CI host takes another path through ngspice's step control than this machine (it ran through
+a deck at which this machine's ngspice stopped), so the guard is 0.1 ps, and
+`tests/cost/step_perturbation.py` (`reports/step_perturbation.md`) checks every committed
+value by its bracket with the largest step moved 0.05 % down and up.
 
 ## CI
 

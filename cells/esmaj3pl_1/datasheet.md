@@ -57,7 +57,7 @@ and committed together).
 | Pulse window margin, ss 125 C (pulse - write time) | ps | 59.1 | – | – | – |
 | Pulse P, ff 125 C (widest) | ps | 219.2 | – | – | – |
 | Hold budget, ff 125 C (fastest clock-to-Q, 0.5 fF: esmaj3tspc_1, Q rise) | ps | 63.8 | – | – | – |
-| Hold margin, ff 125 C (budget - pulse) | ps | -155.3 | – | – | – |
+| Hold margin, ff 125 C (budget - pulse) | ps | -155.4 | – | – | – |
 
 ![delay versus load](delay_vs_load.png)
 
@@ -86,7 +86,7 @@ netlist, 1.8 V, 10 ps CLK, 0.5 fF on Q:
 |---|---|---|---|---|
 | ss -40 C | 311.6 ps (narrowest edge) | 228.6 ps (010) | | pulse - write = 83.0 ps |
 | ss 125 C | 309.2 ps (narrowest edge) | 250.1 ps (010) | | pulse - write = 59.1 ps |
-| ff 125 C | 219.2 ps (widest edge) | | 63.8 ps (esmaj3tspc_1, Q rise) | budget - pulse = -155.3 ps |
+| ff 125 C | 219.2 ps (widest edge) | | 63.8 ps (esmaj3tspc_1, Q rise) | budget - pulse = -155.4 ps |
 
 A margin is negative: the window is not met, and PENDING.md lists it.
 
@@ -98,7 +98,8 @@ A margin is negative: the window is not met, and PENDING.md lists it.
   the shortest pulse that leaves Q right (9 bisection steps) is the vector's write
   time, P measured at 50 %; the slowest vector is the figure.
 * Hold budget: clock-to-Q of the kit's dfxtp_1 (through the kit pair) and of every library
-  cell, this one included, each on the characterization bench at ff 125 C; the fastest edge.
+  cell, this one included, each on the characterization bench at ff 125 C through every
+  input at each of its sensitizing assignments; the fastest edge of them all.
 * CI (stage 1) proves the write side on the cell rebuilt from source, holds the window to
   PENDING.md, and shows that two damaged copies fail: the delay chain cut to one stage
   (pulse below the write time at ss -40 C) and the chain lengthened by 4 inverters
