@@ -272,13 +272,14 @@ not), stops with `nokit` if the
 kit or the flow is missing, then runs four stages, stopping at the first that fails:
 
 1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_pending.py`,
-   `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`, `test_signoff_tools.py`,
-   `test_central_cells.py`): every gate given its input removed, emptied, cut short or
+   `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`, `test_extremes.py`,
+   `test_signoff_tools.py`, `test_central_cells.py`, `test_pulsed_latch.py`,
+   `test_pl_independent.py`): every gate given its input removed, emptied, cut short or
    garbled must fail, and where a check spans several corners, pins, layers or terms, one
    item failing while the rest pass must fail it (`tests/test_gate_inputs.py`; its
-   docstring lists each gate and its cases); no bench, reader or writer assumes a
-   function (a call without the cell's threshold function is an error; a 2A+B+C >= 3
-   DUT is judged as itself, and fails as a majority at A=0 B=1 C=1); every cell rebuilt
+   docstring lists each gate and its cases); every worst, least and greatest value that is
+   judged, reported or written to Liberty tried on unequal inputs in both orders
+   (`tests/test_extremes.py`; its docstring lists each reduction and its test); every cell rebuilt
    from source; Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) at 0 errors
    on the cell between taps and on abutment arrays that put every edge against its mirror
    image (3 x 2, or for cells wider than the taps' 15 um reach allow, two 2 x 2 arrays
@@ -310,7 +311,8 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    pulse P at 50 % VDD against the latch's write time at ss -40 C and ss 125 C, the NAND
    taken out and PB from an ideal source, the shortest pulse that writes every vector from
    the opposite state; and at ff 125 C against the hold budget, the fastest clock-to-Q at
-   0.5 fF of the kit dfxtp_1 and every library cell): the write margins must be positive,
+   0.5 fF of the kit dfxtp_1 and every library cell through every input and sensitizing
+   assignment): the write margins must be positive,
    the window as a whole must agree with PENDING.md; the delay chain of the rebuilt cell cut
    to one stage and lengthened by four inverters must each fail the proof; and every window
    figure again on a second bench (`tests/independent/pl.py`, `tests/test_pl_independent.py`:
@@ -351,7 +353,10 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    measured again, every committed setup and hold value, 108 per cell, checked by its
    bracket instead of searched; stage 3 fails on any value that does not pass at itself at
    every sensitizing assignment and fail 0.5 ps to the unsafe side at one); the Liberty
-   functions evaluated; lib/estrel.v simulated; the search and the bracket check tried
+   functions evaluated; lib/estrel.v simulated; no bench, reader or writer assumes a
+   threshold function (a call without the cell's own is an error; a behavioural
+   2A+B+C >= 3 DUT passes judged as itself and fails judged as a majority, at A=0 B=1 C=1
+   alone); the search and the bracket check tried
    (`tests/test_constraint_search.py`, below); one arc re-simulated; every Liberty entry and every datasheet figure against the
    independent bench (`tests/test_independent_bench.py`, below). Damaged copies: a LEF pin
    moved off its shape, a Liberty delay halved, next_state, timing_sense and time_unit
