@@ -175,19 +175,16 @@ def bench(netlists) -> Bench:
                     PL.pulse_widths, netlists[n], n, *c,
                     workdir("independent_pl", n, f"pulse_{c[0]}_{c[1]:g}"), toggle=lead,
                     levels=CELL[n].fn.sensitization(lead))
-        # every driver through every input at each of its sensitizing assignments: which
-        # input brings Q changes the delay, and the budget is the fastest
-        c2q_runs = {d: [(pin, k, lv) for pin in fn.inputs
-                        for k, lv in enumerate(fn.sensitizations(pin))]
-                    for d, (_, _, fn) in drivers.items()}
+        # every driver through every input at each of its sensitizing assignments (which
+        # input brings Q changes the delay, and the budget is the fastest), one deck each
         for d, (net, sub, fn) in drivers.items():
-            for pin, k, lv in c2q_runs[d]:
-                jobs[(d, "c2q", pin, k)] = pool.submit(
-                    PL.fastest_clock_to_q, net, sub, subckt_ports(net, sub), *FAST,
-                    workdir("independent_pl", "c2q", d, f"{pin}{k}"), pin, lv)
+            jobs[(d, "c2q")] = pool.submit(
+                PL.clock_to_q_runs, net, sub, subckt_ports(net, sub), *FAST,
+                [(pin, lv) for pin in fn.inputs for lv in fn.sensitizations(pin)],
+                workdir("independent_pl", "c2q", d))
         got = {k: f.result() for k, f in jobs.items()}
         for d in drivers:
-            got[(d, "c2q")] = PL.fastest_of([got[(d, "c2q", pin, k)] for pin, k, _ in c2q_runs[d]])
+            got[(d, "c2q")] = PL.fastest_of(got[(d, "c2q")])
     cells = {n: Window({CORNER[c]: got[(n, "pulse", c)] for c in SLOW}, got[(n, "pulse", FAST)],
                        {CORNER[c]: got[(n, "write", c)] for c in SLOW}) for n in PL_CELLS}
     return Bench(cells, {d: got[(d, "c2q")] for d in drivers})

@@ -23,8 +23,9 @@ kit's model file and the extracted netlists are shared with the characterizer.
   that time (the networks' floating inner nodes), and 0.5 ns is also the characterizer's.
   All vectors' cells sit in one or a few decks, bisected together (the models load once
   per deck).
-* :func:`fastest_clock_to_q`: clock-to-Q (CLK 50 % to Q 50 %) of Q rising and Q falling
-  at 10 ps CLK slew, 0.5 fF; the faster.
+* :func:`clock_to_q_runs`: clock-to-Q (CLK 50 % to Q 50 %) of Q rising and Q falling at
+  10 ps CLK slew, 0.5 fF, through each input at each sensitizing assignment, one instance
+  of the cell per run in one deck; :func:`fastest_of` the fastest of each edge.
 """
 from __future__ import annotations
 
@@ -61,7 +62,6 @@ WRITE_SETTLE = 0.6e-9          # Q is read this long after the bracket's longest
 SET_DELAY = 1.0e-9             # d of the setting edge (the opposite result): a long pulse
 VECTOR_LEAD = 0.5e-9           # the vector under test settles this long before its edge
 WRITE_TSTEP = 2e-12            # largest time step of the write-time runs
-MAJ = {"B": 1, "C": 0}         # the majority function's sensitization of A
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -113,8 +113,8 @@ def _level_src(net: str, levels: Sequence[int], times: Sequence[float], ramp: fl
 
 # ----------------------------------------------------------------------------- pulse width
 def pulse_widths(netlist: Path, subckt: str, corner: str, temp: float,
-                 folder: Path | None = None, edges: int = 4, period: float = 2e-9,
-                 toggle: str = "A", levels: Mapping[str, int] = MAJ) -> list[float]:
+                 folder: Path | None = None, edges: int = 4, period: float = 2e-9, *,
+                 toggle: str, levels: Mapping[str, int]) -> list[float]:
     """P's 50 % width (s) after each of ``edges`` rising CLK edges; ``toggle`` changes
     (rising first) a quarter period before each edge, the other inputs sit at ``levels``."""
     folder = Path(folder) if folder else default_folder(subckt, f"pulse_{corner}{temp:g}")
@@ -362,41 +362,52 @@ def fastest_of(runs: Sequence[ClockToQ]) -> ClockToQ:
     return ClockToQ(min(r.rise for r in runs), min(r.fall for r in runs))
 
 
-def fastest_clock_to_q(netlist: Path, subckt: str, ports: Sequence[str] | None, corner: str,
-                       temp: float, folder: Path | None = None, toggle: str = "A",
-                       levels: Mapping[str, int] = MAJ, period: float = 2e-9) -> ClockToQ:
-    """Clock-to-Q of Q rising and falling (10 ps CLK, 0.5 fF): three rising CLK edges, the
-    first sets Q low (``toggle`` low), ``toggle`` rises a quarter period before the second
-    and falls a quarter period before the third; the other inputs at ``levels``.
-    ``ports``: the subckt's ports in order (read from the netlist when None)."""
+def clock_to_q_runs(netlist: Path, subckt: str, ports: Sequence[str] | None, corner: str,
+                    temp: float, runs: Sequence[tuple[str, Mapping[str, int]]],
+                    folder: Path | None = None, period: float = 2e-9) -> list[ClockToQ]:
+    """Clock-to-Q of Q rising and falling (10 ps CLK, 0.5 fF) for each run (``toggle``, the
+    other inputs' ``levels``), one instance of the cell per run in one deck (the models
+    load once; the instances share only CLK and the supplies, each has its own inputs and
+    its own 0.5 fF): three rising CLK edges, the first sets Q low (``toggle`` low),
+    ``toggle`` rises a quarter period before the second and falls a quarter period before
+    the third.  ``ports``: the subckt's ports in order (read from the netlist when None)."""
     folder = Path(folder) if folder else default_folder(subckt, f"c2q_{corner}{temp:g}")
     ports = list(ports or subckt_ports(netlist, subckt))
     ins = [p for p in ports if p.upper() not in FIXED]
-    if toggle not in ins or set(levels) != set(ins) - {toggle}:
-        raise ValueError(f"{subckt}: inputs {ins}, toggling {toggle} with levels {dict(levels)}")
+    if not runs:
+        raise ValueError(f"{subckt}: no clock-to-Q run")
+    for toggle, levels in runs:
+        if toggle not in ins or set(levels) != set(ins) - {toggle}:
+            raise ValueError(f"{subckt}: inputs {ins}, toggling {toggle} with levels {dict(levels)}")
     t0 = 0.3e-9
     rises = [t0 + k * period for k in range(3)]
     falls = [r + period / 2 for r in rises]
-    body = [f"vdd_s vdd_s 0 {VDD}", f"vclk clk 0 {_clock(rises, falls)}",
-            _level_src("in_" + toggle.lower(), [0, 1, 0],
-                       [rises[1] - period / 4, rises[2] - period / 4], DATA_RAMP)]
-    for p, b in levels.items():
-        body.append(f"vin_{p.lower()} in_{p.lower()} 0 {VDD * b:g}")
-    nets = {"CLK": "clk", "Q": "q", **{p: f"in_{p.lower()}" for p in ins}}
-    body.append(S.instance("xdut", netlist, subckt, {**SUPPLIES, **nets}))
-    body.append(f"cq q 0 {LOAD:g}")
+    body = [f"vdd_s vdd_s 0 {VDD}", f"vclk clk 0 {_clock(rises, falls)}"]
     control = [f"tran {TSTEP:g} {rises[2] + period / 2:.6g}"]
-    for name, r, edge in (("dr", rises[1], "rise"), ("df", rises[2], "fall")):
-        td = r - CLK_RAMP
-        control.append(f"meas tran {name} trig v(clk) val={HALF:g} td={td:.6g} rise=1 "
-                       f"targ v(q) val={HALF:g} td={td:.6g} {edge}=1")
-    control.append(f"meas tran qset find v(q) at={rises[1] - period / 4:.6g}")
-    deck = S.deck(f"independent clock-to-Q of {subckt}, {corner} {temp:g} C", [Path(netlist)],
-                  corner, temp, body, control)
+    for k, (toggle, levels) in enumerate(runs):
+        net = {p: f"in{k}_{p.lower()}" for p in ins}
+        body.append(_level_src(net[toggle], [0, 1, 0],
+                               [rises[1] - period / 4, rises[2] - period / 4], DATA_RAMP))
+        for p, b in levels.items():
+            body.append(f"v{net[p]} {net[p]} 0 {VDD * b:g}")
+        body.append(S.instance(f"xdut{k}", netlist, subckt,
+                               {**SUPPLIES, "CLK": "clk", "Q": f"q{k}", **net}))
+        body.append(f"cq{k} q{k} 0 {LOAD:g}")
+        for name, r, edge in ((f"dr{k}", rises[1], "rise"), (f"df{k}", rises[2], "fall")):
+            td = r - CLK_RAMP
+            control.append(f"meas tran {name} trig v(clk) val={HALF:g} td={td:.6g} rise=1 "
+                           f"targ v(q{k}) val={HALF:g} td={td:.6g} {edge}=1")
+        control.append(f"meas tran qset{k} find v(q{k}) at={rises[1] - period / 4:.6g}")
+    deck = S.deck(f"independent clock-to-Q of {subckt}, {corner} {temp:g} C, {len(runs)} runs",
+                  [Path(netlist)], corner, temp, body, control)
     m = _run(folder, deck, "c2q")
-    if m.get("qset") is None or m["qset"] > HALF:
-        raise RuntimeError(f"{subckt}: Q not low after the first edge; see {folder}/c2q.out")
-    if m.get("dr") is None or m.get("df") is None or not (0 < m["dr"] < period / 2
-                                                            and 0 < m["df"] < period / 2):
-        raise RuntimeError(f"{subckt}: clock-to-Q {m}; see {folder}/c2q.out")
-    return ClockToQ(m["dr"], m["df"])
+    out = []
+    for k, (toggle, levels) in enumerate(runs):
+        what = f"{subckt} run {k} ({toggle} toggling, {dict(levels)})"
+        if m.get(f"qset{k}") is None or m[f"qset{k}"] > HALF:
+            raise RuntimeError(f"{what}: Q not low after the first edge; see {folder}/c2q.out")
+        dr, df = m.get(f"dr{k}"), m.get(f"df{k}")
+        if dr is None or df is None or not (0 < dr < period / 2 and 0 < df < period / 2):
+            raise RuntimeError(f"{what}: clock-to-Q {dr}, {df}; see {folder}/c2q.out")
+        out.append(ClockToQ(dr, df))
+    return out
