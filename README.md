@@ -50,14 +50,18 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
 
 The cells and the kit reference pair are characterized side by side, one worker per core.
-`make library` took 1413 s on 5 cores (commit 8aaf312, `reports/characterization_cost.md`:
-the pl cell alone is most of it, about 1400 s of CPU in one worker); `make block` about 25 s.
-`make test` on 2 cores (`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME)
-passed in 1247 s at commit 5f0d6aa: stage 1 384 s, the block 21 s, stage 3 840 s (its
-background rebuild, which measures every figure again and checks every committed setup/hold
-value by its bracket, 884 s niced under stages 1 and 2), stage 4 2 s; plus about a minute
-for the first install. The last run before the 3 x 3 tables took 3373 s (its rebuild
-searched every constraint).
+`make library` took 1790 s on 8 cores (commit 4496ee6, with other jobs sharing the cores;
+`reports/characterization_cost.md`: the pl cell alone is most of it, 1706 s of wall time in
+one worker); `make block` 21 s on 1 core (commit 846dc68). `make test` on 2 cores
+(`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME, nothing else running)
+passed in 2024 s at commit 0255608: stage 1 698 s (of it the pl cell's independent bench
+232 s, which the next commit cuts by running each driver's clock-to-Q runs in one deck),
+the block 25 s, stage 3 1298 s (its background rebuild, which measures every figure again
+and checks every committed setup/hold value by its bracket, 1253 s niced under stages 1 and
+2; the independent bench's fixture 528 s, with the setup/hold claims tried at the slowest
+CLK slew too), stage 4 3 s; plus about a minute for the first install. At commit 5f0d6aa,
+before the checks of issue 15 and the slow-clock trials, it took 1247 s; before the 3 x 3
+tables, 3373 s.
 
 ### Where the figures come from
 
@@ -252,8 +256,10 @@ values, each confirmed at six assignments.
 In CI's check of the committed views (`--check-committed`, on CI's two cores, niced under
 stages 1 and 2; `build/ci-regeneration/staged/reports/` of the run, printed by stage 3)
 a cell costs, every figure measured again and its 108 values checked by their bracket:
-esmaj3tspc_1 138, esmaj3sa_1 210, esmaj3pl_1 374 CPU-s; the kit pair, searched (no committed
-Liberty of ours), 102 CPU-s (the clean-clone run at commit 5f0d6aa).
+esmaj3tspc_1 224, esmaj3sa_1 288, esmaj3pl_1 529 CPU-s; the kit pair, searched (no committed
+Liberty of ours), 146 CPU-s (the clean-clone run at commit 0255608; at 5f0d6aa 138, 210, 374
+and 102: the runs at the 0.5 and 1.5 ns CLK slews are longer since the Q-setting pulse
+falls at the tabled slew).
 
 Two builds of the same views (commits 1473246 and 8aaf312, whose searches differ by the
 confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart: a run's
