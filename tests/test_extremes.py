@@ -812,6 +812,8 @@ def test_driver_clock_to_q_is_the_fastest_input(reverse, monkeypatch, tmp_path):
         def plan_period(self):
             return 2e-9
 
+        clk_to_q_runs = CH.Bench.clk_to_q_runs      # the real loop over inputs and assignments
+
         def clk_to_q(self, slew, load, period, pin=None, levels=None):
             pin = pin or self.fn.inputs[0]
             levels = self.fn.sensitization(pin) if levels is None else levels

@@ -296,13 +296,18 @@ class Bench:
             raise SimError(f"clock-to-Q at slew {clk_slew:g}, load {load:g}: {m}; see {self.s.logpath}")
         return m["dr"], m["df"], m["sr"], m["sf"]
 
+    def clk_to_q_runs(self, clk_slew: float, load: float, period: float
+                      ) -> list[tuple[float, float, float, float]]:
+        """:meth:`clk_to_q` through every input at each of its sensitizing assignments (which
+        input brings Q can change the delay: 3.7 % in the pulsed latch)."""
+        return [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
+                for lv in self.fn.sensitizations(pin)]
+
     def clk_to_q_worst(self, clk_slew: float, load: float, period: float
                        ) -> tuple[float, float, float, float]:
-        """(d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and Q fall over every input
-        and each of its sensitizing assignments, each with the transition of its own run
-        (which input brings Q can change the delay: 3.7 % in the pulsed latch)."""
-        runs = [self.clk_to_q(clk_slew, load, period, pin, lv) for pin in self.fn.inputs
-                for lv in self.fn.sensitizations(pin)]
+        """(d_rise, d_fall, tr_rise, tr_fall): the slowest Q rise and Q fall of
+        :meth:`clk_to_q_runs`, each with the transition of its own run."""
+        runs = self.clk_to_q_runs(clk_slew, load, period)
         rise = max(runs, key=lambda r: r[0])
         fall = max(runs, key=lambda r: r[1])
         return rise[0], fall[1], rise[2], fall[3]

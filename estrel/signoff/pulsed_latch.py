@@ -247,9 +247,7 @@ def fastest_clock_to_q(drivers: dict[str, tuple[Dut, ThresholdFunction]], corner
         name, (dut, fn) = item
         with Bench(dut, fn, corner, Path(folder) / name) as b:
             b.s.temp(temp)
-            period = b.plan_period()
-            runs = [b.clk_to_q(CLK_SLEW, MIN_LOAD, period, pin, lv)
-                    for pin in fn.inputs for lv in fn.sensitizations(pin)]
+            runs = b.clk_to_q_runs(CLK_SLEW, MIN_LOAD, b.plan_period())
         return name, (min(r[0] for r in runs), min(r[1] for r in runs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         got = dict(pool.map(one, drivers.items()))
