@@ -27,6 +27,9 @@ from pathlib import Path
 from typing import Callable, Iterable
 
 from estrel import CELLS, LIB, REPO
+from estrel.block.constraints import Corner
+from estrel.views.libread import parse, parse_cell, unquote
+from estrel.views.libread import table as lib_table     # pending.table writes PENDING.md rows
 
 PENDING = REPO / "PENDING.md"
 REPORTS = REPO / "reports"
@@ -35,7 +38,15 @@ BLOCK = REPO / "block"
 # SPEC.md "Proof": tt, ss and ff at -40, 27 and 125 C, 1.8 V, named as the kit names its
 # Liberty files (SPEC.md: estrel_tt_027C_1v80.lib, estrel_ss_n40C_1v80.lib, ...)
 TEMPERATURES = (-40, 27, 125)
-CORNERS = [f"{c}_{'n40' if t < 0 else f'{t:03d}'}C" for c in ("tt", "ss", "ff") for t in TEMPERATURES]
+
+
+def corner_name(process: str, temperature_c: float) -> str:
+    """tt_027C, ss_n40C, ...: the block's sign-off corners are named so (Corner.name), and
+    one naming serves both; the RC corner plays no part in the name."""
+    return Corner(process, temperature_c, rc="").name
+
+
+CORNERS = [corner_name(c, t) for c in ("tt", "ss", "ff") for t in TEMPERATURES]
 STYLES = ("tspc", "pl", "sa")
 
 # The spec's cells (SPEC.md, "Core, in build order"): the eight _1 cells, then a _2 drive of
@@ -113,46 +124,37 @@ def committed_liberty() -> list[Path]:
 
 
 def _parsed(path: Path):
-    from estrel.views.libread import parse
     return parse(path)
 
 
-def _unquote(v) -> str:
-    return str(v).strip('"')
-
-
 def _pins(cell) -> dict[str, object]:
-    return {_unquote(p.args[0]): p for p in cell.get_groups("pin")}
+    return {unquote(p.args[0]): p for p in cell.get_groups("pin")}
 
 
 def _direction(pin) -> str:
-    return _unquote(pin["direction"])
+    return unquote(pin["direction"])
 
 
 def _tables(group) -> dict[str, object]:
     """{table name: LibTable} of a timing or internal_power group."""
-    from estrel.views.libread import _table
-    return {g.group_name: _table(g) for g in group.groups}
+    return {g.group_name: lib_table(g) for g in group.groups}
 
 
 # ------------------------------------------------------------------ cells and their views
-def verilog_faults(text: str, inputs: Iterable[str], clock: str = "CLK", out: str = "Q") -> list[str]:
+def verilog_faults(text: str, inputs: Iterable[str]) -> list[str]:
     """What a cell's Verilog lacks of a specify block: the clock-to-Q path and a $setuphold
-    of each input's rising and falling edge."""
-    m = re.search(r"\bspecify\b(.*?)\bendspecify\b", text, re.S)
-    if not m:
+    of each input's rising and falling edge, read as estrel.views.verilog reads them."""
+    from estrel.views.verilog import specify_values
+    found = specify_values(text)
+    if found is None:
         return ["no specify block"]
-    body = m.group(1)
-    faults = [] if re.search(rf"\(\s*posedge\s+{clock}\s*=>\s*\(\s*{out}\b", body) else [
-        f"no {clock} => {out} path"]
-    for pin, edge in product(inputs, ("posedge", "negedge")):
-        if not re.search(rf"\$setuphold\s*\(\s*posedge\s+{clock}\s*,\s*{edge}\s+{pin}\s*,", body):
-            faults.append(f"no $setuphold of {edge} {pin}")
-    return faults
+    want = ["clk_q_rise", "clk_q_fall"] + [f"{k}_{pin}_{edge}" for pin in inputs
+                                           for edge in ("rise", "fall") for k in ("setup", "hold")]
+    return [f"no {k} in the specify block" for k in want if k not in found]
 
 
+CONSTRAINTS = ("setup_rising", "hold_rising")      # the Liberty arcs of every data pin
 SHEET_FIGURES = ("Area", "Clock-to-Q", "Setup", "Hold", "CLK capacitance", "Energy per cycle")
-REFERENCE_COLUMN = "maj3_1 + dfxtp_1"
 
 
 def _cell_faults(name: str) -> list[str]:
@@ -160,6 +162,7 @@ def _cell_faults(name: str) -> list[str]:
     CDL, LEF, Verilog with specify blocks, Liberty with setup and hold arcs, a datasheet with
     the kit's maj3_1 + dfxtp_1 beside the cell and the figures "Proof" asks to report."""
     from estrel.cells import by_name
+    from estrel.views.datasheet import REF
     cell, d = by_name(name), CELLS / name
     faults = [f"no {f}" for f in (f"{name}.cdl", f"{name}.lef") if not (d / f).is_file()]
     v = d / f"{name}.v"
@@ -168,16 +171,16 @@ def _cell_faults(name: str) -> list[str]:
     if lib.is_file():
         pins = _pins(_parsed(lib).get_groups("cell")[0])
         for pin in cell.inputs:
-            kinds = {_unquote(t["timing_type"]) for t in pins[pin].get_groups("timing")} if pin in pins else set()
-            faults += [f"no {k} arc on {pin}" for k in ("setup_rising", "hold_rising") if k not in kinds]
+            kinds = {unquote(t["timing_type"]) for t in pins[pin].get_groups("timing")} if pin in pins else set()
+            faults += [f"no {k} arc on {pin}" for k in CONSTRAINTS if k not in kinds]
     else:
         faults.append(f"no {lib.name}")
     sheet = _sheet(name)
     if not sheet:
         faults.append("no datasheet")
     else:
-        if REFERENCE_COLUMN not in sheet:
-            faults.append(f"datasheet without {REFERENCE_COLUMN}")
+        if REF not in sheet:
+            faults.append(f"datasheet without {REF}")
         faults += [f"datasheet without {f}" for f in SHEET_FIGURES if sheet_value(sheet, f) is None]
     return faults
 
@@ -195,8 +198,7 @@ def _cost_corners(text: str) -> set[tuple[str, str]]:
     for line in text.splitlines():
         m = re.match(r"^\|\s*(\w+)\s*\|\s*(tt|ss|ff) (-?\d+) C\s*\|", line)
         if m:
-            t = int(m.group(3))
-            out.add((m.group(1), f"{m.group(2)}_{'n40' if t == -40 else f'{t:03d}'}C"))
+            out.add((m.group(1), corner_name(m.group(2), int(m.group(3)))))
     return out
 
 
@@ -207,19 +209,26 @@ def _corners(name: str) -> Status:
     have = []
     for c in CORNERS:
         lib = library_liberty(c)
-        in_lib = lib.is_file() and name in {_unquote(x.args[0]) for x in _parsed(lib).get_groups("cell")}
+        in_lib = lib.is_file() and name in {unquote(x.args[0]) for x in _parsed(lib).get_groups("cell")}
         if cell_liberty(name, c).is_file() and in_lib and (name, c) in cost:
             have.append(c)
     return Status(len(have) == len(CORNERS), f"{len(have)} of {len(CORNERS)} corners")
 
 
 # ------------------------------------------------------------------ style proofs
+def state_limit_ns(min_clock_mhz: float | None) -> float | None:
+    """Half the period (ns) of the stated minimum clock frequency (MHz): a 50 % clock at that
+    frequency holds each level that long. None without a positive frequency (0 MHz would
+    be no limit at all)."""
+    if min_clock_mhz is None or min_clock_mhz <= 0:
+        return None
+    return 1e3 / (2 * min_clock_mhz)
+
+
 def state_limit_met(min_clock_mhz: float | None, held_ns: float | None) -> bool:
-    """The stored state was kept with the clock held at least half the period of the stated
-    minimum clock frequency (a 50 % clock at that frequency holds each level that long)."""
-    if min_clock_mhz is None or held_ns is None or min_clock_mhz <= 0:
-        return False
-    return held_ns >= 1e3 / (2 * min_clock_mhz)
+    """The stored state was kept with the clock held at least :func:`state_limit_ns`."""
+    limit = state_limit_ns(min_clock_mhz)
+    return limit is not None and held_ns is not None and held_ns >= limit
 
 
 MIN_CLOCK_ROW = "Minimum clock frequency"
@@ -243,8 +252,10 @@ def _state_limit(name: str) -> Status:
     held = _number(_sheet_value(name, STATE_ROW))
     if f is None or held is None:
         return Status(False, "not measured")
-    met = state_limit_met(f, held)
-    return Status(met, f"kept {held:g} ns held, limit {1e3 / (2 * f):.3g} ns")
+    limit = state_limit_ns(f)
+    if limit is None:
+        return Status(False, "limit: no positive minimum clock")
+    return Status(state_limit_met(f, held), f"kept {held:g} ns held, limit {limit:.3g} ns")
 
 
 def tiebreak_caught(value: str | None) -> bool:
@@ -421,7 +432,6 @@ def _fault_in_ci(test: str, name: str) -> Status:
 SLEW_AXIS = (0.01, 1.5)          # ns, SPEC.md: input slew 0.01..1.5 ns
 KIT_SIZE_TOL = 0.10              # the largest load within 10 % of the kit's for the drive
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINTS = ("setup_rising", "hold_rising")
 
 
 def delay_table_faults(t, max_cap: float | None, kit_cap: float | None) -> list[str]:
@@ -450,16 +460,14 @@ def delay_table_faults(t, max_cap: float | None, kit_cap: float | None) -> list[
 def kit_max_capacitance(drive_strength: int) -> float:
     """Q's max_capacitance of the kit's flip-flop of that drive (sky130_fd_sc_hd__dfxtp_<d>,
     tt 25 C), read from the kit's Liberty."""
-    from estrel.block.flow import _group
     from estrel.kit import hd_dir
     kit_lib = hd_dir() / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     name = f"sky130_fd_sc_hd__dfxtp_{drive_strength}"
-    body = _group(kit_lib.read_text(), "cell", name)
-    if body is None:
+    # only that cell's text is parsed: the whole file (12.8 MB) takes far longer
+    cell = parse_cell(kit_lib.read_text(), name)
+    if cell is None:
         raise RuntimeError(f"{kit_lib} has no {name}")
-    from liberty.parser import parse_liberty
-    q = _pins(parse_liberty(f"library (kit) {{ {body} }}").get_groups("cell")[0])["Q"]
-    return float(q["max_capacitance"])
+    return float(_pins(cell)["Q"]["max_capacitance"])
 
 
 def _delay_faults(cell, name: str) -> list[str]:
@@ -484,12 +492,12 @@ def _constraint_faults(cell, name: str) -> list[str]:
         if _direction(pin) != "input" or pname == "CLK":
             continue
         for tm in pin.get_groups("timing"):
-            kind = _unquote(tm["timing_type"])
+            kind = unquote(tm["timing_type"])
             if kind in CONSTRAINTS:
                 for k, t in _tables(tm).items():
                     if len(t.values) != 3 or any(len(r) != 3 for r in t.values):
                         out.append(f"{pname} {kind} {k}: {len(t.values)}x{len(t.values[0])}")
-        kinds = {_unquote(tm["timing_type"]) for tm in pin.get_groups("timing")}
+        kinds = {unquote(tm["timing_type"]) for tm in pin.get_groups("timing")}
         out += [f"{pname}: no {k}" for k in CONSTRAINTS if k not in kinds]
     return out
 
@@ -517,7 +525,7 @@ def _power_faults(cell, name: str) -> list[str]:
     clk = [(k, t) for p in pins["CLK"].get_groups("internal_power") for k, t in _tables(p).items()] \
         if "CLK" in pins else []
     q = [(k, t) for p in pins["Q"].get_groups("internal_power")
-         if _unquote(p["related_pin"] or "") == "CLK" for k, t in _tables(p).items()] \
+         if unquote(p["related_pin"] or "") == "CLK" for k, t in _tables(p).items()] \
         if "Q" in pins else []
     return power_table_faults(clk, q)
 
@@ -543,7 +551,7 @@ def leakage_faults(inputs: list[str], whens: list[str], has_cell_leakage: bool) 
 
 def _leakage_faults(cell, name: str) -> list[str]:
     inputs = [p for p, pin in _pins(cell).items() if _direction(pin) == "input"]
-    whens = [_unquote(g["when"]) for g in cell.get_groups("leakage_power") if g["when"] is not None]
+    whens = [unquote(g["when"]) for g in cell.get_groups("leakage_power") if g["when"] is not None]
     return leakage_faults(inputs, whens, cell["cell_leakage_power"] is not None)
 
 
@@ -551,7 +559,7 @@ def _min_pulse_faults(cell, name: str) -> list[str]:
     clk = _pins(cell).get("CLK")
     if clk is None:
         return ["no CLK"]
-    kinds = {_unquote(t["timing_type"]) for t in clk.get_groups("timing")}
+    kinds = {unquote(t["timing_type"]) for t in clk.get_groups("timing")}
     both = clk["min_pulse_width_high"] is not None and clk["min_pulse_width_low"] is not None
     return [] if "min_pulse_width" in kinds or both else ["no min_pulse_width on CLK"]
 
@@ -574,7 +582,7 @@ def _liberty_cells(faults: Callable) -> Status:
     names: set[str] = set()
     for f in files:
         for cell in _parsed(f).get_groups("cell"):
-            name = _unquote(cell.args[0])
+            name = unquote(cell.args[0])
             names.add(name)
             found = faults(cell, name)
             if found and name not in bad:
@@ -588,34 +596,18 @@ def _corner_files() -> Status:
     return Status(len(have) == len(CORNERS), f"{len(have)} of {len(CORNERS)} files")
 
 
-def _openroad_reads(lib: Path) -> list[str]:
-    """OpenROAD's warning and error lines reading ``lib`` (empty = clean)."""
-    from estrel.kit import tool
-    import tempfile
-    with tempfile.TemporaryDirectory() as d:
-        script = Path(d) / "read.tcl"
-        script.write_text(f"read_liberty {lib.resolve()}\nputs ESTREL_READ\n")
-        proc = subprocess.run([tool("openroad"), "-exit", "-no_init", "-threads", "1", str(script)],
-                              cwd=d, capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
-    bad = [ln for ln in text.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
-    if "ESTREL_READ" not in proc.stdout and not bad:
-        bad = [f"openroad did not finish reading (rc {proc.returncode})"]
-    return bad
-
-
 def _tools_read() -> Status:
     """OpenSTA and OpenROAD read every library Liberty file (lib/; the cells' files are held
-    equal to it by CI's library-file check) without a warning."""
+    equal to it by CI's library-file check) without a warning, and find a cell in it."""
     import tempfile
-    from estrel.views.liberty import sta_check
+    from estrel.views.liberty import STA_TOOLS, sta_check
     files = sorted(LIB.glob("*.lib"))
     if not files:
         return Status(False, "no library Liberty")
     bad = []
     for f in files:
         with tempfile.TemporaryDirectory() as d:
-            found = sta_check(f, Path(d)) + _openroad_reads(f)
+            found = [x for t in STA_TOOLS for x in sta_check(f, Path(d) / t, t)]
         if found:
             bad.append(f"{f.name}: {found[0]}")
     return Status(not bad, f"{len(files) - len(bad)} of {len(files)} files clean"
@@ -631,7 +623,8 @@ ENERGY_WORST = "Energy per cycle, clock only, worst"
 def worst_case_faults(text: str) -> list[str]:
     """SPEC.md: the datasheet states the worst case where data or state changes a figure:
     clock-only energy with Q = 0, with Q = 1 and the worst (their larger, to the printed
-    0.1 fJ, in every column that has all three); every capacitance row a worst state."""
+    0.1 fJ, in every column that has all three, and the cell's own column, the first, must
+    have all three); every capacitance row a worst state."""
     rows = {}
     for line in text.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
@@ -642,7 +635,9 @@ def worst_case_faults(text: str) -> list[str]:
     if not faults:
         for i, (q0, q1, w) in enumerate(zip(rows[ENERGY_Q0], rows[ENERGY_Q1], rows[ENERGY_WORST])):
             vals = [_number(x) for x in (q0, q1, w)]
-            if None not in vals and abs(vals[2] - max(vals[:2])) > 0.051:
+            if i == 0 and None in vals:
+                faults.append(f"column 1 (the cell): worst {w}, Q = 0 {q0}, Q = 1 {q1} are not all numbers")
+            elif None not in vals and abs(vals[2] - max(vals[:2])) > 0.051:
                 faults.append(f"column {i + 1}: worst {w}, Q = 0 {q0}, Q = 1 {q1}")
     caps = [ln.split("|")[1].strip() for ln in text.splitlines()
             if re.match(r"^\|\s*\w+ capacitance", ln)]
@@ -725,8 +720,7 @@ def ci_checked() -> dict[str, set[str]]:
     committed figure with it. The build characterizes at estrel.build.CORNER_TT only."""
     from estrel.build import CORNER_TT
     process, temp, _ = CORNER_TT
-    corner = f"{process}_{'n40' if temp < 0 else f'{int(temp):03d}'}C"
-    return {n: {corner} for n in _library_names()}
+    return {n: {corner_name(process, temp)} for n in _library_names()}
 
 
 def _ci_plan() -> Status:
@@ -761,9 +755,11 @@ def _block_uses_all() -> Status:
 
 def _block_corners() -> Status:
     """The corners the block is placed, extracted and timed at (estrel.block.constraints
-    .RUN_CORNER is the one the flow runs), each with the library's Liberty of that corner."""
+    .RUN_CORNER is the one the flow runs), each with the library's Liberty of that corner.
+    Not read yet: the setup and hold slack at each corner (the row's target asks for it);
+    with one corner run the check cannot be met, so reading slack waits for the others."""
     from estrel.block import constraints
-    run = [c.name for c in (constraints.RUN_CORNER,)]
+    run = [constraints.RUN_CORNER.name]
     signed = [c for c in run if library_liberty(c).is_file()]
     return Status(len(signed) == len(CORNERS), f"{len(signed)} of {len(CORNERS)} corners ({', '.join(signed)})")
 
@@ -785,15 +781,32 @@ def testbench_of(text: str, top: str = "vote_pipeline") -> bool:
     return re.search(rf"\b{top}\s*(#\s*\([^;]*?\)\s*)?\w+\s*\(", text) is not None
 
 
+def ci_test_texts() -> list[str]:
+    """The text of every test file CI runs (estrel.ci.STAGES); a file missing is an error."""
+    from estrel.ci import STAGES
+    return [(REPO / f).read_text() for _, fs in STAGES for f in fs]
+
+
+def named_in(file_name: str, texts: Iterable[str]) -> bool:
+    """``file_name`` (tb.v) stands in one of ``texts`` as a name of its own (not in xtb.v)."""
+    pat = re.compile(rf"(?<![\w.-]){re.escape(file_name)}(?![\w.])")
+    return any(pat.search(t) for t in texts)
+
+
 def _block_sim() -> Status:
     """A gate-level simulation of the block exercises every cell's function: a testbench in
-    block/ instantiating the block, and the block using every cell."""
+    block/ instantiating the block, named by a test file CI runs (a testbench no CI test
+    runs proves nothing on a landing), and the block using every cell."""
     benches = [p.name for p in sorted(BLOCK.glob("*.v")) if p.name != "vote_pipeline.v"
                and testbench_of(p.read_text())]
-    uses = _block_uses_all()
     if not benches:
         return Status(False, "no testbench in block/ instantiates vote_pipeline")
-    return Status(uses.met, f"{', '.join(benches)}; block {uses.measured}")
+    texts = ci_test_texts()
+    run = [b for b in benches if named_in(b, texts)]
+    if not run:
+        return Status(False, f"{', '.join(benches)}: no test CI runs names it")
+    uses = _block_uses_all()
+    return Status(uses.met, f"{', '.join(run)} in CI; block {uses.measured}")
 
 
 # ------------------------------------------------------------------ the table of checks
@@ -878,9 +891,9 @@ _add("ci:share", _ci_share, "share of the spec's figures (16 cells x 9 corners) 
 _add("block:all-cells", _block_uses_all, "block of three 8-bit registers with bitwise voting using "
      "every cell", f"uses {N_CELLS} of {N_CELLS} cells")
 _add("block:sim", _block_sim, "gate-level simulation of the block exercising every cell's function",
-     "a testbench in block/, the block using every cell")
+     "a testbench in block/ that a CI test runs, the block using every cell")
 _add("block:corners", _block_corners, "block placed, routed and timed at tt/ss/ff x -40/27/125 C with "
-     "nom/max/min RC, setup and hold slack >= 0 at each", "9 of 9 corners")
+     "nom/max/min RC, setup and hold slack >= 0 at each", "9 of 9 corners (slack per corner not read yet)")
 _add("block:kit-liberty", _block_kit_liberty, "kit cells in the block timed with Liberty from our own "
      "bench at the same corners", "every Liberty the block's STA reads is ours")
 _add("report:decision", _decision, "the customer's decision: which style for all blocks from -40 to "

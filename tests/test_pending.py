@@ -9,6 +9,8 @@ def test_every_row_runs_and_is_still_unmet():
     assert results, "PENDING.md has no rows; if everything is met, delete this test's premise"
     for row, status in results:
         assert status is not None, f"PENDING.md row {row['id']!r} has no check in estrel/pending.py"
+        # the row's what and target are the check's own (pending.ABOUT), word for word
+        assert (row["what"], row["target"]) == pending.ABOUT[row["id"]], row["id"]
         print(f"{row['id']:32s} target {row['target']:28s} measured {status.measured}")
         assert not status.met, f"{row['id']} is now met ({status.measured}): remove its row from PENDING.md"
         assert status.measured == row["measured"], (
@@ -27,6 +29,8 @@ def test_tiebreak_gate_turns_below_the_handicap():
     assert pending.tiebreak_caught("99.9") and pending.tiebreak_caught("-80")
     assert pending.tiebreak_caught("< -400")
     assert not pending.tiebreak_caught("100") and not pending.tiebreak_caught("> 600")
+    # a lower end of the bisection above zero is no value below the handicap
+    assert not pending.tiebreak_caught("> 50")
     assert not pending.tiebreak_caught(None) and not pending.tiebreak_caught("–")
 
 
@@ -60,6 +64,28 @@ def test_state_limit_turns_at_half_the_minimum_period():
     assert not pending.state_limit_met(10.0, 49.9)
     assert not pending.state_limit_met(None, 50.0) and not pending.state_limit_met(10.0, None)
     assert not pending.state_limit_met(0.0, 1e9)
+    assert pending.state_limit_ns(10.0) == 50.0
+    assert pending.state_limit_ns(0.0) is None and pending.state_limit_ns(-1.0) is None
+
+
+def _tspc_sheet(monkeypatch, mhz: str, held: str = "5000"):
+    text = (f"| Figure | Unit | x |\n|---|---|---|\n| {pending.MIN_CLOCK_ROW} | MHz | {mhz} |\n"
+            f"| {pending.STATE_ROW} (clock held) | ns | {held} |\n")
+    monkeypatch.setattr(pending, "_sheet", lambda name: text)
+    monkeypatch.setattr(pending, "_library_names", lambda: ("x",))
+
+
+def test_min_clock_and_state_limit_of_a_zero_frequency(monkeypatch):
+    """0 MHz stated is no minimum clock and no limit (it divided by zero); 0.1 MHz is one,
+    with a limit of 5000 ns, met by 5000 ns held and not by 4999."""
+    _tspc_sheet(monkeypatch, "0")
+    assert pending._min_clock("x") == pending.Status(False, "0.0 MHz")
+    assert pending._state_limit("x") == pending.Status(False, "limit: no positive minimum clock")
+    _tspc_sheet(monkeypatch, "0.1")
+    assert pending._min_clock("x") == pending.Status(True, "0.1 MHz")
+    assert pending._state_limit("x") == pending.Status(True, "kept 5000 ns held, limit 5e+03 ns")
+    _tspc_sheet(monkeypatch, "0.1", "4999")
+    assert not pending._state_limit("x").met
 
 
 def test_liberty_hold_must_cover_the_pulse():
@@ -86,6 +112,13 @@ def test_delay_table_as_the_kits():
     assert pending.delay_table_faults(_table(n2=6), 0.16, kit) == ["7x6"]
     assert pending.delay_table_faults(_table(slew=(0.01, 0.5)), 0.16, kit) == ["slew 0.01..0.5 ns"]
     assert pending.delay_table_faults(_table(slew=(0.02, 1.5)), 0.16, kit) == ["slew 0.02..1.5 ns"]
+    # each end of the slew axis and the load's end against max_capacitance, at rel_tol 1e-3:
+    # 0.09 % off either way passes, 0.11 % fails
+    for k in (1 - 0.0009, 1 + 0.0009, 1 - 0.0011, 1 + 0.0011):
+        ok = abs(k - 1) < 1e-3
+        assert (pending.delay_table_faults(_table(slew=(0.01 * k, 1.5)), 0.16, kit) == []) is ok, k
+        assert (pending.delay_table_faults(_table(slew=(0.01, 1.5 * k)), 0.16, kit) == []) is ok, k
+        assert (pending.delay_table_faults(_table(load=(0.0005, 0.16 * k)), 0.16, kit) == []) is ok, k
     assert pending.delay_table_faults(_table(load=(0.0005, 0.15)), 0.16, kit) == [
         "load to 0.15 pF, max_capacitance 0.16"]
     assert pending.delay_table_faults(_table(), None, kit) == ["no max_capacitance"]
@@ -142,10 +175,26 @@ def test_worst_case_rule_on_the_clock_only_energy():
     assert pending.worst_case_faults(least) == ["column 1: worst 0.0, Q = 0 20.1, Q = 1 0.0"]
     under = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | 20.1 | 156.8 | 41.4 |")
     assert len(pending.worst_case_faults(under)) == 1
+    over = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | 20.1 | 157.0 | 41.4 |")
+    assert pending.worst_case_faults(over) == ["column 2: worst 157.0, Q = 0 156.4, Q = 1 156.9"]
     assert pending.worst_case_faults(SHEET.replace("A capacitance (worst state)", "A capacitance")) == [
         "'A capacitance' is no worst state"]
     assert pending.worst_case_faults("\n".join(SHEET.splitlines()[:-1])) == [
         "no row 'Energy per cycle, clock only, worst'"]
+
+
+def test_worst_case_wants_numbers_in_the_cells_own_column():
+    """The cell's column with "–" in the clock-only energy rows is a fault (it was skipped),
+    one row or all three; another column without the figure (a cell that lacks it) is not."""
+    dash = SHEET.replace("| fJ | 20.1 | 156.9 | 41.4 |", "| fJ | – | 156.9 | 41.4 |")
+    assert pending.worst_case_faults(dash) == [
+        "column 1 (the cell): worst –, Q = 0 20.1, Q = 1 0.0 are not all numbers"]
+    all_dash = "\n".join(l.replace("| fJ | 20.1 |", "| fJ | – |").replace("| fJ | 0.0 |", "| fJ | – |")
+                         for l in SHEET.splitlines())
+    assert pending.worst_case_faults(all_dash) == [
+        "column 1 (the cell): worst –, Q = 0 –, Q = 1 – are not all numbers"]
+    other = "\n".join(l.replace("| 41.4 |", "| – |") for l in SHEET.splitlines())
+    assert pending.worst_case_faults(other) == []
 
 
 def test_verilog_specify_block():
@@ -153,8 +202,12 @@ def test_verilog_specify_block():
     text = (CELLS / "esmaj3tspc_1" / "esmaj3tspc_1.v").read_text()
     assert pending.verilog_faults(text, ["A", "B", "C"]) == []
     one = "\n".join(l for l in text.splitlines() if "negedge B" not in l)
-    assert pending.verilog_faults(one, ["A", "B", "C"]) == ["no $setuphold of negedge B"]
-    assert pending.verilog_faults(text.replace("=> (Q", "=> (QN"), ["A", "B", "C"]) == ["no CLK => Q path"]
+    assert pending.verilog_faults(one, ["A", "B", "C"]) == [
+        "no setup_B_fall in the specify block", "no hold_B_fall in the specify block"]
+    assert pending.verilog_faults(text.replace("=> (Q", "=> (QN"), ["A", "B", "C"]) == [
+        "no clk_q_rise in the specify block", "no clk_q_fall in the specify block"]
+    # an input the model has no check of
+    assert pending.verilog_faults(text, ["A", "B", "C", "D"])[0] == "no setup_D_rise in the specify block"
     bare = text.split("specify")[0] + "endmodule\n"
     assert pending.verilog_faults(bare, ["A"]) == ["no specify block"]
 
@@ -162,9 +215,9 @@ def test_verilog_specify_block():
 def test_constraint_tables_one_cut_is_found(tmp_path):
     """The committed library Liberty with one table of one pin cut to two rows: only that
     table is a fault."""
-    from estrel.views.libread import parse
+    from estrel.views.libread import parse, unquote
     bad = _cut_library(tmp_path)
-    cells = {pending._unquote(c.args[0]): c for c in parse(bad).get_groups("cell")}
+    cells = {unquote(c.args[0]): c for c in parse(bad).get_groups("cell")}
     assert pending._constraint_faults(cells["esmaj3tspc_1"], "esmaj3tspc_1") == [
         "A setup_rising rise_constraint: 2x3"]
     assert pending._constraint_faults(cells["esmaj3sa_1"], "esmaj3sa_1") == []
@@ -175,29 +228,24 @@ def test_liberty_checks_want_a_file(monkeypatch):
     assert pending._liberty_cells(pending._pin_limit_faults) == pending.Status(False, "no committed Liberty")
 
 
-def test_corners_count_each_corner_with_its_three_parts(tmp_path, monkeypatch):
-    """All nine corners with the cell file, the library file and the cost-report job: met;
-    one corner without its job (the others whole): 8 of 9."""
-    import shutil
-    from estrel import LIB
+def test_corners_of_a_cell_found_nowhere(tmp_path, monkeypatch):
+    """All nine corners whole for one cell: "9 of 9 corners"; another cell with none of the
+    three parts anywhere: "0 of 9" (tests/test_gate_inputs.py::test_pending_corners_one_missing
+    takes each part away at each corner)."""
     cells, lib, reports = tmp_path / "cells", tmp_path / "lib", tmp_path / "reports"
-    (cells / "esmaj3tspc_1").mkdir(parents=True)
-    lib.mkdir()
-    reports.mkdir()
-    rows = []
-    for c in pending.CORNERS:
-        shutil.copy(LIB / "estrel_tt_027C_1v80.lib", lib / f"estrel_{c}_1v80.lib")
-        (cells / "esmaj3tspc_1" / f"esmaj3tspc_1__estrel_{c}_1v80.lib").write_text("")
-        p, t = c.split("_")
-        rows.append(f"| esmaj3tspc_1 | {p} {int(t[:-1].replace('n', '-'))} C | 108 | 1 | 1 | 1 | 1 |")
+    for d in (cells / "x", lib, reports):
+        d.mkdir(parents=True)
     for k, v in (("CELLS", cells), ("LIB", lib), ("REPORTS", reports)):
         monkeypatch.setattr(pending, k, v)
-    cost = reports / "characterization_cost.md"
-    cost.write_text("\n".join(rows))
-    assert pending._corners("esmaj3tspc_1") == pending.Status(True, "9 of 9 corners")
-    cost.write_text("\n".join(r for r in rows if "| ff 125 C |" not in r))
-    assert pending._corners("esmaj3tspc_1") == pending.Status(False, "8 of 9 corners")
-    assert pending._corners("esmaj3pl_1") == pending.Status(False, "0 of 9 corners")
+    jobs = []
+    for c in pending.CORNERS:
+        pending.library_liberty(c).write_text("library (estrel) { cell (x) { } }\n")
+        pending.cell_liberty("x", c).write_text("")
+        p, t = c.split("_")
+        jobs.append(f"| x | {p} {int(t[:-1].replace('n', '-'))} C | 108 | 1 |")
+    (reports / "characterization_cost.md").write_text("\n".join(jobs))
+    assert pending._corners("x") == pending.Status(True, "9 of 9 corners")
+    assert pending._corners("y") == pending.Status(False, "0 of 9 corners")
 
 
 def test_le_fit_report_form():
@@ -255,6 +303,21 @@ def test_block_testbench_is_an_instance_of_the_block():
     assert not pending.testbench_of("module vote_pipeline (input clk); endmodule\n")
 
 
+def test_block_sim_wants_a_testbench_ci_runs(tmp_path, monkeypatch):
+    """A testbench of the block in block/ that no test CI runs names: unmet; named by one:
+    met (with the block using every cell)."""
+    # the files CI runs are read (this one among them)
+    assert any("def test_block_sim_wants_a_testbench_ci_runs" in t for t in pending.ci_test_texts())
+    (tmp_path / "vote_pipeline.v").write_text("module vote_pipeline (input clk); endmodule\n")
+    (tmp_path / "tb.v").write_text("module tb; vote_pipeline dut (.clk(clk)); endmodule\n")
+    monkeypatch.setattr(pending, "BLOCK", tmp_path)
+    monkeypatch.setattr(pending, "_block_uses_all", lambda: pending.Status(True, "uses 16 of 16 cells"))
+    monkeypatch.setattr(pending, "ci_test_texts", lambda: ['run("xtb.v")', "tb.vh"])
+    assert pending._block_sim() == pending.Status(False, "tb.v: no test CI runs names it")
+    monkeypatch.setattr(pending, "ci_test_texts", lambda: ['BENCH = BLOCK / "tb.v"'])
+    assert pending._block_sim() == pending.Status(True, "tb.v in CI; block uses 16 of 16 cells")
+
+
 def test_cost_report_corners():
     text = "| DUT | corner |\n|---|---|\n| esmaj3tspc_1 | tt 27 C | 1 |\n| esmaj3pl_1 | ss -40 C | 2 |"
     assert pending._cost_corners(text) == {("esmaj3tspc_1", "tt_027C"), ("esmaj3pl_1", "ss_n40C")}
@@ -298,5 +361,18 @@ def test_unparsable_liberty_is_no_pass(tmp_path, monkeypatch):
     bad = tmp_path / "garbled.lib"
     bad.write_text('library ("x") {\n    cell ("esmaj3tspc_1") {\n        area : ;\n')
     monkeypatch.setattr(pending, "committed_liberty", lambda: [bad])
-    with pytest.raises(Exception):
+    from liberty.parser import LibertyParserError
+    with pytest.raises(LibertyParserError):
         pending._liberty_cells(pending._pin_limit_faults)
+
+
+@pytest.mark.parametrize("tool", ["sta", "openroad"])
+def test_tools_read_a_library_with_no_cell_as_unclean(tmp_path, tool):
+    """Both tools of liberty:tools-read run through sta_check: the committed library file is
+    clean, a library with no cell is not (OpenROAD reads it without a word)."""
+    from estrel import LIB
+    from estrel.views.liberty import sta_check
+    assert sta_check(LIB / "estrel_tt_027C_1v80.lib", tmp_path / "ok", tool) == []
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) { }\n")
+    assert sta_check(empty, tmp_path / "empty", tool) == [f"{tool} read no cell from {empty.resolve()}"]

@@ -38,6 +38,7 @@ from ..run import ToolError, run
 from ..signoff.drc import klayout_drc, magic_drc
 from ..signoff.extract import extract, subckt_ports
 from ..signoff.lvs import cdl_to_spice, netgen_lvs
+from ..views.libread import group_text
 from .constraints import RUN_CORNER, SPEC_SIGNOFF, BlockSignoff, write_sdc
 from .netlist import module_ports, netlist_instances, verilog_to_spice
 from .sta import VIOLATOR_KINDS, StaResult, run_sta, tagged
@@ -124,26 +125,14 @@ class BlockResult:
 
 
 # ------------------------------------------------------------------ cell views
-def _group(text: str, kind: str, name: str) -> str | None:
-    """The text of the Liberty group ``kind ("name") { ... }`` (braces matched), or None."""
-    m = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
-    if not m:
-        return None
-    depth, i = 1, m.end()
-    while depth and i < len(text):
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        i += 1
-    return text[m.start():i]
-
-
 def liberty_pins(lib_text: str, cell: str) -> dict[str, str] | None:
     """{pin: direction} of a Liberty cell (pg_pins left out), or None without the cell."""
-    body = _group(lib_text, "cell", cell)
+    body = group_text(lib_text, "cell", cell)
     if body is None:
         return None
     out = {}
     for name in re.findall(r'(?<![\w_])pin\s*\(\s*"?([\w\[\]]+)"?\s*\)\s*\{', body):
-        d = re.search(r'\bdirection\s*:\s*"?(\w+)"?', _group(body, "pin", name) or "")
+        d = re.search(r'\bdirection\s*:\s*"?(\w+)"?', group_text(body, "pin", name) or "")
         out[name] = d.group(1) if d else "?"
     return out
 

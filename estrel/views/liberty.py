@@ -239,10 +239,15 @@ def _cell(w: _W, c, area: float, ns: str, template):
     w.close()
 
 
-def sta_check(lib: Path | str, folder: Path | None = None) -> list[str]:
-    """Let OpenSTA read the Liberty; return its warning and error lines (empty = clean).  A
-    file OpenSTA reads without a word but finds no cell in (``library (x) { }``) is not clean
-    either."""
+# how each tool runs a script and exits; OpenROAD holds OpenSTA and reads the same commands
+STA_TOOLS = {"sta": ["sta", "-no_init", "-exit"],
+             "openroad": ["openroad", "-exit", "-no_init", "-threads", "1"]}
+
+
+def sta_check(lib: Path | str, folder: Path | None = None, tool_name: str = "sta") -> list[str]:
+    """Let OpenSTA (or OpenROAD: ``tool_name``) read the Liberty; return its warning and error
+    lines (empty = clean).  A file the tool reads without a word but finds no cell in
+    (``library (x) { }``) is not clean either."""
     lib = Path(lib).resolve()
     folder = Path(folder or lib.parent / "sta_check")
     folder.mkdir(parents=True, exist_ok=True)
@@ -250,13 +255,13 @@ def sta_check(lib: Path | str, folder: Path | None = None) -> list[str]:
     script.write_text(f"read_liberty {lib}\n"
                       "puts \"ESTREL_STA_CELLS [llength [get_lib_cells -quiet */*]]\"\n"
                       "puts ESTREL_STA_READ\n")
-    tool("sta")
-    proc = run(["sta", "-no_init", "-exit", script], folder, "sta.log", check=False)
+    tool(tool_name)
+    proc = run([*STA_TOOLS[tool_name], script], folder, f"{tool_name}.log", check=False)
     text = proc.stdout + proc.stderr
     bad = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
     if "ESTREL_STA_READ" not in proc.stdout and not bad:
-        bad = [f"sta did not finish reading (rc {proc.returncode})"]
+        bad = [f"{tool_name} did not finish reading (rc {proc.returncode})"]
     cells = re.findall(r"^ESTREL_STA_CELLS (\d+)$", proc.stdout, re.M)
     if not bad and (len(cells) != 1 or int(cells[0]) == 0):
-        bad = [f"sta read no cell from {lib}"]
+        bad = [f"{tool_name} read no cell from {lib}"]
     return bad

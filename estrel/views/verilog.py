@@ -116,19 +116,31 @@ endmodule
 """
 
 
-def read_specify(verilog: Path) -> dict[str, float]:
-    """The numbers of a specify block written by :func:`cell_verilog`, same keys."""
-    text = Path(verilog).read_text()
-    out = {}
+def specify_values(text: str) -> dict[str, float] | None:
+    """The numbers of the specify block of a model written by :func:`cell_verilog` (the keys
+    of :func:`specify_numbers` it holds; a path or check it lacks is no key), or None
+    without a specify block."""
+    # the keyword on a line of its own: the header comment says "specify" too
+    block = re.search(r"^\s*specify\s*$(.*?)^\s*endspecify\b", text, re.M | re.S)
+    if not block:
+        return None
+    body, out = block.group(1), {}
     # the data source is the function's wire (named D by models written before NEXT_Q)
-    m = re.search(r"\(posedge CLK => \(Q : \w+\)\) = \(([-\d.]+), ([-\d.]+)\)", text)
-    if not m:
-        raise ValueError(f"{verilog}: no clock-to-Q path in the specify block")
-    out["clk_q_rise"], out["clk_q_fall"] = float(m.group(1)), float(m.group(2))
-    for m in re.finditer(r"\$setuphold\(posedge CLK, (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+), notifier\)", text):
+    m = re.search(r"\(posedge CLK => \(Q : \w+\)\) = \(([-\d.]+), ([-\d.]+)\)", body)
+    if m:
+        out["clk_q_rise"], out["clk_q_fall"] = float(m.group(1)), float(m.group(2))
+    for m in re.finditer(r"\$setuphold\(posedge CLK, (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+), notifier\)", body):
         edge = "rise" if m.group(1) == "posedge" else "fall"
         out[f"setup_{m.group(2)}_{edge}"] = float(m.group(3))
         out[f"hold_{m.group(2)}_{edge}"] = float(m.group(4))
+    return out
+
+
+def read_specify(verilog: Path) -> dict[str, float]:
+    """The numbers of a specify block written by :func:`cell_verilog`, same keys."""
+    out = specify_values(Path(verilog).read_text())
+    if not out or "clk_q_rise" not in out:
+        raise ValueError(f"{verilog}: no clock-to-Q path in the specify block")
     return out
 
 

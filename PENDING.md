@@ -77,7 +77,7 @@ table holds a row.
 | ci:landing-corners | CI checks every committed figure at tt 27 C for every cell and at ss -40 C and ff 125 C for the central cells | 22 of 22 (cell, corner) pairs | 3 of 22 (cell, corner) pairs |
 | ci:share | share of the spec's figures (16 cells x 9 corners) CI checks on every landing | 144 of 144 (cell, corner) sets | 3 of 144 (cell, corner) sets (2.1 %) |
 | block:all-cells | block of three 8-bit registers with bitwise voting using every cell | uses 16 of 16 cells | uses 3 of 16 cells |
-| block:sim | gate-level simulation of the block exercising every cell's function | a testbench in block/, the block using every cell | no testbench in block/ instantiates vote_pipeline |
-| block:corners | block placed, routed and timed at tt/ss/ff x -40/27/125 C with nom/max/min RC, setup and hold slack >= 0 at each | 9 of 9 corners | 1 of 9 corners (tt_027C) |
+| block:sim | gate-level simulation of the block exercising every cell's function | a testbench in block/ that a CI test runs, the block using every cell | no testbench in block/ instantiates vote_pipeline |
+| block:corners | block placed, routed and timed at tt/ss/ff x -40/27/125 C with nom/max/min RC, setup and hold slack >= 0 at each | 9 of 9 corners (slack per corner not read yet) | 1 of 9 corners (tt_027C) |
 | block:kit-liberty | kit cells in the block timed with Liberty from our own bench at the same corners | every Liberty the block's STA reads is ours | kit cells timed with sky130_fd_sc_hd__tt_025C_1v80.lib |
 | report:decision | the customer's decision: which style for all blocks from -40 to 125 C, reports/decision.md ('Decision: <style>', every style at every temperature) | reported | no report |
