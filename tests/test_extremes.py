@@ -377,7 +377,7 @@ def write_session(thresholds: dict[tuple[int, ...], float]):
             else:
                 self.bits[name[1:]] = int(round(v2 / VDD))
 
-        def meas(self, specs):
+        def meas(self, specs, required=(), what=""):     # answers every measure: none fails
             bits = tuple(self.bits[p.lower()] for p in MAJ3.inputs)
             q = MAJ3(*bits) if self.width >= thresholds[bits] else 1 - MAJ3(*bits)
             return {"q": VDD * q, "pw": self.width + 5 * PS}

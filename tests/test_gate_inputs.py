@@ -24,10 +24,11 @@ signoff/lvs.py:netgen_lvs, lvs_reasons               here: JSON cut short (ToolE
                                                      (fixed), report without the final match,     pair of three; test_block::test_lvs_judge_
                                                      no JSON; test_signoff_tools: wrong W          reads_every_circuit_pair
 signoff/sim.py:Session.meas and every caller:        here (canned ngspice): a failed measure is   here: one vector's Q, one probe at one
-  FunctionalBench.run, Bench.clk_to_q, pin_cap,      None, and each caller raises on it           vector, one measure of many
-  energy, ConstraintBench._read / limit,             (write_time took it for "not written":
-  pulsed_latch.pulse_width, write_time               fixed); ConstraintBench.run: Q not crossing
-                                                     is a failing run, never a zero
+  FunctionalBench.run, Bench.clk_to_q, pin_cap,      None, a failed required one raises, and      vector, one measure of many
+  energy, ConstraintBench._read / limit,             each caller raises on it (write_time took
+  pulsed_latch.pulse_width, write_time               it for "not written": fixed);
+                                                     ConstraintBench.run: Q not crossing is a
+                                                     failing run, never a zero
 signoff/sim.py:FunctionalResult.passed               here                                          here: one vector wrong
 signoff/verilog_model.py:model_q                     here: file cut short, Q never driven         (one vector: postlayout_faults below)
 tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, Q swing   here: one of tt 27 C, ss -40 C, ss 125 C
@@ -426,6 +427,20 @@ def test_session_meas_gives_none_for_a_failed_measure(monkeypatch, tmp_path):
                    "late when v(q)=0.9 rise=1"]) == {"d": 3.5e-10, "late": None}
 
 
+def test_session_meas_raises_on_a_failed_required_measure(monkeypatch, tmp_path):
+    """Only the optional measure failing: its value is None; a required one failing (or
+    required and never asked for): SimError naming that measure (not the others) and the log."""
+    cls = canned(monkeypatch, missing=("late",), value=lambda n: 3.5e-10)
+    s = cls(tmp_path, "* deck", "s")
+    specs = ["d trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1", "late when v(q)=0.9 rise=1"]
+    assert s.meas(specs, required=("d",)) == {"d": 3.5e-10, "late": None}
+    with pytest.raises(SIM.SimError, match=r"^bench x: no value from meas tran late when "
+                                           r"v\(q\)=0\.9 rise=1; see .*s\.log$"):
+        s.meas(specs, required=("d", "late"), what="bench x")
+    with pytest.raises(SIM.SimError, match=r"no value from meas tran nope; see"):
+        s.meas(specs, required=("d", "nope"))
+
+
 @pytest.mark.parametrize("missing", ["qmin2", "qmax0", "pend0_1", "pmin0_3"])
 def test_functional_bench_without_a_sample_fails(monkeypatch, tmp_path, missing):
     """A vector's Q (or a probe's level) not measured is an error, never a verdict."""
@@ -502,11 +517,14 @@ def test_pulse_width_without_a_measure_fails(monkeypatch, tmp_path):
 
 def test_write_time_without_a_q_sample_fails(monkeypatch, tmp_path):
     """Q not sampled is an error (it was taken for "not written", and a bisection would have
-    gone on with it)."""
+    gone on with it); P's width not measured is an error too (write_time's own check)."""
     from estrel.signoff import pulsed_latch as pl
     canned(monkeypatch, missing=("q",))
-    with pytest.raises(SIM.SimError, match="no Q sample"):
+    with pytest.raises(SIM.SimError, match=r"write time, vector \(0, 0, 0\): no value from meas tran q "):
         pl.write_time(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+    canned(monkeypatch, missing=("pw",))       # Q low: vector 000 written at every width
+    with pytest.raises(SIM.SimError, match=r"no P pulse measured for vector \(0, 0, 0\)"):
+        pl.write_time(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path / "pw")
 
 
 def test_independent_bench_reads_no_value_for_a_failed_measure(monkeypatch, tmp_path):

@@ -207,12 +207,11 @@ def write_time(dut: Dut, fn: ThresholdFunction, corner: str, temp: float, folder
                 s.alter_pulse("vpbw", VDD, 0, t_write - r / 2, r, r, w - r, 10)
                 t_end = t_write + w + 0.6e-9
                 s.tran(t_end + 0.05e-9, 2e-12)
+                # no Q sample is no verdict, never "not written"; pw may fail (checked below)
                 m = s.meas([f"q find v(q) at={t_end:.6g}",
                             f"pw trig v(xdut.{P.lower()}) val={H:g} td={t_write - 0.1e-9:.6g} rise=1 "
-                            f"targ v(xdut.{P.lower()}) val={H:g} td={t_write - 0.1e-9:.6g} fall=1"])
-                if m["q"] is None:      # no sample is no verdict: never taken as "not written"
-                    raise SimError(f"{dut.subckt}: no Q sample at {t_end:.4g} s for vector "
-                                   f"{bits}; see {s.logpath}")
+                            f"targ v(xdut.{P.lower()}) val={H:g} td={t_write - 0.1e-9:.6g} fall=1"],
+                           required=("q",), what=f"{dut.subckt} write time, vector {bits}")
                 return (m["q"] > H) == bool(want), m["pw"]
             lo, hi = WRITE_RANGE
             ok, pw_hi = writes(hi)

@@ -326,8 +326,12 @@ class Session:
                             f"{self.RETRY_STEP:g} smaller step)\n")
             attempt += 1
 
-    def meas(self, specs: Sequence[str]) -> dict[str, float | None]:
-        """Run ``meas tran <spec>`` lines; {name: value or None when the measure failed}."""
+    def meas(self, specs: Sequence[str], required: Sequence[str] = (),
+             what: str = "measure") -> dict[str, float | None]:
+        """Run ``meas tran <spec>`` lines; {name: value or None when the measure failed}.
+        A name of ``required`` that failed raises SimError (``what`` says whose measure),
+        naming those measures and the log: a failed measure is no value, never a zero or a
+        verdict, and each caller used to repeat this check."""
         names = [s.split()[0].lower() for s in specs]
         out = self.cmd("\n".join(f"meas tran {s}" for s in specs))
         vals: dict[str, float | None] = {n: None for n in names}
@@ -335,6 +339,11 @@ class Session:
             m = _MEAS_RE.match(line)
             if m and m.group(1).lower() in vals:
                 vals[m.group(1).lower()] = float(m.group(2))
+        need = {r.lower() for r in required}
+        failed = [s for s, n in zip(specs, names) if n in need and vals[n] is None]
+        failed += sorted(need - vals.keys())     # a required name with no spec: never measured
+        if failed:
+            raise SimError(f"{what}: no value from meas tran {'; '.join(failed)}; see {self.logpath}")
         return vals
 
     def close(self) -> None:
