@@ -40,6 +40,18 @@ def rebuilt():
     return out
 
 
+# The kit cell the signoff tools' self-tests run on and damage (a known-good cell of the kit).
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="session")
+def dff_gds() -> Path:
+    """The kit's dfxtp_1 with its hierarchy, alone in a GDS under build/ci (read, never
+    written to, by the tests: damaged copies go elsewhere)."""
+    from estrel.signoff.harness import kit_cell_gds
+    return kit_cell_gds(DFF, workdir("kit_cells") / f"{DFF}.gds")
+
+
 @pytest.fixture(scope="session")
 def extracted(rebuilt):
     """{cell name: Dut} of every rebuilt cell extracted by Magic with parasitic capacitance,

@@ -540,25 +540,14 @@ def test_block_lvs_catches_a_changed_w_inside_a_cell(block, tmp_path):
     assert block.lvs_match, block.lvs_notes
 
 
-def test_lvs_judge_reads_every_circuit_pair(block):
-    """Unmatched nets, unmatched devices, a pin mismatch or a device count mismatch in the
-    JSON entry of one subcircuit (an Estrel cell) fails the run and names the cell; the
-    healthy entries and report give no reason."""
+def test_lvs_judge_reads_the_block_report(block):
+    """The block's real JSON and report give no reason; the same report ending with netgen's
+    list of cells with property errors (the only sign of them in the text of a hierarchical
+    run) is a mismatch.  Each term of each circuit pair's JSON entry, failing alone:
+    test_gate_inputs::test_lvs_one_term_of_one_circuit_pair_fails."""
     entries = json.loads(block.files["lvs_json"].read_text())
     text = block.files["lvs"].read_text()
     assert lvs_reasons(entries, text, flow.TOP, flow.TOP) == []
     cell = next(iter(block.estrel_instances))
-    k = next(i for i, e in enumerate(entries) if e.get("name") == [cell, cell])
-    e = entries[k]
-    lay_pins = list(e["pins"][0])
-    devs = [list(map(list, side)) for side in e["devices"]]
-    devs[1][0][1] += 1
-    for damage in ({"badnets": [["net"]]}, {"badelements": [["dev"]]},
-                   {"pins": [lay_pins, lay_pins[:-1] + ["(no matching pin)"]]},
-                   {"devices": devs}, {"properties": [[["d:1", [["w", "0.42"]]], ["d:2", [["w", "0.84"]]]]]}):
-        bad = entries[:k] + [dict(e, **damage)] + entries[k + 1:]
-        reasons = lvs_reasons(bad, text, flow.TOP, flow.TOP)
-        assert reasons and all(r.startswith(f"{cell}: ") for r in reasons), (damage, reasons)
-    assert lvs_reasons([x for x in entries if x.get("name") != [flow.TOP, flow.TOP]], text, flow.TOP, flow.TOP)
     assert "property errors" in lvs_reasons(entries, text + "\nThe following cells had property errors:\n "
                                             + cell + "\n", flow.TOP, flow.TOP)

@@ -117,7 +117,8 @@ def test_three_columns_beyond_the_taps_reach_fail_latchup(name, rebuilt):
 
 def test_drc_gate_turns_at_one_error():
     """The gate every DRC check here goes through, at its limit: no error and no marker is
-    clean; one error, counted by the tool or as one marker under a rule, is not."""
+    clean; one error, counted by the tool or as one marker under a rule (alone or among
+    rules with none), is not."""
     from pathlib import Path
     from estrel.signoff.drc import DrcResult
     gds = Path("cell.gds")
@@ -126,6 +127,10 @@ def test_drc_gate_turns_at_one_error():
     assert not DrcResult("klayout", gds, "c", 1, {}).clean
     assert not DrcResult("magic", gds, "c", 0, {"Local interconnect spacing < 0.17um (li.3)": 1}).clean
     assert not DrcResult("klayout", gds, "c", 1, {"li.3": 1}).clean
+    several = {"li.3": 0, "m1.2": 0, "poly.2": 0}
+    assert DrcResult("klayout", gds, "c", 0, several).clean
+    for total in (0, 1):        # one rule's marker, the tool's count missing it or not
+        assert not DrcResult("klayout", gds, "c", total, {**several, "m1.2": 1}).clean, total
 
 
 # A spacing rule of each layer a cell draws at its minima, as each deck names it:

@@ -12,17 +12,19 @@ is this file; a test named without a file is in the file of the gate's row above
 ===================================================  ===========================================  ============================================
 gate (file:function)                                 removed / garbled input                      one item fails, the rest pass
 ===================================================  ===========================================  ============================================
-signoff/drc.py:magic_drc (_magic.run_magic)          here: empty GDS, GDS cut short (was clean),  here: DrcResult over rules, one rule 1;
-                                                     no count, count not a number, no such cell   test_central_cells: spacing per layer
+signoff/drc.py:magic_drc (_magic.run_magic)          here: empty GDS, GDS cut short (was clean),  DrcResult.clean below; test_central_cells:
+                                                     no count, count not a number, no such cell   spacing per layer
 signoff/drc.py:klayout_drc                           here: no report, empty, cut short, another   here: report with several rules, an item
                                                      cell's, no rule category (fixed), bad GDS    under one; test_central_cells as above
 signoff/extract.py:extract (_magic.run_magic)        here: GDS cut short (fixed with Magic        -
                                                      DRC); test_signoff_tools: no VNB, probes
-signoff/drc.py:DrcResult.clean                       here: tool count 0 but a marker              test_central_cells::test_drc_gate_turns_at_one_error
+signoff/drc.py:DrcResult.clean                       test_central_cells::test_drc_gate_turns_at_  test_central_cells::test_drc_gate_turns_at_
+                                                     one_error: tool count 0 but a marker         one_error: one rule of several
 signoff/lvs.py:netgen_lvs, lvs_reasons               here: JSON cut short (ToolError), empty      here: every term (badnets, badelements,
                                                      list, not a list, entry without its fields   properties, pins, devices) in one circuit
                                                      (fixed), report without the final match,     pair of three; test_block::test_lvs_judge_
-                                                     no JSON; test_signoff_tools: wrong W          reads_every_circuit_pair
+                                                     no JSON; test_signoff_tools: wrong W          reads_the_block_report: a cell's property
+                                                                                                  errors in the block's real report
 signoff/sim.py:Session.meas and every caller:        here (canned ngspice): a failed measure is   here: one vector's Q, one probe at one
   FunctionalBench.run, Bench.clk_to_q, pin_cap,      None, a failed required one raises, and      vector, one measure of many
   energy, ConstraintBench._read / limit,             each caller raises on it (write_time took
@@ -44,7 +46,7 @@ views/libcheck.py:function_faults                    here: missing, cut; test_li
 views/libcheck.py:library_file_faults                here: cut library file, cut cell file        test_liberty_whole: one cell dropped
 signoff/characterize_cell.py:committed_constraints   test_bad_inputs: missing, cut, table gone    test_bad_inputs: one hold table
 pending.py:sheet_value and the checks on it          here: row removed, value garbled (a value    here: one of nine corner files missing,
-  (_datasheet_line, _pulse_window, _tiebreak_fault,  that only started like a number was          one row of eight; test_pending:
+  (_min_clock, _pulse_window, _tiebreak_fault,       that only started like a number was          one row of eight; test_pending:
   _montecarlo, _corners)                             "reported": fixed), emptied, sheet missing   window_met, montecarlo_clean per term
 tests/independent/sheet.py:table, number             here: no figures table, garbled number       -
 tests/test_independent_bench.py:datasheet_findings   here: figure printed as no number (was       here: one of three figures off, each side;
@@ -52,7 +54,8 @@ tests/test_independent_bench.py:datasheet_findings   here: figure printed as no 
 tests/test_pl_independent.py:printed                 here: row removed, value garbled, unit       test_printed_margin_rows_turn_at_their_limit
 tests/test_pulsed_latch.py:_ps, PulseWindow.proven   here: row removed                            test_proof_turns_at_zero_margin (each corner)
 signoff/xor.py:kit_twins                             here: nothing on a compared layer (fixed),   here: dfxtp_1 with one layer moved 5 nm,
-                                                     no such cell                                 for each layer, is no twin
+                                                     no such cell                                 for each layer, is no twin (as drawn it is:
+                                                                                                  test_signoff_tools)
 signoff/tracks.py:pins_off_track                     here: a pin not drawn                        test_central_cells: one pin between tracks
 tests/test_liberty_arcs.py:pins_off_their_shapes     here: pin not drawn, LEF pin without RECT    here: one pin of two moved off its shape;
   (LEF against GDS)                                  (both were skipped: fixed), PIN missing      test_lef_check_catches_moved_pin
@@ -90,34 +93,27 @@ from types import SimpleNamespace
 
 import pytest
 
-from estrel import CELLS, LIB
-from estrel.cells import MAJ3, by_name, library
+from estrel import CELLS
+from estrel.cells import MAJ3, by_name
+from estrel.layout import gds as GDS
 from estrel.run import ToolError
 from estrel.signoff import drc as DRC
 from estrel.signoff import lvs as LVS
 from estrel.signoff import sim as SIM
-from estrel.signoff.characterize_cell import LIBRARY_TT
 from estrel.signoff.extract import subckt_ports
+from test_liberty_whole import LIBRARY_FILE, all_cell_libs, committed_lib
 
-CENTRAL_NAMES = [c.name for c in library()]
 TSPC = "esmaj3tspc_1"
 PL = "esmaj3pl_1"
 
 
-def committed_lib(name: str) -> Path:
-    return CELLS / name / f"{name}__{LIBRARY_TT}.lib"
-
-
 def write_gds(path: Path, top: str, shapes) -> Path:
-    """A GDS of one cell ``top``: ``shapes(cell)`` draws into it (estrel.layout.draw)."""
+    """A GDS of one cell ``top``: ``shapes(cell)`` draws into it (estrel.layout.draw),
+    written as the build writes a cell's."""
     import gdstk
     c = gdstk.Cell(top)
     shapes(c)
-    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
-    lib.add(c)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
-    return path
+    return GDS.write_gds(SimpleNamespace(name=top, layout=lambda: c), path)
 
 
 def li1_pins(c, pins) -> None:
@@ -147,12 +143,11 @@ def small_gds(tmp_path_factory) -> Path:
 def test_magic_drc_of_an_empty_or_cut_gds_fails(tmp_path):
     """Magic on an empty GDS finds no cell; on a GDS cut short it read part of the cell and
     its DRC of that part was clean (before _magic.run_magic looked for Magic's read errors)."""
-    from estrel.build import write_gds as cell_gds
     empty = tmp_path / "empty.gds"
     empty.write_bytes(b"")
     with pytest.raises(ToolError, match="could not read the GDS|has no cell"):
         DRC.magic_drc(empty, TSPC, tmp_path / "m_empty")
-    whole = cell_gds(by_name(TSPC), tmp_path / f"{TSPC}.gds")
+    whole = GDS.write_gds(by_name(TSPC), tmp_path / f"{TSPC}.gds")
     with pytest.raises(ToolError, match="could not read the GDS"):
         DRC.magic_drc(cut(whole, tmp_path / "cut.gds", 0.3), TSPC, tmp_path / "m_cut")
     with pytest.raises(FileNotFoundError):
@@ -244,16 +239,6 @@ def test_klayout_drc_one_rule_of_several_fails(monkeypatch, small_gds, clean_rep
     res = DRC.klayout_drc(small_gds, "top", tmp_path / "one")
     assert not res.clean and res.total == 1
     assert {k: v for k, v in res.by_rule.items() if v} == {"m1.2": 1}
-
-
-@pytest.mark.parametrize("total,rules,clean", [
-    (0, {"li.3": 0, "met1.2": 0, "poly.2": 0}, True),
-    (1, {"li.3": 0, "met1.2": 1, "poly.2": 0}, False),       # one layer's rule, the rest clean
-    (0, {"li.3": 0, "met1.2": 0, "poly.2": 1}, False),       # a marker the count missed
-    (1, {"li.3": 0, "met1.2": 0, "poly.2": 0}, False),       # a count no rule holds
-])
-def test_drc_result_fails_on_one_rule_of_several(total, rules, clean):
-    assert DRC.DrcResult("magic", Path("c.gds"), "c", total, rules).clean is clean
 
 
 # ============================================================================ LVS
@@ -414,10 +399,10 @@ def canned(monkeypatch, missing=(), value=lambda name: 1e-10) -> type:
     return cls
 
 
-def majority_dut(tmp_path: Path) -> SIM.Dut:
-    """A DUT of the majority function: the committed CDL of the tspc cell (ports read from it)."""
-    net = CELLS / TSPC / f"{TSPC}.cdl"
-    return SIM.Dut(net, TSPC, tuple(subckt_ports(net, TSPC)))
+def committed_dut(name: str) -> SIM.Dut:
+    """A DUT of cell ``name``: its committed CDL (ports read from it)."""
+    net = CELLS / name / f"{name}.cdl"
+    return SIM.Dut(net, name, tuple(subckt_ports(net, name)))
 
 
 def test_session_meas_gives_none_for_a_failed_measure(monkeypatch, tmp_path):
@@ -445,7 +430,7 @@ def test_session_meas_raises_on_a_failed_required_measure(monkeypatch, tmp_path)
 def test_functional_bench_without_a_sample_fails(monkeypatch, tmp_path, missing):
     """A vector's Q (or a probe's level) not measured is an error, never a verdict."""
     canned(monkeypatch, missing=(missing,), value=lambda n: 1.8)
-    dut = majority_dut(tmp_path)
+    dut = committed_dut(TSPC)
     vectors = [(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)]
     with SIM.FunctionalBench(dut, "tt", vectors, fn=MAJ3, folder=tmp_path, probes=("X",)) as b:
         with pytest.raises(SIM.SimError, match="no Q samples|no samples of probe"):
@@ -456,7 +441,7 @@ def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
     """Q read high at every vector: the vectors whose majority is 0 fail, the others pass
     (one vector wrong among right ones fails the result)."""
     canned(monkeypatch, value=lambda n: 1.8)
-    dut = majority_dut(tmp_path)
+    dut = committed_dut(TSPC)
     vectors = [(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)]
     with SIM.FunctionalBench(dut, "tt", vectors, fn=MAJ3, folder=tmp_path) as b:
         res = b.run(27)
@@ -469,7 +454,7 @@ def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
 def test_characterization_without_a_measure_fails(monkeypatch, tmp_path, experiment, missing):
     from estrel.signoff.characterize import Bench
     canned(monkeypatch, missing=(missing,))
-    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+    with Bench(committed_dut(TSPC), MAJ3, "tt", tmp_path) as b:
         call = {"clk_to_q": lambda: b.clk_to_q(10e-12, 5e-15, 2e-9),
                 "pin_cap": lambda: b.pin_cap("A", 40e-12, 0.3e-9),
                 "energy": lambda: b.energy(2e-9)}[experiment]
@@ -485,12 +470,12 @@ def test_constraint_runs_without_a_measure(monkeypatch, tmp_path):
     from estrel.signoff.constraint import Arc, ConstraintBench, Point
     canned(monkeypatch, missing=("qend",))
     arc, pt = Arc("A", "setup", True), Point(10e-12, 10e-12)
-    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+    with Bench(committed_dut(TSPC), MAJ3, "tt", tmp_path) as b:
         cb = ConstraintBench(b, {10e-12: 3e-10})
         with pytest.raises(SIM.SimError, match="no Q sample"):
             cb._read(True, 1e-9, 5e-9)
     canned(monkeypatch, missing=("d",))
-    with Bench(majority_dut(tmp_path), MAJ3, "tt", tmp_path) as b:
+    with Bench(committed_dut(TSPC), MAJ3, "tt", tmp_path) as b:
         cb = ConstraintBench(b, {10e-12: 3e-10})
         with pytest.raises(SIM.SimError, match="does not take"):
             cb.limit(arc, pt, MAJ3.sensitization("A"))
@@ -500,19 +485,14 @@ def test_constraint_runs_without_a_measure(monkeypatch, tmp_path):
         assert run.d is None and not run.ok
 
 
-def pl_dut() -> SIM.Dut:
-    net = CELLS / PL / f"{PL}.cdl"
-    return SIM.Dut(net, PL, tuple(subckt_ports(net, PL)))
-
-
 def test_pulse_width_without_a_measure_fails(monkeypatch, tmp_path):
     from estrel.signoff import pulsed_latch as pl
     canned(monkeypatch, missing=("w2",), value=lambda n: 1.8 if n.startswith("top") else 1e-10)
     with pytest.raises(SIM.SimError, match="edge 2"):
-        pl.pulse_width(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+        pl.pulse_width(committed_dut(PL), by_name(PL).fn, "ss", -40, tmp_path)
     canned(monkeypatch, missing=("w*", "top*"))
     with pytest.raises(SIM.SimError, match="edge 0"):
-        pl.pulse_width(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+        pl.pulse_width(committed_dut(PL), by_name(PL).fn, "ss", -40, tmp_path)
 
 
 def test_write_time_without_a_q_sample_fails(monkeypatch, tmp_path):
@@ -521,10 +501,10 @@ def test_write_time_without_a_q_sample_fails(monkeypatch, tmp_path):
     from estrel.signoff import pulsed_latch as pl
     canned(monkeypatch, missing=("q",))
     with pytest.raises(SIM.SimError, match=r"write time, vector \(0, 0, 0\): no value from meas tran q "):
-        pl.write_time(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path)
+        pl.write_time(committed_dut(PL), by_name(PL).fn, "ss", -40, tmp_path)
     canned(monkeypatch, missing=("pw",))       # Q low: vector 000 written at every width
     with pytest.raises(SIM.SimError, match=r"no P pulse measured for vector \(0, 0, 0\)"):
-        pl.write_time(pl_dut(), by_name(PL).fn, "ss", -40, tmp_path / "pw")
+        pl.write_time(committed_dut(PL), by_name(PL).fn, "ss", -40, tmp_path / "pw")
 
 
 def test_independent_bench_reads_no_value_for_a_failed_measure(monkeypatch, tmp_path):
@@ -642,17 +622,18 @@ def test_sense_swing_without_its_samples_fails():
 def liberty_copies(tmp_path: Path) -> dict[str, Path]:
     """The committed Liberty of the tspc cell removed, emptied, cut short (at half, inside its
     first table), without its area, without a table's values, and with no cell."""
-    text = committed_lib(TSPC).read_text()
+    from damage import drop_liberty_cell
+    src = committed_lib(TSPC)
+    text = src.read_text()
     first_values = text.index("values (") + len("values (") + 5
     area = re.search(r"\n\s*area\s*:[^;]*;", text)
     values = re.search(r"\n\s*values\s*\([^;]*;", text)
-    cell_at = re.search(r"\n\s*cell\s*\(", text).start()
-    out = {"missing": tmp_path / "missing.lib"}
+    out = {"missing": tmp_path / "missing.lib",
+           "no cell": drop_liberty_cell(src, TSPC, tmp_path / "no_cell.lib")}
     for name, body in {"empty": "", "cut at half": text[: len(text) // 2],
                        "cut in a table": text[:first_values],
                        "area removed": text[: area.start()] + text[area.end():],
-                       "values removed": text[: values.start()] + text[values.end():],
-                       "no cell": text[:cell_at] + "\n}\n"}.items():
+                       "values removed": text[: values.start()] + text[values.end():]}.items():
         p = tmp_path / (name.replace(" ", "_") + ".lib")
         p.write_text(body)
         out[name] = p
@@ -673,25 +654,21 @@ def test_liberty_figures_of_a_garbled_file_fail(tmp_path, which):
 
 @pytest.mark.parametrize("which", [*UNREADABLE, "no cell"])
 def test_opensta_check_of_a_garbled_liberty_fails(tmp_path, which):
+    """(The committed library file passes: test_liberty_arcs.)"""
     from estrel.views.liberty import sta_check
-    assert sta_check(committed_lib(TSPC), tmp_path / "ok") == []
     assert sta_check(liberty_copies(tmp_path)[which], tmp_path / "sta")
 
 
 @pytest.mark.parametrize("which", [*UNREADABLE, "area removed", "values removed", "no cell"])
 def test_liberty_checks_of_a_garbled_file_fail(tmp_path, which):
+    """(The committed files pass each check: test_liberty_whole.)"""
     from estrel.views.libcheck import function_faults, liberty_differences, library_file_faults
     bad = liberty_copies(tmp_path)[which]
     src = committed_lib(TSPC)
     assert liberty_differences(bad, src) and liberty_differences(src, bad)
-    cells = [by_name(TSPC)]
-    assert function_faults(src, cells) == []
     if which not in ("area removed", "values removed"):      # neither is the function
-        assert function_faults(bad, cells)
-    others = [committed_lib(n) for n in CENTRAL_NAMES if n != TSPC]
-    library = LIB / f"{LIBRARY_TT}.lib"
-    assert library_file_faults(library, [src, *others]) == []
-    assert library_file_faults(library, [bad, *others])
+        assert function_faults(bad, [by_name(TSPC)])
+    assert library_file_faults(LIBRARY_FILE, [bad if p == src else p for p in all_cell_libs()])
     assert library_file_faults(bad, [src])
 
 
@@ -711,21 +688,20 @@ SHEET_ROWS = [l for l in SHEET.splitlines()[2:]]
 
 
 def pending_on(monkeypatch, text: str):
-    """estrel.pending reading ``text`` as every cell's datasheet, every cell built."""
+    """estrel.pending reading ``text`` as every cell's datasheet, cell x in the library."""
     from estrel import pending
     monkeypatch.setattr(pending, "_sheet", lambda name: text)
-    monkeypatch.setattr(pending, "_cell_built", lambda name: pending.Status(True, "built"))
     monkeypatch.setattr(pending, "_library_names", lambda: ("x",))
     return pending
 
 
 def pending_checks(p) -> dict[str, object]:
-    return {"window": p._pulse_window("x"), "line": p._min_clock("x"),
+    return {"window": p._pulse_window("x"), "min clock": p._min_clock("x"),
             "tiebreak": p._tiebreak_fault("x"), "mc": p._montecarlo("x")}
 
 
 # the checks a row feeds
-FEEDS = {0: "window", 1: "window", 2: "window", 3: "line", 4: "tiebreak", 5: "mc", 6: "mc", 7: "mc"}
+FEEDS = {0: "window", 1: "window", 2: "window", 3: "min clock", 4: "tiebreak", 5: "mc", 6: "mc", 7: "mc"}
 
 
 @pytest.mark.parametrize("row", sorted(FEEDS))
@@ -873,7 +849,9 @@ def test_committed_text_comparison_of_a_removed_or_garbled_line(tmp_path):
     line = next(l for l in text.splitlines() if l.startswith("| Pulse P, ff 125 C"))
     a = tmp_path / "a"
     a.mkdir()
-    cases = {"removed": text.replace(line + "\n", ""), "garbled": text.replace(line, line.replace("219.2", "2l9.2")),
+    cells = line.split("|")
+    cells[3] = f" {cells[3].strip()[0]}O{cells[3].strip()[1:]} "     # a letter O inside the number
+    cases = {"removed": text.replace(line + "\n", ""), "garbled": text.replace(line, "|".join(cells)),
              "empty": ""}
     for name, body in cases.items():
         (a / "datasheet.md").write_text(body)
@@ -893,36 +871,16 @@ def test_committed_text_comparison_of_a_removed_or_garbled_line(tmp_path):
 
 
 # ============================================================================ kit twins
-DFF = "sky130_fd_sc_hd__dfxtp_1"
-
-
-@pytest.fixture(scope="module")
-def dff_gds(tmp_path_factory) -> Path:
-    from estrel.signoff.harness import kit_cell_gds
-    return kit_cell_gds(DFF, tmp_path_factory.mktemp("twin") / f"{DFF}.gds")
-
-
-def edited_dff(src: Path, out: Path, edit) -> Path:
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(src))
-    c = ly.cell(DFF)
-    c.flatten(True)
-    edit(ly, c)
-    ly.write(str(out))
-    return out
-
-
 @pytest.mark.parametrize("layer", [(65, 20), (66, 20), (67, 20), (68, 20)],
                          ids=["diff", "poly", "li1", "met1"])
 def test_kit_twin_one_layer_differs(dff_gds, tmp_path, layer):
-    """The kit cell is its own twin; with one compared layer moved by 5 nm (the other three
-    as drawn) it is not."""
+    """With one compared layer moved by 5 nm (the other three as drawn) the kit cell is not
+    its own twin (as drawn it is: test_signoff_tools::test_xor_finds_self_not_modified)."""
     import klayout.db as db
     from estrel.signoff.xor import kit_twins
-    assert DFF in kit_twins(dff_gds, DFF)
-    moved = edited_dff(dff_gds, tmp_path / "moved.gds",
-                       lambda ly, c: c.shapes(ly.layer(*layer)).transform(db.Trans(5, 0)))
+    from test_signoff_tools import DFF, _edit
+    moved = _edit(dff_gds, tmp_path / "moved.gds",
+                  lambda ly, c: c.shapes(ly.layer(*layer)).transform(db.Trans(5, 0)), flatten=True)
     assert DFF not in kit_twins(moved, DFF)
 
 
@@ -930,8 +888,9 @@ def test_kit_twin_search_of_a_cell_with_an_empty_layer_fails(dff_gds, tmp_path):
     """A cell with nothing on a compared layer is refused (the XOR compared nothing there and
     said "no twin"); a cell missing from its GDS is refused."""
     from estrel.signoff.xor import kit_twins
-    no_poly = edited_dff(dff_gds, tmp_path / "no_poly.gds",
-                         lambda ly, c: c.shapes(ly.layer(66, 20)).clear())
+    from test_signoff_tools import DFF, _edit
+    no_poly = _edit(dff_gds, tmp_path / "no_poly.gds",
+                    lambda ly, c: c.shapes(ly.layer(66, 20)).clear(), flatten=True)
     with pytest.raises(ValueError, match="no shape on compared layer.*66/20"):
         kit_twins(no_poly, DFF)
     with pytest.raises(ValueError, match="has no cell"):
@@ -1011,33 +970,33 @@ ESTREL violators max_slew 0 max_capacitance 0 max_fanout 0
 """
 
 
-@pytest.mark.parametrize("damage", ["wns_max removed", "wns_min twice", "tns_max garbled",
-                                    "wns_min nan", "violators removed", "violators twice",
-                                    "max_fanout removed", "max_slew garbled", "extra kind",
-                                    "empty"])
+_STA = STA_LOG.splitlines()
+STA_DAMAGE = {      # damage: (the log's text, the readers that must refuse it)
+    "wns_max removed": ("\n".join(_STA[1:]), ["read_slack"]),
+    "wns_min twice": (STA_LOG + _STA[1], ["read_slack"]),
+    "tns_max garbled": (STA_LOG.replace("0.0000", "0.O000"), ["read_slack"]),
+    "wns_min nan": (STA_LOG.replace("0.1680", "nan"), ["read_slack"]),
+    "violators removed": ("\n".join(_STA[:3]), ["read_violators"]),
+    "violators twice": (STA_LOG + _STA[3], ["read_violators"]),
+    "max_fanout removed": (STA_LOG.replace(" max_fanout 0", ""), ["read_violators"]),
+    "max_slew garbled": (STA_LOG.replace("max_slew 0", "max_slew none"), ["read_violators"]),
+    "extra kind": (STA_LOG.replace("max_fanout 0", "max_fanout 0 max_length 0"), ["read_violators"]),
+    "empty": ("", ["read_slack", "read_violators"]),
+}
+
+
+@pytest.mark.parametrize("damage", list(STA_DAMAGE))
 def test_sta_log_without_its_figures_fails(tmp_path, damage):
     from estrel.block import sta
     log = tmp_path / "sta.log"
     log.write_text(STA_LOG)
     assert sta.read_slack(log) == {"wns_max": 1.7775, "wns_min": 0.168, "tns_max": 0.0}
     assert sta.read_violators(log) == {k: 0 for k in sta.VIOLATOR_KINDS}
-    lines = STA_LOG.splitlines()
-    text = {"wns_max removed": "\n".join(lines[1:]),
-            "wns_min twice": STA_LOG + lines[1],
-            "tns_max garbled": STA_LOG.replace("0.0000", "0.O000"),
-            "wns_min nan": STA_LOG.replace("0.1680", "nan"),
-            "violators removed": "\n".join(lines[:3]),
-            "violators twice": STA_LOG + lines[3],
-            "max_fanout removed": STA_LOG.replace(" max_fanout 0", ""),
-            "max_slew garbled": STA_LOG.replace("max_slew 0", "max_slew none"),
-            "extra kind": STA_LOG.replace("max_fanout 0", "max_fanout 0 max_length 0"),
-            "empty": ""}[damage]
+    text, readers = STA_DAMAGE[damage]
     log.write_text(text)
-    readers = [sta.read_violators] if "violators" in damage or "max_" in damage or "kind" in damage \
-        else [sta.read_slack, sta.read_violators] if damage == "empty" else [sta.read_slack]
     for reader in readers:
         with pytest.raises(ToolError):
-            reader(log)
+            getattr(sta, reader)(log)
 
 
 def clean_block():
@@ -1118,22 +1077,6 @@ def test_derate_check_one_stage_off(mm, stage, sign):
 
 
 # ============================================================================ the cost report
-def cost_report_with_wall(text: str) -> str:
-    """The committed cost report, with a wall time column where it has none."""
-    if "| wall (s) |" in text:
-        return text
-    out = []
-    for line in text.splitlines():
-        if line.startswith("| DUT | corner | setup/hold values |"):
-            line += " wall (s) |"
-        elif re.match(r"\|(---\|){7}$", line):
-            line += "---|"
-        elif re.match(r"\| \S+ \| tt 27 C \| \d+ \|", line):
-            line += " 100 |"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 @pytest.mark.parametrize("dut", [0, -1])
 def test_cost_report_check_one_dut_garbled(dut):
     """One DUT's energy row garbled in its section, the other DUTs' whole: faults for that
@@ -1143,11 +1086,11 @@ def test_cost_report_check_one_dut_garbled(dut):
     from test_committed_views import BUILD_COLUMNS, NAMES, cost_report_faults
     duts = [*NAMES, REF_NAME]
     cmd = "python -m estrel.build library"
-    good = cost_report_with_wall(COST_REPORT.read_text())
+    good = COST_REPORT.read_text()
     assert cost_report_faults(good, duts, BUILD_COLUMNS, cmd) == []
     name = duts[dut]
     head, sec = good.split(f"## {name}, tt 27 C", 1)
     row = next(l for l in sec.splitlines() if l.startswith("| energy |"))
-    bad = head + f"## {name}, tt 27 C" + sec.replace(row, row.replace("|", "| x", 2).replace("| x", "|", 1), 1)
+    bad = head + f"## {name}, tt 27 C" + sec.replace(row, row.replace("| energy | ", "| energy | x ", 1), 1)
     found = cost_report_faults(bad, duts, BUILD_COLUMNS, cmd)
     assert found and all(f.startswith(f"{name}:") for f in found), found

@@ -15,16 +15,16 @@ import pytest
 
 from estrel import kit
 from estrel.signoff import (
-    ExtractError, abutment_array, between_taps, cdl_to_spice, extract, kit_cell_gds, kit_twins,
+    ExtractError, abutment_array, between_taps, cdl_to_spice, extract, kit_twins,
     klayout_drc, magic_drc, netgen_lvs, subckt_ports,
 )
+from conftest import DFF        # the kit cell of the dff_gds fixture
 from damage import drop_fet, move_bank_finger
 from estrel.signoff.netcards import node_key
 from estrel.signoff.sense_amp import drop_tiebreak
 from estrel.signoff.extract import netlist_nodes
 
 ROOT = Path(__file__).resolve().parents[1] / "build" / "signoff_selftest"
-DFF = "sky130_fd_sc_hd__dfxtp_1"
 
 
 def _dir(name: str) -> Path:
@@ -34,11 +34,15 @@ def _dir(name: str) -> Path:
     return d
 
 
-def _edit(src: Path, out: Path, fn) -> Path:
-    """Copy `src` to `out` after applying fn(layout, cell) to the DFF cell."""
+def _edit(src: Path, out: Path, fn, flatten: bool = False) -> Path:
+    """Copy `src` to `out` after applying fn(layout, cell) to the DFF cell (flattened first
+    if asked, so that fn reaches every shape of a layer)."""
     ly = db.Layout()
     ly.read(str(src))
-    fn(ly, ly.cell(DFF))
+    c = ly.cell(DFF)
+    if flatten:
+        c.flatten(True)
+    fn(ly, c)
     ly.write(str(out))
     return out
 
@@ -80,11 +84,6 @@ def double_dff(dff_gds: Path, out: Path) -> Path:
     dbl.shapes(ly.layer(235, 4)).insert(db.Box(0, 0, 7360, 5440))
     ly.write(str(out))
     return out
-
-
-@pytest.fixture(scope="module")
-def dff_gds() -> Path:
-    return kit_cell_gds(DFF, ROOT / "kit_cells" / f"{DFF}.gds")
 
 
 def test_drc_kit_dff_between_taps_clean(dff_gds):
