@@ -75,6 +75,18 @@ PROBE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 Probe = tuple[float, float, str]
 
 
+def pin_texts(ly, cell):
+    """(layer index, text) of every text of ``cell`` (a klayout Cell of the Layout ``ly``, its
+    own shapes only) on the pin/label layers (PIN_TEXT_LAYERS)."""
+    import klayout.db as db
+
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) in PIN_TEXT_LAYERS:
+            for s in cell.shapes(li).each(db.Shapes.STexts):
+                yield li, s.text
+
+
 def gds_pin_names(gds: Path, top: str) -> set[str]:
     """Label texts of `top` (own shapes only) on the pin/label layers."""
     import klayout.db as db
@@ -84,14 +96,7 @@ def gds_pin_names(gds: Path, top: str) -> set[str]:
     cell = ly.cell(top)
     if cell is None:
         raise ExtractError(f"{gds} has no cell {top}")
-    names: set[str] = set()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) not in PIN_TEXT_LAYERS:
-            continue
-        for s in cell.shapes(li).each(db.Shapes.STexts):
-            names.add(s.text_string)
-    return names
+    return {text.string for _, text in pin_texts(ly, cell)}
 
 
 def subckt_ports(spice: Path, top: str) -> list[str]:

@@ -24,7 +24,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import hd_dir
-from .extract import PIN_TEXT_LAYERS
+from .extract import pin_texts
 
 ROW_H = 2.72  # um, one sky130_fd_sc_hd row
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -123,14 +123,10 @@ def _copy_labels(ly: db.Layout, harness: db.Cell, ci: int, trans: db.Trans,
     top's pins by name."""
     cell = ly.cell(ci)
     found = set()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if (info.layer, info.datatype) not in PIN_TEXT_LAYERS:
-            continue
-        for s in cell.shapes(li).each(db.Shapes.STexts):
-            if s.text_string in pins:
-                harness.shapes(li).insert(s.text.transformed(trans))
-                found.add(s.text_string)
+    for li, text in pin_texts(ly, cell):
+        if text.string in pins:
+            harness.shapes(li).insert(text.transformed(trans))
+            found.add(text.string)
     missing = [p for p in pins if p not in found]
     if missing:
         raise HarnessError(f"{cell.name} has no pin text for {missing}")
