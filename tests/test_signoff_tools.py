@@ -197,6 +197,36 @@ def test_lvs_kit_dff_matches_cdl_and_damage_fails(dff_gds):
     assert not res_w.match and "property errors" in res_w.reasons, res_w.summary()
 
 
+def test_lvs_json_of_another_shape_is_refused(monkeypatch):
+    """netgen_lvs takes netgen's JSON as a list of circuit pairs, each an object, and checks
+    that shape once: a JSON that parses into an object, a list with one entry that is no
+    object, or a string raises as a JSON cut short does; the same pair as a list of one
+    object is judged (here it matches)."""
+    import json
+    import subprocess
+    import estrel.signoff.lvs as lvs
+    from estrel.run import ToolError
+    d = _dir("lvs_json_shape")
+    for f in ("lay.spice", "sch.spice"):
+        (d / f).write_text(".subckt c A\n.ends\n")
+    top = {"name": ["c", "c"], "pins": [["A"], ["A"]], "devices": [[["n", 1]], [["n", 1]]],
+           "nets": [1, 1], "badnets": [], "badelements": []}
+
+    def replay(js) -> None:
+        def fake(cmd, workdir, log, **kw):
+            (Path(workdir) / "comp.out").write_text("Circuits match uniquely.\n")
+            (Path(workdir) / "comp.json").write_text(json.dumps(js))
+            return subprocess.CompletedProcess(cmd, 0, "", "")
+        monkeypatch.setattr(lvs, "run", fake)
+    replay([top])
+    ok = lvs.netgen_lvs(d / "lay.spice", "c", d / "sch.spice", "c", d / "ok")
+    assert ok.match, ok.summary()
+    for k, js in enumerate(({"c": top}, [top, "c"], "c")):
+        replay(js)
+        with pytest.raises(ToolError, match="does not parse"):
+            lvs.netgen_lvs(d / "lay.spice", "c", d / "sch.spice", "c", d / f"bad{k}")
+
+
 def test_xor_finds_self_not_modified(dff_gds):
     d = _dir("xor")
     assert DFF in kit_twins(dff_gds, DFF)

@@ -55,9 +55,14 @@ class LvsResult:
         return f"LVS {self.layout_top}: MISMATCH: " + "; ".join(self.reasons)
 
 
+def _is_entry_list(entries) -> bool:
+    """The shape netgen's JSON has: a list of circuit pairs, each an object."""
+    return isinstance(entries, list) and all(isinstance(e, dict) for e in entries)
+
+
 def _top_entry(entries: list[dict], layout_top: str, schematic_top: str) -> dict | None:
     for e in entries:
-        if isinstance(e, dict) and e.get("name") == [layout_top, schematic_top]:
+        if e.get("name") == [layout_top, schematic_top]:
             return e
     return None
 
@@ -65,7 +70,7 @@ def _top_entry(entries: list[dict], layout_top: str, schematic_top: str) -> dict
 def _pair_name(entry: dict, index: int) -> str:
     """"cell" (or "layout vs schematic" when the names differ); netgen's device black boxes
     carry no name in the JSON: "circuit pair <index>"."""
-    name = entry.get("name") if isinstance(entry, dict) else None
+    name = entry.get("name")
     if not name:
         return f"circuit pair {index}"
     return name[0] if name[0] == name[1] else f"{name[0]} vs {name[1]}"
@@ -89,8 +94,6 @@ NAMED_ENTRY_KEYS = ("name", "pins", "devices", "nets", "badnets", "badelements")
 
 def _entry_reasons(entry: dict, name: str) -> list[str]:
     """Why one circuit pair of netgen's JSON does not match (empty if it does)."""
-    if not isinstance(entry, dict):
-        return [f"{name}: not a netgen JSON entry: {str(entry)[:60]}"]
     lacking = [k for k in (NAMED_ENTRY_KEYS if "name" in entry else ENTRY_KEYS) if k not in entry]
     if lacking:
         return [f"{name}: netgen JSON entry without {', '.join(lacking)}"]
@@ -156,8 +159,10 @@ def netgen_lvs(layout_spice: Path, layout_top: str, schematic_spice: Path, schem
     except json.JSONDecodeError as exc:       # a JSON cut short: netgen did not finish it
         raise ToolError(f"netgen JSON {js} does not parse ({exc}); see {workdir / 'netgen.log'}") \
             from exc
+    if not _is_entry_list(entries):            # parsed, but not what netgen writes
+        raise ToolError(f"netgen JSON {js} does not parse (not a list of circuit pairs); "
+                        f"see {workdir / 'netgen.log'}")
     reasons = lvs_reasons(entries, comp.read_text() + proc.stdout, layout_top, schematic_top)
-    entries = entries if isinstance(entries, list) else []
     top = _top_entry(entries, layout_top, schematic_top) or {}
     pins = top.get("pins") or [[], []]
     devices = sum(n for _, n in (top.get("devices") or [[]])[0])
@@ -168,8 +173,9 @@ def netgen_lvs(layout_spice: Path, layout_top: str, schematic_spice: Path, schem
 def lvs_reasons(entries: list[dict], report_text: str, layout_top: str, schematic_top: str) -> list[str]:
     """Why an LVS run does not match (empty: it matches), from netgen's JSON ``entries`` (every
     circuit pair) and its report text (comp.out and stdout)."""
-    if not isinstance(entries, list):
-        return ["netgen JSON is not a list of circuit pairs"]
+    # the shape, checked once: every helper below takes a list of dicts
+    if not _is_entry_list(entries):
+        return ["netgen JSON is not a list of circuit pairs (objects)"]
     reasons: list[str] = []
     for k, e in enumerate(entries):
         reasons += _entry_reasons(e, _pair_name(e, k))
