@@ -87,6 +87,10 @@ def _sensitizing(weights, threshold, k: int) -> list[tuple[int, ...]]:
     return hits
 
 
+# The supply pins of every cell, in the hd order of a CDL .subckt line.
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -106,6 +110,13 @@ class Cell:
         if len(self.weights) != len(self.inputs):
             raise ValueError(f"{self.name}: {len(self.weights)} weights for inputs {self.inputs}")
         self.fn     # the remaining checks of the function (e.g. a pin named twice)
+        # every view writes the CDL's pins (the Verilog module's ports, LEF, the benches'
+        # calls): they are the function's inputs, CLK, Q and the supplies, each once
+        pins = self.circuit.pins
+        want = {*self.inputs, "CLK", "Q", *SUPPLIES}
+        if set(pins) != want or len(pins) != len(want):
+            raise ValueError(f"{self.name}: CDL pins {pins} are not its inputs {self.inputs}, "
+                             f"CLK, Q and {SUPPLIES}")
 
     @property
     def fn(self) -> ThresholdFunction:

@@ -171,6 +171,19 @@ def test_lvs_matches_schematic(name, rebuilt):
     assert r.match, r.reasons
 
 
+def test_cell_pins_are_its_ports():
+    """A Cell's CDL pins are its inputs, CLK, Q and the supplies, each once (every view writes
+    them, the Verilog module's ports among them): the library's cells are built; a copy
+    with one pin dropped, one added or one twice is refused."""
+    import dataclasses
+    cell = library()[0]
+    assert dataclasses.replace(cell).circuit.pins == cell.circuit.pins
+    pins = cell.circuit.pins
+    for bad in (pins[1:], (*pins, "D"), (*pins, pins[0])):
+        with pytest.raises(ValueError, match="CDL pins"):
+            dataclasses.replace(cell, circuit=dataclasses.replace(cell.circuit, pins=bad))
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_cdl_is_the_circuit(name, rebuilt):
     """The committed CDL (what the block's LVS reads) is the one the circuit gives; one with a

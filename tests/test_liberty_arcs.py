@@ -16,7 +16,7 @@ import pytest
 
 from conftest import workdir
 from estrel import CELLS, LIB
-from estrel.cells import library
+from estrel.cells import SUPPLIES, library
 from estrel.signoff.characterize import arc_resim
 from estrel.signoff.characterize_cell import LIBRARY_TT
 from estrel.signoff.sim import extracted_dut
@@ -43,9 +43,6 @@ def lef_pin_rects(lef_text: str, pin: str) -> list[tuple[str, tuple[float, ...]]
         if (rm := re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", line)):
             out.append((layer, tuple(float(x) for x in rm.groups())))
     return out
-
-
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def pins_off_their_shapes(lef_text: str, cell, gds) -> list[str]:

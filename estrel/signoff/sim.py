@@ -32,17 +32,17 @@ from pathlib import Path
 from typing import Callable, Iterable, Sequence
 
 from .. import BUILD, REPO
-from ..cells import MAJ3, Cell, ThresholdFunction
+from ..cells import MAJ3, SUPPLIES, Cell, ThresholdFunction
 from ..kit import hd_dir, spice_lib, tool
 from ..run import ToolError
-from .extract import subckt_ports
+from .extract import extract, subckt_ports
 
 VDD = 1.8
 CORNERS = ("tt", "ss", "ff")
 # the same corners with per-device mismatch drawn (MC_MM_SWITCH=1): Monte Carlo benches
 MISMATCH_CORNERS = ("tt_mm", "ss_mm", "ff_mm")
 # Ports of every DUT besides the inputs of its function
-FIXED_PORTS = ("CLK", "Q", "VPWR", "VGND", "VPB", "VNB")
+FIXED_PORTS = ("CLK", "Q", *SUPPLIES)
 # Nets and (without the leading v) sources of the benches, never an input's name
 BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB", "WATCH"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -132,8 +132,6 @@ def _extract_sim(cell: str, folder: Path) -> Path:
     ext2spice rthresh 0; ext2spice``, every label a port).  Replaceable: only the path of a
     netlist holding ``.subckt <cell>`` with named ports is needed here.
     """
-    from .extract import extract
-
     return extract(hd_dir() / "gds" / "sky130_fd_sc_hd.gds", cell, folder, parasitics=True)
 
 
@@ -167,8 +165,6 @@ def reference_dut(folder: Path | None = None) -> Dut:
 def extracted_dut(cell: Cell, gds: Path, folder: Path | None = None) -> Dut:
     """The cell's Magic extraction with parasitic capacitance and its probes, as a DUT
     (in ``folder``, default build/extract/<cell>)."""
-    from .extract import extract
-
     wd = Path(folder or EXTRACT_DIR / cell.name).resolve()
     net = extract(gds.resolve(), cell.name, wd, parasitics=True, probes=cell.probes)
     return Dut.from_netlist(clean_netlist(net, wd / f"{cell.name}.pex.spice"), cell.name,

@@ -8,9 +8,10 @@ that the specify block equals the Liberty calls the same function on the committ
 from __future__ import annotations
 
 import re
+from itertools import groupby
 from pathlib import Path
 
-from estrel.cells import Cell
+from estrel.cells import SUPPLIES, Cell
 from estrel.views.libread import figures
 
 SPECIFY_POINT = {"delay": ("first", "middle"), "constraint": ("first", "first")}
@@ -48,28 +49,18 @@ def _v(x: float) -> str:
     return f"{x:.4f}"
 
 
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
-
-
 def port_list(cell: Cell) -> str:
     """The module's port declarations in the order of the cell's CDL ``.subckt`` line
-    (``cell.circuit.pins``, hd order: inputs, supplies, output), the supplies under
-    ```ifdef USE_POWER_PINS``: one interface order for every netlist that connects the cell
-    by position (estrel.signoff.interface checks the committed views against each other)."""
+    (``cell.circuit.pins``, hd order: inputs, supplies, output; which pins, Cell checks),
+    the supplies under ```ifdef USE_POWER_PINS``: one interface order for every netlist that
+    connects the cell by position (estrel.signoff.interface checks the committed views
+    against each other)."""
     pins = cell.circuit.pins
-    want = {*cell.inputs, "CLK", "Q", *SUPPLIES}
-    if set(pins) != want or len(pins) != len(want):
-        raise ValueError(f"{cell.name}: CDL pins {pins} are not its inputs {cell.inputs}, "
-                         f"CLK, Q and {SUPPLIES}")
     if pins[-1] in SUPPLIES:
         # the comma after the last port outside the `ifdef would be wrong without power pins
         raise ValueError(f"{cell.name}: the last pin {pins[-1]} is a supply")
-    runs: list[list[str]] = []
-    for pin in pins:
-        if runs and (pin in SUPPLIES) == (runs[-1][0] in SUPPLIES):
-            runs[-1].append(pin)
-        else:
-            runs.append([pin])
+    # runs of neighbouring supplies and of neighbouring signals, in pin order
+    runs = [list(run) for _, run in groupby(pins, key=lambda p: p in SUPPLIES)]
     kind = {p: "input" for p in (*cell.inputs, "CLK")} | {"Q": "output reg"} \
         | {p: "inout" for p in SUPPLIES}
     lines = []
