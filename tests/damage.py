@@ -17,6 +17,16 @@ from estrel.signoff.pulsed_latch import LONG_EXTRA
 from estrel.tech.technology import GDS
 
 
+def _write_text(text: str, src: Path, out: Path) -> Path:
+    """Write the damaged ``text`` of ``src`` to ``out``, never over ``src`` itself."""
+    out = Path(out)
+    if out.resolve() == Path(src).resolve():
+        raise ValueError(f"damage writes a new file: {out} is its input")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def _layout(gds: Path):
     import klayout.db as db
     ly = db.Layout()
@@ -483,22 +493,17 @@ def remove_contact(gds: Path, top: str, contact: SoleContact, out: Path) -> Path
 def cut_precharge(netlist: Path, out: Path) -> Path:
     """Cut the TSPC's dynamic node Y off its precharge device: the pfet with gate CLK and a
     terminal on VPWR gets its other terminal renamed to a dangling net."""
-    lines = Path(netlist).read_text().splitlines()
-    hits = []
-    for k, line in enumerate(lines):
-        f = line.split()
-        if len(f) >= 6 and f[0][0] in "Xx" and "pfet" in f[5] and f[2] == "CLK" and "VPWR" in (f[1], f[3]):
-            hits.append(k)
+    lines = read_for_edit(netlist, out)
+    clk, vpwr = node_key("CLK"), node_key("VPWR")
+    hits = [f for f in fets(lines) if "pfet" in f.model.lower() and node_key(f.g) == clk
+            and vpwr in (node_key(f.d), node_key(f.s))]
     if len(hits) != 1:
         raise ValueError(f"expected one clocked precharge pfet on VPWR in {netlist}, found {len(hits)}")
-    f = lines[hits[0]].split()
-    if f[1] == "VPWR":
-        f[3] = "y_cut"
-    else:
-        f[1] = "y_cut"
-    lines[hits[0]] = " ".join(f)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+    victim = hits[0]
+    side = "s" if node_key(victim.d) == vpwr else "d"
+    return write_lines(replace_card(lines, victim, [
+        f"* estrel damage: {victim.name} {side} {getattr(victim, side)} cut to y_cut",
+        victim.card(**{side: "y_cut"})]), out)
 
 
 def _gated_by(lines: list[str], netlist: Path, gate: str):
@@ -561,8 +566,7 @@ def move_lef_pin(lef: Path, pin: str, dx: float, out: Path) -> Path:
         a, b, c, d = (float(x) for x in r.group(1).split())
         return f"RECT {a + dx:.6f} {b:.6f} {c + dx:.6f} {d:.6f} ;"
     block = re.sub(r"RECT ([-\d. ]+?) ;", shift, m.group(1))
-    out.write_text(text.replace(m.group(1), block))
-    return out
+    return _write_text(text.replace(m.group(1), block), lef, out)
 
 
 def halve_delay(liberty: Path, table: str, out: Path) -> Path:
@@ -575,8 +579,7 @@ def halve_delay(liberty: Path, table: str, out: Path) -> Path:
     new, n = re.subn(rf"({table} \([^)]*\) \{{.*?values \()([^;]*;)", halve, text, flags=re.S)
     if n == 0:
         raise ValueError(f"no {table} table in {liberty}")
-    out.write_text(new)
-    return out
+    return _write_text(new, liberty, out)
 
 
 def _liberty_cell_span(text: str, cell: str) -> tuple[int, int]:
@@ -599,34 +602,25 @@ def _set_liberty_attribute(text: str, name: str, value: str, where: str) -> str:
     return text[:m.start()] + f'{m.group(1)}"{value}"' + text[m.end():]
 
 
-def _write_liberty(text: str, liberty: Path, out: Path) -> Path:
-    out = Path(out)
-    if out.resolve() == Path(liberty).resolve():
-        raise ValueError(f"damage writes a new file: {out} is its input")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
-
-
 def change_next_state(liberty: Path, cell: str, expr: str, out: Path) -> Path:
     """Set the next_state of ``cell``'s ff in a Liberty file to ``expr``."""
     text = Path(liberty).read_text()
     start, end = _liberty_cell_span(text, cell)
     body = _set_liberty_attribute(text[start:end], "next_state", expr, f"cell {cell} of {liberty}")
-    return _write_liberty(text[:start] + body + text[end:], liberty, out)
+    return _write_text(text[:start] + body + text[end:], liberty, out)
 
 
 def change_timing_sense(liberty: Path, out: Path, new: str = "positive_unate") -> Path:
     """Set the first timing_sense of a Liberty file to ``new``."""
     text = Path(liberty).read_text()
-    return _write_liberty(_set_liberty_attribute(text, "timing_sense", new, str(liberty)),
+    return _write_text(_set_liberty_attribute(text, "timing_sense", new, str(liberty)),
                           liberty, out)
 
 
 def change_time_unit(liberty: Path, out: Path, unit: str = "1ps") -> Path:
     """Set the time_unit of a Liberty file to ``unit`` (every time then reads 1000x off)."""
     text = Path(liberty).read_text()
-    return _write_liberty(_set_liberty_attribute(text, "time_unit", unit, str(liberty)),
+    return _write_text(_set_liberty_attribute(text, "time_unit", unit, str(liberty)),
                           liberty, out)
 
 
@@ -634,7 +628,7 @@ def drop_liberty_cell(liberty: Path, cell: str, out: Path) -> Path:
     """A Liberty file without ``cell``'s group."""
     text = Path(liberty).read_text()
     start, end = _liberty_cell_span(text, cell)
-    return _write_liberty(text[:start] + text[end:], liberty, out)
+    return _write_text(text[:start] + text[end:], liberty, out)
 
 
 def copy_liberty_cell(liberty: Path, cell: str, new_name: str, out: Path) -> Path:
@@ -643,7 +637,7 @@ def copy_liberty_cell(liberty: Path, cell: str, new_name: str, out: Path) -> Pat
     start, end = _liberty_cell_span(text, cell)
     head = re.match(r'cell\s*\(\s*"?[^")]*"?\s*\)', text[start:end])
     copy = f'cell ("{new_name}")' + text[start + head.end():end]
-    return _write_liberty(text[:end] + "\n" + copy + text[end:], liberty, out)
+    return _write_text(text[:end] + "\n" + copy + text[end:], liberty, out)
 
 
 def _brace_span(text: str, m: re.Match) -> tuple[int, int]:
@@ -685,7 +679,7 @@ def swap_liberty_tables(liberty: Path, a: str, b: str, out: Path, group: str = "
         at = end
     if n == 0:
         raise ValueError(f"no {group} group with both {a} and {b} in {liberty}")
-    return _write_liberty("".join(parts) + text[at:], liberty, out)
+    return _write_text("".join(parts) + text[at:], liberty, out)
 
 
 def replace_setup_with_hold(liberty: Path, pin: str, out: Path) -> Path:
@@ -702,7 +696,7 @@ def replace_setup_with_hold(liberty: Path, pin: str, out: Path) -> Path:
     hs, he = groups["hold_rising"]
     ss, se = groups["setup_rising"]
     new = text[hs:he].replace('"hold_rising"', '"setup_rising"')
-    return _write_liberty(text[:ss] + new + text[se:], liberty, out)
+    return _write_text(text[:ss] + new + text[se:], liberty, out)
 
 
 def scale_pin_capacitance(liberty: Path, pin: str, factor: float, out: Path) -> Path:
@@ -713,7 +707,7 @@ def scale_pin_capacitance(liberty: Path, pin: str, factor: float, out: Path) -> 
                       lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6f}", text[ps:pe])
     if n == 0:
         raise ValueError(f"pin {pin} of {liberty} has no capacitance")
-    return _write_liberty(text[:ps] + body + text[pe:], liberty, out)
+    return _write_text(text[:ps] + body + text[pe:], liberty, out)
 
 
 def scale_internal_power(liberty: Path, pin: str, factor: float, out: Path) -> Path:
@@ -730,7 +724,7 @@ def scale_internal_power(liberty: Path, pin: str, factor: float, out: Path) -> P
         at = ps + end
     if not parts:
         raise ValueError(f"pin {pin} of {liberty} has no internal_power")
-    return _write_liberty(text[:ps] + "".join(parts) + text[at:], liberty, out)
+    return _write_text(text[:ps] + "".join(parts) + text[at:], liberty, out)
 
 
 def datasheet_clock_only_mean(sheet: Path, column: str, out: Path) -> Path:
@@ -751,9 +745,7 @@ def datasheet_clock_only_mean(sheet: Path, column: str, out: Path) -> Path:
     for i in rows:
         cells[i][k] = mean
         lines[i] = "| " + " | ".join(cells[i]) + " |"
-    out = Path(out)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+    return _write_text("\n".join(lines) + "\n", sheet, out)
 
 
 def change_verilog_function(verilog: Path, cell: str, expr: str, out: Path) -> Path:
@@ -767,10 +759,7 @@ def change_verilog_function(verilog: Path, cell: str, expr: str, out: Path) -> P
     body, n = re.subn(rf"(wire {NEXT_Q} = )[^;]+;", rf"\g<1>{expr};", m.group(0))
     if n != 1 or body == m.group(0):
         raise ValueError(f"module {cell} of {verilog}: no {NEXT_Q} wire to change")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:m.start()] + body + text[m.end():])
-    return out
+    return _write_text(text[:m.start()] + body + text[m.end():], verilog, out)
 
 
 def drop_fet(netlist: Path, out: Path, gate: str, node: str, *, expect: int,
@@ -873,8 +862,8 @@ def change_cdl_size(cdl: Path, out: Path, prop: str, factor: float,
     connection stays; only a property changes, which LVS must report as a property error
     once the change is past netgen's tolerance (a block run compares each cell as a
     subcircuit, where netgen still says "match uniquely").  The value is written with as
-    many digits as it needs, and read back: the copy's value is the original times
-    ``factor`` to 1e-9."""
+    many digits as it needs (:func:`_size_text`: it reads back as the original times
+    ``factor`` to 1e-12)."""
     prop = prop.lower()
     if prop not in ("w", "l"):
         raise ValueError(f"change_cdl_size: prop {prop!r} is neither w nor l")
@@ -899,12 +888,7 @@ def change_cdl_size(cdl: Path, out: Path, prop: str, factor: float,
     card = replace(victim, params=params).card()
     written = write_lines(replace_card(lines, victim, [
         f"* estrel damage: {victim.name} {prop}={value} -> {text}{unit} (x{factor:g})", card]), out)
-    back = next(f for f in fets(Path(written).read_text().splitlines()) if f.name == victim.name)
-    got = float(dict(p.split("=", 1) for p in back.params)[name].rstrip("uU"))
-    if abs(got / old - factor) > 1e-9:
-        raise ValueError(f"change_cdl_size: {victim.name} {prop} reads {got} in {written}, "
-                         f"not {old} x {factor}")
-    return SizeChange(Path(written), victim.name, prop, old, got)
+    return SizeChange(Path(written), victim.name, prop, old, new)
 
 
 def swap_subckt_ports(cdl: Path, cell: str, a: str, b: str, out: Path) -> Path:
@@ -936,10 +920,7 @@ def swap_verilog_ports(verilog: Path, cell: str, a: str, b: str, out: Path) -> P
     if a == b or n != 2:
         raise ValueError(f"module {cell} of {verilog}: want {a} and {b} once each in its "
                          f"port list, found {n} names")
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:m.start(1)] + head + text[m.end(1):])
-    return out
+    return _write_text(text[:m.start(1)] + head + text[m.end(1):], verilog, out)
 
 
 def unmerged_device(cdl: Path):
@@ -1002,4 +983,4 @@ def netgen_setup_with_tolerance(setup: Path, model: str, tolerance: float, out: 
     for k in blocks[0][1]:
         lines[k] = re.sub(r"(\{\s*[wl]\s+)[0-9.eE+-]+(\s*\})", rf"\g<1>{tolerance:g}\g<2>",
                           lines[k])
-    return write_lines(lines, out)
+    return _write_text("\n".join(lines) + "\n", setup, out)

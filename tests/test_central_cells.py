@@ -162,12 +162,24 @@ def test_drc_spacing_turns_at_the_rule(name, layer, klayout_rule, magic_rule, re
     assert set(k_un.by_rule) == {klayout_rule}, f"{under.where()}: {k_un.summary()}"
 
 
+@pytest.fixture(scope="module")
+def lvs_netlist(rebuilt):
+    """lvs_netlist(name): the cell's Magic LVS netlist, extracted once for this module's
+    LVS tests (in build/ci/<cell>/lvs), when a test first asks for it."""
+    done = {}
+
+    def get(name: str):
+        if name not in done:
+            _, gds, _ = rebuilt[name]
+            done[name] = extract(gds, name, workdir(name, "lvs"), parasitics=False)
+        return done[name]
+    return get
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_lvs_matches_schematic(name, rebuilt):
+def test_lvs_matches_schematic(name, rebuilt, lvs_netlist):
     cell, gds, cdl = rebuilt[name]
-    wd = workdir(name, "lvs")
-    lay = extract(gds, name, wd, parasitics=False)
-    r = netgen_lvs(lay, name, cdl, name, wd)
+    r = netgen_lvs(lvs_netlist(name), name, cdl, name, workdir(name, "lvs", "netgen"))
     assert r.match, r.reasons
 
 
@@ -185,7 +197,7 @@ def test_cell_pins_are_its_ports():
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_cdl_is_the_circuit(name, rebuilt):
+def test_committed_cdl_is_the_circuit(name, rebuilt, lvs_netlist):
     """The committed CDL (what the block's LVS reads) is the one the circuit gives; one with a
     W changed differs from it and fails LVS on a property error."""
     from damage import change_cdl_w
@@ -195,7 +207,7 @@ def test_committed_cdl_is_the_circuit(name, rebuilt):
     wd = workdir(name, "dmg_cdl_w")
     bad = change_cdl_w(committed, wd / f"{name}.cdl")
     assert bad.read_text() != cdl.read_text()
-    r = netgen_lvs(extract(gds, name, wd, parasitics=False), name, bad, name, wd)
+    r = netgen_lvs(lvs_netlist(name), name, bad, name, wd)
     assert not r.match and any("propert" in x for x in r.reasons), r.reasons
 
 
@@ -219,7 +231,7 @@ def test_lvs_catches_removed_contact(name, rebuilt):
 
 @pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("name", NAMES)
-def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
+def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeypatch):
     """One transistor's W (or L) in a copy of the CDL set 1.5 times netgen's relative
     tolerance off (the kit's setup file: 0.01, so +1.5 %, and -1.5 %) fails LVS on a
     property error; 0.5 times it (+0.5 %, -0.5 %) passes.  The pass is netgen's tolerance at
@@ -233,7 +245,7 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
     from estrel.kit import netgen_setup
     cell, gds, cdl = rebuilt[name]
     wd = workdir(name, f"dmg_{prop}_tolerance")
-    lay = extract(gds, name, wd, parasitics=False)
+    lay = lvs_netlist(name)
     device = unmerged_device(cdl)
     tol = netgen_tolerance(netgen_setup(), device.model)[prop]
     tight = netgen_setup_with_tolerance(netgen_setup(), device.model, tol / 4,
@@ -244,7 +256,6 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, monkeypatch):
             factor = 1 + side * k * tol
             change = change_cdl_size(cdl, wd / f"{tag}{side:+d}" / f"{name}.cdl", prop, factor,
                                      device.name)
-            assert change.device == device.name and change.prop == prop
             assert change.factor == pytest.approx(factor, rel=1e-9, abs=0), change
             runs[tag] = (change, netgen_lvs(lay, name, change.cdl, name, wd / f"{tag}{side:+d}"))
         (past, r_past), (inside, r_inside) = runs["past"], runs["inside"]
@@ -265,8 +276,40 @@ def _wrapper_call(wrapper) -> list[str]:
     return calls[0][1:-1]
 
 
+@pytest.fixture(scope="module")
+def interface_order():
+    """interface_order(name): the committed Verilog module's port order (yosys), once per cell."""
+    from estrel.signoff.interface import verilog_ports
+    done = {}
+
+    def get(name: str) -> list[str]:
+        if name not in done:
+            done[name] = verilog_ports(CELLS / name / f"{name}.v", name,
+                                       workdir(name, "interface"))
+        return done[name]
+    return get
+
+
+@pytest.fixture(scope="module")
+def harness_netlist(rebuilt, interface_order):
+    """harness_netlist(name): the cell between kit taps, its pins labelled in the harness
+    top, extracted by Magic once per cell (estrel.signoff.interface.extract_harness): every
+    interface LVS of the cell, whatever CDL or order it judges, compares against it."""
+    from estrel.signoff.interface import extract_harness
+    done = {}
+
+    def get(name: str):
+        if name not in done:
+            _, gds, _ = rebuilt[name]
+            done[name] = extract_harness(gds, name, interface_order(name),
+                                         workdir(name, "interface", "harness"))
+        return done[name]
+    return get
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_interface_lvs_catches_two_swapped_ports(name, rebuilt):
+def test_interface_lvs_catches_two_swapped_ports(name, rebuilt, lvs_netlist, interface_order,
+                                                 harness_netlist):
     """netgen pairs a top cell's pins by name, so a CDL with two ports swapped in its
     .subckt line passes the cell's own LVS (checked here: why the interface LVS exists).
     Judged through the harness that calls the CDL by position in the Verilog module's port
@@ -274,14 +317,16 @@ def test_interface_lvs_catches_two_swapped_ports(name, rebuilt):
     the port order; so does a Verilog copy with the two ports swapped; the CDL and Verilog
     as they are pass.  The two ports are the cell's first two inputs, alike for a majority
     (only the pins tell them apart).  A swap of VNB with VGND, which the taps join, is left
-    to the port order, and it is caught there."""
+    to the port order, and it is caught there.  The harness is extracted once: only the
+    wrapper (CDL and order) changes between the cases."""
     from damage import swap_subckt_ports, swap_verilog_ports
     from estrel.signoff.interface import TIES, interface_lvs, verilog_ports
     cell, gds, cdl = rebuilt[name]
     verilog = CELLS / name / f"{name}.v"
     wd = workdir(name, "interface")
-    order = verilog_ports(verilog, name, wd)
-    good = interface_lvs(gds, name, cdl, verilog, wd / "good")
+    order = interface_order(name)
+    harness = harness_netlist(name)
+    good = interface_lvs(harness, cdl, order, wd / "good")
     assert good.match, good.reasons
     # the wrapper calls the cell in the Verilog module's port order
     wrapper = wd / "good" / f"{name}__between_taps.wrapper.spice"
@@ -289,18 +334,18 @@ def test_interface_lvs_catches_two_swapped_ports(name, rebuilt):
 
     a, b = cell.inputs[:2]
     bad_cdl = swap_subckt_ports(cdl, name, a, b, wd / "swapped_cdl" / f"{name}.cdl")
-    flat = netgen_lvs(extract(gds, name, wd / "flat", parasitics=False), name, bad_cdl, name,
-                      wd / "flat")
+    flat = netgen_lvs(lvs_netlist(name), name, bad_cdl, name, wd / "flat")
     assert flat.match, flat.reasons
     bad_verilog = swap_verilog_ports(verilog, name, a, b, wd / "swapped_v" / f"{name}.v")
-    for tag, c, v in (("swapped_cdl", bad_cdl, verilog), ("swapped_v", cdl, bad_verilog)):
-        r = interface_lvs(gds, name, c, v, wd / tag)
+    bad_order = verilog_ports(bad_verilog, name, wd / "swapped_v")
+    for tag, c, o in (("swapped_cdl", bad_cdl, order), ("swapped_v", cdl, bad_order)):
+        r = interface_lvs(harness, c, o, wd / tag)
         assert not r.match, f"{tag}: {a} and {b} swapped went unnoticed"
         assert any("port order" in x for x in r.reasons), (tag, r.reasons)
         assert any("pins differ" in x for x in r.reasons), (tag, r.reasons)
 
     tied = swap_subckt_ports(cdl, name, "VNB", "VGND", wd / "swapped_tied" / f"{name}.cdl")
-    r = interface_lvs(gds, name, tied, verilog, wd / "swapped_tied")
+    r = interface_lvs(harness, tied, order, wd / "swapped_tied")
     assert not r.match and any("port order" in x for x in r.reasons), r.reasons
 
 

@@ -10,7 +10,8 @@ checks close the gap:
   interface order.  It catches a swap in either view, whichever two ports.
 * harness LVS (:func:`harness_lvs`): the cell placed between kit taps with its pin texts
   copied into the harness top (:func:`estrel.signoff.harness.between_taps`), extracted by
-  Magic, against a wrapper netlist that includes the CDL and instantiates the cell by
+  Magic (:func:`extract_harness`: once per cell, whatever the order or CDL judged against
+  it), against a wrapper netlist that includes the CDL and instantiates the cell by
   position in the interface order.  netgen first pairs the two subcircuits of the cell
   (their pins by name, whatever the order), then compares the harness tops, where the cell
   is one device whose pins are not interchangeable: a net the wrapper hands to the wrong
@@ -26,6 +27,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..run import ToolError, run
@@ -87,22 +89,38 @@ def wrapper_netlist(cdl: Path, cell: str, order: list[str], top: str, out: Path)
     return out
 
 
-def harness_lvs(gds: Path, cell: str, cdl: Path, order: list[str], workdir: Path) -> LvsResult:
-    """LVS of ``cell`` between kit taps (its pins labelled in the harness top) against the
-    wrapper that calls the CDL by position in ``order`` (see the module notes)."""
-    workdir = Path(workdir).resolve()
-    h = between_taps(gds, cell, workdir / f"{cell}__between_taps.gds", pins=tuple(_tied(order)))
-    lay = extract(h.gds, h.top, workdir, parasitics=False)
-    sch = wrapper_netlist(cdl, cell, order, h.top, workdir / f"{h.top}.wrapper.spice")
-    return netgen_lvs(lay, h.top, sch, h.top, workdir)
+@dataclass(frozen=True)
+class ExtractedHarness:
+    """The cell between kit taps, its pin texts in the harness top, extracted by Magic."""
+    spice: Path   # Magic's LVS netlist of the harness
+    top: str      # the harness top cell
+    cell: str     # the cell under test
 
 
-def interface_lvs(gds: Path, cell: str, cdl: Path, verilog: Path, workdir: Path) -> LvsResult:
-    """The port order of ``cdl`` against ``verilog``, and the harness LVS with the Verilog's
-    order as the interface order: it matches only if both hold; the reasons name each
-    failure (the order's first)."""
+def extract_harness(gds: Path, cell: str, ports: list[str], workdir: Path) -> ExtractedHarness:
+    """``cell`` of ``gds`` between kit taps, the texts of ``ports`` (any order: only which
+    pins the harness top has depends on them) copied into the harness top, extracted by
+    Magic for LVS in ``workdir``."""
     workdir = Path(workdir).resolve()
-    order = verilog_ports(verilog, cell, workdir)
-    lvs = harness_lvs(gds, cell, cdl, order, workdir)
-    reasons = port_order_reasons(cdl, cell, order) + lvs.reasons
+    h = between_taps(gds, cell, workdir / f"{cell}__between_taps.gds", pins=tuple(_tied(ports)))
+    return ExtractedHarness(extract(h.gds, h.top, workdir, parasitics=False), h.top, cell)
+
+
+def harness_lvs(harness: ExtractedHarness, cdl: Path, order: list[str],
+                workdir: Path) -> LvsResult:
+    """LVS of the extracted harness against the wrapper that calls the CDL by position in
+    ``order`` (see the module notes), netgen's files in ``workdir``."""
+    workdir = Path(workdir).resolve()
+    sch = wrapper_netlist(cdl, harness.cell, order, harness.top,
+                          workdir / f"{harness.top}.wrapper.spice")
+    return netgen_lvs(harness.spice, harness.top, sch, harness.top, workdir)
+
+
+def interface_lvs(harness: ExtractedHarness, cdl: Path, order: list[str],
+                  workdir: Path) -> LvsResult:
+    """The port order of ``cdl`` against ``order`` (the Verilog module's,
+    :func:`verilog_ports`), and the harness LVS with ``order`` as the interface order: it
+    matches only if both hold; the reasons name each failure (the order's first)."""
+    lvs = harness_lvs(harness, cdl, order, workdir)
+    reasons = port_order_reasons(cdl, harness.cell, order) + lvs.reasons
     return dataclasses.replace(lvs, match=not reasons, reasons=reasons)
