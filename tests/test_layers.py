@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import ast
 import textwrap
+from graphlib import CycleError, TopologicalSorter
 from pathlib import Path
 
 import pytest
@@ -135,60 +136,19 @@ def climbing(g: dict[str, dict[str, int]], layers) -> list[str]:
 
 
 def circles(g: dict[str, dict[str, int]]) -> list[list[str]]:
-    """One circle (a path that starts and ends at the same module) through each set of
-    modules that import each other."""
-    return [_path_back(g, s[0], set(s)) for s in import_sets(g)]
-
-
-def import_sets(g: dict[str, dict[str, int]]) -> list[list[str]]:
-    """The sets of modules that import each other, through others or directly (Tarjan's
-    strongly connected components of more than one module), each sorted."""
-    index: dict[str, int] = {}
-    low: dict[str, int] = {}
-    stack: list[str] = []
-    on_stack: set[str] = set()
-    sets: list[list[str]] = []
-
-    def visit(v: str) -> None:
-        index[v] = low[v] = len(index)
-        stack.append(v)
-        on_stack.add(v)
-        for w in sorted(g.get(v, ())):
-            if w not in index:
-                visit(w)
-                low[v] = min(low[v], low[w])
-            elif w in on_stack:
-                low[v] = min(low[v], index[w])
-        if low[v] == index[v]:
-            members = []
-            while True:
-                w = stack.pop()
-                on_stack.discard(w)
-                members.append(w)
-                if w == v:
-                    break
-            if len(members) > 1:
-                sets.append(sorted(members))
-
-    for v in sorted(g):
-        if v not in index:
-            visit(v)
-    return sorted(sets)
-
-
-def _path_back(g: dict[str, dict[str, int]], start: str, within: set[str]) -> list[str]:
-    """The shortest import path from ``start`` back to it inside one circle's modules."""
-    paths = {start: [start]}
-    todo = [start]
-    while todo:
-        v = todo.pop(0)
-        for w in sorted(g[v]):
-            if w == start:
-                return [*paths[v], start]
-            if w in within and w not in paths:
-                paths[w] = [*paths[v], w]
-                todo.append(w)
-    raise AssertionError(f"{start} is in a circle but no path leads back to it")
+    """An import circle of ``g``, as a path in which each module imports the next, from the
+    circle's first module by name back to it; empty if there is none.  graphlib finds one
+    circle at a time: once it is broken, the next run shows the next."""
+    try:
+        TopologicalSorter(g).prepare()
+    except CycleError as exc:
+        # args[1]: each node a predecessor of the next, here each module imported by the
+        # next (g maps a module to what it imports); reversed, each imports the next
+        loop = exc.args[1][:0:-1]
+        k = loop.index(min(loop))
+        loop = loop[k:] + loop[:k]
+        return [[*loop, loop[0]]]
+    return []
 
 
 # ----------------------------------------------------------------------------- estrel/
@@ -216,10 +176,9 @@ def test_no_import_climbs_a_layer(estrel_graph):
 
 
 def test_no_import_circle(estrel_graph):
-    found = import_sets(estrel_graph)
-    assert not found, "import circles:\n" + "\n".join(
-        f"{' -> '.join(_path_back(estrel_graph, s[0], set(s)))} (all of {', '.join(s)})"
-        for s in found)
+    found = circles(estrel_graph)
+    assert not found, "import circle (each module imports the next): " + " -> ".join(
+        f"{m}:{estrel_graph[m][n]}" for m, n in zip(found[0], found[0][1:])) + f" -> {found[0][0]}"
 
 
 # ----------------------------------------------------------------------------- the scan tried
