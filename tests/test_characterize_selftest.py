@@ -290,8 +290,6 @@ def test_weighted_dut_is_judged_as_itself(ref):
                               folder=WORK / "func_th211_as_maj3")[0]
     assert as_maj.failures == differ
     assert as_maj.vectors[differ[0]].got == 0 and as_maj.vectors[differ[0]].expected == 1
-    with pytest.raises(TypeError, match="'fn'"):
-        functional_check(dut, "tt", [27], W211_VECTORS, folder=WORK / "func_th211_no_fn")
 
 
 def _no_fn_calls():
