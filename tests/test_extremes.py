@@ -90,6 +90,8 @@ PS, FF, FJ = 1e-12, 1e-15, 1e-15
 TSPC = next(c for c in library() if c.name == "esmaj3tspc_1")
 # every input vector of the majority in product order, and the same reversed
 VECTORS = list(product((0, 1), repeat=3))
+# every (input, sorted sensitizing assignment) of the majority, in Bench.clk_to_q_runs' order
+RUN_KEYS = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
 
 
 def near(x, rel: float = 1e-9):
@@ -108,16 +110,13 @@ class StandIn:
     def __init__(self, answer=None):
         self.answer = answer
         self.logpath = Path("stand-in.log")
-        self.calls: list[tuple] = []
         self.ntran = 0
 
     def meas(self, specs):
         return self.answer(specs)
 
     def __getattr__(self, name):
-        def call(*args, **kw):
-            self.calls.append((name, args))
-        return call
+        return lambda *args, **kw: None
 
 
 def bare_bench(answer=None) -> Bench:
@@ -128,21 +127,29 @@ def bare_bench(answer=None) -> Bench:
     return b
 
 
+def runs_bench(runs) -> Bench:
+    """bare_bench whose clock-to-Q through (pin, assignment) answers
+    ``runs[(pin, sorted assignment)]`` and whose table period is fixed (no probe run);
+    clk_to_q_runs and what reduces over it stay real."""
+    b = bare_bench()
+    b.clk_to_q = lambda slew, load, period, pin, levels: runs[(pin, tuple(sorted(levels.items())))]
+    b.plan_period = lambda: 2e-9
+    return b
+
+
 # ------------------------------------------------------------------ characterization
 @pytest.mark.parametrize("reverse", [False, True], ids=["largest last", "largest first"])
 def test_clock_to_q_is_the_slowest_run(reverse):
     """The slowest Q rise and the slowest Q fall come from different runs; each keeps its own
     run's transition."""
-    keys = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
+    keys = RUN_KEYS
     n = len(keys)
     rises = spread(n, 100 * PS, 3 * PS)
     falls = spread(n, 120 * PS, 2 * PS)[::-1]      # the slowest fall where the rise is fastest
     if reverse:
         rises, falls = rises[::-1], falls[::-1]
     runs = {k: (rises[i], falls[i], 10 * PS + i * PS, 50 * PS + i * PS) for i, k in enumerate(keys)}
-    b = bare_bench()
-    b.clk_to_q = lambda sl, cl, per, pin, lv: runs[(pin, tuple(sorted(lv.items())))]
-    dr, df, sr, sf = b.clk_to_q_worst(10 * PS, 1 * FF, 2e-9)
+    dr, df, sr, sf = runs_bench(runs).clk_to_q_worst(10 * PS, 1 * FF, 2e-9)
     ir, jf = rises.index(max(rises)), falls.index(max(falls))
     assert ir != jf
     assert (dr, df) == (max(rises), max(falls))
@@ -322,41 +329,39 @@ def test_sense_swing_is_the_worst_vector(reverse):
                           min(l[2] for l in levels))
 
 
+class TieStandIn:
+    """tie_bench's stand-in: a run at handicap d passes when ``passes(d)``; each d tried is
+    appended to ``tried``."""
+
+    def __init__(self, passes, tried=None):
+        self.passes, self.tried = passes, [] if tried is None else tried
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def run(self, temp, d):
+        self.tried.append(d)
+        return SimpleNamespace(passed=self.passes(d))
+
+
 @pytest.mark.parametrize("margin", [-0.2, 0.13, 0.45])
 def test_tie_margin_is_the_passing_end(margin, monkeypatch):
     """The largest handicap every tie vector survives: the bisection's passing end, within
     one step below the true margin (the failing end would lie above it)."""
     tried = []
-
-    class Bench:
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            return False
-
-        def run(self, temp, d):
-            tried.append(d)
-            return SimpleNamespace(passed=d <= margin)
-    monkeypatch.setattr(SA, "tie_bench", lambda *a, **kw: Bench())
+    monkeypatch.setattr(SA, "tie_bench", lambda *a, **kw: TieStandIn(lambda d: d <= margin, tried))
     got = SA.tie_margin(None, MAJ3, "T")
     step = (SA.MARGIN_RANGE[1] - SA.MARGIN_RANGE[0]) / 2 ** SA.MARGIN_STEPS
     assert margin - step <= got <= margin
-    assert got in tried and got <= margin
+    assert got in tried
 
 
 def test_tie_margin_at_the_bracket_ends(monkeypatch):
     for passes, want in ((lambda d: True, SA.MARGIN_RANGE[1]), (lambda d: False, SA.MARGIN_RANGE[0])):
-        class Bench:
-            def __enter__(self):
-                return self
-
-            def __exit__(self, *exc):
-                return False
-
-            def run(self, temp, d, passes=passes):
-                return SimpleNamespace(passed=passes(d))
-        monkeypatch.setattr(SA, "tie_bench", lambda *a, **kw: Bench())
+        monkeypatch.setattr(SA, "tie_bench", lambda *a, passes=passes, **kw: TieStandIn(passes))
         assert SA.tie_margin(None, MAJ3, "T-1") == want
 
 
@@ -696,7 +701,7 @@ def independent_energy(reverse: bool):
     keys = list(VECTORS)
     static = dict(zip(keys, spread(8, 10 * FJ, 1 * FJ)[::-1 if reverse else 1]))
     static_rise = {k: 0.6 * x for k, x in static.items()}
-    tkeys = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
+    tkeys = RUN_KEYS
     vals = [(40 * FJ + 3 * k * FJ, 30 * FJ + 2 * k * FJ) for k in range(len(tkeys))]
     toggle = dict(zip(tkeys, vals[::-1] if reverse else vals))
     return static, static_rise, toggle
@@ -785,39 +790,22 @@ def test_independent_worst_levels_over_corners(reverse):
         "fallen_end": 0.09, "held_end": 1.60, "held_dip": 1.30}
 
 
-@pytest.mark.parametrize("reverse", [False, True], ids=["fastest third", "fastest fourth"])
+@pytest.mark.parametrize("reverse", [False, True],
+                         ids=["rise fastest 3rd, fall 5th", "rise fastest 4th, fall 2nd"])
 def test_driver_clock_to_q_is_the_fastest_input(reverse, monkeypatch, tmp_path):
     """A driver's clock-to-Q in the hold budget: the fastest Q rise and Q fall over every
     input and sensitizing assignment (which input brings Q changes the delay; the datasheet
     states the worst case wherever data changes a figure, and for the budget the fastest is
-    the worst)."""
+    the worst).  The fastest rise and the fastest fall are in different runs, so taking
+    the fastest-rise run's fall fails."""
     import estrel.signoff.characterize as CH
-    keys = [(p, tuple(sorted(lv.items()))) for p in MAJ3.inputs for lv in MAJ3.sensitizations(p)]
     rises = [70 * PS, 68 * PS, 61 * PS, 66 * PS, 69 * PS, 67 * PS]
-    falls = [80 * PS, 79 * PS, 74 * PS, 77 * PS, 78 * PS, 76 * PS]
+    falls = [80 * PS, 79 * PS, 77 * PS, 76 * PS, 74 * PS, 78 * PS]
     if reverse:
         rises, falls = rises[::-1], falls[::-1]
-    runs = {k: (rises[i], falls[i], 20 * PS, 20 * PS) for i, k in enumerate(keys)}
-
-    class FakeBench:
-        def __init__(self, dut, fn, corner, folder=None, cfg=None):
-            self.fn, self.s = fn, StandIn()
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *exc):
-            return False
-
-        def plan_period(self):
-            return 2e-9
-
-        clk_to_q_runs = CH.Bench.clk_to_q_runs      # the real loop over inputs and assignments
-
-        def clk_to_q(self, slew, load, period, pin=None, levels=None):
-            pin = pin or self.fn.inputs[0]
-            levels = self.fn.sensitization(pin) if levels is None else levels
-            return runs[(pin, tuple(sorted(levels.items())))]
-    monkeypatch.setattr(CH, "Bench", FakeBench)
+    assert rises.index(min(rises)) != falls.index(min(falls))
+    runs = {k: (rises[i], falls[i], 20 * PS, 20 * PS) for i, k in enumerate(RUN_KEYS)}
+    # only the bench is replaced; Bench.clk_to_q_runs, the loop that is judged, stays real
+    monkeypatch.setattr(CH, "Bench", lambda *a, **kw: runs_bench(runs))
     got = PLS.fastest_clock_to_q({"tspc": (None, MAJ3)}, "ff", 125.0, tmp_path, workers=1)
     assert got["tspc"] == (min(rises), min(falls)), (got, runs)
