@@ -44,7 +44,7 @@ Independent bench (tests/independent/ and the stage-1/3 tests that judge with it
 | independent/pl.py:write_time | per vector the shortest passing d (min), then the slowest vector (max) | test_independent_write_time_shortest_pass_slowest_vector |
 | independent/pl.py:ClockToQ.fastest, edge | the faster of Q rise / Q fall and its name | test_independent_clock_to_q_fastest_edge |
 | independent/pl.py:fastest_of | a driver's fastest Q rise and Q fall over its inputs and assignments | test_independent_driver_is_its_fastest_input |
-| independent/sa.py:sense_levels | fallen node: max end level; other: min end level and min dip | test_independent_sense_levels_are_the_worst |
+| independent/sa.py:sense_levels | fallen node: max end level; other: min end level and min dip (through worst_levels) | test_independent_sense_levels_are_the_worst |
 | test_pl_independent.py:Bench.budget | the fastest driver's faster edge | test_independent_budget_is_the_fastest_driver |
 | test_independent_bench.py:measured_figure | energy rows: max over toggling inputs, over Q = 0 / Q = 1 / all vectors; capacitance and clock-to-Q through Measured | test_independent_energy_rows_are_the_largest |
 | test_independent_bench.py:near_worst | the cases within the energy tolerance of the largest | test_independent_near_worst_is_near_the_largest |

@@ -108,20 +108,20 @@ def sense_levels(netlist: Path, subckt: str, inputs: Sequence[str], corner: str,
             meas += [f"meas tran {node}_e{i} find {v} at={end:.6g}",
                      f"meas tran {node}_m{i} min {v} from={rise:.6g} to={end:.6g}"]
     v = _ngspice(folder, _deck(netlist, subckt, inputs, corner, temp, sources, "\n".join(meas)))
-    fallen, held, dip = [], [], []
+    per_vector = []
     for i in range(n):
         a, b = nodes
         ends = {x: v[f"{x.lower()}_e{i}"] for x in nodes}
         down, up = (a, b) if ends[a] < ends[b] else (b, a)
-        fallen.append(ends[down])
-        held.append(ends[up])
-        dip.append(v[f"{up.lower()}_m{i}"])
-    return {"fallen_end": max(fallen), "held_end": min(held), "held_dip": min(dip)}
+        per_vector.append({"fallen_end": ends[down], "held_end": ends[up],
+                           "held_dip": v[f"{up.lower()}_m{i}"]})
+    return worst_levels(per_vector)
 
 
 def worst_levels(runs: Sequence[dict[str, float]]) -> dict[str, float]:
-    """The worst of several :func:`sense_levels` results (corners, temperatures): the
-    highest fallen-node end level, the lowest other-node end level and the lowest dip."""
+    """The worst of several levels (the vectors of :func:`sense_levels`, or its results at
+    several corners and temperatures): the highest fallen-node end level, the lowest
+    other-node end level and the lowest dip."""
     return {"fallen_end": max(r["fallen_end"] for r in runs),
             "held_end": min(r["held_end"] for r in runs),
             "held_dip": min(r["held_dip"] for r in runs)}
