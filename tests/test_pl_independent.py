@@ -54,7 +54,6 @@ import pytest
 from conftest import workdir
 from estrel import CELLS
 from estrel.cells import MAJ3, library
-from estrel.signoff.extract import subckt_ports
 from estrel.signoff.sim import reference_dut
 
 from independent import pl as PL
@@ -179,7 +178,7 @@ def bench(netlists) -> Bench:
         # input brings Q changes the delay, and the budget is the fastest), one deck each
         for d, (net, sub, fn) in drivers.items():
             jobs[(d, "c2q")] = pool.submit(
-                PL.clock_to_q_runs, net, sub, subckt_ports(net, sub), *FAST,
+                PL.clock_to_q_runs, net, sub, *FAST,
                 [(pin, lv) for pin in fn.inputs for lv in fn.sensitizations(pin)],
                 workdir("independent_pl", "c2q", d))
         got = {k: f.result() for k, f in jobs.items()}
@@ -317,6 +316,33 @@ def test_margin_check_turns_at_its_limit():
     for sign in (+1, -1):
         assert margin_holds(a - b + sign * MARGIN * 0.999, a, b)
         assert not margin_holds(a - b + sign * MARGIN * 1.001, a, b)
+
+
+@pytest.mark.parametrize("toggle,levels,ok", [
+    ("A", {"B": 1, "C": 0}, True),              # the others set, exactly
+    ("B", {"A": 0, "C": 1}, True),
+    ("A", {"B": 1}, False),                     # one input left floating
+    ("A", {"B": 1, "C": 0, "D": 1}, False),     # one level for no port
+    ("A", {"A": 0, "B": 1, "C": 0}, False),     # the toggling input also held
+    ("CLK", {"A": 0, "B": 1, "C": 0}, False),   # not a data input
+])
+def test_runs_must_set_every_other_input(toggle, levels, ok, tmp_path, monkeypatch):
+    """pulse_widths and clock_to_q_runs refuse, before any deck is run, a run that does not
+    toggle one data input with every other one set; a right run reaches ngspice (here a
+    stand-in that stops there)."""
+    class Ran(Exception):
+        pass
+
+    def stop(*a, **kw):
+        raise Ran
+    monkeypatch.setattr(PL, "_run", stop)
+    net = tmp_path / "esx.spice"
+    net.write_text(".subckt esx A B C CLK Q VGND VNB VPB VPWR\n.ends\n")
+    calls = (lambda: PL.pulse_widths(net, "esx", *FAST, tmp_path, toggle=toggle, levels=levels),
+             lambda: PL.clock_to_q_runs(net, "esx", *FAST, [(toggle, levels)], tmp_path))
+    for call in calls:
+        with pytest.raises(Ran if ok else ValueError):
+            call()
 
 
 @pytest.mark.parametrize("text,ok", [("10.1", True), ("9.9", True), ("10.3", False),

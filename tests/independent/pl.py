@@ -98,6 +98,13 @@ def _inst(netlist: Path, subckt: str, nets: Mapping[str, str], name: str = "xdut
     return S.instance(name, netlist, subckt, {**SUPPLIES, **nets})
 
 
+def _check_toggle(subckt: str, ins: Sequence[str], toggle: str, levels: Mapping[str, int]) -> None:
+    """A run toggles one data input of ``ins`` and sets every other one, no more: a missing
+    level would leave an input floating, an extra one names no port."""
+    if toggle not in ins or set(levels) != set(ins) - {toggle}:
+        raise ValueError(f"{subckt}: inputs {ins}, toggling {toggle} with levels {dict(levels)}")
+
+
 def _clock(edges: Sequence[float], falls: Sequence[float]) -> str:
     """CLK as PWL: low, rising with its 50 % at each of ``edges``, falling at ``falls``."""
     pts = [(0.0, 0.0)]
@@ -122,8 +129,7 @@ def pulse_widths(netlist: Path, subckt: str, corner: str, temp: float,
     rises = [t0 + k * period for k in range(edges)]
     falls = [r + period / 2 for r in rises]
     ins = inputs_of(netlist, subckt)
-    if toggle not in ins or set(levels) != set(ins) - {toggle}:
-        raise ValueError(f"{subckt}: inputs {ins}, toggling {toggle} with levels {dict(levels)}")
+    _check_toggle(subckt, ins, toggle, levels)
     body = [f"vdd_s vdd_s 0 {VDD}", f"vclk clk 0 {_clock(rises, falls)}"]
     flips = [r - period / 4 for r in rises]            # toggle: 1, 0, 1, ... at the edges
     body.append(_level_src("in_" + toggle.lower(), [0] + [(k + 1) % 2 for k in range(edges)],
@@ -362,23 +368,21 @@ def fastest_of(runs: Sequence[ClockToQ]) -> ClockToQ:
     return ClockToQ(min(r.rise for r in runs), min(r.fall for r in runs))
 
 
-def clock_to_q_runs(netlist: Path, subckt: str, ports: Sequence[str] | None, corner: str,
-                    temp: float, runs: Sequence[tuple[str, Mapping[str, int]]],
+def clock_to_q_runs(netlist: Path, subckt: str, corner: str, temp: float,
+                    runs: Sequence[tuple[str, Mapping[str, int]]],
                     folder: Path | None = None, period: float = 2e-9) -> list[ClockToQ]:
     """Clock-to-Q of Q rising and falling (10 ps CLK, 0.5 fF) for each run (``toggle``, the
     other inputs' ``levels``), one instance of the cell per run in one deck (the models
     load once; the instances share only CLK and the supplies, each has its own inputs and
     its own 0.5 fF): three rising CLK edges, the first sets Q low (``toggle`` low),
     ``toggle`` rises a quarter period before the second and falls a quarter period before
-    the third.  ``ports``: the subckt's ports in order (read from the netlist when None)."""
+    the third."""
     folder = Path(folder) if folder else default_folder(subckt, f"c2q_{corner}{temp:g}")
-    ports = list(ports or subckt_ports(netlist, subckt))
-    ins = [p for p in ports if p.upper() not in FIXED]
+    ins = inputs_of(netlist, subckt)
     if not runs:
         raise ValueError(f"{subckt}: no clock-to-Q run")
     for toggle, levels in runs:
-        if toggle not in ins or set(levels) != set(ins) - {toggle}:
-            raise ValueError(f"{subckt}: inputs {ins}, toggling {toggle} with levels {dict(levels)}")
+        _check_toggle(subckt, ins, toggle, levels)
     t0 = 0.3e-9
     rises = [t0 + k * period for k in range(3)]
     falls = [r + period / 2 for r in rises]
@@ -390,8 +394,7 @@ def clock_to_q_runs(netlist: Path, subckt: str, ports: Sequence[str] | None, cor
                                [rises[1] - period / 4, rises[2] - period / 4], DATA_RAMP))
         for p, b in levels.items():
             body.append(f"v{net[p]} {net[p]} 0 {VDD * b:g}")
-        body.append(S.instance(f"xdut{k}", netlist, subckt,
-                               {**SUPPLIES, "CLK": "clk", "Q": f"q{k}", **net}))
+        body.append(_inst(netlist, subckt, {"CLK": "clk", "Q": f"q{k}", **net}, f"xdut{k}"))
         body.append(f"cq{k} q{k} 0 {LOAD:g}")
         for name, r, edge in ((f"dr{k}", rises[1], "rise"), (f"df{k}", rises[2], "fall")):
             td = r - CLK_RAMP
