@@ -24,7 +24,7 @@ Sign-off and views (estrel/)
 | signoff/sense_amp.py:sense_swing | fallen node's highest end level, other node's lowest end level and lowest dip | test_sense_swing_is_the_worst_vector |
 | signoff/sense_amp.py:tie_margin | the largest handicap that still passes (bisection's passing end) | test_tie_margin_is_the_passing_end |
 | signoff/pulsed_latch.py:write_time | the largest write time over the input vectors (the slowest vector must be written) | test_write_time_is_the_slowest_vector |
-| signoff/pulsed_latch.py:pulse_window | narrowest pulse of the edges at ss (write side), widest at ff (hold side) | test_pulse_window_takes_narrowest_slow_widest_fast |
+| signoff/pulsed_latch.py:pulse_window (narrowest_pulse, widest_pulse) | narrowest pulse of the edges at ss (write side), widest at ff (hold side) | test_pulse_window_takes_narrowest_slow_widest_fast |
 | signoff/pulsed_latch.py:PulseWindow.write_margin | the smaller of the two slow corners' margins | test_pulsed_latch.py::test_proof_turns_at_zero_margin (cold/hot each at zero with the other 5 ps); test_write_margin_is_the_smaller |
 | signoff/pulsed_latch.py:hold_budget | fastest clock-to-Q over the drivers and their two edges (min: a faster driver races sooner) | test_hold_budget_is_the_fastest_edge |
 | signoff/pulsed_latch.py:fastest_clock_to_q | a driver's clock-to-Q: the fastest Q rise and Q fall over its inputs and sensitizing assignments (it was the first input's first assignment only until this test) | test_driver_clock_to_q_is_the_fastest_input |
@@ -52,8 +52,8 @@ Independent bench (tests/independent/ and the stage-1/3 tests that judge with it
 | test_pl_independent.py:Window.narrowest, widest | narrowest edge at each slow corner, widest at ff 125 C | test_independent_window_narrowest_slow_widest_fast |
 | independent/sa.py:worst_levels (test_central_cells' sense levels over corners) | fallen: max; other: min end, min dip | test_independent_worst_levels_over_corners |
 
-Repeated in tests that plant a fault (not a figure of their own): test_pulsed_latch.py's
-damaged chains take min / max of pl.pulse_width as pulse_window does.  Compared, not
+test_pulsed_latch.py's damaged chains take their pulses through the same narrowest_pulse /
+widest_pulse as pulse_window.  Compared, not
 reduced: test_block.py checks estrel_setup / estrel_hold against min over cell_timing on the
 routed block; test_characterize_selftest.py checks static_worst_cycle = max(low, high).
 

@@ -70,7 +70,7 @@ def test_chain_cut_to_one_stage_fails_the_proof(name, extracted):
     wd = workdir(name, "pl_cut")
     cut = Dut(chain_cut(dut.netlist, wd / "cut.spice"), dut.subckt, dut.ports)
     cold = w.slow[0]                  # ss -40 C
-    pulse = min(pl.pulse_width(cut, cell.fn, *pl.SLOW[0], wd / "pulse_slow"))
+    pulse = pl.narrowest_pulse(cut, cell.fn, *pl.SLOW[0], wd / "pulse_slow")
     bad = replace(w, slow=(replace(cold, pulse=pulse), *w.slow[1:]))
     print(bad.summary())
     assert bad.write_margin < 0 and not bad.proven
@@ -82,7 +82,7 @@ def test_chain_lengthened_fails_the_proof(name, extracted):
     w = committed_window(name)
     wd = workdir(name, "pl_long")
     long = Dut(chain_lengthened(dut.netlist, wd / "long.spice"), dut.subckt, dut.ports)
-    bad = replace(w, pulse_fast=max(pl.pulse_width(long, cell.fn, *pl.FAST, wd / "pulse_fast")))
+    bad = replace(w, pulse_fast=pl.widest_pulse(long, cell.fn, *pl.FAST, wd / "pulse_fast"))
     print(bad.summary())
     assert bad.pulse_fast > w.pulse_fast
     assert bad.hold_margin < 0 and not bad.proven

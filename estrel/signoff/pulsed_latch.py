@@ -267,6 +267,20 @@ def drivers(folder: Path) -> dict[str, tuple[Dut, ThresholdFunction]]:
     return out
 
 
+def narrowest_pulse(dut: Dut, fn: ThresholdFunction, corner: str, temp: float, folder: Path
+                    ) -> float:
+    """The write side's pulse at a slow corner: the narrowest of :func:`pulse_width`'s edges
+    (every edge must write the latch)."""
+    return min(pulse_width(dut, fn, corner, temp, folder))
+
+
+def widest_pulse(dut: Dut, fn: ThresholdFunction, corner: str, temp: float, folder: Path
+                 ) -> float:
+    """The hold side's pulse at the fast corner: the widest of :func:`pulse_width`'s edges
+    (the widest lets the next stage's data through soonest)."""
+    return max(pulse_width(dut, fn, corner, temp, folder))
+
+
 def pulse_window(cell: Cell, dut: Dut, folder: Path, budget: tuple[float, str] | None = None
                  ) -> PulseWindow:
     """The proof's figures on ``dut`` (the cell's extracted netlist or a damaged copy).
@@ -275,13 +289,13 @@ def pulse_window(cell: Cell, dut: Dut, folder: Path, budget: tuple[float, str] |
     sides = []
     for corner, temp in SLOW:
         tag = f"{corner}_{temp:g}"
-        pulse = min(pulse_width(dut, cell.fn, corner, temp, folder / f"pulse_{tag}"))
+        pulse = narrowest_pulse(dut, cell.fn, corner, temp, folder / f"pulse_{tag}")
         write, vec = write_time(dut, cell.fn, corner, temp, folder / f"write_{tag}")
         sides.append(WriteSide(corner_name(corner, temp), pulse, write, vec))
-    fast = pulse_width(dut, cell.fn, *FAST, folder / "pulse_fast")
+    fast = widest_pulse(dut, cell.fn, *FAST, folder / "pulse_fast")
     if budget is None:
         budget = hold_budget(folder / "budget")
-    return PulseWindow(tuple(sides), max(fast), *budget)
+    return PulseWindow(tuple(sides), fast, *budget)
 
 
 def hold_budget(folder: Path) -> tuple[float, str]:
