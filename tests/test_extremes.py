@@ -112,7 +112,7 @@ class StandIn:
         self.logpath = Path("stand-in.log")
         self.ntran = 0
 
-    def meas(self, specs):
+    def meas(self, specs, required=(), what=""):     # answers every measure: none fails
         return self.answer(specs)
 
     def __getattr__(self, name):

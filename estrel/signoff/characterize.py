@@ -291,9 +291,9 @@ class Bench:
         e2, e3 = e1 + period, e1 + 2 * period
         self.s.tran(e3 + period / 2 - rd, self.cfg.tmax)
         m = self.s.meas([self.m_delay("dr", e2 - rc, True), self.m_delay("df", e3 - rc, False),
-                         self.m_slew("sr", e2 - rc, True), self.m_slew("sf", e3 - rc, False)])
-        if None in m.values():
-            raise SimError(f"clock-to-Q at slew {clk_slew:g}, load {load:g}: {m}; see {self.s.logpath}")
+                         self.m_slew("sr", e2 - rc, True), self.m_slew("sf", e3 - rc, False)],
+                        required=("dr", "df", "sr", "sf"),
+                        what=f"clock-to-Q at slew {clk_slew:g}, load {load:g}")
         return m["dr"], m["df"], m["sr"], m["sf"]
 
     def clk_to_q_runs(self, clk_slew: float, load: float, period: float
@@ -365,9 +365,8 @@ class Bench:
                 self.blip(pin, t1, t2, slew, True)
             self.s.tran(t2 + r / 2 + settle + 0.05e-9, self.cfg.tmax)
             m = self.s.meas([f"qr integ i({src}) from={t1 - r / 2:.6g} to={t1 + r / 2 + settle:.6g}",
-                             f"qf integ i({src}) from={t2 - r / 2:.6g} to={t2 + r / 2 + settle:.6g}"])
-            if None in m.values():
-                raise SimError(f"pin cap {pin}: {m}; see {self.s.logpath}")
+                             f"qf integ i({src}) from={t2 - r / 2:.6g} to={t2 + r / 2 + settle:.6g}"],
+                            required=("qr", "qf"), what=f"pin cap {pin}")
             # ngspice source current flows + -> - through the source: delivering charge is negative.
             label = ("" if clk is None else f"CLK={clk} ") + " ".join(f"{p}={v}" for p, v in levels.items())
             out[label] = [-m["qr"] / VDD, m["qf"] / VDD]
@@ -404,9 +403,10 @@ class Bench:
                           f"{nm}b integ i(vpb) from={x:.6g} to={y:.6g}"]
             return specs, names
 
+        def measured(specs: list[str]) -> dict:
+            return self.s.meas(specs, required=[sp.split()[0] for sp in specs], what="energy")
+
         def joules(m: dict, names: tuple[str, str]) -> tuple[float, float]:
-            if None in m.values():
-                raise SimError(f"energy: {m}; see {self.s.logpath}")
             return tuple(-VDD * (m[f"{nm}p"] + m[f"{nm}b"]) for nm in names)
 
         static: dict[str, list[float]] = {}
@@ -416,7 +416,7 @@ class Bench:
             self.clock(e0, T, cfg.energy_clk_slew)
             self.s.tran(edges[2] + 0.625 * T + 1e-12, cfg.tmax)
             specs, names = cycle(edges[2])
-            static["".join(map(str, bits))] = list(joules(self.s.meas(specs), names))
+            static["".join(map(str, bits))] = list(joules(measured(specs), names))
         toggle: dict[str, list[float]] = {}
         for pin in self.fn.inputs:
             for levels in self.fn.sensitizations(pin):
@@ -429,7 +429,7 @@ class Bench:
                 self.s.tran(edges[4] + 0.625 * T + 1e-12, cfg.tmax)
                 specs3, n3 = cycle(edges[3])     # Q rises at odd edges
                 specs4, n4 = cycle(edges[4])
-                m = self.s.meas(specs3 + specs4)
+                m = measured(specs3 + specs4)
                 label = f"{pin} ({' '.join(f'{p}={v}' for p, v in levels.items())})"
                 toggle[label] = [sum(joules(m, n3)), sum(joules(m, n4))]
         cl = cfg.energy_load

@@ -211,11 +211,10 @@ class ConstraintBench:
                  f"back when v(q)={H:g} td={start:.9g} {back}=1"]
         if tend is not None:
             specs.append(f"qend find v(q) at={tend - 2e-12:.9g}")
-        m = b.s.meas(specs)
+        m = b.s.meas(specs, required=() if tend is None else ("qend",),
+                     what="constraint run: no Q sample at its end")
         if tend is None:
             return m["d"], False, m["back"]
-        if m["qend"] is None:
-            raise SimError(f"constraint run: no Q sample at {tend:.4g} s; see {b.s.logpath}")
         held = m["back"] is None and ((m["qend"] > H) if q_rising else (m["qend"] < H))
         return m["d"], held, m["back"]
 
