@@ -51,8 +51,9 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 
 The cells and the kit reference pair are characterized side by side, one worker per core.
 `make library` took 1790 s on 8 cores (commit 4496ee6, with other jobs sharing the cores;
-`reports/characterization_cost.md`: the pl cell alone is most of it, 1706 s of wall time in
-one worker); `make block` 21 s on 1 core (commit 846dc68). `make test` on 2 cores
+`reports/characterization_cost.md`: 3110 CPU-s of characterization and check over the four
+DUTs, the pl cell alone 1701 CPU-s and 1706 s of wall time in one worker); `make block` 21 s
+and 19 CPU-s on 1 core (`/usr/bin/time`, the tree of commit 846dc68). `make test` on 2 cores
 (`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME, nothing else running)
 passed in 2024 s at commit 0255608: stage 1 698 s (of it the pl cell's independent bench
 232 s, which the next commit cuts by running each driver's clock-to-Q runs in one deck),
@@ -174,8 +175,11 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
   passing end plus a 0.1 ps guard, so that the check at v holds on another host's floating
   point: the transient step moved 0.05 % either way, another path through ngspice's step
   control, moved esmaj3tspc_1's searched values by up to 0.03 ps, and the project's CI host
-  ran through a deck at which this machine's ngspice stopped; `build/scratch`-style run of
-  the check at both steps, at commit 79ea043 on 2 cores, not kept as a script). The search also confirms the
+  ran through a deck at which this machine's ngspice stopped: a run of the check of
+  esmaj3tspc_1's values then committed at both steps by hand, at commit 79ea043, one core
+  each, 572 and 569 CPU-s (every figure measured again with it), its script the forerunner of
+  `tests/cost/step_perturbation.py`).
+  The search also confirms the
   check's failure 0.5 ps below v, and searches again below where nothing fails there: on the
   self-test's behavioural five-input DUT the clock-to-Q jitters by 0.5 ps from one offset to
   the next, and a failure the runs below it did not repeat had left a value 0.5 ps
@@ -210,17 +214,17 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
   then checks every value it found by its bracket, as CI will, in the same session.
 
 What each economy saves (`reports/search_ablation.md`: `python tests/cost/search_ablation.py`
-at commit eb8c877, whose search code is 1473246's, README.md differing; the six plans side by
-side on 6 cores): every setup/hold value of esmaj3tspc_1 at tt 27 C, once per plan.
+at commit 125bd93, the six plans side by side on 4 cores while two test runs shared the
+machine): every setup/hold value of esmaj3tspc_1 at tt 27 C, once per plan.
 
-| plan | transients | CPU-s | x the characterizer's | largest difference of a value |
-|---|---|---|---|---|
-| every economy (the characterizer) | 1180 | 235 | 1.00 | – |
-| without warm starts (cold bracket at every point) | 2432 | 462 | 1.96 | 0.02 ps |
-| without the worst assignment first | 1711 | 339 | 1.44 | 0.03 ps |
-| without short windows (long runs only) | 1142 | 315 | 1.34 | 0.03 ps |
-| without regula falsi (bisection only) | 1396 | 262 | 1.11 | 0.03 ps |
-| plain bisection (long runs, cold bracket, no economy) | 2963 | 811 | 3.44 | 0.03 ps |
+| plan | transients | CPU-s | wall (s) | x the characterizer's CPU-s | largest difference of a value |
+|---|---|---|---|---|---|
+| every economy (the characterizer) | 1329 | 319 | 330 | 1.00 | – |
+| without warm starts (cold bracket at every point) | 2564 | 610 | 622 | 1.92 | 0.03 ps |
+| without the worst assignment first | 1852 | 450 | 462 | 1.41 | 0.02 ps |
+| without short windows (long runs only) | 1289 | 415 | 426 | 1.30 | 0.03 ps |
+| without regula falsi (bisection only) | 1540 | 354 | 356 | 1.11 | 0.03 ps |
+| plain bisection (long runs, cold bracket, no economy) | 3145 | 1056 | 1057 | 3.31 | 0.03 ps |
 
 Warm starts save the most (half the runs); short windows save CPU-s, not transients (fewer
 but longer runs without them); regula falsi helps only where the push-out sets the boundary
@@ -238,7 +242,7 @@ s; "wall" is each DUT's session, characterization and check together):
 | esmaj3pl_1 | 108 | 1889 | 1272 | 490 | 429 | 1706 |
 | esmaj3sa_1 | 108 | 1199 | 561 | 363 | 207 | 771 |
 | kit pair (datasheet point only) | 12 | 339 | 100 | 59 | 24 | 124 |
-| five-input self-test DUT (`reports/cost_five_input.md`, commit 8aaf312, 1 core) | 180 | 2797 | 768 | 1443 | 429 | – |
+| five-input self-test DUT (`reports/cost_five_input.md`, commit 125bd93, 1 core) | 180 | 2786 | 814 | 1443 | 508 | 1323 |
 
 Setup and hold (with their reference runs) are about 90 % of a characterization. Against
 the goal this search was built to, at most 400 CPU-s to characterize a 3-input cell and
@@ -266,8 +270,10 @@ confirmation run) gave 26 of the 324 setup/hold values 0.01 to 0.03 ps apart: a 
 outcome near a boundary depends a little on what its session ran before it. The project's
 CI host takes another path through ngspice's step control than this machine (it ran through
 a deck at which this machine's ngspice stopped), so the guard is 0.1 ps, and
-`tests/cost/step_perturbation.py` (`reports/step_perturbation.md`) checks every committed
-value by its bracket with the largest step moved 0.05 % down and up.
+`tests/cost/step_perturbation.py` checks every committed value by its bracket with the
+largest step moved 0.05 % down and up: all 324 held at both steps
+(`reports/step_perturbation.md`, commit 125bd93 on 6 cores, one process per cell and step:
+144 to 355 CPU-s and about as many seconds each, 1383 CPU-s in all).
 
 ## CI
 
