@@ -55,14 +55,15 @@ The cells and the kit reference pair are characterized side by side, one worker 
 DUTs, the pl cell alone 1701 CPU-s and 1706 s of wall time in one worker); `make block` 21 s
 and 19 CPU-s on 1 core (`/usr/bin/time`, the tree of commit 846dc68). `make test` on 2 cores
 (`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME, nothing else running)
-passed in 2024 s at commit 0255608: stage 1 698 s (of it the pl cell's independent bench
-232 s, which the next commit cuts by running each driver's clock-to-Q runs in one deck),
-the block 25 s, stage 3 1298 s (its background rebuild, which measures every figure again
-and checks every committed setup/hold value by its bracket, 1253 s niced under stages 1 and
-2; the independent bench's fixture 528 s, with the setup/hold claims tried at the slowest
-CLK slew too), stage 4 3 s; plus about a minute for the first install. At commit 5f0d6aa,
-before the checks of issue 15 and the slow-clock trials, it took 1247 s; before the 3 x 3
-tables, 3373 s.
+passed in 1880 s at commit 570d40f (`/usr/bin/time` around `.ci/run`: 1900 s with the
+install, 3595 CPU-s): stage 1 630 s, the block 27 s, stage 3 1217 s (about 600 s of it
+waiting for its background rebuild, which measures every figure again and checks every
+committed setup/hold value by its bracket, 1250 s from the run's start, niced under stages 1
+and 2; then its tests, of which the independent bench's fixture, with the setup/hold claims
+tried at the slowest CLK slew too, 478 s), stage 4 6 s. At
+commit 0255608 it took 2024 s (stage 1 698 s: the pl cell's independent bench ran each
+driver's clock-to-Q runs in decks of their own, 232 s); at 5f0d6aa, before the checks of
+issue 15 and the slow-clock trials, 1247 s; before the 3 x 3 tables, 3373 s.
 
 ### Where the figures come from
 
