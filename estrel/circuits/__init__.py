@@ -1,2 +1,2 @@
-"""Circuits: each cell's transistor netlist, written by hand from its logic, never read
-back from the layout. The CDL views and the LVS references are made from these."""
+"""Circuits: each cell's transistor netlist, written directly as a transistor table from its
+logic, never read back from the layout. The CDL views and the LVS references are made from these."""

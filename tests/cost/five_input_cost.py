@@ -1,5 +1,6 @@
 """The characterization's cost for a five-input cell, measured (not a test: a measurement
-quoted in the README; run by hand, it writes reports/cost_five_input.md).
+quoted in the README; run outside CI by the command below, it writes
+reports/cost_five_input.md, which names its run).
 
     .venv/bin/python tests/cost/five_input_cost.py
 

@@ -1,5 +1,6 @@
 """What each economy of the setup/hold search saves, measured (not a test: a measurement
-quoted in the README; run by hand, it writes reports/search_ablation.md).
+quoted in the README; run outside CI by the command below, it writes
+reports/search_ablation.md, which names its run).
 
     .venv/bin/python tests/cost/search_ablation.py [cell]
 

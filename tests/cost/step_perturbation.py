@@ -1,6 +1,6 @@
 """The bracket check of every committed setup/hold value with ngspice's step moved, measured
-(not a test: a measurement quoted in the README; run by hand, it writes
-reports/step_perturbation.md).
+(not a test: a measurement quoted in the README; run outside CI by the command below, it
+writes reports/step_perturbation.md, which names its run).
 
     .venv/bin/python tests/cost/step_perturbation.py
 
