@@ -1,13 +1,17 @@
 """The test run (``make test``, called by .ci/run): every check, in stages, stopping at the
 first failing stage.
 
-  1. central cells   nokit; the import layers of estrel/; PENDING.md; bad inputs refused
+  1. central cells   nokit; the import layers of estrel/; no tracked file saying a person
+                     did what a program or the team did; PENDING.md; bad inputs refused
                      with committed views untouched; every gate failing on a removed or
                      garbled input and on one item of several (tests/test_gate_inputs.py);
                      every worst, least and greatest value tried on unequal inputs in both
                      orders (tests/test_extremes.py); rebuilt from source; DRC (Magic, KLayout) between taps and in an
-                     abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
-                     ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
+                     abutment array; LVS; the Verilog models and post-layout simulation
+                     at tt 27 C, ss -40 C and ss 125 C under timed stimuli that change the
+                     inputs while CLK is high and while it is low (a latch or a register
+                     on both edges fails them); pins on hd tracks; no kit twin; damaged
+                     copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
   3. Liberty arcs    the library regenerated from source, each committed setup/hold value
                      checked by its bracket instead of searched; every committed view (CDL,
@@ -41,9 +45,11 @@ from pathlib import Path
 from estrel import BUILD, REPO
 
 STAGES = [
-    ("central cells", ["tests/test_kit.py", "tests/test_layers.py", "tests/test_pending.py",
+    ("central cells", ["tests/test_kit.py", "tests/test_layers.py", "tests/test_wording.py",
+                       "tests/test_pending.py",
                        "tests/test_bad_inputs.py", "tests/test_gate_inputs.py",
-                       "tests/test_vectors.py", "tests/test_extremes.py",
+                       "tests/test_vectors.py", "tests/test_edge_stimulus.py",
+                       "tests/test_extremes.py",
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),

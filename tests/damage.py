@@ -555,6 +555,14 @@ def chain_lengthened(netlist: Path, out: Path, extra: int = LONG_EXTRA) -> Path:
     return write_lines(lines, out)
 
 
+def chain_tied_high(netlist: Path, out: Path) -> Path:
+    """The pulsed latch's delay chain's end tied high: the devices gated by CLKDB (the NAND
+    that makes PB) take VPWR instead, so PB is the inverse of the buffered clock and the
+    pulse lasts as long as CLK is high: a latch open while CLK is high, not a register."""
+    last = CHAIN[-1]
+    return write_lines(_regated(read_for_edit(netlist, out), netlist, last, "VPWR"), out)
+
+
 def move_lef_pin(lef: Path, pin: str, dx: float, out: Path) -> Path:
     """Shift every RECT of ``pin`` in a LEF by ``dx`` um."""
     text = Path(lef).read_text()

@@ -14,30 +14,27 @@ from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
 from estrel.signoff.harness import TAP_REACH, abutment_arrays, between_taps
 from estrel.signoff.lvs import netgen_lvs
-from estrel.signoff.sim import VDD, Dut, functional_check, read_vectors, vectors_file
-from estrel.signoff.verilog_model import model_q
+from estrel.signoff.sim import (VDD, Q_BAND, Dut, functional_check, q_read, read_vectors,
+                                stimuli, stimulus_check, vectors_file)
+from estrel.signoff.verilog_model import model_trace
 from estrel.signoff.tracks import pins_off_track
 from estrel.signoff.xor import kit_twins
 from estrel import CELLS, REPO
 
 NAMES = [c.name for c in library() if c.name in CENTRAL]
 STYLE = {c.name: c.style for c in library()}
-# Full-swing outputs: Q must sit within 10 % of the rails in every sampled cycle.
-SWING = 0.10 * VDD
 
 
-def q_swing_ok(min_high: float, max_low: float) -> bool:
-    """Q's lowest level while 1 at least VDD - SWING, its highest while 0 at most SWING."""
-    return min_high >= VDD - SWING and max_low <= SWING
-
-
-@pytest.mark.parametrize("min_high,max_low,ok", [
-    (VDD - SWING, SWING, True),                       # at both limits
-    (VDD - SWING - 0.005, 0.0, False), (VDD, SWING + 0.005, False),   # just past, each side
-    (VDD - SWING + 0.005, SWING - 0.005, True),       # just inside
+@pytest.mark.parametrize("v,q", [
+    (VDD - Q_BAND, 1), (Q_BAND, 0),                       # at both limits
+    (VDD - Q_BAND - 0.005, None), (Q_BAND + 0.005, None),  # just past, each side
+    (VDD - Q_BAND + 0.005, 1), (Q_BAND - 0.005, 0),        # just inside
 ])
-def test_output_swing_gate_turns_at_its_limit(min_high, max_low, ok):
-    assert q_swing_ok(min_high, max_low) is ok
+def test_q_band_turns_at_its_limit(v, q):
+    """Full-swing Q: within 10 % of VDD of a rail it reads as that rail's value, at every
+    sample and over every held window of the post-layout check; between the bands as
+    neither."""
+    assert q_read(v) == q
 
 
 def vectors_for(cell):
@@ -360,40 +357,76 @@ def sim_dut(extracted):
     return {name: extracted[name] for name in NAMES}
 
 
-def expected_q(cell, vectors):
-    """What the committed Verilog model of the cell says Q is after each vector."""
-    return model_q(CELLS / cell.name / f"{cell.name}.v", cell.name, cell.inputs, vectors,
-                   workdir(cell.name, "model"))
+def model_runs(cell) -> list:
+    """The committed Verilog model of the cell (Icarus) on every timed stimulus of its
+    function: the reference the post-layout simulation is judged against.  Each run must
+    itself follow the function and the rising edge (test_edge_stimulus checks it too)."""
+    out = []
+    for k, st in enumerate(stimuli(cell.fn)):
+        m = model_trace(CELLS / cell.name / f"{cell.name}.v", cell.name, st, cell.fn,
+                        workdir(cell.name, f"model_{k}"))
+        assert m.faults() == [], m.faults()[:4]
+        out.append((st, m))
+    return out
 
 
 @pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
 @pytest.mark.parametrize("name", NAMES)
 def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut):
+    """ngspice on the extraction under every timed stimulus of the cell's function (the edge
+    stimulus of its vector file and each case: inputs changed while CLK is high and while it
+    is low), against the Verilog model's Q at every sample and over every held window."""
     cell = rebuilt[name][0]
-    vectors = read_vectors(vectors_for(cell), cell.function)
-    want = expected_q(cell, vectors)
-    assert want == [cell.function(*v) for v in vectors], "Verilog model disagrees with the cell's function"
-    q_moves = {(a, b) for a, b in zip(want, want[1:]) if a != b}
-    assert q_moves == {(0, 1), (1, 0)}, "vectors must make Q rise and fall"
-    results = functional_check(sim_dut[name], corner, temps, vectors, fn=cell.fn,
-                               folder=workdir(name, f"func_{corner}"))
-    assert postlayout_faults(results, want, temps) == []
+    runs = model_runs(cell)
+    moves = {(a.expect, b.expect) for st, _ in runs
+             for a, b in zip(st.expected(cell.fn), st.expected(cell.fn)[1:])}
+    assert {(0, 1), (1, 0)} <= moves, "stimuli must make Q rise and fall"
+    for k, (st, model) in enumerate(runs):
+        results = stimulus_check(sim_dut[name], corner, temps, st, cell.fn,
+                                 folder=workdir(name, f"stimulus_{k}_{corner}"))
+        assert postlayout_faults(results, model, temps) == [], st.source
 
 
-def postlayout_faults(results, want: list[int], temps) -> list[str]:
-    """What fails the post-layout check of one corner (a FunctionalResult per temperature):
-    a temperature asked for and not simulated, Q after a vector other than the Verilog
-    model's, Q's swing outside q_swing_ok (or not measured); empty when it passes."""
+def postlayout_faults(results, model, temps) -> list[str]:
+    """What fails the post-layout check of one corner under one stimulus (a StimulusResult
+    per temperature, against the model's StimulusResult): a temperature asked for and not
+    simulated, Q at a sample other than the model's (or unknown), Q out of its band in a held
+    window (its level not measured is out of it); empty when it passes."""
     out = []
     if [r.temp for r in results] != list(temps):
         out.append(f"simulated at {[r.temp for r in results]} C, asked for {list(temps)} C")
     for res in results:
-        got = [v.got for v in res.vectors]
-        if got != want:
-            out.append(f"{res.corner} {res.temp:g} C: Q {got}, model {want}")
-        if res.min_high is None or res.max_low is None or not q_swing_ok(res.min_high, res.max_low):
-            out.append(f"{res.corner} {res.temp:g} C: Q swing {res.max_low}..{res.min_high} V")
+        where = f"{res.corner} {res.temp:g} C"
+        if res.samples != model.samples:
+            out.append(f"{where}: other samples than the model's")
+            continue
+        out += [f"{where}: Q {g} at {s.time_ns:g} ns, model {m}"
+                for s, g, m in zip(res.samples, res.got, model.got) if g != m]
+        out += [f"{where}: Q left {q} between {a:g} and {b:g} ns (worst {v} V)"
+                for (a, b, q), ok, v in zip(res.windows, res.held, res.levels)
+                if not ok or v is None or q_read(v) != q]
     return out
+
+
+def test_postlayout_check_sees_a_latch(rebuilt, sim_dut):
+    """Why the stimuli change the inputs while CLK is high: the pulsed latch with its delay
+    chain's end tied high (damage.chain_tied_high: the pulse lasts as long as CLK is high, a
+    latch open while CLK is high) passes the functional bench, whose inputs change only while
+    CLK is low, and fails the timed stimuli at tt 27 C (tspc and sa have no such damage)."""
+    from damage import chain_tied_high
+    name = next(n for n in NAMES if STYLE[n] == "pl")
+    cell = rebuilt[name][0]
+    wd = workdir(name, "dmg_latch")
+    bad = Dut.from_netlist(chain_tied_high(sim_dut[name].netlist, wd / "latch.spice"), name,
+                           cell.inputs)
+    vectors = read_vectors(vectors_for(cell), cell.function)
+    old = functional_check(bad, "tt", (27,), vectors, fn=cell.fn, folder=wd / "func")[0]
+    assert old.passed, "the damaged cell was meant to pass the functional bench"
+    for k, (st, model) in enumerate(model_runs(cell)):
+        res = stimulus_check(bad, "tt", (27,), st, cell.fn, folder=wd / f"stimulus_{k}")
+        faults = postlayout_faults(res, model, (27,))
+        assert faults, f"{st.source}: a latch open while CLK is high went unnoticed"
+        assert any("CLK 1" in f for f in res[0].faults()), res[0].faults()
 
 
 @pytest.mark.parametrize("name", [n for n in NAMES if STYLE[n] == "tspc"])

@@ -9,8 +9,9 @@ with numbers within their tolerance, pictures pixel by pixel), in both direction
 
 * (tests/test_liberty_whole.py: the Liberty functions evaluated on every input vector, the
   library Liberty holding exactly the cells' files);
-* lib/estrel.v simulated like each cell's model: Q of every vector of tests/cases is the
-  threshold function's;
+* lib/estrel.v and each cell's model simulated on every timed stimulus of the cell's
+  function (inputs changed while CLK is high and while it is low): in stage 1,
+  tests/test_edge_stimulus.py; here a library file with a changed function must fail them;
 * every committed setup and hold value holds its bracket (the regeneration checked each, see
   estrel.signoff.constraint): at it every sensitizing assignment of the other inputs passes
   (Q captured and held to the next clock edge), 0.5 ps to the unsafe side one fails
@@ -181,29 +182,19 @@ def test_picture_tolerance_at_its_limit(tmp_path):
 
 
 # ------------------------------------------------------------------ the library Verilog
-def lib_verilog_q(verilog: Path, name: str, folder: Path) -> tuple[list[int], list[int]]:
-    """(Q of the model in ``verilog``, Q of the threshold function) for the cell's vectors."""
-    from estrel.signoff.sim import read_vectors, vectors_file
-    from estrel.signoff.verilog_model import model_q
-    cell = CELL[name]
-    vectors = read_vectors(vectors_file(cell.fn), cell.fn)
-    return (model_q(verilog, name, cell.inputs, vectors, folder),
-            [cell.function(*v) for v in vectors])
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_library_verilog_simulates_the_function(name):
-    for verilog in (LIB / "estrel.v", CELLS / name / f"{name}.v"):
-        got, want = lib_verilog_q(verilog, name, workdir(name, "model_" + verilog.parent.name))
-        assert got == want, verilog
-
-
 @pytest.mark.parametrize("name", NAMES)
 def test_changed_library_verilog_function_is_caught(name, regenerated_library, tmp_path):
+    """lib/estrel.v with the cell's function changed: its model fails a timed stimulus of the
+    cell's function (the committed files pass them: test_edge_stimulus, stage 1) and differs
+    from the regenerated library file."""
     from damage import change_verilog_function
+    from estrel.signoff.sim import stimuli
+    from estrel.signoff.verilog_model import model_trace
+    cell = CELL[name]
     bad = change_verilog_function(LIB / "estrel.v", name, "(A & B)", tmp_path / "estrel.v")
-    got, want = lib_verilog_q(bad, name, tmp_path / "model")
-    assert got != want, "the simulation missed a changed function"
+    runs = [model_trace(bad, name, st, cell.fn, tmp_path / f"model_{k}")
+            for k, st in enumerate(stimuli(cell.fn))]
+    assert all(not r.passed for r in runs), "the simulation missed a changed function"
     assert COMPARATORS[".v"](bad, regenerated_library["lib"] / "estrel.v")
 
 

@@ -7,7 +7,7 @@ item set it.  No ngspice: the benches are given a stand-in session (or the bench
 reduce over is replaced), so the reduction itself runs as in a real run; the one tool run
 is tclsh on block/sta.tcl's ``worst`` proc.  Every min/max (and <=/>= of a named edge)
 listed below was swapped in turn in a scratch edit of the worktree, restored after, and
-this file then failed (by hand, not in CI).
+this file then failed (runs outside CI, while this file was written; CI runs it unswapped).
 
 The reductions (file:function; what it picks and why; the test that covers it):
 
@@ -21,6 +21,7 @@ Sign-off and views (estrel/)
 | signoff/constraint.py:search_point | setup and hold: the largest value over the assignments (a later data edge/longer hold is worse) | test_constraint_search.py::test_worst_assignment_whichever_comes_first (setup, both orders, both first); test_hold_takes_the_largest_assignment (hold) |
 | signoff/constraint.py:_Seen.ends | least passing offset, greatest failing offset below it (the bracket) | test_bracket_ends_are_least_pass_greatest_fail |
 | signoff/sim.py:FunctionalBench.run | per vector min(Q) when Q should be 1, max(Q) when 0; ``min_high`` = min, ``max_low`` = max over vectors (the swing gate) | test_functional_swing_is_the_worst_vector |
+| signoff/sim.py:stimulus_check | per held window of a timed stimulus, Q's min (ngspice meas) while it must be 1, max while 0 (the post-layout band) | test_stimulus_window_level_is_the_worst_point |
 | signoff/sense_amp.py:sense_swing | fallen node's highest end level, other node's lowest end level and lowest dip | test_sense_swing_is_the_worst_vector |
 | signoff/sense_amp.py:tie_margin | the largest handicap that still passes (bisection's passing end) | test_tie_margin_is_the_passing_end |
 | signoff/pulsed_latch.py:write_time | the largest write time over the input vectors (the slowest vector must be written) | test_write_time_is_the_slowest_vector |
@@ -302,6 +303,50 @@ def test_functional_swing_is_the_worst_vector(reverse):
     assert [v.level for v in res.vectors] == [qmin[k] if w else qmax[k] for k, w in enumerate(want)]
     assert res.min_high == min(qmin[k] for k, w in enumerate(want) if w)
     assert res.max_low == max(qmax[k] for k, w in enumerate(want) if not w)
+
+
+class StandInSession(StandIn):
+    """A StandIn opened as ``Session(folder, deck, name)`` in a ``with`` block."""
+
+    def __init__(self, answer, *args):
+        super().__init__(answer)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["excursion last", "excursion first"])
+def test_stimulus_window_level_is_the_worst_point(monkeypatch, reverse):
+    """A held window's level is Q's lowest point while Q must be 1 and its highest while 0
+    (ngspice's min / max over the window, asked for by the window's Q): each window holds
+    the rail and one point 0.3 V out of the band, in either order, so a swapped min and max
+    reads the rail and passes where the window must fail."""
+    from estrel.signoff import sim as SIM
+    from estrel.signoff.stimulus import edge_stimulus
+    st = edge_stimulus(list(VECTORS), MAJ3)
+    samples, windows = st.expected(MAJ3), st.held_windows(MAJ3)
+
+    def answer(specs):
+        out = {}
+        for spec in specs:
+            name, kind = spec.split()[:2]
+            if name.startswith("qs"):
+                out[name] = VDD * samples[int(name[2:])].expect
+                continue
+            q = windows[int(name[2:])][2]
+            points = [VDD * q, VDD * q + (-0.3 if q else 0.3)]
+            points = points[::-1] if reverse else points
+            out[name] = {"min": min, "max": max}[kind](points)
+        return out
+    monkeypatch.setattr(SIM, "Session", lambda *a: StandInSession(answer, *a))
+    dut = SIM.Dut(Path("stand-in.spice"), "stand_in",
+                  (*MAJ3.inputs, "CLK", "Q", "VPWR", "VGND", "VPB", "VNB"))
+    r = SIM.stimulus_check(dut, "tt", (27,), st, MAJ3)[0]
+    assert r.wrong == [] and r.held == [False] * len(windows)
+    assert r.levels == [near(VDD - 0.3) if q else near(0.3) for _, _, q in windows]
 
 
 def swing_result(levels: list[tuple[float, float, float]], expected: list[int]) -> FunctionalResult:

@@ -32,9 +32,18 @@ signoff/sim.py:Session.meas and every caller:        here (canned ngspice): a fa
                                                      ConstraintBench.run: Q not crossing is a
                                                      failing run, never a zero
 signoff/sim.py:FunctionalResult.passed               here                                          here: one vector wrong
-signoff/verilog_model.py:model_q                     here: file cut short, Q never driven         (one vector: postlayout_faults below)
-tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, Q swing   here: one of tt 27 C, ss -40 C, ss 125 C
-  (post-layout simulation verdict)                   not measured                                 wrong, each term (Q, swing high, swing low)
+signoff/sim.py:stimulus_check, StimulusResult        here (canned ngspice): a sample or a window  here: one sample wrong, one window;
+                                                     not measured raises                          test_edge_stimulus: each term alone
+signoff/stimulus.py:read_stimulus, Stimulus          test_edge_stimulus: missing, empty, header,  test_edge_stimulus: one row's expect_Q
+                                                     row cut, levels garbled, out of order,       flipped among 35
+                                                     guard, settle, no sample
+signoff/stimulus.py:stimulus_faults                  test_edge_stimulus: decoys taken out,        test_edge_stimulus: each kind for Q held
+                                                     samples taken out                            at 0 and at 1
+signoff/verilog_model.py:model_trace                 test_edge_stimulus: file cut short, Q never  test_edge_stimulus: one window left, the
+                                                     driven, another module, missing file         samples right (a glitching model)
+tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, a         here: one of tt 27 C, ss -40 C, ss 125 C
+  (post-layout simulation verdict)                   window's level not measured, another         wrong, each term (Q, Q unknown, held
+                                                     stimulus' samples                            high, held low)
 signoff/sense_amp.py:sense_swing, Swing.ok           here: no vectors, a probe missing            here: one vector at one temperature;
                                                                                                   test_central_cells::test_swing_limits_can_fail
 views/libread.py:figures, parse                      here: missing, empty, cut, area or values    (numbers: test_liberty_whole)
@@ -101,6 +110,7 @@ from estrel.signoff import drc as DRC
 from estrel.signoff import lvs as LVS
 from estrel.signoff import sim as SIM
 from estrel.signoff.extract import subckt_ports
+from estrel.signoff.stimulus import StimulusResult
 from test_liberty_whole import LIBRARY_FILE, all_cell_libs, committed_lib
 
 TSPC = "esmaj3tspc_1"
@@ -448,6 +458,27 @@ def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
     assert res.failures == [2] and not res.passed
 
 
+@pytest.mark.parametrize("missing", ["qs3", "qw1"])
+def test_stimulus_check_without_a_sample_fails(monkeypatch, tmp_path, missing):
+    """Q at a sample or a held window's level not measured is an error, never a verdict."""
+    from estrel.signoff.stimulus import edge_stimulus
+    canned(monkeypatch, missing=(missing,), value=lambda n: 1.8)
+    st = edge_stimulus([(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)], MAJ3)
+    with pytest.raises(SIM.SimError, match=f"no value from meas tran {missing} "):
+        SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)
+
+
+def test_stimulus_check_judges_each_sample(monkeypatch, tmp_path):
+    """Q read high everywhere: the samples and windows where Q must be 0 fail, the others
+    pass (one wrong among right ones fails the result)."""
+    from estrel.signoff.stimulus import edge_stimulus
+    canned(monkeypatch, value=lambda n: 1.8)
+    st = edge_stimulus([(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)], MAJ3)
+    r = SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)[0]
+    assert r.wrong == [s for s in r.samples if s.expect == 0] and r.wrong
+    assert r.held == [q == 1 for _, _, q in r.windows] and not r.passed
+
+
 @pytest.mark.parametrize("experiment,missing", [
     ("clk_to_q", "sf"), ("clk_to_q", "dr"), ("pin_cap", "qf"), ("energy", "r*b"), ("energy", "f*p"),
 ])
@@ -522,55 +553,53 @@ def test_independent_bench_reads_no_value_for_a_failed_measure(monkeypatch, tmp_
         S.run(tmp_path, "* deck\n.end\n")
 
 
-def test_verilog_model_of_a_cut_or_garbled_file_fails(tmp_path):
-    """The model post-layout Q is judged against: a Verilog file cut short does not compile,
-    one whose Q is never driven gives no 0/1; both are errors."""
-    from estrel.signoff.verilog_model import model_q
-    src = CELLS / TSPC / f"{TSPC}.v"
-    vectors = [(0, 0, 0), (1, 1, 0)]
-    assert model_q(src, TSPC, MAJ3.inputs, vectors, tmp_path / "ok") == [0, 1]
-    with pytest.raises(ToolError):
-        model_q(cut(src, tmp_path / "cut.v"), TSPC, MAJ3.inputs, vectors, tmp_path / "cut")
-    text = src.read_text()
-    undriven = tmp_path / "undriven.v"
-    undriven.write_text(text.replace("Q <= next_q;", "; // Q never driven"))
-    assert undriven.read_text() != text
-    with pytest.raises(ToolError):
-        model_q(undriven, TSPC, MAJ3.inputs, vectors, tmp_path / "undriven")
-
-
 # ============================================================================ post-layout verdict
-def functional_result(corner: str, temp: float, want: list[int], got: list[int | None] | None = None,
-                      high: float = 1.8, low: float = 0.0) -> SIM.FunctionalResult:
-    got = list(want) if got is None else got
-    vs = [SIM.VectorResult(i, (0, 0, 0), w, g, high if w else low, g == w)
-          for i, (w, g) in enumerate(zip(want, got))]
-    return SIM.FunctionalResult(corner, temp, vs, high, low)
+def stimulus_result(corner: str, temp: float, model: StimulusResult, term: str | None = None
+                    ) -> StimulusResult:
+    """An ngspice result of ``model``'s stimulus that agrees with the model, Q at the rails
+    in every window, but for one ``term``: "Q" (one sample the other value), "Q unknown"
+    (one sample between the bands), "held high" (a window of Q = 1 dipping just below its
+    band), "held low" (a window of Q = 0 rising just above its band)."""
+    got = list(model.got)
+    levels = [SIM.VDD if q else 0.0 for _, _, q in model.windows]
+    if term in ("Q", "Q unknown"):
+        got[3] = (1 - got[3]) if term == "Q" else None
+    elif term in ("held high", "held low"):
+        k = next(i for i, (_, _, q) in enumerate(model.windows) if q == (term == "held high"))
+        levels[k] = SIM.VDD - SIM.Q_BAND - 0.005 if term == "held high" else SIM.Q_BAND + 0.005
+    held = [SIM.q_read(v) == q for (_, _, q), v in zip(model.windows, levels)]
+    return StimulusResult(f"dut {corner} {temp:g} C", model.samples, got, model.windows, held,
+                          levels, corner, temp)
+
+
+def edge_model() -> StimulusResult:
+    """The model's run of the vector file's edge stimulus as the stimulus says it must be."""
+    from estrel.signoff.stimulus import edge_stimulus
+    st = edge_stimulus(SIM.read_vectors(SIM.vectors_file(MAJ3), MAJ3), MAJ3)
+    samples, windows = st.expected(MAJ3), st.held_windows(MAJ3)
+    return StimulusResult("model", samples, [s.expect for s in samples], windows,
+                          [True] * len(windows), [None] * len(windows))
 
 
 CORNERS = {("tt", (27,)), ("ss", (-40, 125))}
-WANT = [0, 1, 0, 1, 1, 0]
 
 
 @pytest.mark.parametrize("bad_corner,bad_temp", [("tt", 27), ("ss", -40), ("ss", 125)])
-@pytest.mark.parametrize("term", ["Q", "Q unknown", "swing high", "swing low", "not simulated"])
+@pytest.mark.parametrize("term", ["Q", "Q unknown", "held high", "held low", "not simulated"])
 def test_postlayout_verdict_fails_one_corner(bad_corner, bad_temp, term):
     """The post-layout check at tt 27 C, ss -40 C and ss 125 C: one corner and temperature
     wrong in one term, the others right: that corner's check fails, naming it, and the other
     corners' pass."""
-    from test_central_cells import SWING, postlayout_faults
+    from test_central_cells import postlayout_faults
+    model = edge_model()
     for corner, temps in CORNERS:
         results = []
         for t in temps:
             bad = (corner, t) == (bad_corner, bad_temp)
             if bad and term == "not simulated":
                 continue
-            got = [*WANT[:3], 1 - WANT[3], *WANT[4:]] if bad and term == "Q" else \
-                [*WANT[:3], None, *WANT[4:]] if bad and term == "Q unknown" else None
-            high = 1.8 - SWING - 0.005 if bad and term == "swing high" else 1.8 - SWING
-            low = SWING + 0.005 if bad and term == "swing low" else SWING
-            results.append(functional_result(corner, t, WANT, got, high, low))
-        faults = postlayout_faults(results, WANT, temps)
+            results.append(stimulus_result(corner, t, model, term if bad else None))
+        faults = postlayout_faults(results, model, temps)
         if corner == bad_corner:
             assert len(faults) == 1, faults
             assert term == "not simulated" or faults[0].startswith(f"{corner} {bad_temp:g} C"), faults
@@ -578,12 +607,22 @@ def test_postlayout_verdict_fails_one_corner(bad_corner, bad_temp, term):
             assert faults == [], faults
 
 
-def test_postlayout_verdict_without_a_swing_fails():
+def test_postlayout_verdict_without_a_level_fails():
+    """A held window whose level was not measured, another stimulus' samples, no result at
+    all: each fails."""
     from test_central_cells import postlayout_faults
-    r = functional_result("tt", 27, WANT)
-    r.min_high = None
-    assert postlayout_faults([r], WANT, (27,))
-    assert postlayout_faults([], WANT, (27,))
+    model = edge_model()
+    r = stimulus_result("tt", 27, model)
+    assert postlayout_faults([r], model, (27,)) == []
+    r.levels[0] = None
+    assert postlayout_faults([r], model, (27,))
+    other = stimulus_result("tt", 27, model)
+    other.samples = other.samples[:-1] + [dataclasses.replace(other.samples[-1], time_ns=99.0)]
+    assert postlayout_faults([other], model, (27,))
+    assert postlayout_faults([], model, (27,))
+
+
+WANT = [0, 1, 0, 1, 1, 0]      # Q of six vectors: the sense-amplifier results below
 
 
 def sa_result(temp: float, fallen: float = 0.05, held: float = 1.75, dip: float = 1.6,

@@ -36,6 +36,7 @@ from ..cells import MAJ3, SUPPLIES, Cell, ThresholdFunction
 from ..kit import hd_dir, spice_lib, tool
 from ..run import ToolError
 from .extract import extract, subckt_ports
+from .stimulus import Stimulus, StimulusResult, edge_stimulus, read_stimulus
 
 VDD = 1.8
 CORNERS = ("tt", "ss", "ff")
@@ -686,3 +687,99 @@ def functional_check(dut: Dut, corner: str, temps: Iterable[float],
     with FunctionalBench(dut, corner, vectors, fn, period, slew, load, folder, probes,
                          input_high) as bench:
         return [bench.run(t) for t in temps]
+
+
+# ----------------------------------------------------------------------------- timed stimuli
+# Q's band: within 10 % of VDD of the rail it should sit on (0.18 V), at every sample and
+# over every held window of a stimulus (estrel.signoff.stimulus).
+Q_BAND = 0.10 * VDD
+
+
+def q_read(v: float) -> int | None:
+    """Q's value from its level: 1 at or above VDD - Q_BAND, 0 at or below Q_BAND, else
+    None (between the bands: neither)."""
+    return 1 if v >= VDD - Q_BAND else 0 if v <= Q_BAND else None
+
+
+def stimulus_pwl(times_ns: Sequence[float], levels: Sequence[float], r: float) -> str:
+    """A PWL that takes each level from its time on: a change is a ramp of full length ``r``
+    centred on its time (its 50 % point there)."""
+    pts = [(0.0, levels[0])]
+    for t_ns, prev, lev in zip(times_ns[1:], levels, levels[1:]):
+        if lev == prev:
+            continue
+        t = t_ns * 1e-9
+        if t - r / 2 <= pts[-1][0]:
+            raise SimError(f"stimulus: changes {pts[-1][0] * 1e9:g} and {t_ns:g} ns closer than "
+                           f"one ramp ({r * 1e9:g} ns)")
+        pts += [(t - r / 2, prev), (t + r / 2, lev)]
+    return " ".join(f"{t:.6g} {v:g}" for t, v in pts)
+
+
+def stimulus_deck(dut: Dut, corner: str, stim: Stimulus, fn: ThresholdFunction, slew: float,
+                  load: float) -> str:
+    """Deck of a timed stimulus (:class:`estrel.signoff.stimulus.Stimulus`): a PWL source on
+    CLK and on each input of ``fn``, every change a ramp of 20-80 % ``slew`` centred on the
+    event's time; ``load`` on Q."""
+    if tuple(stim.pins) != tuple(fn.inputs):
+        raise SimError(f"stimulus pins {stim.pins}, the function's inputs {fn.inputs}")
+    dut.check_inputs(fn)
+    r = ramp(slew)
+    times = [e.time_ns for e in stim.events]
+    lines = [deck_header(dut, corner, f"timed stimulus on {dut.subckt}: {stim.source}"),
+             supplies(),
+             f"vclk clk 0 pwl({stimulus_pwl(times, [VDD * e.clk for e in stim.events], r)})"]
+    for k, pin in enumerate(p.lower() for p in fn.inputs):
+        levels = [VDD * e.inputs[k] for e in stim.events]
+        lines.append(f"v{pin} {pin} 0 pwl({stimulus_pwl(times, levels, r)})")
+    lines += [dut.instance(), f"cload q 0 {load:g}"]
+    return "\n".join(lines)
+
+
+def stimulus_check(dut: Dut, corner: str, temps: Iterable[float], stim: Stimulus,
+                   fn: ThresholdFunction, slew: float = 50e-12, load: float = 5e-15,
+                   folder: Path | None = None, name: str = "stimulus") -> list[StimulusResult]:
+    """ngspice on ``dut`` under a timed stimulus at one corner (one session), each
+    temperature in turn: Q at every sample (1 at or above VDD - Q_BAND, 0 at or below
+    Q_BAND, else unknown) and, over every held window, Q's lowest level while it must be 1
+    and its highest while 0, which must stay in the band.  One
+    :class:`~estrel.signoff.stimulus.StimulusResult` per temperature."""
+    samples = stim.expected(fn)
+    windows = stim.held_windows(fn)
+    deck = stimulus_deck(dut, corner, stim, fn, slew, load)
+    tstop = (stim.end_ns + 0.1) * 1e-9
+    specs = [f"qs{k} find v(q) at={s.time_ns * 1e-9:.9g}" for k, s in enumerate(samples)]
+    for k, (a, b, q) in enumerate(windows):
+        specs.append(f"qw{k} {'min' if q else 'max'} v(q) from={a * 1e-9:.9g} to={b * 1e-9:.9g}")
+    out = []
+    with Session(run_folder(dut, name, corner, folder), deck, name) as s:
+        for temp in temps:
+            s.temp(temp)
+            s.tran(tstop)
+            m = s.meas(specs, required=[sp.split()[0] for sp in specs],
+                       what=f"{name} {corner} {temp:g} C")
+            got = [q_read(m[f"qs{k}"]) for k in range(len(samples))]
+            levels = [m[f"qw{k}"] for k in range(len(windows))]
+            held = [q_read(v) == q for (_, _, q), v in zip(windows, levels)]
+            out.append(StimulusResult(f"{dut.subckt} {corner} {temp:g} C", samples, got,
+                                      windows, held, levels, corner, temp))
+    return out
+
+
+# The timed stimulus files each function is also checked with (estrel.signoff.stimulus CSVs),
+# beside the edge stimulus made from its vector file: cases from outside the project, kept in
+# tests/fixtures/ as they came.  A function without one is checked with its edge stimulus
+# alone.
+FIXTURES = REPO / "tests" / "fixtures"
+STIMULUS_FILES: dict[ThresholdFunction, tuple[Path, ...]] = {
+    MAJ3: (FIXTURES / "c-model-edge" / "stimulus.csv",),
+}
+
+
+def stimuli(fn: ThresholdFunction) -> list[Stimulus]:
+    """Every timed stimulus ``fn``'s cells are checked with, in post-layout simulation and in
+    their Verilog models: the edge stimulus of its vector file (every vector captured in
+    turn, inputs of the other result applied while CLK is high and while it is low), then
+    each file of :data:`STIMULUS_FILES`."""
+    return [edge_stimulus(read_vectors(vectors_file(fn), fn), fn),
+            *(read_stimulus(p, fn) for p in STIMULUS_FILES.get(fn, ()))]

@@ -72,16 +72,16 @@ paragraph or table names none, it comes from one of these:
 
 * cell areas and every datasheet figure: the datasheets, made by `make library`, whose run
   (commit, cores, date) `reports/characterization_cost.md` names (the same run writes both);
-* the flexcell trial (section "Where flexcell draws"): run by hand with flexcell 0.4.7 while
-  commit b7fe9ee (2026-12-16) was made; its script was not kept and its cores were not
-  recorded;
+* the flexcell trial (section "Where flexcell draws"): a script run outside CI with flexcell
+  0.4.7 while commit b7fe9ee (2026-12-16) was made; the script was not kept and its cores
+  were not recorded;
 * the independent bench's table ("the benches agree within", "what it must catch"):
   printed by `tests/test_independent_bench.py` when the bench landed (commit 00d0d27,
   2026-12-17, 2 cores); every CI run prints the same comparisons again, and the
   tolerances themselves are tried in every run;
 * the tspc hold drift with the hold settle time (-248.9 ... -254.3 ps) and the sa setup 345
-  ps off with a 0.3 ns quiet time: runs by hand of the characterizer with those settings
-  while commit b3cd55c was made (8 cores), not kept as scripts;
+  ps off with a 0.3 ns quiet time: runs of the characterizer outside CI with those settings
+  changed, while commit b3cd55c was made (8 cores); the scripts of those runs were not kept;
 * the tspc clock-to-Q 10 ps slower at the 1.5 ns CLK slew with a 20 ps fall of the
   Q-setting pulse: `tests/test_independent_bench.py` while commit c588333 was made (8 cores).
 
@@ -102,7 +102,7 @@ paragraph or table names none, it comes from one of these:
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
 | `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves) |
-| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run by hand |
+| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` the project's own inputs (vectors); `tests/fixtures/` cases from outside the project, as they came (`c-model-edge/`, from ../shared/cases); `tests/planted/` planted faults (patches, each a deliberate test bug, applied to copies); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run outside CI by `python tests/cost/<script>.py` (each writes a report in `reports/` that names its run) |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -149,7 +149,7 @@ layer map, checked between kit taps with our DRC wrappers):
   implants overlap; even its fill cell fails beside the kit tap (li1 rails, nwell overhang);
 * its GDS export writes diff and tap both as 65/20, has no npc, no met1 rails (the rails are
   li1), no prBoundary, and areaid.standardc only over the nfet gates;
-* a hand-written `ActiveColumnsCell` (the custom-cell route) is refused at minimum W the same
+* an `ActiveColumnsCell` subclass written for the trial (the custom-cell route) is refused at minimum W the same
   way and at its default W comes out identical to inv_x1, errors included.
 
 So flexcell serves as the canvas and PDKMaster as the rules and circuits, and gdstk draws every
@@ -176,10 +176,10 @@ over every sensitizing assignment of the other inputs (`estrel/signoff/constrain
   passing end plus a 0.1 ps guard, so that the check at v holds on another host's floating
   point: the transient step moved 0.05 % either way, another path through ngspice's step
   control, moved esmaj3tspc_1's searched values by up to 0.03 ps, and the project's CI host
-  ran through a deck at which this machine's ngspice stopped: a run of the check of
-  esmaj3tspc_1's values then committed at both steps by hand, at commit 79ea043, one core
-  each, 572 and 569 CPU-s (every figure measured again with it), its script the forerunner of
-  `tests/cost/step_perturbation.py`).
+  ran through a deck at which this machine's ngspice stopped: the check of esmaj3tspc_1's
+  values as then committed, run outside CI at both steps at commit 79ea043, one core each,
+  572 and 569 CPU-s (every figure measured again with it), by a script that was the
+  forerunner of `tests/cost/step_perturbation.py`).
   The search also confirms the
   check's failure 0.5 ps below v, and searches again below where nothing fails there: on the
   self-test's behavioural five-input DUT the clock-to-Q jitters by 0.5 ps from one offset to
@@ -284,10 +284,13 @@ proof, view, fault and report of SPEC.md not yet built or met, each row with the
 not), stops with `nokit` if the
 kit or the flow is missing, then runs four stages, stopping at the first that fails:
 
-1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_pending.py`,
-   `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`, `test_extremes.py`,
+1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_wording.py`, `test_pending.py`,
+   `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`,
+   `test_edge_stimulus.py`, `test_extremes.py`,
    `test_signoff_tools.py`, `test_central_cells.py`, `test_pulsed_latch.py`,
-   `test_pl_independent.py`): every gate given its input removed, emptied, cut short or
+   `test_pl_independent.py`): no tracked file says that a person did what a program or
+   this team did (`tests/test_wording.py`: its list of such phrases, each tried, and the
+   wording that replaced them, which must pass); every gate given its input removed, emptied, cut short or
    garbled must fail, and where a check spans several corners, pins, layers or terms, one
    item failing while the rest pass must fail it (`tests/test_gate_inputs.py`; its
    docstring lists each gate and its cases); every worst, least and greatest value that is
@@ -300,8 +303,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    mcon on the kit's site grid, where hd cells above and below have theirs; an mcon moved
    off it by one grid step is caught); netgen LVS of the Magic extraction against the CDL, judged
    from netgen's JSON; ngspice on the extracted netlist with parasitic capacitance
-   reproduces the Verilog model's Q for every vector of `tests/cases/` at tt 27 C,
-   ss -40 C and ss 125 C; signal pins hold an hd track crossing where the router's L1M1 via
+   reproduces the Verilog model's Q under every timed stimulus of the cell's function at
+   tt 27 C, ss -40 C and ss 125 C (below: the inputs change while CLK is high and while it
+   is low); signal pins hold an hd track crossing where the router's L1M1 via
    clears the cell's own met1 and mcon; a KLayout XOR on diff, poly, li1 and met1 finds the
    cell (whole and each row) equal to no sky130_fd_sc_hd cell. The vector files hold every
    input combination and every tie vector (sum T and T - 1) right after one of the
@@ -316,7 +320,32 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    name), fail the interface check: the CDL's port order must be the Verilog module's, and
    the cell between taps must match a wrapper that calls the CDL by position in that order
    (a swap in the Verilog fails it too) (LVS); the TSPC dynamic node Y cut from its
-   precharge (simulation). netgen adds up the W of parallel devices, so one finger of k
+   precharge (simulation); the pulsed latch's delay chain's end tied high, a latch open
+   while CLK is high, which the vector bench (inputs changed only while CLK is low) passes
+   (timed stimuli).
+   **Registered, not latched** (`tests/test_edge_stimulus.py`,
+   `estrel/signoff/stimulus.py`): a cell takes its function at the rising CLK edge and
+   holds it to the next one, whatever the inputs do in between. Every function's stimuli
+   (`estrel.signoff.sim.stimuli`) are the edge stimulus of its vector file (each vector
+   captured in turn, 4 ns period; 0.8 ns after each edge, with CLK high, the inputs move to
+   the nearest vector of the other result, again after CLK falls, then the next vector;
+   Q sampled with CLK high, with CLK low and just before the next edge) and each case
+   listed for it (`tests/fixtures/c-model-edge/`, ../shared/cases/c-model-edge/ as it came,
+   checked byte for byte: 35 samples, inputs changed 2.5 ns after the edge). Each stimulus
+   must show, for Q held at 0 and at 1, inputs of the other result while CLK is high, at
+   the falling edge and while CLK is low, each sampled (`stimulus_faults`). Every cell's
+   committed `.v` and `lib/estrel.v` run them in Icarus (`model_trace`: Q at each sample
+   and every change of Q; Q must not move between the first sample after an edge and the
+   last before the next one), and ngspice runs them on the extraction (50 ps edges, 5 fF
+   on Q; Q within 0.18 V of its rail at each sample and over each held window). Planted
+   faults (`tests/planted/*.patch`, each a deliberate test bug applied to a copy of
+   `estrel/`): the Verilog writer emitting a latch open while CLK is high, a register that
+   also captures on the falling edge, and a latch open while CLK is low; every model they
+   write, each cell's and the library file's, fails every stimulus (on the case 18, 12 and
+   16 wrong samples in Icarus), while the same copy unpatched writes the committed models
+   again. The stage-1 test file costs about 20 CPU-s (Icarus); the ngspice runs of the
+   stimuli, about 70 CPU-s over the three cells and three corner-temperatures (run at commit
+   4014f28 plus this change on 8 cores: 4 to 14 s per cell and corner). netgen adds up the W of parallel devices, so one finger of k
    1.5 % off moves the sum 1.5/k % and passes (tried on esmaj3sa_1 XMXL0 and esmaj3pl_1
    XMNF_0); the W/L damage is therefore made on a device with no parallel twin.
    For pl cells also (`tests/test_pulsed_latch.py`, `estrel/signoff/pulsed_latch.py`): the
@@ -366,7 +395,7 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    measured again, every committed setup and hold value, 108 per cell, checked by its
    bracket instead of searched; stage 3 fails on any value that does not pass at itself at
    every sensitizing assignment and fail 0.5 ps to the unsafe side at one); the Liberty
-   functions evaluated; lib/estrel.v simulated; no bench, reader or writer assumes a
+   functions evaluated; lib/estrel.v with a changed function failing the timed stimuli; no bench, reader or writer assumes a
    threshold function (a call without the cell's own is an error; a behavioural
    2A+B+C >= 3 DUT passes judged as itself and fails judged as a majority, at A=0 B=1 C=1
    alone); the search and the bracket check tried
@@ -449,7 +478,8 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
 | LVS tolerance (stage 1) | one unparalleled transistor's W and L, each 1.5 % and 0.5 % off either way, against the kit setup's relative tolerance | 1 % (sky130A_setup.tcl): 1.5 % fails, 0.5 % passes |
 | interface (stage 1) | the CDL `.subckt` port order against the Verilog module's; the cell between taps (its pin texts in the harness top) against a wrapper calling the CDL by position in that order | exact |
-| post-layout function (stage 1) | ngspice on the extraction, Q after every vector of `tests/cases/`, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of the rails |
+| post-layout function (stage 1) | ngspice on the extraction under every timed stimulus of the cell's function (the vector file's edge stimulus, the case c-model-edge: inputs changed while CLK is high and while it is low), Q at every sample and over every held window, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of its rail |
+| Verilog models hold Q (stage 1) | every cell's `.v` and `lib/estrel.v` in Icarus under the same stimuli against the function taken at the rising edge; planted latch and both-edge writers | equal at every sample, no change of Q inside a held window; the planted models fail |
 | sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |
 | tie margin (stage 1, sa) | every tie vector right with a 100 mV handicap; without the tie-breaker wrong | the handicap |
 | committed CDL (stage 1, 3) | `cells/<c>/<c>.cdl` against `to_cdl(circuit)` | byte for byte |
@@ -460,7 +490,6 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | - pictures | decoded pixels | same size, <= 0.2 % of pixels different |
 | Liberty functions (stage 3) | next_state on every input vector against the cell's threshold function; clocked_on the clock pin; Q's function the ff state; no other sequential group | exact |
 | library Liberty (stage 3) | `lib/*.lib` holds exactly the cells' files' cells, equal, same library attributes | exact |
-| library Verilog (stage 3) | `lib/estrel.v` and each cell's `.v` simulated on the cell's vectors against the threshold function | exact |
 | constraints hold (stage 3) | every committed setup/hold value (every pin, edge and 3 x 3 table point) checked by its bracket in the rebuild: passes at its value at every sensitizing assignment, fails 0.5 ps to the unsafe side at one; a run passes only if Q is captured within the 10 % push-out and still right at the next rising CLK edge (>= 5 ns later) | 0.5 ps |
 | bracket at its limits (stage 3) | committed values of pin A (first point, setup and hold, rise and fall) of every central cell moved 0.3 ps to the safe side (must pass) and 0.6 ps to the unsafe side (must fail); synthetic benches at 0, 0.4, 0.49 ps (pass) and -0.01, -0.6, 0.51, 0.6 ps (fail) from the boundary | 0.5 ps |
 | search against plain bisection (stage 3) | esmaj3tspc_1 at four table points (a push-out boundary, a late flip, the slowest slews, the middle point): the search's value and a plain bisection's (long runs, cold bracket) | 0.5 ps |
