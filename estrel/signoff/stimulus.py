@@ -30,12 +30,16 @@ from typing import Sequence
 
 from ..cells import ThresholdFunction
 
-# No input changes within this time of a rising CLK edge (either side): the stimulus stays
-# clear of every cell's setup and hold window (the committed values are below 0.3 ns), so
-# what is captured is never in doubt.
-EDGE_GUARD_NS = 0.5
-# No sample within this time after a rising CLK edge: Q has settled (the slowest clock-to-Q
-# of the library, at ss -40 C and the largest load, is below 1 ns).
+# No input changes within this time of a rising CLK edge (either side), so that what an edge
+# captures is never in doubt: the library's largest hold is esmaj3pl_1's (0.45 ns in its tt
+# 27 C Liberty at 10 ps slews; its pulse is 0.31 ns at ss against 0.22 ns at ff 125 C, its
+# datasheet), and the post-layout check passes at ss -40 C and ss 125 C with the edge
+# stimulus' changes 0.8 ns after the edge.
+EDGE_GUARD_NS = 0.75
+# No sample within this time after a rising CLK edge, so that Q has settled: the slowest
+# clock-to-Q under these stimuli (50 ps edges, 5 fF on Q) is esmaj3pl_1's, 0.83 ns at ss
+# -40 C and ss 125 C (its extraction under the edge stimulus, ngspice, at commit 84da072 on
+# 8 cores).
 Q_SETTLE_NS = 1.0
 
 # Where edge_stimulus places its events, in periods after the rising edge that captures a
