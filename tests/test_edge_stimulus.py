@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import os
 import shutil
+from itertools import product
 import subprocess
 import sys
 from pathlib import Path
@@ -31,13 +32,13 @@ import pytest
 
 from conftest import workdir
 from estrel import CELLS, LIB, REPO
-from estrel.cells import MAJ3, library
+from estrel.cells import MAJ3, ThresholdFunction, library
 from estrel.run import ToolError
 from estrel.signoff.sim import (STIMULUS_FILES, read_vectors, stimuli, vector_faults,
                                 vectors_file)
 from estrel.signoff.stimulus import (EDGE_GUARD_NS, Q_SETTLE_NS, Event, Stimulus, StimulusError,
-                                     StimulusResult, edge_stimulus, read_stimulus,
-                                     stimulus_faults)
+                                     StimulusResult, change_faults, edge_stimulus,
+                                     read_stimulus, stimulus_faults)
 from estrel.signoff.verilog_model import model_trace
 
 NAMES = [c.name for c in library()]
@@ -84,6 +85,28 @@ def test_every_stimulus_tells_a_register_from_latches(fn):
         assert stimulus_faults(st, fn) == [], st.source
         captured = [st.levels_at(t).inputs for t in st.rising_edges()]
         assert vector_faults(captured, fn) == [], st.source
+    # the vector file's edge stimulus makes every kind of change (each pin rising and
+    # falling, CLK high and low, Q held at 0 and 1, to inputs of the other result)
+    assert change_faults(stims[0], fn) == []
+
+
+@pytest.mark.parametrize("fn,vectors", [
+    (ThresholdFunction(("A", "B", "C"), (2, 1, 1), 3),
+     [(0, 0, 0), (1, 1, 0), (0, 1, 1), (1, 0, 1), (1, 0, 0), (1, 1, 1), (0, 1, 0), (0, 0, 1)]),
+    (ThresholdFunction(tuple("ABCDE"), (1,) * 5, 3), list(product((0, 1), repeat=5))),
+], ids=["2A+B+C>=3", "maj5"])
+def test_edge_stimulus_of_other_functions_is_complete(fn, vectors):
+    """Functions the library will hold (SPEC.md's weighted and five-input cells): the edge
+    stimulus of their vectors tells a register from latches and makes every kind of change
+    the function allows (for 2A + B + C >= 3, A falling never gives a 1)."""
+    st = edge_stimulus(vectors, fn)
+    assert stimulus_faults(st, fn) == [] and change_faults(st, fn) == []
+    if fn.weights == (2, 1, 1):
+        every = change_faults(Stimulus(fn.inputs, (Event(0.0, 0, vectors[0]),
+                                                   Event(2.0, 1, vectors[0]),
+                                                   Event(4.0, 1, vectors[0], True)), "none"), fn)
+        assert len(every) == 3 * 2 * 2 * 2 - 2 and not any(f.startswith("A never falls") and
+                                                          "held at 0" in f for f in every)
 
 
 def test_case_expected_column_is_the_function():
@@ -179,6 +202,23 @@ def test_model_moving_q_between_samples_fails(tmp_path):
     for k, st in enumerate(stimuli(cell.fn)):
         r = model_trace(glitch, name, st, cell.fn, tmp_path / f"g{k}")
         assert r.wrong == [] and not all(r.held) and not r.passed, r.faults()
+
+
+@pytest.mark.parametrize("edge", ["posedge", "negedge"])
+@pytest.mark.parametrize("pin", MAJ3.inputs)
+def test_model_loading_on_one_input_edge_fails(tmp_path, pin, edge):
+    """A model that also loads Q on one input's edge between clock edges (an asynchronous
+    load): the vector file's edge stimulus makes that change with inputs of the other
+    result, so it fails, whichever pin and edge."""
+    name = NAMES[0]
+    cell = CELL[name]
+    src = (CELLS / name / f"{name}.v").read_text()
+    line = "always @(posedge CLK) Q <= next_q;"
+    bad = tmp_path / "async.v"
+    bad.write_text(src.replace(line, f"always @(posedge CLK or {edge} {pin}) Q <= next_q;"))
+    assert bad.read_text() != src
+    r = model_trace(bad, name, stimuli(cell.fn)[0], cell.fn, tmp_path / "run")
+    assert not r.passed, f"a load on {edge} {pin} went unnoticed"
 
 
 def test_model_of_a_cut_or_garbled_file_fails(tmp_path):

@@ -44,15 +44,18 @@ Q_SETTLE_NS = 1.0
 
 # Where edge_stimulus places its events, in periods after the rising edge that captures a
 # vector (the edge at half a period into each cycle, as the functional bench's):
-#   0.2  inputs of the other result while CLK is high (0.8 ns at 4 ns: past every hold)
+#   0.2  CLK high: a step to other inputs, where one is needed (below)
+#   0.3  inputs of the other result while CLK is high (0.8 ns after the edge at 4 ns: past
+#        every hold, see EDGE_GUARD_NS)
 #   0.4  sample, CLK high
 #   0.5  CLK falls
-#   0.55 inputs of the other result again, CLK low (a second such vector where there is one)
+#   0.55 CLK low: a step to other inputs, where one is needed
+#   0.6  inputs of the other result again
 #   0.65 sample, CLK low
 #   0.7  the next vector (0.3 periods of setup: 1.2 ns at 4 ns)
 #   0.95 sample, just before the next rising edge
-HIGH_DECOY, HIGH_SAMPLE, FALL, LOW_DECOY, LOW_SAMPLE, NEXT_VECTOR, LAST_SAMPLE = (
-    0.2, 0.4, 0.5, 0.55, 0.65, 0.7, 0.95)
+HIGH_STEP, HIGH_DECOY, HIGH_SAMPLE, FALL, LOW_STEP, LOW_DECOY, LOW_SAMPLE, NEXT_VECTOR, \
+    LAST_SAMPLE = 0.2, 0.3, 0.4, 0.5, 0.55, 0.6, 0.65, 0.7, 0.95
 
 
 class StimulusError(ValueError):
@@ -218,38 +221,82 @@ def _opposites(v: tuple[int, ...], fn: ThresholdFunction) -> list[tuple[int, ...
     return sorted(cands, key=lambda u: (sum(a != b for a, b in zip(u, v)), u))
 
 
+def _moves(before: tuple[int, ...], after: tuple[int, ...], clk: int, held: int,
+           fn: ThresholdFunction) -> set[tuple[str, str, int, int]]:
+    """The kinds of input change of ``before`` -> ``after`` with CLK at ``clk`` and Q held
+    at ``held``: (pin, "rise" / "fall", clk, held) for each pin that moves, when the new
+    inputs' result is not the held Q (a cell that reacts to that pin's edge between clock
+    edges then shows a wrong Q)."""
+    if fn(*after) == held:
+        return set()
+    return {(p, "rise" if b else "fall", clk, held)
+            for p, a, b in zip(fn.inputs, before, after) if a != b}
+
+
 def edge_stimulus(vectors: Sequence[tuple[int, ...]], fn: ThresholdFunction,
                   period_ns: float = 4.0) -> Stimulus:
     """Each vector captured by a rising CLK edge in turn (edges at (i + 1/2) periods, CLK
-    high for half a period), and between the edges inputs of the other result: one
-    ``HIGH_DECOY`` of a period after the edge (CLK high), another after CLK falls
-    (``LOW_DECOY``), then the next vector; Q sampled with CLK high, with CLK low after the
-    second decoy, and just before the next edge.  The decoys are the vectors of the other
-    result nearest the captured one (the first and, for the second, the next nearest where
-    there is one), so a latch open on either level or a register that also captures on the
-    falling edge shows a wrong Q after every edge."""
+    high for half a period), and between the edges inputs of the other result: a decoy
+    while CLK is high (``HIGH_DECOY``), another after CLK falls (``LOW_DECOY``), then the
+    next vector; Q sampled with CLK high, with CLK low after the second decoy, and just
+    before the next edge, so a latch open on either level or a register that also captures
+    on the falling edge shows a wrong Q after every edge.
+
+    Each decoy, with a step to other inputs before it where that helps (``HIGH_STEP``,
+    ``LOW_STEP``), is chosen to make the most kinds of change not yet made
+    (:func:`_moves`: each pin rising and falling, with CLK high and low, with Q held at 0
+    and at 1, to inputs of the other result; the low decoy counted with the next vector's
+    change after it): no step before a step, the nearest decoy first among equals.  So a
+    cell or model that reacts to one input's edge between clock edges fails too
+    (:func:`change_faults`)."""
     vectors = [tuple(v) for v in vectors]
     if not vectors:
         raise StimulusError("edge_stimulus: no vectors")
     T = period_ns
+    n = len(fn.inputs)
     events = [Event(0.0, 0, vectors[0])]
+    covered: set[tuple[str, str, int, int]] = set()
 
     def at(frac: float, i: int, clk: int, inputs, sample: bool = False) -> None:
-        events.append(Event(round((i + 0.5 + frac) * T, 6), clk, tuple(inputs), sample))
+        if events[-1].inputs != tuple(inputs) or events[-1].clk != clk or sample:
+            events.append(Event(round((i + 0.5 + frac) * T, 6), clk, tuple(inputs), sample))
+
+    def nearest(vs, to):
+        return sorted(vs, key=lambda u: (sum(a != b for a, b in zip(u, to)), u))
+
+    every = list(product((0, 1), repeat=n))
+
+    def plan(cur, clk: int, q: int, then=None):
+        """(step, decoy) from ``cur`` with CLK at ``clk`` and Q held at ``q``: the step any
+        inputs (``cur`` itself: none), the decoy inputs of the other result."""
+        steps = [cur, *nearest([u for u in every if u != cur], cur)]
+
+        def gain(step, decoy):
+            out = _moves(cur, step, clk, q, fn) | _moves(step, decoy, clk, q, fn)
+            return out | (_moves(decoy, then, 0, q, fn) if then is not None else set())
+        # max() keeps the first of equals: no step first, then the nearest decoy
+        return max(((st, d) for st in steps
+                    for d in nearest([u for u in every if fn(*u) != q and u != st], st)),
+                   key=lambda sd: len(gain(*sd) - covered)), gain
 
     for i, v in enumerate(vectors):
-        near = _opposites(v, fn)
-        high, low = near[0], near[1] if len(near) > 1 else near[0]
+        q = fn(*v)
+        nxt = vectors[i + 1] if i + 1 < len(vectors) else None
+        (hstep, high), gain = plan(v, 1, q)
+        covered |= gain(hstep, high)
+        (lstep, low), gain = plan(high, 0, q, nxt)
+        covered |= gain(lstep, low)
         at(0.0, i, 1, v)                              # the rising edge that captures v
+        at(HIGH_STEP, i, 1, hstep)
         at(HIGH_DECOY, i, 1, high)
         at(HIGH_SAMPLE, i, 1, high, True)
         at(FALL, i, 0, high)
-        if low != high:
-            at(LOW_DECOY, i, 0, low)
+        at(LOW_STEP, i, 0, lstep)
+        at(LOW_DECOY, i, 0, low)
         at(LOW_SAMPLE, i, 0, low, True)
-        if i + 1 < len(vectors):
-            at(NEXT_VECTOR, i, 0, vectors[i + 1])
-            at(LAST_SAMPLE, i, 0, vectors[i + 1], True)
+        if nxt is not None:
+            at(NEXT_VECTOR, i, 0, nxt)
+            at(LAST_SAMPLE, i, 0, nxt, True)
     return Stimulus(tuple(fn.inputs), tuple(events),
                     f"edge stimulus of {len(vectors)} vectors of {fn}, period {T:g} ns")
 
@@ -294,6 +341,37 @@ def stimulus_faults(stim: Stimulus, fn: ThresholdFunction) -> list[str]:
         if not ok:
             out.append(f"Q held at {q}: no {what[kind]}")
     return out
+
+
+def change_faults(stim: Stimulus, fn: ThresholdFunction) -> list[str]:
+    """The kinds of input change (:func:`_moves`) ``stim`` never makes between two rising
+    edges followed by a sample before the next one: each pin rising and falling, with CLK
+    high and with CLK low, with Q held at 0 and at 1, to inputs of the other result.  A cell
+    or model that reacts to one input's edge (an asynchronous load, a latch on one input)
+    shows a wrong Q only under a change of its kind.  Asked of the edge stimuli made from
+    vector files (:func:`edge_stimulus`), not of outside cases."""
+    samples = stim.expected(fn)
+    edges = stim.rising_edges()
+    made: set[tuple[str, str, int, int]] = set()
+    for k in range(1, len(stim.events)):
+        e, prev = stim.events[k], stim.events[k - 1]
+        before = [x for x in edges if x < e.time_ns]
+        if e.inputs == prev.inputs or not before:
+            continue
+        after = [x for x in edges if x > e.time_ns]
+        end = after[0] if after else float("inf")
+        if not any(e.time_ns < s.time_ns < end for s in samples):
+            continue
+        made |= _moves(prev.inputs, e.inputs, e.clk, fn(*stim.levels_at(before[-1]).inputs), fn)
+    # the kinds the function allows: some inputs of the other result have the pin at its
+    # new level (for 2A + B + C >= 3, A = 0 always gives 0: A never falls to a 1)
+    every = list(product((0, 1), repeat=len(fn.inputs)))
+    want = [(p, d, c, q) for k, p in enumerate(fn.inputs) for d in ("rise", "fall")
+            for c in (1, 0) for q in (0, 1)
+            if any(u[k] == (d == "rise") and fn(*u) != q for u in every)]
+    return [f"{p} never {'rises' if d == 'rise' else 'falls'} with CLK {'high' if c else 'low'} "
+            f"and Q held at {q} to inputs of the other result"
+            for p, d, c, q in want if (p, d, c, q) not in made]
 
 
 # ----------------------------------------------------------------------------- the verdict

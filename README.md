@@ -327,9 +327,12 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    `estrel/signoff/stimulus.py`): a cell takes its function at the rising CLK edge and
    holds it to the next one, whatever the inputs do in between. Every function's stimuli
    (`estrel.signoff.sim.stimuli`) are the edge stimulus of its vector file (each vector
-   captured in turn, 4 ns period; 0.8 ns after each edge, with CLK high, the inputs move to
-   the nearest vector of the other result, again after CLK falls, then the next vector;
-   Q sampled with CLK high, with CLK low and just before the next edge) and each case
+   captured in turn, 4 ns period; from 0.8 ns after each edge, with CLK high, the inputs
+   move to inputs of the other result, again after CLK falls, then to the next vector; Q
+   sampled with CLK high, with CLK low and just before the next edge; the decoys, with a
+   step before each where it helps, chosen so that every pin rises and falls with CLK high
+   and low and Q held at 0 and 1 to inputs of the other result, `change_faults`, so a
+   model or cell that loads Q on one input's edge fails too) and each case
    listed for it (`tests/fixtures/c-model-edge/`, ../shared/cases/c-model-edge/ as it came,
    checked byte for byte: 35 samples, inputs changed 2.5 ns after the edge). Each stimulus
    must show, for Q held at 0 and at 1, inputs of the other result while CLK is high, at
