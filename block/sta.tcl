@@ -46,10 +46,11 @@ report_wns -digits 4
 report_tns -digits 4
 sta::redirect_file_end
 puts "ESTREL cells [llength [get_cells *]]"
-# worst slack (not clamped at zero): setup and hold
+# worst slack (not clamped at zero) and total negative slack: setup and hold
 puts "ESTREL wns_max [format %.4f [worst_slack -max]]"
 puts "ESTREL wns_min [format %.4f [worst_slack -min]]"
 puts "ESTREL tns_max [format %.4f [total_negative_slack -max]]"
+puts "ESTREL tns_min [format %.4f [total_negative_slack -min]]"
 # pins over their max_transition / max_capacitance (the lower of the SDC's and the Liberty
 # pin's), nets over max_fanout: the counts report_check_types -violators lists
 puts "ESTREL violators max_slew [sta::max_slew_violation_count]\

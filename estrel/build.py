@@ -1,4 +1,5 @@
-"""Build the library (``python -m estrel.build library``) and the block (``... block``).
+"""Build the library (``python -m estrel.build library``) and the block (``... block``,
+which also writes reports/block.md when the block is clean).
 
 Every view is first written into a staging folder under build/; only when every view of
 every cell has been made do the committed views (cells/<cell>/, lib/) get replaced. A bad
@@ -186,12 +187,26 @@ def build_library(cells: list[Cell] | None = None, with_timing: bool = True,
     return stages
 
 
-def build_block() -> None:
-    from estrel.block.flow import run_block
-    res = run_block(BUILD / "block")
+def build_block(workdir: Path = BUILD / "block", report: Path | None = None):
+    """The block flow in ``workdir``; when the block is clean, its report (reports/block.md,
+    or ``report``) staged in ``workdir`` and then copied over the committed one, naming this
+    run.  A block that is not clean, or a report that cannot be made, leaves the committed
+    report as it was.  Returns the flow's result."""
+    from estrel.block import flow
+    from estrel.block.report import BLOCK_REPORT, COMMAND, block_report
+    from estrel.views.cost import run_line
+    report = Path(report or BLOCK_REPORT)
+    res = flow.run_block(workdir)
     log(res.summary())
     if not res.clean:
-        raise RuntimeError(f"block is not clean; see {res.workdir}")
+        raise RuntimeError(f"block is not clean; see {res.workdir} ({report} kept as it was)")
+    staged = Path(res.workdir) / "report" / report.name
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(block_report(res, run_line([COMMAND])))
+    report.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(staged, report)
+    log(f"block report {report}")
+    return res
 
 
 def main(argv: list[str] | None = None) -> int:

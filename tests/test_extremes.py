@@ -539,8 +539,9 @@ def test_block_estrel_slack_is_the_least(reverse):
               "esmaj3sa_1": {"setup": 2.00, "hold": 0.11}}
     if reverse:
         timing = dict(reversed(timing.items()))
-    sta = SimpleNamespace(signoff=None, wns_max=0.4, wns_min=0.05, violators={},
-                          held_differences=[], derate_differences=[], cell_timing=timing,
+    sta = SimpleNamespace(signoff=None, wns_max=0.4, wns_min=0.05, tns_max=0.0, tns_min=0.0,
+                          violators={}, held_differences=[], derate_differences=[],
+                          derate_paths={}, cell_timing=timing,
                           report=Path("r"), sdc=Path("s"), held_sdc=Path("h"))
     res = apply_sta(BlockResult(workdir=Path("b"), width=8), sta)
     assert (res.estrel_setup, res.estrel_hold) == (0.40, 0.05)

@@ -70,6 +70,22 @@ block/sta.py:read_slack, read_violators              here: line missing, twice, 
   (in run_sta; were IndexError or a default)
 block/sta.py:check_sta_cells                         here: an instance not linked                 here: one cell of two with a wrong pin
 block/sta.py:derate_differences                      here: no path                                here: one stage of a path off, each side
+block/report.py:block_report                         test_block::test_block_report_refuses_a_     -
+                                                     gap: no derate path, a path of one point,
+                                                     no floorplan, no instance counts, a slack
+                                                     not read, a DRC not run, a violator kind
+                                                     missing, no cell timing, no LVS circuit, a
+                                                     run line without commit or cores
+block/report.py:report_differences,                  test_block::test_committed_report_removed_   test_block::test_committed_report_figure_
+  run_line_faults (reports/block.md)                 or_garbled_fails: missing, empty, cut        at_its_tolerance: one figure of many 1.5 x
+                                                     short, a row removed or added, a figure      its tolerance off either way (0.5 x
+                                                     garbled, the run line removed, without       passes); test_committed_report_one_count_
+                                                     commit or cores, of another command, twice   off_fails
+block/report.py:doc_figure_faults                    test_block::test_readme_check_without_its_   test_block::test_readme_check_finds_an_
+  (block/README.md)                                  inputs_fails: README or report missing, tcl  unquoted_figure: one figure added to the
+                                                     without its tap distance; test_readme_       README, one number of a list or range, a
+                                                     check_finds_an_unquoted_figure: a figure     constant 3.7e-9 off (1.8e-10 passes);
+                                                     that is no number                            test_readme_check_takes_a_row_quoted_whole
 tests/test_committed_views.py:cost_report_faults     test_cost_report_faults_are_found: empty,    here: one DUT's figure garbled
                                                      cut, header changed
 tests/independent/spice.py:run                       here: a failed measure is no value; a        -
@@ -966,6 +982,7 @@ def test_route_drc_report_missing_fails(tmp_path):
 STA_LOG = """ESTREL wns_max 1.7775
 ESTREL wns_min 0.1680
 ESTREL tns_max 0.0000
+ESTREL tns_min 0.0000
 ESTREL violators max_slew 0 max_capacitance 0 max_fanout 0
 """
 
@@ -974,10 +991,11 @@ _STA = STA_LOG.splitlines()
 STA_DAMAGE = {      # damage: (the log's text, the readers that must refuse it)
     "wns_max removed": ("\n".join(_STA[1:]), ["read_slack"]),
     "wns_min twice": (STA_LOG + _STA[1], ["read_slack"]),
-    "tns_max garbled": (STA_LOG.replace("0.0000", "0.O000"), ["read_slack"]),
+    "tns_max garbled": (STA_LOG.replace("0.0000", "0.O000", 1), ["read_slack"]),
+    "tns_min removed": (STA_LOG.replace(_STA[3] + "\n", ""), ["read_slack"]),
     "wns_min nan": (STA_LOG.replace("0.1680", "nan"), ["read_slack"]),
-    "violators removed": ("\n".join(_STA[:3]), ["read_violators"]),
-    "violators twice": (STA_LOG + _STA[3], ["read_violators"]),
+    "violators removed": ("\n".join(_STA[:4]), ["read_violators"]),
+    "violators twice": (STA_LOG + _STA[4], ["read_violators"]),
     "max_fanout removed": (STA_LOG.replace(" max_fanout 0", ""), ["read_violators"]),
     "max_slew garbled": (STA_LOG.replace("max_slew 0", "max_slew none"), ["read_violators"]),
     "extra kind": (STA_LOG.replace("max_fanout 0", "max_fanout 0 max_length 0"), ["read_violators"]),
@@ -990,7 +1008,7 @@ def test_sta_log_without_its_figures_fails(tmp_path, damage):
     from estrel.block import sta
     log = tmp_path / "sta.log"
     log.write_text(STA_LOG)
-    assert sta.read_slack(log) == {"wns_max": 1.7775, "wns_min": 0.168, "tns_max": 0.0}
+    assert sta.read_slack(log) == {"wns_max": 1.7775, "wns_min": 0.168, "tns_max": 0.0, "tns_min": 0.0}
     assert sta.read_violators(log) == {k: 0 for k in sta.VIOLATOR_KINDS}
     text, readers = STA_DAMAGE[damage]
     log.write_text(text)

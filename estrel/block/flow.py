@@ -76,9 +76,12 @@ class BlockResult:
     rcx_rules: str = ""                   # the OpenRCX rules file OpenROAD extracted with
     wns_max: float = float("nan")
     wns_min: float = float("nan")
+    tns_max: float = float("nan")     # total negative slack, setup
+    tns_min: float = float("nan")     # total negative slack, hold
     violators: dict = field(default_factory=dict)    # VIOLATOR_KINDS -> pins/nets over the limit
     sta_held_differences: list = field(default_factory=list)  # SDC values OpenSTA does not hold
     derate_differences: list = field(default_factory=list)    # path stages not scaled by the derate
+    derate_paths: dict = field(default_factory=dict)  # the derate proof's points (sta.read_derate_paths)
     estrel_instances: dict = field(default_factory=dict)   # Estrel cell -> instances in the netlist
     dbl_row_instances: dict = field(default_factory=dict)  # Estrel cell -> instances on estrel_dbl rows
     off_dbl_rows: list = field(default_factory=list)       # Estrel instances not on an estrel_dbl row
@@ -88,6 +91,9 @@ class BlockResult:
     estrel_setup: float = float("nan")   # worst setup slack at any Estrel data pin
     estrel_hold: float = float("nan")    # worst hold slack at any Estrel data pin
     rails: dict = field(default_factory=dict)  # rail y (DEF units) -> nets on it
+    # instances of the routed netlist (taps and fill left out) against the elaborated one:
+    # see :func:`instance_counts`
+    instances: dict = field(default_factory=dict)
     times: dict = field(default_factory=dict)
     files: dict = field(default_factory=dict)
 
@@ -229,6 +235,52 @@ def estrel_cells(vfile: Path) -> dict[str, dict]:
     return out
 
 
+def flip_flops(liberty: Path, masters) -> set[str]:
+    """The masters (of ``masters``) whose cell in the Liberty file ``liberty`` has an ``ff``
+    group. A master the file lacks is an error: a kind is read, never assumed from a name."""
+    text = Path(liberty).read_text()
+    out = set()
+    for m in sorted(set(masters)):
+        body = group_text(text, "cell", m)
+        if body is None:
+            raise ToolError(f"{liberty} has no cell {m}")
+        if re.search(r"\bff\s*\(", body):
+            out.add(m)
+    return out
+
+
+def instance_counts(elaborated: Path, routed: Path, kit_liberty: Path) -> dict:
+    """The instances of the routed netlist (``routed``: OpenROAD's, taps and fill left out)
+    against the elaborated one (``elaborated``: what the Verilog instantiates), by master:
+    {"routed": {master: n}, "elaborated": {master: n}, "inserted": {master: n} (instances
+    the routed netlist has and the elaborated lacks: buffers and delay cells of the flow's
+    repairs), "removed": {master: n} (the other way), "remastered": {instance: [elaborated
+    master, routed master]}, "estrel": [library cells among the masters], "kit_flip_flops":
+    [kit masters with an ff group in ``kit_liberty``]}."""
+    from estrel.cells import library
+
+    elab = {i: m for m, i, _ in netlist_instances(elaborated)}
+    done = {i: m for m, i, _ in netlist_instances(routed)}
+    if not done:
+        raise ToolError(f"{routed}: no instance")
+
+    def count(insts) -> dict[str, int]:
+        out: dict[str, int] = {}
+        for m in insts:
+            out[m] = out.get(m, 0) + 1
+        return dict(sorted(out.items()))
+    names = {c.name for c in library()}
+    masters = set(done.values()) | set(elab.values())
+    return {"routed": count(done.values()), "elaborated": count(elab.values()),
+            "inserted": count(m for i, m in done.items() if i not in elab),
+            "removed": count(m for i, m in elab.items() if i not in done),
+            "remastered": {i: [elab[i], done[i]] for i in sorted(set(elab) & set(done))
+                           if elab[i] != done[i]},
+            "estrel": sorted(masters & names),
+            "kit_flip_flops": sorted(flip_flops(kit_liberty, {m for m in masters
+                                                               if m.startswith(KIT_PREFIX)}))}
+
+
 # ------------------------------------------------------------------ checks
 def check_dbl_rows(deffile: Path, cells=None) -> tuple[dict[str, int], list[str]]:
     """Every instance of an Estrel cell (any cell of estrel.cells.library(), or ``cells``) sits
@@ -343,9 +395,11 @@ def apply_sta(res: BlockResult, sta: StaResult) -> BlockResult:
     """Put an STA run's figures into a block result (its timing verdict follows them)."""
     res.signoff = sta.signoff
     res.wns_max, res.wns_min = sta.wns_max, sta.wns_min
+    res.tns_max, res.tns_min = sta.tns_max, sta.tns_min
     res.violators = dict(sta.violators)
     res.sta_held_differences = list(sta.held_differences)
     res.derate_differences = list(sta.derate_differences)
+    res.derate_paths = {mm: [dict(p) for p in pts] for mm, pts in sta.derate_paths.items()}
     res.cell_timing = sta.cell_timing
     res.estrel_setup = min(t["setup"] for t in sta.cell_timing.values())
     res.estrel_hold = min(t["hold"] for t in sta.cell_timing.values())
@@ -452,6 +506,7 @@ def run_block(workdir: Path, width: int = 8, util: float = 0.35,
                  "drc_klayout": dk.report, "netlist": net, "spef": workdir / f"{TOP}.spef",
                  "sta_verilog": workdir / f"{TOP}.v"}
     apply_sta(res, sta)
+    res.instances = instance_counts(net, workdir / f"{TOP}.v", flow / KIT_LIB)
     (workdir / "result.json").write_text(json.dumps(
         {k: (str(v) if isinstance(v, Path) else asdict(v) if is_dataclass(v) else v)
          for k, v in res.__dict__.items()}, indent=1, default=str))

@@ -29,12 +29,13 @@ def tagged(log: Path, key: str) -> list[str]:
     return [ln.split(key, 1)[1].strip() for ln in log.read_text().splitlines() if key in ln]
 
 
-SLACK_KEYS = ("wns_max", "wns_min", "tns_max")
+SLACK_KEYS = ("wns_max", "wns_min", "tns_max", "tns_min")
 
 
 def read_slack(slog: Path) -> dict[str, float]:
-    """sta.tcl's slack lines (ESTREL wns_max <ns>, wns_min, tns_max), each printed once as a
-    number; a line missing, twice or not a number is an error (a slack is never assumed)."""
+    """sta.tcl's slack lines (ESTREL wns_max <ns>, wns_min, tns_max, tns_min: worst and total
+    negative slack, setup and hold), each printed once as a number; a line missing, twice or
+    not a number is an error (a slack is never assumed)."""
     out = {}
     for key in SLACK_KEYS:
         got = tagged(slog, f"ESTREL {key} ")
@@ -334,6 +335,7 @@ class StaResult:
     wns_max: float
     wns_min: float
     tns_max: float
+    tns_min: float
     violators: dict           # VIOLATOR_KINDS -> count
     cell_timing: dict
     held: dict                # read_held_sdc(held_sdc)
@@ -367,6 +369,7 @@ def run_sta(workdir: Path, verilog: Path, spef: Path | None, estrel_instances: d
     paths = read_derate_paths(slog)
     return StaResult(workdir=workdir, signoff=signoff, sdc=sdc, held_sdc=held_sdc, report=report, log=slog,
                      wns_max=slack["wns_max"], wns_min=slack["wns_min"], tns_max=slack["tns_max"],
+                     tns_min=slack["tns_min"],
                      violators=violators, cell_timing=cell_timing, held=held, getters=getters,
                      held_differences=held_differences(signoff, held, getters),
                      derate_paths=paths, derate_differences=derate_differences(signoff, paths))
