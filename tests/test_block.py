@@ -2,9 +2,10 @@
 the router, Magic and KLayout DRC, LVS match (every circuit pair netgen compares), STA with the
 SDC written from SPEC.md "Block sign-off" (estrel.block.constraints), slack per cell type.
 
-One flow run (~20 s on 2 cores, WIDTH=8) is shared by the tests of this module; outputs go to
-build/block/. STA alone is re-run on that run's routed files (a second or two each) for the
-damaged constraints. The Estrel cells are those block/vote_pipeline.v instantiates (read from
+One flow run (WIDTH=8) is shared by the tests of this module; outputs go to build/block/.
+STA alone is re-run on that run's routed files for the damaged constraints. The block report
+made from that run is compared with the committed reports/block.md, and block/README.md may
+state no figure of a run but by quoting that report (estrel.block.report). The Estrel cells are those block/vote_pipeline.v instantiates (read from
 the elaborated netlist); their GDS is written from source; LEF, CDL and Liberty are the
 committed views. No test names a cell or a pin: they come from the netlist, estrel.cells and
 the Liberty. The spec is ../shared/SPEC.md beside the repository.
@@ -21,10 +22,11 @@ from pathlib import Path
 import pytest
 
 from estrel import kit
-from estrel.block import constraints, flow, netlist, sta
+from estrel.block import constraints, flow, netlist, report, sta
 from estrel.cells import library
 from damage import change_cdl_w
 from estrel.signoff.lvs import lvs_reasons, netgen_lvs
+from estrel.views.cost import run_line
 
 SPEC_MD = flow.REPO.parent / "shared" / "SPEC.md"
 
@@ -551,3 +553,219 @@ def test_lvs_judge_reads_the_block_report(block):
     cell = next(iter(block.estrel_instances))
     assert "property errors" in lvs_reasons(entries, text + "\nThe following cells had property errors:\n "
                                             + cell + "\n", flow.TOP, flow.TOP)
+
+
+# ------------------------------------------------------------------ the block report
+# reports/block.md: made by `make block` from its run; made again here from CI's run and
+# compared with the committed file like every other committed view (estrel.block.report).
+def test_committed_report_is_this_run(block):
+    """The report made from this run's result equals the committed reports/block.md, line by
+    line, the run line left out (words equal, integers exact, other numbers within 1 % or one
+    unit of their last printed digit); the committed one names its run."""
+    made = block.workdir / "report" / report.BLOCK_REPORT.name
+    made.parent.mkdir(parents=True, exist_ok=True)
+    made.write_text(report.block_report(block, run_line(["python -m pytest tests/test_block.py"])))
+    assert report.report_differences(report.BLOCK_REPORT, made) == []
+
+
+def _row(text: str, label: str) -> str:
+    row = next((ln for ln in text.splitlines() if ln.startswith(f"| {label} |")), None)
+    assert row, f"{report.BLOCK_REPORT}: no row {label!r}"
+    return row
+
+
+def _committed_and_copy(tmp_path: Path, damage=None) -> list[str]:
+    """report_differences of a copy of the committed report, damaged by ``damage`` (text ->
+    text; None: the copy left whole), against the committed report as made again."""
+    good = report.BLOCK_REPORT.read_text()
+    bad = tmp_path / "committed" / report.BLOCK_REPORT.name
+    bad.parent.mkdir(exist_ok=True)
+    bad.unlink(missing_ok=True)
+    if damage is not None:
+        bad.write_text(damage(good))
+    return report.report_differences(bad, report.BLOCK_REPORT)
+
+
+def _run_line(text: str) -> str:
+    return next(ln for ln in text.splitlines() if ln.startswith("Made by"))
+
+
+REPORT_DAMAGE = {      # damage: (the committed text -> damaged text, what the fault says)
+    "missing": (None, ": missing"),
+    "empty": (lambda t: "", "no run line"),
+    "cut short": (lambda t: "\n".join(t.splitlines()[:len(t.splitlines()) // 2]) + "\n",
+                  "lines committed"),
+    "row missing": (lambda t: t.replace(_row(t, "hold TNS") + "\n", ""), "lines committed"),
+    "row added": (lambda t: t.replace(_row(t, "hold TNS"), _row(t, "hold TNS") + "\n| hold WNS | 0.1679 ns |"),
+                  "lines committed"),
+    "figure garbled": (lambda t: t.replace(_row(t, "setup WNS"), _row(t, "setup WNS").replace(".", ",", 1)),
+                       "committed '| setup WNS |"),
+    "no run line": (lambda t: t.replace(_run_line(t) + "\n", ""), "no run line"),
+    "run line without commit": (lambda t: t.replace(_run_line(t), re.sub(r" at commit \S+", "", _run_line(t))),
+                                "run line without command, commit"),
+    "run line without cores": (lambda t: t.replace(_run_line(t), re.sub(r" on \d+ cores", "", _run_line(t))),
+                               "run line without command, commit"),
+    "run line of another command": (lambda t: t.replace(_run_line(t), _run_line(t).replace(
+        report.COMMAND, "python -m estrel.build library")), "not 'python -m estrel.build block'"),
+    "two run lines": (lambda t: t.replace(_run_line(t), _run_line(t) + "\n" + _run_line(t)), "2 run lines"),
+}
+
+
+def test_committed_report_compares_whole():
+    assert report.report_differences(report.BLOCK_REPORT, report.BLOCK_REPORT) == []
+
+
+@pytest.mark.parametrize("damage", list(REPORT_DAMAGE))
+def test_committed_report_removed_or_garbled_fails(tmp_path, damage):
+    """The committed report missing, empty, cut short, a row removed or added, a figure
+    garbled, its run line removed, without commit or cores, of another command or twice:
+    each a difference."""
+    assert _committed_and_copy(tmp_path, lambda t: t) == []
+    change, says = REPORT_DAMAGE[damage]
+    found = _committed_and_copy(tmp_path, change)
+    assert found and says in found[0], found
+
+
+@pytest.mark.parametrize("label", ["setup WNS", "arrival at the end, derated", "cell area"])
+@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False), (-1.5, True), (-0.5, False)])
+def test_committed_report_figure_at_its_tolerance(tmp_path, label, shift, caught):
+    """One figure of the committed report moved by 1.5 x / 0.5 x its tolerance (1 % or one
+    unit of its last digit), up or down, every other figure whole: that line alone is
+    reported / nothing is."""
+    from estrel.signoff.committed import number_tolerance
+    good = report.BLOCK_REPORT.read_text()
+    row = _row(good, label)
+    first = re.search(r"(?<=\| )(\d+\.\d+)(?= )", row)
+    assert first, row
+    x = first.group(1)
+    moved = float(x) + shift * number_tolerance(x, 0.0)
+    bad_row = row[:first.start()] + f"{moved:.{len(x.split('.')[1])}f}" + row[first.end():]
+    found = _committed_and_copy(tmp_path, lambda t: t.replace(row, bad_row))
+    if caught:
+        line = good.splitlines().index(row)      # 1-based, less the run line left out above it
+        assert len(found) == 1 and found[0].startswith(
+            f"block.md:{line}: committed {moved:.{len(x.split('.')[1])}f}, regenerated {x} "), found
+    else:
+        assert found == [], found
+
+
+def test_committed_report_one_count_off_fails(tmp_path):
+    """One count of many (the instances) one more: that line alone; integers are exact."""
+    good = report.BLOCK_REPORT.read_text()
+    row = _row(good, "instances (taps and fill left out)")
+    n = int(re.search(r"\| (\d+) \|$", row).group(1))
+    found = _committed_and_copy(tmp_path, lambda t: t.replace(row, row.replace(f"| {n} |", f"| {n + 1} |")))
+    assert len(found) == 1 and f"committed {n + 1}, regenerated {n}" in found[0], found
+
+
+REPORT_GAPS = {
+    "no derate path": {"derate_paths": {}},
+    "derate path of one point": "max1",
+    "no floorplan": {"floorplan": {}},
+    "no instance counts": {"instances": {}},
+    "setup WNS not read": {"wns_max": float("nan")},
+    "hold TNS not read": {"tns_min": float("nan")},
+    "Magic DRC not run": {"drc_magic": -1},
+    "a violator kind missing": {"violators": {"max_slew": 0, "max_capacitance": 0}},
+    "no cell timing": {"cell_timing": {}},
+    "no LVS circuit": {"lvs_circuits": []},
+}
+
+
+@pytest.mark.parametrize("gap", list(REPORT_GAPS))
+def test_block_report_refuses_a_gap(block, gap):
+    """A figure missing from the result: no report (ReportError), never one with a blank; a
+    run line without commit or cores is refused too."""
+    line = run_line(["python -m pytest tests/test_block.py"])
+    assert report.block_report(block, line)
+    change = REPORT_GAPS[gap]
+    if change == "max1":
+        change = {"derate_paths": {**block.derate_paths, "max": block.derate_paths["max"][:1]}}
+    with pytest.raises(report.ReportError):
+        report.block_report(dataclasses.replace(block, **change), line)
+    with pytest.raises(report.ReportError):
+        report.block_report(block, re.sub(r" at commit \S+", "", line))
+    with pytest.raises(report.ReportError):
+        report.block_report(block, re.sub(r" on \d+ cores", "", line))
+
+
+def test_make_block_writes_the_report_only_when_clean(block, tmp_path, monkeypatch):
+    """build_block with the flow's result: clean, the report is written where asked, naming
+    `python -m estrel.build block`; not clean, or a figure missing, the report in place
+    stays as it was."""
+    from estrel import build
+    out = tmp_path / "reports" / "block.md"
+    run_in = dataclasses.replace(block, workdir=tmp_path / "run", files=dict(block.files))
+    monkeypatch.setattr(flow, "run_block", lambda workdir: run_in)
+    build.build_block(tmp_path / "run", report=out)
+    assert report.run_line_faults(out.read_text()) == []
+    assert report.report_differences(out, report.BLOCK_REPORT) == []
+    out.write_text("the report of an earlier run\n")
+    for bad in ({"drc_klayout": 1}, {"wns_min": -0.001}, {"derate_paths": {}}):
+        monkeypatch.setattr(flow, "run_block", lambda workdir, bad=bad: dataclasses.replace(run_in, **bad))
+        with pytest.raises((RuntimeError, report.ReportError)):
+            build.build_block(tmp_path / "run", report=out)
+        assert out.read_text() == "the report of an earlier run\n", bad
+
+
+# ------------------------------------------------------------------ block/README.md: no figure of a run
+BLOCK_README = flow.BLOCK_SRC / "README.md"
+
+
+def test_block_readme_states_no_figure_of_a_run():
+    """Every number with a unit of a measured quantity in block/README.md is a constant of the
+    code (SPEC_SIGNOFF, the derate tolerance, the template, the least tap distance) or on a
+    row quoted whole from reports/block.md (which names its run)."""
+    assert report.doc_figure_faults(BLOCK_README) == []
+
+
+def _readme_with(tmp_path: Path, extra: str | None) -> Path:
+    doc = tmp_path / "README.md"
+    if extra is not None:
+        doc.write_text(BLOCK_README.read_text() + extra)
+    return doc
+
+
+@pytest.mark.parametrize("extra,faults", [
+    ("\nSetup WNS 1.7775 ns at the last run.\n", ["1.7775 ns"]),          # a figure unquoted
+    ("\nThe flow took 15-20 s.\n", ["15 s", "20 s"]),                     # a range: each number
+    ("\nCore 57.04 x 59.84 um.\n", ["57.04 um", "59.84 um"]),
+    ("\nCorners -40/27/150 C.\n", ["150 C"]),                             # one of three
+    ("\nRows every 5.44 ns.\n", ["5.44 ns"]),                              # a constant, another unit
+    ("\nRows every 5.44000002 um.\n", ["5.44000002 um"]),                  # 3.7e-9 off
+    ("\nRows every 5.440000001 um.\n", []),                                # 1.8e-10 off
+    ("\nCorners -40/27/125 C, per stage 2 fs, load 0.010 pF, taps 14 um apart.\n", []),
+    ("\nSetup at 1.2.3 ns.\n", ["1.2.3 ns"]),                              # no number
+])
+def test_readme_check_finds_an_unquoted_figure(tmp_path, extra, faults):
+    """A copy of block/README.md with one line added: each number with a unit that is no
+    constant of the code (in its unit, to 1e-9) is reported, with its line."""
+    found = report.doc_figure_faults(_readme_with(tmp_path, extra))
+    n = len(BLOCK_README.read_text().splitlines()) + 2
+    assert [f.split(":", 2)[2].split(" is no number")[0].split(" names no run")[0].strip()
+            for f in found] == faults, found
+    assert all(f.startswith(f"README.md:{n}: ") for f in found), found
+
+
+def test_readme_check_takes_a_row_quoted_whole(tmp_path):
+    """A row of reports/block.md quoted whole (as a row, or after '>') passes; the same row
+    with one digit changed is a figure of no run."""
+    row = _row(report.BLOCK_REPORT.read_text(), "setup WNS")
+    assert report.doc_figure_faults(_readme_with(tmp_path, f"\n{row}\n")) == []
+    assert report.doc_figure_faults(_readme_with(tmp_path, f"\n> {row}\n")) == []
+    wrong = re.sub(r"\d(?= ns)", lambda m: str((int(m.group(0)) + 1) % 10), row, count=1)
+    found = report.doc_figure_faults(_readme_with(tmp_path, f"\n{wrong}\n"))
+    assert len(found) == 1 and "names no run" in found[0], found
+
+
+def test_readme_check_without_its_inputs_fails(tmp_path):
+    """A missing README, a missing report, a tcl without the tap distance: a fault or an error,
+    never a pass."""
+    assert report.doc_figure_faults(_readme_with(tmp_path, None)) == [f"{tmp_path / 'README.md'}: missing"]
+    found = report.doc_figure_faults(BLOCK_README, tmp_path / "block.md")
+    assert found == [f"{tmp_path / 'block.md'}: missing"], found
+    tcl = tmp_path / "fpr.tcl"
+    tcl.write_text(report.PNR_TCL.read_text().replace("set tap_distance", "set distance"))
+    with pytest.raises(ValueError, match="tap_distance"):
+        report.tap_distance_um(tcl)
+    assert report.tap_distance_um() > 0

@@ -47,7 +47,8 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
    stops with an error and leaves the committed views as they were. `--cell NAME` builds one
    cell and the cells of its function (its datasheet needs them) and leaves `lib/` alone.
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
-   KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean.
+   KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean;
+   then writes `reports/block.md`, every figure of the block, naming its run.
 
 The cells and the kit reference pair are characterized side by side, one worker per core.
 `make library` took 1790 s on 8 cores (commit 4496ee6, with other jobs sharing the cores;
@@ -101,7 +102,7 @@ paragraph or table names none, it comes from one of these:
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
-| `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves) |
+| `reports/` | reports of the last whole-library build: `characterization_cost.md`; `search_ablation.md` (what each economy of the setup/hold search saves); and `block.md`, the block's figures from the last clean `make block` (stage 2 makes it again and compares) |
 | `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` inputs we wrote (vectors); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run by hand |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
@@ -354,7 +355,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    slew, capacitance or fanout violator, setup and hold slack >= 0. Damaged copies: two
    voters' inputs swapped (LVS), a W changed in a committed CDL (LVS, property error inside
    the cell), the period set to 1000 ns (spec comparison), the period below the critical path
-   (negative slack), each limit made tight (violators).
+   (negative slack), each limit made tight (violators). The block report made from the run
+   against the committed `reports/block.md` (run line left out, as a committed view), and
+   `block/README.md` stating no figure of a run but as a row of that report.
 3. **sequential Liberty arcs** (`tests/test_characterize_selftest.py`,
    `tests/test_liberty_whole.py`, `tests/test_liberty_arcs.py`,
    `tests/test_committed_views.py`): the whole library built again from source
@@ -469,6 +472,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | Verilog specify (stage 3) | specify numbers against the Liberty's table points | equal to 0.1 ps |
 | block spec (stage 2) | `SPEC_SIGNOFF` against SPEC.md's "Block sign-off" table, the nine corner/RC pairs; the SDC STA read; what OpenSTA holds after reading it | exact; OpenSTA's floats 1e-6 |
 | block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |
+| block report (stage 2) | `reports/block.md` against the report made from CI's run (run line left out; the committed one names command, commit, cores); each number with a unit in `block/README.md` against the code's constants and the report's rows | as the committed views' text; constants relative 1e-9 |
 
 Rules kept: one run folder per worker under `build/`, one ngspice process per corner with
 `set num_threads=1`, limits by count (search runs, iterations), never by seconds; nothing

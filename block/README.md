@@ -16,14 +16,47 @@ bits 1, 4, 7 and esmaj3sa_1 on bits 2, 5, each voter driven by three kit dfxtp_1
 Estrel cell). A voter named there that is neither a kit cell nor in `estrel.cells.library()`
 stops the flow at once. Yosys only elaborates the file (hierarchy, flatten; no technology
 mapping), with the Estrel cells' ports from `lib/estrel.v` (`read_verilog -lib`) and the kit
-cells' from black boxes in the file: every instance is written by hand. The default is the
-spec's size, WIDTH=8 (8 voters, 25 kit flip-flops, 57 cells).
+cells' from black boxes in the file: every instance is written out explicitly in the
+Verilog. The default is the spec's size, WIDTH=8: one voter per bit and 3 x WIDTH + 1 kit
+flip-flops; the instance counts of the elaborated and the routed netlist, with the buffers
+and delay cells the flow inserts, are in `reports/block.md`.
 
 Run: `make block` (or `python -m estrel.build block`, or `estrel.block.flow.run_block(workdir)`;
 `run_block(workdir, verilog=path)` runs another variant of the Verilog with the same top and
 WIDTH; `run_block(workdir, signoff=...)` times with other constraints than the spec's).
-Outputs stay in `build/block/` (never committed); `result.json` holds the figures. About
-15-20 s on 2 threads.
+Outputs stay in `build/block/` (never committed); `result.json` holds the figures, each
+step's time among them (`times`).
+
+## The block report: `reports/block.md`
+Every figure of the block that a document may quote is in `reports/block.md`, and only
+there: verdict; setup and hold WNS and TNS, the clock period and the shortest period met;
+violators per kind; the derate proof's setup and hold paths (start and end pins, points,
+stages, cell arcs, arrival at the end derated and plain, their ratio, worst stage
+deviation); per Estrel cell type its instances and worst slack at its data pins and through
+its outputs; floorplan (cell area, core, die, widest cell); instance counts of the routed
+netlist against the elaborated one (Estrel cells, kit flip-flops, other kit cells, what the
+flow inserted or changed, one row per master); DRC counts (router, Magic, KLayout); LVS
+verdict and the circuit pairs compared. `estrel.block.report.block_report` writes it from the
+flow's `BlockResult` alone, with the digits the tools give (ns with 4 decimals, um with 2),
+and names the run (`estrel.views.cost.run_line`: command, commit, cores, date); a figure the
+result lacks stops it (`ReportError`), never a blank. `make block` writes it, staged in
+`build/block/report/` and then copied into `reports/`, only when the block is clean: a flow
+that fails leaves the committed report as it was.
+
+CI (`tests/test_block.py`, stage 2) makes the report again from its own run and compares it
+with the committed one (`estrel.block.report.report_differences`): the committed one must name its run
+(`python -m estrel.build block`, a commit, cores), and with the run lines left out, line by
+line through `estrel.signoff.committed.text_differences`, as every other committed view
+(words equal, integers exact, other numbers within 1 % or one unit of their last printed
+digit). A change that moves a figure of the block past its tolerance, or adds or removes a
+row, therefore fails CI until `make block` is run again and its report committed.
+
+This file quotes no figure of a run: `tests/test_block.py` fails if it holds a number with a
+unit of a measured quantity (time, length, area, capacitance, %, ...) that is neither a
+constant of the code (`estrel.block.report.code_quantities`: `SPEC_SIGNOFF`'s values, `DERATE_ABS_TOL_S`,
+the template's heights and widths, the least tap distance of `floorplan_place_route.tcl`,
+the committed views' relative tolerance) nor on a line that is a whole row of
+`reports/block.md` (`estrel.block.report.doc_figure_faults`).
 
 ## Sign-off constraints: one place
 Every value of SPEC.md's "Block sign-off" table is a field of one frozen dataclass,
@@ -58,10 +91,10 @@ and used when their Liberty files arrive. Nothing else in the flow holds a const
   cell arc after its startpoint is timed with the derates, then `unset_timing_derate` and the
   same path again (`-through` every point). Each stage (cell arc into a driver pin, net arc
   into a load pin) must be its plain delay x 1.05 (setup) or x 0.95 (hold) within 2 fs
-  (arrivals are 32-bit floats: about 2e-16 s at 3 ns); `BlockResult.derate_differences` must
-  be empty. Seen: setup path regb_0/Q -> regerr/D, 19 stages (9 cell), 3.0518 ns derated vs
-  2.9065 ns plain (x1.0500000), worst stage deviation 2e-16 s; hold path regc_7/Q ->
-  regerr/D, 5 stages (2 cell), 0.5253 vs 0.5530 ns (x0.9500000).
+  (OpenSTA keeps arrivals as 32-bit floats: a stage's delay carries their rounding, a unit
+  of the last bit being about a tenth of the tolerance at the block's arrivals);
+  `BlockResult.derate_differences` must be empty. The two paths (points, stages, arrivals,
+  worst deviation) of the run it names: `reports/block.md`, "Derate proof".
 - **Violators**: `sta.tcl` writes `report_check_types -max_slew -max_capacitance -max_fanout
   -violators` into `sta.rpt` and prints OpenSTA's `max_slew_violation_count`,
   `max_capacitance_violation_count`, `max_fanout_violation_count` (pins over the lower of
@@ -74,9 +107,8 @@ and used when their Liberty files arrive. Nothing else in the flow holds a const
   on a routed block's files in another folder; `flow.apply_sta(result, sta)` puts its figures
   into a `BlockResult` (its verdict follows them).
 
-With the spec's constraints (WIDTH=8): setup WNS 1.743 ns (critical path regb_0/Q -> 9 kit
-gates -> regerr/D, data arrival 3.052 ns derated; the block meets 3.26 ns), hold WNS 0.164 ns,
-0 violators of each kind.
+With the spec's constraints (WIDTH=8) the block must have setup and hold WNS >= 0 and no
+violator of any kind; what the run that `reports/block.md` names gave is there.
 
 Checks in `tests/test_block.py`:
 
@@ -87,8 +119,10 @@ Checks in `tests/test_block.py`:
 | SDC from the constant | the SDC STA read = `sdc_text(SPEC_SIGNOFF, ports of the netlist)` | exact text |
 | OpenSTA holds the values | held SDC and getters, value by value and port by port, against the constant | relative 1e-6 |
 | derates applied | each stage of the setup and hold paths with vs without derate; whole path | 2 fs per stage, relative 1e-5 whole |
-| period below the critical path | STA alone at half the period the block meets (1.628 ns): setup WNS < 0 (-1.629 ns), not clean; the held check against the spec names the period | |
-| each violator kind | STA alone with max_transition 0.01 ns, max_capacitance 0.0001 pF, max fanout 1, one at a time: that kind > 0 (194, 81, 24 seen), the others 0, slack met, not clean; the real run has 0 of each | count |
+| period below the critical path | STA alone at half the shortest period the block meets (spec period - setup WNS): setup WNS < 0, not clean; the held check against the spec names the period | |
+| each violator kind | STA alone with max_transition, max_capacitance and max fanout made tight, one at a time (the limits of `test_each_violator_kind_fails`): that kind > 0, the others 0, slack met, not clean; the real run has 0 of each | count |
+| block report | the report made from this run against the committed `reports/block.md`, run lines left out; the committed one names its run (command, commit, cores); damaged copies: missing, empty, cut short, a row removed or added, a figure garbled, the run line removed, without commit or cores, of another command; one figure moved 1.5 x / 0.5 x its tolerance (caught / not), one count one more; a result with a figure missing makes no report; a block that is not clean leaves the committed report untouched | words and integers exact; other numbers 1 % or one unit of the last digit |
+| figures of this file | every number with a unit: a constant of the code or on a whole row of `reports/block.md`; a copy with one figure added (a range, a list, a constant in another unit, a constant off by more than 1e-9, no number) is caught; a missing file fails | relative 1e-9 |
 
 ## Which cells, which pins: read, not listed
 Nothing downstream of the Verilog names an Estrel cell or pin:
@@ -113,12 +147,8 @@ Nothing downstream of the Verilog names an Estrel cell or pin:
   into `sta.rpt`. The flow checks that STA linked every Estrel instance and that the data pins
   it found are the library table's inputs for that cell (`result.json`: `cell_timing`).
 - **Floorplan**: the core area is summed over the netlist's masters (whatever their width); the
-  core is at least twice the widest cell wide. With the tspc cell alone (WIDTH=8): cell area
-  931 um2, core 51.98 x 54.40 um, die 63.02 x 65.28 um. Tried once with a stand-in for the odd
-  voters as wide as the sa cell is expected to be (esmaj3tspc_1's layout stretched to 23 sites,
-  10.58 um, its pins renamed I0 I1 I2 CK Z so that no name was shared): cell area 1041 um2, core
-  54.74 x 59.84 um, die 65.78 x 70.72 um, router/Magic/KLayout DRC 0, LVS match, per-cell STA
-  found I0..I2 as data pins, the swapped-input damage was caught across the two cell types.
+  core is at least twice the widest cell wide. Cell area, core, die and widest cell of the
+  run it names: `reports/block.md`, "Floorplan".
 - **Damaged copies** (`tests/test_block.py`): the first two voters of the routed netlist
   exchange the nets on their first data pin (read from STA's per-cell pins) in the LVS
   reference; netgen must report a mismatch. One transistor's W in the first Estrel cell's
@@ -138,7 +168,7 @@ every entry of netgen's `comp.json` (every circuit pair):
 |---|---|---|
 | `badnets` empty | nets netgen could not match | none |
 | `badelements` empty | devices netgen could not match | none |
-| `properties` empty | device properties (W, L, ...) layout vs schematic | netgen's own (1% cutoff in the kit setup) |
+| `properties` empty | device properties (W, L, ...) layout vs schematic | netgen's own (the relative cutoff of the kit's `sky130A_setup.tcl`) |
 | pins | layout and schematic pin lists equal, no `(no matching pin)` | exact |
 | device counts | per device class, layout vs schematic | exact |
 
@@ -191,6 +221,6 @@ data pins and through its outputs, with the worst paths into and out of each typ
 - Magic warns, extracting esmaj3tspc_1, `Label "VGND" attached to more than one unconnected node`:
   the cell's two VGND rails (y=0 and y=5.44) are not joined inside the cell. In the block the
   PDN straps join them and LVS matches; a standalone LVS of the cell must treat them as one pin.
-- Most of the 12.5 s DRC/extract step is the extraction: `estrel.signoff.extract` computes
-  capacitances even for the LVS netlist. With `extract no all` before `extract all` the same
-  LVS netlist (identical text) comes out in 0.8 s instead of 12 s.
+- For the LVS netlist `estrel.signoff.extract` runs `extract no all` before `extract all`:
+  Magic then computes no capacitances, which the LVS netlist leaves out anyway (its text is
+  the same either way).
