@@ -8,7 +8,8 @@ first failing stage.
                      orders (tests/test_extremes.py); rebuilt from source; DRC (Magic, KLayout) between taps and in an
                      abutment array; LVS; post-layout simulation at tt 27 C, ss -40 C and
                      ss 125 C; pins on hd tracks; no kit twin; damaged copies caught
-  2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
+  2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA; the block
+                     report of the run against reports/block.md; block/README.md's figures
   3. Liberty arcs    the library regenerated from source, each committed setup/hold value
                      checked by its bracket instead of searched; every committed view (CDL,
                      LEF, Liberty whole, Verilog, datasheets, pictures, library files) equal

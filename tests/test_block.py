@@ -769,3 +769,31 @@ def test_readme_check_without_its_inputs_fails(tmp_path):
     with pytest.raises(ValueError, match="tap_distance"):
         report.tap_distance_um(tcl)
     assert report.tap_distance_um() > 0
+
+
+def test_instance_counts_read_the_netlists(tmp_path):
+    """Inserted, removed and remastered instances come from the two netlists; a flip-flop is
+    a master whose Liberty cell has an ff group; a master the Liberty lacks is an error."""
+    cell = library()[0].name
+    lib = tmp_path / "kit.lib"
+    lib.write_text('library (k) {\n  cell ("sky130_fd_sc_hd__ff_1") { ff ("IQ","IQ_N") { } }\n'
+                   '  cell ("sky130_fd_sc_hd__inv_1") { pin (A) { } }\n'
+                   '  cell ("sky130_fd_sc_hd__buf_1") { pin (A) { } }\n'
+                   '  cell ("sky130_fd_sc_hd__inv_2") { pin (A) { } }\n}\n')
+    head = "module t (a, y);\n input a;\n output y;\n"
+    elab, routed = tmp_path / "elab.v", tmp_path / "routed.v"
+    elab.write_text(head + " sky130_fd_sc_hd__ff_1 r0 (.D(a));\n sky130_fd_sc_hd__inv_1 u0 (.A(a));\n"
+                    " sky130_fd_sc_hd__inv_1 u1 (.A(a));\n"
+                    f" {cell} v0 (.A(a));\nendmodule\n")
+    routed.write_text(head + " sky130_fd_sc_hd__ff_1 r0 (.D(a));\n sky130_fd_sc_hd__inv_2 u0 (.A(a));\n"
+                      " sky130_fd_sc_hd__buf_1 wire1 (.A(a));\n"
+                      f" {cell} v0 (.A(a));\nendmodule\n")
+    got = flow.instance_counts(elab, routed, lib)
+    assert got["inserted"] == {"sky130_fd_sc_hd__buf_1": 1}
+    assert got["removed"] == {"sky130_fd_sc_hd__inv_1": 1}
+    assert got["remastered"] == {"u0": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]}
+    assert got["estrel"] == [cell] and got["kit_flip_flops"] == ["sky130_fd_sc_hd__ff_1"]
+    assert sum(got["routed"].values()) == 4 and sum(got["elaborated"].values()) == 4
+    lib.write_text(lib.read_text().replace('cell ("sky130_fd_sc_hd__buf_1")', 'cell ("other_1")'))
+    with pytest.raises(flow.ToolError, match="has no cell sky130_fd_sc_hd__buf_1"):
+        flow.instance_counts(elab, routed, lib)

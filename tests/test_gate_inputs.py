@@ -70,6 +70,8 @@ block/sta.py:read_slack, read_violators              here: line missing, twice, 
   (in run_sta; were IndexError or a default)
 block/sta.py:check_sta_cells                         here: an instance not linked                 here: one cell of two with a wrong pin
 block/sta.py:derate_differences                      here: no path                                here: one stage of a path off, each side
+block/flow.py:instance_counts, flip_flops            test_block::test_instance_counts_read_the_   test_block (same): one instance inserted,
+                                                     netlists: a master the Liberty lacks         one removed, one remastered, the rest kept
 block/report.py:block_report                         test_block::test_block_report_refuses_a_     -
                                                      gap: no derate path, a path of one point,
                                                      no floorplan, no instance counts, a slack

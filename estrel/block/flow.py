@@ -239,9 +239,13 @@ def flip_flops(liberty: Path, masters) -> set[str]:
     """The masters (of ``masters``) whose cell in the Liberty file ``liberty`` has an ``ff``
     group. A master the file lacks is an error: a kind is read, never assumed from a name."""
     text = Path(liberty).read_text()
+    # where each cell starts, in one pass over the file (the kit's is 12.8 MB): group_text
+    # then reads one cell from there
+    starts = {m.group(1): m.start()
+              for m in re.finditer(r'\bcell\s*\(\s*"?([^"\s)]+)"?\s*\)\s*\{', text)}
     out = set()
     for m in sorted(set(masters)):
-        body = group_text(text, "cell", m)
+        body = group_text(text[starts[m]:], "cell", m) if m in starts else None
         if body is None:
             raise ToolError(f"{liberty} has no cell {m}")
         if re.search(r"\bff\s*\(", body):
