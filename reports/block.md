@@ -1,6 +1,6 @@
 # Block report: vote_pipeline
 
-Made by `python -m estrel.build block` at commit 00a916c2e103 on 2 cores, 2026-12-18 09:45 UTC.
+Made by `python -m estrel.build block` at commit 1c2365d80660 on 2 cores, 2026-12-18 09:48 UTC.
 
 Written by `python -m estrel.build block` (`estrel/block/report.py`) from the flow's own result (`build/block/result.json`, the derate proof of `build/block/sta.log`), only when the block is clean. CI (`tests/test_block.py`, stage 2) makes it again from its own run and compares it with this file line by line, the run line left out: words equal, integers exact, other numbers within 1 % or one unit of their last printed digit.
 
