@@ -12,7 +12,8 @@ first failing stage.
                      inputs while CLK is high and while it is low (a latch or a register
                      on both edges fails them); pins on hd tracks; no kit twin; damaged
                      copies caught
-  2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA
+  2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA; the block
+                     report of the run against reports/block.md; block/README.md's figures
   3. Liberty arcs    the library regenerated from source, each committed setup/hold value
                      checked by its bracket instead of searched; every committed view (CDL,
                      LEF, Liberty whole, Verilog, datasheets, pictures, library files) equal
