@@ -34,6 +34,7 @@ Sign-off and views (estrel/)
 | views/liberty.py:_input_pin_body | capacitance = pin_cap "worst" (Bench.pin_cap's max) | test_pin_capacitance_is_the_largest_state |
 | views/datasheet.py:_rows | clock-to-Q rows at the smallest CLK slew of the table | test_datasheet_delay_rows_at_the_smallest_clk_slew |
 | block/flow.py:apply_sta | Estrel setup / hold slack = min over the cell types (worst slack) | test_block_estrel_slack_is_the_least |
+| block/report.py:derate_rows | worst stage deviation of each derate path = max over its stages of abs(derated - plain x derate) (reported in reports/block.md) | test_block_report_stage_deviation_is_the_largest |
 | block/sta.tcl:worst | per cell type, min slack over its pins (pins without a number skipped) | test_sta_tcl_worst_is_the_least_slack |
 
 Independent bench (tests/independent/ and the stage-1/3 tests that judge with it)
@@ -590,6 +591,34 @@ def test_block_estrel_slack_is_the_least(reverse):
                           report=Path("r"), sdc=Path("s"), held_sdc=Path("h"))
     res = apply_sta(BlockResult(workdir=Path("b"), width=8), sta)
     assert (res.estrel_setup, res.estrel_hold) == (0.40, 0.05)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst last", "worst first"])
+def test_block_report_stage_deviation_is_the_largest(reverse):
+    """reports/block.md's worst stage deviation of each derate path: the largest |derated -
+    plain x derate| over the path's stages, whichever stage holds it."""
+    from estrel.block.constraints import SPEC_SIGNOFF
+    from estrel.block.report import derate_rows
+    s = SPEC_SIGNOFF
+
+    def path(factor: float, devs: list[float]) -> list[dict]:
+        # stages of 100 ps plain each, derated by ``factor`` plus the stage's deviation
+        pts, plain, derated = [], 0.0, 0.0
+        for k, dev in enumerate([0.0, *devs]):
+            if k:
+                plain += 100 * PS
+                derated += factor * 100 * PS + dev
+            pts.append({"pin": f"p{k}", "plain_pin": f"p{k}", "driver": k % 2 == 1,
+                        "derated_s": derated, "plain_s": plain})
+        return pts
+    late = [0.3e-15, 1.7e-15, -0.9e-15]
+    early = [-1.1e-15, 0.2e-15, 0.6e-15]
+    if reverse:
+        late, early = late[::-1], early[::-1]
+    res = SimpleNamespace(signoff=s, derate_paths={"max": path(s.derate_late, late),
+                                                   "min": path(s.derate_early, early)})
+    row = next(r for r in derate_rows(res) if r.startswith("| worst stage deviation |"))
+    assert row == "| worst stage deviation | 1.7 fs | 1.1 fs |"
 
 
 def test_sta_tcl_worst_is_the_least_slack(tmp_path):
