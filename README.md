@@ -347,9 +347,12 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    also captures on the falling edge, and a latch open while CLK is low; every model they
    write, each cell's and the library file's, fails every stimulus (on the case 18, 12 and
    16 wrong samples in Icarus), while the same copy unpatched writes the committed models
-   again. The stage-1 test file costs about 20 CPU-s (Icarus); the ngspice runs of the
-   stimuli, about 70 CPU-s over the three cells and three corner-temperatures (run at commit
-   4014f28 plus this change on 8 cores: 4 to 14 s per cell and corner). netgen adds up the W of parallel devices, so one finger of k
+   again. Cost (`taskset -c 4,5 /usr/bin/time .venv/bin/python -m pytest ...`, 2 cores,
+   the tree of commit 7b25e0f, other jobs on other cores): `tests/test_edge_stimulus.py`
+   21 CPU-s (Icarus); the post-layout tests (`test_central_cells.py -k "postlayout or
+   sees_a_latch"`, with the rebuild and extraction) 113 CPU-s, where the vector bench they
+   replace cost 38 (`-k postlayout` on the tree of commit 0d9c3c6, cores 6 and 7): 9 to 21
+   s per cell and corner, and 20 s for the damaged pulsed latch. netgen adds up the W of parallel devices, so one finger of k
    1.5 % off moves the sum 1.5/k % and passes (tried on esmaj3sa_1 XMXL0 and esmaj3pl_1
    XMNF_0); the W/L damage is therefore made on a device with no parallel twin.
    For pl cells also (`tests/test_pulsed_latch.py`, `estrel/signoff/pulsed_latch.py`): the
