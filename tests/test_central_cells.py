@@ -408,6 +408,14 @@ def postlayout_faults(results, model, temps) -> list[str]:
     return out
 
 
+def damaged(name: str, damage, tag: str, rebuilt, sim_dut):
+    """(cell, the extracted netlist of ``name`` with ``damage`` applied, its run folder)."""
+    cell = rebuilt[name][0]
+    wd = workdir(name, tag)
+    bad = Dut.from_netlist(damage(sim_dut[name].netlist, wd / f"{tag}.spice"), name, cell.inputs)
+    return cell, bad, wd
+
+
 def test_postlayout_check_sees_a_latch(rebuilt, sim_dut):
     """Why the stimuli change the inputs while CLK is high: the pulsed latch with its delay
     chain's end tied high (damage.chain_tied_high: the pulse lasts as long as CLK is high, a
@@ -415,30 +423,26 @@ def test_postlayout_check_sees_a_latch(rebuilt, sim_dut):
     CLK is low, and fails the timed stimuli at tt 27 C (tspc and sa have no such damage)."""
     from damage import chain_tied_high
     name = next(n for n in NAMES if STYLE[n] == "pl")
-    cell = rebuilt[name][0]
-    wd = workdir(name, "dmg_latch")
-    bad = Dut.from_netlist(chain_tied_high(sim_dut[name].netlist, wd / "latch.spice"), name,
-                           cell.inputs)
+    cell, bad, wd = damaged(name, chain_tied_high, "dmg_latch", rebuilt, sim_dut)
     vectors = read_vectors(vectors_for(cell), cell.function)
     old = functional_check(bad, "tt", (27,), vectors, fn=cell.fn, folder=wd / "func")[0]
     assert old.passed, "the damaged cell was meant to pass the functional bench"
     for k, (st, model) in enumerate(model_runs(cell)):
         res = stimulus_check(bad, "tt", (27,), st, cell.fn, folder=wd / f"stimulus_{k}")
-        faults = postlayout_faults(res, model, (27,))
-        assert faults, f"{st.source}: a latch open while CLK is high went unnoticed"
+        assert postlayout_faults(res, model, (27,)), \
+            f"{st.source}: a latch open while CLK is high went unnoticed"
         assert any("CLK 1" in f for f in res[0].faults()), res[0].faults()
 
 
 @pytest.mark.parametrize("name", [n for n in NAMES if STYLE[n] == "tspc"])
 def test_sim_catches_cut_dynamic_node(name, rebuilt, sim_dut):
+    """The TSPC's dynamic node cut from its precharge fails the post-layout check (the
+    vector file's edge stimulus at tt 27 C)."""
     from damage import cut_precharge
-    cell = rebuilt[name][0]
-    wd = workdir(name, "dmg_node")
-    bad = Dut.from_netlist(cut_precharge(sim_dut[name].netlist, wd / "cut.spice"), name,
-                           cell.inputs)
-    vectors = read_vectors(vectors_for(cell), cell.function)
-    res = functional_check(bad, "tt", (27,), vectors, fn=cell.fn, folder=wd / "func")[0]
-    assert not res.passed, "cutting the TSPC precharge node went unnoticed"
+    cell, bad, wd = damaged(name, cut_precharge, "dmg_node", rebuilt, sim_dut)
+    st, model = model_runs(cell)[0]
+    res = stimulus_check(bad, "tt", (27,), st, cell.fn, folder=wd / "stimulus")
+    assert postlayout_faults(res, model, (27,)), "cutting the TSPC precharge node went unnoticed"
 
 
 @pytest.mark.parametrize("name", NAMES)
