@@ -34,7 +34,7 @@ from ..cells import ThresholdFunction
 # captures is never in doubt: the library's largest hold is esmaj3pl_1's (0.45 ns in its tt
 # 27 C Liberty at 10 ps slews; its pulse is 0.31 ns at ss against 0.22 ns at ff 125 C, its
 # datasheet), and the post-layout check passes at ss -40 C and ss 125 C with the edge
-# stimulus' changes 0.8 ns after the edge.
+# stimulus' first change 0.8 ns after the edge.
 EDGE_GUARD_NS = 0.75
 # No sample within this time after a rising CLK edge, so that Q has settled: the slowest
 # clock-to-Q under these stimuli (50 ps edges, 5 fF on Q) is esmaj3pl_1's, 0.83 ns at ss
@@ -44,9 +44,9 @@ Q_SETTLE_NS = 1.0
 
 # Where edge_stimulus places its events, in periods after the rising edge that captures a
 # vector (the edge at half a period into each cycle, as the functional bench's):
-#   0.2  CLK high: a step to other inputs, where one is needed (below)
-#   0.3  inputs of the other result while CLK is high (0.8 ns after the edge at 4 ns: past
-#        every hold, see EDGE_GUARD_NS)
+#   0.2  CLK high: a step to other inputs, where one is needed (below); 0.8 ns after the
+#        edge at 4 ns, past every hold (see EDGE_GUARD_NS)
+#   0.3  inputs of the other result while CLK is high
 #   0.4  sample, CLK high
 #   0.5  CLK falls
 #   0.55 CLK low: a step to other inputs, where one is needed

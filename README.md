@@ -346,7 +346,7 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    `estrel/`): the Verilog writer emitting a latch open while CLK is high, a register that
    also captures on the falling edge, and a latch open while CLK is low; every model they
    write, each cell's and the library file's, fails every stimulus (on the case 18, 12 and
-   16 wrong samples in Icarus), while the same copy unpatched writes the committed models
+   16 wrong samples in Icarus, counts the test asserts in every CI run), while the same copy unpatched writes the committed models
    again. Cost (`taskset -c 4,5 /usr/bin/time .venv/bin/python -m pytest ...`, 2 cores,
    the tree of commit 7b25e0f, other jobs on other cores): `tests/test_edge_stimulus.py`
    21 CPU-s (Icarus); the post-layout tests (`test_central_cells.py -k "postlayout or
