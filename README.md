@@ -61,7 +61,11 @@ install, 3595 CPU-s): stage 1 630 s, the block 27 s, stage 3 1217 s (about 600 s
 waiting for its background rebuild, which measures every figure again and checks every
 committed setup/hold value by its bracket, 1250 s from the run's start, niced under stages 1
 and 2; then its tests, of which the independent bench's fixture, with the setup/hold claims
-tried at the slowest CLK slew too, 478 s), stage 4 6 s. At
+tried at the slowest CLK slew too, 478 s), stage 4 6 s. At commit d0ca67b, with the timed
+stimuli, the block report and the wording check (issues 24 to 26), it passed in 2601 s
+on the same 2 cores, other jobs on the machine's other cores (`/usr/bin/time`: 2625 s with
+the install, 4946 CPU-s): stage 1 787 s, the block 37 s, stage 3 1771 s (the background
+rebuild ended 1640 s after the start), stage 4 4 s. At
 commit 0255608 it took 2024 s (stage 1 698 s: the pl cell's independent bench ran each
 driver's clock-to-Q runs in decks of their own, 232 s); at 5f0d6aa, before the checks of
 issue 15 and the slow-clock trials, 1247 s; before the 3 x 3 tables, 3373 s.
