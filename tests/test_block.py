@@ -797,3 +797,86 @@ def test_instance_counts_read_the_netlists(tmp_path):
     lib.write_text(lib.read_text().replace('cell ("sky130_fd_sc_hd__buf_1")', 'cell ("other_1")'))
     with pytest.raises(flow.ToolError, match="has no cell sky130_fd_sc_hd__buf_1"):
         flow.instance_counts(elab, routed, lib)
+
+
+# ------------------------------------------------------------------ the report read a second way
+def _made_report(block) -> str:
+    return report.block_report(block, run_line(["python -m pytest tests/test_block.py"]))
+
+
+def _tool_files(block) -> tuple[str, str]:
+    return block.files["sta"].read_text(), block.files["def"].read_text()
+
+
+def test_report_agrees_with_the_tools_own_files(block):
+    """Every slack of the report against OpenSTA's own timing report (sta.rpt, the worst
+    setup and hold path and each Estrel cell type's four paths, read with their Path Type),
+    the die against the DEF's DIEAREA, the instances by master against the DEF's COMPONENTS
+    (taps and fill left out): tests/independent/block.py, written apart from the report."""
+    from independent.block import report_findings
+    rpt, deftext = _tool_files(block)
+    assert report_findings(_made_report(block), rpt, deftext, list(block.estrel_instances)) == []
+
+
+def _moved(text: str, label: str, col: int, new) -> str:
+    """The report with the ``col``-th cell after the label of row ``label`` set to ``new``."""
+    row = _row(text, label)
+    cells = row.strip().strip("|").split("|")
+    cells[col + 1] = f" {new} "
+    return text.replace(row, "|" + "|".join(cells) + "|")
+
+
+@pytest.mark.parametrize("damage", [
+    "setup and hold WNS swapped", "setup WNS doubled", "setup WNS +0.6 ps", "setup WNS -0.6 ps",
+    "hold WNS +0.6 ps", "a cell's setup and hold through its outputs swapped",
+    "one more instance of a master", "die width 0.01 um more", "setup WNS row removed",
+    "+0.4 ps (inside)", "-0.4 ps (inside)"])
+def test_report_second_reading_catches(block, damage):
+    """The second reading fails on a setup and a hold figure swapped, a figure doubled, a
+    slack just past half a unit of sta.rpt's last decimal either way (and passes just inside),
+    one cell's figures swapped among its four, a count one off, the die moved, a row gone."""
+    from independent.block import report_findings, sta_paths
+    rpt, deftext = _tool_files(block)
+    (_, rpt_setup), (_, rpt_hold) = sta_paths(rpt)["block"]
+    text = _made_report(block)
+    setup = float(_row(text, "setup WNS").split("|")[2].split()[0])
+    hold = float(_row(text, "hold WNS").split("|")[2].split()[0])
+    cell = next(iter(block.estrel_instances))
+    if damage == "setup and hold WNS swapped":
+        bad = _moved(_moved(text, "setup WNS", 0, f"{hold:.4f} ns"), "hold WNS", 0, f"{setup:.4f} ns")
+    elif damage == "setup WNS doubled":
+        bad = _moved(text, "setup WNS", 0, f"{2 * setup:.4f} ns")
+    elif damage.startswith("setup WNS ") and damage.endswith("ps"):
+        # moved from sta.rpt's printed value, the figure the tolerance is about
+        bad = _moved(text, "setup WNS", 0, f"{rpt_setup + float(damage.split()[2]) * 1e-3:.4f} ns")
+    elif damage == "hold WNS +0.6 ps":
+        bad = _moved(text, "hold WNS", 0, f"{rpt_hold + 0.0006:.4f} ns")
+    elif damage.endswith("(inside)"):
+        bad = _moved(text, "setup WNS", 0, f"{rpt_setup + float(damage.split()[0]) * 1e-3:.4f} ns")
+    elif damage == "a cell's setup and hold through its outputs swapped":
+        cells = _row(text, cell).strip().strip("|").split("|")
+        bad = _moved(_moved(text, cell, 3, cells[4].strip()), cell, 4, cells[3].strip())
+    elif damage == "one more instance of a master":
+        row = next(ln for ln in text.splitlines() if ln.startswith(f"| {cell} | Estrel |"))
+        cells = row.split("|")
+        cells[4] = f" {int(cells[4]) + 1} "        # its routed count
+        bad = text.replace(row, "|".join(cells))
+    elif damage == "die width 0.01 um more":
+        w, h = _row(text, "die").split("|")[2].split()[0::2][:2]
+        bad = _moved(text, "die", 0, f"{float(w) + 0.01:.2f} x {h} um")
+    else:
+        bad = text.replace(_row(text, "setup WNS") + "\n", "")
+    assert bad != text
+    found = report_findings(bad, rpt, deftext, list(block.estrel_instances))
+    assert bool(found) is not damage.endswith("(inside)"), found
+
+
+def test_report_second_reading_refuses_garbled_files():
+    """A timing report with a slack and no Path Type before it, a DEF without its DIEAREA:
+    the second reading cannot run, which is an error, never a pass."""
+    from independent.block import def_figures, sta_paths
+    with pytest.raises(ValueError, match="no Path Type"):
+        sta_paths("Startpoint: a\n  1.000   slack (MET)\n")
+    with pytest.raises(ValueError, match="DIEAREA"):
+        def_figures("UNITS DISTANCE MICRONS 1000 ;\nCOMPONENTS 0 ;\nEND COMPONENTS\n")
+    assert sta_paths("Path Type: max\n  -0.125   slack (VIOLATED)\n") == {"block": [("max", -0.125)]}

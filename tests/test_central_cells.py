@@ -391,7 +391,8 @@ def postlayout_faults(results, model, temps) -> list[str]:
     """What fails the post-layout check of one corner under one stimulus (a StimulusResult
     per temperature, against the model's StimulusResult): a temperature asked for and not
     simulated, Q at a sample other than the model's (or unknown), Q out of its band in a held
-    window (its level not measured is out of it); empty when it passes."""
+    window (a level not measured is never a result: stimulus_check raises); empty when it
+    passes."""
     out = []
     if [r.temp for r in results] != list(temps):
         out.append(f"simulated at {[r.temp for r in results]} C, asked for {list(temps)} C")
@@ -403,8 +404,7 @@ def postlayout_faults(results, model, temps) -> list[str]:
         out += [f"{where}: Q {g} at {s.time_ns:g} ns, model {m}"
                 for s, g, m in zip(res.samples, res.got, model.got) if g != m]
         out += [f"{where}: Q left {q} between {a:g} and {b:g} ns (worst {v} V)"
-                for (a, b, q), ok, v in zip(res.windows, res.held, res.levels)
-                if not ok or v is None or q_read(v) != q]
+                for (a, b, q), ok, v in zip(res.windows, res.held, res.levels) if not ok]
     return out
 
 

@@ -37,7 +37,7 @@ from estrel.run import ToolError
 from estrel.signoff.sim import (STIMULUS_FILES, read_vectors, stimuli, vector_faults,
                                 vectors_file)
 from estrel.signoff.stimulus import (EDGE_GUARD_NS, Q_SETTLE_NS, Event, Stimulus, StimulusError,
-                                     StimulusResult, change_faults, edge_stimulus,
+                                     StimulusResult, change_faults, edge_stimulus, held_over,
                                      read_stimulus, stimulus_faults)
 from estrel.signoff.verilog_model import model_trace
 
@@ -320,20 +320,34 @@ def test_garbled_stimulus_is_refused(tmp_path, garble, match):
 
 
 def test_guard_and_settle_turn_at_their_limits(tmp_path):
-    """An input change EDGE_GUARD_NS from an edge and a sample Q_SETTLE_NS after one are
-    taken; 0.01 ns closer, refused."""
-    def stim(change: float, sample: float) -> Stimulus:
+    """An input change EDGE_GUARD_NS before an edge, another EDGE_GUARD_NS after one, and a
+    sample Q_SETTLE_NS after one are taken; each 0.01 ns closer to its edge, refused."""
+    def stim(before: float, after: float, sample: float) -> Stimulus:
         return Stimulus(("A", "B", "C"), (
             Event(0.0, 0, (1, 1, 0)), Event(5.0, 1, (1, 1, 0)),
-            Event(5.0 + sample, 1, (1, 1, 0), True),
-            Event(7.5, 1, (1, 1, 0)), Event(10.0, 0, (1, 1, 0)),
-            Event(15.0 - change, 0, (0, 0, 0)), Event(15.0, 1, (0, 0, 0)),
-            Event(17.0, 1, (0, 0, 0), True)))
-    assert len(stim(EDGE_GUARD_NS, Q_SETTLE_NS).expected(MAJ3)) == 2
-    with pytest.raises(StimulusError, match="within"):
-        stim(EDGE_GUARD_NS - 0.01, Q_SETTLE_NS)
+            Event(5.0 + after, 1, (1, 1, 1)),
+            Event(5.0 + max(after, sample) + 0.5, 1, (1, 1, 1), True),
+            Event(10.0, 0, (1, 1, 1)),
+            Event(15.0 - before, 0, (0, 0, 0)), Event(15.0, 1, (0, 0, 0)),
+            Event(15.0 + sample, 1, (0, 0, 0), True)))
+    g, q = EDGE_GUARD_NS, Q_SETTLE_NS
+    assert len(stim(g, g, q).expected(MAJ3)) == 2
+    for args in ((g - 0.01, g, q), (g, g - 0.01, q)):
+        with pytest.raises(StimulusError, match="within"):
+            stim(*args)
     with pytest.raises(StimulusError, match="settles"):
-        stim(EDGE_GUARD_NS, Q_SETTLE_NS - 0.01)
+        stim(g, g, q - 0.01)
+
+
+@pytest.mark.parametrize("at,held", [
+    (2.0, True), (2.001, False),          # at the window's first sample: the edge's; just after
+    (5.0, False), (5.001, True),          # at its last sample: inside; just after
+    (1.999, True)])                       # before it
+def test_held_window_turns_at_its_ends(at, held):
+    """A change of Q inside a held window (after its first sample, up to its last) leaves it
+    not held; at the first sample or outside, held."""
+    assert held_over([(2.0, 5.0, 1)], [at]) == [held]
+    assert held_over([(2.0, 5.0, 1), (6.0, 9.0, 0)], [at]) == [held, True]
 
 
 # ------------------------------------------------------------------ completeness, incomplete

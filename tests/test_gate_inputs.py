@@ -41,9 +41,11 @@ signoff/stimulus.py:stimulus_faults                  test_edge_stimulus: decoys 
                                                      samples taken out                            at 0 and at 1
 signoff/verilog_model.py:model_trace                 test_edge_stimulus: file cut short, Q never  test_edge_stimulus: one window left, the
                                                      driven, another module, missing file         samples right (a glitching model)
-tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated, a         here: one of tt 27 C, ss -40 C, ss 125 C
-  (post-layout simulation verdict)                   window's level not measured, another         wrong, each term (Q, Q unknown, held
-                                                     stimulus' samples                            high, held low)
+tests/test_central_cells.py:postlayout_faults        here: a temperature not simulated,           here: one of tt 27 C, ss -40 C, ss 125 C
+  (post-layout simulation verdict)                   another stimulus' samples, no result         wrong, each term (Q, Q unknown, held
+                                                                                                  high, held low)
+tests/independent/block.py:report_findings           test_block: a slack with no Path Type, a     test_block: one slack of many just past
+  (block report read a second way)                   DEF without DIEAREA, a row removed           half a unit each way, one count, the die
 signoff/sense_amp.py:sense_swing, Swing.ok           here: no vectors, a probe missing            here: one vector at one temperature;
                                                                                                   test_central_cells::test_swing_limits_can_fail
 views/libread.py:figures, parse                      here: missing, empty, cut, area or values    (numbers: test_liberty_whole)
@@ -625,15 +627,12 @@ def test_postlayout_verdict_fails_one_corner(bad_corner, bad_temp, term):
             assert faults == [], faults
 
 
-def test_postlayout_verdict_without_a_level_fails():
-    """A held window whose level was not measured, another stimulus' samples, no result at
-    all: each fails."""
+def test_postlayout_verdict_of_other_samples_fails():
+    """A result of another stimulus' samples, no result at all: each fails (a level not
+    measured raises in stimulus_check: test_stimulus_check_without_a_sample_fails)."""
     from test_central_cells import postlayout_faults
     model = edge_model()
-    r = stimulus_result("tt", 27, model)
-    assert postlayout_faults([r], model, (27,)) == []
-    r.levels[0] = None
-    assert postlayout_faults([r], model, (27,))
+    assert postlayout_faults([stimulus_result("tt", 27, model)], model, (27,)) == []
     other = stimulus_result("tt", 27, model)
     other.samples = other.samples[:-1] + [dataclasses.replace(other.samples[-1], time_ns=99.0)]
     assert postlayout_faults([other], model, (27,))

@@ -25,6 +25,7 @@ cell's data pins in the Liberty (inputs that are not clocks) and reports per cel
 from __future__ import annotations
 
 import json
+from collections import Counter
 import os
 import re
 import time
@@ -269,10 +270,7 @@ def instance_counts(elaborated: Path, routed: Path, kit_liberty: Path) -> dict:
         raise ToolError(f"{routed}: no instance")
 
     def count(insts) -> dict[str, int]:
-        out: dict[str, int] = {}
-        for m in insts:
-            out[m] = out.get(m, 0) + 1
-        return dict(sorted(out.items()))
+        return dict(sorted(Counter(insts).items()))
     names = {c.name for c in library()}
     masters = set(done.values()) | set(elab.values())
     return {"routed": count(done.values()), "elaborated": count(elab.values()),

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import math
 import re
-import tempfile
 from dataclasses import fields
 from pathlib import Path
 from typing import TYPE_CHECKING
@@ -202,23 +201,17 @@ def run_line_faults(text: str, command: str = COMMAND) -> list[str]:
 def report_differences(committed: Path, regenerated: Path, command: str = COMMAND) -> list[str]:
     """The committed report against one made again: the committed one must exist and name
     its run (:func:`run_line_faults`); then, the run lines left out of both, line by line
-    through :func:`~estrel.signoff.committed.text_differences`."""
-    from estrel.signoff.committed import text_differences
+    through :func:`~estrel.signoff.committed.line_differences` (the rule of
+    :func:`~estrel.signoff.committed.text_differences`)."""
+    from estrel.signoff.committed import line_differences
     committed, regenerated = Path(committed), Path(regenerated)
     for p in (committed, regenerated):
         if not p.is_file():
             return [f"{p}: missing"]
     faults = [f"{committed.name}: {f}" for f in run_line_faults(committed.read_text(), command)]
-    with tempfile.TemporaryDirectory() as tmp:
-        pair = []
-        for side, p in (("committed", committed), ("regenerated", regenerated)):
-            out = Path(tmp) / side / committed.name
-            out.parent.mkdir()
-            out.write_text("".join(ln for ln in p.read_text().splitlines(keepends=True)
-                                   if not ln.startswith("Made by")))
-            pair.append(out)
-        faults += text_differences(*pair)
-    return faults
+    a, b = ([ln for ln in p.read_text().splitlines() if not ln.startswith("Made by")]
+            for p in (committed, regenerated))
+    return faults + line_differences(a, b, committed.name)
 
 
 # ------------------------------------------------------------------ figures in documents

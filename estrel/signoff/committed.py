@@ -62,9 +62,15 @@ def _verilog_floor(line: str) -> float:
 def text_differences(committed: Path, regenerated: Path,
                      floor: Callable[[str], float] = lambda line: 0.0) -> list[str]:
     """Line by line: the words equal, the numbers within :func:`number_tolerance`."""
-    a = Path(committed).read_text().splitlines()
-    b = Path(regenerated).read_text().splitlines()
-    name = Path(committed).name
+    return line_differences(Path(committed).read_text().splitlines(),
+                            Path(regenerated).read_text().splitlines(),
+                            Path(committed).name, floor)
+
+
+def line_differences(a: list[str], b: list[str], name: str,
+                     floor: Callable[[str], float] = lambda line: 0.0) -> list[str]:
+    """:func:`text_differences` of two texts' lines (``a`` committed, ``b`` regenerated),
+    ``name`` the file's name in the messages."""
     if len(a) != len(b):
         return [f"{name}: {len(a)} lines committed, {len(b)} regenerated"]
     out = []

@@ -212,13 +212,9 @@ def read_stimulus(path: Path | str, fn: ThresholdFunction) -> Stimulus:
 
 
 # ----------------------------------------------------------------------------- from vectors
-def _opposites(v: tuple[int, ...], fn: ThresholdFunction) -> list[tuple[int, ...]]:
-    """Input vectors of the other result than ``v``, nearest first (fewest inputs changed:
-    one input flipped at a sensitizing assignment where there is one), then in counting
-    order."""
-    want = 1 - fn(*v)
-    cands = [u for u in product((0, 1), repeat=len(v)) if fn(*u) == want]
-    return sorted(cands, key=lambda u: (sum(a != b for a, b in zip(u, v)), u))
+def _nearest(vs, to: tuple[int, ...]) -> list[tuple[int, ...]]:
+    """``vs`` nearest ``to`` first (fewest inputs changed), then in counting order."""
+    return sorted(vs, key=lambda u: (sum(a != b for a, b in zip(u, to)), u))
 
 
 def _moves(before: tuple[int, ...], after: tuple[int, ...], clk: int, held: int,
@@ -261,22 +257,19 @@ def edge_stimulus(vectors: Sequence[tuple[int, ...]], fn: ThresholdFunction,
         if events[-1].inputs != tuple(inputs) or events[-1].clk != clk or sample:
             events.append(Event(round((i + 0.5 + frac) * T, 6), clk, tuple(inputs), sample))
 
-    def nearest(vs, to):
-        return sorted(vs, key=lambda u: (sum(a != b for a, b in zip(u, to)), u))
-
     every = list(product((0, 1), repeat=n))
 
     def plan(cur, clk: int, q: int, then=None):
         """(step, decoy) from ``cur`` with CLK at ``clk`` and Q held at ``q``: the step any
         inputs (``cur`` itself: none), the decoy inputs of the other result."""
-        steps = [cur, *nearest([u for u in every if u != cur], cur)]
+        steps = [cur, *_nearest([u for u in every if u != cur], cur)]
 
         def gain(step, decoy):
             out = _moves(cur, step, clk, q, fn) | _moves(step, decoy, clk, q, fn)
             return out | (_moves(decoy, then, 0, q, fn) if then is not None else set())
         # max() keeps the first of equals: no step first, then the nearest decoy
         return max(((st, d) for st in steps
-                    for d in nearest([u for u in every if fn(*u) != q and u != st], st)),
+                    for d in _nearest([u for u in every if fn(*u) != q and u != st], st)),
                    key=lambda sd: len(gain(*sd) - covered)), gain
 
     for i, v in enumerate(vectors):
@@ -375,6 +368,14 @@ def change_faults(stim: Stimulus, fn: ThresholdFunction) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- the verdict
+def held_over(windows: Sequence[tuple[float, float, int]], changes: Sequence[float]
+              ) -> list[bool]:
+    """Per held window (from, to, Q), whether no change of Q (its times, ns) falls after its
+    first sample and up to its last: a change at the first sample itself is the edge's (Q
+    had settled by then or it is wrong there), one at the last sample is inside."""
+    return [not any(a < t <= b for t in changes) for a, b, _ in windows]
+
+
 @dataclass
 class StimulusResult:
     """Q of one run of a stimulus (a Verilog model in Icarus, or a netlist in ngspice at one

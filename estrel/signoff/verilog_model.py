@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ..cells import ThresholdFunction
 from ..run import ToolError, run
-from .stimulus import Stimulus, StimulusResult
+from .stimulus import Stimulus, StimulusResult, held_over
 
 _SAMPLE = re.compile(r"^SAMPLE (\d+) (\S+)$")
 _CHANGE = re.compile(r"^QCHANGE ([-\d.]+) (\S+)$")
@@ -77,6 +77,6 @@ def model_trace(verilog: Path, cell: str, stim: Stimulus, fn: ThresholdFunction,
                         f"{stim.source}; see {workdir / 'vvp.log'}")
     got = [int(read[s.index]) if read[s.index] in ("0", "1") else None for s in samples]
     windows = stim.held_windows(fn)
-    held = [not any(a < t <= b for t, _ in changes) for a, b, _ in windows]
+    held = held_over(windows, [t for t, _ in changes])
     return StimulusResult(f"model {Path(verilog).name} ({cell})", samples, got, windows, held,
                           [None] * len(windows))

@@ -512,6 +512,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | block spec (stage 2) | `SPEC_SIGNOFF` against SPEC.md's "Block sign-off" table, the nine corner/RC pairs; the SDC STA read; what OpenSTA holds after reading it | exact; OpenSTA's floats 1e-6 |
 | block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |
 | block report (stage 2) | `reports/block.md` against the report made from CI's run (run line left out; the committed one names command, commit, cores); each number with a unit in `block/README.md` against the code's constants and the report's rows | as the committed views' text; constants relative 1e-9 |
+| block report, second reading (stage 2) | the report's slacks against OpenSTA's own `sta.rpt` (each path by its Path Type), its die and instances by master against the routed DEF (`tests/independent/block.py`); a setup/hold swap, a doubled slack, a count one off, the die moved, a slack 0.6 ps past sta.rpt's printed value either way must fail, 0.4 ps passes | 0.5 ps (half sta.rpt's last digit); die and counts exact |
 
 Rules kept: one run folder per worker under `build/`, one ngspice process per corner with
 `set num_threads=1`, limits by count (search runs, iterations), never by seconds; nothing

@@ -43,6 +43,11 @@ result lacks stops it (`ReportError`), never a blank. `make block` writes it, st
 `build/block/report/` and then copied into `reports/`, only when the block is clean: a flow
 that fails leaves the committed report as it was.
 
+CI also reads the report's slacks, die and instance counts a second way, from OpenSTA's own
+timing report (`sta.rpt`) and the routed DEF (`tests/independent/block.py`, written apart
+from the report's writer; half a unit of `sta.rpt`'s last digit on slacks, exact on the
+die and the counts).
+
 CI (`tests/test_block.py`, stage 2) makes the report again from its own run and compares it
 with the committed one (`estrel.block.report.report_differences`): the committed one must name its run
 (`python -m estrel.build block`, a commit, cores), and with the run lines left out, line by
