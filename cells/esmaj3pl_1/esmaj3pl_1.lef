@@ -100,16 +100,15 @@ MACRO esmaj3pl_1
   END Q
   OBS
     LAYER li1 ;
-      RECT 0.340000 -0.085000 0.775000 0.085000 ;
+      RECT 0.000000 -0.085000 14.720000 0.085000 ;
+      RECT 0.000000 5.355000 14.720000 5.525000 ;
       RECT 0.340000 0.085000 0.510000 0.595000 ;
       RECT 0.340000 1.165000 0.510000 3.325000 ;
       RECT 0.770000 0.265000 0.940000 1.335000 ;
       RECT 0.770000 3.110000 0.940000 4.425000 ;
       RECT 0.770000 4.425000 1.630000 4.595000 ;
       RECT 0.770000 4.595000 0.940000 5.175000 ;
-      RECT 1.065000 -0.085000 1.370000 0.085000 ;
       RECT 1.065000 2.755000 1.370000 2.925000 ;
-      RECT 1.065000 5.355000 1.370000 5.525000 ;
       RECT 1.200000 0.085000 1.370000 0.595000 ;
       RECT 1.200000 1.360000 1.370000 2.215000 ;
       RECT 1.200000 2.215000 8.450000 2.385000 ;
@@ -119,7 +118,6 @@ MACRO esmaj3pl_1
       RECT 1.630000 0.265000 1.800000 1.335000 ;
       RECT 1.630000 2.385000 1.800000 5.175000 ;
       RECT 1.985000 2.755000 2.360000 2.925000 ;
-      RECT 1.985000 5.355000 2.360000 5.525000 ;
       RECT 2.060000 0.265000 2.230000 0.595000 ;
       RECT 2.190000 2.925000 2.360000 3.440000 ;
       RECT 2.190000 4.105000 2.360000 4.675000 ;
@@ -138,7 +136,6 @@ MACRO esmaj3pl_1
       RECT 4.030000 4.345000 4.200000 4.675000 ;
       RECT 4.040000 0.265000 4.210000 0.595000 ;
       RECT 4.285000 2.755000 4.490000 2.925000 ;
-      RECT 4.285000 5.355000 4.490000 5.525000 ;
       RECT 4.320000 2.925000 4.490000 3.440000 ;
       RECT 4.320000 4.845000 4.490000 5.355000 ;
       RECT 4.470000 0.265000 4.640000 1.335000 ;
@@ -150,19 +147,16 @@ MACRO esmaj3pl_1
       RECT 5.590000 2.755000 5.835000 2.925000 ;
       RECT 5.590000 2.925000 5.760000 3.440000 ;
       RECT 5.590000 4.845000 5.760000 5.355000 ;
-      RECT 5.590000 5.355000 5.835000 5.525000 ;
       RECT 5.880000 4.345000 6.050000 4.675000 ;
       RECT 6.300000 3.110000 6.470000 5.175000 ;
       RECT 6.860000 3.110000 7.030000 5.175000 ;
       RECT 7.290000 2.755000 7.675000 2.925000 ;
       RECT 7.290000 2.925000 7.460000 3.440000 ;
       RECT 7.290000 4.845000 7.460000 5.355000 ;
-      RECT 7.290000 5.355000 7.675000 5.525000 ;
       RECT 7.720000 3.110000 7.890000 5.175000 ;
       RECT 8.280000 2.755000 8.595000 2.925000 ;
       RECT 8.280000 2.925000 8.450000 3.440000 ;
       RECT 8.280000 4.845000 8.450000 5.355000 ;
-      RECT 8.280000 5.355000 8.595000 5.525000 ;
       RECT 8.450000 1.660000 9.220000 1.830000 ;
       RECT 8.450000 1.830000 8.620000 2.385000 ;
       RECT 8.710000 3.110000 8.880000 5.175000 ;
@@ -178,19 +172,16 @@ MACRO esmaj3pl_1
       RECT 9.700000 3.830000 10.690000 4.000000 ;
       RECT 9.700000 4.000000 9.870000 4.080000 ;
       RECT 9.700000 4.845000 9.870000 5.355000 ;
-      RECT 9.700000 5.355000 9.975000 5.525000 ;
       RECT 9.760000 0.765000 9.930000 1.335000 ;
       RECT 10.210000 0.265000 10.380000 1.610000 ;
       RECT 10.210000 1.610000 10.380000 2.330000 ;
       RECT 10.260000 2.755000 10.435000 2.925000 ;
       RECT 10.260000 2.925000 10.430000 3.440000 ;
       RECT 10.260000 4.845000 10.430000 5.355000 ;
-      RECT 10.260000 5.355000 10.435000 5.525000 ;
       RECT 10.380000 1.440000 11.240000 1.610000 ;
       RECT 10.640000 2.000000 10.810000 2.515000 ;
       RECT 10.640000 2.515000 10.895000 2.685000 ;
       RECT 10.690000 3.110000 10.860000 5.175000 ;
-      RECT 11.070000 -0.085000 11.355000 0.085000 ;
       RECT 11.070000 0.085000 11.240000 0.595000 ;
       RECT 11.070000 1.610000 11.240000 2.330000 ;
       RECT 11.365000 3.750000 11.535000 4.655000 ;
@@ -206,12 +197,10 @@ MACRO esmaj3pl_1
       RECT 12.580000 2.000000 12.750000 2.515000 ;
       RECT 12.785000 3.155000 12.955000 5.175000 ;
       RECT 12.795000 0.765000 12.965000 1.095000 ;
-      RECT 13.010000 -0.085000 13.195000 0.085000 ;
       RECT 13.010000 0.085000 13.180000 0.595000 ;
       RECT 13.010000 1.630000 13.180000 2.330000 ;
       RECT 13.215000 4.845000 13.385000 5.175000 ;
       RECT 13.645000 3.155000 13.815000 5.175000 ;
-      RECT 13.945000 -0.085000 14.170000 0.085000 ;
       RECT 13.945000 2.515000 14.170000 2.685000 ;
       RECT 14.000000 0.085000 14.170000 0.595000 ;
       RECT 14.000000 1.360000 14.170000 1.690000 ;
@@ -219,70 +208,121 @@ MACRO esmaj3pl_1
       RECT 14.075000 3.750000 14.245000 4.275000 ;
       RECT 14.075000 4.485000 14.245000 5.175000 ;
     LAYER mcon ;
+      RECT 0.145000 -0.085000 0.315000 0.085000 ;
+      RECT 0.145000 5.355000 0.315000 5.525000 ;
       RECT 0.340000 1.165000 0.510000 1.335000 ;
       RECT 0.340000 3.155000 0.510000 3.325000 ;
       RECT 0.605000 -0.085000 0.775000 0.085000 ;
+      RECT 0.605000 5.355000 0.775000 5.525000 ;
       RECT 0.770000 1.165000 0.940000 1.335000 ;
       RECT 1.065000 -0.085000 1.235000 0.085000 ;
       RECT 1.065000 2.755000 1.235000 2.925000 ;
       RECT 1.065000 5.355000 1.235000 5.525000 ;
       RECT 1.200000 3.755000 1.370000 3.925000 ;
+      RECT 1.525000 -0.085000 1.695000 0.085000 ;
+      RECT 1.525000 5.355000 1.695000 5.525000 ;
       RECT 1.630000 1.165000 1.800000 1.335000 ;
+      RECT 1.985000 -0.085000 2.155000 0.085000 ;
       RECT 1.985000 2.755000 2.155000 2.925000 ;
       RECT 1.985000 5.355000 2.155000 5.525000 ;
       RECT 2.060000 0.415000 2.230000 0.585000 ;
       RECT 2.190000 4.105000 2.360000 4.275000 ;
+      RECT 2.445000 -0.085000 2.615000 0.085000 ;
+      RECT 2.445000 5.355000 2.615000 5.525000 ;
       RECT 2.620000 1.165000 2.790000 1.335000 ;
       RECT 2.620000 3.755000 2.790000 3.925000 ;
+      RECT 2.905000 -0.085000 3.075000 0.085000 ;
       RECT 2.905000 2.755000 3.075000 2.925000 ;
+      RECT 2.905000 5.355000 3.075000 5.525000 ;
       RECT 3.050000 0.785000 3.220000 0.955000 ;
+      RECT 3.365000 -0.085000 3.535000 0.085000 ;
+      RECT 3.365000 5.355000 3.535000 5.525000 ;
       RECT 3.480000 1.165000 3.650000 1.335000 ;
+      RECT 3.825000 -0.085000 3.995000 0.085000 ;
+      RECT 3.825000 5.355000 3.995000 5.525000 ;
       RECT 4.030000 4.485000 4.200000 4.655000 ;
       RECT 4.040000 0.415000 4.210000 0.585000 ;
+      RECT 4.285000 -0.085000 4.455000 0.085000 ;
       RECT 4.285000 2.755000 4.455000 2.925000 ;
       RECT 4.285000 5.355000 4.455000 5.525000 ;
       RECT 4.470000 1.165000 4.640000 1.335000 ;
+      RECT 4.745000 -0.085000 4.915000 0.085000 ;
+      RECT 4.745000 5.355000 4.915000 5.525000 ;
       RECT 4.900000 0.785000 5.070000 0.955000 ;
+      RECT 5.205000 -0.085000 5.375000 0.085000 ;
+      RECT 5.205000 5.355000 5.375000 5.525000 ;
+      RECT 5.665000 -0.085000 5.835000 0.085000 ;
       RECT 5.665000 2.755000 5.835000 2.925000 ;
       RECT 5.665000 5.355000 5.835000 5.525000 ;
+      RECT 6.125000 -0.085000 6.295000 0.085000 ;
+      RECT 6.125000 5.355000 6.295000 5.525000 ;
       RECT 6.300000 4.105000 6.470000 4.275000 ;
+      RECT 6.585000 -0.085000 6.755000 0.085000 ;
+      RECT 6.585000 5.355000 6.755000 5.525000 ;
       RECT 6.860000 4.105000 7.030000 4.275000 ;
+      RECT 7.045000 -0.085000 7.215000 0.085000 ;
+      RECT 7.045000 5.355000 7.215000 5.525000 ;
+      RECT 7.505000 -0.085000 7.675000 0.085000 ;
       RECT 7.505000 2.755000 7.675000 2.925000 ;
       RECT 7.505000 5.355000 7.675000 5.525000 ;
       RECT 7.720000 3.755000 7.890000 3.925000 ;
+      RECT 7.965000 -0.085000 8.135000 0.085000 ;
+      RECT 7.965000 5.355000 8.135000 5.525000 ;
+      RECT 8.425000 -0.085000 8.595000 0.085000 ;
       RECT 8.425000 2.755000 8.595000 2.925000 ;
       RECT 8.425000 5.355000 8.595000 5.525000 ;
       RECT 8.710000 4.855000 8.880000 5.025000 ;
       RECT 8.790000 2.080000 8.960000 2.250000 ;
+      RECT 8.885000 -0.085000 9.055000 0.085000 ;
+      RECT 8.885000 5.355000 9.055000 5.525000 ;
       RECT 9.270000 4.485000 9.440000 4.655000 ;
+      RECT 9.345000 -0.085000 9.515000 0.085000 ;
       RECT 9.345000 2.515000 9.515000 2.685000 ;
+      RECT 9.345000 5.355000 9.515000 5.525000 ;
       RECT 9.650000 2.080000 9.820000 2.250000 ;
       RECT 9.760000 1.165000 9.930000 1.335000 ;
+      RECT 9.805000 -0.085000 9.975000 0.085000 ;
       RECT 9.805000 2.755000 9.975000 2.925000 ;
       RECT 9.805000 5.355000 9.975000 5.525000 ;
       RECT 10.210000 0.815000 10.380000 0.985000 ;
+      RECT 10.265000 -0.085000 10.435000 0.085000 ;
       RECT 10.265000 2.755000 10.435000 2.925000 ;
       RECT 10.265000 5.355000 10.435000 5.525000 ;
+      RECT 10.725000 -0.085000 10.895000 0.085000 ;
       RECT 10.725000 2.515000 10.895000 2.685000 ;
+      RECT 10.725000 5.355000 10.895000 5.525000 ;
       RECT 11.185000 -0.085000 11.355000 0.085000 ;
+      RECT 11.185000 5.355000 11.355000 5.525000 ;
       RECT 11.365000 4.485000 11.535000 4.655000 ;
       RECT 11.365000 4.855000 11.535000 5.025000 ;
       RECT 11.425000 1.515000 11.595000 1.685000 ;
+      RECT 11.645000 -0.085000 11.815000 0.085000 ;
+      RECT 11.645000 5.355000 11.815000 5.525000 ;
       RECT 11.795000 2.115000 11.965000 2.285000 ;
+      RECT 12.105000 -0.085000 12.275000 0.085000 ;
+      RECT 12.105000 5.355000 12.275000 5.525000 ;
       RECT 12.150000 1.515000 12.320000 1.685000 ;
       RECT 12.225000 3.755000 12.395000 3.925000 ;
       RECT 12.225000 4.485000 12.395000 4.655000 ;
+      RECT 12.565000 -0.085000 12.735000 0.085000 ;
       RECT 12.565000 2.515000 12.735000 2.685000 ;
+      RECT 12.565000 5.355000 12.735000 5.525000 ;
       RECT 12.785000 3.155000 12.955000 3.325000 ;
       RECT 12.795000 0.815000 12.965000 0.985000 ;
       RECT 13.025000 -0.085000 13.195000 0.085000 ;
+      RECT 13.025000 5.355000 13.195000 5.525000 ;
       RECT 13.215000 4.855000 13.385000 5.025000 ;
+      RECT 13.485000 -0.085000 13.655000 0.085000 ;
+      RECT 13.485000 5.355000 13.655000 5.525000 ;
       RECT 13.645000 3.155000 13.815000 3.325000 ;
       RECT 13.945000 -0.085000 14.115000 0.085000 ;
       RECT 13.945000 2.515000 14.115000 2.685000 ;
+      RECT 13.945000 5.355000 14.115000 5.525000 ;
       RECT 14.000000 1.515000 14.170000 1.685000 ;
       RECT 14.075000 4.105000 14.245000 4.275000 ;
       RECT 14.075000 4.485000 14.245000 4.655000 ;
+      RECT 14.405000 -0.085000 14.575000 0.085000 ;
+      RECT 14.405000 5.355000 14.575000 5.525000 ;
     LAYER met1 ;
       RECT 0.280000 1.135000 0.570000 1.180000 ;
       RECT 0.280000 1.180000 3.420000 1.320000 ;

@@ -43,6 +43,7 @@ def draw_frame(cell, width: float) -> None:
     # met1 rails: VGND at both outer edges, VPWR in the middle
     for y, _net in ((0.0, "VGND"), (T.ROW_HEIGHT, "VPWR"), (T.HEIGHT, "VGND")):
         rect(cell, "met1", 0, y - half, width, y + half)
+    vgnd_rails_li(cell, width)
     # wells and implants
     rect(cell, "nwell", -0.19, T.NWELL_BOTTOM, width + 0.19, T.HEIGHT - T.NWELL_BOTTOM)
     rect(cell, "hvtp", 0, T.HVTP_BOTTOM, width, T.HEIGHT - T.HVTP_BOTTOM)
@@ -64,6 +65,27 @@ def draw_frame(cell, width: float) -> None:
     for y in (0.0, T.HEIGHT):
         rect(cell, "pwell.pin", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         label(cell, "pwell.label", "VNB", x, y)
+
+
+def vgnd_rails_li(cell, width: float) -> None:
+    """li1 under both VGND rails over the whole width, joined to the met1 rail by an mcon
+    on every rail-contact grid point (x = 0.23 + 0.46 k), as the kit's hd cells have it.
+
+    The VGND rails are the cell's top and bottom edges, shared with the cell in the
+    neighbouring estrel_dbl row, which may sit any number of sites to either side and
+    flipped.  Within half a li1 spacing (li.3) of the edge every cell then holds the same
+    strip, a li1 stub of a cell merges into it, and no li1 of the cell ends near the edge
+    where the neighbour's could come within li.3 of it: every shift and flip of the
+    neighbour meets the same li1 as the aligned case.  The mcons sit on the site grid, so
+    a shift by whole sites maps them onto themselves.  Every VGND source and VGND-tied gate
+    only has to reach the strip (RowPen.supply).
+    """
+    h = rules().mcon / 2
+    k_last = math.floor((width - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH + 1e-6)
+    for y in (0.0, T.HEIGHT):
+        rect(cell, "li1", 0, y - h, width, y + h)
+        for k in range(k_last + 1):
+            mcon(cell, round(T.TRACK_X_OFFSET + T.TRACK_X_PITCH * k, 4), y)
 
 
 def square(cell, layer: str, x: float, y: float, side: float) -> None:
@@ -191,16 +213,22 @@ class RowPen:
         self.rect("poly", x - h, min(ys), x + h, max(ys))
 
     def supply(self, x: float, kind: str, pad: tuple[float, float], toward: float | None = None) -> None:
-        """li1 from a source contact to its rail and an mcon onto the met1 rail.
+        """li1 from a source contact to its rail.
 
-        The rail mcon sits on the kit's rail-contact grid (x = 0.23 + 0.46 k, as every hd
-        cell has it) so it never clashes with a neighbour's rail mcons; a li1 jog along the
-        rail joins it to the stub (``toward``: pick the grid point on that side of x).
-        Row 1's VPWR mcons sit 0.12 above the rail centre and row 0's 0.12 below, so the
-        li1 of the two rows keeps li.3 where both meet the rail.
+        VGND (``kind`` "n"): a li1 column down into the frame's li1 strip under the rail
+        (:func:`vgnd_rails_li`), whose mcons join it to the met1 rail.
+        VPWR: a li1 column and an mcon onto the met1 rail.  The rail mcon sits on the kit's
+        rail-contact grid (x = 0.23 + 0.46 k, as every hd cell has it) so it never clashes
+        with a neighbour's rail mcons; a li1 jog along the rail joins it to the stub
+        (``toward``: pick the grid point on that side of x).  Row 1's VPWR mcons sit 0.12
+        above the rail centre and row 0's 0.12 below, so the li1 of the two rows keeps li.3
+        where both meet the rail.
         """
         r = rules()
         h = r.mcon / 2
+        if kind == "n":             # VGND at local y = 0: the strip spans -h .. h
+            self.li_column(x, 0.0, pad[1])
+            return
         xr = self.X(x)                      # the rail grid is in cell coordinates
         k = (xr - T.TRACK_X_OFFSET) / T.TRACK_X_PITCH
         if toward is None:
@@ -208,12 +236,8 @@ class RowPen:
         else:
             k = math.floor(k + 1e-6) if self.X(toward) < xr else math.ceil(k - 1e-6)
         xm = self.X(round(T.TRACK_X_OFFSET + T.TRACK_X_PITCH * k, 4))
-        if kind == "n":             # VGND at local y = 0
-            yc = 0.0
-            self.li_column(x, yc - h, pad[1])
-        else:                       # VPWR at local y = 2.72
-            yc = T.ROW_HEIGHT - 0.12
-            self.li_column(x, pad[0], yc + h)
+        yc = T.ROW_HEIGHT - 0.12    # VPWR at local y = 2.72
+        self.li_column(x, pad[0], yc + h)
         self.li(min(x, xm) - h, yc - h, max(x, xm) + h, yc + h)
         self.mcon(xm, yc)
 

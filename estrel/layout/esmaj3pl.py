@@ -163,9 +163,9 @@ def _toward(x: float) -> float | None:
 
 
 def _supply_n(pen, x, pad_lo):
-    """nfet source to VGND: li1 down to the rail, its mcon on the kit's rail grid
-    (RowPen.supply), where the rail mcons of hd cells in the row below sit too."""
-    pen.supply(x, "n", (pad_lo, pad_lo + 0.01), _toward(x))
+    """nfet source to VGND: li1 down into the frame's li1 strip under the rail
+    (RowPen.supply)."""
+    pen.supply(x, "n", (pad_lo, pad_lo + 0.01))
 
 
 def _supply_p(pen, x, pad_hi):

@@ -96,21 +96,6 @@ def _track_x(lo: float, hi: float, near: float, avoid: tuple[float, ...] = ()) -
     return min(xs, key=lambda x: abs(x - near))
 
 
-def _rails_li(cell: gdstk.Cell) -> None:
-    """li1 under both VGND rails over the whole width, joined to the met1 rail by an mcon
-    on every rail-contact grid point (as the hd cells do): every VGND source and
-    VGND-tied gate only has to reach it."""
-    r = rules()
-    h = r.mcon / 2
-    for row in T.ROWS:
-        pen = RowPen(cell, row)
-        pen.li(0, -h, WIDTH, h)
-        x = T.TRACK_X_OFFSET
-        while x < WIDTH:
-            pen.mcon(x, 0.0)
-            x = round(x + T.TRACK_X_PITCH, 4)
-
-
 def _row0(cell: gdstk.Cell, x0: float) -> tuple[dict, list]:
     r = rules()
     h = r.li_w / 2
@@ -350,7 +335,6 @@ def _draw() -> tuple[gdstk.Cell, dict[str, tuple[float, float]]]:
     T.check_canvas_matches()
     cell = gdstk.Cell(NAME)
     draw_frame(cell, WIDTH)
-    _rails_li(cell)
     from estrel.layout.draw import strip_positions
     items = _row0_items()
     length = strip_positions(0.0, items)[items[-1].key]
