@@ -6,11 +6,13 @@ first failing stage.
                      with committed views untouched; every gate failing on a removed or
                      garbled input and on one item of several (tests/test_gate_inputs.py);
                      every worst, least and greatest value tried on unequal inputs in both
-                     orders (tests/test_extremes.py); rebuilt from source; DRC (Magic, KLayout) between taps and in an
-                     abutment array; LVS; the Verilog models and post-layout simulation
-                     at tt 27 C, ss -40 C and ss 125 C under timed stimuli that change the
-                     inputs while CLK is high and while it is low (a latch or a register
-                     on both edges fails them); pins on hd tracks; no kit twin; damaged
+                     orders (tests/test_extremes.py); rebuilt from source; DRC (Magic,
+                     KLayout) between taps, in an abutment array and in neighbouring
+                     estrel_dbl rows shifted and flipped (the case c-row-stack and
+                     placements from the cell table); LVS; the Verilog models and
+                     post-layout simulation at tt 27 C, ss -40 C and ss 125 C under timed
+                     stimuli that change the inputs while CLK is high and while it is low
+                     (a latch or a register on both edges fails them); pins on hd tracks; no kit twin; damaged
                      copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA; the block
                      report of the run against reports/block.md; block/README.md's figures
@@ -52,6 +54,7 @@ STAGES = [
                        "tests/test_vectors.py", "tests/test_edge_stimulus.py",
                        "tests/test_extremes.py",
                        "tests/test_signoff_tools.py", "tests/test_central_cells.py",
+                       "tests/test_row_stack.py",
                        "tests/test_pulsed_latch.py", "tests/test_pl_independent.py"]),
     ("routed block", ["tests/test_block.py"]),
     ("sequential Liberty arcs", ["tests/test_characterize_selftest.py",

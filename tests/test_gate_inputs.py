@@ -16,6 +16,21 @@ signoff/drc.py:magic_drc (_magic.run_magic)          here: empty GDS, GDS cut sh
                                                      no count, count not a number, no such cell   spacing per layer
 signoff/drc.py:klayout_drc                           here: no report, empty, cut short, another   here: report with several rules, an item
                                                      cell's, no rule category (fixed), bad GDS    under one; test_central_cells as above
+signoff/drc.py:markers (Magic boxes, KLayout         test_row_stack: a Magic box not four         test_row_stack::test_an_error_inside_a_
+  items, each with its place)                        numbers, boxes without the scale or not      cell_fails_every_line_that_places_it
+                                                     adding up to the counts; an item without
+                                                     geometry is a marker with no place
+signoff/row_stack.py:read_placements,                test_row_stack: file missing, empty, cut,    test_row_stack::test_layout_before_the_fix_
+  stack_layout                                       header, a line short or long, x not an       fails_the_issue_lines: 14 lines of 48
+                                                     integer or at site 0, orientation, rows,
+                                                     a case twice, expect; no GDS for a cell
+signoff/row_stack.py:judge, StackResult.clean        test_row_stack: a marker with no place, a    test_row_stack::test_judge_gives_each_
+                                                     count without markers, another top cell, a   marker_to_its_line: one marker in one of
+                                                     marker 0.01 um past a slot's margin;         two lines, each tool
+                                                     check_stack without Magic or KLayout
+signoff/row_stack.py:library_edge_faults             test_row_stack: a layer it has no rule for,  test_row_stack::test_edge_check_turns_at_
+                                                     GDS missing, garbled, without the cell, no   the_band: one edge of one cell, each side
+                                                     cell                                         of the edge, one grid step past the band
 signoff/extract.py:extract (_magic.run_magic)        here: GDS cut short (fixed with Magic        -
                                                      DRC); test_signoff_tools: no VNB, probes
 signoff/drc.py:DrcResult.clean                       test_central_cells::test_drc_gate_turns_at_  test_central_cells::test_drc_gate_turns_at_

@@ -10,13 +10,30 @@ report stay there) and returns a :class:`DrcResult`.  A tool that does not finis
 """
 from __future__ import annotations
 
+import math
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from ..kit import klayout_deck
 from ..run import ToolError, run
 from ._magic import gds_read_lines, load_top_lines, run_magic, tagged
+
+
+class Marker(NamedTuple):
+    """One error marker of a tool: its rule and its bounding box in um (top cell
+    coordinates); a marker the tool gave no geometry has NaN for its box (it counts, but
+    cannot be placed)."""
+    rule: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def placed(self) -> bool:
+        return not any(math.isnan(v) for v in (self.x0, self.y0, self.x1, self.y1))
 
 
 @dataclass(frozen=True)
@@ -27,6 +44,10 @@ class DrcResult:
     total: int                   # the tool's own error count
     by_rule: dict[str, int] = field(default_factory=dict)  # rule/category -> markers
     report: Path | None = None   # log (Magic) or .lyrdb (KLayout)
+    # every marker with its place (Magic: each error box of the flattened top; KLayout:
+    # each item at each placement of the cell it was reported in), so that a layout holding
+    # several placements can be judged placement by placement
+    markers: tuple[Marker, ...] = ()
 
     @property
     def clean(self) -> bool:
@@ -59,8 +80,12 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
         "drc check",
         "drc catchup",
         "puts \"ESTREL_TOTAL [drc list count total]\"",
+        "puts \"ESTREL_SCALE [cif scale out]\"",
         "foreach {msg boxes} [drc listall why] {",
         "    puts \"ESTREL_RULE [llength $boxes]\\t$msg\"",
+        "    foreach box $boxes {",
+        "        puts \"ESTREL_BOX [join $box { }]\\t$msg\"",
+        "    }",
         "}",
         "puts ESTREL_DONE",
     ])
@@ -75,7 +100,36 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> DrcResult:
     for line in tagged(proc.stdout, "RULE"):
         n, _, msg = line.partition("\t")
         by_rule[msg.strip()] += int(n)
-    return DrcResult("magic", Path(gds).resolve(), top, int(totals[0]), dict(by_rule), log)
+    markers = _magic_markers(proc.stdout, log)
+    if Counter(m.rule for m in markers) != by_rule:
+        raise ToolError(f"magic DRC: the error boxes in {log} do not add up to the counts per rule")
+    return DrcResult("magic", Path(gds).resolve(), top, int(totals[0]), dict(by_rule), log,
+                     markers)
+
+
+def _magic_markers(stdout: str, log: Path) -> tuple[Marker, ...]:
+    """The boxes of ``drc listall why`` in um: Magic gives them in its internal units, which
+    ``cif scale out`` (um per internal unit) converts.  A box that does not read as four
+    numbers, or boxes without the scale, are an error, never left out."""
+    boxes = tagged(stdout, "BOX")
+    if not boxes:
+        return ()
+    scale = tagged(stdout, "SCALE")
+    try:
+        um = float(scale[0])
+    except (IndexError, ValueError):
+        raise ToolError(f"magic DRC: no unit scale in {log}") from None
+    if not um > 0:
+        raise ToolError(f"magic DRC: unit scale {um} in {log}")
+    markers = []
+    for line in boxes:
+        coords, _, msg = line.partition("\t")
+        try:
+            x0, y0, x1, y1 = (float(v) * um for v in coords.split())
+        except ValueError:
+            raise ToolError(f"magic DRC: unreadable error box {coords!r} in {log}") from None
+        markers.append(Marker(msg.strip(), x0, y0, x1, y1))
+    return tuple(markers)
 
 
 def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> DrcResult:
@@ -119,8 +173,47 @@ def klayout_drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> DrcResu
                         f"{workdir / 'klayout_drc.log'}")
     by_rule: Counter[str] = Counter()
     total = 0
+    markers = []
+    placements = _instance_transforms(ly, top)
     for item in db_.each_item():
         cat = db_.category_by_id(item.category_id())
-        by_rule[cat.name() if cat else "?"] += 1
+        rule = cat.name() if cat else "?"
+        by_rule[rule] += 1
         total += 1
-    return DrcResult("klayout", gds, top, total, dict(by_rule), report)
+        cell = db_.cell_by_id(item.cell_id())
+        markers += _klayout_markers(rule, item, placements.get(cell.name() if cell else None, []))
+    return DrcResult("klayout", gds, top, total, dict(by_rule), report, tuple(markers))
+
+
+def _instance_transforms(ly, top: str) -> dict:
+    """{cell name: every transformation (um) that places it in ``top``}, ``top`` itself by
+    the identity.  The deck runs in deep (hierarchical) mode and reports an error that lies
+    within one cell once, in that cell's coordinates: it stands for every placement."""
+    import klayout.db as db
+    out = {top: [db.DCplxTrans()]}
+    it = ly.cell(top).begin_instances_rec()
+    while not it.at_end():
+        t = it.trans() * it.inst_trans()
+        out.setdefault(it.inst_cell().name, []).append(db.DCplxTrans(
+            t.mag, t.angle, t.is_mirror(), db.DVector(t.disp.x * ly.dbu, t.disp.y * ly.dbu)))
+        it.next()
+    return out
+
+
+def _klayout_markers(rule: str, item, placements) -> list[Marker]:
+    """An item's places: the bounding box (um) of its geometry values at each placement of
+    the cell it was reported in.  An item without geometry, or in a cell ``top`` does not
+    place, keeps its rule with a NaN box (it still counts; a judge that needs its place
+    fails)."""
+    import klayout.db as db
+    box = db.DBox()
+    for value in item.each_value():
+        for kind in ("box", "polygon", "edge_pair", "edge", "path", "text"):
+            if getattr(value, f"is_{kind}")():
+                shape = getattr(value, kind)()
+                box += shape.bbox() if kind != "text" else db.DBox(shape.position(), shape.position())
+                break
+    if box.empty() or not placements:
+        return [Marker(rule, *(math.nan,) * 4)]
+    return [Marker(rule, b.left, b.bottom, b.right, b.top)
+            for b in (box.transformed(t) for t in placements)]

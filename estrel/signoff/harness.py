@@ -105,13 +105,14 @@ def _um(x: float) -> int:
     return round(x * 1000)
 
 
-def _place_taps(top: db.Cell, ti: int, x_um: float, hd_rows: int) -> None:
+def _place_taps(top: db.Cell, ti: int, x_um: float, hd_rows: int, y_um: float = 0.0) -> None:
     tap_h = _um(ROW_H)
+    y = _um(y_um)
     for r in range(hd_rows):
         if r % 2 == 0:
-            t = db.Trans(0, False, _um(x_um), r * tap_h)
+            t = db.Trans(0, False, _um(x_um), y + r * tap_h)
         else:  # mirrored about the x-axis: VGND on top of the row
-            t = db.Trans(0, True, _um(x_um), (r + 1) * tap_h)
+            t = db.Trans(0, True, _um(x_um), y + (r + 1) * tap_h)
         top.insert(db.CellInstArray(ti, t))
 
 

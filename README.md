@@ -98,7 +98,7 @@ paragraph or table names none, it comes from one of these:
 | `estrel/circuits/` | circuits: transistor tables -> PDKMaster circuits -> CDL; `sa.py` builds any threshold function's sense-amplifier table from its weights and threshold |
 | `estrel/layout/` | layout generators: one pure function per cell returning a gdstk cell; `gds.py` writes a cell's GDS |
 | `estrel/views/` | views: LEF, Liberty (writer and reader), Verilog, datasheet, picture |
-| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, the interface check (`interface.py`: the CDL's port order is the Verilog's, and the cell between taps matches a wrapper that calls its CDL by position), tap/abutment harnesses, simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, netlist cards read and edited (`netcards.py`); `sense_amp.py`: the sa style's swing, tie-margin (the cell with and without its tie-breaker) and Monte Carlo checks |
+| `estrel/signoff/` | sign-off: DRC, extraction (with probe labels for inner nets), LVS, the interface check (`interface.py`: the CDL's port order is the Verilog's, and the cell between taps matches a wrapper that calls its CDL by position), tap/abutment harnesses, the row stack (`row_stack.py`: two cells in neighbouring estrel_dbl rows, the VGND edge check), simulation, characterization (sensitization from the cell's weights and threshold), kit-twin XOR, netlist cards read and edited (`netcards.py`); `sense_amp.py`: the sa style's swing, tie-margin (the cell with and without its tie-breaker) and Monte Carlo checks |
 | `estrel/block/`, `block/` | the block: sign-off constraints (`constraints.py`, SPEC.md's table in one place), netlist readers, flow driver, OpenSTA run and its judgement (`sta.py`), OpenROAD/Magic/OpenSTA scripts, its Verilog |
 | `estrel/signoff/constraint.py` | setup and hold: the runs, the search, the bracket check of a committed value |
 | `estrel/signoff/pulsed_latch.py` | the pl style's pulse window: pulse width, latch write time, hold budget, the proof (its damaged chains are in `tests/damage.py`) |
@@ -107,7 +107,7 @@ paragraph or table names none, it comes from one of these:
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
 | `reports/` | reports: `characterization_cost.md` (the last whole-library build); `search_ablation.md`, `cost_five_input.md`, `step_perturbation.md` (measurements of `tests/cost/`); `block.md`, the block's figures from the last clean `make block` (stage 2 makes it again and compares) |
-| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` the project's own inputs (vectors); `tests/fixtures/` cases from outside the project, as they came (`c-model-edge/`, from ../shared/cases); `tests/planted/` planted faults (patches, each a deliberate test bug, applied to copies); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run outside CI by `python tests/cost/<script>.py` (each writes a report in `reports/` that names its run) |
+| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` the project's own inputs (vectors); `tests/fixtures/` cases from outside the project, as they came (`c-model-edge/`, `c-row-stack/`, from ../shared/cases); `tests/planted/` planted faults (patches, each a deliberate test bug, applied to copies); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run outside CI by `python tests/cost/<script>.py` (each writes a report in `reports/` that names its run) |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -116,12 +116,72 @@ never committed.
 
 Double height, 5.44 um: two sky130_fd_sc_hd rows, the upper mirrored. VGND met1 rails (0.48 um)
 on both outer edges, VPWR in the middle, nwell across the middle, areaid.standardc and
-prBoundary over the cell. Its SITE `estrel_dbl` is 0.46 x 5.44 um (written in the LEF). Signal
+prBoundary over the cell. Under both VGND rails a li1 strip (0.17 um, the rail's centre line
++-0.085) runs over the whole width with an mcon on every site's rail-contact point (x = 0.23 +
+0.46 k), as in the kit's hd cells; every VGND source's li1 only reaches down into it
+(`draw.vgnd_rails_li`, drawn by `draw_frame` for every cell). The VGND rails are the cell's
+outer edges, shared with the cell in the next estrel_dbl row, which the placer may put any
+number of sites to either side and flipped; so that it always meets what the aligned cell
+meets, no cell draws anything else within half a spacing of those edges (below, "Cells in
+neighbouring double rows"). Its SITE `estrel_dbl` is 0.46 x 5.44 um (written in the LEF). Signal
 pins are li1 shapes covering hd track crossings (x pitch 0.46 offset 0.23, y pitch 0.34 offset
 0.17). Taps are the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, placed as cells (in the DRC
 harnesses and by OpenROAD's `tapcell`), never copied. Devices: nfet_01v8 (0.42 um) and
 pfet_01v8_hvt (0.64 um); the datasheet of each cell says why it uses or avoids pfet_01v8 on the
 clock path.
+
+## Cells in neighbouring double rows
+
+OpenROAD's `initialize_floorplan -site unithd -additional_sites estrel_dbl` makes estrel_dbl
+rows of alternating orientation (N, FS), so two neighbouring double rows share a VGND rail,
+and the LEF's `SYMMETRY X Y` lets the placer put either cell at any site and flipped
+left-right. Until issue 29 esmaj3tspc_1 and esmaj3pl_1 had, at their VGND edges, li1 only
+under the rail mcons of their sources (reaching 0.085 um past the edge, as the mcon's li1
+landing); two such cells one above the other met in li.3 / li.c2 unless they lined up
+exactly. The abutment arrays put a cell only against its exact mirror image, so they could
+not see it: the case `c-row-stack` (48 lines) failed on 14 of them in both tools. Now every
+cell has the frame's li1 strip under both VGND rails (above), and stage 1 checks placements
+of this kind in two ways (`tests/test_row_stack.py`, `estrel/signoff/row_stack.py`):
+
+* **The VGND edge check** (klayout.db, on the cells' shapes): for each cell, each VGND edge
+  and each drawn layer, the shapes within half of that layer's largest spacing rule of the
+  edge, on both sides of it, lie within the cell's width, repeat from site to site, are
+  their own mirror image left-right, and equal the template frame's (`draw_frame` of one
+  site). The half-spacings (`row_stack.edge_spacings`, from `rules()` and PDKMaster; npc.2
+  stated, c4m has no npc): li1 0.085, mcon 0.095, met1 0.14 (m1.3b), poly 0.105, diff 0.17
+  (diff/tap.9), licon 0.095 (licon.14), nsdm, psdm, hvtp 0.19, npc 0.135, nwell 0.635. So
+  a neighbour shifted by whole sites or flipped meets, in every layer's band, what the
+  aligned neighbour meets, and two shapes outside the bands on either side of the edge lie
+  at least the sum of their two half-spacings apart, which is no less than any rule
+  between the two layers. A layer the check has no rule for fails it.
+* **Both tools** (Magic drc(full) and the kit's KLayout deck, feol, beol and offgrid) on
+  every line of `c-row-stack` (`tests/fixtures/c-row-stack/`, checked byte for byte against
+  ../shared/cases) laid out as its README says (kit taps at site 0 and right after the
+  rightmost cell edge in each of the four hd rows, `fill_1` in every other empty site), and
+  on placements made from the cell table: every ordered pair of cells, both row orders,
+  every orientation of each cell, at the shifts where what the edge check leaves open can
+  differ, the cells' ends against each other (`row_stack.edge_shifts`: left ends aligned
+  and one site apart either way, right ends likewise, each cell ending where the other
+  begins). The pattern's layers at the edge (li1, mcon, met1, nsdm) have no rule reaching a
+  whole site (nsdm's 0.38 um is the largest; `row_stack.end_reach`, 0 sites), so ends one
+  site apart stand for all farther offsets. 504 generated lines and the 48 of the case go
+  into one GDS, a slot each, 20 um apart (beyond every spacing rule and the taps' 15 um
+  latch-up reach); each marker is given to the slot that holds it (KLayout's deep mode
+  reports an error inside a cell once, in the cell: it is placed at every instance of the
+  cell), and every line must be clean; a marker in no slot or without a place fails.
+
+Tried: the layout as it was before (`tests/planted/vgnd_strip_removed.patch`, applied to a
+copy of `estrel/`) fails the edge check for esmaj3tspc_1 and esmaj3pl_1 only and fails
+exactly the 14 lines of the case the issue names (s02, s03, s05, s06, s19 to s23, s26,
+s27, s29 to s31), the other 34 passing; esmaj3tspc_1 with one li1 gap under li.3 fails the
+two lines that place it and no other; a shape one grid step inside a layer's band, on
+either side of the edge, fails the edge check for that cell, edge and layer alone, and at
+the band's end passes. Each of the 48 lines alone, Magic's `drc list count total` and
+KLayout's items, run outside CI while the fix was made (a script not kept, the tree of
+commit 631b0f6 with the patch and without it, cores 2 to 4): before, s02 4 / 2, s03 2 / 1,
+s05 2 / 1, s06 4 / 3, s19 12 / 8, s20 4 / 2, s21 2 / 1, s22 4 / 3, s23 7 / 5, s26 4 / 2,
+s27 6 / 3, s29 2 / 1, s30 8 / 5, s31 3 / 2 (li.3, some li.c2), every other line 0 / 0;
+after, 0 / 0 on every line.
 
 ## Where flexcell draws and where gdstk draws
 
@@ -292,8 +352,8 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
 1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_wording.py`, `test_pending.py`,
    `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`,
    `test_edge_stimulus.py`, `test_extremes.py`,
-   `test_signoff_tools.py`, `test_central_cells.py`, `test_pulsed_latch.py`,
-   `test_pl_independent.py`): no tracked file says that a person did what a program or
+   `test_signoff_tools.py`, `test_central_cells.py`, `test_row_stack.py`,
+   `test_pulsed_latch.py`, `test_pl_independent.py`): no tracked file says that a person did what a program or
    this team did (`tests/test_wording.py`: its list of such phrases, each tried, and the
    wording that replaced them, which must pass); every gate given its input removed, emptied, cut short or
    garbled must fail, and where a check spans several corners, pins, layers or terms, one
@@ -306,7 +366,12 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    image (3 x 2, or for cells wider than the taps' 15 um reach allow, two 2 x 2 arrays
    starting plain and mirrored) and between two hd rows tiled with kit taps (every rail
    mcon on the kit's site grid, where hd cells above and below have theirs; an mcon moved
-   off it by one grid step is caught); netgen LVS of the Magic extraction against the CDL, judged
+   off it by one grid step is caught); and two library cells in neighbouring estrel_dbl
+   rows, shifted and flipped, which the arrays (a cell against its exact mirror image)
+   cannot show (`tests/test_row_stack.py`, section "Cells in neighbouring double rows"):
+   the VGND edge check on every cell, then both tools on every line of the case
+   c-row-stack and on 504 placements from the cell table, one GDS, each line judged on
+   its own; netgen LVS of the Magic extraction against the CDL, judged
    from netgen's JSON; ngspice on the extracted netlist with parasitic capacitance
    reproduces the Verilog model's Q under every timed stimulus of the cell's function at
    tt 27 C, ss -40 C and ss 125 C (below: the inputs change while CLK is high and while it
@@ -485,7 +550,8 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 
 | check | compares | tolerance |
 |---|---|---|
-| DRC (stage 1, 2) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the cell between taps, abutment arrays, between hd rows of kit taps and the routed block | 0 errors |
+| DRC (stage 1, 2) | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) on the cell between taps, abutment arrays, between hd rows of kit taps, two cells in neighbouring estrel_dbl rows (every line of the case c-row-stack and the placements from the cell table, each line judged on its own) and the routed block | 0 errors per layout, and per line of the row stack |
+| VGND edges (stage 1) | every cell's shapes within half of each layer's largest spacing of a VGND edge: inside the cell's width, the same from site to site, mirror-symmetric, equal to the template frame's (klayout.db) | exact (one grid step into a band fails) |
 | pulse window (stage 1, pl) | datasheet margins: pulse - write time at ss -40 C and ss 125 C, hold budget - pulse at ff 125 C; damaged chains (one stage, four inverters more) | write margins > 0; the window as PENDING.md says; damaged copies fail |
 | pulse window, second bench (stage 1, pl) | pulse widths, write times (the chain varied), hold budget against the datasheet | pulse and budget 3 % or 2 ps, write time 5 % or 3 ps, margins 0.2 ps |
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
