@@ -177,11 +177,17 @@ s27, s29 to s31), the other 34 passing; esmaj3tspc_1 with one li1 gap under li.3
 two lines that place it and no other; a shape one grid step inside a layer's band, on
 either side of the edge, fails the edge check for that cell, edge and layer alone, and at
 the band's end passes. Each of the 48 lines alone, Magic's `drc list count total` and
-KLayout's items, run outside CI while the fix was made (a script not kept, the tree of
-commit 631b0f6 with the patch and without it, cores 2 to 4): before, s02 4 / 2, s03 2 / 1,
+KLayout's items (a script run outside CI and not kept, three lines at a time on cores 2
+to 4, the tree of commit 27102ed: "before" the cells written by a copy of `estrel/` with
+the planted patch applied, as the test makes them, "after" the cells as committed): before, s02 4 / 2, s03 2 / 1,
 s05 2 / 1, s06 4 / 3, s19 12 / 8, s20 4 / 2, s21 2 / 1, s22 4 / 3, s23 7 / 5, s26 4 / 2,
 s27 6 / 3, s29 2 / 1, s30 8 / 5, s31 3 / 2 (li.3, some li.c2), every other line 0 / 0;
 after, 0 / 0 on every line.
+
+Cost (`taskset -c 2,3 /usr/bin/time .venv/bin/python -m pytest tests/test_row_stack.py`,
+the tree of commit 27102ed, other jobs on other cores): 90 s and 90 CPU-s, of which the
+cells' rebuild (the session fixture test_central_cells shares) 11 s, the 552-line stack in
+both tools 65 s, the layout before the fix on the case 9 s.
 
 ## Where flexcell draws and where gdstk draws
 
