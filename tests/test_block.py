@@ -449,9 +449,9 @@ def test_sta_applies_the_derates(block):
     assert any(d.startswith("min: net arc") for d in sta.derate_differences(s, flat))
 
 
-@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False), (-1.5, True), (-0.5, False)])
+@pytest.mark.parametrize("shift,caught", [(1.1, True), (0.9, False), (-1.1, True), (-0.9, False)])
 def test_derate_tolerance_at_its_limit(block, shift, caught):
-    """The last point of the setup path moved later or earlier by 1.5 x / 0.5 x the 2 fs per
+    """The last point of the setup path moved later or earlier by 1.1 x / 0.9 x the 2 fs per
     stage allowed: its stage is reported / not."""
     paths = sta.read_derate_paths(block.workdir / "sta.log")
     moved = [*paths["max"][:-1], dict(paths["max"][-1], derated_s=paths["max"][-1]["derated_s"]
@@ -459,10 +459,10 @@ def test_derate_tolerance_at_its_limit(block, shift, caught):
     assert bool(sta.derate_differences(block.signoff, {**paths, "max": moved})) is caught
 
 
-@pytest.mark.parametrize("factor,caught", [(1 + 2 * sta.HELD_REL_TOL, True), (1 + 0.5 * sta.HELD_REL_TOL, False),
-                                           (1 - 2 * sta.HELD_REL_TOL, True), (1 - 0.5 * sta.HELD_REL_TOL, False)])
+@pytest.mark.parametrize("factor,caught", [(1 + 1.1 * sta.HELD_REL_TOL, True), (1 + 0.9 * sta.HELD_REL_TOL, False),
+                                           (1 - 1.1 * sta.HELD_REL_TOL, True), (1 - 0.9 * sta.HELD_REL_TOL, False)])
 def test_held_tolerance_at_its_limit(block, factor, caught):
-    """What OpenSTA holds with the period off (up or down) by 2 x / 0.5 x the relative
+    """What OpenSTA holds with the period off (up or down) by 1.1 x / 0.9 x the relative
     tolerance: reported / not."""
     s = block.signoff
     held = sta.read_held_sdc(block.files["held_sdc"])
@@ -627,9 +627,9 @@ def test_committed_report_removed_or_garbled_fails(tmp_path, damage):
 
 
 @pytest.mark.parametrize("label", ["setup WNS", "arrival at the end, derated", "cell area"])
-@pytest.mark.parametrize("shift,caught", [(1.5, True), (0.5, False), (-1.5, True), (-0.5, False)])
+@pytest.mark.parametrize("shift,caught", [(1.1, True), (0.9, False), (-1.1, True), (-0.9, False)])
 def test_committed_report_figure_at_its_tolerance(tmp_path, label, shift, caught):
-    """One figure of the committed report moved by 1.5 x / 0.5 x its tolerance (1 % or one
+    """One figure of the committed report moved by 1.1 x / 0.9 x its tolerance (1 % or one
     unit of its last digit), up or down, every other figure whole: that line alone is
     reported / nothing is."""
     from estrel.signoff.committed import number_tolerance

@@ -231,16 +231,24 @@ def test_lvs_catches_removed_contact(name, rebuilt):
         assert not r.match, f"LVS missed the removed {picks[0].where()}"
 
 
+# the damaged W or L, in multiples of netgen's tolerance off the drawn value: just past it
+# (must fail) and just inside it (must pass)
+PAST_INSIDE = (1.1, 0.9)
+
+
 @pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeypatch):
-    """One transistor's W (or L) in a copy of the CDL set 1.5 times netgen's relative
-    tolerance off (the kit's setup file: 0.01, so +1.5 %, and -1.5 %) fails LVS on a
-    property error; 0.5 times it (+0.5 %, -0.5 %) passes.  The pass is netgen's tolerance at
-    work: the copy holds the value to 1e-9 (not rounded back by printing), and the same copy
-    fails under a copy of the setup whose tolerance is a quarter of the kit's.  The device
-    is one netgen compares on its own (damage.unmerged_device: parallel fingers are
-    compared by their summed W)."""
+    """One transistor's W (or L) in a copy of the CDL set just past netgen's relative
+    tolerance (the kit's setup file: 0.01), 1.1 times it off (+1.1 %, and -1.1 %), fails LVS
+    on a property error; 0.9 times it (+0.9 %, -0.9 %) passes.  So the test pins the limit
+    where the setup puts it: a judge whose tolerance had become 1.15 %, or one that looked
+    only at larger changes, fails here.  The pass is netgen's tolerance at work: the copy
+    holds the value to 1e-9 (not rounded back by printing), and the same copy fails under a
+    copy of the setup whose tolerance is 0.8 times the kit's; the failing copy passes under
+    one 1.2 times the kit's (so it fails on the tolerance, not on some other difference).
+    The device is one netgen compares on its own (damage.unmerged_device: parallel fingers
+    are compared by their summed W)."""
     import estrel.signoff.lvs as lvs
     from damage import (change_cdl_size, netgen_setup_with_tolerance, netgen_tolerance,
                         unmerged_device)
@@ -250,11 +258,13 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeyp
     lay = lvs_netlist(name)
     device = unmerged_device(cdl)
     tol = netgen_tolerance(netgen_setup(), device.model)[prop]
-    tight = netgen_setup_with_tolerance(netgen_setup(), device.model, tol / 4,
+    tight = netgen_setup_with_tolerance(netgen_setup(), device.model, 0.8 * tol,
                                         wd / "tight" / "setup.tcl")
+    loose = netgen_setup_with_tolerance(netgen_setup(), device.model, 1.2 * tol,
+                                        wd / "loose" / "setup.tcl")
     for side in (1, -1):
         runs = {}
-        for tag, k in (("past", 1.5), ("inside", 0.5)):
+        for tag, k in zip(("past", "inside"), PAST_INSIDE):
             factor = 1 + side * k * tol
             change = change_cdl_size(cdl, wd / f"{tag}{side:+d}" / f"{name}.cdl", prop, factor,
                                      device.name)
@@ -268,7 +278,11 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeyp
             m.setattr(lvs, "netgen_setup", lambda: tight)
             r_tight = lvs.netgen_lvs(lay, name, inside.cdl, name, wd / f"tight{side:+d}")
         assert any("property errors" in r and f": {prop} " in r for r in r_tight.reasons), (
-            f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
+            f"{inside} under a tighter tolerance: {r_tight.summary()}")
+        with monkeypatch.context() as m:
+            m.setattr(lvs, "netgen_setup", lambda: loose)
+            r_loose = lvs.netgen_lvs(lay, name, past.cdl, name, wd / f"loose{side:+d}")
+        assert r_loose.match, f"{past} under a looser tolerance: {r_loose.reasons}"
 
 
 def _wrapper_call(wrapper) -> list[str]:

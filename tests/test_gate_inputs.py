@@ -90,8 +90,8 @@ block/report.py:block_report                         test_block::test_block_repo
                                                      missing, no cell timing, no LVS circuit, a
                                                      run line without commit or cores
 block/report.py:report_differences,                  test_block::test_committed_report_removed_   test_block::test_committed_report_figure_
-  run_line_faults (reports/block.md)                 or_garbled_fails: missing, empty, cut        at_its_tolerance: one figure of many 1.5 x
-                                                     short, a row removed or added, a figure      its tolerance off either way (0.5 x
+  run_line_faults (reports/block.md)                 or_garbled_fails: missing, empty, cut        at_its_tolerance: one figure of many 1.1 x
+                                                     short, a row removed or added, a figure      its tolerance off either way (0.9 x
                                                      garbled, the run line removed, without       passes); test_committed_report_one_count_
                                                      commit or cores, of another command, twice   off_fails
 block/report.py:doc_figure_faults                    test_block::test_readme_check_without_its_   test_block::test_readme_check_finds_an_
@@ -1120,7 +1120,7 @@ def derate_path(factor: float) -> list[dict]:
 @pytest.mark.parametrize("stage", [1, 2, 3])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_derate_check_one_stage_off(mm, stage, sign):
-    """Every stage scaled by its derate passes; one stage 1.5 x the tolerance off, above or
+    """Every stage scaled by its derate passes; one stage 1.1 x the tolerance off, above or
     below, the others right, is that stage alone; a path of one point is a fault."""
     from estrel.block import sta
     from estrel.block.constraints import SPEC_SIGNOFF as s
@@ -1128,7 +1128,7 @@ def test_derate_check_one_stage_off(mm, stage, sign):
     assert sta.derate_differences(s, paths) == []
     moved = [dict(p) for p in paths[mm]]
     for p in moved[stage:]:     # this point and every later one: only the stage into it changes
-        p["derated_s"] += sign * 1.5 * sta.DERATE_ABS_TOL_S
+        p["derated_s"] += sign * 1.1 * sta.DERATE_ABS_TOL_S
     found = sta.derate_differences(s, {**paths, mm: moved})
     assert len(found) == 1 and found[0].startswith(f"{mm}: ") and f"to p{stage}:" in found[0], found
     assert sta.derate_differences(s, {**paths, mm: paths[mm][:1]})

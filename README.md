@@ -318,9 +318,11 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    spacing rule (li.3, m1.2, poly.2, difftap.3; clean in both tools) and 0.02 um under it
    (reported by both under that rule alone) (DRC); a licon1 and an mcon that are the only
    link of their net, found in the drawn shapes (`damage.sole_contacts`), removed (LVS);
-   one transistor's W, and its L, 1.5 % off either way (netgen's sky130A tolerance is 1 %,
-   read from `sky130A_setup.tcl`) fails LVS on a property error, 0.5 % off passes, and that
-   copy fails under a setup with a quarter of the tolerance (LVS); two inputs swapped in the
+   one transistor's W, and its L, 1.1 % off either way (just past netgen's sky130A
+   tolerance of 1 %, read from `sky130A_setup.tcl`) fails LVS on a property error, 0.9 % off
+   passes; the 0.9 % copy fails under a setup with 0.8 times the tolerance and the 1.1 % copy
+   passes under one with 1.2 times it, so the test pins the limit where the kit's setup puts
+   it (LVS); two inputs swapped in the
    CDL's `.subckt` line, which the cell's own LVS passes (netgen pairs a top cell's pins by
    name), fail the interface check: the CDL's port order must be the Verilog module's, and
    the cell between taps must match a wrapper that calls the CDL by position in that order
@@ -489,7 +491,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | pulse window (stage 1, pl) | datasheet margins: pulse - write time at ss -40 C and ss 125 C, hold budget - pulse at ff 125 C; damaged chains (one stage, four inverters more) | write margins > 0; the window as PENDING.md says; damaged copies fail |
 | pulse window, second bench (stage 1, pl) | pulse widths, write times (the chain varied), hold budget against the datasheet | pulse and budget 3 % or 2 ps, write time 5 % or 3 ps, margins 0.2 ps |
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
-| LVS tolerance (stage 1) | one unparalleled transistor's W and L, each 1.5 % and 0.5 % off either way, against the kit setup's relative tolerance | 1 % (sky130A_setup.tcl): 1.5 % fails, 0.5 % passes |
+| LVS tolerance (stage 1) | one unparalleled transistor's W and L, each 1.1 % and 0.9 % off either way, against the kit setup's relative tolerance; the same copies under 0.8 x and 1.2 x that tolerance | 1 % (sky130A_setup.tcl): 1.1 % fails, 0.9 % passes (fails under 0.8 %; 1.1 % passes under 1.2 %) |
 | interface (stage 1) | the CDL `.subckt` port order against the Verilog module's; the cell between taps (its pin texts in the harness top) against a wrapper calling the CDL by position in that order | exact |
 | post-layout function (stage 1) | ngspice on the extraction under every timed stimulus of the cell's function (the vector file's edge stimulus, the case c-model-edge: inputs changed while CLK is high and while it is low), Q at every sample and over every held window, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of its rail |
 | Verilog models hold Q (stage 1) | every cell's `.v` and `lib/estrel.v` in Icarus under the same stimuli against the function taken at the rising edge; planted latch and both-edge writers | equal at every sample, no change of Q inside a held window; the planted models fail |

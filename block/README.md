@@ -126,7 +126,7 @@ Checks in `tests/test_block.py`:
 | derates applied | each stage of the setup and hold paths with vs without derate; whole path | 2 fs per stage, relative 1e-5 whole |
 | period below the critical path | STA alone at half the shortest period the block meets (spec period - setup WNS): setup WNS < 0, not clean; the held check against the spec names the period | |
 | each violator kind | STA alone with max_transition, max_capacitance and max fanout made tight, one at a time (the limits of `test_each_violator_kind_fails`): that kind > 0, the others 0, slack met, not clean; the real run has 0 of each | count |
-| block report | the report made from this run against the committed `reports/block.md`, run lines left out; the committed one names its run (command, commit, cores); damaged copies: missing, empty, cut short, a row removed or added, a figure garbled, the run line removed, without commit or cores, of another command; one figure moved 1.5 x / 0.5 x its tolerance (caught / not), one count one more; a result with a figure missing makes no report; a block that is not clean leaves the committed report untouched | words and integers exact; other numbers 1 % or one unit of the last digit |
+| block report | the report made from this run against the committed `reports/block.md`, run lines left out; the committed one names its run (command, commit, cores); damaged copies: missing, empty, cut short, a row removed or added, a figure garbled, the run line removed, without commit or cores, of another command; one figure moved 1.1 x / 0.9 x its tolerance (caught / not), one count one more; a result with a figure missing makes no report; a block that is not clean leaves the committed report untouched | words and integers exact; other numbers 1 % or one unit of the last digit |
 | figures of this file | every number with a unit: a constant of the code or on a whole row of `reports/block.md`; a copy with one figure added (a range, a list, a constant in another unit, a constant off by more than 1e-9, no number) is caught; a missing file fails | relative 1e-9 |
 
 ## Which cells, which pins: read, not listed
