@@ -2,7 +2,8 @@
 first failing stage.
 
   1. central cells   nokit; the import layers of estrel/; no tracked file saying a person
-                     did what a program or the team did; PENDING.md; bad inputs refused
+                     did what a program or the team did; every Liberty header, datasheet
+                     and cost report names its model library; PENDING.md; bad inputs refused
                      with committed views untouched; every gate failing on a removed or
                      garbled input and on one item of several (tests/test_gate_inputs.py);
                      every worst, least and greatest value tried on unequal inputs in both
@@ -47,6 +48,7 @@ from estrel import BUILD, REPO
 
 STAGES = [
     ("central cells", ["tests/test_kit.py", "tests/test_layers.py", "tests/test_wording.py",
+                       "tests/test_models_named.py",
                        "tests/test_pending.py",
                        "tests/test_bad_inputs.py", "tests/test_gate_inputs.py",
                        "tests/test_vectors.py", "tests/test_edge_stimulus.py",

@@ -99,6 +99,9 @@ block/report.py:doc_figure_faults                    test_block::test_readme_che
                                                      without its tap distance; test_readme_       README, one number of a list or range, a
                                                      check_finds_an_unquoted_figure: a figure     constant 3.7e-9 off (1.8e-10 passes);
                                                      that is no number                            test_readme_check_takes_a_row_quoted_whole
+kit.py:models_faults (the models a view or           test_models_named: the name removed, the     test_models_named: one of the section, the
+  report names)                                      text empty, a line break inside the name     file, either setting; each committed
+                                                     (passes)                                     Liberty, datasheet and the cost report
 tests/test_committed_views.py:cost_report_faults     test_cost_report_faults_are_found: empty,    here: one DUT's figure garbled
                                                      cut, header changed
 tests/independent/spice.py:run                       here: a failed measure is no value; a        -

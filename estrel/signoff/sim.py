@@ -33,7 +33,7 @@ from typing import Callable, Iterable, Sequence
 
 from .. import BUILD, REPO
 from ..cells import MAJ3, SUPPLIES, Cell, ThresholdFunction
-from ..kit import hd_dir, spice_lib, tool
+from ..kit import NGSPICE_SETTINGS, hd_dir, spice_lib, tool
 from ..run import ToolError
 from .extract import extract, subckt_ports
 from .stimulus import Stimulus, StimulusResult, edge_stimulus, read_stimulus
@@ -46,7 +46,7 @@ MISMATCH_CORNERS = ("tt_mm", "ss_mm", "ff_mm")
 FIXED_PORTS = ("CLK", "Q", *SUPPLIES)
 # Nets and (without the leading v) sources of the benches, never an input's name
 BENCH_NAMES = {*FIXED_PORTS, "CLKI", "PWR", "PB", "GND", "NB", "WATCH"}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = "".join(f"{line}\n" for line in (*NGSPICE_SETTINGS, "set num_threads=1"))
 CHAR_DIR = BUILD / "char"
 EXTRACT_DIR = BUILD / "extract"
 # Slews in this package are 20 %-80 % times (as the kit Liberty: slew thresholds 20/80,

@@ -19,6 +19,7 @@ from pathlib import Path
 from typing import Sequence
 
 from estrel import REPO
+from estrel.kit import models_named
 from estrel.signoff.characterize import CellChar
 
 # the figures in the order of a characterization
@@ -68,7 +69,9 @@ def cost_report(chars: Sequence[CellChar], run: str, title: str = "Characterizat
             raise ValueError(f"cost report: {ch.cell} {ch.corner} {ch.temp:g} C has no cost "
                              f"by {' / '.join(COLUMNS)} ({sorted(ch.cost)})")
     cols = [c for c in COLUMNS if any(c in ch.cost for ch in chars)]
+    corners = " and ".join(sorted({ch.corner for ch in chars}))
     lines = [f"# {title}", "", run, "",
+             f"Simulations: ngspice, {models_named(corners)}.", "",
              "CPU-s: the ngspice process's user + system time plus the Python thread's that "
              "drove it. Transients: ngspice `tran` runs (a run stopped at its first sign of "
              "failure counts as one). Wall: the DUT's session from start to end, its "

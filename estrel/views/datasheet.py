@@ -17,6 +17,7 @@ from pathlib import Path
 from typing import Mapping, Sequence
 
 from estrel.cells import Cell
+from estrel.kit import OTHER_NOT_USED, models_named
 from estrel.signoff.characterize import CellChar
 from estrel.tech import template as T
 
@@ -292,8 +293,10 @@ def write_datasheet(cell: Cell, columns: Sequence[Column], stage: Path,
                  f"function, on the same bench.")
     tail = "\n\n".join(s.strip() for s in (sections, STYLE_SECTIONS.get(cell.style, "")) if s.strip())
     method = textwrap.fill(
-        "Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 "
-        "tt models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`."
+        "Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), "
+        f"{models_named('tt')}, 27 C, 1.8 V, on the bench of "
+        "`estrel/signoff/characterize.py`; a row that names another corner used that section "
+        f"of the same file. {OTHER_NOT_USED}"
         f"{peer_text} The last column is sky130_fd_sc_hd__maj3_1 driving "
         "sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on the same bench "
         f"({NONE}: a pin it does not have). Where the inputs or the state change a figure, "

@@ -15,7 +15,7 @@ import re
 from pathlib import Path
 from typing import Sequence
 
-from ..kit import tool
+from ..kit import models_named, tool
 from ..run import run
 
 NS, PF, PJ = 1e9, 1e12, 1e12
@@ -85,8 +85,8 @@ def write_liberty(path: Path | str, cells: Sequence, areas: dict[str, float], *,
     vdd, temp = c0.vdd, c0.temp
     oc = f"{c0.corner}_{'n' if temp < 0 else ''}{abs(temp):03g}C_{vdd:.2f}".replace(".", "v")
     w = _W()
-    w(f"/* Estrel {library}: from estrel.signoff.characterize (ngspice, sky130 {c0.corner}, "
-      f"{temp:g} C, {vdd:g} V). */")
+    w(f"/* Estrel {library}: from estrel.signoff.characterize (ngspice, "
+      f"{models_named(c0.corner)}, {temp:g} C, {vdd:g} V). */")
     w.open(f'library ("{library}")')
     w('technology ("cmos");')
     w('delay_model : "table_lookup";')

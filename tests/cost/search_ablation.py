@@ -22,6 +22,7 @@ from pathlib import Path
 
 from estrel import BUILD, REPO
 from estrel.cells import by_name
+from estrel.kit import models_named
 from estrel.layout.gds import write_gds
 from estrel.signoff.characterize import Bench, CharConfig, constraint_tables
 from estrel.signoff.constraint import SearchPlan
@@ -65,6 +66,7 @@ def main(argv: list[str]) -> int:
     base = got[next(iter(PLANS))]
     lines = ["# What each economy of the setup/hold search saves", "",
              run_line(["python tests/cost/search_ablation.py", *argv]), "",
+             f"Simulations: ngspice, {models_named('tt')}.", "",
              f"Every setup/hold value of {cell_name} (every input, setup and hold, D rising and "
              f"falling, the 3 x 3 table: {len(base['values'])} values) at tt 27 C, searched "
              "once per plan in its own ngspice session, the plans side by side. Transients and "

@@ -23,6 +23,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from estrel import BUILD, REPO
 from estrel.cells import library
+from estrel.kit import models_named
 from estrel.signoff.characterize import CharConfig, constraint_brackets
 from estrel.signoff.characterize_cell import committed_constraints
 from estrel.signoff.sim import extracted_dut
@@ -68,6 +69,7 @@ def main() -> int:
         results = list(pool.map(check, *zip(*jobs)))
     lines = ["# Committed setup/hold values checked with the transient step moved", "",
              run_line(["python tests/cost/step_perturbation.py"]), "",
+             f"Simulations: ngspice, {models_named('tt')}.", "",
              "Every committed setup/hold value checked by its bracket (passes at the value at "
              "every sensitizing assignment, fails 0.5 ps to the unsafe side at one) with the "
              "largest transient step (2 ps) moved 0.05 % down and up: a proxy for another "

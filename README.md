@@ -36,7 +36,7 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 
 1. `make library`: for each cell, generator -> `build/gds/<cell>.gds` -> CDL (from the
    circuit, not the layout), LEF, layout picture -> Magic extraction with parasitic
-   capacitance -> ngspice characterization at tt 27 C 1.8 V (setup and hold in 3 x 3 tables,
+   capacitance -> ngspice characterization at tt 27 C 1.8 V (models below; setup and hold in 3 x 3 tables,
    each value searched and then checked by its bracket, below) -> Liberty, Verilog (specify
    numbers read from that Liberty) -> the style's own figures (for sa cells: sense-node
    swing, tie margins with and without the tie-breaker, mismatch Monte Carlo) -> once every
@@ -49,6 +49,19 @@ matplotlib and pytest into `.venv` (pinned in `pyproject.toml`), then
 2. `make block`: the voting pipeline placed and routed by OpenROAD, merged GDS, Magic and
    KLayout DRC, netgen LVS, OpenSTA (`block/README.md`). Fails unless the block is clean;
    then writes `reports/block.md`, every figure of the block, naming its run.
+
+**Models.** Every ngspice run of the project (characterization, the checks of CI, the
+independent bench, the reports in `reports/`) loads one model library:
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the s8 and continuous models,
+section `tt`, `ss` or `ff`), with `set ngbehavior=hsa` and `set ng_nomodcheck` in the
+run's `.spiceinit` (the file is written for HSPICE; `estrel/kit.py`: `SPICE_LIB`,
+`NGSPICE_SETTINGS`). The kit's other library, `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice`,
+is an older set that gives other figures; no Estrel figure comes from it. Each Liberty
+header, datasheet and the cost report names the file, its section and the settings
+(`tests/test_models_named.py`, stage 1, checks each committed one and that the decks load
+that file with those settings). `reports/search_ablation.md`, `step_perturbation.md` and
+`cost_five_input.md` were made at commit 125bd930, before their writers named the models;
+`estrel/kit.py` at that commit loads the same file with the same settings.
 
 The cells and the kit reference pair are characterized side by side, one worker per core.
 `make library` took 1790 s on 8 cores (commit 4496ee6, with other jobs sharing the cores;
@@ -289,13 +302,16 @@ proof, view, fault and report of SPEC.md not yet built or met, each row with the
 not), stops with `nokit` if the
 kit or the flow is missing, then runs four stages, stopping at the first that fails:
 
-1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_wording.py`, `test_pending.py`,
+1. **central cells** (`tests/test_kit.py`, `test_layers.py`, `test_wording.py`,
+   `test_models_named.py`, `test_pending.py`,
    `test_bad_inputs.py`, `test_gate_inputs.py`, `test_vectors.py`,
    `test_edge_stimulus.py`, `test_extremes.py`,
    `test_signoff_tools.py`, `test_central_cells.py`, `test_pulsed_latch.py`,
    `test_pl_independent.py`): no tracked file says that a person did what a program or
    this team did (`tests/test_wording.py`: its list of such phrases, each tried, and the
-   wording that replaced them, which must pass); every gate given its input removed, emptied, cut short or
+   wording that replaced them, which must pass); every Liberty header, datasheet and the
+   cost report names the model library, its section and the ngspice settings, as the decks
+   load them (`tests/test_models_named.py`; "Models" above); every gate given its input removed, emptied, cut short or
    garbled must fail, and where a check spans several corners, pins, layers or terms, one
    item failing while the rest pass must fail it (`tests/test_gate_inputs.py`; its
    docstring lists each gate and its cases); every worst, least and greatest value that is
@@ -497,6 +513,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | Verilog models hold Q (stage 1) | every cell's `.v` and `lib/estrel.v` in Icarus under the same stimuli against the function taken at the rising edge; planted latch and both-edge writers | equal at every sample, no change of Q inside a held window; the planted models fail |
 | sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |
 | tie margin (stage 1, sa) | every tie vector right with a 100 mV handicap; without the tie-breaker wrong | the handicap |
+| models named (stage 1) | each committed Liberty header, datasheet and `reports/characterization_cost.md` against `kit.models_named` (file under $PDK_ROOT, section, `.spiceinit` settings); the decks' `.lib` line and `.spiceinit` (characterizer and independent bench); README | named exactly; the kit's other library named nowhere as a source |
 | committed CDL (stage 1, 3) | `cells/<c>/<c>.cdl` against `to_cdl(circuit)` | byte for byte |
 | committed views (stage 3) | every file `make library` writes (cells/<c>/ and lib/) against a regeneration from source, both directions, no stray folder (`estrel/signoff/committed.py`) | per kind, below |
 | - CDL, LEF | text | byte for byte |
