@@ -40,6 +40,22 @@ def rebuilt():
     return out
 
 
+def model_window(cell):
+    """The window around each rising CLK edge in which ``cell``'s inputs must not move, as
+    its Verilog model is checked (Icarus): from its committed tt 27 C Liberty
+    (estrel.signoff.stimulus.liberty_window)."""
+    from estrel.signoff.characterize_cell import committed_liberty
+    from estrel.signoff.stimulus import liberty_window
+    return liberty_window(cell, committed_liberty(cell))
+
+
+def postlayout_window(cell):
+    """The same widened for the ss and ff corners (estrel.signoff.stimulus.corner_window): the
+    window of the post-layout check's stimuli (ngspice at tt 27 C, ss -40 C and ss 125 C)."""
+    from estrel.signoff.stimulus import corner_window
+    return corner_window(model_window(cell))
+
+
 # The kit cell the signoff tools' self-tests run on and damage (a known-good cell of the kit).
 DFF = "sky130_fd_sc_hd__dfxtp_1"
 

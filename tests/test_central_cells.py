@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, workdir
+from conftest import CENTRAL, postlayout_window, workdir
 from estrel.cells import library
 from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
@@ -372,11 +372,14 @@ def sim_dut(extracted):
 
 
 def model_runs(cell) -> list:
-    """The committed Verilog model of the cell (Icarus) on every timed stimulus of its
-    function: the reference the post-layout simulation is judged against.  Each run must
-    itself follow the function and the rising edge (test_edge_stimulus checks it too)."""
+    """The committed Verilog model of the cell (Icarus) on every timed stimulus of the cell
+    under its post-layout window (its Liberty window widened for the corners: the edge
+    stimulus moves the inputs first just past it, and each case that keeps out of it, for
+    tspc and sa c-late-edge too): the reference the post-layout simulation is judged
+    against.  Each run must itself follow the function and the rising edge
+    (test_edge_stimulus checks it too)."""
     out = []
-    for k, st in enumerate(stimuli(cell.fn)):
+    for k, st in enumerate(stimuli(cell, postlayout_window(cell))):
         m = model_trace(CELLS / cell.name / f"{cell.name}.v", cell.name, st, cell.fn,
                         workdir(cell.name, f"model_{k}"))
         assert m.faults() == [], m.faults()[:4]
@@ -387,9 +390,11 @@ def model_runs(cell) -> list:
 @pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
 @pytest.mark.parametrize("name", NAMES)
 def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut):
-    """ngspice on the extraction under every timed stimulus of the cell's function (the edge
-    stimulus of its vector file and each case: inputs changed while CLK is high and while it
-    is low), against the Verilog model's Q at every sample and over every held window."""
+    """ngspice on the extraction under every timed stimulus of the cell (model_runs: the edge
+    stimulus of its vector file, inputs first moved just past the cell's hold widened for
+    the corners, and each case that keeps out of that window: inputs changed while CLK is
+    high and while it is low), against the Verilog model's Q at every sample and over every
+    held window."""
     cell = rebuilt[name][0]
     runs = model_runs(cell)
     moves = {(a.expect, b.expect) for st, _ in runs

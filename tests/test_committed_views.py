@@ -187,13 +187,14 @@ def test_changed_library_verilog_function_is_caught(name, regenerated_library, t
     """lib/estrel.v with the cell's function changed: its model fails a timed stimulus of the
     cell's function (the committed files pass them: test_edge_stimulus, stage 1) and differs
     from the regenerated library file."""
+    from conftest import model_window
     from damage import change_verilog_function
     from estrel.signoff.sim import stimuli
     from estrel.signoff.verilog_model import model_trace
     cell = CELL[name]
     bad = change_verilog_function(LIB / "estrel.v", name, "(A & B)", tmp_path / "estrel.v")
     runs = [model_trace(bad, name, st, cell.fn, tmp_path / f"model_{k}")
-            for k, st in enumerate(stimuli(cell.fn))]
+            for k, st in enumerate(stimuli(cell, model_window(cell)))]
     assert all(not r.passed for r in runs), "the simulation missed a changed function"
     assert COMPARATORS[".v"](bad, regenerated_library["lib"] / "estrel.v")
 

@@ -326,8 +326,8 @@ def test_stimulus_window_level_is_the_worst_point(monkeypatch, reverse):
     the rail and one point 0.3 V out of the band, in either order, so a swapped min and max
     reads the rail and passes where the window must fail."""
     from estrel.signoff import sim as SIM
-    from estrel.signoff.stimulus import edge_stimulus
-    st = edge_stimulus(list(VECTORS), MAJ3)
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
+    st = edge_stimulus(list(VECTORS), MAJ3, EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     samples, windows = st.expected(MAJ3), st.held_windows(MAJ3)
 
     def answer(specs):

@@ -35,8 +35,13 @@ signoff/sim.py:FunctionalResult.passed               here                       
 signoff/sim.py:stimulus_check, StimulusResult        here (canned ngspice): a sample or a window  here: one sample wrong, one window;
                                                      not measured raises                          test_edge_stimulus: each term alone
 signoff/stimulus.py:read_stimulus, Stimulus          test_edge_stimulus: missing, empty, header,  test_edge_stimulus: one row's expect_Q
-                                                     row cut, levels garbled, out of order,       flipped among 35
-                                                     guard, settle, no sample
+                                                     row cut, levels garbled, out of order,       flipped among 35; one change inside the
+                                                     inside the setup or the hold, settle, no     window of one edge (1 ps inside the hold
+                                                     sample; a window of no time (negative,       or the setup, on the edge) of each cell
+                                                     nan, inf)
+signoff/stimulus.py:liberty_window                   test_edge_stimulus: Liberty missing, cut     test_edge_stimulus: one hold (and setup)
+                                                     short, empty, one pin's hold arc gone, a     value of one pin at one table point
+                                                     hold value garbled                           raised, the rest as committed
 signoff/stimulus.py:stimulus_faults                  test_edge_stimulus: decoys taken out,        test_edge_stimulus: each kind for Q held
                                                      samples taken out                            at 0 and at 1
 signoff/verilog_model.py:model_trace                 test_edge_stimulus: file cut short, Q never  test_edge_stimulus: one window left, the
@@ -484,9 +489,10 @@ def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
 @pytest.mark.parametrize("missing", ["qs3", "qw1"])
 def test_stimulus_check_without_a_sample_fails(monkeypatch, tmp_path, missing):
     """Q at a sample or a held window's level not measured is an error, never a verdict."""
-    from estrel.signoff.stimulus import edge_stimulus
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
     canned(monkeypatch, missing=(missing,), value=lambda n: 1.8)
-    st = edge_stimulus([(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)], MAJ3)
+    st = edge_stimulus([(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)], MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     with pytest.raises(SIM.SimError, match=f"no value from meas tran {missing} "):
         SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)
 
@@ -494,9 +500,10 @@ def test_stimulus_check_without_a_sample_fails(monkeypatch, tmp_path, missing):
 def test_stimulus_check_judges_each_sample(monkeypatch, tmp_path):
     """Q read high everywhere: the samples and windows where Q must be 0 fail, the others
     pass (one wrong among right ones fails the result)."""
-    from estrel.signoff.stimulus import edge_stimulus
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
     canned(monkeypatch, value=lambda n: 1.8)
-    st = edge_stimulus([(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)], MAJ3)
+    st = edge_stimulus([(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)], MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     r = SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)[0]
     assert r.wrong == [s for s in r.samples if s.expect == 0] and r.wrong
     assert r.held == [q == 1 for _, _, q in r.windows] and not r.passed
@@ -597,8 +604,9 @@ def stimulus_result(corner: str, temp: float, model: StimulusResult, term: str |
 
 def edge_model() -> StimulusResult:
     """The model's run of the vector file's edge stimulus as the stimulus says it must be."""
-    from estrel.signoff.stimulus import edge_stimulus
-    st = edge_stimulus(SIM.read_vectors(SIM.vectors_file(MAJ3), MAJ3), MAJ3)
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
+    st = edge_stimulus(SIM.read_vectors(SIM.vectors_file(MAJ3), MAJ3), MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     samples, windows = st.expected(MAJ3), st.held_windows(MAJ3)
     return StimulusResult("model", samples, [s.expect for s in samples], windows,
                           [True] * len(windows), [None] * len(windows))

@@ -36,7 +36,8 @@ from ..cells import MAJ3, SUPPLIES, Cell, ThresholdFunction
 from ..kit import NGSPICE_SETTINGS, hd_dir, spice_lib, tool
 from ..run import ToolError
 from .extract import extract, subckt_ports
-from .stimulus import Stimulus, StimulusResult, edge_stimulus, read_stimulus
+from .stimulus import (STIMULUS_SLEW_NS, EdgeWindow, InsideWindow, Stimulus, StimulusResult,
+                       edge_stimulus, read_stimulus)
 
 VDD = 1.8
 CORNERS = ("tt", "ss", "ff")
@@ -737,7 +738,8 @@ def stimulus_deck(dut: Dut, corner: str, stim: Stimulus, fn: ThresholdFunction, 
 
 
 def stimulus_check(dut: Dut, corner: str, temps: Iterable[float], stim: Stimulus,
-                   fn: ThresholdFunction, slew: float = 50e-12, load: float = 5e-15,
+                   fn: ThresholdFunction, slew: float = STIMULUS_SLEW_NS * 1e-9,
+                   load: float = 5e-15,
                    folder: Path | None = None, name: str = "stimulus") -> list[StimulusResult]:
     """ngspice on ``dut`` under a timed stimulus at one corner (one session), each
     temperature in turn: Q at every sample (1 at or above VDD - Q_BAND, 0 at or below
@@ -768,18 +770,39 @@ def stimulus_check(dut: Dut, corner: str, temps: Iterable[float], stim: Stimulus
 
 # The timed stimulus files each function is also checked with (estrel.signoff.stimulus CSVs),
 # beside the edge stimulus made from its vector file: cases from outside the project, kept in
-# tests/fixtures/ as they came.  A function without one is checked with its edge stimulus
-# alone.
+# tests/fixtures/ as they came.  Each runs on every cell of the function whose window it keeps
+# out of (stimuli); a function without one is checked with its edge stimulus alone.
 FIXTURES = REPO / "tests" / "fixtures"
 STIMULUS_FILES: dict[ThresholdFunction, tuple[Path, ...]] = {
-    MAJ3: (FIXTURES / "c-model-edge" / "stimulus.csv",),
+    MAJ3: (FIXTURES / "c-model-edge" / "stimulus.csv", FIXTURES / "c-late-edge" / "stimulus.csv"),
 }
 
 
-def stimuli(fn: ThresholdFunction) -> list[Stimulus]:
-    """Every timed stimulus ``fn``'s cells are checked with, in post-layout simulation and in
-    their Verilog models: the edge stimulus of its vector file (every vector captured in
-    turn, inputs of the other result applied while CLK is high and while it is low), then
-    each file of :data:`STIMULUS_FILES`."""
-    return [edge_stimulus(read_vectors(vectors_file(fn), fn), fn),
-            *(read_stimulus(p, fn) for p in STIMULUS_FILES.get(fn, ()))]
+def stimuli(cell: Cell, window: EdgeWindow) -> list[Stimulus]:
+    """Every timed stimulus ``cell`` is checked with, in post-layout simulation and in its
+    Verilog model, under its ``window`` (estrel.signoff.stimulus.liberty_window, and
+    corner_window for ngspice): the edge stimulus of its function's vector file (every
+    vector captured in turn, inputs of the other result from just past the hold, while CLK
+    is high and while it is low), then each file of :data:`STIMULUS_FILES` that keeps out of
+    the window.  A file that moves an input inside the window is not for this cell
+    (:func:`stimulus_refusals` says which and why); any other fault of a file is an error."""
+    fn = cell.fn
+    out = [edge_stimulus(read_vectors(vectors_file(fn), fn), fn, window)]
+    for path in STIMULUS_FILES.get(fn, ()):
+        try:
+            out.append(read_stimulus(path, fn, window))
+        except InsideWindow:
+            continue
+    return out
+
+
+def stimulus_refusals(cell: Cell, window: EdgeWindow) -> dict[Path, str]:
+    """{file: why} for each file of :data:`STIMULUS_FILES` that :func:`stimuli` leaves out
+    for ``cell`` under ``window`` (it moves an input inside the window)."""
+    out = {}
+    for path in STIMULUS_FILES.get(cell.fn, ()):
+        try:
+            read_stimulus(path, cell.fn, window)
+        except InsideWindow as exc:
+            out[path] = str(exc)
+    return out

@@ -19,23 +19,45 @@ the case tests/fixtures/c-model-edge/stimulus.csv) or from a cell's vector file
 (:func:`edge_stimulus`: each vector captured in turn, with inputs of the other result applied
 while CLK is high and again while it is low).  :func:`stimulus_faults` says what keeps a
 stimulus from telling an edge-triggered cell from those three wrong ones.
+
+A stimulus is made for one cell's :class:`EdgeWindow`: around each rising edge, the time
+before it (setup) and after it (hold) in which that cell's inputs must not move, so that
+what the edge captures is never in doubt.  The window is the cell's own, from its committed
+Liberty (:func:`liberty_window`), widened for the slow and fast corners where ngspice runs
+(:func:`corner_window`): a stimulus that moves an input inside it is refused
+(:class:`InsideWindow`) for that cell, and may be right for another whose hold is shorter.
+The edge stimulus moves the inputs first just past the hold (:meth:`EdgeWindow.first_move_ns`),
+so that a model or cell that reads its inputs again any later after the edge fails.
 """
 from __future__ import annotations
 
 import csv
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 from typing import Sequence
 
 from ..cells import ThresholdFunction
 
-# No input changes within this time of a rising CLK edge (either side), so that what an edge
-# captures is never in doubt: the library's largest hold is esmaj3pl_1's (0.45 ns in its tt
-# 27 C Liberty at 10 ps slews; its pulse is 0.31 ns at ss against 0.22 ns at ff 125 C, its
-# datasheet), and the post-layout check passes at ss -40 C and ss 125 C with the edge
-# stimulus' first change 0.8 ns after the edge.
-EDGE_GUARD_NS = 0.75
+# The slews of the timed stimuli: ngspice ramps every change over a 20-80 % slew of
+# STIMULUS_SLEW_NS (estrel.signoff.sim.stimulus_check); Icarus changes levels at once (slew 0).
+STIMULUS_SLEW_NS = 0.05
+# The grid of the stimuli's times in Icarus (the bench's timescale, 1 ps): the edge stimulus
+# moves the inputs first one step past the window's hold.
+TIME_STEP_NS = 0.001
+# The widening of a cell's tt 27 C Liberty window for the corners the post-layout check runs
+# at (ss -40 C and ss 125 C), which have no Liberty yet: CORNER_SCALE times its hold and its
+# setup.  Measured (reports/corner_holds.md: python tests/cost/corner_holds.py, every pin's
+# setup and hold searched by the characterizer at the stimulus' 50 ps slews on each cell
+# rebuilt and extracted, at tt 27, ss -40, ss 125, ff -40 and ff 125 C; tree of commit
+# 631b0f6, 2 cores): the largest corner figure over the Liberty one is 1.109 (esmaj3pl_1's
+# hold at ss -40 C: 592.0 ps against 534.0 ps), and where a Liberty figure is at most 0 (the
+# window's 0) every corner's is below 0 (the largest -176.0 ps, esmaj3pl_1's setup at ff
+# -40 C).  1.25 leaves 0.14 of the Liberty figure on top of the worst measured.  So that a
+# cell's own figures set where its inputs first move in ngspice: tspc 26 ps, sa 172 ps, pl
+# 668 ps after the edge.
+CORNER_SCALE = 1.25
 # No sample within this time after a rising CLK edge, so that Q has settled: the slowest
 # clock-to-Q under these stimuli (50 ps edges, 5 fF on Q) is esmaj3pl_1's, 0.83 ns at ss
 # -40 C and ss 125 C (its extraction under the edge stimulus, ngspice, at commit 84da072 on
@@ -44,22 +66,65 @@ Q_SETTLE_NS = 1.0
 
 # Where edge_stimulus places its events, in periods after the rising edge that captures a
 # vector (the edge at half a period into each cycle, as the functional bench's):
-#   0.2  CLK high: a step to other inputs, where one is needed (below); 0.8 ns after the
-#        edge at 4 ns, past every hold (see EDGE_GUARD_NS)
-#   0.3  inputs of the other result while CLK is high
+#   first the first move, one time step past the cell's hold (EdgeWindow.first_move_ns):
+#        a step to other inputs of the other result where one is needed (below), else the
+#        decoy itself
+#   0.3  inputs of the other result while CLK is high (after a step)
 #   0.4  sample, CLK high
 #   0.5  CLK falls
-#   0.55 CLK low: a step to other inputs, where one is needed
+#   0.55 CLK low: a step to other inputs of the other result, where one is needed
 #   0.6  inputs of the other result again
 #   0.65 sample, CLK low
 #   0.7  the next vector (0.3 periods of setup: 1.2 ns at 4 ns)
 #   0.95 sample, just before the next rising edge
-HIGH_STEP, HIGH_DECOY, HIGH_SAMPLE, FALL, LOW_STEP, LOW_DECOY, LOW_SAMPLE, NEXT_VECTOR, \
-    LAST_SAMPLE = 0.2, 0.3, 0.4, 0.5, 0.55, 0.6, 0.65, 0.7, 0.95
+# From the first move to CLK's fall the inputs are of the other result in every cycle, and to
+# the next vector in every cycle without a step of the captured result while CLK is low (one
+# the function needs for a kind of change, e.g. A rising with CLK low to a 1 of 2A+B+C >= 3,
+# which has A = 1 in every 1): so a reload of Q at any time in between shows a wrong Q.
+HIGH_DECOY, HIGH_SAMPLE, FALL, LOW_STEP, LOW_DECOY, LOW_SAMPLE, NEXT_VECTOR, LAST_SAMPLE = \
+    0.3, 0.4, 0.5, 0.55, 0.6, 0.65, 0.7, 0.95
+# the first move lies this far before the high decoy at least (two ramps of ngspice's 50 ps
+# slew, 83 ps each, must not overlap)
+DECOY_GAP_NS = 0.2
 
 
 class StimulusError(ValueError):
     """A stimulus file or list that cannot be read or judged."""
+
+
+class InsideWindow(StimulusError):
+    """A stimulus that moves an input inside the cell's window around a rising CLK edge:
+    not a stimulus for that cell (what the edge captures is in doubt)."""
+
+
+# comparisons of times at the window's ends: the stimuli's times are on a 1 fs grid at least
+_EPS_NS = 1e-6
+
+
+@dataclass(frozen=True)
+class EdgeWindow:
+    """Around each rising CLK edge, the time before it (``setup_ns``) and after it
+    (``hold_ns``) in which one cell's inputs must not move: a change at the window's ends
+    is outside it, and no change may fall on the edge itself.  ``what``: whose window and
+    where it comes from, for the messages of a refused stimulus."""
+    setup_ns: float
+    hold_ns: float
+    what: str
+
+    def __post_init__(self) -> None:
+        for name, v in (("setup", self.setup_ns), ("hold", self.hold_ns)):
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v >= 0):
+                raise StimulusError(f"{self.what}: {name} {v!r} ns is not a time >= 0")
+
+    def inside(self, t: float, edge: float) -> bool:
+        """Whether a change at ``t`` lies inside the window of the edge at ``edge``."""
+        return (edge - self.setup_ns + _EPS_NS < t < edge + self.hold_ns - _EPS_NS
+                or abs(t - edge) <= _EPS_NS)
+
+    def first_move_ns(self) -> float:
+        """The earliest time after an edge on the TIME_STEP_NS grid that is past the hold:
+        where the edge stimulus moves the inputs first."""
+        return round((math.floor(self.hold_ns / TIME_STEP_NS + 1e-9) + 1) * TIME_STEP_NS, 6)
 
 
 @dataclass(frozen=True)
@@ -87,9 +152,12 @@ class Sample:
 
 @dataclass(frozen=True)
 class Stimulus:
+    """CLK and the inputs as events, for the cell whose :class:`EdgeWindow` is ``window``:
+    no input moves inside it (else :class:`InsideWindow`)."""
     pins: tuple[str, ...]
     events: tuple[Event, ...]
     source: str = ""
+    window: EdgeWindow = field(kw_only=True)
 
     def __post_init__(self) -> None:
         if not self.events:
@@ -114,11 +182,16 @@ class Stimulus:
         edges = self.rising_edges()
         changes = [self.events[k].time_ns for k in range(1, len(self.events))
                    if self.events[k].inputs != self.events[k - 1].inputs]
+        w = self.window
         for t in changes:
-            near = [e for e in edges if abs(t - e) < EDGE_GUARD_NS]
+            near = [e for e in edges if w.inside(t, e)]
             if near:
-                raise StimulusError(f"{self.source}: inputs change at {t:g} ns, within "
-                                    f"{EDGE_GUARD_NS} ns of the rising CLK edge at {near[0]:g} ns")
+                side = (f"{t - near[0]:.4g} ns after the rising CLK edge at {near[0]:g} ns, "
+                        f"inside the hold of {w.hold_ns:.4g} ns" if t > near[0] else
+                        f"{near[0] - t:.4g} ns before the rising CLK edge at {near[0]:g} ns, "
+                        f"inside the setup of {w.setup_ns:.4g} ns")
+                raise InsideWindow(f"{self.source}: inputs change at {t:g} ns, {side}: "
+                                   f"{w.what}")
         for k, e in enumerate(self.events):
             if not e.sample:
                 continue
@@ -142,7 +215,7 @@ class Stimulus:
 
     def expected(self, fn: ThresholdFunction) -> list[Sample]:
         """What Q must be at each sample: ``fn`` of the inputs at the last rising CLK edge
-        before it (they are steady there: no input changes within EDGE_GUARD_NS of an edge).
+        before it (they are steady there: no input changes inside the cell's window).
         A sample before the first rising edge has no expected value: an error."""
         if tuple(fn.inputs) != tuple(self.pins):
             raise StimulusError(f"{self.source}: pins {self.pins}, the function's inputs "
@@ -172,13 +245,88 @@ class Stimulus:
         return [(ss[0].time_ns, ss[-1].time_ns, ss[0].expect) for ss in out.values()]
 
 
+# ----------------------------------------------------------------------------- windows
+def _around(index: Sequence[float], lo: float, hi: float) -> list[int]:
+    """The indices of the table points around [lo, hi]: from the last point at or below
+    ``lo`` (the first point if none) to the first at or above ``hi`` (the last if none)."""
+    if not index:
+        return []
+    start = max([k for k, x in enumerate(index) if x <= lo + 1e-12], default=0)
+    end = min([k for k, x in enumerate(index) if x >= hi - 1e-12], default=len(index) - 1)
+    return list(range(start, end + 1))
+
+
+def liberty_worst(cell, liberty: Path | str) -> dict[str, tuple[float, str]]:
+    """{"setup" / "hold": (ns, where)}: the worst setup and the worst hold of ``cell`` (a
+    :class:`estrel.cells.Cell`) in its Liberty over every input, data rising and falling,
+    taken over the table points around the stimuli's slews (CLK and data from 0, Icarus'
+    ideal edges, to STIMULUS_SLEW_NS, ngspice's: the committed tables' 10 and 500 ps CLK
+    and 10 and 50 ps data points).  Not the whole table: its 1.5 ns data slew, which no
+    stimulus uses, gives esmaj3sa_1 a hold of 831 ps where it is 88 ps at 10 ps CLK and
+    50 ps data slew.  A Liberty that cannot be read, or lacks a table, is an error."""
+    from ..views.libread import figures
+    liberty = Path(liberty)
+    if not liberty.is_file():
+        raise StimulusError(f"{cell.name}: no Liberty {liberty} for its window")
+    try:
+        figs = figures(liberty)
+    except Exception as exc:          # liberty-parser's errors are of several kinds
+        raise StimulusError(f"{liberty}: not a readable Liberty ({type(exc).__name__}: "
+                            f"{str(exc)[:200]})") from None
+    worst: dict[str, tuple[float, str]] = {}
+    for kind in ("setup", "hold"):
+        for pin in cell.inputs:
+            for edge in ("rise", "fall"):
+                key = (cell.name, pin, "CLK", f"{kind}_rising", f"{edge}_constraint")
+                if key not in figs:
+                    raise StimulusError(f"{liberty}: no {kind} table of {cell.name} pin {pin} "
+                                        f"(data {edge})")
+                t = figs[key]
+                rows = _around(t.index_1, 0.0, STIMULUS_SLEW_NS)
+                cols = _around(t.index_2, 0.0, STIMULUS_SLEW_NS)
+                if not rows or not cols or len(t.values) != len(t.index_1) \
+                        or any(len(r) != len(t.index_2) for r in t.values):
+                    raise StimulusError(f"{liberty}: the {kind} table of {cell.name} pin {pin} "
+                                        f"(data {edge}) does not match its indices")
+                for i in rows:
+                    for j in cols:
+                        v = t.values[i][j]
+                        if not math.isfinite(v):
+                            raise StimulusError(f"{liberty}: {kind} of {pin} is {v}")
+                        if kind not in worst or v > worst[kind][0]:
+                            worst[kind] = (v, f"{pin} {edge} at CLK slew {t.index_1[i]:g} ns, "
+                                              f"data slew {t.index_2[j]:g} ns")
+    return worst
+
+
+def liberty_window(cell, liberty: Path | str) -> EdgeWindow:
+    """The window of ``cell`` from its Liberty: :func:`liberty_worst`'s setup and hold, each
+    taken as at least 0 (a change is never taken on the edge itself, and
+    :meth:`Stimulus.expected` reads the inputs there)."""
+    worst = liberty_worst(cell, liberty)
+    (setup, s_at), (hold, h_at) = worst["setup"], worst["hold"]
+    liberty = Path(liberty)
+    return EdgeWindow(max(setup, 0.0), max(hold, 0.0),
+                      f"{cell.name}'s window from {liberty.name}: hold {hold:.4g} ns "
+                      f"({h_at}), setup {setup:.4g} ns ({s_at})")
+
+
+def corner_window(window: EdgeWindow) -> EdgeWindow:
+    """``window`` (a cell's tt 27 C Liberty window) widened for the slow and fast corners
+    where the post-layout check runs, which have no Liberty: its hold and setup times
+    CORNER_SCALE (see there for the measurement that sizes it)."""
+    return EdgeWindow(window.setup_ns * CORNER_SCALE, window.hold_ns * CORNER_SCALE,
+                      f"{window.what}, times {CORNER_SCALE:g} for the ss and ff corners")
+
+
 # ----------------------------------------------------------------------------- files
-def read_stimulus(path: Path | str, fn: ThresholdFunction) -> Stimulus:
-    """A stimulus CSV: header ``time_ns,CLK,<the function's inputs in order>,expect_Q``, one
-    row per event; the levels hold from that time on; ``expect_Q`` is 0, 1 or '-' (not
-    sampled).  The expected column is documentation and the function the judge: a row whose
-    ``expect_Q`` disagrees with :meth:`Stimulus.expected` is an error, as is a file that
-    samples nothing."""
+def read_stimulus(path: Path | str, fn: ThresholdFunction, window: EdgeWindow) -> Stimulus:
+    """A stimulus CSV for a cell of function ``fn`` and window ``window``: header
+    ``time_ns,CLK,<the function's inputs in order>,expect_Q``, one row per event; the levels
+    hold from that time on; ``expect_Q`` is 0, 1 or '-' (not sampled).  The expected column
+    is documentation and the function the judge: a row whose ``expect_Q`` disagrees with
+    :meth:`Stimulus.expected` is an error, as is a file that samples nothing; a file that
+    moves an input inside the window is refused for this cell (:class:`InsideWindow`)."""
     path = Path(path)
     if not path.is_file():
         raise StimulusError(f"no stimulus file {path}")
@@ -202,7 +350,7 @@ def read_stimulus(path: Path | str, fn: ThresholdFunction) -> Stimulus:
         if exp not in (None, 0, 1):
             raise StimulusError(f"{path}:{n}: expect_Q {row[-1]!r} is not 0, 1 or -")
         events.append(Event(t, clk, tuple(bits), exp is not None, exp))
-    stim = Stimulus(tuple(fn.inputs), tuple(events), str(path))
+    stim = Stimulus(tuple(fn.inputs), tuple(events), str(path), window=window)
     wrong = [f"{s.time_ns:g} ns: file {stim.events[s.index].expect}, {fn} gives {s.expect}"
              for s in stim.expected(fn) if stim.events[s.index].expect != s.expect]
     if wrong:
@@ -230,47 +378,60 @@ def _moves(before: tuple[int, ...], after: tuple[int, ...], clk: int, held: int,
 
 
 def edge_stimulus(vectors: Sequence[tuple[int, ...]], fn: ThresholdFunction,
-                  period_ns: float = 4.0) -> Stimulus:
+                  window: EdgeWindow, period_ns: float = 4.0) -> Stimulus:
     """Each vector captured by a rising CLK edge in turn (edges at (i + 1/2) periods, CLK
-    high for half a period), and between the edges inputs of the other result: a decoy
-    while CLK is high (``HIGH_DECOY``), another after CLK falls (``LOW_DECOY``), then the
-    next vector; Q sampled with CLK high, with CLK low after the second decoy, and just
-    before the next edge, so a latch open on either level or a register that also captures
-    on the falling edge shows a wrong Q after every edge.
+    high for half a period), and between the edges inputs of the other result: the first
+    one past the cell's hold (:meth:`EdgeWindow.first_move_ns` of ``window``), a decoy while
+    CLK is high (``HIGH_DECOY``), another after CLK falls (``LOW_DECOY``), then the next
+    vector (which must lie outside the window's setup); Q sampled with CLK high, with CLK
+    low after the second decoy, and just before the next edge, so a latch open on either
+    level, a register that also captures on the falling edge, or one that loads Q again at
+    any time from just past the hold to the next vector shows a wrong Q.
 
-    Each decoy, with a step to other inputs before it where that helps (``HIGH_STEP``,
-    ``LOW_STEP``), is chosen to make the most kinds of change not yet made
-    (:func:`_moves`: each pin rising and falling, with CLK high and low, with Q held at 0
-    and at 1, to inputs of the other result; the low decoy counted with the next vector's
-    change after it): no step before a step, the nearest decoy first among equals.  So a
-    cell or model that reacts to one input's edge between clock edges fails too
-    (:func:`change_faults`)."""
+    Each decoy, with a step to other inputs of the other result before it where that helps
+    (at the first move while CLK is high, at ``LOW_STEP`` while it is low), is chosen to
+    make the most kinds of change not yet made (:func:`_moves`: each pin rising and falling,
+    with CLK high and low, with Q held at 0 and at 1, to inputs of the other result; the low
+    decoy counted with the next vector's change after it): no step before a step, the
+    nearest decoy first among equals.  So a cell or model that reacts to one input's edge
+    between clock edges fails too (:func:`change_faults`)."""
     vectors = [tuple(v) for v in vectors]
     if not vectors:
         raise StimulusError("edge_stimulus: no vectors")
     T = period_ns
+    first = window.first_move_ns()
+    if first > HIGH_DECOY * T - DECOY_GAP_NS:
+        raise StimulusError(f"edge stimulus of period {T:g} ns: the first move {first:g} ns "
+                            f"after the edge, past the hold of {window.what}, leaves less "
+                            f"than {DECOY_GAP_NS} ns before the decoy at {HIGH_DECOY * T:g} ns")
     n = len(fn.inputs)
     events = [Event(0.0, 0, vectors[0])]
     covered: set[tuple[str, str, int, int]] = set()
 
-    def at(frac: float, i: int, clk: int, inputs, sample: bool = False) -> None:
+    def at(after_edge_ns: float, i: int, clk: int, inputs, sample: bool = False) -> None:
         if events[-1].inputs != tuple(inputs) or events[-1].clk != clk or sample:
-            events.append(Event(round((i + 0.5 + frac) * T, 6), clk, tuple(inputs), sample))
+            events.append(Event(round((i + 0.5) * T + after_edge_ns, 6), clk, tuple(inputs),
+                                sample))
 
     every = list(product((0, 1), repeat=n))
 
     def plan(cur, clk: int, q: int, then=None):
-        """(step, decoy) from ``cur`` with CLK at ``clk`` and Q held at ``q``: the step any
-        inputs (``cur`` itself: none), the decoy inputs of the other result."""
-        steps = [cur, *_nearest([u for u in every if u != cur], cur)]
+        """(step, decoy) from ``cur`` with CLK at ``clk`` and Q held at ``q``: the step other
+        inputs (``cur`` itself: none), of the other result while CLK is high (``cur`` is
+        then the captured vector: every kind of change with CLK high starts from it), the
+        decoy inputs of the other result."""
+        steps = [cur, *_nearest([u for u in every if u != cur and (clk == 0 or fn(*u) != q)],
+                                cur)]
 
         def gain(step, decoy):
             out = _moves(cur, step, clk, q, fn) | _moves(step, decoy, clk, q, fn)
             return out | (_moves(decoy, then, 0, q, fn) if then is not None else set())
-        # max() keeps the first of equals: no step first, then the nearest decoy
+        # max() keeps the first of equals: no step or one of the other result first (the
+        # inputs then stay of the other result to the next vector), then the nearest decoy
         return max(((st, d) for st in steps
                     for d in _nearest([u for u in every if fn(*u) != q and u != st], st)),
-                   key=lambda sd: len(gain(*sd) - covered)), gain
+                   key=lambda sd: (len(gain(*sd) - covered),
+                                   sd[0] == cur or fn(*sd[0]) != q)), gain
 
     for i, v in enumerate(vectors):
         q = fn(*v)
@@ -280,18 +441,22 @@ def edge_stimulus(vectors: Sequence[tuple[int, ...]], fn: ThresholdFunction,
         (lstep, low), gain = plan(high, 0, q, nxt)
         covered |= gain(lstep, low)
         at(0.0, i, 1, v)                              # the rising edge that captures v
-        at(HIGH_STEP, i, 1, hstep)
-        at(HIGH_DECOY, i, 1, high)
-        at(HIGH_SAMPLE, i, 1, high, True)
-        at(FALL, i, 0, high)
-        at(LOW_STEP, i, 0, lstep)
-        at(LOW_DECOY, i, 0, low)
-        at(LOW_SAMPLE, i, 0, low, True)
+        if hstep != v:
+            at(first, i, 1, hstep)                    # just past the hold: the step ...
+            at(HIGH_DECOY * T, i, 1, high)
+        else:
+            at(first, i, 1, high)                     # ... or the decoy itself
+        at(HIGH_SAMPLE * T, i, 1, high, True)
+        at(FALL * T, i, 0, high)
+        at(LOW_STEP * T, i, 0, lstep)
+        at(LOW_DECOY * T, i, 0, low)
+        at(LOW_SAMPLE * T, i, 0, low, True)
         if nxt is not None:
-            at(NEXT_VECTOR, i, 0, nxt)
-            at(LAST_SAMPLE, i, 0, nxt, True)
+            at(NEXT_VECTOR * T, i, 0, nxt)
+            at(LAST_SAMPLE * T, i, 0, nxt, True)
     return Stimulus(tuple(fn.inputs), tuple(events),
-                    f"edge stimulus of {len(vectors)} vectors of {fn}, period {T:g} ns")
+                    f"edge stimulus of {len(vectors)} vectors of {fn}, period {T:g} ns, first "
+                    f"move {first:g} ns after each edge", window=window)
 
 
 # ----------------------------------------------------------------------------- completeness
