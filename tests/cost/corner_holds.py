@@ -29,6 +29,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from estrel import BUILD, CELLS, REPO
 from estrel.cells import library
+from estrel.kit import models_named
 from estrel.layout.gds import write_gds
 from estrel.signoff.characterize import CharConfig, constraint_brackets
 from estrel.signoff.constraint import SearchPlan
@@ -101,6 +102,7 @@ def report(measured: dict) -> int:
                for r in measured["results"]]
     lines = ["# Setup and hold at the timed stimuli's slews, at tt and at the ss and ff corners",
              "", measured["run"], "",
+             f"Simulations: ngspice, {models_named('tt, ss and ff')}.", "",
              "Each pin's setup and hold, data rising and falling, searched by the characterizer "
              "(estrel.signoff.constraint: 10 % push-out, Q still right at the next edge, every "
              "sensitizing assignment) at CLK and data slew 50 ps (20-80 %), 5 fF on Q: the "

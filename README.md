@@ -119,8 +119,8 @@ paragraph or table names none, it comes from one of these:
 | `estrel/cells.py` | the library table: each cell's circuit, generator, threshold function (weights, threshold, the sensitizing levels of each input), probes |
 | `cells/<cell>/` | committed per-cell views: `.cdl`, `.lef`, `.v`, `__estrel_tt_027C_1v80.lib`, `datasheet.md`, pictures |
 | `lib/` | committed library views: `estrel.lef` (SITE + MACROs), `estrel_tt_027C_1v80.lib`, `estrel.v` |
-| `reports/` | reports: `characterization_cost.md` (the last whole-library build); `search_ablation.md`, `cost_five_input.md`, `step_perturbation.md` (measurements of `tests/cost/`); `block.md`, the block's figures from the last clean `make block` (stage 2 makes it again and compares) |
-| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` the project's own inputs (vectors); `tests/fixtures/` cases from outside the project, as they came (`c-model-edge/`, from ../shared/cases); `tests/planted/` planted faults (patches, each a deliberate test bug, applied to copies); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run outside CI by `python tests/cost/<script>.py` (each writes a report in `reports/` that names its run) |
+| `reports/` | reports: `characterization_cost.md` (the last whole-library build); `search_ablation.md`, `cost_five_input.md`, `step_perturbation.md`, `corner_holds.md` (measurements of `tests/cost/`); `block.md`, the block's figures from the last clean `make block` (stage 2 makes it again and compares) |
+| `tests/` | the checks; `tests/test_layers.py` holds the layers of `estrel/` (base < tech < circuits < layout < cells < sign-off / views < build / block < ci: no import climbs a layer, none makes a circle); `tests/cases/` the project's own inputs (vectors); `tests/fixtures/` cases from outside the project, as they came (`c-model-edge/`, `c-late-edge/`, from ../shared/cases); `tests/planted/` planted faults (patches, each a deliberate test bug, applied to copies); `tests/independent/` the independent bench (a second measurement path for every Liberty entry and datasheet figure); `tests/damage.py` the damaged copies CI must catch; `tests/cost/` measurements quoted here, run outside CI by `python tests/cost/<script>.py` (each writes a report in `reports/` that names its run) |
 
 Build products (GDS, extraction, waveforms, DEF/ODB/SPEF, routed GDS) stay in `build/` and are
 never committed.
@@ -324,9 +324,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    mcon on the kit's site grid, where hd cells above and below have theirs; an mcon moved
    off it by one grid step is caught); netgen LVS of the Magic extraction against the CDL, judged
    from netgen's JSON; ngspice on the extracted netlist with parasitic capacitance
-   reproduces the Verilog model's Q under every timed stimulus of the cell's function at
+   reproduces the Verilog model's Q under every timed stimulus of the cell at
    tt 27 C, ss -40 C and ss 125 C (below: the inputs change while CLK is high and while it
-   is low); signal pins hold an hd track crossing where the router's L1M1 via
+   is low, first just past the cell's own hold); signal pins hold an hd track crossing where the router's L1M1 via
    clears the cell's own met1 and mcon; a KLayout XOR on diff, poly, li1 and met1 finds the
    cell (whole and each row) equal to no sky130_fd_sc_hd cell. The vector files hold every
    input combination and every tie vector (sum T and T - 1) right after one of the
@@ -348,33 +348,75 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    (timed stimuli).
    **Registered, not latched** (`tests/test_edge_stimulus.py`,
    `estrel/signoff/stimulus.py`): a cell takes its function at the rising CLK edge and
-   holds it to the next one, whatever the inputs do in between. Every function's stimuli
-   (`estrel.signoff.sim.stimuli`) are the edge stimulus of its vector file (each vector
-   captured in turn, 4 ns period; from 0.8 ns after each edge, with CLK high, the inputs
-   move to inputs of the other result, again after CLK falls, then to the next vector; Q
-   sampled with CLK high, with CLK low and just before the next edge; the decoys, with a
-   step before each where it helps, chosen so that every pin rises and falls with CLK high
-   and low and Q held at 0 and 1 to inputs of the other result, `change_faults`, so a
-   model or cell that loads Q on one input's edge fails too) and each case
-   listed for it (`tests/fixtures/c-model-edge/`, ../shared/cases/c-model-edge/ as it came,
-   checked byte for byte: 35 samples, inputs changed 2.5 ns after the edge). Each stimulus
-   must show, for Q held at 0 and at 1, inputs of the other result while CLK is high, at
-   the falling edge and while CLK is low, each sampled (`stimulus_faults`). Every cell's
-   committed `.v` and `lib/estrel.v` run them in Icarus (`model_trace`: Q at each sample
-   and every change of Q; Q must not move between the first sample after an edge and the
-   last before the next one), and ngspice runs them on the extraction (50 ps edges, 5 fF
-   on Q; Q within 0.18 V of its rail at each sample and over each held window). Planted
-   faults (`tests/planted/*.patch`, each a deliberate test bug applied to a copy of
+   holds it to the next one, whatever the inputs do in between. **Each cell's own window**
+   (`EdgeWindow`): around each rising edge its inputs must not move from its setup before
+   the edge to its hold after it, both from its committed Liberty (`liberty_window`: the
+   worst setup and the worst hold over every input, data rising and falling, at the table
+   points around the stimuli's slews, CLK 10 and 500 ps by data 10 and 50 ps, each taken as
+   at least 0; not the whole table, whose 1.5 ns data slew, which no stimulus uses, gives
+   esmaj3sa_1 a hold of 831 ps): hold / setup 20.7 / 528.6 ps for esmaj3tspc_1, 534.0 / 0
+   ps for esmaj3pl_1 (its setup is -214.5 ps), 137.3 / 14.0 ps for esmaj3sa_1. Icarus takes
+   that window; ngspice, which also runs at ss -40 C and ss 125 C where there is no Liberty
+   yet, takes it times `CORNER_SCALE` = 1.25 (`corner_window`), sized by
+   `reports/corner_holds.md` (`python tests/cost/corner_holds.py`, outside CI, the tree of
+   commit 631b0f6 on 2 cores, 2582 CPU-s: every pin's setup and hold searched by the
+   characterizer at the stimuli's 50 ps slews at tt 27, ss -40, ss 125, ff -40 and ff 125
+   C on each cell rebuilt and extracted; the largest corner figure over the Liberty one is
+   1.109, esmaj3pl_1's hold at ss -40 C, 592.0 ps; where the Liberty figure is at most 0
+   every corner's is below 0). A stimulus is made for one cell's window, and one that moves
+   an input inside it is refused for that cell (`InsideWindow`, naming the cell, the side
+   and the Liberty figure) while it may run on another. Every cell's stimuli
+   (`estrel.signoff.sim.stimuli`) are the edge stimulus of its function's vector file (each
+   vector captured in turn, 4 ns period; one time step, 1 ps, past the window's hold, with
+   CLK high, the inputs move to inputs of the other result (in Icarus 21, 534 and 138 ps
+   after the edge for tspc, pl and sa; in ngspice 26, 668 and 172 ps), again after CLK
+   falls, then to the next vector; Q sampled with CLK high, with CLK low and just before
+   the next edge; the decoys, with a step before each where it helps, chosen so that every
+   pin rises and falls with CLK high and low and Q held at 0 and 1 to inputs of the other
+   result, `change_faults`, so a model or cell that loads Q on one input's edge fails too;
+   from the first move to the next vector the inputs are of the other result after every
+   edge, so a model that loads Q again at any time in between fails) and each case of
+   `STIMULUS_FILES` that keeps out of the window (`tests/fixtures/`, ../shared/cases/ as
+   they came, checked byte for byte: `c-model-edge/`, 35 samples, inputs changed 2.5 ns
+   after the edge, on every cell; `c-late-edge/`, 63 samples over 16 cycles of 10 ns,
+   inputs moved to the other result 0.3 ns after each edge, on esmaj3tspc_1 and
+   esmaj3sa_1 in Icarus and in ngspice, and refused for esmaj3pl_1 for its hold, which the
+   test asserts: on its extraction, run outside CI, it takes the new inputs, 51, 63 and 55
+   wrong samples of 63 at tt 27, ss -40 and ss 125 C). The window turns at its limits: a
+   change at the hold and at the setup is taken, 1 ps inside either refused, one on the edge
+   always refused; a Liberty missing, cut, empty, without one pin's hold arc or with a
+   garbled value fails, and one raised value of one pin at a table point around the
+   stimuli's slews sets the window while one at the 1.5 ns data slew does not. Each
+   stimulus must show, for Q held at 0 and at 1, inputs of the other result while CLK is
+   high, at the falling edge and while CLK is low, each sampled (`stimulus_faults`). Every
+   cell's committed `.v` and `lib/estrel.v` run them in Icarus (`model_trace`: Q at each
+   sample and every change of Q; Q must not move between the first sample after an edge
+   and the last before the next one), and ngspice runs them on the extraction (50 ps
+   edges, 5 fF on Q; Q within 0.18 V of its rail at each sample and over each held window):
+   esmaj3tspc_1 and esmaj3sa_1 give 0 wrong samples of 63 on c-late-edge at tt 27, ss -40
+   and ss 125 C, and every cell matches its model on its edge stimulus at all three.
+   Planted faults (`tests/planted/*.patch`, each a deliberate test bug applied to a copy of
    `estrel/`): the Verilog writer emitting a latch open while CLK is high, a register that
-   also captures on the falling edge, and a latch open while CLK is low; every model they
-   write, each cell's and the library file's, fails every stimulus (on the case 18, 12 and
-   16 wrong samples in Icarus, counts the test asserts in every CI run), while the same copy unpatched writes the committed models
-   again. Cost (`taskset -c 4,5 /usr/bin/time .venv/bin/python -m pytest ...`, 2 cores,
-   the tree of commit 7b25e0f, other jobs on other cores): `tests/test_edge_stimulus.py`
-   21 CPU-s (Icarus); the post-layout tests (`test_central_cells.py -k "postlayout or
-   sees_a_latch"`, with the rebuild and extraction) 113 CPU-s, where the vector bench they
-   replace cost 38 (`-k postlayout` on the tree of commit 0d9c3c6, cores 6 and 7): 9 to 21
-   s per cell and corner, and 20 s for the damaged pulsed latch. netgen adds up the W of parallel devices, so one finger of k
+   also captures on the falling edge, a latch open while CLK is low, a second load of Q
+   0.6 ns after the edge after `endspecify` (issue 31), and a second load one time step
+   after the edge stimulus' first move (just past the hold, at each cell's own delay); every
+   model they write, each cell's and the library file's, fails every cell's edge stimulus
+   (the two second loads at every one of its 23 samples), and on the cases gives wrong
+   samples in Icarus, counts the test asserts in every CI run: on c-model-edge 18, 12, 16,
+   0 and 0; on c-late-edge (tspc and sa) 63, 31, 31, 63 and 0 (the case moves its inputs
+   only 0.3 ns after the edge: a load between a cell's hold and that is for the edge
+   stimulus to catch). A second load one step before the first move (inside the hold,
+   which the cell allows) passes every stimulus of every cell, as does the unpatched copy,
+   which writes the committed models again; and the committed model with a second load
+   added at every 0.1 ns from just past the hold to 3.5 ns fails each cell's edge stimulus.
+   Cost (`taskset -c 1,7 /usr/bin/time .venv/bin/python -m pytest ...`, 2 cores, the tree
+   of commit 631b0f6 with this change against the same commit without it, other jobs on
+   other cores): `tests/test_edge_stimulus.py` 40 CPU-s (Icarus; 24 before); the post-layout
+   tests (`test_central_cells.py -k "postlayout or sees_a_latch or cut_dynamic"`, with the
+   rebuild and extraction) 167 CPU-s (119 before: c-late-edge's 160 ns runs on tspc and sa
+   at the three corners add about 47): 14 to 32 s per cell and corner, and 20 s for the
+   damaged pulsed latch; the vector bench they replaced cost 38 (`-k postlayout` on the
+   tree of commit 0d9c3c6, cores 6 and 7). netgen adds up the W of parallel devices, so one finger of k
    1.5 % off moves the sum 1.5/k % and passes (tried on esmaj3sa_1 XMXL0 and esmaj3pl_1
    XMNF_0); the W/L damage is therefore made on a device with no parallel twin.
    For pl cells also (`tests/test_pulsed_latch.py`, `estrel/signoff/pulsed_latch.py`): the
@@ -509,8 +551,9 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | LVS (stage 1, 2) | Magic extraction against the CDL from the circuit (cells) or the routed netlist + kit CDL + committed CDL (block), judged from every circuit entry of netgen's JSON (nets, devices, pins, device counts, properties) and its report ("do not match", property errors) | exact; any subcircuit's fault fails |
 | LVS tolerance (stage 1) | one unparalleled transistor's W and L, each 1.1 % and 0.9 % off either way, against the kit setup's relative tolerance; the same copies under 0.8 x and 1.2 x that tolerance | 1 % (sky130A_setup.tcl): 1.1 % fails, 0.9 % passes (fails under 0.8 %; 1.1 % passes under 1.2 %) |
 | interface (stage 1) | the CDL `.subckt` port order against the Verilog module's; the cell between taps (its pin texts in the harness top) against a wrapper calling the CDL by position in that order | exact |
-| post-layout function (stage 1) | ngspice on the extraction under every timed stimulus of the cell's function (the vector file's edge stimulus, the case c-model-edge: inputs changed while CLK is high and while it is low), Q at every sample and over every held window, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of its rail |
-| Verilog models hold Q (stage 1) | every cell's `.v` and `lib/estrel.v` in Icarus under the same stimuli against the function taken at the rising edge; planted latch and both-edge writers | equal at every sample, no change of Q inside a held window; the planted models fail |
+| post-layout function (stage 1) | ngspice on the extraction under every timed stimulus of the cell (the vector file's edge stimulus, inputs first moved 1 ps past the cell's Liberty hold x 1.25; each case that keeps out of that window: c-model-edge on every cell, c-late-edge, inputs moved 0.3 ns after each edge, on esmaj3tspc_1 and esmaj3sa_1; inputs changed while CLK is high and while it is low), Q at every sample and over every held window, against the Verilog model (Icarus) at tt 27, ss -40, ss 125 C | equal; Q within 10 % of VDD (0.18 V) of its rail |
+| Verilog models hold Q (stage 1) | every cell's `.v` and `lib/estrel.v` in Icarus under the cell's stimuli made for its Liberty window (edge stimulus first moved 1 ps past the hold; the cases that keep out of it) against the function taken at the rising edge; planted latch, both-edge, 0.6 ns second-load and just-past-the-hold second-load writers; a second load just inside the hold | equal at every sample, no change of Q inside a held window; the planted wrong models fail every cell's edge stimulus and give the stated wrong samples on each case; the load inside the hold passes |
+| cell window (stage 1) | each cell's setup and hold (worst over pins and data edges at the Liberty points around the stimuli's slews, at least 0; x 1.25 for ngspice, `reports/corner_holds.md`) against every input change of a stimulus; the Liberty it comes from | a change at the limit taken, 1 ps inside refused (naming the cell); a missing or garbled Liberty fails |
 | sense-node swing (stage 1, sa) | node that fell / the other / its dip at the end of evaluation | <= 0.18 V / >= 1.62 V / >= 0.90 V |
 | tie margin (stage 1, sa) | every tie vector right with a 100 mV handicap; without the tie-breaker wrong | the handicap |
 | models named (stage 1) | each committed Liberty header, datasheet and `reports/characterization_cost.md` against `kit.models_named` (file under $PDK_ROOT, section, `.spiceinit` settings); the decks' `.lib` line and `.spiceinit` (characterizer and independent bench); README | named exactly; the kit's other library named nowhere as a source |

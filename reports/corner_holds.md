@@ -2,6 +2,8 @@
 
 Made by `python tests/cost/corner_holds.py` on the tree of commit 631b0f6 with issue 31's changes to estrel/signoff/stimulus.py not yet committed (the constraint search and the characterizer unchanged), on 2 cores (taskset -c 1,7, other jobs on the machine's other cores), 2026-12-18 18:43 to 19:06 UTC.
 
+Simulations: ngspice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt, ss and ff; ngspice .spiceinit: set ngbehavior=hsa; set ng_nomodcheck).
+
 Each pin's setup and hold, data rising and falling, searched by the characterizer (estrel.signoff.constraint: 10 % push-out, Q still right at the next edge, every sensitizing assignment) at CLK and data slew 50 ps (20-80 %), 5 fF on Q: the slews of the post-layout timed stimuli (estrel.signoff.sim.stimulus_check), on each cell rebuilt from source and extracted by Magic.  "Liberty" is the figure the stimuli take from the committed tt 27 C Liberty (estrel.signoff.stimulus.liberty_worst: the worst over the table points around the stimulus' slews, which the window takes as at least 0); "worst" the worst over pins and edges; "/ Liberty": the worst over the Liberty figure where that is positive; ps.
 
 | cell | corner | worst setup | worst hold | Liberty setup | Liberty hold | setup / Liberty | hold / Liberty | CPU-s |
