@@ -72,7 +72,8 @@ Q_SETTLE_NS = 1.0
 #   0.3  inputs of the other result while CLK is high (after a step)
 #   0.4  sample, CLK high
 #   0.5  CLK falls
-#   0.55 CLK low: a step to other inputs of the other result, where one is needed
+#   0.55 CLK low: a step to other inputs (of the other result where that does as much),
+#        where one is needed
 #   0.6  inputs of the other result again
 #   0.65 sample, CLK low
 #   0.7  the next vector (0.3 periods of setup: 1.2 ns at 4 ns)
