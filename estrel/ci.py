@@ -2,7 +2,8 @@
 first failing stage.
 
   1. central cells   nokit; the import layers of estrel/; no tracked file saying a person
-                     did what a program or the team did; PENDING.md; bad inputs refused
+                     did what a program or the team did; every Liberty header, datasheet
+                     and cost report names its model library; PENDING.md; bad inputs refused
                      with committed views untouched; every gate failing on a removed or
                      garbled input and on one item of several (tests/test_gate_inputs.py);
                      every worst, least and greatest value tried on unequal inputs in both
@@ -12,8 +13,8 @@ first failing stage.
                      placements from the cell table); LVS; the Verilog models and
                      post-layout simulation at tt 27 C, ss -40 C and ss 125 C under timed
                      stimuli that change the inputs while CLK is high and while it is low
-                     (a latch or a register on both edges fails them); pins on hd tracks; no kit twin; damaged
-                     copies caught
+                     (a latch or a register on both edges fails them); pins on hd tracks;
+                     no kit twin; damaged copies caught
   2. routed block    OpenROAD place and route, merged GDS DRC and LVS, OpenSTA; the block
                      report of the run against reports/block.md; block/README.md's figures
   3. Liberty arcs    the library regenerated from source, each committed setup/hold value
@@ -49,6 +50,7 @@ from estrel import BUILD, REPO
 
 STAGES = [
     ("central cells", ["tests/test_kit.py", "tests/test_layers.py", "tests/test_wording.py",
+                       "tests/test_models_named.py",
                        "tests/test_pending.py",
                        "tests/test_bad_inputs.py", "tests/test_gate_inputs.py",
                        "tests/test_vectors.py", "tests/test_edge_stimulus.py",

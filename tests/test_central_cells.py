@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from conftest import CENTRAL, workdir
+from conftest import CENTRAL, postlayout_window, workdir
 from estrel.cells import library
 from estrel.signoff.drc import klayout_drc, magic_drc
 from estrel.signoff.extract import extract
@@ -231,16 +231,24 @@ def test_lvs_catches_removed_contact(name, rebuilt):
         assert not r.match, f"LVS missed the removed {picks[0].where()}"
 
 
+# the damaged W or L, in multiples of netgen's tolerance off the drawn value: just past it
+# (must fail) and just inside it (must pass)
+PAST_INSIDE = (1.1, 0.9)
+
+
 @pytest.mark.parametrize("prop", ["w", "l"])
 @pytest.mark.parametrize("name", NAMES)
 def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeypatch):
-    """One transistor's W (or L) in a copy of the CDL set 1.5 times netgen's relative
-    tolerance off (the kit's setup file: 0.01, so +1.5 %, and -1.5 %) fails LVS on a
-    property error; 0.5 times it (+0.5 %, -0.5 %) passes.  The pass is netgen's tolerance at
-    work: the copy holds the value to 1e-9 (not rounded back by printing), and the same copy
-    fails under a copy of the setup whose tolerance is a quarter of the kit's.  The device
-    is one netgen compares on its own (damage.unmerged_device: parallel fingers are
-    compared by their summed W)."""
+    """One transistor's W (or L) in a copy of the CDL set just past netgen's relative
+    tolerance (the kit's setup file: 0.01), 1.1 times it off (+1.1 %, and -1.1 %), fails LVS
+    on a property error; 0.9 times it (+0.9 %, -0.9 %) passes.  So the test pins the limit
+    where the setup puts it: a judge whose tolerance had become 1.15 %, or one that looked
+    only at larger changes, fails here.  The pass is netgen's tolerance at work: the copy
+    holds the value to 1e-9 (not rounded back by printing), and the same copy fails under a
+    copy of the setup whose tolerance is 0.8 times the kit's; the failing copy passes under
+    one 1.2 times the kit's (so it fails on the tolerance, not on some other difference).
+    The device is one netgen compares on its own (damage.unmerged_device: parallel fingers
+    are compared by their summed W)."""
     import estrel.signoff.lvs as lvs
     from damage import (change_cdl_size, netgen_setup_with_tolerance, netgen_tolerance,
                         unmerged_device)
@@ -250,11 +258,13 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeyp
     lay = lvs_netlist(name)
     device = unmerged_device(cdl)
     tol = netgen_tolerance(netgen_setup(), device.model)[prop]
-    tight = netgen_setup_with_tolerance(netgen_setup(), device.model, tol / 4,
+    tight = netgen_setup_with_tolerance(netgen_setup(), device.model, 0.8 * tol,
                                         wd / "tight" / "setup.tcl")
+    loose = netgen_setup_with_tolerance(netgen_setup(), device.model, 1.2 * tol,
+                                        wd / "loose" / "setup.tcl")
     for side in (1, -1):
         runs = {}
-        for tag, k in (("past", 1.5), ("inside", 0.5)):
+        for tag, k in zip(("past", "inside"), PAST_INSIDE):
             factor = 1 + side * k * tol
             change = change_cdl_size(cdl, wd / f"{tag}{side:+d}" / f"{name}.cdl", prop, factor,
                                      device.name)
@@ -268,7 +278,11 @@ def test_lvs_turns_at_netgen_tolerance(name, prop, rebuilt, lvs_netlist, monkeyp
             m.setattr(lvs, "netgen_setup", lambda: tight)
             r_tight = lvs.netgen_lvs(lay, name, inside.cdl, name, wd / f"tight{side:+d}")
         assert any("property errors" in r and f": {prop} " in r for r in r_tight.reasons), (
-            f"{inside} under tolerance {tol / 4:g}: {r_tight.summary()}")
+            f"{inside} under a tighter tolerance: {r_tight.summary()}")
+        with monkeypatch.context() as m:
+            m.setattr(lvs, "netgen_setup", lambda: loose)
+            r_loose = lvs.netgen_lvs(lay, name, past.cdl, name, wd / f"loose{side:+d}")
+        assert r_loose.match, f"{past} under a looser tolerance: {r_loose.reasons}"
 
 
 def _wrapper_call(wrapper) -> list[str]:
@@ -358,11 +372,14 @@ def sim_dut(extracted):
 
 
 def model_runs(cell) -> list:
-    """The committed Verilog model of the cell (Icarus) on every timed stimulus of its
-    function: the reference the post-layout simulation is judged against.  Each run must
-    itself follow the function and the rising edge (test_edge_stimulus checks it too)."""
+    """The committed Verilog model of the cell (Icarus) on every timed stimulus of the cell
+    under its post-layout window (its Liberty window widened for the corners: the edge
+    stimulus moves the inputs first just past it, and each case that keeps out of it, for
+    tspc and sa c-late-edge too): the reference the post-layout simulation is judged
+    against.  Each run must itself follow the function and the rising edge
+    (test_edge_stimulus checks it too)."""
     out = []
-    for k, st in enumerate(stimuli(cell.fn)):
+    for k, st in enumerate(stimuli(cell, postlayout_window(cell))):
         m = model_trace(CELLS / cell.name / f"{cell.name}.v", cell.name, st, cell.fn,
                         workdir(cell.name, f"model_{k}"))
         assert m.faults() == [], m.faults()[:4]
@@ -373,9 +390,11 @@ def model_runs(cell) -> list:
 @pytest.mark.parametrize("corner,temps", [("tt", (27,)), ("ss", (-40, 125))])
 @pytest.mark.parametrize("name", NAMES)
 def test_postlayout_matches_verilog_model(name, corner, temps, rebuilt, sim_dut):
-    """ngspice on the extraction under every timed stimulus of the cell's function (the edge
-    stimulus of its vector file and each case: inputs changed while CLK is high and while it
-    is low), against the Verilog model's Q at every sample and over every held window."""
+    """ngspice on the extraction under every timed stimulus of the cell (model_runs: the edge
+    stimulus of its vector file, inputs first moved just past the cell's hold widened for
+    the corners, and each case that keeps out of that window: inputs changed while CLK is
+    high and while it is low), against the Verilog model's Q at every sample and over every
+    held window."""
     cell = rebuilt[name][0]
     runs = model_runs(cell)
     moves = {(a.expect, b.expect) for st, _ in runs

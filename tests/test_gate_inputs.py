@@ -50,8 +50,13 @@ signoff/sim.py:FunctionalResult.passed               here                       
 signoff/sim.py:stimulus_check, StimulusResult        here (canned ngspice): a sample or a window  here: one sample wrong, one window;
                                                      not measured raises                          test_edge_stimulus: each term alone
 signoff/stimulus.py:read_stimulus, Stimulus          test_edge_stimulus: missing, empty, header,  test_edge_stimulus: one row's expect_Q
-                                                     row cut, levels garbled, out of order,       flipped among 35
-                                                     guard, settle, no sample
+                                                     row cut, levels garbled, out of order,       flipped among 35; one change inside the
+                                                     inside the setup or the hold, settle, no     window of one edge (1 ps inside the hold
+                                                     sample; a window of no time (negative,       or the setup, on the edge) of each cell
+                                                     nan, inf)
+signoff/stimulus.py:liberty_window                   test_edge_stimulus: Liberty missing, cut     test_edge_stimulus: one hold (and setup)
+                                                     short, empty, one pin's hold arc gone, a     value of one pin at one table point
+                                                     hold value garbled                           raised, the rest as committed
 signoff/stimulus.py:stimulus_faults                  test_edge_stimulus: decoys taken out,        test_edge_stimulus: each kind for Q held
                                                      samples taken out                            at 0 and at 1
 signoff/verilog_model.py:model_trace                 test_edge_stimulus: file cut short, Q never  test_edge_stimulus: one window left, the
@@ -105,8 +110,8 @@ block/report.py:block_report                         test_block::test_block_repo
                                                      missing, no cell timing, no LVS circuit, a
                                                      run line without commit or cores
 block/report.py:report_differences,                  test_block::test_committed_report_removed_   test_block::test_committed_report_figure_
-  run_line_faults (reports/block.md)                 or_garbled_fails: missing, empty, cut        at_its_tolerance: one figure of many 1.5 x
-                                                     short, a row removed or added, a figure      its tolerance off either way (0.5 x
+  run_line_faults (reports/block.md)                 or_garbled_fails: missing, empty, cut        at_its_tolerance: one figure of many 1.1 x
+                                                     short, a row removed or added, a figure      its tolerance off either way (0.9 x
                                                      garbled, the run line removed, without       passes); test_committed_report_one_count_
                                                      commit or cores, of another command, twice   off_fails
 block/report.py:doc_figure_faults                    test_block::test_readme_check_without_its_   test_block::test_readme_check_finds_an_
@@ -114,6 +119,9 @@ block/report.py:doc_figure_faults                    test_block::test_readme_che
                                                      without its tap distance; test_readme_       README, one number of a list or range, a
                                                      check_finds_an_unquoted_figure: a figure     constant 3.7e-9 off (1.8e-10 passes);
                                                      that is no number                            test_readme_check_takes_a_row_quoted_whole
+kit.py:models_faults (the models a view or           test_models_named: the name removed, the     test_models_named: one of the section, the
+  report names)                                      text empty, a line break inside the name     file, either setting; each committed
+                                                     (passes)                                     Liberty, datasheet and the cost report
 tests/test_committed_views.py:cost_report_faults     test_cost_report_faults_are_found: empty,    here: one DUT's figure garbled
                                                      cut, header changed
 tests/independent/spice.py:run                       here: a failed measure is no value; a        -
@@ -496,9 +504,10 @@ def test_functional_bench_judges_each_vector(monkeypatch, tmp_path):
 @pytest.mark.parametrize("missing", ["qs3", "qw1"])
 def test_stimulus_check_without_a_sample_fails(monkeypatch, tmp_path, missing):
     """Q at a sample or a held window's level not measured is an error, never a verdict."""
-    from estrel.signoff.stimulus import edge_stimulus
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
     canned(monkeypatch, missing=(missing,), value=lambda n: 1.8)
-    st = edge_stimulus([(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)], MAJ3)
+    st = edge_stimulus([(0, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1)], MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     with pytest.raises(SIM.SimError, match=f"no value from meas tran {missing} "):
         SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)
 
@@ -506,9 +515,10 @@ def test_stimulus_check_without_a_sample_fails(monkeypatch, tmp_path, missing):
 def test_stimulus_check_judges_each_sample(monkeypatch, tmp_path):
     """Q read high everywhere: the samples and windows where Q must be 0 fail, the others
     pass (one wrong among right ones fails the result)."""
-    from estrel.signoff.stimulus import edge_stimulus
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
     canned(monkeypatch, value=lambda n: 1.8)
-    st = edge_stimulus([(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)], MAJ3)
+    st = edge_stimulus([(1, 1, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1)], MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     r = SIM.stimulus_check(committed_dut(TSPC), "tt", (27,), st, MAJ3, folder=tmp_path)[0]
     assert r.wrong == [s for s in r.samples if s.expect == 0] and r.wrong
     assert r.held == [q == 1 for _, _, q in r.windows] and not r.passed
@@ -609,8 +619,9 @@ def stimulus_result(corner: str, temp: float, model: StimulusResult, term: str |
 
 def edge_model() -> StimulusResult:
     """The model's run of the vector file's edge stimulus as the stimulus says it must be."""
-    from estrel.signoff.stimulus import edge_stimulus
-    st = edge_stimulus(SIM.read_vectors(SIM.vectors_file(MAJ3), MAJ3), MAJ3)
+    from estrel.signoff.stimulus import EdgeWindow, edge_stimulus
+    st = edge_stimulus(SIM.read_vectors(SIM.vectors_file(MAJ3), MAJ3), MAJ3,
+                       EdgeWindow(0.5, 0.5, "a window of 0.5 ns"))
     samples, windows = st.expected(MAJ3), st.held_windows(MAJ3)
     return StimulusResult("model", samples, [s.expect for s in samples], windows,
                           [True] * len(windows), [None] * len(windows))
@@ -1135,7 +1146,7 @@ def derate_path(factor: float) -> list[dict]:
 @pytest.mark.parametrize("stage", [1, 2, 3])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_derate_check_one_stage_off(mm, stage, sign):
-    """Every stage scaled by its derate passes; one stage 1.5 x the tolerance off, above or
+    """Every stage scaled by its derate passes; one stage 1.1 x the tolerance off, above or
     below, the others right, is that stage alone; a path of one point is a fault."""
     from estrel.block import sta
     from estrel.block.constraints import SPEC_SIGNOFF as s
@@ -1143,7 +1154,7 @@ def test_derate_check_one_stage_off(mm, stage, sign):
     assert sta.derate_differences(s, paths) == []
     moved = [dict(p) for p in paths[mm]]
     for p in moved[stage:]:     # this point and every later one: only the stage into it changes
-        p["derated_s"] += sign * 1.5 * sta.DERATE_ABS_TOL_S
+        p["derated_s"] += sign * 1.1 * sta.DERATE_ABS_TOL_S
     found = sta.derate_differences(s, {**paths, mm: moved})
     assert len(found) == 1 and found[0].startswith(f"{mm}: ") and f"to p{stage}:" in found[0], found
     assert sta.derate_differences(s, {**paths, mm: paths[mm][:1]})
