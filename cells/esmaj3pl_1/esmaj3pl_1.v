@@ -17,13 +17,13 @@ module esmaj3pl_1 (
   // a setup or hold violation makes the stored value unknown
   always @(notifier) Q <= 1'bx;
   specify
-    (posedge CLK => (Q : next_q)) = (0.6171, 0.5207);
-    $setuphold(posedge CLK, posedge A, -0.2688, 0.4478, notifier);
-    $setuphold(posedge CLK, negedge A, -0.2525, 0.3978, notifier);
-    $setuphold(posedge CLK, posedge B, -0.2679, 0.4410, notifier);
-    $setuphold(posedge CLK, negedge B, -0.2310, 0.3781, notifier);
-    $setuphold(posedge CLK, posedge C, -0.2818, 0.4511, notifier);
-    $setuphold(posedge CLK, negedge C, -0.2672, 0.4151, notifier);
+    (posedge CLK => (Q : next_q)) = (0.6191, 0.5223);
+    $setuphold(posedge CLK, posedge A, -0.2695, 0.4494, notifier);
+    $setuphold(posedge CLK, negedge A, -0.2531, 0.3992, notifier);
+    $setuphold(posedge CLK, posedge B, -0.2686, 0.4423, notifier);
+    $setuphold(posedge CLK, negedge B, -0.2315, 0.3793, notifier);
+    $setuphold(posedge CLK, posedge C, -0.2827, 0.4526, notifier);
+    $setuphold(posedge CLK, negedge C, -0.2678, 0.4165, notifier);
   endspecify
 endmodule
 `endcelldefine

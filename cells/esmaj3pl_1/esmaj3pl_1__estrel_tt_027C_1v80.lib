@@ -1,4 +1,4 @@
-/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, sky130 tt, 27 C, 1.8 V). */
+/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V). */
 library ("estrel_tt_027C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -75,9 +75,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003688;
-            rise_capacitance : 0.003653;
-            fall_capacitance : 0.003688;
+            capacitance : 0.003702;
+            rise_capacitance : 0.003667;
+            fall_capacitance : 0.003702;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.268780, -0.257940, 0.231520", \
-                            "-0.355990, -0.345250, 0.098060", \
-                            "-0.410120, -0.399470, 0.017840");
+                    values ("-0.269510, -0.258650, 0.231290", \
+                            "-0.356990, -0.346210, 0.097610", \
+                            "-0.411340, -0.400670, 0.017140");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.252450, -0.234690, 0.193670", \
-                            "-0.342140, -0.323970, 0.102260", \
-                            "-0.396340, -0.377820, 0.047540");
+                    values ("-0.253080, -0.235320, 0.193730", \
+                            "-0.343110, -0.324940, 0.102040", \
+                            "-0.397540, -0.379050, 0.047020");
                 }
             }
             timing () {
@@ -105,24 +105,24 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.447830, 0.434100, 0.449100", \
-                            "0.531100, 0.517370, 0.530770", \
-                            "0.582680, 0.568950, 0.585140");
+                    values ("0.449390, 0.435610, 0.448990", \
+                            "0.532850, 0.519100, 0.530820", \
+                            "0.584680, 0.570930, 0.585380");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.397790, 0.382510, 0.909250", \
-                            "0.477350, 0.462530, 0.954890", \
-                            "0.525700, 0.511270, 0.987480");
+                    values ("0.399150, 0.383880, 0.911280", \
+                            "0.478920, 0.464150, 0.957160", \
+                            "0.527500, 0.513080, 0.989920");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003910;
-            rise_capacitance : 0.003890;
-            fall_capacitance : 0.003910;
+            capacitance : 0.003929;
+            rise_capacitance : 0.003910;
+            fall_capacitance : 0.003929;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267890, -0.255740, 0.215180", \
-                            "-0.355440, -0.343820, 0.087710", \
-                            "-0.409830, -0.398640, 0.011500");
+                    values ("-0.268590, -0.256400, 0.215670", \
+                            "-0.356390, -0.344710, 0.087950", \
+                            "-0.411000, -0.399760, 0.011340");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.231020, -0.214490, 0.208880", \
-                            "-0.320890, -0.304310, 0.118610", \
-                            "-0.375470, -0.358750, 0.065060");
+                    values ("-0.231480, -0.214950, 0.209100", \
+                            "-0.321610, -0.305040, 0.118540", \
+                            "-0.376420, -0.359740, 0.064660");
                 }
             }
             timing () {
@@ -150,24 +150,24 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.441020, 0.426940, 0.415950", \
-                            "0.523980, 0.509870, 0.501200", \
-                            "0.575030, 0.560920, 0.558470");
+                    values ("0.442340, 0.428180, 0.415650", \
+                            "0.525490, 0.511360, 0.501090", \
+                            "0.576790, 0.562660, 0.558540");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.378060, 0.367420, 0.848960", \
-                            "0.458090, 0.448260, 0.901690", \
-                            "0.506820, 0.497650, 0.935980");
+                    values ("0.379260, 0.368650, 0.851360", \
+                            "0.459520, 0.449710, 0.904290", \
+                            "0.508460, 0.499310, 0.938730");
                 }
             }
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.003192;
-            rise_capacitance : 0.003181;
-            fall_capacitance : 0.003192;
+            capacitance : 0.003215;
+            rise_capacitance : 0.003203;
+            fall_capacitance : 0.003215;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.281810, -0.272080, 0.268370", \
-                            "-0.369390, -0.359870, 0.141780", \
-                            "-0.423900, -0.414580, 0.068190");
+                    values ("-0.282680, -0.272890, 0.268380", \
+                            "-0.370530, -0.360940, 0.141630", \
+                            "-0.425260, -0.415870, 0.067860");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.267160, -0.249720, 0.113190", \
-                            "-0.355650, -0.338040, 0.023480", \
-                            "-0.409220, -0.391480, -0.029300");
+                    values ("-0.267850, -0.250410, 0.113460", \
+                            "-0.356590, -0.338990, 0.023510", \
+                            "-0.410380, -0.392670, -0.029540");
                 }
             }
             timing () {
@@ -195,34 +195,34 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.451050, 0.437760, 0.440700", \
-                            "0.533980, 0.520690, 0.521120", \
-                            "0.585000, 0.571740, 0.573340");
+                    values ("0.452630, 0.439300, 0.441280", \
+                            "0.535780, 0.522480, 0.521920", \
+                            "0.587050, 0.573750, 0.574360");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.415060, 0.399960, 0.969800", \
-                            "0.494530, 0.480030, 1.021730", \
-                            "0.542850, 0.528920, 1.059500");
+                    values ("0.416480, 0.401410, 0.972320", \
+                            "0.496160, 0.481710, 1.024580", \
+                            "0.544710, 0.530820, 1.062570");
                 }
             }
         }
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.001963;
-            rise_capacitance : 0.001963;
-            fall_capacitance : 0.001963;
+            capacitance : 0.001969;
+            rise_capacitance : 0.001969;
+            fall_capacitance : 0.001969;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("0.115759");
+                    values ("0.116188");
                 }
                 fall_power ("scalar") {
-                    values ("0.041152");
+                    values ("0.041331");
                 }
             }
         }
@@ -239,39 +239,39 @@ library ("estrel_tt_027C_1v80") {
                 cell_rise ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.555269, 0.617083, 0.792830", \
-                            "0.584182, 0.645996, 0.821743", \
-                            "0.637898, 0.699707, 0.875452");
+                    values ("0.557296, 0.619109, 0.794867", \
+                            "0.586249, 0.648062, 0.823820", \
+                            "0.640143, 0.701952, 0.877707");
                 }
                 cell_fall ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.479819, 0.520674, 0.608522", \
-                            "0.508712, 0.549565, 0.637416", \
-                            "0.562313, 0.603164, 0.691030");
+                    values ("0.481442, 0.522316, 0.610207", \
+                            "0.510375, 0.551247, 0.639141", \
+                            "0.564153, 0.605025, 0.692933");
                 }
                 rise_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.037734, 0.106444, 0.346656", \
-                            "0.037734, 0.106445, 0.346655", \
-                            "0.037721, 0.106443, 0.346653");
+                    values ("0.037874, 0.106575, 0.346774", \
+                            "0.037874, 0.106574, 0.346774", \
+                            "0.037850, 0.106574, 0.346769");
                 }
                 fall_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.027643, 0.059848, 0.151837", \
-                            "0.027645, 0.059849, 0.151840", \
-                            "0.027636, 0.059854, 0.151863");
+                    values ("0.027757, 0.059970, 0.151922", \
+                            "0.027757, 0.059972, 0.151925", \
+                            "0.027750, 0.059963, 0.151948");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.019900");
+                    values ("0.019935");
                 }
                 fall_power ("scalar") {
-                    values ("0.028959");
+                    values ("0.029017");
                 }
             }
         }

@@ -1,4 +1,4 @@
-/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, sky130 tt, 27 C, 1.8 V). */
+/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V). */
 library ("estrel_tt_027C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -1,4 +1,4 @@
-/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, sky130 tt, 27 C, 1.8 V). */
+/* Estrel estrel_tt_027C_1v80: from estrel.signoff.characterize (ngspice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V). */
 library ("estrel_tt_027C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -75,9 +75,9 @@ library ("estrel_tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003597;
-            rise_capacitance : 0.003597;
-            fall_capacitance : 0.003559;
+            capacitance : 0.003607;
+            rise_capacitance : 0.003607;
+            fall_capacitance : 0.003568;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -87,16 +87,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122410, 0.136120, 0.322280", \
-                            "0.064240, 0.078030, 0.265740", \
-                            "0.062660, 0.076400, 0.264880");
+                    values ("0.122750, 0.136460, 0.323140", \
+                            "0.064240, 0.078020, 0.266260", \
+                            "0.062280, 0.076020, 0.265020");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.342290, 0.352360, 0.814520", \
-                            "0.511910, 0.521990, 0.983650", \
-                            "0.710270, 0.720330, 1.181150");
+                    values ("0.343880, 0.353980, 0.817060", \
+                            "0.513600, 0.523730, 0.986280", \
+                            "0.712320, 0.722420, 1.184180");
                 }
             }
             timing () {
@@ -105,24 +105,24 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.079680, -0.093440, -0.228030", \
-                            "0.016550, 0.002790, -0.134070", \
-                            "0.054100, 0.040400, -0.097350");
+                    values ("-0.079910, -0.093700, -0.229070", \
+                            "0.016590, 0.002770, -0.134820", \
+                            "0.054550, 0.040790, -0.097720");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.248870, -0.264730, -0.653560", \
-                            "-0.401780, -0.417630, -0.805920", \
-                            "-0.526480, -0.541880, -0.928730");
+                    values ("-0.249730, -0.265590, -0.654870", \
+                            "-0.402880, -0.418730, -0.807510", \
+                            "-0.528060, -0.543470, -0.930780");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003451;
-            rise_capacitance : 0.003451;
-            fall_capacitance : 0.003432;
+            capacitance : 0.003460;
+            rise_capacitance : 0.003460;
+            fall_capacitance : 0.003441;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -132,16 +132,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.122170, 0.135350, 0.306000", \
-                            "0.064530, 0.077660, 0.249440", \
-                            "0.064190, 0.077230, 0.248790");
+                    values ("0.122540, 0.135850, 0.306830", \
+                            "0.064560, 0.077820, 0.249930", \
+                            "0.063830, 0.077010, 0.248900");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.343870, 0.358950, 0.772910", \
-                            "0.513490, 0.528580, 0.942220", \
-                            "0.711860, 0.726920, 1.140040");
+                    values ("0.345460, 0.360550, 0.775220", \
+                            "0.515210, 0.530280, 0.944610", \
+                            "0.713930, 0.729000, 1.142790");
                 }
             }
             timing () {
@@ -150,24 +150,24 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.086880, -0.099950, -0.265670", \
-                            "0.008780, -0.004300, -0.171310", \
-                            "0.045780, 0.032640, -0.134620");
+                    values ("-0.087130, -0.100230, -0.266630", \
+                            "0.008820, -0.004310, -0.172010", \
+                            "0.046200, 0.033030, -0.134910");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.280930, -0.296710, -0.706660", \
-                            "-0.433920, -0.449700, -0.859170", \
-                            "-0.558210, -0.573950, -0.982010");
+                    values ("-0.281850, -0.297650, -0.708040", \
+                            "-0.435080, -0.450880, -0.860800", \
+                            "-0.559880, -0.575580, -0.984130");
                 }
             }
         }
         pin ("C") {
             direction : "input";
-            capacitance : 0.001765;
-            rise_capacitance : 0.001765;
-            fall_capacitance : 0.001765;
+            capacitance : 0.001769;
+            rise_capacitance : 0.001769;
+            fall_capacitance : 0.001769;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -177,16 +177,16 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.111990, 0.125900, 0.294900", \
-                            "0.054350, 0.068270, 0.238540", \
-                            "0.054230, 0.068130, 0.237750");
+                    values ("0.112320, 0.126230, 0.295790", \
+                            "0.054310, 0.068250, 0.239090", \
+                            "0.053850, 0.067750, 0.237920");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("0.310330, 0.323330, 0.770980", \
-                            "0.480000, 0.492980, 0.940090", \
-                            "0.678370, 0.691370, 1.137670");
+                    values ("0.311550, 0.324550, 0.772800", \
+                            "0.481300, 0.494310, 0.942030", \
+                            "0.680050, 0.693040, 1.139950");
                 }
             }
             timing () {
@@ -195,34 +195,34 @@ library ("estrel_tt_027C_1v80") {
                 rise_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.075110, -0.088740, -0.241410", \
-                            "0.020650, 0.007010, -0.148320", \
-                            "0.057650, 0.044000, -0.111940");
+                    values ("-0.075280, -0.088910, -0.242240", \
+                            "0.020740, 0.007110, -0.148860", \
+                            "0.058140, 0.044510, -0.112060");
                 }
                 fall_constraint ("estrel_vio_3x3") {
                     index_1 ("0.010000, 0.500000, 1.500000");
                     index_2 ("0.010000, 0.050000, 1.500000");
-                    values ("-0.240550, -0.253020, -0.674400", \
-                            "-0.393440, -0.405910, -0.826500", \
-                            "-0.517220, -0.529620, -0.949090");
+                    values ("-0.241390, -0.253890, -0.675880", \
+                            "-0.394550, -0.407020, -0.828220", \
+                            "-0.518780, -0.531210, -0.951260");
                 }
             }
         }
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.003711;
-            rise_capacitance : 0.003711;
-            fall_capacitance : 0.003711;
+            capacitance : 0.003722;
+            rise_capacitance : 0.003721;
+            fall_capacitance : 0.003722;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("0.005542");
+                    values ("0.005574");
                 }
                 fall_power ("scalar") {
-                    values ("0.014532");
+                    values ("0.014601");
                 }
             }
         }
@@ -239,39 +239,39 @@ library ("estrel_tt_027C_1v80") {
                 cell_rise ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.077301, 0.132966, 0.306173", \
-                            "0.109615, 0.164968, 0.338475", \
-                            "0.171299, 0.228961, 0.403682");
+                    values ("0.077609, 0.133257, 0.306464", \
+                            "0.109933, 0.165273, 0.338778", \
+                            "0.171817, 0.229454, 0.404173");
                 }
                 cell_fall ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.144971, 0.176045, 0.256329", \
-                            "0.173077, 0.204088, 0.284275", \
-                            "0.237014, 0.268128, 0.348340");
+                    values ("0.145552, 0.176617, 0.256912", \
+                            "0.173682, 0.204687, 0.284887", \
+                            "0.237841, 0.268949, 0.349177");
                 }
                 rise_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.031397, 0.102277, 0.346508", \
-                            "0.031837, 0.102412, 0.346528", \
-                            "0.039017, 0.105443, 0.348194");
+                    values ("0.031596, 0.102477, 0.346704", \
+                            "0.032050, 0.102617, 0.346725", \
+                            "0.039213, 0.105642, 0.348386");
                 }
                 fall_transition ("estrel_del_3x3") {
                     index_1 ("0.010000, 0.100000, 0.500000");
                     index_2 ("0.000500, 0.005000, 0.020000");
-                    values ("0.020120, 0.049073, 0.146617", \
-                            "0.020155, 0.049142, 0.146643", \
-                            "0.020287, 0.049292, 0.146792");
+                    values ("0.020206, 0.049175, 0.146713", \
+                            "0.020304, 0.049255, 0.146739", \
+                            "0.020439, 0.049400, 0.146894");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("scalar") {
-                    values ("0.000560");
+                    values ("0.000522");
                 }
                 fall_power ("scalar") {
-                    values ("0.030911");
+                    values ("0.031023");
                 }
             }
         }

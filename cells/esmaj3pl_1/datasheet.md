@@ -9,55 +9,58 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 
 ## Figures
 
-Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The columns
-esmaj3tspc_1, esmaj3sa_1 are the library's other cells with this function, on the same
-bench. The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1,
-extracted the same way and run on the same bench (–: a pin it does not have). Where the
-inputs or the state change a figure, the figure is the worst case over them, never a mean;
-the next section says how each figure is measured. The run that made this sheet: `python -m
-estrel.build library` (`make library`), whose commit, cores and date
-reports/characterization_cost.md gives (the sheet and the report are written by the same run
-and committed together).
+Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), models
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set
+ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V, on the bench of
+`estrel/signoff/characterize.py`; a row that names another corner used that section of the
+same file. No figure comes from the kit's other model library,
+$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice. The columns esmaj3tspc_1, esmaj3sa_1
+are the library's other cells with this function, on the same bench. The last column is
+sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
+the same bench (–: a pin it does not have). Where the inputs or the state change a figure,
+the figure is the worst case over them, never a mean; the next section says how each figure
+is measured. The run that made this sheet: `python -m estrel.build library` (`make
+library`), whose commit, cores and date reports/characterization_cost.md gives (the sheet
+and the report are written by the same run and committed together).
 
 | Figure | Unit | esmaj3pl_1 | esmaj3tspc_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|---|
 | Area | um2 | 80.08 | 30.03 | 55.05 | 30.03 |
 | Size | um | 14.72 x 5.44 | 5.52 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 555.3 | 77.3 | 421.0 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 617.1 | 133.0 | 481.7 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 479.8 | 145.0 | 374.7 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 520.7 | 176.0 | 418.2 | 310.2 |
-| Setup, A rise | ps | -268.8 | 122.4 | -12.1 | 211.8 |
-| Setup, A fall | ps | -252.4 | 342.3 | -19.0 | 472.2 |
-| Setup, B rise | ps | -267.9 | 122.2 | -12.1 | 209.9 |
-| Setup, B fall | ps | -231.0 | 343.9 | -19.0 | 446.6 |
-| Setup, C rise | ps | -281.8 | 112.0 | -12.5 | 212.2 |
-| Setup, C fall | ps | -267.2 | 310.3 | -19.4 | 484.7 |
-| Hold, A rise | ps | 447.8 | -79.7 | 53.1 | -171.6 |
-| Hold, A fall | ps | 397.8 | -248.9 | 72.2 | -360.6 |
-| Hold, B rise | ps | 441.0 | -86.9 | 53.1 | -168.0 |
-| Hold, B fall | ps | 378.1 | -280.9 | 72.4 | -327.6 |
-| Hold, C rise | ps | 451.1 | -75.1 | 53.5 | -168.8 |
-| Hold, C fall | ps | 415.1 | -240.6 | 72.9 | -322.9 |
-| CLK capacitance (worst state) | fF | 1.96 | 3.71 | 15.38 | 2.04 |
-| A capacitance (worst state) | fF | 3.69 | 3.60 | 1.59 | 2.97 |
-| B capacitance (worst state) | fF | 3.91 | 3.45 | 1.57 | 3.00 |
-| C capacitance (worst state) | fF | 3.19 | 1.77 | 1.55 | 3.53 |
-| Energy: clock period of the cycle | ns | 5.56 | 4.00 | 5.14 | 4.00 |
-| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 181.3 | 35.8 | 88.3 | 95.4 |
-| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 156.4 | 20.1 | 68.3 | 41.4 |
-| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 156.9 | 0.0 | 67.2 | 41.4 |
-| Energy per cycle, clock only, worst | fJ | 156.9 | 20.1 | 68.3 | 41.4 |
-| Pulse P, ss -40 C (narrowest) | ps | 311.6 | – | – | – |
-| Latch write time, ss -40 C (slowest vector, 010) | ps | 228.6 | – | – | – |
-| Pulse window margin, ss -40 C (pulse - write time) | ps | 83.0 | – | – | – |
-| Pulse P, ss 125 C (narrowest) | ps | 309.2 | – | – | – |
-| Latch write time, ss 125 C (slowest vector, 010) | ps | 250.1 | – | – | – |
-| Pulse window margin, ss 125 C (pulse - write time) | ps | 59.1 | – | – | – |
-| Pulse P, ff 125 C (widest) | ps | 219.2 | – | – | – |
-| Hold budget, ff 125 C (fastest clock-to-Q, 0.5 fF: esmaj3tspc_1, Q rise) | ps | 63.8 | – | – | – |
-| Hold margin, ff 125 C (budget - pulse) | ps | -155.4 | – | – | – |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 557.3 | 77.6 | 421.0 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 619.1 | 133.3 | 481.7 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 481.4 | 145.6 | 374.7 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 522.3 | 176.6 | 418.2 | 310.2 |
+| Setup, A rise | ps | -269.5 | 122.7 | -12.1 | 211.8 |
+| Setup, A fall | ps | -253.1 | 343.9 | -19.0 | 472.2 |
+| Setup, B rise | ps | -268.6 | 122.5 | -12.1 | 209.9 |
+| Setup, B fall | ps | -231.5 | 345.5 | -19.0 | 446.6 |
+| Setup, C rise | ps | -282.7 | 112.3 | -12.5 | 212.2 |
+| Setup, C fall | ps | -267.9 | 311.6 | -19.4 | 484.7 |
+| Hold, A rise | ps | 449.4 | -79.9 | 53.1 | -171.6 |
+| Hold, A fall | ps | 399.2 | -249.7 | 72.2 | -360.6 |
+| Hold, B rise | ps | 442.3 | -87.1 | 53.1 | -168.0 |
+| Hold, B fall | ps | 379.3 | -281.9 | 72.4 | -327.6 |
+| Hold, C rise | ps | 452.6 | -75.3 | 53.5 | -168.8 |
+| Hold, C fall | ps | 416.5 | -241.4 | 72.9 | -322.9 |
+| CLK capacitance (worst state) | fF | 1.97 | 3.72 | 15.38 | 2.04 |
+| A capacitance (worst state) | fF | 3.70 | 3.61 | 1.59 | 2.97 |
+| B capacitance (worst state) | fF | 3.93 | 3.46 | 1.57 | 3.00 |
+| C capacitance (worst state) | fF | 3.21 | 1.77 | 1.55 | 3.53 |
+| Energy: clock period of the cycle | ns | 5.57 | 4.00 | 5.14 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 182.0 | 35.9 | 88.3 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 157.0 | 20.2 | 68.3 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 157.5 | 0.0 | 67.2 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 157.5 | 20.2 | 68.3 | 41.4 |
+| Pulse P, ss -40 C (narrowest) | ps | 313.1 | – | – | – |
+| Latch write time, ss -40 C (slowest vector, 010) | ps | 229.4 | – | – | – |
+| Pulse window margin, ss -40 C (pulse - write time) | ps | 83.6 | – | – | – |
+| Pulse P, ss 125 C (narrowest) | ps | 310.6 | – | – | – |
+| Latch write time, ss 125 C (slowest vector, 010) | ps | 250.9 | – | – | – |
+| Pulse window margin, ss 125 C (pulse - write time) | ps | 59.7 | – | – | – |
+| Pulse P, ff 125 C (widest) | ps | 220.1 | – | – | – |
+| Hold budget, ff 125 C (fastest clock-to-Q, 0.5 fF: esmaj3tspc_1, Q rise) | ps | 64.0 | – | – | – |
+| Hold margin, ff 125 C (budget - pulse) | ps | -156.1 | – | – | – |
 
 ![delay versus load](delay_vs_load.png)
 
@@ -84,9 +87,9 @@ netlist, 1.8 V, 10 ps CLK, 0.5 fF on Q:
 
 | corner | pulse P at 50 % VDD | latch write time (slowest vector) | hold budget | margin |
 |---|---|---|---|---|
-| ss -40 C | 311.6 ps (narrowest edge) | 228.6 ps (010) | | pulse - write = 83.0 ps |
-| ss 125 C | 309.2 ps (narrowest edge) | 250.1 ps (010) | | pulse - write = 59.1 ps |
-| ff 125 C | 219.2 ps (widest edge) | | 63.8 ps (esmaj3tspc_1, Q rise) | budget - pulse = -155.4 ps |
+| ss -40 C | 313.1 ps (narrowest edge) | 229.4 ps (010) | | pulse - write = 83.6 ps |
+| ss 125 C | 310.6 ps (narrowest edge) | 250.9 ps (010) | | pulse - write = 59.7 ps |
+| ff 125 C | 220.1 ps (widest edge) | | 64.0 ps (esmaj3tspc_1, Q rise) | budget - pulse = -156.1 ps |
 
 A margin is negative: the window is not met, and PENDING.md lists it.
 

@@ -9,46 +9,49 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 
 ## Figures
 
-Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The columns
-esmaj3tspc_1, esmaj3pl_1 are the library's other cells with this function, on the same
-bench. The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1,
-extracted the same way and run on the same bench (–: a pin it does not have). Where the
-inputs or the state change a figure, the figure is the worst case over them, never a mean;
-the next section says how each figure is measured. The run that made this sheet: `python -m
-estrel.build library` (`make library`), whose commit, cores and date
-reports/characterization_cost.md gives (the sheet and the report are written by the same run
-and committed together).
+Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), models
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set
+ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V, on the bench of
+`estrel/signoff/characterize.py`; a row that names another corner used that section of the
+same file. No figure comes from the kit's other model library,
+$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice. The columns esmaj3tspc_1, esmaj3pl_1
+are the library's other cells with this function, on the same bench. The last column is
+sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
+the same bench (–: a pin it does not have). Where the inputs or the state change a figure,
+the figure is the worst case over them, never a mean; the next section says how each figure
+is measured. The run that made this sheet: `python -m estrel.build library` (`make
+library`), whose commit, cores and date reports/characterization_cost.md gives (the sheet
+and the report are written by the same run and committed together).
 
 | Figure | Unit | esmaj3sa_1 | esmaj3tspc_1 | esmaj3pl_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|---|
 | Area | um2 | 55.05 | 30.03 | 80.08 | 30.03 |
 | Size | um | 10.12 x 5.44 | 5.52 x 5.44 | 14.72 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.3 | 555.3 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 133.0 | 617.1 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.0 | 479.8 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.0 | 520.7 | 310.2 |
-| Setup, A rise | ps | -12.1 | 122.4 | -268.8 | 211.8 |
-| Setup, A fall | ps | -19.0 | 342.3 | -252.4 | 472.2 |
-| Setup, B rise | ps | -12.1 | 122.2 | -267.9 | 209.9 |
-| Setup, B fall | ps | -19.0 | 343.9 | -231.0 | 446.6 |
-| Setup, C rise | ps | -12.5 | 112.0 | -281.8 | 212.2 |
-| Setup, C fall | ps | -19.4 | 310.3 | -267.2 | 484.7 |
-| Hold, A rise | ps | 53.1 | -79.7 | 447.8 | -171.6 |
-| Hold, A fall | ps | 72.2 | -248.9 | 397.8 | -360.6 |
-| Hold, B rise | ps | 53.1 | -86.9 | 441.0 | -168.0 |
-| Hold, B fall | ps | 72.4 | -280.9 | 378.1 | -327.6 |
-| Hold, C rise | ps | 53.5 | -75.1 | 451.1 | -168.8 |
-| Hold, C fall | ps | 72.9 | -240.6 | 415.1 | -322.9 |
-| CLK capacitance (worst state) | fF | 15.38 | 3.71 | 1.96 | 2.04 |
-| A capacitance (worst state) | fF | 1.59 | 3.60 | 3.69 | 2.97 |
-| B capacitance (worst state) | fF | 1.57 | 3.45 | 3.91 | 3.00 |
-| C capacitance (worst state) | fF | 1.55 | 1.77 | 3.19 | 3.53 |
-| Energy: clock period of the cycle | ns | 5.14 | 4.00 | 5.56 | 4.00 |
-| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 88.3 | 35.8 | 181.3 | 95.4 |
-| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 68.3 | 20.1 | 156.4 | 41.4 |
-| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 67.2 | 0.0 | 156.9 | 41.4 |
-| Energy per cycle, clock only, worst | fJ | 68.3 | 20.1 | 156.9 | 41.4 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 421.0 | 77.6 | 557.3 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 481.7 | 133.3 | 619.1 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 374.7 | 145.6 | 481.4 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 418.2 | 176.6 | 522.3 | 310.2 |
+| Setup, A rise | ps | -12.1 | 122.7 | -269.5 | 211.8 |
+| Setup, A fall | ps | -19.0 | 343.9 | -253.1 | 472.2 |
+| Setup, B rise | ps | -12.1 | 122.5 | -268.6 | 209.9 |
+| Setup, B fall | ps | -19.0 | 345.5 | -231.5 | 446.6 |
+| Setup, C rise | ps | -12.5 | 112.3 | -282.7 | 212.2 |
+| Setup, C fall | ps | -19.4 | 311.6 | -267.9 | 484.7 |
+| Hold, A rise | ps | 53.1 | -79.9 | 449.4 | -171.6 |
+| Hold, A fall | ps | 72.2 | -249.7 | 399.2 | -360.6 |
+| Hold, B rise | ps | 53.1 | -87.1 | 442.3 | -168.0 |
+| Hold, B fall | ps | 72.4 | -281.9 | 379.3 | -327.6 |
+| Hold, C rise | ps | 53.5 | -75.3 | 452.6 | -168.8 |
+| Hold, C fall | ps | 72.9 | -241.4 | 416.5 | -322.9 |
+| CLK capacitance (worst state) | fF | 15.38 | 3.72 | 1.97 | 2.04 |
+| A capacitance (worst state) | fF | 1.59 | 3.61 | 3.70 | 2.97 |
+| B capacitance (worst state) | fF | 1.57 | 3.46 | 3.93 | 3.00 |
+| C capacitance (worst state) | fF | 1.55 | 1.77 | 3.21 | 3.53 |
+| Energy: clock period of the cycle | ns | 5.14 | 4.00 | 5.57 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 88.3 | 35.9 | 182.0 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 68.3 | 20.2 | 157.0 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 67.2 | 0.0 | 157.5 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 68.3 | 20.2 | 157.5 | 41.4 |
 | Sense node that fell, end of evaluation (worst of tt 27 C, ss -40/125 C) | V | 0.000 | – | – | – |
 | Other sense node, end of evaluation (worst) | V | 1.800 | – | – | – |
 | Other sense node, deepest dip during evaluation (worst) | V | 1.195 | – | – | – |

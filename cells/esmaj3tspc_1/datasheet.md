@@ -9,46 +9,49 @@ outer rails, VPWR in the middle) on site `estrel_dbl`.
 
 ## Figures
 
-Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), sky130 tt
-models, 27 C, 1.8 V, on the bench of `estrel/signoff/characterize.py`. The columns
-esmaj3pl_1, esmaj3sa_1 are the library's other cells with this function, on the same bench.
-The last column is sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the
-same way and run on the same bench (–: a pin it does not have). Where the inputs or the
-state change a figure, the figure is the worst case over them, never a mean; the next
-section says how each figure is measured. The run that made this sheet: `python -m
-estrel.build library` (`make library`), whose commit, cores and date
-reports/characterization_cost.md gives (the sheet and the report are written by the same run
-and committed together).
+Measured with ngspice on the Magic-extracted netlist (parasitic capacitance), models
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (section tt; ngspice .spiceinit: set
+ngbehavior=hsa; set ng_nomodcheck), 27 C, 1.8 V, on the bench of
+`estrel/signoff/characterize.py`; a row that names another corner used that section of the
+same file. No figure comes from the kit's other model library,
+$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice. The columns esmaj3pl_1, esmaj3sa_1 are
+the library's other cells with this function, on the same bench. The last column is
+sky130_fd_sc_hd__maj3_1 driving sky130_fd_sc_hd__dfxtp_1, extracted the same way and run on
+the same bench (–: a pin it does not have). Where the inputs or the state change a figure,
+the figure is the worst case over them, never a mean; the next section says how each figure
+is measured. The run that made this sheet: `python -m estrel.build library` (`make
+library`), whose commit, cores and date reports/characterization_cost.md gives (the sheet
+and the report are written by the same run and committed together).
 
 | Figure | Unit | esmaj3tspc_1 | esmaj3pl_1 | esmaj3sa_1 | maj3_1 + dfxtp_1 |
 |---|---|---|---|---|---|
 | Area | um2 | 30.03 | 80.08 | 55.05 | 30.03 |
 | Size | um | 5.52 x 5.44 | 14.72 x 5.44 | 10.12 x 5.44 | 3.68 + 7.36 x 2.72 |
-| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.3 | 555.3 | 421.0 | 271.6 |
-| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 133.0 | 617.1 | 481.7 | 307.9 |
-| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.0 | 479.8 | 374.7 | 286.8 |
-| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.0 | 520.7 | 418.2 | 310.2 |
-| Setup, A rise | ps | 122.4 | -268.8 | -12.1 | 211.8 |
-| Setup, A fall | ps | 342.3 | -252.4 | -19.0 | 472.2 |
-| Setup, B rise | ps | 122.2 | -267.9 | -12.1 | 209.9 |
-| Setup, B fall | ps | 343.9 | -231.0 | -19.0 | 446.6 |
-| Setup, C rise | ps | 112.0 | -281.8 | -12.5 | 212.2 |
-| Setup, C fall | ps | 310.3 | -267.2 | -19.4 | 484.7 |
-| Hold, A rise | ps | -79.7 | 447.8 | 53.1 | -171.6 |
-| Hold, A fall | ps | -248.9 | 397.8 | 72.2 | -360.6 |
-| Hold, B rise | ps | -86.9 | 441.0 | 53.1 | -168.0 |
-| Hold, B fall | ps | -280.9 | 378.1 | 72.4 | -327.6 |
-| Hold, C rise | ps | -75.1 | 451.1 | 53.5 | -168.8 |
-| Hold, C fall | ps | -240.6 | 415.1 | 72.9 | -322.9 |
-| CLK capacitance (worst state) | fF | 3.71 | 1.96 | 15.38 | 2.04 |
-| A capacitance (worst state) | fF | 3.60 | 3.69 | 1.59 | 2.97 |
-| B capacitance (worst state) | fF | 3.45 | 3.91 | 1.57 | 3.00 |
-| C capacitance (worst state) | fF | 1.77 | 3.19 | 1.55 | 3.53 |
-| Energy: clock period of the cycle | ns | 4.00 | 5.56 | 5.14 | 4.00 |
-| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 35.8 | 181.3 | 88.3 | 95.4 |
-| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.1 | 156.4 | 68.3 | 41.4 |
-| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 156.9 | 67.2 | 41.4 |
-| Energy per cycle, clock only, worst | fJ | 20.1 | 156.9 | 68.3 | 41.4 |
+| Clock-to-Q, Q rise (10 ps CLK, 0.5 fF) | ps | 77.6 | 557.3 | 421.0 | 271.6 |
+| Clock-to-Q, Q rise (10 ps CLK, 5 fF) | ps | 133.3 | 619.1 | 481.7 | 307.9 |
+| Clock-to-Q, Q fall (10 ps CLK, 0.5 fF) | ps | 145.6 | 481.4 | 374.7 | 286.8 |
+| Clock-to-Q, Q fall (10 ps CLK, 5 fF) | ps | 176.6 | 522.3 | 418.2 | 310.2 |
+| Setup, A rise | ps | 122.7 | -269.5 | -12.1 | 211.8 |
+| Setup, A fall | ps | 343.9 | -253.1 | -19.0 | 472.2 |
+| Setup, B rise | ps | 122.5 | -268.6 | -12.1 | 209.9 |
+| Setup, B fall | ps | 345.5 | -231.5 | -19.0 | 446.6 |
+| Setup, C rise | ps | 112.3 | -282.7 | -12.5 | 212.2 |
+| Setup, C fall | ps | 311.6 | -267.9 | -19.4 | 484.7 |
+| Hold, A rise | ps | -79.9 | 449.4 | 53.1 | -171.6 |
+| Hold, A fall | ps | -249.7 | 399.2 | 72.2 | -360.6 |
+| Hold, B rise | ps | -87.1 | 442.3 | 53.1 | -168.0 |
+| Hold, B fall | ps | -281.9 | 379.3 | 72.4 | -327.6 |
+| Hold, C rise | ps | -75.3 | 452.6 | 53.5 | -168.8 |
+| Hold, C fall | ps | -241.4 | 416.5 | 72.9 | -322.9 |
+| CLK capacitance (worst state) | fF | 3.72 | 1.97 | 15.38 | 2.04 |
+| A capacitance (worst state) | fF | 3.61 | 3.70 | 1.59 | 2.97 |
+| B capacitance (worst state) | fF | 3.46 | 3.93 | 1.57 | 3.00 |
+| C capacitance (worst state) | fF | 1.77 | 3.21 | 1.55 | 3.53 |
+| Energy: clock period of the cycle | ns | 4.00 | 5.57 | 5.14 | 4.00 |
+| Energy per cycle, Q toggling, worst input (load energy removed) | fJ | 35.9 | 182.0 | 88.3 | 95.4 |
+| Energy per cycle, clock only, Q = 0 (worst input vector) | fJ | 20.2 | 157.0 | 68.3 | 41.4 |
+| Energy per cycle, clock only, Q = 1 (worst input vector) | fJ | 0.0 | 157.5 | 67.2 | 41.4 |
+| Energy per cycle, clock only, worst | fJ | 20.2 | 157.5 | 68.3 | 41.4 |
 
 ![delay versus load](delay_vs_load.png)
 
