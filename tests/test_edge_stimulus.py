@@ -101,9 +101,13 @@ def test_case_fixture_is_the_shared_case(case):
 
 
 def test_every_case_file_is_listed():
-    """Every stimulus file under tests/fixtures/ is run: it is listed for a function."""
+    """Every stimulus file under tests/fixtures/ (a CSV whose header starts time_ns,CLK; the
+    other cases' CSVs, such as c-row-stack's placements, are run by their own tests) is run:
+    it is listed for a function."""
     listed = {p for ps in STIMULUS_FILES.values() for p in ps}
-    assert set(FIXTURES.rglob("*.csv")) == listed
+    found = {p for p in FIXTURES.rglob("*.csv")
+             if p.read_text().split("\n", 1)[0].startswith("time_ns,CLK,")}
+    assert found == listed
     assert all(p.is_file() for p in listed)
     assert {p.parent.name for p in listed} == set(CASE_SAMPLES)
 

@@ -55,8 +55,9 @@ TIME_STEP_NS = 0.001
 # hold at ss -40 C: 592.0 ps against 534.0 ps), and where a Liberty figure is at most 0 (the
 # window's 0) every corner's is below 0 (the largest -176.0 ps, esmaj3pl_1's setup at ff
 # -40 C).  1.25 leaves 0.14 of the Liberty figure on top of the worst measured.  So that a
-# cell's own figures set where its inputs first move in ngspice: tspc 26 ps, sa 172 ps, pl
-# 668 ps after the edge.
+# cell's own figures set where its inputs first move in ngspice (with the Liberty files of
+# the build reports/characterization_cost.md names: tspc 26 ps, sa 172 ps, pl 670 ps after
+# the edge).
 CORNER_SCALE = 1.25
 # No sample within this time after a rising CLK edge, so that Q has settled: the slowest
 # clock-to-Q under these stimuli (50 ps edges, 5 fF on Q) is esmaj3pl_1's, 0.83 ns at ss

@@ -51,8 +51,8 @@ table holds a row.
 | tspc-hold-ff125:esth211tspc_2 | state kept at ff 125 C with the clock held at the stated limit (datasheet row 'State kept at ff 125 C', ns held; CI measures it again) | held >= half the period at the minimum clock frequency | esth211tspc_2 not built |
 | tspc-min-clock:esmaj5tspc_2 | TSPC minimum clock frequency in the datasheet | reported (MHz) | esmaj5tspc_2 not built |
 | tspc-hold-ff125:esmaj5tspc_2 | state kept at ff 125 C with the clock held at the stated limit (datasheet row 'State kept at ff 125 C', ns held; CI measures it again) | held >= half the period at the minimum clock frequency | esmaj5tspc_2 not built |
-| pl-pulse:esmaj3pl_1 | pulse wider than the latch write time at ss -40 C and ss 125 C, narrower than the hold budget (fastest driver's clock-to-Q) at ff 125 C | every margin > 0 | margin +59.1 ps at ss (pulse - write, worse corner), -155.4 ps at ff 125 C (budget - pulse) |
-| pl-liberty-hold:esmaj3pl_1 | the cell's own Liberty hold at ff 125 C covers its pulse (STA guards the race) | smallest hold >= widest pulse at ff 125 C | no ff 125 C Liberty (pulse 219.2 ps) |
+| pl-pulse:esmaj3pl_1 | pulse wider than the latch write time at ss -40 C and ss 125 C, narrower than the hold budget (fastest driver's clock-to-Q) at ff 125 C | every margin > 0 | margin +59.7 ps at ss (pulse - write, worse corner), -156.1 ps at ff 125 C (budget - pulse) |
+| pl-liberty-hold:esmaj3pl_1 | the cell's own Liberty hold at ff 125 C covers its pulse (STA guards the race) | smallest hold >= widest pulse at ff 125 C | no ff 125 C Liberty (pulse 220.1 ps) |
 | pl-pulse:esmaj5pl_1 | pulse wider than the latch write time at ss -40 C and ss 125 C, narrower than the hold budget (fastest driver's clock-to-Q) at ff 125 C | every margin > 0 | esmaj5pl_1 not built |
 | pl-liberty-hold:esmaj5pl_1 | the cell's own Liberty hold at ff 125 C covers its pulse (STA guards the race) | smallest hold >= widest pulse at ff 125 C | esmaj5pl_1 not built |
 | pl-pulse:esmaj3pl_2 | pulse wider than the latch write time at ss -40 C and ss 125 C, narrower than the hold budget (fastest driver's clock-to-Q) at ff 125 C | every margin > 0 | esmaj3pl_2 not built |

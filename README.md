@@ -64,9 +64,10 @@ that file with those settings). `reports/search_ablation.md`, `step_perturbation
 `estrel/kit.py` at that commit loads the same file with the same settings.
 
 The cells and the kit reference pair are characterized side by side, one worker per core.
-`make library` took 1790 s on 8 cores (commit 4496ee6, with other jobs sharing the cores;
-`reports/characterization_cost.md`: 3110 CPU-s of characterization and check over the four
-DUTs, the pl cell alone 1701 CPU-s and 1706 s of wall time in one worker); `make block` 21 s
+`make library` took 2472 s on 4 cores (the tree of commit 2d3e6d5 with the layout of
+66a7506, with other jobs sharing the cores; `reports/characterization_cost.md`: 4444 CPU-s
+of characterization and check over the four DUTs, the pl cell alone 2358 CPU-s and 2356 s
+of wall time in one worker; at commit 4496ee6 on 8 cores it took 1790 s and 3110 CPU-s); `make block` 21 s
 and 19 CPU-s on 1 core (`/usr/bin/time`, the tree of commit 846dc68). `make test` on 2 cores
 (`taskset -c 0,1`, fresh clone, `../shared` beside it, empty HOME, nothing else running)
 passed in 1880 s at commit 570d40f (`/usr/bin/time` around `.ci/run`: 1900 s with the
@@ -425,8 +426,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    worst setup and the worst hold over every input, data rising and falling, at the table
    points around the stimuli's slews, CLK 10 and 500 ps by data 10 and 50 ps, each taken as
    at least 0; not the whole table, whose 1.5 ns data slew, which no stimulus uses, gives
-   esmaj3sa_1 a hold of 831 ps): hold / setup 20.7 / 528.6 ps for esmaj3tspc_1, 534.0 / 0
-   ps for esmaj3pl_1 (its setup is -214.5 ps), 137.3 / 14.0 ps for esmaj3sa_1. Icarus takes
+   esmaj3sa_1 a hold of 831 ps): hold / setup 20.7 / 530.3 ps for esmaj3tspc_1, 535.8 / 0
+   ps for esmaj3pl_1 (its setup is -215.0 ps), 137.3 / 14.0 ps for esmaj3sa_1 (the Liberty
+   files of the library build named in `reports/characterization_cost.md`). Icarus takes
    that window; ngspice, which also runs at ss -40 C and ss 125 C where there is no Liberty
    yet, takes it times `CORNER_SCALE` = 1.25 (`corner_window`), sized by
    `reports/corner_holds.md` (`python tests/cost/corner_holds.py`, outside CI, the tree of
@@ -439,8 +441,9 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    and the Liberty figure) while it may run on another. Every cell's stimuli
    (`estrel.signoff.sim.stimuli`) are the edge stimulus of its function's vector file (each
    vector captured in turn, 4 ns period; one time step, 1 ps, past the window's hold, with
-   CLK high, the inputs move to inputs of the other result (in Icarus 21, 534 and 138 ps
-   after the edge for tspc, pl and sa; in ngspice 26, 668 and 172 ps), again after CLK
+   CLK high, the inputs move to inputs of the other result (in Icarus 21, 536 and 138 ps
+   after the edge for tspc, pl and sa; in ngspice 26, 670 and 172 ps, from the same Liberty
+   files), again after CLK
    falls, then to the next vector; Q sampled with CLK high, with CLK low and just before
    the next edge; the decoys, with a step before each where it helps, chosen so that every
    pin rises and falls with CLK high and low and Q held at 0 and 1 to inputs of the other

@@ -1,6 +1,6 @@
 # Block report: vote_pipeline
 
-Made by `python -m estrel.build block` at commit 1c2365d80660 on 2 cores, 2026-12-18 09:48 UTC.
+Made by `python -m estrel.build block` at commit a26289f30db9 on 2 cores, 2026-12-18 20:48 UTC.
 
 Written by `python -m estrel.build block` (`estrel/block/report.py`) from the flow's own result (`build/block/result.json`, the derate proof of `build/block/sta.log`), only when the block is clean. CI (`tests/test_block.py`, stage 2) makes it again from its own run and compares it with this file line by line, the run line left out: words equal, integers exact, other numbers within 1 % or one unit of their last printed digit.
 
@@ -12,8 +12,8 @@ Written by `python -m estrel.build block` (`estrel/block/report.py`) from the fl
 | block | vote_pipeline, WIDTH=8 |
 | constraints | SPEC.md Block sign-off (estrel.block.constraints), corner tt_027C, RC rules rules.openrcx.sky130A.nom.calibre |
 | clock period | 5.0000 ns |
-| setup WNS | 1.7775 ns |
-| shortest period met (period - setup WNS) | 3.2225 ns |
+| setup WNS | 1.7774 ns |
+| shortest period met (period - setup WNS) | 3.2226 ns |
 | setup TNS | 0.0000 ns |
 | hold WNS | 0.1679 ns |
 | hold TNS | 0.0000 ns |
@@ -32,19 +32,19 @@ Written by `python -m estrel.build block` (`estrel/block/report.py`) from the fl
 | points | 20 | 4 |
 | stages | 19 | 3 |
 | cell arcs among them | 9 | 1 |
-| arrival at the end, derated | 3.0172 ns | 0.8603 ns |
-| arrival at the end, plain | 2.8735 ns | 0.9056 ns |
+| arrival at the end, derated | 3.0172 ns | 0.8604 ns |
+| arrival at the end, plain | 2.8735 ns | 0.9057 ns |
 | derated / plain | 1.050000 | 0.950000 |
 | derate | 1.05 | 0.95 |
-| worst stage deviation | 0.2 fs | 0.0 fs |
+| worst stage deviation | 0.1 fs | 0.0 fs |
 | tolerance per stage | 2.0 fs | 2.0 fs |
 
 ## Estrel cells (worst slack, ns)
 
 | cell | instances | setup at its data pins | hold at its data pins | setup through its outputs | hold through its outputs |
 |---|---|---|---|---|---|
-| esmaj3tspc_1 | 3 | 4.1301 | 0.3546 | 3.3875 | 1.2779 |
-| esmaj3pl_1 | 3 | 4.1345 | 0.3608 | 3.0010 | 1.5255 |
+| esmaj3tspc_1 | 3 | 4.1284 | 0.3548 | 3.3872 | 1.2783 |
+| esmaj3pl_1 | 3 | 4.1350 | 0.3594 | 2.9988 | 1.5271 |
 | esmaj3sa_1 | 2 | 4.4363 | 0.1679 | 3.1044 | 1.4224 |
 
 ## Floorplan
