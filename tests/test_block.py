@@ -852,7 +852,9 @@ def test_report_second_reading_catches(block, damage):
     elif damage == "hold WNS +0.6 ps":
         bad = _moved(text, "hold WNS", 0, f"{rpt_hold + 0.0006:.4f} ns")
     elif damage.endswith("(inside)"):
-        bad = _moved(text, "setup WNS", 0, f"{rpt_setup + float(damage.split()[0]) * 1e-3:.4f} ns")
+        # five decimals: sta.rpt's value 0.4 ps off is then a new text even where the
+        # report's own figure already lies 0.4 ps from sta.rpt's (1.7774 against 1.777)
+        bad = _moved(text, "setup WNS", 0, f"{rpt_setup + float(damage.split()[0]) * 1e-3:.5f} ns")
     elif damage == "a cell's setup and hold through its outputs swapped":
         cells = _row(text, cell).strip().strip("|").split("|")
         bad = _moved(_moved(text, cell, 3, cells[4].strip()), cell, 4, cells[3].strip())
