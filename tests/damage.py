@@ -707,6 +707,32 @@ def replace_setup_with_hold(liberty: Path, pin: str, out: Path) -> Path:
     return _write_text(text[:ss] + new + text[se:], liberty, out)
 
 
+def set_constraint_value(liberty: Path, pin: str, timing_type: str, table: str, i: int, j: int,
+                         value_ns: float, out: Path) -> Path:
+    """``pin``'s ``timing_type`` (setup_rising, hold_rising) ``table`` (rise_constraint,
+    fall_constraint) with its value at (index_1 i, index_2 j) set to ``value_ns``: what a
+    characterizer that measured that one point differently would write."""
+    text = Path(liberty).read_text()
+    ps, pe = _pin_span(text, pin, str(liberty))
+    for m in re.finditer(r"\btiming\s*\(\s*\)\s*\{", text[ps:pe]):
+        start, end = _brace_span(text[ps:pe], m)
+        body = text[ps + start:ps + end]
+        if f'"{timing_type}"' not in body:
+            continue
+        t = re.search(rf"\b{table}\s*\([^)]*\)\s*\{{[^}}]*?values\s*\(([^;]*)\);", body)
+        if t is None:
+            break
+        rows = list(re.finditer(r'"([^"]*)"', t.group(1)))
+        cells = rows[i].group(1).split(",") if 0 <= i < len(rows) else []
+        if not 0 <= j < len(cells):
+            raise ValueError(f"{liberty}: {pin} {timing_type} {table} has no point ({i}, {j})")
+        cells[j] = (" " if j else "") + f"{value_ns:.6f}"
+        at = ps + start + t.start(1)
+        return _write_text(text[:at + rows[i].start(1)] + ",".join(cells)
+                           + text[at + rows[i].end(1):], liberty, out)
+    raise ValueError(f"{liberty}: pin {pin} has no {timing_type} {table}")
+
+
 def scale_pin_capacitance(liberty: Path, pin: str, factor: float, out: Path) -> Path:
     """``pin``'s capacitance, rise_capacitance and fall_capacitance times ``factor``."""
     text = Path(liberty).read_text()

@@ -83,6 +83,14 @@ tests/independent/sheet.py:table, number             here: no figures table, gar
 tests/test_independent_bench.py:datasheet_findings   here: figure printed as no number (was       here: one of three figures off, each side;
                                                      skipped: fixed)                              test_datasheet_comparison_turns_at_its_limit
 tests/test_pl_independent.py:printed                 here: row removed, value garbled, unit       test_printed_margin_rows_turn_at_their_limit
+tests/independent/liberty.py:constraint_tables,      test_independent_bench::test_table_points_   test_independent_bench::test_table_points_
+  constraint_points (where setup/hold are tried)     are_read_from_the_liberty: index_1 gone,     are_read_from_the_liberty: one table of
+                                                     values cut, template axes swapped, no        twelve with a fourth data slew adds its
+                                                     tables, no such cell, file cut short         points
+tests/test_independent_bench.py:table_findings       test_independent_bench::test_table_          test_independent_bench::test_table_
+  (setup/hold across the table)                      findings_name_the_one_failing_point: a       findings_name_the_one_failing_point: one
+                                                     point not tried, a claim not tried           claim at one point of two; test_table_
+                                                                                                  tolerance_turns_at_its_limit
 tests/test_pulsed_latch.py:_ps, PulseWindow.proven   here: row removed                            test_proof_turns_at_zero_margin (each corner)
 signoff/xor.py:kit_twins                             here: nothing on a compared layer (fixed),   here: dfxtp_1 with one layer moved 5 nm,
                                                      no such cell                                 for each layer, is no twin (as drawn it is:

@@ -3,21 +3,26 @@
 The bench (tests/independent/) is written apart from estrel.signoff.characterize: its own
 decks and stimuli (kit dfxtp_1 flops launching the data of a clock-to-Q walk over the
 vector file and through each input and edge alone; setup and hold trials just inside and
-just outside each claimed value at every sensitizing assignment; settled pin charge in
-every state; supply energy of a running clock per input vector and per toggling input),
-its own windows and its own reading of the results.  What a cell claims is read as a
-library user reads it: timing and power totals through OpenSTA on a small chain (kit
-dfxtp_1 -> the cell -> a load), plain numbers with liberty-parser
+just outside each claimed value at every sensitizing assignment, at the datasheet's point
+and at points of every setup and hold table read from its own indices (3 x 3: the largest
+data slew at the first CLK slew, the middle of both, the slowest CLK slew at the first data
+slew); settled pin charge in every state; supply energy of a running clock per input
+vector and per toggling input), its own windows and its own reading of the results.  What
+a cell claims is read as a library user reads it: timing and power totals through OpenSTA
+on a small chain (kit dfxtp_1 -> the cell -> a load), plain numbers with liberty-parser
 (estrel.views.libread.figures), datasheet figures from the table.  Tolerances:
 tests/independent/judge.py.
 
 Damaged copies each caught here: Liberty cell_rise and cell_fall swapped; a setup table
 replaced by the hold table; a pin capacitance doubled; the datasheet's clock-only energy
 replaced by the mean of its two cases; rise_power and fall_power swapped; Q transitions
-swapped.  Each tolerance is tried just inside and just past its limit, on both sides, in
-its pure form and on the real figures (capacitance, energy, OpenSTA's power, the setup/hold
-step, the datasheet's printed constraints); each coverage and consistency check is shown
-failing.
+swapped; and planted faults (tests/planted/constraint_data_ramp_*.patch, deliberate test
+bugs applied to a copy of estrel/): a constraint bench whose data ramp is 0.6 x and
+1 / 0.6 x as long as the slew says, its setup at the largest data slew searched by the copy
+and compared as the committed tables are (the unpatched copy passes).  Each tolerance is
+tried just inside and just past its limit, on both sides, in its pure form and on the real
+figures (capacitance, energy, OpenSTA's power, the setup/hold step, the datasheet's printed
+constraints); each coverage and consistency check is shown failing.
 """
 from __future__ import annotations
 
@@ -75,16 +80,30 @@ def liberty_points(name: str) -> list[tuple[float, float]]:
     return [(s0, DATASHEET_LOADS[0]), (s0, DATASHEET_LOADS[1]), (max(CFG.clk_slews), cmax)]
 
 
-# The second table point the setup/hold claims are tried at: the slowest CLK slew with the
-# datasheet's data slew (a slow CLK ramp is where a bench's frame goes wrong first: a
-# characterizer that read Q before its first pulse had settled claimed 1.27 ns setups there)
-SLOW_POINT = (max(CFG.constraint_clk_slews), CFG.data_slews[0])
+DATASHEET_POINT = (CFG.constraint_clk_slews[0], CFG.data_slews[0])
+
+
+def same_point(a: tuple[float, float], b: tuple[float, float]) -> bool:
+    """Two (CLK slew, data slew) points alike to 1 fs (the Liberty's ns to 6 decimals)."""
+    return all(abs(x - y) < 1e-15 for x, y in zip(a, b))
+
+
+def table_points(name: str, liberty: Path | None = None) -> list[tuple[float, float]]:
+    """Where the setup and hold tables of ``name`` are compared with the bench besides the
+    datasheet's point (whose trials are those of the datasheet's conditions): the points
+    independent/liberty.py:constraint_points reads from the Liberty's own indices (3 x 3:
+    the largest data slew at the first CLK slew, the middle of both, the slowest CLK slew
+    at the first data slew: a slow CLK ramp is where a bench's frame goes wrong first, a
+    characterizer that read Q before its first pulse had settled claimed 1.27 ns setups
+    there; a data ramp made 0.6 x as long moved values by up to 313 ps at the largest data
+    slew and by 3.3 ps at the first)."""
+    return [pt for pt in L.constraint_points(liberty or cell_lib(name), name)
+            if not same_point(pt, DATASHEET_POINT)]
 
 
 def conditions(period: float) -> dict[str, float]:
-    return {"constraint_clk_slew": CFG.constraint_clk_slews[0],
-            "constraint_data_slew": CFG.data_slews[0], "constraint_load": CFG.constraint_load,
-            "slow_clk_slew": SLOW_POINT[0], "slow_data_slew": SLOW_POINT[1],
+    return {"constraint_clk_slew": DATASHEET_POINT[0],
+            "constraint_data_slew": DATASHEET_POINT[1], "constraint_load": CFG.constraint_load,
             "watch": CFG.watch, "pushout": CFG.pushout, "energy_period": period,
             "energy_clk_slew": CFG.energy_clk_slew, "energy_data_slew": CFG.energy_data_slew,
             "energy_load": CFG.energy_load}
@@ -105,8 +124,7 @@ def period_of(name: str, col: str) -> float:
 
 
 def predict(name: str, liberty: Path, folder: Path,
-            constraint_point: tuple[float, float] = (CFG.constraint_clk_slews[0],
-                                                     CFG.data_slews[0])) -> STA.Predictions:
+            constraint_point: tuple[float, float] = DATASHEET_POINT) -> STA.Predictions:
     return STA.predict(name, CELL[name].inputs, liberty, folder, liberty_points(name),
                        *constraint_point, CFG.constraint_load,
                        period_of(name, name), CFG.energy_clk_slew, CFG.energy_load)
@@ -139,11 +157,16 @@ def predictions() -> dict[str, STA.Predictions]:
     return {n: predict(n, cell_lib(n), workdir("independent", "sta", n)) for n in NAMES}
 
 
+def point_folder(pt: tuple[float, float]) -> str:
+    return f"clk{pt[0] * 1e12:.0f}ps_data{pt[1] * 1e12:.0f}ps"
+
+
 @pytest.fixture(scope="module")
-def slow_predictions() -> dict[str, STA.Predictions]:
-    """OpenSTA's reading of each cell's Liberty with the clock at the slowest table slew."""
-    return {n: predict(n, cell_lib(n), workdir("independent", "sta_slow", n), SLOW_POINT)
-            for n in NAMES}
+def table_predictions() -> dict[str, dict[tuple[float, float], STA.Predictions]]:
+    """OpenSTA's reading of each cell's Liberty at each of its table points."""
+    return {n: {pt: predict(n, cell_lib(n), workdir("independent", "sta_table", n,
+                                                    point_folder(pt)), pt)
+                for pt in table_points(n)} for n in NAMES}
 
 
 def kit_pair_claims() -> dict[tuple[str, str, str], float]:
@@ -161,14 +184,14 @@ def duts(netlists) -> dict[str, B.Dut]:
 
 
 @pytest.fixture(scope="module")
-def measured(duts, netlists, predictions, slow_predictions) -> dict[str, ind.Measured]:
+def measured(duts, netlists, predictions, table_predictions) -> dict[str, ind.Measured]:
     specs = []
     for n in NAMES:
         cell = CELL[n]
         vectors = ind.walk_vectors(duts[n], ind.read_vectors(vectors_file(cell.fn), len(cell.inputs)))
         specs.append(ind.Spec(duts[n], vectors, liberty_points(n), predictions[n].constraint,
                               conditions(period_of(n, n)), workdir("independent", "bench", n),
-                              slow_predictions[n].constraint))
+                              {pt: pr.constraint for pt, pr in table_predictions[n].items()}))
     specs.append(ind.Spec(duts[REF], ind.walk_vectors(duts[REF], ind.read_vectors(
                               vectors_file(CELL[NAMES[0]].fn), 3)),
                           [(min(CFG.clk_slews), c) for c in DATASHEET_LOADS], kit_pair_claims(),
@@ -356,32 +379,62 @@ def test_clock_to_q_and_slew_match_opensta(name, measured, predictions):
     assert [str(f) for f in delay_findings(measured[name], predictions[name], log=True)] == []
 
 
+def point_label(pt: tuple[float, float]) -> str:
+    return f"CLK slew {pt[0] * 1e12:.0f} ps, data slew {pt[1] * 1e12:.0f} ps"
+
+
+def table_findings(trials: dict, claims: dict) -> list[str]:
+    """The claims at each table point (point -> (pin, kind, edge) -> s) against the trials
+    run there (point -> [TrialResult]): a claim that does not hold, a point not tried and a
+    claim not tried are each a finding."""
+    out = []
+    for pt, cl in claims.items():
+        if pt not in trials:
+            out.append(f"{point_label(pt)}: not tried")
+            continue
+        verdicts = ind.claim_verdicts(trials[pt])
+        out += [f"{point_label(pt)}: {k} not tried" for k in cl if k not in verdicts]
+        out += [f"{point_label(pt)}: {f}" for f in constraint_findings(trials[pt])]
+    return out
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_setup_and_hold_claims_hold_at_the_slowest_clock(name, measured, slow_predictions):
-    """The same at the table's slowest CLK slew (1.5 ns) with the datasheet's data slew: every
-    value OpenSTA takes from the Liberty there, 5 ps inside passes at every assignment, 5 ps
-    outside fails at one."""
-    for k, (ins, outs) in ind.claim_verdicts(measured[name].slow_trials).items():
-        print(f"{name} {k} at CLK slew {SLOW_POINT[0] * 1e9:g} ns: claim "
-              f"{slow_predictions[name].constraint[k] * 1e12:.1f} ps, 5 ps inside {ins}, "
-              f"5 ps outside {outs}")
-    assert constraint_findings(measured[name].slow_trials) == []
-    assert ({k for k in ind.claim_verdicts(measured[name].slow_trials)}
-            == set(slow_predictions[name].constraint))
+def test_setup_and_hold_claims_hold_across_the_table(name, measured, table_predictions):
+    """Every setup and hold table (each input, setup and hold, data rising and falling) at
+    the points read from the Liberty's own indices besides the datasheet's (3 x 3: the largest
+    data slew at the first CLK slew, the middle of both axes, the slowest CLK slew at the
+    first data slew): every value OpenSTA takes from the Liberty there, 5 ps inside passes at
+    every assignment, 5 ps outside fails at one."""
+    claims = {pt: pr.constraint for pt, pr in table_predictions[name].items()}
+    for pt, res in measured[name].table_trials.items():
+        for k, (ins, outs) in ind.claim_verdicts(res).items():
+            print(f"{name} {k} at {point_label(pt)}: claim {claims[pt][k] * 1e12:.2f} ps, "
+                  f"5 ps inside {ins}, 5 ps outside {outs}")
+    index = L.constraint_tables(cell_lib(name), name)
+    largest_data = {tab.index_2[-1] * 1e-9 for tab in index.values()}
+    middle_clk = {x * 1e-9 for tab in index.values() for x in tab.index_1[1:-1]}
+    assert any(pt[1] in largest_data for pt in claims) and any(pt[0] in middle_clk for pt in claims)
+    assert table_findings(measured[name].table_trials, claims) == []
 
 
-def test_slow_clock_trials_catch_a_value_read_off_the_first_pulse(duts, slow_predictions,
+def slowest_point(name: str) -> tuple[float, float]:
+    """The table point with the slowest CLK slew (at the first data slew)."""
+    return max(table_points(name), key=lambda pt: (pt[0], -pt[1]))
+
+
+def test_slow_clock_trials_catch_a_value_read_off_the_first_pulse(duts, table_predictions,
                                                                   tmp_path):
     """esmaj3tspc_1's setup of A with D falling at the slowest CLK slew, claimed at what a
     characterizer that read Q before its first pulse had settled gave (1265.6 ps, against
     the committed value's few hundred): 5 ps outside that claim fails nowhere, so the trials
     report it; at the committed value they do not."""
     name, key = "esmaj3tspc_1", ("A", "setup", "fall")
-    good = slow_predictions[name].constraint[key]
+    pt = slowest_point(name)
+    good = table_predictions[name][pt].constraint[key]
     assert good < 1.0e-9
     for claim, caught in ((good, False), (1265.6e-12, True)):
         res = B.constraint_trials(duts[name], ind.claim_trials(duts[name], {key: claim}),
-                                  tmp_path / f"c{claim * 1e12:.0f}", *SLOW_POINT,
+                                  tmp_path / f"c{claim * 1e12:.0f}", *pt,
                                   CFG.constraint_load, CFG.watch, CFG.pushout)
         assert bool(constraint_findings(res)) is caught, (claim, res)
 
@@ -751,3 +804,238 @@ def test_constraint_step_turns_at_its_limit(duts, predictions):
         return J.constraint_claim_holds([v[k + n]], [v[k - n]])
     assert holds(first - n) and holds(first + n - 1)
     assert not holds(first - n - 1) and not holds(first + n)
+
+
+# ------------------------------------------------------------------ setup/hold across the table
+def test_table_points_are_read_from_the_liberty(tmp_path):
+    """The points come from each table's own index_1 (CLK slew) and index_2 (data slew): on
+    the committed Liberty files the largest data slew at the first CLK slew, the middle of
+    both and the slowest CLK slew at the first data slew; a cell whose one table has other
+    indices adds that table's points; an index removed, the values cut, the template's axes
+    swapped, the tables gone or another cell's name are errors, never fewer points."""
+    for name in NAMES:
+        tabs = L.constraint_tables(cell_lib(name), name)
+        assert len(tabs) == 4 * len(CELL[name].inputs)
+        t = next(iter(tabs.values()))
+        ns = [(t.index_1[i] * 1e-9, t.index_2[j] * 1e-9) for i, j in ((0, 2), (1, 1), (2, 0))]
+        assert table_points(name) == ns
+    name = NAMES[0]
+    text = cell_lib(name).read_text()
+    first = re.search(r'(rise_constraint \("\w+"\) \{\s*)index_1 \(("[^"]*")\);(\s*)'
+                      r'index_2 \(("[^"]*")\);(\s*)values \(([^;]*)\);', text)
+
+    def bad(new: str) -> Path:
+        path = tmp_path / f"bad{len(list(tmp_path.iterdir()))}.lib"
+        path.write_text(new)
+        return path
+
+    def with_table(index_1: str | None, index_2: str, values: str) -> Path:
+        g = first.group
+        i1 = f"index_1 ({index_1});{g(3)}" if index_1 is not None else ""
+        return bad(text[:first.start()] + f"{g(1)}{i1}index_2 ({index_2});{g(5)}values ({values});"
+                   + text[first.end():])
+    # one table with a fourth data slew: its points join the others'
+    four = ", ".join(['"0.1, 0.2, 0.3, 0.4"'] * 3)
+    wide = with_table(first.group(2), '"0.010000, 0.050000, 1.500000, 3.000000"', four)
+    assert (1e-11, 3e-9) in [(round(x, 15), round(y, 15)) for x, y in table_points(name, wide)]
+    assert L.constraint_tables(wide, name)[("A", "setup", "rise")].index_2[-1] == 3.0
+    for garbled in (with_table(None, first.group(4), first.group(6)),          # index_1 gone
+                    with_table(first.group(2), first.group(4), '"0.1, 0.2, 0.3"'),   # values cut
+                    bad(text.replace('"constrained_pin_transition"', '"related_pin_transition"', 1)
+                        .replace('variable_1 : "related_pin_transition";',
+                                 'variable_1 : "constrained_pin_transition";', 1)),  # axes swapped
+                    bad(text.replace('"setup_rising"', '"combinational"')
+                        .replace('"hold_rising"', '"combinational"'))):            # no tables
+        with pytest.raises(ValueError):
+            table_points(name, garbled)
+    with pytest.raises(ValueError):
+        L.constraint_points(cell_lib(name), "no_such_cell")
+    with pytest.raises(Exception):
+        L.constraint_points(bad(text[:len(text) // 2]), name)                   # cut short
+
+
+def test_grid_points_cover_every_index():
+    """Any table size: the first point and an anti-diagonal that tries every CLK slew and
+    every data slew."""
+    for n1 in range(1, 6):
+        for n2 in range(1, 6):
+            pts = L.grid_points(n1, n2)
+            assert pts[0] == (0, 0) and len(set(pts)) == len(pts)
+            assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(n2))
+            assert (0, n2 - 1) in pts and (n1 - 1, 0) in pts
+    assert L.grid_points(3, 3) == [(0, 0), (0, 2), (1, 1), (2, 0)]
+
+
+def synthetic_results(claims: dict, bounds: dict) -> list[B.TrialResult]:
+    """The trials of ``claims`` judged by a pass mark with a known boundary per (pin, kind,
+    edge) and assignment (bounds: key -> [boundary of each sensitizing assignment]): a run
+    passes at an offset at or above its boundary."""
+    dut = B.Dut("synthetic", (), CELL[NAMES[0]].fn)
+    out = []
+    for t in ind.claim_trials(dut, claims):
+        k = [tuple(sorted(lv.items())) for lv in dut.fn.sensitizations(t.pin)].index(t.levels)
+        ok = t.offset >= bounds[(t.pin, t.kind, t.edge)][k] - 1e-18
+        out.append(B.TrialResult(t, 1e-10, False, None, 1.1e-10, ok))
+    return out
+
+
+@pytest.mark.parametrize("moved,ok", [(-4.99, True), (4.99, True), (0.0, True),
+                                      (-5.01, False), (5.01, False)])
+def test_table_tolerance_turns_at_its_limit(moved, ok):
+    """The tolerance of a setup or hold claim is 5 ps of its boundary, either way: a claim
+    4.99 ps below the worst assignment's boundary (run 5 ps inside, just passes) or above it
+    (5 ps outside just fails) holds, 5.01 ps either way does not; the other assignment's
+    boundary lies 20 ps lower (its easier value, a min for the max, is caught)."""
+    ps = 1e-12
+    key = ("A", "hold", "rise")
+    bounds = {key: [400 * ps, 420 * ps]}
+    res = synthetic_results({key: (420 + moved) * ps}, bounds)
+    assert (constraint_findings(res) == []) is ok
+    assert constraint_findings(synthetic_results({key: 400 * ps}, bounds)) != []
+
+
+def test_table_findings_name_the_one_failing_point():
+    """Two points of two claims each: one claim at one point off by 6 ps is the one finding;
+    a point or a claim not tried is a finding too."""
+    ps = 1e-12
+    keys = [("A", "setup", "rise"), ("B", "hold", "fall")]
+    bounds = {k: [100 * ps, 90 * ps] for k in keys}
+    pts = [(1e-11, 1.5e-9), (5e-10, 5e-11)]
+    claims = {pt: {k: 100 * ps for k in keys} for pt in pts}
+    trials = {pt: synthetic_results(claims[pt], bounds) for pt in pts}
+    assert table_findings(trials, claims) == []
+    off = {pt: dict(c) for pt, c in claims.items()}
+    off[pts[1]][keys[1]] = 94 * ps
+    trials_off = {**trials, pts[1]: synthetic_results(off[pts[1]], bounds)}
+    found = table_findings(trials_off, off)
+    assert len(found) == 1 and found[0].startswith(point_label(pts[1])) and "'B'" in found[0]
+    assert table_findings({pts[0]: trials[pts[0]]}, claims) == [f"{point_label(pts[1])}: not tried"]
+    part = {pts[0]: synthetic_results({keys[0]: 100 * ps}, bounds), pts[1]: trials[pts[1]]}
+    assert table_findings(part, claims) == [f"{point_label(pts[0])}: {keys[1]} not tried"]
+
+
+FORBIDDEN_IN_THE_BENCH = ("estrel.signoff.constraint", "estrel.signoff.characterize",
+                          "estrel.signoff.characterize_cell", "estrel.signoff.sim")
+
+
+def characterizer_imports(source: str) -> list[str]:
+    """The modules of the characterizer (its search, bench and session) a source imports."""
+    import ast
+    found = []
+    for node in ast.walk(ast.parse(source)):
+        names = ([a.name for a in node.names] if isinstance(node, ast.Import) else
+                 [node.module or ""] if isinstance(node, ast.ImportFrom) else [])
+        found += [n for n in names if n.startswith(FORBIDDEN_IN_THE_BENCH)]
+    return found
+
+
+def test_the_bench_imports_no_characterizer():
+    """tests/independent/ is written apart from the characterizer: none of its modules
+    imports the constraint search or bench, the characterization bench or its session (a
+    module that did would be found)."""
+    bench = Path(ind.__file__).parent
+    for path in sorted(bench.glob("*.py")):
+        assert characterizer_imports(path.read_text()) == [], path
+    assert characterizer_imports("from estrel.signoff.constraint import Arc\n") == \
+        ["estrel.signoff.constraint"]
+    assert characterizer_imports("import estrel.signoff.sim as s\n") == ["estrel.signoff.sim"]
+
+
+# ------------------------------------------------------------------ planted data-ramp faults
+PLANTED = Path(__file__).parent / "planted"
+# the characterizer's search of one setup value, run by a copy of estrel/
+SEARCH_SCRIPT = (
+    "import json, sys\n"
+    "from pathlib import Path\n"
+    "from estrel.cells import library\n"
+    "from estrel.signoff.characterize import CharConfig, constraint_brackets\n"
+    "from estrel.signoff.constraint import SearchPlan\n"
+    "from estrel.signoff.sim import Dut\n"
+    "netlist, name, pin, timing_type, table, clk_slew, data_slew, folder = sys.argv[1:]\n"
+    "cell = next(c for c in library() if c.name == name)\n"
+    "cfg = CharConfig()\n"
+    "i = [abs(s - float(clk_slew)) < 1e-15 for s in cfg.constraint_clk_slews].index(True)\n"
+    "j = [abs(s - float(data_slew)) < 1e-15 for s in cfg.data_slews].index(True)\n"
+    "dut = Dut.from_netlist(Path(netlist), name, cell.inputs)\n"
+    "br, = constraint_brackets(dut, cell.fn, [(pin, timing_type, table, i, j, 0.0)],\n"
+    "                          folder=Path(folder), plan=SearchPlan())\n"
+    "print(json.dumps({'value': br.value, 'ok': br.ok}))\n")
+
+
+def data_ramp_arc(name: str) -> tuple[tuple[str, str, str], tuple[float, float], tuple[int, int]]:
+    """Where a fault of the characterizer's data ramp shows most: the table point of the
+    largest data slew among those tried, and the setup table that moves most between the
+    first and that data slew at its CLK slew (key, point, (i, j))."""
+    tabs = L.constraint_tables(cell_lib(name), name)
+    pts = table_points(name)
+    pt = max(pts, key=lambda p: (p[1], -p[0]))
+    best = None
+    for key, t in tabs.items():
+        if key[1] != "setup":
+            continue
+        i = [abs(x * 1e-9 - pt[0]) < 1e-15 for x in t.index_1].index(True)
+        j = [abs(x * 1e-9 - pt[1]) < 1e-15 for x in t.index_2].index(True)
+        move = abs(t.values[i][j] - t.values[i][0])
+        if best is None or move > best[0]:
+            best = (move, key, (i, j))
+    return best[1], pt, best[2]
+
+
+def searched_by_a_copy(patch: Path | None, netlist: Path, name: str, key: tuple[str, str, str],
+                       pt: tuple[float, float], out: Path) -> float:
+    """The setup value at ``pt`` of ``key`` as a copy of estrel/ with ``patch`` applied
+    (None: unpatched) searches it (estrel.signoff.constraint's search and bracket check in a
+    process of its own), in s."""
+    import json
+    import subprocess
+    import sys
+    from estrel import REPO
+    copy = out / "src"
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(REPO / "estrel", copy / "estrel", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        assert patch.read_text().startswith("Deliberate test bug"), patch
+        done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                              cwd=copy, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    pin, kind, edge = key
+    env = dict(os.environ, PYTHONPATH=str(copy), PYTHONDONTWRITEBYTECODE="1",
+               ESTREL_BUILD=str(out / "build"))
+    done = subprocess.run([sys.executable, "-c", SEARCH_SCRIPT, str(netlist), name, pin,
+                           f"{kind}_rising", f"{edge}_constraint", repr(pt[0]), repr(pt[1]),
+                           str(out / "search")], env=env, capture_output=True, text=True, cwd=out)
+    assert done.returncode == 0, done.stderr[-2000:]
+    got = json.loads(done.stdout.strip().splitlines()[-1])
+    assert got["ok"], got            # the copy's own bracket check holds its value
+    return got["value"]
+
+
+@pytest.mark.parametrize("patch,caught", [(None, False), ("constraint_data_ramp_short", True),
+                                          ("constraint_data_ramp_long", True)],
+                         ids=["unpatched", "ramp 0.6 x", "ramp 1 / 0.6 x"])
+def test_planted_data_ramp_fault_is_caught(patch, caught, duts, netlists, tmp_path):
+    """A copy of estrel/ whose constraint bench drives the data pin with 0.6 x (or 1 / 0.6 x)
+    the tabled slew (tests/planted/constraint_data_ramp_*.patch, deliberate test bugs)
+    searches the first cell's setup at the table point of the largest data slew, where its
+    data ramp's fault shows most; the value, written into a copy of the committed Liberty, is
+    read by OpenSTA and tried as every committed value is: the comparison fails.  The copy
+    unpatched gives the committed value again (within the bracket check's 0.5 ps) and passes."""
+    from damage import set_constraint_value
+    name = NAMES[0]
+    key, pt, (i, j) = data_ramp_arc(name)
+    value = searched_by_a_copy(PLANTED / f"{patch}.patch" if patch else None, netlists[name],
+                               name, key, pt, tmp_path)
+    committed = L.constraint_tables(cell_lib(name), name)[key].values[i][j] * 1e-9
+    print(f"{name} {key} at {point_label(pt)}: committed {committed * 1e12:.2f} ps, "
+          f"{patch or 'unpatched'} copy {value * 1e12:.2f} ps")
+    if not caught:
+        assert abs(value - committed) <= CFG.check_bracket
+    pin, kind, edge = key
+    lib = set_constraint_value(cell_lib(name), pin, f"{kind}_rising", f"{edge}_constraint", i, j,
+                               value * 1e9, tmp_path / "copy.lib")
+    claim = predict(name, lib, tmp_path / "sta", pt).constraint[key]
+    res = B.constraint_trials(duts[name], ind.claim_trials(duts[name], {key: claim}),
+                              tmp_path / "trials", *pt, CFG.constraint_load, CFG.watch, CFG.pushout)
+    for k, (ins, outs) in ind.claim_verdicts(res).items():
+        print(f"  claim {claim * 1e12:.2f} ps: 5 ps inside {ins}, 5 ps outside {outs}")
+    assert bool(table_findings({pt: res}, {pt: {key: claim}})) is caught

@@ -33,7 +33,8 @@ class Measured:
     trials: list                # [TrialResult] at the claims
     caps: list                  # [CapResult]
     energy: B.EnergyResult
-    slow_trials: list = field(default_factory=list)   # at the claims at the slowest CLK slew
+    # (CLK slew, data slew) -> [TrialResult] at the claims at the tables' other points
+    table_trials: dict = field(default_factory=dict)
 
     def worst_edge(self, point, q_rising: bool) -> B.Edge:
         return max((e for e in self.walk[point] if e.q_rising == q_rising), key=lambda e: e.delay)
@@ -99,15 +100,16 @@ def read_vectors(path: Path, n: int) -> list[tuple[int, ...]]:
 class Spec:
     """What to measure of one DUT: the walk's vectors and (CLK slew, load) points, the
     claimed setup/hold times to try, the datasheet's conditions (constraint CLK and data
-    slew and load, watch, push-out; energy period, slews and load), a folder."""
+    slew and load, watch, push-out; energy period, slews and load), a folder; and the claims
+    at the setup/hold tables' other points, by (CLK slew, data slew)."""
     dut: B.Dut
     vectors: Sequence[tuple[int, ...]]
     points: Sequence[tuple[float, float]]
     claims: Mapping[tuple[str, str, str], float]
     cond: Mapping[str, float]
     folder: Path
-    # claims at the table's slowest CLK slew (cond "slow_clk_slew", "slow_data_slew")
-    slow_claims: Mapping[tuple[str, str, str], float] | None = None
+    table_claims: Mapping[tuple[float, float], Mapping[tuple[str, str, str], float]] = \
+        field(default_factory=dict)
 
 
 def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str = "tt",
@@ -132,11 +134,12 @@ def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str 
                 sp.dut, claim_trials(sp.dut, sp.claims), f / "trials", c["constraint_clk_slew"],
                 c["constraint_data_slew"], c["constraint_load"], c["watch"], c["pushout"],
                 corner, temp))),
-            *([(sp, "slow trials", job(sp, "setup and hold trials at the slowest CLK slew",
-                                       lambda sp=sp, c=c, f=f: B.constraint_trials(
-                sp.dut, claim_trials(sp.dut, sp.slow_claims), f / "slow_trials",
-                c["slow_clk_slew"], c["slow_data_slew"], c["constraint_load"], c["watch"],
-                c["pushout"], corner, temp)))] if sp.slow_claims else []),
+            *[(sp, ("table trials", pt), job(
+                sp, f"setup and hold trials at CLK slew {pt[0]:.3g} s, data slew {pt[1]:.3g} s",
+                lambda sp=sp, c=c, f=f, pt=pt, k=k: B.constraint_trials(
+                    sp.dut, claim_trials(sp.dut, sp.table_claims[pt]), f / f"table_trials_{k}",
+                    pt[0], pt[1], c["constraint_load"], c["watch"], c["pushout"], corner, temp)))
+              for k, pt in enumerate(sp.table_claims)],
             (sp, "walk", job(sp, "clock-to-Q walk", lambda sp=sp, f=f: B.walk_clock_to_q(
                 sp.dut, dff, sp.vectors, sp.points, f / "walk", corner, temp))),
             (sp, "caps", job(sp, "capacitances", lambda sp=sp, f=f: B.capacitances(
@@ -152,5 +155,6 @@ def measure_all(specs: Sequence[Spec], dff: Path, workers: int = 2, corner: str 
             res.setdefault(sp.dut.name, {})[what] = fut.result()
     return {sp.dut.name: Measured(sp.dut, res[sp.dut.name]["walk"], res[sp.dut.name]["trials"],
                                   res[sp.dut.name]["caps"], res[sp.dut.name]["energy"],
-                                  res[sp.dut.name].get("slow trials", []))
+                                  {pt: res[sp.dut.name][("table trials", pt)]
+                                   for pt in sp.table_claims})
             for sp in specs}

@@ -35,6 +35,13 @@ KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"
 # Time step of the setup and hold trials: a trial's verdict turns on a 10 % push-out of a
 # clock-to-Q of 80-500 ps, judged 5 ps from the claim; 5 ps steps move clock-to-Q by < 0.2 ps.
 TRIAL_STEP = 5e-12
+# The datasheet's setup and hold runs ("How each figure is measured"): after the Q-setting
+# pulse nothing moves for QUIET; the reference's data settles REF_SETTLE before the CLK ramp
+# begins; a hold run's data sits at the captured value HOLD_SETTLE before the CLK ramp and
+# its own leaving ramp begin.
+QUIET = 1e-9
+REF_SETTLE = 2e-9
+HOLD_SETTLE = 1e-9
 
 
 def ramp(slew: float) -> float:
@@ -236,24 +243,44 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
     reaches the captured value within (1 + pushout) x the reference clock-to-Q and stays on
     that side (never crossing 50 % back) until the next rising CLK edge ``watch`` later.
 
-    CLK of every copy, at the CLK slew given: a first rising edge at 1 ns that sets Q to the
-    opposite value, high 1 ns, the edge under test at 4 ns, CLK falling half-way to the next
-    rising edge at 4 ns + watch; where a slow CLK ramp needs it (the 1.5 ns slew: a 2.5 ns
-    ramp), the first edge later, its high time a ramp and 0.2 ns, the edge under test 1.5 ns
-    after that pulse and the next rising edge more than ``watch`` later.  Q is read from
-    the start of the edge's ramp or later, once the first pulse has settled.
+    Each copy has a CLK of its own and is framed as the datasheet defines its runs ("How
+    each figure is measured", Setup, Hold), times being 50 % points and rc, rd the full CLK
+    and data ramps (a 20-80 % slew s is a ramp of s / 0.6):
+
+    * CLK, at the CLK slew given: a first rising edge at e1 (1 ns, later for a slow ramp)
+      that sets Q to the opposite value, high 1 ns (a ramp and 0.2 ns for a slow one), then
+      :data:`QUIET` with nothing moving (the sa cell's precharge); the edge under test at e2,
+      CLK falling half-way to the next rising edge ``watch`` later;
+    * the reference: the data's ramp ends :data:`REF_SETTLE` before the CLK ramp under test
+      begins;
+    * setup: the data changes to the value Q must take at e2 - offset;
+    * hold: the data's ramp to the captured value ends :data:`HOLD_SETTLE` before the CLK
+      ramp and before its own leaving ramp begin, and it leaves at e2 + offset;
+    * e2 as early as that allows with no data ramp beginning before the quiet time has
+      passed ("placed as early as they can be"): the time from the first pulse to the edge
+      follows the copy's own offset and data slew, as in the datasheet's runs.  A CLK shared
+      by the deck, placed for its reference, gave the hold copies at a 1.5 ns data slew a
+      longer quiet time, and the pl cell's holds there grow with it (B, D rising: 415.9 ps
+      at 1 ns, 420 to 424 ps at 2 ns, 428 to 432 ps at 5 ns; runs of the characterizer's
+      ConstraintBench with its quiet time changed, outside CI, on the tree of 631b0f6 with
+      this bench's changes, 1 core).
+
+    Q is read from the start of the edge's ramp or later, once the first pulse has settled.
     """
     rc, rd = ramp(clk_slew), ramp(data_slew)
     e1 = max(1e-9, rc / 2 + 0.2e-9)
     high = max(1e-9, rc + 0.2e-9)
-    e2 = max(4e-9, e1 + high + rc + 1.5e-9)
+    free = e1 + high + rc / 2 + QUIET          # the first data ramp may begin here
     watch = max(watch, 2 * rc + 1e-9)
-    e3 = e2 + watch
-    clk = S.pwl([(0, 0), (e1 - rc / 2, 0), (e1 + rc / 2, VDD), (e1 + high - rc / 2, VDD),
-                 (e1 + high + rc / 2, 0), (e2 - rc / 2, 0), (e2 + rc / 2, VDD),
-                 (e2 + watch / 2 - rc / 2, VDD), (e2 + watch / 2 + rc / 2, 0),
-                 (e3 - rc / 2, 0), (e3 + rc / 2, VDD)])
-    body = supplies() + [f"vclk clk 0 {clk}"]
+
+    def edge_under_test(t: Trial | None) -> float:
+        if t is None:                           # the reference's ramp after the quiet time
+            return free + rd + REF_SETTLE + rc / 2
+        if t.kind == "setup":
+            return free + max(rc / 2, rd / 2 + t.offset)
+        return free + rd + HOLD_SETTLE + max(rc / 2, rd / 2 - t.offset)
+
+    body = supplies()
     refs: dict[tuple, int] = {}
     copies: list[tuple[str, Trial | None, tuple]] = []
     for t in trials:
@@ -262,22 +289,34 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
             refs[key] = len(copies)
             copies.append(("ref", None, key))
         copies.append(("trial", t, key))
-    ctl = [f"tran {TRIAL_STEP:g} {e3 + 0.02e-9:.6g} 0 {TRIAL_STEP:g}"]
+    tstop = max(edge_under_test(t) for _, t, _ in copies) + watch + 0.02e-9
+    # where each copy's next rising edge begins: Q crossing back counts before it only (the
+    # deck runs on to the latest copy's next edge)
+    next_edge: list[float] = []
+    ctl = [f"tran {TRIAL_STEP:g} {tstop:.6g} 0 {TRIAL_STEP:g}"]
     for j, (kind, t, key) in enumerate(copies):
         pin, levels, cap = key
         pre = f"k{j}_"
         old = 1 - cap
-        if kind == "ref":    # the data settled 2 ns before the CLK ramp begins
-            seq = [(old, None), (cap, min(e2 - 2e-9, e2 - rc / 2 - 2e-9 - rd / 2 + 20e-12))]
+        e2 = edge_under_test(t)
+        e3 = e2 + watch
+        next_edge.append(e3 - rc / 2)
+        body.append(f"v{pre}clk {pre}clk 0 " + S.pwl(
+            [(0, 0), (e1 - rc / 2, 0), (e1 + rc / 2, VDD), (e1 + high - rc / 2, VDD),
+             (e1 + high + rc / 2, 0), (e2 - rc / 2, 0), (e2 + rc / 2, VDD),
+             (e2 + watch / 2 - rc / 2, VDD), (e2 + watch / 2 + rc / 2, 0),
+             (e3 - rc / 2, 0), (e3 + rc / 2, VDD)]))
+        if kind == "ref":
+            seq = [(old, None), (cap, e2 - rc / 2 - REF_SETTLE - rd / 2)]
         elif t.kind == "setup":
             seq = [(old, None), (cap, e2 - t.offset)]
-        else:   # hold: the captured value from 1.5 ns after e1 (or after a slow first
-            # pulse), leaves at e2 + offset
-            seq = [(old, None), (cap, max(e1 + 1.5e-9, e1 + high + rc / 2 + 0.4e-9)),
-                   (old, e2 + t.offset)]
-        if seq[-1][1] - rd / 2 < e1 + 0.6e-9 or (len(seq) == 3 and seq[2][1] - seq[1][1] < rd):
+        else:
+            leave = e2 + t.offset
+            arrive = min(e2 - rc / 2, leave - rd / 2) - HOLD_SETTLE - rd / 2
+            seq = [(old, None), (cap, arrive), (old, leave)]
+        if seq[1][1] - rd / 2 < free - 1e-15:
             raise ValueError(f"{dut.name}: trial {t} does not fit the bench's clock")
-        nets = {**DUT_SUPPLY, "CLK": "clk", "Q": f"{pre}q"}
+        nets = {**DUT_SUPPLY, "CLK": f"{pre}clk", "Q": f"{pre}q"}
         lv = dict(levels)
         for p in dut.inputs:
             nets[p] = f"{pre}in_{p}"
@@ -290,21 +329,25 @@ def trial_deck(dut: Dut, trials: Sequence[Trial], folder: Path, clk_slew: float,
         body.append(f"c{pre}q {pre}q 0 {load:g}")
         d, back = ("rise", "fall") if cap else ("fall", "rise")
         t0 = max(e2 - rc, e1 + high + rc / 2 + 0.2e-9)
-        ctl += [f"meas tran {pre}d trig v(clk) val={HALF:g} td={t0:.6g} rise=1 "
+        ctl += [f"meas tran {pre}d trig v({pre}clk) val={HALF:g} td={t0:.6g} rise=1 "
                 f"targ v({pre}q) val={HALF:g} td={t0:.6g} {d}=1",
                 f"meas tran {pre}b when v({pre}q)={HALF:g} td={t0:.6g} {back}=1",
                 f"meas tran {pre}e find v({pre}q) at={e3 - rc / 2 - 2e-12:.6g}"]
     v = S.run(folder, S.deck(f"setup and hold trials of {dut.name}", dut.includes, corner, temp,
                              body, ctl), "trials")
+    def went_back(j: int) -> bool:
+        b = v.get(f"k{j}_b")
+        return b is not None and b < next_edge[j]
+
     out = []
     for j, (kind, t, key) in enumerate(copies):
         if kind != "trial":
             continue
         ref = v.get(f"k{refs[key]}_d")
-        if ref is None or v.get(f"k{refs[key]}_b") is not None:
+        if ref is None or went_back(refs[key]):
             raise RuntimeError(f"{dut.name}: reference run of {key} fails; see {folder}/trials.out")
         d, qe = v.get(f"k{j}_d"), v.get(f"k{j}_e")
-        back = v.get(f"k{j}_b") is not None
+        back = went_back(j)
         limit = (1 + pushout) * ref
         right = qe is not None and ((qe > HALF) if t.captured else (qe < HALF))
         out.append(TrialResult(t, d, back, qe, limit,

@@ -12,9 +12,12 @@ prints how much of its allowance each figure uses), and no looser than what must
   by 17 % or more.
 * setup and hold: each claimed value is run 5 ps inside (must pass at every sensitizing
   assignment of the other inputs) and 5 ps outside (must fail at one at least): the claim
-  lies within 5 ps of the worst case.  The bisection's passing end is at most 2.5 ps
-  pessimistic; the sa cell's rise and fall setup differ by 7 ps, its setup and hold by
-  65 ps, the tspc cell's assignments by up to 27 ps.
+  lies within 5 ps of the worst case, at the datasheet's point and at every table point
+  tried (independent/liberty.py:constraint_points).  The bisection's passing end is at most
+  2.5 ps pessimistic; the sa cell's rise and fall setup differ by 7 ps, its setup and hold
+  by 65 ps, the tspc cell's assignments by up to 27 ps; a data ramp 0.6 x as long as the
+  slew says moves esmaj3tspc_1's setup of A with D falling at the largest data slew from
+  814.52 to 661.22 ps, one 1 / 0.6 x as long to 1019.62 ps.
 * capacitance: 1 % or 0.02 fF of the settled charge; the benches agree within 0.4 %; the
   best state instead of the worst is 15 % (CLK of the tspc cell) or more lower.
 * energy: 0.1 % or 0.1 fJ (the floor takes the datasheet's rounding to 0.1 fJ); the benches
