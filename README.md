@@ -102,6 +102,10 @@ paragraph or table names none, it comes from one of these:
   changed, while commit b3cd55c was made (8 cores); the scripts of those runs were not kept;
 * the tspc clock-to-Q 10 ps slower at the 1.5 ns CLK slew with a 20 ps fall of the
   Q-setting pulse: `tests/test_independent_bench.py` while commit c588333 was made (8 cores).
+* the setup/hold values at the independent bench's table points, the planted data-ramp
+  copies' values (663.34, 1022.69 and 817.04 ps) and the esmaj3pl_1 hold finding:
+  `tests/test_independent_bench.py` on commit 957397d (2 cores, `taskset -c 5,6`), the
+  finding's characterizer runs as that paragraph says.
 
 ## Layout of the repository
 
@@ -551,7 +555,15 @@ kit or the flow is missing, then runs four stages, stopping at the first that fa
    bench, Liberty cell_rise and cell_fall swapped, a setup table replaced by the hold table,
    a pin capacitance doubled, the datasheet's clock-only energy replaced by the mean of its
    two cases, rise_power and fall_power swapped, rise_transition and fall_transition
-   swapped.
+   swapped; and planted faults (`tests/planted/constraint_data_ramp_short.patch` and
+   `constraint_data_ramp_long.patch`, deliberate test bugs applied to a copy of `estrel/`):
+   a constraint bench whose data ramp is 0.6 x or 1 / 0.6 x as long as the tabled slew
+   says; the copy searches the first cell's setup at the table point of the largest data
+   slew the bench tries, in the setup table that moves most along the data slew there
+   (esmaj3tspc_1, A, D falling, CLK 10 ps, data 1.5 ns: 663.34 and 1022.69 ps against the
+   committed 817.06 ps), the value is written into a copy of the Liberty, read by OpenSTA and
+   tried as the committed values are, and fails; the copy unpatched gives 817.04 ps and
+   passes (below).
 4. **other cells** (`tests/test_other_cells.py`): every cell that is not a central one.
 
 ### The independent bench
@@ -576,10 +588,21 @@ when they exist), and for the kit pair's datasheet column:
   slowest edge against OpenSTA's `cell_rise` / `cell_fall` delay and its slew against
   `rise_transition` / `fall_transition`, and against the datasheet's rows;
 * **setup and hold trials**: each value OpenSTA takes from the Liberty (every input, data
-  rising and falling, 10 ps CLK and data slew, 5 fF) run 5 ps inside it, which must pass at
-  every sensitizing assignment of the other inputs, and 5 ps outside, which must fail at one
-  (a run passes when Q is captured within 110 % of a reference clock-to-Q and still right at
-  the next rising edge 5 ns later); the kit pair's datasheet values likewise;
+  rising and falling, 5 fF), at the datasheet's point (10 ps CLK and data slew) and at
+  points of every setup and hold table read from that table's own index_1 (CLK slew) and
+  index_2 (data slew) (`tests/independent/liberty.py: constraint_points`: the first point
+  and an anti-diagonal, so every CLK slew and every data slew of the table is tried; on the
+  3 x 3 tables CLK 10 ps with data 1.5 ns, CLK 0.5 ns with data 50 ps, CLK 1.5 ns with data
+  10 ps), run 5 ps inside it, which must pass at every sensitizing assignment of the other
+  inputs, and 5 ps outside, which must fail at one (a run passes when Q is captured within
+  110 % of a reference clock-to-Q and still right at the next rising edge 5 ns later); the
+  kit pair's datasheet values likewise.  Each run is framed as the datasheet defines it,
+  on a CLK of its own: a pulse that sets Q, then 1 ns with nothing moving, the data's ramp
+  s / 0.6 long for a 20-80 % slew s, the reference's data settled 2 ns before the CLK ramp
+  begins, a hold run's data at the captured value 1 ns before the CLK ramp and its own
+  leaving ramp begin, the edge under test as early as these allow (a CLK shared by a deck's
+  copies gave some of them a longer quiet time, which moves the pl cell's holds at the
+  1.5 ns data slew, below);
 * **capacitance**: the settled charge each pin draws over a 50 ps ramp and 2 ns after it
   (the characterizer: 100 ps and 1 ns), in every state (a data pin with CLK low and high and
   the other inputs at every level, CLK at every input vector); the worst against
@@ -602,7 +625,7 @@ that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
 |---|---|---|---|
 | clock-to-Q | 2 % or 2 ps | 1.5 % (kit flops instead of ideal sources on the inputs move the tspc cell's Q rise 1 ps) | rise and fall swapped: 13 % (sa) to 47 % (tspc); the sa cell's fastest input vector (sum 3) instead of its slowest: 10 %, the mean over its vectors: 2.6 %; a factor of 2 |
 | Q transition | 1 % or 1 ps | 0.1 % | rise and fall swapped: 17 % or more |
-| setup, hold | a run 5 ps inside passes at every assignment, 5 ps outside fails at one | the value, within 0.14 ps on the safe side of its boundary | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2 |
+| setup, hold (every table at the datasheet's point and its `constraint_points`) | a run 5 ps inside passes at every assignment, 5 ps outside fails at one: the claim within 5 ps of the worst assignment's boundary either way | the value, within 0.14 ps on the safe side of its boundary; at the new points every value of the three cells but one (esmaj3pl_1, below) | setup and hold swapped: 65 ps (sa) or more; the sa cell's rise and fall setup swapped: 7 ps; the tspc cell's easier assignment instead of the worst: up to 27 ps; a factor of 2; a data ramp 0.6 x as long: 154 ps (tspc setup A fall at CLK 10 ps, data 1.5 ns), 1 / 0.6 x: 206 ps |
 | capacitance | 1 % or 0.02 fF | 0.4 % | the best state instead of the worst: 15 % (tspc CLK) or more; the old 0.1 ns window: 7 to 24 %; a factor of 2 |
 | energy per cycle | 0.1 % or 0.1 fJ | 0.05 % | the mean of the two clock-only cases instead of the worst: 0.16 % (pl), 0.8 % (sa), 50 % (tspc) |
 | Liberty internal power | 0.1 % of the cycle energies it is made of, or 0.05 fJ | 0.01 fJ | rise and fall swapped: CLK 64 % (sa) or more, Q 0.34 fJ (sa, 0.2 % of its cycles) or more |
@@ -610,7 +633,36 @@ that lands without one fails), and every datasheet row a check in `ROW_CHECKS`.
 Each tolerance is tried just inside and just past its limit on both sides
 (`test_tolerance_turns_at_its_limit`), the setup/hold step on a real claim: runs 0.5 ps apart
 find where the runs start to pass (t), and claims at t - 5 and t + 4.5 ps hold while t - 5.5
-and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
+and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`); and on a pass mark of known
+boundaries (`test_table_tolerance_turns_at_its_limit`: claims 4.99 ps either side of the
+worst assignment's boundary hold, 5.01 ps either side do not, the easier assignment's
+value does not); one claim off at one table point of two fails the comparison
+(`test_table_findings_name_the_one_failing_point`); a Liberty whose setup/hold table has an
+index removed, values cut, its template's axes swapped or no such table fails to give
+points (`test_table_points_are_read_from_the_liberty`).
+
+**What the table points found** (`tests/test_independent_bench.py` on commit 957397d with
+the views of a26289f, `taskset -c 5,6`, other jobs on the machine's other cores): every
+setup and hold value of the three cells at the three table points holds within 5 ps but
+one, so stage 3 fails on it until it is mended. esmaj3pl_1's hold of B with D rising at
+CLK 10 ps, data 1.5 ns, 415.65 ps, fails with A = 0, C = 1 already 5 ps inside it; the
+bench's runs 2 ps apart turn between 420 and 422 ps. The characterizer's own runs
+(`ConstraintBench.run` with its frame changed, outside CI on the same tree, 1 core, by a
+script that was not kept) turn at the committed value in its own frame, whose Q-setting
+pulse holds CLK high for 0.60 ns (the cell's clock-to-Q); between 420 and 422 ps with that
+pulse 1 ns wide, as on the bench; between 422 and 424 ps with 2 ns of quiet time after the
+pulse instead of 1 ns, and between 430 and 432 ps with 5 ns. This hold grows with the time
+CLK spent high and low before the edge, which the datasheet's definition leaves open, so
+the committed value is not the worst a running clock gives (16 ps short or more with CLK
+low for 5 ns). It is not mended here: the characterizer's frame is outside issue 30, which
+asked for the check.
+
+The table points and the planted faults cost about 650 CPU-s on 2 cores: `tests/test_independent_bench.py` under `taskset -c 5,6
+/usr/bin/time` took 2152 CPU-s and 1237 s on commit 957397d, 1505 CPU-s and 856 s on main
+at d0c728b (same cores, other jobs on the machine's other cores); of it the three
+planted-fault tests about 95 CPU-s (a search of one value by a copy of the characterizer and
+two trial decks each) and each new table point about 250 CPU-s (twelve decks, one per
+trial reference, per cell).
 
 ### Checks, what each compares, and its tolerance
 
@@ -641,7 +693,7 @@ and t + 5 ps do not (`test_constraint_step_turns_at_its_limit`).
 | bracket at its limits (stage 3) | committed values of pin A (first point, setup and hold, rise and fall) of every central cell moved 0.3 ps to the safe side (must pass) and 0.6 ps to the unsafe side (must fail); synthetic benches at 0, 0.4, 0.49 ps (pass) and -0.01, -0.6, 0.51, 0.6 ps (fail) from the boundary | 0.5 ps |
 | search against plain bisection (stage 3) | esmaj3tspc_1 at four table points (a push-out boundary, a late flip, the slowest slews, the middle point): the search's value and a plain bisection's (long runs, cold bracket) | 0.5 ps |
 | Liberty arc (stage 3) | one clock-to-Q point re-simulated | 5 % or 2 ps |
-| independent bench (stage 3) | every Liberty entry kind and every datasheet figure, above | per figure, above |
+| independent bench (stage 3) | every Liberty entry kind and every datasheet figure, above; every setup and hold table at the datasheet's point and at points read from its own indices (3 x 3: CLK 10 ps / data 1.5 ns, 0.5 ns / 50 ps, 1.5 ns / 10 ps); planted data ramps 0.6 x and 1 / 0.6 x as long, searched by a copy at the largest data slew, must fail | per figure, above; setup and hold 5 ps either way |
 | Verilog specify (stage 3) | specify numbers against the Liberty's table points | equal to 0.1 ps |
 | block spec (stage 2) | `SPEC_SIGNOFF` against SPEC.md's "Block sign-off" table, the nine corner/RC pairs; the SDC STA read; what OpenSTA holds after reading it | exact; OpenSTA's floats 1e-6 |
 | block timing (stage 2) | setup and hold WNS; derate per path stage; slew, capacitance and fanout violators | >= 0; 2 fs; 0 |
