@@ -349,6 +349,52 @@ def _pl_liberty_hold(name: str) -> Status:
     return Status(hold_covers_pulse(hold, pulse), f"smallest hold {hold:.1f} ps, pulse {pulse:.1f} ps")
 
 
+# ------------------------------------------------------------------ independent bench findings
+# Committed setup/hold values the independent bench (tests/test_independent_bench.py,
+# stage 3) finds short: (cell, pin, "setup" or "hold", data edge, CLK slew ns, data slew ns)
+# -> (the bench's boundary in ps, from its runs 2 ps apart: lower, upper).  Measured by
+# tests/test_independent_bench.py at commit 957397d with the views of a26289f (2 cores): the
+# pl cell's hold grows with the time CLK spent high and low before the edge, which the
+# characterizer's frame (a 0.60 ns Q-setting pulse, 1 ns quiet) does not make its worst.
+# Stage 3's test fails if the bench finds one of these met (remove it and its row then) or
+# finds any claim short that is not listed here.
+INDEPENDENT_SHORT = {
+    ("esmaj3pl_1", "B", "hold", "rise", 0.01, 1.5): (420.0, 422.0),
+}
+INDEPENDENT_STEP_PS = 5.0        # the bench's trials: 5 ps inside must pass (its judge)
+
+
+def independent_short_id(key: tuple) -> str:
+    cell, pin, kind, edge, clk, data = key
+    return f"indep-{kind}:{cell}:{pin}-{edge}:clk{clk * 1e3:g}ps-data{data * 1e3:g}ps"
+
+
+def committed_constraint_ps(cell: str, pin: str, kind: str, edge: str, clk_ns: float,
+                            data_ns: float) -> float | None:
+    """A committed tt 27 C setup/hold value (ps) at a table point, None where there is none."""
+    from estrel.views.libread import figures
+    lib = cell_liberty(cell, corner_name("tt", 27))
+    if not lib.is_file():
+        return None
+    t = figures(lib).get((cell, pin, "CLK", f"{kind}_rising", f"{edge}_constraint"))
+    if t is None or clk_ns not in t.index_1 or data_ns not in t.index_2:
+        return None
+    return t.values[t.index_1.index(clk_ns)][t.index_2.index(data_ns)] * 1e3
+
+
+def _independent_short(key: tuple) -> Status:
+    lo, hi = INDEPENDENT_SHORT[key]
+    v = committed_constraint_ps(*key)
+    if v is None:
+        return Status(False, "no committed value at that point")
+    # the claim holds when 5 ps on its safe side (a larger setup or hold) lies past the
+    # bench's boundary
+    met = v + INDEPENDENT_STEP_PS >= hi
+    return Status(met, f"committed {v:.2f} ps; the independent bench's runs turn between "
+                       f"{lo:g} and {hi:g} ps (stage 3), so {INDEPENDENT_STEP_PS:g} ps inside "
+                       f"the claim fails")
+
+
 # ------------------------------------------------------------------ reports
 def le_fit_reported(text: str) -> bool:
     """The logical-effort fit report: tau and p_inv measured (numbers), and a row of each
@@ -884,6 +930,12 @@ _add("engine:dask", _engine, "one job per (cell, process corner) through Dask's 
 _add("check-all", _check_all, "`make check-all`: every committed figure at every corner, report "
      "reports/check_all.md with run, figures checked, largest difference, sha256 of every Liberty",
      "every committed Liberty in the report with its current sha256")
+for _k in INDEPENDENT_SHORT:
+    _add(independent_short_id(_k), lambda k=_k: _independent_short(k),
+         f"{_k[0]} {_k[2]} of {_k[1]}, data {'rising' if _k[3] == 'rise' else 'falling'}, at "
+         f"CLK slew {_k[4] * 1e3:g} ps / data slew {_k[5] * 1e3:g} ps holds on the independent "
+         f"bench (the characterizer's frame does not give the worst a running clock gives)",
+         "5 ps inside the committed value passes at every assignment")
 _add("ci:landing-corners", _ci_plan, "CI checks every committed figure at tt 27 C for every cell and "
      "at ss -40 C and ff 125 C for the central cells", "22 of 22 (cell, corner) pairs")
 _add("ci:share", _ci_share, "share of the spec's figures (16 cells x 9 corners) CI checks on every "

@@ -376,3 +376,23 @@ def test_tools_read_a_library_with_no_cell_as_unclean(tmp_path, tool):
     empty = tmp_path / "empty.lib"
     empty.write_text("library (x) { }\n")
     assert sta_check(empty, tmp_path / "empty", tool) == [f"{tool} read no cell from {empty.resolve()}"]
+
+
+@pytest.mark.parametrize("value_ps,met", [(417.0, True), (416.99, False), (430.0, True), (None, False)])
+def test_independent_short_turns_at_the_bench_boundary(monkeypatch, value_ps, met):
+    """A committed value the independent bench found short is met once 5 ps on its safe side
+    reaches the bench's upper boundary (422 ps: 417 ps met, 416.99 ps not); no committed
+    value is never met."""
+    key = next(iter(pending.INDEPENDENT_SHORT))
+    monkeypatch.setattr(pending, "committed_constraint_ps", lambda *k: value_ps)
+    assert pending.INDEPENDENT_SHORT[key][1] == 422.0
+    assert pending._independent_short(key).met is met
+
+
+def test_independent_short_reads_the_committed_value():
+    """The check reads the committed Liberty at the listed point (the pl hold of B, data
+    rising, CLK 10 ps, data 1.5 ns: the table's first row, last column); a point off the
+    table's indices is no value."""
+    assert pending.committed_constraint_ps("esmaj3pl_1", "B", "hold", "rise", 0.01, 1.5) is not None
+    assert pending.committed_constraint_ps("esmaj3pl_1", "B", "hold", "rise", 0.02, 1.5) is None
+    assert pending.committed_constraint_ps("esmaj3pl_1", "Z", "hold", "rise", 0.01, 1.5) is None

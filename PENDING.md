@@ -59,6 +59,7 @@ table holds a row.
 | pl-liberty-hold:esmaj3pl_2 | the cell's own Liberty hold at ff 125 C covers its pulse (STA guards the race) | smallest hold >= widest pulse at ff 125 C | esmaj3pl_2 not built |
 | pl-pulse:esmaj5pl_2 | pulse wider than the latch write time at ss -40 C and ss 125 C, narrower than the hold budget (fastest driver's clock-to-Q) at ff 125 C | every margin > 0 | esmaj5pl_2 not built |
 | pl-liberty-hold:esmaj5pl_2 | the cell's own Liberty hold at ff 125 C covers its pulse (STA guards the race) | smallest hold >= widest pulse at ff 125 C | esmaj5pl_2 not built |
+| indep-hold:esmaj3pl_1:B-rise:clk10ps-data1500ps | esmaj3pl_1 hold of B, data rising, at CLK slew 10 ps / data slew 1500 ps holds on the independent bench (the characterizer's frame does not give the worst a running clock gives) | 5 ps inside the committed value passes at every assignment | committed 415.65 ps; the independent bench's runs turn between 420 and 422 ps (stage 3), so 5 ps inside the claim fails |
 | sa-mc:esth211sa_1 | mismatch Monte Carlo at the tie boundary (sum T and T-1) at -40, 27 and 125 C | no wrong decision in the stated sample count | esth211sa_1 not built |
 | sa-mc:esmaj5sa_1 | mismatch Monte Carlo at the tie boundary (sum T and T-1) at -40, 27 and 125 C | no wrong decision in the stated sample count | esmaj5sa_1 not built |
 | sa-mc:esmaj3sa_2 | mismatch Monte Carlo at the tie boundary (sum T and T-1) at -40, 27 and 125 C | no wrong decision in the stated sample count | esmaj3sa_2 not built |

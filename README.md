@@ -647,7 +647,7 @@ points (`test_table_points_are_read_from_the_liberty`).
 **What the table points found** (`tests/test_independent_bench.py` on commit 957397d with
 the views of a26289f, `taskset -c 5,6`, other jobs on the machine's other cores): every
 setup and hold value of the three cells at the three table points holds within 5 ps but
-one, so stage 3 fails on it until it is mended. esmaj3pl_1's hold of B with D rising at
+one. esmaj3pl_1's hold of B with D rising at
 CLK 10 ps, data 1.5 ns, 415.65 ps, fails with A = 0, C = 1 already 5 ps inside it; the
 bench's runs 2 ps apart turn between 420 and 422 ps. The characterizer's own runs
 (`ConstraintBench.run` with its frame changed, outside CI on the same tree, 1 core, by a
@@ -657,8 +657,13 @@ pulse 1 ns wide, as on the bench; between 422 and 424 ps with 2 ns of quiet time
 pulse instead of 1 ns, and between 430 and 432 ps with 5 ns. This hold grows with the time
 CLK spent high and low before the edge, which the datasheet's definition leaves open, so
 the committed value is not the worst a running clock gives (16 ps short or more with CLK
-low for 5 ns). It is not mended here: the characterizer's frame is outside issue 30, which
-asked for the check.
+low for 5 ns). It is not mended: the characterizer's frame (`CharConfig.quiet` and its
+Q-setting pulse) would have to give the worst over a running clock's history, and the whole
+library characterized again, which this landing does not do. So it is a row of PENDING.md
+(`indep-hold:esmaj3pl_1:B-rise:clk10ps-data1500ps`, measured: the committed 415.65 ps
+against the bench's boundary between 420 and 422 ps; `estrel.pending.INDEPENDENT_SHORT`),
+and stage 3's test expects exactly the listed claims short: it fails on any other claim
+found short, and on a listed one found holding (its row must then go).
 
 The table points and the planted faults cost about 650 CPU-s on 2 cores: `tests/test_independent_bench.py` under `taskset -c 5,6
 /usr/bin/time` took 2152 CPU-s and 1237 s on commit 957397d, 1505 CPU-s and 856 s on main
